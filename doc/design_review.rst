@@ -1,0 +1,142 @@
+.. ============================================================================
+.. design_review.rst : failing cases found in the plan and their fixes
+.. ============================================================================
+
+=======================
+Denim-Tank design review
+=======================
+
+1. Plan review
+==============
+
+The plan was read against the requirements by designers who had no part in
+it. Each case below was worked by hand through the plan (headroom, range,
+stability, start-up, the logic's sequences and the CPU time of the longest run)
+and shows a fault with its failing case. No limit was eased to close a case.
+
+The table below gives each case, its severity, the fix now in the design and
+the test or run that covers it. "Not built yet" means that the covering test
+waits for a part that stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The band nearest the target at VDD/2 can leave the lock point half a
+       band step (about 36 MHz) away. With the gain taken at VDD/2 on a
+       varactor whose gain falls from 250 to 80 MHz/V, the crossover lands at
+       2.29 MHz or 3.70 MHz.
+     - high
+     - A 4-bit ratiometric preset DAC. A lock-voltage search follows the band
+       search, and the gain is measured at the lock preset plus and minus
+       VDD/12.
+     - Preset DAC in the loop bench (built). Model bench sweep of targets
+       across one band step, and the logic case with a nonlinear gain: not
+       built yet.
+   * - DR-2
+     - A target midway between bands leaves about 0.13 V to the end of the
+       window, while the varactor threshold moves about 0.17 V over
+       temperature, so calibrating cold and running hot rails the loop.
+     - high
+     - Band step of 1.2% or less, each band tuning at least one step plus
+       twice the drift, and the lock voltage kept 0.2 V inside VDD/4 to
+       3VDD/4 (the adjacent band is taken otherwise).
+     - Oscillator bench prints each band's tuning range (built). Model case
+       calibrating at one temperature and running at the other: not built
+       yet.
+   * - DR-3
+     - A railed loop with a residual error under 1/512 shows no hits for over
+       256 cycles of every beat, so lock reads true for part of each beat.
+     - high
+     - Lock also needs 256 fb edges in 256 reference cycles and vctrl inside
+       the window comparators. Loss is latched and the ÷4 enable follows it.
+     - vctrl_mon and lock_sampler benches (built). Logic bench with a clamped
+       vctrl: not built yet.
+   * - DR-4
+     - Counted only at VDD/2, an end band's reach must be guessed, so a target
+       beyond the top band is judged reachable and calibration repeats forever.
+     - medium
+     - The end band is counted at VDD/4 and 3VDD/4, and calibration fails when
+       the target lies outside, or when lock is not set within 10 us.
+     - Logic bench and bring-up cases: not built yet.
+   * - DR-5
+     - The program counter's state at a window's start and a count scale of 2
+       in place of N/P put the pump code off by up to a factor of 2.8.
+     - high
+     - Counters reset at each window start and frozen at its end, count and
+       residue captured together, targets kept in prescaler cycles.
+     - Counters bench: window reset, freeze and residue (built). Logic bench
+       known answers: not built yet.
+   * - DR-6
+     - With 256-cycle windows and a 5-bit DAC the trim clips at code 31.6 and
+       steps 11% near code 9, so the crossover reaches 2.56 and 3.46 MHz.
+     - medium
+     - 6-bit pump DAC with a 12.5 uA unit and 512-cycle gain windows.
+     - Pump DAC in the pump and loop benches (built). Model sweep of gain,
+       supply and count error: not built yet.
+   * - DR-7
+     - At the slow corner near the top of the window UP loses headroom, so the
+       mismatch reaches 10% and the static phase error 31 to 45 ps.
+     - medium
+     - UP and DN matched to 2% over VDD/4 to 3VDD/4 by the amplifier's
+       replica servo, and the on-time held to 250 ps or less.
+     - Pump bench, worst of vctrl = VDD/4 and 3VDD/4 at every corner and over
+       20 mismatch samples (built).
+   * - DR-8
+     - Every bench starts from an operating point, which starts the bias
+       whether or not its start-up works, and no transistor run switches the
+       lock sampler, the ÷4 enable or the dividers at speed.
+     - medium
+     - Power-up benches from VDD ramps of 1 us and 1 ms, and one shortest
+       bench a block for divider speed and the enable edge.
+     - Power-up, divider, ÷4 and lock sampler benches (built). d_cosim logic
+       in the loop: not built yet.
+   * - DR-9
+     - The loop bench repeating the model bench before a 25-minute transistor
+       run puts CI at 35 to 60 minutes on 8 cores.
+     - medium
+     - The loop bench measures only what lock needs and runs about 1 us. It
+       is timed at typical first.
+     - CI prints each bench's wall and CPU time (built).
+
+2. Second review
+================
+
+Two more cases were found by reading the plan. Each was checked by the
+shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The drift reserve allows for temperature only. Calibrated at 1.89 V
+       with the lock voltage at 3VDD/4 − 0.2 V, a fall of the supply to
+       1.71 V moves the upper window edge by 135 mV against a lock voltage
+       that stays put, so little of the 200 mV temperature reserve remains.
+     - high
+     - (filled in from the oscillator bench)
+     - (filled in from the oscillator bench)
+   * - SR-2
+     - fb edges reach the logic's counter through about 1 ns of buffer and
+       clock tree, so a program-counter wrap just before freeze clears the
+       residue while its fb edge is still in flight, and the count reads 15
+       low. The gain reading and the pump code then move the crossover out of
+       the window.
+     - high
+     - Freeze is taken on the prescaler clock inside the counters, so a
+       started fb edge completes and count and residue hold still until
+       reset. The logic reads both within the hold time.
+     - Counters bench with a freeze just after a wrap (built). Logic bench
+       with the fb delay: not built yet.
