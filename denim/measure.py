@@ -306,11 +306,19 @@ def average_power(t, i_supply, vdd, t0, t1):
         raise MeasureError(
             f"interval [{t0}, {t1}] lies outside the record [{t[0]}, {t[-1]}]")
 
-    # Trapezoidal mean with interpolated ends
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    power = -vdd * np.concatenate(
-        ([np.interp(t0, t, current)], current[inside], [np.interp(t1, t, current)]))
+    # Interpolated ends
+    # An end on a repeated breakpoint keeps the sample inside the interval.
+    inside = (t >= t0) & (t <= t1)
+    times, values = t[inside], current[inside]
+    if times.size == 0 or times[0] > t0:
+        times = np.concatenate(([t0], times))
+        values = np.concatenate(([np.interp(t0, t, current)], values))
+    if times[-1] < t1:
+        times = np.concatenate((times, [t1]))
+        values = np.concatenate((values, [np.interp(t1, t, current)]))
+
+    # Trapezoidal mean
+    power = -values * vdd
     energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(times))
     return float(energy / (t1 - t0))
 

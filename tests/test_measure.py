@@ -57,7 +57,7 @@ def test_read_ngspice_frequency():
 
 
 def test_read_ngspice_output_lags_input():
-    # 50 ohm into 1 pF: the 0.5 delay lies between tau*ln2 and tau for a 100 ps ramp.
+    # 50 ohm into 1 pF: the 50% delay of a 100 ps ramp lies between tau*ln2 and tau.
     data = measure.read_wrdata(CASES / "pulse_rc.txt")
     source = measure.edges(data["time"], data["v(in)"], 0.9)
     load = measure.edges(data["time"], data["v(out)"], 0.9)
@@ -114,6 +114,13 @@ def test_edges_interpolate_between_samples():
     assert measure.edges(t, v, 0.6) == pytest.approx([20 * PS], abs=1e-6 * PS)
 
 
+def test_edges_on_repeated_breakpoint_time():
+    data = measure.read_wrdata(CASES / "wrdata_breakpoint.txt")
+    assert measure.edges(data["time"], data["v(a)"], 0.9, "rise") == pytest.approx([1 * NS])
+    assert measure.edges(data["time"], data["v(b)"], 0.9, "fall") == pytest.approx([1 * NS])
+    assert measure.edges(data["time"], data["v(a)"], 0.9, "fall").size == 0
+
+
 @pytest.mark.parametrize("t, v, direction, message", [
     ([0.0, 1.0, 2.0], [0.0, 1.0],         "rise", "3 points but v has 2"),
     ([0.0],           [0.0],              "rise", "needs at least 2"),
@@ -146,6 +153,14 @@ def test_frequency_skips_start_up_edges():
     assert measure.frequency(t, v, 0.0, skip=2) == pytest.approx(3.875e9, rel=1e-3)
 
 
+def test_frequency_of_garbled_wave_fails():
+    t = uneven_grid(5 * NS, 5 * PS)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    v[300] = math.nan
+    with pytest.raises(MeasureError, match="nan at index 300"):
+        measure.frequency(t, v, 0.0)
+
+
 def test_frequency_with_too_few_edges_fails():
     t = uneven_grid(4 * NS, 10 * PS)
     v = pulse(t, 1 * NS, 0.5 * NS, 100 * PS, delay=0.2 * NS)
@@ -168,6 +183,11 @@ def test_phase_error_lagging_feedback_is_positive():
 
 def test_phase_error_leading_feedback_is_negative():
     assert measure.phase_error(REFERENCE, REFERENCE - 100 * PS) == pytest.approx(
+        [-100 * PS] * 10, abs=1e-6 * PS)
+
+
+def test_phase_error_swapped_edges_flip_sign():
+    assert measure.phase_error(REFERENCE + 100 * PS, REFERENCE) == pytest.approx(
         [-100 * PS] * 10, abs=1e-6 * PS)
 
 
@@ -219,13 +239,14 @@ def test_spur_of_known_case():
     assert measure.spur_dbc(1e-3, 150e6, 125e6) == pytest.approx(-64.44, abs=0.005)
 
 
-@pytest.mark.parametrize("amplitude, kvco, f_ref", [
-    (0.0,  150e6, 125e6),
-    (1e-3, -150e6, 125e6),
-    (1e-3, 150e6, 0.0),
+@pytest.mark.parametrize("amplitude, kvco, f_ref, message", [
+    (0.0,      150e6,  125e6, "amplitude must be positive"),
+    (1e-3,     -150e6, 125e6, "Kvco must be positive"),
+    (1e-3,     150e6,  0.0,   "frequency must be positive"),
+    (math.nan, 150e6,  125e6, "amplitude is nan"),
 ])
-def test_spur_non_positive_input_fails(amplitude, kvco, f_ref):
-    with pytest.raises(MeasureError, match="positive"):
+def test_spur_bad_input_fails(amplitude, kvco, f_ref, message):
+    with pytest.raises(MeasureError, match=message):
         measure.spur_dbc(amplitude, kvco, f_ref)
 
 
@@ -274,6 +295,15 @@ def test_average_power_of_sinking_source_is_negative():
     assert measure.average_power(t, current, 1.8, 1 * NS, 9 * NS) == pytest.approx(-3.6e-3)
 
 
+def test_average_power_ends_on_breakpoint_step():
+    # Supply steps from -1 mA to -3 mA at a repeated 5 ns point.
+    t = np.array([0.0, 5 * NS, 5 * NS, 10 * NS])
+    current = np.array([-1e-3, -1e-3, -3e-3, -3e-3])
+    assert measure.average_power(t, current, 1.8, 2 * NS, 5 * NS) == pytest.approx(1.8e-3)
+    assert measure.average_power(t, current, 1.8, 5 * NS, 8 * NS) == pytest.approx(5.4e-3)
+    assert measure.average_power(t, current, 1.8, 0.0, 10 * NS) == pytest.approx(3.6e-3)
+
+
 @pytest.mark.parametrize("t0, t1, message", [
     (5 * NS,  5 * NS,  "empty interval"),
     (6 * NS,  4 * NS,  "empty interval"),
@@ -290,16 +320,20 @@ def test_average_power_bad_interval_fails(t0, t1, message):
 # worst and peak_abs
 # ==============================================================================
 
+TYPICAL = ("tt_025C_1v80", -3.0)
+SLOW    = ("ss_125C_1v71", 2.0)
+
+
 def test_worst_by_magnitude_in_both_orders():
-    assert measure.worst({"tt_025C_1v80": -3.0, "ss_125C_1v71": 2.0}) == ("tt_025C_1v80", -3.0)
-    assert measure.worst({"ss_125C_1v71": 2.0, "tt_025C_1v80": -3.0}) == ("tt_025C_1v80", -3.0)
+    assert measure.worst(dict([TYPICAL, SLOW])) == TYPICAL
+    assert measure.worst(dict([SLOW, TYPICAL])) == TYPICAL
 
 
 def test_worst_by_own_key_in_both_orders():
     def highest(value):
         return value
-    assert measure.worst({"tt_025C_1v80": -3.0, "ss_125C_1v71": 2.0}, key=highest) == ("ss_125C_1v71", 2.0)
-    assert measure.worst({"ss_125C_1v71": 2.0, "tt_025C_1v80": -3.0}, key=highest) == ("ss_125C_1v71", 2.0)
+    assert measure.worst(dict([TYPICAL, SLOW]), key=highest) == SLOW
+    assert measure.worst(dict([SLOW, TYPICAL]), key=highest) == SLOW
 
 
 def test_worst_of_empty_or_nan_fails():
