@@ -1,0 +1,221 @@
+# =============================================================================
+# vcolib.py : oscillator transient runs and tuning tables
+# =============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from denim import measure  # noqa: E402
+
+# =============================================================================
+# Run settings
+# =============================================================================
+
+SETTLE_S      = 6e-9      # start-up from the kick, then measure
+CYCLES        = 24        # measured periods
+F_FLOOR_HZ    = 3.0e9     # lowest frequency the window must hold
+MAXSTEP_S     = 4e-12     # under period/50 up to 5 GHz
+KICK_V        = 0.1       # differential initial condition
+MIN_SWING_V   = 0.3       # differential peak-to-peak that counts as running
+BIAS_A        = 20e-6     # reference current of every ib pin
+BAND_CODES    = range(16)
+WINDOW        = (0.25, 0.5, 0.75)
+
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+class OscillatorError(RuntimeError):
+    pass
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+
+def _has_cell(netlist, name):
+    text = Path(netlist).read_text()
+    return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def _loads(netlist):
+    """Real prescaler and cml2cmos inputs where the netlist holds them."""
+    lines = []
+    if _has_cell(netlist, "prescaler"):
+        lines += ["Rmc mc_source mc 1k",
+                  "Vmc mc_source 0 0",
+                  "Xprescaler pre_p pre_n mc pre_out ib_pre vdd_load 0 prescaler",
+                  "Cw_pre_out pre_out 0 5f $ est. wire"]
+    else:
+        lines += _estimated_load("pre", "pre_p", "pre_n", "ib_pre")
+    if _has_cell(netlist, "cml2cmos"):
+        lines += ["Xcml2cmos out_p out_n c2c_out ib_c2c vdd_load 0 cml2cmos",
+                  "Cw_c2c_out c2c_out 0 5f $ est. wire"]
+    else:
+        lines += _estimated_load("c2c", "out_p", "out_n", "ib_c2c")
+    return lines
+
+
+def _estimated_load(name, plus, minus, bias):
+    """Stand-in for a CML input stage: one kit nfet pair on its own tail."""
+    fet = "sky130_fd_pr__nfet_01v8"
+    pair = "w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74"
+    return [f"X{name}_diode {bias} {bias} 0 0 {fet} w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"X{name}_tail {name}_tail {bias} 0 0 {fet} w=100 l=0.5 nf=50 "
+            "ad=14.5 as=15.08 pd=114.5 ps=119.1",
+            f"X{name}_plus vdd_load {plus} {name}_tail 0 {fet} {pair}",
+            f"X{name}_minus vdd_load {minus} {name}_tail 0 {fet} {pair}"]
+
+
+def _deck(header, netlist, vdd, band, vctrl, stop, temp=None, loads=True):
+    pfet = "sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    lines = [f"* oscillator run: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
+             f".include {header}",
+             f".include {netlist}"]
+    # The last .param and .temp in a deck win, so these override the header.
+    lines.append(f".param vdd={vdd:.6g}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [
+        "",
+        "* Supplies",
+        f"Vcore  vdd      0 {vdd:.6g}",
+        f"Vbuf   vdd_buf  0 {vdd:.6g}",
+        f"Vload  vdd_load 0 {vdd:.6g}",
+        f"Vbias  vdd_bias 0 {vdd:.6g}",
+        "",
+        "* Bias mirror",
+        f"Iref   bias_gate 0 {BIAS_A:g}",
+        f"Xref   bias_gate bias_gate vdd_bias vdd_bias {pfet}",
+    ]
+    clients = ["ib_core", "ib_buf1", "ib_buf2"] + (["ib_pre", "ib_c2c"] if loads else [])
+    for client in clients:
+        lines.append(f"X{client} {client} bias_gate vdd_bias vdd_bias {pfet}")
+
+    lines += ["", "* Band code and control"]
+    for bit in range(3, -1, -1):
+        level = vdd if (band >> bit) & 1 else 0.0
+        lines += [f"Vband{bit} band{bit}_source 0 {level:.6g}",
+                  f"Rband{bit} band{bit}_source band{bit} 1k"]
+    lines += [f"Vctrl  vctrl 0 {vctrl:.6g}",
+              "",
+              "* Oscillator, buffers and their loads",
+              "Xcoil  tp tn 0 coil",
+              "Xcore  tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+              "Xbuf1  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
+              "Xbuf2  tp tn out_p out_n ib_buf2 vdd_buf 0 vco_buf"]
+    if loads:
+        lines += _loads(netlist)
+
+    half = vdd / 2
+    lines += ["",
+              f".ic v(tp)={half + KICK_V / 2:.6g} v(tn)={half - KICK_V / 2:.6g}",
+              ".option method=trap",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save v(tp) v(tn) v(pre_p) v(pre_n) i(vcore) i(vbuf)",
+              f"tran 1p {stop:.6g} {SETTLE_S:.6g} {MAXSTEP_S:.6g}",
+              "wrdata wave.txt v(tp) v(tn) v(pre_p) v(pre_n) i(vcore) i(vbuf)",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# =============================================================================
+# Single run
+# =============================================================================
+
+def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
+    """Frequency, swing and supply power of one band at one control voltage."""
+    if band not in BAND_CODES:
+        raise OscillatorError(f"band code {band} outside 0..15")
+    folder = Path(workdir) / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
+    deck = folder / "deck.sp"
+    deck.write_text(_deck(header, netlist, vdd, band, vctrl, stop, temp, loads))
+
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise OscillatorError(f"ngspice exited with {result.returncode} in {folder}, see ngspice.log")
+    error = NGSPICE_ERROR.search(log)
+    if error:
+        raise OscillatorError(f"ngspice reported '{error.group(0).strip()}' in {folder}")
+    if temp is not None:
+        simulated = [float(value) for value in TEMPERATURE.findall(log)]
+        if not simulated or any(abs(value - temp) > 1e-6 for value in simulated):
+            raise OscillatorError(f"{folder}: ran at {simulated} degC, not the {temp} degC asked for")
+
+    # Frequency over a fixed number of cycles
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+    rising = measure.edges(time, tank, 0.0, "rise")
+    if rising.size < CYCLES + 1:
+        raise OscillatorError(
+            f"{folder}: {rising.size} rising edges after {SETTLE_S:g} s, "
+            f"need {CYCLES + 1} (stopped or below {F_FLOOR_HZ:g} Hz)")
+    window = (time >= rising[0]) & (time <= rising[CYCLES])
+    frequency = measure.frequency(time[window], tank[window], 0.0, skip=0)
+
+    swing = float(np.ptp(tank[window]))
+    if swing < MIN_SWING_V:
+        raise OscillatorError(f"{folder}: tank swing {swing:.3f} V is below {MIN_SWING_V} V")
+    buffer = wave["v(pre_p)"] - wave["v(pre_n)"]
+    t0, t1 = rising[0], rising[CYCLES]
+    core_power = measure.average_power(time, wave["i(vcore)"], vdd, t0, t1)
+    buffer_power = measure.average_power(time, wave["i(vbuf)"], vdd, t0, t1)
+    return {"frequency_hz": float(frequency),
+            "tank_swing_v": swing,
+            "buffer_swing_v": float(np.ptp(buffer[window])),
+            "tank_common_v": float(np.mean(wave["v(tp)"][window] + wave["v(tn)"][window]) / 2),
+            "core_power_w": core_power,
+            "buffer_power_w": buffer_power}
+
+
+def vco_frequency(header, netlist, workdir, vdd, band, vctrl, tag, loads=True):
+    """Oscillation frequency in Hz of one band at one control voltage."""
+    return oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads)["frequency_hz"]
+
+
+# =============================================================================
+# Tables and curves
+# =============================================================================
+
+def tuning_table(header, netlist, workdir, vdd, bands=BAND_CODES, fractions=WINDOW, temp=None):
+    """Frequency of each band at vctrl = fraction x VDD, keyed (band, fraction)."""
+    table = {}
+    for band in bands:
+        for fraction in fractions:
+            tag = f"band{band:02d}_at{round(fraction * 1000):04d}"
+            table[(band, fraction)] = oscillator_run(
+                header, netlist, workdir, vdd, band, fraction * vdd, tag, temp=temp)["frequency_hz"]
+    return table
+
+
+def tuning_curve(header, netlist, workdir, vdd, band, vctrl_list, temp=None):
+    """Frequency of one band at each control voltage, in the order given."""
+    curve = []
+    for vctrl in vctrl_list:
+        tag = f"curve_band{band:02d}_{round(vctrl * 1e4):05d}"
+        if temp is not None:
+            tag += f"_t{round(temp):+d}"
+        curve.append(oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag,
+                                    temp=temp)["frequency_hz"])
+    return np.array(curve)
