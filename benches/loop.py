@@ -41,13 +41,13 @@ CURVE_POINTS    = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
 # Run timing
 # =============================================================================
 
-T_COUNT         = 20e-9          # counters released, oscillator settled
-T_RELEASE       = 52e-9          # preset off, PFD on
+T_COUNT         = 10e-9          # counters released, oscillator settled
+T_RELEASE       = 32e-9          # earliest release of the preset and the PFD
 SETTLE          = 1.0e-6         # after release
 INITIAL_ERROR   = 500e-12        # fb behind ref at the first compared edge
 LAST_CYCLES     = 20             # lock error and power window
 EDGE            = 100e-12
-STEP_OSCILLATOR = 4e-12          # under 1/50 of the oscillator period
+STEP_OSCILLATOR = 5e-12          # 1/50 of the oscillator period
 STEP_MODEL      = 10e-12         # behavioural oscillator and divider
 KICK_V          = 0.1            # differential start of the tank
 
@@ -62,6 +62,7 @@ SIGN_THRESHOLD  = 20e-12         # smallest phase error whose correction is judg
 FORM            = "split"
 
 FABRIC_LOAD     = "100f"         # clk_out load, fabric clock tree input
+VARACTOR_CAPACITANCE = 350e-15   # vctrl port of the oscillator, estimate for its model
 
 # =============================================================================
 # Blocks
@@ -163,26 +164,30 @@ def operating_point(header, netlist, folder, vdd):
 
     # Lock voltage, adjacent band when inside the drift reserve
     window = np.linspace(vdd / 4, 3 * vdd / 4, CURVE_POINTS)
-    tried = []
+    tried = {}
     while True:
         curve = np.array([frequency(band, v) for v in window])
         if not np.all(np.diff(curve) > 0):
             raise LoopError(f"band {band}: frequency not rising with vctrl: {curve}")
-        tried.append(band)
         lock = lock_voltage(window, curve)
-        if lock is not None and lock < vdd / 4 + DRIFT_RESERVE_V and band > 0:
-            step = -1
-        elif lock is not None and lock > 3 * vdd / 4 - DRIFT_RESERVE_V and band < BANDS - 1:
-            step = +1
-        elif lock is None:
+        tried[band] = (lock, curve)
+        if lock is None:
             step = -1 if curve[0] > F_TARGET else +1
+        elif lock < vdd / 4 + DRIFT_RESERVE_V:
+            step = -1
+        elif lock > 3 * vdd / 4 - DRIFT_RESERVE_V:
+            step = +1
         else:
             break
         if band + step in tried or not 0 <= band + step < BANDS:
-            if lock is None:
-                raise LoopError(f"no band reaches {F_TARGET:g} Hz (tried {tried})")
             break
         band += step
+    if tried[band][0] is None:
+        reached = [b for b, (v, _) in tried.items() if v is not None]
+        if not reached:
+            raise LoopError(f"no band reaches {F_TARGET:g} Hz (tried {sorted(tried)})")
+        band = min(reached, key=lambda b: abs(tried[b][0] - vdd / 2))
+    lock, curve = tried[band]
 
     # Gain at the lock voltage
     span = vdd / 12
@@ -200,9 +205,7 @@ def operating_point(header, netlist, folder, vdd):
     coefficients = np.polyfit(window - centre, curve, 3)
     return {"band": band, "lock_v": lock, "kvco": kvco, "pump_code": pump_code,
             "preset_code": preset_code, "preset_v": preset_v, "centre": centre,
-            "fit": coefficients[::-1], "window": (window[0], window[-1]),
-            "f_preset": frequency(band, preset_v) if preset_v in window else
-            float(np.polyval(coefficients, preset_v - centre))}
+            "fit": coefficients[::-1], "window": (window[0], window[-1])}
 
 
 def lock_voltage(window, curve):
@@ -541,39 +544,59 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
 def main():
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
-    figures = {}
 
     point = operating_point(header, netlist, folder, vdd)
-    figures.update(band=point["band"], pump_code=point["pump_code"],
-                   preset_code=point["preset_code"], kvco_mhz_per_v=point["kvco"] / 1e6,
-                   vctrl_target_v=point["lock_v"])
+    figures = {"band": point["band"],
+               "pump_code": point["pump_code"],
+               "preset_code": point["preset_code"],
+               "kvco_mhz_per_v": point["kvco"] / 1e6,
+               "vctrl_target_v": point["lock_v"]}
+    failures = []
 
     if FORM == "full":
         figures.update(full_form(header, netlist, folder, vdd, point))
     else:
-        # (b) first: its prefix also fits the divider model
-        edges, period, wave = in_lock_prefix(header, netlist, folder, vdd, point)
-        latency, _ = divider_fit(wave, vdd, point)
-        fit = {"latency": latency, "cvar": 150e-15}
-        count_errors = sign_errors = 0
-        in_lock = {}
-        for applied in APPLIED_ERRORS:
-            result = in_lock_run(header, netlist, folder, vdd, point, edges, period, applied)
-            count_errors += result["count_errors"]
-            sign_errors += result["sign_errors"]
-            in_lock[applied] = result
-        lag = in_lock[APPLIED_ERRORS[0]]
-        figures.update(split_count_errors=count_errors, split_sign_errors=sign_errors,
-                       split_inlock_fvco_ghz=lag["fvco_ghz"],
-                       split_inlock_power_mw=lag["power_mw"])
+        # (b) prefix on transistors, which also fits the divider model
+        latency = MODULUS
+        try:
+            edges, period, latency = in_lock_prefix(header, netlist, folder, vdd, point)
+        except (LoopError, measure.MeasureError) as error:
+            edges = None
+            failures.append(f"in-lock prefix on transistors: {error}")
 
-        settling = split_settling(header, netlist, folder, vdd, point, fit)
-        figures.update(settling)
-        figures["power_mw"] = lag["power_mw"]
+        # (a) settling on the behavioural oscillator and divider
+        fit = {"latency": latency, "cvar": VARACTOR_CAPACITANCE}
+        try:
+            settling = split_settling(header, netlist, folder, vdd, point, fit)
+            for name in ("initial_error_ps", "lock_error_ps", "fvco_ghz", "vctrl_lock_v"):
+                figures[name] = settling[name]
+                figures[f"split_settle_{name}"] = settling[name]
+            figures["split_settle_cpu_s"] = settling["settle_cpu_s"]
+        except (LoopError, measure.MeasureError) as error:
+            failures.append(f"settling run: {error}")
+
+        # (b) ten cycles on transistors, started in lock
+        runs = []
+        for applied in APPLIED_ERRORS if edges is not None else ():
+            try:
+                runs.append(in_lock_run(header, netlist, folder, vdd, point,
+                                        edges, period, applied))
+            except (LoopError, measure.MeasureError) as error:
+                failures.append(f"in-lock run at {applied * 1e12:+.0f} ps: {error}")
+        if runs and len(runs) == len(APPLIED_ERRORS):
+            figures["split_count_errors"] = sum(run["count_errors"] for run in runs)
+            figures["split_sign_errors"] = sum(run["sign_errors"] for run in runs)
+            figures["split_inlock_fvco_ghz"] = runs[0]["fvco_ghz"]
+            figures["split_inlock_cpu_s"] = sum(run["cpu_s"] for run in runs)
+            # Every block draws its lock current only in the transistor run.
+            figures["power_mw"] = runs[0]["power_mw"]
+            figures["split_inlock_power_mw"] = runs[0]["power_mw"]
 
     figures["cpu_s"] = cpu_total
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        sys.exit("loop: " + "; ".join(failures))
 
 
 if __name__ == "__main__":
