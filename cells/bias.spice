@@ -12,9 +12,9 @@ XM2a  pgate  ngate  rsrc  vss  sky130_fd_pr__nfet_01v8    w=4 l=2 ad=1.16 as=1.1
 XM2b  pgate  ngate  rsrc  vss  sky130_fd_pr__nfet_01v8    w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ K = 4
 XM2c  pgate  ngate  rsrc  vss  sky130_fd_pr__nfet_01v8    w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ K = 4
 XM2d  pgate  ngate  rsrc  vss  sky130_fd_pr__nfet_01v8    w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ K = 4
-XR1   rsrc   vss    vss        sky130_fd_pr__res_high_po  w=1 l=16.5                                   $ 16.5/1: about 5.7 kohm, 20 uA at typical
-XM3   ngate  pgate  vdd   vdd  sky130_fd_pr__pfet_01v8    w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8/2: same as the outputs
-XM4   pgate  pgate  vdd   vdd  sky130_fd_pr__pfet_01v8    w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8/2: diode of every output mirror
+XR1   rsrc   vss    vss        sky130_fd_pr__res_high_po  w=1 l=17                                     $ 17/1: about 5.9 kohm, 20 uA at typical
+XM3   ngate  pgate  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt   w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8/2: same as the outputs
+XM4   pgate  pgate  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt   w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8/2: diode of every output mirror
 
 * The four K devices are repeated instances because mult= on the kit's
 * device subcircuit scales only its mismatch, not its current.
@@ -34,13 +34,13 @@ XM7   pgate  start  vss   vss  sky130_fd_pr__nfet_01v8    w=1 l=1 ad=0.29 as=0.2
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-XM10  ib_cp      pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1, long for 0.5 to 1.0 V compliance
-XM11  ib_preset  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
-XM12  ib_vco     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
-XM13  ib_buf1    pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
-XM14  ib_buf2    pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
-XM15  ib_pre     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
-XM16  ib_c2c     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
+XM10  ib_cp      pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1, long for 0.5 to 1.0 V compliance
+XM11  ib_preset  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
+XM12  ib_vco     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
+XM13  ib_buf1    pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
+XM14  ib_buf2    pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
+XM15  ib_pre     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
+XM16  ib_c2c     pgate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/2: 1:1
 
 * ----------------------------------------------------------------------------
 * Wire loads
