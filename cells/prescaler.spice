@@ -1,0 +1,91 @@
+* ============================================================================
+* prescaler.spice : CML divide-by-2/3 with CMOS output
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* CML latch, transparent while ckp is high
+* ----------------------------------------------------------------------------
+.subckt prescaler_latch ckp ckn dp dn outp outn bias vdd vss
+XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
+XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
+XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
+XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: 0.2 V overdrive, source kept above the switch
+XMdn    outp  dn   track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: as its pair
+XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: loop gain 2 at 0.4 mA
+XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
+XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
+.ends prescaler_latch
+
+* ----------------------------------------------------------------------------
+* CML latch with the modulus gate, D = not(Q1 or (Q2 and mc))
+* ----------------------------------------------------------------------------
+* The Q2 device outweighs the Q1n device three to one, so Q2 wins the contest
+* with about half the swing and the hold phase restores the rest.
+.subckt prescaler_gate_latch ckp ckn q1p q1n q2p mc outp outn bias vdd vss
+XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
+XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
+XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
+XMq1p   outp  q1p  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 high forces D low
+XMq1n   outn  q1n  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 low sets D high
+XMq2    outp  q2p  swallow vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24/0.15: three times Q1n, wins the contest
+XMmc    swallow mc track vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24/0.15: full-swing switch, 40 mV drop
+XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: loop gain 2 at 0.4 mA
+XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
+XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
+.ends prescaler_gate_latch
+
+* ----------------------------------------------------------------------------
+* Self-biased inverter stage for CML-to-CMOS conversion
+* ----------------------------------------------------------------------------
+.subckt prescaler_input_inverter in out vdd vss
+XCin    in    gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: 85% of the swing reaches the gate
+XRfb    gate  out  vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: bias at the trip point, corner below 200 MHz
+XMp     out   gate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: trip point near mid-rail with the nfet
+XMn     out   gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: gain 6 at the trip point
+.ends prescaler_input_inverter
+
+.subckt prescaler_inverter in out vdd vss wp=2 wn=1
+XMp     out   in   vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ wp/0.15: twice the nfet for equal edges
+XMn     out   in   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
+.ends prescaler_inverter
+
+* ----------------------------------------------------------------------------
+* Prescaler
+* ----------------------------------------------------------------------------
+.subckt prescaler inp inn mc out ib vdd vss
+
+* bias
+XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 20 uA reference diode, tails are multiples
+
+* clock coupling
+* The buffer's common mode sits 0.25 V below vdd, which leaves the clock
+* switches no room to turn off, so the clock is AC-coupled and re-biased
+* to about 2/3 of vdd.
+XRtop   vdd   vcm  vss  sky130_fd_pr__res_high_po w=0.35 l=14 $ 14 kohm: 40 uA divider with the bottom leg
+XRbot   vcm   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=32 $ 31 kohm: sets vcm at 0.69 vdd
+XCvcm   vcm   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: holds vcm against clock feedthrough
+XCinp   inp   ckp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: 3.5x the clock gate load
+XCinn   inn   ckn  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: as its pair
+XRckp   vcm   ckp  vss  sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.5 kohm: coupling corner near 120 MHz
+XRckn   vcm   ckn  vss  sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.5 kohm: as its pair
+
+* divide-by-2/3 core
+Xmaster1 ckp ckn q1p q1n q2p mc m1p m1n ib vdd vss prescaler_gate_latch
+Xslave1  ckn ckp m1p m1n q1p q1n ib vdd vss prescaler_latch
+Xmaster2 ckp ckn q1p q1n m2p m2n ib vdd vss prescaler_latch
+Xslave2  ckn ckp m2p m2n q2p q2n ib vdd vss prescaler_latch
+XMq2dummy vss q2n vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24/0.15: balances the modulus device on q2p
+
+* CMOS output
+Xconvp   q1p  a1p  vdd vss prescaler_input_inverter
+Xconvn   q1n  a1n  vdd vss prescaler_input_inverter
+Xstage2p a1p  b1p  vdd vss prescaler_inverter wp=4 wn=2
+Xstage2n a1n  b1n  vdd vss prescaler_inverter wp=4 wn=2
+Xtiepn   b1p  b1n  vdd vss prescaler_inverter wp=1 wn=0.5
+Xtienp   b1n  b1p  vdd vss prescaler_inverter wp=1 wn=0.5
+Xstage3  b1n  out  vdd vss prescaler_inverter wp=8 wn=4
+Xstage3d b1p  b3d  vdd vss prescaler_inverter wp=8 wn=4
+Cw_out   out  vss  5f $ est. wire
+.ends prescaler
