@@ -41,6 +41,12 @@ SPAN = [
     (-2000, 2000),
 ]
 
+# Aperture sweeps, not judged: 1 ns pulses whose end, then whose start,
+# steps across the edge in 10 ps
+SWEEP_PS = list(range(-100, 101, 10))
+END_SWEEP = [(end - 1000, end) for end in SWEEP_PS]
+START_SWEEP = [(start, start + 1000) for start in SWEEP_PS]
+
 # =============================================================================
 # Deck
 # =============================================================================
@@ -101,11 +107,19 @@ def hits(t, v, count, vdd):
     return [bool(np.interp(when, t, v) > vdd / 2) for when in times]
 
 
+def aperture(seen, sweep):
+    """Edge placement in ps where the sweep turns from no hit to hit or back."""
+    changes = [0.5 * (sweep[k] + sweep[k + 1]) for k in range(len(sweep) - 1) if seen[k] != seen[k + 1]]
+    if len(changes) != 1:
+        raise spice.BenchError(f"aperture sweep changes {len(changes)} times, expected once")
+    return changes[0]
+
+
 def bench(corner):
     cases = [(case, False) for case in CLEAR] + [(case, True) for case in SPAN]
     half = len(cases) // 2
-    up_cases = cases
-    dn_cases = cases[half:] + cases[:half]
+    up_cases = cases + [(case, None) for case in END_SWEEP]
+    dn_cases = cases[half:] + cases[:half] + [(case, None) for case in START_SWEEP]
 
     spice.run(corner, "sampler", deck(corner, [c for c, _ in up_cases], [c for c, _ in dn_cases]))
     waves = spice.read(corner, "sampler.txt")
@@ -113,19 +127,30 @@ def bench(corner):
 
     false_hits = 0
     missed_hits = 0
+    sweeps = {}
     with open(corner.folder / "cases.txt", "w") as report:
         for output, ordered in (("hit_up", up_cases), ("hit_dn", dn_cases)):
             seen = hits(t, waves[f"v({output})"], len(ordered), corner.vdd)
             for ((start, end), expected), hit in zip(ordered, seen):
-                verdict = "ok" if hit == expected else ("missed" if expected else "false hit")
-                report.write(f"{output:<7} {start:>6} {end:>6} ps  expect {int(expected)}"
+                if expected is None:
+                    verdict = "sweep"
+                else:
+                    verdict = "ok" if hit == expected else ("missed" if expected else "false hit")
+                    false_hits += int(hit and not expected)
+                    missed_hits += int(expected and not hit)
+                report.write(f"{output:<7} {start:>6} {end:>6} ps  expect {expected!s:<5}"
                              f"  got {int(hit)}  {verdict}\n")
-                false_hits += int(hit and not expected)
-                missed_hits += int(expected and not hit)
+            sweeps[output] = seen[len(cases):]
 
     spice.figure("sampler_false_hits", false_hits)
     spice.figure("sampler_missed_hits", missed_hits)
     spice.figure("sampler_cases", 2 * len(cases))
+
+    # A pulse must end after this to be caught, and start before the other
+    end_limit = aperture(sweeps["hit_up"], SWEEP_PS)
+    start_limit = aperture(sweeps["hit_dn"], SWEEP_PS)
+    spice.figure("sampler_end_limit_ps", end_limit)
+    spice.figure("sampler_start_limit_ps", start_limit)
 
 
 if __name__ == "__main__":

@@ -7,10 +7,18 @@
 * ----------------------------------------------------------------------------
 * Clock buffer
 * ----------------------------------------------------------------------------
-XM1   refb    ref     vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: light load on ref_clk
-XM2   refb    ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 1.68/0.15: balanced edges with XM1
-XM3   refi    refb    vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: drives eight pass gates
-XM4   refi    refb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 1.68/0.15: balanced edges with XM3
+XM1   refb0   ref     vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: light load on ref_clk
+XM2   refb0   ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 1.68/0.15: balanced edges with XM1
+XM3   refi    refb0   vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: drives eight pass gates
+XM4   refi    refb0   vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 1.68/0.15: balanced edges with XM3
+XM5   refb1   ref     vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM1
+XM6   refb1   ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as XM2
+XM7   refb    vdd     refb1   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: always-on pass gate, stands in for XM3
+XM8   refb    vss     refb1   vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 1.68/0.15: always-on pass gate
+
+* refb passes an inverter and a pass gate, refi two inverters, so both reach
+* the flops together. A refb one stage early would close the pass gates about
+* 60 ps apart for rising and falling inputs.
 
 * Each flop is a static master-slave pair. The master follows the inverted
 * input while ref is high and closes on its falling edge, so hit_up is the
