@@ -43,8 +43,10 @@ def deck(corner, points):
         f"Vref ref_source 0 pulse(0 {vdd} 0 {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
         "Rref ref_source ref 50",
 
-        # Stand-in for the preset ladder, taps at VDD/4 and 3VDD/4
-        f"Rladder1 vdd tap_hi {LADDER_OHM}",
+        # Stand-in for the preset ladder, taps at VDD/4 and 3VDD/4, on its own
+        # source so that the cell's supply current is read alone
+        "Vladder ladder 0 {vdd}",
+        f"Rladder1 ladder tap_hi {LADDER_OHM}",
         f"Rladder2 tap_hi mid {LADDER_OHM}",
         f"Rladder3 mid tap_lo {LADDER_OHM}",
         f"Rladder4 tap_lo 0 {LADDER_OHM}",
@@ -67,7 +69,7 @@ def deck(corner, points):
     for index, value in enumerate(points):
         lines += [f"alter vvctrl dc = {value:.6f}",
                   f"tran 1p {stop:.4e} 0 {MAXSTEP_S:.1e}",
-                  f"wrdata point{index}.txt v(ref) v(in_window) i(vvctrl)",
+                  f"wrdata point{index}.txt v(ref) v(in_window) i(vvctrl) i(vdd)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return lines
@@ -85,11 +87,13 @@ def last_cycle(waves, vdd):
     end = CYCLES * PERIOD_S
 
     decision = np.interp(end - 0.2e-9, t, waves["v(in_window)"]) > vdd / 2
+    inside = (t >= rise) & (t <= end)
+    supply = -np.trapezoid(waves["i(vdd)"][inside], t[inside]) / PERIOD_S
     charges = []
     for start, stop in ((rise, fall), (fall, end)):
         inside = (t >= start) & (t <= stop)
         charges.append(np.trapezoid(current[inside], t[inside]))
-    return decision, charges
+    return decision, charges, supply
 
 
 def trip_offset(offsets_mv, decisions, rising_means_inside):
@@ -117,9 +121,11 @@ def bench(corner):
     decisions = []
     kick_half = []
     kick_net = []
+    supplies = []
     for index, value in enumerate(points):
-        decision, charges = last_cycle(spice.read(corner, f"point{index}.txt"), vdd)
+        decision, charges, supply = last_cycle(spice.read(corner, f"point{index}.txt"), vdd)
         decisions.append(decision)
+        supplies.append(supply)
         kick_half += [abs(q) for q in charges]
         kick_net.append(abs(sum(charges)))
 
@@ -139,6 +145,7 @@ def bench(corner):
     spice.figure("mon_window_errors", window_errors)
     spice.figure("mon_kickback_fc", max(kick_half) * 1e15)
     spice.figure("mon_kickback_net_fc", max(kick_net) * 1e15)
+    spice.figure("mon_supply_ua", max(supplies) * 1e6)
 
 
 if __name__ == "__main__":
