@@ -18,6 +18,7 @@ import vcolib  # noqa: E402
 MIDDLE_BAND   = 7
 KVCO_STEP_V   = 0.05      # either side of VDD/2 for the gain
 POWER_BAND    = 7
+DIVIDER_CHECK_HZ = 4.84e9    # 10% above the top band at the slow corner
 LOW, MID, HIGH = vcolib.WINDOW
 
 
@@ -60,6 +61,13 @@ def main():
                                   vdd / 2 + KVCO_STEP_V, "kvco_above")["frequency_hz"]
     kvco = (above - below) / (2 * KVCO_STEP_V)
 
+    # Start-up and buffer speed
+    # Band 0 at VDD/4 has the most capacitance and the lowest Q, so it starts last.
+    startup = vcolib.startup_time(header, netlist, folder, vdd, 0, LOW * vdd, "startup")
+    common = table[(15, HIGH)]["tank_common_v"]
+    buffer = vcolib.buffer_swing(header, netlist, folder, vdd, DIVIDER_CHECK_HZ, common,
+                                 table[(15, HIGH)]["tank_swing_v"] / 4, "buffer_4g84")
+
     # Coverage and overlap
     bands = list(vcolib.BAND_CODES)
     figures = {
@@ -74,6 +82,8 @@ def main():
         "tuning_min_pct": min(100 * (frequency(band, HIGH) - frequency(band, LOW))
                               / frequency(band, MID) for band in bands),
         "kvco_mhz_per_v": kvco / 1e6,
+        "startup_ns": startup * 1e9,
+        "buffer_swing_4g84_v": buffer,
         "tank_swing_min_v": min(run["tank_swing_v"] for run in table.values()),
         "buffer_swing_min_v": min(run["buffer_swing_v"] for run in table.values()),
         "core_power_mw": table[(POWER_BAND, MID)]["core_power_w"] * 1e3,

@@ -17,13 +17,17 @@ from denim import measure  # noqa: E402
 # Run settings
 # =============================================================================
 
-SETTLE_S      = 6e-9      # start-up from the kick, then measure
-CYCLES        = 24        # measured periods
+SETTLE_S      = 5e-9      # start-up from the kick, then measure
+CYCLES        = 16        # measured periods
 F_FLOOR_HZ    = 3.0e9     # lowest frequency the window must hold
 MAXSTEP_S     = 4e-12     # under period/50 up to 5 GHz
 KICK_V        = 0.1       # differential initial condition
 MIN_SWING_V   = 0.3       # differential peak-to-peak that counts as running
 BIAS_A        = 20e-6     # reference current of every ib pin
+STARTUP_KICK_V = 1e-3     # stands in for noise and mismatch
+STARTUP_STOP_S = 30e-9
+EDGE_S        = 100e-12   # bench pulse edges
+BUFFER_CYCLES = 24
 BAND_CODES    = range(16)
 WINDOW        = (0.25, 0.5, 0.75)
 
@@ -39,29 +43,59 @@ class OscillatorError(RuntimeError):
 
 
 # =============================================================================
-# Deck
+# Deck pieces
 # =============================================================================
+
+MIRROR_PFET = "sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16"
+
 
 def _has_cell(netlist, name):
     text = Path(netlist).read_text()
     return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
-def _loads(netlist):
-    """Real prescaler and cml2cmos inputs where the netlist holds them."""
-    lines = []
+def _preamble(title, header, netlist, vdd, temp):
+    lines = [f"* {title}",
+             f".include {header}",
+             f".include {netlist}",
+             "",
+             "* Corner overrides",
+             "* The last .param and .temp of a deck win, so these replace the header's.",
+             f".param vdd={vdd:.6g}"]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    return lines
+
+
+def _bias(vdd, clients):
+    """Ideal 20 uA reference into a kit pfet mirror, one output per ib pin."""
+    lines = ["",
+             "* Bias mirror",
+             f"Vbias  vdd_bias  0 {vdd:.6g}",
+             f"Iref   bias_gate 0 {BIAS_A:g}",
+             f"Xref   bias_gate bias_gate vdd_bias vdd_bias {MIRROR_PFET}"]
+    for client in clients:
+        lines.append(f"X{client} {client} bias_gate vdd_bias vdd_bias {MIRROR_PFET}")
+    return lines
+
+
+def _loads(netlist, prescaler_side, output_side=None):
+    """Prescaler and cml2cmos inputs, or a kit nfet pair where a cell is missing."""
+    lines = ["", "* Next-stage loads"]
     if _has_cell(netlist, "prescaler"):
-        lines += ["Rmc mc_source mc 1k",
-                  "Vmc mc_source 0 0",
-                  "Xprescaler pre_p pre_n mc pre_out ib_pre vdd_load 0 prescaler",
-                  "Cw_pre_out pre_out 0 5f $ est. wire"]
+        lines += ["Vmc    mc_source 0 0",
+                  "Rmc    mc_source mc 1k",
+                  f"Xprescaler {prescaler_side[0]} {prescaler_side[1]} mc pre_out ib_pre vdd_load 0 prescaler",
+                  "Cpre_out pre_out 0 5f $ counters input, estimate"]
     else:
-        lines += _estimated_load("pre", "pre_p", "pre_n", "ib_pre")
+        lines += _estimated_load("pre", *prescaler_side, "ib_pre")
+    if output_side is None:
+        return lines
     if _has_cell(netlist, "cml2cmos"):
-        lines += ["Xcml2cmos out_p out_n c2c_out ib_c2c vdd_load 0 cml2cmos",
-                  "Cw_c2c_out c2c_out 0 5f $ est. wire"]
+        lines += [f"Xcml2cmos {output_side[0]} {output_side[1]} c2c_out ib_c2c vdd_load 0 cml2cmos",
+                  "Cc2c_out c2c_out 0 5f $ divide-by-4 input, estimate"]
     else:
-        lines += _estimated_load("c2c", "out_p", "out_n", "ib_c2c")
+        lines += _estimated_load("c2c", *output_side, "ib_c2c")
     return lines
 
 
@@ -76,30 +110,30 @@ def _estimated_load(name, plus, minus, bias):
             f"X{name}_minus vdd_load {minus} {name}_tail 0 {fet} {pair}"]
 
 
-def _deck(header, netlist, vdd, band, vctrl, stop, temp=None, loads=True):
-    pfet = "sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-    lines = [f"* oscillator run: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
-             f".include {header}",
-             f".include {netlist}"]
-    # The last .param and .temp in a deck win, so these override the header.
-    lines.append(f".param vdd={vdd:.6g}")
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    lines += [
-        "",
-        "* Supplies",
-        f"Vcore  vdd      0 {vdd:.6g}",
-        f"Vbuf   vdd_buf  0 {vdd:.6g}",
-        f"Vload  vdd_load 0 {vdd:.6g}",
-        f"Vbias  vdd_bias 0 {vdd:.6g}",
-        "",
-        "* Bias mirror",
-        f"Iref   bias_gate 0 {BIAS_A:g}",
-        f"Xref   bias_gate bias_gate vdd_bias vdd_bias {pfet}",
-    ]
-    clients = ["ib_core", "ib_buf1", "ib_buf2"] + (["ib_pre", "ib_c2c"] if loads else [])
-    for client in clients:
-        lines.append(f"X{client} {client} bias_gate vdd_bias vdd_bias {pfet}")
+def _transient(stop, start, vectors):
+    return [".option method=trap",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"save {' '.join(vectors)}",
+            f"tran 1p {stop:.6g} {start:.6g} {MAXSTEP_S:.6g}",
+            f"wrdata wave.txt {' '.join(vectors)}",
+            "quit",
+            ".endc",
+            ".end"]
+
+
+def _oscillator_deck(header, netlist, vdd, band, vctrl, stop, start, kick, temp, loads):
+    lines = _preamble(f"oscillator run: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
+                      header, netlist, vdd, temp)
+    lines += ["",
+              "* Supplies",
+              f"Vcore  vdd      0 {vdd:.6g}",
+              f"Vbuf   vdd_buf  0 {vdd:.6g}",
+              f"Vload  vdd_load 0 {vdd:.6g}"]
+    lines += _bias(vdd, ["ib_core", "ib_buf1", "ib_buf2"] + (["ib_pre", "ib_c2c"] if loads else []))
 
     lines += ["", "* Band code and control"]
     for bit in range(3, -1, -1):
@@ -108,46 +142,29 @@ def _deck(header, netlist, vdd, band, vctrl, stop, temp=None, loads=True):
                   f"Rband{bit} band{bit}_source band{bit} 1k"]
     lines += [f"Vctrl  vctrl 0 {vctrl:.6g}",
               "",
-              "* Oscillator, buffers and their loads",
+              "* Oscillator and buffers",
               "Xcoil  tp tn 0 coil",
               "Xcore  tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
               "Xbuf1  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
               "Xbuf2  tp tn out_p out_n ib_buf2 vdd_buf 0 vco_buf"]
     if loads:
-        lines += _loads(netlist)
+        lines += _loads(netlist, ("pre_p", "pre_n"), ("out_p", "out_n"))
 
     half = vdd / 2
     lines += ["",
-              f".ic v(tp)={half + KICK_V / 2:.6g} v(tn)={half - KICK_V / 2:.6g}",
-              ".option method=trap",
-              "",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save v(tp) v(tn) v(pre_p) v(pre_n) i(vcore) i(vbuf)",
-              f"tran 1p {stop:.6g} {SETTLE_S:.6g} {MAXSTEP_S:.6g}",
-              "wrdata wave.txt v(tp) v(tn) v(pre_p) v(pre_n) i(vcore) i(vbuf)",
-              "quit",
-              ".endc",
-              ".end"]
+              "* Start-up kick",
+              f".ic v(tp)={half + kick / 2:.6g} v(tn)={half - kick / 2:.6g}"]
+    lines += _transient(stop, start, ["v(tp)", "v(tn)", "v(pre_p)", "v(pre_n)", "i(vcore)", "i(vbuf)"])
     return "\n".join(lines) + "\n"
 
 
-# =============================================================================
-# Single run
-# =============================================================================
-
-def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
-    """Frequency, swing and supply power of one band at one control voltage."""
-    if band not in BAND_CODES:
-        raise OscillatorError(f"band code {band} outside 0..15")
-    folder = Path(workdir) / tag
+def _simulate(folder, deck, temp):
+    """Run one deck in its own folder and return its waveforms."""
     folder.mkdir(parents=True, exist_ok=True)
-    stop = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
-    deck = folder / "deck.sp"
-    deck.write_text(_deck(header, netlist, vdd, band, vctrl, stop, temp, loads))
-
+    (folder / "deck.sp").write_text(deck)
+    wave = folder / "wave.txt"
+    if wave.exists():
+        wave.unlink()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -161,9 +178,23 @@ def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, 
         simulated = [float(value) for value in TEMPERATURE.findall(log)]
         if not simulated or any(abs(value - temp) > 1e-6 for value in simulated):
             raise OscillatorError(f"{folder}: ran at {simulated} degC, not the {temp} degC asked for")
+    return measure.read_wrdata(wave)
+
+
+# =============================================================================
+# Single runs
+# =============================================================================
+
+def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
+    """Frequency, swing and supply power of one band at one control voltage."""
+    if band not in BAND_CODES:
+        raise OscillatorError(f"band code {band} outside 0..15")
+    folder = Path(workdir) / tag
+    stop = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
+    wave = _simulate(folder, _oscillator_deck(header, netlist, vdd, band, vctrl, stop,
+                                              SETTLE_S, KICK_V, temp, loads), temp)
 
     # Frequency over a fixed number of cycles
-    wave = measure.read_wrdata(folder / "wave.txt")
     time = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
     rising = measure.edges(time, tank, 0.0, "rise")
@@ -171,27 +202,70 @@ def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, 
         raise OscillatorError(
             f"{folder}: {rising.size} rising edges after {SETTLE_S:g} s, "
             f"need {CYCLES + 1} (stopped or below {F_FLOOR_HZ:g} Hz)")
-    window = (time >= rising[0]) & (time <= rising[CYCLES])
+    t0, t1 = rising[0], rising[CYCLES]
+    window = (time >= t0) & (time <= t1)
     frequency = measure.frequency(time[window], tank[window], 0.0, skip=0)
 
     swing = float(np.ptp(tank[window]))
     if swing < MIN_SWING_V:
         raise OscillatorError(f"{folder}: tank swing {swing:.3f} V is below {MIN_SWING_V} V")
     buffer = wave["v(pre_p)"] - wave["v(pre_n)"]
-    t0, t1 = rising[0], rising[CYCLES]
-    core_power = measure.average_power(time, wave["i(vcore)"], vdd, t0, t1)
-    buffer_power = measure.average_power(time, wave["i(vbuf)"], vdd, t0, t1)
     return {"frequency_hz": float(frequency),
             "tank_swing_v": swing,
             "buffer_swing_v": float(np.ptp(buffer[window])),
             "tank_common_v": float(np.mean(wave["v(tp)"][window] + wave["v(tn)"][window]) / 2),
-            "core_power_w": core_power,
-            "buffer_power_w": buffer_power}
+            "core_power_w": measure.average_power(time, wave["i(vcore)"], vdd, t0, t1),
+            "buffer_power_w": measure.average_power(time, wave["i(vbuf)"], vdd, t0, t1)}
 
 
 def vco_frequency(header, netlist, workdir, vdd, band, vctrl, tag, loads=True):
     """Oscillation frequency in Hz of one band at one control voltage."""
     return oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads)["frequency_hz"]
+
+
+def startup_time(header, netlist, workdir, vdd, band, vctrl, tag, temp=None):
+    """Time from a 1 mV kick to 90% of the settled tank swing."""
+    folder = Path(workdir) / tag
+    wave = _simulate(folder, _oscillator_deck(header, netlist, vdd, band, vctrl, STARTUP_STOP_S,
+                                              0.0, STARTUP_KICK_V, temp, True), temp)
+    time = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+
+    # Envelope from the peak of each half cycle
+    crossings = measure.edges(time, tank, 0.0, "both")
+    if crossings.size < 10:
+        raise OscillatorError(f"{folder}: the tank did not start within {STARTUP_STOP_S:g} s")
+    index = np.searchsorted(time, crossings)
+    peaks = np.array([np.max(np.abs(tank[a:b])) for a, b in zip(index[:-1], index[1:])])
+    settled = np.mean(peaks[-8:])
+    if settled < MIN_SWING_V / 2:
+        raise OscillatorError(f"{folder}: tank amplitude {settled:.3f} V at the end of the run")
+    reached = np.flatnonzero(peaks >= 0.9 * settled)
+    return float(crossings[reached[0] + 1])
+
+
+def buffer_swing(header, netlist, workdir, vdd, frequency, common, amplitude, tag, temp=None):
+    """Differential output swing of one vco_buf driven at a given frequency."""
+    period = 1.0 / frequency
+    width = max(period / 2 - EDGE_S, 1e-12)
+    folder = Path(workdir) / tag
+    lines = _preamble(f"buffer run at {frequency / 1e9:.3f} GHz", header, netlist, vdd, temp)
+    low, high = common - amplitude, common + amplitude
+    lines += ["",
+              "* Supplies and tank-like drive",
+              f"Vbuf   vdd_buf  0 {vdd:.6g}",
+              f"Vload  vdd_load 0 {vdd:.6g}",
+              f"Vinp   drive_p  0 PULSE({low:.6g} {high:.6g} 0 {EDGE_S:g} {EDGE_S:g} {width:.6g} {period:.6g})",
+              f"Vinn   drive_n  0 PULSE({high:.6g} {low:.6g} 0 {EDGE_S:g} {EDGE_S:g} {width:.6g} {period:.6g})",
+              "Rinp   drive_p  inp 50",
+              "Rinn   drive_n  inn 50"]
+    lines += _bias(vdd, ["ib_buf1", "ib_pre"])
+    lines += ["", "* Buffer", "Xbuf1  inp inn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf"]
+    lines += _loads(netlist, ("pre_p", "pre_n"))
+    stop = BUFFER_CYCLES * period
+    lines += _transient(stop, stop - 8 * period, ["v(pre_p)", "v(pre_n)"])
+    wave = _simulate(folder, "\n".join(lines) + "\n", temp)
+    return float(np.ptp(wave["v(pre_p)"] - wave["v(pre_n)"]))
 
 
 # =============================================================================
