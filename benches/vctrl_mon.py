@@ -14,6 +14,7 @@ import ngspice_run as spice
 PERIOD_S     = 8e-9        # 125 MHz reference
 EDGE_S       = 100e-12
 CYCLES       = 6           # per vctrl point, from its operating point
+KICK_CYCLES  = 30          # about five filter time constants, for the kickback
 MAXSTEP_S    = 20e-12
 LADDER_OHM   = 6800        # each quarter of the stand-in ladder, 5.1 kohm at a tap
 
@@ -31,9 +32,9 @@ FAR_POINTS = [
 # Deck
 # =============================================================================
 
-def deck(corner, points):
+def deck(corner, points, cycles, prefix):
     vdd = corner.vdd
-    stop = CYCLES * PERIOD_S
+    stop = cycles * PERIOD_S
     inverter_n = "sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88"
     inverter_p = "sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     lines = [
@@ -69,7 +70,7 @@ def deck(corner, points):
     for index, value in enumerate(points):
         lines += [f"alter vvctrl dc = {value:.6f}",
                   f"tran 1p {stop:.4e} 0 {MAXSTEP_S:.1e}",
-                  f"wrdata point{index}.txt v(ref) v(in_window) i(vvctrl) i(vdd)",
+                  f"wrdata {prefix}{index}.txt v(ref) v(in_window) i(vvctrl) i(vdd)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return lines
@@ -78,13 +79,14 @@ def deck(corner, points):
 # Judgement
 # =============================================================================
 
-def last_cycle(waves, vdd):
-    """in_window after the last decision, and the charge moved in each half of the last cycle."""
+def last_cycle(waves, vdd, cycles):
+    """in_window after the last decision, the charge moved in each half of the
+    last cycle, and the cell's mean supply current over it."""
     t = waves["time"]
     current = waves["i(vvctrl)"]
-    rise = (CYCLES - 1) * PERIOD_S
+    rise = (cycles - 1) * PERIOD_S
     fall = rise + PERIOD_S / 2
-    end = CYCLES * PERIOD_S
+    end = cycles * PERIOD_S
 
     decision = np.interp(end - 0.2e-9, t, waves["v(in_window)"]) > vdd / 2
     inside = (t >= rise) & (t <= end)
@@ -116,18 +118,21 @@ def bench(corner):
         points += [tap + mv * 1e-3 for mv in OFFSETS_MV]
     points += [point(vdd) for point, _ in FAR_POINTS]
 
-    spice.run(corner, "monitor", deck(corner, points))
+    spice.run(corner, "monitor", deck(corner, points, CYCLES, "point"))
+    decisions = [last_cycle(spice.read(corner, f"point{index}.txt"), vdd, CYCLES)[0]
+                 for index in range(len(points))]
 
-    decisions = []
+    # Kickback in the periodic steady state, at both taps and mid-window
+    kick_points = [taps["lo"], vdd / 2, taps["hi"]]
+    spice.run(corner, "kickback", deck(corner, kick_points, KICK_CYCLES, "kick"))
     kick_half = []
     kick_net = []
     supplies = []
-    for index, value in enumerate(points):
-        decision, charges, supply = last_cycle(spice.read(corner, f"point{index}.txt"), vdd)
-        decisions.append(decision)
-        supplies.append(supply)
+    for index in range(len(kick_points)):
+        _, charges, supply = last_cycle(spice.read(corner, f"kick{index}.txt"), vdd, KICK_CYCLES)
         kick_half += [abs(q) for q in charges]
         kick_net.append(abs(sum(charges)))
+        supplies.append(supply)
 
     count = len(OFFSETS_MV)
     offset_lo, changes_lo = trip_offset(OFFSETS_MV, decisions[:count], True)
