@@ -81,13 +81,17 @@ XM45     vx      dnb     sn      vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad
 * ----------------------------------------------------------------------------
 * Replica at one quarter
 * ----------------------------------------------------------------------------
-* XR21 ties the replica node to vx and sets its gain near 10, so the servo
-* loop has one dominant pole at bn.
+* XR21 to XR24 tie the replica node to vx and hold its gain near 25, so the
+* servo loop has one dominant pole at bn. The servo compares the replica
+* with vctrl, not vx: against vx it also balances with vx collapsed to vss.
 XM50     rsp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1   $ 160/2 lvt: quarter of XM40
 XM51     vrep    vss     rsp     vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ 16/0.15: quarter of XM42, held on
 XM52     vrep    vdd     rsn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1      $ 4/0.15: quarter of XM44, held on
 XM53     rsn     bn      vss     vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1      $ 16/1: quarter of XM41
-XR21     vrep    vx      vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, replica node gain near 10
+XR21     vrep    vrep1   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, four set the replica node gain
+XR22     vrep1   vrep2   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
+XR23     vrep2   vrep3   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
+XR24     vrep3   vx      vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
 
 * ----------------------------------------------------------------------------
 * Off-branch buffer
@@ -109,7 +113,7 @@ XC2      vx      vss             sky130_fd_pr__cap_mim_m3_1       w=22 l=22     
 * ----------------------------------------------------------------------------
 XM70     stn     ib      vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: 5 uA nfet tail, slow servo
 XM71     sn1     vrep    stn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
-XM72     sn2     vx      stn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
+XM72     sn2     vctrl   stn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
 XM73     sn1     sn1     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: diode, folds the pair current
 XM74     sn2     sn2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: diode, folds the pair current
 XM75     bn      sn1     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: sources into the output
@@ -118,13 +122,13 @@ XM77     sm1     sm1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.2
 XM78     bn      sm1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: sinks from the output
 XM80     stp     bp      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: 5 uA pfet tail, slow servo
 XM81     sp1     vrep    stp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
-XM82     sp2     vx      stp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
+XM82     sp2     vctrl   stp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
 XM83     sp1     sp1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: diode, folds the pair current
 XM84     sp2     sp2     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: diode, folds the pair current
 XM85     bn      sp1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: sinks from the output
 XM86     sm2     sp2     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: turns the pair current up
 XM87     sm2     sm2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: diode of the output source
 XM88     bn      sm2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: sources into the output
-XC3      bn      vss             sky130_fd_pr__cap_mim_m3_1       w=31 l=31                                                  $ 2 pF: dominant pole of the servo loop
+XC3      bn      vss             sky130_fd_pr__cap_mim_m3_1       w=44.6 l=44.6                                              $ 4 pF: dominant pole of the servo loop
 
 .ends cp

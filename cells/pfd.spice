@@ -30,50 +30,53 @@ XM17     yu      refi    nu      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=
 XM18     nu      xu      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: series pair with the clock device
 
 * ----------------------------------------------------------------------------
-* UP complementary outputs
+* UP outputs, make before break
 * ----------------------------------------------------------------------------
-XM19     u1      yu      vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: first stage of the inverting path
-XM20     u1      yu      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: balanced edges
-XM21     upb     u1      vss     vss  sky130_fd_pr__nfet_01v8     w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1      $ 3/0.15: drives the pump switch gate
-XM22     upb     u1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: balanced edges into the switch gate
-XM23     u2      vdd     yu      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate, delay of one inverter
-XM24     u2      vss     yu      vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: pass gate, full swing
-XM25     up      u2      vss     vss  sky130_fd_pr__nfet_01v8     w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1      $ 3/0.15: drives the pump switch gate
-XM26     up      u2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: balanced edges into the switch gate
+* Skewed drivers: each switch pair turns on fast and off slowly, so one
+* switch of a pair always conducts and the steered current never stops.
+* The slow edges of up and dnb set the current window, and are matched.
+XM19     up_inverted yu      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ 2/0.15: pre-driver, inverting path
+XM20     up_inverted yu      vdd     vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  $ 4/0.15: pre-driver, inverting path
+XM21     up_passed vdd     yu      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    $ 2/0.15: pass gate, delay of the pre-driver
+XM22     up_passed vss     yu      vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    $ 4/0.15: pass gate, delay of the pre-driver
+XM23     upb     up_inverted vss     vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 12/0.15: fast fall turns the on-branch pfet on
+XM24     upb     up_inverted vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 6/0.15: slow rise turns it off late
+XM25     up      up_passed vss     vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 12/0.15: fast fall turns the off-branch pfet on
+XM26     up      up_passed vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1  $ 6/0.15: slow rise sets the window start
 
 * ----------------------------------------------------------------------------
 * DN flip-flop (D tied high)
 * ----------------------------------------------------------------------------
-XM30     xd1e    enb     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
-XM31     xd1     rst     xd1e    vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
-XM32     xd      fbi     xd1     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
-XM33     xd      rst     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
-XM34     xd      enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: as in the UP flop
-XM35     yd      fbi     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
-XM36     yd      xd      vdd     vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1      $ 4/0.15: as in the UP flop
-XM37     yd      fbi     nd      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
-XM38     nd      xd      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM50     xd1e    enb     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM51     xd1     rst     xd1e    vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM52     xd      fbi     xd1     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM53     xd      rst     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM54     xd      enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: as in the UP flop
+XM55     yd      fbi     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM56     yd      xd      vdd     vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1      $ 4/0.15: as in the UP flop
+XM57     yd      fbi     nd      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
+XM58     nd      xd      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP flop
 
 * ----------------------------------------------------------------------------
-* DN complementary outputs
+* DN outputs, make before break
 * ----------------------------------------------------------------------------
-XM39     d1      yd      vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: as in the UP outputs
-XM40     d1      yd      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP outputs
-XM41     dnb     d1      vss     vss  sky130_fd_pr__nfet_01v8     w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1      $ 3/0.15: as in the UP outputs
-XM42     dnb     d1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: as in the UP outputs
-XM43     d2      vdd     yd      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: as in the UP outputs
-XM44     d2      vss     yd      vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: as in the UP outputs
-XM45     dn      d2      vss     vss  sky130_fd_pr__nfet_01v8     w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1      $ 3/0.15: as in the UP outputs
-XM46     dn      d2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: as in the UP outputs
+XM59     dn_inverted yd      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  $ 2/0.15: as in UP, pre-driver, inverting path
+XM60     dn_inverted yd      vdd     vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  $ 4/0.15: as in UP, pre-driver, inverting path
+XM61     dn_passed vdd     yd      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    $ 2/0.15: as in UP, pass gate, delay of the pre-driver
+XM62     dn_passed vss     yd      vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    $ 4/0.15: as in UP, pass gate, delay of the pre-driver
+XM63     dnb     dn_inverted vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 0.5/0.15: slow fall sets the window start, matches up
+XM64     dnb     dn_inverted vdd     vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1 $ 17/0.15: fast rise, pre-driver load equal to UP
+XM65     dn      dn_passed vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1    $ 1/0.15: slow fall turns the on-branch nfet off late
+XM66     dn      dn_passed vdd     vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1 $ 17/0.15: fast rise, pre-driver load equal to UP
 
 * ----------------------------------------------------------------------------
 * Reset and enable
 * ----------------------------------------------------------------------------
-XM50     rst     yu      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: NOR of the active-low flop nodes
-XM51     rst     yd      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: NOR of the active-low flop nodes
-XM52     nor1    yu      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: series pull-up, sets the reset delay
-XM53     rst     yd      nor1    vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: series pull-up, sets the reset delay
-XM54     enb     en      vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: static enable inverter
-XM55     enb     en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: static enable inverter
+XM90     rst     yu      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: NOR of the active-low flop nodes
+XM91     rst     yd      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: NOR of the active-low flop nodes
+XM92     nor1    yu      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: series pull-up, sets the reset delay
+XM93     rst     yd      nor1    vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1    $ 6/0.15: series pull-up, sets the reset delay
+XM94     enb     en      vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: static enable inverter
+XM95     enb     en      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: static enable inverter
 
 .ends pfd
