@@ -12,7 +12,7 @@ import ngspice_run as spice
 # =============================================================================
 
 PERIOD_S    = 8e-9        # 125 MHz reference
-EDGE_S      = 100e-12     # every source edge, 10 to 90 %
+EDGE_S      = 100e-12     # every source edge, 0 to 100 %
 SOURCE_OHM  = 1000        # up and dn drive
 READ_S      = 3e-9        # after the falling edge, hit is read here
 MAXSTEP_S   = 10e-12
@@ -51,10 +51,15 @@ START_SWEEP = [(start, start + 1000) for start in SWEEP_PS]
 # Deck
 # =============================================================================
 
+def falling_edge(index):
+    """50 % point of the falling reference edge in the cycle of case index."""
+    return (index + 1.5) * PERIOD_S + EDGE_S / 2
+
+
 def pulse_train(cases, vdd):
     points = [(0.0, 0.0)]
     for index, (start, end) in enumerate(cases):
-        fall = (index + 1.5) * PERIOD_S
+        fall = falling_edge(index)
         for edge_ps, low, high in ((start, 0.0, vdd), (end, vdd, 0.0)):
             centre = fall + edge_ps * 1e-12
             points += [(centre - EDGE_S / 2, low), (centre + EDGE_S / 2, high)]
@@ -103,7 +108,7 @@ def deck(corner, up_cases, dn_cases):
 # =============================================================================
 
 def hits(t, v, count, vdd):
-    times = [(index + 1.5) * PERIOD_S + READ_S for index in range(count)]
+    times = [falling_edge(index) + READ_S for index in range(count)]
     return [bool(np.interp(when, t, v) > vdd / 2) for when in times]
 
 
