@@ -10,10 +10,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from denim import measure  # noqa: E402,F401
+from denim import measure  # noqa: E402
 
+# Convergence aids that recover print "Warning: ... failed", so warnings are
+# left out of the last pattern; an op that does not recover ends in an abort.
 NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small|\bfailed\s*$",
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+    r"|^(?!\s*warning:).*\bfailed\b",
     re.IGNORECASE | re.MULTILINE)
 
 # A run with no time limit of its own is stopped here and counted as failed
