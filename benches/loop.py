@@ -41,8 +41,8 @@ CURVE_POINTS    = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
 # Run timing
 # =============================================================================
 
-T_COUNT         = 10e-9          # counters released, oscillator settled
-T_RELEASE       = 32e-9          # earliest release of the preset and the PFD
+T_COUNT         = 4e-9           # counters released, oscillator settled
+T_RELEASE       = 31e-9          # earliest release of the preset and the PFD
 SETTLE          = 1.0e-6         # after release
 INITIAL_ERROR   = 500e-12        # fb behind ref at the first compared edge
 LAST_CYCLES     = 20             # lock error and power window
@@ -395,12 +395,16 @@ def reference_edges(wave, vdd):
 
 
 def prefix_edges(folder, wave, vdd):
-    """fb edges and their mean period after the counter release."""
+    """fb edges after the counter release, and the last fb period.
+
+    The first period after the release holds the counters' start latency, so
+    only a later one is taken as the period.
+    """
     edges = feedback_edges(wave, vdd)
     edges = edges[edges > T_COUNT]
-    if edges.size < 2:
-        raise LoopError(f"{folder}: {edges.size} fb edges after the counter release, need 2")
-    return edges, float(np.mean(np.diff(edges)))
+    if edges.size < 3:
+        raise LoopError(f"{folder}: {edges.size} fb edges after the counter release, need 3")
+    return edges, float(edges[-1] - edges[-2])
 
 
 def timing_after(edges, period, error, length):
@@ -496,6 +500,23 @@ def in_lock_prefix(header, netlist, folder, vdd, point):
     return edges, period, latency
 
 
+def pump_step(time, vctrl, start, end):
+    """vctrl step across one pump pulse, less the filter's own relaxation.
+
+    C3 still relaxes into C2 through R2 after the previous pulse, so the
+    trend of the nanosecond before the pulse is extrapolated and taken off.
+    Both sides are averaged over whole oscillator periods to drop the
+    varactor's ripple.
+    """
+    before = (time > start - 1.3e-9) & (time < start - 0.3e-9)
+    after = (time > end + 0.8e-9) & (time < end + 1.3e-9)
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
+        raise LoopError(f"too few samples around the pump pulse at {start:g} s")
+    slope, offset = np.polyfit(time[before] - start, vctrl[before], 1)
+    trend = offset + slope * (time[after] - start)
+    return float(np.mean(vctrl[after] - trend))
+
+
 def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
     timing = timing_after(edges, period, applied, (IN_LOCK_CYCLES + 0.5) * T_REFERENCE)
     run = folder / f"inlock_{'lag' if applied > 0 else 'lead'}"
@@ -505,9 +526,9 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
     wave = read_wave(run)
     time = wave["time"]
 
-    # Count: oscillator cycles between fb edges
+    # Count: oscillator cycles between fb edges, after the start latency
     fb = feedback_edges(wave, vdd)
-    fb = fb[fb > T_COUNT]
+    fb = fb[fb > T_COUNT][1:]
     tank = measure.edges(time, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
     counts = [int(np.count_nonzero((tank > a) & (tank <= b))) for a, b in zip(fb[:-1], fb[1:])]
     if len(counts) < IN_LOCK_CYCLES:
@@ -515,15 +536,13 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
 
     # Sign: charge on vctrl against the phase error of each compared edge
     ref, error = phase_errors(wave, vdd, timing)
-    vctrl = wave["v(vctrl)"]
     judged = sign_errors = 0
     for edge, value in zip(ref, error):
         if abs(value) < SIGN_THRESHOLD:
             continue
-        before = np.mean(vctrl[(time > edge - 1.5e-9) & (time < edge - 0.5e-9)])
-        after = np.mean(vctrl[(time > edge + 3.0e-9) & (time < edge + 4.0e-9)])
         judged += 1
-        sign_errors += int(np.sign(after - before) != np.sign(value))
+        step = pump_step(time, wave["v(vctrl)"], min(edge, edge + value), max(edge, edge + value))
+        sign_errors += int(np.sign(step) != np.sign(value))
     if judged == 0:
         raise LoopError(f"{run}: no compared edge with |phase error| over "
                         f"{SIGN_THRESHOLD * 1e12:.0f} ps, so no sign can be judged")
