@@ -21,7 +21,7 @@ TARGET_HZ     = 4.000e9
 RESERVE_V     = 0.2                  # lock voltage kept inside the window
 SUPPLIES      = (1.71, 1.89)
 TEMPERATURES  = (-40.0, 125.0)
-FRACTIONS     = (0.10, 0.25, 0.375, 0.50, 0.625, 0.75, 0.90)
+FRACTIONS     = (0.05, 0.25, 0.375, 0.50, 0.625, 0.75, 0.95)
 FIRST_BAND    = 8
 
 
@@ -72,13 +72,18 @@ class Corner:
         return lock
 
     def window_distance(self, band):
-        """Distance of the lock voltage to the nearer window edge, in V."""
+        """Distance of the lock voltage to the nearer window edge, in V.
+
+        A band that misses the target between 0.05 VDD and 0.95 VDD is given
+        the lock voltage of the curve's end, so its distance is an upper bound.
+        """
         low, high = self.vdd / 4, 3 * self.vdd / 4
         lock = self.lock_voltage(band)
-        if lock is None:
+        reached = lock is not None
+        if not reached:
             vctrl, frequency = self.curve(band)
             lock = vctrl[0] if TARGET_HZ < frequency[0] else vctrl[-1]
-        return min(lock - low, high - lock), lock
+        return min(lock - low, high - lock), lock, reached
 
 
 # =============================================================================
@@ -103,7 +108,7 @@ def search_band(corner):
         band = neighbour
 
     # Reserve rule: a lock voltage near the top needs a higher band
-    distance, lock = corner.window_distance(band)
+    distance, lock, _ = corner.window_distance(band)
     if distance < RESERVE_V:
         adjacent = band + 1 if lock > corner.vdd / 2 else band - 1
         if adjacent in vcolib.BAND_CODES:
@@ -124,22 +129,29 @@ def main():
                for vdd, temp in itertools.product(SUPPLIES, TEMPERATURES)}
 
     figures = {}
-    worst = None
+    reserves = {}
+    unreached = 0
     for calibration, corner in corners.items():
         band = search_band(corner)
         name = combination_name(*calibration)
         figures[f"band_cal_{name}"] = band
         for running, other in corners.items():
-            distance, lock = other.window_distance(band)
+            distance, lock, reached = other.window_distance(band)
+            unreached += not reached
             if running == calibration:
                 figures[f"lock_cal_{name}_v"] = lock
                 continue
             figures[f"reserve_cal_{name}_run_{combination_name(*running)}_mv"] = 1e3 * distance
-            if worst is None or distance < worst[0]:
-                worst = (distance, calibration, running)
+            reserves[(calibration, running)] = distance
 
-    distance, calibration, running = worst
+    # Worst case, then supply and temperature apart
+    (calibration, running), distance = min(reserves.items(), key=lambda item: item[1])
+    supply = min(d for (c, r), d in reserves.items() if c[1] == r[1])
+    temperature = min(d for (c, r), d in reserves.items() if c[0] == r[0])
     figures = {"reserve_mv": 1e3 * distance,
+               "reserve_supply_only_mv": 1e3 * supply,
+               "reserve_temperature_only_mv": 1e3 * temperature,
+               "target_missed_runs": unreached,
                "worst_cal_vdd_v": calibration[0], "worst_cal_temp_c": calibration[1],
                "worst_run_vdd_v": running[0], "worst_run_temp_c": running[1], **figures}
     for name, value in figures.items():

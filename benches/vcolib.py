@@ -17,24 +17,22 @@ from denim import measure  # noqa: E402
 # Run settings
 # =============================================================================
 
-SETTLE_S      = 5e-9      # start-up from the kick, then measure
-CYCLES        = 16        # measured periods
-F_FLOOR_HZ    = 3.0e9     # lowest frequency the window must hold
-MAXSTEP_S     = 4e-12     # under period/50 up to 5 GHz
-KICK_V        = 0.1       # differential initial condition
-MIN_SWING_V   = 0.3       # differential peak-to-peak that counts as running
-BIAS_A        = 20e-6     # reference current of every ib pin
-STARTUP_KICK_V = 1e-3     # stands in for noise and mismatch
+SETTLE_S       = 5e-9      # start-up from the kick, then measure
+CYCLES         = 16        # measured periods
+F_FLOOR_HZ     = 3.0e9     # lowest frequency the window must hold
+MAXSTEP_S      = 4e-12     # under period/50 up to 5 GHz
+KICK_V         = 0.1       # differential initial condition
+MIN_SWING_V    = 0.3       # differential peak-to-peak that counts as running
+BIAS_A         = 20e-6     # reference current of every ib pin
+STARTUP_KICK_V = 1e-3      # stands in for noise and mismatch
 STARTUP_STOP_S = 30e-9
-EDGE_S        = 100e-12   # bench pulse edges
-BUFFER_CYCLES = 24
-BAND_CODES    = range(16)
-WINDOW        = (0.25, 0.5, 0.75)
+EDGE_S         = 100e-12   # bench pulse edges
+BUFFER_CYCLES  = 24
+BAND_CODES     = range(16)
+WINDOW         = (0.25, 0.5, 0.75)
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
                            re.IGNORECASE | re.MULTILINE)
-
-
 TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
 
@@ -287,7 +285,7 @@ def tuning_curve(header, netlist, workdir, vdd, band, vctrl_list, temp=None):
     """Frequency of one band at each control voltage, in the order given."""
     curve = []
     for vctrl in vctrl_list:
-        tag = f"curve_band{band:02d}_{round(vctrl * 1e4):05d}"
+        tag = f"curve_band{band:02d}_vdd{round(vdd * 1e3):04d}_{round(vctrl * 1e4):05d}"
         if temp is not None:
             tag += f"_t{round(temp):+d}"
         curve.append(oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag,

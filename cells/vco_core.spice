@@ -25,8 +25,8 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 * capacitance falls and the frequency rises as vctrl rises. The channel
 * forms only while the gate is a body-biased threshold above vctrl, so
 * the lvt device and the lifted common mode keep the upper window tuning.
-XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.9% tuning on the lowest band
-XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.9% tuning on the lowest band
+XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
+XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 XCfix tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.46 pF across the tank centres the bank between corners
 
 * ----------------------------------------------------------------------------
