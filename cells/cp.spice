@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * Analog pfets are the lvt flavour, because the standard pfet_01v8 threshold
 * rises past 1 V at long channels and leaves no headroom at 1.71 V.
-XM1      ib      ib      vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: diode for the 20 uA bias input
-XM2      bp      ib      vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: 20 uA into the pfet bias diode
-XM3      bp      bp      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1 lvt: pfet bias diode at 20 uA
+XM1    ib           ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: diode for the 20 uA bias input
+XM2    bp           ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA into the pfet bias diode
+XM3    bp           bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: pfet bias diode at 20 uA
 
 * ----------------------------------------------------------------------------
 * Unit current reference
@@ -36,47 +36,47 @@ XR17     vdd     lad16   vss     sky130_fd_pr__res_high_po        w=1 l=31.42   
 * lad12 sits at 12/17 of vdd, so the loop holds 5/17 of vdd across XR20:
 * 50 uA at 1.8 V, proportional to vdd/R2.
 XR20     vdd     sref    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, sets 50 uA at 1.8 V
-XM10     rtail   ib      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: 10 uA tail of the reference amplifier
-XM11     ra      lad12   rtail   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, input at 12/17 of vdd
-XM12     rgate   sref    rtail   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, input at 12/17 of vdd
-XM13     ra      ra      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: mirror load
-XM14     rgate   ra      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: mirror load
+XM10   rtail        ib           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: 10 uA tail of the reference amplifier
+XM11   ra           lad12        rtail        vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, input at 12/17 of vdd
+XM12   rgate        sref         rtail        vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, input at 12/17 of vdd
+XM13   ra           ra           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load
+XM14   rgate        ra           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load
 XC1      rgate   vdd             sky130_fd_pr__cap_mim_m3_1       w=15 l=15                                                  $ 0.5 pF: dominant pole of the reference loop
-XM15     nref    rgate   sref    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1    $ 40/0.5 lvt: low gate drive keeps the amplifier in range
-XM16     nref    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1      $ 16/1: 50 uA reference diode, 16 units of 1/1
+XM15   nref         rgate        sref         vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1         $ 40/0.5 lvt: low gate drive keeps the amplifier in range
+XM16   nref         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: 50 uA reference diode, 16 units of 1/1
 
 * ----------------------------------------------------------------------------
 * Current DAC, 3.125 uA a unit
 * ----------------------------------------------------------------------------
 * The DAC current flows in XM32, a quarter of the UP source, so the pump
 * delivers code x 12.5 uA. The servo sets DN to match UP.
-XM20     dac0    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: bit 0, 1 units of the reference
-XM21     vbp     icp0    dac0    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: bit 0 switch, drop below 20 mV
-XM22     dac1    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: bit 1, 2 units of the reference
-XM23     vbp     icp1    dac1    vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: bit 1 switch, drop below 20 mV
-XM24     dac2    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: bit 2, 4 units of the reference
-XM25     vbp     icp2    dac2    vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1      $ 2/0.15: bit 2 switch, drop below 20 mV
-XM26     dac3    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1: bit 3, 8 units of the reference
-XM27     vbp     icp3    dac3    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1      $ 4/0.15: bit 3 switch, drop below 20 mV
-XM28     dac4    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1      $ 16/1: bit 4, 16 units of the reference
-XM29     vbp     icp4    dac4    vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1    $ 8/0.15: bit 4 switch, drop below 20 mV
-XM30     dac5    nref    vss     vss  sky130_fd_pr__nfet_01v8     w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1      $ 32/1: bit 5, 32 units of the reference
-XM31     vbp     icp5    dac5    vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ 16/0.15: bit 5 switch, drop below 20 mV
-XM32     vbp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1   $ 160/2 lvt: UP bias diode, one quarter of the source
+XM20   dac0         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: bit 0, 1 units of the reference
+XM21   vbp          icp0         dac0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: bit 0 switch, drop below 20 mV
+XM22   dac1         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: bit 1, 2 units of the reference
+XM23   vbp          icp1         dac1         vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: bit 1 switch, drop below 20 mV
+XM24   dac2         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: bit 2, 4 units of the reference
+XM25   vbp          icp2         dac2         vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: bit 2 switch, drop below 20 mV
+XM26   dac3         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: bit 3, 8 units of the reference
+XM27   vbp          icp3         dac3         vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: bit 3 switch, drop below 20 mV
+XM28   dac4         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: bit 4, 16 units of the reference
+XM29   vbp          icp4         dac4         vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: bit 4 switch, drop below 20 mV
+XM30   dac5         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1           $ 32/1: bit 5, 32 units of the reference
+XM31   vbp          icp5         dac5         vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: bit 5 switch, drop below 20 mV
+XM32   vbp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1        $ 160/2 lvt: UP bias diode, one quarter of the source
 
 * ----------------------------------------------------------------------------
 * Output current sources
 * ----------------------------------------------------------------------------
-XM40     sp      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 nf=1 $ 640/2 lvt: 400 uA UP source, flat to VDD - 0.4 V
-XM41     sn      bn      vss     vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1  $ 64/1: 400 uA DN sink, long for flicker
+XM40   sp           vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 nf=1    $ 640/2 lvt: 400 uA UP source, flat to VDD - 0.4 V
+XM41   sn           bn           vss          vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1       $ 64/1: 400 uA DN sink, long for flicker
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XM42     vctrl   upb     sp      vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1 $ 64/0.15: UP to the filter, 40 mV drop
-XM43     vx      up      sp      vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1 $ 64/0.15: UP to the off branch, matches XM42
-XM44     vctrl   dn      sn      vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ 16/0.15: DN from the filter, 30 mV drop
-XM45     vx      dnb     sn      vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ 16/0.15: DN from the off branch, matches XM44
+XM42   vctrl        upb          sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1    $ 64/0.15: UP to the filter, 40 mV drop
+XM43   vx           up           sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1    $ 64/0.15: UP to the off branch, matches XM42
+XM44   vctrl        dn           sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: DN from the filter, 30 mV drop
+XM45   vx           dnb          sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: DN from the off branch, matches XM44
 
 * ----------------------------------------------------------------------------
 * Replica at one quarter
@@ -84,10 +84,10 @@ XM45     vx      dnb     sn      vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad
 * XR21 to XR24 tie the replica node to vx and hold its gain near 25, so the
 * servo loop has one dominant pole at bn. The servo compares the replica
 * with vctrl, not vx: against vx it also balances with vx collapsed to vss.
-XM50     rsp     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1   $ 160/2 lvt: quarter of XM40
-XM51     vrep    vss     rsp     vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1   $ 16/0.15: quarter of XM42, held on
-XM52     vrep    vdd     rsn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1      $ 4/0.15: quarter of XM44, held on
-XM53     rsn     bn      vss     vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1      $ 16/1: quarter of XM41
+XM50   rsp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1        $ 160/2 lvt: quarter of XM40
+XM51   vrep         vss          rsp          vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: quarter of XM42, held on
+XM52   vrep         vdd          rsn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: quarter of XM44, held on
+XM53   rsn          bn           vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: quarter of XM41
 XR21     vrep    vrep1   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, four set the replica node gain
 XR22     vrep1   vrep2   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
 XR23     vrep2   vrep3   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
@@ -96,39 +96,39 @@ XR24     vrep3   vx      vss     sky130_fd_pr__res_high_po        w=1 l=31.42   
 * ----------------------------------------------------------------------------
 * Off-branch buffer
 * ----------------------------------------------------------------------------
-XM60     atn     ib      vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: 20 uA nfet tail
-XM61     ana     vctrl   atn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
-XM62     vx      vx      atn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
-XM63     ana     ana     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: mirror load of the nfet pair
-XM64     vx      ana     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: mirror load of the nfet pair
-XM65     atp     bp      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1 lvt: 20 uA pfet tail
-XM66     apa     vctrl   atp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
-XM67     vx      vx      atp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
-XM68     apa     apa     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: mirror load of the pfet pair
-XM69     vx      apa     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: mirror load of the pfet pair
+XM60   atn          ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA nfet tail
+XM61   ana          vctrl        atn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM62   vx           vx           atn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM63   ana          ana          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load of the nfet pair
+XM64   vx           ana          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load of the nfet pair
+XM65   atp          bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: 20 uA pfet tail
+XM66   apa          vctrl        atp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM67   vx           vx           atp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM68   apa          apa          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
+XM69   vx           apa          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
 XC2      vx      vss             sky130_fd_pr__cap_mim_m3_1       w=22 l=22                                                  $ 1 pF: holds vx through unbalanced pulses
 
 * ----------------------------------------------------------------------------
 * Replica servo
 * ----------------------------------------------------------------------------
-XM70     stn     ib      vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: 5 uA nfet tail, slow servo
-XM71     sn1     vrep    stn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
-XM72     sn2     vctrl   stn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1       $ 4/0.5: nfet pair, upper half of the range
-XM73     sn1     sn1     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: diode, folds the pair current
-XM74     sn2     sn2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: diode, folds the pair current
-XM75     bn      sn1     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: sources into the output
-XM76     sm1     sn2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: turns the pair current down
-XM77     sm1     sm1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: diode of the output sink
-XM78     bn      sm1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: sinks from the output
-XM80     stp     bp      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: 5 uA pfet tail, slow servo
-XM81     sp1     vrep    stp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
-XM82     sp2     vctrl   stp     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5 lvt: pfet pair, lower half of the range
-XM83     sp1     sp1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: diode, folds the pair current
-XM84     sp2     sp2     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: diode, folds the pair current
-XM85     bn      sp1     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: sinks from the output
-XM86     sm2     sp2     vss     vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1         $ 1/1: turns the pair current up
-XM87     sm2     sm2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: diode of the output source
-XM88     bn      sm2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1 lvt: sources into the output
+XM70   stn          ib           vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: 5 uA nfet tail, slow servo
+XM71   sn1          vrep         stn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM72   sn2          vctrl        stn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM73   sn1          sn1          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
+XM74   sn2          sn2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
+XM75   bn           sn1          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: sources into the output
+XM76   sm1          sn2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: turns the pair current down
+XM77   sm1          sm1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode of the output sink
+XM78   bn           sm1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: sinks from the output
+XM80   stp          bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: 5 uA pfet tail, slow servo
+XM81   sp1          vrep         stp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM82   sp2          vctrl        stp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM83   sp1          sp1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode, folds the pair current
+XM84   sp2          sp2          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode, folds the pair current
+XM85   bn           sp1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: sinks from the output
+XM86   sm2          sp2          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: turns the pair current up
+XM87   sm2          sm2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode of the output source
+XM88   bn           sm2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: sources into the output
 XC3      bn      vss             sky130_fd_pr__cap_mim_m3_1       w=44.6 l=44.6                                              $ 4 pF: dominant pole of the servo loop
 
 .ends cp

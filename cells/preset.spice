@@ -73,127 +73,127 @@ XR60     vdd     tap59   vss     sky130_fd_pr__res_high_po   w=1 l=3.444        
 * ----------------------------------------------------------------------------
 * Control inverters
 * ----------------------------------------------------------------------------
-XM1      enb     preset_en vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 0.5/0.15: static enable inverter
-XM2      enb     preset_en vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1    $ 1/0.15: static enable inverter
-XM3      pb0     preset0 vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: static code inverter
-XM4      pb0     preset0 vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: static code inverter
-XM5      pb1     preset1 vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: static code inverter
-XM6      pb1     preset1 vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: static code inverter
-XM7      pb2     preset2 vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: static code inverter
-XM8      pb2     preset2 vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: static code inverter
-XM9      pb3     preset3 vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: static code inverter
-XM10     pb3     preset3 vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: static code inverter
+XM1    enb          preset_en    vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: static enable inverter
+XM2    enb          preset_en    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static enable inverter
+XM3    pb0          preset0      vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: static code inverter
+XM4    pb0          preset0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static code inverter
+XM5    pb1          preset1      vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: static code inverter
+XM6    pb1          preset1      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static code inverter
+XM7    pb2          preset2      vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: static code inverter
+XM8    pb2          preset2      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static code inverter
+XM9    pb3          preset3      vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: static code inverter
+XM10   pb3          preset3      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static code inverter
 
 * ----------------------------------------------------------------------------
 * Tap selector, binary tree of pass gates
 * ----------------------------------------------------------------------------
-XM20     m0_0    pb0     tap_lo  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate, drives a gate only
-XM21     m0_0    preset0 tap_lo  vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate, full range
-XM22     m0_0    preset0 tap17   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM23     m0_0    pb0     tap17   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM24     m0_1    pb0     tap19   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM25     m0_1    preset0 tap19   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM26     m0_1    preset0 tap21   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM27     m0_1    pb0     tap21   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM28     m0_2    pb0     tap23   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM29     m0_2    preset0 tap23   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM30     m0_2    preset0 tap25   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM31     m0_2    pb0     tap25   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM32     m0_3    pb0     tap27   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM33     m0_3    preset0 tap27   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM34     m0_3    preset0 tap29   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM35     m0_3    pb0     tap29   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM36     m0_4    pb0     tap31   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM37     m0_4    preset0 tap31   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM38     m0_4    preset0 tap33   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM39     m0_4    pb0     tap33   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM40     m0_5    pb0     tap35   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM41     m0_5    preset0 tap35   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM42     m0_5    preset0 tap37   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM43     m0_5    pb0     tap37   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM44     m0_6    pb0     tap39   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM45     m0_6    preset0 tap39   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM46     m0_6    preset0 tap41   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM47     m0_6    pb0     tap41   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM48     m0_7    pb0     tap43   vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM49     m0_7    preset0 tap43   vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM50     m0_7    preset0 tap_hi  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM51     m0_7    pb0     tap_hi  vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM52     m1_0    pb1     m0_0    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM53     m1_0    preset1 m0_0    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM54     m1_0    preset1 m0_1    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM55     m1_0    pb1     m0_1    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM56     m1_1    pb1     m0_2    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM57     m1_1    preset1 m0_2    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM58     m1_1    preset1 m0_3    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM59     m1_1    pb1     m0_3    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM60     m1_2    pb1     m0_4    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM61     m1_2    preset1 m0_4    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM62     m1_2    preset1 m0_5    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM63     m1_2    pb1     m0_5    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM64     m1_3    pb1     m0_6    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM65     m1_3    preset1 m0_6    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM66     m1_3    preset1 m0_7    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM67     m1_3    pb1     m0_7    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM68     m2_0    pb2     m1_0    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM69     m2_0    preset2 m1_0    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM70     m2_0    preset2 m1_1    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM71     m2_0    pb2     m1_1    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM72     m2_1    pb2     m1_2    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM73     m2_1    preset2 m1_2    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM74     m2_1    preset2 m1_3    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM75     m2_1    pb2     m1_3    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM76     sel     pb3     m2_0    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM77     sel     preset3 m2_0    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
-XM78     sel     preset3 m2_1    vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: pass gate
-XM79     sel     pb3     m2_1    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1      $ 1/0.15: pass gate
+XM20   m0_0         pb0          tap_lo       vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate, drives a gate only
+XM21   m0_0         preset0      tap_lo       vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate, full range
+XM22   m0_0         preset0      tap17        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM23   m0_0         pb0          tap17        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM24   m0_1         pb0          tap19        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM25   m0_1         preset0      tap19        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM26   m0_1         preset0      tap21        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM27   m0_1         pb0          tap21        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM28   m0_2         pb0          tap23        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM29   m0_2         preset0      tap23        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM30   m0_2         preset0      tap25        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM31   m0_2         pb0          tap25        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM32   m0_3         pb0          tap27        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM33   m0_3         preset0      tap27        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM34   m0_3         preset0      tap29        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM35   m0_3         pb0          tap29        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM36   m0_4         pb0          tap31        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM37   m0_4         preset0      tap31        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM38   m0_4         preset0      tap33        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM39   m0_4         pb0          tap33        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM40   m0_5         pb0          tap35        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM41   m0_5         preset0      tap35        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM42   m0_5         preset0      tap37        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM43   m0_5         pb0          tap37        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM44   m0_6         pb0          tap39        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM45   m0_6         preset0      tap39        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM46   m0_6         preset0      tap41        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM47   m0_6         pb0          tap41        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM48   m0_7         pb0          tap43        vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM49   m0_7         preset0      tap43        vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM50   m0_7         preset0      tap_hi       vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM51   m0_7         pb0          tap_hi       vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM52   m1_0         pb1          m0_0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM53   m1_0         preset1      m0_0         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM54   m1_0         preset1      m0_1         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM55   m1_0         pb1          m0_1         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM56   m1_1         pb1          m0_2         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM57   m1_1         preset1      m0_2         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM58   m1_1         preset1      m0_3         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM59   m1_1         pb1          m0_3         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM60   m1_2         pb1          m0_4         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM61   m1_2         preset1      m0_4         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM62   m1_2         preset1      m0_5         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM63   m1_2         pb1          m0_5         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM64   m1_3         pb1          m0_6         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM65   m1_3         preset1      m0_6         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM66   m1_3         preset1      m0_7         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM67   m1_3         pb1          m0_7         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM68   m2_0         pb2          m1_0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM69   m2_0         preset2      m1_0         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM70   m2_0         preset2      m1_1         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM71   m2_0         pb2          m1_1         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM72   m2_1         pb2          m1_2         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM73   m2_1         preset2      m1_2         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM74   m2_1         preset2      m1_3         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM75   m2_1         pb2          m1_3         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM76   sel          pb3          m2_0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM77   sel          preset3      m2_0         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM78   sel          preset3      m2_1         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM79   sel          pb3          m2_1         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
 
 * ----------------------------------------------------------------------------
 * Buffer bias, off while preset_en is low
 * ----------------------------------------------------------------------------
 * Analog pfets are the lvt flavour, because the standard pfet_01v8 threshold
 * rises past 1 V at long channels.
-XM100    ib      ib      vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: diode for the 20 uA bias input
-XM101    bpe     ib      vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: 20 uA into the pfet bias diode
-XM102    bp      preset_en bpe     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    $ 2/0.15: cuts the pfet bias branch
-XM103    bp      bp      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1 lvt: pfet bias diode at 20 uA
+XM100  ib           ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: diode for the 20 uA bias input
+XM101  bpe          ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA into the pfet bias diode
+XM102  bp           preset_en    bpe          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: cuts the pfet bias branch
+XM103  bp           bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: pfet bias diode at 20 uA
 
 * ----------------------------------------------------------------------------
 * Buffer, nfet input half
 * ----------------------------------------------------------------------------
-XM110    tne     ib      vss     vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1: 20 uA nfet tail
-XM111    tn      preset_en tne     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    $ 2/0.15: tail enable
-XM112    pd1     sel     tn      vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5: nfet pair, upper half of the range
-XM113    pd2     vctrl   tn      vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.5: nfet pair, upper half of the range
-XM114    pd1     pd1     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: diode, one quarter of XM116
-XM115    pd2     pd2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: diode, one quarter of XM117
-XM116    vctrl   pd1     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1      $ 16/1 lvt: sources four times the pair current
-XM117    nd      pd2     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: turns the pair current down
-XM118    nd      nd      vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: diode, one quarter of XM119
-XM119    vctrl   nd      vss     vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1: sinks four times the pair current
+XM110  tne          ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA nfet tail
+XM111  tn           preset_en    tne          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: tail enable
+XM112  pd1          sel          tn           vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5: nfet pair, upper half of the range
+XM113  pd2          vctrl        tn           vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5: nfet pair, upper half of the range
+XM114  pd1          pd1          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: diode, one quarter of XM116
+XM115  pd2          pd2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: diode, one quarter of XM117
+XM116  vctrl        pd1          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1 lvt: sources four times the pair current
+XM117  nd           pd2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: turns the pair current down
+XM118  nd           nd           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: diode, one quarter of XM119
+XM119  vctrl        nd           vss          vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: sinks four times the pair current
 
 * ----------------------------------------------------------------------------
 * Buffer, pfet input half
 * ----------------------------------------------------------------------------
-XM120    tpe     bp      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1 lvt: 20 uA pfet tail
-XM121    tp      enb     tpe     vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1      $ 4/0.15: tail enable
-XM122    nd1     sel     tp      vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1    $ 16/0.5 lvt: pfet pair, lower half of the range
-XM123    nd2     vctrl   tp      vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1    $ 16/0.5 lvt: pfet pair, lower half of the range
-XM124    nd1     nd1     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: diode, one quarter of XM126
-XM125    nd2     nd2     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: diode, one quarter of XM127
-XM126    vctrl   nd1     vss     vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1       $ 8/1: sinks four times the pair current
-XM127    pd3     nd2     vss     vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1         $ 2/1: turns the pair current up
-XM128    pd3     pd3     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1         $ 4/1 lvt: diode, one quarter of XM129
-XM129    vctrl   pd3     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1      $ 16/1 lvt: sources four times the pair current
+XM120  tpe          bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: 20 uA pfet tail
+XM121  tp           enb          tpe          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: tail enable
+XM122  nd1          sel          tp           vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1         $ 16/0.5 lvt: pfet pair, lower half of the range
+XM123  nd2          vctrl        tp           vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1         $ 16/0.5 lvt: pfet pair, lower half of the range
+XM124  nd1          nd1          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: diode, one quarter of XM126
+XM125  nd2          nd2          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: diode, one quarter of XM127
+XM126  vctrl        nd1          vss          vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: sinks four times the pair current
+XM127  pd3          nd2          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: turns the pair current up
+XM128  pd3          pd3          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: diode, one quarter of XM129
+XM129  vctrl        pd3          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1 lvt: sources four times the pair current
 
 * ----------------------------------------------------------------------------
 * Output off while preset_en is low
 * ----------------------------------------------------------------------------
-XM130    pd1     preset_en vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1    $ 1/0.15: parks XM116 off
-XM131    pd3     preset_en vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1    $ 1/0.15: parks XM129 off
-XM132    pd2     preset_en vdd     vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1    $ 1/0.15: parks XM117 off
-XM133    nd      enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: parks XM119 off
-XM134    nd1     enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: parks XM126 off
-XM135    nd2     enb     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1  $ 0.5/0.15: parks XM127 off
+XM130  pd1          preset_en    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: parks XM116 off
+XM131  pd3          preset_en    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: parks XM129 off
+XM132  pd2          preset_en    vdd          vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: parks XM117 off
+XM133  nd           enb          vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: parks XM119 off
+XM134  nd1          enb          vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: parks XM126 off
+XM135  nd2          enb          vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: parks XM127 off
 
 .ends preset

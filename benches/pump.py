@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+# =============================================================================
+# pump.py : PFD and pump bench, static phase error and spur
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from denim import measure  # noqa: E402
+import vcolib  # noqa: E402
+
+# =============================================================================
+# Settings
+# =============================================================================
+
+F_REF         = 125e6
+PERIOD        = 1 / F_REF
+EDGE          = 100e-12     # every source edge
+FIRST_EDGE    = 1e-9        # first reference rise
+PUMP_CODE     = 32          # 400 uA at 1.8 V
+BIAS          = 20e-6       # every ib pin
+BAND          = 8           # middle band for the oscillator gain
+KVCO_STEP     = 0.05        # vctrl step either side of the point
+POINTS        = (("lo", 0.25), ("hi", 0.75))
+
+# Phase scan: fb lags ref by each offset for one segment of cycles
+OFFSETS       = (-60e-12, -20e-12, 20e-12, 60e-12)
+LEAD          = 1           # cycles at zero offset before the first segment
+SEGMENT       = 6           # cycles a segment
+SETTLE        = 2           # cycles of a segment left out of its slope
+
+# Lock run at the zero-charge offset
+LOCK_SETTLE   = 3           # cycles before the ripple window
+LOCK_WINDOW   = 6           # cycles of the ripple window
+MAXSTEP       = 100e-12
+C2            = 22.4e-12    # filter design values, to weight its two nodes
+C3            = 1.18e-12
+
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+
+def has_cell(netlist, name):
+    text = Path(netlist).read_text()
+    return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def fb_source(vdd, offsets, cycles):
+    """PWL of the fb clock, each cycle delayed by its own offset."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = FIRST_EDGE + cycle * PERIOD + offsets[cycle]
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    body = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return f"Vfb fb_source 0 pwl({body})"
+
+
+def deck(header, netlist, vdd, vctrl, tank, offsets, stop, probes):
+    code = [(PUMP_CODE >> bit) & 1 for bit in range(5, -1, -1)]
+    preset_code = 0 if vctrl < vdd / 2 else 15
+    lines = [f"* pump run: vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
+             f".include {header}",
+             f".include {netlist}",
+             "",
+             "* Supply and bias",
+             f"Vsupply vdd 0 {vdd:.6g}",
+             f"Ibias_cp     vdd ib_cp     {BIAS:g}",
+             f"Ibias_preset vdd ib_preset {BIAS:g}",
+             f"Ibias_core   vdd ib_core   {BIAS:g}",
+             "",
+             "* Clocks through 50 ohm",
+             f"Vref ref_source 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} "
+             f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+             "Rref ref_source ref 50",
+             fb_source(vdd, offsets, len(offsets)),
+             "Rfb fb_source fb 50",
+             "",
+             "* Codes and controls through 1 kohm"]
+    controls = [("en", vdd)]
+    controls += [(f"icp{5 - i}", vdd * bit) for i, bit in enumerate(code)]
+    controls += [(f"preset{bit}", vdd * ((preset_code >> bit) & 1)) for bit in range(3, -1, -1)]
+    controls += [("preset_en", 0.0)]
+    controls += [(f"band{bit}", vdd * ((BAND >> bit) & 1)) for bit in range(3, -1, -1)]
+    for name, level in controls:
+        lines += [f"V{name} {name}_source 0 {level:.6g}", f"R{name} {name}_source {name} 1k"]
+
+    lines += ["",
+              "* Detector, pump and filter",
+              "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
+              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
+              "Xlpf vctrl 0 lpf",
+              "Cw_up  up  0 5f $ est. wire",
+              "Cw_upb upb 0 5f $ est. wire",
+              "Cw_dn  dn  0 5f $ est. wire",
+              "Cw_dnb dnb 0 5f $ est. wire",
+              "Cw_vctrl vctrl 0 20f $ est. wire",
+              "",
+              "* Loads on vctrl: preset buffer (off), window monitor, oscillator",
+              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
+              "vdd 0 preset"]
+    if has_cell(netlist, "vctrl_mon"):
+        lines += ["Xmon vctrl tap_lo tap_hi ref in_window vdd 0 vctrl_mon"]
+
+    # A running 4 GHz tank would need 5 ps steps over 300 ns. The tank nodes are
+    # held at the common mode of the running oscillator instead, so the varactors
+    # load vctrl with their capacitance at the middle of the swing.
+    lines += ["Xcore tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+              f"Vtank_p tp 0 {tank:.6g}",
+              f"Vtank_n tn 0 {tank:.6g}"]
+
+    lines += ["",
+              f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
+              ".option method=trap reltol=1e-4",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(probes),
+              f"tran 2p {stop:.6e} 0 {MAXSTEP:g}",
+              "wrdata wave.txt " + " ".join(probes),
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "ngspice.log").read_text()
+    if result.returncode != 0 or NGSPICE_ERROR.search(output):
+        raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
+    return measure.read_wrdata(folder / "wave.txt")
+
+
+# =============================================================================
+# Measurements
+# =============================================================================
+
+def reference_edges(t, wave, vdd):
+    return measure.edges(t, wave["v(ref)"], vdd / 2, "rise")
+
+
+def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag):
+    """Net charge slope of the filter against the fb offset, and the pump on-time."""
+    offsets = [0.0] * LEAD + [offset for offset in OFFSETS for _ in range(SEGMENT)]
+    cycles = len(offsets)
+    stop = FIRST_EDGE + cycles * PERIOD
+    probes = ["v(ref)", "v(vctrl)", "v(xlpf.zero)", "v(upb)"]
+    wave = simulate(Path(workdir) / f"{tag}_scan", deck(header, netlist, vdd, vctrl, tank,
+                                                        offsets, stop, probes))
+    t = wave["time"]
+
+    # Filter charge just before each reference edge, as a voltage on C2 + C3.
+    # The design values weight the two nodes, so the charge moving through R2
+    # after each pulse drops out and a segment settles in one or two cycles.
+    instants = FIRST_EDGE + np.arange(1, cycles + 1) * PERIOD - 0.1 * PERIOD
+    samples = (C2 * np.interp(instants, t, wave["v(xlpf.zero)"])
+               + C3 * np.interp(instants, t, wave["v(vctrl)"])) / (C2 + C3)
+    slopes = []
+    for segment in range(len(OFFSETS)):
+        first = LEAD + segment * SEGMENT + SETTLE
+        last = LEAD + (segment + 1) * SEGMENT
+        index = np.arange(first, last)
+        slopes.append(np.polyfit(index, samples[index], 1)[0])
+
+    # On-time: width of the on-branch UP gate pulse in the lead cycle
+    on_time = pulse_width(t, -wave["v(upb)"], -vdd / 2, FIRST_EDGE, FIRST_EDGE + LEAD * PERIOD)
+    return np.array(slopes), on_time
+
+
+def current_mismatch(slopes):
+    """UP against DN current from the slope gained per unit of offset on each side.
+
+    With fb late the UP pulse grows by the offset, with fb early the DN pulse does,
+    so the outer pairs of the scan give the two currents on the same scale.
+    """
+    step = OFFSETS[1] - OFFSETS[0]
+    up = (slopes[-1] - slopes[-2]) / step
+    dn = (slopes[1] - slopes[0]) / step
+    if up <= 0 or dn <= 0:
+        raise BenchError(f"charge slope does not rise with the offset (UP {up:g}, DN {dn:g})")
+    return (up - dn) / ((up + dn) / 2)
+
+
+def pulse_width(t, v, level, t0, t1):
+    rise = measure.edges(t, v, level, "rise")
+    fall = measure.edges(t, v, level, "fall")
+    rise = rise[(rise > t0) & (rise < t1)]
+    widths = []
+    for edge in rise:
+        after = fall[fall > edge]
+        if after.size:
+            widths.append(after[0] - edge)
+    if not widths:
+        raise BenchError("no UP pulse in the lead cycle")
+    return float(np.mean(widths))
+
+
+def lock_ripple(header, netlist, workdir, vdd, vctrl, tank, offset, tag):
+    """Amplitude of the 125 MHz part of vctrl with fb at the zero-charge offset."""
+    cycles = LOCK_SETTLE + LOCK_WINDOW
+    stop = FIRST_EDGE + cycles * PERIOD
+    probes = ["v(ref)", "v(vctrl)"]
+    wave = simulate(Path(workdir) / f"{tag}_lock", deck(header, netlist, vdd, vctrl, tank,
+                                                        [offset] * cycles, stop, probes))
+    t = wave["time"]
+    start = stop - LOCK_WINDOW * PERIOD
+    inside = t >= start
+    t_window, v_window = t[inside], wave["v(vctrl)"][inside]
+
+    # Remove the residual drift so only the ripple reaches the DFT
+    trend = np.polyfit(t_window - start, v_window, 1)
+    v_window = v_window - np.polyval(trend, t_window - start)
+    return measure.ripple_amplitude(t_window, v_window, F_REF)
+
+
+def oscillator_gain(header, netlist, workdir, vdd, vctrl, tag):
+    """Kvco in Hz/V of the middle band around vctrl, and the tank common mode."""
+    low = vcolib.oscillator_run(header, netlist, workdir, vdd, BAND, vctrl - KVCO_STEP,
+                                f"{tag}_kvco_low")
+    high = vcolib.oscillator_run(header, netlist, workdir, vdd, BAND, vctrl + KVCO_STEP,
+                                 f"{tag}_kvco_high")
+    kvco = (high["frequency_hz"] - low["frequency_hz"]) / (2 * KVCO_STEP)
+    tank = (high["tank_common_v"] + low["tank_common_v"]) / 2
+    return kvco, tank
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {}
+    phase_errors = {}
+    spurs = {}
+
+    for tag, fraction in POINTS:
+        vctrl = fraction * vdd
+        kvco, tank = oscillator_gain(header, netlist, workdir, vdd, vctrl, tag)
+        slopes, on_time = phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag)
+        offset = measure.zero_crossing(np.array(OFFSETS), slopes)
+        mismatch = current_mismatch(slopes)
+        ripple = lock_ripple(header, netlist, workdir, vdd, vctrl, tank, offset, tag)
+        spur = measure.spur_dbc(ripple, kvco, F_REF)
+
+        phase_errors[tag] = offset
+        spurs[tag] = spur
+        figures[f"spe_{tag}_ps"] = offset * 1e12
+        figures[f"spur_{tag}_dbc"] = spur
+        figures[f"ripple_{tag}_uv"] = ripple * 1e6
+        figures[f"kvco_{tag}_mhz_per_v"] = kvco / 1e6
+        figures[f"on_time_{tag}_ps"] = on_time * 1e12
+        figures[f"mismatch_{tag}_pct"] = mismatch * 100
+
+    figures["static_phase_error_ps"] = abs(measure.worst(phase_errors)[1]) * 1e12
+    figures["spur_dbc"] = measure.worst(spurs, key=lambda value: value)[1]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, vcolib.OscillatorError, KeyError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
