@@ -5,32 +5,34 @@
 * ----------------------------------------------------------------------------
 * Gates
 * ----------------------------------------------------------------------------
+* Every nfet here is lvt. With the standard device the counters stop near
+* 2.3 GHz at ss and 125 C, short of the 2.42 GHz the prescaler gives.
 .subckt counters_inverter a y vdd vss wp=1 wn=0.5
 XMp  y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ wp/0.15: twice the nfet for equal edges
-XMn  y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
+XMn  y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
 .ends counters_inverter
 
 .subckt counters_nand2 a b y vdd vss
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, as a 2/1 inverter
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
-XMna y a m   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: two in series, twice the inverter nfet
-XMnb m b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
+XMna y a m   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: two in series, twice the inverter nfet
+XMnb m b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
 .ends counters_nand2
 
 .subckt counters_nand2_strong a b y vdd vss
-XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: drives the clock tree input
-XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: as its pair
-XMna y a m   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: two in series, matched to the pull-up
-XMnb m b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: as its stack partner
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: drives the 36 um clock driver in 40 ps
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
+XMna y a m   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: two in series, matched to the pull-up
+XMnb m b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its stack partner
 .ends counters_nand2_strong
 
 .subckt counters_nand3 a b c y vdd vss
 XMpa y a  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, as a 2/1 inverter
 XMpb y b  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
 XMpc y c  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
-XMna y a  m1  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: three in series, three times the inverter nfet
-XMnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
-XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
+XMna y a  m1  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: three in series, three times the inverter nfet
+XMnb m1 b m2  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
+XMnc m2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
 .ends counters_nand3
 
 .subckt counters_nand4 a b c d y vdd vss
@@ -38,79 +40,101 @@ XMpa y a  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XMpb y b  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
 XMpc y c  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
 XMpd y d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
-XMna y a  m1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: four in series, four times a unit nfet
-XMnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
-XMnc m2 c m3  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
-XMnd m3 d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMna y a  m1  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: four in series, four times a unit nfet
+XMnb m1 b m2  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMnc m2 c m3  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMnd m3 d vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
 .ends counters_nand4
 
 .subckt counters_nor2 a b y vdd vss
 XMpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: two in series, twice the unit pfet
 XMpb y b m   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: one pull-down on, as the unit inverter
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
+XMna y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: one pull-down on, as the unit inverter
+XMnb y b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
 .ends counters_nor2
 
 .subckt counters_nor3 a b c y vdd vss
 XMpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: three in series, three times the unit pfet
 XMpb m2 b m1  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
 XMpc y  c m2  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: one pull-down on, as the unit inverter
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
-XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
+XMna y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: one pull-down on, as the unit inverter
+XMnb y b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
+XMnc y c vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
 .ends counters_nor3
 
 * ----------------------------------------------------------------------------
-* TSPC flip-flop with a static output
+* TSPC flip-flops with a static output
 * ----------------------------------------------------------------------------
-* Rising edge, q = d. The keeper on the last stage holds the state while
-* the clock is stopped low, which is how the counters are frozen, so
-* every node is then static and the residue survives a long hold.
+* Rising edge. The keeper on the last stage holds the state while the clock
+* is stopped low, which is how the counters are frozen, so every node is
+* then static and the residue survives a long hold.
 .subckt counters_flop d clk q qb vdd vss
-XMp1 x    d   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: charges a within a quarter period
-XMp2 a    clk x   vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: in series with the data pfet
-XMn1 a    d   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: discharges a
-XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: precharge of b
-XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: evaluates b early in the high phase
-XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the evaluate device
-XMp4 qb   b   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: drives the complement fanout
-XMn4 qb   clk z   vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: stacked pull-down of the complement
-XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partner
-Xout  qb  q   vdd vss counters_inverter wp=3 wn=1.5
+XMp1 x    d   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: charges a within a quarter period
+XMp2 a    clk x   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: in series with the data pfet
+XMn1 a    d   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.7/0.15: discharges a
+XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: precharge of b
+XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: evaluates b early in the high phase
+XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as the evaluate device
+XMp4 qb   b   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: drives the output inverter
+XMn4 qb   clk z   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: stacked pull-down of the complement
+XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its stack partner
+Xout  qb  q   vdd vss counters_inverter wp=2 wn=1
 XMkp qb   q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
-XMkn qb   q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+XMkn qb   q   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
 .ends counters_flop
+
+* The counting flops take the last NAND of their next-state logic into the
+* first stage, so q = nand(la, lb, lc) one edge later. The state is the
+* fast stage-3 node and its complement comes from the output inverter.
+.subckt counters_count_flop la lb lc clk q qb vdd vss
+XMpa x    la  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, charges a within a quarter period
+XMpb x    lb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
+XMpc x    lc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
+XMp2 a    clk x   vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: clocked pull-up in series
+XMna a    la  m1  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: three in series, discharges a
+XMnb m1   lb  m2  vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its stack partners
+XMnc m2   lc  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its stack partners
+XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: precharge of b
+XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: evaluates b early in the high phase
+XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as the evaluate device
+XMp4 q    b   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: drives the state fanout
+XMn4 q    clk z   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: stacked pull-down of the state
+XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
+Xout  q   qb  vdd vss counters_inverter wp=3 wn=1.5
+XMkp q    qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+XMkn q    qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+.ends counters_count_flop
 
 * ----------------------------------------------------------------------------
 * Static latch, open while the clock is low
 * ----------------------------------------------------------------------------
 .subckt counters_latch d clk q vdd vss
 Xclkb clk  clkb vdd vss counters_inverter
-XMtn  d    clkb m   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: passes d while the clock is low
+XMtn  d    clkb m   vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: passes d while the clock is low
 XMtp  d    clk  m   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: as its pair
 Xmb   m    mb   vdd vss counters_inverter
 Xq    mb   q    vdd vss counters_inverter
 Xfb   mb   f    vdd vss counters_inverter wp=0.42 wn=0.42
-XMfn  f    clk  m   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: closes the loop while the clock is high
+XMfn  f    clk  m   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: closes the loop while the clock is high
 XMfp  f    clkb m   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: as its pair
 .ends counters_latch
 
 * ----------------------------------------------------------------------------
-* Counter bit, next = load ? start : count xor borrow
+* Counter bits, next = load ? start : count xor borrow
 * ----------------------------------------------------------------------------
 * hold is loadb for the program counter and loadb with the swallow count
 * above 0 for the swallow counter, which then rests at 0.
-.subckt counters_bit c cb borrow borrowb start load hold next vdd vss
+.subckt counters_bit borrow borrowb start load hold clk c cb vdd vss
 Xfrom   load   start        la vdd vss counters_nand2
 Xkeep   hold   borrowb c    lb vdd vss counters_nand3
 Xflip   hold   borrow  cb   lc vdd vss counters_nand3
-Xnext   la     lb      lc   next vdd vss counters_nand3
+Xflop   la lb lc clk c cb vdd vss counters_count_flop
 .ends counters_bit
 
-.subckt counters_bit_low cb start load hold next vdd vss
+.subckt counters_bit_low start load hold clk c cb vdd vss
 Xfrom   load   start   la vdd vss counters_nand2
 Xflip   hold   cb      lc vdd vss counters_nand2
-Xnext   la     lc      next vdd vss counters_nand2
+Xflop   la vdd lc clk c cb vdd vss counters_count_flop
 .ends counters_bit_low
 
 * ----------------------------------------------------------------------------
@@ -140,8 +164,7 @@ Xgated   gateb clk_gated vdd vss counters_inverter wp=24 wn=12
 Xtwo     c3b c2b c1 c0b not_two vdd vss counters_nand4
 Xwrapd   not_two rs2b wrap_d vdd vss counters_nor2
 Xwrap    wrap_d clk_gated wrap wrapb vdd vss counters_flop
-Xloadd   rs2 not_two load_d vdd vss counters_nand2
-Xloadf   load_d clk_gated load loadb vdd vss counters_flop
+Xloadf   rs2 not_two vdd clk_gated load loadb vdd vss counters_count_flop
 Xholds   load mcqb holds vdd vss counters_nor2
 
 * program counter borrows
@@ -151,14 +174,10 @@ Xpz3     c0 c1 c2 pz3 vdd vss counters_nor3
 Xpz3b    c0b c1b c2b pz3b vdd vss counters_nand3
 
 * program counter, counting down from p to 1
-Xpbit0   c0b p0 load loadb c0d vdd vss counters_bit_low
-Xpbit1   c1 c1b c0b c0  p1 load loadb c1d vdd vss counters_bit
-Xpbit2   c2 c2b pz2 pz2b p2 load loadb c2d vdd vss counters_bit
-Xpbit3   c3 c3b pz3 pz3b p3 load loadb c3d vdd vss counters_bit
-Xpflop0  c0d clk_gated c0 c0b vdd vss counters_flop
-Xpflop1  c1d clk_gated c1 c1b vdd vss counters_flop
-Xpflop2  c2d clk_gated c2 c2b vdd vss counters_flop
-Xpflop3  c3d clk_gated c3 c3b vdd vss counters_flop
+Xpbit0   p0 load loadb clk_gated c0 c0b vdd vss counters_bit_low
+Xpbit1   c0b c0 p1 load loadb clk_gated c1 c1b vdd vss counters_bit
+Xpbit2   pz2 pz2b p2 load loadb clk_gated c2 c2b vdd vss counters_bit
+Xpbit3   pz3 pz3b p3 load loadb clk_gated c3 c3b vdd vss counters_bit
 
 * swallow counter borrows
 Xsz2     w0 w1 sz2 vdd vss counters_nor2
@@ -167,14 +186,10 @@ Xsz3     w0 w1 w2 sz3 vdd vss counters_nor3
 Xsz3b    w0b w1b w2b sz3b vdd vss counters_nand3
 
 * swallow counter, counting down from s and resting at 0
-Xsbit0   w0b s0 load holds w0d vdd vss counters_bit_low
-Xsbit1   w1 w1b w0b w0  s1 load holds w1d vdd vss counters_bit
-Xsbit2   w2 w2b sz2 sz2b s2 load holds w2d vdd vss counters_bit
-Xsbit3   w3 w3b sz3 sz3b s3 load holds w3d vdd vss counters_bit
-Xsflop0  w0d clk_gated w0 w0b vdd vss counters_flop
-Xsflop1  w1d clk_gated w1 w1b vdd vss counters_flop
-Xsflop2  w2d clk_gated w2 w2b vdd vss counters_flop
-Xsflop3  w3d clk_gated w3 w3b vdd vss counters_flop
+Xsbit0   s0 load holds clk_gated w0 w0b vdd vss counters_bit_low
+Xsbit1   w0b w0 s1 load holds clk_gated w1 w1b vdd vss counters_bit
+Xsbit2   sz2 sz2b s2 load holds clk_gated w2 w2b vdd vss counters_bit
+Xsbit3   sz3 sz3b s3 load holds clk_gated w3 w3b vdd vss counters_bit
 
 * modulus control, high while the next swallow count is not 0
 Xsz01    s0 s1 s01z vdd vss counters_nor2
@@ -183,14 +198,13 @@ Xsnz     s01z s23z start_nz vdd vss counters_nand2
 Xge2     w3b w2b w1b ge2 vdd vss counters_nand3
 Xmcfrom  load start_nz mla vdd vss counters_nand2
 Xmccount loadb ge2 mlb vdd vss counters_nand2
-Xmcnext  mla mlb mcd vdd vss counters_nand2
-Xmcflop  mcd clk_gated mcq mcqb vdd vss counters_flop
+Xmcflop  mla mlb vdd clk mcq mcqb vdd vss counters_count_flop
 
 * feedback pulse, rising on the edge that reloads the program counter
 Xfbflop  wrap clk_gated fbq fbqb vdd vss counters_flop
 
 * outputs
-Xmc      mcqb mc vdd vss counters_inverter wp=2 wn=1
+Xmc      mcqb mc vdd vss counters_inverter wp=8 wn=4
 Xfb      fbqb fb vdd vss counters_inverter wp=4 wn=2
 Xres0    c0b residue0 vdd vss counters_inverter
 Xres1    c1b residue1 vdd vss counters_inverter

@@ -20,20 +20,26 @@ XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as it
 * ----------------------------------------------------------------------------
 * CML latch with the modulus gate, D = not(Q1 or (Q2 and mc))
 * ----------------------------------------------------------------------------
-* The Q2 device outweighs the Q1n device three to one, so Q2 wins the contest
-* with about half the swing and the hold phase restores the rest.
-.subckt prescaler_gate_latch ckp ckn q1p q1n q2p mc outp outn bias vdd vss
+* The modulus branch has its own tail, switched on by mc, and adds 1.5 times
+* the Q1 current to outp while Q2 is high. It therefore outvotes Q1 low by
+* half the swing, and the hold phase restores the rest.
+.subckt prescaler_gate_latch ckp ckn q1p q1n q2p q2n mc outp outn bias vdd vss
 XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
 XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
-XMq1p   outp  q1p  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 high forces D low
+XMq1p   outp  q1p  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 high sets D low
 XMq1n   outn  q1n  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 low sets D high
-XMq2    outp  q2p  swallow vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24/0.15: three times Q1n, wins the contest
-XMmc    swallow mc track vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24/0.15: full-swing switch, 40 mV drop
 XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: loop gain 2 at 0.4 mA
 XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
 XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
 XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
+* modulus branch
+XMswitch  low   mc   vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20/0.15: full-swing switch, 20 mV under the tail
+XMtailm   tailm bias low  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5  ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 0.6 mA, 1.5 times the Q1 branch
+XMtrackm  trackm ckp tailm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: as the track switch at 1.5 times the current
+XMholdm   vdd   ckn  tailm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: dumps the branch during hold
+XMq2p     outp  q2p  trackm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12/0.15: Q2 high pulls D low
+XMq2n     vdd   q2n  trackm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12/0.15: Q2 low dumps the branch
 .ends prescaler_gate_latch
 
 * ----------------------------------------------------------------------------
@@ -72,15 +78,14 @@ XRckp   vcm   ckp  vss  sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.5 kohm: couplin
 XRckn   vcm   ckn  vss  sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.5 kohm: as its pair
 
 * divide-by-2/3 core
-Xmaster1 ckp ckn q1p q1n q2p mc m1p m1n ib vdd vss prescaler_gate_latch
+Xmaster1 ckp ckn q1p q1n q2p q2n mc m1p m1n ib vdd vss prescaler_gate_latch
 Xslave1  ckn ckp m1p m1n q1p q1n ib vdd vss prescaler_latch
 Xmaster2 ckp ckn q1p q1n m2p m2n ib vdd vss prescaler_latch
 Xslave2  ckn ckp m2p m2n q2p q2n ib vdd vss prescaler_latch
-XMq2dummy vss q2n vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24/0.15: balances the modulus device on q2p
 
 * CMOS output
-Xconvp   q1p  a1p  vdd vss prescaler_input_inverter
-Xconvn   q1n  a1n  vdd vss prescaler_input_inverter
+Xconvp   m1p  a1p  vdd vss prescaler_input_inverter
+Xconvn   m1n  a1n  vdd vss prescaler_input_inverter
 Xstage2p a1p  b1p  vdd vss prescaler_inverter wp=4 wn=2
 Xstage2n a1n  b1n  vdd vss prescaler_inverter wp=4 wn=2
 Xtiepn   b1p  b1n  vdd vss prescaler_inverter wp=1 wn=0.5
