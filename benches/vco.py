@@ -15,11 +15,11 @@ import vcolib  # noqa: E402
 # Settings
 # =============================================================================
 
-MIDDLE_BAND   = 7
-KVCO_STEP_V   = 0.05      # either side of VDD/2 for the gain
-POWER_BAND    = 7
+MIDDLE_BAND      = 7
+KVCO_STEP_V      = 0.05      # either side of VDD/2 for the gain
+POWER_BAND       = 7
 DIVIDER_CHECK_HZ = 4.84e9    # 10% above the top band at the slow corner
-LOW, MID, HIGH = vcolib.WINDOW
+LOW, MID, HIGH   = vcolib.WINDOW
 
 
 def run_table(header, netlist, folder, vdd):
