@@ -22,7 +22,7 @@ gate line down. Once the core runs, the two lines sit within 0.2 V of each
 other, far below the sensing pfet's threshold, so the start-up carries leakage
 only. This works at any ramp rate, which a capacitor-coupled start-up does
 not. Without the start-up, the core stays off through both the 1 us and the
-1 ms ramp.
+1 ms ramp (typical corner, schematic, a run with XM7 removed).
 
 Note that a beta multiplier holds its transconductance, not its current. The
 current follows 1/(mobility x R^2), so it moves with temperature and with the
@@ -71,7 +71,7 @@ clocked current is about 20 uA.
 4. Results
 ==========
 
-All figures below are schematic, from `signoff sim` runs of the benches
+All figures below are schematic, from ``signoff sim`` runs of the benches
 powerup, lock_sampler and vctrl_mon. The crossings were run once outside the
 sign-off configuration, with the same benches on corners of their own.
 
