@@ -167,7 +167,7 @@ def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag):
     offsets = [0.0] * LEAD + [offset for offset in OFFSETS for _ in range(SEGMENT)]
     cycles = len(offsets)
     stop = FIRST_EDGE + cycles * PERIOD
-    probes = ["v(ref)", "v(vctrl)", "v(xlpf.zero)", "v(upb)"]
+    probes = ["v(ref)", "v(vctrl)", "v(xlpf.zero)", "v(up)"]
     wave = simulate(Path(workdir) / f"{tag}_scan", deck(header, netlist, vdd, vctrl, tank,
                                                         offsets, stop, probes))
     t = wave["time"]
@@ -185,23 +185,51 @@ def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag):
         index = np.arange(first, last)
         slopes.append(np.polyfit(index, samples[index], 1)[0])
 
-    # On-time: width of the on-branch UP gate pulse in the lead cycle
-    on_time = pulse_width(t, -wave["v(upb)"], -vdd / 2, FIRST_EDGE, FIRST_EDGE + LEAD * PERIOD)
+    # On-time: the UP current window, where the off-branch gate up is high
+    on_time = pulse_width(t, wave["v(up)"], vdd / 2, FIRST_EDGE, FIRST_EDGE + LEAD * PERIOD)
     return np.array(slopes), on_time
 
 
-def current_mismatch(slopes):
-    """UP against DN current from the slope gained per unit of offset on each side.
-
-    With fb late the UP pulse grows by the offset, with fb early the DN pulse does,
-    so the outer pairs of the scan give the two currents on the same scale.
-    """
-    step = OFFSETS[1] - OFFSETS[0]
-    up = (slopes[-1] - slopes[-2]) / step
-    dn = (slopes[1] - slopes[0]) / step
-    if up <= 0 or dn <= 0:
-        raise BenchError(f"charge slope does not rise with the offset (UP {up:g}, DN {dn:g})")
-    return (up - dn) / ((up + dn) / 2)
+def current_mismatch(header, netlist, workdir, vdd, vctrl, tag):
+    """UP against DN current with both switches held on and vctrl forced."""
+    code = [(PUMP_CODE >> bit) & 1 for bit in range(5, -1, -1)]
+    sink = "@m.xcp.xm41.msky130_fd_pr__nfet_01v8[id]"
+    lines = [f"* pump currents: vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
+             f".include {header}",
+             f".include {netlist}",
+             f"Vsupply vdd 0 {vdd:.6g}",
+             f"Ibias_cp vdd ib_cp {BIAS:g}",
+             f"Vforce vctrl 0 {vctrl:.6g}"]
+    gates = [("up", vdd), ("upb", 0.0), ("dn", vdd), ("dnb", 0.0)]
+    gates += [(f"icp{5 - i}", vdd * bit) for i, bit in enumerate(code)]
+    for name, level in gates:
+        lines += [f"V{name} {name}_source 0 {level:.6g}", f"R{name} {name}_source {name} 1k"]
+    lines += ["Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
+              ".control",
+              "set num_threads=1",
+              "op",
+              f"echo net_current = $&i(vforce)",
+              f"echo sink_current = $&{sink}",
+              "quit",
+              ".endc",
+              ".end"]
+    folder = Path(workdir) / f"{tag}_currents"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "ngspice.log").read_text()
+    if result.returncode != 0 or NGSPICE_ERROR.search(output):
+        raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
+    values = dict(re.findall(r"^(net_current|sink_current) = (\S+)", output, re.MULTILINE))
+    if len(values) != 2:
+        raise BenchError(f"pump currents missing from {folder / 'ngspice.log'}")
+    # Vforce takes the UP surplus out of vctrl, so its current is I_up - I_dn
+    sink = float(values["sink_current"])
+    if sink <= 0:
+        raise BenchError(f"DN current {sink} A is not positive")
+    return float(values["net_current"]) / sink
 
 
 def pulse_width(t, v, level, t0, t1):
@@ -265,7 +293,7 @@ def main():
         kvco, tank = oscillator_gain(header, netlist, workdir, vdd, vctrl, tag)
         slopes, on_time = phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag)
         offset = measure.zero_crossing(np.array(OFFSETS), slopes)
-        mismatch = current_mismatch(slopes)
+        mismatch = current_mismatch(header, netlist, workdir, vdd, vctrl, tag)
         ripple = lock_ripple(header, netlist, workdir, vdd, vctrl, tank, offset, tag)
         spur = measure.spur_dbc(ripple, kvco, F_REF)
 
@@ -280,6 +308,9 @@ def main():
 
     figures["static_phase_error_ps"] = abs(measure.worst(phase_errors)[1]) * 1e12
     figures["spur_dbc"] = measure.worst(spurs, key=lambda value: value)[1]
+    figures["on_time_ps"] = max(figures[f"on_time_{tag}_ps"] for tag, _ in POINTS)
+    figures["mismatch_pct"] = abs(measure.worst({tag: figures[f"mismatch_{tag}_pct"]
+                                                 for tag, _ in POINTS})[1])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

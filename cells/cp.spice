@@ -62,21 +62,21 @@ XM28   dac4         nref         vss          vss  sky130_fd_pr__nfet_01v8     w
 XM29   vbp          icp4         dac4         vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: bit 4 switch, drop below 20 mV
 XM30   dac5         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1           $ 32/1: bit 5, 32 units of the reference
 XM31   vbp          icp5         dac5         vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: bit 5 switch, drop below 20 mV
-XM32   vbp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1        $ 160/2 lvt: UP bias diode, one quarter of the source
+XM32   vbp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: UP bias diode, a quarter of XM40
 
 * ----------------------------------------------------------------------------
 * Output current sources
 * ----------------------------------------------------------------------------
-XM40   sp           vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 nf=1    $ 640/2 lvt: 400 uA UP source, flat to VDD - 0.4 V
-XM41   sn           bn           vss          vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1       $ 64/1: 400 uA DN sink, long for flicker
+XM40   sp           vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=92.8 as=98.6 pd=649.28 ps=689.86 nf=32       $ 640/2 lvt in 32 fingers: 400 uA UP source, flat to VDD - 0.4 V
+XM41   sn           bn           vss          vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nf=8            $ 64/1 in 8 fingers: 400 uA DN sink, long for flicker
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XM42   vctrl        upb          sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1    $ 64/0.15: UP to the filter, 40 mV drop
-XM43   vx           up           sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1    $ 64/0.15: UP to the off branch, matches XM42
-XM44   vctrl        dn           sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: DN from the filter, 30 mV drop
-XM45   vx           dnb          sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: DN from the off branch, matches XM44
+XM42   vctrl        upb          sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=9.28 as=13.92 pd=65.16 ps=97.74 nf=4       $ 64/0.15 in 4 fingers: UP to the filter, 40 mV drop
+XM43   vx           up           sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=9.28 as=13.92 pd=65.16 ps=97.74 nf=4       $ 64/0.15 in 4 fingers: UP to the off branch, matches XM42
+XM44   vctrl        dn           sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the filter, 30 mV drop
+XM45   vx           dnb          sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the off branch, matches XM44
 
 * ----------------------------------------------------------------------------
 * Replica at one quarter
@@ -84,10 +84,10 @@ XM45   vx           dnb          sn           vss  sky130_fd_pr__nfet_01v8     w
 * XR21 to XR24 tie the replica node to vx and hold its gain near 25, so the
 * servo loop has one dominant pole at bn. The servo compares the replica
 * with vctrl, not vx: against vx it also balances with vx collapsed to vss.
-XM50   rsp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 nf=1        $ 160/2 lvt: quarter of XM40
-XM51   vrep         vss          rsp          vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: quarter of XM42, held on
-XM52   vrep         vdd          rsn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: quarter of XM44, held on
-XM53   rsn          bn           vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: quarter of XM41
+XM50   rsp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
+XM51   vrep         vss          rsp          vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: one finger of XM42, held on
+XM52   vrep         vdd          rsn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: one finger of XM44, held on
+XM53   rsn          bn           vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
 XR21     vrep    vrep1   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, four set the replica node gain
 XR22     vrep1   vrep2   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
 XR23     vrep2   vrep3   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment

@@ -16,9 +16,12 @@ XC2D     zero     vss               sky130_fd_pr__cap_mim_m3_1    w=52.77 l=52.7
 * ----------------------------------------------------------------------------
 * Pole: C3
 * ----------------------------------------------------------------------------
-* C3 = 1.18 pF counts the loads already on vctrl, so the MIM part is smaller:
-* pump output 0.09 pF, preset buffer 0.05 pF, window comparators 0.02 pF and
-* varactor port 0.25 pF (estimates) leave 0.77 pF.
-XC3      vctrl    vss               sky130_fd_pr__cap_mim_m3_1    w=19.47 l=19.47   $ 0.77 pF: C3 less the port loads
+* C3 = 1.18 pF counts the loads already on vctrl, so the MIM part is smaller.
+* At 125 MHz with vctrl at vdd/2 the pump output adds 65 fF, the switched-off
+* preset buffer 47 fF, the window monitor 1 fF, the route 20 fF (estimate) and
+* the varactor port 0.47 pF, averaged over the running tank swing. The
+* varactor part moves from 0.71 pF at vdd/4 to 0.22 pF at 3vdd/4, so C3 spans
+* 1.42 pF to 0.93 pF across the window.
+XC3      vctrl    vss               sky130_fd_pr__cap_mim_m3_1    w=16.84 l=16.84   $ 0.58 pF: C3 less the port loads
 
 .ends lpf

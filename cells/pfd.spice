@@ -38,8 +38,8 @@ XM18   nu           xu           vss          vss  sky130_fd_pr__nfet_01v8     w
 * sized so that UP and DN charge balance across the vctrl window.
 XM19   up_inverted  yu           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pre-driver, inverting path
 XM20   up_inverted  yu           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pre-driver, inverting path
-XM21   up_passed    vdd          yu           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
-XM22   up_passed    vss          yu           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
+XM21   up_passed    vdd          yu           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, later than the pre-driver
+XM22   up_passed    vss          yu           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, later than the pre-driver
 XM23   upb          up_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the on-branch pfet on
 XM24   upb          up_inverted  vdd          vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: slow rise keeps it on past the off branch
 XM25   up           up_passed    vss          vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the off-branch pfet back on
@@ -63,9 +63,9 @@ XM58   nd           xd           vss          vss  sky130_fd_pr__nfet_01v8     w
 * ----------------------------------------------------------------------------
 XM59   dn_inverted  yd           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in UP, pre-driver, inverting path
 XM60   dn_inverted  yd           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
-XM61   dn_passed    vdd          yd           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in UP, pass gate, delay of the pre-driver
-XM62   dn_passed    vss          yd           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pass gate, delay of the pre-driver
-XM63   dnb          dn_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1       $ 0.8/0.15: slow fall starts the DN window, balances UP
+XM61   dn_passed    vdd          yd           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
+XM62   dn_passed    vss          yd           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
+XM63   dnb          dn_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1       $ 0.7/0.15: slow fall starts the DN window, balances UP
 XM64   dnb          dn_inverted  vdd          vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
 XM65   dn           dn_passed    vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: slow fall keeps it on past the off branch
 XM66   dn           dn_passed    vdd          vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
