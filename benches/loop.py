@@ -42,7 +42,7 @@ CURVE_POINTS    = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
 # =============================================================================
 
 T_COUNT         = 4e-9           # counters released, oscillator settled
-T_RELEASE       = 31e-9          # earliest release of the preset and the PFD
+T_RELEASE       = 34e-9          # earliest release of the preset and the PFD
 SETTLE          = 1.0e-6         # after release
 INITIAL_ERROR   = 500e-12        # fb behind ref at the first compared edge
 LAST_CYCLES     = 20             # lock error and power window
@@ -375,7 +375,7 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
               f"cvar={fit['cvar']:.6g}",
               f"Xdivider phase p3 p2 p1 p0 s3 s2 s1 s0 cnt_rst_n fb vdd 0 divider_model "
               f"carrier={F_TARGET:.6g} release={T_COUNT + EDGE / 2:.6g} "
-              f"latency={fit['latency']:.6g} delay=0",
+              f"latency={fit['latency']:.6g} delay=0 width={fit['width']:.6g}",
               ""]
     vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
     lines += control_block(vectors, timing["stop"], STEP_MODEL)
@@ -495,9 +495,16 @@ def in_lock_prefix(header, netlist, folder, vdd, point):
     run_ngspice(prefix, full_deck("in-lock prefix: fb timing at the lock voltage", header,
                                   netlist, vdd, point, prefix_timing(), preset_on=False,
                                   vctrl_start=point["lock_v"]))
-    edges, period = prefix_edges(prefix, read_wave(prefix), vdd)
-    latency = (edges[0] - T_COUNT - EDGE / 2) * MODULUS / period
-    return edges, period, latency
+    wave = read_wave(prefix)
+    edges, period = prefix_edges(prefix, wave, vdd)
+    falls = measure.edges(wave["time"], wave["v(fb)"], vdd / 2, "fall")
+    falls = falls[falls > edges[-2]]
+    if falls.size == 0:
+        raise LoopError(f"{prefix}: fb never falls after {edges[-2]:g} s")
+    fit = {"latency": (edges[0] - T_COUNT - EDGE / 2) * MODULUS / period,
+           "width": (falls[0] - edges[-2]) * MODULUS / period,
+           "cvar": VARACTOR_CAPACITANCE}
+    return edges, period, fit
 
 
 def pump_step(time, vctrl, start, end):
@@ -576,15 +583,14 @@ def main():
         figures.update(full_form(header, netlist, folder, vdd, point))
     else:
         # (b) prefix on transistors, which also fits the divider model
-        latency = MODULUS
+        fit = {"latency": MODULUS, "width": MODULUS / 2, "cvar": VARACTOR_CAPACITANCE}
         try:
-            edges, period, latency = in_lock_prefix(header, netlist, folder, vdd, point)
+            edges, period, fit = in_lock_prefix(header, netlist, folder, vdd, point)
         except (LoopError, measure.MeasureError) as error:
             edges = None
             failures.append(f"in-lock prefix on transistors: {error}")
 
         # (a) settling on the behavioural oscillator and divider
-        fit = {"latency": latency, "cvar": VARACTOR_CAPACITANCE}
         try:
             settling = split_settling(header, netlist, folder, vdd, point, fit)
             for name in ("initial_error_ps", "lock_error_ps", "fvco_ghz", "vctrl_lock_v"):

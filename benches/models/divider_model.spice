@@ -5,9 +5,10 @@
 * Reads the excess phase of the oscillator model rather than its clock, so
 * the run need not resolve 4 GHz edges. The excess phase is held at the
 * counter release, and fb rises when the oscillator has run latency + k*N
-* cycles since then, delayed by the divider's own delay.
+* cycles since then, delayed by the divider's own delay. It stays high for
+* `width` oscillator cycles, because the PFD sees the counters' short pulse.
 .subckt divider_model phase p3 p2 p1 p0 s3 s2 s1 s0 rst_n fb vdd vss
-+ carrier=4e9 release=20n latency=32 delay=300p
++ carrier=4e9 release=20n latency=32 delay=300p width=2.6
 
 * ----------------------------------------------------------------------------
 * Modulus
@@ -35,5 +36,6 @@ Banchor vss anchor I = 10*(v(phase, vss) - v(anchor))*(1 - v(run))
 Bcycles cycles vss V = {carrier}*(time - {release} - {delay}) + v(phase, vss) - v(anchor) - {latency}
 Bfb fbi vss V = v(vdd, vss)*v(run)*0.5*(1 + tanh(v(cycles)/0.05))
 +   *0.5*(1 + tanh(sin(6.283185307179586*v(cycles)/v(modulus))/0.011))
++   *0.5*(1 + tanh(sin(6.283185307179586*({width} - v(cycles))/v(modulus))/0.011))
 Rfb fbi fb 100
 .ends divider_model
