@@ -8,9 +8,9 @@
 * Input filters
 * ----------------------------------------------------------------------------
 * Every comparator input sits behind its own 200 kohm and 0.25 pF. The kick
-* of each decision lands on the local capacitor, and the filter passes about
-* 1/40 of its 125 MHz part back into the loop filter. Equal networks on both
-* sides of each comparator keep the kicks common-mode.
+* of each decision lands on the local capacitor and reaches the loop filter
+* slowly, about a tenth of the charge per half cycle that a bare gate draws.
+* Equal networks on both sides of each comparator keep the kicks common-mode.
 XR1   vctrl   vctrl_hi  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=27     $ 27/0.35: 200 kohm, tau 50 ns with XC1
 XC1   vctrl_hi  vss          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2   $ 11.2 x 11.2: 0.25 pF holds each kick under 10 mV
 XR2   tap_hi  tap_hi_f  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=27     $ as XR1, matches the vctrl side
@@ -34,13 +34,13 @@ XM4   refi    refb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.5
 * ----------------------------------------------------------------------------
 * Upper comparator, nfet StrongARM, below_hi = vctrl < tap_hi
 * ----------------------------------------------------------------------------
-XM10  hi_tail refb     vss      vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2/0.15: tail switch, decision in about 150 ps
-XM11  hi_x1   tap_hi_f hi_tail  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2/0.3: input, small gate to limit the kick
-XM12  hi_x2   vctrl_hi hi_tail  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM11
-XM13  hi_on   hi_op    hi_x1    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: latch nfet
-XM14  hi_op   hi_on    hi_x2    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM13
-XM15  hi_on   hi_op    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: latch pfet
-XM16  hi_op   hi_on    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM15
+XM10  hi_tail refb     vss      vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4/0.15: tail switch, as wide as the pair
+XM11  hi_x1   tap_hi_f hi_tail  vss  sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4/0.5: input, 2 um2 against Vt spread, small kick
+XM12  hi_x2   vctrl_hi hi_tail  vss  sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XM11
+XM13  hi_on   hi_op    hi_x1    vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2/0.5: latch nfet, long so its Vt spread stays small
+XM14  hi_op   hi_on    hi_x2    vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as XM13
+XM15  hi_on   hi_op    vdd      vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2/0.5: latch pfet, long so its Vt spread stays small
+XM16  hi_op   hi_on    vdd      vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as XM15
 XM17  hi_on   refb     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 0.84/0.15: reset, full swing in half a cycle
 XM18  hi_op   refb     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM17
 XM19  hi_x1   refb     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.42/0.15: clears memory on the pair drains
@@ -69,13 +69,13 @@ XM32  hi_p2   hi_qb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0
 * Lower comparator, pfet StrongARM, above_lo = vctrl > tap_lo
 * ----------------------------------------------------------------------------
 * A pfet pair, because an nfet pair has no headroom at VDD/4 when cold.
-XM40  lo_tail refi     vdd      vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4/0.15: tail switch, matches XM10 in speed
-XM41  lo_x1   tap_lo_f lo_tail  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4/0.3: input, twice XM11 for the pfet mobility
-XM42  lo_x2   vctrl_lo lo_tail  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XM41
-XM43  lo_on   lo_op    lo_x1    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2/0.15: latch pfet
-XM44  lo_op   lo_on    lo_x2    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM43
-XM45  lo_on   lo_op    vss      vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 0.5/0.15: latch nfet
-XM46  lo_op   lo_on    vss      vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ as XM45
+XM40  lo_tail refi     vdd      vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/0.15: tail switch, as wide as the pair
+XM41  lo_x1   tap_lo_f lo_tail  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/0.5: input, twice XM11 for the pfet mobility
+XM42  lo_x2   vctrl_lo lo_tail  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as XM41
+XM43  lo_on   lo_op    lo_x1    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4/0.5: latch pfet, long so its Vt spread stays small
+XM44  lo_op   lo_on    lo_x2    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XM43
+XM45  lo_on   lo_op    vss      vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2/0.5: latch nfet, long so its Vt spread stays small
+XM46  lo_op   lo_on    vss      vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as XM45
 XM47  lo_on   refi     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.42/0.15: reset
 XM48  lo_op   refi     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XM47
 XM49  lo_x1   refi     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.42/0.15: clears memory on the pair drains
