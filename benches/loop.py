@@ -542,7 +542,10 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
         raise LoopError(f"{run}: {len(counts)} fb periods, need {IN_LOCK_CYCLES}")
 
     # Sign: charge on vctrl against the phase error of each compared edge
-    ref, error = phase_errors(wave, vdd, timing)
+    try:
+        ref, error = phase_errors(wave, vdd, timing)
+    except measure.MeasureError as failure:
+        raise LoopError(f"{run}: fb periods of {counts} oscillator cycles; {failure}") from None
     judged = sign_errors = 0
     for edge, value in zip(ref, error):
         if abs(value) < SIGN_THRESHOLD:
