@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * Every comparator input sits behind its own 200 kohm and 0.25 pF. The kick
 * of each decision lands on the local capacitor and reaches the loop filter
-* slowly, about a tenth of the charge per half cycle that a bare gate draws.
+* slowly, under a tenth of the charge per half cycle that a bare pair draws.
 * Equal networks on both sides of each comparator keep the kicks common-mode.
 XR1   vctrl   vctrl_hi  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=27     $ 27/0.35: 200 kohm, tau 50 ns with XC1
 XC1   vctrl_hi  vss          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2   $ 11.2 x 11.2: 0.25 pF holds each kick under 10 mV

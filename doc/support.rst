@@ -61,12 +61,16 @@ and settles half a cycle before the logic's rising edge.
 
 Every comparator input sits behind 200 kohm of res_xhigh_po and 0.25 pF of
 MIM. The filters take the decision kick on their own capacitors, so the charge
-drawn from the loop filter falls from about 1.3 fC to 0.13 fC per half cycle
+drawn from the loop filter falls from about 5.2 fC to 0.38 fC per half cycle
 (typical corner, schematic, the larger figure from a run with the filters
 bypassed). The filters on the tap side match those on the vctrl side, so the
 kicks stay common-mode. Their 50 ns time constant is short against the lock
 qualification of 256 cycles. The cell has no static current, and its
-clocked current is about 20 uA.
+clocked current is about 35 uA.
+
+The input pairs are 0.5 um long and the latch devices of each StrongARM are
+2/0.5 um or larger, because the spread of minimum-length latch devices
+dominated the offset with mismatch.
 
 4. Results
 ==========
@@ -117,19 +121,25 @@ points in every run.
 Corner                  Lower offset   Upper offset   Kickback (fC)    Supply (uA)
                         (mV)           (mV)
 ======================= ============== ============== ================ ==============
-tt_025C_1v80            0.5            0.5            0.126            19.2
-ss_125C_1v71            0.5            0.5            0.091            19.7
-ff_n40C_1v89            0.5            0.5            0.185            19.5
-ss, -40 C, 1.71 V       0.5            0.5            0.084            16.6
-ff, 125 C, 1.71 V       0.5            0.5            0.173            21.5
-ss, 125 C, R and C low  0.5            0.5            0.158            19.7
-ff, -40 C, R and C high 0.5            0.5            0.108            19.5
+tt_025C_1v80            0.5            0.5            0.383            34.6
+ss_125C_1v71            0.5            0.5            0.270            36.0
+ff_n40C_1v89            0.5            0.5            0.560            35.0
+ss, -40 C, 1.71 V       2.5            0.5            0.255            28.0
+ff, 125 C, 1.71 V       0.5            0.5            0.496            39.5
+ss, 125 C, R and C low  0.5            0.5            0.454            35.5
+ff, -40 C, R and C high 0.5            0.5            0.332            35.1
 ======================= ============== ============== ================ ==============
+
+Eight mismatch samples (seeds 1 to 8) of the monitor bench were run once at
+the typical corner, outside the sign-off configuration. The worst offsets were
+7 mV at the lower tap and 10 mV at the upper tap, where the steps are 2 mV and
+4 mV apart. in_window was right at the far points in every sample.
 
 5. Not run
 ==========
 
-No mismatch samples were run on these blocks, so the monitor offsets above are
-systematic only. The random offset of the comparators and the bias mirror
-spread are not yet measured. The logic check of signoff was not run on the
-three cells outside these benches.
+The sign-off configuration holds no mismatch row for these blocks, so the
+monitor offsets it judges are systematic only, and the eight samples above
+are the only mismatch runs. The bias mirror spread and the lock sampler's
+aperture were not run with mismatch. The logic check of signoff was not run
+on the three cells outside these benches.
