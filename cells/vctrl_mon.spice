@@ -12,7 +12,7 @@
 * slowly, under a tenth of the charge per half cycle that a bare pair draws.
 * Equal networks on both sides of each comparator keep the kicks common-mode.
 XR1   vctrl   vctrl_hi  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=27     $ 27/0.35: 200 kohm, tau 50 ns with XC1
-XC1   vctrl_hi  vss          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2   $ 11.2 x 11.2: 0.25 pF holds each kick under 10 mV
+XC1   vctrl_hi  vss          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2   $ 11.2 x 11.2: 0.25 pF, takes the kick of the pair
 XR2   tap_hi  tap_hi_f  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=27     $ as XR1, matches the vctrl side
 XC2   tap_hi_f  vss          sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2   $ as XC1
 XR3   vctrl   vctrl_lo  vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=27     $ as XR1
