@@ -29,6 +29,7 @@ BAND_CODE       = 8          # middle of the bank
 OUTPUTS = ["ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c"]
 BIAS_NODES = ["pgate", "ngate", "start", "rsrc"]
 
+# Client ib input, and the gate of a CML input pair
 DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 GATE  = "sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58"
 
@@ -50,12 +51,12 @@ def supplies(vdd, ramp_s):
             f"Vhigh code_high 0 {high}"]
 
 
-def bias(loads):
-    """The bias with an ammeter on every output, then each client's input."""
+def bias(real_clients):
+    """The bias with an ammeter on every output; outputs without a real client get its diode."""
     lines = ["Xbias " + " ".join(f"{name}_pin" for name in OUTPUTS) + " vdd_bias 0 bias"]
     for name in OUTPUTS:
         lines.append(f"V{name} {name}_pin {name} 0")
-        if name not in loads:
+        if name not in real_clients:
             lines.append(f"X{name}_diode {name} {name} 0 0 {DIODE}")
     return lines
 
