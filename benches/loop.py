@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT                 = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from denim import measure  # noqa: E402
@@ -23,56 +23,58 @@ from denim import measure  # noqa: E402
 # Frequency plan and loop settings
 # =============================================================================
 
-F_REFERENCE     = 125e6
-T_REFERENCE     = 1 / F_REFERENCE
-F_TARGET        = 4.000e9
-PROGRAM         = 15
-SWALLOW         = 2
-MODULUS         = 2 * PROGRAM + SWALLOW
+F_REFERENCE          = 125e6
+T_REFERENCE          = 1 / F_REFERENCE
+F_TARGET             = 4.000e9
+PROGRAM              = 15
+SWALLOW              = 2
+MODULUS              = 2 * PROGRAM + SWALLOW
 
-KVCO_NOMINAL    = 150e6          # Hz/V at pump code 32
-PUMP_CODE_LOW   = 18
-PUMP_CODE_HIGH  = 61
-DRIFT_RESERVE_V = 0.2
-BANDS           = 16
-CURVE_POINTS    = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
+KVCO_NOMINAL         = 150e6          # Hz/V at pump code 32
+PUMP_CODE_LOW        = 18
+PUMP_CODE_HIGH       = 61
+DRIFT_RESERVE_V      = 0.2
+BANDS                = 16
+CURVE_POINTS         = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
 
 # =============================================================================
 # Run timing
 # =============================================================================
 
-T_COUNT         = 4e-9           # counters released, oscillator settled
-T_RELEASE       = 34e-9          # earliest release of the preset and the PFD
-SETTLE          = 1.0e-6         # after release
-INITIAL_ERROR   = 500e-12        # fb behind ref at the first compared edge
-LAST_CYCLES     = 20             # lock error and power window
-EDGE            = 100e-12
-STEP_OSCILLATOR = 5e-12          # 1/50 of the oscillator period
-STEP_MODEL      = 10e-12         # behavioural oscillator and divider
-KICK_V          = 0.1            # differential start of the tank
+T_COUNT              = 4e-9           # counters released, oscillator settled
+T_RELEASE            = 34e-9          # earliest release of the preset and the PFD
+SETTLE               = 1.0e-6         # after release
+INITIAL_ERROR        = 500e-12        # fb behind ref at the first compared edge
+LAST_CYCLES          = 20             # lock error and power window
+EDGE                 = 100e-12
+STEP_OSCILLATOR      = 5e-12          # 1/50 of the oscillator period
+STEP_MODEL           = 10e-12         # behavioural oscillator and divider
+KICK_V               = 0.1            # differential start of the tank
 
 # Split form (b)
-IN_LOCK_CYCLES  = 10
-APPLIED_ERRORS  = (+100e-12, -100e-12)
-SIGN_THRESHOLD  = 20e-12         # smallest phase error whose correction is judged
+IN_LOCK_CYCLES       = 10
+APPLIED_ERRORS       = (+100e-12, -100e-12)
+SIGN_THRESHOLD       = 20e-12         # smallest phase error whose correction is judged
 
-# The full transistor loop takes over 30 CPU minutes a corner, so the split
-# form stands in for it (settling on behavioural oscillator and dividers, ten
-# reference cycles on transistors alone).
-FORM            = "split"
+# The whole loop on transistors costs about 3.5 CPU seconds per simulated
+# nanosecond at typical, near an hour for the settling run, so the split form
+# stands in for it: settling on the behavioural oscillator and dividers, and
+# ten reference cycles on transistors alone.
+FORM                 = "split"
 
-FABRIC_LOAD     = "100f"         # clk_out load, fabric clock tree input
-VARACTOR_CAPACITANCE = 350e-15   # vctrl port of the oscillator, estimate for its model
+FABRIC_LOAD          = "100f"         # clk_out load, fabric clock tree input
+VARACTOR_CAPACITANCE = 350e-15        # vctrl port of the oscillator, estimate for its model
 
 # =============================================================================
 # Blocks
 # =============================================================================
 
 # Blocks of the settling run that run as behavioural models in the split form.
-SETTLING_MODELS = {"vco_core", "coil", "vco_buf", "prescaler", "counters", "cml2cmos", "div4"}
+SETTLING_MODELS      = {"vco_core", "coil", "vco_buf", "prescaler", "counters", "cml2cmos",
+                        "div4"}
 
-MODELS = ROOT / "benches" / "models"
-TOP = ROOT / "cells" / "denim_tank.spice"
+MODELS               = ROOT / "benches" / "models"
+TOP                  = ROOT / "cells" / "denim_tank.spice"
 
 
 class LoopError(RuntimeError):
@@ -102,11 +104,7 @@ NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|op failed",
     re.IGNORECASE | re.MULTILINE)
 
-cpu_total = 0.0
-
-
 def run_ngspice(folder, text):
-    global cpu_total
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text(text)
@@ -115,7 +113,6 @@ def run_ngspice(folder, text):
                             capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    cpu_total += cpu
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0 or NGSPICE_ERROR.search(log):
@@ -129,8 +126,10 @@ def record(folder, title, timing):
         {"title": title, "corner": os.environ.get("SIGNOFF_CORNER", ""), **timing}) + "\n")
 
 
-def read_wave(folder):
+def read_wave(folder, stop):
     wave = measure.read_wrdata(folder / "wave.txt")
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise LoopError(f"{folder}: the run ends at {wave['time'][-1]:g} s, short of {stop:g} s")
     return {name.lower(): values for name, values in wave.items()}
 
 
@@ -429,6 +428,11 @@ def phase_errors(wave, vdd, timing):
     return ref, measure.phase_error(ref, fb)
 
 
+def time_mean(time, value, t0, t1):
+    inside = (time >= t0) & (time <= t1)
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def lock_figures(wave, vdd, timing):
     ref, error = phase_errors(wave, vdd, timing)
     if ref.size < LAST_CYCLES + 2:
@@ -441,7 +445,7 @@ def lock_figures(wave, vdd, timing):
             "lock_error_ps": measure.peak_abs(error[-LAST_CYCLES:]) * 1e12,
             "power_mw": measure.average_power(wave["time"], wave["i(vsupply)"], vdd,
                                               t0, t1) * 1e3,
-            "vctrl_lock_v": float(np.mean(wave["v(vctrl)"][wave["time"] >= t0])),
+            "vctrl_lock_v": time_mean(wave["time"], wave["v(vctrl)"], t0, t1),
             "fvco_ghz": MODULUS / float(np.mean(np.diff(fb))) / 1e9}
 
 
@@ -453,14 +457,14 @@ def full_form(header, netlist, folder, vdd, point):
     prefix = folder / "full_prefix"
     run_ngspice(prefix, full_deck("loop prefix: fb timing before release", header, netlist,
                                   vdd, point, prefix_timing(), preset_on=True))
-    edges, period = prefix_edges(prefix, read_wave(prefix), vdd)
+    edges, period = prefix_edges(prefix, read_wave(prefix, T_RELEASE), vdd)
     timing = timing_after(edges, period, INITIAL_ERROR, SETTLE)
 
     run = folder / "full_settle"
     title = "settling run, whole loop on transistors"
     cpu = run_ngspice(run, full_deck(title, header, netlist, vdd, point, timing, preset_on=True))
     record(run, title, timing)
-    figures = lock_figures(read_wave(run), vdd, timing)
+    figures = lock_figures(read_wave(run, timing["stop"]), vdd, timing)
     figures["settle_cpu_s"] = cpu
     return figures
 
@@ -473,14 +477,14 @@ def split_settling(header, netlist, folder, vdd, point, fit, models=SETTLING_MOD
     prefix = folder / "split_prefix"
     run_ngspice(prefix, settling_deck("loop prefix: modelled fb timing before release",
                                       header, netlist, vdd, point, prefix_timing(), fit, models))
-    edges, period = prefix_edges(prefix, read_wave(prefix), vdd)
+    edges, period = prefix_edges(prefix, read_wave(prefix, T_RELEASE), vdd)
     timing = timing_after(edges, period, INITIAL_ERROR, SETTLE)
 
     run = folder / "split_settle"
     title = "split settling run, behavioural oscillator and dividers"
     cpu = run_ngspice(run, settling_deck(title, header, netlist, vdd, point, timing, fit, models))
     record(run, title, timing)
-    figures = lock_figures(read_wave(run), vdd, timing)
+    figures = lock_figures(read_wave(run, timing["stop"]), vdd, timing)
     figures["settle_cpu_s"] = cpu
     return figures
 
@@ -495,7 +499,7 @@ def in_lock_prefix(header, netlist, folder, vdd, point):
     run_ngspice(prefix, full_deck("in-lock prefix: fb timing at the lock voltage", header,
                                   netlist, vdd, point, prefix_timing(), preset_on=False,
                                   vctrl_start=point["lock_v"]))
-    wave = read_wave(prefix)
+    wave = read_wave(prefix, T_RELEASE)
     edges, period = prefix_edges(prefix, wave, vdd)
     falls = measure.edges(wave["time"], wave["v(fb)"], vdd / 2, "fall")
     falls = falls[falls > edges[-2]]
@@ -530,7 +534,7 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
     cpu = run_ngspice(run, full_deck(
         f"in-lock run on transistors, fb {applied * 1e12:+.0f} ps from ref", header, netlist,
         vdd, point, timing, preset_on=False, vctrl_start=point["lock_v"], tank=True))
-    wave = read_wave(run)
+    wave = read_wave(run, timing["stop"])
     time = wave["time"]
 
     # Count: oscillator cycles between fb edges, after the start latency
@@ -620,7 +624,8 @@ def main():
             figures["power_mw"] = runs[0]["power_mw"]
             figures["split_inlock_power_mw"] = runs[0]["power_mw"]
 
-    figures["cpu_s"] = cpu_total
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failures:
