@@ -83,13 +83,14 @@ The table below gives the power-up figures. Settling and start are counted
 from the end of the ramp, and zero means that the outputs or the oscillator
 were there before the ramp ended. After the 1 ms ramp the oscillator is
 started in a second run from its operating point, with the bias held at the
-ramp's final state and a 0.5 fC kick into tp.
+ramp's final state and a 0.5 fC kick into tp. The swing is that of the
+oscillator cells as they stood at the time of each run.
 
 ======================= ============ ============ ============ ========== ======== =========== ===========
 Corner                  Bias settle  Bias settle  Osc. start   Osc. start Swing    Output      Bias power
                         1 us (us)    1 ms (us)    1 us (us)    1 ms (us)  (V)      (uA)        (mW)
 ======================= ============ ============ ============ ========== ======== =========== ===========
-tt_025C_1v80            0            0            0            0.001      1.23     20.25       0.328
+tt_025C_1v80            0            0            0            0.001      1.21     20.25       0.328
 ss_125C_1v71            0            0            0            0.002      1.09     21.08       0.325
 ff_n40C_1v89            0            0            0            0.001      1.33     20.83       0.354
 ss, -40 C, 1.71 V       0            0            0.012        0.007      0.84     12.67       0.195
