@@ -62,3 +62,45 @@ recorded, each with the drift bench at tt_025C_1v80, schematic:
 
 A fix needs the plan to change: a larger reserve with wider bands, or a
 calibration that follows temperature.
+
+2. Bias, lock sampler and window monitor
+========================================
+
+2.1 Bias stuck at 0.23 uA
+-------------------------
+The beta multiplier's K = 4 device was first written as one instance with
+``mult=4``, which the kit's models ignore, so K was 1 and the core settled at
+its degenerate point. The four devices are now repeated instances.
+
+2.2 Bias headroom at 1.71 V and cold
+------------------------------------
+A standard pfet needs about 1.35 V of source-gate voltage at 20 uA, which left
+the mirrors without headroom at 1.71 V and −40 °C. The mirrors use
+pfet_01v8_lvt, and the resistor was retuned from 16.5 to 17 um.
+
+2.3 Window monitor holding its last decision
+--------------------------------------------
+With each StrongARM driving its set-reset latch directly, the latch's gate load
+depended on its stored state, and the comparator held its last decision over
+20 to 30 mV of input (an offset of 25 mV). Two inverters now sit between each
+comparator and its latch, and the offset is 0.5 mV, the step of the bench.
+
+2.4 Window monitor mismatch
+---------------------------
+Minimum-length latch devices gave offsets up to 16 mV over eight mismatch
+samples. Pair and latch devices are now 0.5 um long. A first try with 4/1
+pairs did not reduce the spread and raised the kickback to 0.68 fC.
+
+2.5 Lock sampler aperture skew
+------------------------------
+One clock phase of the flip-flops was a stage earlier than the other, so rising
+and falling inputs were sampled 60 ps apart. The phases are now matched (an
+inverter and an always-on pass gate against two inverters).
+
+2.6 Bench faults
+----------------
+The sampler bench first placed its pulses 50 ps off the 50% point of the
+falling edge. Power-up currents carried the tank's ripple and are now averaged
+over 1 ns. Kickback was first read from runs too short for the input filters to
+settle and now comes from a 30-cycle run. The shared runner first treated a
+recovered convergence warning as a failed run.
