@@ -32,7 +32,7 @@ KVCO_STEP     = 0.05        # vctrl step either side of the point
 POINTS        = (("lo", 0.25), ("hi", 0.75))
 
 # Phase scan: fb lags ref by each offset for one segment of cycles
-OFFSETS       = (-60e-12, -20e-12, 20e-12, 60e-12)
+OFFSETS       = (-120e-12, -60e-12, -20e-12, 20e-12, 60e-12, 120e-12)
 LEAD          = 1           # cycles at zero offset before the first segment
 SEGMENT       = 6           # cycles a segment
 SETTLE        = 2           # cycles of a segment left out of its slope

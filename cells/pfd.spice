@@ -65,9 +65,9 @@ XM59   dn_inverted  yd           vss          vss  sky130_fd_pr__nfet_01v8     w
 XM60   dn_inverted  yd           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
 XM61   dn_passed    vdd          yd           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
 XM62   dn_passed    vss          yd           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
-XM63   dnb          dn_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1       $ 0.7/0.15: slow fall starts the DN window, balances UP
+XM63   dnb          dn_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall starts the DN window, balances UP
 XM64   dnb          dn_inverted  vdd          vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
-XM65   dn           dn_passed    vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: slow fall keeps it on past the off branch
+XM65   dn           dn_passed    vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
 XM66   dn           dn_passed    vdd          vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
 
 * ----------------------------------------------------------------------------
