@@ -33,6 +33,7 @@ POINTS        = (("lo", 0.25), ("hi", 0.75))
 
 # Phase scan: fb lags ref by each offset for one segment of cycles
 OFFSETS       = (-120e-12, -60e-12, -20e-12, 20e-12, 60e-12, 120e-12)
+WIDE_OFFSETS  = (-480e-12, -240e-12, 240e-12, 480e-12)   # run only when the first scan has no zero
 LEAD          = 1           # cycles at zero offset before the first segment
 SEGMENT       = 6           # cycles a segment
 SETTLE        = 2           # cycles of a segment left out of its slope
@@ -162,9 +163,9 @@ def reference_edges(t, wave, vdd):
     return measure.edges(t, wave["v(ref)"], vdd / 2, "rise")
 
 
-def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag):
+def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag, scan=OFFSETS):
     """Net charge slope of the filter against the fb offset, and the pump on-time."""
-    offsets = [0.0] * LEAD + [offset for offset in OFFSETS for _ in range(SEGMENT)]
+    offsets = [0.0] * LEAD + [offset for offset in scan for _ in range(SEGMENT)]
     cycles = len(offsets)
     stop = FIRST_EDGE + cycles * PERIOD
     probes = ["v(ref)", "v(vctrl)", "v(xlpf.zero)", "v(up)"]
@@ -179,7 +180,7 @@ def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag):
     samples = (C2 * np.interp(instants, t, wave["v(xlpf.zero)"])
                + C3 * np.interp(instants, t, wave["v(vctrl)"])) / (C2 + C3)
     slopes = []
-    for segment in range(len(OFFSETS)):
+    for segment in range(len(scan)):
         first = LEAD + segment * SEGMENT + SETTLE
         last = LEAD + (segment + 1) * SEGMENT
         index = np.arange(first, last)
@@ -292,7 +293,14 @@ def main():
         vctrl = fraction * vdd
         kvco, tank = oscillator_gain(header, netlist, workdir, vdd, vctrl, tag)
         slopes, on_time = phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag)
-        offset = measure.zero_crossing(np.array(OFFSETS), slopes)
+        offsets = np.array(OFFSETS)
+        if np.all(slopes > 0) or np.all(slopes < 0):
+            wide, _ = phase_scan(header, netlist, workdir, vdd, vctrl, tank, f"{tag}_wide",
+                                 WIDE_OFFSETS)
+            offsets = np.concatenate([offsets, WIDE_OFFSETS])
+            order = np.argsort(offsets)
+            offsets, slopes = offsets[order], np.concatenate([slopes, wide])[order]
+        offset = measure.zero_crossing(offsets, slopes)
         mismatch = current_mismatch(header, netlist, workdir, vdd, vctrl, tag)
         ripple = lock_ripple(header, netlist, workdir, vdd, vctrl, tank, offset, tag)
         spur = measure.spur_dbc(ripple, kvco, F_REF)
