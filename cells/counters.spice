@@ -12,6 +12,11 @@ XMp  y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMn  y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
 .ends counters_inverter
 
+.subckt counters_slow_inverter a y vdd vss
+XMp  y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: long channel for about 40 ps of delay
+XMn  y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: as its pair
+.ends counters_slow_inverter
+
 .subckt counters_nand2 a b y vdd vss
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, as a 2/1 inverter
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
@@ -36,14 +41,14 @@ XMnc m2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 .ends counters_nand3
 
 .subckt counters_nand4 a b c d y vdd vss
-XMpa y a  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: decode only, one pull-up on
-XMpb y b  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
-XMpc y c  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
-XMpd y d  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
-XMna y a  m1  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: four in series, four times a unit nfet
-XMnb m1 b m2  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
-XMnc m2 c m3  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
-XMnd m3 d vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMpa y a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: one pull-up on
+XMpb y b  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its pair
+XMpc y c  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its pair
+XMpd y d  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its pair
+XMna y a  m1  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: four in series, lvt
+XMnb m1 b m2  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
+XMnc m2 c m3  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
+XMnd m3 d vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: as its stack partners
 .ends counters_nand4
 
 .subckt counters_nor2 a b y vdd vss
@@ -105,6 +110,23 @@ XMkp q    qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 XMkn q    qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
 .ends counters_count_flop
 
+* The modulus output flop has a stronger last stage, because both edges of
+* mc must reach the prescaler within the same budget.
+.subckt counters_output_flop d clk qb vdd vss
+XMp1 x    d   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: charges a within a quarter period
+XMp2 a    clk x   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: in series with the data pfet
+XMn1 a    d   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.7/0.15: discharges a
+XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: precharge of b
+XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: evaluates b early in the high phase
+XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the evaluate device
+XMp4 qb   b   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: drives the 12 um output inverter fast
+XMn4 qb   clk z   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: stacked pull-down, matched to the pull-up
+XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: as its stack partner
+Xkeep qb  q   vdd vss counters_inverter wp=1 wn=0.5
+XMkp qb   q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+XMkn qb   q   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+.ends counters_output_flop
+
 * ----------------------------------------------------------------------------
 * Static latch, open while the clock is low
 * ----------------------------------------------------------------------------
@@ -122,8 +144,7 @@ XMfp  f    clkb m   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * ----------------------------------------------------------------------------
 * Counter bits, next = load ? start : count xor borrow
 * ----------------------------------------------------------------------------
-* hold is loadb for the program counter and loadb with the swallow count
-* above 0 for the swallow counter, which then rests at 0.
+* hold is loadb for the program counter.
 .subckt counters_bit borrow borrowb start load hold clk c cb vdd vss
 Xfrom   load   start        la vdd vss counters_nand2
 Xkeep   hold   borrowb c    lb vdd vss counters_nand3
@@ -136,6 +157,21 @@ Xfrom   load   start   la vdd vss counters_nand2
 Xflip   hold   cb      lc vdd vss counters_nand2
 Xflop   la vdd lc clk c cb vdd vss counters_count_flop
 .ends counters_bit_low
+
+* Swallow bits take loadb and the modulus state as two inputs, because a
+* gate combining them first costs a level the 2.4 GHz cycle does not have.
+.subckt counters_swallow_bit borrow borrowb start load loadb run clk c cb vdd vss
+Xfrom   load   start        la vdd vss counters_nand2
+Xkeep   loadb  run borrowb c    lb vdd vss counters_nand4
+Xflip   loadb  run borrow  cb   lc vdd vss counters_nand4
+Xflop   la lb lc clk c cb vdd vss counters_count_flop
+.ends counters_swallow_bit
+
+.subckt counters_swallow_bit_low start load loadb run clk c cb vdd vss
+Xfrom   load   start        la vdd vss counters_nand2
+Xflip   loadb  run     cb   lc vdd vss counters_nand3
+Xflop   la vdd lc clk c cb vdd vss counters_count_flop
+.ends counters_swallow_bit_low
 
 * ----------------------------------------------------------------------------
 * Counters
@@ -152,6 +188,12 @@ Xfreeze3 fz2      clk  fz3 fz3b vdd vss counters_flop
 Xreset1  rst_n    clk  rs1 rs1b vdd vss counters_flop
 Xreset2  rs1      clk  rs2 rs2b vdd vss counters_flop
 
+* reset into the gated domain
+* rs2 is launched on clk and taken on clk_gated, which lags clk by the gate
+* delay, so two slow inverters hold it back until that edge has passed.
+Xrsdelay1 rs2 rs2_lateb vdd vss counters_slow_inverter
+Xrsdelay2 rs2_lateb rs2_late vdd vss counters_slow_inverter
+
 * clock gate
 * The clock runs while the counters are loading or not frozen. The enable
 * latch is open only while clk is low, so clk_gated never shows a runt.
@@ -162,10 +204,11 @@ Xgated   gateb clk_gated vdd vss counters_inverter wp=24 wn=12
 
 * wrap flag and load, both high while the program count is 1
 Xtwo     c3b c2b c1 c0b not_two vdd vss counters_nand4
-Xwrapd   not_two rs2b wrap_d vdd vss counters_nor2
+Xwrapd   not_two rs2_lateb wrap_d vdd vss counters_nor2
 Xwrap    wrap_d clk_gated wrap wrapb vdd vss counters_flop
-Xloadf   rs2 not_two vdd clk_gated load loadb vdd vss counters_count_flop
-Xholds   load mcqb holds vdd vss counters_nor2
+Xloadf   rs2_late not_two vdd clk_gated load_state load_stateb vdd vss counters_count_flop
+Xload    load_stateb load  vdd vss counters_inverter wp=8 wn=4
+Xloadb   load_state  loadb vdd vss counters_inverter wp=8 wn=4
 
 * program counter borrows
 Xpz2     c0 c1 pz2 vdd vss counters_nor2
@@ -186,10 +229,10 @@ Xsz3     w0 w1 w2 sz3 vdd vss counters_nor3
 Xsz3b    w0b w1b w2b sz3b vdd vss counters_nand3
 
 * swallow counter, counting down from s and resting at 0
-Xsbit0   s0 load holds clk_gated w0 w0b vdd vss counters_bit_low
-Xsbit1   w0b w0 s1 load holds clk_gated w1 w1b vdd vss counters_bit
-Xsbit2   sz2 sz2b s2 load holds clk_gated w2 w2b vdd vss counters_bit
-Xsbit3   sz3 sz3b s3 load holds clk_gated w3 w3b vdd vss counters_bit
+Xsbit0   s0 load loadb mcq clk_gated w0 w0b vdd vss counters_swallow_bit_low
+Xsbit1   w0b w0 s1 load loadb mcq clk_gated w1 w1b vdd vss counters_swallow_bit
+Xsbit2   sz2 sz2b s2 load loadb mcq clk_gated w2 w2b vdd vss counters_swallow_bit
+Xsbit3   sz3 sz3b s3 load loadb mcq clk_gated w3 w3b vdd vss counters_swallow_bit
 
 * modulus control, high while the next swallow count is not 0
 Xsz01    s0 s1 s01z vdd vss counters_nor2
@@ -198,13 +241,18 @@ Xsnz     s01z s23z start_nz vdd vss counters_nand2
 Xge2     w3b w2b w1b ge2 vdd vss counters_nand3
 Xmcfrom  load start_nz mla vdd vss counters_nand2
 Xmccount loadb ge2 mlb vdd vss counters_nand2
-Xmcflop  mla mlb vdd clk mcq mcqb vdd vss counters_count_flop
+Xmcflop  mla mlb vdd clk_gated mcq mcqb vdd vss counters_count_flop
+
+* The modulus control is retimed on the free-running clock, which saves the
+* clock gate delay on the prescaler's tightest path. The extra cycle of
+* latency moves every divide-by-3 cycle alike, so N is unchanged.
+Xmcout   mcq clk mc_lateb vdd vss counters_output_flop
 
 * feedback pulse, rising on the edge that reloads the program counter
 Xfbflop  wrap clk_gated fbq fbqb vdd vss counters_flop
 
 * outputs
-Xmc      mcqb mc vdd vss counters_inverter wp=8 wn=4
+Xmc      mc_lateb mc vdd vss counters_inverter wp=12 wn=6
 Xfb      fbqb fb vdd vss counters_inverter wp=4 wn=2
 Xres0    c0b residue0 vdd vss counters_inverter
 Xres1    c1b residue1 vdd vss counters_inverter

@@ -20,10 +20,11 @@ XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as it
 * ----------------------------------------------------------------------------
 * CML latch with the modulus gate, D = not(Q1 or (Q2 and mc))
 * ----------------------------------------------------------------------------
-* The modulus branch has its own tail, switched on by mc, and adds 1.5 times
-* the Q1 current to outp while Q2 is high. It therefore outvotes Q1 low by
-* half the swing, and the hold phase restores the rest.
-.subckt prescaler_gate_latch ckp ckn q1p q1n q2p q2n mc outp outn bias vdd vss
+* The modulus branch has its own tail and adds 1.5 times the Q1 current to
+* outp while Q2 is high and mc is high. It therefore outvotes Q1 low by half
+* the swing, and the hold phase restores the rest. Its tail always runs and
+* mc only steers it, so the branch answers mc within one switch delay.
+.subckt prescaler_gate_latch ckp ckn q1p q1n q2p q2n mc mcb outp outn bias vdd vss
 XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
 XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
@@ -34,10 +35,11 @@ XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 p
 XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
 XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
 * modulus branch
-XMswitch  low   mc   vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20/0.15: full-swing switch, 20 mV under the tail
-XMtailm   tailm bias low  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5  ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 0.6 mA, 1.5 times the Q1 branch
-XMtrackm  trackm ckp tailm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: as the track switch at 1.5 times the current
-XMholdm   vdd   ckn  tailm vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: dumps the branch during hold
+XMtailm   tailm bias vss  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5  ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 0.6 mA, 1.5 times the Q1 branch
+XMon      steer mc   tailm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16/0.15: full-swing switch, 50 mV at 0.6 mA
+XMoff     vdd   mcb  tailm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16/0.15: dumps the branch while mc is low
+XMtrackm  trackm ckp steer vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: as the track switch at 1.5 times the current
+XMholdm   vdd   ckn  steer vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: dumps the branch during hold
 XMq2p     outp  q2p  trackm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12/0.15: Q2 high pulls D low
 XMq2n     vdd   q2n  trackm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12/0.15: Q2 low dumps the branch
 .ends prescaler_gate_latch
@@ -78,19 +80,22 @@ XRckp   vcm   ckp  vss  sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.5 kohm: couplin
 XRckn   vcm   ckn  vss  sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.5 kohm: as its pair
 
 * divide-by-2/3 core
-Xmaster1 ckp ckn q1p q1n q2p q2n mc m1p m1n ib vdd vss prescaler_gate_latch
+Xmcb     mc   mcb  vdd vss prescaler_inverter wp=4 wn=2
+Xmaster1 ckp ckn q1p q1n q2p q2n mc mcb m1p m1n ib vdd vss prescaler_gate_latch
 Xslave1  ckn ckp m1p m1n q1p q1n ib vdd vss prescaler_latch
 Xmaster2 ckp ckn q1p q1n m2p m2n ib vdd vss prescaler_latch
 Xslave2  ckn ckp m2p m2n q2p q2n ib vdd vss prescaler_latch
 
 * CMOS output
-Xconvp   m1p  a1p  vdd vss prescaler_input_inverter
-Xconvn   m1n  a1n  vdd vss prescaler_input_inverter
-Xstage2p a1p  b1p  vdd vss prescaler_inverter wp=4 wn=2
-Xstage2n a1n  b1n  vdd vss prescaler_inverter wp=4 wn=2
-Xtiepn   b1p  b1n  vdd vss prescaler_inverter wp=1 wn=0.5
-Xtienp   b1n  b1p  vdd vss prescaler_inverter wp=1 wn=0.5
-Xstage3  b1n  out  vdd vss prescaler_inverter wp=8 wn=4
-Xstage3d b1p  b3d  vdd vss prescaler_inverter wp=8 wn=4
+* DC-coupled on purpose. An AC-coupled stage lets its bias wander with the
+* duty cycle of the divide-by-3 cycles and moves the counter clock edges by
+* up to a whole input period.
+XMctail  ctail ib   vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.5: 200 uA, 10x the bias diode
+XMcinp   mirror q1p ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: switches fully on 0.4 V of Q1
+XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
+XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: mirror diode, low pole for 2.4 GHz
+XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: mirror output, swings near rail to rail
+Xstage2  cout b1 vdd vss prescaler_inverter wp=6 wn=3
+Xstage3  b1   out vdd vss prescaler_inverter wp=18 wn=9
 Cw_out   out  vss  5f $ est. wire
 .ends prescaler
