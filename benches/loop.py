@@ -54,7 +54,9 @@ KICK_V               = 0.1            # differential start of the tank
 # Split form (b)
 IN_LOCK_CYCLES       = 10
 APPLIED_ERRORS       = (+100e-12, -100e-12)
-SIGN_THRESHOLD       = 20e-12         # smallest phase error whose correction is judged
+# Within the static phase error limit the pump's own offset may outweigh the
+# correction, so only larger phase errors are judged for their sign.
+SIGN_THRESHOLD       = 50e-12
 
 # The whole loop on transistors costs about 3.5 CPU seconds per simulated
 # nanosecond at typical, near an hour for the settling run, so the split form
@@ -128,7 +130,8 @@ def record(folder, title, timing):
 
 def read_wave(folder, stop):
     wave = measure.read_wrdata(folder / "wave.txt")
-    if wave["time"][-1] < stop * (1 - 1e-6):
+    # The deck states the stop time to six digits, so a few ps short is whole.
+    if wave["time"][-1] < stop - 100e-12:
         raise LoopError(f"{folder}: the run ends at {wave['time'][-1]:g} s, short of {stop:g} s")
     return {name.lower(): values for name, values in wave.items()}
 
@@ -531,9 +534,16 @@ def pump_step(time, vctrl, start, end):
 def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
     timing = timing_after(edges, period, applied, (IN_LOCK_CYCLES + 0.5) * T_REFERENCE)
     run = folder / f"inlock_{'lag' if applied > 0 else 'lead'}"
-    cpu = run_ngspice(run, full_deck(
-        f"in-lock run on transistors, fb {applied * 1e12:+.0f} ps from ref", header, netlist,
-        vdd, point, timing, preset_on=False, vctrl_start=point["lock_v"], tank=True))
+    title = f"in-lock run on transistors, fb {applied * 1e12:+.0f} ps from ref"
+    cpu = run_ngspice(run, full_deck(title, header, netlist, vdd, point, timing,
+                                     preset_on=False, vctrl_start=point["lock_v"], tank=True))
+    record(run, title, timing)
+    result = in_lock_figures(run, vdd, timing)
+    result["cpu_s"] = cpu
+    return result
+
+
+def in_lock_figures(run, vdd, timing):
     wave = read_wave(run, timing["stop"])
     time = wave["time"]
 
@@ -552,7 +562,7 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
         raise LoopError(f"{run}: fb periods of {counts} oscillator cycles; {failure}") from None
     judged = sign_errors = 0
     for edge, value in zip(ref, error):
-        if abs(value) < SIGN_THRESHOLD:
+        if abs(value) <= SIGN_THRESHOLD:
             continue
         judged += 1
         step = pump_step(time, wave["v(vctrl)"], min(edge, edge + value), max(edge, edge + value))
@@ -566,8 +576,7 @@ def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
             "initial_error_ps": error[0] * 1e12,
             "power_mw": measure.average_power(time, wave["i(vsupply)"], vdd,
                                               ref[0], ref[-1]) * 1e3,
-            "fvco_ghz": MODULUS / float(np.mean(np.diff(fb))) / 1e9,
-            "cpu_s": cpu}
+            "fvco_ghz": MODULUS / float(np.mean(np.diff(fb))) / 1e9}
 
 
 # =============================================================================
