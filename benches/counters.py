@@ -249,7 +249,7 @@ def main():
 
     # power while counting the longest window
     longest = max(windows, key=lambda w: w["counted"])
-    power = measure.average_power(wave["time"], -wave["i(vcnt)"], corner.vdd,
+    power = measure.average_power(wave["time"], wave["i(vcnt)"], corner.vdd,
                                   longest["release"], longest["freeze"])
 
     print(f"counters_residue_errors = {residue_errors}")

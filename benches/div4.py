@@ -171,8 +171,8 @@ def main():
             if frequency_ghz == SWEEP_GHZ and exact:
                 t = wave["time"]
                 start = SPEED_SKIP / (frequency_ghz * 1e9)
-                power = (measure.average_power(t, -wave["i(vc2c)"], corner.vdd, start, t[-1])
-                         + measure.average_power(t, -wave["i(vdiv)"], corner.vdd, start, t[-1]))
+                power = (measure.average_power(t, wave["i(vc2c)"], corner.vdd, start, t[-1])
+                         + measure.average_power(t, wave["i(vdiv)"], corner.vdd, start, t[-1]))
                 figures["div4_power_mw"] = power * 1e3
             if not exact:
                 log.write("higher frequencies not run: fmax is set by the first miss\n")

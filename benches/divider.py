@@ -246,9 +246,9 @@ def main():
             figures["divider_fb_delay_ps"] = feedback * 1e12
             figures["divider_mc_delay_ps"] = control * 1e12
             figures["divider_prescaler_power_mw"] = measure.average_power(
-                t, -wave["i(vpre)"], corner.vdd, start, t[-1]) * 1e3
+                t, wave["i(vpre)"], corner.vdd, start, t[-1]) * 1e3
             figures["divider_counters_power_mw"] = measure.average_power(
-                t, -wave["i(vcnt)"], corner.vdd, start, t[-1]) * 1e3
+                t, wave["i(vcnt)"], corner.vdd, start, t[-1]) * 1e3
         missed = missed or not result["exact"]
         if not missed:
             fmax = frequency_ghz

@@ -11,17 +11,18 @@ XMn     out   in   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as
 * TSPC divide-by-2, rising edge
 * ----------------------------------------------------------------------------
 * The state node is dynamic while clk is low. It is refreshed every cycle,
-* so no keeper is fitted and the stage stays fast.
+* so no keeper is fitted and the stage stays fast. The nfets are lvt, since
+* the standard device stops the first stage short of 4.84 GHz.
 .subckt div4_toggle clk out vdd vss
-XMp1    x     state vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: precharges a within a half period
-XMp2    a     clk  x    vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: in series with the data pfet
-XMn1    a     state vss  vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2  as=0.2  pd=1.98 ps=1.98 $ 0.7/0.15: discharges a while clk is high
-XMp3    b     clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: precharge of b
-XMn2    b     a    y    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: evaluates b in the first quarter period
-XMn3    y     clk  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as the evaluate device
-XMp4    state b    vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: drives the state node and the buffer
-XMn4    state clk  z    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: stacked pull-down of the state node
-XMn5    z     b    vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as its stack partner
+XMp1    x     state vdd  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: charges a within a quarter period at 4.84 GHz
+XMp2    a     clk  x    vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: in series with the data pfet
+XMn1    a     state vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt 1/0.15: discharges a while clk is high
+XMp3    b     clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: precharge of b
+XMn2    b     a    y    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt 2/0.15: evaluates b in the first quarter period
+XMn3    y     clk  vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt 2/0.15: as the evaluate device
+XMp4    state b    vdd  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: drives the state node and the buffer
+XMn4    state clk  z    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt 2/0.15: stacked pull-down of the state node
+XMn5    z     b    vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt 2/0.15: as its stack partner
 Xbuffer state out  vdd vss div4_inverter wp=2 wn=1
 .ends div4_toggle
 
@@ -66,8 +67,8 @@ Xsync2   en1   q4   en2  vdd vss div4_flop
 * gate and fabric driver
 XMgp1   gate  q4   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: NAND pull-up, drives the first driver stage
 XMgp2   gate  en2  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
-XMgn1   gate  q4   mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: stacked pull-down, twice the inverter nfet
-XMgn2   mid   en2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its stack partner
+XMgn1   gate  q4   mid  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: stacked pull-down, balanced against one pfet
+XMgn2   mid   en2  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
 Xdrive1  gate  d1   vdd vss div4_inverter wp=4  wn=2
 Xdrive2  d1    d2   vdd vss div4_inverter wp=12 wn=6
 Xdrive3  d2    clk_out vdd vss div4_inverter wp=36 wn=18
