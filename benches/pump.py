@@ -57,11 +57,6 @@ class BenchError(RuntimeError):
 # Deck
 # =============================================================================
 
-def has_cell(netlist, name):
-    text = Path(netlist).read_text()
-    return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
-
-
 def fb_source(vdd, offsets, cycles):
     """PWL of the fb clock, each cycle delayed by its own offset."""
     points = [(0.0, 0.0)]
@@ -115,9 +110,8 @@ def deck(header, netlist, vdd, vctrl, tank, offsets, stop, probes):
               "",
               "* Loads on vctrl: preset buffer (off), window monitor, oscillator",
               "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
-              "vdd 0 preset"]
-    if has_cell(netlist, "vctrl_mon"):
-        lines += ["Xmon vctrl tap_lo tap_hi ref in_window vdd 0 vctrl_mon"]
+              "vdd 0 preset",
+              "Xmon vctrl tap_lo tap_hi ref in_window vdd 0 vctrl_mon"]
 
     # A running 4 GHz tank would need 5 ps steps over 300 ns. The tank nodes are
     # held at the common mode of the running oscillator instead, so the varactors

@@ -9,126 +9,127 @@
 * ----------------------------------------------------------------------------
 * Analog pfets are the lvt flavour, because the standard pfet_01v8 threshold
 * rises past 1 V at long channels and leaves no headroom at 1.71 V.
-XM1    ib           ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: diode for the 20 uA bias input
-XM2    bp           ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA into the pfet bias diode
-XM3    bp           bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: pfet bias diode at 20 uA
+XM1    ib             ib             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: diode for the 20 uA bias input
+XM2    pbias          ib             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA into the pfet bias diode
+XM3    pbias          pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: pfet bias diode at 20 uA
 
 * ----------------------------------------------------------------------------
 * Unit current reference
 * ----------------------------------------------------------------------------
-XR1      lad1    vss     vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR2      lad2    lad1    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR3      lad3    lad2    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR4      lad4    lad3    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR5      lad5    lad4    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR6      lad6    lad5    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR7      lad7    lad6    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR8      lad8    lad7    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR9      lad9    lad8    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR10     lad10   lad9    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR11     lad11   lad10   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR12     lad12   lad11   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR13     lad13   lad12   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR14     lad14   lad13   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR15     lad15   lad14   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR16     lad16   lad15   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-XR17     vdd     lad16   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, 10 uA ladder
-* lad12 sits at 12/17 of vdd, so the loop holds 5/17 of vdd across XR20:
+XR1    ladder1        vss            vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR2    ladder2        ladder1        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR3    ladder3        ladder2        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR4    ladder4        ladder3        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR5    ladder5        ladder4        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR6    ladder6        ladder5        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR7    ladder7        ladder6        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR8    ladder8        ladder7        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR9    ladder9        ladder8        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR10   ladder10       ladder9        vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR11   ladder11       ladder10       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR12   ladder12       ladder11       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR13   ladder13       ladder12       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR14   ladder14       ladder13       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR15   ladder15       ladder14       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR16   ladder16       ladder15       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR17   vdd            ladder16       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+* ladder12 sits at 12/17 of vdd, so the loop holds 5/17 of vdd across XR20:
 * 50 uA at 1.8 V, proportional to vdd/R2.
-XR20     vdd     sref    vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, sets 50 uA at 1.8 V
-XM10   rtail        ib           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: 10 uA tail of the reference amplifier
-XM11   ra           lad12        rtail        vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, input at 12/17 of vdd
-XM12   rgate        sref         rtail        vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, input at 12/17 of vdd
-XM13   ra           ra           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load
-XM14   rgate        ra           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load
-XC1      rgate   vdd             sky130_fd_pr__cap_mim_m3_1       w=15 l=15                                                  $ 0.5 pF: dominant pole of the reference loop
-XM15   nref         rgate        sref         vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1         $ 40/0.5 lvt: low gate drive keeps the amplifier in range
-XM16   nref         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: 50 uA reference diode, 16 units of 1/1
+XR20   vdd            ref_source     vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, sets 50 uA at 1.8 V
+XM10   ref_tail       ib             vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: 10 uA tail of the reference amplifier
+XM11   ref_mirror     ladder12       ref_tail       vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, input at 12/17 of vdd
+XM12   ref_gate       ref_source     ref_tail       vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, input at 12/17 of vdd
+XM13   ref_mirror     ref_mirror     vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load
+XM14   ref_gate       ref_mirror     vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load
+XC1    ref_gate       vdd                                sky130_fd_pr__cap_mim_m3_1  w=15 l=15                                                 $ 0.5 pF: dominant pole of the reference loop
+XM15   ref_diode      ref_gate       ref_source     vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1         $ 40/0.5 lvt: low gate drive keeps the amplifier in range
+XM16   ref_diode      ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: 50 uA reference diode, 16 units of 1/1
 
 * ----------------------------------------------------------------------------
 * Current DAC, 3.125 uA a unit
 * ----------------------------------------------------------------------------
 * The DAC current flows in XM32, a quarter of the UP source, so the pump
 * delivers code x 12.5 uA. The servo sets DN to match UP.
-XM20   dac0         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: bit 0, 1 units of the reference
-XM21   vbp          icp0         dac0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: bit 0 switch, drop below 20 mV
-XM22   dac1         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: bit 1, 2 units of the reference
-XM23   vbp          icp1         dac1         vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: bit 1 switch, drop below 20 mV
-XM24   dac2         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: bit 2, 4 units of the reference
-XM25   vbp          icp2         dac2         vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: bit 2 switch, drop below 20 mV
-XM26   dac3         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: bit 3, 8 units of the reference
-XM27   vbp          icp3         dac3         vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: bit 3 switch, drop below 20 mV
-XM28   dac4         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: bit 4, 16 units of the reference
-XM29   vbp          icp4         dac4         vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: bit 4 switch, drop below 20 mV
-XM30   dac5         nref         vss          vss  sky130_fd_pr__nfet_01v8     w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1           $ 32/1: bit 5, 32 units of the reference
-XM31   vbp          icp5         dac5         vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: bit 5 switch, drop below 20 mV
-XM32   vbp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: UP bias diode, a quarter of XM40
+XM20   dac0           ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: bit 0, 1 units of the reference
+XM21   up_bias        icp0           dac0           vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: bit 0 switch, drop below 20 mV
+XM22   dac1           ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: bit 1, 2 units of the reference
+XM23   up_bias        icp1           dac1           vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: bit 1 switch, drop below 20 mV
+XM24   dac2           ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: bit 2, 4 units of the reference
+XM25   up_bias        icp2           dac2           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: bit 2 switch, drop below 20 mV
+XM26   dac3           ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: bit 3, 8 units of the reference
+XM27   up_bias        icp3           dac3           vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: bit 3 switch, drop below 20 mV
+XM28   dac4           ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1: bit 4, 16 units of the reference
+XM29   up_bias        icp4           dac4           vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: bit 4 switch, drop below 20 mV
+XM30   dac5           ref_diode      vss            vss  sky130_fd_pr__nfet_01v8     w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1           $ 32/1: bit 5, 32 units of the reference
+XM31   up_bias        icp5           dac5           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: bit 5 switch, drop below 20 mV
+XM32   up_bias        up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: UP bias diode, a quarter of XM40
 
 * ----------------------------------------------------------------------------
 * Output current sources
 * ----------------------------------------------------------------------------
-XM40   sp           vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=92.8 as=98.6 pd=649.28 ps=689.86 nf=32       $ 640/2 lvt in 32 fingers: 400 uA UP source, flat to VDD - 0.4 V
-XM41   sn           bn           vss          vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nf=8            $ 64/1 in 8 fingers: 400 uA DN sink, long for flicker
+XM40   up_source      up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=92.8 as=98.6 pd=649.28 ps=689.86 nf=32       $ 640/2 lvt in 32 fingers: 400 uA UP source, flat to VDD - 0.4 V
+XM41   dn_sink        dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nf=8            $ 64/1 in 8 fingers: 400 uA DN sink, long for flicker
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XM42   vctrl        upb          sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=9.28 as=13.92 pd=65.16 ps=97.74 nf=4       $ 64/0.15 in 4 fingers: UP to the filter, 40 mV drop
-XM43   vx           up           sp           vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=9.28 as=13.92 pd=65.16 ps=97.74 nf=4       $ 64/0.15 in 4 fingers: UP to the off branch, matches XM42
-XM44   vctrl        dn           sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the filter, 30 mV drop
-XM45   vx           dnb          sn           vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the off branch, matches XM44
+XM42   vctrl          upb            up_source      vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=9.28 as=13.92 pd=65.16 ps=97.74 nf=4       $ 64/0.15 in 4 fingers: UP to the filter, 40 mV drop
+XM43   off_branch     up             up_source      vdd  sky130_fd_pr__pfet_01v8     w=64 l=0.15 ad=9.28 as=13.92 pd=65.16 ps=97.74 nf=4       $ 64/0.15 in 4 fingers: UP to the off branch, matches XM42
+XM44   vctrl          dn             dn_sink        vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the filter, 30 mV drop
+XM45   off_branch     dnb            dn_sink        vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the off branch, matches XM44
 
 * ----------------------------------------------------------------------------
 * Replica at one quarter
 * ----------------------------------------------------------------------------
-* XR21 to XR24 tie the replica node to vx and hold its gain near 25, so the
-* servo loop has one dominant pole at bn. The servo compares the replica
-* with vctrl, not vx: against vx it also balances with vx collapsed to vss.
-XM50   rsp          vbp          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
-XM51   vrep         vss          rsp          vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: one finger of XM42, held on
-XM52   vrep         vdd          rsn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: one finger of XM44, held on
-XM53   rsn          bn           vss          vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
-XR21     vrep    vrep1   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment, four set the replica node gain
-XR22     vrep1   vrep2   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
-XR23     vrep2   vrep3   vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
-XR24     vrep3   vx      vss     sky130_fd_pr__res_high_po        w=1 l=31.42                                                $ R2 segment
+* XR21 to XR24 tie the replica node to off_branch and hold its gain near 25,
+* so the servo loop has one dominant pole at dn_bias. The servo compares the
+* replica with vctrl, not off_branch: against off_branch it also balances
+* with off_branch collapsed to vss.
+XM50   replica_up     up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
+XM51   replica        vss            replica_up     vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: one finger of XM42, held on
+XM52   replica        vdd            replica_dn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: one finger of XM44, held on
+XM53   replica_dn     dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
+XR21   replica        replica1       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, four set the replica node gain
+XR22   replica1       replica2       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment
+XR23   replica2       replica3       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment
+XR24   replica3       off_branch     vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment
 
 * ----------------------------------------------------------------------------
 * Off-branch buffer
 * ----------------------------------------------------------------------------
-XM60   atn          ib           vss          vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA nfet tail
-XM61   ana          vctrl        atn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
-XM62   vx           vx           atn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
-XM63   ana          ana          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load of the nfet pair
-XM64   vx           ana          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load of the nfet pair
-XM65   atp          bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: 20 uA pfet tail
-XM66   apa          vctrl        atp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
-XM67   vx           vx           atp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
-XM68   apa          apa          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
-XM69   vx           apa          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
-XC2      vx      vss             sky130_fd_pr__cap_mim_m3_1       w=22 l=22                                                  $ 1 pF: holds vx through unbalanced pulses
+XM60   buffer_ntail   ib             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA nfet tail
+XM61   buffer_nmirror vctrl          buffer_ntail   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM62   off_branch     off_branch     buffer_ntail   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM63   buffer_nmirror buffer_nmirror vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load of the nfet pair
+XM64   off_branch     buffer_nmirror vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: mirror load of the nfet pair
+XM65   buffer_ptail   pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: 20 uA pfet tail
+XM66   buffer_pmirror vctrl          buffer_ptail   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM67   off_branch     off_branch     buffer_ptail   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM68   buffer_pmirror buffer_pmirror vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
+XM69   off_branch     buffer_pmirror vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
+XC2    off_branch     vss                                sky130_fd_pr__cap_mim_m3_1  w=22 l=22                                                 $ 1 pF: holds vx through unbalanced pulses
 
 * ----------------------------------------------------------------------------
 * Replica servo
 * ----------------------------------------------------------------------------
-XM70   stn          ib           vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: 5 uA nfet tail, slow servo
-XM71   sn1          vrep         stn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
-XM72   sn2          vctrl        stn          vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
-XM73   sn1          sn1          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
-XM74   sn2          sn2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
-XM75   bn           sn1          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: sources into the output
-XM76   sm1          sn2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: turns the pair current down
-XM77   sm1          sm1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode of the output sink
-XM78   bn           sm1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: sinks from the output
-XM80   stp          bp           vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: 5 uA pfet tail, slow servo
-XM81   sp1          vrep         stp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
-XM82   sp2          vctrl        stp          vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
-XM83   sp1          sp1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode, folds the pair current
-XM84   sp2          sp2          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode, folds the pair current
-XM85   bn           sp1          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: sinks from the output
-XM86   sm2          sp2          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: turns the pair current up
-XM87   sm2          sm2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode of the output source
-XM88   bn           sm2          vdd          vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: sources into the output
-XC3      bn      vss             sky130_fd_pr__cap_mim_m3_1       w=44.6 l=44.6                                              $ 4 pF: dominant pole of the servo loop
+XM70   servo_ntail    ib             vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: 5 uA nfet tail, slow servo
+XM71   servo_n1       replica        servo_ntail    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM72   servo_n2       vctrl          servo_ntail    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, upper half of the range
+XM73   servo_n1       servo_n1       vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
+XM74   servo_n2       servo_n2       vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
+XM75   dn_bias        servo_n1       vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: sources into the output
+XM76   servo_fold1    servo_n2       vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: turns the pair current down
+XM77   servo_fold1    servo_fold1    vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode of the output sink
+XM78   dn_bias        servo_fold1    vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: sinks from the output
+XM80   servo_ptail    pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: 5 uA pfet tail, slow servo
+XM81   servo_p1       replica        servo_ptail    vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM82   servo_p2       vctrl          servo_ptail    vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
+XM83   servo_p1       servo_p1       vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode, folds the pair current
+XM84   servo_p2       servo_p2       vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode, folds the pair current
+XM85   dn_bias        servo_p1       vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: sinks from the output
+XM86   servo_fold2    servo_p2       vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: turns the pair current up
+XM87   servo_fold2    servo_fold2    vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode of the output source
+XM88   dn_bias        servo_fold2    vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: sources into the output
+XC3    dn_bias        vss                                sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6                                             $ 4 pF: dominant pole of the servo loop
 
 .ends cp

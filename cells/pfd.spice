@@ -7,27 +7,27 @@
 * ----------------------------------------------------------------------------
 * Input buffers
 * ----------------------------------------------------------------------------
-XM1    refb         ref          vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: light load on the 50 ohm source
-XM2    refb         ref          vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: balanced edges with XM1
-XM3    refi         refb         vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: drives one flop clock and NAND
-XM4    refi         refb         vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: balanced edges with XM3
-XM5    fbb          fb           vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: copy of XM1 so both paths match
-XM6    fbb          fb           vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: copy of XM2
-XM7    fbi          fbb          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: copy of XM3
-XM8    fbi          fbb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: copy of XM4
+XM1    ref_bar        ref            vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: light load on the 50 ohm source
+XM2    ref_bar        ref            vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: balanced edges with XM1
+XM3    ref_clock      ref_bar        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: drives one flop clock and NAND
+XM4    ref_clock      ref_bar        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: balanced edges with XM3
+XM5    fb_bar         fb             vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: copy of XM1 so both paths match
+XM6    fb_bar         fb             vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: copy of XM2
+XM7    fb_clock       fb_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: copy of XM3
+XM8    fb_clock       fb_bar         vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: copy of XM4
 
 * ----------------------------------------------------------------------------
 * UP flip-flop (D tied high)
 * ----------------------------------------------------------------------------
-XM10   xu1e         enb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge stack, three in series
-XM11   xu1          rst          xu1e         vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge stack, three in series
-XM12   xu           refi         xu1          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge X while the clock is low
-XM13   xu           rst          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: clears X fast, half the reset path
-XM14   xu           enb          vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: holds X low while disabled
-XM15   yu           refi         vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NAND pull-up, restores Y on reset
-XM16   yu           xu           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: NAND pull-up, ends the pulse
-XM17   yu           refi         nu           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair, fast clock-to-Y fall
-XM18   nu           xu           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair with the clock device
+XM10   up_stack_en    en_bar         vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge stack, three in series
+XM11   up_stack       reset          up_stack_en    vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge stack, three in series
+XM12   up_charge      ref_clock      up_stack       vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge X while the clock is low
+XM13   up_charge      reset          vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: clears X fast, half the reset path
+XM14   up_charge      en_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: holds X low while disabled
+XM15   up_flop        ref_clock      vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NAND pull-up, restores Y on reset
+XM16   up_flop        up_charge      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: NAND pull-up, ends the pulse
+XM17   up_flop        ref_clock      up_series      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair, fast clock-to-Y fall
+XM18   up_series      up_charge      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair with the clock device
 
 * ----------------------------------------------------------------------------
 * UP outputs, make before break
@@ -36,52 +36,52 @@ XM18   nu           xu           vss          vss  sky130_fd_pr__nfet_01v8     w
 * switch pair makes before it breaks and the steered current never stops.
 * The edges of up and dnb set the current window. The slow dnb fall is
 * sized so that UP and DN charge balance across the vctrl window.
-XM19   up_inverted  yu           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pre-driver, inverting path
-XM20   up_inverted  yu           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pre-driver, inverting path
-XM21   up_passed    vdd          yu           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, later than the pre-driver
-XM22   up_passed    vss          yu           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, later than the pre-driver
-XM23   upb          up_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the on-branch pfet on
-XM24   upb          up_inverted  vdd          vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: slow rise keeps it on past the off branch
-XM25   up           up_passed    vss          vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the off-branch pfet back on
-XM26   up           up_passed    vdd          vdd  sky130_fd_pr__pfet_01v8     w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1        $ 24/0.15: rise starts the UP window
+XM19   up_inverted    up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pre-driver, inverting path
+XM20   up_inverted    up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pre-driver, inverting path
+XM21   up_passed      vdd            up_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, later than the pre-driver
+XM22   up_passed      vss            up_flop        vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, later than the pre-driver
+XM23   upb            up_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the on-branch pfet on
+XM24   upb            up_inverted    vdd            vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: slow rise keeps it on past the off branch
+XM25   up             up_passed      vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the off-branch pfet back on
+XM26   up             up_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1        $ 24/0.15: rise starts the UP window
 
 * ----------------------------------------------------------------------------
 * DN flip-flop (D tied high)
 * ----------------------------------------------------------------------------
-XM50   xd1e         enb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM51   xd1          rst          xd1e         vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM52   xd           fbi          xd1          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM53   xd           rst          vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM54   xd           enb          vss          vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: as in the UP flop
-XM55   yd           fbi          vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM56   yd           xd           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in the UP flop
-XM57   yd           fbi          nd           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM58   nd           xd           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM50   dn_stack_en    en_bar         vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM51   dn_stack       reset          dn_stack_en    vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM52   dn_charge      fb_clock       dn_stack       vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM53   dn_charge      reset          vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM54   dn_charge      en_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: as in the UP flop
+XM55   dn_flop        fb_clock       vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM56   dn_flop        dn_charge      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in the UP flop
+XM57   dn_flop        fb_clock       dn_series      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM58   dn_series      dn_charge      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
 
 * ----------------------------------------------------------------------------
 * DN outputs, make before break
 * ----------------------------------------------------------------------------
-XM59   dn_inverted  yd           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in UP, pre-driver, inverting path
-XM60   dn_inverted  yd           vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
-XM61   dn_passed    vdd          yd           vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
-XM62   dn_passed    vss          yd           vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
-XM63   dnb          dn_inverted  vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall starts the DN window, balances UP
-XM64   dnb          dn_inverted  vdd          vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
-XM65   dn           dn_passed    vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
-XM66   dn           dn_passed    vdd          vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
+XM59   dn_inverted    dn_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in UP, pre-driver, inverting path
+XM60   dn_inverted    dn_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
+XM61   dn_passed      vdd            dn_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
+XM62   dn_passed      vss            dn_flop        vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
+XM63   dnb            dn_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall starts the DN window, balances UP
+XM64   dnb            dn_inverted    vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
+XM65   dn             dn_passed      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
+XM66   dn             dn_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
 
 * ----------------------------------------------------------------------------
 * Reset and enable
 * ----------------------------------------------------------------------------
-XM90   both         yu           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NOR of the active-low flop nodes
-XM91   both         yd           vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NOR of the active-low flop nodes
-XM92   nor1         yu           vdd          vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: series pull-up of the reset NOR
-XM93   both         yd           nor1         vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: series pull-up of the reset NOR
-XM96   bothb        both         vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: reset delay, sets the on-time
-XM97   bothb        both         vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, sets the on-time
-XM98   rst          bothb        vss          vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, drives four flop gates
-XM99   rst          bothb        vdd          vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: reset delay, drives four flop gates
-XM94   enb          en           vss          vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static enable inverter
-XM95   enb          en           vdd          vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: static enable inverter
+XM90   both_high      up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NOR of the active-low flop nodes
+XM91   both_high      dn_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NOR of the active-low flop nodes
+XM92   nor_stack      up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: series pull-up of the reset NOR
+XM93   both_high      dn_flop        nor_stack      vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: series pull-up of the reset NOR
+XM96   both_delay     both_high      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: reset delay, sets the on-time
+XM97   both_delay     both_high      vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, sets the on-time
+XM98   reset          both_delay     vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, drives four flop gates
+XM99   reset          both_delay     vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: reset delay, drives four flop gates
+XM94   en_bar         en             vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static enable inverter
+XM95   en_bar         en             vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: static enable inverter
 
 .ends pfd
