@@ -104,3 +104,71 @@ falling edge. Power-up currents carried the tank's ripple and are now averaged
 over 1 ns. Kickback was first read from runs too short for the input filters to
 settle and now comes from a 30-cycle run. The shared runner first treated a
 recovered convergence warning as a failed run.
+
+3. PFD, pump, filter and preset
+===============================
+
+3.1 Kit multiplier in the pump reference
+----------------------------------------
+The pump's reference current first came out at 4% of its target, because the
+kit's ``mult`` scales mismatch only. Total widths and ``nf=`` are used instead.
+
+3.2 Standard pfets at long channel
+----------------------------------
+The pump mirrors sat at 1.2 to 1.5 V of source-gate voltage, because the
+standard pfet's threshold rises past 1 V at lengths of 0.5 um and more. Analog
+pfets in the pump are now pfet_01v8_lvt.
+
+3.3 Amplifiers out of range at the window ends
+----------------------------------------------
+The unity-gain buffer and the replica servo clipped near their tail voltages
+with vctrl at VDD/4 or 3VDD/4. Both now use complementary input pairs, and the
+reference amplifier was moved to an nfet input on the 12/17 tap of its ladder.
+
+3.4 Replica servo with a second stable state
+--------------------------------------------
+Comparing the replica with the off-branch node let the servo settle with that
+node collapsed to ground, and vctrl drifted with about 20 uA. The servo now
+compares the replica with vctrl.
+
+3.5 UP current falling at VDD − 0.4 V
+-------------------------------------
+A 1 um UP source lost 5 to 6% of its current at the top of the window through
+its output conductance. The source is now 640/2 um.
+
+3.6 On-time too long
+--------------------
+The first reset path gave an UP window of 446 ps at ss_125C_1v71 against a
+budget of 250 ps. The reset path was shortened to a NOR and two inverters, and
+the window is now 246 ps there.
+
+3.7 Static phase error at VDD/4
+-------------------------------
+The static phase error at VDD/4 reached 38 to 44 ps at the slow corner, because
+the pfet steering pair broke before it made and the large source's drain
+capacitance stored charge. Skewed drivers and fingered large devices brought it
+within 20 ps at both window ends and every corner. Explicit overlap logic was
+tried and dropped, because its 45 ps of gate delay ate the current window.
+
+3.8 Pump gain below Icp near lock
+---------------------------------
+Near zero phase error the pump delivered 50 to 70% of Icp at VDD/4, which
+amplified mismatch (3 of 20 samples over 50 ps). Faster DN window edges fixed
+it, and those samples now give 25 to 32 ps. The gain near lock is still 0.8 to
+1.6 times Icp, which the loop design must allow for.
+
+3.9 Fault that crashed the bench
+--------------------------------
+A planted replica sink of 24 um and then 20 um moved the zero crossing outside
+the phase scan, so the bench stopped with an error instead of failing the row.
+The bench now widens its scan when the first finds no zero, and the planted
+width is 18 um.
+
+3.10 Static phase error budget
+------------------------------
+The design budget of 20 ps (a stretch row that gates nothing) is missed at
+ss_125C_1v71 by 0.4 ps and reaches 32 ps over the 20 mismatch samples. The
+specification's 50 ps limit is met. Attempts, pump bench at ss_125C_1v71:
+symmetric drivers 38 ps, skewed drivers 44 ps, fingered devices with
+rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal (the design as
+built).
