@@ -184,7 +184,9 @@ def delays(wave, mid):
     mc = np.concatenate([measure.edges(t, wave["v(mc)"], mid, "rise"),
                          measure.edges(t, wave["v(mc)"], mid, "fall")])
     settled = RELEASE_S + 2e-9
-    prescaler = [first_after(clock, m) - last_before(inputs, m) for m in master if m > settled]
+    # master edges too close to the end of the record have no clock edge yet
+    master = master[(master > settled) & (master < clock[-1])]
+    prescaler = [first_after(clock, m) - last_before(inputs, m) for m in master]
     feedback = [f - last_before(clock, f) for f in fb]
     control = [m - last_before(clock, m) for m in mc if m > settled]
     if not prescaler or not feedback or not control:
