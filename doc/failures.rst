@@ -172,3 +172,74 @@ specification's 50 ps limit is met. Attempts, pump bench at ss_125C_1v71:
 symmetric drivers 38 ps, skewed drivers 44 ps, fingered devices with
 rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal (the design as
 built).
+
+4. Dividers
+===========
+
+4.1 CML divide-by-2 that would not toggle
+-----------------------------------------
+With the clock pair at the buffer's common mode (VDD − 0.25 V) the off clock
+switch still carried about 30% of the tail. The clock is now AC-coupled through
+290 fF and re-biased to 0.69 VDD, and the devices were widened.
+
+4.2 Inline comments
+-------------------
+ngspice rejected ``*`` as an inline comment on a device line. Device comments
+use ``$``.
+
+4.3 Modulus gate losing its contest
+-----------------------------------
+A series mc switch degenerated the Q2 device, so the divide-by-3 branch carried
+250 uA against 217 uA and lost. A separate branch with its own tail fixed the
+contest, but switching that tail on was too slow, so the tail now runs
+continuously and mc only steers it.
+
+4.4 Counters too slow at the slow corner
+----------------------------------------
+A flop clock-to-output of 200 ps, five logic levels and a load node that took
+250 ps to rise limited the counters at ss_125C_1v71. The last NAND of the
+next-state logic was merged into each flop's first stage, nfets moved to lvt
+and the load was registered and buffered. On a pulse clock they now reach
+2.6 GHz at ss, against the 2.42 GHz the prescaler gives at a 4.84 GHz input.
+
+4.5 Clock-gate latch and swallow counter
+----------------------------------------
+The enable latch of the clock gate had inverted feedback, and was corrected.
+The swallow counter stepped 2, 0, 3 at 2.42 GHz because its hold gate was too
+slow; the load and modulus state now go straight into NAND3 and NAND4 gates.
+
+4.6 Counter clock moving with the divide-by-3 cycles
+----------------------------------------------------
+An AC-coupled converter for the counter clock let its bias wander with the
+divide-by-3 duty cycle, moving the clock edges by up to 0.9 input periods. It
+was replaced by a DC-coupled differential pair and two inverters.
+
+4.7 Window reset race (open)
+----------------------------
+The synchronised reset is launched on the free-running clock and taken on the
+gated clock. This gave one extra count at typical. Two slow inverters fixed the
+typical and fast corners, but at ss_125C_1v71 every window now counts one edge
+short, so the latency still depends on the corner. The row stays pending.
+
+4.8 Modulus control too late (open)
+-----------------------------------
+Q1 to the counter clock takes 171 ps and the clock to mc 66 to 114 ps, which
+exceeds two input periods less the modulus branch's settling time at 4.84 GHz.
+Attempts, divider bench:
+
+1. mc flop on the gated clock: 14 ps of margin on the falling edge, N − 1 at
+   4.4 GHz at typical.
+2. mc retimed on the free-running clock (the design as built): exact to
+   4.4 GHz at typical (−45 ps margin), 5.4 GHz at fast, 3.6 GHz at slow.
+3. counter clock taken from the master latch, 100 ps earlier: spurious mc
+   pulses in the divide-by-3 cycles. Not kept.
+
+The fix still needed is to retime mc inside the prescaler on one of its own
+clock phases, so that the counters have a whole output cycle.
+
+4.9 Divide-by-4 speed and duty (open)
+-------------------------------------
+The first stage fails above 4.4 GHz at typical and at 4.0 GHz at the slow
+corner. Moving the toggle stages to lvt nfets did not raise the speed, and
+balancing the output gate widened the duty distortion, so the short half-period
+fell from 432 to 403 ps against the 450 ps row.
