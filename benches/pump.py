@@ -25,6 +25,7 @@ F_REF         = 125e6
 PERIOD        = 1 / F_REF
 EDGE          = 100e-12     # every source edge
 FIRST_EDGE    = 1e-9        # first reference rise
+ENABLE_EDGE   = 0.3e-9      # en rise, as after power-up
 PUMP_CODE     = 32          # 400 uA at 1.8 V
 BIAS          = 20e-6       # every ib pin
 BAND          = 8           # middle band for the oscillator gain
@@ -37,6 +38,11 @@ WIDE_OFFSETS  = (-480e-12, -240e-12, 240e-12, 480e-12)   # run only when the fir
 LEAD          = 1           # cycles at zero offset before the first segment
 SEGMENT       = 6           # cycles a segment
 SETTLE        = 2           # cycles of a segment left out of its slope
+
+# Sign check: fb as the counters give it, a short pulse each period
+SIGN_OFFSETS  = (-0.3e-9, 0.3e-9, -0.6e-9, 0.6e-9, -1e-9, 1e-9, -2e-9, 2e-9, -3e-9, 3e-9)
+FB_WIDTH      = 0.65e-9     # fb high time of the counters, at half swing
+SIGN_SAMPLE   = 0.55        # filter sampled this far into each period
 
 # Lock run at the zero-charge offset
 LOCK_SETTLE   = 3           # cycles before the ripple window
@@ -57,18 +63,18 @@ class BenchError(RuntimeError):
 # Deck
 # =============================================================================
 
-def fb_source(vdd, offsets, cycles):
+def fb_source(vdd, offsets, cycles, width):
     """PWL of the fb clock, each cycle delayed by its own offset."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         rise = FIRST_EDGE + cycle * PERIOD + offsets[cycle]
-        fall = rise + PERIOD / 2
+        fall = rise + width
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     body = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
     return f"Vfb fb_source 0 pwl({body})"
 
 
-def deck(header, netlist, vdd, vctrl, tank, offsets, stop, probes):
+def deck(header, netlist, vdd, vctrl, tank, offsets, stop, probes, fb_width=PERIOD / 2):
     code = [(PUMP_CODE >> bit) & 1 for bit in range(5, -1, -1)]
     preset_code = 0 if vctrl < vdd / 2 else 15
     lines = [f"* pump run: vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
@@ -85,12 +91,13 @@ def deck(header, netlist, vdd, vctrl, tank, offsets, stop, probes):
              f"Vref ref_source 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} "
              f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
              "Rref ref_source ref 50",
-             fb_source(vdd, offsets, len(offsets)),
+             fb_source(vdd, offsets, len(offsets), fb_width),
              "Rfb fb_source fb 50",
              "",
-             "* Codes and controls through 1 kohm"]
-    controls = [("en", vdd)]
-    controls += [(f"icp{5 - i}", vdd * bit) for i, bit in enumerate(code)]
+             "* Codes and controls through 1 kohm",
+             f"Ven en_source 0 pulse(0 {vdd:.6g} {ENABLE_EDGE:g} {EDGE:g} {EDGE:g} 1 2)",
+             "Ren en_source en 1k"]
+    controls = [(f"icp{5 - i}", vdd * bit) for i, bit in enumerate(code)]
     controls += [(f"preset{bit}", vdd * ((preset_code >> bit) & 1)) for bit in range(3, -1, -1)]
     controls += [("preset_en", 0.0)]
     controls += [(f"band{bit}", vdd * ((BAND >> bit) & 1)) for bit in range(3, -1, -1)]
@@ -99,6 +106,8 @@ def deck(header, netlist, vdd, vctrl, tank, offsets, stop, probes):
 
     lines += ["",
               "* Detector, pump and filter",
+              # The flops' hold nodes float while both clocks are low, so the
+              # operating point is taken with en low to start them cleared.
               "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
               "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
               "Xlpf vctrl 0 lpf",
@@ -183,6 +192,33 @@ def phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag, scan=OFFSETS):
     # On-time: the UP current window, where the off-branch gate up is high
     on_time = pulse_width(t, wave["v(up)"], vdd / 2, FIRST_EDGE, FIRST_EDGE + LEAD * PERIOD)
     return np.array(slopes), on_time
+
+
+def sign_check(header, netlist, workdir, vdd, vctrl, tank, tag):
+    """Net charge per cycle against a wide range of fb offsets, with a short fb pulse."""
+    # One cycle an offset, because the flops clear every cycle
+    offsets = [0.0] + list(SIGN_OFFSETS)
+    cycles = len(offsets)
+    stop = FIRST_EDGE + (cycles - 1 + SIGN_SAMPLE) * PERIOD + EDGE
+    probes = ["v(ref)", "v(vctrl)", "v(xlpf.zero)"]
+    wave = simulate(Path(workdir) / f"{tag}_sign", deck(header, netlist, vdd, vctrl, tank,
+                                                        offsets, stop, probes, FB_WIDTH))
+    t = wave["time"]
+
+    # The filter is sampled 4.4 ns after each reference edge, after a 3 ns lag
+    # has ended and before the next 3 ns lead begins.
+    instants = FIRST_EDGE + (np.arange(cycles) + SIGN_SAMPLE) * PERIOD
+    charge = (C2 * np.interp(instants, t, wave["v(xlpf.zero)"])
+              + C3 * np.interp(instants, t, wave["v(vctrl)"]))
+    charges = np.diff(charge)
+
+    with open(Path(workdir) / f"{tag}_sign" / "charge.txt", "w") as table:
+        table.write("offset_ns charge_fc\n")
+        for offset, value in sorted(zip(SIGN_OFFSETS, charges)):
+            table.write(f"{offset * 1e9:9.2f} {value * 1e15:9.1f}\n")
+    # fb lagging needs UP (positive charge), fb leading needs DN
+    return sum(1 for offset, value in zip(SIGN_OFFSETS, charges)
+               if np.sign(value) != np.sign(offset))
 
 
 def current_mismatch(header, netlist, workdir, vdd, vctrl, tag):
@@ -282,10 +318,12 @@ def main():
     figures = {}
     phase_errors = {}
     spurs = {}
+    tanks = []
 
     for tag, fraction in POINTS:
         vctrl = fraction * vdd
         kvco, tank = oscillator_gain(header, netlist, workdir, vdd, vctrl, tag)
+        tanks.append(tank)
         slopes, on_time = phase_scan(header, netlist, workdir, vdd, vctrl, tank, tag)
         offsets = np.array(OFFSETS)
         if np.all(slopes > 0) or np.all(slopes < 0):
@@ -307,6 +345,9 @@ def main():
         figures[f"kvco_{tag}_mhz_per_v"] = kvco / 1e6
         figures[f"on_time_{tag}_ps"] = on_time * 1e12
         figures[f"mismatch_{tag}_pct"] = mismatch * 100
+
+    figures["pfd_wrong_sign"] = sign_check(header, netlist, workdir, vdd, vdd / 2,
+                                           float(np.mean(tanks)), "mid")
 
     figures["static_phase_error_ps"] = abs(measure.worst(phase_errors)[1]) * 1e12
     figures["spur_dbc"] = measure.worst(spurs, key=lambda value: value)[1]

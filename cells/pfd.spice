@@ -24,10 +24,25 @@ XM11   up_stack       reset          up_stack_en    vdd  sky130_fd_pr__pfet_01v8
 XM12   up_charge      ref_clock      up_stack       vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharge X while the clock is low
 XM13   up_charge      reset          vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: clears X fast, half the reset path
 XM14   up_charge      en_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: holds X low while disabled
-XM15   up_flop        ref_clock      vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NAND pull-up, restores Y on reset
-XM16   up_flop        up_charge      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: NAND pull-up, ends the pulse
-XM17   up_flop        ref_clock      up_series      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair, fast clock-to-Y fall
+XM15   up_sample      ref_clock      vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: precharges the sample node, clock low
+XM16   up_sample      up_charge      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: raises the sample node on reset
+XM17   up_sample      ref_clock      up_series      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair, fast clock-to-sample fall
 XM18   up_series      up_charge      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: series pair with the clock device
+
+* ----------------------------------------------------------------------------
+* UP hold stage
+* ----------------------------------------------------------------------------
+* The sample node rises again as soon as the clock falls, and fb is only
+* about 0.65 ns wide. The hold node keeps the flop set until the reset. It
+* floats while the clock is low, which is at most one reference period.
+XM30   up_hold_stack  reset          vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: no pull-up while reset is high
+XM31   up_hold        up_sample      up_hold_stack  vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: sets the hold node on the edge
+XM32   up_hold        ref_clock      up_hold_series vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: keeps the hold node low, clock high
+XM33   up_hold_series up_sample      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: series pair with the clock device
+XM34   up_hold        reset          vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: clears the hold node, ends the pulse
+XM35   up_hold        en_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: holds the hold node low while disabled
+XM36   up_flop        up_hold        vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: active-low output, drivers and NOR
+XM37   up_flop        up_hold        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: balanced edges with the nfet
 
 * ----------------------------------------------------------------------------
 * UP outputs, make before break
@@ -35,7 +50,8 @@ XM18   up_series      up_charge      vss            vss  sky130_fd_pr__nfet_01v8
 * The on-branch gates (upb, dn) switch on fast and off slowly, so each
 * switch pair makes before it breaks and the steered current never stops.
 * The edges of up and dnb set the current window. The slow dnb fall is
-* sized so that UP and DN charge balance across the vctrl window.
+* sized with the slow up rise so that UP and DN charge balance across the
+* vctrl window.
 XM19   up_inverted    up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pre-driver, inverting path
 XM20   up_inverted    up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pre-driver, inverting path
 XM21   up_passed      vdd            up_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, later than the pre-driver
@@ -43,7 +59,7 @@ XM22   up_passed      vss            up_flop        vdd  sky130_fd_pr__pfet_01v8
 XM23   upb            up_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the on-branch pfet on
 XM24   upb            up_inverted    vdd            vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: slow rise keeps it on past the off branch
 XM25   up             up_passed      vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the off-branch pfet back on
-XM26   up             up_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1        $ 24/0.15: rise starts the UP window
+XM26   up             up_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: slow rise starts the UP window, balances DN
 
 * ----------------------------------------------------------------------------
 * DN flip-flop (D tied high)
@@ -53,10 +69,22 @@ XM51   dn_stack       reset          dn_stack_en    vdd  sky130_fd_pr__pfet_01v8
 XM52   dn_charge      fb_clock       dn_stack       vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
 XM53   dn_charge      reset          vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
 XM54   dn_charge      en_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: as in the UP flop
-XM55   dn_flop        fb_clock       vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
-XM56   dn_flop        dn_charge      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in the UP flop
-XM57   dn_flop        fb_clock       dn_series      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM55   dn_sample      fb_clock       vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+XM56   dn_sample      dn_charge      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in the UP flop
+XM57   dn_sample      fb_clock       dn_series      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
 XM58   dn_series      dn_charge      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in the UP flop
+
+* ----------------------------------------------------------------------------
+* DN hold stage
+* ----------------------------------------------------------------------------
+XM70   dn_hold_stack  reset          vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ as in the UP flop
+XM71   dn_hold        dn_sample      dn_hold_stack  vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ as in the UP flop
+XM72   dn_hold        fb_clock       dn_hold_series vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ as in the UP flop
+XM73   dn_hold_series dn_sample      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ as in the UP flop
+XM74   dn_hold        reset          vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ as in the UP flop
+XM75   dn_hold        en_bar         vss            vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ as in the UP flop
+XM76   dn_flop        dn_hold        vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ as in the UP flop
+XM77   dn_flop        dn_hold        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ as in the UP flop
 
 * ----------------------------------------------------------------------------
 * DN outputs, make before break
@@ -65,7 +93,7 @@ XM59   dn_inverted    dn_flop        vss            vss  sky130_fd_pr__nfet_01v8
 XM60   dn_inverted    dn_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
 XM61   dn_passed      vdd            dn_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
 XM62   dn_passed      vss            dn_flop        vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
-XM63   dnb            dn_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall starts the DN window, balances UP
+XM63   dnb            dn_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall starts the DN window, balances UP
 XM64   dnb            dn_inverted    vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
 XM65   dn             dn_passed      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
 XM66   dn             dn_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
@@ -77,10 +105,10 @@ XM90   both_high      up_flop        vss            vss  sky130_fd_pr__nfet_01v8
 XM91   both_high      dn_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: NOR of the active-low flop nodes
 XM92   nor_stack      up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: series pull-up of the reset NOR
 XM93   both_high      dn_flop        nor_stack      vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: series pull-up of the reset NOR
-XM96   both_delay     both_high      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: reset delay, sets the on-time
-XM97   both_delay     both_high      vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, sets the on-time
-XM98   reset          both_delay     vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, drives four flop gates
-XM99   reset          both_delay     vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: reset delay, drives four flop gates
+XM96   both_delay     both_high      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: reset delay, sets the on-time
+XM97   both_delay     both_high      vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: reset delay, sets the on-time
+XM98   reset          both_delay     vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: reset delay, drives eight flop gates
+XM99   reset          both_delay     vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: reset delay, drives eight flop gates
 XM94   en_bar         en             vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: static enable inverter
 XM95   en_bar         en             vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: static enable inverter
 
