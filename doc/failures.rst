@@ -243,3 +243,18 @@ The first stage fails above 4.4 GHz at typical and at 4.0 GHz at the slow
 corner. Moving the toggle stages to lvt nfets did not raise the speed, and
 balancing the output gate widened the duty distortion, so the short half-period
 fell from 432 to 403 ps against the 450 ps row.
+
+3.11 PFD output lost when fb leads
+----------------------------------
+The first PFD flops were the two-stage dynamic form, whose active-low output
+node precharges again as soon as the flop's clock input falls. The counters
+drive fb high for about 0.65 ns each period, so with fb leading ref by more
+than that the DN pulse had ended before ref arrived, and the PFD gave UP until
+ref fell. The loop then corrected a lead in the wrong direction (pfd and cp at
+code 32, vctrl 0.9 V, tt: +567 to +1095 fC a cycle for leads of 0.6 to 3 ns).
+Each flop now has a third, clocked stage with its own reset pull-down, so its
+output holds after the clock falls until the reset. The pump bench counts
+offsets of 0.3 to 3 ns either way with a 0.65 ns fb pulse whose charge has the
+wrong sign (row pfd_range, 0 at every corner). The hold stage added about
+70 ps to the on-time, which a faster reset delay took back, and the drivers
+were rebalanced because the two flops now release together.
