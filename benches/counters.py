@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
 from ngspice_run import BenchError, measure  # noqa: E402
 
+LOADS = Path(__file__).resolve().parent / "loads"
+
 # -----------------------------------------------------------------------------
 # Settings
 # -----------------------------------------------------------------------------
@@ -124,16 +126,12 @@ def deck(corner, windows):
         "Vref ref 0 0",
         "Ven  en  0 0",
         "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
-        ".subckt logic_input a",
-        "XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "XMn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-        "Cw_y y 0 2f",
-        ".ends logic_input",
-        "Xlfb fb logic_input",
-        "Xlr3 residue3 logic_input",
-        "Xlr2 residue2 logic_input",
-        "Xlr1 residue1 logic_input",
-        "Xlr0 residue0 logic_input",
+        f".include {LOADS / 'logic_input.spice'}",
+        "Xlfb fb vdd 0 logic_input",
+        "Xlr3 residue3 vdd 0 logic_input",
+        "Xlr2 residue2 vdd 0 logic_input",
+        "Xlr1 residue1 vdd 0 logic_input",
+        "Xlr0 residue0 vdd 0 logic_input",
         "Cw_fb fb 0 20f",
         "",
         ".option method=trap",

@@ -290,3 +290,12 @@ instead of from zero is not built yet.
 At ss_125C_1v71 every fb period of the in-lock runs held 31 oscillator cycles
 with P = 15 and S = 2, from the counters' window-reset race (4.7). The rows
 split_count and split_sign are missed there and stand in the pending list.
+
+5.5 Logic-input loads with a floating supply
+--------------------------------------------
+The counters and divider benches defined their logic-input load inline with
+``vdd`` as a node inside the subcircuit, which ngspice takes as a local node,
+so the load's pfet had a floating supply and only its gate capacitance loaded
+fb and the residue outputs. The load is now one file with its supplies as
+ports, included by both benches. The counters bench still passes at
+tt_025C_1v80 (0 residue and 0 ratio errors, schematic).
