@@ -633,6 +633,16 @@ def main():
             figures["power_mw"] = runs[0]["power_mw"]
             figures["split_inlock_power_mw"] = runs[0]["power_mw"]
 
+        # The settling run shows lock only where the transistors count and correct right.
+        shown = (len(runs) == len(APPLIED_ERRORS)
+                 and figures["split_count_errors"] == 0 and figures["split_sign_errors"] == 0)
+        if not shown and "lock_error_ps" in figures:
+            del figures["lock_error_ps"]
+            note = ("lock_error_ps withheld: the in-lock transistor runs do not show the right "
+                    "count and sign, so the settling run alone does not show lock\n")
+            (folder / "lock_form.txt").write_text(note)
+            sys.stderr.write(note)
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

@@ -131,7 +131,7 @@ shortest simulation that could show it.
        1.71 to 1.89 V and the supply part of the case does not arise. The
        temperature part does: the lock voltage moves 0.47 V from −40 to
        125 °C at 1.71 V, beyond the 0.2 V reserve, so the case is still open.
-     - drift bench, row drift_reserve (supply alone leaves 361 mV at typical;
+     - drift bench, row drift_reserve (supply alone leaves 363 mV at typical;
        supply and temperature together miss), listed as pending.
    * - SR-2
      - fb edges reach the logic's counter through about 1 ns of buffer and

@@ -259,8 +259,8 @@ wrong sign (row pfd_range, 0 at every corner). The hold stage added about
 70 ps to the on-time, which a faster reset delay took back, and the drivers
 were rebalanced because the two flops now release together.
 
-5. Loop bench
-=============
+5. Benches
+==========
 
 5.1 Reference edge before the PFD enable
 ----------------------------------------
@@ -287,9 +287,20 @@ instead of from zero is not built yet.
 
 5.4 Count of 31 at the slow corner
 ----------------------------------
-At ss_125C_1v71 every fb period of the in-lock runs held 31 oscillator cycles
-with P = 15 and S = 2, from the counters' window-reset race (4.7). The rows
-split_count and split_sign are missed there and stand in the pending list.
+At ss_125C_1v71 the fb periods of the in-lock runs held 31 oscillator cycles
+with P = 15 and S = 2, from the counters' window-reset race (4.7). The row
+split_count is missed there (24 wrong periods in the CI sign-off run) and
+stands in the pending list. Before the PFD's hold stage, split_sign was missed
+there as well (2 cycles); with it, split_sign is met at every corner.
+
+5.6 Lock shown by the settling run alone
+----------------------------------------
+At ss_125C_1v71 the settling run on the behavioural divider settled to 4.0 ps,
+so lock_corners read as met there while the transistor divider counted wrong.
+The loop bench now withholds lock_error_ps at a corner where the in-lock
+transistor runs do not show the right count and sign, because only the two
+runs together show lock. The settling figure is still printed as
+split_settle_lock_error_ps.
 
 5.5 Logic-input loads with a floating supply
 --------------------------------------------

@@ -28,32 +28,37 @@ The blocks, their ports and the bench drive are listed in
 
 The table below gives the specification's rows and the project's own block
 rows as they stand. Every figure is from a simulation of the schematic (no
-layout is drawn yet), at the corner given, by the bench named. Rows not met,
-and parts not built, are listed in [signoff/pending](signoff/pending).
+layout is drawn yet) in the CI sign-off run of commit c4bb6ba, at the corner
+given, by the bench named. Rows not met, and parts not built, are listed in
+[signoff/pending](signoff/pending). The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the block figures.
 
-| Row | Limit | Figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| lock_typical (peak phase error, last 20 cycles) | ≤ 50 ps | 14.2 ps | tt_025C_1v80 | loop bench, split settling run, schematic | met |
-| power | ≤ 36 mW | 21.5 mW | tt_025C_1v80 | loop bench, in-lock transistor run, schematic | met |
-| bank_low | ≤ 3.85 GHz | 3.513 / 3.339 / 3.682 GHz | tt / ss / ff | vco bench, schematic | met |
-| bank_high | ≥ 4.03 GHz | 4.379 / 4.185 / 4.566 GHz | tt / ss / ff | vco bench, schematic | met |
-| band_overlap | ≥ 1 MHz | 103 / 85 / 129 MHz | tt / ss / ff | vco bench, schematic | met |
-| ref_spur | ≤ −42 dBc | −71.1 / −66.7 / −72.9 dBc | tt / ss / ff | pump bench, schematic | met |
-| static_phase_error | ≤ 50 ps | 12.4 / 20.4 / 15.7 ps | tt / ss / ff | pump bench, schematic | met |
-| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 32.0 ps worst | tt | pump bench, mismatch samples, schematic | met |
-| lock_corners | ≤ 50 ps | not locked yet | ss, ff | loop bench | pending |
-| bandwidth, phase_margin, lock_time, jitter | see specification | model not built | | | pending |
-| divider_fmax | ≥ 4.84 GHz | 4.4 / fails at 4.0 / 5.4 GHz | tt / ss / ff | divider bench, schematic | pending |
-| div4_min_pulse | ≥ 450 ps | 403 ps | tt | div4 bench, schematic | pending |
-| drift_reserve | ≥ 0 mV | −378 mV (a bound) | tt | drift bench, schematic | pending |
+| Row | Limit | Figure (tt / ss / ff) | Bench and run | Status |
+|---|---|---|---|---|
+| lock_typical | ≤ 50 ps | 0.78 ps (tt) | loop, split settling run, schematic | met |
+| lock_corners | ≤ 50 ps | 0.78 / 4.0 / 6.3 ps | loop, split settling run, schematic | pending: wrong count on transistors at ss |
+| power | ≤ 36 mW | 21.7 mW (tt) | loop, in-lock transistor run, schematic | met |
+| bank_low | ≤ 3.85 GHz | 3.513 / 3.339 / 3.682 GHz | vco, schematic | met |
+| bank_high | ≥ 4.03 GHz | 4.379 / 4.185 / 4.566 GHz | vco, schematic | met |
+| band_overlap | ≥ 1 MHz | 103 / 85 / 129 MHz | vco, schematic | met |
+| ref_spur | ≤ −42 dBc | −70.0 / −66.8 / −70.5 dBc | pump, schematic | met |
+| static_phase_error | ≤ 50 ps | 16.9 / 13.0 / 11.6 ps | pump, schematic | met |
+| static_phase_error_mismatch | ≤ 50 ps | 38.6 ps worst of 20 samples (tt) | pump, mismatch samples, schematic | met |
+| bandwidth, phase_margin, lock_time, jitter, model_agreement | specification | not measured | model not built | pending |
+| split_count | 0 | 0 / 24 / 0 | loop, in-lock transistor runs, schematic | pending at ss |
+| divider_fmax | ≥ 4.84 GHz | 4.4 / fails at 4.0 / 5.4 GHz | divider, schematic | pending |
+| div4_min_pulse | ≥ 450 ps | 403 / no figure / 417 ps | div4, schematic | pending |
+| drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, schematic | pending |
 
 The loop bench takes the split form, because the whole loop on transistors
-costs about 3.5 CPU seconds per simulated nanosecond, near an hour for the
+costs about 3.5 CPU seconds per simulated nanosecond, near an hour for a 1 us
 settling run. The settling run uses the transistor PFD, pump, filter, preset,
-window monitor, lock sampler and bias with behavioural oscillator and dividers
-fitted at the corner. Ten reference cycles on the whole transistor loop,
-started in lock, show the right count and a correction of the right sign. The
-typical loop run took 1101 CPU seconds.
+window monitor, lock sampler and bias with a behavioural oscillator and
+divider fitted at the corner, from the preset codes with 500 ps of phase
+error. Two runs of ten reference cycles on the whole transistor loop, started
+in lock with 100 ps of phase error either way, show the count and the sign of
+the correction. The loop bench took 1029 CPU seconds at typical in that run,
+and the whole CI run 26 minutes on 8 cores.
 
 ## Set-up
 
@@ -73,6 +78,7 @@ and runs `make test`.
 
 ## Documents
 
+- [doc/datasheet.rst](doc/datasheet.rst): figures of every block
 - [doc/blocks.rst](doc/blocks.rst): block ports, levels and bias
 - [doc/support.rst](doc/support.rst): bias, lock sampler and window monitor
 - [doc/design_review.rst](doc/design_review.rst): failing cases found in the plan and their fixes
