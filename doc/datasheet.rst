@@ -65,7 +65,7 @@ lock error at such a corner.
 =========
 
 The table below gives each block's main figures. Power is at typical. The
-powers of pfd, cp, preset and vctrl_mon are from their own designers'
+powers of pfd, cp, preset and vctrl_mon are from block-level
 ``signoff sim`` runs at typical, schematic, because the CI run prints no
 power for them.
 

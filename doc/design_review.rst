@@ -9,10 +9,10 @@ Denim-Tank design review
 1. Plan review
 ==============
 
-The plan was read against the requirements by designers who had no part in
-it. Each case below was worked by hand through the plan (headroom, range,
-stability, start-up, the logic's sequences and the CPU time of the longest run)
-and shows a fault with its failing case. No limit was eased to close a case.
+The plan was read against the requirements before any design work. Each case
+below was worked through the plan by arithmetic (headroom, range, stability,
+start-up, the logic's sequences and the CPU time of the longest run) and shows
+a fault with its failing case. No limit was eased to close a case.
 
 The table below gives each case, its severity, the fix now in the design and
 the test or run that covers it. "Not built yet" means that the covering test
@@ -109,7 +109,9 @@ waits for a part that stands in the pending list.
 ================
 
 Two more cases were found by reading the plan. Each was checked by the
-shortest simulation that could show it.
+shortest simulation that could show it: the drift bench for SR-1 and the
+counters bench for SR-2, both schematic at every corner in the CI sign-off
+run.
 
 .. list-table::
    :header-rows: 1
