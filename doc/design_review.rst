@@ -145,5 +145,6 @@ run.
      - Freeze is taken on the prescaler clock inside the counters, so a
        started fb edge completes and count and residue hold still until
        reset. The logic reads both within the hold time.
-     - Counters bench with a freeze just after a wrap (built). Logic bench
-       with the fb delay: not built yet.
+     - Counters bench with a freeze on the reload edge (built, met at tt and
+       ff; at ss the bench misses for the window-reset race and is listed).
+       Logic bench with the fb delay: not built yet.
