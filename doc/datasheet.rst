@@ -16,7 +16,7 @@ type-2, third-order charge-pump loop (Gardner, Phaselock Techniques, chapter
 nfet varactor tune the oscillator, a CML divide-by-2/3 prescaler with TSPC
 program and swallow counters closes the loop, and a 6-bit ratiometric pump DAC
 holds the bandwidth as the oscillator gain moves. Every figure in this sheet
-is schematic, from the CI sign-off run of commit c4bb6ba unless a section
+is schematic, from the CI sign-off run of commit 60f1244 unless a section
 names another run.
 
 2. Operating conditions
@@ -50,16 +50,16 @@ Oscillator gain (MHz/V)      193.6          221.0          206.2
 Pump code                    25             22             23
 Lock voltage target (V)      0.975          0.845          1.011
 Initial phase error (ps)     499.5          499.5          498.9
-Lock error, last 20 (ps)     0.78           4.05           6.26
+Lock error, last 20 (ps)     0.78           (4.05)         6.26
 Wrong fb periods (count)     0              24             0
 Wrong-sign cycles (count)    0              0              0
 Power in lock (mW)           21.7           20.4           23.6
-CPU time (s)                 1029           1049           1103
+CPU time (s)                 1230           1212           1275
 ============================ ============== ============== ==============
 
 At ss_125C_1v71 the transistor counters divide by 31 in place of 32, so the
-split form does not show lock there, and the loop bench now withholds its
-lock error at such a corner.
+split form does not show lock there, and the loop bench withholds its lock
+error. The figure in parentheses is the settling run's alone.
 
 4. Blocks
 =========

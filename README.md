@@ -28,7 +28,7 @@ The blocks, their ports and the bench drive are listed in
 
 The table below gives the specification's rows and the project's own block
 rows as they stand. Every figure is from a simulation of the schematic (no
-layout is drawn yet) in the CI sign-off run of commit c4bb6ba, at the corner
+layout is drawn yet) in the CI sign-off run of commit 60f1244, at the corner
 given, by the bench named. Rows not met, and parts not built, are listed in
 [signoff/pending](signoff/pending). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the block figures.
@@ -57,8 +57,8 @@ window monitor, lock sampler and bias with a behavioural oscillator and
 divider fitted at the corner, from the preset codes with 500 ps of phase
 error. Two runs of ten reference cycles on the whole transistor loop, started
 in lock with 100 ps of phase error either way, show the count and the sign of
-the correction. The loop bench took 1029 CPU seconds at typical in that run,
-and the whole CI run 26 minutes on 8 cores.
+the correction. The loop bench took 1230 CPU seconds at typical in that run,
+and the whole CI run 29 minutes on 8 cores.
 
 ## Set-up
 
