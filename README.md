@@ -36,7 +36,7 @@ given, by the bench named. Rows not met, and parts not built, are listed in
 | Row | Limit | Figure (tt / ss / ff) | Bench and run | Status |
 |---|---|---|---|---|
 | lock_typical | ≤ 50 ps | 0.78 ps (tt) | loop, split settling run, schematic | met |
-| lock_corners | ≤ 50 ps | 0.78 / 4.0 / 6.3 ps | loop, split settling run, schematic | pending: wrong count on transistors at ss |
+| lock_corners | ≤ 50 ps | 0.78 / withheld (settling run alone 4.0) / 6.3 ps | loop, split settling run, schematic | pending: wrong count on transistors at ss |
 | power | ≤ 36 mW | 21.7 mW (tt) | loop, in-lock transistor run, schematic | met |
 | bank_low | ≤ 3.85 GHz | 3.513 / 3.339 / 3.682 GHz | vco, schematic | met |
 | bank_high | ≥ 4.03 GHz | 4.379 / 4.185 / 4.566 GHz | vco, schematic | met |
