@@ -259,6 +259,14 @@ wrong sign (row pfd_range, 0 at every corner). The hold stage added about
 70 ps to the on-time, which a faster reset delay took back, and the drivers
 were rebalanced because the two flops now release together.
 
+3.12 PFD hold node set at the operating point
+---------------------------------------------
+With ``en`` high from the start, the new hold node floated and came out set in
+the operating point, so ``up`` sat at 1.56 V at time zero and the pump bench
+found no UP pulse in its first cycle at 3VDD/4. The bench now takes the
+operating point with ``en`` low and raises it at 0.3 ns, as the loop bench
+already did with ``pfd_en``.
+
 5. Benches
 ==========
 
