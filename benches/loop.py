@@ -36,6 +36,7 @@ PUMP_CODE_HIGH       = 61
 DRIFT_RESERVE_V      = 0.2
 BANDS                = 16
 CURVE_POINTS         = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
+SPAN_CODES           = 2              # gain span either side of the lock preset
 
 # =============================================================================
 # Run timing
@@ -48,24 +49,40 @@ INITIAL_ERROR        = 500e-12        # fb behind ref at the first compared edge
 LAST_CYCLES          = 20             # lock error and power window
 EDGE                 = 100e-12
 STEP_OSCILLATOR      = 5e-12          # 1/50 of the oscillator period
-STEP_MODEL           = 10e-12         # behavioural oscillator and divider
+STEP_MODEL           = 20e-12         # behavioural oscillator and divider
 KICK_V               = 0.1            # differential start of the tank
 
-# Split form (b)
+# Operating point runs
+OSCILLATOR_START     = 5e-9           # start-up from the kick
+OSCILLATOR_CYCLES    = 16             # measured periods
+OSCILLATOR_STOP      = OSCILLATOR_START + 20 / 3.0e9
+OSCILLATOR_STEP      = 4e-12
+MIN_SWING_V          = 0.3
+
+# Port capacitance: vctrl stepped after the frequency runs have stopped
+PORT_STEP_TIME       = 12e-9
+PORT_STEP_V          = 10e-3
+PORT_RAMP            = 200e-12
+PORT_CYCLES          = 24
+
+# Split form (b): one in-lock run, paused after the first fb pulse
+PAUSE                = 16e-9          # first fb pulse over at every corner so far
+PAUSE_LIMIT          = 24e-9
+PLACEHOLDER_EDGE     = 2e-9
+IN_LOCK_LIMIT_CYCLES = 14             # tran stop, beyond the last compared edge
 IN_LOCK_CYCLES       = 10
-APPLIED_ERRORS       = (+100e-12, -100e-12)
-# Within the static phase error limit the pump's own offset may outweigh the
-# correction, so only larger phase errors are judged for their sign.
-SIGN_THRESHOLD       = 50e-12
+APPLIED_ERROR        = 150e-12        # either side of the static phase error
+CLK_OUT_DIVIDE       = 4
+CLK_OUT_MIN_PULSE    = 450e-12
 
 # The whole loop on transistors costs about 3.5 CPU seconds per simulated
 # nanosecond at typical, near an hour for the settling run, so the split form
 # stands in for it: settling on the behavioural oscillator and dividers, and
-# ten reference cycles on transistors alone.
-FORM                 = "split"
+# ten reference cycles on transistors alone. make lock-whole sets the full form.
+FORM                 = os.environ.get("DENIM_LOOP_FORM", "split")
 
 FABRIC_LOAD          = "100f"         # clk_out load, fabric clock tree input
-VARACTOR_CAPACITANCE = 350e-15        # vctrl port of the oscillator, estimate for its model
+SOLVER_OPTIONS       = "klu"          # transients, same figures and faster than the default
 
 # =============================================================================
 # Blocks
@@ -122,10 +139,59 @@ def run_ngspice(folder, text):
     return cpu
 
 
-def record(folder, title, timing):
-    """Title and timing of a run, for the lock plot."""
+class Session:
+    """ngspice in pipe mode, so that one kit load serves a series of runs."""
+
+    def __init__(self, folder, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+        self.folder = folder
+        self.log = open(folder / "ngspice.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.command("source deck.sp", "set num_threads=1", "set wr_singlescale",
+                     "set wr_vecnames")
+
+    def command(self, *lines):
+        """Send commands and return their output, up to an echoed marker."""
+        self.count += 1
+        marker = f"end_of_batch_{self.count}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise LoopError(f"ngspice ended early in {self.folder}, see ngspice.log")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        if NGSPICE_ERROR.search(text):
+            raise LoopError(f"ngspice failed in {self.folder}, see ngspice.log")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+def record(folder, title, timing, cpu, point):
+    """Title, timing and CPU of a run, for the lock plot and the comparison."""
     (folder / "run.json").write_text(json.dumps(
-        {"title": title, "corner": os.environ.get("SIGNOFF_CORNER", ""), **timing}) + "\n")
+        {"title": title, "corner": os.environ.get("SIGNOFF_CORNER", ""), "cpu_s": round(cpu, 1),
+         "kvco_hz_per_v": point["kvco"],
+         **{name: value for name, value in timing.items() if name != "reference"}}) + "\n")
 
 
 def read_wave(folder, stop):
@@ -140,19 +206,118 @@ def read_wave(folder, stop):
 # Oscillator operating point
 # =============================================================================
 
-def operating_point(header, netlist, folder, vdd):
-    """Band, lock voltage, gain and codes by the calibration's own rules."""
-    import vcolib
+class Oscillator:
+    """Oscillator runs at any band and vctrl, all in one ngspice process."""
 
-    work = folder / "oscillator"
-    cache = {}
+    def __init__(self, header, netlist, folder, vdd):
+        import vcolib
 
-    def frequency(band, vctrl):
+        self.vdd = vdd
+        self.cache = {}
+        lines = vcolib._preamble("oscillator runs of the loop operating point", header,
+                                 netlist, vdd, None)
+        lines += ["",
+                  "* Supplies",
+                  f"Vcore  vdd      0 {vdd:.6g}",
+                  f"Vbuf   vdd_buf  0 {vdd:.6g}",
+                  f"Vload  vdd_load 0 {vdd:.6g}"]
+        lines += vcolib._bias(vdd, ["ib_core", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c"])
+        lines += ["", "* Band code and control"]
+        for bit in range(3, -1, -1):
+            lines += [f"Vband{bit} band{bit}_source 0 0",
+                      f"Rband{bit} band{bit}_source band{bit} 1k"]
+        # The step comes after the frequency runs stop, so only the port run sees it.
+        lines += [f"Vctrl  vctrl_dc 0 {vdd / 2:.6g}",
+                  f"Vstep  vctrl vctrl_dc PWL(0 0 {PORT_STEP_TIME:.6g} 0 "
+                  f"{PORT_STEP_TIME + PORT_RAMP:.6g} {PORT_STEP_V:.6g})",
+                  "",
+                  "* Oscillator and buffers",
+                  "Xcoil  tp tn 0 coil",
+                  "Xcore  tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+                  "Xbuf1  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
+                  "Xbuf2  tp tn out_p out_n ib_buf2 vdd_buf 0 vco_buf"]
+        lines += vcolib._loads(netlist, ("pre_p", "pre_n"), ("out_p", "out_n"))
+        half = vdd / 2
+        lines += ["",
+                  "* Start-up kick",
+                  f".ic v(tp)={half + KICK_V / 2:.6g} v(tn)={half - KICK_V / 2:.6g}",
+                  ".option method=trap",
+                  ".end"]
+        self.session = Session(folder, "\n".join(lines) + "\n")
+        self.session.command("save v(tp) v(tn) i(vstep)")
+        self.runs = 0
+
+    def run(self, band, vctrl, stop):
+        self.runs += 1
+        name = f"wave{self.runs:02d}.txt"
+        levels = [self.vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+        self.session.command(*[f"alter @vband{bit}[dc] = {level:.6g}"
+                               for bit, level in enumerate(levels)],
+                             f"alter @vctrl[dc] = {vctrl:.6g}",
+                             f"tran 1p {stop:.6g} {OSCILLATOR_START:.6g} {OSCILLATOR_STEP:.6g}",
+                             f"wrdata {name} v(tp) v(tn) i(vstep)",
+                             "destroy all")
+        wave = measure.read_wrdata(self.session.folder / name)
+        if wave["time"][-1] < stop - 10e-12:
+            raise LoopError(f"oscillator run at band {band}, {vctrl:.4f} V stopped early")
+        tank = wave["v(tp)"] - wave["v(tn)"]
+        rising = measure.edges(wave["time"], tank, 0.0, "rise")
+        if rising.size < OSCILLATOR_CYCLES + 1:
+            raise LoopError(f"band {band} at {vctrl:.4f} V: {rising.size} tank periods, "
+                            "stopped or too slow")
+        swing = float(np.ptp(tank[wave["time"] >= rising[0]]))
+        if swing < MIN_SWING_V:
+            raise LoopError(f"band {band} at {vctrl:.4f} V: tank swing {swing:.3f} V")
+        return wave, rising
+
+    def frequency(self, band, vctrl):
         key = (band, round(vctrl, 6))
-        if key not in cache:
-            tag = f"band{band:02d}_{round(vctrl * 1e4):05d}"
-            cache[key] = vcolib.vco_frequency(header, netlist, work, vdd, band, vctrl, tag)
-        return cache[key]
+        if key not in self.cache:
+            _, rising = self.run(band, vctrl, OSCILLATOR_STOP)
+            self.cache[key] = OSCILLATOR_CYCLES / float(rising[OSCILLATOR_CYCLES] - rising[0])
+        return self.cache[key]
+
+    def port_capacitance(self, band, vctrl):
+        """Charge drawn by a small vctrl step, over whole tank periods."""
+        stop = PORT_STEP_TIME + (PORT_CYCLES + 4) / F_TARGET
+        wave, rising = self.run(band, vctrl, stop)
+        before = np.flatnonzero(rising < PORT_STEP_TIME)
+        if before.size <= PORT_CYCLES or rising.size < before[-1] + PORT_CYCLES + 1:
+            raise LoopError(f"port run at band {band}: too few tank periods around the step")
+        last = before[-1]
+        time, current = wave["time"], wave["i(vstep)"]
+
+        def charge(t0, t1):
+            inside = (time >= t0) & (time <= t1)
+            grid = np.concatenate(([t0], time[inside], [t1]))
+            values = np.interp(grid, time, current)
+            return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+        # Equal whole periods before and across the step, so the varactor
+        # ripple cancels and only the step charge remains.
+        quiet = charge(rising[last - PORT_CYCLES], rising[last])
+        stepped = charge(rising[last], rising[last + PORT_CYCLES])
+        return -(stepped - quiet) / PORT_STEP_V
+
+    def close(self):
+        self.session.close()
+
+
+def operating_point(header, netlist, folder, vdd):
+    """Band, lock voltage, gain, codes and port capacitance by the calibration's rules."""
+    oscillator = Oscillator(header, netlist, folder / "oscillator", vdd)
+    try:
+        point = search(oscillator, vdd)
+        point["cvar"] = oscillator.port_capacitance(point["band"], point["lock_v"])
+    finally:
+        oscillator.close()
+    if not 50e-15 < point["cvar"] < 5e-12:
+        raise LoopError(f"vctrl port capacitance {point['cvar']:g} F is not plausible")
+    return point
+
+
+def search(oscillator, vdd):
+    frequency = oscillator.frequency
 
     # Band search at VDD/2
     low, high = 0, BANDS - 1
@@ -190,17 +355,17 @@ def operating_point(header, netlist, folder, vdd):
             raise LoopError(f"no band reaches {F_TARGET:g} Hz (tried {sorted(tried)})")
         band = min(reached, key=lambda b: abs(tried[b][0] - vdd / 2))
     lock, curve = tried[band]
-
-    # Gain at the lock voltage
-    span = vdd / 12
-    low_v, high_v = max(lock - span, vdd / 4), min(lock + span, 3 * vdd / 4)
-    kvco = (frequency(band, high_v) - frequency(band, low_v)) / (high_v - low_v)
-
-    pump_code = int(round(32 * KVCO_NOMINAL / kvco))
-    pump_code = min(max(pump_code, PUMP_CODE_LOW), PUMP_CODE_HIGH)
     preset_code = int(round((lock - vdd / 4) / (vdd / 30)))
     preset_code = min(max(preset_code, 0), 15)
     preset_v = vdd / 4 + preset_code * vdd / 30
+
+    # Gain over the lock preset +-2 codes, clamped to the ladder
+    low_code = max(preset_code - SPAN_CODES, 0)
+    high_code = min(preset_code + SPAN_CODES, 15)
+    low_v, high_v = vdd / 4 + low_code * vdd / 30, vdd / 4 + high_code * vdd / 30
+    kvco = (frequency(band, high_v) - frequency(band, low_v)) / (high_v - low_v)
+    pump_code = int(round(32 * KVCO_NOMINAL / kvco))
+    pump_code = min(max(pump_code, PUMP_CODE_LOW), PUMP_CODE_HIGH)
 
     # Cubic through the curve for the behavioural oscillator
     centre = vdd / 2
@@ -255,14 +420,28 @@ def control_drivers(vdd, release, preset_on):
     return lines
 
 
-def reference(vdd, first_edge):
-    """125 MHz reference whose mid-swing crossings fall on first_edge + k T."""
-    delay = (first_edge - EDGE / 2) % T_REFERENCE
-    high = T_REFERENCE / 2 - EDGE
-    return ["* Reference",
-            f"Vref ref_source 0 PULSE(0 {vdd:.6g} {delay:.6g} {EDGE:g} {EDGE:g} "
-            f"{high:.6g} {T_REFERENCE:.6g})",
-            "Rref ref_source ref_clk 50"]
+def reference_points(vdd, rises):
+    """PWL corners of a reference whose mid-swing rises fall on the given times."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + T_REFERENCE / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return points[:1] + [(time, level) for time, level in points[1:] if time > 0]
+
+
+def reference(vdd, timing):
+    """125 MHz reference, its mid-swing rises on first_edge + k T or on listed edges."""
+    if "reference" not in timing:
+        delay = (timing["first_edge"] - EDGE / 2) % T_REFERENCE
+        high = T_REFERENCE / 2 - EDGE
+        source = (f"Vref ref_source 0 PULSE(0 {vdd:.6g} {delay:.6g} {EDGE:g} {EDGE:g} "
+                  f"{high:.6g} {T_REFERENCE:.6g})")
+    else:
+        body = " ".join(f"{time:.9e} {level:.6g}"
+                        for time, level in reference_points(vdd, timing["reference"]))
+        source = f"Vref ref_source 0 PWL({body})"
+    return ["* Reference", source, "Rref ref_source ref_clk 50"]
 
 
 def wire_loads(nets):
@@ -276,9 +455,9 @@ def wire_loads(nets):
     return lines
 
 
-def control_block(vectors, stop, maxstep):
+def control_block(vectors, stop, maxstep, options=""):
     names = " ".join(vectors)
-    return [".option method=trap",
+    return [f".option method=trap {options}".rstrip(),
             "",
             ".control",
             "set num_threads=1",
@@ -302,8 +481,8 @@ def prefix_timing():
 
 
 def full_deck(title, header, netlist, vdd, point, timing, preset_on,
-              vctrl_start=None, tank=False):
-    """The top on transistors."""
+              vctrl_start=None, tank=False, session=False):
+    """The top on transistors, run in batch or driven through a session."""
     lines = [f"* {title}",
              f".include {header}",
              f".include {netlist}",
@@ -311,7 +490,7 @@ def full_deck(title, header, netlist, vdd, point, timing, preset_on,
              "",
              "* Supplies",
              f"Vsupply vdd 0 {vdd:.6g}"]
-    lines += reference(vdd, timing["first_edge"])
+    lines += reference(vdd, timing)
     lines += code_drivers(vdd, point)
     lines += control_drivers(vdd, timing["release"], preset_on)
     lines += ["* Loop",
@@ -328,8 +507,11 @@ def full_deck(title, header, netlist, vdd, point, timing, preset_on,
     lines.append(".ic " + " ".join(start))
     vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
     if tank:
-        vectors += ["v(tp)", "v(tn)"]
-    lines += control_block(vectors, timing["stop"], STEP_OSCILLATOR)
+        vectors += ["v(tp)", "v(tn)", "v(clk_out)"]
+    if session:
+        lines += [f".option method=trap {SOLVER_OPTIONS}".rstrip(), ".end"]
+    else:
+        lines += control_block(vectors, timing["stop"], STEP_OSCILLATOR, SOLVER_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
@@ -349,7 +531,7 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
     lines += ["",
               "* Supplies",
               f"Vsupply vdd 0 {vdd:.6g}"]
-    lines += reference(vdd, timing["first_edge"])
+    lines += reference(vdd, timing)
     lines += code_drivers(vdd, point)
     lines += control_drivers(vdd, timing["release"], preset_on=True)
     lines += ["* Phase detector, pump, preset and filter",
@@ -379,8 +561,9 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
               f"carrier={F_TARGET:.6g} release={T_COUNT + EDGE / 2:.6g} "
               f"latency={fit['latency']:.6g} delay=0 width={fit['width']:.6g}",
               ""]
-    vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
-    lines += control_block(vectors, timing["stop"], STEP_MODEL)
+    vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(up)", "v(upb)", "v(dn)", "v(dnb)",
+               "i(vsupply)"]
+    lines += control_block(vectors, timing["stop"], STEP_MODEL, SOLVER_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
@@ -421,10 +604,10 @@ def timing_after(edges, period, error, length):
     return {"first_edge": first, "release": release, "stop": release + length}
 
 
-def phase_errors(wave, vdd, timing):
+def phase_errors(wave, vdd, timing, tail=T_REFERENCE / 2):
     ref = reference_edges(wave, vdd)
     fb = feedback_edges(wave, vdd)
-    ref = ref[(ref > timing["release"]) & (ref < timing["stop"] - T_REFERENCE / 2)]
+    ref = ref[(ref > timing["release"]) & (ref < timing["stop"] - tail)]
     fb = fb[fb > timing["release"] - T_REFERENCE / 2]
     if ref.size == 0 or fb.size == 0:
         raise LoopError("no edges to compare after the release")
@@ -446,6 +629,7 @@ def lock_figures(wave, vdd, timing):
     fb = fb[fb > t0]
     return {"initial_error_ps": error[0] * 1e12,
             "lock_error_ps": measure.peak_abs(error[-LAST_CYCLES:]) * 1e12,
+            "static_error_ps": float(np.mean(error[-LAST_CYCLES:])) * 1e12,
             "power_mw": measure.average_power(wave["time"], wave["i(vsupply)"], vdd,
                                               t0, t1) * 1e3,
             "vctrl_lock_v": time_mean(wave["time"], wave["v(vctrl)"], t0, t1),
@@ -466,7 +650,7 @@ def full_form(header, netlist, folder, vdd, point):
     run = folder / "full_settle"
     title = "settling run, whole loop on transistors"
     cpu = run_ngspice(run, full_deck(title, header, netlist, vdd, point, timing, preset_on=True))
-    record(run, title, timing)
+    record(run, title, timing, cpu, point)
     figures = lock_figures(read_wave(run, timing["stop"]), vdd, timing)
     figures["settle_cpu_s"] = cpu
     return figures
@@ -486,7 +670,7 @@ def split_settling(header, netlist, folder, vdd, point, fit, models=SETTLING_MOD
     run = folder / "split_settle"
     title = "split settling run, behavioural oscillator and dividers"
     cpu = run_ngspice(run, settling_deck(title, header, netlist, vdd, point, timing, fit, models))
-    record(run, title, timing)
+    record(run, title, timing, cpu, point)
     figures = lock_figures(read_wave(run, timing["stop"]), vdd, timing)
     figures["settle_cpu_s"] = cpu
     return figures
@@ -496,84 +680,184 @@ def split_settling(header, netlist, folder, vdd, point, fit, models=SETTLING_MOD
 # Split form (b): ten reference cycles on transistors, started in lock
 # =============================================================================
 
-def in_lock_prefix(header, netlist, folder, vdd, point):
-    """fb timing at the lock voltage, which also fits the divider model."""
-    prefix = folder / "inlock_prefix"
-    run_ngspice(prefix, full_deck("in-lock prefix: fb timing at the lock voltage", header,
-                                  netlist, vdd, point, prefix_timing(), preset_on=False,
-                                  vctrl_start=point["lock_v"]))
-    wave = read_wave(prefix, T_RELEASE)
-    edges, period = prefix_edges(prefix, wave, vdd)
-    falls = measure.edges(wave["time"], wave["v(fb)"], vdd / 2, "fall")
-    falls = falls[falls > edges[-2]]
-    if falls.size == 0:
-        raise LoopError(f"{prefix}: fb never falls after {edges[-2]:g} s")
-    fit = {"latency": (edges[0] - T_COUNT - EDGE / 2) * MODULUS / period,
-           "width": (falls[0] - edges[-2]) * MODULUS / period,
-           "cvar": VARACTOR_CAPACITANCE}
-    return edges, period, fit
+class InLockRun:
+    """One transistor run, paused after the first fb pulse and resumed in lock.
+
+    The run starts with the PFD off and the reference on a placeholder
+    phase. At the pause the first fb pulse gives the fb timing and the
+    divider model's latency and width. The reference and the PFD enable are
+    then rewritten for the time after the pause, so the compared edges sit on
+    the predicted fb edges, and the run resumes.
+    """
+
+    def __init__(self, header, netlist, folder, vdd, point):
+        self.vdd = vdd
+        placeholder = [PLACEHOLDER_EDGE + k * T_REFERENCE for k in range(IN_LOCK_LIMIT_CYCLES)]
+        self.placeholder = placeholder
+        timing = {"reference": placeholder, "release": 1.0, "stop": 0.0}
+        deck = full_deck("in-lock run on transistors, fb lagging then leading", header,
+                         netlist, vdd, point, timing, preset_on=False,
+                         vctrl_start=point["lock_v"], tank=True, session=True)
+        self.vectors = "v(ref_clk) v(fb) v(vctrl) i(vsupply) v(tp) v(tn) v(clk_out)"
+        self.session = Session(folder / "inlock", deck)
+        self.session.command(f"save {self.vectors}",
+                             f"stop when time > {PAUSE:.6g}",
+                             f"tran 1p {IN_LOCK_LIMIT_CYCLES * T_REFERENCE:.6g} 0 "
+                             f"{STEP_OSCILLATOR:.6g}")
+        self.paused = PAUSE
+
+    def first_pulse(self):
+        """First whole fb pulse after the counter release, and the tank frequency."""
+        while True:
+            self.session.command(f"wrdata prefix.txt {self.vectors}")
+            wave = {name.lower(): values for name, values in
+                    measure.read_wrdata(self.session.folder / "prefix.txt").items()}
+            time = wave["time"]
+            rises = measure.edges(time, wave["v(fb)"], self.vdd / 2, "rise")
+            rises = rises[rises > T_COUNT]
+            falls = measure.edges(time, wave["v(fb)"], self.vdd / 2, "fall")
+            if rises.size and np.any(falls > rises[0]):
+                break
+            if self.paused >= PAUSE_LIMIT:
+                raise LoopError(f"{self.session.folder}: no whole fb pulse by {self.paused:g} s")
+            self.paused += 2e-9
+            self.session.command("delete all", f"stop when time > {self.paused:.6g}", "resume")
+        fall = float(falls[falls > rises[0]][0])
+
+        # Tank frequency over the last nanoseconds, after the start-up
+        tank = measure.edges(time, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
+        tank = tank[tank > time[-1] - 6e-9]
+        if tank.size < 9:
+            raise LoopError(f"{self.session.folder}: {tank.size} tank periods in the last 6 ns")
+        frequency = (tank.size - 1) / float(tank[-1] - tank[0])
+        self.prefix = {"first_fb": float(rises[0]), "period": MODULUS / frequency,
+                       "latency": (rises[0] - T_COUNT - EDGE / 2) * frequency,
+                       "width": (fall - rises[0]) * frequency}
+        return self.prefix
+
+    def resume(self, centre):
+        """Compared edges on the predicted fb edges, fb lagging first, leading after the step.
+
+        The first compared edge is the first predicted fb rise whose release,
+        half a period before it, comes after the pause, so both PFD inputs
+        are quiet at the enable.
+        """
+        first, period = self.prefix["first_fb"], self.prefix["period"]
+        time_now = self.time_now()
+
+        # Placeholder edges already begun are kept, so the reference is continuous.
+        kept = [edge for edge in self.placeholder if edge - EDGE / 2 < time_now]
+        quiet = max(time_now, kept[-1] + T_REFERENCE / 2 + EDGE if kept else 0.0)
+        while (first - T_REFERENCE / 2 < time_now + 2 * EDGE
+               or first - APPLIED_ERROR - abs(centre) < quiet + EDGE):
+            first += period
+        compared = []
+        for cycle in range(IN_LOCK_CYCLES):
+            applied = APPLIED_ERROR if cycle < IN_LOCK_CYCLES // 2 else -APPLIED_ERROR
+            compared.append(first + cycle * period - centre - applied)
+        release = first - T_REFERENCE / 2
+
+        reference = kept + compared
+        stop = compared[-1] + 2e-9
+        pwl = " ".join(f"{time:.9e} {level:.6g}" for time, level in
+                       reference_points(self.vdd, reference))
+        enable = f"0 0 {release:.9e} 0 {release + EDGE:.9e} {self.vdd:.6g}"
+        self.session.command(f"alter @vref[pwl] = [ {pwl} ]",
+                             f"alter @vpfd_en[pwl] = [ {enable} ]",
+                             "delete all",
+                             f"stop when time > {stop:.6g}",
+                             "resume",
+                             f"wrdata wave.txt {self.vectors}")
+        self.timing = {"first_edge": compared[0], "release": release, "stop": stop,
+                       "pause": time_now, "reference": reference}
+        return self.timing
+
+    def time_now(self):
+        output = self.session.command("let time_now = time[length(time) - 1]",
+                                      "print time_now")
+        found = re.search(r"=\s*([-+0-9.eE]+)", output)
+        if not found:
+            raise LoopError(f"{self.session.folder}: no time read at the pause")
+        return float(found.group(1))
+
+    def cpu(self):
+        """CPU seconds of the session's ngspice so far."""
+        fields = Path(f"/proc/{self.session.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        self.session.close()
 
 
 def pump_step(time, vctrl, start, end):
     """vctrl step across one pump pulse, less the filter's own relaxation.
 
     C3 still relaxes into C2 through R2 after the previous pulse, so the
-    trend of the nanosecond before the pulse is extrapolated and taken off.
-    Both sides are averaged over whole oscillator periods to drop the
-    varactor's ripple.
+    trend of the 3 ns before the pulse is extrapolated and taken off. vctrl
+    carries a 2 GHz ripple from the prescaler's first stage through the
+    varactors, so every mean is taken over 1 ns, two periods of it.
     """
-    before = (time > start - 1.3e-9) & (time < start - 0.3e-9)
-    after = (time > end + 0.8e-9) & (time < end + 1.3e-9)
-    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
-        raise LoopError(f"too few samples around the pump pulse at {start:g} s")
-    slope, offset = np.polyfit(time[before] - start, vctrl[before], 1)
-    trend = offset + slope * (time[after] - start)
-    return float(np.mean(vctrl[after] - trend))
+    def mean(centre):
+        inside = (time >= centre - 0.5e-9) & (time <= centre + 0.5e-9)
+        if np.count_nonzero(inside) < 20:
+            raise LoopError(f"too few samples around the pump pulse at {start:g} s")
+        return float(np.trapezoid(vctrl[inside], time[inside])
+                     / (time[inside][-1] - time[inside][0]))
+
+    before = np.array([-3.5e-9, -2.5e-9, -1.5e-9])
+    slope, offset = np.polyfit(before, [mean(start + shift) for shift in before], 1)
+    after = end + 1.0e-9
+    return mean(after) - (offset + slope * (after - start))
 
 
-def in_lock_run(header, netlist, folder, vdd, point, edges, period, applied):
-    timing = timing_after(edges, period, applied, (IN_LOCK_CYCLES + 0.5) * T_REFERENCE)
-    run = folder / f"inlock_{'lag' if applied > 0 else 'lead'}"
-    title = f"in-lock run on transistors, fb {applied * 1e12:+.0f} ps from ref"
-    cpu = run_ngspice(run, full_deck(title, header, netlist, vdd, point, timing,
-                                     preset_on=False, vctrl_start=point["lock_v"], tank=True))
-    record(run, title, timing)
-    result = in_lock_figures(run, vdd, timing)
-    result["cpu_s"] = cpu
-    return result
+def clk_out_errors(time, clk_out, tank, vdd, start, stop):
+    """clk_out periods that are not four oscillator cycles, short pulses, missing periods."""
+    rises = measure.edges(time, clk_out, vdd / 2, "rise")
+    falls = measure.edges(time, clk_out, vdd / 2, "fall")
+    rises, falls = rises[rises > start], falls[falls > start]
+    wrong = sum(1 for a, b in zip(rises[:-1], rises[1:])
+                if np.count_nonzero((tank > a) & (tank <= b)) != CLK_OUT_DIVIDE)
+    changes = np.sort(np.concatenate((rises, falls)))
+    short = int(np.count_nonzero(np.diff(changes) < CLK_OUT_MIN_PULSE))
+
+    # Oscillator cycles after the last rise that clk_out never divided
+    last = rises[-1] if rises.size else start
+    missing = max(0, int(np.count_nonzero((tank > last) & (tank < stop))) // CLK_OUT_DIVIDE - 1)
+    return wrong + short + missing
 
 
-def in_lock_figures(run, vdd, timing):
+def in_lock_figures(run, vdd, timing, centre):
     wave = read_wave(run, timing["stop"])
     time = wave["time"]
 
-    # Count: oscillator cycles between fb edges, after the start latency
+    # Count: oscillator cycles between fb edges, from the first compared one
     fb = feedback_edges(wave, vdd)
-    fb = fb[fb > T_COUNT][1:]
+    fb = fb[fb > timing["release"]]
     tank = measure.edges(time, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
     counts = [int(np.count_nonzero((tank > a) & (tank <= b))) for a, b in zip(fb[:-1], fb[1:])]
-    if len(counts) < IN_LOCK_CYCLES:
-        raise LoopError(f"{run}: {len(counts)} fb periods, need {IN_LOCK_CYCLES}")
+    if len(counts) < IN_LOCK_CYCLES - 1:
+        raise LoopError(f"{run}: {len(counts)} fb periods, need {IN_LOCK_CYCLES - 1}")
 
-    # Sign: charge on vctrl against the phase error of each compared edge
+    # Sign: charge on vctrl against the phase error's side of the static phase error
     try:
-        ref, error = phase_errors(wave, vdd, timing)
+        ref, error = phase_errors(wave, vdd, timing, tail=1.5e-9)
     except measure.MeasureError as failure:
         raise LoopError(f"{run}: fb periods of {counts} oscillator cycles; {failure}") from None
-    judged = sign_errors = 0
-    for edge, value in zip(ref, error):
-        if abs(value) <= SIGN_THRESHOLD:
-            continue
-        judged += 1
+    sides = np.sign(error - centre)
+    if not (np.any(sides > 0) and np.any(sides < 0)):
+        raise LoopError(f"{run}: phase errors {np.round(error * 1e12, 1)} ps lie on one side "
+                        f"of the static phase error {centre * 1e12:.1f} ps")
+    sign_errors = 0
+    for edge, value, side in zip(ref, error, sides):
         step = pump_step(time, wave["v(vctrl)"], min(edge, edge + value), max(edge, edge + value))
-        sign_errors += int(np.sign(step) != np.sign(value))
-    if judged == 0:
-        raise LoopError(f"{run}: no compared edge with |phase error| over "
-                        f"{SIGN_THRESHOLD * 1e12:.0f} ps, so no sign can be judged")
+        sign_errors += int(np.sign(step) != side)
 
     return {"count_errors": sum(1 for count in counts if count != MODULUS),
             "sign_errors": sign_errors,
-            "initial_error_ps": error[0] * 1e12,
+            "clk_out_errors": clk_out_errors(time, wave["v(clk_out)"], tank, vdd,
+                                             T_COUNT + EDGE, timing["stop"]),
+            "sign_margin_ps": float(np.min(np.abs(error - centre))) * 1e12,
+            "cycles": int(ref.size),
             "power_mw": measure.average_power(time, wave["i(vsupply)"], vdd,
                                               ref[0], ref[-1]) * 1e3,
             "fvco_ghz": MODULUS / float(np.mean(np.diff(fb))) / 1e9}
@@ -592,53 +876,74 @@ def main():
                "pump_code": point["pump_code"],
                "preset_code": point["preset_code"],
                "kvco_mhz_per_v": point["kvco"] / 1e6,
-               "vctrl_target_v": point["lock_v"]}
+               "vctrl_target_v": point["lock_v"],
+               "port_capacitance_ff": point["cvar"] * 1e15}
     failures = []
 
     if FORM == "full":
         figures.update(full_form(header, netlist, folder, vdd, point))
     else:
-        # (b) prefix on transistors, which also fits the divider model
-        fit = {"latency": MODULUS, "width": MODULUS / 2, "cvar": VARACTOR_CAPACITANCE}
+        # (b) transistor run up to its first fb pulse, which fits the divider model
+        fit = {"latency": MODULUS, "width": MODULUS / 2, "cvar": point["cvar"]}
+        in_lock = None
         try:
-            edges, period, fit = in_lock_prefix(header, netlist, folder, vdd, point)
+            in_lock = InLockRun(header, netlist, folder, vdd, point)
+            prefix = in_lock.first_pulse()
+            fit.update(latency=prefix["latency"], width=prefix["width"])
+            figures["divider_latency_cycles"] = prefix["latency"]
+            figures["fb_width_cycles"] = prefix["width"]
         except (LoopError, measure.MeasureError) as error:
-            edges = None
-            failures.append(f"in-lock prefix on transistors: {error}")
+            failures.append(f"in-lock run up to its first fb pulse: {error}")
+            if in_lock is not None:
+                in_lock.close()
+            in_lock = None
 
         # (a) settling on the behavioural oscillator and divider
+        centre = None
         try:
             settling = split_settling(header, netlist, folder, vdd, point, fit)
             for name in ("initial_error_ps", "lock_error_ps", "fvco_ghz", "vctrl_lock_v"):
                 figures[name] = settling[name]
                 figures[f"split_settle_{name}"] = settling[name]
             figures["split_settle_cpu_s"] = settling["settle_cpu_s"]
+            centre = settling["static_error_ps"] * 1e-12
+            figures["split_sign_centre_ps"] = settling["static_error_ps"]
         except (LoopError, measure.MeasureError) as error:
             failures.append(f"settling run: {error}")
 
-        # (b) ten cycles on transistors, started in lock
-        runs = []
-        for applied in APPLIED_ERRORS if edges is not None else ():
+        # (b) resumed in lock for ten compared cycles
+        run = None
+        if in_lock is not None:
             try:
-                runs.append(in_lock_run(header, netlist, folder, vdd, point,
-                                        edges, period, applied))
+                if centre is None:
+                    raise LoopError("no static phase error from the settling run")
+                timing = in_lock.resume(centre)
+                cpu = in_lock.cpu()
+                folder_run = in_lock.session.folder
+                record(folder_run, "in-lock run on transistors, fb lagging then leading",
+                       timing, cpu, point)
+                run = in_lock_figures(folder_run, vdd, timing, centre)
+                run["cpu_s"] = cpu
             except (LoopError, measure.MeasureError) as error:
-                failures.append(f"in-lock run at {applied * 1e12:+.0f} ps: {error}")
-        if runs and len(runs) == len(APPLIED_ERRORS):
-            figures["split_count_errors"] = sum(run["count_errors"] for run in runs)
-            figures["split_sign_errors"] = sum(run["sign_errors"] for run in runs)
-            figures["split_inlock_fvco_ghz"] = runs[0]["fvco_ghz"]
-            figures["split_inlock_cpu_s"] = sum(run["cpu_s"] for run in runs)
+                failures.append(f"in-lock run: {error}")
+            finally:
+                in_lock.close()
+        if run is not None:
+            figures["split_count_errors"] = run["count_errors"]
+            figures["split_sign_errors"] = run["sign_errors"]
+            figures["clk_out_errors"] = run["clk_out_errors"]
+            figures["split_sign_margin_ps"] = run["sign_margin_ps"]
+            figures["split_inlock_fvco_ghz"] = run["fvco_ghz"]
+            figures["split_inlock_cpu_s"] = run["cpu_s"]
             # Every block draws its lock current only in the transistor run.
-            figures["power_mw"] = runs[0]["power_mw"]
-            figures["split_inlock_power_mw"] = runs[0]["power_mw"]
+            figures["power_mw"] = run["power_mw"]
+            figures["split_inlock_power_mw"] = run["power_mw"]
 
         # The settling run shows lock only where the transistors count and correct right.
-        shown = (len(runs) == len(APPLIED_ERRORS)
-                 and figures["split_count_errors"] == 0 and figures["split_sign_errors"] == 0)
+        shown = run is not None and run["count_errors"] == 0 and run["sign_errors"] == 0
         if not shown and "lock_error_ps" in figures:
             del figures["lock_error_ps"]
-            note = ("lock_error_ps withheld: the in-lock transistor runs do not show the right "
+            note = ("lock_error_ps withheld: the in-lock transistor run does not show the right "
                     "count and sign, so the settling run alone does not show lock\n")
             (folder / "lock_form.txt").write_text(note)
             sys.stderr.write(note)
