@@ -283,15 +283,23 @@ because the deck writes the stop time to six digits. The check allows 100 ps.
 
 5.3 Sign criterion of the in-lock runs
 --------------------------------------
-The in-lock runs apply 100 ps of phase error either way and judge the sign of
-the pump's correction cycle by cycle. With a 20 ps threshold one cycle at
-−27 ps of remaining error was judged wrong: the pump gave +0.5 mV where a
-negative step was expected, because at zero error the pump's own offset (a
-static UP bias of about 30 ps) outweighs the correction. The threshold was
-raised to 50 ps, the specification's static phase error limit, after that run
-had been seen. Cycles with less than 50 ps of remaining error are therefore not
-judged for their sign. A criterion measured from the static phase error
-instead of from zero is not built yet.
+The first in-lock runs judged the sign of the pump's correction from zero
+phase error. With a 20 ps threshold one cycle at −27 ps of remaining error was
+judged wrong, and the threshold was raised to 50 ps after that run had been
+seen. The cause was the step measurement rather than the pump. vctrl carries a
+2 GHz ripple of about ±8 mV from the prescaler's first stage through the
+varactors, and the step was taken from a 0.5 ns window after the pulse and a
+trend fitted over 1 ns before it. In the first paused run (loop bench,
+tt_025C_1v80, schematic) that estimate gave −2.9 mV and −0.4 mV at +32 ps
+and +11 ps of lag, where means over whole 1 ns windows give +12.5 mV and
++6.5 mV, in line with the larger lags.
+
+The step is now taken from 1 ns means, with the relaxation trend fitted over
+the 3 ns before the pulse. The fixed threshold is gone. Each cycle is judged
+against the static phase error of the split settling run at the same corner
+(the mean phase error of its last 20 cycles), and every compared cycle is
+judged. The run applies 150 ps either side of that value, so the smallest
+distance of a compared cycle from it (split_sign_margin_ps) stays near 40 ps.
 
 5.4 Count of 31 at the slow corner
 ----------------------------------
@@ -301,16 +309,16 @@ split_count is missed there (24 wrong periods in the CI sign-off run) and
 stands in the pending list. Before the PFD's hold stage, split_sign was missed
 there as well (2 cycles); with it, split_sign is met at every corner.
 
-5.6 Lock shown by the settling run alone
+5.5 Lock shown by the settling run alone
 ----------------------------------------
 At ss_125C_1v71 the settling run on the behavioural divider settled to 4.0 ps,
 so lock_corners read as met there while the transistor divider counted wrong.
 The loop bench now withholds lock_error_ps at a corner where the in-lock
-transistor runs do not show the right count and sign, because only the two
+transistor run does not show the right count and sign, because only the two
 runs together show lock. The settling figure is still printed as
 split_settle_lock_error_ps.
 
-5.5 Logic-input loads with a floating supply
+5.6 Logic-input loads with a floating supply
 --------------------------------------------
 The counters and divider benches defined their logic-input load inline with
 ``vdd`` as a node inside the subcircuit, which ngspice takes as a local node,
@@ -318,3 +326,37 @@ so the load's pfet had a floating supply and only its gate capacitance loaded
 fb and the residue outputs. The load is now one file with its supplies as
 ports, included by both benches. The counters bench still passes at
 tt_025C_1v80 (0 residue and 0 ratio errors, schematic).
+
+5.7 Loop bench past its time-out
+--------------------------------
+The split form took 1230 CPU s at tt_025C_1v80 (CI sign-off run of 60f1244).
+On another machine of this kind, where every bench took twice the CPU, the
+loop bench at ff_n40C_1v89 ran past its 45-minute time-out. Most of the time
+went to two in-lock runs of about 118 ns, each started from time zero, a
+separate 34 ns transistor prefix and the settling run at a 10 ps step (365 s).
+The bench was changed as follows.
+
+1. One in-lock run replaces the two. fb lags for five compared cycles, then
+   the reference is stepped so that fb leads for five. The run is paused
+   after the first fb pulse, which gives the fb timing and the divider
+   model's latency and width, and the reference and the PFD enable are
+   rewritten before it resumes, so no prefix run is needed.
+2. The operating-point oscillator runs share one ngspice process.
+3. Every transient uses KLU. The first 16 ns of the in-lock deck took 36.3 s
+   against 57.9 s with the same fb edges, and 200 ns of the
+   settling deck took 29.5 s against 35.2 s with per-cycle phase errors
+   within 0.02 ps.
+4. The settling run uses a 20 ps step. A 50 ps step moved the per-cycle phase
+   error by up to 15.4 ps and the lock error from 0.78 to 9.47 ps, while 20 ps
+   moved them by up to 2.9 ps (lock error 1.68 ps) at 54% of the CPU.
+
+Items 3 and 4 were measured on the typical split settling deck and in-lock
+deck, schematic. The bench now takes 423 CPU s at tt_025C_1v80.
+
+5.8 clk_out half-period under 450 ps in the loop (open)
+-------------------------------------------------------
+The in-lock run counts four oscillator cycles in every clk_out period at
+tt_025C_1v80, but the low half of each period is about 400 ps and the high
+half 600 ps, so 90 pulses of the run fall under 450 ps (loop bench,
+schematic). This is the divide-by-4 duty distortion of 4.9. The row clk_out
+stays pending until the divide-by-4 with the holding enable is in.
