@@ -1,5 +1,5 @@
 * ============================================================================
-* cml2cmos.spice : CML-to-CMOS buffer at the oscillator frequency
+* cml2cmos.spice : CML divide-by-2 and CML-to-CMOS buffer
 * ============================================================================
 
 .subckt cml2cmos_inverter in out vdd vss wp=2 wn=1
@@ -8,15 +8,30 @@ XMn     out   in   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as
 .ends cml2cmos_inverter
 
 * ----------------------------------------------------------------------------
+* CML latch, transparent while ckp is high
+* ----------------------------------------------------------------------------
+.subckt cml2cmos_latch ckp ckn dp dn outp outn bias vdd vss
+XMtail  tail  bias vss   vss sky130_fd_pr__nfet_01v8 w=15 l=0.5  ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.5: 0.3 mA, 15x the bias diode
+XMtrack track ckp  tail  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: full steering on 0.4 V of clock
+XMhold  hold  ckn  tail  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: matches the track switch
+XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: 0.2 V overdrive at 0.3 mA
+XMdn    outp  dn   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
+XMxp    outn  outp hold  vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 4/0.15: loop gain near 2 at 0.3 mA
+XMxn    outp  outn hold  vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 4/0.15: as its pair
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ 1.4 kohm: 0.42 V swing at 0.3 mA
+XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ 1.4 kohm: as its pair
+.ends cml2cmos_latch
+
+* ----------------------------------------------------------------------------
 * Self-biased input stage
 * ----------------------------------------------------------------------------
 * The input is AC-coupled and the inverter is held at its own trip point by
 * the feedback resistor, so the CML common mode never sets the duty cycle.
 .subckt cml2cmos_input in out vdd vss
-XCin    in    gate sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF: 85% of the swing reaches the gate
-XRfb    gate  out  vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: bias at the trip point, corner below 100 MHz
-XMp     out   gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: trip point near mid-rail with the nfet
-XMn     out   gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: gain 6 at the trip point
+XCin    in    gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: 85% of the swing reaches the gate
+XRfb    gate  out  vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: bias at the trip point, corner below 200 MHz
+XMp     out   gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: trip point near mid-rail with the nfet
+XMn     out   gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: gain 6 at the trip point, small for its crowbar current
 .ends cml2cmos_input
 
 * ----------------------------------------------------------------------------
@@ -24,23 +39,39 @@ XMn     out   gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * ----------------------------------------------------------------------------
 .subckt cml2cmos inp inn out ib vdd vss
 
-* bias pin load
-XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 20 uA diode, the stages are self-biased
+* bias
+XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 20 uA reference diode, tails are multiples
 
-* both sides
-Xinputp  inp  ap   vdd vss cml2cmos_input
-Xinputn  inn  an   vdd vss cml2cmos_input
-Xstagep  ap   bp   vdd vss cml2cmos_inverter wp=6 wn=3
-Xstagen  an   bn   vdd vss cml2cmos_inverter wp=6 wn=3
+* clock coupling
+* The buffer's common mode sits 0.25 V below vdd, which leaves the clock
+* switches no room to turn off, so the clock is AC-coupled and re-biased
+* to about 2/3 of vdd.
+XRtop   vdd   vcm  vss  sky130_fd_pr__res_high_po w=0.35 l=14 $ 14 kohm: 40 uA divider with the bottom leg
+XRbot   vcm   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=32 $ 31 kohm: sets vcm at 0.69 vdd
+XCvcm   vcm   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: holds vcm against clock feedthrough
+XCinp   inp   ckp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: 3.5x the clock gate load
+XCinn   inn   ckn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: as its pair
+XRckp   vcm   ckp  vss  sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.5 kohm: coupling corner near 120 MHz
+XRckn   vcm   ckn  vss  sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.5 kohm: as its pair
+
+* divide-by-2
+Xmaster ckp  ckn  qn   qp   mp  mn  ib vdd vss cml2cmos_latch
+Xslave  ckn  ckp  mp   mn   qp  qn  ib vdd vss cml2cmos_latch
+
+* conversion
+Xinputp  qp   ap   vdd vss cml2cmos_input
+Xinputn  qn   an   vdd vss cml2cmos_input
+Xstagep  ap   bp   vdd vss cml2cmos_inverter wp=4 wn=2
+Xstagen  an   bn   vdd vss cml2cmos_inverter wp=4 wn=2
 
 * duty-cycle tie
 * Weak cross-coupled inverters pull the two sides into antiphase, which
 * evens out the duty cycle at the divider input.
-Xtiepn   bp   bn   vdd vss cml2cmos_inverter wp=1.5 wn=0.75
-Xtienp   bn   bp   vdd vss cml2cmos_inverter wp=1.5 wn=0.75
+Xtiepn   bp   bn   vdd vss cml2cmos_inverter wp=1 wn=0.5
+Xtienp   bn   bp   vdd vss cml2cmos_inverter wp=1 wn=0.5
 
 * output
-Xdrive   bn   out  vdd vss cml2cmos_inverter wp=10 wn=5
-Xdummy   bp   dum  vdd vss cml2cmos_inverter wp=10 wn=5
+Xdrive   bn   out  vdd vss cml2cmos_inverter wp=8 wn=4
+Xdummy   bp   dum  vdd vss cml2cmos_inverter wp=8 wn=4
 Cw_out   out  vss  5f $ est. wire
 .ends cml2cmos

@@ -42,8 +42,8 @@ Xcounters pre_out p3 p2 p1 p0 s3 s2 s1 s0 cnt_rst_n freeze mc fb
 * Fabric output
 * ----------------------------------------------------------------------------
 Xbuf_out tp tn out_p out_n ib_buf2 vdd vss vco_buf
-Xc2c     out_p out_n clk_4g ib_c2c vdd vss cml2cmos
-Xdiv4    clk_4g div_en clk_out vdd vss div4
+Xc2c     out_p out_n clk_2g ib_c2c vdd vss cml2cmos
+Xdiv4    clk_2g div_en clk_out vdd vss div4
 
 * ----------------------------------------------------------------------------
 * Wire loads
