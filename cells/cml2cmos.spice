@@ -11,15 +11,15 @@ XMn     out   in   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as
 * CML latch, transparent while ckp is high
 * ----------------------------------------------------------------------------
 .subckt cml2cmos_latch ckp ckn dp dn outp outn bias vdd vss
-XMtail  tail  bias vss   vss sky130_fd_pr__nfet_01v8 w=15 l=0.5  ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.5: 0.3 mA, 15x the bias diode
+XMtail  tail  bias vss   vss sky130_fd_pr__nfet_01v8 w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12/0.5: 0.24 mA, 12x the bias diode
 XMtrack track ckp  tail  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: matches the track switch
-XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: 0.2 V overdrive at 0.3 mA
+XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: 0.2 V overdrive at 0.24 mA
 XMdn    outp  dn   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
-XMxp    outn  outp hold  vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 4/0.15: loop gain near 2 at 0.3 mA
+XMxp    outn  outp hold  vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 4/0.15: loop gain near 2 at 0.24 mA
 XMxn    outp  outn hold  vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 4/0.15: as its pair
-XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ 1.4 kohm: 0.42 V swing at 0.3 mA
-XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ 1.4 kohm: as its pair
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ 1.75 kohm: 0.42 V swing at 0.24 mA
+XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ 1.75 kohm: as its pair
 .ends cml2cmos_latch
 
 * ----------------------------------------------------------------------------
@@ -30,8 +30,8 @@ XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=4.5 $ 1.4 kohm: as its
 .subckt cml2cmos_input in out vdd vss
 XCin    in    gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: 85% of the swing reaches the gate
 XRfb    gate  out  vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm: bias at the trip point, corner below 200 MHz
-XMp     out   gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: trip point near mid-rail with the nfet
-XMn     out   gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: gain 6 at the trip point, small for its crowbar current
+XMp     out   gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: trip point near mid-rail with the nfet
+XMn     out   gate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ 0.75/0.15: gain 6 at the trip point, small for its crowbar current
 .ends cml2cmos_input
 
 * ----------------------------------------------------------------------------
@@ -61,8 +61,8 @@ Xslave  ckn  ckp  mp   mn   qp  qn  ib vdd vss cml2cmos_latch
 * conversion
 Xinputp  qp   ap   vdd vss cml2cmos_input
 Xinputn  qn   an   vdd vss cml2cmos_input
-Xstagep  ap   bp   vdd vss cml2cmos_inverter wp=4 wn=2
-Xstagen  an   bn   vdd vss cml2cmos_inverter wp=4 wn=2
+Xstagep  ap   bp   vdd vss cml2cmos_inverter wp=3 wn=1.5
+Xstagen  an   bn   vdd vss cml2cmos_inverter wp=3 wn=1.5
 
 * duty-cycle tie
 * Weak cross-coupled inverters pull the two sides into antiphase, which
@@ -71,7 +71,7 @@ Xtiepn   bp   bn   vdd vss cml2cmos_inverter wp=1 wn=0.5
 Xtienp   bn   bp   vdd vss cml2cmos_inverter wp=1 wn=0.5
 
 * output
-Xdrive   bn   out  vdd vss cml2cmos_inverter wp=8 wn=4
-Xdummy   bp   dum  vdd vss cml2cmos_inverter wp=8 wn=4
+Xdrive   bn   out  vdd vss cml2cmos_inverter wp=4 wn=2
+Xdummy   bp   dum  vdd vss cml2cmos_inverter wp=4 wn=2
 Cw_out   out  vss  5f $ est. wire
 .ends cml2cmos

@@ -7,9 +7,9 @@ XMp     out   in   vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as
 XMn     out   in   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
 .ends div4_inverter
 
-.subckt div4_transmission d g gb out vdd vss
-XMn     d     g    out  vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ 0.7/0.15: passes a 2.42 GHz clock at ss
-XMp     d     gb   out  vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ 0.7/0.15: as its pair
+.subckt div4_transmission d g gb out vdd vss w=0.7
+XMn     d     g    out  vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ w/0.15: 0.7 passes a 2.42 GHz clock at ss
+XMp     d     gb   out  vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ w/0.15: as its pair
 .ends div4_transmission
 
 * ----------------------------------------------------------------------------
@@ -20,16 +20,16 @@ XMp     d     gb   out  vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 p
 .subckt div4_flop d ck ckb q vdd vss
 
 * master, open while ck is low
-Xtm     d     ckb  ck   m    vdd vss div4_transmission
+Xtm     d     ckb  ck   m    vdd vss div4_transmission w=0.42
 Xm1     m     mb   vdd vss div4_inverter wp=1 wn=0.5
 Xm2     mb    mf   vdd vss div4_inverter wp=0.42 wn=0.42
-Xtmf    mf    ck   ckb  m    vdd vss div4_transmission
+Xtmf    mf    ck   ckb  m    vdd vss div4_transmission w=0.42
 
 * slave, open while ck is high
-Xts     mb    ck   ckb  s    vdd vss div4_transmission
+Xts     mb    ck   ckb  s    vdd vss div4_transmission w=0.42
 Xs1     s     q    vdd vss div4_inverter wp=1 wn=0.5
 Xs2     q     sf   vdd vss div4_inverter wp=0.42 wn=0.42
-Xtsf    sf    ckb  ck   s    vdd vss div4_transmission
+Xtsf    sf    ckb  ck   s    vdd vss div4_transmission w=0.42
 .ends div4_flop
 
 * ----------------------------------------------------------------------------
@@ -43,7 +43,7 @@ Xtsf    sf    ckb  ck   s    vdd vss div4_transmission
 * master, open while ck is low, forced to mb = 1 while en is low
 Xtm     sf    ckb  ck   m    vdd vss div4_transmission
 XMap    mb    m    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: NAND pull-up
-XMbp    mb    en   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
+XMbp    mb    en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.42/0.15: weak, so a low en hardly speeds the fall of q
 XMan    mb    m    mid  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: stacked pull-down, as fast as one pfet
 XMbn    mid   en   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its stack partner
 Xm2     mb    mf   vdd vss div4_inverter wp=0.42 wn=0.42
