@@ -89,8 +89,8 @@ Xtab2   a2    b2   vdd vss div4_inverter wp=2 wn=1
 Xtba2   b2    a2   vdd vss div4_inverter wp=2 wn=1
 
 * fabric driver
-Xdrive1 a2    d1   vdd vss div4_inverter wp=8  wn=3
-Xdummy1 b2    e1   vdd vss div4_inverter wp=8  wn=3
-Xdrive2 d1    clk_out vdd vss div4_inverter wp=24 wn=9
+Xdrive1 a2    d1      vdd vss div4_inverter wp=8  wn=3 $ 8/3: fan-out 3 into the last stage
+Xdummy1 b2    e1      vdd vss div4_inverter wp=8  wn=3 $ 8/3: loads b2 as d1 loads a2
+Xdrive2 d1    clk_out vdd vss div4_inverter wp=24 wn=9 $ 24/9: 45 and 40 ps edges into 100 fF at tt
 Cw_out  clk_out vss 10f $ est. wire
 .ends div4

@@ -148,3 +148,33 @@ run.
      - Counters bench with a freeze on the reload edge (built, met at tt and
        ff; at ss the bench misses for the window-reset race and is listed).
        Logic bench with the fb delay: not built yet.
+
+3. Review of the revision
+=========================
+
+The revised plan kept the CMOS first stage of the ÷4 only if it reached
+4.84 GHz at every corner with its real input, the output buffer through the
+CML-to-CMOS converter. The row below records the measurement that decided it
+and the change made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-6
+     - The converter cannot give the CMOS first stage a full-swing clock near
+       the top band. Its output reaches 0.92 V of 1.8 V at 4.84 GHz at
+       tt_025C_1v80 and 1.33 V of 1.71 V at 4.0 GHz at ss_125C_1v71, where
+       the ÷4 counts 4.0 to 6.1 input cycles a period (div4 bench at commit
+       71d13d8, schematic). clk_out is then lost at the slow corner's top band.
+     - high
+     - The first ÷2 is a CML latch pair like the prescaler's (0.24 mA a
+       latch, biased from ib_c2c), placed ahead of the converter, which then
+       feeds the CMOS ÷2 at 2 GHz.
+     - div4 bench, row div4_fmax: 6.0 / 5.4 / 6.0 GHz at tt / ss / ff (commit
+       7f6b5dd, schematic).

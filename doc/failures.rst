@@ -237,12 +237,38 @@ Attempts, divider bench:
 The fix still needed is to retime mc inside the prescaler on one of its own
 clock phases, so that the counters have a whole output cycle.
 
-4.9 Divide-by-4 speed and duty (open)
--------------------------------------
-The first stage fails above 4.4 GHz at typical and at 4.0 GHz at the slow
-corner. Moving the toggle stages to lvt nfets did not raise the speed, and
-balancing the output gate widened the duty distortion, so the short half-period
-fell from 432 to 403 ps against the 450 ps row.
+4.9 Divide-by-4 speed and duty
+------------------------------
+The CMOS first stage stopped above 4.4 GHz at typical and at 4.0 GHz at the
+slow corner. The limit was the CML-to-CMOS buffer ahead of it, whose output
+reached only 0.92 V at 4.84 GHz at typical and 1.33 V of 1.71 V at 4.0 GHz at
+ss_125C_1v71 (div4 bench at commit 71d13d8, schematic). Moving the toggle
+stages to lvt nfets therefore did not raise the speed. The first divide-by-2
+is now a CML latch pair ahead of the buffer, so the buffer and the CMOS
+divide-by-2 run at 2 GHz.
+
+The short half-period of 403 ps at typical came from the last toggle's unequal
+rise and fall paths and from the output gate and driver. Balancing the gate
+made it worse (432 to 403 ps). The last divide-by-2 now drives two inverter
+chains from its complementary outputs, tied by weak cross-coupled inverters,
+and the enable holds the toggle low instead of gating clk_out.
+
+Three steps on the way failed in schematic runs of the chain:
+
+1. A NOR on the toggle's D input put a third gate in the toggle loop, which
+   then divided by 6 at 4.84 GHz at ss_125C_1v71. The enable gate now takes
+   the place of the master's inverter.
+2. With the enable pfet of that gate as wide as the data pfet, a falling
+   enable drove mb harder, so the last pulse before the hold ended 15 ps early
+   (482 ps at typical, div4 bench at commit 9ac4c44). A 0.42 um enable pfet
+   leaves about 5 ps.
+3. Converter input inverters of 1/0.5 um, tried for power, left the buffer
+   output at 1.39 V at 4.84 GHz at typical, and the toggle stopped. They are
+   1.5/0.75 um.
+
+The chain now divides exactly to 6.0, 5.4 and 6.0 GHz at tt, ss and ff, and
+the shortest clk_out pulse over the enable sweep is 492.6, 486.3 and 485.5 ps
+(div4 bench at commit 7f6b5dd, schematic).
 
 3.11 PFD output lost when fb leads
 ----------------------------------
