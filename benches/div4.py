@@ -18,7 +18,7 @@ from ngspice_run import BenchError, measure  # noqa: E402
 
 # 4.84 GHz is 10% above the top band at the slow corner
 FREQUENCIES_GHZ = [3.0, 3.6, 4.0, 4.4, 4.84, 5.4, 6.0]
-SPEED_CYCLES    = 72            # input cycles of each speed run
+SPEED_CYCLES    = 64            # input cycles of each speed run
 SPEED_SKIP      = 24            # input cycles left for start-up and the enable
 POWER_GHZ       = 4.0
 
@@ -28,8 +28,8 @@ SWEEP_GHZ       = 4.0
 SWEEP_STEPS     = 20
 SWEEP_STEP_S    = 25e-12
 SWEEP_START_S   = 4e-9          # enable low until here
-ENABLE_HIGH_S   = 3e-9
-ENABLE_LOW_S    = 3e-9
+ENABLE_HIGH_S   = 2.5e-9
+ENABLE_LOW_S    = 2.5e-9
 
 TANK_COMMON     = 0.5           # share of vdd
 TANK_AMPLITUDE  = 0.3           # V on each side

@@ -20,16 +20,16 @@ XMp     d     gb   out  vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as=
 .subckt div4_flop d ck ckb q vdd vss
 
 * master, open while ck is low
-Xtm     d     ckb  ck   m    vdd vss div4_transmission w=0.42
+Xtm     d     ckb  ck   m    vdd vss div4_transmission
 Xm1     m     mb   vdd vss div4_inverter wp=1 wn=0.5
 Xm2     mb    mf   vdd vss div4_inverter wp=0.42 wn=0.42
-Xtmf    mf    ck   ckb  m    vdd vss div4_transmission w=0.42
+Xtmf    mf    ck   ckb  m    vdd vss div4_transmission
 
 * slave, open while ck is high
-Xts     mb    ck   ckb  s    vdd vss div4_transmission w=0.42
+Xts     mb    ck   ckb  s    vdd vss div4_transmission
 Xs1     s     q    vdd vss div4_inverter wp=1 wn=0.5
 Xs2     q     sf   vdd vss div4_inverter wp=0.42 wn=0.42
-Xtsf    sf    ckb  ck   s    vdd vss div4_transmission w=0.42
+Xtsf    sf    ckb  ck   s    vdd vss div4_transmission
 .ends div4_flop
 
 * ----------------------------------------------------------------------------
@@ -89,8 +89,8 @@ Xtab2   a2    b2   vdd vss div4_inverter wp=2 wn=1
 Xtba2   b2    a2   vdd vss div4_inverter wp=2 wn=1
 
 * fabric driver
-Xdrive1 a2    d1      vdd vss div4_inverter wp=8  wn=3 $ 8/3: fan-out 3 into the last stage
-Xdummy1 b2    e1      vdd vss div4_inverter wp=8  wn=3 $ 8/3: loads b2 as d1 loads a2
-Xdrive2 d1    clk_out vdd vss div4_inverter wp=24 wn=9 $ 24/9: 45 and 40 ps edges into 100 fF at tt
+Xdrive1 a2    d1      vdd vss div4_inverter wp=6  wn=2.25 $ 6/2.25: fan-out 3 into the last stage
+Xdummy1 b2    e1      vdd vss div4_inverter wp=6  wn=2.25 $ 6/2.25: loads b2 as d1 loads a2
+Xdrive2 d1    clk_out vdd vss div4_inverter wp=18 wn=6.75 $ 18/6.75: 56 and 50 ps edges into 100 fF at tt
 Cw_out  clk_out vss 10f $ est. wire
 .ends div4
