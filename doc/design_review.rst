@@ -173,8 +173,8 @@ and the change made.
        the ÷4 counts 4.0 to 6.1 input cycles a period (div4 bench at commit
        71d13d8, schematic). clk_out is then lost at the slow corner's top band.
      - high
-     - The first ÷2 is a CML latch pair like the prescaler's (0.24 mA a
+     - The first ÷2 is a CML latch pair like the prescaler's (0.2 mA a
        latch, biased from ib_c2c), placed ahead of the converter, which then
        feeds the CMOS ÷2 at 2 GHz.
      - div4 bench, row div4_fmax: 6.0 / 5.4 / 6.0 GHz at tt / ss / ff (commit
-       7f6b5dd, schematic).
+       4e8245d, schematic).

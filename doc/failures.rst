@@ -253,7 +253,7 @@ made it worse (432 to 403 ps). The last divide-by-2 now drives two inverter
 chains from its complementary outputs, tied by weak cross-coupled inverters,
 and the enable holds the toggle low instead of gating clk_out.
 
-Three steps on the way failed in schematic runs of the chain:
+The steps below failed on the way, in schematic runs of the chain:
 
 1. A NOR on the toggle's D input put a third gate in the toggle loop, which
    then divided by 6 at 4.84 GHz at ss_125C_1v71. The enable gate now takes
@@ -263,12 +263,32 @@ Three steps on the way failed in schematic runs of the chain:
    (482 ps at typical, div4 bench at commit 9ac4c44). A 0.42 um enable pfet
    leaves about 5 ps.
 3. Converter input inverters of 1/0.5 um, tried for power, left the buffer
-   output at 1.39 V at 4.84 GHz at typical, and the toggle stopped. They are
-   1.5/0.75 um.
+   output at 1.39 V at 4.84 GHz at typical, and the toggle stopped.
+4. At ss, 125 °C with low resistors the CML latch pair (4 um cross pair,
+   1.75 kohm loads) never left its balanced operating point, because its hold
+   gain was too low to grow the start-up imbalance. The cross pair is 5 um and
+   the loads 1.9 kohm.
+5. At ss, −40 °C and 1.71 V, with the bias at 12.7 uA, the converter's input
+   inverters sat near threshold at their trip point, and the stage after them
+   reached 1.07 V. The converter output stuck, or at 4.84 GHz had a 30% duty
+   that the clock buffer could not pass. Both stages are now lvt.
+6. At that crossing the enable synchroniser with 0.42 um pass gates held en2
+   low at 4.84 GHz while its clock swung fully. Its pass gates are 0.7 um.
 
 The chain now divides exactly to 6.0, 5.4 and 6.0 GHz at tt, ss and ff, and
-the shortest clk_out pulse over the enable sweep is 492.6, 486.3 and 485.5 ps
-(div4 bench at commit 7f6b5dd, schematic).
+the shortest clk_out pulse over the enable sweep is 490.5, 494.2 and 479.1 ps
+(div4 bench at commit 4e8245d, schematic). The same bench deck, run outside
+the sign-off configuration with the bias current of the support blocks'
+sheet at each crossing, gives the figures below.
+
+============================= ========= ============ ============ ==========
+Crossing                      Bias (uA) fmax (GHz)   Pulse (ps)   Power (mW)
+============================= ========= ============ ============ ==========
+ss, −40 °C, 1.71 V            12.67     4.84         493.0        2.01
+ff, 125 °C, 1.71 V            35.96     6.0          487.7        3.10
+ss, 125 °C, R and C low       38.15     5.4          493.7        2.92
+ff, −40 °C, R and C high      12.74     6.0          478.7        2.80
+============================= ========= ============ ============ ==========
 
 3.11 PFD output lost when fb leads
 ----------------------------------
