@@ -23,11 +23,15 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
-	$(PYTHON) tools/bench_times.py build/signoff/denim_tank || status=1; \
+	for config in $(CONFIGS); do \
+	    $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
 	exit $$status
 
 times:
-	$(PYTHON) tools/bench_times.py build/signoff/denim_tank
+	for config in $(CONFIGS); do \
+	    $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml); \
+	done
 
 # Plots
 plots:

@@ -148,3 +148,71 @@ run.
      - Counters bench with a freeze on the reload edge (built, met at tt and
        ff; at ss the bench misses for the window-reset race and is listed).
        Logic bench with the fb delay: not built yet.
+
+3. Review of the revision
+=========================
+
+The revised plan, written after the first loop, was read once in the same
+way, with the built netlists and the first loop's CI figures at hand. Each
+case below was checked by arithmetic and against the pump bench's phase scans
+of that run. No limit was eased to close a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - The pump's charge slope near its zero-charge point spans 0.8 to 1.6
+       times Icp, and the crossover follows it. A slope of 1.6 gives 4.4 to
+       4.8 MHz and 53° at C3 = 1.42 pF, 0.8 at ff gives 2.39 MHz, so no
+       single trim constant keeps 2.4 to 3.6 MHz.
+     - high
+     - The pump's small-signal slope is held within 10% of Icp at its
+       zero-charge point, and the model takes the measured slope.
+     - Pump bench row pump_slope at VDD/4, VDD/2 and 3VDD/4 at every corner.
+       Model bench bandwidth and margin with the slope measured at the
+       corner, and the model case at slopes of 0.9 and 1.1.
+   * - RR-2
+     - A gain span of VDD/12 is 2.5 preset steps, which the DAC cannot set.
+       Two steps with the constant left for VDD/6 give code 31 and 3.69 MHz
+       at typical.
+     - medium
+     - The span is the lock preset plus and minus two codes, clamped to the
+       ladder, and the trim is divided by the span actually used, in the
+       logic, the model and the loop bench alike.
+     - Logic bench case with a clamped span near each end of the ladder.
+       Model and loop benches take the calibration rule of the logic's own
+       package.
+   * - RR-3
+     - The ÷4's short half-period (403 ps at typical against 450 ps) comes
+       from the last toggle's unequal rise and fall paths and from the
+       driver, which a faster first stage does not touch.
+     - medium
+     - The duty is set after the driver: an equal-path last stage, a driver
+       sized for equal edges and an enable that holds the last ÷2.
+     - ÷4 bench rows div4_fmax and div4_min_pulse at every corner, and the
+       clk_out check of the loop bench's in-lock transistor run.
+   * - RR-4
+     - The lock voltage drifts 0.47 V over temperature, which takes 59% of
+       the lock voltages that calibration accepts at 1.71 V out of the
+       window, so loss is latched and clk_out stops for a recalibration.
+     - high
+     - Deferred until every row of the specification is built. The fix then
+       is a varactor bias that tracks the tank's drift and a narrower bank
+       step.
+     - Drift bench row drift_reserve (pending, three attempts). Model case
+       calibrating cold and running hot, kept as a listed miss.
+   * - RR-5
+     - fb was about 0.65 ns wide, near the 0.375 to 0.66 ns clock pulse that
+       the standard cells' flip-flops need at the slow corner, so one lost
+       edge would cost P counts.
+     - medium
+     - The counters widen fb to about half a reference period, and the
+       flow's constraints give fb its real waveform.
+     - Counters bench prints fb's high time at every corner. The flow's
+       pulse-width check: not built yet.
