@@ -7,9 +7,9 @@ XMp     out   in   vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as
 XMn     out   in   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
 .ends div4_inverter
 
-.subckt div4_transmission d g gb out vdd vss w=0.7
-XMn     d     g    out  vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ w/0.15: 0.7 passes a 2.42 GHz clock at ss
-XMp     d     gb   out  vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ w/0.15: as its pair
+.subckt div4_transmission d g gb out vdd vss
+XMn     d     g    out  vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ 0.7/0.15: passes a 2.42 GHz clock at ss, -40 C
+XMp     d     gb   out  vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ 0.7/0.15: as its pair
 .ends div4_transmission
 
 * ----------------------------------------------------------------------------
