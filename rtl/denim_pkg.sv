@@ -2,6 +2,8 @@
 // denim_pkg.sv : counts, spans and trim constant of the logic
 // =============================================================================
 
+// Some counts serve the Python model and the benches only.
+/* verilator lint_off UNUSEDPARAM */
 package denim_pkg;
 
   // ---------------------------------------------------------------------------
@@ -118,3 +120,4 @@ package denim_pkg;
   localparam int  CTRL_RESET           = 'h3;
 
 endpackage
+/* verilator lint_on UNUSEDPARAM */
