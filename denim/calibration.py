@@ -194,8 +194,8 @@ def calibrate(table, n, program=p.PROGRAM, counter=None,
     high = min(preset + p.SPAN_CODES, p.PRESET_CODES - 1)
     if icp_override is not None:
         return result(band, preset, (low, high), 0, icp_override)
-    delta = (measure("gain", band, high, p.GAIN_CYCLES)
-             - measure("gain", band, low, p.GAIN_CYCLES))
+    low_count = measure("gain", band, low, p.GAIN_CYCLES)
+    delta = measure("gain", band, high, p.GAIN_CYCLES) - low_count
     if delta <= 0:
         return result(band, preset, (low, high), delta, reason_code=p.REASON_NO_GAIN,
                       reason="no frequency rise across the gain span")
@@ -211,8 +211,15 @@ def window_cycles(cycles):
 
 
 def calibration_cycles(calibration):
-    """Reference cycles from the start of the band search to the release."""
+    """Reference cycles from the start of the band search to the release, for
+    a calibration without overrides."""
+    kinds = [kind for kind, _ in calibration.windows]
+    steps = sum(math.ceil(kinds.count(kind) / p.BAND_BITS) for kind in ("band", "preset"))
+    steps += ("end" in kinds) + ("gain" in kinds)
     cycles = sum(window_cycles(length) for _, length in calibration.windows)
+    cycles += steps * p.STEP_CYCLES
+    if "end" not in kinds:
+        cycles += p.SKIP_CYCLES
     return cycles + (0 if calibration.failed else p.TRIM_CYCLES)
 
 
@@ -252,7 +259,7 @@ class Registers:
     and acquisition(calibration, n) gives "locked", "lost" or "timeout" after
     the release. Both default to the tuning table."""
 
-    def __init__(self, table, counter=None, acquisition=None):
+    def __init__(self, table, counter=None, acquisition=None, power_up_ctrl=p.CTRL_RESET):
         self.table = table
         self.counter = counter
         self.acquisition = acquisition or (lambda cal, n: lock_outcome(table, n, cal))
@@ -260,12 +267,15 @@ class Registers:
         self.lock_cfg = (p.PERSIST_LOG2 | p.HIT_WINDOW_LOG2 << 4
                          | p.HIT_LIMIT_LOG2 << 8 | p.TIMEOUT_US << 12)
         self.overrides = {}
-        self.band, self.preset, self.icp = 0, p.SEARCH_PRESET, p.ICP_NOMINAL
+        self.calibrated = {p.ADDR_BAND: 0, p.ADDR_PRESET: p.SEARCH_PRESET,
+                           p.ADDR_ICP: p.ICP_NOMINAL}
         self.program, self.swallow = p.PROGRAM, self._swallow()
         self.state, self.reason = p.STATE_IDLE, p.REASON_NONE
         self.locked = self.lost = self.done = self.failed = False
         self.last_count = 0
         self.calibration = None
+        # CTRL can be written during the start-up wait, before the first calibration
+        self.ctrl = power_up_ctrl & 0xB
         if self.ctrl & 1:
             self.start()
 
@@ -290,7 +300,11 @@ class Registers:
                         self.overrides.get(p.ADDR_BAND), self.overrides.get(p.ADDR_PRESET),
                         self.overrides.get(p.ADDR_ICP))
         self.calibration = cal
-        self.band, self.preset, self.icp = cal.band, cal.preset_code, cal.pump_code
+        self.calibrated[p.ADDR_BAND] = cal.band
+        self.calibrated[p.ADDR_PRESET] = cal.preset_code
+        # a failure before the trim leaves the pump code as it was
+        if not cal.failed:
+            self.calibrated[p.ADDR_ICP] = cal.pump_code
         if cal.counts:
             self.last_count = cal.counts[-1][-1]
         self.done = True
@@ -327,12 +341,10 @@ class Registers:
         if address == p.ADDR_STATUS:
             return (self.state | self.locked << 4 | self.lost << 5 | self.done << 6
                     | self.failed << 7 | self.reason << 8)
-        if address == p.ADDR_BAND:
-            return self.band | (override if p.ADDR_BAND in self.overrides else 0)
-        if address == p.ADDR_PRESET:
-            return self.preset | (override if p.ADDR_PRESET in self.overrides else 0)
-        if address == p.ADDR_ICP:
-            return self.icp | (override if p.ADDR_ICP in self.overrides else 0)
+        if address in self.calibrated:
+            if address in self.overrides:
+                return self.overrides[address] | override
+            return self.calibrated[address]
         if address == p.ADDR_DIVIDER:
             flag = override if p.ADDR_DIVIDER in self.overrides else 0
             return self.swallow | self.program << 4 | flag
@@ -357,8 +369,6 @@ class Registers:
                      p.ADDR_ICP: p.ICP_BITS}[address]
             if override:
                 self.overrides[address] = _field(value, 0, width)
-                setattr(self, {p.ADDR_BAND: "band", p.ADDR_PRESET: "preset",
-                               p.ADDR_ICP: "icp"}[address], self.overrides[address])
             else:
                 self.overrides.pop(address, None)
         elif address == p.ADDR_DIVIDER:
