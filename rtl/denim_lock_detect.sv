@@ -8,6 +8,7 @@ module denim_lock_detect
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       locked,
   input  logic       hit_up,
   input  logic       hit_dn,
   input  logic       in_window,
@@ -101,7 +102,9 @@ module denim_lock_detect
   // ---------------------------------------------------------------------------
   // Lock and loss
   // ---------------------------------------------------------------------------
+  // Hits count against lock only once it is set, so a phase step beyond half
+  // a period delays the first lock instead of failing the calibration.
   assign lock_set = enable && (quiet >= persist) && frame_ok && in_window;
-  assign loss     = enable && ((hits_now > hit_limit) || !in_window);
+  assign loss     = enable && ((locked && hits_now > hit_limit) || !in_window);
 
 endmodule

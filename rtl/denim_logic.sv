@@ -248,6 +248,7 @@ module denim_logic
     .ref_clk      (ref_clk),
     .rst_n        (rst_n),
     .enable       (lock_enable),
+    .locked       (locked),
     .hit_up       (hit_up),
     .hit_dn       (hit_dn),
     .in_window    (in_window),

@@ -141,6 +141,8 @@ async def run_case(dut, case):
     hits_pending = case.hits_after_lock
     previous_state = None
     previous_pfd = 0
+    previous_lock = 0
+    last_hit = 0
     relocks = any(value & bench_cases.RELOCK for _, _, value in case.script)
 
     for cycle in range(MAX_CYCLES):
@@ -177,6 +179,13 @@ async def run_case(dut, case):
         if case.never_lock and (out["lock"] or out["div_en"]):
             misses.append(f"lock or div_en raised at cycle {cycle}")
             case.never_lock = False
+        if out["lock"] and not previous_lock:
+            quiet = cycle - last_hit
+            closed = cycle - release_cycles[-1][1] if release_cycles else 0
+            if min(quiet, closed) < p.LOCK_PERSIST:
+                misses.append(f"lock set {quiet} cycles after a hit and {closed} after "
+                              f"the release, fewer than {p.LOCK_PERSIST}")
+        previous_lock = out["lock"]
         if out["lock"]:
             lock_seen += 1
             if first_lock is None:
@@ -195,6 +204,8 @@ async def run_case(dut, case):
         inputs = plant.falling_inputs()
         for name, value in inputs.items():
             getattr(dut, name).value = value
+        if inputs["hit_up"] or inputs["hit_dn"]:
+            last_hit = cycle
 
         # scripted writes
         if cycle == SCRIPT_AT and startup_writes:
