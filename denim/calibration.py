@@ -223,14 +223,19 @@ def calibration_cycles(calibration):
     return cycles + (0 if calibration.failed else p.TRIM_CYCLES)
 
 
+def lock_cycles(acquire_us=0.0):
+    """Reference cycles from the release to lock when the last hit falls
+    acquire_us after it."""
+    return math.ceil(acquire_us * p.CYCLES_PER_US) + p.LOCK_PERSIST + p.LOCK_LATENCY_CYCLES
+
+
 def lock_time_us(table, n, program=p.PROGRAM, acquire_us=2.0, counter=None):
     """Power-up to lock: start-up wait, calibration windows, trim, phase
     acquisition and the lock persistence."""
     calibration = calibrate(table, n, program, counter)
     if calibration.failed:
         return math.inf
-    cycles = (p.STARTUP_CYCLES + calibration_cycles(calibration)
-              + math.ceil(acquire_us * p.CYCLES_PER_US) + p.LOCK_PERSIST)
+    cycles = p.STARTUP_CYCLES + calibration_cycles(calibration) + lock_cycles(acquire_us)
     return cycles / p.CYCLES_PER_US
 
 

@@ -50,22 +50,31 @@ module denim_lock_detect
   // ---------------------------------------------------------------------------
   // fb edges in each frame of persist cycles
   // ---------------------------------------------------------------------------
+  // Frames start on the first fb edge after the release, because the counters
+  // start from reset with the loop and the synchroniser adds two cycles.
   logic [WIDTH-1:0] frame_cycle;
   logic [WIDTH-1:0] frame_edges;
   logic [WIDTH-1:0] edges_now;
+  logic             frame_started;
   logic             frame_ok;
 
   assign edges_now = frame_edges + WIDTH'(fb_step);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      frame_cycle <= '0;
-      frame_edges <= '0;
-      frame_ok    <= 1'b0;
+      frame_cycle   <= '0;
+      frame_edges   <= '0;
+      frame_started <= 1'b0;
+      frame_ok      <= 1'b0;
     end else if (!enable) begin
-      frame_cycle <= '0;
-      frame_edges <= '0;
-      frame_ok    <= 1'b0;
+      frame_cycle   <= '0;
+      frame_edges   <= '0;
+      frame_started <= 1'b0;
+      frame_ok      <= 1'b0;
+    end else if (!frame_started) begin
+      frame_started <= (fb_step != '0);
+      frame_cycle   <= (fb_step != '0) ? WIDTH'(1) : '0;
+      frame_edges   <= edges_now;
     end else if (frame_cycle == persist - 1'b1) begin
       frame_cycle <= '0;
       frame_edges <= '0;

@@ -49,6 +49,7 @@ package denim_pkg;
   localparam int  STEP_CYCLES          = 3;
   localparam int  SKIP_CYCLES          = 3;
   localparam int  TRIM_CYCLES          = 17;
+  localparam int  LOCK_LATENCY_CYCLES  = 5;
   localparam int  CYCLE_BITS           = 10;
   localparam int  GRAY_BITS            = 4;
   localparam int  EDGE_BITS            = 12;

@@ -129,7 +129,7 @@ def build():
 
     # Hits early in the acquisition, which must delay the lock
     cases.append(Case("hits_during_acquisition", "tt_025C_1v80", 32, "locked", table=tt,
-                      options=PlantOptions(injected_hits={300 + k: 1 for k in range(8)})))
+                      options=PlantOptions(injected_hits={100 + k: 1 for k in range(8)})))
 
     # Hit count at the loss limit and one above it
     cases.append(Case("hits_at_limit", "tt_025C_1v80", 32, "locked", table=tt,

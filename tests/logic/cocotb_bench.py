@@ -42,12 +42,14 @@ def now_ps():
 # Register port
 # ==============================================================================
 
-async def write_register(dut, address, value):
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = value
-    dut.reg_write.value = 1
-    await FallingEdge(dut.ref_clk)
+def drive_write(dut, pending):
+    """One register write a cycle, driven on the falling edge."""
     dut.reg_write.value = 0
+    if pending:
+        address, value = pending.pop(0)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_write.value = 1
 
 
 async def read_registers(dut):
@@ -142,6 +144,9 @@ async def run_case(dut, case):
     previous_state = None
     previous_pfd = 0
     previous_lock = 0
+    pending = []
+    hits_injected = bool(case.options.injected_hits)
+    lock_delays = []
     last_hit = 0
     relocks = any(value & bench_cases.RELOCK for _, _, value in case.script)
 
@@ -169,6 +174,10 @@ async def run_case(dut, case):
         # calibration start and release
         if state == p.STATE_BAND and previous_state != p.STATE_BAND:
             calibration_start = cycle
+            # cycle 0 is the first edge after the reset
+            if previous_state == p.STATE_STARTUP and cycle + 1 != p.STARTUP_CYCLES:
+                misses.append(f"start-up wait of {cycle + 1} cycles, "
+                              f"model {p.STARTUP_CYCLES}")
         if out["pfd_en"] and not previous_pfd:
             release_cycles.append((calibration_start, cycle))
         previous_state, previous_pfd = state, out["pfd_en"]
@@ -185,6 +194,10 @@ async def run_case(dut, case):
             if min(quiet, closed) < p.LOCK_PERSIST:
                 misses.append(f"lock set {quiet} cycles after a hit and {closed} after "
                               f"the release, fewer than {p.LOCK_PERSIST}")
+            lock_delays.append(closed)
+            if not hits_injected and closed != calibration.lock_cycles():
+                misses.append(f"lock set {closed} cycles after the release, "
+                              f"model {calibration.lock_cycles()}")
         previous_lock = out["lock"]
         if out["lock"]:
             lock_seen += 1
@@ -201,6 +214,7 @@ async def run_case(dut, case):
         plant.step(start_ps, out, driver)
 
         await FallingEdge(dut.ref_clk)
+        drive_write(dut, pending)
         inputs = plant.falling_inputs()
         for name, value in inputs.items():
             getattr(dut, name).value = value
@@ -209,11 +223,9 @@ async def run_case(dut, case):
 
         # scripted writes
         if cycle == SCRIPT_AT and startup_writes:
-            for _, address, value in startup_writes:
-                await write_register(dut, address, value)
+            pending += [(address, value) for _, address, value in startup_writes]
         if lock_writes and first_lock is not None and cycle == first_lock + 50:
-            for _, address, value in lock_writes:
-                await write_register(dut, address, value)
+            pending += [(address, value) for _, address, value in lock_writes]
             lock_writes = []
             write_cycle = cycle
             first_lock = None
@@ -237,7 +249,7 @@ async def run_case(dut, case):
     fb_task.cancel()
     logic_values = await read_registers(dut)
     misses += check_case(case, windows, logic_values, release_cycles, lock_drop)
-    return misses, logic_values, windows
+    return misses, logic_values, windows, lock_delays
 
 
 # ==============================================================================
@@ -315,8 +327,8 @@ async def logic_cases(dut):
     for case in bench_cases.build():
         if selected and case.name not in selected.split(","):
             continue
-        misses, values, windows = await run_case(dut, case)
-        results.append({"case": case.name, "misses": misses,
+        misses, values, windows, lock_delays = await run_case(dut, case)
+        results.append({"case": case.name, "misses": misses, "lock_delays": lock_delays,
                         "registers": {n: f"0x{v:04x}" for n, v in zip(REGISTERS, values)},
                         "windows": len(windows)})
         dut._log.info("%s: %s", case.name, "; ".join(misses) or "met")
