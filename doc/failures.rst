@@ -318,3 +318,44 @@ so the load's pfet had a floating supply and only its gate capacitance loaded
 fb and the residue outputs. The load is now one file with its supplies as
 ports, included by both benches. The counters bench still passes at
 tt_025C_1v80 (0 residue and 0 ratio errors, schematic).
+
+6. Logic
+========
+
+The failures below were met in RTL simulation with Verilator, in the logic
+bench around its plant model.
+
+6.1 Gain windows in the opposite order
+--------------------------------------
+The first logic bench run on the synthetic typical table stopped at the first
+gain window of every case, because the Python rule counted the high preset
+before the low one while the RTL counts the low one first. The rule now
+counts the low window first, and the bench replays the logic's counts into the
+rule in order, so any other difference in the window sequence shows the same
+way.
+
+6.2 Combinational loop through the gain span
+--------------------------------------------
+Verilator reported the preset output as a combinational loop, because the gain
+module took its lock preset from the preset output, which the sequencer drives
+from the gain module's own trial code during the gain windows. The span is now
+taken from the stored lock preset.
+
+6.3 Lock one edge frame late
+----------------------------
+With edge frames started at the release, lock came 513 cycles after it in
+every case. The counters leave reset with the loop, so the first fb edge
+reaches the logic about four cycles later and the first frame held 252 to 254
+edges. Frames now start on the first fb edge, and lock follows the release
+after 261 cycles (logic bench, signoff sim at tt_025C_1v80, RTL around the
+plant model).
+
+6.4 Loss latched during a large phase step
+------------------------------------------
+A case with a phase step of 0.7 periods at the release ended in a latched loss
+before lock, from more than 16 hits in a window. Hits now count against lock
+only once it is set. The same case at 0.55 periods still ends in a loss,
+because the plant's pump moves vctrl about 66 mV a cycle at that error while
+the band tunes the phase by at most 1.4% a cycle, so vctrl leaves the window
+for about 40 cycles. That is the specified response, so the case stays in with
+a latched loss as its expected outcome.

@@ -41,6 +41,7 @@ class Case:
     hits_after_lock: int = 0
     relock_from: int = None
     never_lock: bool = False
+    acquisition: str = None           # outcome after release where the table cannot tell
     flat_count: bool = False
     known_gain_hz_per_v: float = None
 
@@ -92,7 +93,8 @@ def build():
     # Railed loop with a small residual error
     for error in (1e-3, -1e-3, 1e-4, -1e-4):
         cases.append(Case(f"railed_{error:+g}", "tt_025C_1v80", 32, "lost", table=tt,
-                          options=PlantOptions(rail_error=error), never_lock=True))
+                          options=PlantOptions(rail_error=error), acquisition="lost",
+                          never_lock=True))
 
     # Nonzero residue at each window start, exact target in every window
     for n in (31, 32):
@@ -126,6 +128,12 @@ def build():
         cases.append(Case(f"clamped_span_band{band}_preset{preset}", "tt_025C_1v80", 32,
                           "locked", table=scaled(tt, 32 * p.REF_HZ / target),
                           options=PlantOptions(initial_error=0.0)))
+
+    # A phase step beyond half a period rails the plant's loop for about 40
+    # cycles and takes vctrl out of the window, which must latch the loss
+    cases.append(Case("large_phase_step", "tt_025C_1v80", 32, "lost", table=tt,
+                      options=PlantOptions(initial_error=0.55), acquisition="lost",
+                      never_lock=True))
 
     # Hits early in the acquisition, which must delay the lock
     cases.append(Case("hits_during_acquisition", "tt_025C_1v80", 32, "locked", table=tt,

@@ -82,10 +82,8 @@ def replay_counter(windows):
 
 def model_registers(case, windows):
     counter, left = replay_counter(windows)
-    outcome = "lost" if case.options.rail_error is not None else None
-
     def acquisition(cal, n):
-        return outcome or calibration.lock_outcome(case.table, n, cal)
+        return case.acquisition or calibration.lock_outcome(case.table, n, cal)
 
     power_up = bench_cases.CTRL_N31 if case.n == 31 else bench_cases.CTRL_N32
     for event, address, value in case.script:

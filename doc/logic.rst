@@ -1,0 +1,157 @@
+.. ============================================================================
+.. logic.rst : calibration and lock logic of the Denim-Tank PLL
+.. ============================================================================
+
+=====================
+Denim-Tank logic
+=====================
+
+1. Design
+=========
+
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with
+the top ``denim_logic``. Every count and span it shares with the Python model
+is a localparam of ``rtl/denim_pkg.sv``, which ``denim/params.py`` reads, and
+``denim/calibration.py`` applies the same rule to a tuning table. The table
+below lists the modules.
+
+========================= ====================================================
+Module                    Contents
+========================= ====================================================
+denim_logic               top, connected to the analog top's code and status ports
+denim_sequencer           start-up wait, calibration steps, release, lock state
+denim_freq_counter        window reset and freeze, Gray counter on fb, count
+denim_successive_search   four-step search shared by band and preset
+denim_band_search         band nearest the target at preset code 7
+denim_voltage_search      lock preset and the drift reserve check
+denim_end_check           end band counted at VDD/4 or 3VDD/4
+denim_gain_trim           two gain windows, division and clamp of the pump code
+denim_lock_detect         hit count, fb edge frames and window check
+denim_registers           register port (``doc/registers.rst``)
+========================= ====================================================
+
+The top's ports are listed in the table below.
+
+==================================== ========= ====================================
+Port                                 Direction Description
+==================================== ========= ====================================
+ref_clk                              input     125 MHz reference, the only clock
+rst_n                                input     asynchronous reset, released on ref_clk
+reg_addr[3:0], reg_wdata[15:0]       input     register address and write data
+reg_write                            input     write strobe
+reg_rdata[15:0]                      output    read data
+band[3:0], preset[3:0], icp[5:0]     output    oscillator band, preset DAC, pump code
+preset_en, pfd_en                    output    loop open (preset drives vctrl) or closed
+p[3:0], s[3:0]                       output    program and swallow counts
+cnt_rst_n, freeze                    output    counter window reset and freeze
+fb, residue[3:0]                     input     divided clock and program counter state
+hit_up, hit_dn                       input     lock sampler outputs
+in_window                            input     vctrl between VDD/4 and 3VDD/4
+div_en, lock                         output    ÷4 enable and lock, both the latched lock
+==================================== ========= ====================================
+
+2. Calibration
+==============
+
+After reset the sequencer waits 250 cycles (2 us) and then calibrates. The
+loop is open throughout, with the PFD disabled and the preset buffer driving
+vctrl. Each window holds the counters in reset for 32 cycles while the preset
+settles, counts for 64 or 512 cycles and freezes. The count is taken three
+cycles after the freeze as fb edges x P + P - residue, in prescaler cycles, so
+the target of a 64-cycle window is 64 x P (960) at either N.
+
+1. The band search runs four windows at preset code 7, the code just below
+   VDD/2, and keeps the measured band nearest the target (band 0 when every
+   trial ran fast).
+2. The lock-voltage search runs four windows in that band. A lock preset
+   below code 4 or above code 11 takes the adjacent band and repeats the search
+   once. Four codes keep the lock voltage 0.2 V inside the window at 1.71 V.
+3. On band 0 or 15, one more window at preset 0 or 15 fails the calibration if
+   the target lies outside the band.
+4. Two 512-cycle windows at the lock preset minus and plus 2 codes, clamped to
+   0 and 15, give the count rise. The pump code is
+   ``(2 C span + rise) / (2 rise)``, which rounds C x span / rise, clamped to
+   18 and 61.
+5. The loop is released with vctrl at the lock preset.
+
+The constant C is 552. It places the crossover at 3.0 MHz with b = 20, R2 =
+10.6 kohm and a 12.5 uA unit at 1.8 V, and gives code 32 at 150 MHz/V, N = 32
+and a 4-code span. Because the unit current is VDD over a resistor matched to
+R2 and the count rise is the gain over N in prescaler cycles, VDD, N and the
+sheet resistance drop out of C.
+
+A calibration without a band move takes 1935 cycles from the band search to
+the release (15.5 us), and lock follows 261 cycles later when the phase is
+acquired without hits. ``denim.calibration.lock_time_us`` adds these counts
+from the package.
+
+3. Lock detector
+================
+
+Lock is set when three conditions hold together: 256 cycles without a hit on
+``hit_up`` or ``hit_dn``, the last 256-cycle frame holding 256 fb edges within
+one, and ``in_window`` high. Frames start on the first fb edge after the
+release, because the counters leave reset with the loop. After lock, more than
+16 hits in a 64-cycle window is a loss. vctrl leaving the window is a loss at
+any time after the release, so a railed loop never shows lock. A loss before
+the first lock fails the calibration with reason 5. Loss is latched, lock
+returns only through a new calibration, and ``div_en`` follows the latched
+lock. With automatic relock set, a loss after lock starts a new calibration.
+If lock is not set within 10 us of the release, the calibration fails.
+
+4. Clock domains
+================
+
+The logic is clocked by ``ref_clk``. fb is a clock of its own, so its edges
+are counted by a 4-bit Gray counter clocked by fb and read in the
+``ref_clk`` domain through two flops. Only the steps of that count are used,
+at most two a cycle. Within a window the steps are summed for three cycles
+after the freeze, which covers a program-counter wrap on the freeze edge with
+its fb edge still 1 ns on its way. ``residue`` is read only after the freeze,
+when it is static. ``hit_up`` and ``hit_dn`` are sampled on the falling edge
+by the lock sampler and ``in_window`` by clocked comparators, so all three
+are stable at the rising edge.
+
+5. Verification
+===============
+
+The logic bench (``benches/logic.py``) builds the RTL with Verilator and runs
+cocotb cases around a plant in ``tests/logic/plant.py``: the oscillator from a
+tuning table, a program counter with reset, freeze, residue and a delayed fb,
+and a type-2 phase model with the lock sampler and window monitor once the
+loop is closed. Each case compares every register with
+``denim.calibration.Registers`` fed with the same window counts, every window
+count with the prescaler cycles the plant counted, and the calibration length,
+start-up wait and lock delay with the event model. An Icarus test counts X or
+Z bits on every output from the reset on, over 3000 cycles and all register
+addresses.
+
+The tables in ``tests/cases/tuning_synthetic/`` are written by
+``tests/logic/synthetic_tuning.py`` and stand in for the oscillator's own
+tables until those exist in ``tests/cases/tuning/``, which the bench then
+reads instead. The cases and their results are listed in the table below
+(signoff sim at tt_025C_1v80, RTL around the plant model, synthetic tables).
+
+============================================== ==========================================================
+Case                                           Checks
+============================================== ==========================================================
+calibration at N = 31 and 32, three corners    registers, counts and timing; lock held for 600 cycles
+relock from N = 31 to 32                       lock cleared within two windows, relocked at N = 32
+no band reaches the target                     failure status, lock and div_en never raised
+1, 5 and 30 MHz beyond each end band           as above, at 1.71 V and 1.89 V
+railed loop, error of ±1e-3 and ±1e-4          lock never set, loss latched
+exact N x fref, random counter state           every window counts 64 x P or 512 x P exactly
+exact N x fref, wrap on the freeze, fb 1 ns    as above
+known linear gain of 150 MHz/V                 count rise within one of the gain x Tw x P / N
+nonlinear gain, target ±half a band step       registers against the model
+lock preset 1 on band 0 and 14 on band 15      pump code from the clamped span
+phase step of 0.55 periods                     loss latched before lock
+hits during acquisition                        lock set 256 cycles after the last hit
+16 and 17 hits after lock                      lock held, loss latched, relock when set
+============================================== ==========================================================
+
+Every case is met (failures = 0) and the reset test finds no unknown output
+(reset_unknowns = 0). The bench took 19 s of wall time and 31 CPU seconds,
+the Verilator build included. The planted fault
+``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
+loss, which the bench reports as two failures.
