@@ -142,7 +142,7 @@ def calibrate(table, n, program=p.PROGRAM, counter=None,
         counts.append((kind, band, preset, cycles, count))
         return count
 
-    def result(band, preset, span=(0, 0), delta=0, code=p.ICP_NOMINAL,
+    def finish(band, preset, span=(0, 0), delta=0, code=p.ICP_NOMINAL,
                reason_code=p.REASON_NONE, reason=""):
         return Calibration(band, preset, preset_voltage(preset, table.vdd), span, delta,
                            code, reason_code != p.REASON_NONE, reason, reason_code,
@@ -181,25 +181,25 @@ def calibrate(table, n, program=p.PROGRAM, counter=None,
         if band == 0:
             count = measure("end", band, 0, p.SEARCH_CYCLES)
             if count > search_target:
-                return result(band, preset, reason_code=p.REASON_BELOW_BANK,
+                return finish(band, preset, reason_code=p.REASON_BELOW_BANK,
                               reason="target below the bottom band at VDD/4")
         elif band == p.BANDS - 1:
             count = measure("end", band, p.PRESET_CODES - 1, p.SEARCH_CYCLES)
             if count < search_target:
-                return result(band, preset, reason_code=p.REASON_ABOVE_BANK,
+                return finish(band, preset, reason_code=p.REASON_ABOVE_BANK,
                               reason="target above the top band at 3VDD/4")
 
     # Gain and pump trim
     low = max(preset - p.SPAN_CODES, 0)
     high = min(preset + p.SPAN_CODES, p.PRESET_CODES - 1)
     if icp_override is not None:
-        return result(band, preset, (low, high), 0, icp_override)
+        return finish(band, preset, (low, high), 0, icp_override)
     low_count = measure("gain", band, low, p.GAIN_CYCLES)
     delta = measure("gain", band, high, p.GAIN_CYCLES) - low_count
     if delta <= 0:
-        return result(band, preset, (low, high), delta, reason_code=p.REASON_NO_GAIN,
+        return finish(band, preset, (low, high), delta, reason_code=p.REASON_NO_GAIN,
                       reason="no frequency rise across the gain span")
-    return result(band, preset, (low, high), delta, pump_code(delta, high - low))
+    return finish(band, preset, (low, high), delta, pump_code(delta, high - low))
 
 
 # ==============================================================================
@@ -267,7 +267,7 @@ class Registers:
     def __init__(self, table, counter=None, acquisition=None, power_up_ctrl=p.CTRL_RESET):
         self.table = table
         self.counter = counter
-        self.acquisition = acquisition or (lambda cal, n: lock_outcome(table, n, cal))
+        self.acquisition = acquisition or (lambda result, n: lock_outcome(table, n, result))
         self.ctrl = p.CTRL_RESET
         self.lock_cfg = (p.PERSIST_LOG2 | p.HIT_WINDOW_LOG2 << 4
                          | p.HIT_LIMIT_LOG2 << 8 | p.TIMEOUT_US << 12)
@@ -301,22 +301,22 @@ class Registers:
             def counter(band, preset, cycles):
                 return self.counter(band, preset, cycles, n, self.program)
         self.locked = self.lost = self.done = self.failed = False
-        cal = calibrate(self.table, n, self.program, counter,
+        result = calibrate(self.table, n, self.program, counter,
                         self.overrides.get(p.ADDR_BAND), self.overrides.get(p.ADDR_PRESET),
                         self.overrides.get(p.ADDR_ICP))
-        self.calibration = cal
-        self.calibrated[p.ADDR_BAND] = cal.band
-        self.calibrated[p.ADDR_PRESET] = cal.preset_code
+        self.calibration = result
+        self.calibrated[p.ADDR_BAND] = result.band
+        self.calibrated[p.ADDR_PRESET] = result.preset_code
         # a failure before the trim leaves the pump code as it was
-        if not cal.failed:
-            self.calibrated[p.ADDR_ICP] = cal.pump_code
-        if cal.counts:
-            self.last_count = cal.counts[-1][-1]
+        if not result.failed:
+            self.calibrated[p.ADDR_ICP] = result.pump_code
+        if result.counts:
+            self.last_count = result.counts[-1][-1]
         self.done = True
-        if cal.failed:
-            self.state, self.failed, self.reason = p.STATE_FAILED, True, cal.reason_code
-            return cal
-        outcome = self.acquisition(cal, n)
+        if result.failed:
+            self.state, self.failed, self.reason = p.STATE_FAILED, True, result.reason_code
+            return result
+        outcome = self.acquisition(result, n)
         if outcome == "locked":
             self.state, self.locked, self.reason = p.STATE_LOCKED, True, p.REASON_NONE
         elif outcome == "lost":
@@ -326,7 +326,7 @@ class Registers:
             self.state, self.failed, self.reason = p.STATE_FAILED, True, p.REASON_TIMEOUT
         else:
             raise CalibrationError(f"unknown acquisition outcome {outcome!r}")
-        return cal
+        return result
 
     def lose_lock(self):
         """Loss after lock: latched, and a new calibration when relock is set."""

@@ -73,11 +73,11 @@ def test_count_from_edges_and_residue(n, start_state):
 @pytest.mark.parametrize("n", [31, 32])
 def test_known_gain_gives_delta_count(n):
     kvco = 150e6
-    cal = calibrate(table_locking_at(n, 7, 7, kvco), n)
-    low, high = cal.span_codes
+    result = calibrate(table_locking_at(n, 7, 7, kvco), n)
+    low, high = result.span_codes
     delta_f = kvco * (high - low) * VDD / 30
     expected = delta_f * p.GAIN_CYCLES / REF * p.PROGRAM / n
-    assert abs(cal.delta_count - expected) <= 1
+    assert abs(result.delta_count - expected) <= 1
 
 
 def test_count_scale_is_program_over_n():
@@ -99,15 +99,15 @@ def test_trim_constant_from_the_loop_design():
 
 
 def test_code_32_at_typical_gain():
-    cal = calibrate(table_locking_at(32, 7, 7, 150e6), 32)
-    assert cal.span_codes == (5, 9)
-    assert cal.pump_code == 32
+    result = calibrate(table_locking_at(32, 7, 7, 150e6), 32)
+    assert result.span_codes == (5, 9)
+    assert result.pump_code == 32
 
 
 @pytest.mark.parametrize("kvco, code", [(80e6, 60), (250e6, 19)])
 def test_code_follows_gain(kvco, code):
-    cal = calibrate(table_locking_at(32, 7, 7, kvco), 32)
-    assert abs(cal.pump_code - code) <= 1
+    result = calibrate(table_locking_at(32, 7, 7, kvco), 32)
+    assert abs(result.pump_code - code) <= 1
 
 
 @pytest.mark.parametrize("kvco, code", [(60e6, p.ICP_MAX), (400e6, p.ICP_MIN)])
@@ -121,18 +121,18 @@ def test_clamped_span_divides_by_span_used(preset, span):
     # End band 0 or 15 holds a preset near the ladder end without a band move.
     band = 0 if preset < 8 else p.BANDS - 1
     table = table_locking_at(32, band, preset, 150e6)
-    cal = calibrate(table, 32, preset_override=preset, band_override=band)
-    assert cal.span_codes == span
-    assert abs(cal.pump_code - 32) <= 1
+    result = calibrate(table, 32, preset_override=preset, band_override=band)
+    assert result.span_codes == span
+    assert abs(result.pump_code - 32) <= 1
     if span == (0, 2):
         # dividing by the nominal span would double the code
-        assert calibration.pump_code(cal.delta_count, 2 * p.SPAN_CODES) == p.ICP_MAX
+        assert calibration.pump_code(result.delta_count, 2 * p.SPAN_CODES) == p.ICP_MAX
 
 
 def test_no_gain_fails():
     table = TuningTable(VDD, lambda band, v: 3.9e9 * (1 + 0.0138) ** (band - 7))
-    cal = calibrate(table, 31)
-    assert cal.failed and cal.reason_code == p.REASON_NO_GAIN
+    result = calibrate(table, 31)
+    assert result.failed and result.reason_code == p.REASON_NO_GAIN
 
 
 # ==============================================================================
@@ -162,19 +162,19 @@ def test_successive_search_all_fast_gives_zero():
 @pytest.mark.parametrize("n", [31, 32])
 def test_synthetic_corners_lock_inside_reserve(corner, n):
     table = synthetic_tuning.table(corner)
-    cal = calibrate(table, n)
-    assert not cal.failed
-    assert p.RESERVE_CODES <= cal.preset_code <= p.PRESET_CODES - 1 - p.RESERVE_CODES
-    assert table.frequency(cal.band, table.vdd / 4) < n * REF < table.frequency(
-        cal.band, 3 * table.vdd / 4)
+    result = calibrate(table, n)
+    assert not result.failed
+    assert p.RESERVE_CODES <= result.preset_code <= p.PRESET_CODES - 1 - p.RESERVE_CODES
+    assert table.frequency(result.band, table.vdd / 4) < n * REF < table.frequency(
+        result.band, 3 * table.vdd / 4)
 
 
 def test_adjacent_band_taken_near_window_edge():
     # At 60 MHz/V a band step is 15 presets, so the band found at the search
     # preset locks at code 1 and the band below is taken, once.
-    cal = calibrate(table_locking_at(32, 6, 1, 60e6), 32)
-    assert [kind for kind, _ in cal.windows].count("preset") == 8
-    assert cal.band == 5 and cal.preset_code == 15 and not cal.failed
+    result = calibrate(table_locking_at(32, 6, 1, 60e6), 32)
+    assert [kind for kind, _ in result.windows].count("preset") == 8
+    assert result.band == 5 and result.preset_code == 15 and not result.failed
 
 
 @pytest.mark.parametrize("beyond_hz", [1e6, 5e6, 30e6])
@@ -182,11 +182,11 @@ def test_target_beyond_top_band(beyond_hz):
     base = synthetic_tuning.table("tt_025C_1v80")
     scale = (32 * REF - beyond_hz) / base.frequency(15, 3 * VDD / 4)
     table = TuningTable(VDD, lambda band, v: scale * base.frequency(band, v))
-    cal = calibrate(table, 32)
-    assert cal.band == 15
+    result = calibrate(table, 32)
+    assert result.band == 15
     if beyond_hz >= 5e6:
-        assert cal.failed and cal.reason_code == p.REASON_ABOVE_BANK
-    assert calibration.lock_outcome(table, 32, cal) == "lost"
+        assert result.failed and result.reason_code == p.REASON_ABOVE_BANK
+    assert calibration.lock_outcome(table, 32, result) == "lost"
 
 
 @pytest.mark.parametrize("beyond_hz", [5e6, 30e6])
@@ -194,8 +194,8 @@ def test_target_beyond_bottom_band(beyond_hz):
     base = synthetic_tuning.table("tt_025C_1v80")
     scale = (31 * REF + beyond_hz) / base.frequency(0, VDD / 4)
     table = TuningTable(VDD, lambda band, v: scale * base.frequency(band, v))
-    cal = calibrate(table, 31)
-    assert cal.band == 0 and cal.failed and cal.reason_code == p.REASON_BELOW_BANK
+    result = calibrate(table, 31)
+    assert result.band == 0 and result.failed and result.reason_code == p.REASON_BELOW_BANK
 
 
 # ==============================================================================
@@ -244,35 +244,35 @@ def test_lock_time_budget():
 
 def test_registers_after_power_up():
     table = synthetic_tuning.table("tt_025C_1v80")
-    regs = calibration.Registers(table)
-    cal = calibrate(table, 32)
-    assert regs.read(p.ADDR_CTRL) == p.CTRL_RESET
-    status = regs.read(p.ADDR_STATUS)
+    registers = calibration.Registers(table)
+    result = calibrate(table, 32)
+    assert registers.read(p.ADDR_CTRL) == p.CTRL_RESET
+    status = registers.read(p.ADDR_STATUS)
     assert status & 0xF == p.STATE_LOCKED and status >> 4 & 1 and status >> 6 & 1
-    assert regs.read(p.ADDR_BAND) == cal.band
-    assert regs.read(p.ADDR_PRESET) == cal.preset_code
-    assert regs.read(p.ADDR_ICP) == cal.pump_code
-    assert regs.read(p.ADDR_DIVIDER) == 15 << 4 | 2
-    assert regs.read(p.ADDR_LOCK_CFG) == 0xA468
+    assert registers.read(p.ADDR_BAND) == result.band
+    assert registers.read(p.ADDR_PRESET) == result.preset_code
+    assert registers.read(p.ADDR_ICP) == result.pump_code
+    assert registers.read(p.ADDR_DIVIDER) == 15 << 4 | 2
+    assert registers.read(p.ADDR_LOCK_CFG) == 0xA468
 
 
 def test_registers_relock_31_to_32():
     table = synthetic_tuning.table("ss_125C_1v71")
-    regs = calibration.Registers(table)
-    regs.write(p.ADDR_CTRL, 0x1 | 0x4)
-    assert regs.read(p.ADDR_DIVIDER) == 15 << 4 | 1
-    assert regs.read(p.ADDR_BAND) == calibrate(table, 31).band
-    regs.write(p.ADDR_CTRL, 0x3 | 0x4)
-    assert regs.read(p.ADDR_DIVIDER) == 15 << 4 | 2
-    assert regs.read(p.ADDR_BAND) == calibrate(table, 32).band
-    assert regs.read(p.ADDR_STATUS) & 0x1F == p.STATE_LOCKED | 0x10
+    registers = calibration.Registers(table)
+    registers.write(p.ADDR_CTRL, 0x1 | 0x4)
+    assert registers.read(p.ADDR_DIVIDER) == 15 << 4 | 1
+    assert registers.read(p.ADDR_BAND) == calibrate(table, 31).band
+    registers.write(p.ADDR_CTRL, 0x3 | 0x4)
+    assert registers.read(p.ADDR_DIVIDER) == 15 << 4 | 2
+    assert registers.read(p.ADDR_BAND) == calibrate(table, 32).band
+    assert registers.read(p.ADDR_STATUS) & 0x1F == p.STATE_LOCKED | 0x10
 
 
 def test_registers_unreachable_target():
     base = synthetic_tuning.table("tt_025C_1v80")
     table = TuningTable(VDD, lambda band, v: 0.9 * base.frequency(band, v))
-    regs = calibration.Registers(table)
-    status = regs.read(p.ADDR_STATUS)
+    registers = calibration.Registers(table)
+    status = registers.read(p.ADDR_STATUS)
     assert status & 0xF == p.STATE_FAILED
     assert not status >> 4 & 1 and status >> 7 & 1
     assert status >> 8 & 7 == p.REASON_ABOVE_BANK
@@ -280,11 +280,11 @@ def test_registers_unreachable_target():
 
 def test_register_override():
     table = synthetic_tuning.table("tt_025C_1v80")
-    regs = calibration.Registers(table)
-    regs.write(p.ADDR_ICP, 1 << 8 | 40)
-    assert regs.read(p.ADDR_ICP) == 1 << 8 | 40
-    regs.write(p.ADDR_CTRL, 0x3 | 0x4)
-    assert regs.read(p.ADDR_ICP) == 1 << 8 | 40
-    regs.write(p.ADDR_ICP, 0)
-    regs.write(p.ADDR_CTRL, 0x3 | 0x4)
-    assert regs.read(p.ADDR_ICP) == calibrate(table, 32).pump_code
+    registers = calibration.Registers(table)
+    registers.write(p.ADDR_ICP, 1 << 8 | 40)
+    assert registers.read(p.ADDR_ICP) == 1 << 8 | 40
+    registers.write(p.ADDR_CTRL, 0x3 | 0x4)
+    assert registers.read(p.ADDR_ICP) == 1 << 8 | 40
+    registers.write(p.ADDR_ICP, 0)
+    registers.write(p.ADDR_CTRL, 0x3 | 0x4)
+    assert registers.read(p.ADDR_ICP) == calibrate(table, 32).pump_code

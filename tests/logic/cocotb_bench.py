@@ -82,22 +82,22 @@ def replay_counter(windows):
 
 def model_registers(case, windows):
     counter, left = replay_counter(windows)
-    def acquisition(cal, n):
-        return case.acquisition or calibration.lock_outcome(case.table, n, cal)
+    def acquisition(result, n):
+        return case.acquisition or calibration.lock_outcome(case.table, n, result)
 
     power_up = bench_cases.CTRL_N31 if case.n == 31 else bench_cases.CTRL_N32
     for event, address, value in case.script:
         if event == "startup":
             power_up = value
-    regs = calibration.Registers(case.table, counter, acquisition, power_up_ctrl=power_up)
+    registers = calibration.Registers(case.table, counter, acquisition, power_up_ctrl=power_up)
     for event, address, value in case.script:
         if event == "locked":
-            regs.write(address, value)
+            registers.write(address, value)
     if case.hits_after_lock > p.HIT_LIMIT:
-        regs.lose_lock()
+        registers.lose_lock()
     if left:
         raise ReplayError(f"logic counted {len(left)} windows the model never asked for")
-    return [regs.read(address) for address in range(len(REGISTERS))], regs
+    return [registers.read(address) for address in range(len(REGISTERS))], registers
 
 
 # ==============================================================================
@@ -151,7 +151,7 @@ async def run_case(dut, case):
     for cycle in range(MAX_CYCLES):
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        out = {name: int(getattr(dut, name).value) for name in OUTPUTS}
+        outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
         state = int(dut.sequencer.current.value)
         start_ps = now_ps()
 
@@ -159,10 +159,10 @@ async def run_case(dut, case):
         if window is None and int(dut.freq_counter.phase.value) == SETTLE_PHASE:
             window = {"cycles": 0}
         if window is not None:
-            if out["cnt_rst_n"] and not out["freeze"]:
+            if outputs["cnt_rst_n"] and not outputs["freeze"]:
                 window["cycles"] += 1
-            if out["freeze"] and "band" not in window:
-                window.update(band=out["band"], preset=out["preset"])
+            if outputs["freeze"] and "band" not in window:
+                window.update(band=outputs["band"], preset=outputs["preset"])
             if int(dut.freq_counter.done.value):
                 window["count"] = int(dut.freq_counter.count.value)
                 window["plant"] = plant.window_counts[-1] if plant.window_counts else None
@@ -176,17 +176,17 @@ async def run_case(dut, case):
             if previous_state == p.STATE_STARTUP and cycle + 1 != p.STARTUP_CYCLES:
                 misses.append(f"start-up wait of {cycle + 1} cycles, "
                               f"model {p.STARTUP_CYCLES}")
-        if out["pfd_en"] and not previous_pfd:
+        if outputs["pfd_en"] and not previous_pfd:
             release_cycles.append((calibration_start, cycle))
-        previous_state, previous_pfd = state, out["pfd_en"]
+        previous_state, previous_pfd = state, outputs["pfd_en"]
 
         # monitors
-        if out["div_en"] != out["lock"]:
-            misses.append(f"div_en {out['div_en']} differs from lock at cycle {cycle}")
-        if case.never_lock and (out["lock"] or out["div_en"]):
+        if outputs["div_en"] != outputs["lock"]:
+            misses.append(f"div_en {outputs['div_en']} differs from lock at cycle {cycle}")
+        if case.never_lock and (outputs["lock"] or outputs["div_en"]):
             misses.append(f"lock or div_en raised at cycle {cycle}")
             case.never_lock = False
-        if out["lock"] and not previous_lock:
+        if outputs["lock"] and not previous_lock:
             quiet = cycle - last_hit
             closed = cycle - release_cycles[-1][1] if release_cycles else 0
             if min(quiet, closed) < p.LOCK_PERSIST:
@@ -196,8 +196,8 @@ async def run_case(dut, case):
             if not hits_injected and closed != calibration.lock_cycles():
                 misses.append(f"lock set {closed} cycles after the release, "
                               f"model {calibration.lock_cycles()}")
-        previous_lock = out["lock"]
-        if out["lock"]:
+        previous_lock = outputs["lock"]
+        if outputs["lock"]:
             lock_seen += 1
             if first_lock is None:
                 first_lock = cycle
@@ -206,10 +206,10 @@ async def run_case(dut, case):
                     first = (plant.cycles_closed // p.HIT_WINDOW + 2) * p.HIT_WINDOW + 8
                     plant.options.injected_hits = {first + k: 1 for k in range(hits_pending)}
                     hits_pending = 0
-        if write_cycle is not None and lock_drop is None and not out["lock"]:
+        if write_cycle is not None and lock_drop is None and not outputs["lock"]:
             lock_drop = cycle - write_cycle
 
-        plant.step(start_ps, out, driver)
+        plant.step(start_ps, outputs, driver)
 
         await FallingEdge(dut.ref_clk)
         drive_write(dut, pending)
@@ -283,7 +283,7 @@ def check_case(case, windows, logic_values, release_cycles, lock_drop):
 
     # registers against the model
     try:
-        model_values, regs = model_registers(case, windows)
+        model_values, registers = model_registers(case, windows)
     except (ReplayError, calibration.CalibrationError) as error:
         return misses + [f"model: {error}"]
     for name, logic_value, model_value in zip(REGISTERS, logic_values, model_values):
@@ -301,10 +301,10 @@ def check_case(case, windows, logic_values, release_cycles, lock_drop):
         misses.append(f"ends in state {state}, expected {case.expect}")
 
     # calibration length against the event model
-    if regs.calibration is not None and release_cycles:
+    if registers.calibration is not None and release_cycles:
         start, release = release_cycles[-1]
         if start is not None:
-            model = calibration.calibration_cycles(regs.calibration)
+            model = calibration.calibration_cycles(registers.calibration)
             if release - start != model:
                 misses.append(f"calibration took {release - start} cycles, model {model}")
 
