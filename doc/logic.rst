@@ -112,7 +112,32 @@ when it is static. ``hit_up`` and ``hit_dn`` are sampled on the falling edge
 by the lock sampler and ``in_window`` by clocked comparators, so all three
 are stable at the rising edge.
 
-5. Verification
+5. Co-simulation
+================
+
+``denim_logic_cosim`` wraps the top for ngspice's d_cosim. vlnggen reorders the
+ports of a top module, so the wrapper has one input and one output vector,
+each listed most significant bit first on the d_cosim instance. The vectors are
+given in the table below.
+
+========= ===== ==================================================================
+Vector    Bits  Signals, most significant first
+========= ===== ==================================================================
+inputs    10    ref_clk rst_n fb residue[3:0] hit_up hit_dn in_window
+outputs   28    band[3:0] icp[5:0] preset[3:0] preset_en pfd_en p[3:0] s[3:0]
+                cnt_rst_n freeze div_en lock
+========= ===== ==================================================================
+
+The wrapper writes the BAND, PRESET and ICP overrides from its parameters and
+then a start to CTRL in the first four cycles after reset, so the sequencer
+skips every search and releases the loop about 70 ns after reset. Its
+parameters also set N and the lock counts, with a persistence of 16 cycles by
+default, so lock and ``div_en`` switch within a short transistor run. The
+library is built from the sources in ``rtl/`` with
+``ngspice vlnggen -- --top-module denim_logic_cosim ...`` and named by hand,
+because vlnggen takes its name from a ``.v`` source.
+
+6. Verification
 ===============
 
 The logic bench (``benches/logic.py``) builds the RTL with Verilator and runs
@@ -124,7 +149,9 @@ loop is closed. Each case compares every register with
 count with the prescaler cycles the plant counted, and the calibration length,
 start-up wait and lock delay with the event model. An Icarus test counts X or
 Z bits on every output from the reset on, over 3000 cycles and all register
-addresses.
+addresses. A last check builds the co-simulation library with vlnggen, runs it
+in ngspice with a 125 MHz fb and checks that lock follows the release after
+the persistence and that ``div_en`` rises with it.
 
 The tables in ``tests/cases/tuning_synthetic/`` are written by
 ``tests/logic/synthetic_tuning.py`` and stand in for the oscillator's own
@@ -148,10 +175,11 @@ lock preset 1 on band 0 and 14 on band 15      pump code from the clamped span
 phase step of 0.55 periods                     loss latched before lock
 hits during acquisition                        lock set 256 cycles after the last hit
 16 and 17 hits after lock                      lock held, loss latched, relock when set
+d_cosim release in ngspice                     lock 136 ns after the release (16-cycle persistence)
 ============================================== ==========================================================
 
 Every case is met (failures = 0) and the reset test finds no unknown output
-(reset_unknowns = 0). The bench took 19 s of wall time and 31 CPU seconds,
-the Verilator build included. The planted fault
+(reset_unknowns = 0). The bench took 32 s of wall time and 40 CPU seconds,
+both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
