@@ -58,7 +58,8 @@ class TuningTable:
 
         curves = {}
         for band, points in rows.items():
-            points.sort()
+            # VDD/4 and 3VDD/4 may be listed twice, once on the preset grid
+            points = sorted(set(points))
             voltages = np.array([v for v, _ in points])
             if len(voltages) < 2 or np.any(np.diff(voltages) <= 0):
                 raise CalibrationError(f"{path}: band {band} needs distinct voltages")

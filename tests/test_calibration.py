@@ -209,6 +209,15 @@ def test_csv_round_trip():
     assert table.frequency(9, 0.75) == pytest.approx(direct.frequency(9, 0.75), rel=1e-4)
 
 
+def test_csv_repeated_end_points(tmp_path):
+    text = (synthetic_tuning.FOLDER / "tt_025C_1v80.csv").read_text().splitlines()
+    repeated = [line for line in text if line.startswith("3,0,") or line.startswith("3,15,")]
+    path = tmp_path / "repeated.csv"
+    path.write_text("\n".join(text + repeated) + "\n")
+    assert TuningTable.from_csv(path).frequency(3, 0.45) == pytest.approx(
+        synthetic_tuning.table("tt_025C_1v80").frequency(3, 0.45), rel=1e-6)
+
+
 @pytest.mark.parametrize("text", ["", "band,vctrl_v\n0,0.4\n",
                                   "band,vctrl_v,frequency_hz\n0,0.4,x\n",
                                   "band,vctrl_v,frequency_hz\n0,0.4,4e9\n0,0.5,4.1e9\n"])
