@@ -145,6 +145,7 @@ async def run_case(dut, case):
     pending = []
     hits_injected = bool(case.options.injected_hits)
     lock_delays = []
+    reported = set()
     last_hit = 0
     relocks = any(value & bench_cases.RELOCK for _, _, value in case.script)
 
@@ -180,12 +181,13 @@ async def run_case(dut, case):
             release_cycles.append((calibration_start, cycle))
         previous_state, previous_pfd = state, outputs["pfd_en"]
 
-        # monitors
-        if outputs["div_en"] != outputs["lock"]:
+        # monitors, each reported once
+        if outputs["div_en"] != outputs["lock"] and "enable" not in reported:
             misses.append(f"div_en {outputs['div_en']} differs from lock at cycle {cycle}")
-        if case.never_lock and (outputs["lock"] or outputs["div_en"]):
+            reported.add("enable")
+        if case.never_lock and (outputs["lock"] or outputs["div_en"]) and "lock" not in reported:
             misses.append(f"lock or div_en raised at cycle {cycle}")
-            case.never_lock = False
+            reported.add("lock")
         if outputs["lock"] and not previous_lock:
             quiet = cycle - last_hit
             closed = cycle - release_cycles[-1][1] if release_cycles else 0
