@@ -174,6 +174,7 @@ nonlinear gain, target ±half a band step       registers against the model
 lock preset 1 on band 0 and 14 on band 15      pump code from the clamped span
 phase step of 0.55 periods                     loss latched before lock
 hits during acquisition                        lock set 256 cycles after the last hit
+a hit every 200 cycles after the release       time-out failure 10 us after the release
 16 and 17 hits after lock                      lock held, loss latched, relock when set
 d_cosim release in ngspice                     lock 136 ns after the release (16-cycle persistence)
 ============================================== ==========================================================

@@ -139,6 +139,11 @@ def build():
     cases.append(Case("hits_during_acquisition", "tt_025C_1v80", 32, "locked", table=tt,
                       options=PlantOptions(injected_hits={100 + k: 1 for k in range(8)})))
 
+    # A hit every 200 cycles keeps lock from qualifying until the time-out
+    cases.append(Case("lock_timeout", "tt_025C_1v80", 32, "failed", table=tt,
+                      options=PlantOptions(injected_hits={200 * k: 1 for k in range(1, 12)}),
+                      acquisition="timeout", never_lock=True))
+
     # Hit count at the loss limit and one above it
     cases.append(Case("hits_at_limit", "tt_025C_1v80", 32, "locked", table=tt,
                       hits_after_lock=p.HIT_LIMIT))
