@@ -108,7 +108,9 @@ are counted by a 4-bit Gray counter clocked by fb and read in the
 at most two a cycle. Within a window the steps are summed for three cycles
 after the freeze, which covers a program-counter wrap on the freeze edge with
 its fb edge still 1 ns on its way. ``residue`` is read only after the freeze,
-when it is static. ``hit_up`` and ``hit_dn`` are sampled on the falling edge
+when it is static. The fb counter leaves reset asynchronously to fb, which is
+a timing exception for the flow. A step disturbed by the release falls in the
+start-up wait, where no count is taken. ``hit_up`` and ``hit_dn`` are sampled on the falling edge
 by the lock sampler and ``in_window`` by clocked comparators, so all three
 are stable at the rising edge.
 
