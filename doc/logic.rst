@@ -182,7 +182,7 @@ d_cosim release in ngspice                     lock 136 ns after the release (16
 ============================================== ==========================================================
 
 Every case is met (failures = 0) and the reset test finds no unknown output
-(reset_unknowns = 0). The bench took 32 s of wall time and 40 CPU seconds,
+(reset_unknowns = 0). The bench took 33 s of wall time and 43 CPU seconds,
 both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
