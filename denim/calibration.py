@@ -37,9 +37,11 @@ class TuningTable:
     def from_csv(cls, path):
         path = pathlib.Path(path)
         rows = {}
+        # a generated table opens with a line that names its generator
         with open(path, newline="") as handle:
             lines = [line for line in handle if not line.startswith("#")]
-        reader = csv.DictReader(lines)
+        header = next((i for i, line in enumerate(lines) if line.startswith("band,")), 0)
+        reader = csv.DictReader(lines[header:])
         needed = {"band", "vctrl_v", "frequency_hz"}
         if reader.fieldnames is None or not needed <= set(reader.fieldnames):
             raise CalibrationError(f"{path} lacks the columns {sorted(needed)}")
