@@ -1,0 +1,247 @@
+# ==============================================================================
+# loop_model.py : phase-domain model of the sampled charge-pump loop
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, fields
+
+import control
+import numpy as np
+
+# Lowest frequency of the crossover search, as a share of the reference
+SEARCH_FLOOR  = 1e-7
+SEARCH_POINTS = 2000
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Parameters
+# ==============================================================================
+
+@dataclass(frozen=True)
+class LoopParameters:
+    icp_a:           float
+    pump_slope:      float
+    kvco_hz_per_v:   float
+    n:               int
+    r2_ohm:          float
+    c2_f:            float
+    c3_f:            float
+    f_ref_hz:        float = 125e6
+    on_time_s:       float = 0.0
+    divider_delay_s: float = 0.0
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating,
+                                                                 np.integer)):
+                raise ModelError(f"{field.name} is not a number: {value!r}")
+            if not math.isfinite(value):
+                raise ModelError(f"{field.name} is {value}")
+        for name in ("icp_a", "pump_slope", "kvco_hz_per_v", "r2_ohm", "c2_f", "f_ref_hz"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} must be positive, got {getattr(self, name)}")
+        for name in ("c3_f", "on_time_s", "divider_delay_s"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} must not be negative, got {getattr(self, name)}")
+        if self.n != int(self.n) or self.n < 1:
+            raise ModelError(f"n must be a whole divide ratio, got {self.n}")
+        if self.loop_delay_s >= self.period_s:
+            raise ModelError(f"loop delay {self.loop_delay_s:g} s is not below the "
+                             f"reference period {self.period_s:g} s")
+
+    # Filter (Gardner, Phaselock Techniques, section 12.3)
+    @property
+    def c_total_f(self):
+        return self.c2_f + self.c3_f
+
+    @property
+    def tau2_s(self):
+        return self.r2_ohm * self.c2_f
+
+    @property
+    def tau3_s(self):
+        return self.r2_ohm * self.c2_f * self.c3_f / self.c_total_f
+
+    @property
+    def pole_ratio(self):
+        return math.inf if self.c3_f == 0 else 1 + self.c2_f / self.c3_f
+
+    # Loop
+    @property
+    def period_s(self):
+        return 1 / self.f_ref_hz
+
+    @property
+    def loop_delay_s(self):
+        # The net charge of a small phase error arrives while both pump
+        # branches switch, so it is placed at the middle of the on-time.
+        return self.divider_delay_s + self.on_time_s / 2
+
+    @property
+    def gain_k(self):
+        """K in rad/s, the loop gain between zero and pole."""
+        b = self.pole_ratio
+        share = 1.0 if math.isinf(b) else (b - 1) / b
+        return (self.icp_a * self.pump_slope * self.kvco_hz_per_v * self.r2_ohm * share
+                / self.n)
+
+
+def _frequencies(f):
+    f = np.asarray(f, dtype=float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ModelError("frequencies must be finite and positive")
+    return f
+
+
+# ==============================================================================
+# Continuous loop
+# ==============================================================================
+
+def filter_impedance(params, f):
+    """Z(s) = (1 + s tau2) / (s (C2 + C3) (1 + s tau3)), in ohm."""
+    s = 2j * np.pi * _frequencies(f)
+    return (1 + s * params.tau2_s) / (s * params.c_total_f * (1 + s * params.tau3_s))
+
+
+def open_loop_continuous(params, f):
+    """Averaged open loop, Icp g Kvco Z(s) exp(-s td) / (N s)."""
+    s = 2j * np.pi * _frequencies(f)
+    gain = params.icp_a * params.pump_slope * params.kvco_hz_per_v / params.n
+    return gain * filter_impedance(params, f) / s * np.exp(-s * params.loop_delay_s)
+
+
+# ==============================================================================
+# Sampled loop
+# ==============================================================================
+
+def sampled_open_loop(params):
+    """G(z) of the timing error, one pump charge Icp g dt a reference cycle.
+
+    A charge q gives the filter voltage integral
+    w(t) = (t + (tau2 - tau3) (1 - exp(-t/tau3))) / (C2 + C3), so the fb edge
+    of cycle k moves by Icp g Kvco T w(kT - td) / N.
+    """
+    period = params.period_s
+    delay = params.loop_delay_s
+    scale = params.icp_a * params.pump_slope * params.kvco_hz_per_v * period / (
+        params.n * params.c_total_f)
+    lead = params.tau2_s - params.tau3_s
+    if params.tau3_s > 0:
+        a = math.exp(-period / params.tau3_s)
+        tail = lead * math.exp(-(period - delay) / params.tau3_s)
+    else:
+        a = tail = 0.0
+
+    # Sum of T z^-1/(1 - z^-1)^2, (lead - td) z^-1/(1 - z^-1) and
+    # -tail z^-1/(1 - a z^-1), over one denominator in powers of z
+    ramp = period * np.polymul([1, 0], [1, -a])
+    step = (lead - delay) * np.polymul([1, -1], [1, -a])
+    decay = -tail * np.polymul([1, -1], [1, -1])
+    numerator = scale * (ramp + step + decay)
+    denominator = np.polymul(np.polymul([1, -1], [1, -1]), [1, -a])
+    return control.TransferFunction(numerator, denominator, period)
+
+
+def _on_circle(params, f):
+    return np.exp(2j * np.pi * _frequencies(f) * params.period_s)
+
+
+def open_loop(params, f, sampled=True):
+    if not sampled:
+        return open_loop_continuous(params, f)
+    return sampled_open_loop(params)(_on_circle(params, f))
+
+
+def closed_loop_h(params, f, sampled=True):
+    g = open_loop(params, f, sampled)
+    return g / (1 + g)
+
+
+def error_e(params, f, sampled=True):
+    return 1 / (1 + open_loop(params, f, sampled))
+
+
+# ==============================================================================
+# Crossover and margin
+# ==============================================================================
+
+def crossover_hz(params, sampled=True):
+    """Lowest frequency of unity open-loop gain, below half the reference."""
+    top = params.f_ref_hz / 2 * (1 - 1e-9)
+    grid = np.geomspace(params.f_ref_hz * SEARCH_FLOOR, top, SEARCH_POINTS)
+    level = np.log(np.abs(open_loop(params, grid, sampled)))
+    if level[0] <= 0:
+        raise ModelError(f"open-loop gain is below one at {grid[0]:g} Hz")
+    below = np.flatnonzero(level <= 0)
+    if below.size == 0:
+        raise ModelError(f"open-loop gain stays above one up to {top:g} Hz")
+    low, high = math.log(grid[below[0] - 1]), math.log(grid[below[0]])
+
+    def excess(x):
+        return math.log(abs(open_loop(params, math.exp(x), sampled)))
+
+    for _ in range(100):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def phase_margin_deg(params, sampled=True):
+    crossover = crossover_hz(params, sampled)
+    phase = math.degrees(np.angle(open_loop(params, crossover, sampled)))
+    return phase % 360 - 180
+
+
+# ==============================================================================
+# Step response
+# ==============================================================================
+
+def step_response(params, initial_error_s, cycles):
+    """Timing error fb - ref at each reference edge after a phase step.
+
+    Edge 0 sees exactly initial_error_s, before the first pump charge.
+    """
+    if isinstance(cycles, bool) or cycles != int(cycles) or cycles < 1:
+        raise ModelError(f"cycles must be a positive whole number, got {cycles!r}")
+    try:
+        initial = float(initial_error_s)
+    except (TypeError, ValueError):
+        raise ModelError(f"initial error is not a number: {initial_error_s!r}") from None
+    if not math.isfinite(initial):
+        raise ModelError(f"initial error is {initial}")
+
+    error = control.feedback(1, sampled_open_loop(params))
+    time = np.arange(int(cycles)) * params.period_s
+    response = control.forced_response(error, time, np.full(time.size, initial))
+    return np.asarray(response.outputs, dtype=float).reshape(-1)
+
+
+# ==============================================================================
+# Worst case
+# ==============================================================================
+
+def worst_case(values, low=None, high=None):
+    """The value nearest to, or furthest beyond, the row's limits."""
+    if low is None and high is None:
+        raise ModelError("a worst case needs at least one limit")
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ModelError(f"no finite values to pick a worst case from: {values}")
+
+    def margin(value):
+        margins = []
+        if low is not None:
+            margins.append(value - low)
+        if high is not None:
+            margins.append(high - value)
+        return min(margins)
+
+    return min(values, key=margin)
