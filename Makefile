@@ -3,7 +3,7 @@
 # =============================================================================
 
 PYTHON  ?= python3
-CONFIGS := signoff/denim_tank.toml
+CONFIGS := signoff/denim_tank.toml signoff/vco_core.toml
 TYPICAL := tt_025C_1v80
 
 .PHONY: lock test pytest signoff times plots clean

@@ -20,6 +20,7 @@ from denim import measure  # noqa: E402
 SETTLE_S       = 5e-9      # start-up from the kick, then measure
 CYCLES         = 16        # measured periods
 F_FLOOR_HZ     = 3.0e9     # lowest frequency the window must hold
+POINT_STOP_S   = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
 MAXSTEP_S      = 4e-12     # under period/50 up to 5 GHz
 KICK_V         = 0.1       # differential initial condition
 MIN_SWING_V    = 0.3       # differential peak-to-peak that counts as running
@@ -30,6 +31,7 @@ EDGE_S         = 100e-12   # bench pulse edges
 BUFFER_CYCLES  = 24
 BAND_CODES     = range(16)
 WINDOW         = (0.25, 0.5, 0.75)
+POINT_VECTORS  = ["v(tp)", "v(tn)", "v(pre_p)", "v(pre_n)", "i(vcore)", "i(vbuf)"]
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
                            re.IGNORECASE | re.MULTILINE)
@@ -123,9 +125,8 @@ def _transient(stop, start, vectors):
             ".end"]
 
 
-def _oscillator_deck(header, netlist, vdd, band, vctrl, stop, start, kick, temp, loads):
-    lines = _preamble(f"oscillator run: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
-                      header, netlist, vdd, temp)
+def _oscillator_circuit(header, netlist, vdd, band, vctrl, kick, temp, loads, title):
+    lines = _preamble(title, header, netlist, vdd, temp)
     lines += ["",
               "* Supplies",
               f"Vcore  vdd      0 {vdd:.6g}",
@@ -152,17 +153,55 @@ def _oscillator_deck(header, netlist, vdd, band, vctrl, stop, start, kick, temp,
     lines += ["",
               "* Start-up kick",
               f".ic v(tp)={half + kick / 2:.6g} v(tn)={half - kick / 2:.6g}"]
-    lines += _transient(stop, start, ["v(tp)", "v(tn)", "v(pre_p)", "v(pre_n)", "i(vcore)", "i(vbuf)"])
+    return lines
+
+
+def _oscillator_deck(header, netlist, vdd, band, vctrl, stop, start, kick, temp, loads):
+    lines = _oscillator_circuit(header, netlist, vdd, band, vctrl, kick, temp, loads,
+                                f"oscillator run: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V")
+    lines += _transient(stop, start, POINT_VECTORS)
     return "\n".join(lines) + "\n"
 
 
-def _simulate(folder, deck, temp):
-    """Run one deck in its own folder and return its waveforms."""
+def _sweep_deck(header, netlist, vdd, points, temp, loads):
+    """One deck that steps band and vctrl with alter and writes one file a point.
+
+    The kit library is read once, and every tran restarts from the same
+    kick, so each point is the run that a deck of its own would give.
+    """
+    first_band, first_vctrl = points[0]
+    lines = _oscillator_circuit(header, netlist, vdd, first_band, first_vctrl, KICK_V, temp,
+                                loads, f"oscillator sweep: {len(points)} points, vdd {vdd:.4f} V")
+    lines += [".option method=trap",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {' '.join(POINT_VECTORS)}"]
+    for index, (band, vctrl) in enumerate(points):
+        lines += [f"* point {index}: band {band}, vctrl {vctrl:.4f} V"]
+        lines += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0.0:.6g}"
+                  for bit in range(3, -1, -1)]
+        lines += [f"alter vctrl dc = {vctrl:.6g}",
+                  f"tran 1p {POINT_STOP_S:.6g} {SETTLE_S:.6g} {MAXSTEP_S:.6g}",
+                  f"wrdata {_point_file(index)} {' '.join(POINT_VECTORS)}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _point_file(index):
+    return f"point{index:03d}.txt"
+
+
+def _run_deck(folder, deck, temp, outputs):
+    """Run one deck in its own folder; every expected output must be written."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    wave = folder / "wave.txt"
-    if wave.exists():
-        wave.unlink()
+    for name in outputs:
+        if (folder / name).exists():
+            (folder / name).unlink()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -176,29 +215,29 @@ def _simulate(folder, deck, temp):
         simulated = [float(value) for value in TEMPERATURE.findall(log)]
         if not simulated or any(abs(value - temp) > 1e-6 for value in simulated):
             raise OscillatorError(f"{folder}: ran at {simulated} degC, not the {temp} degC asked for")
-    return measure.read_wrdata(wave)
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise OscillatorError(f"{folder}: ngspice wrote no {', '.join(missing)}")
+
+
+def _simulate(folder, deck, temp):
+    """Run one deck in its own folder and return its waveforms."""
+    _run_deck(folder, deck, temp, ["wave.txt"])
+    return measure.read_wrdata(folder / "wave.txt")
 
 
 # =============================================================================
 # Single runs
 # =============================================================================
 
-def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
-    """Frequency, swing and supply power of one band at one control voltage."""
-    if band not in BAND_CODES:
-        raise OscillatorError(f"band code {band} outside 0..15")
-    folder = Path(workdir) / tag
-    stop = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
-    wave = _simulate(folder, _oscillator_deck(header, netlist, vdd, band, vctrl, stop,
-                                              SETTLE_S, KICK_V, temp, loads), temp)
-
-    # Frequency over a fixed number of cycles
+def _measure_point(wave, vdd, source):
+    """Frequency, swing and supply power from one point's record."""
     time = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
     rising = measure.edges(time, tank, 0.0, "rise")
     if rising.size < CYCLES + 1:
         raise OscillatorError(
-            f"{folder}: {rising.size} rising edges after {SETTLE_S:g} s, "
+            f"{source}: {rising.size} rising edges after {SETTLE_S:g} s, "
             f"need {CYCLES + 1} (stopped or below {F_FLOOR_HZ:g} Hz)")
     t0, t1 = rising[0], rising[CYCLES]
     window = (time >= t0) & (time <= t1)
@@ -206,7 +245,7 @@ def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, 
 
     swing = float(np.ptp(tank[window]))
     if swing < MIN_SWING_V:
-        raise OscillatorError(f"{folder}: tank swing {swing:.3f} V is below {MIN_SWING_V} V")
+        raise OscillatorError(f"{source}: tank swing {swing:.3f} V is below {MIN_SWING_V} V")
     buffer = wave["v(pre_p)"] - wave["v(pre_n)"]
     return {"frequency_hz": float(frequency),
             "tank_swing_v": swing,
@@ -214,6 +253,30 @@ def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, 
             "tank_common_v": float(np.mean(wave["v(tp)"][window] + wave["v(tn)"][window]) / 2),
             "core_power_w": measure.average_power(time, wave["i(vcore)"], vdd, t0, t1),
             "buffer_power_w": measure.average_power(time, wave["i(vbuf)"], vdd, t0, t1)}
+
+
+def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
+    """Frequency, swing and supply power of one band at one control voltage."""
+    return sweep(header, netlist, workdir, vdd, [(band, vctrl)], tag, loads, temp)[0]
+
+
+def sweep(header, netlist, workdir, vdd, points, tag, loads=True, temp=None):
+    """Measure every (band, vctrl) point in one ngspice process, in the order given."""
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    if not points:
+        raise OscillatorError(f"{tag}: no points to run")
+    for band, _ in points:
+        if band not in BAND_CODES:
+            raise OscillatorError(f"band code {band} outside 0..15")
+    folder = Path(workdir) / tag
+    outputs = [_point_file(index) for index in range(len(points))]
+    _run_deck(folder, _sweep_deck(header, netlist, vdd, points, temp, loads), temp, outputs)
+
+    runs = []
+    for (band, vctrl), name in zip(points, outputs):
+        wave = measure.read_wrdata(folder / name)
+        runs.append(_measure_point(wave, vdd, f"{folder / name} (band {band}, {vctrl:.4f} V)"))
+    return runs
 
 
 def vco_frequency(header, netlist, workdir, vdd, band, vctrl, tag, loads=True):

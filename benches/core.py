@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# =============================================================================
+# core.py : band overlap of the oscillator core alone
+# =============================================================================
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vcolib  # noqa: E402
+
+LOW, HIGH = 0.25, 0.75
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Window edges of every band
+    # The buffers are the schematic's and load the tank as in the loop; their
+    # outputs see the kit nfet pairs of vcolib where the next cells are absent.
+    points = [(band, fraction * vdd) for band in vcolib.BAND_CODES for fraction in (LOW, HIGH)]
+    runs = vcolib.sweep(header, netlist, folder, vdd, points, "edges")
+    frequency = {(band, round(vctrl / vdd, 3)): run["frequency_hz"]
+                 for (band, vctrl), run in zip(points, runs)}
+
+    with open(folder / "edges.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "frequency_hz"])
+        for (band, vctrl), run in zip(points, runs):
+            writer.writerow([band, f"{vctrl:.4f}", f"{run['frequency_hz']:.6e}"])
+
+    # Overlap of adjacent bands
+    overlaps = {band: frequency[(band, HIGH)] - frequency[(band + 1, LOW)]
+                for band in list(vcolib.BAND_CODES)[:-1]}
+    worst = min(overlaps, key=overlaps.get)
+    figures = {"band_overlap_mhz": overlaps[worst] / 1e6,
+               "band_overlap_worst_band": worst,
+               "band_low_ghz": min(frequency.values()) / 1e9,
+               "band_high_ghz": max(frequency.values()) / 1e9}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (vcolib.OscillatorError, vcolib.measure.MeasureError, KeyError, OSError) as error:
+        sys.exit(f"core bench failed: {error}")
