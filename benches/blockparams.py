@@ -1,0 +1,465 @@
+# =============================================================================
+# blockparams.py : loop parameters measured on the blocks at a corner
+# =============================================================================
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from denim import measure  # noqa: E402
+import vcolib  # noqa: E402
+
+# =============================================================================
+# Settings
+# =============================================================================
+
+F_REF          = 125e6
+PERIOD         = 1 / F_REF
+EDGE           = 100e-12      # every bench edge
+BIAS           = 20e-6        # every ib pin
+TOP            = ROOT / "cells" / "denim_tank.spice"
+
+# Oscillator at the lock voltage: two flat steps either side of it
+LOCK_STEP_V    = 0.03
+LOCK_SETTLE    = 5e-9         # start-up at the lower step
+LOCK_WINDOW    = 3e-9         # frequency and charge window of each step
+LOCK_RAMP      = 0.5e-9
+LOCK_REST      = 0.5e-9       # after each ramp, before the next window
+LOCK_WINDOWS   = 5            # low, high, low, high, low
+
+# Filter and port loads, small signal
+AC_START       = 1e3
+AC_STOP        = 1e9
+AC_POINTS      = 10           # a decade
+LOAD_BAND      = (1e6, 30e6)  # where the loads' capacitance is read
+
+# Pump charge: fb offsets in segments of whole reference cycles
+SLOPE_OFFSET   = 20e-12
+SEGMENT        = 3            # cycles a segment
+SEGMENT_SKIP   = 1            # cycles of a segment before its charge counts
+LEAD           = 2            # cycles at zero offset, for the on-time
+FIRST_EDGE     = 1e-9
+ENABLE_EDGE    = 0.3e-9
+PUMP_MAXSTEP   = 50e-12
+
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# =============================================================================
+# ngspice
+# =============================================================================
+
+def simulate(folder, lines, outputs):
+    """Run a deck in its own folder; every listed output must appear."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    for name in outputs:
+        if (folder / name).exists():
+            (folder / name).unlink()
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise BlockError(f"ngspice exited with {result.returncode} in {folder}, see ngspice.log")
+    error = NGSPICE_ERROR.search(log)
+    if error:
+        raise BlockError(f"ngspice reported '{error.group(0).strip()}' in {folder}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise BlockError(f"{folder}: ngspice wrote no {', '.join(missing)}")
+    return log
+
+
+def preamble(title, corner):
+    return [f"* {title}",
+            f".include {corner.header}",
+            f".include {corner.netlist}"]
+
+
+def code_lines(name, value, width, vdd):
+    """Static code bits through 1 kohm."""
+    lines = []
+    for bit in range(width - 1, -1, -1):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines += [f"V{name}{bit} {name}{bit}_source 0 {level:.6g}",
+                  f"R{name}{bit} {name}{bit}_source {name}{bit} 1k"]
+    return lines
+
+
+def vctrl_wire():
+    """The top's estimated wire load on vctrl."""
+    for line in TOP.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "cw_vctrl":
+            return fields[3]
+    raise BlockError(f"{TOP} has no Cw_vctrl wire load")
+
+
+# =============================================================================
+# Oscillator
+# =============================================================================
+
+def oscillator_frequencies(corner, points, tag):
+    """Frequency of each (band, vctrl) point, one ngspice process for all."""
+    runs = vcolib.sweep(corner.header, corner.netlist, corner.folder / "oscillator",
+                        corner.vdd, points, tag)
+    return [run["frequency_hz"] for run in runs]
+
+
+def oscillator_at_lock(corner, points, tag):
+    """Local gain, vctrl port capacitance and tank common mode at lock voltages.
+
+    Each (band, vctrl) point runs from its own start-up in one ngspice
+    process, with vctrl stepping between LOCK_STEP_V below and above the
+    point. The tank is still settling from its start-up (a few MHz over
+    10 ns), so the step is fitted together with a level, slope and
+    curvature over five windows. The port charge is averaged over whole
+    oscillator cycles, which removes the varactors' charge ripple at twice
+    the tank frequency.
+    """
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    if not points:
+        raise BlockError(f"{tag}: no lock points to run")
+    rise = LOCK_SETTLE + LOCK_WINDOW
+    width = LOCK_RAMP + LOCK_REST + LOCK_WINDOW
+    period = 2 * (LOCK_RAMP + LOCK_REST + LOCK_WINDOW)
+    starts = [LOCK_SETTLE + index * period / 2 for index in range(LOCK_WINDOWS)]
+    stop = starts[-1] + LOCK_WINDOW
+    band, vctrl = points[0]
+    circuit = vcolib._oscillator_circuit(corner.header, corner.netlist, corner.vdd, band,
+                                         vctrl, vcolib.KICK_V, None, True,
+                                         f"oscillator at {len(points)} lock voltages")
+    source = [index for index, line in enumerate(circuit) if line.split()[:1] == ["Vctrl"]]
+    if len(source) != 1:
+        raise BlockError("the oscillator deck has no single Vctrl source")
+    circuit[source[0]:source[0] + 1] = [
+        f"Vctrl  vctrl lock_step 0 PULSE({-LOCK_STEP_V:.6g} {LOCK_STEP_V:.6g} {rise:.6g} "
+        f"{LOCK_RAMP:.6g} {LOCK_RAMP:.6g} {width:.6g} {period:.6g})",
+        f"Vlock  lock_step 0 {vctrl:.6g}"]
+    vectors = ["v(tp)", "v(tn)", "i(vctrl)"]
+    lines = circuit + [".option method=trap",
+                       ".control",
+                       "set num_threads=1",
+                       "set wr_singlescale",
+                       "set wr_vecnames",
+                       f"save {' '.join(vectors)}"]
+    for index, (band, vctrl) in enumerate(points):
+        lines += [f"alter vband{bit} dc = {corner.vdd if (band >> bit) & 1 else 0.0:.6g}"
+                  for bit in range(3, -1, -1)]
+        lines += [f"alter vlock dc = {vctrl:.6g}",
+                  f"tran 1p {stop:.6g} 0 {vcolib.MAXSTEP_S:.6g}",
+                  f"wrdata point{index:02d}.txt {' '.join(vectors)}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    folder = corner.folder / "lock_point" / tag
+    outputs = [f"point{index:02d}.txt" for index in range(len(points))]
+    simulate(folder, lines, outputs)
+    return [lock_point(folder / name, starts) for name in outputs]
+
+
+def lock_point(path, starts):
+    wave = measure.read_wrdata(path)
+    time = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+    rising = measure.edges(time, tank, 0.0, "rise")
+
+    # Charge drawn from the vctrl source, sign as the port takes it
+    current = wave["i(vctrl)"]
+    charge = -np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+    def window(start):
+        edges = rising[(rising >= start) & (rising <= start + LOCK_WINDOW)]
+        if edges.size < 8:
+            raise BlockError(f"{path}: {edges.size} tank cycles in the window at "
+                             f"{start:g} s; the oscillator is not running")
+        first, last = edges[0], edges[-1]
+        inside = (time >= first) & (time <= last)
+        span = last - first
+        return ((edges.size - 1) / span,
+                np.trapezoid(charge[inside], time[inside]) / span,
+                np.trapezoid((wave["v(tp)"] + wave["v(tn)"])[inside] / 2, time[inside]) / span)
+
+    # Step, level, slope and curvature fitted together
+    windows = np.array([window(start) for start in starts])
+    centre = np.array(starts) + LOCK_WINDOW / 2
+    centre = (centre - centre.mean()) / LOCK_WINDOW
+    step = np.where(np.arange(len(starts)) % 2, 1.0, -1.0) * LOCK_STEP_V
+    basis = np.column_stack([step, np.ones(len(starts)), centre, centre ** 2])
+    fit = np.linalg.lstsq(basis, windows, rcond=None)[0]
+    kvco, capacitance = fit[0, 0], fit[0, 1]
+    if not capacitance > 0:
+        raise BlockError(f"{path}: vctrl port capacitance {capacitance:g} F is not positive")
+    return {"kvco_hz_per_v": float(kvco),
+            "frequency_hz": float(np.mean(windows[:, 0])),
+            "port_capacitance_f": float(capacitance),
+            "tank_common_v": float(np.mean(windows[:, 2]))}
+
+
+# =============================================================================
+# Filter and the other loads on vctrl
+# =============================================================================
+
+def filter_and_loads(corner, vctrl, preset_code):
+    """R2, C2 and C3 of the filter cell, and the pump, preset and monitor load.
+
+    Both circuits sit in one deck, each on its own AC source at the lock
+    voltage; the pump is idle and the preset buffer off, as in lock.
+    """
+    vdd = corner.vdd
+    lines = preamble(f"filter and vctrl loads at {vctrl:.4f} V", corner)
+    lines += ["",
+              "* Filter alone",
+              f"Vfilter filter_node 0 dc {vctrl:.6g} ac 1",
+              "Xlpf filter_node 0 lpf",
+              "",
+              "* Loads on vctrl in lock",
+              f"Vsupply vdd 0 {vdd:.6g}",
+              f"Vload load_node 0 dc {vctrl:.6g} ac 1",
+              f"Ibias_cp     vdd ib_cp     {BIAS:g}",
+              f"Ibias_preset vdd ib_preset {BIAS:g}",
+              f"Cw_vctrl load_node 0 {vctrl_wire()} $ est. wire"]
+    idle = [("up", 0.0), ("upb", vdd), ("dn", 0.0), ("dnb", vdd), ("preset_en", 0.0),
+            ("ref", 0.0)]
+    for name, level in idle:
+        lines += [f"V{name} {name}_source 0 {level:.6g}", f"R{name} {name}_source {name} 1k"]
+    lines += code_lines("icp", 32, 6, vdd)
+    lines += code_lines("preset", preset_code, 4, vdd)
+    lines += ["Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 load_node ib_cp vdd 0 cp",
+              "Xpreset preset3 preset2 preset1 preset0 preset_en load_node tap_lo tap_hi "
+              "ib_preset vdd 0 preset",
+              "Xmon load_node tap_lo tap_hi ref in_window vdd 0 vctrl_mon",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+              "let filter_re = real(-i(vfilter))",
+              "let filter_im = imag(-i(vfilter))",
+              "let load_re = real(-i(vload))",
+              "let load_im = imag(-i(vload))",
+              "wrdata admittance.txt filter_re filter_im load_re load_im",
+              "quit",
+              ".endc",
+              ".end"]
+    folder = corner.folder / "filter"
+    simulate(folder, lines, ["admittance.txt"])
+    data = measure.read_wrdata(folder / "admittance.txt")
+    names = list(data)
+    f = np.real(data[names[0]])
+    columns = {name.split("(")[-1].rstrip(")"): data[name] for name in names[1:]}
+    try:
+        filter_y = columns["filter_re"] + 1j * columns["filter_im"]
+        load_y = columns["load_re"] + 1j * columns["load_im"]
+    except KeyError as missing:
+        raise BlockError(f"{folder}: no column {missing} in admittance.txt") from None
+    r2, c2, c3 = fit_filter(f, filter_y)
+    band = (f >= LOAD_BAND[0]) & (f <= LOAD_BAND[1])
+    if not np.any(band):
+        raise BlockError(f"{folder}: no AC points between {LOAD_BAND[0]:g} and {LOAD_BAND[1]:g} Hz")
+    loads = float(np.mean(np.imag(load_y[band]) / (2 * np.pi * f[band])))
+    if not loads > 0:
+        raise BlockError(f"{folder}: vctrl load capacitance {loads:g} F is not positive")
+    return {"r2_ohm": r2, "c2_f": c2, "c3_filter_f": c3, "load_f": loads}
+
+
+def fit_filter(f, y):
+    """R2, C2 and C3 from Y = jw C3 + jw C2 / (1 + jw R2 C2).
+
+    C2 + C3 comes from the lowest frequency and C3 and R2 from the highest,
+    where C2 is a short. A least-squares fit over every point then sets the
+    three together.
+    """
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if f.size < 20 or not np.all(np.isfinite(y)):
+        raise BlockError("filter admittance is short or not finite")
+    w = 2 * np.pi * f
+    total = float(np.imag(y[0]) / w[0])
+    top = float(np.imag(y[-1]) / w[-1])
+    r2 = 1 / float(np.real(y[-1]))
+    c3, c2 = top, total - top
+    if not (r2 > 0 and c2 > 0 and c3 > 0):
+        raise BlockError(f"filter fit failed: R2 {r2:g}, C2 {c2:g}, C3 {c3:g}")
+    from scipy.optimize import least_squares
+
+    def residual(x):
+        r, a, b = np.exp(x)
+        model = 1j * w * b + 1j * w * a / (1 + 1j * w * r * a)
+        error = (model - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, np.log([r2, c2, c3]), xtol=1e-12, ftol=1e-12)
+    if not fit.success or np.max(np.abs(fit.fun)) > 1e-3:
+        raise BlockError(f"filter fit does not match the AC run (worst {np.max(np.abs(fit.fun)):g})")
+    r2, c2, c3 = (float(value) for value in np.exp(fit.x))
+    return r2, c2, c3
+
+
+# =============================================================================
+# PFD and pump
+# =============================================================================
+
+def fb_points(vdd, offsets):
+    """PWL of fb, one rising edge a reference cycle, each with its own offset."""
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        rise = FIRST_EDGE + cycle * PERIOD + offset
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def pump_charge(corner, code, vctrl, preset_code, band, tank_common, tag):
+    """Small-signal pump charge slope near zero phase error, and the on-time.
+
+    The PFD drives the pump into the filter with every lock load on vctrl;
+    a 0 V source between pump and filter reads the charge of each cycle.
+    The tank nodes are held at the running common mode, because a running
+    4 GHz tank would need 5 ps steps for the whole run.
+    """
+    vdd = corner.vdd
+    offsets = [0.0] * LEAD + [-SLOPE_OFFSET] * SEGMENT + [SLOPE_OFFSET] * SEGMENT
+    cycles = len(offsets)
+    stop = FIRST_EDGE + cycles * PERIOD
+    lines = preamble(f"pump charge: code {code}, vctrl {vctrl:.4f} V", corner)
+    lines += ["",
+              "* Supply and bias",
+              f"Vsupply vdd 0 {vdd:.6g}",
+              f"Ibias_cp     vdd ib_cp     {BIAS:g}",
+              f"Ibias_preset vdd ib_preset {BIAS:g}",
+              f"Ibias_core   vdd ib_core   {BIAS:g}",
+              "",
+              "* Clocks through 50 ohm",
+              f"Vref ref_source 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} "
+              f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+              "Rref ref_source ref 50",
+              f"Vfb fb_source 0 pwl({fb_points(vdd, offsets)})",
+              "Rfb fb_source fb 50",
+              f"Ven en_source 0 pulse(0 {vdd:.6g} {ENABLE_EDGE:g} {EDGE:g} {EDGE:g} 1 2)",
+              "Ren en_source en 1k",
+              "Rpreset_en 0 preset_en 1k",
+              "",
+              "* Codes"]
+    lines += code_lines("icp", code, 6, vdd)
+    lines += code_lines("preset", preset_code, 4, vdd)
+    lines += code_lines("band", band, 4, vdd)
+    lines += ["",
+              "* Detector, pump, charge sense and filter",
+              "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
+              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 pump_out ib_cp vdd 0 cp",
+              "Vsense pump_out vctrl 0",
+              "Xlpf vctrl 0 lpf",
+              "Cw_up  up  0 5f $ est. wire",
+              "Cw_upb upb 0 5f $ est. wire",
+              "Cw_dn  dn  0 5f $ est. wire",
+              "Cw_dnb dnb 0 5f $ est. wire",
+              f"Cw_vctrl vctrl 0 {vctrl_wire()} $ est. wire",
+              "",
+              "* Loads on vctrl",
+              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
+              "vdd 0 preset",
+              "Xmon vctrl tap_lo tap_hi ref in_window vdd 0 vctrl_mon",
+              "Xcore tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+              f"Vtank_p tp 0 {tank_common:.6g}",
+              f"Vtank_n tn 0 {tank_common:.6g}",
+              "",
+              f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
+              ".option method=trap reltol=1e-4",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save v(ref) v(up) i(vsense)",
+              f"tran 2p {stop:.6e} 0 {PUMP_MAXSTEP:g}",
+              "wrdata wave.txt v(ref) v(up) i(vsense)",
+              "quit",
+              ".endc",
+              ".end"]
+    folder = corner.folder / "pump" / tag
+    simulate(folder, lines, ["wave.txt"])
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time = wave["time"]
+    current = wave["i(vsense)"]
+
+    # Charge of each cycle, from a quarter period before its reference edge
+    bounds = FIRST_EDGE - PERIOD / 4 + np.arange(cycles + 1) * PERIOD
+    bounds[-1] = min(bounds[-1], time[-1])
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    per_cycle = np.diff(np.interp(bounds, time, charge))
+
+    def segment(index):
+        start = LEAD + index * SEGMENT + SEGMENT_SKIP
+        return float(np.mean(per_cycle[start:LEAD + (index + 1) * SEGMENT]))
+
+    slope = (segment(1) - segment(0)) / (2 * SLOPE_OFFSET)
+    on_time = up_width(time, wave["v(up)"], vdd / 2, FIRST_EDGE, FIRST_EDGE + LEAD * PERIOD)
+    return {"charge_slope_a": slope, "on_time_s": on_time,
+            "charge_per_cycle_c": per_cycle}
+
+
+def up_width(time, up, level, start, stop):
+    """Mean high time of the UP pulses that start inside the interval."""
+    rises = measure.edges(time, up, level, "rise")
+    falls = measure.edges(time, up, level, "fall")
+    widths = []
+    for rise in rises[(rises > start) & (rises < stop)]:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise BlockError("no UP pulse at zero offset, so no on-time")
+    return float(np.mean(widths))
+
+
+def pump_currents(corner, cases, tag):
+    """DC UP and DN current of each (code, vctrl), switches held on one at a time."""
+    vdd = corner.vdd
+    lines = preamble(f"pump currents: {len(cases)} cases", corner)
+    lines += [f"Vsupply vdd 0 {vdd:.6g}",
+              f"Ibias_cp vdd ib_cp {BIAS:g}",
+              f"Vforce vctrl 0 {cases[0][1]:.6g}"]
+    for name in ("up", "upb", "dn", "dnb"):
+        lines += [f"V{name} {name}_source 0 0", f"R{name} {name}_source {name} 1k"]
+    lines += code_lines("icp", cases[0][0], 6, vdd)
+    lines += ["Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
+              ".control",
+              "set num_threads=1"]
+    # The idle current of each side flows in the off branch
+    states = {"up": {"up": vdd, "upb": 0.0, "dn": 0.0, "dnb": vdd},
+              "dn": {"up": 0.0, "upb": vdd, "dn": vdd, "dnb": 0.0}}
+    for index, (code, vctrl) in enumerate(cases):
+        lines += [f"alter vicp{bit} dc = {vdd if (code >> bit) & 1 else 0.0:.6g}"
+                  for bit in range(5, -1, -1)]
+        lines.append(f"alter vforce dc = {vctrl:.6g}")
+        for state, levels in states.items():
+            lines += [f"alter v{name} dc = {level:.6g}" for name, level in levels.items()]
+            lines += ["op", f"echo case {index} {state} = $&i(vforce)"]
+    lines += ["quit", ".endc", ".end"]
+    folder = corner.folder / "pump_currents" / tag
+    log = simulate(folder, lines, [])
+    found = {(int(index), state): float(value) for index, state, value in
+             re.findall(r"^case (\d+) (up|dn) = (\S+)", log, re.MULTILINE)}
+    currents = []
+    for index in range(len(cases)):
+        if (index, "up") not in found or (index, "dn") not in found:
+            raise BlockError(f"{folder}: case {index} has no current in ngspice.log")
+        # Vforce sinks what UP delivers and sources what DN takes
+        up, dn = found[(index, "up")], -found[(index, "dn")]
+        if not (up > 0 and dn > 0):
+            raise BlockError(f"{folder}: case {index} gives UP {up:g} A and DN {dn:g} A")
+        currents.append((up + dn) / 2)
+    return currents

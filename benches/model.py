@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py : loop model at the corner with the logic's calibration
+# =============================================================================
+
+import math
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from denim import calibration, loop_model, measure, noise  # noqa: E402
+from denim import params as logic  # noqa: E402
+import blockparams  # noqa: E402
+import ngspice_run  # noqa: E402
+import vcolib  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "denim_tank.limits.toml"
+
+# =============================================================================
+# Targets
+# =============================================================================
+
+DIVIDE_RATIOS  = (31, 32)
+
+# Targets move across one band step of the first loop's bank (1.38%), so
+# the lock voltage visits every part of a band's tuning curve.
+BAND_STEP      = 0.0138
+TARGET_SHARES  = (-0.375, -0.125, 0.125, 0.375)
+
+ROUND_LIMIT    = 40           # calibration rounds; each adds the windows it needs
+
+
+class MissingPoint(Exception):
+    def __init__(self, band, code):
+        super().__init__(f"band {band}, preset code {code} not simulated yet")
+        self.point = (band, code)
+
+
+# =============================================================================
+# Oscillator plant by rounds
+# =============================================================================
+
+class Plant:
+    """Oscillator frequencies at preset voltages, run in batches.
+
+    Every target calibrates against the same table of simulated points. A
+    calibration that reaches a point not yet run stops there; the points of
+    all stopped targets run in one ngspice process, and the round repeats.
+    """
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.frequency = {}
+        self.rounds = 0
+
+    def voltage(self, code):
+        return calibration.preset_voltage(code, self.corner.vdd)
+
+    def counter(self, n, shift):
+        def count(band, code, cycles):
+            if (band, code) not in self.frequency:
+                raise MissingPoint(band, code)
+            return calibration.ideal_count(self.frequency[(band, code)] / (1 + shift), n,
+                                           cycles)
+        return count
+
+    def table(self, shift):
+        def frequency(band, vctrl):
+            code = round((vctrl - self.voltage(0)) * logic.PRESET_STEPS_PER_VDD
+                         / self.corner.vdd)
+            if abs(self.voltage(code) - vctrl) > 1e-9 or (band, code) not in self.frequency:
+                raise MissingPoint(band, code)
+            return self.frequency[(band, code)] / (1 + shift)
+        return calibration.TuningTable(self.corner.vdd, frequency)
+
+    def run(self, points):
+        points = sorted(set(points) - set(self.frequency))
+        if not points:
+            return
+        self.rounds += 1
+        values = blockparams.oscillator_frequencies(
+            self.corner, [(band, self.voltage(code)) for band, code in points],
+            f"round{self.rounds:02d}")
+        self.frequency.update(zip(points, values))
+
+    def settle(self, attempt):
+        """Run rounds until attempt() needs no new point; returns its result."""
+        for _ in range(ROUND_LIMIT):
+            missing = set()
+            results = []
+            for item in attempt():
+                if isinstance(item, MissingPoint):
+                    missing.add(item.point)
+                else:
+                    results.append(item)
+            if not missing:
+                return results
+            self.run(missing)
+        raise ngspice_run.BenchError(f"calibration still needs points after {ROUND_LIMIT} rounds")
+
+
+def calibrate_targets(plant, targets):
+    def attempt():
+        for n, shift in targets:
+            try:
+                yield (n, shift, calibration.calibrate(plant.table(shift), n,
+                                                       counter=plant.counter(n, shift)))
+            except MissingPoint as missing:
+                yield missing
+    return plant.settle(attempt)
+
+
+def lock_voltage(plant, n, shift, result):
+    """Where the calibrated band reaches the target, from its simulated presets."""
+    target = n * logic.REF_HZ * (1 + shift)
+    codes = sorted(code for band, code in plant.frequency if band == result.band)
+    curve = [plant.frequency[(result.band, code)] for code in codes]
+    for (code_low, f_low), (code_high, f_high) in zip(zip(codes, curve),
+                                                       zip(codes[1:], curve[1:])):
+        if f_low <= target <= f_high and code_high - code_low <= logic.SPAN_CODES:
+            share = (target - f_low) / (f_high - f_low)
+            return plant.voltage(code_low) + share * (plant.voltage(code_high)
+                                                       - plant.voltage(code_low))
+    return None
+
+
+def bracket_points(plant, n, shift, result):
+    """Preset neighbours that bracket the target in the calibrated band."""
+    target = n * logic.REF_HZ * (1 + shift)
+    code = result.preset_code
+    frequency = plant.frequency.get((result.band, code))
+    step = 1 if frequency is not None and frequency < target else -1
+    neighbour = min(max(code + step, 0), logic.PRESET_CODES - 1)
+    return [(result.band, code), (result.band, neighbour)]
+
+
+# =============================================================================
+# Loop at each target
+# =============================================================================
+
+def target_loop(n, result, lock_v, point, blocks):
+    """Loop parameters measured at a target's lock point."""
+    c3 = (blocks["filter"]["c3_filter_f"] + blocks["filter"]["load_f"]
+          + point["port_capacitance_f"])
+    slope = np.interp(lock_v, blocks["slope_v"], blocks["slope"])
+    return loop_model.LoopParameters(
+        icp_a=blocks["currents"][(result.pump_code, round(lock_v, 4))],
+        pump_slope=float(slope),
+        kvco_hz_per_v=point["kvco_hz_per_v"],
+        n=n,
+        r2_ohm=blocks["filter"]["r2_ohm"],
+        c2_f=blocks["filter"]["c2_f"],
+        c3_f=c3,
+        f_ref_hz=logic.REF_HZ,
+        on_time_s=blocks["on_time_s"],
+        divider_delay_s=0.0)
+
+
+def row_limits(name):
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    for row in rows:
+        if row["name"] == name:
+            return row.get("min"), row.get("max")
+    raise ngspice_run.BenchError(f"{LIMITS} has no row {name}")
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def main(corner):
+    figures = {}
+    plant = Plant(corner)
+    targets = [(n, BAND_STEP * share) for n in DIVIDE_RATIOS for share in TARGET_SHARES]
+
+    # Calibration by the logic's rule on the simulated oscillator
+    results = calibrate_targets(plant, targets)
+    failed = [(n, shift, result.reason) for n, shift, result in results if result.failed]
+    if failed:
+        raise ngspice_run.BenchError(f"calibration failed: {failed}")
+
+    # Lock voltages, with bracketing presets where the search left none
+    def attempt():
+        for n, shift, result in results:
+            lock_v = lock_voltage(plant, n, shift, result)
+            if lock_v is None:
+                for point in bracket_points(plant, n, shift, result):
+                    if point not in plant.frequency:
+                        yield MissingPoint(*point)
+                        break
+                else:
+                    raise ngspice_run.BenchError(
+                        f"N = {n}, shift {shift:+.4f}: band {result.band} does not bracket "
+                        "the target between adjacent presets")
+            else:
+                yield (n, shift, result, lock_v)
+    locks = plant.settle(attempt)
+
+    # Oscillator gain and port capacitance at every lock voltage
+    points = blockparams.oscillator_at_lock(
+        corner, [(result.band, lock_v) for _, _, result, lock_v in locks], "targets")
+
+    # Filter and loads at the middle lock voltage
+    voltages = [lock_v for _, _, _, lock_v in locks]
+    order = np.argsort(voltages)
+    middle = locks[int(order[len(order) // 2])]
+    blocks = {"filter": blockparams.filter_and_loads(corner, middle[3], middle[2].preset_code)}
+
+    # Pump slope at the lowest and highest lock voltage, straight between
+    slopes, on_times, slope_v = [], [], []
+    for index in (int(order[0]), int(order[-1])):
+        n, shift, result, lock_v = locks[index]
+        charge = blockparams.pump_charge(corner, result.pump_code, lock_v, result.preset_code,
+                                         result.band, points[index]["tank_common_v"],
+                                         f"target{index:02d}")
+        current = blockparams.pump_currents(corner, [(result.pump_code, lock_v)],
+                                            f"target{index:02d}")[0]
+        slopes.append(charge["charge_slope_a"] / current)
+        on_times.append(charge["on_time_s"])
+        slope_v.append(lock_v)
+    blocks["slope_v"] = np.array(slope_v)
+    blocks["slope"] = np.array(slopes)
+    blocks["on_time_s"] = max(on_times)
+
+    cases = sorted({(result.pump_code, round(lock_v, 4)) for _, _, result, lock_v in locks})
+    blocks["currents"] = dict(zip(cases, blockparams.pump_currents(corner, cases, "targets")))
+
+    # Model at every target
+    rows = []
+    for (n, shift, result, lock_v), point in zip(locks, points):
+        params = target_loop(n, result, lock_v, point, blocks)
+        rows.append({"n": n, "shift": shift, "band": result.band, "preset": result.preset_code,
+                     "lock_v": lock_v, "pump_code": result.pump_code, "params": params,
+                     "crossover_hz": loop_model.crossover_hz(params),
+                     "margin_deg": loop_model.phase_margin_deg(params),
+                     "lock_time_us": calibration.lock_time_us(
+                         plant.table(shift), n, counter=plant.counter(n, shift))})
+    write_table(corner, rows)
+
+    crossovers = [row["crossover_hz"] / 1e6 for row in rows]
+    margins = [row["margin_deg"] for row in rows]
+    figures["bandwidth_mhz"] = loop_model.worst_case(crossovers, *row_limits("bandwidth"))
+    figures["phase_margin_deg"] = loop_model.worst_case(margins, *row_limits("phase_margin"))
+    figures["lock_time_us"] = loop_model.worst_case([row["lock_time_us"] for row in rows],
+                                                    *row_limits("lock_time"))
+    figures["bandwidth_low_mhz"] = min(crossovers)
+    figures["bandwidth_high_mhz"] = max(crossovers)
+    figures["phase_margin_high_deg"] = max(margins)
+    kvcos = [row["params"].kvco_hz_per_v / 1e6 for row in rows]
+    figures["kvco_low_mhz_per_v"] = min(kvcos)
+    figures["kvco_high_mhz_per_v"] = max(kvcos)
+    figures["pump_code_low"] = min(row["pump_code"] for row in rows)
+    figures["pump_code_high"] = max(row["pump_code"] for row in rows)
+    figures["pump_slope_low"] = float(np.min(blocks["slope"]))
+    figures["pump_slope_high"] = float(np.max(blocks["slope"]))
+    figures["r2_kohm"] = blocks["filter"]["r2_ohm"] / 1e3
+    figures["c2_pf"] = blocks["filter"]["c2_f"] * 1e12
+    c3s = [row["params"].c3_f * 1e12 for row in rows]
+    figures["c3_low_pf"] = min(c3s)
+    figures["c3_high_pf"] = max(c3s)
+    figures["on_time_ps"] = blocks["on_time_s"] * 1e12
+    figures["oscillator_points"] = len(plant.frequency)
+
+    # Reference floor alone; the oscillator's sources come with the drawn core
+    carrier = [row for row in rows if row["n"] == noise.CARRIER_N]
+    grid = noise.band_grid()
+    figures["jitter_reference_ps"] = max(
+        noise.jitter_budget(row["params"], grid, {"reference": noise.reference_source(grid)})
+        ["reference"] for row in carrier) * 1e12
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        ngspice_run.figure(name, value)
+
+
+def write_table(corner, rows):
+    lines = ["n shift band preset lock_v pump_code icp_ua slope kvco_mhz_per_v c3_pf "
+             "crossover_mhz margin_deg lock_time_us"]
+    for row in rows:
+        params = row["params"]
+        lines.append(f"{row['n']} {row['shift']:+.5f} {row['band']} {row['preset']} "
+                     f"{row['lock_v']:.4f} {row['pump_code']} {params.icp_a * 1e6:.1f} "
+                     f"{params.pump_slope:.3f} {params.kvco_hz_per_v / 1e6:.1f} "
+                     f"{params.c3_f * 1e12:.3f} {row['crossover_hz'] / 1e6:.3f} "
+                     f"{row['margin_deg']:.2f} {row['lock_time_us']:.2f}")
+    (corner.folder / "model_targets.txt").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        ngspice_run.main(main)
+    except (blockparams.BlockError, vcolib.OscillatorError, calibration.CalibrationError,
+            loop_model.ModelError, noise.NoiseError) as error:
+        sys.exit(f"model: {error}")
