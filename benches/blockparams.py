@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from denim import measure  # noqa: E402
+from denim import loop_model, measure  # noqa: E402
 import vcolib  # noqa: E402
 
 # =============================================================================
@@ -463,3 +463,31 @@ def pump_currents(corner, cases, tag):
             raise BlockError(f"{folder}: case {index} gives UP {up:g} A and DN {dn:g} A")
         currents.append((up + dn) / 2)
     return currents
+
+
+# =============================================================================
+# Whole loop at one lock point
+# =============================================================================
+
+def loop_parameters(corner, n, band, lock_v, pump_code, preset_code, tag="loop"):
+    """Every measured loop parameter at one band, lock voltage and pump code.
+
+    The divider delay is left at zero; its 0.55 ns at typical costs about
+    half a degree of margin.
+    """
+    point = oscillator_at_lock(corner, [(band, lock_v)], tag)[0]
+    elements = filter_and_loads(corner, lock_v, preset_code)
+    charge = pump_charge(corner, pump_code, lock_v, preset_code, band, point["tank_common_v"],
+                         tag)
+    current = pump_currents(corner, [(pump_code, lock_v)], tag)[0]
+    return loop_model.LoopParameters(
+        icp_a=current,
+        pump_slope=charge["charge_slope_a"] / current,
+        kvco_hz_per_v=point["kvco_hz_per_v"],
+        n=n,
+        r2_ohm=elements["r2_ohm"],
+        c2_f=elements["c2_f"],
+        c3_f=elements["c3_filter_f"] + elements["load_f"] + point["port_capacitance_f"],
+        f_ref_hz=F_REF,
+        on_time_s=charge["on_time_s"],
+        divider_delay_s=0.0)

@@ -318,3 +318,25 @@ so the load's pfet had a floating supply and only its gate capacitance loaded
 fb and the residue outputs. The load is now one file with its supplies as
 ports, included by both benches. The counters bench still passes at
 tt_025C_1v80 (0 residue and 0 ratio errors, schematic).
+
+6. Loop model
+=============
+
+6.1 Oscillator gain read high during start-up
+---------------------------------------------
+The first lock-point run stepped vctrl once, from 30 mV below the lock
+voltage to 30 mV above it, and took the gain from the two windows. The tank
+was still settling from its start-up kick, a few MHz over 10 ns, so band 7 at
+0.863 V read 357 MHz/V where the oscillator points 60 mV apart give about
+229 MHz/V, and the bandwidth read 4.5 to 4.9 MHz (model bench,
+tt_025C_1v80, schematic). A low, high, low sequence with the outer windows
+averaged gave 244 MHz/V. The run now takes five windows and fits the step
+together with a level, slope and curvature, which gives 232 MHz/V.
+
+6.2 Pump current with both UP switches on
+-----------------------------------------
+The first DC run of the pump held up and upb both low, so the UP current
+split between vctrl and the off branch and read 236 uA at code 32 in place of
+441 uA (tt_025C_1v80, schematic). The UP case now holds up high and upb low,
+and the DN case dn high and dnb low, each with the other side in its off
+branch.

@@ -1,0 +1,132 @@
+.. ============================================================================
+.. model.rst : phase-domain model of the loop
+.. ============================================================================
+
+=====================
+Denim-Tank loop model
+=====================
+
+1. Design
+=========
+
+The model is the sampled charge-pump loop of Gardner, Phaselock Techniques,
+chapter 12. Each reference edge the pump delivers the charge
+``q = Icp g dt``, where ``dt`` is the timing error fb minus ref and ``g`` is
+the pump's small-signal charge slope as a share of its DC current. The
+filter is R2 in series with C2, with C3 across both, so
+
+``Z(s) = (1 + s tau2) / (s (C2 + C3) (1 + s tau3))``, with
+``tau2 = R2 C2``, ``tau3 = R2 C2 C3 / (C2 + C3)`` and ``b = 1 + C2/C3``.
+
+A charge ``q`` raises the integral of vctrl by
+``q w(t) = q (t + (tau2 − tau3)(1 − exp(−t/tau3))) / (C2 + C3)``, and the fb
+edge of cycle ``k`` moves by ``Icp g Kvco T w(kT − td) / N``. The sum of these
+over ``k`` is the open loop ``G(z)``, a rational function with a double pole
+at ``z = 1`` and a pole at ``exp(−T/tau3)``. Then ``H = G/(1 + G)`` and
+``E = 1/(1 + G)``. The delay ``td`` is the divider delay plus half the PFD
+on-time, since the net charge of a small error arrives while both pump
+branches switch.
+
+Between zero and pole the loop gain is ``K/s`` with
+``K = Icp g Kvco R2 (b − 1) / (b N)`` (Gardner, section 12.3). The averaged
+loop ``Icp g Kvco Z(s) exp(−s td) / (N s)`` is kept beside the sampled one for
+the known-answer tests. The bandwidth is the lowest frequency at which
+``|G|`` is one, and the phase margin is 180° plus the phase of ``G`` there.
+At the design point the sampled margin is 0.44° below the averaged one,
+because the pole at 13.4 MHz smooths each charge well before the next edge.
+
+``step_response(params, initial_error_s, cycles)`` gives the timing error at
+each reference edge after a phase step, starting with exactly the step at
+edge 0. The loop bench compares it with its settling run.
+
+2. Noise and jitter
+===================
+
+Each source reaches the oscillator phase through its own transfer, as listed
+in the table below.
+
+=================== ================ ==========================================
+Source              Unit             Transfer to the oscillator phase
+=================== ================ ==========================================
+Reference           rad²/Hz at fref  ``N² |H|²``
+Divider             rad²/Hz at fb    ``N² |H|²``
+Oscillator          rad²/Hz          ``|E|²``
+Pump current        A²/Hz            ``|2π N H / (Icp g)|²``
+R2 thermal noise    V²/Hz            ``|Z_C3 / (R2 + Z_C2 + Z_C3)|² |2π Kvco / s|² |E|²``
+=================== ================ ==========================================
+
+Jitter is integrated by the timing-jitter relations of Gardner, appendix 7E:
+the rms jitter is ``sqrt(∫ S_phi df) / (2π f0)`` over 10 kHz to 62.5 MHz at
+4.000 GHz, with ``S_phi = 2 L(f)``. Each interval of the frequency grid is
+integrated as a power law, which is exact for the ``f^−n`` shapes of phase
+noise. The reference is taken as a 125 MHz crystal oscillator whose phase
+noise is a −150 dBc/Hz floor at every offset in the band.
+
+The oscillator's noise sources come with the drawn core (impulse sensitivity
+from charge kicks and ``.noise`` at bias points over the cycle), so the jitter
+row stays pending. The model bench prints only the reference floor's part as
+``jitter_reference_ps``.
+
+3. Parameters
+=============
+
+The model bench measures every parameter at the corner through
+benches/blockparams.py, at the points the calibration visits. The table below
+gives each parameter and its run.
+
+=================== ===========================================================
+Parameter           Measurement
+=================== ===========================================================
+Kvco                oscillator with coil and buffer loads at the lock voltage,
+                    vctrl stepped ±30 mV over five windows, step fitted with a
+                    level, slope and curvature of the start-up drift
+Port capacitance    the same run, charge drawn by vctrl over whole cycles
+R2, C2, C3 of lpf   AC run of the lpf cell at the lock voltage, three-element fit
+Lock loads on vctrl AC run of the idle pump, the preset buffer switched off, the
+                    window monitor and the vctrl wire estimate, 1 to 30 MHz
+Icp                 DC current of the pump at the trim code and lock voltage,
+                    mean of UP and DN
+g                   PFD, pump and filter with every lock load, fb at ±20 ps,
+                    charge through a 0 V sense source, over Icp
+PFD on-time         UP high time at zero offset in the same run
+Divider delay       left at zero; its 0.55 ns at typical costs about 0.5°
+=================== ===========================================================
+
+The calibration is the logic's own (denim/calibration.py), applied to
+oscillator runs of exactly the bands and preset voltages it asks for. All
+targets calibrate together, and the windows that each one needs next run in
+one ngspice process a round. Targets are moved across one band step (1.38%)
+at −3/8, −1/8, +1/8 and +3/8 of a step, for N = 31 and 32. C3 is the lpf
+capacitor plus the loads plus the port capacitance at each lock voltage. The
+pump slope is measured at the lowest and highest lock voltage and taken as a
+straight line between them. The lock time is the logic's event model on the
+same counts.
+
+4. Figures
+==========
+
+Every figure below is model, with measured schematic parameters, from the
+model bench in ``signoff sim`` at each corner on commit f2a9142. Bandwidth
+and margin are the worst over the eight targets.
+
+============================== ============== ============== ==============
+Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+============================== ============== ============== ==============
+Bandwidth, worst (MHz)         3.40           3.16           3.43
+Bandwidth, range (MHz)         3.17 to 3.40   2.97 to 3.16   3.31 to 3.43
+Phase margin, worst (deg)      61.4           60.6           61.1
+Lock time from power-up (µs)   21.4           21.4           21.4
+Kvco at lock (MHz/V)           208 to 270     202 to 256     233 to 276
+Pump code                      20 to 24       21 to 27       18 to 21
+Pump slope g                   0.886 to 0.895 0.869 to 0.897 0.869 to 0.887
+R2 (kΩ)                        10.58          12.63          8.88
+C2 (pF)                        22.41          25.07          19.87
+C3 with loads (pF)             1.34 to 1.44   1.41 to 1.53   1.28 to 1.35
+PFD on-time (ps)               187            235            139
+Reference floor jitter (ps)    0.152          0.145          0.154
+Oscillator points run          31             25             31
+CPU time (s)                   153            138            153
+============================== ============== ============== ==============
+
+At ff_n40C_1v89 two targets take pump code 18, the lowest code in use, so a
+faster oscillator at that corner would leave the trim clamped.
