@@ -2,7 +2,6 @@
 # blockparams.py : loop parameters measured on the blocks at a corner
 # =============================================================================
 
-import math
 import re
 import subprocess
 import sys
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from denim import loop_model, measure  # noqa: E402
+import pumplib  # noqa: E402
 import vcolib  # noqa: E402
 
 # =============================================================================
@@ -21,12 +21,10 @@ import vcolib  # noqa: E402
 # =============================================================================
 
 F_REF          = 125e6
-PERIOD         = 1 / F_REF
-EDGE           = 100e-12      # every bench edge
 BIAS           = 20e-6        # every ib pin
 TOP            = ROOT / "cells" / "denim_tank.spice"
 
-# Oscillator at the lock voltage: two flat steps either side of it
+# Oscillator at the lock voltage, stepped either side of it
 LOCK_STEP_V    = 0.03
 LOCK_SETTLE    = 5e-9         # start-up at the lower step
 LOCK_WINDOW    = 3e-9         # frequency and charge window of each step
@@ -39,15 +37,6 @@ AC_START       = 1e3
 AC_STOP        = 1e9
 AC_POINTS      = 10           # a decade
 LOAD_BAND      = (1e6, 30e6)  # where the loads' capacitance is read
-
-# Pump charge: fb offsets in segments of whole reference cycles
-SLOPE_OFFSET   = 20e-12
-SEGMENT        = 3            # cycles a segment
-SEGMENT_SKIP   = 1            # cycles of a segment before its charge counts
-LEAD           = 2            # cycles at zero offset, for the on-time
-FIRST_EDGE     = 1e-9
-ENABLE_EDGE    = 0.3e-9
-PUMP_MAXSTEP   = 50e-12
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
                            re.IGNORECASE | re.MULTILINE)
@@ -313,116 +302,10 @@ def fit_filter(f, y):
 # PFD and pump
 # =============================================================================
 
-def fb_points(vdd, offsets):
-    """PWL of fb, one rising edge a reference cycle, each with its own offset."""
-    points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        rise = FIRST_EDGE + cycle * PERIOD + offset
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-
-
-def pump_charge(corner, code, vctrl, preset_code, band, tank_common, tag):
-    """Small-signal pump charge slope near zero phase error, and the on-time.
-
-    The PFD drives the pump into the filter with every lock load on vctrl;
-    a 0 V source between pump and filter reads the charge of each cycle.
-    The tank nodes are held at the running common mode, because a running
-    4 GHz tank would need 5 ps steps for the whole run.
-    """
-    vdd = corner.vdd
-    offsets = [0.0] * LEAD + [-SLOPE_OFFSET] * SEGMENT + [SLOPE_OFFSET] * SEGMENT
-    cycles = len(offsets)
-    stop = FIRST_EDGE + cycles * PERIOD
-    lines = preamble(f"pump charge: code {code}, vctrl {vctrl:.4f} V", corner)
-    lines += ["",
-              "* Supply and bias",
-              f"Vsupply vdd 0 {vdd:.6g}",
-              f"Ibias_cp     vdd ib_cp     {BIAS:g}",
-              f"Ibias_preset vdd ib_preset {BIAS:g}",
-              f"Ibias_core   vdd ib_core   {BIAS:g}",
-              "",
-              "* Clocks through 50 ohm",
-              f"Vref ref_source 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} "
-              f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-              "Rref ref_source ref 50",
-              f"Vfb fb_source 0 pwl({fb_points(vdd, offsets)})",
-              "Rfb fb_source fb 50",
-              f"Ven en_source 0 pulse(0 {vdd:.6g} {ENABLE_EDGE:g} {EDGE:g} {EDGE:g} 1 2)",
-              "Ren en_source en 1k",
-              "Rpreset_en 0 preset_en 1k",
-              "",
-              "* Codes"]
-    lines += code_lines("icp", code, 6, vdd)
-    lines += code_lines("preset", preset_code, 4, vdd)
-    lines += code_lines("band", band, 4, vdd)
-    lines += ["",
-              "* Detector, pump, charge sense and filter",
-              "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
-              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 pump_out ib_cp vdd 0 cp",
-              "Vsense pump_out vctrl 0",
-              "Xlpf vctrl 0 lpf",
-              "Cw_up  up  0 5f $ est. wire",
-              "Cw_upb upb 0 5f $ est. wire",
-              "Cw_dn  dn  0 5f $ est. wire",
-              "Cw_dnb dnb 0 5f $ est. wire",
-              f"Cw_vctrl vctrl 0 {vctrl_wire()} $ est. wire",
-              "",
-              "* Loads on vctrl",
-              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
-              "vdd 0 preset",
-              "Xmon vctrl tap_lo tap_hi ref in_window vdd 0 vctrl_mon",
-              "Xcore tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
-              f"Vtank_p tp 0 {tank_common:.6g}",
-              f"Vtank_n tn 0 {tank_common:.6g}",
-              "",
-              f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
-              ".option method=trap reltol=1e-4",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save v(ref) v(up) i(vsense)",
-              f"tran 2p {stop:.6e} 0 {PUMP_MAXSTEP:g}",
-              "wrdata wave.txt v(ref) v(up) i(vsense)",
-              "quit",
-              ".endc",
-              ".end"]
-    folder = corner.folder / "pump" / tag
-    simulate(folder, lines, ["wave.txt"])
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time = wave["time"]
-    current = wave["i(vsense)"]
-
-    # Charge of each cycle, from a quarter period before its reference edge
-    bounds = FIRST_EDGE - PERIOD / 4 + np.arange(cycles + 1) * PERIOD
-    bounds[-1] = min(bounds[-1], time[-1])
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    per_cycle = np.diff(np.interp(bounds, time, charge))
-
-    def segment(index):
-        start = LEAD + index * SEGMENT + SEGMENT_SKIP
-        return float(np.mean(per_cycle[start:LEAD + (index + 1) * SEGMENT]))
-
-    slope = (segment(1) - segment(0)) / (2 * SLOPE_OFFSET)
-    on_time = up_width(time, wave["v(up)"], vdd / 2, FIRST_EDGE, FIRST_EDGE + LEAD * PERIOD)
-    return {"charge_slope_a": slope, "on_time_s": on_time,
-            "charge_per_cycle_c": per_cycle}
-
-
-def up_width(time, up, level, start, stop):
-    """Mean high time of the UP pulses that start inside the interval."""
-    rises = measure.edges(time, up, level, "rise")
-    falls = measure.edges(time, up, level, "fall")
-    widths = []
-    for rise in rises[(rises > start) & (rises < stop)]:
-        after = falls[falls > rise]
-        if after.size:
-            widths.append(after[0] - rise)
-    if not widths:
-        raise BlockError("no UP pulse at zero offset, so no on-time")
-    return float(np.mean(widths))
+def pump_slope(corner, code, vctrl, tank_common, tag):
+    """Charge slope over Icp at the zero-charge offset, Icp and the PFD on-time."""
+    point = pumplib.slope_points(corner, code, [vctrl], f"slope_{tag}", tank_common)[0]
+    return {"pump_slope": point["ratio"], "icp_a": point["icp"], "on_time_s": point["on_time"]}
 
 
 def pump_currents(corner, cases, tag):
@@ -477,17 +360,15 @@ def loop_parameters(corner, n, band, lock_v, pump_code, preset_code, tag="loop")
     """
     point = oscillator_at_lock(corner, [(band, lock_v)], tag)[0]
     elements = filter_and_loads(corner, lock_v, preset_code)
-    charge = pump_charge(corner, pump_code, lock_v, preset_code, band, point["tank_common_v"],
-                         tag)
-    current = pump_currents(corner, [(pump_code, lock_v)], tag)[0]
+    pump = pump_slope(corner, pump_code, lock_v, point["tank_common_v"], tag)
     return loop_model.LoopParameters(
-        icp_a=current,
-        pump_slope=charge["charge_slope_a"] / current,
+        icp_a=pump["icp_a"],
+        pump_slope=pump["pump_slope"],
         kvco_hz_per_v=point["kvco_hz_per_v"],
         n=n,
         r2_ohm=elements["r2_ohm"],
         c2_f=elements["c2_f"],
         c3_f=elements["c3_filter_f"] + elements["load_f"] + point["port_capacitance_f"],
         f_ref_hz=F_REF,
-        on_time_s=charge["on_time_s"],
+        on_time_s=pump["on_time_s"],
         divider_delay_s=0.0)

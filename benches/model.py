@@ -3,8 +3,6 @@
 # model.py : loop model at the corner with the logic's calibration
 # =============================================================================
 
-import math
-import os
 import resource
 import sys
 import tomllib
@@ -15,10 +13,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from denim import calibration, loop_model, measure, noise  # noqa: E402
+from denim import calibration, loop_model, noise  # noqa: E402
 from denim import params as logic  # noqa: E402
 import blockparams  # noqa: E402
 import ngspice_run  # noqa: E402
+import pumplib  # noqa: E402
 import vcolib  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "denim_tank.limits.toml"
@@ -217,13 +216,10 @@ def main(corner):
     slopes, on_times, slope_v = [], [], []
     for index in (int(order[0]), int(order[-1])):
         n, shift, result, lock_v = locks[index]
-        charge = blockparams.pump_charge(corner, result.pump_code, lock_v, result.preset_code,
-                                         result.band, points[index]["tank_common_v"],
-                                         f"target{index:02d}")
-        current = blockparams.pump_currents(corner, [(result.pump_code, lock_v)],
-                                            f"target{index:02d}")[0]
-        slopes.append(charge["charge_slope_a"] / current)
-        on_times.append(charge["on_time_s"])
+        pump = blockparams.pump_slope(corner, result.pump_code, lock_v,
+                                      points[index]["tank_common_v"], f"target{index:02d}")
+        slopes.append(pump["pump_slope"])
+        on_times.append(pump["on_time_s"])
         slope_v.append(lock_v)
     blocks["slope_v"] = np.array(slope_v)
     blocks["slope"] = np.array(slopes)
@@ -298,5 +294,5 @@ if __name__ == "__main__":
     try:
         ngspice_run.main(main)
     except (blockparams.BlockError, vcolib.OscillatorError, calibration.CalibrationError,
-            loop_model.ModelError, noise.NoiseError) as error:
+            loop_model.ModelError, noise.NoiseError, pumplib.BenchError) as error:
         sys.exit(f"model: {error}")

@@ -86,8 +86,9 @@ Lock loads on vctrl AC run of the idle pump, the preset buffer switched off, the
                     window monitor and the vctrl wire estimate, 1 to 30 MHz
 Icp                 DC current of the pump at the trim code and lock voltage,
                     mean of UP and DN
-g                   PFD, pump and filter with every lock load, fb at ±20 ps,
-                    charge through a 0 V sense source, over Icp
+g                   PFD, pump and filter with every lock load, fb scanned over
+                    ±40 ps in 10 ps steps, slope within 20 ps of the
+                    zero-charge offset over Icp (the pump bench's scan)
 PFD on-time         UP high time at zero offset in the same run
 Divider delay       left at zero; its 0.55 ns at typical costs about 0.5°
 =================== ===========================================================
@@ -130,3 +131,26 @@ CPU time (s)                   153            138            153
 
 At ff_n40C_1v89 two targets take pump code 18, the lowest code in use, so a
 faster oscillator at that corner would leave the trim clamped.
+
+5. Interface
+============
+
+The loop bench calls the functions in the table below at its own corner. A
+corner is benches/ngspice_run.Corner, and every function that simulates
+raises an error when a run fails or its output is missing.
+
+============================== ==================================== ==============================
+Function                       Arguments                            Returns
+============================== ==================================== ==============================
+loop_model.step_response       params, initial_error_s, cycles      fb − ref at each reference
+                                                                    edge (s)
+blockparams.loop_parameters    corner, n, band, lock_v, pump_code,  LoopParameters at one lock
+                               preset_code, tag                     point
+blockparams.oscillator_at_lock corner, points, tag                  Kvco, port capacitance,
+                                                                    frequency and tank common
+                                                                    mode of each (band, vctrl)
+blockparams.filter_and_loads   corner, vctrl, preset_code           R2, C2, C3 of the lpf cell
+                                                                    and the lock loads on vctrl
+blockparams.pump_slope         corner, code, vctrl, tank_common,    g, Icp and the PFD on-time
+                               tag
+============================== ==================================== ==============================
