@@ -309,43 +309,19 @@ def pump_slope(corner, code, vctrl, tank_common, tag):
 
 
 def pump_currents(corner, cases, tag):
-    """DC UP and DN current of each (code, vctrl), switches held on one at a time."""
-    vdd = corner.vdd
-    lines = preamble(f"pump currents: {len(cases)} cases", corner)
-    lines += [f"Vsupply vdd 0 {vdd:.6g}",
-              f"Ibias_cp vdd ib_cp {BIAS:g}",
-              f"Vforce vctrl 0 {cases[0][1]:.6g}"]
-    for name in ("up", "upb", "dn", "dnb"):
-        lines += [f"V{name} {name}_source 0 0", f"R{name} {name}_source {name} 1k"]
-    lines += code_lines("icp", cases[0][0], 6, vdd)
-    lines += ["Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
-              ".control",
-              "set num_threads=1"]
-    # The idle current of each side flows in the off branch
-    states = {"up": {"up": vdd, "upb": 0.0, "dn": 0.0, "dnb": vdd},
-              "dn": {"up": 0.0, "upb": vdd, "dn": vdd, "dnb": 0.0}}
-    for index, (code, vctrl) in enumerate(cases):
-        lines += [f"alter vicp{bit} dc = {vdd if (code >> bit) & 1 else 0.0:.6g}"
-                  for bit in range(5, -1, -1)]
-        lines.append(f"alter vforce dc = {vctrl:.6g}")
-        for state, levels in states.items():
-            lines += [f"alter v{name} dc = {level:.6g}" for name, level in levels.items()]
-            lines += ["op", f"echo case {index} {state} = $&i(vforce)"]
-    lines += ["quit", ".endc", ".end"]
-    folder = corner.folder / "pump_currents" / tag
-    log = simulate(folder, lines, [])
-    found = {(int(index), state): float(value) for index, state, value in
-             re.findall(r"^case (\d+) (up|dn) = (\S+)", log, re.MULTILINE)}
-    currents = []
-    for index in range(len(cases)):
-        if (index, "up") not in found or (index, "dn") not in found:
-            raise BlockError(f"{folder}: case {index} has no current in ngspice.log")
-        # Vforce sinks what UP delivers and sources what DN takes
-        up, dn = found[(index, "up")], -found[(index, "dn")]
-        if not (up > 0 and dn > 0):
-            raise BlockError(f"{folder}: case {index} gives UP {up:g} A and DN {dn:g} A")
-        currents.append((up + dn) / 2)
-    return currents
+    """Icp of each (code, vctrl), UP and DN both on into a forced vctrl.
+
+    Both output switches conduct together, as during the on-time in lock,
+    so the replica servo holds DN at UP. With one side alone the off branch
+    runs away and the servo pushes DN a third above UP.
+    """
+    currents = {}
+    for code in sorted({code for code, _ in cases}):
+        voltages = [vctrl for each, vctrl in cases if each == code]
+        pairs = pumplib.dc_currents(corner, code, voltages, f"currents_{tag}_{code:02d}")
+        for vctrl, (up, down) in zip(voltages, pairs):
+            currents[(code, vctrl)] = (up + down) / 2
+    return [currents[(code, vctrl)] for code, vctrl in cases]
 
 
 # =============================================================================

@@ -333,10 +333,12 @@ tt_025C_1v80, schematic). A low, high, low sequence with the outer windows
 averaged gave 244 MHz/V. The run now takes five windows and fits the step
 together with a level, slope and curvature, which gives 232 MHz/V.
 
-6.2 Pump current with both UP switches on
------------------------------------------
-The first DC run of the pump held up and upb both low, so the UP current
-split between vctrl and the off branch and read 236 uA at code 32 in place of
-441 uA (tt_025C_1v80, schematic). The UP case now holds up high and upb low,
-and the DN case dn high and dnb low, each with the other side in its off
-branch.
+6.2 Pump current read high
+--------------------------
+The first DC runs of the pump held one output switch on at a time. With DN
+alone the off branch runs away, the replica servo pushes DN a third above UP,
+and the mean read 294 uA at code 20 where UP and DN both on give 248 uA
+(tt_025C_1v80, schematic). With the pump's slope from the pump bench's scan
+(1.03 to 1.11 of Icp at the zero-charge offset), that put the worst crossover
+at 4.15 MHz. Icp is now taken with both switches on, as the pump bench does,
+which is how they conduct during the on-time in lock.
