@@ -85,7 +85,7 @@ R2, C2, C3 of lpf   AC run of the lpf cell at the lock voltage, three-element fi
 Lock loads on vctrl AC run of the idle pump, the preset buffer switched off, the
                     window monitor and the vctrl wire estimate, 1 to 30 MHz
 Icp                 DC current of the pump at the trim code and lock voltage,
-                    mean of UP and DN
+                    UP and DN both on into a forced vctrl
 g                   PFD, pump and filter with every lock load, fb scanned over
                     ±40 ps in 10 ps steps, slope within 20 ps of the
                     zero-charge offset over Icp (the pump bench's scan)
@@ -107,30 +107,35 @@ same counts.
 ==========
 
 Every figure below is model, with measured schematic parameters, from the
-model bench in ``signoff sim`` at each corner on commit f2a9142. Bandwidth
-and margin are the worst over the eight targets.
+model bench in ``signoff sim`` at each corner on commit c690d20. Bandwidth and
+margin are the worst over the eight targets.
 
 ============================== ============== ============== ==============
 Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================== ============== ============== ==============
-Bandwidth, worst (MHz)         3.40           3.16           3.43
-Bandwidth, range (MHz)         3.17 to 3.40   2.97 to 3.16   3.31 to 3.43
-Phase margin, worst (deg)      61.4           60.6           61.1
+Bandwidth, worst (MHz)         3.57           3.26           3.53
+Bandwidth, range (MHz)         3.21 to 3.57   2.87 to 3.26   3.37 to 3.53
+Phase margin, worst (deg)      61.1           60.3           61.1
 Lock time from power-up (µs)   21.4           21.4           21.4
 Kvco at lock (MHz/V)           208 to 270     202 to 256     233 to 276
 Pump code                      20 to 24       21 to 27       18 to 21
-Pump slope g                   0.886 to 0.895 0.869 to 0.897 0.869 to 0.887
+Pump slope g                   1.03 to 1.11   0.93 to 1.09   1.05 to 1.07
 R2 (kΩ)                        10.58          12.63          8.88
 C2 (pF)                        22.41          25.07          19.87
 C3 with loads (pF)             1.34 to 1.44   1.41 to 1.53   1.28 to 1.35
-PFD on-time (ps)               187            235            139
-Reference floor jitter (ps)    0.152          0.145          0.154
+PFD on-time (ps)               185            233            137
+Reference floor jitter (ps)    0.155          0.146          0.156
 Oscillator points run          31             25             31
-CPU time (s)                   153            138            153
+CPU time (s)                   128            122            138
 ============================== ============== ============== ==============
 
-At ff_n40C_1v89 two targets take pump code 18, the lowest code in use, so a
-faster oscillator at that corner would leave the trim clamped.
+The crossover sits above the 3.0 MHz design point at every corner, for two
+reasons. The pump slope at the zero-charge offset is up to 1.11 of Icp, and
+at low lock voltages the local gain exceeds the mean gain over the ±2 code
+span that the trim measures (270 against 247 MHz/V on band 10 at
+tt_025C_1v80). The worst target at tt_025C_1v80 is 33 kHz inside the 3.6 MHz
+limit. At ff_n40C_1v89 two targets take pump code 18, the lowest code in use,
+so a faster oscillator at that corner would leave the trim clamped.
 
 5. Interface
 ============
