@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -122,10 +123,7 @@ def oscillator_at_lock(corner, points, tag):
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
         raise BlockError(f"{tag}: no lock points to run")
-    rise = LOCK_SETTLE + LOCK_WINDOW
-    width = LOCK_RAMP + LOCK_REST + LOCK_WINDOW
-    period = 2 * (LOCK_RAMP + LOCK_REST + LOCK_WINDOW)
-    starts = [LOCK_SETTLE + index * period / 2 for index in range(LOCK_WINDOWS)]
+    rise, width, period, starts = lock_timing()
     stop = starts[-1] + LOCK_WINDOW
     band, vctrl = points[0]
     circuit = vcolib._oscillator_circuit(corner.header, corner.netlist, corner.vdd, band,
@@ -159,6 +157,26 @@ def oscillator_at_lock(corner, points, tag):
     return [lock_point(folder / name, starts) for name in outputs]
 
 
+def window_mean(time, values, first, last):
+    """Time average between two instants, ends interpolated."""
+    inside = (time > first) & (time < last)
+    times = np.concatenate(([first], time[inside], [last]))
+    points = np.concatenate(([np.interp(first, time, values)], values[inside],
+                             [np.interp(last, time, values)]))
+    return float(np.trapezoid(points, times) / (last - first))
+
+
+def lock_timing():
+    """First rise, high time and period of the vctrl step, and the window starts.
+
+    Every window follows a ramp and a rest.
+    """
+    segment = LOCK_RAMP + LOCK_REST + LOCK_WINDOW
+    rise = LOCK_SETTLE + LOCK_WINDOW
+    starts = [LOCK_SETTLE + index * segment for index in range(LOCK_WINDOWS)]
+    return rise, segment - LOCK_RAMP, 2 * segment, starts
+
+
 def lock_point(path, starts):
     wave = measure.read_wrdata(path)
     time = wave["time"]
@@ -175,11 +193,9 @@ def lock_point(path, starts):
             raise BlockError(f"{path}: {edges.size} tank cycles in the window at "
                              f"{start:g} s; the oscillator is not running")
         first, last = edges[0], edges[-1]
-        inside = (time >= first) & (time <= last)
-        span = last - first
-        return ((edges.size - 1) / span,
-                np.trapezoid(charge[inside], time[inside]) / span,
-                np.trapezoid((wave["v(tp)"] + wave["v(tn)"])[inside] / 2, time[inside]) / span)
+        return ((edges.size - 1) / (last - first),
+                window_mean(time, charge, first, last),
+                window_mean(time, (wave["v(tp)"] + wave["v(tn)"]) / 2, first, last))
 
     # Step, level, slope and curvature fitted together
     windows = np.array([window(start) for start in starts])
@@ -283,8 +299,6 @@ def fit_filter(f, y):
     c3, c2 = top, total - top
     if not (r2 > 0 and c2 > 0 and c3 > 0):
         raise BlockError(f"filter fit failed: R2 {r2:g}, C2 {c2:g}, C3 {c3:g}")
-    from scipy.optimize import least_squares
-
     def residual(x):
         r, a, b = np.exp(x)
         model = 1j * w * b + 1j * w * a / (1 + 1j * w * r * a)

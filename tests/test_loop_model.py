@@ -4,6 +4,8 @@
 
 import dataclasses
 import math
+import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -368,3 +370,80 @@ def test_unknown_source_fails():
         noise.output_phase_noise(params, f, {"crystal": np.ones(f.size)})
     with pytest.raises(NoiseError):
         noise.output_phase_noise(params, f, {})
+
+
+# ==============================================================================
+# Block measurements of the model bench
+# ==============================================================================
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import blockparams  # noqa: E402
+
+
+def test_filter_fit_known_answer():
+    f = np.geomspace(1e3, 1e9, 61)
+    w = 2 * np.pi * f
+    r2, c2, c3 = 10.6e3, 22.4e-12, 0.58e-12
+    y = 1j * w * c3 + 1j * w * c2 / (1 + 1j * w * r2 * c2)
+    assert blockparams.fit_filter(f, y) == pytest.approx((r2, c2, c3), rel=1e-6)
+    swapped = 1j * w * c2 + 1j * w * c3 / (1 + 1j * w * r2 * c3)
+    assert blockparams.fit_filter(f, swapped) == pytest.approx((r2, c3, c2), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "negative"])
+def test_filter_fit_rejects_garbled_runs(change):
+    f = np.geomspace(1e3, 1e9, 61)
+    w = 2 * np.pi * f
+    y = 1j * w * 0.58e-12 + 1j * w * 22.4e-12 / (1 + 1j * w * 10.6e3 * 22.4e-12)
+    if change == "nan":
+        y[10] = np.nan
+    elif change == "short":
+        f, y = f[:10], y[:10]
+    else:
+        y = -y
+    with pytest.raises(blockparams.BlockError):
+        blockparams.fit_filter(f, y)
+
+
+def lock_record(path, kvco, capacitance, drift=(0.0, 0.0), running=True):
+    """Tank and vctrl port current of the lock-point run, as ngspice writes them."""
+    rise, width, period, starts = blockparams.lock_timing()
+    ramp, step = blockparams.LOCK_RAMP, blockparams.LOCK_STEP_V
+    stop = starts[-1] + blockparams.LOCK_WINDOW
+    t = np.arange(0.0, stop + 1e-12, 2e-12)
+    phase_in = np.mod(t - rise, period)
+    level = np.where(phase_in < ramp, phase_in / ramp,
+                     np.where(phase_in < ramp + width, 1.0,
+                              np.where(phase_in < 2 * ramp + width,
+                                       1 - (phase_in - ramp - width) / ramp, 0.0)))
+    vctrl = np.where(t < rise, -step, -step + 2 * step * level)
+    centre = t - stop / 2
+    frequency = 4e9 + kvco * vctrl + drift[0] * centre + drift[1] * centre ** 2
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(t) * frequency[1:])))
+    swing = 0.5 * np.sin(phase) if running else np.zeros_like(t)
+    current = -capacitance * np.gradient(vctrl, t)
+    rows = np.column_stack([t, 1.1 + swing, 1.1 - swing, current])
+    header = "time v(tp) v(tn) i(vctrl)"
+    np.savetxt(path, rows, header=header, comments="", fmt="%.12e")
+    return starts
+
+
+@pytest.mark.parametrize("kvco", [230e6, -80e6])
+def test_lock_point_known_answer(tmp_path, kvco):
+    # Start-up drift of 1 MHz/ns with curvature, as the tank shows it
+    starts = lock_record(tmp_path / "point.txt", kvco, 0.5e-12, drift=(1e15, 2e22))
+    point = blockparams.lock_point(tmp_path / "point.txt", starts)
+    assert point["kvco_hz_per_v"] == pytest.approx(kvco, rel=0.01)
+    assert point["port_capacitance_f"] == pytest.approx(0.5e-12, rel=0.01)
+    assert point["tank_common_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_lock_point_of_a_stopped_tank_fails(tmp_path):
+    starts = lock_record(tmp_path / "point.txt", 230e6, 0.5e-12, running=False)
+    with pytest.raises(blockparams.BlockError):
+        blockparams.lock_point(tmp_path / "point.txt", starts)
+
+
+def test_lock_point_without_record_fails(tmp_path):
+    with pytest.raises(Exception, match="no such file"):
+        blockparams.lock_point(tmp_path / "missing.txt", blockparams.lock_timing()[3])
