@@ -460,3 +460,27 @@ because the plant's pump moves vctrl about 66 mV a cycle at that error while
 the band tunes the phase by at most 1.4% a cycle, so vctrl leaves the window
 for about 40 cycles. That is the specified response, so the case stays in with
 a latched loss as its expected outcome.
+
+6. Loop model
+=============
+
+6.1 Oscillator gain read high during start-up
+---------------------------------------------
+The first lock-point run stepped vctrl once, from 30 mV below the lock
+voltage to 30 mV above it, and took the gain from the two windows. The tank
+was still settling from its start-up kick, a few MHz over 10 ns, so band 7 at
+0.863 V read 357 MHz/V where the oscillator points 60 mV apart give about
+229 MHz/V, and the bandwidth read 4.5 to 4.9 MHz (model bench,
+tt_025C_1v80, schematic). A low, high, low sequence with the outer windows
+averaged gave 244 MHz/V. The run now takes five windows and fits the step
+together with a level, slope and curvature, which gives 232 MHz/V.
+
+6.2 Pump current read high
+--------------------------
+The first DC runs of the pump held one output switch on at a time. With DN
+alone the off branch runs away, the replica servo pushes DN a third above UP,
+and the mean read 294 uA at code 20 where UP and DN both on give 248 uA
+(tt_025C_1v80, schematic). With the pump's slope from the pump bench's scan
+(1.03 to 1.11 of Icp at the zero-charge offset), that put the worst crossover
+at 4.15 MHz. Icp is now taken with both switches on, as the pump bench does,
+which is how they conduct during the on-time in lock.
