@@ -17,7 +17,11 @@ import numpy as np
 ROOT                 = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from denim import measure  # noqa: E402
+from denim import loop_model, measure  # noqa: E402
+import blockparams  # noqa: E402
+import ngspice_run  # noqa: E402
+import pumplib  # noqa: E402
+import vcolib  # noqa: E402
 
 # =============================================================================
 # Frequency plan and loop settings
@@ -98,6 +102,10 @@ TOP                  = ROOT / "cells" / "denim_tank.spice"
 
 class LoopError(RuntimeError):
     pass
+
+
+MODEL_ERRORS = (blockparams.BlockError, pumplib.BenchError, vcolib.OscillatorError,
+                ngspice_run.BenchError, loop_model.ModelError, measure.MeasureError)
 
 
 # =============================================================================
@@ -210,8 +218,6 @@ class Oscillator:
     """Oscillator runs at any band and vctrl, all in one ngspice process."""
 
     def __init__(self, header, netlist, folder, vdd):
-        import vcolib
-
         self.vdd = vdd
         self.cache = {}
         lines = vcolib._preamble("oscillator runs of the loop operating point", header,
@@ -627,7 +633,8 @@ def lock_figures(wave, vdd, timing):
     t0 = t1 - LAST_CYCLES * T_REFERENCE
     fb = feedback_edges(wave, vdd)
     fb = fb[fb > t0]
-    return {"initial_error_ps": error[0] * 1e12,
+    return {"errors": error,
+            "initial_error_ps": error[0] * 1e12,
             "lock_error_ps": measure.peak_abs(error[-LAST_CYCLES:]) * 1e12,
             "static_error_ps": float(np.mean(error[-LAST_CYCLES:])) * 1e12,
             "power_mw": measure.average_power(wave["time"], wave["i(vsupply)"], vdd,
@@ -864,6 +871,24 @@ def in_lock_figures(run, vdd, timing, centre):
 
 
 # =============================================================================
+# Model agreement
+# =============================================================================
+
+def model_error(point, errors):
+    """Largest per-cycle difference of the model from the settling run, % of the step."""
+    corner = ngspice_run.Corner()
+    params = blockparams.loop_parameters(corner, MODULUS, point["band"], point["lock_v"],
+                                         point["pump_code"], point["preset_code"])
+    model = loop_model.step_response(params, errors[0], errors.size)
+    difference = float(np.max(np.abs(model - errors)))
+    return {"model_error_pct": difference / INITIAL_ERROR * 100,
+            "model_c3_pf": params.c3_f * 1e12,
+            "model_icp_ua": params.icp_a * 1e6,
+            "model_pump_slope": params.pump_slope,
+            "model_kvco_mhz_per_v": params.kvco_hz_per_v / 1e6}
+
+
+# =============================================================================
 # Main
 # =============================================================================
 
@@ -910,6 +935,14 @@ def main():
             figures["split_sign_centre_ps"] = settling["static_error_ps"]
         except (LoopError, measure.MeasureError) as error:
             failures.append(f"settling run: {error}")
+            settling = None
+
+        # Phase-domain model fed the parameters measured at the corner
+        if settling is not None:
+            try:
+                figures.update(model_error(point, settling["errors"]))
+            except MODEL_ERRORS as error:
+                failures.append(f"model agreement: {type(error).__name__}: {error}")
 
         # (b) resumed in lock for ten compared cycles
         run = None
