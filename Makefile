@@ -46,19 +46,24 @@ clean:
 # =============================================================================
 
 # The split run at typical supplies the kit header, the cells and the split
-# settling run to compare against. The full form then runs outside signoff,
-# because its one to two hours exceed the bench's time-out.
+# settling run to compare against, and is made again when a source is newer.
+# The full form then runs outside signoff, because its one to two hours
+# exceed the bench's time-out.
 WHOLE      := $(CURDIR)/build/lock-whole
 WHOLE_RUN  := $(WHOLE)/split/spec/loop/$(TYPICAL)
+WHOLE_SRC  := benches/loop.py $(wildcard cells/*.spice benches/models/*.spice)
 
 .PHONY: lock-whole
 
-lock-whole:
+$(WHOLE_RUN)/split_settle/run.json: $(WHOLE_SRC)
 	signoff sim signoff/denim_tank.toml loop --corner $(TYPICAL) -j 1 --out $(WHOLE)/split
+
+lock-whole: $(WHOLE_RUN)/split_settle/run.json
 	rm -rf $(WHOLE)/full && mkdir -p $(WHOLE)/full
 	SPICE_USERINIT_DIR=$(WHOLE)/split/spice PDK=sky130A OPENBLAS_NUM_THREADS=1 \
 	SIGNOFF_HEADER=$(WHOLE_RUN)/header.spice SIGNOFF_NETLIST=$(WHOLE_RUN)/cells.spice \
 	SIGNOFF_DIR=$(WHOLE)/full SIGNOFF_CORNER=$(TYPICAL) SIGNOFF_VDD=1.8 \
-	DENIM_LOOP_FORM=full $(PYTHON) benches/timed.py benches/loop.py | tee $(WHOLE)/full/figures.txt
+	DENIM_LOOP_FORM=full $(PYTHON) benches/timed.py benches/loop.py > $(WHOLE)/full/figures.txt; \
+	status=$$?; cat $(WHOLE)/full/figures.txt; exit $$status
 	$(PYTHON) tools/compare_lock.py $(WHOLE)/full/full_settle $(WHOLE_RUN)/split_settle \
 	    | tee $(WHOLE)/comparison.txt

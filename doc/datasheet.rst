@@ -35,31 +35,80 @@ ff_n40C_1v89    ff      1.89         −40 °C        low
 3. Loop
 =======
 
-The loop bench finds the band and the lock voltage for 4.000 GHz at the
-corner, sets the pump code by the trim rule (code 32 at 150 MHz/V), and
-starts from the preset code with 500 ps of phase error. The table below gives
-its figures. Lock error and the settled frequency come from the settling run
-with a behavioural oscillator and divider; the count, sign and power come from
-the in-lock runs on transistors.
+The loop bench finds the band and the lock voltage for 4.000 GHz at each
+corner by the calibration's rules, measures the oscillator gain over the lock
+preset ±2 codes and sets the pump code by the trim rule (code 32 at
+150 MHz/V). The loop then runs in the split form. A settling run with a
+behavioural oscillator and divider starts from the preset code with 500 ps of
+phase error. Its oscillator takes the tuning curve and the vctrl port
+capacitance measured at the corner, and its divider the latency and fb pulse
+width of the transistor run. One run of the whole loop on transistors,
+started in lock, shows the count, the sign of each correction and the output
+clock, and gives the power. The phase-domain model, fed the block parameters
+measured at the same corner, is compared with the settling run.
 
-============================ ============== ============== ==============
-Figure                       tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
-============================ ============== ============== ==============
-Band                         9              13             5
-Oscillator gain (MHz/V)      193.6          221.0          206.2
-Pump code                    25             22             23
-Lock voltage target (V)      0.975          0.845          1.011
-Initial phase error (ps)     499.5          499.5          498.9
-Lock error, last 20 (ps)     0.78           (4.05)         6.26
-Wrong fb periods (count)     0              24             0
-Wrong-sign cycles (count)    0              0              0
-Power in lock (mW)           21.7           20.4           23.6
-CPU time (s)                 1230           1212           1275
-============================ ============== ============== ==============
+3.1 Figures
+-----------
 
-At ss_125C_1v71 the transistor counters divide by 31 in place of 32, so the
-split form does not show lock there, and the loop bench withholds its lock
-error. The figure in parentheses is the settling run's alone.
+The table below gives the loop bench's figures from signoff sim runs at
+commit @COMMIT@, schematic.
+
+@TABLE@
+
+@NOTES@
+
+3.2 In-lock run
+---------------
+
+The in-lock run starts with vctrl at the lock voltage, the PFD off and a
+0.1 V kick on the tank. The counters and div_en are released at 4 ns, and
+div_en stays high to the end. The run is paused after the first whole fb
+pulse, the reference and the PFD enable are rewritten for the time after the
+pause, and the run resumes. The compared reference edges sit on the fb edges
+predicted from that pulse and the tank frequency, with fb lagging by 150 ps
+beyond the settling run's static phase error for five cycles and leading by
+150 ps for five. The reference period therefore equals the fb period at the
+pause, which is about 0.15% short at typical because the oscillator at the
+interpolated lock voltage runs at 4.006 GHz. The run passes when the checks
+below hold.
+
+- Every fb period holds 32 oscillator cycles.
+- In every compared cycle the vctrl step across the pump pulse has the sign
+  of the phase error less the static phase error. The step is a 1 ns mean
+  after the pulse less the relaxation trend of the 3 ns before it.
+- Every clk_out period after div_en rises holds four oscillator cycles, no
+  high or low half is shorter than 450 ps, and no period is missing.
+
+3.3 vctrl in lock
+-----------------
+
+In lock, vctrl dips by about 19 mV once every reference cycle. The plot
+plots/lock_transient.png, drawn by tools/plot_lock.py from the typical
+settling run, shows one such cycle in its lowest panel. vctrl first rises by
+5.4 mV as dn turns on, 280 ps after the reference edge at the pin. It falls to
+−18.8 mV as upb falls and the UP steering switch turns on, stays near −11 mV
+while both currents flow, and returns as upb rises again 500 to 700 ps after
+the edge. The dip follows the gate of the UP switch (XM42 of the pump,
+64/0.15) in both directions, so it is the switching charge that the gate
+swing couples onto vctrl, about 21 fC. The node holds the MIM part of C3
+(0.58 pF), the varactor port (378 fF at the typical lock voltage), the pump
+output, the preset buffer, the window monitor and the route, about 1.1 pF in
+all. The charge returns when the switch turns off, so the dip carries no net
+charge.
+
+The spur figure takes the 125 MHz part of vctrl. The pump bench's measurement
+(one DFT bin over whole cycles after a linear trend is removed) gives 721 µV
+over the last 20 cycles of the same run, or −65.3 dBc with the 189 MHz/V of
+the lock point. The dip alone has an area of −2.7 mV·ns a cycle, whose
+125 MHz part is 2 × 2.7 mV·ns / 8 ns = 0.70 mV, so the DFT sees the dip and
+little else. The pump bench gives −70.0 dBc at typical (CI sign-off run of
+60f1244). It holds the tank at its common mode and runs the pump at code 32
+with the gain of band 8, so the two figures do not come from the same node
+and gain. Both lie within the specification's limit.
+
+In the transistor run, vctrl also carries a ripple of about ±8 mV at 2 GHz,
+half the oscillator frequency, which the behavioural oscillator of the
+settling run does not have.
 
 4. Blocks
 =========

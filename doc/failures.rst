@@ -345,13 +345,13 @@ because the deck writes the stop time to six digits. The check allows 100 ps.
 The first in-lock runs judged the sign of the pump's correction from zero
 phase error. With a 20 ps threshold one cycle at −27 ps of remaining error was
 judged wrong, and the threshold was raised to 50 ps after that run had been
-seen. The cause was the step measurement rather than the pump. vctrl carries a
-2 GHz ripple of about ±8 mV from the prescaler's first stage through the
-varactors, and the step was taken from a 0.5 ns window after the pulse and a
-trend fitted over 1 ns before it. In the first paused run (loop bench,
-tt_025C_1v80, schematic) that estimate gave −2.9 mV and −0.4 mV at +32 ps
-and +11 ps of lag, where means over whole 1 ns windows give +12.5 mV and
-+6.5 mV, in line with the larger lags.
+seen. The first paused run (loop bench, tt_025C_1v80, schematic) showed that
+such cycles come from the step measurement rather than the pump. vctrl carries
+a ripple of about ±8 mV at 2 GHz, half the oscillator frequency, and the step
+was taken from a 0.5 ns window after the pulse and a trend fitted over 1 ns
+before it. That estimate gave −2.9 mV and −0.4 mV at +32 ps and +11 ps of lag,
+where means over whole 1 ns windows give +12.5 mV and +6.5 mV, in line with
+the larger lags.
 
 The step is now taken from 1 ns means, with the relaxation trend fitted over
 the 3 ns before the pulse. The fixed threshold is gone. Each cycle is judged
