@@ -880,6 +880,10 @@ def model_error(point, errors):
     params = blockparams.loop_parameters(corner, MODULUS, point["band"], point["lock_v"],
                                          point["pump_code"], point["preset_code"])
     model = loop_model.step_response(params, errors[0], errors.size)
+    rows = [f"{cycle} {run * 1e12:.3f} {fit * 1e12:.3f}"
+            for cycle, (run, fit) in enumerate(zip(errors, model))]
+    (corner.folder / "model_agreement.txt").write_text(
+        "cycle settling_ps model_ps\n" + "\n".join(rows) + "\n")
     difference = float(np.max(np.abs(model - errors)))
     return {"model_error_pct": difference / INITIAL_ERROR * 100,
             "model_c3_pf": params.c3_f * 1e12,
