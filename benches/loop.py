@@ -86,7 +86,7 @@ CLK_OUT_MIN_PULSE    = 450e-12
 FORM                 = os.environ.get("DENIM_LOOP_FORM", "split")
 
 FABRIC_LOAD          = "100f"         # clk_out load, fabric clock tree input
-SOLVER_OPTIONS       = "klu"          # transients, same figures and faster than the default
+SOLVER_OPTIONS       = "klu"          # split form transients, same figures, faster
 
 # =============================================================================
 # Blocks
@@ -514,10 +514,12 @@ def full_deck(title, header, netlist, vdd, point, timing, preset_on,
     vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
     if tank:
         vectors += ["v(tp)", "v(tn)", "v(clk_out)"]
+    # KLU stopped the full form's prefix with an overflow in the window
+    # monitor's resistor model, so only the paused in-lock run takes it.
     if session:
         lines += [f".option method=trap {SOLVER_OPTIONS}".rstrip(), ".end"]
     else:
-        lines += control_block(vectors, timing["stop"], STEP_OSCILLATOR, SOLVER_OPTIONS)
+        lines += control_block(vectors, timing["stop"], STEP_OSCILLATOR)
     return "\n".join(lines) + "\n"
 
 

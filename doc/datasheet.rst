@@ -51,11 +51,33 @@ measured at the same corner, is compared with the settling run.
 -----------
 
 The table below gives the loop bench's figures from signoff sim runs at
-commit @COMMIT@, schematic.
+commits f27b59f (tt), 3089698 (ss) and 0f52200 (ff), schematic. The bench is
+the same in the three but for a comment and one written file.
 
-@TABLE@
+============================================== ============== ============== ==============
+Figure                                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+============================================== ============== ============== ==============
+Band                                           9              13             5
+Oscillator gain, lock preset ±2 codes (MHz/V)  189.3          226.9          197.4
+Pump code                                      25             21             24
+Lock voltage target (V)                        0.975          0.845          1.011
+vctrl port capacitance (fF)                    376            607            328
+Initial phase error (ps)                       501.0          501.4          502.3
+Lock error, last 20 cycles (ps)                1.73           (5.63)         4.60
+Static phase error, settling run (ps)          0.77           5.60           4.50
+Model agreement (% of the step)                14.7           36.0           14.0
+Wrong fb periods (count)                       0              9              0
+Wrong-sign cycles (count)                      0              0              0
+Smallest distance from the static error (ps)   42.7           103.7          39.1
+clk_out errors (count)                         0              0              0
+Power in lock (mW)                             21.4           20.2           23.3
+CPU time (s)                                   466            404            438
+============================================== ============== ============== ==============
 
-@NOTES@
+At ss_125C_1v71 the transistor counters divide by 31 in place of 32, so the
+split form does not show lock there and the bench withholds its lock error.
+The figure in parentheses is the settling run's alone. The model agreement at
+that corner misses its 20% limit (Denim-Tank design failures, section 5.9).
 
 3.2 In-lock run
 ---------------
@@ -82,29 +104,28 @@ below hold.
 3.3 vctrl in lock
 -----------------
 
-In lock, vctrl dips by about 19 mV once every reference cycle. The plot
-plots/lock_transient.png, drawn by tools/plot_lock.py from the typical
-settling run, shows one such cycle in its lowest panel. vctrl first rises by
-5.4 mV as dn turns on, 280 ps after the reference edge at the pin. It falls to
-−18.8 mV as upb falls and the UP steering switch turns on, stays near −11 mV
-while both currents flow, and returns as upb rises again 500 to 700 ps after
-the edge. The dip follows the gate of the UP switch (XM42 of the pump,
-64/0.15) in both directions, so it is the switching charge that the gate
-swing couples onto vctrl, about 21 fC. The node holds the MIM part of C3
-(0.58 pF), the varactor port (378 fF at the typical lock voltage), the pump
-output, the preset buffer, the window monitor and the route, about 1.1 pF in
-all. The charge returns when the switch turns off, so the dip carries no net
-charge.
+In lock, vctrl dips by about 19 mV once every reference cycle. The lock
+transient plot, drawn from the typical settling run, shows one such cycle in
+its lowest panel. vctrl first rises by 5.4 mV as dn turns on, 275 ps after
+the reference edge at the pin. It falls to −18.8 mV as upb falls and the UP
+steering switch turns on, stays near −11 mV while both currents flow, and
+returns as upb rises again 500 to 700 ps after the edge. The dip follows the
+gate of the UP switch (XM42 of the pump, 64/0.15) in both directions, so it is
+the switching charge that the gate swing couples onto vctrl, about 21 fC. The
+node holds the MIM part of C3 (0.58 pF), the varactor port (376 fF at the
+typical lock voltage), the pump output, the preset buffer, the window monitor
+and the route, about 1.1 pF in all. The charge returns when the switch turns
+off, so the dip carries no net charge.
 
 The spur figure takes the 125 MHz part of vctrl. The pump bench's measurement
 (one DFT bin over whole cycles after a linear trend is removed) gives 721 µV
 over the last 20 cycles of the same run, or −65.3 dBc with the 189 MHz/V of
 the lock point. The dip alone has an area of −2.7 mV·ns a cycle, whose
-125 MHz part is 2 × 2.7 mV·ns / 8 ns = 0.70 mV, so the DFT sees the dip and
-little else. The pump bench gives −70.0 dBc at typical (CI sign-off run of
-60f1244). It holds the tank at its common mode and runs the pump at code 32
-with the gain of band 8, so the two figures do not come from the same node
-and gain. Both lie within the specification's limit.
+125 MHz part is 2 × 2.7 mV·ns / 8 ns = 0.67 mV, so the DFT sees mostly the
+dip. The pump bench gives −70.0 dBc at typical (CI sign-off run of 60f1244).
+It holds the tank at its common mode and runs the pump at code 32 with the
+gain of band 8, so the two figures do not come from the same node and gain.
+Both lie within the specification's limit.
 
 In the transistor run, vctrl also carries a ripple of about ±8 mV at 2 GHz,
 half the oscillator frequency, which the behavioural oscillator of the

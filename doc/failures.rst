@@ -364,9 +364,10 @@ distance of a compared cycle from it (split_sign_margin_ps) stays near 40 ps.
 ----------------------------------
 At ss_125C_1v71 the fb periods of the in-lock runs held 31 oscillator cycles
 with P = 15 and S = 2, from the counters' window-reset race (4.7). The row
-split_count is missed there (24 wrong periods in the CI sign-off run) and
-stands in the pending list. Before the PFD's hold stage, split_sign was missed
-there as well (2 cycles); with it, split_sign is met at every corner.
+split_count is missed there (24 wrong periods in the CI sign-off run, and all
+9 periods of the single in-lock run at 3089698) and stands in the pending
+list. Before the PFD's hold stage, split_sign was missed there as well
+(2 cycles). With it, split_sign is met at every corner.
 
 5.5 Lock shown by the settling run alone
 ----------------------------------------
@@ -401,24 +402,46 @@ The bench was changed as follows.
    model's latency and width, and the reference and the PFD enable are
    rewritten before it resumes, so no prefix run is needed.
 2. The operating-point oscillator runs share one ngspice process.
-3. Every transient uses KLU. The first 16 ns of the in-lock deck took 36.3 s
-   against 57.9 s with the same fb edges, and 200 ns of the
+3. The transients of the split form use KLU. The first 16 ns of the in-lock
+   deck took 36.3 s against 57.9 s with the same fb edges, and 200 ns of the
    settling deck took 29.5 s against 35.2 s with per-cycle phase errors
-   within 0.02 ps.
+   within 0.02 ps. The oscillator runs gave the same figures with KLU in
+   32.3 s against 32.1 s, so they keep the default solver. KLU stopped the
+   full form's 34 ns prefix at typical with an overflow in the window
+   monitor's resistor model, and that run passes without it, so the full
+   form keeps the default solver too.
 4. The settling run uses a 20 ps step. A 50 ps step moved the per-cycle phase
    error by up to 15.4 ps and the lock error from 0.78 to 9.47 ps, while 20 ps
    moved them by up to 2.9 ps (lock error 1.68 ps) at 54% of the CPU.
 
-Items 3 and 4 were measured on the typical split settling deck and in-lock
-deck, schematic. The bench now takes 423 CPU s at tt_025C_1v80.
+Items 3 and 4 were measured on the typical decks, schematic. With the model
+agreement added, the bench takes 466, 404 and 438 CPU s at tt_025C_1v80,
+ss_125C_1v71 and ff_n40C_1v89 (signoff sim at f27b59f to 3089698), against
+the aim of about 420 s. The longest wall time measured was 478 s, at
+ff_n40C_1v89 at 6b58f9a, and the time-out is 35 minutes.
 
-5.8 clk_out half-period under 450 ps in the loop (open)
--------------------------------------------------------
-The in-lock run counts four oscillator cycles in every clk_out period at
-tt_025C_1v80, but the low half of each period is about 400 ps and the high
-half 600 ps, so 90 pulses of the run fall under 450 ps (loop bench,
-schematic). This is the divide-by-4 duty distortion of 4.9. The row clk_out
-stays pending until the divide-by-4 with the holding enable is in.
+5.8 clk_out half-period under 450 ps in the loop
+------------------------------------------------
+With the first divide-by-4, the in-lock run counted four oscillator cycles in
+every clk_out period at tt_025C_1v80 and ff_n40C_1v89, but the low half of
+each period was about 400 ps and the high half 600 ps, so 90 pulses of the run
+fell under 450 ps (loop bench at 6b58f9a, schematic). This is the duty
+distortion of 4.9. With the divide-by-4 that holds its last divide-by-2 on
+the enable, the row clk_out reads 0 at both corners (loop bench at f27b59f
+and 0f52200, schematic).
+
+5.9 Model agreement at the slow corner (open)
+---------------------------------------------
+At ss_125C_1v71 the phase-domain model, fed the parameters measured at that
+corner, pulls in faster than the settling run. At cycle 8 the settling run
+stands at 280 ps and the model at 111 ps, and the largest difference is
+180 ps at cycle 10, 36.0% of the step against the 20% limit (loop bench at
+3089698, schematic). At tt_025C_1v80 and ff_n40C_1v89 the figure is 14.7% and
+14.0%. One difference the model leaves out is the start. The settling run
+starts at preset code 7, 18.5 mV below the lock voltage, where the tuning
+curve puts the oscillator about 4 MHz slow, so fb falls back by about 8 ps a
+cycle until vctrl has moved. The model starts from a phase step alone. No fix
+has been tried yet.
 
 6. Logic
 ========
