@@ -276,18 +276,18 @@ The steps below failed on the way, in schematic runs of the chain:
    low at 4.84 GHz while its clock swung fully. Its pass gates are 0.7 um.
 
 The chain now divides exactly to 6.0, 5.4 and 6.0 GHz at tt, ss and ff, and
-the shortest clk_out pulse over the enable sweep is 490.5, 494.2 and 479.1 ps
-(div4 bench at commit 4e8245d, schematic). The same bench deck, run outside
+the shortest clk_out pulse over the enable sweep is 490.4, 494.1 and 479.0 ps
+(div4 bench at commit ab19f4f, schematic). The same bench deck, run outside
 the sign-off configuration with the bias current of the support blocks'
 sheet at each crossing, gives the figures below.
 
 ============================= ========= ============ ============ ==========
 Crossing                      Bias (uA) fmax (GHz)   Pulse (ps)   Power (mW)
 ============================= ========= ============ ============ ==========
-ss, −40 °C, 1.71 V            12.67     4.84         493.0        2.01
-ff, 125 °C, 1.71 V            35.96     6.0          487.7        3.10
-ss, 125 °C, R and C low       38.15     5.4          493.7        2.92
-ff, −40 °C, R and C high      12.74     6.0          478.7        2.80
+ss, −40 °C, 1.71 V            12.67     4.84         492.8        2.01
+ff, 125 °C, 1.71 V            35.96     6.0          487.6        3.10
+ss, 125 °C, R and C low       38.15     5.4          493.6        2.92
+ff, −40 °C, R and C high      12.74     6.0          478.6        2.80
 ============================= ========= ============ ============ ==========
 
 4.10 clk_out pulse before the first enable (open)
