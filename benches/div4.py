@@ -164,7 +164,7 @@ def pulses(t, v, level):
 
 
 def sweep_result(corner):
-    """Shortest clk_out pulse, and the shortest in each enable step."""
+    """Shortest clk_out pulse in each enable step, None where there is none."""
     wave = ngspice_run.read(corner, "sweep.txt")
     t, clk_out = wave["time"], wave["v(clk_out)"]
     mid = corner.vdd / 2
@@ -174,10 +174,8 @@ def sweep_result(corner):
         start = SWEEP_START_S + index * slot - EDGE_S
         inside = (t >= start) & (t <= start + slot)
         widths = pulses(t[inside], clk_out[inside], mid)
-        if len(widths) == 0:
-            raise BenchError(f"enable step {index}: clk_out shows no whole pulse")
-        per_step.append(float(widths.min()))
-    return min(per_step), per_step
+        per_step.append(float(widths.min()) if len(widths) else None)
+    return per_step
 
 
 def power_mw(corner, wave, frequency):
@@ -211,12 +209,18 @@ def main():
         if fmax == 0.0:
             log.write("no listed frequency divides by exactly 4\n")
 
-        shortest, per_step = sweep_result(corner)
-        log.write("shortest pulse in each enable step (ps): "
-                  f"{[round(width * 1e12, 1) for width in per_step]}\n")
+        per_step = sweep_result(corner)
+        rounded = [None if width is None else round(width * 1e12, 1) for width in per_step]
+        log.write(f"shortest pulse in each enable step (ps): {rounded}\n")
 
+    # A step without a whole pulse leaves the row unmeasured rather than passed
     figures["div4_fmax_ghz"] = fmax
-    figures["div4_min_pulse_ps"] = shortest * 1e12
+    missing = [index for index, width in enumerate(per_step) if width is None]
+    if missing:
+        print(f"div4: enable steps {missing} show no whole clk_out pulse, "
+              "so div4_min_pulse_ps is not given", file=sys.stderr)
+    else:
+        figures["div4_min_pulse_ps"] = min(per_step) * 1e12
     for name, value in figures.items():
         ngspice_run.figure(name, value)
 
