@@ -227,7 +227,7 @@ of that run. No limit was eased to close a case.
        latch, biased from ib_c2c), placed ahead of the converter, which then
        feeds the CMOS ÷2 at 2 GHz.
      - div4 bench, row div4_fmax: 6.0 / 5.4 / 6.0 GHz at tt / ss / ff (commit
-       ab19f4f, schematic).
+       d1accbb, schematic).
 
 RR-6 comes from a bench run, not from that reading. It records the
 measurement that decided the ÷4's first stage, which the revised plan left

@@ -277,7 +277,7 @@ The steps below failed on the way, in schematic runs of the chain:
 
 The chain now divides exactly to 6.0, 5.4 and 6.0 GHz at tt, ss and ff, and
 the shortest clk_out pulse over the enable sweep is 490.4, 494.1 and 479.0 ps
-(div4 bench at commit ab19f4f, schematic). The same bench deck, run outside
+(div4 bench at commit d1accbb, schematic). The same bench deck, run outside
 the sign-off configuration with the bias current of the support blocks'
 sheet at each crossing, gives the figures below.
 
@@ -295,7 +295,7 @@ ff, −40 °C, R and C high      12.74     6.0          478.6        2.80
 The enable synchroniser has no reset, so its state at the operating point is
 arbitrary. At ss_125C_1v71 it came up enabled, and clk_out gave one whole pulse
 of 475 ps at 1.7 ns, while the enable had been low from the start, before two
-falling clock edges flushed the synchroniser (div4 bench at commit ab19f4f,
+falling clock edges flushed the synchroniser (div4 bench at commit d1accbb,
 schematic). A 12 ns run of the whole top at tt_025C_1v80, on the loop bench's
 transistor deck with the PFD off, did the same at 1.4 ns with div_en low. After
 div_en rose at 4 ns that run gave four oscillator cycles for every clk_out
