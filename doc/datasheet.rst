@@ -79,8 +79,8 @@ vco_buf (two)  differential swing 1.0 V at 4.84 GHz (tt)          3.67
 prescaler      divides exactly to 4.4 / below 4.0 / 5.4 GHz       5.90
 counters       residue and ratio cases 0 errors (tt, ff)          2.91
 cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
-               clk_out pulse over the enable sweep 490.4 / 494.1 /
-               479.0 ps (div4 bench at commit d1accbb)
+               clk_out pulse over the enable sweep 490.4 /
+               494.1 / 479.0 ps (div4 bench at commit d1accbb)
 pfd, cp        static phase error 16.9 / 13.0 / 11.6 ps, spur     1.56
                −70.0 / −66.8 / −70.5 dBc, on-time 189 / 236 /
                140 ps, UP/DN mismatch 0.52 / 0.82 / 0.34%
