@@ -2,9 +2,9 @@
 .. design_review.rst : failing cases found in the plan and their fixes
 .. ============================================================================
 
-=======================
+========================
 Denim-Tank design review
-=======================
+========================
 
 1. Plan review
 ==============
