@@ -23,8 +23,10 @@ def main():
     # Window edges of every band
     # The buffers are the schematic's and load the tank as in the loop; their
     # outputs see the kit nfet pairs of vcolib where the next cells are absent.
-    points = [(band, fraction * vdd) for band in vcolib.BAND_CODES for fraction in (LOW, HIGH)]
-    runs = vcolib.sweep(header, netlist, folder, vdd, points, "edges")
+    plan = vcolib.snake(vcolib.BAND_CODES, [LOW * vdd, HIGH * vdd])
+    curves = vcolib.band_sweep(header, netlist, folder, vdd, plan, "edges")
+    points = [(band, vctrl) for band, levels in plan for vctrl in levels]
+    runs = [run for curve in curves for run in curve]
     frequency = {(band, round(vctrl / vdd, 3)): run["frequency_hz"]
                  for (band, vctrl), run in zip(points, runs)}
 

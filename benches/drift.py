@@ -30,46 +30,69 @@ def combination_name(vdd, temp):
     return f"{vdd:.2f}".replace(".", "v") + f"_{sign}{abs(temp):.0f}c"
 
 
-class Corner:
-    """Runs of one process corner at one supply and temperature."""
+class Combination:
+    """Curves and lock voltages of one supply and temperature, same process corner."""
 
     def __init__(self, header, netlist, folder, vdd, temp):
         self.header, self.netlist, self.vdd, self.temp = header, netlist, vdd, temp
         self.folder = Path(folder) / combination_name(vdd, temp)
         self.curves = {}
         self.locks = {}
+        self.runs = 0
+        self.state = {}
 
-    def frequency(self, band, vctrl, tag):
-        return vcolib.oscillator_run(self.header, self.netlist, self.folder, self.vdd, band,
-                                     vctrl, tag, temp=self.temp)["frequency_hz"]
+    def sweep(self, plan, carry_settle=vcolib.CARRY_SETTLE_S):
+        self.runs += 1
+        return vcolib.band_sweep(self.header, self.netlist, self.folder, self.vdd, plan,
+                                 f"run{self.runs:02d}", temp=self.temp,
+                                 carry_settle=carry_settle, state=self.state)
 
-    def curve(self, band):
-        if band not in self.curves:
-            vctrl = list(np.array(FRACTIONS) * self.vdd)
-            frequency = [self.frequency(band, v, f"band{band:02d}_{round(1e4 * v):05d}")
-                         for v in vctrl]
+    def fetch(self, bands):
+        """Curves of every band asked for, the missing ones in one ngspice process."""
+        missing = sorted({band for band in bands
+                          if band in vcolib.BAND_CODES and band not in self.curves})
+        if not missing:
+            return
+        vctrl = [fraction * self.vdd for fraction in FRACTIONS]
+        plan = vcolib.snake(missing, vctrl)
+        for (band, levels), curve in zip(plan, self.sweep(plan)):
+            frequency = [point["frequency_hz"] for point in curve][::1 if levels == vctrl else -1]
             if np.any(np.diff(frequency) <= 0):
                 raise vcolib.OscillatorError(
                     f"{self.folder}: band {band} does not rise with vctrl: {frequency}")
             self.curves[band] = (vctrl, frequency)
-        return self.curves[band]
 
-    def lock_voltage(self, band):
-        """vctrl at the target, refined by one run; None outside the curve."""
-        if band in self.locks:
-            return self.locks[band]
-        vctrl, frequency = self.curve(band)
-        lock = None
-        if frequency[0] <= TARGET_HZ <= frequency[-1]:
-            guess = float(np.interp(TARGET_HZ, frequency, vctrl))
-            refined = self.frequency(band, guess, f"band{band:02d}_lock")
-            points = sorted(zip(vctrl + [guess], frequency + [refined]))
+    def middle(self, band):
+        self.fetch([band])
+        return self.curves[band][1][FRACTIONS.index(0.5)]
+
+    def refine(self, bands):
+        """Lock voltage of each band, refined by one run at its interpolated guess.
+
+        All refining runs of the combination share one ngspice process. A band
+        whose curve misses the target gets None.
+        """
+        bands = sorted({band for band in bands if band not in self.locks})
+        self.fetch(bands)
+        guesses = []
+        for band in bands:
+            vctrl, frequency = self.curves[band]
+            if frequency[0] <= TARGET_HZ <= frequency[-1]:
+                guesses.append((band, float(np.interp(TARGET_HZ, frequency, vctrl))))
+            else:
+                self.locks[band] = None
+        if not guesses:
+            return
+        guesses.sort(key=lambda guess: guess[1])
+        runs = self.sweep([(band, [guess]) for band, guess in guesses], vcolib.JUMP_SETTLE_S)
+        for (band, guess), curve in zip(guesses, runs):
+            vctrl, frequency = self.curves[band]
+            points = sorted(zip(vctrl + [guess], frequency + [curve[0]["frequency_hz"]]))
             if np.any(np.diff([f for _, f in points]) <= 0):
                 raise vcolib.OscillatorError(
                     f"{self.folder}: band {band} is not monotonic near {guess:.3f} V")
-            lock = float(np.interp(TARGET_HZ, [f for _, f in points], [v for v, _ in points]))
-        self.locks[band] = lock
-        return lock
+            self.locks[band] = float(np.interp(TARGET_HZ, [f for _, f in points],
+                                               [v for v, _ in points]))
 
     def window_distance(self, band):
         """Distance of the lock voltage to the nearer window edge, in V.
@@ -77,11 +100,12 @@ class Corner:
         A band that misses the target between 0.05 VDD and 0.95 VDD is given
         the lock voltage of the curve's end, so its distance is an upper bound.
         """
+        self.refine([band])
         low, high = self.vdd / 4, 3 * self.vdd / 4
-        lock = self.lock_voltage(band)
+        lock = self.locks[band]
         reached = lock is not None
         if not reached:
-            vctrl, frequency = self.curve(band)
+            vctrl, frequency = self.curves[band]
             lock = vctrl[0] if TARGET_HZ < frequency[0] else vctrl[-1]
         return min(lock - low, high - lock), lock, reached
 
@@ -90,29 +114,39 @@ class Corner:
 # Band choice by the calibration rule
 # =============================================================================
 
-def search_band(corner):
-    """Band nearest the target at VDD/2, then the reserve rule."""
-    band = FIRST_BAND
-    mid = {}
+def nearest_band(combination):
+    """Band nearest the target at VDD/2.
+
+    The bank rises with the code, so the walk to the nearest band may start
+    from a band predicted by the step between the first two, and the bands
+    between are not run.
+    """
+    combination.fetch([FIRST_BAND, FIRST_BAND + 1])
+    step = combination.middle(FIRST_BAND + 1) / combination.middle(FIRST_BAND)
+    if step <= 1:
+        raise vcolib.OscillatorError(f"{combination.folder}: band {FIRST_BAND + 1} is not above "
+                                     f"band {FIRST_BAND} at VDD/2")
+    predicted = FIRST_BAND + round(float(np.log(TARGET_HZ / combination.middle(FIRST_BAND))
+                                         / np.log(step)))
+    band = min(max(predicted, vcolib.BAND_CODES[0]), vcolib.BAND_CODES[-1])
     while True:
-        if band not in mid:
-            mid[band] = corner.frequency(band, corner.vdd / 2, f"search{band:02d}")
-        step = 1 if mid[band] < TARGET_HZ else -1
+        combination.fetch([band - 1, band, band + 1])
+        step = 1 if combination.middle(band) < TARGET_HZ else -1
         neighbour = band + step
         if neighbour not in vcolib.BAND_CODES:
-            break
-        if neighbour not in mid:
-            mid[neighbour] = corner.frequency(neighbour, corner.vdd / 2, f"search{neighbour:02d}")
-        if abs(mid[neighbour] - TARGET_HZ) >= abs(mid[band] - TARGET_HZ):
-            break
+            return band
+        if abs(combination.middle(neighbour) - TARGET_HZ) >= abs(combination.middle(band) - TARGET_HZ):
+            return band
         band = neighbour
 
-    # Reserve rule: a lock voltage near the top needs a higher band
-    distance, lock, _ = corner.window_distance(band)
+
+def reserve_rule(combination, band):
+    """A lock voltage near either window edge takes the adjacent band."""
+    distance, lock, _ = combination.window_distance(band)
     if distance < RESERVE_V:
-        adjacent = band + 1 if lock > corner.vdd / 2 else band - 1
+        adjacent = band + 1 if lock > combination.vdd / 2 else band - 1
         if adjacent in vcolib.BAND_CODES:
-            band = adjacent
+            return adjacent
     return band
 
 
@@ -125,17 +159,25 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    corners = {(vdd, temp): Corner(header, netlist, folder, vdd, temp)
-               for vdd, temp in itertools.product(SUPPLIES, TEMPERATURES)}
+    combinations = {(vdd, temp): Combination(header, netlist, folder, vdd, temp)
+                    for vdd, temp in itertools.product(SUPPLIES, TEMPERATURES)}
 
+    # Band search, then every searched band refined at every combination
+    nearest = {key: nearest_band(combination) for key, combination in combinations.items()}
+    for combination in combinations.values():
+        combination.refine(set(nearest.values()))
+    chosen = {key: reserve_rule(combinations[key], band) for key, band in nearest.items()}
+    for combination in combinations.values():
+        combination.refine(set(chosen.values()))
+
+    # Calibrated at one combination, run at the others
     figures = {}
     reserves = {}
     unreached = 0
-    for calibration, corner in corners.items():
-        band = search_band(corner)
+    for calibration, band in chosen.items():
         name = combination_name(*calibration)
         figures[f"band_cal_{name}"] = band
-        for running, other in corners.items():
+        for running, other in combinations.items():
             distance, lock, reached = other.window_distance(band)
             unreached += not reached
             if running == calibration:

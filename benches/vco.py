@@ -19,27 +19,35 @@ MIDDLE_BAND      = 7
 KVCO_STEP_V      = 0.05      # either side of VDD/2 for the gain
 POWER_BAND       = 7
 DIVIDER_CHECK_HZ = 4.84e9    # 10% above the top band at the slow corner
+FRACTIONS        = tuple(0.25 + step / 12 for step in range(7))
 LOW, MID, HIGH   = vcolib.WINDOW
 
 
+def band_levels(band, vdd):
+    levels = [fraction * vdd for fraction in FRACTIONS]
+    if band == MIDDLE_BAND:
+        levels += [vdd / 2 - KVCO_STEP_V, vdd / 2 + KVCO_STEP_V]
+    return sorted(levels)
+
+
 def run_table(header, netlist, folder, vdd):
-    """Every band at VDD/4, VDD/2 and 3VDD/4, with swing and power."""
-    table = {}
-    for band in vcolib.BAND_CODES:
-        for fraction in vcolib.WINDOW:
-            tag = f"band{band:02d}_at{round(fraction * 1000):04d}"
-            table[(band, fraction)] = vcolib.oscillator_run(
-                header, netlist, folder, vdd, band, fraction * vdd, tag)
-    return table
+    """Every band at seven points from VDD/4 to 3VDD/4, keyed (band, vctrl)."""
+    plan = vcolib.snake(vcolib.BAND_CODES, [fraction * vdd for fraction in FRACTIONS])
+    plan = [(band, sorted(band_levels(band, vdd), reverse=levels[0] > levels[-1]))
+            for band, levels in plan]
+    curves = vcolib.band_sweep(header, netlist, folder, vdd, plan, "sweep")
+    return {(band, round(level, 6)): run
+            for (band, levels), curve in zip(plan, curves)
+            for level, run in zip(levels, curve)}
 
 
 def write_csv(path, table, vdd):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "fraction", "vctrl_v", "frequency_ghz", "tank_swing_v"])
-        for (band, fraction), run in sorted(table.items()):
-            writer.writerow([band, fraction, f"{fraction * vdd:.4f}",
-                             f"{run['frequency_hz'] / 1e9:.6f}", f"{run['tank_swing_v']:.4f}"])
+        writer.writerow(["band", "vctrl_v", "frequency_hz", "tank_swing_v", "buffer_swing_v"])
+        for (band, vctrl), run in sorted(table.items()):
+            writer.writerow([band, f"{vctrl:.4f}", f"{run['frequency_hz']:.6e}",
+                             f"{run['tank_swing_v']:.4f}", f"{run['buffer_swing_v']:.4f}"])
 
 
 def main():
@@ -51,28 +59,31 @@ def main():
     table = run_table(header, netlist, folder, vdd)
     write_csv(folder / "tuning.csv", table, vdd)
 
+    def run(band, vctrl):
+        return table[(band, round(vctrl, 6))]
+
     def frequency(band, fraction):
-        return table[(band, fraction)]["frequency_hz"]
+        return run(band, fraction * vdd)["frequency_hz"]
 
     # Gain at mid-window
-    below = vcolib.oscillator_run(header, netlist, folder, vdd, MIDDLE_BAND,
-                                  vdd / 2 - KVCO_STEP_V, "kvco_below")["frequency_hz"]
-    above = vcolib.oscillator_run(header, netlist, folder, vdd, MIDDLE_BAND,
-                                  vdd / 2 + KVCO_STEP_V, "kvco_above")["frequency_hz"]
+    below = run(MIDDLE_BAND, vdd / 2 - KVCO_STEP_V)["frequency_hz"]
+    above = run(MIDDLE_BAND, vdd / 2 + KVCO_STEP_V)["frequency_hz"]
     kvco = (above - below) / (2 * KVCO_STEP_V)
 
     # Start-up and buffer speed
     # Band 0 at VDD/4 has the most capacitance and the lowest Q, so it starts last.
     startup = vcolib.startup_time(header, netlist, folder, vdd, 0, LOW * vdd, "startup")
-    common = table[(15, HIGH)]["tank_common_v"]
-    buffer = vcolib.buffer_swing(header, netlist, folder, vdd, DIVIDER_CHECK_HZ, common,
-                                 table[(15, HIGH)]["tank_swing_v"] / 4, "buffer_4g84")
+    top = run(15, HIGH * vdd)
+    buffer = vcolib.buffer_swing(header, netlist, folder, vdd, DIVIDER_CHECK_HZ,
+                                 top["tank_common_v"], top["tank_swing_v"] / 4, "buffer_4g84")
 
     # Coverage and overlap
     bands = list(vcolib.BAND_CODES)
+    window = [point for (band, vctrl), point in table.items()
+              if vdd * LOW - 1e-9 <= vctrl <= vdd * HIGH + 1e-9]
     figures = {
-        "band_low_ghz":  min(run["frequency_hz"] for run in table.values()) / 1e9,
-        "band_high_ghz": max(run["frequency_hz"] for run in table.values()) / 1e9,
+        "band_low_ghz":  min(point["frequency_hz"] for point in window) / 1e9,
+        "band_high_ghz": max(point["frequency_hz"] for point in window) / 1e9,
         "band_overlap_mhz": min(frequency(band, HIGH) - frequency(band + 1, LOW)
                                 for band in bands[:-1]) / 1e6,
         "band_step_max_pct": max(100 * (frequency(band + 1, MID) / frequency(band, MID) - 1)
@@ -84,15 +95,15 @@ def main():
         "kvco_mhz_per_v": kvco / 1e6,
         "startup_ns": startup * 1e9,
         "buffer_swing_4g84_v": buffer,
-        "tank_swing_min_v": min(run["tank_swing_v"] for run in table.values()),
-        "buffer_swing_min_v": min(run["buffer_swing_v"] for run in table.values()),
-        "core_power_mw": table[(POWER_BAND, MID)]["core_power_w"] * 1e3,
-        "buffer_power_mw": table[(POWER_BAND, MID)]["buffer_power_w"] * 1e3,
+        "tank_swing_min_v": min(point["tank_swing_v"] for point in window),
+        "buffer_swing_min_v": min(point["buffer_swing_v"] for point in window),
+        "core_power_mw": run(POWER_BAND, MID * vdd)["core_power_w"] * 1e3,
+        "buffer_power_mw": run(POWER_BAND, MID * vdd)["buffer_power_w"] * 1e3,
     }
 
     # Per-band table
     for band in bands:
-        low, mid, high = (frequency(band, f) for f in vcolib.WINDOW)
+        low, mid, high = (frequency(band, fraction) for fraction in vcolib.WINDOW)
         figures[f"band{band:02d}_f_lo_ghz"] = low / 1e9
         figures[f"band{band:02d}_f_mid_ghz"] = mid / 1e9
         figures[f"band{band:02d}_f_hi_ghz"] = high / 1e9

@@ -29,13 +29,26 @@ STARTUP_KICK_V = 1e-3      # stands in for noise and mismatch
 STARTUP_STOP_S = 30e-9
 EDGE_S         = 100e-12   # bench pulse edges
 BUFFER_CYCLES  = 24
+RUN_LIMIT_S    = 1800      # a stuck run is stopped and counted as failed
 BAND_CODES     = range(16)
 WINDOW         = (0.25, 0.5, 0.75)
 POINT_VECTORS  = ["v(tp)", "v(tn)", "v(pre_p)", "v(pre_n)", "i(vcore)", "i(vbuf)"]
 
+# Band sweeps
+SWEEP_SETTLE_S = 35e-9     # first band: start-up and the slow tail and ib nodes
+CARRY_SETTLE_S = 5e-9      # next band, same vctrl, started from the last band's tail and ib
+JUMP_SETTLE_S  = 12e-9     # a band started from a state at another vctrl or band
+STEP_RAMP_S    = 0.1e-9    # vctrl step between levels
+STEP_SETTLE_S  = 1.6e-9    # after a step, before its window
+SWEEP_CYCLES   = 8         # measured periods a level
+SWEEP_WINDOW_S = (SWEEP_CYCLES + 1) / F_FLOOR_HZ
+SWEEP_MAXSTEP_S = 4.3e-12  # 50 steps a cycle up to 4.65 GHz
+SWEEP_VECTORS  = POINT_VECTORS + ["v(ib_core)", "v(xcore.tail)"]
+
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
                            re.IGNORECASE | re.MULTILINE)
 TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+SWEEP_END     = re.compile(r"^sweep_end\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class OscillatorError(RuntimeError):
@@ -52,6 +65,14 @@ MIRROR_PFET = "sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=4
 def _has_cell(netlist, name):
     text = Path(netlist).read_text()
     return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def _subckt_nets(netlist, name):
+    """Every word inside one subcircuit of a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(rf"^\s*\.subckt\s+{name}\b(.*?)^\s*\.ends", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    return set(match.group(1).lower().split()) if match else set()
 
 
 def _preamble(title, header, netlist, vdd, temp):
@@ -163,36 +184,85 @@ def _oscillator_deck(header, netlist, vdd, band, vctrl, stop, start, kick, temp,
     return "\n".join(lines) + "\n"
 
 
-def _sweep_deck(header, netlist, vdd, points, temp, loads):
-    """One deck that steps band and vctrl with alter and writes one file a point.
+def _sweep_timeline(levels, settle):
+    """PWL corners of vctrl and the measurement window of each level."""
+    corners = [(0.0, levels[0])]
+    windows = []
+    start = settle
+    for index, level in enumerate(levels):
+        if index:
+            corners += [(start, levels[index - 1]), (start + STEP_RAMP_S, level)]
+            start += STEP_RAMP_S + STEP_SETTLE_S
+        windows.append((start, start + SWEEP_WINDOW_S))
+        start += SWEEP_WINDOW_S
+    return corners, windows
 
-    The kit library is read once, and every tran restarts from the same
-    kick, so each point is the run that a deck of its own would give.
+
+def _pwl(corners):
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in corners)
+
+
+def _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp, loads):
+    """One deck with a transient a band; vctrl steps through its levels inside it.
+
+    A band switch inside a running transient leaves the bank nodes settling
+    for tens of ns, so every band gets a transient of its own. The core's tail
+    and ib nodes take about 35 ns to settle from the operating point (a 9 ns
+    time constant), so each band after the first starts them where the last
+    band left them, through .ic parameters changed by alterparam and reset.
+    Within a band, a vctrl step settles to 0.1 MHz in under 2 ns.
     """
-    first_band, first_vctrl = points[0]
-    lines = _oscillator_circuit(header, netlist, vdd, first_band, first_vctrl, KICK_V, temp,
-                                loads, f"oscillator sweep: {len(points)} points, vdd {vdd:.4f} V")
-    lines += [".option method=trap",
+    first_band, first_levels = plan[0]
+    lines = _oscillator_circuit(header, netlist, vdd, first_band, first_levels[0], KICK_V, temp,
+                                loads, f"oscillator band sweep: {len(plan)} bands, vdd {vdd:.4f} V")
+    first_pwl = _pwl(_sweep_timeline(first_levels, settles[0])[0])
+    lines = [f"Vctrl  vctrl 0 PWL({first_pwl})" if line.startswith("Vctrl ") else line
+             for line in lines]
+    half = vdd / 2
+    ib_start, tail_start = start if start else (0.0, 0.0)
+    lines = [line for line in lines if not line.startswith(".ic ")]
+    lines += [f".param ib_start={ib_start:.6g} tail_start={tail_start:.6g}",
+              f".ic v(tp)={half + KICK_V / 2:.6g} v(tn)={half - KICK_V / 2:.6g} "
+              "v(ib_core)={ib_start} v(xcore.tail)={tail_start}",
+              ".option method=trap",
               "",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
-              "set wr_vecnames",
-              f"save {' '.join(POINT_VECTORS)}"]
-    for index, (band, vctrl) in enumerate(points):
-        lines += [f"* point {index}: band {band}, vctrl {vctrl:.4f} V"]
+              "set wr_vecnames"]
+    if not start:
+        lines += ["",
+                  "* First band from the operating point",
+                  "op",
+                  "let ib_end = v(ib_core)",
+                  "let tail_end = v(xcore.tail)",
+                  "alterparam ib_start = $&ib_end",
+                  "alterparam tail_start = $&tail_end",
+                  "destroy all"]
+    for index, ((band, levels), settle) in enumerate(zip(plan, settles)):
+        corners, windows = _sweep_timeline(levels, settle)
+        stop = windows[-1][1]
+        lines += ["",
+                  f"* Band {band}, {len(levels)} levels",
+                  "reset"]
         lines += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0.0:.6g}"
                   for bit in range(3, -1, -1)]
-        lines += [f"alter vctrl dc = {vctrl:.6g}",
-                  f"tran 1p {POINT_STOP_S:.6g} {SETTLE_S:.6g} {MAXSTEP_S:.6g}",
-                  f"wrdata {_point_file(index)} {' '.join(POINT_VECTORS)}",
+        lines += [f"alter @vctrl[pwl] = [ {_pwl(corners)} ]",
+                  f"save {' '.join(SWEEP_VECTORS)}",
+                  f"tran 1p {stop:.6g} {windows[0][0]:.6g} {SWEEP_MAXSTEP_S:.6g}",
+                  f"wrdata {_sweep_file(index)} {' '.join(POINT_VECTORS)}",
+                  f"meas tran ib_end avg v(ib_core) from={stop - 1e-9:.6g} to={stop:.6g}",
+                  f"meas tran tail_end avg v(xcore.tail) from={stop - 1e-9:.6g} to={stop:.6g}",
+                  "alterparam ib_start = $&ib_end",
+                  "alterparam tail_start = $&tail_end",
+                  "echo sweep_end $&ib_end $&tail_end",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def _point_file(index):
-    return f"point{index:03d}.txt"
+def _sweep_file(index):
+    return f"sweep{index:02d}.txt"
 
 
 def _run_deck(folder, deck, temp, outputs):
@@ -202,8 +272,11 @@ def _run_deck(folder, deck, temp, outputs):
     for name in outputs:
         if (folder / name).exists():
             (folder / name).unlink()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise OscillatorError(f"{folder}: no result within {RUN_LIMIT_S} s") from None
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
@@ -218,6 +291,7 @@ def _run_deck(folder, deck, temp, outputs):
     missing = [name for name in outputs if not (folder / name).is_file()]
     if missing:
         raise OscillatorError(f"{folder}: ngspice wrote no {', '.join(missing)}")
+    return log
 
 
 def _simulate(folder, deck, temp):
@@ -230,16 +304,18 @@ def _simulate(folder, deck, temp):
 # Single runs
 # =============================================================================
 
-def _measure_point(wave, vdd, source):
+def _measure_point(wave, vdd, source, cycles=CYCLES, span=None):
     """Frequency, swing and supply power from one point's record."""
     time = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
     rising = measure.edges(time, tank, 0.0, "rise")
-    if rising.size < CYCLES + 1:
+    if span is not None:
+        rising = rising[(rising >= span[0]) & (rising <= span[1])]
+    if rising.size < cycles + 1:
         raise OscillatorError(
-            f"{source}: {rising.size} rising edges after {SETTLE_S:g} s, "
-            f"need {CYCLES + 1} (stopped or below {F_FLOOR_HZ:g} Hz)")
-    t0, t1 = rising[0], rising[CYCLES]
+            f"{source}: {rising.size} rising edges in the window, "
+            f"need {cycles + 1} (stopped or below {F_FLOOR_HZ:g} Hz)")
+    t0, t1 = rising[0], rising[cycles]
     window = (time >= t0) & (time <= t1)
     frequency = measure.frequency(time[window], tank[window], 0.0, skip=0)
 
@@ -257,26 +333,58 @@ def _measure_point(wave, vdd, source):
 
 def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
     """Frequency, swing and supply power of one band at one control voltage."""
-    return sweep(header, netlist, workdir, vdd, [(band, vctrl)], tag, loads, temp)[0]
+    if band not in BAND_CODES:
+        raise OscillatorError(f"band code {band} outside 0..15")
+    folder = Path(workdir) / tag
+    wave = _simulate(folder, _oscillator_deck(header, netlist, vdd, band, vctrl, POINT_STOP_S,
+                                              SETTLE_S, KICK_V, temp, loads), temp)
+    return _measure_point(wave, vdd, folder)
 
 
-def sweep(header, netlist, workdir, vdd, points, tag, loads=True, temp=None):
-    """Measure every (band, vctrl) point in one ngspice process, in the order given."""
-    points = [(int(band), float(vctrl)) for band, vctrl in points]
-    if not points:
-        raise OscillatorError(f"{tag}: no points to run")
-    for band, _ in points:
+def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
+               carry_settle=CARRY_SETTLE_S, state=None):
+    """Tuning curves in one ngspice process: plan is a list of (band, vctrl levels).
+
+    Order the plan so that each band starts near where the last one ended (the
+    next band, levels in the reverse order); a larger jump needs a longer
+    carry_settle. A state dict carries the tail and ib nodes from one call to
+    the next at the same supply and temperature, so that only the first call
+    starts from the operating point. Returns one point record a level.
+    """
+    plan = [(int(band), [float(level) for level in levels]) for band, levels in plan]
+    if not plan or not all(levels for _, levels in plan):
+        raise OscillatorError(f"{tag}: empty sweep plan")
+    for band, _ in plan:
         if band not in BAND_CODES:
             raise OscillatorError(f"band code {band} outside 0..15")
+    if "tail" not in _subckt_nets(netlist, "vco_core"):
+        raise OscillatorError(f"{netlist}: vco_core has no tail net to start from")
+    start = state.get("end") if state is not None else None
+    settles = [JUMP_SETTLE_S if start else SWEEP_SETTLE_S] + [carry_settle] * (len(plan) - 1)
     folder = Path(workdir) / tag
-    outputs = [_point_file(index) for index in range(len(points))]
-    _run_deck(folder, _sweep_deck(header, netlist, vdd, points, temp, loads), temp, outputs)
+    outputs = [_sweep_file(index) for index in range(len(plan))]
+    log = _run_deck(folder, _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp,
+                                             loads), temp, outputs)
+    if state is not None:
+        ends = SWEEP_END.findall(log)
+        if len(ends) != len(plan):
+            raise OscillatorError(f"{folder}: {len(ends)} end states for {len(plan)} bands")
+        state["end"] = tuple(float(value) for value in ends[-1])
 
-    runs = []
-    for (band, vctrl), name in zip(points, outputs):
+    curves = []
+    for (band, levels), settle, name in zip(plan, settles, outputs):
         wave = measure.read_wrdata(folder / name)
-        runs.append(_measure_point(wave, vdd, f"{folder / name} (band {band}, {vctrl:.4f} V)"))
-    return runs
+        windows = _sweep_timeline(levels, settle)[1]
+        curves.append([_measure_point(wave, vdd, f"{folder / name} (band {band}, {level:.4f} V)",
+                                      SWEEP_CYCLES, window)
+                       for level, window in zip(levels, windows)])
+    return curves
+
+
+def snake(bands, levels):
+    """Plan of every band over the same levels, each band reversing the last."""
+    return [(band, list(levels) if index % 2 == 0 else list(reversed(levels)))
+            for index, band in enumerate(bands)]
 
 
 def vco_frequency(header, netlist, workdir, vdd, band, vctrl, tag, loads=True):
