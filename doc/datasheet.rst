@@ -72,10 +72,13 @@ power for them.
 ============== ================================================== ===========
 Block          Figures (tt / ss / ff)                             Power (mW)
 ============== ================================================== ===========
-vco_core       bank 3.513 to 4.379 / 3.339 to 4.185 / 3.682 to    5.09
-               4.566 GHz, overlap 103 / 85 / 129 MHz, largest
-               step 1.38 / 1.47 / 1.28%
-vco_buf (two)  differential swing 1.0 V at 4.84 GHz (tt)          3.67
+vco_core       bank 3.517 to 4.406 / 3.342 to 4.211 / 3.688 to    4.44
+               4.592 GHz, overlap 112 / 93 / 139 MHz, largest
+               step 1.40 / 1.45 / 1.34%, gain 232 / 219 / 259
+               MHz/V at VDD/2 (vco bench, signoff sim at each
+               corner, commit 744df09)
+vco_buf (two)  differential swing 0.97 V at 4.84 GHz (tt, same    3.53
+               run)
 prescaler      divides exactly to 4.4 / below 4.0 / 5.4 GHz       5.90
 counters       residue and ratio cases 0 errors (tt, ff)          2.91
 cml2cmos, div4 toggle to 4.4 / below 4.0 / 5.4 GHz, shortest      3.24

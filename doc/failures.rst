@@ -61,7 +61,29 @@ recorded, each with the drift bench at tt_025C_1v80, schematic:
    4% and the feedback loop took 60 ns to settle. Not kept.
 
 A fix needs the plan to change: a larger reserve with wider bands, or a
-calibration that follows temperature.
+calibration that follows temperature. The drift bench with settled curves
+(section 1.7) gives the same bound of −378 mV at all three corners (signoff sim,
+schematic, commit 744df09).
+
+1.7 Frequency read before the core settled
+------------------------------------------
+The oscillator benches first read the frequency 5 to 9 ns after the start-up
+kick. After start-up the core's tail node rises 0.11 V and its ib node falls
+22 mV with a time constant of about 9 ns, and the frequency rises 13 to 15 MHz
+meanwhile (band 8 at VDD/2, tt_025C_1v80, schematic). Every band read low by
+that much, and the gain at mid-window read 212 in place of 232 MHz/V (vco
+bench at tt_025C_1v80, schematic, commit f9dac38 before the fix and 744df09
+after it).
+
+The benches now run the bands one after another in one ngspice process, each
+band in a transient of its own with vctrl stepped through its levels. The first
+band of a process settles for 35 ns, and each later
+band starts its tail and ib nodes where the last band left them, through .ic
+parameters changed by alterparam and reset, and settles for 5 ns. This agrees
+within 1.2 MHz with a 35 ns settle on every band. Switching the band inside one
+running transient was tried and not kept, because the frequency was still 4 MHz
+off 15 ns later. The single-point oscillator runs that the pump and loop
+benches call still read at 5 ns.
 
 2. Bias, lock sampler and window monitor
 ========================================

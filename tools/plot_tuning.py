@@ -4,6 +4,7 @@
 # =============================================================================
 
 import csv
+import io
 import json
 import subprocess
 import sys
@@ -14,6 +15,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT   = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "plots" / "tuning_curves.png"
@@ -74,14 +76,20 @@ def main():
     axes.grid(True, linewidth=0.3)
     axes.legend(title="band", fontsize=6, title_fontsize=7, loc="upper left",
                 bbox_to_anchor=(1.01, 1.0))
-    run = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    axes.set_title(f"Tuning of the 16 bands, vco bench, signoff sim at {corner}, schematic\n"
-                   f"run {run}", fontsize=8, pad=14)
+    # A run folder given by hand is taken to be a run of the checked-out commit.
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    axes.set_title(f"Tuning of the 16 bands, vco bench, signoff sim at {corner}, "
+                   f"schematic, commit {commit}", fontsize=8, pad=14)
     figure.tight_layout()
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUTPUT, dpi=90)
-    print(f"wrote {OUTPUT.relative_to(ROOT)} from {run}")
+    # Palette PNG, a third of the size of the full-colour one
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=90)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(OUTPUT, optimize=True)
+    print(f"wrote {OUTPUT.relative_to(ROOT)} from {folder}")
 
 
 if __name__ == "__main__":
