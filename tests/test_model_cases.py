@@ -1,0 +1,143 @@
+# ==============================================================================
+# test_model_cases.py : loop model on the oscillator's tuning tables
+# ==============================================================================
+
+import itertools
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from denim import calibration, loop_model
+from denim import params as p
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model as model_bench  # noqa: E402
+
+# Filter of the design. C3 is 1.18 pF with the varactor port at 0.47 pF;
+# the port moves from 0.71 pF at VDD/4 to 0.22 pF at 3VDD/4.
+C2_F         = 22.4e-12
+C3_F         = 1.18e-12
+PORT_F       = (0.71e-12, 0.47e-12, 0.22e-12)
+
+BANDWIDTH    = (2.4e6, 3.6e6)
+BUDGET       = (2.7e6, 3.3e6)
+
+
+# ==============================================================================
+# Plant and loop
+# ==============================================================================
+
+def curve(table, band, points=241):
+    voltages = np.linspace(table.vdd / 4, 3 * table.vdd / 4, points)
+    return voltages, np.array([table.frequency(band, v) for v in voltages])
+
+
+def lock_point(table, band, target):
+    """Lock voltage and local gain, or None outside the monitor window."""
+    voltages, frequencies = curve(table, band)
+    if not np.all(np.diff(frequencies) > 0):
+        pytest.fail(f"band {band} does not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    lock_v = float(np.interp(target, frequencies, voltages))
+    # Gain over one preset step either side, as the varactor curve is smooth
+    step = table.vdd / p.PRESET_STEPS_PER_VDD
+    low, high = max(lock_v - step, voltages[0]), min(lock_v + step, voltages[-1])
+    kvco = (table.frequency(band, high) - table.frequency(band, low)) / (high - low)
+    return lock_v, kvco
+
+
+def pump_current(code, vdd):
+    """The unit current is VDD over a resistor matched to R2."""
+    return code * p.ICP_UNIT_A * vdd / p.VDD_NOMINAL_V
+
+
+def c3_at(lock_v, vdd):
+    port = np.interp(lock_v, (vdd / 4, vdd / 2, 3 * vdd / 4), PORT_F)
+    return C3_F - PORT_F[1] + float(port)
+
+
+def loop(table, n, code, lock_v, kvco, slope=1.0, pump_scale=1.0):
+    return loop_model.LoopParameters(
+        icp_a=pump_current(code, table.vdd) * pump_scale, pump_slope=slope,
+        kvco_hz_per_v=kvco, n=n, r2_ohm=p.R2_OHM, c2_f=C2_F, c3_f=c3_at(lock_v, table.vdd),
+        f_ref_hz=p.REF_HZ)
+
+
+# ==============================================================================
+# DR-6: trim resolution, supply and pump tolerance
+# ==============================================================================
+
+def linear_table(kvco, vdd):
+    """Bands a step apart, each tuning linearly, the target mid-window in band 8."""
+    centre = 32 * p.REF_HZ
+
+    def frequency(band, vctrl):
+        return centre * (1 + model_bench.BAND_STEP) ** (band - 8) + kvco * (vctrl - vdd / 2)
+    return calibration.TuningTable(vdd, frequency)
+
+
+def gain_counter(table, n, span, errors):
+    """Ideal counts, with a count error on the high and low gain windows."""
+    def count(band, code, cycles):
+        frequency = table.frequency(band, calibration.preset_voltage(code, table.vdd))
+        value = calibration.ideal_count(frequency, n, cycles)
+        if cycles == p.GAIN_CYCLES:
+            value += errors[0] if code == span[1] else errors[1]
+        return value
+    return count
+
+
+def test_trim_holds_bandwidth_over_gain_supply_and_pump(capsys):
+    crossovers = []
+    for kvco, vdd in itertools.product((80e6, 120e6, 165e6, 250e6), (1.71, 1.80, 1.89)):
+        table = linear_table(kvco, vdd)
+        plain = calibration.calibrate(table, 32)
+        assert not plain.failed, plain.reason
+        for errors in itertools.product((-1, 1), repeat=2):
+            cal = calibration.calibrate(table, 32,
+                                        counter=gain_counter(table, 32, plain.span_codes, errors))
+            assert cal.delta_count == plain.delta_count + errors[0] - errors[1]
+            lock_v = table.vdd / 2
+            for scale in (0.95, 1.05):
+                params = loop(table, 32, cal.pump_code, lock_v, kvco, pump_scale=scale)
+                crossovers.append((loop_model.crossover_hz(params), kvco, vdd, errors, scale))
+
+    values = [value for value, *_ in crossovers]
+    outside = [case for case in crossovers if not BUDGET[0] <= case[0] <= BUDGET[1]]
+    with capsys.disabled():
+        print(f"\ntrim cases: crossover {min(values) / 1e6:.2f} to {max(values) / 1e6:.2f} MHz "
+              f"over {len(values)} cases, {len(outside)} outside the "
+              f"{BUDGET[0] / 1e6:.1f} to {BUDGET[1] / 1e6:.1f} MHz budget")
+    assert BANDWIDTH[0] <= min(values) and max(values) <= BANDWIDTH[1]
+
+
+def test_count_errors_move_the_code_both_ways():
+    table = linear_table(165e6, 1.80)
+    plain = calibration.calibrate(table, 32)
+    wide = calibration.calibrate(table, 32, counter=gain_counter(table, 32, plain.span_codes,
+                                                                 (1, -1)))
+    narrow = calibration.calibrate(table, 32, counter=gain_counter(table, 32, plain.span_codes,
+                                                                   (-1, 1)))
+    assert narrow.pump_code > plain.pump_code > wide.pump_code
+
+
+# ==============================================================================
+# Plant checks
+# ==============================================================================
+
+def test_lock_point_known_answer():
+    table = linear_table(150e6, 1.80)
+    lock_v, kvco = lock_point(table, 8, 32 * p.REF_HZ + 15e6)
+    assert lock_v == pytest.approx(0.9 + 0.1, abs=1e-6)
+    assert kvco == pytest.approx(150e6, rel=1e-9)
+    assert lock_point(table, 8, 32 * p.REF_HZ + 150e6 * 0.5) is None
+
+
+def test_c3_follows_the_port():
+    assert c3_at(0.45, 1.8) == pytest.approx(1.42e-12, rel=1e-9)
+    assert c3_at(1.35, 1.8) == pytest.approx(0.93e-12, rel=1e-9)
+    assert c3_at(0.45, 1.8) > c3_at(0.9, 1.8) > c3_at(1.35, 1.8)
