@@ -22,7 +22,7 @@ C2_F         = 22.4e-12
 C3_F         = 1.18e-12
 PORT_F       = (0.71e-12, 0.47e-12, 0.22e-12)
 
-BANDWIDTH    = (2.4e6, 3.6e6)
+BANDWIDTH    = tuple(limit * 1e6 for limit in model_bench.row_limits("bandwidth"))
 BUDGET       = (2.7e6, 3.3e6)
 
 
