@@ -102,20 +102,36 @@ def vctrl_wire():
 # Oscillator
 # =============================================================================
 
-def oscillator_frequencies(corner, points, tag):
-    """Frequency of each (band, vctrl) point, one ngspice process for all."""
-    runs = vcolib.sweep(corner.header, corner.netlist, corner.folder / "oscillator",
-                        corner.vdd, points, tag)
-    return [run["frequency_hz"] for run in runs]
+def oscillator_frequencies(corner, points, tag, state):
+    """Frequency of each (band, vctrl) point, one ngspice process for all.
+
+    state carries the core's settled tail and ib nodes from one call to the
+    next, so only the first call starts from the operating point.
+    """
+    levels = {}
+    for band, vctrl in points:
+        levels.setdefault(int(band), set()).add(float(vctrl))
+
+    # Each band runs its levels in the order that ends nearest the next band's start
+    plan = [(band, sorted(levels[band], reverse=index % 2 == 1))
+            for index, band in enumerate(sorted(levels))]
+    curves = vcolib.band_sweep(corner.header, corner.netlist, corner.folder / "oscillator",
+                               corner.vdd, plan, tag, state=state,
+                               carry_settle=vcolib.JUMP_SETTLE_S)
+    found = {(band, level): run["frequency_hz"]
+             for (band, band_levels), runs in zip(plan, curves)
+             for level, run in zip(band_levels, runs)}
+    return [found[(int(band), float(vctrl))] for band, vctrl in points]
 
 
-def oscillator_at_lock(corner, points, tag):
+def oscillator_at_lock(corner, points, tag, start=None):
     """Local gain, vctrl port capacitance and tank common mode at lock voltages.
 
     Each (band, vctrl) point runs from its own start-up in one ngspice
     process, with vctrl stepping between LOCK_STEP_V below and above the
-    point. The tank is still settling from its start-up (a few MHz over
-    10 ns), so the step is fitted together with a level, slope and
+    point. start gives the core's settled ib and tail voltages; the tank
+    still settles after its kick (a few MHz over 10 ns from the operating
+    point), so the step is fitted together with a level, slope and
     curvature over five windows. The port charge is averaged over whole
     oscillator cycles, which removes the varactors' charge ripple at twice
     the tank frequency.
@@ -136,6 +152,8 @@ def oscillator_at_lock(corner, points, tag):
         f"Vctrl  vctrl lock_step 0 PULSE({-LOCK_STEP_V:.6g} {LOCK_STEP_V:.6g} {rise:.6g} "
         f"{LOCK_RAMP:.6g} {LOCK_RAMP:.6g} {width:.6g} {period:.6g})",
         f"Vlock  lock_step 0 {vctrl:.6g}"]
+    if start is not None:
+        circuit.append(f".ic v(ib_core)={start[0]:.6g} v(xcore.tail)={start[1]:.6g}")
     vectors = ["v(tp)", "v(tn)", "i(vctrl)"]
     lines = circuit + [".option method=trap",
                        ".control",
@@ -348,7 +366,9 @@ def loop_parameters(corner, n, band, lock_v, pump_code, preset_code, tag="loop")
     The divider delay is left at zero; its 0.55 ns at typical costs about
     half a degree of margin.
     """
-    point = oscillator_at_lock(corner, [(band, lock_v)], tag)[0]
+    state = {}
+    oscillator_frequencies(corner, [(band, lock_v)], f"{tag}_start", state)
+    point = oscillator_at_lock(corner, [(band, lock_v)], tag, state["end"])[0]
     elements = filter_and_loads(corner, lock_v, preset_code)
     pump = pump_slope(corner, pump_code, lock_v, point["tank_common_v"], tag)
     return loop_model.LoopParameters(

@@ -58,6 +58,7 @@ class Plant:
         self.corner = corner
         self.frequency = {}
         self.rounds = 0
+        self.state = {}
 
     def voltage(self, code):
         return calibration.preset_voltage(code, self.corner.vdd)
@@ -86,7 +87,7 @@ class Plant:
         self.rounds += 1
         values = blockparams.oscillator_frequencies(
             self.corner, [(band, self.voltage(code)) for band, code in points],
-            f"round{self.rounds:02d}")
+            f"round{self.rounds:02d}", self.state)
         self.frequency.update(zip(points, values))
 
     def settle(self, attempt):
@@ -204,7 +205,8 @@ def main(corner):
 
     # Oscillator gain and port capacitance at every lock voltage
     points = blockparams.oscillator_at_lock(
-        corner, [(result.band, lock_v) for _, _, result, lock_v in locks], "targets")
+        corner, [(result.band, lock_v) for _, _, result, lock_v in locks], "targets",
+        plant.state["end"])
 
     # Filter and loads at the middle lock voltage
     voltages = [lock_v for _, _, _, lock_v in locks]
