@@ -342,3 +342,15 @@ and the mean read 294 uA at code 20 where UP and DN both on give 248 uA
 (1.03 to 1.11 of Icp at the zero-charge offset), that put the worst crossover
 at 4.15 MHz. Icp is now taken with both switches on, as the pump bench does,
 which is how they conduct during the on-time in lock.
+
+6.3 Pump trim clamped at the fast corner (open)
+-----------------------------------------------
+With the oscillator points taken from the settled band sweeps, the gain at
+lock reaches 287 MHz/V at ff_n40C_1v89, above the 250 MHz/V that the pump
+codes 18 to 61 were planned for. Six of the eight targets of the model bench
+take code 18 there, and the worst crossover is 3.5985 MHz against the 3.6 MHz
+limit (model bench, ff_n40C_1v89, commit 8be73d5, model with schematic
+parameters). The row is met with no margin. A lower first code in use, or a
+trim constant a few percent lower, would restore it; both belong to the pump
+DAC and the logic.
+

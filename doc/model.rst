@@ -107,35 +107,36 @@ same counts.
 ==========
 
 Every figure below is model, with measured schematic parameters, from the
-model bench in ``signoff sim`` at each corner on commit c690d20. Bandwidth and
+model bench in ``signoff sim`` at each corner on commit 8be73d5. Bandwidth and
 margin are the worst over the eight targets.
 
 ============================== ============== ============== ==============
 Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================== ============== ============== ==============
-Bandwidth, worst (MHz)         3.57           3.26           3.53
-Bandwidth, range (MHz)         3.21 to 3.57   2.87 to 3.26   3.37 to 3.53
-Phase margin, worst (deg)      61.1           60.3           61.1
+Bandwidth, worst (MHz)         3.35           2.72           3.60
+Bandwidth, range (MHz)         3.13 to 3.35   2.72 to 3.13   3.32 to 3.60
+Phase margin, worst (deg)      61.4           60.7           61.0
 Lock time from power-up (µs)   21.4           21.4           21.4
-Kvco at lock (MHz/V)           208 to 270     202 to 256     233 to 276
-Pump code                      20 to 24       21 to 27       18 to 21
-Pump slope g                   1.03 to 1.11   0.93 to 1.09   1.05 to 1.07
+Kvco at lock (MHz/V)           220 to 282     219 to 270     243 to 287
+Pump code                      18 to 22       19 to 24       18 to 20
+Pump slope g                   1.04 to 1.09   0.95 to 1.10   1.06 to 1.08
 R2 (kΩ)                        10.58          12.63          8.88
 C2 (pF)                        22.41          25.07          19.87
-C3 with loads (pF)             1.34 to 1.44   1.41 to 1.53   1.28 to 1.35
+C3 with loads (pF)             1.35 to 1.44   1.43 to 1.54   1.29 to 1.36
 PFD on-time (ps)               185            233            137
-Reference floor jitter (ps)    0.155          0.146          0.156
-Oscillator points run          31             25             31
-CPU time (s)                   128            122            138
+Reference floor jitter (ps)    0.151          0.144          0.158
+Oscillator points run          30             29             25
+CPU time (s)                   144            128            125
 ============================== ============== ============== ==============
 
-The crossover sits above the 3.0 MHz design point at every corner, for two
-reasons. The pump slope at the zero-charge offset is up to 1.11 of Icp, and
-at low lock voltages the local gain exceeds the mean gain over the ±2 code
-span that the trim measures (270 against 247 MHz/V on band 10 at
-tt_025C_1v80). The worst target at tt_025C_1v80 is 33 kHz inside the 3.6 MHz
-limit. At ff_n40C_1v89 two targets take pump code 18, the lowest code in use,
-so a faster oscillator at that corner would leave the trim clamped.
+The worst bandwidth at ff_n40C_1v89 is 3.5985 MHz, 1.5 kHz inside the
+3.6 MHz limit, because six of the eight targets there take pump code 18, the
+lowest code in use, and the trim can lower Icp no further. The oscillator gain
+at lock reaches 287 MHz/V at that corner against the 250 MHz/V that the code
+range was planned for. At the other targets the crossover sits above the
+3.0 MHz design point for two reasons. The pump slope at the zero-charge
+offset is up to 1.10 of Icp, and at low lock voltages the local gain exceeds
+the mean gain over the ±2 code span that the trim measures.
 
 5. Interface
 ============
