@@ -78,8 +78,9 @@ gives each parameter and its run.
 Parameter           Measurement
 =================== ===========================================================
 Kvco                oscillator with coil and buffer loads at the lock voltage,
-                    vctrl stepped ±30 mV over five windows, step fitted with a
-                    level, slope and curvature of the start-up drift
+                    started from the settled tail and ib nodes, vctrl stepped
+                    ±30 mV over five windows, step fitted with a level, slope
+                    and curvature of the remaining start-up drift
 Port capacitance    the same run, charge drawn by vctrl over whole cycles
 R2, C2, C3 of lpf   AC run of the lpf cell at the lock voltage, three-element fit
 Lock loads on vctrl AC run of the idle pump, the preset buffer switched off, the
@@ -95,8 +96,9 @@ Divider delay       left at zero; its 0.55 ns at typical costs about 0.5°
 
 The calibration is the logic's own (denim/calibration.py), applied to
 oscillator runs of exactly the bands and preset voltages it asks for. All
-targets calibrate together, and the windows that each one needs next run in
-one ngspice process a round. Targets are moved across one band step (1.38%)
+targets calibrate together, and the windows that each one needs next run as
+one band sweep in one ngspice process a round, each round starting from the
+core's tail and ib nodes where the last one left them. Targets are moved across one band step (1.38%)
 at −3/8, −1/8, +1/8 and +3/8 of a step, for N = 31 and 32. C3 is the lpf
 capacitor plus the loads plus the port capacitance at each lock voltage. The
 pump slope is measured at the lowest and highest lock voltage and taken as a
