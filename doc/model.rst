@@ -140,7 +140,35 @@ range was planned for. At the other targets the crossover sits above the
 offset is up to 1.10 of Icp, and at low lock voltages the local gain exceeds
 the mean gain over the ±2 code span that the trim measures.
 
-5. Interface
+5. Model cases
+==============
+
+The model cases in tests/test_model_cases.py run the logic's calibration on
+the tuning tables of the oscillator bench (tests/cases/tuning, schematic) and
+evaluate the loop with the design filter, the pump unit current scaled with
+VDD, and C3 following the varactor port from 0.71 pF at VDD/4 to 0.22 pF at
+3VDD/4. The table below gives each case and its result from pytest on commit
+646cff4.
+
+====================================== ==========================================
+Case                                   Result
+====================================== ==========================================
+Targets across a band step, N = 31     met at every corner
+and 32, each corner
+Pump slope 0.9 and 1.1 of Icp          met, except at ff_n40C_1v89 with 1.1:
+                                       3.621 MHz on code 18 (listed miss)
+Calibrated at −40 °C and run at        every one of the 20 cases loses lock, the
+125 °C at 1.71 V, and the reverse,     band leaving the vctrl window (listed
+targets at ±1/2, ±1/4 and 0 of a step  misses, tied to drift_reserve)
+Kvco 80 to 250 MHz/V, VDD 1.71 to      crossover 2.73 to 3.30 MHz over 96 cases,
+1.89 V, ±1 count in both gain          all inside the 2.7 to 3.3 MHz budget
+windows, ±5% pump current
+====================================== ==========================================
+
+A listed miss is marked as an expected failure and printed by pytest, so it
+does not fail CI while its cause stays open.
+
+6. Interface
 ============
 
 The loop bench calls the functions in the table below at its own corner. A

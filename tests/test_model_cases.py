@@ -13,8 +13,14 @@ from denim import calibration, loop_model
 from denim import params as p
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+TUNING = ROOT / "tests" / "cases" / "tuning"
 sys.path.insert(0, str(ROOT / "benches"))
 import model as model_bench  # noqa: E402
+
+CORNERS      = ("tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
+COLD, HOT    = "tt_n40C_1v71", "tt_125C_1v71"
+SHARES       = model_bench.TARGET_SHARES
+DRIFT_SHARES = (-0.5, -0.25, 0.0, 0.25, 0.5)
 
 # Filter of the design. C3 is 1.18 pF with the varactor port at 0.47 pF;
 # the port moves from 0.71 pF at VDD/4 to 0.22 pF at 3VDD/4.
@@ -24,11 +30,25 @@ PORT_F       = (0.71e-12, 0.47e-12, 0.22e-12)
 
 BANDWIDTH    = tuple(limit * 1e6 for limit in model_bench.row_limits("bandwidth"))
 BUDGET       = (2.7e6, 3.3e6)
+MARGIN_DEG   = model_bench.row_limits("phase_margin")[0]
 
 
 # ==============================================================================
 # Plant and loop
 # ==============================================================================
+
+def load_table(name):
+    path = TUNING / f"{name}.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; tools/tuning_tables.py writes it")
+    return calibration.TuningTable.from_csv(path)
+
+
+def shifted(table, shift):
+    """The plant as a target moved by `shift` of N x fref sees it."""
+    return calibration.TuningTable(table.vdd,
+                                   lambda band, vctrl: table.frequency(band, vctrl) / (1 + shift))
+
 
 def curve(table, band, points=241):
     voltages = np.linspace(table.vdd / 4, 3 * table.vdd / 4, points)
@@ -65,6 +85,89 @@ def loop(table, n, code, lock_v, kvco, slope=1.0, pump_scale=1.0):
         icp_a=pump_current(code, table.vdd) * pump_scale, pump_slope=slope,
         kvco_hz_per_v=kvco, n=n, r2_ohm=p.R2_OHM, c2_f=C2_F, c3_f=c3_at(lock_v, table.vdd),
         f_ref_hz=p.REF_HZ)
+
+
+def calibrated_loop(table, n, shift, slope=1.0):
+    cal = calibration.calibrate(shifted(table, shift), n)
+    assert not cal.failed, cal.reason
+    found = lock_point(table, cal.band, n * p.REF_HZ * (1 + shift))
+    assert found is not None, f"band {cal.band} does not reach the target in the window"
+    return cal, loop(table, n, cal.pump_code, *found, slope=slope)
+
+
+def listed_miss(capsys, text, tie="drift_reserve"):
+    with capsys.disabled():
+        print(f"\nlisted miss ({tie}): {text}")
+    pytest.xfail(f"listed miss tied to {tie}: {text}")
+
+
+# ==============================================================================
+# DR-1: targets across one band step
+# ==============================================================================
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("n", (31, 32))
+def test_targets_across_a_band_step(corner, n):
+    table = load_table(corner)
+    crossovers, margins = [], []
+    for share in SHARES:
+        _, params = calibrated_loop(table, n, share * model_bench.BAND_STEP)
+        crossovers.append(loop_model.crossover_hz(params))
+        margins.append(loop_model.phase_margin_deg(params))
+    worst = loop_model.worst_case(crossovers, *BANDWIDTH)
+    assert BANDWIDTH[0] <= worst <= BANDWIDTH[1], crossovers
+    assert min(margins) >= MARGIN_DEG, margins
+
+
+# ==============================================================================
+# RR-1: pump slope at 0.9 and 1.1 of Icp
+# ==============================================================================
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("slope", (0.9, 1.1))
+def test_pump_slope_tolerance(corner, slope, capsys):
+    table = load_table(corner)
+    misses = []
+    for n, share in itertools.product((31, 32), SHARES):
+        cal, params = calibrated_loop(table, n, share * model_bench.BAND_STEP, slope)
+        crossover = loop_model.crossover_hz(params)
+        assert loop_model.phase_margin_deg(params) >= MARGIN_DEG, (n, share)
+        if BANDWIDTH[0] <= crossover <= BANDWIDTH[1]:
+            continue
+        # A pump code at the end of its range cannot follow the gain any further.
+        assert cal.pump_code in (p.ICP_MIN, p.ICP_MAX), (n, share, crossover)
+        misses.append(f"N = {n}, target {share:+.3f} step, code {cal.pump_code}, "
+                      f"crossover {crossover / 1e6:.3f} MHz")
+    if misses:
+        listed_miss(capsys, f"{corner}, slope {slope}: " + "; ".join(misses),
+                    "the clamped pump trim, doc/failures.rst 6.3")
+
+
+# ==============================================================================
+# DR-2: calibrated at one end of the temperature range, run at the other
+# ==============================================================================
+
+@pytest.mark.parametrize("calibrated, running", [(COLD, HOT), (HOT, COLD)])
+@pytest.mark.parametrize("n", (31, 32))
+@pytest.mark.parametrize("share", DRIFT_SHARES)
+def test_temperature_swing_after_calibration(calibrated, running, n, share, capsys):
+    first, second = load_table(calibrated), load_table(running)
+    assert first.vdd == pytest.approx(1.71, abs=0.01)
+    assert second.vdd == pytest.approx(first.vdd, abs=1e-6)
+    shift = share * model_bench.BAND_STEP
+    cal = calibration.calibrate(shifted(first, shift), n)
+    assert not cal.failed, cal.reason
+
+    found = lock_point(second, cal.band, n * p.REF_HZ * (1 + shift))
+    case = f"calibrated {calibrated}, run {running}, N = {n}, target {share:+.2f} step"
+    if found is None:
+        listed_miss(capsys, f"{case}: band {cal.band} leaves the vctrl window, so lock is lost")
+    params = loop(second, n, cal.pump_code, *found)
+    margin = loop_model.phase_margin_deg(params)
+    crossover = loop_model.crossover_hz(params)
+    if margin < MARGIN_DEG or not BANDWIDTH[0] <= crossover <= BANDWIDTH[1]:
+        listed_miss(capsys, f"{case}: lock at {found[0]:.3f} V, crossover "
+                            f"{crossover / 1e6:.2f} MHz, margin {margin:.1f} deg")
 
 
 # ==============================================================================
@@ -141,3 +244,9 @@ def test_c3_follows_the_port():
     assert c3_at(0.45, 1.8) == pytest.approx(1.42e-12, rel=1e-9)
     assert c3_at(1.35, 1.8) == pytest.approx(0.93e-12, rel=1e-9)
     assert c3_at(0.45, 1.8) > c3_at(0.9, 1.8) > c3_at(1.35, 1.8)
+
+
+def test_missing_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "TUNING", tmp_path)
+    with pytest.raises(pytest.fail.Exception):
+        load_table("tt_025C_1v80")
