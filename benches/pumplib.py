@@ -182,7 +182,7 @@ def pulse_width(t, v, level, t0, t1):
     rise = rise[(rise > t0) & (rise < t1)]
     widths = [fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]
     if not widths:
-        raise BenchError("no UP pulse in the lead cycles")
+        raise BenchError("no UP current pulse in the last lead cycle")
     return float(np.mean(widths))
 
 
@@ -234,17 +234,24 @@ def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
     return zero, slope
 
 
-def scan(corner, code, vctrl_list, offsets, name, tank=None):
-    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point."""
-    vdd = corner.vdd
+def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None):
+    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point.
+
+    The on-time is the UP current window in the last lead cycle, taken where
+    the XM42 current crosses half of that point's Icp, and is left out where
+    no Icp is given.
+    """
     cycles = [0.0] * LEAD + list(offsets)
-    probes = ["v(up)", UP_CURRENT, DN_CURRENT]
+    probes = [UP_CURRENT, DN_CURRENT]
     waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank)
     results = []
-    for wave in waves:
+    for index, wave in enumerate(waves):
         charges = cycle_charges(wave, len(cycles))[LEAD:]
-        on_time = pulse_width(wave["time"], wave["v(up)"], vdd / 2,
-                              FIRST_EDGE + (LEAD - 1) * PERIOD - 1e-9, FIRST_EDGE + LEAD * PERIOD)
+        on_time = None
+        if icp_list is not None:
+            on_time = pulse_width(wave["time"], wave[UP_CURRENT], icp_list[index] / 2,
+                                  FIRST_EDGE + (LEAD - 1.5) * PERIOD,
+                                  FIRST_EDGE + (LEAD - 0.5) * PERIOD)
         results.append((np.array(offsets), charges, on_time))
     return results
 
@@ -272,7 +279,8 @@ def _sorted(x, y):
 def slope_points(corner, code, vctrl_list, name="slope", tank=None):
     """Slope ratio, Icp, zero offset and on-time at each vctrl."""
     currents = dc_currents(corner, code, vctrl_list, f"{name}_currents")
-    points = scan(corner, code, vctrl_list, SLOPE_OFFSETS, name, tank)
+    icp_list = [(up + down) / 2 for up, down in currents]
+    points = scan(corner, code, vctrl_list, SLOPE_OFFSETS, name, tank, icp_list)
     results = []
     for vctrl, (up, down), (offsets, charges, on_time) in zip(vctrl_list, currents, points):
         if np.all(charges > 0) or np.all(charges < 0):

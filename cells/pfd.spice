@@ -45,21 +45,14 @@ XM36   up_flop        up_hold        vss            vss  sky130_fd_pr__nfet_01v8
 XM37   up_flop        up_hold        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: balanced edges with the nfet
 
 * ----------------------------------------------------------------------------
-* UP outputs, make before break
+* UP pre-drivers
 * ----------------------------------------------------------------------------
-* The on-branch gates (upb, dn) switch on fast and off slowly, so each
-* switch pair makes before it breaks and the steered current never stops.
-* The edges of up and dnb set the current window. The slow dnb fall is
-* sized with the slow up rise so that UP and DN charge balance across the
-* vctrl window.
-XM19   up_inverted    up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pre-driver, inverting path
-XM20   up_inverted    up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pre-driver, inverting path
-XM21   up_passed      vdd            up_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, later than the pre-driver
-XM22   up_passed      vss            up_flop        vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, later than the pre-driver
-XM23   upb            up_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the on-branch pfet on
-XM24   upb            up_inverted    vdd            vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: slow rise keeps it on past the off branch
-XM25   up             up_passed      vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fast fall turns the off-branch pfet back on
-XM26   up             up_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: slow rise starts the UP window, balances DN
+* The switch drivers sit in the pump beside the switches, so the outputs here
+* are the two pre-driver phases. up is high and upb low while UP is on.
+XM19   up             up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pre-driver, inverting path
+XM20   up             up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 4/0.15: pre-driver, inverting path
+XM21   upb            vdd            up_flop        vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 2/0.15: pass gate, later than the pre-driver
+XM22   upb            vss            up_flop        vdd  sky130_fd_pr__pfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 4/0.15: pass gate, later than the pre-driver
 
 * ----------------------------------------------------------------------------
 * DN flip-flop (D tied high)
@@ -87,16 +80,12 @@ XM76   dn_flop        dn_hold        vss            vss  sky130_fd_pr__nfet_01v8
 XM77   dn_flop        dn_hold        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ as in the UP flop
 
 * ----------------------------------------------------------------------------
-* DN outputs, make before break
+* DN pre-drivers
 * ----------------------------------------------------------------------------
-XM59   dn_inverted    dn_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in UP, pre-driver, inverting path
-XM60   dn_inverted    dn_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
-XM61   dn_passed      vdd            dn_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
-XM62   dn_passed      vss            dn_flop        vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
-XM63   dnb            dn_inverted    vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall starts the DN window, balances UP
-XM64   dnb            dn_inverted    vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
-XM65   dn             dn_passed      vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
-XM66   dn             dn_passed      vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
+XM59   dn             dn_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as in UP, pre-driver, inverting path
+XM60   dn             dn_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as in UP, pre-driver, inverting path
+XM61   dnb            vdd            dn_flop        vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: pass gate, delay of the pre-driver
+XM62   dnb            vss            dn_flop        vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: pass gate, delay of the pre-driver
 
 * ----------------------------------------------------------------------------
 * Reset and enable
