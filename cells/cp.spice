@@ -73,8 +73,8 @@ XM41   dn_sink        dn_bias        vss            vss  sky130_fd_pr__nfet_01v8
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 64/0.15 in 4 fingers: UP to the filter, 40 mV drop
-XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 64/0.15 in 4 fingers: UP to the off branch, matches XM42
+XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 32/0.15 in 4 fingers: UP to the filter, saturated on up_low
+XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 32/0.15 in 4 fingers: UP to the off branch, matches XM42
 XM44   vctrl          dn_on          dn_sink        vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the filter, 30 mV drop
 XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the off branch, matches XM44
 
@@ -86,7 +86,7 @@ XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8
 * replica with vctrl, not off_branch: against off_branch it also balances
 * with off_branch collapsed to vss.
 XM50   replica_up     up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
-XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 16/0.15: one finger of XM42, held on
+XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: one finger of XM42, gate on up_low as XM42
 XM52   replica        vdd            replica_dn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: one finger of XM44, held on
 XM53   replica_dn     dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
 XR21   replica        replica1       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, four set the replica node gain
@@ -139,26 +139,26 @@ XC3    dn_bias        vss                                sky130_fd_pr__cap_mim_m
 * and up_source holds still when vctrl moves. With the gates at vss the node
 * followed vctrl, and its 0.36 pF took part of the UP current whenever UP and
 * DN were unbalanced.
-XM100  up_on          up             up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: turns the on-branch pfet on
-XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns it off
-XM102  up_off         upb            up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: turns the off-branch pfet back on
-XM103  up_off         upb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns it off
+XM100  up_on          up             up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: lvt keeps the pull to up_low fast
+XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the on-branch pfet off
+XM102  up_off         upb            up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: lvt keeps the pull to up_low fast
+XM103  up_off         upb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the off-branch pfet off
 
 * ----------------------------------------------------------------------------
 * DN switch drivers
 * ----------------------------------------------------------------------------
 * The on gates switch on fast and off slowly, so each pair makes before it
 * breaks.
-XM108  dn_off         dn             vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall starts the DN window, balances UP
-XM109  dn_off         dn             vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
-XM110  dn_on          dnb            vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
-XM111  dn_on          dnb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
+XM104  dn_off         dn             vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall starts the DN window, balances UP
+XM105  dn_off         dn             vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
+XM106  dn_on          dnb            vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
+XM107  dn_on          dnb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
 
 * ----------------------------------------------------------------------------
 * UP switch low rail
 * ----------------------------------------------------------------------------
-XM120  up_low         up_low         vss            vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1            $ 24/1 lvt: diode holds up_low near 0.6 V at every corner
-XM121  up_low         pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1 lvt: 40 uA keeps the clamp on between pulses
+XM108  up_low         up_low         vss            vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1            $ 24/1 lvt: diode holds up_low near 0.6 V at every corner
+XM109  up_low         pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1 lvt: 40 uA keeps the clamp on between pulses
 XC4    up_low         vss                                sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6                                             $ 4 pF: takes the gate charge of XM42 and XM43
 
 .ends cp
