@@ -51,20 +51,22 @@ def oscillator_gain(corner, vctrl, tag):
     return kvco, tank
 
 
-def lock_ripple(corner, vctrl, offset, tank, tag):
-    """Amplitude of the 125 MHz part of vctrl with fb at the zero-charge offset."""
+def lock_run(corner, vctrl, offset, tank, tag):
+    """Ripple amplitude at 125 MHz on vctrl and the PFD and pump supply power, fb at the zero."""
     cycles = LOCK_SETTLE + LOCK_WINDOW
     wave = pumplib.sweep(corner, f"{tag}_lock", PUMP_CODE, [vctrl], [offset] * cycles,
-                         [FB_WIDE] * cycles, ["v(vctrl)"], tank)[0]
+                         [FB_WIDE] * cycles, ["v(vctrl)", pumplib.PUMP_SUPPLY], tank)[0]
     t, v = wave["time"], wave["v(vctrl)"]
     start = t[-1] - LOCK_WINDOW * PERIOD
     inside = t >= start
     t_window, v_window = t[inside], v[inside]
+    power = -corner.vdd * np.trapezoid(wave[pumplib.PUMP_SUPPLY][inside], t_window) / \
+        (t_window[-1] - t_window[0])
 
     # Remove the residual drift so only the ripple reaches the DFT
     trend = np.polyfit(t_window - start, v_window, 1)
     v_window = v_window - np.polyval(trend, t_window - start)
-    return measure.ripple_amplitude(t_window, v_window, F_REF)
+    return measure.ripple_amplitude(t_window, v_window, F_REF), power
 
 
 def wrong_signs(corner, tank):
@@ -121,7 +123,7 @@ def corner_run(corner):
     for tag in ENDS:
         point = points[tag]
         kvco = gains[tag][0]
-        ripple = lock_ripple(corner, fractions[tag] * vdd, point["zero"], tank, tag)
+        ripple, power = lock_run(corner, fractions[tag] * vdd, point["zero"], tank, tag)
         spurs[tag] = measure.spur_dbc(ripple, kvco, F_REF)
         figure(f"spe_{tag}_ps", point["zero"] * 1e12)
         figure(f"spur_{tag}_dbc", spurs[tag])
@@ -129,6 +131,7 @@ def corner_run(corner):
         figure(f"kvco_{tag}_mhz_per_v", kvco / 1e6)
         figure(f"on_time_{tag}_ps", point["on_time"] * 1e12)
         figure(f"mismatch_{tag}_pct", (point["up"] - point["down"]) / point["down"] * 100)
+        figure(f"power_{tag}_mw", power * 1e3)
 
     short, wide = wrong_signs(corner, tank)
     figure("pfd_wrong_sign_short", short)

@@ -39,6 +39,7 @@ WIDE_OFFSETS   = (-480e-12, -240e-12, -120e-12, 120e-12, 240e-12, 480e-12)
 UP_CURRENT     = "@m.xcp.xm42.msky130_fd_pr__pfet_01v8[id]"
 DN_CURRENT     = "@m.xcp.xm44.msky130_fd_pr__nfet_01v8[id]"
 SINK_CURRENT   = "@m.xcp.xm41.msky130_fd_pr__nfet_01v8[id]"
+PUMP_SUPPLY    = "i(vsupply_pump)"
 
 
 # =============================================================================
@@ -72,8 +73,9 @@ def fb_source(vdd, offsets, widths):
 def loop_deck(vdd, code, offsets, widths, tank):
     """PFD, pump, filter and the vctrl loads, with vctrl and the preset as parameters."""
     lines = ["",
-             "* Supply and bias",
-             f"Vsupply vdd 0 {vdd:.6g}",
+             "* Supplies and bias",
+             f"Vsupply      vdd      0 {vdd:.6g}",
+             f"Vsupply_pump vdd_pump 0 {vdd:.6g}",
              f"Ibias_cp     vdd ib_cp     {BIAS:g}",
              f"Ibias_preset vdd ib_preset {BIAS:g}",
              f"Ibias_core   vdd ib_core   {BIAS:g}",
@@ -99,8 +101,8 @@ def loop_deck(vdd, code, offsets, widths, tank):
     # point is taken with en low to start them cleared.
     lines += ["",
               "* Detector, pump and filter",
-              "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
-              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
+              "Xpfd ref fb en up upb dn dnb vdd_pump 0 pfd",
+              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd_pump 0 cp",
               "Xlpf vctrl 0 lpf",
               "Cw_up    up    0 5f  $ est. wire",
               "Cw_upb   upb   0 5f  $ est. wire",
