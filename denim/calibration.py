@@ -37,9 +37,11 @@ class TuningTable:
     def from_csv(cls, path):
         path = pathlib.Path(path)
         rows = {}
+        # a generated table opens with a line that names its generator
         with open(path, newline="") as handle:
             lines = [line for line in handle if not line.startswith("#")]
-        reader = csv.DictReader(lines)
+        header = next((i for i, line in enumerate(lines) if line.startswith("band,")), 0)
+        reader = csv.DictReader(lines[header:])
         needed = {"band", "vctrl_v", "frequency_hz"}
         if reader.fieldnames is None or not needed <= set(reader.fieldnames):
             raise CalibrationError(f"{path} lacks the columns {sorted(needed)}")
@@ -58,7 +60,8 @@ class TuningTable:
 
         curves = {}
         for band, points in rows.items():
-            points.sort()
+            # VDD/4 and 3VDD/4 may be listed twice, once on the preset grid
+            points = sorted(set(points))
             voltages = np.array([v for v, _ in points])
             if len(voltages) < 2 or np.any(np.diff(voltages) <= 0):
                 raise CalibrationError(f"{path}: band {band} needs distinct voltages")
@@ -142,7 +145,7 @@ def calibrate(table, n, program=p.PROGRAM, counter=None,
         counts.append((kind, band, preset, cycles, count))
         return count
 
-    def result(band, preset, span=(0, 0), delta=0, code=p.ICP_NOMINAL,
+    def finish(band, preset, span=(0, 0), delta=0, code=p.ICP_NOMINAL,
                reason_code=p.REASON_NONE, reason=""):
         return Calibration(band, preset, preset_voltage(preset, table.vdd), span, delta,
                            code, reason_code != p.REASON_NONE, reason, reason_code,
@@ -181,25 +184,25 @@ def calibrate(table, n, program=p.PROGRAM, counter=None,
         if band == 0:
             count = measure("end", band, 0, p.SEARCH_CYCLES)
             if count > search_target:
-                return result(band, preset, reason_code=p.REASON_BELOW_BANK,
+                return finish(band, preset, reason_code=p.REASON_BELOW_BANK,
                               reason="target below the bottom band at VDD/4")
         elif band == p.BANDS - 1:
             count = measure("end", band, p.PRESET_CODES - 1, p.SEARCH_CYCLES)
             if count < search_target:
-                return result(band, preset, reason_code=p.REASON_ABOVE_BANK,
+                return finish(band, preset, reason_code=p.REASON_ABOVE_BANK,
                               reason="target above the top band at 3VDD/4")
 
     # Gain and pump trim
     low = max(preset - p.SPAN_CODES, 0)
     high = min(preset + p.SPAN_CODES, p.PRESET_CODES - 1)
     if icp_override is not None:
-        return result(band, preset, (low, high), 0, icp_override)
-    delta = (measure("gain", band, high, p.GAIN_CYCLES)
-             - measure("gain", band, low, p.GAIN_CYCLES))
+        return finish(band, preset, (low, high), 0, icp_override)
+    low_count = measure("gain", band, low, p.GAIN_CYCLES)
+    delta = measure("gain", band, high, p.GAIN_CYCLES) - low_count
     if delta <= 0:
-        return result(band, preset, (low, high), delta, reason_code=p.REASON_NO_GAIN,
+        return finish(band, preset, (low, high), delta, reason_code=p.REASON_NO_GAIN,
                       reason="no frequency rise across the gain span")
-    return result(band, preset, (low, high), delta, pump_code(delta, high - low))
+    return finish(band, preset, (low, high), delta, pump_code(delta, high - low))
 
 
 # ==============================================================================
@@ -211,9 +214,22 @@ def window_cycles(cycles):
 
 
 def calibration_cycles(calibration):
-    """Reference cycles from the start of the band search to the release."""
+    """Reference cycles from the start of the band search to the release, for
+    a calibration without overrides."""
+    kinds = [kind for kind, _ in calibration.windows]
+    steps = sum(math.ceil(kinds.count(kind) / p.BAND_BITS) for kind in ("band", "preset"))
+    steps += ("end" in kinds) + ("gain" in kinds)
     cycles = sum(window_cycles(length) for _, length in calibration.windows)
+    cycles += steps * p.STEP_CYCLES
+    if "end" not in kinds:
+        cycles += p.SKIP_CYCLES
     return cycles + (0 if calibration.failed else p.TRIM_CYCLES)
+
+
+def lock_cycles(acquire_us=0.0):
+    """Reference cycles from the release to lock when the last hit falls
+    acquire_us after it."""
+    return math.ceil(acquire_us * p.CYCLES_PER_US) + p.LOCK_PERSIST + p.LOCK_LATENCY_CYCLES
 
 
 def lock_time_us(table, n, program=p.PROGRAM, acquire_us=2.0, counter=None):
@@ -222,8 +238,7 @@ def lock_time_us(table, n, program=p.PROGRAM, acquire_us=2.0, counter=None):
     calibration = calibrate(table, n, program, counter)
     if calibration.failed:
         return math.inf
-    cycles = (p.STARTUP_CYCLES + calibration_cycles(calibration)
-              + math.ceil(acquire_us * p.CYCLES_PER_US) + p.LOCK_PERSIST)
+    cycles = p.STARTUP_CYCLES + calibration_cycles(calibration) + lock_cycles(acquire_us)
     return cycles / p.CYCLES_PER_US
 
 
@@ -252,20 +267,23 @@ class Registers:
     and acquisition(calibration, n) gives "locked", "lost" or "timeout" after
     the release. Both default to the tuning table."""
 
-    def __init__(self, table, counter=None, acquisition=None):
+    def __init__(self, table, counter=None, acquisition=None, power_up_ctrl=p.CTRL_RESET):
         self.table = table
         self.counter = counter
-        self.acquisition = acquisition or (lambda cal, n: lock_outcome(table, n, cal))
+        self.acquisition = acquisition or (lambda result, n: lock_outcome(table, n, result))
         self.ctrl = p.CTRL_RESET
         self.lock_cfg = (p.PERSIST_LOG2 | p.HIT_WINDOW_LOG2 << 4
                          | p.HIT_LIMIT_LOG2 << 8 | p.TIMEOUT_US << 12)
         self.overrides = {}
-        self.band, self.preset, self.icp = 0, p.SEARCH_PRESET, p.ICP_NOMINAL
+        self.calibrated = {p.ADDR_BAND: 0, p.ADDR_PRESET: p.SEARCH_PRESET,
+                           p.ADDR_ICP: p.ICP_NOMINAL}
         self.program, self.swallow = p.PROGRAM, self._swallow()
         self.state, self.reason = p.STATE_IDLE, p.REASON_NONE
         self.locked = self.lost = self.done = self.failed = False
         self.last_count = 0
         self.calibration = None
+        # CTRL can be written during the start-up wait, before the first calibration
+        self.ctrl = power_up_ctrl & 0xB
         if self.ctrl & 1:
             self.start()
 
@@ -286,18 +304,22 @@ class Registers:
             def counter(band, preset, cycles):
                 return self.counter(band, preset, cycles, n, self.program)
         self.locked = self.lost = self.done = self.failed = False
-        cal = calibrate(self.table, n, self.program, counter,
+        result = calibrate(self.table, n, self.program, counter,
                         self.overrides.get(p.ADDR_BAND), self.overrides.get(p.ADDR_PRESET),
                         self.overrides.get(p.ADDR_ICP))
-        self.calibration = cal
-        self.band, self.preset, self.icp = cal.band, cal.preset_code, cal.pump_code
-        if cal.counts:
-            self.last_count = cal.counts[-1][-1]
+        self.calibration = result
+        self.calibrated[p.ADDR_BAND] = result.band
+        self.calibrated[p.ADDR_PRESET] = result.preset_code
+        # a failure before the trim leaves the pump code as it was
+        if not result.failed:
+            self.calibrated[p.ADDR_ICP] = result.pump_code
+        if result.counts:
+            self.last_count = result.counts[-1][-1]
         self.done = True
-        if cal.failed:
-            self.state, self.failed, self.reason = p.STATE_FAILED, True, cal.reason_code
-            return cal
-        outcome = self.acquisition(cal, n)
+        if result.failed:
+            self.state, self.failed, self.reason = p.STATE_FAILED, True, result.reason_code
+            return result
+        outcome = self.acquisition(result, n)
         if outcome == "locked":
             self.state, self.locked, self.reason = p.STATE_LOCKED, True, p.REASON_NONE
         elif outcome == "lost":
@@ -307,7 +329,7 @@ class Registers:
             self.state, self.failed, self.reason = p.STATE_FAILED, True, p.REASON_TIMEOUT
         else:
             raise CalibrationError(f"unknown acquisition outcome {outcome!r}")
-        return cal
+        return result
 
     def lose_lock(self):
         """Loss after lock: latched, and a new calibration when relock is set."""
@@ -327,12 +349,10 @@ class Registers:
         if address == p.ADDR_STATUS:
             return (self.state | self.locked << 4 | self.lost << 5 | self.done << 6
                     | self.failed << 7 | self.reason << 8)
-        if address == p.ADDR_BAND:
-            return self.band | (override if p.ADDR_BAND in self.overrides else 0)
-        if address == p.ADDR_PRESET:
-            return self.preset | (override if p.ADDR_PRESET in self.overrides else 0)
-        if address == p.ADDR_ICP:
-            return self.icp | (override if p.ADDR_ICP in self.overrides else 0)
+        if address in self.calibrated:
+            if address in self.overrides:
+                return self.overrides[address] | override
+            return self.calibrated[address]
         if address == p.ADDR_DIVIDER:
             flag = override if p.ADDR_DIVIDER in self.overrides else 0
             return self.swallow | self.program << 4 | flag
@@ -357,8 +377,6 @@ class Registers:
                      p.ADDR_ICP: p.ICP_BITS}[address]
             if override:
                 self.overrides[address] = _field(value, 0, width)
-                setattr(self, {p.ADDR_BAND: "band", p.ADDR_PRESET: "preset",
-                               p.ADDR_ICP: "icp"}[address], self.overrides[address])
             else:
                 self.overrides.pop(address, None)
         elif address == p.ADDR_DIVIDER:

@@ -259,12 +259,71 @@ Attempts, divider bench:
 The fix still needed is to retime mc inside the prescaler on one of its own
 clock phases, so that the counters have a whole output cycle.
 
-4.9 Divide-by-4 speed and duty (open)
--------------------------------------
-The first stage fails above 4.4 GHz at typical and at 4.0 GHz at the slow
-corner. Moving the toggle stages to lvt nfets did not raise the speed, and
-balancing the output gate widened the duty distortion, so the short half-period
-fell from 432 to 403 ps against the 450 ps row.
+4.9 Divide-by-4 speed and duty
+------------------------------
+The CMOS first stage stopped above 4.4 GHz at typical and at 4.0 GHz at the
+slow corner. The limit was the CML-to-CMOS buffer ahead of it, whose output
+reached only 0.92 V at 4.84 GHz at typical and 1.33 V of 1.71 V at 4.0 GHz at
+ss_125C_1v71 (div4 bench at commit 71d13d8, schematic). Moving the toggle
+stages to lvt nfets therefore did not raise the speed. The first divide-by-2
+is now a CML latch pair ahead of the buffer, so the buffer and the CMOS
+divide-by-2 run at 2 GHz.
+
+The short half-period of 403 ps at typical came from the last toggle's unequal
+rise and fall paths and from the output gate and driver. Balancing the gate
+made it worse (432 to 403 ps). The last divide-by-2 now drives two inverter
+chains from its complementary outputs, tied by weak cross-coupled inverters,
+and the enable holds the toggle low instead of gating clk_out.
+
+The steps below failed on the way, in schematic runs of the chain:
+
+1. A NOR on the toggle's D input put a third gate in the toggle loop, which
+   then divided by 6 at 4.84 GHz at ss_125C_1v71. The enable gate now takes
+   the place of the master's inverter.
+2. With the enable pfet of that gate as wide as the data pfet, a falling
+   enable drove mb harder, so the last pulse before the hold ended 15 ps early
+   (482 ps at typical, div4 bench at commit 9ac4c44). A 0.42 um enable pfet
+   leaves about 5 ps.
+3. Converter input inverters of 1/0.5 um, tried for power, left the buffer
+   output at 1.39 V at 4.84 GHz at typical, and the toggle stopped.
+4. At ss, 125 °C with low resistors the CML latch pair (4 um cross pair,
+   1.75 kohm loads) never left its balanced operating point, because its hold
+   gain was too low to grow the start-up imbalance. The cross pair is 5 um and
+   the loads 1.9 kohm.
+5. At ss, −40 °C and 1.71 V, with the bias at 12.7 uA, the converter's input
+   inverters sat near threshold at their trip point, and the stage after them
+   reached 1.07 V. The converter output stuck, or at 4.84 GHz had a 30% duty
+   that the clock buffer could not pass. Both stages are now lvt.
+6. At that crossing the enable synchroniser with 0.42 um pass gates held en2
+   low at 4.84 GHz while its clock swung fully. Its pass gates are 0.7 um.
+
+The chain now divides exactly to 6.0, 5.4 and 6.0 GHz at tt, ss and ff, and
+the shortest clk_out pulse over the enable sweep is 490.4, 494.1 and 479.0 ps
+(div4 bench at commit d1accbb, schematic). The same bench deck, run outside
+the sign-off configuration with the bias current of the support blocks'
+sheet at each crossing, gives the figures below.
+
+============================= ========= ============ ============ ==========
+Crossing                      Bias (uA) fmax (GHz)   Pulse (ps)   Power (mW)
+============================= ========= ============ ============ ==========
+ss, −40 °C, 1.71 V            12.67     4.84         492.8        2.01
+ff, 125 °C, 1.71 V            35.96     6.0          487.6        3.10
+ss, 125 °C, R and C low       38.15     5.4          493.6        2.92
+ff, −40 °C, R and C high      12.74     6.0          478.6        2.80
+============================= ========= ============ ============ ==========
+
+4.10 clk_out pulse before the first enable (open)
+-------------------------------------------------
+The enable synchroniser has no reset, so its state at the operating point is
+arbitrary. At ss_125C_1v71 it came up enabled, and clk_out gave one whole pulse
+of 475 ps at 1.7 ns, while the enable had been low from the start, before two
+falling clock edges flushed the synchroniser (div4 bench at commit d1accbb,
+schematic). A 12 ns run of the whole top at tt_025C_1v80, on the loop bench's
+transistor deck with the PFD off, did the same at 1.4 ns with div_en low. After
+div_en rose at 4 ns that run gave four oscillator cycles for every clk_out
+period and high pulses of 501.5 to 503.7 ps. A clear that acts when the enable
+falls would move en2 at any time and cut a high pulse short, so it was not
+fitted. A power-on clear would need a port that the block does not have.
 
 3.11 PFD output lost when fb leads
 ----------------------------------
@@ -341,10 +400,51 @@ fb and the residue outputs. The load is now one file with its supplies as
 ports, included by both benches. The counters bench still passes at
 tt_025C_1v80 (0 residue and 0 ratio errors, schematic).
 
-6. Loop model
+6. Logic
+========
+
+The failures below were met in RTL simulation with Verilator, in the logic
+bench around its plant model.
+
+6.1 Gain windows in the opposite order
+--------------------------------------
+The first logic bench run on the synthetic typical table stopped at the first
+gain window of every case, because the Python rule counted the high preset
+before the low one while the RTL counts the low one first. The rule now
+counts the low window first, and the bench replays the logic's counts into the
+rule in order, so any other difference in the window sequence shows the same
+way.
+
+6.2 Combinational loop through the gain span
+--------------------------------------------
+Verilator reported the preset output as a combinational loop, because the gain
+module took its lock preset from the preset output, which the sequencer drives
+from the gain module's own trial code during the gain windows. The span is now
+taken from the stored lock preset.
+
+6.3 Lock one edge frame late
+----------------------------
+With edge frames started at the release, lock came 513 cycles after it in
+every case. The counters leave reset with the loop, so the first fb edge
+reaches the logic about four cycles later and the first frame held 252 to 254
+edges. Frames now start on the first fb edge, and lock follows the release
+after 261 cycles (logic bench, signoff sim at tt_025C_1v80, RTL around the
+plant model).
+
+6.4 Loss latched during a large phase step
+------------------------------------------
+A case with a phase step of 0.7 periods at the release ended in a latched loss
+before lock, from more than 16 hits in a window. Hits now count against lock
+only once it is set. The same case at 0.55 periods still ends in a loss,
+because the plant's pump moves vctrl about 66 mV a cycle at that error while
+the band tunes the phase by at most 1.4% a cycle, so vctrl leaves the window
+for about 40 cycles. That is the specified response, so the case stays in with
+a latched loss as its expected outcome.
+
+7. Loop model
 =============
 
-6.1 Oscillator gain read high during start-up
+7.1 Oscillator gain read high during start-up
 ---------------------------------------------
 The first lock-point run stepped vctrl once, from 30 mV below the lock
 voltage to 30 mV above it, and took the gain from the two windows. The tank
@@ -355,7 +455,7 @@ tt_025C_1v80, schematic). A low, high, low sequence with the outer windows
 averaged gave 244 MHz/V. The run now takes five windows and fits the step
 together with a level, slope and curvature, which gives 232 MHz/V.
 
-6.2 Pump current read high
+7.2 Pump current read high
 --------------------------
 The first DC runs of the pump held one output switch on at a time. With DN
 alone the off branch runs away, the replica servo pushes DN a third above UP,
@@ -365,7 +465,7 @@ and the mean read 294 uA at code 20 where UP and DN both on give 248 uA
 at 4.15 MHz. Icp is now taken with both switches on, as the pump bench does,
 which is how they conduct during the on-time in lock.
 
-6.3 Pump trim clamped at the fast corner (open)
+7.3 Pump trim clamped at the fast corner (open)
 -----------------------------------------------
 With the oscillator points taken from the settled band sweeps, the gain at
 lock reaches 287 MHz/V at ff_n40C_1v89, above the 250 MHz/V that the pump
@@ -375,4 +475,3 @@ limit (model bench, ff_n40C_1v89, commit 8be73d5, model with schematic
 parameters). The row is met with no margin. A lower first code in use, or a
 trim constant a few percent lower, would restore it; both belong to the pump
 DAC and the logic.
-

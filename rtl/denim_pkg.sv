@@ -2,6 +2,8 @@
 // denim_pkg.sv : counts, spans and trim constant of the logic
 // =============================================================================
 
+// Some counts serve the Python model and the benches only.
+/* verilator lint_off UNUSEDPARAM */
 package denim_pkg;
 
   // ---------------------------------------------------------------------------
@@ -43,8 +45,11 @@ package denim_pkg;
   localparam int  GAIN_CYCLES          = 512;
   localparam int  SETTLE_CYCLES        = 32;
   localparam int  CAPTURE_CYCLES       = 3;
-  localparam int  DECIDE_CYCLES        = 1;
-  localparam int  TRIM_CYCLES          = 20;
+  localparam int  DECIDE_CYCLES        = 2;
+  localparam int  STEP_CYCLES          = 3;
+  localparam int  SKIP_CYCLES          = 3;
+  localparam int  TRIM_CYCLES          = 17;
+  localparam int  LOCK_LATENCY_CYCLES  = 5;
   localparam int  CYCLE_BITS           = 10;
   localparam int  GRAY_BITS            = 4;
   localparam int  EDGE_BITS            = 12;
@@ -118,3 +123,4 @@ package denim_pkg;
   localparam int  CTRL_RESET           = 'h3;
 
 endpackage
+/* verilator lint_on UNUSEDPARAM */

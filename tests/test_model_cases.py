@@ -140,7 +140,7 @@ def test_pump_slope_tolerance(corner, slope, capsys):
                       f"crossover {crossover / 1e6:.3f} MHz")
     if misses:
         listed_miss(capsys, f"{corner}, slope {slope}: " + "; ".join(misses),
-                    "the clamped pump trim, doc/failures.rst 6.3")
+                    "the clamped pump trim, doc/failures.rst 7.3")
 
 
 # ==============================================================================
