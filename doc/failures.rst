@@ -468,10 +468,11 @@ which is how they conduct during the on-time in lock.
 7.3 Pump trim clamped at the fast corner (open)
 -----------------------------------------------
 With the oscillator points taken from the settled band sweeps, the gain at
-lock reaches 287 MHz/V at ff_n40C_1v89, above the 250 MHz/V that the pump
+lock reaches 286 MHz/V at ff_n40C_1v89, above the 250 MHz/V that the pump
 codes 18 to 61 were planned for. Six of the eight targets of the model bench
-take code 18 there, and the worst crossover is 3.5985 MHz against the 3.6 MHz
-limit (model bench, ff_n40C_1v89, commit 8be73d5, model with schematic
-parameters). The row is met with no margin. A lower first code in use, or a
-trim constant a few percent lower, would restore it; both belong to the pump
-DAC and the logic.
+take code 18 there. The worst crossover was 3.5985 MHz against the 3.6 MHz
+limit with the pump of commit 8be73d5, and is 3.52 MHz with the pump of
+commit 33d1e6a (model bench, ff_n40C_1v89, model with schematic parameters).
+The model case with a pump slope of 1.1 reaches 3.62 MHz on code 18 and is a
+listed miss. A lower first code in use, or a trim constant a few percent
+lower, would restore the margin. Both belong to the pump DAC and the logic.

@@ -109,36 +109,36 @@ same counts.
 ==========
 
 Every figure below is model, with measured schematic parameters, from the
-model bench in ``signoff sim`` at each corner on commit 8be73d5. Bandwidth and
+model bench in ``signoff sim`` at each corner on commit 33d1e6a. Bandwidth and
 margin are the worst over the eight targets.
 
 ============================== ============== ============== ==============
 Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================== ============== ============== ==============
-Bandwidth, worst (MHz)         3.35           2.72           3.60
-Bandwidth, range (MHz)         3.13 to 3.35   2.72 to 3.13   3.32 to 3.60
-Phase margin, worst (deg)      61.4           60.7           61.0
-Lock time from power-up (µs)   21.4           21.4           21.4
-Kvco at lock (MHz/V)           220 to 282     219 to 270     243 to 287
-Pump code                      18 to 22       19 to 24       18 to 20
-Pump slope g                   1.04 to 1.09   0.95 to 1.10   1.06 to 1.08
+Bandwidth, worst (MHz)         3.22           3.12           3.52
+Bandwidth, range (MHz)         2.99 to 3.22   2.89 to 3.12   3.18 to 3.52
+Phase margin, worst (deg)      61.7           61.2           61.1
+Lock time from power-up (µs)   21.6           21.6           21.6
+Kvco at lock (MHz/V)           221 to 282     219 to 270     243 to 286
+Pump code                      18 to 21       19 to 24       18 to 20
+Pump slope g                   1.09           1.08 to 1.09   1.06 to 1.11
 R2 (kΩ)                        10.58          12.63          8.88
 C2 (pF)                        22.41          25.07          19.87
-C3 with loads (pF)             1.35 to 1.44   1.43 to 1.54   1.29 to 1.36
-PFD on-time (ps)               185            233            137
-Reference floor jitter (ps)    0.151          0.144          0.158
+C3 with loads (pF)             1.34 to 1.43   1.42 to 1.53   1.28 to 1.35
+PFD on-time (ps)               193            244            154
+Reference floor jitter (ps)    0.147          0.143          0.157
 Oscillator points run          30             29             25
-CPU time (s)                   144            128            125
+CPU time (s)                   154            147            140
 ============================== ============== ============== ==============
 
-The worst bandwidth at ff_n40C_1v89 is 3.5985 MHz, 1.5 kHz inside the
-3.6 MHz limit, because six of the eight targets there take pump code 18, the
-lowest code in use, and the trim can lower Icp no further. The oscillator gain
-at lock reaches 287 MHz/V at that corner against the 250 MHz/V that the code
-range was planned for. At the other targets the crossover sits above the
-3.0 MHz design point for two reasons. The pump slope at the zero-charge
-offset is up to 1.10 of Icp, and at low lock voltages the local gain exceeds
-the mean gain over the ±2 code span that the trim measures.
+At ff_n40C_1v89 six of the eight targets take pump code 18, the lowest code
+in use, so the trim can lower Icp no further there. The oscillator gain at
+lock reaches 286 MHz/V at that corner against the 250 MHz/V that the code
+range was planned for, and the worst crossover is 3.52 MHz. At the other
+targets the crossover sits near or above the 3.0 MHz design point for two
+reasons. The pump slope at the zero-charge offset is up to 1.11 of Icp, and
+at low lock voltages the local gain exceeds the mean gain over the ±2 code
+span that the trim measures.
 
 5. Model cases
 ==============
@@ -148,7 +148,7 @@ the tuning tables of the oscillator bench (tests/cases/tuning, schematic) and
 evaluate the loop with the design filter, the pump unit current scaled with
 VDD, and C3 following the varactor port from 0.71 pF at VDD/4 to 0.22 pF at
 3VDD/4. The table below gives each case and its result from pytest on commit
-646cff4.
+33d1e6a.
 
 ====================================== ==========================================
 Case                                   Result
