@@ -122,15 +122,14 @@ def nearest_band(combination):
     between are not run.
     """
     combination.fetch([FIRST_BAND, FIRST_BAND + 1])
-    step = combination.middle(FIRST_BAND + 1) / combination.middle(FIRST_BAND)
-    if step <= 1:
+    ratio = combination.middle(FIRST_BAND + 1) / combination.middle(FIRST_BAND)
+    if ratio <= 1:
         raise vcolib.OscillatorError(f"{combination.folder}: band {FIRST_BAND + 1} is not above "
                                      f"band {FIRST_BAND} at VDD/2")
     predicted = FIRST_BAND + round(float(np.log(TARGET_HZ / combination.middle(FIRST_BAND))
-                                         / np.log(step)))
+                                         / np.log(ratio)))
     band = min(max(predicted, vcolib.BAND_CODES[0]), vcolib.BAND_CODES[-1])
     while True:
-        combination.fetch([band - 1, band, band + 1])
         step = 1 if combination.middle(band) < TARGET_HZ else -1
         neighbour = band + step
         if neighbour not in vcolib.BAND_CODES:

@@ -3,6 +3,8 @@
 # powerup.py : bias and oscillator start-up from VDD ramps
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 
 import ngspice_run as spice
@@ -12,21 +14,30 @@ import ngspice_run as spice
 # =============================================================================
 
 FAST_RAMP_S     = 1e-6
+SPLITS_S        = (0.65e-6, 0.5e-6)   # large steps up to here while the core's bias is off
+SPLIT_MAXSTEP_S = 1e-9
+IDLE_A          = 0.5e-6              # ib_vco below this: the tail cannot start the tank
 SLOW_RAMP_S     = 1e-3
-FAST_AFTER_S    = 0.5e-6     # run past the fast ramp's end
-SLOW_AFTER_S    = 50e-6      # run past the slow ramp's end
-OSC_RUN_S       = 0.5e-6     # oscillator start from the settled bias
-OSC_MAXSTEP_S   = 5e-12      # 50 steps of a 4 GHz cycle
+FAST_AFTER_S    = (0.1e-6, 0.5e-6)    # run past the fast ramp's end, longer if unsettled
+SLOW_AFTER_S    = 50e-6               # run past the slow ramp's end
+OSC_RUN_S       = (60e-9, 0.5e-6)     # oscillator start from the settled bias, likewise
+OSC_MAXSTEP_S   = 5e-12               # 50 steps of a 4 GHz cycle
 SLOW_MAXSTEP_S  = 100e-9
-SETTLE_BAND     = 0.10       # every output within 10 % of its final value
-ENVELOPE_S      = 1e-9       # window of the swing envelope and current averages
-MIN_SWING_V     = 0.2        # differential peak that counts as oscillating
-KICK_A          = 10e-6      # into tp for 50 ps, about 0.5 mV on the tank
+SETTLE_BAND     = 0.10                # every output within 10 % of its final value
+ENVELOPE_S      = 1e-9                # window of the swing envelope and current averages
+MIN_SWING_V     = 0.2                 # differential peak that counts as oscillating
+KICK_A          = 10e-6               # into tp for 50 ps, about 0.5 mV on the tank
 KICK_S          = 50e-12
-SOURCE_OHM      = 1000       # code and control inputs
-BAND_CODE       = 8          # middle of the bank
+SOURCE_OHM      = 1000                # code and control inputs
+BAND_CODE       = 8                   # middle of the bank
+
+# The coil's inner node is left to the operating point. Forced even a
+# nanovolt apart from tp, the inductor takes a large current that kicks the
+# tank when the transient starts.
+FREE_NODES = {"xcoil.mid"}
 
 OUTPUTS = ["ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c"]
+FAST_VECTORS = ["v(tp)", "v(tn)", "i(vbias_supply)"] + [f"i(v{name})" for name in OUTPUTS]
 BIAS_NODES = ["pgate", "ngate", "start", "rsrc"]
 
 # Client ib input, and the gate of a CML input pair
@@ -37,11 +48,13 @@ GATE  = "sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58"
 # Netlist pieces
 # =============================================================================
 
-def supplies(vdd, ramp_s):
-    """Bias and the rest on separate sources, so the bias power is read alone."""
+def supplies(vdd, ramp_s, from_s=0.0):
+    """Bias and the rest on separate sources, so the bias power is read alone.
+    A ramp resumed at from_s starts at that time's level."""
     if ramp_s:
-        wave = f"pwl(0 0 {ramp_s:.4e} {vdd})"
-        half = f"pwl(0 0 {ramp_s:.4e} {vdd / 2})"
+        level = vdd * from_s / ramp_s
+        wave = f"pwl(0 {level:.6g} {ramp_s - from_s:.4e} {vdd})"
+        half = f"pwl(0 {level / 2:.6g} {ramp_s - from_s:.4e} {vdd / 2})"
         high = wave
     else:
         wave, half, high = f"dc {vdd}", f"dc {vdd / 2}", f"dc {vdd}"
@@ -84,17 +97,42 @@ def oscillator():
     return lines
 
 
-def control(stop_s, maxstep_s, vectors, filename, from_rest=True):
+class Unsettled(spice.BenchError):
+    """A run too short to judge; the bench repeats it at its longer length."""
+
+
+def control(stop_s, maxstep_s, vectors, filename, from_rest=True, state=None):
     start = " uic" if from_rest else ""
-    return [".option method=trap",
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"tran {min(maxstep_s, 1e-9):.3e} {stop_s:.4e} 0 {maxstep_s:.3e}{start}",
-            f"wrdata {filename} " + " ".join(vectors),
-            ".endc",
-            ".end"]
+    lines = [".option method=trap",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"tran {min(maxstep_s, 1e-9):.3e} {stop_s:.4e} 0 {maxstep_s:.3e}{start}",
+             f"wrdata {filename} " + " ".join(vectors)]
+    if state:
+        lines += ["set filetype=ascii", f"write {state}"]
+    return lines + [".endc", ".end"]
+
+
+def final_state(path):
+    """Every node voltage at the last point of an ascii raw file."""
+    text = Path(path).read_text()
+    header, _, values = text.partition("Values:")
+    names = []
+    for line in header.split("\nVariables:")[1].strip().splitlines():
+        _, name, kind = line.split()[:3]
+        names.append((name, kind))
+    tokens = values.split()
+    last = tokens[len(tokens) - (len(names) + 1):]
+    state = {}
+    for (name, kind), value in zip(names, last[1:]):
+        node = name[2:-1] if name.startswith("v(") else name
+        if kind == "voltage" and not any(mark in node for mark in "#:") and node not in FREE_NODES:
+            state[node] = float(value)
+    if not state:
+        raise spice.BenchError(f"{path}: no node voltages")
+    return state
 
 
 def ammeters():
@@ -137,7 +175,7 @@ def settle_time(t, currents, ramp_end_s, width_s):
             continue
         last = ends[outside[-1]]
         if last > t[-1] - 0.2 * (t[-1] - ramp_end_s):
-            raise spice.BenchError(f"{name} still moving at {last * 1e6:.3f} us, late in the run")
+            raise Unsettled(f"{name} still moving at {last * 1e6:.3f} us, late in the run")
         latest = max(latest, last)
     return max(0.0, latest - ramp_end_s), latest
 
@@ -158,7 +196,7 @@ def start_time(t, swing, origin_s):
     if final < MIN_SWING_V:
         raise spice.BenchError(f"tank swing {final:.3f} V at the end of the run; not oscillating")
     if np.max(np.abs(peaks[-20:] - final)) > 0.1 * final:
-        raise spice.BenchError("tank amplitude still moving at the end of the run")
+        raise Unsettled("tank amplitude still moving at the end of the run")
     low = np.flatnonzero(peaks < 0.5 * final)
     running = starts[low[-1] + 1] if low.size else starts[0]
     return max(0.0, running - origin_s), final
@@ -168,21 +206,62 @@ def start_time(t, swing, origin_s):
 # =============================================================================
 
 def fast_ramp(corner):
+    start = ramp_start(corner)
+    for after in FAST_AFTER_S:
+        try:
+            return fast_ramp_run(corner, start, FAST_RAMP_S + after)
+        except Unsettled:
+            if after == FAST_AFTER_S[-1]:
+                raise
+
+
+def ramp_start(corner):
+    """The ramp up to the latest split with the core's bias still off, in large
+    steps, or None where the bias is on at every split."""
+    for split in SPLITS_S:
+        spice.run(corner, "fast_first",
+                  supplies(corner.vdd, FAST_RAMP_S) + fast_clients()
+                  + control(split, SPLIT_MAXSTEP_S, FAST_VECTORS, "fast_first.txt",
+                            state="fast_first.raw"))
+        first = spice.read(corner, "fast_first.txt")
+        if np.max(np.abs(first["i(vib_vco)"])) < IDLE_A:
+            return split, first, final_state(corner.folder / "fast_first.raw")
+    return None
+
+
+def fast_clients():
+    return bias(["ib_vco", "ib_buf1", "ib_buf2"]) + oscillator()
+
+
+def fast_ramp_run(corner, start, stop):
     vdd = corner.vdd
-    stop = FAST_RAMP_S + FAST_AFTER_S
-    body = (supplies(vdd, FAST_RAMP_S) + bias(["ib_vco", "ib_buf1", "ib_buf2"]) + oscillator()
-            + control(stop, OSC_MAXSTEP_S,
-                      ["v(tp)", "v(tn)", "i(vbias_supply)"] + ammeters(), "fast.txt"))
-    spice.run(corner, "fast", body)
-    waves = spice.read(corner, "fast.txt")
+
+    # On from the split's state at 50 steps a cycle
+    if start:
+        split, first, state = start
+        conditions = ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items())
+        spice.run(corner, "fast",
+                  supplies(vdd, FAST_RAMP_S, split) + fast_clients() + [conditions]
+                  + control(stop - split, OSC_MAXSTEP_S, FAST_VECTORS, "fast.txt",
+                            from_rest=False))
+        second = spice.read(corner, "fast.txt")
+        waves = {name: np.concatenate((first[name][:-1],
+                                       second[name] + (split if name == "time" else 0)))
+                 for name in first}
+    else:
+        spice.run(corner, "fast",
+                  supplies(vdd, FAST_RAMP_S) + fast_clients()
+                  + control(stop, OSC_MAXSTEP_S, FAST_VECTORS, "fast.txt"))
+        waves = spice.read(corner, "fast.txt")
+
     t = waves["time"]
     currents = {name: waves[f"i(v{name})"] for name in OUTPUTS}
     settle, ready = settle_time(t, currents, FAST_RAMP_S, ENVELOPE_S)
-    start, amplitude = start_time(t, waves["v(tp)"] - waves["v(tn)"], FAST_RAMP_S)
+    start_s, amplitude = start_time(t, waves["v(tp)"] - waves["v(tn)"], FAST_RAMP_S)
     finals = {name: window_average(t, current, ENVELOPE_S)[1][-10:].mean()
               for name, current in currents.items()}
     power = -window_average(t, waves["i(vbias_supply)"], ENVELOPE_S)[1][-10:].mean() * vdd
-    return settle, vdd * min(1.0, ready / FAST_RAMP_S), start, amplitude, finals, power
+    return settle, vdd * min(1.0, ready / FAST_RAMP_S), start_s, amplitude, finals, power
 
 
 def slow_ramp(corner):
@@ -206,14 +285,18 @@ def oscillator_from_state(corner, state):
     vdd = corner.vdd
     conditions = ".ic " + " ".join(f"{node}={value:.6f}" for node, value in state.items())
     kick = f"Ikick 0 tp pulse(0 {KICK_A} 0 10p 10p {KICK_S} 1)"
-    body = (supplies(vdd, None) + bias(["ib_vco", "ib_buf1", "ib_buf2"]) + oscillator()
-            + [conditions, kick]
-            + control(OSC_RUN_S, OSC_MAXSTEP_S, ["v(tp)", "v(tn)"], "oscillator.txt",
-                      from_rest=False))
-    spice.run(corner, "oscillator", body)
-    waves = spice.read(corner, "oscillator.txt")
-    start, _ = start_time(waves["time"], waves["v(tp)"] - waves["v(tn)"], 0.0)
-    return start
+    for stop in OSC_RUN_S:
+        body = (supplies(vdd, None) + bias(["ib_vco", "ib_buf1", "ib_buf2"]) + oscillator()
+                + [conditions, kick]
+                + control(stop, OSC_MAXSTEP_S, ["v(tp)", "v(tn)"], "oscillator.txt",
+                          from_rest=False))
+        spice.run(corner, "oscillator", body)
+        waves = spice.read(corner, "oscillator.txt")
+        try:
+            return start_time(waves["time"], waves["v(tp)"] - waves["v(tn)"], 0.0)[0]
+        except Unsettled:
+            if stop == OSC_RUN_S[-1]:
+                raise
 
 
 def compliance(corner):

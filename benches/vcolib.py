@@ -42,7 +42,7 @@ STEP_RAMP_S    = 0.1e-9    # vctrl step between levels
 STEP_SETTLE_S  = 1.6e-9    # after a step, before its window
 SWEEP_CYCLES   = 8         # measured periods a level
 SWEEP_WINDOW_S = (SWEEP_CYCLES + 1) / F_FLOOR_HZ
-SWEEP_MAXSTEP_S = 4.3e-12  # 50 steps a cycle up to 4.65 GHz
+SWEEP_TMAX_S   = 4.3e-12   # 50 steps a cycle up to 4.65 GHz
 SWEEP_VECTORS  = POINT_VECTORS + ["v(ib_core)", "v(xcore.tail)"]
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
@@ -249,7 +249,7 @@ def _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp, loads):
                   for bit in range(3, -1, -1)]
         lines += [f"alter @vctrl[pwl] = [ {_pwl(corners)} ]",
                   f"save {' '.join(SWEEP_VECTORS)}",
-                  f"tran 1p {stop:.6g} {windows[0][0]:.6g} {SWEEP_MAXSTEP_S:.6g}",
+                  f"tran 1p {stop:.6g} {windows[0][0]:.6g} {SWEEP_TMAX_S:.6g}",
                   f"wrdata {_sweep_file(index)} {' '.join(POINT_VECTORS)}",
                   f"meas tran ib_end avg v(ib_core) from={stop - 1e-9:.6g} to={stop:.6g}",
                   f"meas tran tail_end avg v(xcore.tail) from={stop - 1e-9:.6g} to={stop:.6g}",

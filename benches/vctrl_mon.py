@@ -15,7 +15,7 @@ PERIOD_S     = 8e-9        # 125 MHz reference
 EDGE_S       = 100e-12
 CYCLES       = 6           # per vctrl point, from its operating point
 KICK_CYCLES  = 30          # about five filter time constants, for the kickback
-MAXSTEP_S    = 20e-12
+MAXSTEP_S    = 50e-12      # half an edge; 20 ps gave the same decisions and kickback
 LADDER_OHM   = 6800        # each quarter of the stand-in ladder, 5.1 kohm at a tap
 
 # vctrl points in mV about each tap, 1 mV apart near it
