@@ -127,6 +127,15 @@ over 1 ns. Kickback was first read from runs too short for the input filters to
 settle and now comes from a 30-cycle run. The shared runner first treated a
 recovered convergence warning as a failed run.
 
+2.7 Power-up state handover at the fast corner
+----------------------------------------------
+The power-up bench now ramps VDD in 1 ns steps while the core's bias is off
+and hands its node voltages to a 5 ps run. At ff_n40C_1v89 the first such
+handover blew up, because forcing the coil's inner node let the inductor take
+a large current that kicked the tank. The inner node is now left to the
+operating point, and the figures match the single-run bench within 0.03% at
+tt_025C_1v80 (power-up bench by signoff sim, schematic).
+
 3. PFD, pump, filter and preset
 ===============================
 
