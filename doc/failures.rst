@@ -129,8 +129,8 @@ recovered convergence warning as a failed run.
 
 2.7 Power-up state handover at the fast corner
 ----------------------------------------------
-The power-up bench now ramps VDD in 1 ns steps while the core's bias is off
-and hands its node voltages to a 5 ps run. At ff_n40C_1v89 the first such
+The power-up bench now runs the VDD ramp with a 1 ns time step while the
+core's bias is off, and hands its node voltages to a run with a 5 ps step. At ff_n40C_1v89 the first such
 handover blew up, because forcing the coil's inner node let the inductor take
 a large current that kicked the tank. The inner node is now left to the
 operating point, and the figures match the single-run bench within 0.03% at
