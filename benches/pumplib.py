@@ -39,6 +39,7 @@ WIDE_OFFSETS   = (-480e-12, -240e-12, -120e-12, 120e-12, 240e-12, 480e-12)
 UP_CURRENT     = "@m.xcp.xm42.msky130_fd_pr__pfet_01v8[id]"
 DN_CURRENT     = "@m.xcp.xm44.msky130_fd_pr__nfet_01v8[id]"
 SINK_CURRENT   = "@m.xcp.xm41.msky130_fd_pr__nfet_01v8[id]"
+PUMP_SUPPLY    = "i(vsupply_pump)"
 
 
 # =============================================================================
@@ -72,8 +73,9 @@ def fb_source(vdd, offsets, widths):
 def loop_deck(vdd, code, offsets, widths, tank):
     """PFD, pump, filter and the vctrl loads, with vctrl and the preset as parameters."""
     lines = ["",
-             "* Supply and bias",
-             f"Vsupply vdd 0 {vdd:.6g}",
+             "* Supplies and bias",
+             f"Vsupply      vdd      0 {vdd:.6g}",
+             f"Vsupply_pump vdd_pump 0 {vdd:.6g}",
              f"Ibias_cp     vdd ib_cp     {BIAS:g}",
              f"Ibias_preset vdd ib_preset {BIAS:g}",
              f"Ibias_core   vdd ib_core   {BIAS:g}",
@@ -99,8 +101,8 @@ def loop_deck(vdd, code, offsets, widths, tank):
     # point is taken with en low to start them cleared.
     lines += ["",
               "* Detector, pump and filter",
-              "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
-              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp",
+              "Xpfd ref fb en up upb dn dnb vdd_pump 0 pfd",
+              "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd_pump 0 cp",
               "Xlpf vctrl 0 lpf",
               "Cw_up    up    0 5f  $ est. wire",
               "Cw_upb   upb   0 5f  $ est. wire",
@@ -182,7 +184,7 @@ def pulse_width(t, v, level, t0, t1):
     rise = rise[(rise > t0) & (rise < t1)]
     widths = [fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]
     if not widths:
-        raise BenchError("no UP pulse in the lead cycles")
+        raise BenchError("no UP current pulse in the last lead cycle")
     return float(np.mean(widths))
 
 
@@ -234,17 +236,24 @@ def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
     return zero, slope
 
 
-def scan(corner, code, vctrl_list, offsets, name, tank=None):
-    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point."""
-    vdd = corner.vdd
+def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None):
+    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point.
+
+    The on-time is the UP current window in the last lead cycle, taken where
+    the XM42 current crosses half of that point's Icp, and is left out where
+    no Icp is given.
+    """
     cycles = [0.0] * LEAD + list(offsets)
-    probes = ["v(up)", UP_CURRENT, DN_CURRENT]
+    probes = [UP_CURRENT, DN_CURRENT]
     waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank)
     results = []
-    for wave in waves:
+    for index, wave in enumerate(waves):
         charges = cycle_charges(wave, len(cycles))[LEAD:]
-        on_time = pulse_width(wave["time"], wave["v(up)"], vdd / 2,
-                              FIRST_EDGE + (LEAD - 1) * PERIOD - 1e-9, FIRST_EDGE + LEAD * PERIOD)
+        on_time = None
+        if icp_list is not None:
+            on_time = pulse_width(wave["time"], wave[UP_CURRENT], icp_list[index] / 2,
+                                  FIRST_EDGE + (LEAD - 1.5) * PERIOD,
+                                  FIRST_EDGE + (LEAD - 0.5) * PERIOD)
         results.append((np.array(offsets), charges, on_time))
     return results
 
@@ -272,7 +281,8 @@ def _sorted(x, y):
 def slope_points(corner, code, vctrl_list, name="slope", tank=None):
     """Slope ratio, Icp, zero offset and on-time at each vctrl."""
     currents = dc_currents(corner, code, vctrl_list, f"{name}_currents")
-    points = scan(corner, code, vctrl_list, SLOPE_OFFSETS, name, tank)
+    icp_list = [(up + down) / 2 for up, down in currents]
+    points = scan(corner, code, vctrl_list, SLOPE_OFFSETS, name, tank, icp_list)
     results = []
     for vctrl, (up, down), (offsets, charges, on_time) in zip(vctrl_list, currents, points):
         if np.all(charges > 0) or np.all(charges < 0):

@@ -78,8 +78,9 @@ gives each parameter and its run.
 Parameter           Measurement
 =================== ===========================================================
 Kvco                oscillator with coil and buffer loads at the lock voltage,
-                    vctrl stepped ±30 mV over five windows, step fitted with a
-                    level, slope and curvature of the start-up drift
+                    started from the settled tail and ib nodes, vctrl stepped
+                    ±30 mV over five windows, step fitted with a level, slope
+                    and curvature of the remaining start-up drift
 Port capacitance    the same run, charge drawn by vctrl over whole cycles
 R2, C2, C3 of lpf   AC run of the lpf cell at the lock voltage, three-element fit
 Lock loads on vctrl AC run of the idle pump, the preset buffer switched off, the
@@ -95,8 +96,9 @@ Divider delay       left at zero; its 0.55 ns at typical costs about 0.5°
 
 The calibration is the logic's own (denim/calibration.py), applied to
 oscillator runs of exactly the bands and preset voltages it asks for. All
-targets calibrate together, and the windows that each one needs next run in
-one ngspice process a round. Targets are moved across one band step (1.38%)
+targets calibrate together, and the windows that each one needs next run as
+one band sweep in one ngspice process a round, each round starting from the
+core's tail and ib nodes where the last one left them. Targets are moved across one band step (1.38%)
 at −3/8, −1/8, +1/8 and +3/8 of a step, for N = 31 and 32. C3 is the lpf
 capacitor plus the loads plus the port capacitance at each lock voltage. The
 pump slope is measured at the lowest and highest lock voltage and taken as a
@@ -107,37 +109,66 @@ same counts.
 ==========
 
 Every figure below is model, with measured schematic parameters, from the
-model bench in ``signoff sim`` at each corner on commit c690d20. Bandwidth and
+model bench in ``signoff sim`` at each corner on commit 33d1e6a. Bandwidth and
 margin are the worst over the eight targets.
 
 ============================== ============== ============== ==============
 Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================== ============== ============== ==============
-Bandwidth, worst (MHz)         3.57           3.26           3.53
-Bandwidth, range (MHz)         3.21 to 3.57   2.87 to 3.26   3.37 to 3.53
-Phase margin, worst (deg)      61.1           60.3           61.1
-Lock time from power-up (µs)   21.4           21.4           21.4
-Kvco at lock (MHz/V)           208 to 270     202 to 256     233 to 276
-Pump code                      20 to 24       21 to 27       18 to 21
-Pump slope g                   1.03 to 1.11   0.93 to 1.09   1.05 to 1.07
+Bandwidth, worst (MHz)         3.22           3.12           3.52
+Bandwidth, range (MHz)         2.99 to 3.22   2.89 to 3.12   3.18 to 3.52
+Phase margin, worst (deg)      61.7           61.2           61.1
+Lock time from power-up (µs)   21.6           21.6           21.6
+Kvco at lock (MHz/V)           221 to 282     219 to 270     243 to 286
+Pump code                      18 to 21       19 to 24       18 to 20
+Pump slope g                   1.09           1.08 to 1.09   1.06 to 1.11
 R2 (kΩ)                        10.58          12.63          8.88
 C2 (pF)                        22.41          25.07          19.87
-C3 with loads (pF)             1.34 to 1.44   1.41 to 1.53   1.28 to 1.35
-PFD on-time (ps)               185            233            137
-Reference floor jitter (ps)    0.155          0.146          0.156
-Oscillator points run          31             25             31
-CPU time (s)                   128            122            138
+C3 with loads (pF)             1.34 to 1.43   1.42 to 1.53   1.28 to 1.35
+PFD on-time (ps)               193            244            154
+Reference floor jitter (ps)    0.147          0.143          0.157
+Oscillator points run          30             29             25
+CPU time (s)                   154            147            140
 ============================== ============== ============== ==============
 
-The crossover sits above the 3.0 MHz design point at every corner, for two
+At ff_n40C_1v89 six of the eight targets take pump code 18, the lowest code
+in use, so the trim can lower Icp no further there. The oscillator gain at
+lock reaches 286 MHz/V at that corner against the 250 MHz/V that the code
+range was planned for, and the worst crossover is 3.52 MHz. At the other
+targets the crossover sits near or above the 3.0 MHz design point for two
 reasons. The pump slope at the zero-charge offset is up to 1.11 of Icp, and
 at low lock voltages the local gain exceeds the mean gain over the ±2 code
-span that the trim measures (270 against 247 MHz/V on band 10 at
-tt_025C_1v80). The worst target at tt_025C_1v80 is 33 kHz inside the 3.6 MHz
-limit. At ff_n40C_1v89 two targets take pump code 18, the lowest code in use,
-so a faster oscillator at that corner would leave the trim clamped.
+span that the trim measures.
 
-5. Interface
+5. Model cases
+==============
+
+The model cases in tests/test_model_cases.py run the logic's calibration on
+the tuning tables of the oscillator bench (tests/cases/tuning, schematic) and
+evaluate the loop with the design filter, the pump unit current scaled with
+VDD, and C3 following the varactor port from 0.71 pF at VDD/4 to 0.22 pF at
+3VDD/4. The table below gives each case and its result from pytest on commit
+33d1e6a.
+
+====================================== ==========================================
+Case                                   Result
+====================================== ==========================================
+Targets across a band step, N = 31     met at every corner
+and 32, each corner
+Pump slope 0.9 and 1.1 of Icp          met, except at ff_n40C_1v89 with 1.1:
+                                       3.621 MHz on code 18 (listed miss)
+Calibrated at −40 °C and run at        every one of the 20 cases loses lock, the
+125 °C at 1.71 V, and the reverse,     band leaving the vctrl window (listed
+targets at ±1/2, ±1/4 and 0 of a step  misses, tied to drift_reserve)
+Kvco 80 to 250 MHz/V, VDD 1.71 to      crossover 2.73 to 3.30 MHz over 96 cases,
+1.89 V, ±1 count in both gain          all inside the 2.7 to 3.3 MHz budget
+windows, ±5% pump current
+====================================== ==========================================
+
+A listed miss is marked as an expected failure and printed by pytest, so it
+does not fail CI while its cause stays open.
+
+6. Interface
 ============
 
 The loop bench calls the functions in the table below at its own corner. A
