@@ -221,6 +221,13 @@ gated clock. This gave one extra count at typical. Two slow inverters fixed the
 typical and fast corners, but at ss_125C_1v71 every window now counts one edge
 short, so the latency still depends on the corner. The row stays pending.
 
+The race moves only the first count after a reset, never the ratio. In the
+counters bench at ss_125C_1v71 (commit 71d13d8, schematic) all six windows read
+a residue one above the expected value, and the window of 30 edges at
+P = 15 held a single fb edge, so the bench found no whole period at N = 32 and
+stopped without a figure. The count of 31 in the in-lock runs has another
+cause (4.8).
+
 4.8 Modulus control too late (open)
 -----------------------------------
 Q1 to the counter clock takes 171 ps and the clock to mc 66 to 114 ps, which
@@ -236,6 +243,17 @@ Attempts, divider bench:
 
 The fix still needed is to retime mc inside the prescaler on one of its own
 clock phases, so that the counters have a whole output cycle.
+
+The wrong count at the slow corner was traced on the divider bench deck at
+4.0 GHz, ss_125C_1v71 (commit 71d13d8, schematic). Q1 to the counter clock takes
+196 ps there, and the counter clock to mc 88 ps for a rising and 150 ps for a
+falling edge. The rising mc edge therefore reaches the prescaler 284 ps after
+Q1 rises, only 37 ps before the first latch opens its track phase at 321 ps.
+The modulus branch is only partly steered by then, so that cycle lasts 2.08
+input periods instead of 3. The falling edge arrives 359 ps into a later cycle,
+39 ps after the opening, and that cycle stays at 2.02. One divide-by-3 cycle is
+lost in every fb period, so N = 31 gives 30 cycles and N = 32 gives 31. This is
+the count of 31 seen in the loop bench's in-lock runs (5.4).
 
 4.9 Divide-by-4 speed and duty (open)
 -------------------------------------
@@ -296,10 +314,14 @@ instead of from zero is not built yet.
 5.4 Count of 31 at the slow corner
 ----------------------------------
 At ss_125C_1v71 the fb periods of the in-lock runs held 31 oscillator cycles
-with P = 15 and S = 2, from the counters' window-reset race (4.7). The row
-split_count is missed there (24 wrong periods in the CI sign-off run) and
-stands in the pending list. Before the PFD's hold stage, split_sign was missed
-there as well (2 cycles); with it, split_sign is met at every corner.
+with P = 15 and S = 2. The row split_count is missed there (24 wrong periods in
+the CI sign-off run) and stands in the pending list. The count was first put
+down to the counters' window-reset race (4.7), which moves only the first count
+after a reset. A trace of the divider at 4.0 GHz showed the true cause, a
+modulus control that reaches the prescaler after its decision starts, so one
+divide-by-3 cycle is lost in every period (4.8). Before the PFD's hold stage,
+split_sign was missed there as well (2 cycles); with it, split_sign is met at
+every corner.
 
 5.6 Lock shown by the settling run alone
 ----------------------------------------
