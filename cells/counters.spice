@@ -12,11 +12,6 @@ XMp  y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMn  y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ wn/0.15: set by the load
 .ends counters_inverter
 
-.subckt counters_slow_inverter a y vdd vss
-XMp  y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: long channel for about 40 ps of delay
-XMn  y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: as its pair
-.ends counters_slow_inverter
-
 .subckt counters_nand2 a b y vdd vss
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, as a 2/1 inverter
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
@@ -110,22 +105,28 @@ XMkp q    qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 XMkn q    qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
 .ends counters_count_flop
 
-* The modulus output flop has a stronger last stage, because both edges of
-* mc must reach the prescaler within the same budget.
-.subckt counters_output_flop d clk qb vdd vss
-XMp1 x    d   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: charges a within a quarter period
-XMp2 a    clk x   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: in series with the data pfet
-XMn1 a    d   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.7/0.15: discharges a
-XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: precharge of b
-XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: evaluates b early in the high phase
-XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the evaluate device
-XMp4 qb   b   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: drives the 12 um output inverter fast
-XMn4 qb   clk z   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: stacked pull-down, matched to the pull-up
-XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: as its stack partner
-Xkeep qb  q   vdd vss counters_inverter wp=1 wn=0.5
-XMkp qb   q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
-XMkn qb   q   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
-.ends counters_output_flop
+* The modulus flop takes four NAND terms, so the swallow state reaches it
+* through one gate instead of three.
+.subckt counters_count_flop4 la lb lc ld clk q qb vdd vss
+XMpa x    la  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, charges a within a quarter period
+XMpb x    lb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
+XMpc x    lc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
+XMpd x    ld  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
+XMp2 a    clk x   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: clocked pull-up in series, wider for four on x
+XMna a    la  m1  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: four in series, discharges a
+XMnb m1   lb  m2  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMnc m2   lc  m3  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMnd m3   ld  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
+XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: precharge of b
+XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: evaluates b early in the high phase
+XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as the evaluate device
+XMp4 q    b   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: drives the state fanout
+XMn4 q    clk z   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: stacked pull-down of the state
+XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
+Xout  q   qb  vdd vss counters_inverter wp=3 wn=1.5
+XMkp q    qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+XMkn q    qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: weak keeper, a tenth of the drive
+.ends counters_count_flop4
 
 * ----------------------------------------------------------------------------
 * Static latch, open while the clock is low
@@ -140,6 +141,18 @@ Xfb   mb   f    vdd vss counters_inverter wp=0.42 wn=0.42
 XMfn  f    clk  m   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: closes the loop while the clock is high
 XMfp  f    clkb m   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: as its pair
 .ends counters_latch
+
+* Modulus output latch, open while the clock is low, with its own driver
+.subckt counters_mc_latch d clk q vdd vss
+Xclkb clk  clkb vdd vss counters_inverter
+XMtn  d    clkb m   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: passes d while the clock is low
+XMtp  d    clk  m   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: as its pair
+Xmb   m    mb   vdd vss counters_inverter wp=2 wn=1
+Xq    mb   q    vdd vss counters_inverter wp=6 wn=3
+Xfb   mb   f    vdd vss counters_inverter wp=0.42 wn=0.42
+XMfn  f    clk  m   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: closes the loop while the clock is high
+XMfp  f    clkb m   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.15: as its pair
+.ends counters_mc_latch
 
 * ----------------------------------------------------------------------------
 * Counter bits, next = load ? start : count xor borrow
@@ -178,35 +191,33 @@ Xflop   la vdd lc clk c cb vdd vss counters_count_flop
 * ----------------------------------------------------------------------------
 .subckt counters clk p3 p2 p1 p0 s3 s2 s1 s0 rst_n freeze mc fb residue3 residue2 residue1 residue0 vdd vss
 
-* synchronisers on the free-running clock
+* freeze synchroniser on the free-running clock
 * The freeze path has one flop more than the reset path because the load
 * flop below adds one to reset, so both take effect the same number of
 * edges after their input.
 Xfreeze1 freeze   clk  fz1 fz1b vdd vss counters_flop
 Xfreeze2 fz1      clk  fz2 fz2b vdd vss counters_flop
 Xfreeze3 fz2      clk  fz3 fz3b vdd vss counters_flop
-Xreset1  rst_n    clk  rs1 rs1b vdd vss counters_flop
-Xreset2  rs1      clk  rs2 rs2b vdd vss counters_flop
-
-* reset into the gated domain
-* rs2 is launched on clk and taken on clk_gated, which lags clk by the gate
-* delay, so two slow inverters hold it back until that edge has passed.
-Xrsdelay1 rs2 rs2_lateb vdd vss counters_slow_inverter
-Xrsdelay2 rs2_lateb rs2_late vdd vss counters_slow_inverter
 
 * clock gate
-* The clock runs while the counters are loading or not frozen. The enable
-* latch is open only while clk is low, so clk_gated never shows a runt.
-Xrun     fz3 rs2  run_clock vdd vss counters_nand2
-Xenable  run_clock clk enable vdd vss counters_latch
+* The enable latch is open only while clk is low, so clk_gated never shows
+* a runt. A frozen clock restarts only when freeze falls, so the logic must
+* release freeze when it starts a window.
+Xenable  fz3b clk enable vdd vss counters_latch
 Xgate    clk enable gateb vdd vss counters_nand2_strong
 Xgated   gateb clk_gated vdd vss counters_inverter wp=24 wn=12
 
+* reset synchroniser on the gated clock
+* Launched and taken on the same clock as the counters, so the count
+* latency does not depend on the gate delay.
+Xreset1  rst_n    clk_gated rs1 rs1b vdd vss counters_flop
+Xreset2  rs1      clk_gated rs2 rs2b vdd vss counters_flop
+
 * wrap flag and load, both high while the program count is 1
 Xtwo     c3b c2b c1 c0b not_two vdd vss counters_nand4
-Xwrapd   not_two rs2_lateb wrap_d vdd vss counters_nor2
+Xwrapd   not_two rs2b wrap_d vdd vss counters_nor2
 Xwrap    wrap_d clk_gated wrap wrapb vdd vss counters_flop
-Xloadf   rs2_late not_two vdd clk_gated load_state load_stateb vdd vss counters_count_flop
+Xloadf   rs2 not_two vdd clk_gated load_state load_stateb vdd vss counters_count_flop
 Xload    load_stateb load  vdd vss counters_inverter wp=8 wn=4
 Xloadb   load_state  loadb vdd vss counters_inverter wp=8 wn=4
 
@@ -238,21 +249,28 @@ Xsbit3   sz3 sz3b s3 load loadb mcq clk_gated w3 w3b vdd vss counters_swallow_bi
 Xsz01    s0 s1 s01z vdd vss counters_nor2
 Xsz23    s2 s3 s23z vdd vss counters_nor2
 Xsnz     s01z s23z start_nz vdd vss counters_nand2
-Xge2     w3b w2b w1b ge2 vdd vss counters_nand3
 Xmcfrom  load start_nz mla vdd vss counters_nand2
-Xmccount loadb ge2 mlb vdd vss counters_nand2
-Xmcflop  mla mlb vdd clk_gated mcq mcqb vdd vss counters_count_flop
+Xmcw1    loadb w1 mlw1 vdd vss counters_nand2
+Xmcw2    loadb w2 mlw2 vdd vss counters_nand2
+Xmcw3    loadb w3 mlw3 vdd vss counters_nand2
+Xmcflop  mla mlw1 mlw2 mlw3 clk_gated mcq mcqb vdd vss counters_count_flop4
 
-* The modulus control is retimed on the free-running clock, which saves the
-* clock gate delay on the prescaler's tightest path. The extra cycle of
-* latency moves every divide-by-3 cycle alike, so N is unchanged.
-Xmcout   mcq clk mc_lateb vdd vss counters_output_flop
+* modulus output, held through the high phase
+* The prescaler takes mc as the clock falls. At the slow corner mcq moves
+* about as late as that edge, so a latch open while clk is low holds it
+* through the high phase. The latency moves every divide-by-3 cycle alike,
+* so N is unchanged.
+Xmchold  mcq clk mc vdd vss counters_mc_latch
 
-* feedback pulse, rising on the edge that reloads the program counter
-Xfbflop  wrap clk_gated fbq fbqb vdd vss counters_flop
+* feedback pulse
+* Rises on the edge that reloads the program counter and falls when the
+* count leaves 8, so at P = 15 it is high for 8 of the 15 counts, about
+* half a reference period. The reset clears it, so the first edge of a
+* window is never lost to a pulse left high by the last one.
+Xfbhold  fbq c3 pz3b rs2 fb_hold vdd vss counters_nand4
+Xfbflop  wrapb fb_hold vdd clk_gated fbq fbqb vdd vss counters_count_flop
 
 * outputs
-Xmc      mc_lateb mc vdd vss counters_inverter wp=12 wn=6
 Xfb      fbqb fb vdd vss counters_inverter wp=4 wn=2
 Xres0    c0b residue0 vdd vss counters_inverter
 Xres1    c1b residue1 vdd vss counters_inverter
