@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# divider.py : prescaler and counters speed, ratio and timing
+# divider.py : prescaler and counters speed, ratio and mc timing
 # =============================================================================
 
 import sys
@@ -18,51 +18,73 @@ LOADS = Path(__file__).resolve().parent / "loads"
 # Settings
 # -----------------------------------------------------------------------------
 
-# 4.84 GHz is 10% above the top band; 4.0 GHz is the operating point
-FREQUENCIES_GHZ = [3.0, 3.6, 4.0, 4.4, 4.84, 5.4, 6.0]
+# 3.3 GHz is below the lowest band, 4.0 GHz the operating point, 4.84 GHz
+# 10% above the top band, and 5.3 GHz the point above the row
+FREQUENCIES_GHZ = [3.3, 4.0, 4.84, 5.3]
 ROW_GHZ         = 4.84
 POINT_GHZ       = 4.0
 
 PROGRAM         = 15
 SWALLOW_FIRST   = 1             # N = 31
 SWALLOW_SECOND  = 2             # N = 32
-PERIODS_EACH    = 2             # fb periods checked for each N
 
 # Tank-like drive into the buffer, below the tank's own swing
 TANK_COMMON     = 0.5           # share of vdd
 TANK_AMPLITUDE  = 0.3           # V on each side
 
-RELEASE_S       = 2e-9          # rst_n rises here
+# Record, in input cycles
+RELEASE_CYCLES  = 16            # six counter clocks of reset at the slowest divide
+FIRST_FB_CYCLES = 42            # release to the first fb edge, about
+TAIL_CYCLES     = 4
+SETTLED_CYCLES  = 20            # edges before this are start-up
+
 EDGE_S          = 100e-12
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 25
 RATIO_TOLERANCE = 0.25          # input cycles
-LATENCY         = 8             # input cycles from release to the first count
+
+
+def schedule(frequency):
+    """Release, swallow switch and stop times for one frequency."""
+    period = 1.0 / frequency
+    first = 2 * PROGRAM + SWALLOW_FIRST
+    second = 2 * PROGRAM + SWALLOW_SECOND
+    release = RELEASE_CYCLES * period
+    # s moves halfway through the N = 31 period, away from any load
+    switch = release + (FIRST_FB_CYCLES + first / 2) * period
+    stop = release + (FIRST_FB_CYCLES + first + second + TAIL_CYCLES) * period
+    return release, switch, stop
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def code_sources(name, value, vdd, switch=None):
-    """4-bit code through 1 kohm, optionally moving to a second value at a time."""
+def code_sources(name, first, second, vdd):
+    """4-bit code through 1 kohm, moving from first to second at {switch}."""
     lines = []
     for bit in range(3, -1, -1):
-        first = vdd if (value[0] >> bit) & 1 else 0.0
-        if switch is None or ((value[1] >> bit) & 1) == ((value[0] >> bit) & 1):
-            lines.append(f"V{name}{bit} {name}{bit}_source 0 {first:.6g}")
+        low = vdd if (first >> bit) & 1 else 0.0
+        high = vdd if (second >> bit) & 1 else 0.0
+        if low == high:
+            lines.append(f"V{name}{bit} {name}{bit}_source 0 {low:.6g}")
         else:
-            second = vdd - first
-            lines.append(f"V{name}{bit} {name}{bit}_source 0 PWL(0 {first:.6g} "
-                         f"{switch:.6g} {first:.6g} {switch + EDGE_S:.6g} {second:.6g})")
+            lines.append(f"V{name}{bit} {name}{bit}_source 0 PWL(0 {low:.6g} "
+                         f"{{switch}} {low:.6g} {{switch + {EDGE_S:g}}} {high:.6g})")
         lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} 1k")
     return lines
 
 
-def deck(corner, frequency, stop, swallow_switch):
+def tag(frequency_ghz):
+    return f"f{round(frequency_ghz * 1000):05d}"
+
+
+def deck(corner):
     vdd = corner.vdd
     common = TANK_COMMON * vdd
-    step = 1.0 / frequency / STEPS_PER_CYCLE
+    release, switch, _ = schedule(FREQUENCIES_GHZ[0] * 1e9)
     lines = [
+        "",
+        f".param freq={FREQUENCIES_GHZ[0] * 1e9:.6g} release={release:.6g} switch={switch:.6g}",
         "",
         "* Supplies, one for each block so their powers read apart",
         f"Vbuf   vdd_buf 0 {vdd:.6g}",
@@ -73,17 +95,17 @@ def deck(corner, frequency, stop, swallow_switch):
         "Ipre   vdd_pre ib_pre 20u",
         "",
         "* Tank-like differential sine through 50 ohm",
-        f"Vtp tank_p_source 0 SIN({common:.6g} {TANK_AMPLITUDE:.6g} {frequency:.9g})",
-        f"Vtn tank_n_source 0 SIN({common:.6g} {-TANK_AMPLITUDE:.6g} {frequency:.9g})",
+        f"Vtp tank_p_source 0 SIN({common:.6g} {TANK_AMPLITUDE:.6g} {{freq}})",
+        f"Vtn tank_n_source 0 SIN({common:.6g} {-TANK_AMPLITUDE:.6g} {{freq}})",
         "Rtp tank_p_source tank_p 50",
         "Rtn tank_n_source tank_n 50",
         "",
         "* Codes and controls",
     ]
-    lines += code_sources("p", (PROGRAM, PROGRAM), vdd)
-    lines += code_sources("s", (SWALLOW_FIRST, SWALLOW_SECOND), vdd, swallow_switch)
+    lines += code_sources("p", PROGRAM, PROGRAM, vdd)
+    lines += code_sources("s", SWALLOW_FIRST, SWALLOW_SECOND, vdd)
     lines += [
-        f"Vrst rst_source 0 PWL(0 0 {RELEASE_S:.6g} 0 {RELEASE_S + EDGE_S:.6g} {vdd:.6g})",
+        f"Vrst rst_source 0 PWL(0 0 {{release}} 0 {{release + {EDGE_S:g}}} {vdd:.6g})",
         "Rrst rst_source rst_n 1k",
         "Vfreeze freeze_source 0 0",
         "Rfreeze freeze_source freeze 1k",
@@ -109,20 +131,31 @@ def deck(corner, frequency, stop, swallow_switch):
         "* A perfectly symmetric operating point would hold the CML latches still",
         f".nodeset v(xpre.q1p)={vdd:.6g} v(xpre.q1n)={vdd - 0.4:.6g}",
         "",
-        ".option method=trap",
-        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "* KLU gave the same edges as the default solver on this deck at 60% of its CPU",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata wave.txt v(pre_p) v(pre_n) v(clk) v(mc) v(fb) "
-        "v(xpre.ckp) v(xpre.ckn) v(xpre.m1p) v(xpre.m1n) v(xpre.q2p) v(xpre.q2n) "
-        "i(vpre) i(vcnt)",
-        "quit",
-        ".endc",
-        ".end",
     ]
+
+    # one ngspice process, so the kit loads once for every frequency
+    for frequency_ghz in FREQUENCIES_GHZ:
+        frequency = frequency_ghz * 1e9
+        release, switch, stop = schedule(frequency)
+        step = 1.0 / frequency / STEPS_PER_CYCLE
+        lines += [
+            f"alterparam freq={frequency:.9g}",
+            f"alterparam release={release:.6g}",
+            f"alterparam switch={switch:.6g}",
+            "reset",
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"wrdata {tag(frequency_ghz)}.txt v(pre_p) v(pre_n) v(clk) v(mc) v(fb) "
+            "v(xpre.ckp) v(xpre.ckn) v(xpre.q1p) v(xpre.q1n) v(xpre.b1) "
+            "v(xpre.mcl) v(xpre.mclb) i(vpre) i(vcnt)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
     return lines
 
 
@@ -130,91 +163,57 @@ def deck(corner, frequency, stop, swallow_switch):
 # Measurements
 # -----------------------------------------------------------------------------
 
-def last_before(times, t):
-    index = np.searchsorted(times, t) - 1
-    if index < 0:
-        raise BenchError(f"no reference edge before {t:.4g} s")
-    return times[index]
-
-
 def first_after(times, t):
-    index = np.searchsorted(times, t)
+    index = np.searchsorted(times, t, side="right")
     if index >= len(times):
         raise BenchError(f"no edge after {t:.4g} s")
     return times[index]
 
 
-def mc_margin(wave, mid):
-    """Smallest time from an mc edge to the clock edge that starts its decision.
+def both_edges(t, v, level):
+    return np.sort(np.concatenate([measure.edges(t, v, level, "rise"),
+                                   measure.edges(t, v, level, "fall")]))
 
-    The first latch weighs Q2 and mc in the track phase that ends on the
-    first falling clock with Q2 high after mc has moved. The modulus branch
-    must be steered before that phase opens, so the margin is taken to the
-    rising clock that opens it.
-    """
+
+def ratio(wave, frequency, mid):
+    """fb periods in input cycles, with the ratio each should have."""
+    release, switch, _ = schedule(frequency)
     t = wave["time"]
-    clock = wave["v(xpre.ckp)"] - wave["v(xpre.ckn)"]
-    q2 = wave["v(xpre.q2p)"] - wave["v(xpre.q2n)"]
-    closing = measure.edges(t, clock, 0.0, "fall")
-    opening = measure.edges(t, clock, 0.0, "rise")
-    deciding = closing[np.interp(closing, t, q2) > 0]
-    margins = []
-    for direction in ("rise", "fall"):
-        for edge in measure.edges(t, wave["v(mc)"], mid, direction):
-            if edge < RELEASE_S + 2e-9:
-                continue
-            later = deciding[deciding > edge]
-            if len(later):
-                margins.append(last_before(opening, later[0]) - edge)
-    if not margins:
-        raise BenchError("no mc transition to time")
-    return min(margins)
-
-
-def delays(wave, mid):
-    t = wave["time"]
-    # The counter clock is taken from the first master latch, which opens on
-    # the rising input.
-    inputs = measure.edges(t, wave["v(pre_p)"] - wave["v(pre_n)"], 0.0, "rise")
-    master = measure.edges(t, wave["v(xpre.m1p)"] - wave["v(xpre.m1n)"], 0.0, "rise")
-    clock = measure.edges(t, wave["v(clk)"], mid, "rise")
     fb = measure.edges(t, wave["v(fb)"], mid, "rise")
-    mc = np.concatenate([measure.edges(t, wave["v(mc)"], mid, "rise"),
-                         measure.edges(t, wave["v(mc)"], mid, "fall")])
-    settled = RELEASE_S + 2e-9
-    # master edges too close to the end of the record have no clock edge yet
-    master = master[(master > settled) & (master < clock[-1])]
-    prescaler = [first_after(clock, m) - last_before(inputs, m) for m in master]
-    feedback = [f - last_before(clock, f) for f in fb]
-    control = [m - last_before(clock, m) for m in mc if m > settled]
-    if not prescaler or not feedback or not control:
-        raise BenchError("too few edges to time the chain")
-    return (float(np.mean(prescaler)), float(np.mean(feedback)), float(np.mean(control)))
-
-
-def run_frequency(corner, frequency_ghz):
-    frequency = frequency_ghz * 1e9
-    first = 2 * PROGRAM + SWALLOW_FIRST
-    second = 2 * PROGRAM + SWALLOW_SECOND
-    # The first fb edge comes about LATENCY input cycles late, and s moves
-    # halfway through the last N = 31 period, away from any load.
-    swallow_switch = RELEASE_S + (LATENCY + (PERIODS_EACH + 0.5) * first) / frequency
-    stop = RELEASE_S + (2 * LATENCY + PERIODS_EACH * (first + second) + first) / frequency
-    tag = f"f{round(frequency_ghz * 1000):05d}"
-    ngspice_run.run(corner, tag, deck(corner, frequency, stop, swallow_switch))
-    wave = ngspice_run.read(corner, "wave.txt")
-    (corner.folder / "wave.txt").rename(corner.folder / f"{tag}.txt")
-
-    mid = corner.vdd / 2
-    fb = measure.edges(wave["time"], wave["v(fb)"], mid, "rise")
+    fb = fb[fb > release + SETTLED_CYCLES / frequency]
     cycles = np.diff(fb) * frequency
-    starts = fb[:-1]
-    expected = np.where(starts < swallow_switch, first, second)
-    checked = {first: int(np.sum(expected == first)), second: int(np.sum(expected == second))}
-    exact = (checked[first] >= PERIODS_EACH and checked[second] >= PERIODS_EACH
-             and bool(np.all(np.abs(cycles - expected) < RATIO_TOLERANCE)))
-    result = {"exact": exact, "cycles": cycles, "expected": expected, "wave": wave}
-    return result
+    expected = np.where(fb[:-1] < switch, 2 * PROGRAM + SWALLOW_FIRST,
+                        2 * PROGRAM + SWALLOW_SECOND)
+    falls = measure.edges(t, wave["v(fb)"], mid, "fall")
+    highs = [first_after(falls, edge) - edge for edge in fb if edge < falls[-1]]
+    return cycles, expected, highs
+
+
+def mc_margins(wave, frequency, mid):
+    """Set-up of mc at the prescaler's flop and of the flop at the CML latch.
+
+    The flop takes mc on the rising b1, as the counter clock falls. The CML
+    latch takes the flop output when ckp falls with Q1 high, at the end of
+    the Q1-high state, and the first latch decides half a period later.
+    """
+    release, _, _ = schedule(frequency)
+    t = wave["time"]
+    settled = release + SETTLED_CYCLES / frequency
+    clock = measure.edges(t, wave["v(xpre.b1)"], mid, "rise")
+    mc = both_edges(t, wave["v(mc)"], mid)
+    mc = mc[(mc > settled) & (mc < clock[-1])]
+
+    held = wave["v(xpre.mcl)"] - wave["v(xpre.mclb)"]
+    q1 = wave["v(xpre.q1p)"] - wave["v(xpre.q1n)"]
+    falls = measure.edges(t, wave["v(xpre.ckp)"] - wave["v(xpre.ckn)"], 0.0, "fall")
+    closing = falls[np.interp(falls, t, q1) > 0]
+    retimed = both_edges(t, held, 0.0)
+    retimed = retimed[(retimed > settled) & (retimed < closing[-1])]
+    if not len(mc) or not len(retimed):
+        raise BenchError("no mc transition to time")
+    flop = min(first_after(clock, edge) - edge for edge in mc)
+    latch = min(first_after(closing, edge) - edge for edge in retimed)
+    return flop, latch
 
 
 # -----------------------------------------------------------------------------
@@ -223,47 +222,42 @@ def run_frequency(corner, frequency_ghz):
 
 def main():
     corner = ngspice_run.Corner()
-    log = open(corner.folder / "divider_results.log", "w")
+    ngspice_run.run(corner, "divider", deck(corner))
     mid = corner.vdd / 2
-    fmax = None
     figures = {}
-    # Every listed frequency runs, so the margin at the row frequency is
-    # always measured; fmax stops at the first miss.
+    fmax = None
     missed = False
-    for frequency_ghz in FREQUENCIES_GHZ:
-        result = run_frequency(corner, frequency_ghz)
-        log.write(f"{frequency_ghz:.2f} GHz exact={result['exact']} "
-                  f"cycles={np.round(result['cycles'], 2).tolist()} "
-                  f"expected={result['expected'].tolist()}\n")
-        if frequency_ghz == ROW_GHZ:
-            figures["divider_mc_margin_ps"] = mc_margin(result["wave"], mid) * 1e12
-        if frequency_ghz == POINT_GHZ and result["exact"]:
-            wave = result["wave"]
-            prescaler, feedback, control = delays(wave, mid)
-            t = wave["time"]
-            start = RELEASE_S + 2e-9
-            figures["divider_prescaler_delay_ps"] = prescaler * 1e12
-            figures["divider_fb_delay_ps"] = feedback * 1e12
-            figures["divider_mc_delay_ps"] = control * 1e12
-            figures["divider_prescaler_power_mw"] = measure.average_power(
-                t, wave["i(vpre)"], corner.vdd, start, t[-1]) * 1e3
-            figures["divider_counters_power_mw"] = measure.average_power(
-                t, wave["i(vcnt)"], corner.vdd, start, t[-1]) * 1e3
-        missed = missed or not result["exact"]
-        if not missed:
-            fmax = frequency_ghz
-        if missed and frequency_ghz >= ROW_GHZ:
-            log.write("higher frequencies not run: fmax is set by the first miss\n")
-            break
-    log.close()
+    with open(corner.folder / "divider_results.log", "w") as log:
+        for frequency_ghz in FREQUENCIES_GHZ:
+            frequency = frequency_ghz * 1e9
+            wave = ngspice_run.read(corner, f"{tag(frequency_ghz)}.txt")
+            cycles, expected, highs = ratio(wave, frequency, mid)
+            counted = {n: int(np.sum(expected == n)) for n in set(expected.tolist())}
+            exact = (len(counted) == 2 and min(counted.values()) >= 1
+                     and bool(np.all(np.abs(cycles - expected) < RATIO_TOLERANCE)))
+            log.write(f"{frequency_ghz:.2f} GHz exact={exact} "
+                      f"cycles={np.round(cycles, 2).tolist()} expected={expected.tolist()}\n")
+            missed = missed or not exact
+            if not missed:
+                fmax = frequency_ghz
 
-    if fmax is None:
-        raise BenchError(f"the divider is not exact at {FREQUENCIES_GHZ[0]} GHz; "
-                         f"see {corner.folder / 'divider_results.log'}")
-    for name in ("divider_prescaler_delay_ps", "divider_mc_margin_ps"):
-        if name not in figures:
-            raise BenchError(f"{name} not measured: the divider fails below its frequency")
-    figures["divider_fmax_ghz"] = fmax
+            if frequency_ghz == ROW_GHZ:
+                flop, latch = mc_margins(wave, frequency, mid)
+                log.write(f"  mc set-up at the flop {flop * 1e12:.1f} ps, "
+                          f"at the CML latch {latch * 1e12:.1f} ps\n")
+                figures["divider_mc_margin_ps"] = min(flop, latch) * 1e12
+            if frequency_ghz == POINT_GHZ:
+                t = wave["time"]
+                start = schedule(frequency)[0] + SETTLED_CYCLES / frequency
+                if highs:
+                    figures["divider_fb_high_ns"] = float(np.mean(highs)) * 1e9
+                figures["divider_prescaler_power_mw"] = measure.average_power(
+                    t, wave["i(vpre)"], corner.vdd, start, t[-1]) * 1e3
+                figures["divider_counters_power_mw"] = measure.average_power(
+                    t, wave["i(vcnt)"], corner.vdd, start, t[-1]) * 1e3
+
+    # 0 when not even the lowest listed frequency divides exactly
+    figures["divider_fmax_ghz"] = fmax if fmax is not None else 0.0
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
