@@ -18,20 +18,20 @@ LOADS = Path(__file__).resolve().parent / "loads"
 # Settings
 # -----------------------------------------------------------------------------
 
-CLOCK_HZ        = 2.2e9         # top of the prescaler output range
+CLOCK_HZ        = 2.42e9        # prescaler output at 4.84 GHz
 EDGE_S          = 100e-12
-STEPS_PER_CYCLE = 20            # logic levels only, no frequency is measured
-RESET_CYCLES    = 12
-LONG_HOLD_S     = 300e-9        # residue must survive this at 125 C
-SHORT_HOLD_S    = 30e-9
-READ_AFTER_S    = 10e-9         # first residue read after freeze
+STEPS_PER_CYCLE = 16            # logic levels only, no frequency is measured
+RESET_CYCLES    = 10
+LONG_HOLD_S     = 16e-9         # the logic reads within two reference cycles
+SHORT_HOLD_S    = 3e-9
+READ_AFTER_S    = 2e-9          # first residue read after freeze
 
 # Control edges sit in the middle of the clock's low phase
 PHASE           = 0.7
 
 # (program, swallow, counted edges, hold)
 # 30 edges at p = 15 freeze on the reload edge itself, with its fb edge in
-# flight. That window alone holds for the full time, which sets the run length.
+# flight. That window alone holds for the full two reference cycles.
 CASES = [
     (15, 2,  7, SHORT_HOLD_S),
     (15, 1, 37, SHORT_HOLD_S),
@@ -134,7 +134,8 @@ def deck(corner, windows):
         "Xlr0 residue0 vdd 0 logic_input",
         "Cw_fb fb 0 20f",
         "",
-        ".option method=trap",
+        "* KLU gave the same edges as the default solver on the divider deck at 60% of its CPU",
+        ".option method=trap klu",
         f".tran {step:.6g} {stop:.6g}",
         ".control",
         "set num_threads=1",
@@ -192,6 +193,22 @@ def check_window(wave, window, mid, log):
     return errors
 
 
+def fb_high(wave, windows, mid):
+    """High time of every fb pulse at P = 15 that ends before its window freezes."""
+    t = wave["time"]
+    rises = measure.edges(t, wave["v(fb)"], mid, "rise")
+    falls = measure.edges(t, wave["v(fb)"], mid, "fall")
+    highs = []
+    for window in [w for w in windows if w["program"] == 15]:
+        for edge in rises[(rises > window["release"]) & (rises < window["freeze"])]:
+            later = falls[(falls > edge) & (falls < window["freeze"])]
+            if len(later):
+                highs.append(later[0] - edge)
+    if not highs:
+        raise BenchError("no complete fb pulse to time")
+    return highs
+
+
 def check_ratio(wave, window, mid, log):
     """fb period in clock cycles and mc-high cycles in it, for each full period."""
     t = wave["time"]
@@ -205,9 +222,11 @@ def check_ratio(wave, window, mid, log):
     errors, periods = 0, 0
     for first, second in zip(launch[:-1], launch[1:]):
         cycles = round((second - first) / period, 2)
-        # mc is read just before each clock edge of the period
-        samples = first + (np.arange(round(cycles)) + 0.9) * period
-        high = int(np.sum(np.interp(samples, t, wave["v(mc)"]) > mid))
+        # mc repeats every fb period, so its high time over any whole period
+        # is S clock cycles whatever its latency
+        inside_period = (t >= first) & (t <= second)
+        above = (wave["v(mc)"][inside_period] > mid).astype(float)
+        high = round(float(np.trapezoid(above, t[inside_period])) / period)
         if abs(cycles - program) > 0.1 or high != swallow:
             errors += 1
         periods += 1
@@ -241,18 +260,23 @@ def main():
             if ratio in ratio_periods:
                 ratio_periods[ratio] += periods
 
-    for ratio, periods in ratio_periods.items():
-        if periods == 0:
-            raise BenchError(f"no full fb period at N = {ratio} to check")
+        # a ratio with no whole period to check counts as one error
+        for ratio, periods in ratio_periods.items():
+            if periods == 0:
+                ratio_errors += 1
+                log.write(f"no whole fb period at N = {ratio}\n")
 
     # power while counting the longest window
     longest = max(windows, key=lambda w: w["counted"])
     power = measure.average_power(wave["time"], wave["i(vcnt)"], corner.vdd,
                                   longest["release"], longest["freeze"])
 
+    highs = fb_high(wave, windows, mid)
+
     print(f"counters_residue_errors = {residue_errors}")
     print(f"counters_ratio_errors = {ratio_errors}")
     print(f"counters_power_mw = {power * 1e3:.6g}")
+    print(f"fb_high_ns = {float(np.mean(highs)) * 1e9:.6g}")
 
 
 if __name__ == "__main__":

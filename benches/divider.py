@@ -18,9 +18,10 @@ LOADS = Path(__file__).resolve().parent / "loads"
 # Settings
 # -----------------------------------------------------------------------------
 
-# 3.3 GHz is below the lowest band, 4.0 GHz the operating point, 4.84 GHz
-# 10% above the top band, and 5.3 GHz the point above the row
-FREQUENCIES_GHZ = [3.3, 4.0, 4.84, 5.3]
+# 4.0 GHz is the operating point, 4.84 GHz 10% above the top band, and
+# 5.3 GHz the point above the row. The lower bands are swept by make
+# divider-sweep, outside CI.
+FREQUENCIES_GHZ = [4.0, 4.84, 5.3]
 ROW_GHZ         = 4.84
 POINT_GHZ       = 4.0
 
