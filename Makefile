@@ -36,3 +36,19 @@ plots:
 
 clean:
 	rm -rf build
+
+# =============================================================================
+# Divider sweep
+# =============================================================================
+# Fine frequency sweep of the prescaler and counters at each corner, outside
+# CI. Each corner's divider_results.log lists every frequency, misses too.
+SWEEP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+SWEEP_GHZ     := 3.0 3.3 3.6 4.0 4.4 4.84 5.0 5.1 5.2 5.3 5.4 5.5 5.6 5.8 6.0
+
+.PHONY: divider-sweep
+divider-sweep:
+	@for corner in $(SWEEP_CORNERS); do \
+	    DIVIDER_SWEEP_GHZ="$(SWEEP_GHZ)" signoff sim $(CONFIGS) divider \
+	        --corner $$corner -j 1 --out build/sweep/$$corner || exit 1; \
+	    cat build/sweep/$$corner/spec/divider/$$corner/divider_results.log; \
+	done

@@ -3,6 +3,7 @@
 # divider.py : prescaler and counters speed, ratio and mc timing
 # =============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -19,9 +20,10 @@ LOADS = Path(__file__).resolve().parent / "loads"
 # -----------------------------------------------------------------------------
 
 # 4.0 GHz is the operating point, 4.84 GHz 10% above the top band, and
-# 5.3 GHz the point above the row. The lower bands are swept by make
-# divider-sweep, outside CI.
-FREQUENCIES_GHZ = [4.0, 4.84, 5.3]
+# 5.3 GHz the point above the row. make divider-sweep passes a finer list
+# down to the lowest band in DIVIDER_SWEEP_GHZ, outside CI.
+FREQUENCIES_GHZ = ([float(f) for f in os.environ.get("DIVIDER_SWEEP_GHZ", "").split()]
+                   or [4.0, 4.84, 5.3])
 ROW_GHZ         = 4.84
 POINT_GHZ       = 4.0
 

@@ -214,22 +214,23 @@ An AC-coupled converter for the counter clock let its bias wander with the
 divide-by-3 duty cycle, moving the clock edges by up to 0.9 input periods. It
 was replaced by a DC-coupled differential pair and two inverters.
 
-4.7 Window reset race (open)
-----------------------------
+4.7 Window reset race
+---------------------
 The synchronised reset is launched on the free-running clock and taken on the
 gated clock. This gave one extra count at typical. Two slow inverters fixed the
 typical and fast corners, but at ss_125C_1v71 every window now counts one edge
-short, so the latency still depends on the corner. The row stays pending.
+short, so the latency still depends on the corner.
 
 The race moves only the first count after a reset, never the ratio. In the
 counters bench at ss_125C_1v71 (commit 71d13d8, schematic) all six windows read
 a residue one above the expected value, and the window of 30 edges at
 P = 15 held a single fb edge, so the bench found no whole period at N = 32 and
 stopped without a figure. The count of 31 in the in-lock runs has another
-cause (4.8).
+cause (4.8). The new design of 4.10 takes the reset on the gated clock and
+closes this note.
 
-4.8 Modulus control too late (open)
------------------------------------
+4.8 Modulus control too late
+----------------------------
 Q1 to the counter clock takes 171 ps and the clock to mc 66 to 114 ps, which
 exceeds two input periods less the modulus branch's settling time at 4.84 GHz.
 Attempts, divider bench:
@@ -253,7 +254,8 @@ The modulus branch is only partly steered by then, so that cycle lasts 2.08
 input periods instead of 3. The falling edge arrives 359 ps into a later cycle,
 39 ps after the opening, and that cycle stays at 2.02. One divide-by-3 cycle is
 lost in every fb period, so N = 31 gives 30 cycles and N = 32 gives 31. This is
-the count of 31 seen in the loop bench's in-lock runs (5.4).
+the count of 31 seen in the loop bench's in-lock runs (5.4). The new design
+(4.10) closes this note.
 
 4.9 Divide-by-4 speed and duty (open)
 -------------------------------------
@@ -261,6 +263,92 @@ The first stage fails above 4.4 GHz at typical and at 4.0 GHz at the slow
 corner. Moving the toggle stages to lvt nfets did not raise the speed, and
 balancing the output gate widened the duty distortion, so the short half-period
 fell from 432 to 403 ps against the 450 ps row.
+
+4.10 New divider design
+-----------------------
+The old divider launched mc on the counter clock and the first latch decided
+on it less than one input period later, so no retiming of the counters could
+meet 4.84 GHz at the slow corner (4.8). The new design retimes mc in three
+stages, each on an edge that the prescaler's own state sets:
+
+1. The counters hold mcq in a latch that is open while the counter clock is
+   low, so mc is steady through every high phase.
+2. A TSPC flop in the prescaler takes mc as the counter clock falls, from b1,
+   one stage ahead of the counter clock driver.
+3. A CML latch, open only while ckp and Q1 are both high, takes the flop at
+   the end of the Q1-high state. The first latch decides half an input period
+   later, on a value that no longer moves.
+
+The flop output thus has one output cycle, less half an input period and the
+converter delay, to reach the CML latch. The three stages delay both mc edges
+by the same whole number of cycles, so N = 2P + S is unchanged. The retimed mc sits at
+the top of the modulus branch, above Q2 and the clock switch, and Q2 comes from
+a slave latch whose loads hang from a shared 0.6 kohm resistor, 0.25 V lower,
+to leave it room at 1.71 V.
+
+The window reset is now synchronised on the gated clock that the counters run
+on, so the count latency no longer depends on the corner. fb rises on the
+reload edge and falls when the count leaves 8, so at P = 15 it is high for 8
+of the 15 counts. A program value below 9 gives a pulse of one count.
+
+The table below gives the figures of the divider and counters benches
+(signoff sim at each corner, commit a4693f6, schematic). The fb high time and
+the powers are at 4.0 GHz, N = 32, from the divider bench.
+
+=============================== ============ ============ ============
+Figure                          tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+=============================== ============ ============ ============
+Highest listed exact (GHz)      5.3          4.84         5.3
+mc set-up at the flop (ps)      223          95           285
+mc set-up at the CML latch (ps) 147          94           184
+Residue and ratio errors        0, 0         0, 0         0, 0
+fb high time (ns)               4.32         4.32         4.33
+Prescaler power (mW)            6.66         6.12         6.91
+Counters power (mW)             2.80         2.61         3.08
+=============================== ============ ============ ============
+
+The powers are above the budgets of 4.5 and 1.0 mW. The retiming latch and the
+converter's doubled current add about 0.6 mW to the prescaler, and the
+counters were not resized for power.
+
+4.11 Level shift by source followers
+------------------------------------
+The first retiming latch was clocked by Q1 through nfet source followers and
+drove the old modulus switch through two more. At ss_125C_1v71 the followers
+dropped about 0.8 V with body effect, so the latch and the modulus tail sat in
+triode and the latch output swung 0.1 V (divider bench deck at 4.84 GHz,
+schematic). The retimed mc now enters the modulus branch at the top and the
+latch is clocked by ckp and Q1 directly (4.10).
+
+4.12 Counter clock rising as Q1 falls
+-------------------------------------
+Swapping the converter inputs made the counter clock rise as Q1 falls, which
+launched mc at the right edge but left the clock a low pulse of about 140 ps
+at ss_125C_1v71 and 4.84 GHz. The clock gate passed it as a 0.5 V runt and the
+program counter missed one count in each period (divider bench deck,
+schematic). The counter clock keeps its polarity, and only the flop in the
+prescaler works on the falling edge.
+
+4.13 mc moving with the falling counter clock
+---------------------------------------------
+A flop on the falling counter clock in the counters took mcq, which moves
+about 250 ps after the rising edge at ss_125C_1v71, as late as the falling edge
+itself. A latch open while the clock is low now holds mcq through the high
+phase (4.10). Clocking the prescaler's flop through two inverters on b1 cost
+121 ps and left 11 ps of set-up at the CML latch, so the flop sits on b1 with
+clocked devices of 1 to 2 um (divider bench deck at 4.84 GHz, ss_125C_1v71,
+schematic).
+
+4.14 Swallow decode and counter clock duty at the slow corner
+-------------------------------------------------------------
+At ss_125C_1v71 and 4.84 GHz the modulus flop took its input through the
+swallow state, its complement, a NAND3 and a NAND2, about 380 ps after the
+load edge, and lost the second divide-by-3 cycle at S = 2. It now takes four
+NAND terms of loadb and the swallow bits directly. The converter's output
+stayed low for only 110 ps at the gated clock there, because its stage 2 saw an
+input that falls no lower than about 0.9 V. Its current was doubled to 0.4 mA
+and its nfet narrowed to 2.2 um, which gives a low phase of 162 ps (divider
+bench deck, schematic).
 
 3.11 PFD output lost when fb leads
 ----------------------------------
