@@ -161,6 +161,8 @@ XMcinp   mirror q1p ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
 XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: mirror diode, low pole for 2.4 GHz
 XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: mirror output, swings near rail to rail
+* cout falls no lower than about 0.9 V, so stage 2 trips high. A balanced
+* stage leaves the gated counter clock a low phase of 110 ps at ss.
 Xstage2  cout b1 vdd vss prescaler_inverter wp=6 wn=2.2
 Xstage3  b1   out vdd vss prescaler_inverter wp=18 wn=9
 Cw_out   out  vss  5f $ est. wire
