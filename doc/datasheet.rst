@@ -65,9 +65,8 @@ error. The figure in parentheses is the settling run's alone.
 =========
 
 The table below gives each block's main figures. Power is at typical. The
-powers of pfd, cp, preset and vctrl_mon are from block-level
-``signoff sim`` runs at typical, schematic, because the CI run prints no
-power for them.
+powers of preset and vctrl_mon are from block-level ``signoff sim`` runs at
+typical, schematic, because the CI run prints no power for them.
 
 ============== ================================================== ===========
 Block          Figures (tt / ss / ff)                             Power (mW)
@@ -81,9 +80,11 @@ counters       residue and ratio cases 0 errors (tt, ff)          2.91
 cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
                clk_out pulse over the enable sweep 490.4 /
                494.1 / 479.0 ps (div4 bench at commit d1accbb)
-pfd, cp        static phase error 16.9 / 13.0 / 11.6 ps, spur     1.56
-               −70.0 / −66.8 / −70.5 dBc, on-time 189 / 236 /
-               140 ps, UP/DN mismatch 0.52 / 0.82 / 0.34%
+pfd, cp        static phase error 13.2 / 11.3 / 11.5 ps, spur     1.55
+               −73.0 / −71.6 / −68.3 dBc, on-time 196 / 248 /
+               157 ps, UP/DN mismatch 0.57 / 0.85 / 0.33%, charge
+               slope 0.97 to 1.07 of Icp (pump bench at commit
+               62978f0)
 preset         ladder 60 x 1.5 kohm, buffer off while the loop    0.07
                runs
 bias           20.3 / 21.1 / 20.8 uA an output, settled within    0.33
@@ -94,9 +95,11 @@ lock_sampler   no false or missed hit in 30 pulses at every       (small)
                corner
 ============== ================================================== ===========
 
-The pump's figures are the worse of vctrl = VDD/4 and 3VDD/4. Over 20
-mismatch samples at typical the static phase error reached 38.6 ps and the
-spur −66.4 dBc. The bias, lock sampler and window monitor figures at the
+The pump's figures are the worse of vctrl = VDD/4 and 3VDD/4, and its
+charge slope is taken at VDD/4, VDD/2 and 3VDD/4. Its power is the average
+on the pfd and cp supply pins in the lock run at VDD/4. Over 20 mismatch
+samples at typical the static phase error reached 28.4 ps (pump bench at
+commit 62978f0). The bias, lock sampler and window monitor figures at the
 crossings are in the support blocks' sheet (doc/support.rst).
 
 5. Not run

@@ -154,8 +154,9 @@ tried and dropped, because its 45 ps of gate delay ate the current window.
 ---------------------------------
 Near zero phase error the pump delivered 50 to 70% of Icp at VDD/4, which
 amplified mismatch (3 of 20 samples over 50 ps). Faster DN window edges fixed
-it, and those samples now give 25 to 32 ps. The gain near lock is still 0.8 to
-1.6 times Icp, which the loop design must allow for.
+it, and those samples now give 25 to 32 ps. The gain near lock was still 0.8
+to 1.6 times Icp in the filter scans of that bench, and 3.13 gives its cause
+and fix.
 
 3.9 Fault that crashed the bench
 --------------------------------
@@ -170,8 +171,73 @@ The design budget of 20 ps (a stretch row that gates nothing) is missed at
 ss_125C_1v71 by 0.4 ps and reaches 32 ps over the 20 mismatch samples. The
 specification's 50 ps limit is met. Attempts, pump bench at ss_125C_1v71:
 symmetric drivers 38 ps, skewed drivers 44 ps, fingered devices with
-rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal (the design as
-built).
+rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal. With the
+saturated UP switches of 3.13 the budget is met at every corner, at 13.2,
+11.3 and 11.5 ps (pump bench at commit 62978f0).
+
+3.11 PFD output lost when fb leads
+----------------------------------
+The first PFD flops were the two-stage dynamic form, whose active-low output
+node precharges again as soon as the flop's clock input falls. The counters
+drive fb high for about 0.65 ns each period, so with fb leading ref by more
+than that the DN pulse had ended before ref arrived, and the PFD gave UP until
+ref fell. The loop then corrected a lead in the wrong direction (pfd and cp at
+code 32, vctrl 0.9 V, tt: +567 to +1095 fC a cycle for leads of 0.6 to 3 ns).
+Each flop now has a third, clocked stage with its own reset pull-down, so its
+output holds after the clock falls until the reset. The pump bench counts
+offsets of 0.3 to 3 ns either way with a 0.65 ns fb pulse whose charge has the
+wrong sign (row pfd_range, 0 at every corner), and counts them again with the
+4 ns fb pulse of the widened counters. The hold stage added about
+70 ps to the on-time, which a faster reset delay took back, and the drivers
+were rebalanced because the two flops now release together.
+
+3.12 PFD hold node set at the operating point
+---------------------------------------------
+With ``en`` high from the start, the new hold node floated and came out set in
+the operating point, so ``up`` sat at 1.56 V at time zero and the pump bench
+found no UP pulse in its first cycle at 3VDD/4. The bench now takes the
+operating point with ``en`` low and raises it at 0.3 ns, as the loop bench
+already did with ``pfd_en``.
+
+3.13 Charge slope below Icp at 3VDD/4
+-------------------------------------
+The slope of the net charge per cycle at its zero-charge offset, over the DC
+Icp, was 1.04, 1.05 and 0.78 at VDD/4, VDD/2 and 3VDD/4 (pump bench at
+tt_025C_1v80, commit 6ab607b). With fb 100 to 300 ps late at 3VDD/4 the charge
+grew by 300 to 320 fC for each nanosecond of lag, against an Icp of 390 uA.
+The UP switches sat in triode with their gates at vss, so up_source followed
+vctrl. While UP ran alone, vctrl rose and the capacitance on up_source took
+its share of the current. That capacitance was 0.36 pF at 3VDD/4 and 0.08 pF
+at VDD/4 (ac run of cp alone with UP held on, tt), and C3 is smallest at
+3VDD/4. The DN switch is a source follower there and lost little.
+
+Both UP gates now pull low to up_low, a rail held near 0.6 V by a 24/1 lvt
+nfet diode, so XM42 and XM43 run saturated and up_source holds still. The
+switch drivers moved from the PFD into the pump beside the rail, and the PFD
+sends its two pre-driver phases. A saturated pfet turns on near the bottom of
+its gate swing, so both phases rise fast and fall slowly, and the UP pair makes
+before it breaks. The slope is now 0.97 to 1.07 of Icp at every corner (pump
+bench at commit 62978f0). Icp at code 32 falls from 377 to 339 uA across the
+window at tt (402 to 390 uA before), because XM40 has less headroom. The
+replica follows it, and the mismatch stays within 0.85%.
+
+Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
+
+1. lvt cascode between XM40 and the switches, 160/0.5 and 320/0.35 um, gate at
+   VDD − 0.85 to VDD − 1.1 V: 0.78 or less at 3VDD/4, because the switches'
+   own capacitance stayed on the node and XM40 lost headroom.
+2. Off branch held exactly at vctrl by an ideal source, as a test only: 0.84,
+   so the off-branch buffer is a small part of the loss.
+3. UP gates at a 0.45 V source, as a test only: 1.01 and 1.03 at VDD/4 and
+   3VDD/4.
+4. Drivers in the pump with their old skews: the UP pair broke before it made
+   at both edges, 1.12 to 1.19 at tt and ss.
+5. Cross-coupled NOR drivers: too slow for the 200 ps window, 1.2 to 1.7.
+6. lvt pfet clamp for up_low: 0.50 to 0.54 V at ss_125C_1v71 and 0.57 to
+   0.62 V elsewhere, 0.91 at ss and 3VDD/4.
+7. Faster reset NOR and reset driver: the UP current window at ss_125C_1v71
+   fell from 248 to 239 ps, but the slope at ff_n40C_1v89 and VDD/4 rose to
+   1.105. Not kept, so the on-time row is met by 2 ps at the slow corner.
 
 4. Dividers
 ===========
@@ -302,29 +368,6 @@ div_en rose at 4 ns that run gave four oscillator cycles for every clk_out
 period and high pulses of 501.5 to 503.7 ps. A clear that acts when the enable
 falls would move en2 at any time and cut a high pulse short, so it was not
 fitted. A power-on clear would need a port that the block does not have.
-
-3.11 PFD output lost when fb leads
-----------------------------------
-The first PFD flops were the two-stage dynamic form, whose active-low output
-node precharges again as soon as the flop's clock input falls. The counters
-drive fb high for about 0.65 ns each period, so with fb leading ref by more
-than that the DN pulse had ended before ref arrived, and the PFD gave UP until
-ref fell. The loop then corrected a lead in the wrong direction (pfd and cp at
-code 32, vctrl 0.9 V, tt: +567 to +1095 fC a cycle for leads of 0.6 to 3 ns).
-Each flop now has a third, clocked stage with its own reset pull-down, so its
-output holds after the clock falls until the reset. The pump bench counts
-offsets of 0.3 to 3 ns either way with a 0.65 ns fb pulse whose charge has the
-wrong sign (row pfd_range, 0 at every corner). The hold stage added about
-70 ps to the on-time, which a faster reset delay took back, and the drivers
-were rebalanced because the two flops now release together.
-
-3.12 PFD hold node set at the operating point
----------------------------------------------
-With ``en`` high from the start, the new hold node floated and came out set in
-the operating point, so ``up`` sat at 1.56 V at time zero and the pump bench
-found no UP pulse in its first cycle at 3VDD/4. The bench now takes the
-operating point with ``en`` low and raises it at 0.3 ns, as the loop bench
-already did with ``pfd_en``.
 
 5. Benches
 ==========
