@@ -237,12 +237,8 @@ def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
 
 
 def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None):
-    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point.
-
-    The on-time is the UP current window in the last lead cycle, taken where
-    the XM42 current crosses half of that point's Icp, and is left out where
-    no Icp is given.
-    """
+    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point."""
+    # On-time: the XM42 current above half of Icp in the last lead cycle
     cycles = [0.0] * LEAD + list(offsets)
     probes = [UP_CURRENT, DN_CURRENT]
     waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank)
@@ -304,4 +300,4 @@ def slope_points(corner, code, vctrl_list, name="slope", tank=None):
 def charge_slope(corner, vctrl_v, code, tank_v=None):
     """Charge slope at the zero-charge offset over Icp, Icp in A and that offset in s."""
     point = slope_points(corner, code, [vctrl_v], f"slope_{vctrl_v:.4f}", tank_v)[0]
-    return point["ratio"], point["icp"], point["zero"]
+    return float(point["ratio"]), float(point["icp"]), float(point["zero"])
