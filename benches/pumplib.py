@@ -33,7 +33,7 @@ WINDOW_BEFORE  = 0.475
 # Slope scan: one cycle an offset, because the flops clear every cycle
 SLOPE_OFFSETS  = tuple(step * 10e-12 for step in range(-4, 5))
 SLOPE_SPAN     = 20e-12      # points this close to the zero are fitted
-ZERO_OFFSETS   = (-45e-12, -15e-12, 15e-12, 45e-12)
+ZERO_OFFSETS   = (-40e-12, 0.0, 40e-12)
 WIDE_OFFSETS   = (-480e-12, -240e-12, -120e-12, 120e-12, 240e-12, 480e-12)
 
 UP_CURRENT     = "@m.xcp.xm42.msky130_fd_pr__pfet_01v8[id]"
@@ -109,6 +109,9 @@ def loop_deck(vdd, code, offsets, widths, tank):
               "Cw_dn    dn    0 5f  $ est. wire",
               "Cw_dnb   dnb   0 5f  $ est. wire",
               "Cw_vctrl vctrl 0 20f $ est. wire",
+              "",
+              "* Lock sampler on up and dn",
+              "Xlock up dn ref hit_up hit_dn vdd 0 lock_sampler",
               "",
               "* Loads on vctrl: preset buffer (off), window monitor, oscillator",
               "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
