@@ -16,7 +16,7 @@ from denim import measure  # noqa: E402
 import ngspice_run  # noqa: E402
 import pumplib  # noqa: E402
 import vcolib  # noqa: E402
-from ngspice_run import BenchError, figure  # noqa: E402
+from ngspice_run import figure  # noqa: E402
 from pumplib import FB_SHORT, FB_WIDE, PERIOD, F_REF  # noqa: E402
 
 # =============================================================================

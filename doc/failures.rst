@@ -172,8 +172,8 @@ ss_125C_1v71 by 0.4 ps and reaches 32 ps over the 20 mismatch samples. The
 specification's 50 ps limit is met. Attempts, pump bench at ss_125C_1v71:
 symmetric drivers 38 ps, skewed drivers 44 ps, fingered devices with
 rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal. With the
-saturated UP switches of 3.13 the budget is met at every corner, at 13.2,
-11.3 and 11.5 ps (pump bench at commit 62978f0).
+saturated UP switches of 3.13 the budget is met at every corner, at 12.4,
+11.2 and 11.2 ps (pump bench at commit 1591bbe).
 
 3.11 PFD output lost when fb leads
 ----------------------------------
@@ -216,8 +216,8 @@ nfet diode, so XM42 and XM43 run saturated and up_source holds still. The
 switch drivers moved from the PFD into the pump beside the rail, and the PFD
 sends its two pre-driver phases. A saturated pfet turns on near the bottom of
 its gate swing, so both phases rise fast and fall slowly, and the UP pair makes
-before it breaks. The slope is now 0.97 to 1.07 of Icp at every corner (pump
-bench at commit 62978f0). Icp at code 32 falls from 377 to 339 uA across the
+before it breaks. The slope is now 0.93 to 1.07 of Icp at every corner (pump
+bench at commit 1591bbe). Icp at code 32 falls from 377 to 339 uA across the
 window at tt (402 to 390 uA before), because XM40 has less headroom. The
 replica follows it, and the mismatch stays within 0.85%.
 
