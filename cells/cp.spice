@@ -151,7 +151,7 @@ XM103  up_off         upb            vdd            vdd  sky130_fd_pr__pfet_01v8
 * breaks.
 XM104  dn_off         dn             vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall starts the DN window, balances UP
 XM105  dn_off         dn             vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
-XM106  dn_on          dnb            vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: slow fall keeps it on past the off branch
+XM106  dn_on          dnb            vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall ends the DN window, balances UP
 XM107  dn_on          dnb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
 
 * ----------------------------------------------------------------------------
