@@ -33,7 +33,7 @@ WINDOW_BEFORE  = 0.475
 # Slope scan: one cycle an offset, because the flops clear every cycle
 SLOPE_OFFSETS  = tuple(step * 10e-12 for step in range(-4, 5))
 SLOPE_SPAN     = 20e-12      # points this close to the zero are fitted
-ZERO_OFFSETS   = (-45e-12, -15e-12, 15e-12, 45e-12)
+ZERO_OFFSETS   = (-40e-12, 0.0, 40e-12)
 WIDE_OFFSETS   = (-480e-12, -240e-12, -120e-12, 120e-12, 240e-12, 480e-12)
 
 UP_CURRENT     = "@m.xcp.xm42.msky130_fd_pr__pfet_01v8[id]"
@@ -109,6 +109,9 @@ def loop_deck(vdd, code, offsets, widths, tank):
               "Cw_dn    dn    0 5f  $ est. wire",
               "Cw_dnb   dnb   0 5f  $ est. wire",
               "Cw_vctrl vctrl 0 20f $ est. wire",
+              "",
+              "* Lock sampler on up and dn",
+              "Xlock up dn ref hit_up hit_dn vdd 0 lock_sampler",
               "",
               "* Loads on vctrl: preset buffer (off), window monitor, oscillator",
               "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
@@ -237,12 +240,8 @@ def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
 
 
 def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None):
-    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point.
-
-    The on-time is the UP current window in the last lead cycle, taken where
-    the XM42 current crosses half of that point's Icp, and is left out where
-    no Icp is given.
-    """
+    """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point."""
+    # On-time: the XM42 current above half of Icp in the last lead cycle
     cycles = [0.0] * LEAD + list(offsets)
     probes = [UP_CURRENT, DN_CURRENT]
     waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank)
@@ -304,4 +303,4 @@ def slope_points(corner, code, vctrl_list, name="slope", tank=None):
 def charge_slope(corner, vctrl_v, code, tank_v=None):
     """Charge slope at the zero-charge offset over Icp, Icp in A and that offset in s."""
     point = slope_points(corner, code, [vctrl_v], f"slope_{vctrl_v:.4f}", tank_v)[0]
-    return point["ratio"], point["icp"], point["zero"]
+    return float(point["ratio"]), float(point["icp"]), float(point["zero"])
