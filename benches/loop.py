@@ -70,8 +70,8 @@ PORT_RAMP            = 200e-12
 PORT_CYCLES          = 24
 
 # Split form (b): one in-lock run, paused after the first fb pulse
-PAUSE                = 16e-9          # first fb pulse over at every corner so far
-PAUSE_LIMIT          = 24e-9
+PAUSE                = 16e-9          # then in 2 ns steps until the first fb pulse is over
+PAUSE_LIMIT          = 30e-9
 PLACEHOLDER_EDGE     = 2e-9
 IN_LOCK_LIMIT_CYCLES = 14             # tran stop, beyond the last compared edge
 IN_LOCK_CYCLES       = 10
@@ -588,7 +588,7 @@ def reference_edges(wave, vdd):
 
 
 def prefix_edges(folder, wave, vdd):
-    """fb edges after the counter release, and the last fb period.
+    """fb rises after the counter release, the last fb period and the fb high time.
 
     The first period after the release holds the counters' start latency, so
     only a later one is taken as the period.
@@ -597,18 +597,35 @@ def prefix_edges(folder, wave, vdd):
     edges = edges[edges > T_COUNT]
     if edges.size < 3:
         raise LoopError(f"{folder}: {edges.size} fb edges after the counter release, need 3")
-    return edges, float(edges[-1] - edges[-2])
+    falls = measure.edges(wave["time"], wave["v(fb)"], vdd / 2, "fall")
+    falls = falls[falls > edges[-2]]
+    if falls.size == 0:
+        raise LoopError(f"{folder}: fb never falls after {edges[-2]:g} s")
+    return edges, float(edges[-1] - edges[-2]), float(falls[0] - edges[-2])
 
 
-def timing_after(edges, period, error, length):
-    """Reference placed `error` ahead of fb, and the release half a period before.
+def quiet_release(fb_fall, ref_fall, first_ref, first_fb):
+    """Middle of the time where both PFD inputs are low, or None below 1 ns."""
+    start = max(fb_fall, ref_fall) + EDGE
+    end = min(first_ref, first_fb) - EDGE
+    return (start + end) / 2 if end - start >= 1e-9 else None
+
+
+def timing_after(edges, period, width, error, length):
+    """Reference placed `error` ahead of fb, and the release while both inputs are low.
 
     Releasing between edges keeps both PFD inputs quiet at the enable.
     """
     last = edges[-1]
     cycles = math.ceil((T_RELEASE + T_REFERENCE / 2 + error - last) / period)
-    first = last + cycles * period - error
-    release = first - T_REFERENCE / 2
+    while True:
+        first_fb = last + cycles * period
+        first = first_fb - error
+        release = quiet_release(first_fb - period + width, first - T_REFERENCE / 2,
+                                first, first_fb)
+        if release is not None:
+            break
+        cycles += 1
     return {"first_edge": first, "release": release, "stop": release + length}
 
 
@@ -653,8 +670,8 @@ def full_form(header, netlist, folder, vdd, point):
     prefix = folder / "full_prefix"
     run_ngspice(prefix, full_deck("loop prefix: fb timing before release", header, netlist,
                                   vdd, point, prefix_timing(), preset_on=True))
-    edges, period = prefix_edges(prefix, read_wave(prefix, T_RELEASE), vdd)
-    timing = timing_after(edges, period, INITIAL_ERROR, SETTLE)
+    edges, period, width = prefix_edges(prefix, read_wave(prefix, T_RELEASE), vdd)
+    timing = timing_after(edges, period, width, INITIAL_ERROR, SETTLE)
 
     run = folder / "full_settle"
     title = "settling run, whole loop on transistors"
@@ -673,8 +690,8 @@ def split_settling(header, netlist, folder, vdd, point, fit, models=SETTLING_MOD
     prefix = folder / "split_prefix"
     run_ngspice(prefix, settling_deck("loop prefix: modelled fb timing before release",
                                       header, netlist, vdd, point, prefix_timing(), fit, models))
-    edges, period = prefix_edges(prefix, read_wave(prefix, T_RELEASE), vdd)
-    timing = timing_after(edges, period, INITIAL_ERROR, SETTLE)
+    edges, period, width = prefix_edges(prefix, read_wave(prefix, T_RELEASE), vdd)
+    timing = timing_after(edges, period, width, INITIAL_ERROR, SETTLE)
 
     run = folder / "split_settle"
     title = "split settling run, behavioural oscillator and dividers"
@@ -747,24 +764,27 @@ class InLockRun:
     def resume(self, centre):
         """Compared edges on the predicted fb edges, fb lagging first, leading after the step.
 
-        The first compared edge is the first predicted fb rise whose release,
-        half a period before it, comes after the pause, so both PFD inputs
-        are quiet at the enable.
+        The PFD is enabled after the pause, in the middle of a time of at
+        least 1 ns in which both of its inputs are low.
         """
         first, period = self.prefix["first_fb"], self.prefix["period"]
+        width = self.prefix["width"] * period / MODULUS
         time_now = self.time_now()
 
         # Placeholder edges already begun are kept, so the reference is continuous.
         kept = [edge for edge in self.placeholder if edge - EDGE / 2 < time_now]
-        quiet = max(time_now, kept[-1] + T_REFERENCE / 2 + EDGE if kept else 0.0)
-        while (first - T_REFERENCE / 2 < time_now + 2 * EDGE
-               or first - APPLIED_ERROR - abs(centre) < quiet + EDGE):
+        ref_fall = max(time_now, kept[-1] + T_REFERENCE / 2 if kept else 0.0)
+        while True:
+            lag = centre + APPLIED_ERROR
+            release = quiet_release(max(first - period + width, time_now), ref_fall,
+                                    first - lag, first)
+            if release is not None:
+                break
             first += period
         compared = []
         for cycle in range(IN_LOCK_CYCLES):
             applied = APPLIED_ERROR if cycle < IN_LOCK_CYCLES // 2 else -APPLIED_ERROR
             compared.append(first + cycle * period - centre - applied)
-        release = first - T_REFERENCE / 2
 
         reference = kept + compared
         stop = compared[-1] + 2e-9
