@@ -569,8 +569,8 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
               f"carrier={F_TARGET:.6g} release={T_COUNT + EDGE / 2:.6g} "
               f"latency={fit['latency']:.6g} delay=0 width={fit['width']:.6g}",
               ""]
-    vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(up)", "v(upb)", "v(dn)", "v(dnb)",
-               "i(vsupply)"]
+    vectors = ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)", "v(xcp.up_on)",
+               "v(xcp.dn_on)", "i(vsupply)"]
     lines += control_block(vectors, timing["stop"], STEP_MODEL, SOLVER_OPTIONS)
     return "\n".join(lines) + "\n"
 

@@ -82,7 +82,7 @@ def main():
     middle.grid(True, linewidth=0.3)
     zoom = (time[window] - ref[-1]) * 1e9
     bottom.plot(zoom, spike * 1e3, linewidth=0.8, label="vctrl less its median over the cycle")
-    for name, colour in (("v(upb)", "tab:red"), ("v(dn)", "tab:green")):
+    for name, colour in (("v(xcp.up_on)", "tab:red"), ("v(xcp.dn_on)", "tab:green")):
         if name in wave:
             bottom.plot(zoom, wave[name][window] / vdd * 10, linewidth=0.6, color=colour,
                         label=f"{name[2:-1]} (10 mV full scale)")
