@@ -823,8 +823,8 @@ def pump_step(time, vctrl, start, end):
 
     C3 still relaxes into C2 through R2 after the previous pulse, so the
     trend of the 3 ns before the pulse is extrapolated and taken off. vctrl
-    carries a ripple at half the oscillator frequency, so every mean is taken
-    over 1 ns, two periods of it.
+    carries a ripple of about 33 mV at twice the oscillator frequency, so
+    every mean is weighted by the time steps and taken over 1 ns.
     """
     def mean(centre):
         inside = (time >= centre - 0.5e-9) & (time <= centre + 0.5e-9)

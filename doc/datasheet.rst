@@ -89,7 +89,9 @@ pulse, the reference and the PFD enable are rewritten for the time after the
 pause, and the run resumes. The compared reference edges sit on the fb edges
 predicted from that pulse and the tank frequency, with fb lagging by 150 ps
 beyond the settling run's static phase error for five cycles and leading by
-150 ps for five. The reference period therefore equals the fb period at the
+150 ps for five. The PFD is enabled in the middle of a time of at least 1 ns
+in which both of its inputs are low, and the settling run is released the
+same way. The reference period therefore equals the fb period at the
 pause, which is about 0.15% short at typical because the oscillator at the
 interpolated lock voltage runs at 4.006 GHz. The run passes when the checks
 below hold.
@@ -104,31 +106,33 @@ below hold.
 3.3 vctrl in lock
 -----------------
 
-In lock, vctrl dips by about 19 mV once every reference cycle. The lock
+In lock, vctrl dips by about 13 mV once every reference cycle. The lock
 transient plot, drawn from the typical settling run, shows one such cycle in
-its lowest panel. vctrl first rises by 5.4 mV as dn turns on, 275 ps after
-the reference edge at the pin. It falls to −18.8 mV as upb falls and the UP
-steering switch turns on, stays near −11 mV while both currents flow, and
-returns as upb rises again 500 to 700 ps after the edge. The dip follows the
-gate of the UP switch (XM42 of the pump, 64/0.15) in both directions, so it is
-the switching charge that the gate swing couples onto vctrl, about 21 fC. The
-node holds the MIM part of C3 (0.58 pF), the varactor port (376 fF at the
+its lowest panel, with the gates of the pump's two output switches. vctrl
+first rises by 6.5 mV as dn_on rises, 300 ps after the reference edge at the
+pin. It falls to −13.5 mV as up_on falls from 2.0 V to the 0.6 V rail and the
+UP switch turns on, stays near −12.7 mV while both currents flow, and returns
+as dn_on falls and up_on rises again 510 to 600 ps after the edge. The steps
+follow the two switch gates in both directions, so they are the switching
+charge that the gate swings couple onto vctrl, about 15 fC for the dip. The
+node holds the MIM part of C3 (0.58 pF), the varactor port (377 fF at the
 typical lock voltage), the pump output, the preset buffer, the window monitor
-and the route, about 1.1 pF in all. The charge returns when the switch turns
+and the route, about 1.1 pF in all. The charge returns when the switches turn
 off, so the dip carries no net charge.
 
 The spur figure takes the 125 MHz part of vctrl. The pump bench's measurement
-(one DFT bin over whole cycles after a linear trend is removed) gives 721 µV
-over the last 20 cycles of the same run, or −65.3 dBc with the 189 MHz/V of
-the lock point. The dip alone has an area of −2.7 mV·ns a cycle, whose
-125 MHz part is 2 × 2.7 mV·ns / 8 ns = 0.67 mV, so the DFT sees mostly the
-dip. The pump bench gives −70.0 dBc at typical (CI sign-off run of 60f1244).
-It holds the tank at its common mode and runs the pump at code 32 with the
-gain of band 8, so the two figures do not come from the same node and gain.
-Both lie within the specification's limit.
+(one DFT bin over whole cycles after a linear trend is removed) gives 575 µV
+over the last 20 cycles of the same run, or −67.2 dBc with the 189 MHz/V of
+the lock point. The dip alone has an area of −2.1 mV·ns a cycle, whose
+125 MHz part is 2 × 2.1 mV·ns / 8 ns = 0.52 mV, so the DFT sees mostly the
+dip. The pump bench gives −72.5 dBc and a static phase error of 12.4 ps at
+typical (pump bench at commit 1591bbe), against 12.9 ps for the settling run
+here. It holds the tank at its common mode and runs the pump at code 32 with
+the gain of band 8, so the two spur figures do not come from the same node
+and gain. Both lie within the specification's limit.
 
-In the transistor run, vctrl also carries a ripple of about ±8 mV at 2 GHz,
-half the oscillator frequency, which the behavioural oscillator of the
+In the transistor run, vctrl also carries a ripple of about 33 mV at 8 GHz,
+twice the oscillator frequency, which the behavioural oscillator of the
 settling run does not have.
 
 4. Blocks

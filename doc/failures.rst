@@ -550,14 +550,15 @@ phase error. With a 20 ps threshold one cycle at −27 ps of remaining error was
 judged wrong, and the threshold was raised to 50 ps after that run had been
 seen. The first paused run (loop bench, tt_025C_1v80, schematic) showed that
 such cycles come from the step measurement rather than the pump. vctrl carries
-a ripple of about ±8 mV at 2 GHz, half the oscillator frequency, and the step
-was taken from a 0.5 ns window after the pulse and a trend fitted over 1 ns
-before it. That estimate gave −2.9 mV and −0.4 mV at +32 ps and +11 ps of lag,
-where means over whole 1 ns windows give +12.5 mV and +6.5 mV, in line with
-the larger lags.
+a ripple of about 33 mV at 8 GHz, twice the oscillator frequency, and the step
+was the plain mean of the samples in a 0.5 ns window after the pulse less a
+trend fitted to the samples of 1 ns before it. With the solver's uneven time
+steps those means do not cancel the ripple. That estimate gave −2.9 mV and
+−0.4 mV at +32 ps and +11 ps of lag, where time-weighted means over 1 ns
+windows give +12.5 mV and +6.5 mV, in line with the larger lags.
 
-The step is now taken from 1 ns means, with the relaxation trend fitted over
-the 3 ns before the pulse. The fixed threshold is gone. Each cycle is judged
+The step is now taken from time-weighted 1 ns means, with the relaxation trend
+fitted over the 3 ns before the pulse. The fixed threshold is gone. Each cycle is judged
 against the static phase error of the split settling run at the same corner
 (the mean phase error of its last 20 cycles), and every compared cycle is
 judged. The run applies 150 ps either side of that value, so the smallest
