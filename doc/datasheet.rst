@@ -51,33 +51,34 @@ measured at the same corner, is compared with the settling run.
 -----------
 
 The table below gives the loop bench's figures from signoff sim runs at
-commits f27b59f (tt), 3089698 (ss) and 0f52200 (ff), schematic. The bench is
-the same in the three but for a comment and one written file.
+commits 6dbce48 (tt, ff) and fc591ab (ss), schematic. The bench is the same
+in both but for a comment. The runs include the divider with mc retimed in the
+prescaler, the divide-by-4 that holds its last divide-by-2, and the pump with
+saturated UP switches.
 
 ============================================== ============== ============== ==============
 Figure                                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================================== ============== ============== ==============
 Band                                           9              13             5
-Oscillator gain, lock preset ±2 codes (MHz/V)  189.3          226.9          197.4
+Oscillator gain, lock preset ±2 codes (MHz/V)  189.4          226.9          197.5
 Pump code                                      25             21             24
-Lock voltage target (V)                        0.975          0.845          1.011
-vctrl port capacitance (fF)                    376            607            328
-Initial phase error (ps)                       501.0          501.4          502.3
-Lock error, last 20 cycles (ps)                1.73           (5.63)         4.60
-Static phase error, settling run (ps)          0.77           5.60           4.50
-Model agreement (% of the step)                14.7           36.0           14.0
-Wrong fb periods (count)                       0              9              0
+Lock voltage target (V)                        0.974          0.845          1.011
+vctrl port capacitance (fF)                    377            607            328
+Initial phase error (ps)                       498.4          501.2          500.1
+Lock error, last 20 cycles (ps)                13.66          13.03          4.55
+Static phase error, settling run (ps)          12.92          12.91          4.54
+Model agreement (% of the step)                13.9           35.8           13.1
+Wrong fb periods (count)                       0              0              0
 Wrong-sign cycles (count)                      0              0              0
-Smallest distance from the static error (ps)   42.7           103.7          39.1
+Smallest distance from the static error (ps)   56.7           79.5           54.0
 clk_out errors (count)                         0              0              0
-Power in lock (mW)                             21.4           20.2           23.3
-CPU time (s)                                   466            404            438
+Power in lock (mW)                             22.0           20.8           24.0
+CPU time (s)                                   593            519            513
 ============================================== ============== ============== ==============
 
-At ss_125C_1v71 the transistor counters divide by 31 in place of 32, so the
-split form does not show lock there and the bench withholds its lock error.
-The figure in parentheses is the settling run's alone. The model agreement at
-that corner misses its 20% limit (Denim-Tank design failures, section 5.9).
+The lock error is mostly the static phase error of the settling run. The
+model agreement at ss_125C_1v71 misses its 20% limit (Denim-Tank design
+failures, section 5.9).
 
 3.2 In-lock run
 ---------------
@@ -89,12 +90,11 @@ pulse, the reference and the PFD enable are rewritten for the time after the
 pause, and the run resumes. The compared reference edges sit on the fb edges
 predicted from that pulse and the tank frequency, with fb lagging by 150 ps
 beyond the settling run's static phase error for five cycles and leading by
-150 ps for five. The PFD is enabled in the middle of a time of at least 1 ns
-in which both of its inputs are low, and the settling run is released the
-same way. The reference period therefore equals the fb period at the
-pause, which is about 0.15% short at typical because the oscillator at the
-interpolated lock voltage runs at 4.006 GHz. The run passes when the checks
-below hold.
+150 ps for five. The reference period therefore equals the fb period at the
+pause, 7.987 ns at typical, where the oscillator at the interpolated lock
+voltage runs at 4.007 GHz. The PFD is enabled in the middle of a time of at
+least 1 ns in which both of its inputs are low, and the settling run is
+released the same way. The run passes when the checks below hold.
 
 - Every fb period holds 32 oscillator cycles.
 - In every compared cycle the vctrl step across the pump pulse has the sign

@@ -567,15 +567,16 @@ distance of a compared cycle from it (split_sign_margin_ps) stays near 40 ps.
 5.4 Count of 31 at the slow corner
 ----------------------------------
 At ss_125C_1v71 the fb periods of the in-lock runs held 31 oscillator cycles
-with P = 15 and S = 2. The row split_count is missed there (24 wrong periods in
-the CI sign-off run, all 9 periods of the single in-lock run at 3089698) and
-stands in the pending list. The count was first put
-down to the counters' window-reset race (4.7), which moves only the first count
-after a reset. A trace of the divider at 4.0 GHz showed the true cause, a
-modulus control that reaches the prescaler after its decision starts, so one
-divide-by-3 cycle is lost in every period (4.8). Before the PFD's hold stage,
-split_sign was missed there as well (2 cycles); with it, split_sign is met at
-every corner.
+with P = 15 and S = 2 (24 wrong periods in the CI sign-off run, all 9 periods
+of the single in-lock run at 3089698). The count was first put down to the
+counters' window-reset race (4.7), which moves only the first count after a
+reset. A trace of the divider at 4.0 GHz showed the true cause, a modulus
+control that reaches the prescaler after its decision starts, so one
+divide-by-3 cycle is lost in every period (4.8). With the new divider (4.10)
+every fb period of the in-lock run holds 32 cycles at all three corners, and
+split_count and lock_corners are met (loop bench at 6dbce48 and fc591ab,
+schematic). Before the PFD's hold stage, split_sign was missed there as well
+(2 cycles). With it, split_sign is met at every corner.
 
 5.5 Lock shown by the settling run alone
 ----------------------------------------
@@ -623,10 +624,13 @@ The bench was changed as follows.
    moved them by up to 2.9 ps (lock error 1.68 ps) at 54% of the CPU.
 
 Items 3 and 4 were measured on the typical decks, schematic. With the model
-agreement added, the bench takes 466, 404 and 438 CPU s at tt_025C_1v80,
-ss_125C_1v71 and ff_n40C_1v89 (signoff sim at f27b59f to 3089698), against
-the aim of about 420 s. The longest wall time measured was 478 s, at
-ff_n40C_1v89 at 6b58f9a, and the time-out is 35 minutes.
+agreement added, the bench took 466, 404 and 438 CPU s at tt_025C_1v80,
+ss_125C_1v71 and ff_n40C_1v89 (signoff sim at f27b59f to 3089698). With the
+divider, pump and PFD merged since, the in-lock run takes 347 CPU s at typical
+against 253 s for about the same 96 ns, and the bench takes 593, 519 and
+513 CPU s (6dbce48 and fc591ab), against the aim of about 420 s. The longest wall time
+measured was 595 s, at tt_025C_1v80 at 6dbce48, and the time-out is
+40 minutes.
 
 5.8 clk_out half-period under 450 ps in the loop
 ------------------------------------------------
@@ -642,10 +646,10 @@ and 0f52200, schematic).
 ---------------------------------------------
 At ss_125C_1v71 the phase-domain model, fed the parameters measured at that
 corner, pulls in faster than the settling run. At cycle 8 the settling run
-stands at 280 ps and the model at 111 ps, and the largest difference is
-180 ps at cycle 10, 36.0% of the step against the 20% limit (loop bench at
-3089698, schematic). At tt_025C_1v80 and ff_n40C_1v89 the figure is 14.7% and
-14.0%. One difference the model leaves out is the start. The settling run
+stands at 269 ps and the model at 99 ps, and the largest difference is 179 ps
+at cycle 10, 35.8% of the step against the 20% limit (loop bench at fc591ab,
+schematic). At tt_025C_1v80 and ff_n40C_1v89 the figure is 13.9% and 13.1%
+(6dbce48). One difference the model leaves out is the start. The settling run
 starts at preset code 7, 18.5 mV below the lock voltage, where the tuning
 curve puts the oscillator about 4 MHz slow, so fb falls back by about 8 ps a
 cycle until vctrl has moved. The model starts from a phase step alone. No fix
