@@ -80,9 +80,10 @@ CLK_OUT_DIVIDE       = 4
 CLK_OUT_MIN_PULSE    = 450e-12
 
 # The whole loop on transistors costs about 3.5 CPU seconds per simulated
-# nanosecond at typical, near an hour for the settling run, so the split form
-# stands in for it: settling on the behavioural oscillator and dividers, and
-# ten reference cycles on transistors alone. make lock-whole sets the full form.
+# nanosecond at typical, near an hour for the settling run. The split form
+# stands in for it, with settling on the behavioural oscillator and dividers
+# and ten reference cycles on transistors alone. make lock-whole sets the
+# full form.
 FORM                 = os.environ.get("DENIM_LOOP_FORM", "split")
 
 FABRIC_LOAD          = "100f"         # clk_out load, fabric clock tree input
