@@ -80,11 +80,11 @@ counters       residue and ratio cases 0 errors (tt, ff)          2.91
 cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
                clk_out pulse over the enable sweep 490.4 /
                494.1 / 479.0 ps (div4 bench at commit d1accbb)
-pfd, cp        static phase error 12.4 / 11.2 / 11.2 ps, spur     1.56
-               −72.5 / −71.2 / −66.7 dBc, on-time 196 / 248 /
-               156 ps, UP/DN mismatch 0.57 / 0.85 / 0.33%, charge
-               slope 0.93 to 1.07 of Icp (pump bench at commit
-               1591bbe)
+pfd, cp        static phase error 19.3 / 16.0 / 9.9 ps, spur      1.56
+               −76.8 / −72.5 / −73.4 dBc, on-time 177 / 224 /
+               142 ps, UP/DN mismatch 0.57 / 0.85 / 0.33%, charge
+               slope 0.96 to 1.04 of Icp (pump bench at commit
+               83680e3)
 preset         ladder 60 x 1.5 kohm, buffer off while the loop    0.07
                runs
 bias           20.3 / 21.1 / 20.8 uA an output, settled within    0.33
@@ -98,8 +98,8 @@ lock_sampler   no false or missed hit in 30 pulses at every       (small)
 The pump's figures are the worse of vctrl = VDD/4 and 3VDD/4, and its
 charge slope is taken at VDD/4, VDD/2 and 3VDD/4. Its power is the average
 on the pfd and cp supply pins in the lock run at VDD/4. Over 20 mismatch
-samples at typical the static phase error reached 27.2 ps (pump bench at
-commit 1591bbe). The bias, lock sampler and window monitor figures at the
+samples at typical the static phase error reached 31.0 ps (pump bench at
+commit 83680e3). The bias, lock sampler and window monitor figures at the
 crossings are in the support blocks' sheet (doc/support.rst).
 
 5. Not run

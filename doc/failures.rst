@@ -162,8 +162,9 @@ and fix.
 --------------------------------
 A planted replica sink of 24 um and then 20 um moved the zero crossing outside
 the phase scan, so the bench stopped with an error instead of failing the row.
-The bench now widens its scan when the first finds no zero, and the planted
-width is 18 um.
+The bench now widens its scan when the first finds no zero. The planted width
+was 18 um until the change in 3.13 left that only 1.3 ps past the limit at
+ss_125C_1v71, and it is now 20 um (109 ps there, 79 ps at tt_025C_1v80).
 
 3.10 Static phase error budget
 ------------------------------
@@ -172,8 +173,8 @@ ss_125C_1v71 by 0.4 ps and reaches 32 ps over the 20 mismatch samples. The
 specification's 50 ps limit is met. Attempts, pump bench at ss_125C_1v71:
 symmetric drivers 38 ps, skewed drivers 44 ps, fingered devices with
 rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal. With the
-saturated UP switches of 3.13 the budget is met at every corner, at 12.4,
-11.2 and 11.2 ps (pump bench at commit 1591bbe).
+saturated UP switches of 3.13 the budget is met at every corner, at 19.3,
+16.0 and 9.9 ps (pump bench at commit 83680e3).
 
 3.11 PFD output lost when fb leads
 ----------------------------------
@@ -216,10 +217,12 @@ nfet diode, so XM42 and XM43 run saturated and up_source holds still. The
 switch drivers moved from the PFD into the pump beside the rail, and the PFD
 sends its two pre-driver phases. A saturated pfet turns on near the bottom of
 its gate swing, so both phases rise fast and fall slowly, and the UP pair makes
-before it breaks. The slope is now 0.93 to 1.07 of Icp at every corner (pump
-bench at commit 1591bbe). Icp at code 32 falls from 377 to 339 uA across the
-window at tt (402 to 390 uA before), because XM40 has less headroom. The
-replica follows it, and the mismatch stays within 0.85%.
+before it breaks. Faster ends of the UP and DN windows (XM19, XM22 and the DN
+on-gate pull-down XM106) then brought the UP current window at ss_125C_1v71
+from 248 to 224 ps. The slope is now 0.96 to 1.04 of Icp at every corner
+(pump bench at commit 83680e3). Icp at code 32 falls from 377 to 339 uA
+across the window at tt (402 to 390 uA before), because XM40 has less
+headroom. The replica follows it, and the mismatch stays within 0.85%.
 
 Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
 
@@ -235,9 +238,9 @@ Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
 5. Cross-coupled NOR drivers: too slow for the 200 ps window, 1.2 to 1.7.
 6. lvt pfet clamp for up_low: 0.50 to 0.54 V at ss_125C_1v71 and 0.57 to
    0.62 V elsewhere, 0.91 at ss and 3VDD/4.
-7. Faster reset NOR and reset driver: the UP current window at ss_125C_1v71
-   fell from 248 to 239 ps, but the slope at ff_n40C_1v89 and VDD/4 rose to
-   1.105. Not kept, so the on-time row is met by 2 ps at the slow corner.
+7. Faster reset NOR and reset driver, for on-time margin: the UP current
+   window at ss_125C_1v71 fell from 248 to 239 ps, but the slope at
+   ff_n40C_1v89 and VDD/4 rose to 1.105. Not kept.
 
 4. Dividers
 ===========
