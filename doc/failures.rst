@@ -61,7 +61,29 @@ recorded, each with the drift bench at tt_025C_1v80, schematic:
    4% and the feedback loop took 60 ns to settle. Not kept.
 
 A fix needs the plan to change: a larger reserve with wider bands, or a
-calibration that follows temperature.
+calibration that follows temperature. The drift bench with settled curves
+(section 1.7) gives the same bound of −378 mV at all three corners (signoff sim,
+schematic, commit 744df09).
+
+1.7 Frequency read before the core settled
+------------------------------------------
+The oscillator benches first read the frequency 5 to 9 ns after the start-up
+kick. After start-up the core's tail node rises 0.11 V and its ib node falls
+22 mV with a time constant of about 9 ns, and the frequency rises 13 to 15 MHz
+meanwhile (band 8 at VDD/2, tt_025C_1v80, schematic). Every band read low by
+that much, and the gain at mid-window read 212 in place of 232 MHz/V (vco
+bench at tt_025C_1v80, schematic, commit f9dac38 before the fix and 744df09
+after it).
+
+The benches now run the bands one after another in one ngspice process, each
+band in a transient of its own with vctrl stepped through its levels. The first
+band of a process settles for 35 ns, and each later
+band starts its tail and ib nodes where the last band left them, through .ic
+parameters changed by alterparam and reset, and settles for 5 ns. This agrees
+within 1.2 MHz with a 35 ns settle on every band. Switching the band inside one
+running transient was tried and not kept, because the frequency was still 4 MHz
+off 15 ns later. The single-point oscillator runs that the pump and loop
+benches call still read at 5 ns.
 
 2. Bias, lock sampler and window monitor
 ========================================
@@ -104,6 +126,15 @@ falling edge. Power-up currents carried the tank's ripple and are now averaged
 over 1 ns. Kickback was first read from runs too short for the input filters to
 settle and now comes from a 30-cycle run. The shared runner first treated a
 recovered convergence warning as a failed run.
+
+2.7 Power-up state handover at the fast corner
+----------------------------------------------
+The power-up bench now runs the VDD ramp with a 1 ns time step while the
+core's bias is off, and hands its node voltages to a run with a 5 ps step. At ff_n40C_1v89 the first such
+handover blew up, because forcing the coil's inner node let the inductor take
+a large current that kicked the tank. The inner node is now left to the
+operating point, and the figures match the single-run bench within 0.03% at
+tt_025C_1v80 (power-up bench by signoff sim, schematic).
 
 3. PFD, pump, filter and preset
 ===============================
@@ -464,3 +495,39 @@ because the plant's pump moves vctrl about 66 mV a cycle at that error while
 the band tunes the phase by at most 1.4% a cycle, so vctrl leaves the window
 for about 40 cycles. That is the specified response, so the case stays in with
 a latched loss as its expected outcome.
+
+7. Loop model
+=============
+
+7.1 Oscillator gain read high during start-up
+---------------------------------------------
+The first lock-point run stepped vctrl once, from 30 mV below the lock
+voltage to 30 mV above it, and took the gain from the two windows. The tank
+was still settling from its start-up kick, a few MHz over 10 ns, so band 7 at
+0.863 V read 357 MHz/V where the oscillator points 60 mV apart give about
+229 MHz/V, and the bandwidth read 4.5 to 4.9 MHz (model bench,
+tt_025C_1v80, schematic). A low, high, low sequence with the outer windows
+averaged gave 244 MHz/V. The run now takes five windows and fits the step
+together with a level, slope and curvature, which gives 232 MHz/V.
+
+7.2 Pump current read high
+--------------------------
+The first DC runs of the pump held one output switch on at a time. With DN
+alone the off branch runs away, the replica servo pushes DN a third above UP,
+and the mean read 294 uA at code 20 where UP and DN both on give 248 uA
+(tt_025C_1v80, schematic). With the pump's slope from the pump bench's scan
+(1.03 to 1.11 of Icp at the zero-charge offset), that put the worst crossover
+at 4.15 MHz. Icp is now taken with both switches on, as the pump bench does,
+which is how they conduct during the on-time in lock.
+
+7.3 Pump trim clamped at the fast corner (open)
+-----------------------------------------------
+With the oscillator points taken from the settled band sweeps, the gain at
+lock reaches 286 MHz/V at ff_n40C_1v89, above the 250 MHz/V that the pump
+codes 18 to 61 were planned for. Six of the eight targets of the model bench
+take code 18 there. The worst crossover was 3.5985 MHz against the 3.6 MHz
+limit with the pump of commit 8be73d5, and is 3.52 MHz with the pump of
+commit 33d1e6a (model bench, ff_n40C_1v89, model with schematic parameters).
+The model case with a pump slope of 1.1 reaches 3.62 MHz on code 18 and is a
+listed miss. A lower first code in use, or a trim constant a few percent
+lower, would restore the margin. Both belong to the pump DAC and the logic.

@@ -1,0 +1,192 @@
+.. ============================================================================
+.. model.rst : phase-domain model of the loop
+.. ============================================================================
+
+=====================
+Denim-Tank loop model
+=====================
+
+1. Design
+=========
+
+The model is the sampled charge-pump loop of Gardner, Phaselock Techniques,
+chapter 12. Each reference edge the pump delivers the charge
+``q = Icp g dt``, where ``dt`` is the timing error fb minus ref and ``g`` is
+the pump's small-signal charge slope as a share of its DC current. The
+filter is R2 in series with C2, with C3 across both, so
+
+``Z(s) = (1 + s tau2) / (s (C2 + C3) (1 + s tau3))``, with
+``tau2 = R2 C2``, ``tau3 = R2 C2 C3 / (C2 + C3)`` and ``b = 1 + C2/C3``.
+
+A charge ``q`` raises the integral of vctrl by
+``q w(t) = q (t + (tau2 − tau3)(1 − exp(−t/tau3))) / (C2 + C3)``, and the fb
+edge of cycle ``k`` moves by ``Icp g Kvco T w(kT − td) / N``. The sum of these
+over ``k`` is the open loop ``G(z)``, a rational function with a double pole
+at ``z = 1`` and a pole at ``exp(−T/tau3)``. Then ``H = G/(1 + G)`` and
+``E = 1/(1 + G)``. The delay ``td`` is the divider delay plus half the PFD
+on-time, since the net charge of a small error arrives while both pump
+branches switch.
+
+Between zero and pole the loop gain is ``K/s`` with
+``K = Icp g Kvco R2 (b − 1) / (b N)`` (Gardner, section 12.3). The averaged
+loop ``Icp g Kvco Z(s) exp(−s td) / (N s)`` is kept beside the sampled one for
+the known-answer tests. The bandwidth is the lowest frequency at which
+``|G|`` is one, and the phase margin is 180° plus the phase of ``G`` there.
+At the design point the sampled margin is 0.44° below the averaged one,
+because the pole at 13.4 MHz smooths each charge well before the next edge.
+
+``step_response(params, initial_error_s, cycles)`` gives the timing error at
+each reference edge after a phase step, starting with exactly the step at
+edge 0. The loop bench compares it with its settling run.
+
+2. Noise and jitter
+===================
+
+Each source reaches the oscillator phase through its own transfer, as listed
+in the table below.
+
+=================== ================ ==========================================
+Source              Unit             Transfer to the oscillator phase
+=================== ================ ==========================================
+Reference           rad²/Hz at fref  ``N² |H|²``
+Divider             rad²/Hz at fb    ``N² |H|²``
+Oscillator          rad²/Hz          ``|E|²``
+Pump current        A²/Hz            ``|2π N H / (Icp g)|²``
+R2 thermal noise    V²/Hz            ``|Z_C3 / (R2 + Z_C2 + Z_C3)|² |2π Kvco / s|² |E|²``
+=================== ================ ==========================================
+
+Jitter is integrated by the timing-jitter relations of Gardner, appendix 7E:
+the rms jitter is ``sqrt(∫ S_phi df) / (2π f0)`` over 10 kHz to 62.5 MHz at
+4.000 GHz, with ``S_phi = 2 L(f)``. Each interval of the frequency grid is
+integrated as a power law, which is exact for the ``f^−n`` shapes of phase
+noise. The reference is taken as a 125 MHz crystal oscillator whose phase
+noise is a −150 dBc/Hz floor at every offset in the band.
+
+The oscillator's noise sources come with the drawn core (impulse sensitivity
+from charge kicks and ``.noise`` at bias points over the cycle), so the jitter
+row stays pending. The model bench prints only the reference floor's part as
+``jitter_reference_ps``.
+
+3. Parameters
+=============
+
+The model bench measures every parameter at the corner through
+benches/blockparams.py, at the points the calibration visits. The table below
+gives each parameter and its run.
+
+=================== ===========================================================
+Parameter           Measurement
+=================== ===========================================================
+Kvco                oscillator with coil and buffer loads at the lock voltage,
+                    started from the settled tail and ib nodes, vctrl stepped
+                    ±30 mV over five windows, step fitted with a level, slope
+                    and curvature of the remaining start-up drift
+Port capacitance    the same run, charge drawn by vctrl over whole cycles
+R2, C2, C3 of lpf   AC run of the lpf cell at the lock voltage, three-element fit
+Lock loads on vctrl AC run of the idle pump, the preset buffer switched off, the
+                    window monitor and the vctrl wire estimate, 1 to 30 MHz
+Icp                 DC current of the pump at the trim code and lock voltage,
+                    UP and DN both on into a forced vctrl
+g                   PFD, pump and filter with every lock load, fb scanned over
+                    ±40 ps in 10 ps steps, slope within 20 ps of the
+                    zero-charge offset over Icp (the pump bench's scan)
+PFD on-time         UP high time at zero offset in the same run
+Divider delay       left at zero; its 0.55 ns at typical costs about 0.5°
+=================== ===========================================================
+
+The calibration is the logic's own (denim/calibration.py), applied to
+oscillator runs of exactly the bands and preset voltages it asks for. All
+targets calibrate together, and the windows that each one needs next run as
+one band sweep in one ngspice process a round, each round starting from the
+core's tail and ib nodes where the last one left them. Targets are moved across one band step (1.38%)
+at −3/8, −1/8, +1/8 and +3/8 of a step, for N = 31 and 32. C3 is the lpf
+capacitor plus the loads plus the port capacitance at each lock voltage. The
+pump slope is measured at the lowest and highest lock voltage and taken as a
+straight line between them. The lock time is the logic's event model on the
+same counts.
+
+4. Figures
+==========
+
+Every figure below is model, with measured schematic parameters, from the
+model bench in ``signoff sim`` at each corner on commit 33d1e6a. Bandwidth and
+margin are the worst over the eight targets.
+
+============================== ============== ============== ==============
+Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+============================== ============== ============== ==============
+Bandwidth, worst (MHz)         3.22           3.12           3.52
+Bandwidth, range (MHz)         2.99 to 3.22   2.89 to 3.12   3.18 to 3.52
+Phase margin, worst (deg)      61.7           61.2           61.1
+Lock time from power-up (µs)   21.6           21.6           21.6
+Kvco at lock (MHz/V)           221 to 282     219 to 270     243 to 286
+Pump code                      18 to 21       19 to 24       18 to 20
+Pump slope g                   1.09           1.08 to 1.09   1.06 to 1.11
+R2 (kΩ)                        10.58          12.63          8.88
+C2 (pF)                        22.41          25.07          19.87
+C3 with loads (pF)             1.34 to 1.43   1.42 to 1.53   1.28 to 1.35
+PFD on-time (ps)               193            244            154
+Reference floor jitter (ps)    0.147          0.143          0.157
+Oscillator points run          30             29             25
+CPU time (s)                   154            147            140
+============================== ============== ============== ==============
+
+At ff_n40C_1v89 six of the eight targets take pump code 18, the lowest code
+in use, so the trim can lower Icp no further there. The oscillator gain at
+lock reaches 286 MHz/V at that corner against the 250 MHz/V that the code
+range was planned for, and the worst crossover is 3.52 MHz. At the other
+targets the crossover sits near or above the 3.0 MHz design point for two
+reasons. The pump slope at the zero-charge offset is up to 1.11 of Icp, and
+at low lock voltages the local gain exceeds the mean gain over the ±2 code
+span that the trim measures.
+
+5. Model cases
+==============
+
+The model cases in tests/test_model_cases.py run the logic's calibration on
+the tuning tables of the oscillator bench (tests/cases/tuning, schematic) and
+evaluate the loop with the design filter, the pump unit current scaled with
+VDD, and C3 following the varactor port from 0.71 pF at VDD/4 to 0.22 pF at
+3VDD/4. The table below gives each case and its result from pytest on commit
+33d1e6a.
+
+====================================== ==========================================
+Case                                   Result
+====================================== ==========================================
+Targets across a band step, N = 31     met at every corner
+and 32, each corner
+Pump slope 0.9 and 1.1 of Icp          met, except at ff_n40C_1v89 with 1.1:
+                                       3.621 MHz on code 18 (listed miss)
+Calibrated at −40 °C and run at        every one of the 20 cases loses lock, the
+125 °C at 1.71 V, and the reverse,     band leaving the vctrl window (listed
+targets at ±1/2, ±1/4 and 0 of a step  misses, tied to drift_reserve)
+Kvco 80 to 250 MHz/V, VDD 1.71 to      crossover 2.73 to 3.30 MHz over 96 cases,
+1.89 V, ±1 count in both gain          all inside the 2.7 to 3.3 MHz budget
+windows, ±5% pump current
+====================================== ==========================================
+
+A listed miss is marked as an expected failure and printed by pytest, so it
+does not fail CI while its cause stays open.
+
+6. Interface
+============
+
+The loop bench calls the functions in the table below at its own corner. A
+corner is benches/ngspice_run.Corner, and every function that simulates
+raises an error when a run fails or its output is missing.
+
+============================== ==================================== ==============================
+Function                       Arguments                            Returns
+============================== ==================================== ==============================
+loop_model.step_response       params, initial_error_s, cycles      fb − ref at each reference
+                                                                    edge (s)
+blockparams.loop_parameters    corner, n, band, lock_v, pump_code,  LoopParameters at one lock
+                               preset_code, tag                     point
+blockparams.oscillator_at_lock corner, points, tag                  Kvco, port capacitance,
+                                                                    frequency and tank common
+                                                                    mode of each (band, vctrl)
+blockparams.filter_and_loads   corner, vctrl, preset_code           R2, C2, C3 of the lpf cell
+                                                                    and the lock loads on vctrl
+blockparams.pump_slope         corner, code, vctrl, tank_common,    g, Icp and the PFD on-time
+                               tag
+============================== ==================================== ==============================
