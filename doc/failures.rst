@@ -409,7 +409,10 @@ after a reset. A trace of the divider at 4.0 GHz showed the true cause, a
 modulus control that reaches the prescaler after its decision starts, so one
 divide-by-3 cycle is lost in every period (4.8). Before the PFD's hold stage,
 split_sign was missed there as well (2 cycles); with it, split_sign is met at
-every corner.
+every corner. On the new divider (4.10), with fb about 4.3 ns wide, the loop
+bench counted no wrong period and no wrong sign at ss_125C_1v71, and the
+settling run reached 5.6 ps (signoff sim at ss_125C_1v71, commit a4693f6,
+schematic, 1245 CPU s).
 
 5.6 Lock shown by the settling run alone
 ----------------------------------------
