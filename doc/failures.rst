@@ -525,41 +525,50 @@ because the deck writes the stop time to six digits. The check allows 100 ps.
 
 5.3 Sign criterion of the in-lock runs
 --------------------------------------
-The in-lock runs apply 100 ps of phase error either way and judge the sign of
-the pump's correction cycle by cycle. With a 20 ps threshold one cycle at
-−27 ps of remaining error was judged wrong: the pump gave +0.5 mV where a
-negative step was expected, because at zero error the pump's own offset (a
-static UP bias of about 30 ps) outweighs the correction. The threshold was
-raised to 50 ps, the specification's static phase error limit, after that run
-had been seen. Cycles with less than 50 ps of remaining error are therefore not
-judged for their sign. A criterion measured from the static phase error
-instead of from zero is not built yet.
+The first in-lock runs judged the sign of the pump's correction from zero
+phase error. With a 20 ps threshold one cycle at −27 ps of remaining error was
+judged wrong, and the threshold was raised to 50 ps after that run had been
+seen. The first paused run (loop bench, tt_025C_1v80, schematic) showed that
+such cycles come from the step measurement rather than the pump. vctrl carries
+a ripple of about 33 mV at 8 GHz, twice the oscillator frequency, and the step
+was the plain mean of the samples in a 0.5 ns window after the pulse less a
+trend fitted to the samples of 1 ns before it. With the solver's uneven time
+steps those means do not cancel the ripple. That estimate gave −2.9 mV and
+−0.4 mV at +32 ps and +11 ps of lag, where time-weighted means over 1 ns
+windows give +12.5 mV and +6.5 mV, in line with the larger lags.
+
+The step is now taken from time-weighted 1 ns means, with the relaxation trend
+fitted over the 3 ns before the pulse. The fixed threshold is gone. Each cycle is judged
+against the static phase error of the split settling run at the same corner
+(the mean phase error of its last 20 cycles), and every compared cycle is
+judged. The run applies 150 ps either side of that value, so the smallest
+distance of a compared cycle from it (split_sign_margin_ps) stays near 40 ps.
 
 5.4 Count of 31 at the slow corner
 ----------------------------------
-At ss_125C_1v71 the fb periods of the in-lock runs held 31 oscillator cycles
-with P = 15 and S = 2. The row split_count is missed there (24 wrong periods in
-the CI sign-off run) and stands in the pending list. The count was first put
-down to the counters' window-reset race (4.7), which moves only the first count
-after a reset. A trace of the divider at 4.0 GHz showed the true cause, a
-modulus control that reaches the prescaler after its decision starts, so one
-divide-by-3 cycle is lost in every period (4.8). Before the PFD's hold stage,
-split_sign was missed there as well (2 cycles); with it, split_sign is met at
-every corner. On the new divider (4.11), with fb about 4.3 ns wide, the loop
-bench counted no wrong period and no wrong sign at ss_125C_1v71, and the
-settling run reached 5.6 ps (signoff sim at ss_125C_1v71, commit a4693f6,
-schematic, 1245 CPU s).
+At ss_125C_1v71 the fb periods of the in-lock runs on the old divider held 31
+oscillator cycles with P = 15 and S = 2 (24 wrong periods in the CI sign-off
+run of the first loop, all 9 periods of the single in-lock run at 3089698). The
+count was first put down to the counters' window-reset race (4.7), which moves
+only the first count after a reset. A trace of the divider at 4.0 GHz showed
+the true cause, a modulus control that reaches the prescaler after its decision
+starts, so one divide-by-3 cycle is lost in every period (4.8). Before the
+PFD's hold stage, split_sign was missed there as well (2 cycles), and with it
+split_sign is met at every corner. On the new divider (4.11), with fb about
+4.3 ns wide, the loop bench counted no wrong period and no wrong sign at
+ss_125C_1v71, and the settling run reached 5.6 ps (signoff sim at
+ss_125C_1v71, commit a4693f6, schematic, 1245 CPU s).
 
-5.6 Lock shown by the settling run alone
+5.5 Lock shown by the settling run alone
 ----------------------------------------
 At ss_125C_1v71 the settling run on the behavioural divider settled to 4.0 ps,
 so lock_corners read as met there while the transistor divider counted wrong.
 The loop bench now withholds lock_error_ps at a corner where the in-lock
-transistor runs do not show the right count and sign, because only the two
+transistor run does not show the right count and sign, because only the two
 runs together show lock. The settling figure is still printed as
 split_settle_lock_error_ps.
 
-5.5 Logic-input loads with a floating supply
+5.6 Logic-input loads with a floating supply
 --------------------------------------------
 The counters and divider benches defined their logic-input load inline with
 ``vdd`` as a node inside the subcircuit, which ngspice takes as a local node,
@@ -567,6 +576,62 @@ so the load's pfet had a floating supply and only its gate capacitance loaded
 fb and the residue outputs. The load is now one file with its supplies as
 ports, included by both benches. The counters bench still passes at
 tt_025C_1v80 (0 residue and 0 ratio errors, schematic).
+
+5.7 Loop bench past its time-out
+--------------------------------
+The split form took 1230 CPU s at tt_025C_1v80 (CI sign-off run of 60f1244).
+On another machine of this kind, where every bench took twice the CPU, the
+loop bench at ff_n40C_1v89 ran past its 45-minute time-out. Most of the time
+went to two in-lock runs of about 118 ns, each started from time zero, a
+separate 34 ns transistor prefix and the settling run at a 10 ps step (365 s).
+The bench was changed as follows.
+
+1. One in-lock run replaces the two. fb lags for five compared cycles, then
+   the reference is stepped so that fb leads for five. The run is paused
+   after the first fb pulse, which gives the fb timing and the divider
+   model's latency and width, and the reference and the PFD enable are
+   rewritten before it resumes, so no prefix run is needed.
+2. The operating-point oscillator runs share one ngspice process.
+3. The transients of the split form use KLU. The first 16 ns of the in-lock
+   deck took 36.3 s against 57.9 s with the same fb edges, and 200 ns of the
+   settling deck took 29.5 s against 35.2 s with per-cycle phase errors
+   within 0.02 ps. The oscillator runs gave the same figures with KLU in
+   32.3 s against 32.1 s, so they keep the default solver. KLU stopped the
+   full form's 34 ns prefix at typical with an overflow in the window
+   monitor's resistor model, and that run passes without it, so the full
+   form keeps the default solver too.
+4. The settling run uses a 20 ps step. A 50 ps step moved the per-cycle phase
+   error by up to 15.4 ps and the lock error from 0.78 to 9.47 ps, while 20 ps
+   moved them by up to 2.9 ps (lock error 1.68 ps) at 54% of the CPU.
+
+Items 3 and 4 were measured on the typical decks, schematic. With the model
+agreement added, the bench takes 466, 404 and 438 CPU s at tt_025C_1v80,
+ss_125C_1v71 and ff_n40C_1v89 (signoff sim at f27b59f to 3089698), against
+the aim of about 420 s. The longest wall time measured was 478 s, at
+ff_n40C_1v89 at 6b58f9a, and the time-out is 35 minutes.
+
+5.8 clk_out half-period under 450 ps in the loop
+------------------------------------------------
+With the first divide-by-4, the in-lock run counted four oscillator cycles in
+every clk_out period at tt_025C_1v80 and ff_n40C_1v89, but the low half of
+each period was about 400 ps and the high half 600 ps, so 90 pulses of the run
+fell under 450 ps (loop bench at 6b58f9a, schematic). This is the duty
+distortion of 4.9. With the divide-by-4 that holds its last divide-by-2 on
+the enable, the row clk_out reads 0 at both corners (loop bench at f27b59f
+and 0f52200, schematic).
+
+5.9 Model agreement at the slow corner (open)
+---------------------------------------------
+At ss_125C_1v71 the phase-domain model, fed the parameters measured at that
+corner, pulls in faster than the settling run. At cycle 8 the settling run
+stands at 280 ps and the model at 111 ps, and the largest difference is
+180 ps at cycle 10, 36.0% of the step against the 20% limit (loop bench at
+3089698, schematic). At tt_025C_1v80 and ff_n40C_1v89 the figure is 14.7% and
+14.0%. One difference the model leaves out is the start. The settling run
+starts at preset code 7, 18.5 mV below the lock voltage, where the tuning
+curve puts the oscillator about 4 MHz slow, so fb falls back by about 8 ps a
+cycle until vctrl has moved. The model starts from a phase step alone. No fix
+has been tried yet.
 
 6. Logic
 ========
