@@ -76,8 +76,13 @@ vco_core       bank 3.513 to 4.379 / 3.339 to 4.185 / 3.682 to    5.09
                4.566 GHz, overlap 103 / 85 / 129 MHz, largest
                step 1.38 / 1.47 / 1.28%
 vco_buf (two)  differential swing 1.0 V at 4.84 GHz (tt)          3.67
-prescaler      divides exactly to 4.4 / below 4.0 / 5.4 GHz       5.90
-counters       residue and ratio cases 0 errors (tt, ff)          2.91
+prescaler      divides exactly from 3.0 to 5.6 / 4.84 / 6.0 GHz   6.66
+               and misses from 5.8 / 5.0 / none to 6.0 GHz, mc
+               set-up 147 / 94 / 184 ps (make divider-sweep,
+               commit a4693f6)
+counters       residue and ratio cases 0 errors at every corner,  2.80
+               fb high 4.32 ns at 4.0 GHz (divider and counters
+               benches, commit a4693f6)
 cml2cmos, div4 toggle to 4.4 / below 4.0 / 5.4 GHz, shortest      3.24
                clk_out half-period 403 / none / 417 ps
 pfd, cp        static phase error 16.9 / 13.0 / 11.6 ps, spur     1.56

@@ -307,6 +307,11 @@ Prescaler power (mW)            6.66         6.12         6.91
 Counters power (mW)             2.80         2.61         3.08
 =============================== ============ ============ ============
 
+A sweep from 3.0 to 6.0 GHz (make divider-sweep, same commit) found every
+listed frequency exact up to 5.6, 4.84 and 6.0 GHz at tt, ss and ff. At
+ss_125C_1v71 the divider misses from 5.0 GHz, so it has about 3% of headroom
+above the row there.
+
 The powers are above the budgets of 4.5 and 1.0 mW. The retiming latch and the
 converter's doubled current add about 0.6 mW to the prescaler, and the
 counters were not resized for power.
