@@ -152,8 +152,13 @@ vco_core       bank 3.517 to 4.406 / 3.342 to 4.211 / 3.688 to    4.44
                corner, commit 744df09)
 vco_buf (two)  differential swing 0.97 V at 4.84 GHz (tt, same    3.53
                run)
-prescaler      divides exactly to 4.4 / below 4.0 / 5.4 GHz       5.90
-counters       residue and ratio cases 0 errors (tt, ff)          2.91
+prescaler      divides exactly from 3.0 to 5.6 / 4.84 / 6.0 GHz   6.66
+               and misses from 5.8 / 5.0 / none to 6.0 GHz, mc
+               set-up 147 / 94 / 184 ps (make divider-sweep,
+               commit a4693f6)
+counters       residue and ratio cases 0 errors at every corner,  2.80
+               fb high 4.32 ns at 4.0 GHz (divider and counters
+               benches, commit a4693f6)
 cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
                clk_out pulse over the enable sweep 490.4 /
                494.1 / 479.0 ps (div4 bench at commit d1accbb)
