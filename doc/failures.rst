@@ -193,8 +193,9 @@ and fix.
 --------------------------------
 A planted replica sink of 24 um and then 20 um moved the zero crossing outside
 the phase scan, so the bench stopped with an error instead of failing the row.
-The bench now widens its scan when the first finds no zero, and the planted
-width is 18 um.
+The bench now widens its scan when the first finds no zero. The planted width
+was 18 um until the change in 3.13 left that only 1.3 ps past the limit at
+ss_125C_1v71, and it is now 20 um (109 ps there, 79 ps at tt_025C_1v80).
 
 3.10 Static phase error budget
 ------------------------------
@@ -203,8 +204,8 @@ ss_125C_1v71 by 0.4 ps and reaches 32 ps over the 20 mismatch samples. The
 specification's 50 ps limit is met. Attempts, pump bench at ss_125C_1v71:
 symmetric drivers 38 ps, skewed drivers 44 ps, fingered devices with
 rebalanced drivers 20.2 ps, faster DN edges 20.4 ps nominal. With the
-saturated UP switches of 3.13 the budget is met at every corner, at 12.4,
-11.2 and 11.2 ps (pump bench at commit 1591bbe).
+saturated UP switches of 3.13 the budget is met at every corner, at 19.3,
+16.0 and 9.9 ps (pump bench at commit 83680e3).
 
 3.11 PFD output lost when fb leads
 ----------------------------------
@@ -247,10 +248,12 @@ nfet diode, so XM42 and XM43 run saturated and up_source holds still. The
 switch drivers moved from the PFD into the pump beside the rail, and the PFD
 sends its two pre-driver phases. A saturated pfet turns on near the bottom of
 its gate swing, so both phases rise fast and fall slowly, and the UP pair makes
-before it breaks. The slope is now 0.93 to 1.07 of Icp at every corner (pump
-bench at commit 1591bbe). Icp at code 32 falls from 377 to 339 uA across the
-window at tt (402 to 390 uA before), because XM40 has less headroom. The
-replica follows it, and the mismatch stays within 0.85%.
+before it breaks. Faster ends of the UP and DN windows (XM19, XM22 and the DN
+on-gate pull-down XM106) then brought the UP current window at ss_125C_1v71
+from 248 to 224 ps. The slope is now 0.96 to 1.04 of Icp at every corner
+(pump bench at commit 83680e3). Icp at code 32 falls from 377 to 339 uA
+across the window at tt (402 to 390 uA before), because XM40 has less
+headroom. The replica follows it, and the mismatch stays within 0.85%.
 
 Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
 
@@ -266,9 +269,9 @@ Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
 5. Cross-coupled NOR drivers: too slow for the 200 ps window, 1.2 to 1.7.
 6. lvt pfet clamp for up_low: 0.50 to 0.54 V at ss_125C_1v71 and 0.57 to
    0.62 V elsewhere, 0.91 at ss and 3VDD/4.
-7. Faster reset NOR and reset driver: the UP current window at ss_125C_1v71
-   fell from 248 to 239 ps, but the slope at ff_n40C_1v89 and VDD/4 rose to
-   1.105. Not kept, so the on-time row is met by 2 ps at the slow corner.
+7. Faster reset NOR and reset driver, for on-time margin: the UP current
+   window at ss_125C_1v71 fell from 248 to 239 ps, but the slope at
+   ff_n40C_1v89 and VDD/4 rose to 1.105. Not kept.
 
 4. Dividers
 ===========
@@ -323,7 +326,7 @@ counters bench at ss_125C_1v71 (commit 71d13d8, schematic) all six windows read
 a residue one above the expected value, and the window of 30 edges at
 P = 15 held a single fb edge, so the bench found no whole period at N = 32 and
 stopped without a figure. The count of 31 in the in-lock runs has another
-cause (4.8). The new design of 4.10 takes the reset on the gated clock and
+cause (4.8). The new design of 4.11 takes the reset on the gated clock and
 closes this note.
 
 4.8 Modulus control too late
@@ -352,7 +355,7 @@ input periods instead of 3. The falling edge arrives 359 ps into a later cycle,
 39 ps after the opening, and that cycle stays at 2.02. One divide-by-3 cycle is
 lost in every fb period, so N = 31 gives 30 cycles and N = 32 gives 31. This is
 the count of 31 seen in the loop bench's in-lock runs (5.4). The new design
-(4.10) closes this note.
+(4.11) closes this note.
 
 4.9 Divide-by-4 speed and duty
 ------------------------------
@@ -420,7 +423,7 @@ period and high pulses of 501.5 to 503.7 ps. A clear that acts when the enable
 falls would move en2 at any time and cut a high pulse short, so it was not
 fitted. A power-on clear would need a port that the block does not have.
 
-4.10 New divider design
+4.11 New divider design
 -----------------------
 The old divider launched mc on the counter clock and the first latch decided
 on it less than one input period later, so no retiming of the counters could
@@ -463,20 +466,25 @@ Prescaler power (mW)            6.66         6.12         6.91
 Counters power (mW)             2.80         2.61         3.08
 =============================== ============ ============ ============
 
+A sweep from 3.0 to 6.0 GHz (make divider-sweep, same commit) found every
+listed frequency exact up to 5.6, 4.84 and 6.0 GHz at tt, ss and ff. At
+ss_125C_1v71 the divider misses from 5.0 GHz, so it has about 3% of headroom
+above the row there.
+
 The powers are above the budgets of 4.5 and 1.0 mW. The retiming latch and the
 converter's doubled current add about 0.6 mW to the prescaler, and the
 counters were not resized for power.
 
-4.11 Level shift by source followers
+4.12 Level shift by source followers
 ------------------------------------
 The first retiming latch was clocked by Q1 through nfet source followers and
 drove the old modulus switch through two more. At ss_125C_1v71 the followers
 dropped about 0.8 V with body effect, so the latch and the modulus tail sat in
 triode and the latch output swung 0.1 V (divider bench deck at 4.84 GHz,
 schematic). The retimed mc now enters the modulus branch at the top and the
-latch is clocked by ckp and Q1 directly (4.10).
+latch is clocked by ckp and Q1 directly (4.11).
 
-4.12 Counter clock rising as Q1 falls
+4.13 Counter clock rising as Q1 falls
 -------------------------------------
 Swapping the converter inputs made the counter clock rise as Q1 falls, which
 launched mc at the right edge but left the clock a low pulse of about 140 ps
@@ -485,17 +493,17 @@ program counter missed one count in each period (divider bench deck,
 schematic). The counter clock keeps its polarity, and only the flop in the
 prescaler works on the falling edge.
 
-4.13 mc moving with the falling counter clock
+4.14 mc moving with the falling counter clock
 ---------------------------------------------
 A flop on the falling counter clock in the counters took mcq, which moves
 about 250 ps after the rising edge at ss_125C_1v71, as late as the falling edge
 itself. A latch open while the clock is low now holds mcq through the high
-phase (4.10). Clocking the prescaler's flop through two inverters on b1 cost
+phase (4.11). Clocking the prescaler's flop through two inverters on b1 cost
 121 ps and left 11 ps of set-up at the CML latch, so the flop sits on b1 with
 clocked devices of 1 to 2 um (divider bench deck at 4.84 GHz, ss_125C_1v71,
 schematic).
 
-4.14 Swallow decode and counter clock duty at the slow corner
+4.15 Swallow decode and counter clock duty at the slow corner
 -------------------------------------------------------------
 At ss_125C_1v71 and 4.84 GHz the modulus flop took its input through the
 swallow state, its complement, a NAND3 and a NAND2, about 380 ps after the
@@ -505,29 +513,6 @@ stayed low for only 110 ps at the gated clock there, because its stage 2 saw an
 input that falls no lower than about 0.9 V. Its current was doubled to 0.4 mA
 and its nfet narrowed to 2.2 um, which gives a low phase of 162 ps (divider
 bench deck, schematic).
-
-3.11 PFD output lost when fb leads
-----------------------------------
-The first PFD flops were the two-stage dynamic form, whose active-low output
-node precharges again as soon as the flop's clock input falls. The counters
-drive fb high for about 0.65 ns each period, so with fb leading ref by more
-than that the DN pulse had ended before ref arrived, and the PFD gave UP until
-ref fell. The loop then corrected a lead in the wrong direction (pfd and cp at
-code 32, vctrl 0.9 V, tt: +567 to +1095 fC a cycle for leads of 0.6 to 3 ns).
-Each flop now has a third, clocked stage with its own reset pull-down, so its
-output holds after the clock falls until the reset. The pump bench counts
-offsets of 0.3 to 3 ns either way with a 0.65 ns fb pulse whose charge has the
-wrong sign (row pfd_range, 0 at every corner). The hold stage added about
-70 ps to the on-time, which a faster reset delay took back, and the drivers
-were rebalanced because the two flops now release together.
-
-3.12 PFD hold node set at the operating point
----------------------------------------------
-With ``en`` high from the start, the new hold node floated and came out set in
-the operating point, so ``up`` sat at 1.56 V at time zero and the pump bench
-found no UP pulse in its first cycle at 3VDD/4. The bench now takes the
-operating point with ``en`` low and raises it at 0.3 ns, as the loop bench
-already did with ``pfd_en``.
 
 5. Benches
 ==========
@@ -572,7 +557,7 @@ of the single in-lock run at 3089698). The count was first put down to the
 counters' window-reset race (4.7), which moves only the first count after a
 reset. A trace of the divider at 4.0 GHz showed the true cause, a modulus
 control that reaches the prescaler after its decision starts, so one
-divide-by-3 cycle is lost in every period (4.8). With the new divider (4.10)
+divide-by-3 cycle is lost in every period (4.8). With the new divider (4.11)
 every fb period of the in-lock run holds 32 cycles at all three corners, and
 split_count and lock_corners are met (loop bench at 6dbce48 and fc591ab,
 schematic). Before the PFD's hold stage, split_sign was missed there as well
