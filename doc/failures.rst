@@ -520,8 +520,10 @@ bench deck, schematic).
 5.1 Reference edge before the PFD enable
 ----------------------------------------
 A reference edge just before the PFD was enabled read as a lone fb edge and
-railed vctrl. The release is now placed half a reference period before the
-first compared edge.
+railed vctrl. The release was then placed half a reference period before the
+first compared edge. With fb widened to about 4.4 ns by the new divider, that
+instant falls on the fb edge, so the PFD is now enabled in the middle of a
+time of at least 1 ns in which both of its inputs are low.
 
 5.2 Stop-time check
 -------------------
@@ -538,16 +540,17 @@ such cycles come from the step measurement rather than the pump. vctrl carries
 a ripple of about 33 mV at 8 GHz, twice the oscillator frequency, and the step
 was the plain mean of the samples in a 0.5 ns window after the pulse less a
 trend fitted to the samples of 1 ns before it. With the solver's uneven time
-steps those means do not cancel the ripple. That estimate gave −2.9 mV and
+steps such means need not cancel the ripple. That estimate gave −2.9 mV and
 −0.4 mV at +32 ps and +11 ps of lag, where time-weighted means over 1 ns
 windows give +12.5 mV and +6.5 mV, in line with the larger lags.
 
 The step is now taken from time-weighted 1 ns means, with the relaxation trend
-fitted over the 3 ns before the pulse. The fixed threshold is gone. Each cycle is judged
-against the static phase error of the split settling run at the same corner
-(the mean phase error of its last 20 cycles), and every compared cycle is
-judged. The run applies 150 ps either side of that value, so the smallest
-distance of a compared cycle from it (split_sign_margin_ps) stays near 40 ps.
+fitted over the 3 ns before the pulse. The fixed threshold is gone. Each cycle
+is judged against the static phase error of the split settling run at the same
+corner (the mean phase error of its last 20 cycles), and every compared cycle
+is judged. The run applies 150 ps either side of that value, so the smallest
+distance of a compared cycle from it (split_sign_margin_ps) is 54 to 80 ps
+(loop bench at 6dbce48 and fc591ab, schematic).
 
 5.4 Count of 31 at the slow corner
 ----------------------------------
@@ -613,8 +616,8 @@ agreement added, the bench took 466, 404 and 438 CPU s at tt_025C_1v80,
 ss_125C_1v71 and ff_n40C_1v89 (signoff sim at f27b59f to 3089698). With the
 divider, pump and PFD merged since, the in-lock run takes 347 CPU s at typical
 against 253 s for about the same 96 ns, and the bench takes 593, 519 and
-513 CPU s (6dbce48 and fc591ab), against the aim of about 420 s. The longest wall time
-measured was 595 s, at tt_025C_1v80 at 6dbce48, and the time-out is
+513 CPU s (6dbce48 and fc591ab), against the aim of about 420 s. The longest
+wall time measured was 595 s, at tt_025C_1v80 at 6dbce48, and the time-out is
 40 minutes.
 
 5.8 clk_out half-period under 450 ps in the loop
@@ -624,8 +627,8 @@ every clk_out period at tt_025C_1v80 and ff_n40C_1v89, but the low half of
 each period was about 400 ps and the high half 600 ps, so 90 pulses of the run
 fell under 450 ps (loop bench at 6b58f9a, schematic). This is the duty
 distortion of 4.9. With the divide-by-4 that holds its last divide-by-2 on
-the enable, the row clk_out reads 0 at both corners (loop bench at f27b59f
-and 0f52200, schematic).
+the enable, the row clk_out reads 0 at all three corners (loop bench at
+6dbce48 and fc591ab, schematic).
 
 5.9 Model agreement at the slow corner (open)
 ---------------------------------------------
