@@ -56,25 +56,25 @@ in both but for a comment. The runs include the divider with mc retimed in the
 prescaler, the divide-by-4 that holds its last divide-by-2, and the pump with
 saturated UP switches.
 
-============================================== ============== ============== ==============
-Figure                                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
-============================================== ============== ============== ==============
-Band                                           9              13             5
-Oscillator gain, lock preset ±2 codes (MHz/V)  189.4          226.9          197.5
-Pump code                                      25             21             24
-Lock voltage target (V)                        0.974          0.845          1.011
-vctrl port capacitance (fF)                    377            607            328
-Initial phase error (ps)                       498.4          501.2          500.1
-Lock error, last 20 cycles (ps)                13.66          13.03          4.55
-Static phase error, settling run (ps)          12.92          12.91          4.54
-Model agreement (% of the step)                13.9           35.8           13.1
-Wrong fb periods (count)                       0              0              0
-Wrong-sign cycles (count)                      0              0              0
-Smallest distance from the static error (ps)   56.7           79.5           54.0
-clk_out errors (count)                         0              0              0
-Power in lock (mW)                             22.0           20.8           24.0
-CPU time (s)                                   593            519            513
-============================================== ============== ============== ==============
+======================================== ============ ============ ============
+Figure                                   tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+======================================== ============ ============ ============
+Band                                     9            13           5
+Oscillator gain, preset ±2 codes (MHz/V) 189.4        226.9        197.5
+Pump code                                25           21           24
+Lock voltage target (V)                  0.974        0.845        1.011
+vctrl port capacitance (fF)              377          607          328
+Initial phase error (ps)                 498.4        501.2        500.1
+Lock error, last 20 cycles (ps)          13.66        13.03        4.55
+Static phase error, settling run (ps)    12.92        12.91        4.54
+Model agreement (% of the step)          13.9         35.8         13.1
+Wrong fb periods (count)                 0            0            0
+Wrong-sign cycles (count)                0            0            0
+Least distance from static error (ps)    56.7         79.5         54.0
+clk_out errors (count)                   0            0            0
+Power in lock (mW)                       22.0         20.8         24.0
+CPU time (s)                             593          519          513
+======================================== ============ ============ ============
 
 The lock error is mostly the static phase error of the settling run. The
 model agreement at ss_125C_1v71 misses its 20% limit (Denim-Tank design
