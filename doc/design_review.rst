@@ -36,9 +36,10 @@ waits for a part that stands in the pending list.
      - A 4-bit ratiometric preset DAC. A lock-voltage search follows the band
        search, and the gain is measured at the lock preset plus and minus
        VDD/12.
-     - Preset DAC in the loop bench (built). Model bench sweep of targets
-       across one band step, and the logic case with a nonlinear gain: not
-       built yet.
+     - Preset DAC in the loop bench. Model bench, worst bandwidth and margin
+       over targets across one band step at N = 31 and 32 at every corner.
+       Logic bench case with a nonlinear gain and targets half a band step
+       either side.
    * - DR-2
      - A target midway between bands leaves about 0.13 V to the end of the
        window, while the varactor threshold moves about 0.17 V over
@@ -47,39 +48,45 @@ waits for a part that stands in the pending list.
      - Band step of 1.2% or less, each band tuning at least one step plus
        twice the drift, and the lock voltage kept 0.2 V inside VDD/4 to
        3VDD/4 (the adjacent band is taken otherwise).
-     - Oscillator bench prints each band's tuning range (built). Model case
-       calibrating at one temperature and running at the other: not built
-       yet.
+     - Oscillator bench prints each band's tuning range. Model case
+       calibrating at −40 °C and running at 125 °C at 1.71 V, and the
+       reverse: every target loses lock, kept as a listed miss with the
+       drift reserve row (pending).
    * - DR-3
      - A railed loop with a residual error under 1/512 shows no hits for over
        256 cycles of every beat, so lock reads true for part of each beat.
      - high
      - Lock also needs 256 fb edges in 256 reference cycles and vctrl inside
        the window comparators. Loss is latched and the ÷4 enable follows it.
-     - vctrl_mon and lock_sampler benches (built). Logic bench with a clamped
-       vctrl: not built yet.
+     - vctrl_mon and lock_sampler benches. Logic bench cases of a railed loop
+       with a residual error of ±1e-3 and ±1e-4: lock never set, loss
+       latched.
    * - DR-4
      - Counted only at VDD/2, an end band's reach must be guessed, so a target
        beyond the top band is judged reachable and calibration repeats forever.
      - medium
      - The end band is counted at VDD/4 and 3VDD/4, and calibration fails when
        the target lies outside, or when lock is not set within 10 us.
-     - Logic bench and bring-up cases: not built yet.
+     - Logic bench cases with targets 1, 5 and 30 MHz beyond an end band and
+       a target that no band reaches. Bring-up cases: not built yet.
    * - DR-5
      - The program counter's state at a window's start and a count scale of 2
        in place of N/P put the pump code off by up to a factor of 2.8.
      - high
      - Counters reset at each window start and frozen at its end, count and
        residue captured together, targets kept in prescaler cycles.
-     - Counters bench: window reset, freeze and residue (built). Logic bench
-       known answers: not built yet.
+     - Counters bench: window reset, freeze and residue at every corner.
+       Calibration tests of the exact count at N·fref and of a known gain,
+       and the logic bench case with a nonzero residue at each window
+       start.
    * - DR-6
      - With 256-cycle windows and a 5-bit DAC the trim clips at code 31.6 and
        steps 11% near code 9, so the crossover reaches 2.56 and 3.46 MHz.
      - medium
      - 6-bit pump DAC with a 12.5 uA unit and 512-cycle gain windows.
-     - Pump DAC in the pump and loop benches (built). Model sweep of gain,
-       supply and count error: not built yet.
+     - Pump DAC in the pump and loop benches. Model case sweeping the gain
+       from 80 to 250 MHz/V, VDD from 1.71 to 1.89 V, one count either way in
+       both windows and 5% of pump current.
    * - DR-7
      - At the slow corner near the top of the window UP loses headroom, so the
        mismatch reaches 10% and the static phase error 31 to 45 ps.
@@ -95,8 +102,9 @@ waits for a part that stands in the pending list.
      - medium
      - Power-up benches from VDD ramps of 1 us and 1 ms, and one shortest
        bench a block for divider speed and the enable edge.
-     - Power-up, divider, ÷4 and lock sampler benches (built). d_cosim logic
-       in the loop: not built yet.
+     - Power-up, divider, ÷4 and lock sampler benches, and the clk_out check
+       of the loop bench's in-lock run. d_cosim logic in the loop: not built
+       yet.
    * - DR-9
      - The loop bench repeating the model bench before a 25-minute transistor
        run puts CI at 35 to 60 minutes on 8 cores.
@@ -145,9 +153,9 @@ run.
      - Freeze is taken on the prescaler clock inside the counters, so a
        started fb edge completes and count and residue hold still until
        reset. The logic reads both within the hold time.
-     - Counters bench with a freeze on the reload edge (built, met at tt and
-       ff; at ss the bench misses for the window-reset race and is listed).
-       Logic bench with the fb delay: not built yet.
+     - Counters bench with a freeze on the reload edge, met at every corner
+       on the new divider. Logic bench case with 1 ns of fb delay and program-counter wraps at
+       freeze.
 
 3. Review of the revision
 =========================
