@@ -655,6 +655,7 @@ def lock_figures(wave, vdd, timing):
     fb = fb[fb > t0]
     return {"errors": error,
             "initial_error_ps": error[0] * 1e12,
+            "vctrl_first_v": float(np.interp(ref[0] - EDGE, wave["time"], wave["v(vctrl)"])),
             "lock_error_ps": measure.peak_abs(error[-LAST_CYCLES:]) * 1e12,
             "static_error_ps": float(np.mean(error[-LAST_CYCLES:])) * 1e12,
             "power_mw": measure.average_power(wave["time"], wave["i(vsupply)"], vdd,
@@ -700,6 +701,7 @@ def split_settling(header, netlist, folder, vdd, point, fit, models=SETTLING_MOD
     record(run, title, timing, cpu, point)
     figures = lock_figures(read_wave(run, timing["stop"]), vdd, timing)
     figures["settle_cpu_s"] = cpu
+    figures["prefix_fb_period_s"] = period
     return figures
 
 
@@ -897,18 +899,30 @@ def in_lock_figures(run, vdd, timing, centre):
 # Model agreement
 # =============================================================================
 
-def model_error(point, errors):
-    """Largest per-cycle difference of the model from the settling run, % of the step."""
+def model_error(point, settling):
+    """Largest per-cycle difference of the model from the settling run, % of the step.
+
+    The model starts from the settling run's own phase and frequency error.
+    The frequency error is vctrl just before the first compared edge against
+    the run's lock voltage, times Kvco at the lock point. The fb period before
+    the release gives the same error without Kvco and is printed beside it.
+    """
     corner = ngspice_run.Corner()
     params = blockparams.loop_parameters(corner, MODULUS, point["band"], point["lock_v"],
                                          point["pump_code"], point["preset_code"])
-    model = loop_model.step_response(params, errors[0], errors.size)
+    errors = settling["errors"]
+    offset = (settling["vctrl_first_v"] - settling["vctrl_lock_v"]) * params.kvco_hz_per_v
+    by_period = MODULUS / settling["prefix_fb_period_s"] - MODULUS * F_REFERENCE
+    model = loop_model.step_response(params, errors[0], errors.size,
+                                     initial_frequency_error_hz=offset)
     rows = [f"{cycle} {run * 1e12:.3f} {fit * 1e12:.3f}"
             for cycle, (run, fit) in enumerate(zip(errors, model))]
     (corner.folder / "model_agreement.txt").write_text(
         "cycle settling_ps model_ps\n" + "\n".join(rows) + "\n")
     difference = float(np.max(np.abs(model - errors)))
     return {"model_error_pct": difference / INITIAL_ERROR * 100,
+            "model_start_offset_mhz": offset / 1e6,
+            "model_start_offset_by_period_mhz": by_period / 1e6,
             "model_c3_pf": params.c3_f * 1e12,
             "model_icp_ua": params.icp_a * 1e6,
             "model_pump_slope": params.pump_slope,
@@ -967,7 +981,7 @@ def main():
         # Phase-domain model fed the parameters measured at the corner
         if settling is not None:
             try:
-                figures.update(model_error(point, settling["errors"]))
+                figures.update(model_error(point, settling))
             except MODEL_ERRORS as error:
                 failures.append(f"model agreement: {type(error).__name__}: {error}")
 

@@ -204,23 +204,32 @@ def phase_margin_deg(params, sampled=True):
 # Step response
 # ==============================================================================
 
-def step_response(params, initial_error_s, cycles):
-    """Timing error fb - ref at each reference edge after a phase step.
+def step_response(params, initial_error_s, cycles, initial_frequency_error_hz=0.0):
+    """Timing error fb - ref at each reference edge after a phase and frequency step.
 
-    Edge 0 sees exactly initial_error_s, before the first pump charge.
+    Edge 0 sees exactly initial_error_s, before the first pump charge. An
+    oscillator that starts initial_frequency_error_hz away from N f_ref moves
+    fb by -T^2 df / N a cycle until the pump has corrected it.
     """
     if isinstance(cycles, bool) or cycles != int(cycles) or cycles < 1:
         raise ModelError(f"cycles must be a positive whole number, got {cycles!r}")
-    try:
-        initial = float(initial_error_s)
-    except (TypeError, ValueError):
-        raise ModelError(f"initial error is not a number: {initial_error_s!r}") from None
-    if not math.isfinite(initial):
-        raise ModelError(f"initial error is {initial}")
+    start = []
+    for name, value in (("initial error", initial_error_s),
+                        ("initial frequency error", initial_frequency_error_hz)):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"{name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise ModelError(f"{name} is {number}")
+        start.append(number)
+    initial, frequency_error = start
 
     error = control.feedback(1, sampled_open_loop(params))
     time = np.arange(int(cycles)) * params.period_s
-    response = control.forced_response(error, time, np.full(time.size, initial))
+    drift = -params.period_s ** 2 * frequency_error / params.n
+    disturbance = np.full(time.size, initial) + np.arange(time.size) * drift
+    response = control.forced_response(error, time, disturbance)
     return np.asarray(response.outputs, dtype=float).reshape(-1)
 
 

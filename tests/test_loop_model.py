@@ -7,6 +7,7 @@ import math
 import pathlib
 import sys
 
+import control
 import numpy as np
 import pytest
 from scipy import integrate
@@ -195,6 +196,40 @@ def test_step_response_follows_the_gain():
     assert fast[3] < slow[3]
 
 
+def test_step_response_without_frequency_error_is_unchanged():
+    params = LoopParameters(**dict(NOMINAL, divider_delay_s=0.5e-9))
+    time = np.arange(200) * params.period_s
+    plain = control.forced_response(control.feedback(1, loop_model.sampled_open_loop(params)),
+                                    time, np.full(time.size, 500e-12))
+    expected = np.asarray(plain.outputs, dtype=float).reshape(-1)
+    error = loop_model.step_response(params, 500e-12, 200, initial_frequency_error_hz=0.0)
+    assert np.array_equal(error, expected)
+
+
+def test_frequency_step_settles_to_zero():
+    params = LoopParameters(**dict(NOMINAL, divider_delay_s=0.5e-9))
+    offset = -4e6
+    error = loop_model.step_response(params, 0.0, 2000, initial_frequency_error_hz=offset)
+
+    # No charge at edge 0, so edge 1 carries one cycle of the slow oscillator
+    drift = -params.period_s ** 2 * offset / params.n
+    assert error[0] == 0.0
+    assert error[1] == pytest.approx(drift, rel=1e-12)
+    assert abs(error[-1]) < 1e-6 * drift
+
+    # Type 2: the pump's whole charge takes vctrl to where the offset is cancelled
+    charge = params.icp_a * params.pump_slope * np.sum(error)
+    assert charge == pytest.approx(-offset * params.c_total_f / params.kvco_hz_per_v, rel=1e-6)
+
+
+def test_phase_and_frequency_steps_add():
+    params = LoopParameters(**NOMINAL)
+    both = loop_model.step_response(params, 300e-12, 100, initial_frequency_error_hz=2e6)
+    phase = loop_model.step_response(params, 300e-12, 100)
+    frequency = loop_model.step_response(params, 0.0, 100, initial_frequency_error_hz=2e6)
+    assert both == pytest.approx(phase + frequency, abs=1e-21)
+
+
 # ==============================================================================
 # Worst case
 # ==============================================================================
@@ -244,6 +279,13 @@ def test_missing_parameter_fails():
 def test_garbled_step_fails(cycles, initial):
     with pytest.raises(ModelError):
         loop_model.step_response(LoopParameters(**NOMINAL), initial, cycles)
+
+
+@pytest.mark.parametrize("offset", [math.inf, math.nan, "slow", None])
+def test_garbled_frequency_step_fails(offset):
+    with pytest.raises(ModelError):
+        loop_model.step_response(LoopParameters(**NOMINAL), 1e-9, 10,
+                                 initial_frequency_error_hz=offset)
 
 
 def test_bad_frequency_fails():
