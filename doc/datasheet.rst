@@ -45,14 +45,16 @@ capacitance measured at the corner, and its divider the latency and fb pulse
 width of the transistor run. One run of the whole loop on transistors,
 started in lock, shows the count, the sign of each correction and the output
 clock, and gives the power. The phase-domain model, fed the block parameters
-measured at the same corner, is compared with the settling run.
+measured at the same corner, is compared with the settling run. The model
+starts from the run's own phase error and frequency error at the first
+compared edge. The frequency error is vctrl there, less the run's lock
+voltage, times the model's Kvco at the lock point.
 
 3.1 Figures
 -----------
 
 The table below gives the loop bench's figures from signoff sim runs at
-commits 6dbce48 (tt, ff) and fc591ab (ss), schematic. The bench is the same
-in both but for a comment. The runs include the divider with mc retimed in the
+commit 71d2254, schematic. The runs include the divider with mc retimed in the
 prescaler, the divide-by-4 that holds its last divide-by-2, and the pump with
 saturated UP switches.
 
@@ -67,18 +69,19 @@ vctrl port capacitance (fF)              377          607          328
 Initial phase error (ps)                 498.4        501.2        500.1
 Lock error, last 20 cycles (ps)          13.66        13.03        4.55
 Static phase error, settling run (ps)    12.92        12.91        4.54
-Model agreement (% of the step)          13.9         35.8         13.1
+Start frequency error, model (MHz)       +1.89        −8.38        +6.03
+Model agreement (% of the step)          17.7         17.0         18.2
 Wrong fb periods (count)                 0            0            0
 Wrong-sign cycles (count)                0            0            0
 Least distance from static error (ps)    56.7         79.5         54.0
 clk_out errors (count)                   0            0            0
 Power in lock (mW)                       22.0         20.8         24.0
-CPU time (s)                             593          519          513
+CPU time (s)                             613          550          574
 ======================================== ============ ============ ============
 
 The lock error is mostly the static phase error of the settling run. The
-model agreement at ss_125C_1v71 misses its 20% limit (Denim-Tank design
-failures, section 5.9).
+model still pulls in faster than the settling run at every corner (Denim-Tank
+design failures, section 5.9).
 
 3.2 In-lock run
 ---------------

@@ -630,18 +630,45 @@ distortion of 4.9. With the divide-by-4 that holds its last divide-by-2 on
 the enable, the row clk_out reads 0 at all three corners (loop bench at
 6dbce48 and fc591ab, schematic).
 
-5.9 Model agreement at the slow corner (open)
----------------------------------------------
+5.9 Model agreement at the slow corner
+--------------------------------------
 At ss_125C_1v71 the phase-domain model, fed the parameters measured at that
-corner, pulls in faster than the settling run. At cycle 8 the settling run
-stands at 269 ps and the model at 99 ps, and the largest difference is 179 ps
-at cycle 10, 35.8% of the step against the 20% limit (loop bench at fc591ab,
-schematic). At tt_025C_1v80 and ff_n40C_1v89 the figure is 13.9% and 13.1%
-(6dbce48). One difference the model leaves out is the start. The settling run
-starts at preset code 7, 18.5 mV below the lock voltage, where the tuning
-curve puts the oscillator about 4 MHz slow, so fb falls back by about 8 ps a
-cycle until vctrl has moved. The model starts from a phase step alone. No fix
-has been tried yet.
+corner, pulled in faster than the settling run. The largest difference was
+179 ps at cycle 10, 35.8% of the step against the 20% limit (loop bench at
+fc591ab, schematic). At tt_025C_1v80 and ff_n40C_1v89 it was 13.9% and 13.1%
+(6dbce48). The model started from the phase step alone, while the settling
+run starts with vctrl away from its lock voltage, so the oscillator runs off
+frequency until the pump has moved vctrl.
+
+The model now also takes the run's frequency error at the first compared
+edge, which enters the sampled loop as a phase ramp of −T²Δf/N a cycle. The
+bench takes it as vctrl just before that edge, less the run's own lock
+voltage, times the model's Kvco at the lock point. The model then starts from
+the same filter state as the run and must move the same charge. The fb period
+before the release gives the frequency of the behavioural oscillator
+directly and is printed beside it. The two differ because the model's Kvco is
+above the slope of the fitted tuning curve. At ss_125C_1v71 vctrl starts
+33 mV below the lock voltage, not the 18.5 mV that the preset code implies.
+
+The table below gives the figures of the loop bench at 71d2254 (signoff sim
+at each corner, schematic). The row is met at every corner.
+
+=================================== ============ ============ ============
+Figure                              tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+=================================== ============ ============ ============
+Start error, vctrl times Kvco (MHz) +1.89        −8.38        +6.03
+Start error, fb period (MHz)        +1.44        −7.00        +5.69
+Model Kvco at lock (MHz/V)          219.5        252.4        234.1
+Largest difference (ps)             88.3         85.0         91.2
+Model agreement (% of the step)     17.7         17.0         18.2
+=================================== ============ ============ ============
+
+With the start taken from the fb period instead, the ss_125C_1v71 figure is
+20.3%, from the same run's settling errors with the model recomputed at that
+corner. The model still pulls in faster at every corner, with its largest
+difference at cycles 7 to 10. Its Kvco at the lock point is above the gain
+over the lock preset ±2 codes that sets the pump code (189 to 227 MHz/V), which
+can account for part of this. That has not been tested.
 
 6. Logic
 ========

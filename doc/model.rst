@@ -38,6 +38,8 @@ because the pole at 13.4 MHz smooths each charge well before the next edge.
 ``step_response(params, initial_error_s, cycles)`` gives the timing error at
 each reference edge after a phase step, starting with exactly the step at
 edge 0. The loop bench compares it with its settling run.
+An oscillator that starts off frequency is given as
+``initial_frequency_error_hz``, which adds a phase ramp of −T²Δf/N a cycle.
 
 2. Noise and jitter
 ===================
