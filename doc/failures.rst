@@ -616,9 +616,9 @@ agreement added, the bench took 466, 404 and 438 CPU s at tt_025C_1v80,
 ss_125C_1v71 and ff_n40C_1v89 (signoff sim at f27b59f to 3089698). With the
 divider, pump and PFD merged since, the in-lock run takes 347 CPU s at typical
 against 253 s for about the same 96 ns, and the bench takes 593, 519 and
-513 CPU s (6dbce48 and fc591ab), against the aim of about 420 s. The longest
-wall time measured was 595 s, at tt_025C_1v80 at 6dbce48, and the time-out is
-40 minutes.
+513 CPU s (6dbce48 and fc591ab), against the aim of about 420 s. At 71d2254
+it took 613, 550 and 574 CPU s at the three corners. The longest wall time
+measured was 613 s, at tt_025C_1v80, and the time-out is 45 minutes.
 
 5.8 clk_out half-period under 450 ps in the loop
 ------------------------------------------------
