@@ -37,9 +37,9 @@ because the pole at 13.4 MHz smooths each charge well before the next edge.
 
 ``step_response(params, initial_error_s, cycles)`` gives the timing error at
 each reference edge after a phase step, starting with exactly the step at
-edge 0. The loop bench compares it with its settling run.
-An oscillator that starts off frequency is given as
-``initial_frequency_error_hz``, which adds a phase ramp of −T²Δf/N a cycle.
+edge 0. The loop bench compares it with its settling run. An oscillator that
+starts off frequency is given as ``initial_frequency_error_hz``, which adds a
+phase ramp of −T²Δf/N a cycle.
 
 2. Noise and jitter
 ===================
@@ -180,8 +180,8 @@ raises an error when a run fails or its output is missing.
 ============================== ==================================== ==============================
 Function                       Arguments                            Returns
 ============================== ==================================== ==============================
-loop_model.step_response       params, initial_error_s, cycles      fb − ref at each reference
-                                                                    edge (s)
+loop_model.step_response       params, initial_error_s, cycles,     fb − ref at each reference
+                               initial_frequency_error_hz (0)       edge (s)
 blockparams.loop_parameters    corner, n, band, lock_v, pump_code,  LoopParameters at one lock
                                preset_code, tag                     point
 blockparams.oscillator_at_lock corner, points, tag                  Kvco, port capacitance,
