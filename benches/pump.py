@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from denim import measure  # noqa: E402
+from denim import params  # noqa: E402
 import ngspice_run  # noqa: E402
 import pumplib  # noqa: E402
 import vcolib  # noqa: E402
@@ -27,6 +28,10 @@ PUMP_CODE     = 32          # 400 uA at 1.8 V
 KVCO_STEP     = 0.05        # vctrl step either side of the point
 POINTS        = (("lo", 0.25), ("mid", 0.5), ("hi", 0.75))
 ENDS          = ("lo", "hi")
+
+# Lowest code the trim takes at each corner over the model bench's targets and
+# the tuning tables. Other corners are held at the floor of the trim.
+LOW_CODES     = {"tt_025C_1v80": 18, "ss_125C_1v71": 19, "ff_n40C_1v89": params.ICP_MIN}
 
 # Sign check, one cycle an offset. The offsets rise through the run, so the
 # wide fb pulse of one cycle never runs into the rise of the next.
@@ -116,7 +121,19 @@ def corner_run(corner):
         point = points[tag]
         figure(f"slope_ratio_{tag}", point["ratio"])
         figure(f"icp_{tag}_ua", point["icp"] * 1e6)
-    figure("slope_error_pct", max(abs(points[tag]["ratio"] - 1) for tag, _ in POINTS) * 100)
+
+    # Slope and zero offset at the lowest trim code, window ends only
+    low_code = LOW_CODES.get(corner.name, params.ICP_MIN)
+    low = pumplib.slope_points(corner, low_code, [fractions[tag] * vdd for tag in ENDS],
+                               "slope_low", tank)
+    low = dict(zip(ENDS, low))
+    figure("low_code", low_code)
+    for tag in ENDS:
+        figure(f"slope_ratio_{tag}_low", low[tag]["ratio"])
+        figure(f"icp_{tag}_low_ua", low[tag]["icp"] * 1e6)
+        figure(f"spe_{tag}_low_ps", low[tag]["zero"] * 1e12)
+    both = list(points.values()) + list(low.values())
+    figure("slope_error_pct", max(abs(point["ratio"] - 1) for point in both) * 100)
 
     # Phase error, spur, on-time and mismatch at the window ends
     spurs = {}
@@ -138,7 +155,8 @@ def corner_run(corner):
     figure("pfd_wrong_sign_wide", wide)
     figure("pfd_wrong_sign", short + wide)
 
-    figure("static_phase_error_ps", max(abs(points[tag]["zero"]) for tag in ENDS) * 1e12)
+    figure("static_phase_error_ps",
+           max(abs(result[tag]["zero"]) for result in (points, low) for tag in ENDS) * 1e12)
     figure("spur_dbc", max(spurs.values()))
     figure("on_time_ps", max(points[tag]["on_time"] for tag in ENDS) * 1e12)
     figure("mismatch_pct", max(abs(points[tag]["up"] - points[tag]["down"]) / points[tag]["down"]

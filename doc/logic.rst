@@ -71,7 +71,7 @@ the target of a 64-cycle window is 64 x P (960) at either N.
 4. Two 512-cycle windows at the lock preset minus and plus 2 codes, clamped to
    0 and 15, give the count rise. The pump code is
    ``(2 C span + rise) / (2 rise)``, which rounds C x span / rise, clamped to
-   18 and 61.
+   16 and 61.
 5. The loop is released with vctrl at the lock preset.
 
 The constant C is 552. It places the crossover at 3.0 MHz with b = 20, R2 =

@@ -25,7 +25,10 @@ package denim_pkg;
   localparam int  PRESET_STEPS_PER_VDD = 30;
   localparam int  PRESET_BASE_PER_VDD  = 4;
   localparam int  ICP_BITS             = 6;
-  localparam int  ICP_MIN              = 18;
+  // Code 16 is the lowest at which the pump holds its static phase error at
+  // the fast corner, so the floor sits there. The trim asks for 16 to 20 at
+  // that corner, and for 15 only at 300 MHz/V and 1.89 V, which code 16 serves.
+  localparam int  ICP_MIN              = 16;
   localparam int  ICP_MAX              = 61;
   localparam int  ICP_NOMINAL          = 32;
 

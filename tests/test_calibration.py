@@ -110,7 +110,7 @@ def test_code_follows_gain(kvco, code):
     assert abs(result.pump_code - code) <= 1
 
 
-@pytest.mark.parametrize("kvco, code", [(60e6, p.ICP_MAX), (400e6, p.ICP_MIN)])
+@pytest.mark.parametrize("kvco, code", [(60e6, p.ICP_MAX), (600e6, p.ICP_MIN)])
 def test_code_clamped(kvco, code):
     assert calibrate(table_locking_at(32, 7, 7, kvco), 32).pump_code == code
 

@@ -30,6 +30,9 @@ PORT_F       = (0.71e-12, 0.47e-12, 0.22e-12)
 
 BANDWIDTH    = tuple(limit * 1e6 for limit in model_bench.row_limits("bandwidth"))
 BUDGET       = (2.7e6, 3.3e6)
+
+# Highest oscillator gain swept by the trim cases; no tuning table locks above it
+KVCO_TOP     = 300e6
 MARGIN_DEG   = model_bench.row_limits("phase_margin")[0]
 
 
@@ -196,7 +199,8 @@ def gain_counter(table, n, span, errors):
 
 def test_trim_holds_bandwidth_over_gain_supply_and_pump(capsys):
     crossovers = []
-    for kvco, vdd in itertools.product((80e6, 120e6, 165e6, 250e6), (1.71, 1.80, 1.89)):
+    for kvco, vdd in itertools.product((80e6, 120e6, 165e6, 250e6, KVCO_TOP),
+                                       (1.71, 1.80, 1.89)):
         table = linear_table(kvco, vdd)
         plain = calibration.calibrate(table, 32)
         assert not plain.failed, plain.reason
@@ -216,6 +220,17 @@ def test_trim_holds_bandwidth_over_gain_supply_and_pump(capsys):
               f"over {len(values)} cases, {len(outside)} outside the "
               f"{BUDGET[0] / 1e6:.1f} to {BUDGET[1] / 1e6:.1f} MHz budget")
     assert BANDWIDTH[0] <= min(values) and max(values) <= BANDWIDTH[1]
+
+
+@pytest.mark.parametrize("corner", CORNERS + (COLD, HOT))
+def test_tables_lock_below_the_swept_gain(corner):
+    table = load_table(corner)
+    for n, share in itertools.product((31, 32), SHARES):
+        shift = share * model_bench.BAND_STEP
+        cal = calibration.calibrate(shifted(table, shift), n)
+        found = lock_point(table, cal.band, n * p.REF_HZ * (1 + shift))
+        if found is not None:
+            assert found[1] <= KVCO_TOP, (n, share, found)
 
 
 def test_count_errors_move_the_code_both_ways():
