@@ -698,14 +698,63 @@ and the mean read 294 uA at code 20 where UP and DN both on give 248 uA
 at 4.15 MHz. Icp is now taken with both switches on, as the pump bench does,
 which is how they conduct during the on-time in lock.
 
-7.3 Pump trim clamped at the fast corner (open)
------------------------------------------------
+7.3 Pump trim clamped at the fast corner
+----------------------------------------
 With the oscillator points taken from the settled band sweeps, the gain at
 lock reaches 286 MHz/V at ff_n40C_1v89, above the 250 MHz/V that the pump
 codes 18 to 61 were planned for. Six of the eight targets of the model bench
-take code 18 there. The worst crossover was 3.5985 MHz against the 3.6 MHz
-limit with the pump of commit 8be73d5, and is 3.52 MHz with the pump of
-commit 33d1e6a (model bench, ff_n40C_1v89, model with schematic parameters).
-The model case with a pump slope of 1.1 reaches 3.62 MHz on code 18 and is a
-listed miss. A lower first code in use, or a trim constant a few percent
-lower, would restore the margin. Both belong to the pump DAC and the logic.
+took code 18 there, the lowest code the logic then allowed. The worst
+crossover was 3.5985 MHz against the 3.6 MHz limit with the pump of commit
+8be73d5, 3.52 MHz with the pump of commit 33d1e6a and 3.32 MHz on commit
+5564fb6 (model bench, ff_n40C_1v89, model with schematic parameters). The
+model case with a pump slope of 1.1 reached 3.621 MHz on code 18 and was a
+listed miss.
+
+Without a floor, the trim asks for codes 16 to 20 on the ff_n40C_1v89 tuning
+table. In the trim cases it asks for code 15 at 300 MHz/V and 1.89 V, the
+highest gain swept, and 16 or more elsewhere. A floor a few codes lower was
+tried first, and the pump could not hold its static phase error there. At
+ff_n40C_1v89 and VDD/4 the zero-charge offset is 35 ps at code 16 and 60, 62,
+67 and 71 ps at codes 15, 14, 13 and 12 (runs of the pump bench's slope deck,
+schematic, with the floor at 12). The floor is therefore code 16 (ICP_MIN),
+and the trim case at 300 MHz/V and 1.89 V takes it at 3.30 MHz, inside the
+2.7 to 3.3 MHz budget.
+
+The table below gives the model bench at each corner with the new floor
+(commit 9a9188b, model with schematic parameters).
+
+============================= ============== ============== ==============
+Figure                        tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+============================= ============== ============== ==============
+Pump codes in use             18 to 21       19 to 24       16 to 20
+Bandwidth (MHz)               2.87 to 3.11   2.85 to 3.07   2.96 to 3.17
+Phase margin, worst (deg)     61.8           61.3           60.9
+============================= ============== ============== ==============
+
+The model case with a pump slope of 1.1 now gives 3.51 MHz at ff_n40C_1v89
+on codes 16 to 20 (pytest on commit 9a9188b) and is met.
+
+The pump bench now also takes the charge slope and the zero-charge offset at
+the lowest code the trim uses at its corner, at VDD/4 and 3VDD/4, and its
+slope and static phase error rows read the worse of that code and code 32.
+The table below gives the figures at the low code (pump bench, signoff sim
+at each corner, commit 9a9188b, schematic).
+
+============================= ============== ============== ==============
+Figure at the low code        tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+============================= ============== ============== ==============
+Code                          18             19             16
+Icp at VDD/4 (uA)             215            181            244
+Slope at VDD/4, 3VDD/4        1.09, 1.03     1.04, 1.03     1.07, 1.01
+Static phase error (ps)       54.9           35.0           35.1
+Same at code 32 (ps)          19.3           16.0           9.9
+============================= ============== ============== ==============
+
+The static phase error at VDD/4 on code 18 misses the 50 ps limit at
+tt_025C_1v80. That code was in use there before the floor moved, so the miss
+is the pump's and is not caused by the lower floor. It stays open, with the
+pump circuit unchanged. With the floor at 16, a run of the pump bench at
+tt_025C_1v80 on code 16 gave 60.1 ps and a slope of 1.12 at VDD/4 (signoff
+sim, schematic, before commit 9a9188b). In the trim cases at 1.80 V, code 16
+is reached from 286 MHz/V up, and the typical tuning table locks its targets
+at 278 MHz/V at most.

@@ -109,36 +109,35 @@ same counts.
 ==========
 
 Every figure below is model, with measured schematic parameters, from the
-model bench in ``signoff sim`` at each corner on commit 33d1e6a. Bandwidth and
+model bench in ``signoff sim`` at each corner on commit 9a9188b. Bandwidth and
 margin are the worst over the eight targets.
 
 ============================== ============== ============== ==============
 Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================== ============== ============== ==============
-Bandwidth, worst (MHz)         3.22           3.12           3.52
-Bandwidth, range (MHz)         2.99 to 3.22   2.89 to 3.12   3.18 to 3.52
-Phase margin, worst (deg)      61.7           61.2           61.1
+Bandwidth, worst (MHz)         2.87           2.85           3.17
+Bandwidth, range (MHz)         2.87 to 3.11   2.85 to 3.07   2.96 to 3.17
+Phase margin, worst (deg)      61.8           61.3           60.9
 Lock time from power-up (µs)   21.6           21.6           21.6
-Kvco at lock (MHz/V)           221 to 282     219 to 270     243 to 286
-Pump code                      18 to 21       19 to 24       18 to 20
-Pump slope g                   1.09           1.08 to 1.09   1.06 to 1.11
+Kvco at lock (MHz/V)           221 to 283     219 to 270     243 to 286
+Pump code                      18 to 21       19 to 24       16 to 20
+Pump slope g                   1.05           1.06 to 1.07   1.01 to 1.04
 R2 (kΩ)                        10.58          12.63          8.88
 C2 (pF)                        22.41          25.07          19.87
 C3 with loads (pF)             1.34 to 1.43   1.42 to 1.53   1.28 to 1.35
-PFD on-time (ps)               193            244            154
-Reference floor jitter (ps)    0.147          0.143          0.157
+PFD on-time (ps)               175            221            140
+Reference floor jitter (ps)    0.145          0.142          0.148
 Oscillator points run          30             29             25
-CPU time (s)                   154            147            140
+CPU time (s)                   224            195            241
 ============================== ============== ============== ==============
 
-At ff_n40C_1v89 six of the eight targets take pump code 18, the lowest code
-in use, so the trim can lower Icp no further there. The oscillator gain at
-lock reaches 286 MHz/V at that corner against the 250 MHz/V that the code
-range was planned for, and the worst crossover is 3.52 MHz. At the other
-targets the crossover sits near or above the 3.0 MHz design point for two
-reasons. The pump slope at the zero-charge offset is up to 1.11 of Icp, and
-at low lock voltages the local gain exceeds the mean gain over the ±2 code
-span that the trim measures.
+The oscillator gain at lock reaches 286 MHz/V at ff_n40C_1v89, and the trim
+answers with codes down to 16, the lowest the logic allows. One target takes
+that code, at a crossover of 3.02 MHz. Every crossover lies inside the 2.7 to
+3.3 MHz budget and at least 0.43 MHz inside the 2.4 to 3.6 MHz limits. The
+spread that remains comes from the pump slope at the zero-charge offset (up
+to 1.07 of Icp) and from the local gain at low lock voltages, which exceeds
+the mean gain over the ±2 code span that the trim measures.
 
 5. Model cases
 ==============
@@ -148,23 +147,25 @@ the tuning tables of the oscillator bench (tests/cases/tuning, schematic) and
 evaluate the loop with the design filter, the pump unit current scaled with
 VDD, and C3 following the varactor port from 0.71 pF at VDD/4 to 0.22 pF at
 3VDD/4. The table below gives each case and its result from pytest on commit
-33d1e6a.
+9a9188b.
 
 ====================================== ==========================================
 Case                                   Result
 ====================================== ==========================================
 Targets across a band step, N = 31     met at every corner
 and 32, each corner
-Pump slope 0.9 and 1.1 of Icp          met, except at ff_n40C_1v89 with 1.1:
-                                       3.621 MHz on code 18 (listed miss)
+Pump slope 0.9 and 1.1 of Icp          met at every corner, 2.71 to 3.51 MHz
+                                       (ff_n40C_1v89 on codes 16 to 20)
 Calibrated at −40 °C and run at        every one of the 20 cases loses lock, the
 125 °C at 1.71 V, and the reverse,     band leaving the vctrl window (listed
 targets at ±1/2, ±1/4 and 0 of a step  misses, tied to drift_reserve)
-Kvco 80 to 250 MHz/V, VDD 1.71 to      crossover 2.73 to 3.30 MHz over 96 cases,
+Kvco 80 to 300 MHz/V, VDD 1.71 to      crossover 2.73 to 3.30 MHz over 120 cases,
 1.89 V, ±1 count in both gain          all inside the 2.7 to 3.3 MHz budget
 windows, ±5% pump current
 ====================================== ==========================================
 
+The trim cases reach 300 MHz/V, above the highest gain at which any tuning
+table locks a target (283 MHz/V), and a case checks that bound on every table.
 A listed miss is marked as an expected failure and printed by pytest, so it
 does not fail CI while its cause stays open.
 
