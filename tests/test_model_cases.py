@@ -31,7 +31,7 @@ PORT_F       = (0.71e-12, 0.47e-12, 0.22e-12)
 BANDWIDTH    = tuple(limit * 1e6 for limit in model_bench.row_limits("bandwidth"))
 BUDGET       = (2.7e6, 3.3e6)
 
-# Highest oscillator gain swept by the trim cases; no tuning table locks above it
+# Highest gain of the trim cases, above every lock gain of the tuning tables
 KVCO_TOP     = 300e6
 MARGIN_DEG   = model_bench.row_limits("phase_margin")[0]
 
