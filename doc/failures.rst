@@ -273,6 +273,18 @@ Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
    window at ss_125C_1v71 fell from 248 to 239 ps, but the slope at
    ff_n40C_1v89 and VDD/4 rose to 1.105. Not kept.
 
+3.14 Static phase error at the lowest trim codes (open)
+-------------------------------------------------------
+The pump bench first measured its static phase error on code 32 alone. Taken
+also on the lowest code the trim uses at each corner, the zero-charge offset
+at VDD/4 is 54.9 ps on code 18 at tt_025C_1v80, against 19.3 ps on code 32
+(pump bench, signoff sim, commit 9a9188b, schematic). Icp there is 215 uA, so
+an offset charge that scaled with Icp would give about 34 ps. Part of the
+offset therefore does not follow the DAC, and it grows as the code falls (60
+to 71 ps on codes 15 to 12 at ff_n40C_1v89). The row static_phase_error is
+missed at typical and stands in the pending list. The source of the fixed
+part is not traced yet, and no change to the pump has been tried for it.
+
 4. Dividers
 ===========
 
