@@ -2,9 +2,9 @@
 .. blocks.rst : block ports, levels and bias of the analog loop
 .. ============================================================================
 
-=====================
+======================
 Denim-Tank block ports
-=====================
+======================
 
 1. Conventions
 ==============
