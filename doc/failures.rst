@@ -807,3 +807,20 @@ tt_025C_1v80 on code 16 gave 60.1 ps and a slope of 1.12 at VDD/4 (signoff
 sim, schematic, before commit 9a9188b). In the trim cases at 1.80 V, code 16
 is reached from 286 MHz/V up, and the typical tuning table locks its targets
 at 278 MHz/V at most.
+
+7.4 Oscillator points that depend on the point before (open)
+------------------------------------------------------------
+The model bench measures its oscillator points in rounds, each round in one
+ngspice process, and each point 12 ns after its band is switched. That is
+about 1.3 time constants of the core's tail and ib nodes (about 9 ns), so a
+point's frequency keeps part of the previous point's state. Measured in
+another order, the same point moved by up to 250 ppm (247, 235 and 241 ppm at
+tt, ss and ff, model bench with the rounds merged, schematic). One count of
+the 512-cycle gain window is about 130 ppm, so the gain reading can move by
+two counts, and a pump code that sits near a rounding boundary flips by one
+(21 to 22 at tt for N = 31, 24 to 23 at ss and 17 to 18 at ff for N = 32).
+The crossover moves by up to 8% with such a flip, and every bandwidth stays
+inside 2.4 to 3.6 MHz either way. The rounds were therefore left as they are,
+and the figures are repeatable only for the present order of points. Starting
+every band from one settled state, as the oscillator bench does, is the fix.
+It is not built yet.
