@@ -819,8 +819,8 @@ tt, ss and ff, model bench with the rounds merged, schematic). One count of
 the 512-cycle gain window is about 130 ppm, so the gain reading can move by
 two counts, and a pump code that sits near a rounding boundary flips by one
 (21 to 22 at tt for N = 31, 24 to 23 at ss and 17 to 18 at ff for N = 32).
-The crossover moves by up to 8% with such a flip, and every bandwidth stays
-inside 2.4 to 3.6 MHz either way. The rounds were therefore left as they are,
+The worst crossover at tt moved from 2.87 to 3.12 MHz with such a flip, and
+every bandwidth stayed inside 2.4 to 3.6 MHz either way. The rounds were therefore left as they are,
 and the figures are repeatable only for the present order of points. Starting
 every band from one settled state, as the oscillator bench does, is the fix.
 It is not built yet.
