@@ -75,8 +75,8 @@ XM41   dn_sink        dn_bias        vss            vss  sky130_fd_pr__nfet_01v8
 * ----------------------------------------------------------------------------
 XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 32/0.15 in 4 fingers: UP to the filter, saturated on up_low
 XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 32/0.15 in 4 fingers: UP to the off branch, matches XM42
-XM44   vctrl          dn_on          dn_sink        vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the filter, 30 mV drop
-XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74 nf=4        $ 16/0.15 in 4 fingers: DN from the off branch, matches XM44
+XM44   vctrl          dn_on          dn_sink        vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=1.16 as=1.74 pd=8.58 ps=12.87 nf=4          $ 8/0.15 in 4 fingers: DN from the filter, small channel charge
+XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=1.16 as=1.74 pd=8.58 ps=12.87 nf=4          $ 8/0.15 in 4 fingers: DN from the off branch, matches XM44
 
 * ----------------------------------------------------------------------------
 * Replica at one quarter
@@ -87,7 +87,7 @@ XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8
 * with off_branch collapsed to vss.
 XM50   replica_up     up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
 XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: one finger of XM42, gate on up_low as XM42
-XM52   replica        vdd            replica_dn     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: one finger of XM44, held on
+XM52   replica        vdd            replica_dn     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: one finger of XM44, held on
 XM53   replica_dn     dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
 XR21   replica        replica1       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, four set the replica node gain
 XR22   replica1       replica2       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment
