@@ -165,11 +165,11 @@ counters       residue and ratio cases 0 errors at every corner,  2.80
 cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
                clk_out pulse over the enable sweep 490.4 /
                494.1 / 479.0 ps (div4 bench at commit d1accbb)
-pfd, cp        static phase error 19.3 / 16.0 / 9.9 ps, spur      1.56
-               −76.8 / −72.5 / −73.4 dBc, on-time 177 / 224 /
-               142 ps, UP/DN mismatch 0.57 / 0.85 / 0.33%, charge
-               slope 0.96 to 1.04 of Icp (pump bench at commit
-               83680e3)
+pfd, cp        static phase error 13.6 / 7.9 / 13.9 ps over code  1.56
+               32 and the lowest trim code, spur −69.0 / −66.7 /
+               −69.2 dBc, on-time 178 / 224 / 143 ps, UP/DN
+               mismatch 0.58 / 0.87 / 0.33%, charge slope 0.94 to
+               1.06 of Icp (pump bench at commit a24fc9c)
 preset         ladder 60 x 1.5 kohm, buffer off while the loop    0.07
                runs
 bias           20.3 / 21.1 / 20.8 uA an output, settled within    0.33

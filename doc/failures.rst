@@ -273,17 +273,61 @@ Attempts, in runs of the bench's deck at tt_025C_1v80 unless named:
    window at ss_125C_1v71 fell from 248 to 239 ps, but the slope at
    ff_n40C_1v89 and VDD/4 rose to 1.105. Not kept.
 
-3.14 Static phase error at the lowest trim codes (open)
--------------------------------------------------------
+3.14 Static phase error at the lowest trim codes
+------------------------------------------------
 The pump bench first measured its static phase error on code 32 alone. Taken
 also on the lowest code the trim uses at each corner, the zero-charge offset
-at VDD/4 is 54.9 ps on code 18 at tt_025C_1v80, against 19.3 ps on code 32
+at VDD/4 was 54.9 ps on code 18 at tt_025C_1v80, against 19.3 ps on code 32
 (pump bench, signoff sim, commit 9a9188b, schematic). Icp there is 215 uA, so
-an offset charge that scaled with Icp would give about 34 ps. Part of the
-offset therefore does not follow the DAC, and it grows as the code falls (60
-to 71 ps on codes 15 to 12 at ff_n40C_1v89). The row static_phase_error is
-missed at typical and stands in the pending list. The source of the fixed
-part is not traced yet, and no change to the pump has been tried for it.
+part of the offset did not follow the DAC.
+
+The cause was traced in a copy of the bench's low-code deck at tt_025C_1v80,
+vctrl at VDD/4 and zero offset, with a 0 V source between the pump and the
+filter (schematic, commit a9dc2de). The table below gives the channel charge
+of each output switch over one cycle.
+
+====== ========= ========= ========= ================
+Code   Icp (uA)  UP (fC)   DN (fC)   Net (fC)
+====== ========= ========= ========= ================
+18     207       45.0      54.2      −9.2 (−7.8 at the pin)
+32     361       79.1      86.1      −7.0 (−6.5 at the pin)
+====== ========= ========= ========= ================
+
+Fitted as Icp times a window plus a fixed charge, UP gives 215 ps and
+−0.9 fC, and DN gives 201 ps and +10.9 fC. The fixed part is in the DN
+branch. It shows as a spike in XM44 as the DN window opens, 2.1 times Icp on
+code 18 and 1.6 times on code 32, the same excess of about 0.22 mA in both.
+As dn_off falls, the channel and overlap charge of XM45 pull dn_sink down.
+XM41 is a current source, so XM44, then turning on, refills the node from
+vctrl. The other candidates did not depend on the code. up_low moved between
+0.586 and 0.616 V on both codes, off_branch stayed within 13 mV of vctrl,
+dn_bias moved less than 1 mV, and no current flowed outside the windows.
+
+XM44 and XM45 are now 8/0.15 um in 4 fingers, and the replica switch XM52
+is 2/0.15 um so it stays one finger of XM44. The fixed DN charge falls to
+4.3 fC. The results are given below for the pump bench by signoff sim at each
+corner, schematic, commit a24fc9c, with the worst of the 20 mismatch samples
+of each run. Each static phase error (SPE) pair is at VDD/4 and at 3VDD/4.
+
+============= ==== ============== ============== ========= ======= ======== ======== ========
+Corner        Low  SPE low code   SPE code 32    Slope     Spur    On-time  Mismatch Samples
+              code (ps)           (ps)           error (%) (dBc)   (ps)     (%)      (ps)
+============= ==== ============== ============== ========= ======= ======== ======== ========
+tt_025C_1v80  18   13.6, −4.6     4.4, −6.4      5.9       −69.0   178      0.58     23.0
+ss_125C_1v71  19   7.9, −7.7      −0.2, −6.8     4.2       −66.7   224      0.87     29.3
+ff_n40C_1v89  16   7.4, −11.9     −4.3, −13.9    6.2       −69.2   143      0.33     27.9
+============= ==== ============== ============== ========= ======= ======== ======== ========
+
+pfd_range is 0 at every corner. The spur at tt_025C_1v80 rose from −76.8 to
+−69.0 dBc (ripple at VDD/4 from 153 to 374 uV), still inside the limit.
+
+Attempts, net channel charge on codes 18 and 32 in the traced deck:
+
+1. XM44 and XM45 at 8/0.15 um: −2.8 and −0.7 fC.
+2. dn_on pull-up XM107 at 8 um instead of 17 um, for a later DN start:
+   −3.5 and +1.0 fC. With attempt 1 it gave +1.2 and +5.4 fC, an
+   overcorrection on code 32. Not kept.
+3. Attempt 1 with XM52 halved to match: −3.0 and −1.4 fC. Kept.
 
 4. Dividers
 ===========
