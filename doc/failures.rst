@@ -196,6 +196,8 @@ the phase scan, so the bench stopped with an error instead of failing the row.
 The bench now widens its scan when the first finds no zero. The planted width
 was 18 um until the change in 3.13 left that only 1.3 ps past the limit at
 ss_125C_1v71, and it is now 20 um (109 ps there, 79 ps at tt_025C_1v80).
+With the smaller DN switches of 3.14 it gives 94.0 ps at tt_025C_1v80 (pump
+bench by signoff sim with the patch applied, schematic, commit e3150f5).
 
 3.10 Static phase error budget
 ------------------------------
