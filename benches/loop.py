@@ -680,6 +680,7 @@ def full_form(header, netlist, folder, vdd, point):
     cpu = run_ngspice(run, full_deck(title, header, netlist, vdd, point, timing, preset_on=True))
     record(run, title, timing, cpu, point)
     figures = lock_figures(read_wave(run, timing["stop"]), vdd, timing)
+    del figures["errors"]
     figures["settle_cpu_s"] = cpu
     return figures
 
