@@ -728,6 +728,26 @@ difference at cycles 7 to 10. Its Kvco at the lock point is above the gain
 over the lock preset ±2 codes that sets the pump code (189 to 227 MHz/V), which
 can account for part of this. That has not been tested.
 
+5.10 Whole loop on transistors against the split form (open)
+------------------------------------------------------------
+``make lock-whole`` ran the whole loop on transistors through 1 us of
+settling at tt_025C_1v80 (commit 5564fb6, schematic, before the pump changes
+of notes 3.14 and 7.3). The run finished, but the bench then stopped while
+printing, because the full form handed its per-cycle error array to the
+figure printer. The figures were taken from the run's own waveform with the
+bench's functions, and the full form now drops the array before printing.
+
+The whole loop locked, with 10.5 ps of peak error and −9.3 ps of static error
+over the last 20 cycles and 22.0 mW. It pulled in faster than the split
+settling run of the same commit. It crossed zero at cycle 9 against 13 and
+undershot to −202 ps against −92 ps, and the largest difference was 135 ps
+at cycle 13, 27% of the 500 ps step. The cause is not traced yet. The
+behavioural oscillator of the split form takes its tuning curve from runs
+read 5 ns after a kick (1.7), which read the frequency about 13 MHz low, and
+the transistor loop starts from the real oscillator at the preset voltage.
+Both move the start frequency error, and 5.9 shows how strongly that error
+shapes the first cycles.
+
 6. Logic
 ========
 
