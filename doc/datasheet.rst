@@ -138,6 +138,34 @@ In the transistor run, vctrl also carries a ripple of about 33 mV at 8 GHz,
 twice the oscillator frequency, which the behavioural oscillator of the
 settling run does not have.
 
+3.4 Whole loop on transistors
+-----------------------------
+
+``make lock-whole`` runs the whole loop on transistors through 1 us of
+settling at tt_025C_1v80, from the same preset codes and 500 ps of phase
+error as the split form, outside CI. It ran once, at commit 5564fb6
+(schematic), which precedes the pump changes of the design failures, notes
+3.14 and 7.3. The table below compares its per-cycle phase error with the
+split settling run of the same commit (tools/compare_lock.py).
+
+============================== ============== ==============
+Figure                         Whole loop     Split form
+============================== ============== ==============
+Phase error, cycle 0 (ps)      492.9          498.4
+Phase error, cycle 5 (ps)      190.9          273.3
+Phase error, cycle 13 (ps)     −130.8         4.3
+Phase error, cycle 21 (ps)     −202.2         −86.0
+Phase error, cycle 60 (ps)     −37.9          −11.2
+Lock error, last 20 (ps)       10.5           13.7
+Static error, last 20 (ps)     −9.3           12.9
+Power in lock (mW)             22.0           22.0
+Settling run CPU (s)           4639           167
+============================== ============== ==============
+
+The whole loop locks, but it pulls in faster than the split form and
+undershoots further. The largest difference is 135 ps at cycle 13, 27% of
+the step. The cause is not traced yet (design failures, note 5.10).
+
 4. Blocks
 =========
 
