@@ -53,10 +53,10 @@ voltage, times the model's Kvco at the lock point.
 3.1 Figures
 -----------
 
-The table below gives the loop bench's figures from signoff sim runs at
-commit 71d2254, schematic. The runs include the divider with mc retimed in the
-prescaler, the divide-by-4 that holds its last divide-by-2, and the pump with
-saturated UP switches.
+The table below gives the loop bench's figures from the CI sign-off run of
+commit de56218, schematic. The runs include the divider with mc retimed in
+the prescaler, the divide-by-4 that holds its last divide-by-2, and the pump
+with saturated UP switches and halved DN switches.
 
 ======================================== ============ ============ ============
 Figure                                   tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
@@ -66,17 +66,17 @@ Oscillator gain, preset ±2 codes (MHz/V) 189.4        226.9        197.5
 Pump code                                25           21           24
 Lock voltage target (V)                  0.974        0.845        1.011
 vctrl port capacitance (fF)              377          607          328
-Initial phase error (ps)                 498.4        501.2        500.1
-Lock error, last 20 cycles (ps)          13.66        13.03        4.55
-Static phase error, settling run (ps)    12.92        12.91        4.54
-Start frequency error, model (MHz)       +1.89        −8.38        +6.03
-Model agreement (% of the step)          17.7         17.0         18.2
+Initial phase error (ps)                 498.4        501.2        500.0
+Lock error, last 20 cycles (ps)          7.31         8.27         0.64
+Static phase error, settling run (ps)    6.23         8.18         −0.63
+Start frequency error, model (MHz)       +1.92        −8.36        +6.03
+Model agreement (% of the step)          17.5         14.1         14.7
 Wrong fb periods (count)                 0            0            0
 Wrong-sign cycles (count)                0            0            0
-Least distance from static error (ps)    56.7         79.5         54.0
+Least distance from static error (ps)    56.8         77.7         53.5
 clk_out errors (count)                   0            0            0
 Power in lock (mW)                       22.0         20.8         24.0
-CPU time (s)                             613          550          574
+CPU time (s)                             539          517          579
 ======================================== ============ ============ ============
 
 The lock error is mostly the static phase error of the settling run. The
@@ -109,30 +109,32 @@ released the same way. The run passes when the checks below hold.
 3.3 vctrl in lock
 -----------------
 
-In lock, vctrl dips by about 13 mV once every reference cycle. The lock
-transient plot, drawn from the typical settling run, shows one such cycle in
-its lowest panel, with the gates of the pump's two output switches. vctrl
-first rises by 6.5 mV as dn_on rises, 300 ps after the reference edge at the
-pin. It falls to −13.5 mV as up_on falls from 2.0 V to the 0.6 V rail and the
-UP switch turns on, stays near −12.7 mV while both currents flow, and returns
-as dn_on falls and up_on rises again 510 to 600 ps after the edge. The steps
-follow the two switch gates in both directions, so they are the switching
-charge that the gate swings couple onto vctrl, about 15 fC for the dip. The
-node holds the MIM part of C3 (0.58 pF), the varactor port (377 fF at the
-typical lock voltage), the pump output, the preset buffer, the window monitor
-and the route, about 1.1 pF in all. The charge returns when the switches turn
-off, so the dip carries no net charge.
+In lock, vctrl dips by about 18 mV once every reference cycle. The lock
+transient plot, drawn from the typical settling run of the CI sign-off run of
+commit de56218, shows one such cycle in its lowest panel, with the gates of
+the pump's two output switches. vctrl first rises by 3.0 mV as dn_on rises,
+about 300 ps after the reference edge at the pin. It falls to −18.5 mV as
+up_on falls to the 0.6 V rail and the UP switch turns on, stays near that
+while both currents flow, and returns as dn_on falls and up_on rises again
+about 600 ps after the edge. The steps follow the two switch gates in both
+directions, so they are the switching charge that the gate swings couple onto
+vctrl, about 20 fC for the dip. The node holds the MIM part of C3 (0.58 pF),
+the varactor port (377 fF at the typical lock voltage), the pump output, the
+preset buffer, the window monitor and the route, about 1.1 pF in all. The
+charge returns when the switches turn off, so the dip carries no net charge.
+The DN switches were halved to cut the offset at low pump codes (design
+failures, 3.14), which halved the first rise (6.5 mV before).
 
 The spur figure takes the 125 MHz part of vctrl. The pump bench's measurement
-(one DFT bin over whole cycles after a linear trend is removed) gives 575 µV
-over the last 20 cycles of the same run, or −67.2 dBc with the 189 MHz/V of
-the lock point. The dip alone has an area of −2.1 mV·ns a cycle, whose
-125 MHz part is 2 × 2.1 mV·ns / 8 ns = 0.52 mV, so the DFT sees mostly the
-dip. The pump bench gives −72.5 dBc and a static phase error of 12.4 ps at
-typical (pump bench at commit 1591bbe), against 12.9 ps for the settling run
-here. It holds the tank at its common mode and runs the pump at code 32 with
-the gain of band 8, so the two spur figures do not come from the same node
-and gain. Both lie within the specification's limit.
+(one DFT bin over whole cycles after a linear trend is removed) gives 870 µV
+over the last 20 cycles of the same run, or −63.6 dBc with the 189 MHz/V of
+the lock point. The cycle's own deviation from its median has an area of
+−3.7 mV·ns, whose 125 MHz part is 2 × 3.7 mV·ns / 8 ns = 0.93 mV, so the DFT
+sees mostly the dip. The pump bench of the same CI run gives −69.0 dBc and a
+static phase error of 13.6 ps at typical, against 6.2 ps for the settling run
+here. It holds the tank at its common mode and runs the pump at code 32 and at
+the lowest trim code with the gain of band 8, so the two spur figures do not
+come from the same node and gain. Both lie within the specification's limit.
 
 In the transistor run, vctrl also carries a ripple of about 33 mV at 8 GHz,
 twice the oscillator frequency, which the behavioural oscillator of the
