@@ -132,9 +132,9 @@ the lock point. The cycle's own deviation from its median has an area of
 −3.7 mV·ns, whose 125 MHz part is 2 × 3.7 mV·ns / 8 ns = 0.93 mV, so the DFT
 sees mostly the dip. The pump bench of the same CI run gives −69.0 dBc and a
 static phase error of 13.6 ps at typical, against 6.2 ps for the settling run
-here. It holds the tank at its common mode and runs the pump at code 32 and at
-the lowest trim code with the gain of band 8, so the two spur figures do not
-come from the same node and gain. Both lie within the specification's limit.
+here. It holds the tank at its common mode and takes its spur on code 32 with
+the gain of band 8, so the two spur figures do not come from the same node and
+gain. Both lie within the specification's limit.
 
 In the transistor run, vctrl also carries a ripple of about 33 mV at 8 GHz,
 twice the oscillator frequency, which the behavioural oscillator of the
