@@ -15,9 +15,11 @@ type-2, third-order charge-pump loop (Gardner, Phaselock Techniques, chapter
 12) with a crossover near 3 MHz and a pole ratio of 20. A 4-bit bank and an
 nfet varactor tune the oscillator, a CML divide-by-2/3 prescaler with TSPC
 program and swallow counters closes the loop, and a 6-bit ratiometric pump DAC
-holds the bandwidth as the oscillator gain moves. Every figure in this sheet
-is schematic, from the CI sign-off run of commit 60f1244 unless a section
-names another run.
+holds the bandwidth as the oscillator gain moves. Logic clocked by the
+reference calibrates the band, the lock voltage and the pump code. Every
+transistor figure in this sheet is schematic, and every model figure comes
+from the phase-domain model fed schematic parameters. Each figure names its
+run, most of them the CI sign-off run of commit de56218.
 
 2. Operating conditions
 =======================
@@ -217,13 +219,53 @@ samples at typical the static phase error reached 31.0 ps (pump bench at
 commit 83680e3). The bias, lock sampler and window monitor figures at the
 crossings are in the support blocks' sheet (doc/support.rst).
 
-5. Not run
+5. CI time
 ==========
 
-No layout is drawn, so no figure is extracted. The phase-domain model, the
-logic, its flow and the bring-up code are not built, so bandwidth, phase
-margin, lock time, jitter and model agreement are not measured. The whole
-loop has not run on transistors through its settling, because that run would
-take about an hour a corner. The oscillator, pump, divider and loop benches
-have not run at the crossings. No noise or impulse-sensitivity analysis was
-run, and no figure here is random jitter.
+CI must stay within 150 CPU minutes as its own machine measures them, and
+each bench's time-out must be at least twice its longest wall time. On
+another machine of this kind every bench took about twice the CPU time
+measured here, so the time-outs are set to at least four times the longest
+wall time below. The table below gives the CI sign-off run of commit de56218
+on a clean clone, on 8 cores, as tools/bench_times.py prints it. Fault runs
+are named after their patch.
+
+====================== ===== =========== ======= =========================
+Bench                  Runs  Longest (s) CPU (s) Time-out (min)
+====================== ===== =========== ======= =========================
+loop                   3     587         1641    45
+model                  3     244         607     20
+filter_resistor_width  3     200         532     20 (model bench)
+pump                   23    140         586     12
+replica_sink_width     3     142         393     12 (pump bench)
+vco                    3     201         496     15
+drift                  3     110         273     10
+counters               3     97          247     30
+divider                3     96          242     30
+powerup                3     57          147     5
+div4                   3     38          104     30
+vctrl_mon              3     37          106     5
+logic                  1     35          40      5
+hit_limit_compare      1     26          37      5 (logic bench)
+lock_sampler           3     11          31      5
+core                   3     21          61      5
+====================== ===== =========== ======= =========================
+
+The whole run took 1254 s of wall time and 93.4 CPU minutes, pytest and the
+sign-off command included (CI's own total). That is within the 150-minute
+budget here. On the machine that took twice the CPU it would be about 187
+CPU minutes, over the budget, so the budget stands in the pending list. The
+loop bench is 29% of the total, and the model and pump benches with their
+faults another 37%.
+
+6. Not run
+==========
+
+No layout is drawn, so no figure is extracted. The flow of the logic and the
+bring-up code are not built, and the logic does not yet run in the loop
+bench through d_cosim. No noise or impulse-sensitivity analysis was run, so
+jitter is not estimated, and no figure here is random jitter. The whole loop
+on transistors ran once at typical only (3.4). The oscillator, pump, divider,
+counters and loop benches have not run at the crossings of the
+specification's ranges. The model bench's oscillator points depend on the
+order in which they are measured (design failures, 7.4).

@@ -35,7 +35,54 @@ and its registers in [doc/registers.rst](doc/registers.rst).
 
 ## Results
 
-RESULTS
+The table below gives the specification's rows, and the project's own rows
+that stood open before, as they stand. Every figure is from a simulation of
+the schematic (no layout is drawn yet) in the CI sign-off run of commit
+de56218, at the corner given, by the bench named; model figures come from the
+phase-domain model fed the parameters that its bench measured on the
+schematic at that corner. Rows not met, and parts not built, are listed in
+[signoff/pending](signoff/pending), which CI prints. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the figures of every block.
+
+| Row | Limit | Figure (tt / ss / ff) | Bench, kind | Status |
+|---|---|---|---|---|
+| bank_low | ≤ 3.85 GHz | 3.517 / 3.342 / 3.688 GHz | vco, schematic | met |
+| bank_high | ≥ 4.03 GHz | 4.406 / 4.211 / 4.592 GHz | vco, schematic | met |
+| band_overlap | ≥ 1 MHz | 112 / 93 / 139 MHz | vco, schematic | met |
+| core_band_overlap | ≥ 1 MHz | 112 / 93 / 140 MHz | core, schematic | pending: the core is not drawn |
+| bandwidth | 2.4 to 3.6 MHz | 2.83 / 2.77 / 2.87 MHz (worst of targets across a band step) | model, measured schematic parameters | met |
+| phase_margin | ≥ 55° | 61.9 / 61.4 / 60.8° | model, measured schematic parameters | met |
+| lock_time | ≤ 30 µs | 21.6 µs at every corner | model, the logic's cycle counts | met |
+| jitter | ≤ 1.5 ps | 0.14 ps reference part only (ss) | model | pending: oscillator and block noise not measured |
+| ref_spur | ≤ −42 dBc | −69.0 / −66.7 / −69.2 dBc | pump, schematic | met |
+| static_phase_error | ≤ 50 ps | 13.6 / 7.9 / 13.9 ps (code 32 and lowest trim code) | pump, schematic | met |
+| static_phase_error_mismatch | ≤ 50 ps | 23.0 ps worst of 20 samples (tt) | pump, schematic | met |
+| lock_typical | ≤ 50 ps | 7.3 ps (tt) | loop, split settling run, schematic | met |
+| lock_corners | ≤ 50 ps | 7.3 / 8.3 / 0.6 ps | loop, split settling run, schematic | met |
+| model_agreement | ≤ 20% | 17.5 / 14.1 / 14.7% | loop, model against the settling run | met |
+| power | ≤ 36 mW | 22.0 mW (tt) | loop, in-lock transistor run, schematic | met |
+| logic_bench, logic_reset | 0 | 0 failures in 40 cases, 0 unknowns | logic, RTL around the model | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | not measured | flow not built | pending |
+| drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, schematic | pending, three attempts |
+| pump_slope | ≤ 10% | 5.9 / 4.2 / 6.2% | pump, schematic | met |
+| divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 GHz (highest listed) | divider, schematic | met |
+| divider_mc_margin | ≥ 50 ps | 147 / 94 / 184 ps | divider, schematic | met |
+| div4_fmax | ≥ 4.84 GHz | 6.0 / 5.4 / 6.0 GHz | div4, schematic | met |
+| div4_min_pulse | ≥ 450 ps | 490 / 494 / 479 ps | div4, schematic | met |
+| split_count, split_sign, clk_out | 0 | 0 at every corner | loop, in-lock transistor run, schematic | met |
+
+The loop bench takes the split form, because the whole loop on transistors
+took 4639 CPU seconds for its 1 us settling run at typical (`make
+lock-whole`, commit 5564fb6, schematic). That run locked with 10.5 ps of
+error over its last 20 cycles, but pulled in faster than the split form, by up
+to 27% of the step, for a cause not traced yet (datasheet, section 3.4). The
+settling run uses the transistor PFD, pump, filter, preset, window monitor,
+lock sampler and bias with a behavioural oscillator and divider fitted at the
+corner, from the preset codes with 500 ps of phase error. One run of ten
+reference cycles on the whole transistor loop, started in lock, shows the
+count, the sign of each correction and the output clock. The CI run took 21
+minutes of wall time on 8 cores and 93 CPU minutes, of which the loop bench
+took 27.
 
 ## Set-up
 
