@@ -111,7 +111,10 @@ waits for a part that stands in the pending list.
      - medium
      - The loop bench measures only what lock needs and runs about 1 us. It
        is timed at typical first.
-     - CI prints each bench's wall and CPU time (built).
+     - CI prints each bench's wall and CPU time and its own totals. The
+       split form, one ten-cycle transistor run and KLU transients bring the
+       loop bench to about 9 CPU minutes a corner. The CPU budget on a slower
+       machine is still in the pending list.
 
 2. Second review
 ================
