@@ -748,6 +748,21 @@ the transistor loop starts from the real oscillator at the preset voltage.
 Both move the start frequency error, and 5.9 shows how strongly that error
 shapes the first cycles.
 
+5.11 Logic in the settling run (open)
+-------------------------------------
+The logic's d_cosim build was placed in the settling run, clocked on the
+inverted reference, with pfd_en, preset_en and div_en from its outputs
+through the bench's 1 kohm and lock persistence cut to 16 cycles. Every loop
+row held at every corner, and lock rose 17 cycles after the release, one
+cycle after the persistence, as it must when no phase error reaches half a
+period. The logic needs 9 reference edges from reset to pfd_en and moves it
+on a clock edge, so the release moved about 30 ns later and no longer fell
+where both PFD inputs are low. The initial phase error became 520 to 522 ps
+against 498 to 501 ps, and the settling run's CPU grew by 14 to 22% (loop
+bench at every corner, schematic, a tree not committed). The change was not
+kept. The settling run must first place its release from the logic's own
+cycle count, and the codes must come from the logic too.
+
 6. Logic
 ========
 
