@@ -100,10 +100,10 @@ def _bias(vdd, clients):
     return lines
 
 
-def _loads(netlist, prescaler_side, output_side=None):
+def _loads(netlist, prescaler_side, output_side=None, stand_in=False):
     """Prescaler and cml2cmos inputs, or a kit nfet pair where a cell is missing."""
     lines = ["", "* Next-stage loads"]
-    if _has_cell(netlist, "prescaler"):
+    if _has_cell(netlist, "prescaler") and not stand_in:
         lines += ["Vmc    mc_source 0 0",
                   "Rmc    mc_source mc 1k",
                   f"Xprescaler {prescaler_side[0]} {prescaler_side[1]} mc pre_out ib_pre vdd_load 0 prescaler",
@@ -112,7 +112,7 @@ def _loads(netlist, prescaler_side, output_side=None):
         lines += _estimated_load("pre", *prescaler_side, "ib_pre")
     if output_side is None:
         return lines
-    if _has_cell(netlist, "cml2cmos"):
+    if _has_cell(netlist, "cml2cmos") and not stand_in:
         lines += [f"Xcml2cmos {output_side[0]} {output_side[1]} c2c_out ib_c2c vdd_load 0 cml2cmos",
                   "Cc2c_out c2c_out 0 5f $ divide-by-4 input, estimate"]
     else:
@@ -148,11 +148,21 @@ def _transient(stop, start, vectors):
 
 def _oscillator_circuit(header, netlist, vdd, band, vctrl, kick, temp, loads, title):
     lines = _preamble(title, header, netlist, vdd, temp)
+    lines += _oscillator_body(netlist, vdd, band, vctrl, loads)
+    half = vdd / 2
     lines += ["",
-              "* Supplies",
-              f"Vcore  vdd      0 {vdd:.6g}",
-              f"Vbuf   vdd_buf  0 {vdd:.6g}",
-              f"Vload  vdd_load 0 {vdd:.6g}"]
+              "* Start-up kick",
+              f".ic v(tp)={half + kick / 2:.6g} v(tn)={half - kick / 2:.6g}"]
+    return lines
+
+
+def _oscillator_body(netlist, vdd, band, vctrl, loads, stand_in=False):
+    """Supplies, bias, codes, coil, core, buffers and loads, on nets tp and tn."""
+    lines = ["",
+             "* Supplies",
+             f"Vcore  vdd      0 {vdd:.6g}",
+             f"Vbuf   vdd_buf  0 {vdd:.6g}",
+             f"Vload  vdd_load 0 {vdd:.6g}"]
     lines += _bias(vdd, ["ib_core", "ib_buf1", "ib_buf2"] + (["ib_pre", "ib_c2c"] if loads else []))
 
     lines += ["", "* Band code and control"]
@@ -168,12 +178,7 @@ def _oscillator_circuit(header, netlist, vdd, band, vctrl, kick, temp, loads, ti
               "Xbuf1  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
               "Xbuf2  tp tn out_p out_n ib_buf2 vdd_buf 0 vco_buf"]
     if loads:
-        lines += _loads(netlist, ("pre_p", "pre_n"), ("out_p", "out_n"))
-
-    half = vdd / 2
-    lines += ["",
-              "* Start-up kick",
-              f".ic v(tp)={half + kick / 2:.6g} v(tn)={half - kick / 2:.6g}"]
+        lines += _loads(netlist, ("pre_p", "pre_n"), ("out_p", "out_n"), stand_in)
     return lines
 
 
