@@ -24,9 +24,11 @@ import vcolib  # noqa: E402
 
 COIL = ROOT / "cells" / "coil.spice"
 
-# Period run
-PERIOD_STOP_S     = 30e-9     # start-up and most of the slow settling
-PERIOD_CYCLES     = 16
+# Injection run, at the vco bench's step
+INJECTION_A       = 20e-6     # into each tank node, 0.8% of the tail current
+INJECTION_STOP_S  = 80e-9     # slow bias and bank nodes settle in 40 to 60 ns
+INJECTION_WINDOW_S = 8e-9     # two windows, the last one measured
+MIN_CYCLES        = 16
 
 # Kick run
 STEPS_PER_CYCLE   = 200       # trap, jitter-grade
@@ -37,16 +39,14 @@ KICK_SHARE        = 0.004     # kick charge over q_max
 KICKS_EACH        = 20        # into tp and into tn, alternately
 LINEARITY_KICKS   = 4         # into tp at twice the charge
 WINDOW_CYCLES     = 4         # crossings averaged before the next kick
-GOLDEN            = (math.sqrt(5) - 1) / 2
-HARMONICS         = 6
+STRATUM_STEP      = 7         # coprime to KICKS_EACH
+HARMONICS         = 4
 
 # Noise runs
 BIAS_POINTS       = 16        # over one cycle
 NOISE_START_HZ    = 1e3
 NOISE_STOP_HZ     = 1e10
 NOISE_PER_DECADE  = 10
-FLICKER_BAND      = (1e3, 1e6)
-FIT_LIMIT         = 0.25      # largest relative misfit of a flicker fit
 
 SPICE_VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 SCALE       = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -85,64 +85,34 @@ def coil_inductance(path=COIL):
 
 
 # =============================================================================
-# Kick run
+# Two-copy runs
 # =============================================================================
 
-def kick_plan(period):
-    """Time, node and charge scale of every kick.
-
-    Kicks alternate between tp and tn, with the linearity kicks spread among
-    them. Each lands a golden-ratio step further round the cycle, so the
-    phases fill the cycle however far the period estimate is off.
-    """
-    nodes = ["tp" if index % 2 == 0 else "tn" for index in range(2 * KICKS_EACH)]
-    scales = [1.0] * len(nodes)
-    step = len(nodes) // LINEARITY_KICKS
-    for count in range(LINEARITY_KICKS):
-        position = (count + 1) * (step + 1) - 1
-        nodes.insert(position, "tp")
-        scales.insert(position, 2.0)
-    plan = []
-    for index, (node, scale) in enumerate(zip(nodes, scales)):
-        start = SETTLE_S + (index * KICK_SPACING + (index * GOLDEN) % 1.0) * period
-        plan.append((start, node, scale))
-    return plan
+# A perturbed copy of the oscillator runs beside an untouched reference copy
+# in one deck. Both share one time grid and its breakpoints, so the step
+# error of each kick's edges leaves their crossing times alike.
+COPIES = ("perturbed", "reference")
 
 
-def _pwl(kicks, peak):
-    points = ["0 0"]
-    for start, _, scale in kicks:
-        points += [f"{start:.9e} 0",
-                   f"{start + KICK_WIDTH_S / 2:.9e} {peak * scale:.6e}",
-                   f"{start + KICK_WIDTH_S:.9e} 0"]
-    return "\n+ ".join(points)
-
-
-def _kick_deck(header, netlist, vdd, temp, band, vctrl, period, plan, peak, stop):
-    lines = vcolib._preamble(f"oscillator kicks: band {band}, vctrl {vctrl:.4f} V, "
-                             f"vdd {vdd:.4f} V", header, netlist, vdd, temp)
+def _pair_deck(title, header, netlist, vdd, temp, band, vctrl, sources, stop, start, step):
+    lines = vcolib._preamble(title, header, netlist, vdd, temp)
     lines += ["",
               "* Oscillator with buffers and loads",
-              ".subckt kick_oscillator tp tn"]
+              ".subckt pair_oscillator tp tn"]
     lines += vcolib._oscillator_body(netlist, vdd, band, vctrl, True, stand_in=True)
-    lines += [".ends kick_oscillator",
+    lines += [".ends pair_oscillator",
               "",
-              "* Kicked copy and reference copy",
-              "* Both copies share one time grid and its breakpoints, so the step error",
-              "* of each kick's edges leaves their crossing times alike.",
-              "Xkicked    kicked_p    kicked_n    kick_oscillator",
-              "Xreference reference_p reference_n kick_oscillator"]
-    for node in ("tp", "tn"):
-        kicks = [kick for kick in plan if kick[1] == node]
-        suffix = "p" if node == "tp" else "n"
-        lines += [f"Ikick_{suffix} 0 kicked_{suffix} PWL(", "+ " + _pwl(kicks, peak) + ")"]
+              "* Perturbed and reference copies"]
+    lines += [f"X{copy} {copy}_p {copy}_n pair_oscillator" for copy in COPIES]
+    lines += sources
 
     half, kick = vdd / 2, vcolib.KICK_V
-    window_start = plan[0][0] - (WINDOW_CYCLES + 2) * period
+    start_up = " ".join(f"v({copy}_p)={half + kick / 2:.6g} v({copy}_n)={half - kick / 2:.6g}"
+                        for copy in COPIES)
+    vectors = " ".join(f"v({copy}_{side})" for copy in COPIES for side in "pn")
     lines += ["",
               "* Start-up",
-              f".ic v(kicked_p)={half + kick / 2:.6g} v(kicked_n)={half - kick / 2:.6g} "
-              f"v(reference_p)={half + kick / 2:.6g} v(reference_n)={half - kick / 2:.6g}",
+              f".ic {start_up}",
               ".option method=trap",
               "",
               ".control",
@@ -150,9 +120,9 @@ def _kick_deck(header, netlist, vdd, temp, band, vctrl, period, plan, peak, stop
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=12",
-              "save v(kicked_p) v(kicked_n) v(reference_p) v(reference_n)",
-              f"tran 1p {stop:.9e} {window_start:.9e} {period / STEPS_PER_CYCLE:.6g}",
-              "wrdata wave.txt v(kicked_p) v(kicked_n) v(reference_p) v(reference_n)",
+              f"save {vectors}",
+              f"tran 1p {stop:.9e} {start:.9e} {step:.6g}",
+              f"wrdata wave.txt {vectors}",
               "quit",
               ".endc",
               ".end"]
@@ -166,33 +136,129 @@ def _crossings(wave, copy):
             measure.edges(time, difference, 0.0, "rise"), difference)
 
 
-def kick_response(wave, plan, period):
-    """Phase step of every kick, the kicked copy's phase before it and the swing."""
-    both_ref, rising_ref, difference = _crossings(wave, "reference")
-    both_kicked, _, _ = _crossings(wave, "kicked")
-    if rising_ref.size < 3:
-        raise OscillatorNoiseError("the reference copy is not oscillating")
+def _pair_run(folder, deck, temp):
+    try:
+        wave = vcolib._simulate(folder, deck, temp)
+        crossings = {copy: _crossings(wave, copy) for copy in COPIES}
+    except measure.MeasureError as error:
+        raise OscillatorNoiseError(f"{folder}: {error}") from None
+    if crossings["reference"][1].size < MIN_CYCLES + 1:
+        raise OscillatorNoiseError(f"{folder}: the reference copy is not oscillating")
+    return wave, crossings
+
+
+# =============================================================================
+# Injection run
+# =============================================================================
+
+# The same DC current into tp and tn of the perturbed copy moves its
+# frequency by Gamma_cm_dc I / q_max once every slow node has settled, which
+# the kicks, a few ns apart, can not wait for.
+
+def injection_run(header, netlist, folder, vdd, temp, band, vctrl, current):
+    """Period and settled common-mode sensitivity (rad/s per A into each node)."""
+    sources = ["", "* DC injection"]
+    sources += [f"Iinject_{side} 0 perturbed_{side} dc {current:.6g}" for side in "pn"]
+    deck = _pair_deck(f"oscillator injection: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
+                      header, netlist, vdd, temp, band, vctrl, sources, INJECTION_STOP_S,
+                      INJECTION_STOP_S - 2 * INJECTION_WINDOW_S, vcolib.MAXSTEP_S)
+    _, crossings = _pair_run(folder, deck, temp)
+
+    # Phase slope of the perturbed copy in each of the last two windows
+    slopes = []
+    for index in (1, 0):
+        stop = INJECTION_STOP_S - index * INJECTION_WINDOW_S
+        rising = {copy: crossings[copy][1] for copy in COPIES}
+        inside = {copy: times[(times >= stop - INJECTION_WINDOW_S) & (times <= stop)]
+                  for copy, times in rising.items()}
+        counts = {copy: times.size for copy, times in inside.items()}
+        if min(counts.values()) < MIN_CYCLES:
+            raise OscillatorNoiseError(f"{folder}: rising crossings in the window {counts}")
+        periods = {copy: float(np.polyfit(np.arange(times.size), times, 1)[0])
+                   for copy, times in inside.items()}
+        slopes.append(2 * np.pi * (1 / periods["perturbed"] - 1 / periods["reference"]))
+    return {"period": periods["reference"],
+            "sensitivity": slopes[-1] / current,
+            "settling": abs(slopes[-1] - slopes[0]) / abs(slopes[-1])}
+
+
+# =============================================================================
+# Kick run
+# =============================================================================
+
+def kick_plan(period):
+    """Time, node and charge scale of every kick.
+
+    Kicks alternate between tp and tn, with the linearity kicks spread among
+    them. Each node's kicks fill their own strata of the cycle in a
+    scrambled order, so an error in the period moves every phase by a
+    different amount and leaves no large gap.
+    """
+    nodes, fractions = [], []
+    for index in range(KICKS_EACH):
+        stratum = (index * STRATUM_STEP) % KICKS_EACH
+        nodes += ["tp", "tn"]
+        fractions += [(stratum + 0.25) / KICKS_EACH, (stratum + 0.75) / KICKS_EACH]
+    scales = [1.0] * len(nodes)
+    step = len(nodes) // LINEARITY_KICKS
+    for count in range(LINEARITY_KICKS):
+        position = (count + 1) * (step + 1) - 1
+        nodes.insert(position, "tp")
+        fractions.insert(position, (count + 0.5) / LINEARITY_KICKS)
+        scales.insert(position, 2.0)
+    return [(SETTLE_S + (index * KICK_SPACING + fraction) * period, node, scale)
+            for index, (node, fraction, scale) in enumerate(zip(nodes, fractions, scales))]
+
+
+def _pwl(kicks, peak):
+    points = ["0 0"]
+    for start, _, scale in kicks:
+        points += [f"{start:.9e} 0",
+                   f"{start + KICK_WIDTH_S / 2:.9e} {peak * scale:.6e}",
+                   f"{start + KICK_WIDTH_S:.9e} 0"]
+    return "\n+ ".join(points)
+
+
+def kick_run(header, netlist, folder, vdd, temp, band, vctrl, period, peak):
+    """Phase step, phase and charge of every kick, and the reference waveform."""
+    plan = kick_plan(period)
+    sources = ["", "* Kicks"]
+    for node, side in (("tp", "p"), ("tn", "n")):
+        kicks = [kick for kick in plan if kick[1] == node]
+        sources += [f"Ikick_{side} 0 perturbed_{side} PWL(", "+ " + _pwl(kicks, peak) + ")"]
+    stop = plan[-1][0] + (KICK_SPACING + 1) * period
+    start = plan[0][0] - (WINDOW_CYCLES + 2) * period
+    deck = _pair_deck(f"oscillator kicks: band {band}, vctrl {vctrl:.4f} V, vdd {vdd:.4f} V",
+                      header, netlist, vdd, temp, band, vctrl, sources, stop, start,
+                      period / STEPS_PER_CYCLE)
+    wave, crossings = _pair_run(folder, deck, temp)
+    both_ref, rising_ref, difference = crossings["reference"]
+    both_kicked = crossings["perturbed"][0]
     period = float(np.mean(np.diff(rising_ref)))
 
     # Offsets before the first kick and before each next one
     ends = [kick[0] for kick in plan[1:]] + [plan[-1][0] + KICK_SPACING * period]
     guard = KICK_WIDTH_S + period / 8
-    offsets = [isf.crossing_offset(both_ref, both_kicked,
-                                   start - guard - WINDOW_CYCLES * period, start - guard)
-               for start in [plan[0][0]] + ends]
-    phases = -2 * np.pi * np.array(offsets) / period
-    steps = np.diff(phases)
+    try:
+        offsets = [isf.crossing_offset(both_ref, both_kicked,
+                                       start - guard - WINDOW_CYCLES * period, start - guard)
+                   for start in [plan[0][0]] + ends]
+        phases = -2 * np.pi * np.array(offsets) / period
 
-    # Kick phase in the kicked copy's own cycle
-    centres = np.array([kick[0] + KICK_WIDTH_S / 2 for kick in plan])
-    kick_phases = np.mod(isf.phase_of(centres, rising_ref) + phases[:-1], 2 * np.pi)
+        # Kick phase in the kicked copy's own cycle
+        centres = np.array([kick[0] + KICK_WIDTH_S / 2 for kick in plan])
+        kick_phases = np.mod(isf.phase_of(centres, rising_ref) + phases[:-1], 2 * np.pi)
+    except isf.IsfError as error:
+        raise OscillatorNoiseError(f"{folder}: {error}") from None
 
     time = wave["time"]
     span = (time >= plan[0][0] - WINDOW_CYCLES * period) & (time <= plan[0][0])
-    amplitude = float(np.ptp(difference[span])) / 2
-    return {"phase": kick_phases, "step": steps, "start_offset_s": offsets[0],
-            "period": period, "amplitude": amplitude, "rising": rising_ref,
-            "difference": difference}
+    return {"phase": kick_phases, "step": np.diff(phases), "start_offset_s": offsets[0],
+            "node": np.array([kick[1] for kick in plan]),
+            "charge": np.array([peak * kick[2] * KICK_WIDTH_S / 2 for kick in plan]),
+            "scale": np.array([kick[2] for kick in plan]),
+            "period": period, "amplitude": float(np.ptp(difference[span])) / 2,
+            "wave": wave, "rising": rising_ref}
 
 
 def bias_points(wave, rising):
@@ -263,28 +329,27 @@ def read_noise(folder, points):
     return spectra
 
 
-def source_terms(spectra, points, f0):
-    """White densities at the carrier and flicker coefficients of each point.
+def stack_spectra(spectra, points):
+    """One array a noise output, rows the bias points, on the runs' common grid."""
+    f = spectra[(0, "p")][0]
+    for key, (grid, _) in spectra.items():
+        if grid.shape != f.shape or np.any(np.abs(grid / f - 1) > 1e-6):
+            raise OscillatorNoiseError(f"noise run {key} has its own frequency grid")
+    return f, {key: np.array([spectra[(point, key)][1] for point in range(points)])
+               for key in OUTPUTS}
 
-    Returns arrays keyed pp, nn and pn (cross density of the two currents),
-    each a pair (white at f0, flicker b), and the worst flicker misfit.
+
+def modes(density):
+    """Cross density and the common and differential densities of the tank currents.
+
+    The common current is (i_p + i_n) / 2 and the differential one
+    (i_p - i_n) / 2, so that Gamma_p i_p + Gamma_n i_n equals
+    Gamma_cm i_cm + Gamma_diff i_diff.
     """
-    white = {key: np.zeros(points) for key in OUTPUTS}
-    flicker = {key: np.zeros(points) for key in OUTPUTS}
-    misfit = 0.0
-    for point in range(points):
-        for key in OUTPUTS:
-            f, psd = spectra[(point, key)]
-            band = (f >= FLICKER_BAND[0] * 0.999) & (f <= FLICKER_BAND[1] * 1.001)
-            a, b = isf.fit_white_flicker(f[band], psd[band])
-            misfit = max(misfit, isf.fit_misfit(f[band], psd[band], a, b))
-            white[key][point] = isf.density_at(f, psd, f0)
-            flicker[key][point] = b
-    terms = {}
-    for values, name in ((white, "white"), (flicker, "flicker")):
-        cross = (values["p"] + values["n"] - values["d"]) / 2
-        terms[name] = {"pp": values["p"], "nn": values["n"], "pn": cross}
-    return terms, misfit
+    cross = (density["p"] + density["n"] - density["d"]) / 2
+    return {"pp": density["p"], "nn": density["n"], "pn": cross,
+            "common": np.maximum((density["p"] + density["n"] + 2 * cross) / 4, 0),
+            "differential": density["d"] / 4}
 
 
 # =============================================================================
@@ -300,56 +365,44 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
     """Free-running phase noise of the oscillator, an estimate from its ISF and .noise.
 
     Returns white, flicker and total S_phi (rad^2/Hz, one-sided, at the
-    oscillator) on the grid f, and a dict of figures.
+    oscillator) on the offset grid f, and a dict of figures. The white part
+    is device and coil noise near the carrier; the flicker part is the noise
+    near DC, flicker and white, upconverted by the ISF's mean.
     """
     folder = Path(folder)
     f = np.asarray(f, dtype=float)
     if f.ndim != 1 or f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise OscillatorNoiseError("offset grid must be positive and increasing")
     cpu_start = _cpu()
-
-    # Period estimate
-    estimate = _period_estimate(header, netlist, folder, vdd, temp, band, vctrl)
-
-    # Kick run
-    plan = kick_plan(1 / estimate)
-    stop = plan[-1][0] + (KICK_SPACING + 1) / estimate
     inductance = coil_inductance()
-    q_guess = 1.0 / ((2 * np.pi * estimate) ** 2 * inductance)
-    peak = 2 * KICK_SHARE * q_guess * _amplitude_guess(vdd) / KICK_WIDTH_S
-    deck = _kick_deck(header, netlist, vdd, temp, band, vctrl, 1 / estimate, plan, peak, stop)
-    try:
-        wave = vcolib._simulate(folder / "kicks", deck, temp)
-        response = kick_response(wave, plan, 1 / estimate)
-    except measure.MeasureError as error:
-        raise OscillatorNoiseError(f"{folder / 'kicks'}: {error}") from None
-    except isf.IsfError as error:
-        raise OscillatorNoiseError(f"{folder / 'kicks'}: {error}") from None
 
-    f0 = 1 / response["period"]
-    q_max = response["amplitude"] / ((2 * np.pi * f0) ** 2 * inductance)
-    charges = np.array([peak * scale * KICK_WIDTH_S / 2 for _, _, scale in plan])
-    gamma = isf.isf_samples(response["step"], charges, q_max)
-    nodes = np.array([node for _, node, _ in plan])
-    scales = np.array([scale for _, _, scale in plan])
+    # Settled frequency and common-mode sensitivity
+    injection = injection_run(header, netlist, folder / "injection", vdd, temp, band, vctrl,
+                              INJECTION_A)
 
-    # ISF of each node, differential and common mode
-    single_p = (nodes == "tp") & (scales == 1.0)
-    single_n = nodes == "tn"
-    fit_p = isf.fourier_fit(response["phase"][single_p], gamma[single_p], HARMONICS)
-    fit_n = isf.fourier_fit(response["phase"][single_n], gamma[single_n], HARMONICS)
-    differential, common = fit_p - fit_n, fit_p + fit_n
-    scale = max(np.max(np.abs(gamma[single_p])), np.max(np.abs(gamma[single_n])))
-    residual = max(
-        np.max(np.abs(isf.isf_value(fit_p, response["phase"][single_p]) - gamma[single_p])),
-        np.max(np.abs(isf.isf_value(fit_n, response["phase"][single_n]) - gamma[single_n])))
-    double = scales == 2.0
-    linearity = np.max(np.abs(isf.isf_value(fit_p, response["phase"][double]) - gamma[double]))
-    grid = np.linspace(0, 2 * np.pi, 360, endpoint=False)
-    symmetry = np.max(np.abs(isf.isf_value(fit_n, grid + np.pi) - isf.isf_value(fit_p, grid)))
+    # Kicks
+    # Trapezoidal steps of length h run an oscillator slow by (omega h)^2 / 12,
+    # so the period at the kick run's step is scaled from the coarse one.
+    omega = 2 * np.pi / injection["period"]
+    fine_step = injection["period"] / STEPS_PER_CYCLE
+    period = injection["period"] / (1 + omega ** 2 * (vcolib.MAXSTEP_S ** 2 - fine_step ** 2) / 12)
+    peak = 2 * KICK_SHARE * _amplitude_guess(vdd) / (omega ** 2 * inductance * KICK_WIDTH_S)
+    kicks = kick_run(header, netlist, folder / "kicks", vdd, temp, band, vctrl, period, peak)
+    f0 = 1 / kicks["period"]
+    q_max = kicks["amplitude"] / ((2 * np.pi * f0) ** 2 * inductance)
+    gamma = isf.isf_samples(kicks["step"], kicks["charge"], q_max)
 
-    # Noise runs at the bias points
-    phase, tank_p, tank_n = bias_points(wave, response["rising"])
+    # ISF of each node from the single kicks
+    single = {node: (kicks["node"] == node) & (kicks["scale"] == 1.0) for node in ("tp", "tn")}
+    fits = {node: isf.fourier_fit(kicks["phase"][mask], gamma[mask], HARMONICS)
+            for node, mask in single.items()}
+    differential = fits["tp"] - fits["tn"]
+    common = fits["tp"] + fits["tn"]
+    settled_dc = injection["sensitivity"] * q_max
+    checks = _isf_checks(kicks, gamma, single, fits)
+
+    # Noise sources at the bias points
+    phase, tank_p, tank_n = bias_points(kicks["wave"], kicks["rising"])
     noise_folder = folder / "noise"
     deck = _noise_deck(header, netlist, vdd, temp, band, vctrl, tank_p, tank_n)
     outputs = [_noise_file(point, key) for point in range(BIAS_POINTS) for key in OUTPUTS]
@@ -359,84 +412,113 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
         raise OscillatorNoiseError(f"{noise_folder}: .noise ran on {sorted(solvers) or 'no'} "
                                    "solver, needs SPARSE")
     try:
-        terms, misfit = source_terms(read_noise(noise_folder, BIAS_POINTS), BIAS_POINTS, f0)
+        grid, density = stack_spectra(read_noise(noise_folder, BIAS_POINTS), BIAS_POINTS)
+        carrier = modes({key: isf.density_at(grid, value, f0)[:, 0]
+                         for key, value in density.items()})
+        baseband = modes({key: isf.density_at(grid, value, f) for key, value in density.items()})
+        offsets = grid[(grid >= NOISE_START_HZ) & (grid <= f0 / 10)]
+        on_grid = modes({key: isf.density_at(grid, value, offsets)
+                         for key, value in density.items()})
     except (measure.MeasureError, isf.IsfError) as error:
         raise OscillatorNoiseError(f"{noise_folder}: {error}") from None
-    if misfit > FIT_LIMIT:
-        raise OscillatorNoiseError(f"{noise_folder}: white plus flicker fit misses by "
-                                   f"{100 * misfit:.0f}% in {FLICKER_BAND} Hz")
 
-    # Phase noise
-    gamma_p, gamma_n = isf.isf_value(fit_p, phase), isf.isf_value(fit_n, phase)
-    white = terms["white"]
-    weighted = (gamma_p ** 2 * white["pp"] + gamma_n ** 2 * white["nn"]
-                + 2 * gamma_p * gamma_n * white["pn"])
-    flicker = terms["flicker"]
-    common_b = np.maximum((flicker["pp"] + flicker["nn"] + 2 * flicker["pn"]) / 4, 0)
-    differential_b = np.maximum((flicker["pp"] + flicker["nn"] - 2 * flicker["pn"]) / 4, 0)
-    gamma_c, gamma_d = gamma_p + gamma_n, gamma_p - gamma_n
+    # ISF at the bias points; the settled mean replaces the kicks' own for noise near DC
+    gamma_p, gamma_n = isf.isf_value(fits["tp"], phase), isf.isf_value(fits["tn"], phase)
+    gamma_d = gamma_p - gamma_n
+    gamma_c = gamma_p + gamma_n
+    gamma_c_settled = gamma_c + settled_dc - isf.isf_dc(common)
 
-    # The two modes' flicker is taken with the sign that adds.
-    flicker_weight = (abs(np.mean(gamma_c * np.sqrt(common_b)))
-                      + abs(np.mean(gamma_d * np.sqrt(differential_b)))) ** 2
+    # Near the carrier: the whole weighted density less its part near DC
+    weighted = (gamma_p ** 2 * carrier["pp"] + gamma_n ** 2 * carrier["nn"]
+                + 2 * gamma_p * gamma_n * carrier["pn"])
+    near_dc = _upconverted(gamma_c, gamma_d, carrier["common"][:, None],
+                           carrier["differential"][:, None])[0]
+    white_weight = float(np.mean(weighted)) - near_dc
+    if white_weight <= 0:
+        raise OscillatorNoiseError("the ISF-weighted noise near the carrier is not positive")
+    s_white = isf.white_phase_noise(f, 1.0, white_weight, q_max)
 
-    white_max = float(np.max((white["pp"] + white["nn"] - 2 * white["pn"]) / 4))
-    s_white = isf.white_phase_noise(f, 1.0, float(np.mean(weighted)), q_max)
-    s_flicker = isf.flicker_phase_noise(f, 1.0, flicker_weight, q_max)
-    total = s_white + s_flicker
+    # Near DC, at each offset
+    s_flicker = isf.baseband_phase_noise(
+        f, 1.0, _upconverted(gamma_c_settled, gamma_d, baseband["common"],
+                             baseband["differential"]), q_max)
+
+    # Figures on the noise runs' own grid
+    grid_white = isf.white_phase_noise(offsets, 1.0, white_weight, q_max)
+    grid_flicker = isf.baseband_phase_noise(
+        offsets, 1.0, _upconverted(gamma_c_settled, gamma_d, on_grid["common"],
+                                   on_grid["differential"]), q_max)
+    try:
+        corner_hz = isf.corner(offsets, grid_flicker, grid_white)
+        levels = {offset: float(isf.ssb_dbc(np.interp(np.log(offset), np.log(offsets),
+                                                      grid_white + grid_flicker)))
+                  for offset in (1e6, 10e6)}
+    except isf.IsfError as error:
+        raise OscillatorNoiseError(f"{noise_folder}: {error}") from None
+    differential_peak = float(np.max(carrier["differential"]))
 
     figures = {
-        "frequency_ghz":        f0 / 1e9,
-        "tank_amplitude_v":     response["amplitude"],
-        "q_max_fc":             q_max * 1e15,
-        "gamma_rms":            isf.isf_rms(differential),
-        "gamma_dc":             isf.isf_dc(differential),
-        "gamma_cm_rms":         isf.isf_rms(common),
-        "gamma_cm_dc":          isf.isf_dc(common),
-        "gamma_eff_rms":        math.sqrt(float(np.mean(weighted)) / white_max),
-        "white_current_pa2_hz": white_max * 1e24,
-        "flicker_corner_khz":   isf.corner_1f3(1.0, 1.0, float(np.mean(weighted)),
-                                               flicker_weight) / 1e3,
-        "l_1mhz_dbc_hz":        _level_at(1e6, float(np.mean(weighted)), flicker_weight, q_max),
-        "l_10mhz_dbc_hz":       _level_at(10e6, float(np.mean(weighted)), flicker_weight, q_max),
-        "isf_fit_residual_pct": 100 * residual / scale,
-        "isf_linearity_pct":    100 * linearity / scale,
-        "isf_symmetry_pct":     100 * symmetry / scale,
-        "isf_start_offset_fs":  abs(response["start_offset_s"]) * 1e15,
-        "noise_fit_misfit_pct": 100 * misfit,
-        "cpu_s":                _cpu() - cpu_start,
+        "frequency_ghz":          f0 / 1e9,
+        "tank_amplitude_v":       kicks["amplitude"],
+        "q_max_fc":               q_max * 1e15,
+        "gamma_rms":              isf.isf_rms(differential),
+        "gamma_dc":               isf.isf_dc(differential),
+        "gamma_cm_dc":            isf.isf_dc(common),
+        "gamma_cm_dc_settled":    settled_dc,
+        "gamma_eff_rms":          math.sqrt(float(np.mean(weighted)) / differential_peak),
+        "noise_current_pa2_hz":   differential_peak * 1e24,
+        "flicker_corner_khz":     corner_hz / 1e3,
+        "l_1mhz_dbc_hz":          levels[1e6],
+        "l_10mhz_dbc_hz":         levels[10e6],
+        "injection_settling_pct": 100 * injection["settling"],
+        "cpu_s":                  _cpu() - cpu_start,
     }
-    _write_isf(folder, response, gamma, nodes, scales, fit_p, fit_n)
-    return {"white": s_white, "flicker": s_flicker, "total": total, "figures": figures}
+    figures.update(checks)
+    _write_isf(folder, kicks, gamma, fits)
+    return {"white": s_white, "flicker": s_flicker, "total": s_white + s_flicker,
+            "figures": figures}
 
 
-def _level_at(offset, white, flicker, q_max):
-    point = np.array([offset])
-    s_phi = (isf.white_phase_noise(point, 1.0, white, q_max)
-             + isf.flicker_phase_noise(point, 1.0, flicker, q_max))
-    return float(isf.ssb_dbc(s_phi)[0])
+def _upconverted(gamma_c, gamma_d, common, differential):
+    """Weight of noise near DC, Gamma_eff_dc^2 i^2 of both modes, one value a column.
+
+    The modes' terms are added with the sign that makes them larger.
+    """
+    total = 0.0
+    for gamma, levels in ((gamma_c, common), (gamma_d, differential)):
+        effective, peak = isf.effective_isf(gamma, np.maximum(levels, 1e-60))
+        total = total + np.abs(np.mean(effective, axis=0)) * np.sqrt(peak)
+    return total ** 2
+
+
+def _isf_checks(kicks, gamma, single, fits):
+    scale = max(np.max(np.abs(gamma[mask])) for mask in single.values())
+    residual = max(np.max(np.abs(isf.isf_value(fits[node], kicks["phase"][mask]) - gamma[mask]))
+                   for node, mask in single.items())
+    double = kicks["scale"] == 2.0
+    linearity = np.max(np.abs(isf.isf_value(fits["tp"], kicks["phase"][double])
+                              - gamma[double]))
+    grid = np.linspace(0, 2 * np.pi, 360, endpoint=False)
+    symmetry = np.max(np.abs(isf.isf_value(fits["tn"], grid + np.pi)
+                             - isf.isf_value(fits["tp"], grid)))
+    return {"isf_fit_residual_pct": 100 * residual / scale,
+            "isf_linearity_pct":    100 * linearity / scale,
+            "isf_symmetry_pct":     100 * symmetry / scale,
+            "isf_start_offset_fs":  abs(kicks["start_offset_s"]) * 1e15}
 
 
 def _amplitude_guess(vdd):
-    # Differential peak of about two thirds of the supply, from the vco bench
+    # Differential peak of about two thirds of the supply, as the vco bench finds
     return 2 * vdd / 3
 
 
-def _period_estimate(header, netlist, folder, vdd, temp, band, vctrl):
-    """Frequency from a short run at the vco bench's step, in Hz."""
-    point = vcolib.oscillator_run(header, netlist, folder, vdd, band, vctrl, "period",
-                                  loads=True, temp=temp)
-    return point["frequency_hz"]
-
-
-def _write_isf(folder, response, gamma, nodes, scales, fit_p, fit_n):
+def _write_isf(folder, kicks, gamma, fits):
     lines = ["# osc_noise.py: ISF samples of the kick run",
              "phase_rad node charge_scale phase_step_rad gamma fit"]
-    for phase, node, scale, step, value in zip(response["phase"], nodes, scales,
-                                               response["step"], gamma):
-        fit = fit_p if node == "tp" else fit_n
-        lines.append(f"{phase:.6f} {node} {scale:g} {step:.6e} {value:.6e} "
-                     f"{float(isf.isf_value(fit, phase)[0]):.6e}")
+    for phase, node, scale, step, value in zip(kicks["phase"], kicks["node"], kicks["scale"],
+                                               kicks["step"], gamma):
+        fit = float(isf.isf_value(fits[node], phase)[0])
+        lines.append(f"{phase:.6f} {node} {scale:g} {step:.6e} {value:.6e} {fit:.6e}")
     (folder / "isf.txt").write_text("\n".join(lines) + "\n")
 
 

@@ -143,65 +143,45 @@ def isf_rms(coefficients):
     return math.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2)
 
 
-def hajimiri_coefficients(coefficients):
-    """c0, c_n and theta_n of Gamma(x) = c0/2 + sum(c_n cos(n x + theta_n))."""
-    coefficients, _ = _harmonics(coefficients)
-    a, b = coefficients[1::2], coefficients[2::2]
-    return 2 * coefficients[0], np.hypot(a, b), np.arctan2(-b, a)
-
-
 # ==============================================================================
 # Noise sources
 # ==============================================================================
 
-def fit_white_flicker(f, psd):
-    """a and b of i^2 = a + b/f, least squares in relative error."""
+def density_at(f, psd, frequencies):
+    """Densities at given frequencies, straight between points on log-log axes.
+
+    psd may hold one row a bias point; the frequencies run along its last axis.
+    """
     f = _frequencies(f)
-    psd = _vector(psd, "noise density")
-    if psd.size != f.size or f.size < 3:
-        raise IsfError("noise fit needs three or more points, one density each")
-    if np.any(psd <= 0):
-        raise IsfError("noise density must be positive")
-    basis = np.column_stack((np.ones_like(f), 1 / f)) / psd[:, None]
-    (a, b), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
-    return float(a), float(b)
-
-
-def fit_misfit(f, psd, a, b):
-    """Largest relative error of a white plus flicker fit."""
-    f = _frequencies(f)
-    psd = _vector(psd, "noise density")
-    return float(np.max(np.abs((a + b / f) / psd - 1)))
-
-
-def density_at(f, psd, frequency):
-    """Density at one frequency, straight between points on log-log axes."""
-    f = _frequencies(f)
-    psd = _vector(psd, "noise density")
+    psd = np.asarray(psd, dtype=float)
+    if psd.shape[-1] != f.size or np.any(~np.isfinite(psd)) or np.any(psd <= 0):
+        raise IsfError("noise density must be positive, one value a frequency")
     if np.any(np.diff(f) <= 0):
         raise IsfError("frequency grid must increase")
-    if np.any(psd <= 0):
-        raise IsfError("noise density must be positive")
-    if not f[0] <= frequency <= f[-1]:
-        raise IsfError(f"{frequency:g} Hz lies outside {f[0]:g} to {f[-1]:g} Hz")
-    return float(np.exp(np.interp(math.log(frequency), np.log(f), np.log(psd))))
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if np.any(frequencies < f[0]) or np.any(frequencies > f[-1]):
+        raise IsfError(f"frequencies {frequencies.min():g} to {frequencies.max():g} Hz "
+                       f"reach outside {f[0]:g} to {f[-1]:g} Hz")
+    rows = np.log(psd.reshape(-1, f.size))
+    values = np.array([np.interp(np.log(frequencies), np.log(f), row) for row in rows])
+    return np.exp(values).reshape(psd.shape[:-1] + frequencies.shape)
 
 
-def modulation(levels):
-    """Cyclostationary alpha(x) = sqrt(i^2(x) / max i^2), so that max alpha = 1."""
-    levels = _vector(levels, "noise levels")
-    if np.any(levels < 0) or np.max(levels) <= 0:
-        raise IsfError("noise levels must be non-negative and not all zero")
-    return np.sqrt(levels / np.max(levels))
+def effective_isf(gamma, levels):
+    """Gamma_eff(x) = Gamma(x) alpha(x) of a cyclostationary source, and its peak density.
 
-
-def effective_isf(gamma, alpha):
-    """Gamma_eff(x) = Gamma(x) alpha(x), sampled on one grid of phases."""
+    levels holds the density i^2(x) at each phase of gamma (one column a
+    frequency, if two-dimensional), and alpha = sqrt(i^2(x) / max i^2).
+    """
     gamma = _vector(gamma, "ISF samples")
-    alpha = _vector(alpha, "modulation")
-    if gamma.size != alpha.size:
-        raise IsfError(f"{gamma.size} ISF samples for {alpha.size} modulation samples")
-    return gamma * alpha
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape[0] != gamma.size or np.any(~np.isfinite(levels)) or np.any(levels < 0):
+        raise IsfError("noise levels must be finite, not negative, one row an ISF sample")
+    peak = np.max(levels, axis=0)
+    if np.any(peak <= 0):
+        raise IsfError("noise levels are zero over the whole cycle")
+    alpha = np.sqrt(levels / peak)
+    return (gamma * alpha.T).T, peak
 
 
 # ==============================================================================
@@ -215,18 +195,31 @@ def white_phase_noise(f, gamma_rms, current_psd, q_max):
     return gamma_rms ** 2 * _non_negative(current_psd) / (_positive(q_max, "q_max") * omega) ** 2
 
 
-def flicker_phase_noise(f, gamma_dc, flicker_coefficient, q_max):
-    """S_phi = Gamma_dc^2 (b/f) / (q_max^2 (2 pi f)^2) for i^2 = b/f, the 1/f^3 region."""
+def baseband_phase_noise(f, gamma_dc, current_psd, q_max):
+    """S_phi = Gamma_dc^2 i^2(f) / (q_max^2 (2 pi f)^2), noise near DC upconverted.
+
+    With i^2 = i_w^2 f_1/f / f this is the 1/f^3 region of the paper.
+    """
     f = _frequencies(f)
+    current_psd = np.asarray(current_psd, dtype=float)
+    if np.any(~np.isfinite(current_psd)) or np.any(current_psd < 0):
+        raise IsfError("baseband density must be finite and not negative")
     omega = 2 * np.pi * f
-    return (gamma_dc ** 2 * _non_negative(flicker_coefficient) / f
-            / (_positive(q_max, "q_max") * omega) ** 2)
+    return np.asarray(gamma_dc) ** 2 * current_psd / (_positive(q_max, "q_max") * omega) ** 2
 
 
-def corner_1f3(gamma_rms, gamma_dc, white_psd, flicker_coefficient):
-    """Offset where the two regions meet: f_1/f (Gamma_dc / Gamma_rms)^2."""
-    white = _positive(white_psd, "white density") * _positive(gamma_rms, "gamma_rms") ** 2
-    return _non_negative(flicker_coefficient) * gamma_dc ** 2 / white
+def corner(f, first, second):
+    """Lowest frequency where first falls to second, straight on log-log axes."""
+    f = _frequencies(f)
+    ratio = np.log(np.asarray(first, dtype=float) / np.asarray(second, dtype=float))
+    if ratio.shape != f.shape or np.any(~np.isfinite(ratio)):
+        raise IsfError("spectra must be positive, one value a frequency")
+    below = np.flatnonzero(ratio <= 0)
+    if below.size == 0 or below[0] == 0:
+        raise IsfError(f"no crossing between {f[0]:g} and {f[-1]:g} Hz")
+    index = below[0]
+    share = ratio[index - 1] / (ratio[index - 1] - ratio[index])
+    return float(np.exp(np.log(f[index - 1]) + share * np.log(f[index] / f[index - 1])))
 
 
 def ssb_dbc(s_phi):
