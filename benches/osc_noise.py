@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from denim import isf, measure  # noqa: E402
+from denim import isf, measure, noise  # noqa: E402
 import vcolib  # noqa: E402
 
 # =============================================================================
@@ -243,7 +243,7 @@ def kick_run(header, netlist, folder, vdd, temp, band, vctrl, period, peak):
         offsets = [isf.crossing_offset(both_ref, both_kicked,
                                        start - guard - WINDOW_CYCLES * period, start - guard)
                    for start in [plan[0][0]] + ends]
-        phases = -2 * np.pi * np.array(offsets) / period
+        phases = isf.phase_shift(offsets, period)
 
         # Kick phase in the kicked copy's own cycle
         centres = np.array([kick[0] + KICK_WIDTH_S / 2 for kick in plan])
@@ -450,10 +450,10 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
                                    on_grid["differential"]), q_max)
     try:
         corner_hz = isf.corner(offsets, grid_flicker, grid_white)
-        levels = {offset: float(isf.ssb_dbc(np.interp(np.log(offset), np.log(offsets),
+        levels = {offset: float(noise.ssb_from_phase_psd(np.interp(np.log(offset), np.log(offsets),
                                                       grid_white + grid_flicker)))
                   for offset in (1e6, 10e6)}
-    except isf.IsfError as error:
+    except (isf.IsfError, noise.NoiseError) as error:
         raise OscillatorNoiseError(f"{noise_folder}: {error}") from None
     differential_peak = float(np.max(carrier["differential"]))
 

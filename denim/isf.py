@@ -3,9 +3,12 @@
 # ==============================================================================
 
 # Relations of "A General Theory of Phase Noise in Electrical Oscillators"
-# (IEEE Journal of Solid-State Circuits, 1998), sections III and IV. Spectra
-# are one-sided: a current noise density i^2 in A^2/Hz, the phase density
-# S_phi in rad^2/Hz, and L = S_phi / 2.
+# (Hajimiri and Lee, IEEE Journal of Solid-State Circuits, vol. 33, no. 2,
+# 1998), from its sections on the impulse sensitivity function, on the
+# sidebands of white and 1/f noise, and on cyclostationary sources; see also
+# "Phaselock Techniques" (Gardner, 3rd ed.), chapter 9. Spectra are one-sided:
+# a current noise density i^2 in A^2/Hz, the phase density S_phi in rad^2/Hz,
+# and L = S_phi / 2.
 
 import math
 
@@ -65,6 +68,11 @@ def crossing_offset(reference, kicked, start, stop):
     if np.unique(nearest).size != nearest.size:
         raise IsfError("two kicked crossings pair with one reference crossing")
     return float(np.mean(offsets))
+
+
+def phase_shift(offset, period):
+    """Phase gained by a copy whose crossings come offset seconds after the reference's."""
+    return -2 * np.pi * np.asarray(offset, dtype=float) / _positive(period, "period")
 
 
 def phase_of(times, rising):
@@ -198,7 +206,8 @@ def white_phase_noise(f, gamma_rms, current_psd, q_max):
 def baseband_phase_noise(f, gamma_dc, current_psd, q_max):
     """S_phi = Gamma_dc^2 i^2(f) / (q_max^2 (2 pi f)^2), noise near DC upconverted.
 
-    With i^2 = i_w^2 f_1/f / f this is the 1/f^3 region of the paper.
+    With a flicker density i^2 f_c / f, f_c the corner of the current noise,
+    this is the paper's 1/f^3 region.
     """
     f = _frequencies(f)
     current_psd = np.asarray(current_psd, dtype=float)
@@ -220,14 +229,6 @@ def corner(f, first, second):
     index = below[0]
     share = ratio[index - 1] / (ratio[index - 1] - ratio[index])
     return float(np.exp(np.log(f[index - 1]) + share * np.log(f[index] / f[index - 1])))
-
-
-def ssb_dbc(s_phi):
-    """L in dBc/Hz from one-sided S_phi."""
-    s_phi = np.asarray(s_phi, dtype=float)
-    if np.any(~np.isfinite(s_phi)) or np.any(s_phi <= 0):
-        raise IsfError("S_phi must be finite and positive")
-    return 10 * np.log10(s_phi / 2)
 
 
 def _non_negative(x):
