@@ -22,36 +22,37 @@ import vcolib  # noqa: E402
 # Settings
 # =============================================================================
 
-COIL = ROOT / "cells" / "coil.spice"
+COIL               = ROOT / "cells" / "coil.spice"
 
 # Injection run, at the vco bench's step
-INJECTION_A       = 20e-6     # into each tank node, 0.8% of the tail current
-INJECTION_STOP_S  = 80e-9     # slow bias and bank nodes settle in 40 to 60 ns
-INJECTION_WINDOW_S = 8e-9     # two windows, the last one measured
-MIN_CYCLES        = 16
+INJECTION_A        = 20e-6     # into each tank node, 0.8% of the tail current
+INJECTION_STOP_S   = 80e-9     # slow bias and bank nodes settle in 40 to 60 ns
+INJECTION_WINDOW_S = 8e-9      # two windows, the last one measured
+MIN_CYCLES         = 16
 
 # Kick run
-STEPS_PER_CYCLE   = 200       # trap, jitter-grade
-SETTLE_S          = 30e-9     # before the first kick
-KICK_SPACING      = 10        # cycles from one kick to the next
-KICK_WIDTH_S      = 4e-12     # triangle base
-KICK_SHARE        = 0.004     # kick charge over q_max
-KICKS_EACH        = 20        # into tp and into tn, alternately
-LINEARITY_KICKS   = 4         # into tp at twice the charge
-WINDOW_CYCLES     = 4         # crossings averaged before the next kick
-STRATUM_STEP      = 7         # coprime to KICKS_EACH
-HARMONICS         = 4
+STEPS_PER_CYCLE    = 200       # trap, jitter-grade
+SETTLE_S           = 30e-9     # before the first kick
+KICK_SPACING       = 10        # cycles from one kick to the next
+KICK_WIDTH_S       = 4e-12     # triangle base
+KICK_SHARE         = 0.004     # kick charge over q_max
+KICKS_EACH         = 20        # into tp and into tn, alternately
+LINEARITY_KICKS    = 4         # into tp at twice the charge
+WINDOW_CYCLES      = 4         # crossings averaged before the next kick
+STRATUM_STEP       = 7         # coprime to KICKS_EACH
+HARMONICS          = 4
 
 # Noise runs
-BIAS_POINTS       = 16        # over one cycle
-NOISE_START_HZ    = 1e3
-NOISE_STOP_HZ     = 1e10
-NOISE_PER_DECADE  = 10
+BIAS_POINTS        = 16        # over one cycle
+NOISE_START_HZ     = 1e3
+NOISE_STOP_HZ      = 1e10
+NOISE_PER_DECADE   = 10
 
-SPICE_VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
-SCALE       = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-               "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-SOLVER      = re.compile(r"Using (\S+) .*as Direct Linear Solver")
+SPICE_VALUE        = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?",
+                                re.IGNORECASE)
+SCALE              = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                      "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SOLVER             = re.compile(r"Using (\S+) .*as Direct Linear Solver")
 
 
 class OscillatorNoiseError(vcolib.OscillatorError):
@@ -91,6 +92,10 @@ def coil_inductance(path=COIL):
 # A perturbed copy of the oscillator runs beside an untouched reference copy
 # in one deck. Both share one time grid and its breakpoints, so the step
 # error of each kick's edges leaves their crossing times alike.
+#
+# The buffers drive the kit nfet pairs that stand in for the prescaler and
+# cml2cmos inputs. With the cells in their place at ss_125C_1v71, L moved by
+# 0.2 dB at 1 and 10 MHz for three times the CPU.
 COPIES = ("perturbed", "reference")
 
 
@@ -527,7 +532,9 @@ def _write_isf(folder, kicks, gamma, fits):
 # =============================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description="oscillator phase noise at one lock point")
+    parser = argparse.ArgumentParser(
+        description="oscillator phase noise at one lock point",
+        epilog="Run with SPICE_USERINIT_DIR set to the spice folder of a signoff run.")
     parser.add_argument("--header", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--folder", required=True)
