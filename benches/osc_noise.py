@@ -395,16 +395,19 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
     kicks = kick_run(header, netlist, folder / "kicks", vdd, temp, band, vctrl, period, peak)
     f0 = 1 / kicks["period"]
     q_max = kicks["amplitude"] / ((2 * np.pi * f0) ** 2 * inductance)
-    gamma = isf.isf_samples(kicks["step"], kicks["charge"], q_max)
 
     # ISF of each node from the single kicks
     single = {node: (kicks["node"] == node) & (kicks["scale"] == 1.0) for node in ("tp", "tn")}
-    fits = {node: isf.fourier_fit(kicks["phase"][mask], gamma[mask], HARMONICS)
-            for node, mask in single.items()}
+    try:
+        gamma = isf.isf_samples(kicks["step"], kicks["charge"], q_max)
+        fits = {node: isf.fourier_fit(kicks["phase"][mask], gamma[mask], HARMONICS)
+                for node, mask in single.items()}
+        checks = _isf_checks(kicks, gamma, single, fits)
+    except isf.IsfError as error:
+        raise OscillatorNoiseError(f"{folder / 'kicks'}: {error}") from None
     differential = fits["tp"] - fits["tn"]
     common = fits["tp"] + fits["tn"]
     settled_dc = injection["sensitivity"] * q_max
-    checks = _isf_checks(kicks, gamma, single, fits)
 
     # Noise sources at the bias points
     phase, tank_p, tank_n = bias_points(kicks["wave"], kicks["rising"])
@@ -427,6 +430,39 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
     except (measure.MeasureError, isf.IsfError) as error:
         raise OscillatorNoiseError(f"{noise_folder}: {error}") from None
 
+    try:
+        spectra = _phase_noise(f, fits, common, settled_dc, phase, carrier, baseband, offsets,
+                               on_grid, q_max)
+    except (isf.IsfError, noise.NoiseError) as error:
+        raise OscillatorNoiseError(f"{noise_folder}: {error}") from None
+    weighted, levels = spectra["weighted"], spectra["levels"]
+    differential_peak = float(np.max(carrier["differential"]))
+
+    figures = {
+        "frequency_ghz":          f0 / 1e9,
+        "tank_amplitude_v":       kicks["amplitude"],
+        "q_max_fc":               q_max * 1e15,
+        "gamma_rms":              isf.isf_rms(differential),
+        "gamma_dc":               isf.isf_dc(differential),
+        "gamma_cm_dc":            isf.isf_dc(common),
+        "gamma_cm_dc_settled":    settled_dc,
+        "gamma_eff_rms":          math.sqrt(float(np.mean(weighted)) / differential_peak),
+        "noise_current_pa2_hz":   differential_peak * 1e24,
+        "flicker_corner_khz":     spectra["corner_hz"] / 1e3,
+        "l_1mhz_dbc_hz":          levels[1e6],
+        "l_10mhz_dbc_hz":         levels[10e6],
+        "injection_settling_pct": 100 * injection["settling"],
+        "cpu_s":                  _cpu() - cpu_start,
+    }
+    figures.update(checks)
+    _write_isf(folder, kicks, gamma, fits)
+    return {"white": spectra["white"], "flicker": spectra["flicker"],
+            "total": spectra["white"] + spectra["flicker"], "figures": figures}
+
+
+def _phase_noise(f, fits, common, settled_dc, phase, carrier, baseband, offsets, on_grid,
+                 q_max):
+    """White and flicker S_phi on f, and the figures' levels on the noise grid."""
     # ISF at the bias points; the settled mean replaces the kicks' own for noise near DC
     gamma_p, gamma_n = isf.isf_value(fits["tp"], phase), isf.isf_value(fits["tn"], phase)
     gamma_d = gamma_p - gamma_n
@@ -440,7 +476,7 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
                            carrier["differential"][:, None])[0]
     white_weight = float(np.mean(weighted)) - near_dc
     if white_weight <= 0:
-        raise OscillatorNoiseError("the ISF-weighted noise near the carrier is not positive")
+        raise isf.IsfError("the ISF-weighted noise near the carrier is not positive")
     s_white = isf.white_phase_noise(f, 1.0, white_weight, q_max)
 
     # Near DC, at each offset
@@ -453,35 +489,12 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
     grid_flicker = isf.baseband_phase_noise(
         offsets, 1.0, _upconverted(gamma_c_settled, gamma_d, on_grid["common"],
                                    on_grid["differential"]), q_max)
-    try:
-        corner_hz = isf.corner(offsets, grid_flicker, grid_white)
-        levels = {offset: float(noise.ssb_from_phase_psd(np.interp(np.log(offset), np.log(offsets),
-                                                      grid_white + grid_flicker)))
-                  for offset in (1e6, 10e6)}
-    except (isf.IsfError, noise.NoiseError) as error:
-        raise OscillatorNoiseError(f"{noise_folder}: {error}") from None
-    differential_peak = float(np.max(carrier["differential"]))
-
-    figures = {
-        "frequency_ghz":          f0 / 1e9,
-        "tank_amplitude_v":       kicks["amplitude"],
-        "q_max_fc":               q_max * 1e15,
-        "gamma_rms":              isf.isf_rms(differential),
-        "gamma_dc":               isf.isf_dc(differential),
-        "gamma_cm_dc":            isf.isf_dc(common),
-        "gamma_cm_dc_settled":    settled_dc,
-        "gamma_eff_rms":          math.sqrt(float(np.mean(weighted)) / differential_peak),
-        "noise_current_pa2_hz":   differential_peak * 1e24,
-        "flicker_corner_khz":     corner_hz / 1e3,
-        "l_1mhz_dbc_hz":          levels[1e6],
-        "l_10mhz_dbc_hz":         levels[10e6],
-        "injection_settling_pct": 100 * injection["settling"],
-        "cpu_s":                  _cpu() - cpu_start,
-    }
-    figures.update(checks)
-    _write_isf(folder, kicks, gamma, fits)
-    return {"white": s_white, "flicker": s_flicker, "total": s_white + s_flicker,
-            "figures": figures}
+    total = np.log(grid_white + grid_flicker)
+    levels = {offset: float(noise.ssb_from_phase_psd(np.exp(np.interp(np.log(offset),
+                                                                     np.log(offsets), total))))
+              for offset in (1e6, 10e6)}
+    return {"white": s_white, "flicker": s_flicker, "weighted": weighted, "levels": levels,
+            "corner_hz": isf.corner(offsets, grid_flicker, grid_white)}
 
 
 def _upconverted(gamma_c, gamma_d, common, differential):
