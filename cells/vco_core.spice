@@ -27,7 +27,8 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 * the lvt device and the lifted common mode keep the upper window tuning.
 XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
-XCfix tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.46 pF across the tank centres the bank between corners
+XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=7.42   $ half of 0.46 pF across the tank, which centres the bank between corners
+XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=7.42   $ other half turned round, so each tank node carries one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched bank
@@ -50,8 +51,8 @@ XMup0n   bank0n bandb0 vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1  ad
 * Bit 1
 XMinvn1  bandb1 band1  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ static code, minimum inverter
 XMinvp1  bandb1 band1  vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ static code, minimum inverter
-XCbank1p tp bank1p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=11.15                                                         $ 2 x 5.5 by 5.5 unit
-XCbank1n tn bank1n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=11.15                                                         $ 2 x 5.5 by 5.5 unit
+XCbank1p tp bank1p sky130_fd_pr__cap_mim_m3_1 w=11.15 l=5.5                                                         $ 2 units, drawn lying along the row
+XCbank1n tn bank1n sky130_fd_pr__cap_mim_m3_1 w=11.15 l=5.5                                                         $ 2 units, drawn lying along the row
 XMsw1    bank1p bandb1 bank1n vss sky130_fd_pr__nfet_01v8 w=40   l=0.15 nf=20 ad=5.8    as=6.38   pd=45.8 ps=50.38  $ 2 x 20/0.15: 39 ohm, branch Q about 30
 XMdown1p bank1p bandb1 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.42/1: weak DC hold, no Q loss
 XMdown1n bank1n bandb1 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.42/1: weak DC hold, no Q loss
@@ -61,8 +62,8 @@ XMup1n   bank1n bandb1 vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1  ad
 * Bit 2
 XMinvn2  bandb2 band2  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ static code, minimum inverter
 XMinvp2  bandb2 band2  vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ static code, minimum inverter
-XCbank2p tp bank2p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=22.45                                                         $ 4 x 5.5 by 5.5 unit
-XCbank2n tn bank2n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=22.45                                                         $ 4 x 5.5 by 5.5 unit
+XCbank2p tp bank2p sky130_fd_pr__cap_mim_m3_1 w=22.45 l=5.5                                                         $ 4 units, drawn lying along the row
+XCbank2n tn bank2n sky130_fd_pr__cap_mim_m3_1 w=22.45 l=5.5                                                         $ 4 units, drawn lying along the row
 XMsw2    bank2p bandb2 bank2n vss sky130_fd_pr__nfet_01v8 w=80   l=0.15 nf=40 ad=11.6   as=12.18  pd=91.6 ps=96.18  $ 4 x 20/0.15: 39 ohm, branch Q about 30
 XMdown2p bank2p bandb2 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.42/1: weak DC hold, no Q loss
 XMdown2n bank2n bandb2 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.42/1: weak DC hold, no Q loss
@@ -72,8 +73,10 @@ XMup2n   bank2n bandb2 vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1  ad
 * Bit 3
 XMinvn3  bandb3 band3  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ static code, minimum inverter
 XMinvp3  bandb3 band3  vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ static code, minimum inverter
-XCbank3p tp bank3p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=45.05                                                          $ 8 x 5.5 by 5.5 unit
-XCbank3n tn bank3n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=45.05                                                          $ 8 x 5.5 by 5.5 unit
+XCbank3p1 tp bank3p sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ 8 units in two plates: the generator stops at 30 um
+XCbank3p2 tp bank3p sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ second plate, same total as one 5.5 by 45.05
+XCbank3n1 tn bank3n sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ 8 units in two plates: the generator stops at 30 um
+XCbank3n2 tn bank3n sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ second plate, same total as one 5.5 by 45.05
 XMsw3    bank3p bandb3 bank3n vss sky130_fd_pr__nfet_01v8 w=160  l=0.15 nf=80 ad=23.2   as=23.78  pd=183.2 ps=187.8  $ 8 x 20/0.15: 39 ohm, branch Q about 30
 XMdown3p bank3p bandb3 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/1: weak DC hold, no Q loss
 XMdown3n bank3n bandb3 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/1: weak DC hold, no Q loss
