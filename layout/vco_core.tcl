@@ -39,7 +39,7 @@ proc via2 {x y} {
 }
 
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -257,7 +257,9 @@ rect m2 -$half_width $rail_bottom $half_width $rail_top
 # Cross-coupled nfet pair
 # =============================================================================
 
-set pair_y [expr {[ring_y $tail(1) 1] + 1.785}]
+# Rings of stacked devices stand 0.6 um apart, their m1 sides bridged
+set ring_gap 0.6
+set pair_y [expr {[ring_y $tail(1) 1] + $ring_gap + 1.785}]
 set pair_x [expr {$inner + 4.62}]
 foreach side {-1 1} {
     set pair($side) [device nfet_01v8_lvt 2 0.15 16 1 [expr {$side * $pair_x}] $pair_y 0 {viagb 100 viagt 100}]
@@ -295,7 +297,7 @@ rect m4 $collector_x(-1) [expr {$tail_join - 0.3}] $collector_x(1) [expr {$tail_
 # Varactors
 # =============================================================================
 
-set var_y [expr {$pair_y + 1.785 + 3.33}]
+set var_y [expr {$pair_y + 1.785 + $ring_gap + 3.33}]
 set var_x [expr {$inner + 10.655}]
 foreach side {-1 1} {
     set var($side) [device nfet_01v8_lvt 2 0.5 25 2 [expr {$side * $var_x}] $var_y 0 {viagb 100}]
@@ -325,6 +327,13 @@ foreach j {0 1} {
 # =============================================================================
 # Switched bank
 # =============================================================================
+
+foreach side {-1 1} {
+    set x0 [expr {$side * ($inner + 0.3)}]
+    set x1 [expr {$side * ($inner + 2 * 4.62 - 0.3)}]
+    rect m1 $x0 [expr {[ring_y $tail($side) 1] - 0.115}] $x1 [expr {[ring_y $pair($side) -1] + 0.115}]
+    rect m1 $x0 [expr {[ring_y $pair($side) 1] - 0.115}] $x1 [expr {[ring_y $var($side) -1] + 0.115}]
+}
 
 set bank_bottom [expr {$var_y + 3.54 + 0.6}]
 set block_y $bank_bottom
@@ -383,6 +392,10 @@ foreach bit {0 1 2 3} {
     }
     set in_pad [expr {$yn + [dict get $invn gate]}]
     set ip_pad [expr {$yp - [dict get $invp gate]}]
+
+    # unused pads grown to the minimum m1 area
+    rect m1 -0.145 [expr {$yn - [dict get $invn gate] + 0.115}] 0.145 [expr {$yn - [dict get $invn gate] - 0.205}]
+    rect m1 -0.145 [expr {$yp + [dict get $invp gate] - 0.115}] 0.145 [expr {$yp + [dict get $invp gate] + 0.205}]
     rect m1 -0.115 [expr {$in_pad - 0.115}] 0.115 [expr {$ip_pad + 0.115}]
     set band_x $lane(band$bit)
     rect m1 [expr {min(0, $band_x)}] [expr {$jog_y - 0.115}] [expr {max(0, $band_x)}] [expr {$jog_y + 0.115}]
@@ -423,6 +436,7 @@ foreach bit {0 1 2 3} {
     rect m3 [expr {$lane(bandb) - 0.2}] $track_b [expr {$lane(bandb) + 0.2}] $gy
     via1 $lane(vss) [ring_y $sw -1]
     via2 $lane(vss) [ring_y $sw -1]
+    set switch_ring($bit) [ring_y $sw -1]
 
     set block_top [expr {$ys + ($m - 1) * 3.09 / 2.0 + 1.995}]
     set top_row [expr {[row_y $sw [expr {$m - 1}]] + 0.5}]
@@ -512,8 +526,7 @@ foreach side {-1 1} {
     # sources out and up to the supply rail
     set xs [expr {$side * ($pmos_x + 8.515 + 0.5)}]
     sd_bar $dev 1 -0.5 0.4 $xs
-    set rail_low [expr {[ring_y $dev 1] - 0.16}]
-    rect m2 [expr {$xs - 0.25}] [expr {[row_y $dev 0] - 0.7}] [expr {$xs + 0.25}] $rail_low
+    rect m2 [expr {$xs - 0.25}] [expr {[row_y $dev 0] - 0.7}] [expr {$xs + 0.25}] [expr {[ring_y $dev 1] + 0.2}]
 
     # n-well ring to the rail
     for {set k 1} {$k < 32} {incr k 6} {
@@ -527,7 +540,7 @@ foreach side {-1 1} {
     rect m2 $gx [expr {$gy - 0.16}] $cross_x [expr {$gy + 0.16}]
     trunk_drop $cross_x $gy
 }
-set vdd_low  [expr {[ring_y $pmos(1) 1] - 0.16}]
+set vdd_low  [expr {[ring_y $pmos(1) 1] + 0.1}]
 set vdd_high [expr {$vdd_low + 1.4}]
 set pmos_half [expr {$pmos_x + 8.515 + 0.75}]
 rect m2 -$pmos_half $vdd_low $pmos_half $vdd_high
@@ -547,7 +560,7 @@ rect m3 [expr {$lane(vdd) - 0.2}] $track_a_y(0) [expr {$lane(vdd) + 0.2}] [expr 
 
 # vss from the bottom rail up to the highest bank bit
 via2 $lane(vss) [expr {($rail_bottom + $rail_top) / 2.0}]
-rect m3 [expr {$lane(vss) - 0.2}] 0 [expr {$lane(vss) + 0.2}] $track_c_y(3)
+rect m3 [expr {$lane(vss) - 0.2}] 0 [expr {$lane(vss) + 0.2}] $switch_ring(3)
 
 # controls from the bottom edge
 foreach bit {0 1 2 3} {
