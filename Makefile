@@ -5,11 +5,25 @@
 PYTHON  ?= python3
 CONFIGS := signoff/denim_tank.toml signoff/vco_core.toml
 TYPICAL := tt_025C_1v80
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE    := build/layout/vco_core.gds
 
-.PHONY: lock test pytest signoff times plots clean
+.PHONY: lock test pytest signoff times plots clean layout
+
+# Drawn core
+# Magic reads stdin once the script stops, so an error in it would hang
+# without the /dev/null; the old GDS is removed first so that it can't pass.
+layout: $(CORE)
+
+$(CORE): layout/vco_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no GDS from layout/vco_core.tcl"; exit 1; }
 
 # Typical lock run
-lock:
+lock: layout
 	signoff sim signoff/denim_tank.toml loop --corner $(TYPICAL)
 
 # Tests and sign-off
@@ -18,7 +32,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -34,9 +48,10 @@ times:
 	done
 
 # Plots
-plots:
+plots: layout
 	$(PYTHON) tools/plot_tuning.py
 	$(PYTHON) tools/plot_lock.py
+	$(PYTHON) tools/plot_layout.py
 
 clean:
 	rm -rf build
@@ -50,7 +65,7 @@ SWEEP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 SWEEP_GHZ     := 3.0 3.3 3.6 4.0 4.4 4.84 5.0 5.1 5.2 5.3 5.4 5.5 5.6 5.8 6.0
 
 .PHONY: divider-sweep
-divider-sweep:
+divider-sweep: layout
 	@for corner in $(SWEEP_CORNERS); do \
 	    DIVIDER_SWEEP_GHZ="$(SWEEP_GHZ)" signoff sim $(CONFIGS) divider \
 	        --corner $$corner -j 1 --out build/sweep/$$corner || exit 1; \
@@ -71,10 +86,10 @@ WHOLE_SRC  := benches/loop.py $(wildcard cells/*.spice benches/models/*.spice)
 
 .PHONY: lock-whole
 
-$(WHOLE_RUN)/split_settle/run.json: $(WHOLE_SRC)
+$(WHOLE_RUN)/split_settle/run.json: $(WHOLE_SRC) $(CORE)
 	signoff sim signoff/denim_tank.toml loop --corner $(TYPICAL) -j 1 --out $(WHOLE)/split
 
-lock-whole: $(WHOLE_RUN)/split_settle/run.json
+lock-whole: layout $(WHOLE_RUN)/split_settle/run.json
 	rm -rf $(WHOLE)/full && mkdir -p $(WHOLE)/full
 	SPICE_USERINIT_DIR=$(WHOLE)/split/spice PDK=sky130A OPENBLAS_NUM_THREADS=1 \
 	SIGNOFF_HEADER=$(WHOLE_RUN)/header.spice SIGNOFF_NETLIST=$(WHOLE_RUN)/cells.spice \
