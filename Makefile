@@ -7,20 +7,27 @@ CONFIGS := signoff/denim_tank.toml signoff/vco_core.toml
 TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/vco_core.gds
+CORE_NETLIST := build/layout/vco_core.spice
+CORE_PORTS   := tp tn vctrl band3 band2 band1 band0 ib vdd vss
 
 .PHONY: lock test pytest signoff times plots clean layout
 
-# Drawn core
+# Drawn core and its extraction with the fingers merged
 # Magic reads stdin once the script stops, so an error in it would hang
-# without the /dev/null; the old GDS is removed first so that it can't pass.
-layout: $(CORE)
+# without the /dev/null; the old outputs are removed first so that they can't pass.
+layout: $(CORE) $(CORE_NETLIST)
 
 $(CORE): layout/vco_core.tcl
 	@mkdir -p $(dir $@)
-	rm -f $@
+	rm -f $@ build/layout/vco_core_fingers.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no GDS from layout/vco_core.tcl"; exit 1; }
+	@test -s $@ -a -s build/layout/vco_core_fingers.spice || \
+	    { tail -n 20 build/layout/magic.log; echo "no GDS or extraction from layout/vco_core.tcl"; exit 1; }
+
+$(CORE_NETLIST): $(CORE) tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py build/layout/vco_core_fingers.spice $@ \
+	    --name vco_core --ports "$(CORE_PORTS)"
 
 # Typical lock run
 lock: layout

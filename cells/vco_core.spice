@@ -27,8 +27,8 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 * the lvt device and the lifted common mode keep the upper window tuning.
 XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
-XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=4.585  $ half of 0.29 pF across the tank, which centres the extracted bank between corners
-XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=4.585  $ other half turned round, so each tank node carries one bottom plate
+XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=4.59   $ half of 0.29 pF across the tank, which centres the extracted bank between corners
+XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=4.59   $ other half turned round, so each tank node carries one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched bank
@@ -73,10 +73,10 @@ XMup2n   bank2n bandb2 vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1  ad
 * Bit 3
 XMinvn3  bandb3 band3  vss    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ static code, minimum inverter
 XMinvp3  bandb3 band3  vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ static code, minimum inverter
-XCbank3p1 tp bank3p sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ 8 units in two plates: the generator stops at 30 um
-XCbank3p2 tp bank3p sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ second plate, same total as one 5.5 by 45.05
-XCbank3n1 tn bank3n sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ 8 units in two plates: the generator stops at 30 um
-XCbank3n2 tn bank3n sky130_fd_pr__cap_mim_m3_1 w=22.445 l=5.5                                                       $ second plate, same total as one 5.5 by 45.05
+XCbank3p1 tp bank3p sky130_fd_pr__cap_mim_m3_1 w=22.45 l=5.5                                                        $ 8 units in two plates: the generator stops at 30 um
+XCbank3p2 tp bank3p sky130_fd_pr__cap_mim_m3_1 w=22.45 l=5.5                                                        $ second plate, same total as one 5.5 by 45.05
+XCbank3n1 tn bank3n sky130_fd_pr__cap_mim_m3_1 w=22.45 l=5.5                                                        $ 8 units in two plates: the generator stops at 30 um
+XCbank3n2 tn bank3n sky130_fd_pr__cap_mim_m3_1 w=22.45 l=5.5                                                        $ second plate, same total as one 5.5 by 45.05
 XMsw3    bank3p bandb3 bank3n vss sky130_fd_pr__nfet_01v8 w=160  l=0.15 nf=80 ad=23.2   as=23.78  pd=183.2 ps=187.8  $ 8 x 20/0.15: 39 ohm, branch Q about 30
 XMdown3p bank3p bandb3 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/1: weak DC hold, no Q loss
 XMdown3n bank3n bandb3 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/1: weak DC hold, no Q loss

@@ -444,6 +444,9 @@ foreach bit {0 1 2 3} {
         rect m3 [expr {$side * $collector - 0.2}] [expr {$yn - 0.2}] \
             [expr {$side * $collector + 0.2}] [expr {$top_row + 0.2}]
     }
+    set net_spot(bandb$bit) [list $lane(bandb) $track_b]
+    set net_spot(bank${bit}p) [list [expr {-$collector}] $yn]
+    set net_spot(bank${bit}n) [list $collector $yn]
     set jog($bit) $jog_y
     set track_a_y($bit) $track_a
     set track_c_y($bit) $track_c
@@ -457,8 +460,8 @@ set cap_list {
     0 0 5.5    5.5
     1 0 11.15  5.5
     2 0 22.45  5.5
-    3 0 22.445 5.5
-    3 1 22.445 5.5
+    3 0 22.45 5.5
+    3 1 22.45 5.5
 }
 foreach {bit unit w l} $cap_list {
     lassign $block($bit) yb yt
@@ -484,7 +487,7 @@ foreach {bit unit w l} $cap_list {
 
 # Two halves in opposite sense keep each bottom plate on a different side
 set cfix_w 15.0
-set cfix_l 4.585
+set cfix_l 4.59
 set cfix_y [expr {[lindex $block(3) 1] + 1.6 + $cfix_l / 2.0 + 0.2}]
 foreach side {-1 1} {
     set cx [expr {$side * ($inner + $cfix_w / 2.0 + 0.93)}]
@@ -582,6 +585,14 @@ pin vdd m2 [expr {-$pmos_half}] $vdd_low [expr {-$pmos_half + 2.0}] $vdd_high
 pin tp m4 [expr {$tpx - $trunk / 2.0}] [expr {$top_edge - 1.0}] [expr {$tpx + $trunk / 2.0}] $top_edge
 pin tn m4 [expr {$tnx - $trunk / 2.0}] [expr {$top_edge - 1.0}] [expr {$tnx + $trunk / 2.0}] $top_edge
 
+# Inner nets keep the schematic's names in the extraction
+set net_spot(tail) [list $collector_x(-1) $tail_join]
+foreach net [array names net_spot] {
+    lassign $net_spot($net) x y
+    box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
+    label $net c m3
+}
+
 # =============================================================================
 # Output
 # =============================================================================
@@ -589,4 +600,19 @@ pin tn m4 [expr {$tnx - $trunk / 2.0}] [expr {$top_edge - 1.0}] [expr {$tnx + $t
 file mkdir [file dirname $out]
 select top cell
 gds write $out
+
+# Flat capacitance extraction for the benches, one transistor a finger
+set folder [file dirname $out]
+flatten vco_core_flat
+load vco_core_flat
+select top cell
+extract path $folder
+extract no resistance
+extract do aliases
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract all
+ext2spice -p $folder -o [file rootname $out]_fingers.spice
 quit -noprompt
