@@ -27,8 +27,8 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 * the lvt device and the lifted common mode keep the upper window tuning.
 XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
-XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=4.59   $ half of 0.29 pF across the tank, which centres the extracted bank between corners
-XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=4.59   $ other half turned round, so each tank node carries one bottom plate
+XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=4.92   $ half of 0.31 pF across the tank, which centres the extracted bank between corners
+XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=4.92   $ other half turned round, so each tank node carries one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched bank
