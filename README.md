@@ -112,6 +112,7 @@ sweeps the divider's input frequency at every corner.
 - [doc/logic.rst](doc/logic.rst), [doc/registers.rst](doc/registers.rst): calibration logic and register map
 - [doc/blocks.rst](doc/blocks.rst): block ports, levels and bias
 - [doc/support.rst](doc/support.rst): bias, lock sampler and window monitor
+- [doc/layout.rst](doc/layout.rst): the drawn oscillator core, its checks and its extraction
 - [doc/design_review.rst](doc/design_review.rst): failing cases found in the plan and their fixes
 - [doc/failures.rst](doc/failures.rst): design failures met, with cause and fix
 - [plots/](plots): tuning curves and the lock transient, with their generators in tools/
