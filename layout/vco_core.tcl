@@ -3,12 +3,8 @@
 # =============================================================================
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl
-#
-# The tank axis is x = 0. tp is on the left, tn on the right, and every tank
-# device has its mirror image across the axis. Control and bias lanes run up
-# the centre column from the bottom edge, the tank ports leave at the top.
 
-set out [expr {[info exists env(VCO_CORE_GDS)] ? $env(VCO_CORE_GDS) : "build/layout/vco_core.gds"}]
+set out build/layout/vco_core.gds
 
 # =============================================================================
 # Drawing helpers
@@ -173,6 +169,7 @@ proc ring_y {dev side} {
 # Floorplan
 # =============================================================================
 
+# The tank axis is x = 0, with tp on the left and tn on the right
 cellname create vco_core
 load vco_core
 tech unlock *
@@ -449,7 +446,6 @@ foreach bit {0 1 2 3} {
     set net_spot(bank${bit}n) [list $collector $yn]
     set jog($bit) $jog_y
     set track_a_y($bit) $track_a
-    set track_c_y($bit) $track_c
     set block($bit) [list $yb $block_top]
     set block_y [expr {$block_top + 0.4}]
 }
