@@ -77,7 +77,7 @@ because extraction adds tank capacitance (section 4).
 ========================
 
 The figures of the drawn cell are given below, from ``signoff run
-signoff/vco_core.toml`` at commit 5f763a1.
+signoff/vco_core.toml`` at commit c6a4540.
 
 =============================== ===============================================
 Check                           Result
