@@ -905,3 +905,71 @@ every bandwidth stayed inside 2.4 to 3.6 MHz either way. The rounds were therefo
 and the figures are repeatable only for the present order of points. Starting
 every band from one settled state, as the oscillator bench does, is the fix.
 It is not built yet.
+
+8. Oscillator core layout
+=========================
+
+8.1 Shared guard rings
+----------------------
+The kit generators' guard rings, stacked edge to edge, broke the local
+interconnect, contact and ct.1_b rules. The rings now stand 0.6 um apart with
+their met1 sides bridged.
+
+8.2 vdd rail beside the pfet gate crossing
+------------------------------------------
+The vdd rail sat 0.12 um from the pfet gate crossing and failed m2.2. The rail
+was moved above the ring vias.
+
+8.3 Minimum areas
+-----------------
+Unused inverter gate pads failed the met1 area rule, and lone via stacks the
+met3 area rule. Both are drawn larger.
+
+8.4 Tail in two nets
+--------------------
+The two halves of the tail were not joined, so LVS found two tail nets. They
+are joined in met4.
+
+8.5 Bank too low after extraction
+---------------------------------
+Each tank node carries about 231 fF of wiring (42 fF tp to tn, 82 to 84 fF to
+vdd, 35 fF to vss). With the schematic's 0.46 pF Cfix, the extracted core at
+tt_025C_1v80 reached only 3.341 to 4.025 GHz, under the 4.03 GHz limit. Cfix
+was cut to 0.31 pF (two 15 by 4.92 um halves), which centres the extracted
+bank between the slow top and the fast bottom. The schematic alone now misses
+bank_low at ff_n40C_1v89 (3.906 GHz), so every loop figure comes from the
+extracted core.
+
+8.6 Bench time-out on the per-finger extraction
+-----------------------------------------------
+Magic writes every finger as its own transistor (691 of them), and the vco
+bench timed out at 15 minutes at ss_125C_1v71 and ff_n40C_1v89. The
+extraction now goes through tools/merge_fingers.py, which folds parallel
+fingers into one instance and keeps every extracted capacitor. signoff
+matches that netlist against the schematic. The core bench takes 23 s at
+tt_025C_1v80 on it.
+
+9. Oscillator noise
+===================
+
+9.1 Kick phases in eight clusters
+---------------------------------
+The period estimate from the coarse run reads slow by (omega h)^2/12, about
+0.07%, from trapezoidal dispersion. That turned the golden-ratio phase step
+into 5/8, and the 44 kicks landed on eight phases. The phases are now
+stratified and scrambled for each node, with the period corrected for the
+dispersion.
+
+9.2 Slow phase tails after each kick
+------------------------------------
+After a kick the phase settles in about 0.5 ns and then drifts for 2 to 40 ns
+as the bank and bias nodes recover, longer than the spacing of 44 kicks
+allows. The kicks are read 1.4 to 2.4 ns after each one, and a separate run
+with a DC current into both tank nodes gives the settled common-mode
+sensitivity that carries the noise near DC.
+
+9.3 Initial condition on the bias node
+--------------------------------------
+An .ic on ib_core did not shorten the settling, because the slow nodes are
+the bank nodes inside vco_core. The kicked copy is compared with an untouched
+copy in the same run, so the drift cancels.
