@@ -22,6 +22,14 @@ REFERENCE_FLOOR_DBC = -150.0
 
 GRID_POINTS    = 4000
 
+# A node spectrum must fall faster than 1/f by this margin at its last
+# point, and its extrapolated tail hold less than this share of its power.
+ROLL_OFF_MARGIN = 0.1
+ROLL_OFF_SHARE  = 0.05
+
+# Sinc lobes of a gated source's window counted in full
+GATE_LOBES     = 10
+
 
 class NoiseError(ValueError):
     pass
@@ -87,6 +95,129 @@ def band_grid(f_low=BAND_LOW_HZ, f_high=BAND_HIGH_HZ, points=GRID_POINTS):
 
 
 # ==============================================================================
+# Block sources
+# ==============================================================================
+
+def resample(f_from, s_from, f):
+    """A measured spectrum at the frequencies f, straight between points on log-log axes."""
+    f_from = _grid(f_from)
+    s_from = _spectrum(s_from, "spectrum", f_from.size)
+    f = np.asarray(f, dtype=float)
+    if np.any(s_from <= 0):
+        raise NoiseError("a measured spectrum must be positive to be resampled")
+    if not np.all(np.isfinite(f)) or np.any(f < f_from[0]) or np.any(f > f_from[-1]):
+        raise NoiseError(f"frequencies from {np.min(f):g} to {np.max(f):g} Hz are not inside "
+                         f"the measured {f_from[0]:g} to {f_from[-1]:g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(f_from), np.log(s_from)))
+
+
+def folded_spectrum(f_node, s_node, f, f_sample):
+    """Noise of a node read once a sample period, one-sided on the grid f.
+
+    The in-band density is kept, and everything above half the sample rate
+    folds down as a white floor of 2/f_sample times its power. That floor
+    holds when the node spectrum is smooth over one sample rate up there.
+    """
+    f_node = _grid(f_node)
+    s_node = _spectrum(s_node, "node spectrum", f_node.size)
+    if not math.isfinite(f_sample) or f_sample <= 0:
+        raise NoiseError(f"sample rate {f_sample} Hz is not positive")
+    top = f_node[-1]
+    if top <= 10 * f_sample:
+        raise NoiseError(f"node spectrum ends at {top:g} Hz, within a decade of the "
+                         "sample rate")
+    above = integrated_power(f_node, s_node, f_sample / 2, top)
+
+    # Tail past the last point, on the slope of the last decade
+    last = _power_law_value(f_node, s_node, top / 10)
+    if last <= 0 or s_node[-1] <= 0:
+        raise NoiseError("node spectrum reaches zero in its last decade")
+    exponent = math.log10(s_node[-1] / last)
+    if exponent > -1 - ROLL_OFF_MARGIN:
+        raise NoiseError(f"node spectrum falls as f^{exponent:.2f} at {top:g} Hz, "
+                         "not faster than 1/f, so its power past the run is unbounded")
+    beyond = s_node[-1] * top / (-exponent - 1)
+    if beyond > ROLL_OFF_SHARE * above:
+        raise NoiseError(f"{beyond / (above + beyond):.0%} of the node noise lies past "
+                         f"{top:g} Hz; the run stops short of the roll-off")
+    return resample(f_node, s_node, f) + 2 * (above + beyond) / f_sample
+
+
+def edge_weight(f, edge_time_s):
+    """Share of the node noise at f that moves a crossing.
+
+    The crossing averages the node noise over the edge. That average is
+    taken as a single pole with its noise bandwidth, 1/(2 t_edge).
+    """
+    edge_time = float(edge_time_s)
+    if not math.isfinite(edge_time) or edge_time <= 0:
+        raise NoiseError(f"edge time {edge_time_s} s is not positive")
+    return 1 / (1 + (np.pi * np.asarray(f, dtype=float) * edge_time) ** 2)
+
+
+def timing_noise(f_node, s_volt, slope_v_per_s, edge_time_s, f, f_sample):
+    """Edge timing noise in s^2/Hz, the folded node noise over the edge slope squared."""
+    slope = _slope(slope_v_per_s)
+    weighted = _spectrum(s_volt, "node spectrum") * edge_weight(f_node, edge_time_s)
+    return folded_spectrum(f_node, weighted, f, f_sample) / slope ** 2
+
+
+def edge_jitter_s(f_node, s_volt, slope_v_per_s, edge_time_s):
+    """rms timing error of one edge, the node's noise over the slope."""
+    f_node = _grid(f_node)
+    slope = _slope(slope_v_per_s)
+    weighted = _spectrum(s_volt, "node spectrum", f_node.size) * edge_weight(f_node,
+                                                                             edge_time_s)
+    return math.sqrt(integrated_power(f_node, weighted, f_node[0], f_node[-1])) / slope
+
+
+def _slope(slope_v_per_s):
+    slope = abs(float(slope_v_per_s))
+    if not math.isfinite(slope) or slope == 0:
+        raise NoiseError(f"edge slope {slope_v_per_s} V/s is not usable")
+    return slope
+
+
+def phase_from_timing(s_time, f_edge):
+    """Phase noise in rad^2/Hz of edges at f_edge with timing noise s_time."""
+    if not math.isfinite(f_edge) or f_edge <= 0:
+        raise NoiseError(f"edge rate {f_edge} Hz is not positive")
+    return (2 * np.pi * f_edge) ** 2 * _spectrum(s_time, "timing noise")
+
+
+def gated_spectrum(f_node, s_node, f, f_ref, on_time_s):
+    """Noise of a source that conducts on_time_s of every period, one-sided on f.
+
+    The source times a window of duty d has the spectrum
+    sum over k of |c_k|^2 S(|f - k f_ref|), with |c_k|^2 = d^2 sinc^2(k d).
+    White noise keeps d of its density, and noise slow against the period
+    keeps d^2. Lobes past GATE_LOBES / d, or past the measured grid, are
+    taken at the level of the last harmonic used.
+    """
+    f_node = _grid(f_node)
+    s_node = _spectrum(s_node, "node spectrum", f_node.size)
+    f = _grid(f)
+    duty = float(on_time_s) * float(f_ref)
+    if not math.isfinite(duty) or not 0 < duty <= 1:
+        raise NoiseError(f"on-time {on_time_s} s at {f_ref} Hz is not a duty in (0, 1]")
+    if f[-1] > f_ref / 2:
+        raise NoiseError(f"grid reaches {f[-1]:g} Hz, past half the period rate")
+    count = min(math.ceil(GATE_LOBES / duty), int((f_node[-1] - f[-1]) // f_ref))
+    if count < 1:
+        raise NoiseError("node spectrum ends below the first harmonic")
+
+    harmonics = np.arange(1, count + 1)[:, None] * f_ref
+    weights = duty ** 2 * np.sinc(np.arange(1, count + 1) * duty) ** 2
+    lower = resample(f_node, s_node, (harmonics - f).ravel()).reshape(count, f.size)
+    upper = resample(f_node, s_node, (harmonics + f).ravel()).reshape(count, f.size)
+    spectrum = duty ** 2 * resample(f_node, s_node, f) + weights @ (lower + upper)
+
+    # Lobes past the last harmonic
+    rest = (duty - duty ** 2) / 2 - float(np.sum(weights))
+    return spectrum + 2 * max(rest, 0.0) * upper[-1]
+
+
+# ==============================================================================
 # Transfers to the oscillator phase
 # ==============================================================================
 
@@ -104,6 +235,11 @@ def divider_transfer(params, f, sampled=True):
 
 def oscillator_transfer(params, f, sampled=True):
     return np.abs(loop_model.error_e(params, _grid(f), sampled)) ** 2
+
+
+def detector_transfer(params, f, sampled=True):
+    """Timing noise of the reference buffer and PFD, rad^2/Hz at the PFD input."""
+    return reference_transfer(params, f, sampled)
 
 
 def pump_transfer(params, f, sampled=True):
@@ -188,6 +324,7 @@ def period_jitter_s(f, s_phi, f_carrier, interval_s, f_low, f_high):
 # ==============================================================================
 
 TRANSFERS = {"reference":  reference_transfer,
+             "detector":   detector_transfer,
              "divider":    divider_transfer,
              "oscillator": oscillator_transfer,
              "pump":       pump_transfer,
