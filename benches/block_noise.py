@@ -45,10 +45,10 @@ EDGE_REACH     = 3e-9         # and must cross within this much after it
 DETECTOR_STEP  = 2e-12
 DETECTOR_AFTER = 3e-9         # run past the first edges
 
-# Divider transient: release, then the second fb edge of N = 32
-DIVIDER_STEP   = 2.5e-12
+# Divider transient: release, then the first fb edge, about 42 cycles on
+DIVIDER_STEP   = 4e-12
 RELEASE_CYCLES = 16
-FB_CYCLES      = 42 + 2 * logic.PROGRAM + logic.SWALLOW_N32 + 4
+FB_CYCLES      = 50
 TANK_SOURCE    = 50.0         # ohm, each side
 
 # The pump's on-state current must come within this share of the model's Icp
@@ -150,14 +150,22 @@ DIVIDER_PATH = (
     Stage("inverter", "xpre.b1", "fall", "xpre.cout"),
     Stage("clock_out", "clk", "rise", "xpre.b1"),
     Stage("clock_gate", "xcnt.gateb", "fall", "clk", held={"xcnt.enable": "high"}),
-    Stage("clock_driver", "xcnt.clk_gated", "rise", "xcnt.gateb"),
-    Stage("flop_sample", "xcnt.xfbflop.b", "fall", "xcnt.clk_gated",
-          held={"xcnt.xfbflop.a": "high"}),
+    Stage("clock_driver", "xcnt.clk_gated", "rise", "xcnt.gateb", held={"clk": "high"}),
+    Stage("flop_sample", "xcnt.xfbflop.b", "fall", "xcnt.clk_gated", held={"clk": "high"}),
     Stage("flop_state", "xcnt.fbq", "rise", "xcnt.xfbflop.b",
-          held={"xcnt.clk_gated": "high"}),
-    Stage("flop_output", "xcnt.fbqb", "fall", "xcnt.fbq"),
-    Stage("fb", "fb", "rise", "xcnt.fbqb"),
+          held={"clk": "high", "xcnt.clk_gated": "high"}),
+    Stage("flop_output", "xcnt.fbqb", "fall", "xcnt.fbq", held={"clk": "high"}),
+    Stage("fb", "fb", "rise", "xcnt.fbqb", held={"clk": "high"}),
 )
+
+# With the gated clock at mid-swing the whole counters has no operating point
+# that Newton, gmin or source stepping reaches in minutes. The stages run
+# with the counters' own instances that touch these nets, named as in the
+# full hierarchy, and every other net of theirs tied to ground. The flops
+# then load the clocks as in the cell, and the fb flop sees wrapb low, as on
+# the edge that raises fb.
+COUNTERS_NETS  = ("clk", "enable", "gateb", "clk_gated", "fbq", "fbqb", "fb")
+COUNTERS_PORTS = {"clk": "clk", "fb": "fb", "vdd": "vdd", "vss": "0"}
 
 
 def _pair(node):
@@ -542,8 +550,10 @@ def tank_drive(point_file, frequency):
             "frequency_hz": float(frequency)}
 
 
-def divider_circuit(vdd, tank_common):
-    """Buffer, prescaler and counters at N = 32, static, with the PFD and logic loads."""
+def divider_circuit(vdd, tank_common, netlist):
+    """Buffer, prescaler and the counters' clock cells, static, with the PFD load."""
+    clock_cells = counters_clock(netlist)
+
     def build(stage):
         lines = ["",
                  "* Supplies and bias",
@@ -553,9 +563,53 @@ def divider_circuit(vdd, tank_common):
         if stage.drive != ("tank_p", "tank_n"):
             lines += [f"Vtank_p tank_p 0 {tank_common:.6g}",
                       f"Vtank_n tank_n 0 {tank_common:.6g}"]
-        lines += divider_chain(vdd, static=True)
+        lines += ["",
+                  "* Buffer and prescaler, modulus low",
+                  "Xbuf tank_p tank_n pre_p pre_n ib_buf vdd 0 vco_buf",
+                  "Xpre pre_p pre_n mc clk ib_pre vdd 0 prescaler",
+                  "Vmc mc 0 0"]
+        lines += clock_cells
+        lines += ["",
+                  "* fb wire and the PFD's fb input",
+                  "Cw_fb fb 0 25f $ est. wire",
+                  "Vref ref 0 0",
+                  "Ven  en  0 0",
+                  "Xpfd ref fb en up upb dn dnb vdd 0 pfd"]
         return lines
     return build
+
+
+def counters_clock(netlist):
+    """The counters' instances on the clock, fb flop and fb nets, as top-level lines."""
+    text = Path(netlist).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\s*\.subckt\s+counters\s+(.*?)$(.*?)^\s*\.ends\b", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NoiseBenchError(f"{netlist} has no counters subcircuit")
+    ports = match.group(1).split()
+    lines = ["", "* Counters' clock cells, other nets tied to ground"]
+    for line in match.group(2).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        names = [field for field in fields[1:] if "=" not in field]
+        settings = [field for field in fields[1:] if "=" in field]
+        nets, cell = names[:-1], names[-1]
+        if not set(nets) & set(COUNTERS_NETS):
+            continue
+        mapped = []
+        for net in nets:
+            if net in COUNTERS_PORTS:
+                mapped.append(COUNTERS_PORTS[net])
+            elif net in COUNTERS_NETS:
+                mapped.append(f"xcnt.{net}")
+            else:
+                mapped.append("0")
+        lines.append(" ".join([f"Xcnt.{fields[0]}"] + mapped + [cell] + settings))
+    if not any(line.split()[0].lower() == "xcnt.xfbflop" for line in lines[2:]):
+        raise NoiseBenchError(f"{netlist}: the counters have no Xfbflop on the fb nets")
+    return lines
 
 
 def divider_chain(vdd, static):
@@ -646,12 +700,12 @@ def divider_source(corner, point_file, frequency, f):
     drive = tank_drive(point_file, frequency)
     wave, release = divider_transient(corner, folder / "transient", drive)
 
-    # The second fb edge after release, and every stage behind it
+    # The first fb edge after release, and every stage behind it
     t = wave["time"]
     level, _ = levels(wave, "fb", release, t[-1])
     rising = crossing(wave, "fb", level, release, t[-1], "rise")
-    if rising.size < 2:
-        raise NoiseBenchError(f"{rising.size} fb edges after release in the divider run")
+    if rising.size < 1:
+        raise NoiseBenchError("no fb edge after release in the divider run")
     window = (rising[-1] - 1 / F_REF, rising[-1] + 0.1e-9)
     edges = backward_edges(wave, DIVIDER_PATH, float(rising[-1]) + EDGE_MARGIN / 2, window)
 
@@ -666,7 +720,7 @@ def divider_source(corner, point_file, frequency, f):
     pre = wave["v(pre_p)"][inside]
     swings["pre_common"] = float((pre.min() + pre.max()) / 2)
 
-    circuit = divider_circuit(corner.vdd, drive["common_v"])
+    circuit = divider_circuit(corner.vdd, drive["common_v"], corner.netlist)
     timing, stages, temperature = path_noise(corner, folder, DIVIDER_PATH, edges, circuit,
                                              swings, f)
     return {"source": noise.phase_from_timing(timing, F_REF), "timing": timing,
