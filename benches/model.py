@@ -3,7 +3,9 @@
 # model.py : loop model at the corner with the logic's calibration
 # =============================================================================
 
+import importlib
 import resource
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,12 +17,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from denim import calibration, loop_model, noise  # noqa: E402
 from denim import params as logic  # noqa: E402
+import block_noise  # noqa: E402
 import blockparams  # noqa: E402
 import ngspice_run  # noqa: E402
 import pumplib  # noqa: E402
 import vcolib  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "denim_tank.limits.toml"
+PARTS  = ROOT / "signoff" / "parts"
 
 # =============================================================================
 # Targets
@@ -163,12 +167,17 @@ def target_loop(n, result, lock_v, point, blocks):
         divider_delay_s=0.0)
 
 
-def row_limits(name):
+def limit_row(name):
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     for row in rows:
         if row["name"] == name:
-            return row.get("min"), row.get("max")
+            return row
     raise ngspice_run.BenchError(f"{LIMITS} has no row {name}")
+
+
+def row_limits(name):
+    row = limit_row(name)
+    return row.get("min"), row.get("max")
 
 
 # =============================================================================
@@ -266,17 +275,146 @@ def main(corner):
     figures["on_time_ps"] = blocks["on_time_s"] * 1e12
     figures["oscillator_points"] = len(plant.frequency)
 
-    # Reference floor alone; the oscillator's sources come with the drawn core
-    carrier = [row for row in rows if row["n"] == noise.CARRIER_N]
-    grid = noise.band_grid()
-    figures["jitter_reference_ps"] = max(
-        noise.jitter_budget(row["params"], grid, {"reference": noise.reference_source(grid)})
-        ["reference"] for row in carrier) * 1e12
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         ngspice_run.figure(name, value)
+
+    # Jitter only at the row's corners, so the others keep their runtime
+    if corner.name in limit_row("jitter").get("corners", []):
+        for name, value in jitter_figures(corner, rows, points).items():
+            ngspice_run.figure(name, value)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice_run.figure("cpu_s", usage.ru_utime + usage.ru_stime)
+
+
+# =============================================================================
+# Jitter at 4.000 GHz
+# =============================================================================
+
+SOURCES = ("reference", "detector", "divider", "pump", "resistor", "oscillator")
+
+
+def oscillator_noise():
+    """The oscillator's source, a bench of its own; missing, the jitter can't be had."""
+    try:
+        return importlib.import_module("osc_noise")
+    except ModuleNotFoundError as error:
+        if error.name != "osc_noise":
+            raise
+        raise ngspice_run.BenchError(
+            "benches/osc_noise.py is missing, so the oscillator source and jitter_ps "
+            "cannot be computed") from None
+
+
+def jitter_figures(corner, rows, points):
+    """Jitter of every source at each N = 32 target, worst over the targets.
+
+    The detector and divider run once, at the target with the middle lock
+    voltage: their stages see vctrl only through the forced pump output
+    node and the tank's swing. The pump and the oscillator run at every
+    target's own code, band and lock voltage.
+    """
+    oscillator = oscillator_noise()
+    grid = noise.band_grid()
+    carrier = [index for index, row in enumerate(rows) if row["n"] == noise.CARRIER_N]
+    if not carrier:
+        raise ngspice_run.BenchError(f"no N = {noise.CARRIER_N} target")
+    middle = sorted(carrier, key=lambda index: rows[index]["lock_v"])[len(carrier) // 2]
+    row = rows[middle]
+
+    # Shared block sources
+    detector = block_noise.detector_source(corner, row["pump_code"], row["lock_v"],
+                                           points[middle]["tank_common_v"], grid)
+    frequency = row["n"] * logic.REF_HZ * (1 + row["shift"])
+    divider = block_noise.divider_source(corner, lock_record(corner, middle), frequency, grid)
+    temperature = detector["temperature_c"]
+    write_stages(corner, detector, divider)
+
+    # Every target
+    targets = []
+    for index in carrier:
+        row = rows[index]
+        params = row["params"]
+        pump = block_noise.pump_source(corner, row["pump_code"], row["lock_v"], params.icp_a,
+                                       params.on_time_s, grid, f"target{index:02d}")
+        core = oscillator.oscillator_source(
+            corner.header, corner.netlist, corner.folder / "oscillator_noise" /
+            f"target{index:02d}", corner.vdd, temperature, row["band"], row["lock_v"], grid)
+        sources = {"reference":  noise.reference_source(grid),
+                   "detector":   detector["source"],
+                   "divider":    divider["source"],
+                   "pump":       pump["source"],
+                   "resistor":   np.full(grid.shape, noise.resistor_noise(params, temperature)),
+                   "oscillator": np.asarray(core["total"], dtype=float)}
+        targets.append({"row": row, "sources": sources, "pump": pump, "core": core,
+                        "budget": noise.jitter_budget(params, grid, sources)})
+    worst = max(targets, key=lambda target: target["budget"]["total"])
+    write_phase_noise(corner, grid, worst)
+
+    figures = {"jitter_ps": worst["budget"]["total"] * 1e12}
+    for name in SOURCES:
+        figures[f"jitter_{name}_ps"] = max(target["budget"][name] for target in targets) * 1e12
+    figures["detector_jitter_fs"] = band_timing_fs(grid, detector["timing"])
+    figures["divider_jitter_fs"] = band_timing_fs(grid, divider["timing"])
+    figures["pump_on_noise_pa"] = max(target["pump"]["on_pa"] for target in targets)
+    figures["pump_off_noise_pa"] = max(target["pump"]["off_pa"] for target in targets)
+    figures["resistor_noise_nv"] = np.sqrt(noise.resistor_noise(worst["row"]["params"],
+                                                                temperature)) * 1e9
+    for name, value in worst["core"]["figures"].items():
+        figures[name] = value
+    return figures
+
+
+def lock_record(corner, index):
+    """The oscillator run of a target's lock point, as oscillator_at_lock writes it."""
+    return corner.folder / "lock_point" / "targets" / f"point{index:02d}.txt"
+
+
+def band_timing_fs(grid, timing):
+    """rms edge timing at the PFD over the jitter band."""
+    return float(np.sqrt(noise.integrated_power(grid, timing, grid[0], grid[-1]))) * 1e15
+
+
+def write_stages(corner, detector, divider):
+    lines = ["path stage slope_v_per_ns edge_ps edge_jitter_fs"]
+    paths = dict(detector["stages"], divider=divider["stages"])
+    for path, stages in paths.items():
+        for name, values in stages.items():
+            lines.append(f"{path} {name} {values['slope_v_per_ns']:.2f} {values['edge_ps']:.1f} "
+                         f"{values['edge_jitter_fs']:.1f}")
+    (corner.folder / "noise_stages.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_phase_noise(corner, grid, target):
+    """Phase noise of each source at the oscillator and their sum, dBc/Hz."""
+    row = target["row"]
+    shares = noise.output_phase_noise(row["params"], grid, target["sources"])
+    total = sum(shares.values())
+    columns = [grid] + [noise.ssb_from_phase_psd(shares[name]) for name in SOURCES]
+    columns.append(noise.ssb_from_phase_psd(total))
+    header = ["phase_noise.csv : phase noise by source, written by benches/model.py",
+              f"model bench, corner {corner.name}, commit {commit()}, vco_core {core_view()}, "
+              f"N = {row['n']} target {row['shift']:+.5f}, band {row['band']}, "
+              f"lock {row['lock_v']:.4f} V, jitter {target['budget']['total'] * 1e12:.3f} ps",
+              ",".join(["frequency_hz"] + [f"{name}_dbc_hz" for name in SOURCES]
+                       + ["total_dbc_hz"])]
+    np.savetxt(corner.folder / "phase_noise.csv", np.column_stack(columns), delimiter=",",
+               fmt="%.6e", header="\n".join(header), comments="# ")
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "not known (no git)"
+
+
+def core_view():
+    """'extracted' once the models configuration gives vco_core a layout."""
+    for part in sorted(PARTS.glob("*.toml")):
+        for cell in tomllib.loads(part.read_text()).get("cell", []):
+            if cell.get("name") == "vco_core":
+                return "extracted" if cell.get("layout") else "schematic"
+    raise ngspice_run.BenchError(f"no vco_core cell in {PARTS}")
 
 
 def write_table(corner, rows):
@@ -296,5 +434,6 @@ if __name__ == "__main__":
     try:
         ngspice_run.main(main)
     except (blockparams.BlockError, vcolib.OscillatorError, calibration.CalibrationError,
-            loop_model.ModelError, noise.NoiseError, pumplib.BenchError) as error:
+            loop_model.ModelError, noise.NoiseError, pumplib.BenchError,
+            block_noise.NoiseBenchError) as error:
         sys.exit(f"model: {error}")
