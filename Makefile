@@ -37,6 +37,7 @@ times:
 plots:
 	$(PYTHON) tools/plot_tuning.py
 	$(PYTHON) tools/plot_lock.py
+	$(PYTHON) tools/plot_noise.py
 
 clean:
 	rm -rf build
