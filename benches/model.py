@@ -360,8 +360,9 @@ def jitter_figures(corner, rows, points):
     figures["pump_off_noise_pa"] = max(target["pump"]["off_pa"] for target in targets)
     figures["resistor_noise_nv"] = np.sqrt(noise.resistor_noise(worst["row"]["params"],
                                                                 temperature)) * 1e9
+    # The oscillator's own figures, its cpu_s among them, under its name
     for name, value in worst["core"]["figures"].items():
-        figures[name] = value
+        figures[f"oscillator_{name}"] = value
     return figures
 
 
