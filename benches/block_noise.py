@@ -60,6 +60,7 @@ NGSPICE_ERROR = re.compile(
     r"|no convergence|ac input not found",
     re.IGNORECASE | re.MULTILINE)
 TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+SOLVER        = re.compile(r"Using (\S+) .*as Direct Linear Solver")
 ECHO          = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
@@ -78,8 +79,8 @@ class Stage:
     output and drive are a node or a (plus, minus) pair. The servo moves
     drive until output sits at its crossing level; a stage without drive
     crosses by itself at its operating point. held gives nodes forced to
-    'high' or 'low' (their dynamic state at that edge), inputs the static
-    level of the path's primary inputs.
+    their state at that edge ('high', 'low' or a level the transient gives),
+    inputs the static level of the detector's primary inputs.
     """
     name:      str
     output:    object
@@ -193,7 +194,7 @@ def _trace(wave, node):
 # ngspice
 # =============================================================================
 
-def simulate(folder, lines, outputs):
+def simulate(folder, lines, outputs, noise_run=False):
     """Run a deck in its own folder; returns the log and the temperature it ran at."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
@@ -216,6 +217,10 @@ def simulate(folder, lines, outputs):
     missing = [name for name in outputs if not (folder / name).is_file()]
     if missing:
         raise NoiseBenchError(f"{folder}: ngspice wrote no {', '.join(missing)}")
+    solvers = set(SOLVER.findall(log))
+    if noise_run and solvers != {"SPARSE"}:
+        raise NoiseBenchError(f"{folder}: .noise ran on {sorted(solvers) or 'no'} solver, "
+                              "needs SPARSE (KLU breaks .noise)")
     temperatures = {float(value) for value in TEMPERATURE.findall(log)}
     if len(temperatures) != 1:
         raise NoiseBenchError(f"{folder}: ran at temperatures {sorted(temperatures)}")
@@ -360,6 +365,13 @@ def _edge(wave, stage, level, swing, instant, window):
 # Stage noise at the crossing
 # =============================================================================
 
+# Each stage's output noise is taken from .noise at the operating point that
+# holds it at its crossing, and divided by the slope of its edge in the
+# transient (noise.timing_noise). At that point the stage has its full DC
+# gain for as long as the noise lasts, while a real edge passes in tens of
+# ps, so the estimate errs high. That matters most for flicker, which
+# dominates every stage in the band.
+
 def stage_lines(stage, edge, vdd, swings):
     """Held nodes and the bias servo of one stage, with a start near the crossing."""
     values = {"high": vdd, "low": 0.0}
@@ -409,7 +421,7 @@ def stage_noise(corner, folder, stage, circuit, edge, swings):
     probes = [f"let crossing_error = {value} - {level:.6g}",
               "echo crossing_error = $&crossing_error"]
     lines += noise_control(output, probes)
-    log, temperature = simulate(folder, lines, ["spectrum.txt"])
+    log, temperature = simulate(folder, lines, ["spectrum.txt"], noise_run=True)
     values = echoed(log, folder)
     if "crossing_error" not in values:
         raise NoiseBenchError(f"{folder}: no crossing_error in the log")
@@ -612,15 +624,12 @@ def counters_clock(netlist):
     return lines
 
 
-def divider_chain(vdd, static):
+def divider_chain(vdd):
     lines = ["", "* Codes and controls"]
     lines += code_lines("p", logic.PROGRAM, 4, vdd)
     lines += code_lines("s", logic.SWALLOW_N32, 4, vdd)
-    if static:
-        lines += [f"Vrst rst_source 0 {vdd:.6g}"]
-    else:
-        lines += [f"Vrst rst_source 0 PWL(0 0 {{release}} 0 {{release + 1e-10}} {vdd:.6g})"]
-    lines += ["Rrst rst_source rst_n 1k",
+    lines += [f"Vrst rst_source 0 PWL(0 0 {{release}} 0 {{release + 1e-10}} {vdd:.6g})",
+              "Rrst rst_source rst_n 1k",
               "Vfreeze freeze_source 0 0",
               "Rfreeze freeze_source freeze 1k",
               "",
@@ -670,7 +679,7 @@ def divider_transient(corner, folder, drive):
              f"{drive['frequency_hz']:.9g})",
              f"Rtank_p tank_p_source tank_p {TANK_SOURCE:g}",
              f"Rtank_n tank_n_source tank_n {TANK_SOURCE:g}"]
-    lines += divider_chain(vdd, static=False)
+    lines += divider_chain(vdd)
     lines += ["",
               "* A symmetric operating point would hold the CML latches still",
               f".nodeset v(xpre.q1p)={vdd:.6g} v(xpre.q1n)={vdd - 0.4:.6g}",
@@ -757,7 +766,7 @@ def pump_noise(corner, folder, code, lock_v, state):
               f"echo dn_current = $&{pumplib.DN_CURRENT}",
               "echo net_current = $&i(vforce)"]
     lines += noise_control("v(sense)", probes)
-    log, temperature = simulate(folder, lines, ["spectrum.txt"])
+    log, temperature = simulate(folder, lines, ["spectrum.txt"], noise_run=True)
     values = echoed(log, folder)
     missing = {"up_current", "dn_current", "net_current"} - set(values)
     if missing:
