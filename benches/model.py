@@ -186,6 +186,7 @@ def row_limits(name):
 
 def main(corner):
     figures = {}
+    source = commit()
     plant = Plant(corner)
     targets = [(n, BAND_STEP * share) for n in DIVIDE_RATIOS for share in TARGET_SHARES]
 
@@ -280,7 +281,7 @@ def main(corner):
 
     # Jitter only at the row's corners, so the others keep their runtime
     if corner.name in limit_row("jitter").get("corners", []):
-        for name, value in jitter_figures(corner, rows, points).items():
+        for name, value in jitter_figures(corner, rows, points, source).items():
             ngspice_run.figure(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -306,7 +307,7 @@ def oscillator_noise():
             "cannot be computed") from None
 
 
-def jitter_figures(corner, rows, points):
+def jitter_figures(corner, rows, points, source):
     """Jitter of every source at each N = 32 target, worst over the targets.
 
     The detector and divider run once, at the target with the middle lock
@@ -349,7 +350,7 @@ def jitter_figures(corner, rows, points):
         targets.append({"row": row, "sources": sources, "pump": pump, "core": core,
                         "budget": noise.jitter_budget(params, grid, sources)})
     worst = max(targets, key=lambda target: target["budget"]["total"])
-    write_phase_noise(corner, grid, worst)
+    write_phase_noise(corner, grid, worst, source)
 
     figures = {"jitter_ps": worst["budget"]["total"] * 1e12}
     for name in SOURCES:
@@ -386,7 +387,7 @@ def write_stages(corner, detector, divider):
     (corner.folder / "noise_stages.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_phase_noise(corner, grid, target):
+def write_phase_noise(corner, grid, target, source):
     """Phase noise of each source at the oscillator and their sum, dBc/Hz."""
     row = target["row"]
     shares = noise.output_phase_noise(row["params"], grid, target["sources"])
@@ -394,7 +395,7 @@ def write_phase_noise(corner, grid, target):
     columns = [grid] + [noise.ssb_from_phase_psd(shares[name]) for name in SOURCES]
     columns.append(noise.ssb_from_phase_psd(total))
     header = ["phase_noise.csv : phase noise by source, written by benches/model.py",
-              f"model bench, corner {corner.name}, commit {commit()}, vco_core {core_view()}, "
+              f"model bench, corner {corner.name}, commit {source}, vco_core {core_view()}, "
               f"N = {row['n']} target {row['shift']:+.5f}, band {row['band']}, "
               f"lock {row['lock_v']:.4f} V, jitter {target['budget']['total'] * 1e12:.3f} ps",
               ",".join(["frequency_hz"] + [f"{name}_dbc_hz" for name in SOURCES]
@@ -404,6 +405,7 @@ def write_phase_noise(corner, grid, target):
 
 
 def commit():
+    """The checked-out commit as the bench starts, marked dirty with local changes."""
     result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
                             cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() if result.returncode == 0 else "not known (no git)"
