@@ -59,6 +59,7 @@ plots: layout
 	$(PYTHON) tools/plot_tuning.py
 	$(PYTHON) tools/plot_lock.py
 	$(PYTHON) tools/plot_layout.py
+	$(PYTHON) tools/plot_noise.py
 
 clean:
 	rm -rf build
