@@ -64,10 +64,37 @@ integrated as a power law, which is exact for the ``f^−n`` shapes of phase
 noise. The reference is taken as a 125 MHz crystal oscillator whose phase
 noise is a −150 dBc/Hz floor at every offset in the band.
 
-The oscillator's noise sources come with the drawn core (impulse sensitivity
-from charge kicks and ``.noise`` at bias points over the cycle), so the jitter
-row stays pending. The model bench prints only the reference floor's part as
-``jitter_reference_ps``.
+The PFD and its reference path add a timing-noise source that takes the
+reference transfer, and is kept apart from the crystal floor in the budget.
+The model bench computes the sources at the jitter row's corner,
+ss_125C_1v71, only, on the extracted oscillator core, at each of the four
+N = 32 targets, and prints the worst total as ``jitter_ps`` with each source's
+part as ``jitter_<source>_ps``. It writes the phase noise of every source
+through its transfer into ``phase_noise.csv`` in the corner's run folder.
+The sources are estimates, because ngspice has no periodic noise analysis and
+its devices are silent in transient. They are taken as follows.
+
+- Oscillator: two copies of the oscillator with coil, core, buffers and load
+  stand-ins run side by side in one transient at 200 steps a cycle. One copy
+  takes 44 charge kicks of 0.4% of q_max into tp or tn, and the shift of its
+  zero crossings against the other gives the impulse sensitivity function of
+  each node. A DC current into both tank nodes gives the settled common-mode
+  sensitivity. At 16 points of the cycle, ideal sources hold the tank at the
+  waveform's voltages and ``.noise`` gives the noise currents into it, coil
+  loss included. The effective ISF weights the noise near the carrier into
+  the 1/f² region and the noise near DC into the region below it (Hajimiri
+  and Lee, "A General Theory of Phase Noise in Electrical Oscillators";
+  Gardner, Phaselock Techniques, chapter 9).
+- Pump: ``.noise`` of the pump output with UP and DN both on at the lock
+  voltage and pump code, gated by the on-time. White noise scales with the
+  duty and the slow part with its square, and the off-state noise is added
+  for the rest of the period.
+- PFD with its reference path, and divider: each stage is held at its
+  switching point by a DC servo, and its output noise voltage is divided by
+  the edge slope of a short transient and folded to the 125 MHz edge rate.
+  Fourteen stages lead from ref and fb to the pump switch gates, and twelve
+  from the tank to fb.
+- R2: 4kTR at the corner's temperature.
 
 3. Parameters
 =============
