@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -292,6 +293,9 @@ def main(corner):
 # Jitter at 4.000 GHz
 # =============================================================================
 
+# Each target runs its own ngspice processes in its own folders
+NOISE_WORKERS = 4
+
 SOURCES = ("reference", "detector", "divider", "pump", "resistor", "oscillator")
 
 
@@ -331,9 +335,8 @@ def jitter_figures(corner, rows, points, source):
     temperature = detector["temperature_c"]
     write_stages(corner, detector, divider)
 
-    # Every target
-    targets = []
-    for index in carrier:
+    # Every target, one worker each
+    def target(index):
         row = rows[index]
         params = row["params"]
         pump = block_noise.pump_source(corner, row["pump_code"], row["lock_v"], params.icp_a,
@@ -347,8 +350,11 @@ def jitter_figures(corner, rows, points, source):
                    "pump":       pump["source"],
                    "resistor":   np.full(grid.shape, noise.resistor_noise(params, temperature)),
                    "oscillator": np.asarray(core["total"], dtype=float)}
-        targets.append({"row": row, "sources": sources, "pump": pump, "core": core,
-                        "budget": noise.jitter_budget(params, grid, sources)})
+        return {"row": row, "sources": sources, "pump": pump, "core": core,
+                "budget": noise.jitter_budget(params, grid, sources)}
+
+    with ThreadPoolExecutor(max_workers=NOISE_WORKERS) as pool:
+        targets = list(pool.map(target, carrier))
     worst = max(targets, key=lambda target: target["budget"]["total"])
     write_phase_noise(corner, grid, worst, source)
 
@@ -361,9 +367,11 @@ def jitter_figures(corner, rows, points, source):
     figures["pump_off_noise_pa"] = max(target["pump"]["off_pa"] for target in targets)
     figures["resistor_noise_nv"] = np.sqrt(noise.resistor_noise(worst["row"]["params"],
                                                                 temperature)) * 1e9
-    # The oscillator's own figures, its cpu_s among them, under its name
+    # The oscillator's own figures under its name. Its cpu_s is left out,
+    # because the targets run at once and share the children's CPU count.
     for name, value in worst["core"]["figures"].items():
-        figures[f"oscillator_{name}"] = value
+        if name != "cpu_s":
+            figures[f"oscillator_{name}"] = value
     return figures
 
 
