@@ -16,10 +16,12 @@ type-2, third-order charge-pump loop (Gardner, Phaselock Techniques, chapter
 nfet varactor tune the oscillator, a CML divide-by-2/3 prescaler with TSPC
 program and swallow counters closes the loop, and a 6-bit ratiometric pump DAC
 holds the bandwidth as the oscillator gain moves. Logic clocked by the
-reference calibrates the band, the lock voltage and the pump code. Every
-transistor figure in this sheet is schematic, and every model figure comes
-from the phase-domain model fed schematic parameters. Each figure names its
-run, most of them the CI sign-off run of commit de56218.
+reference calibrates the band, the lock voltage and the pump code. The
+oscillator core is drawn, and every bench that simulates it runs its
+extracted netlist. Every other block is simulated as its schematic, and
+every model figure comes from the phase-domain model fed parameters measured
+on those benches. Each figure names its run, most of them the CI sign-off
+run of commit e6b7d73.
 
 2. Operating conditions
 =======================
@@ -56,29 +58,30 @@ voltage, times the model's Kvco at the lock point.
 -----------
 
 The table below gives the loop bench's figures from the CI sign-off run of
-commit de56218, schematic. The runs include the divider with mc retimed in
+commit e6b7d73, with the extracted oscillator core and the other blocks as
+schematics. The runs include the divider with mc retimed in
 the prescaler, the divide-by-4 that holds its last divide-by-2, and the pump
 with saturated UP switches and halved DN switches.
 
 ======================================== ============ ============ ============
 Figure                                   tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 ======================================== ============ ============ ============
-Band                                     9            13           5
-Oscillator gain, preset ±2 codes (MHz/V) 189.4        226.9        197.5
-Pump code                                25           21           24
-Lock voltage target (V)                  0.974        0.845        1.011
-vctrl port capacitance (fF)              377          607          328
-Initial phase error (ps)                 498.4        501.2        500.0
-Lock error, last 20 cycles (ps)          7.31         8.27         0.64
-Static phase error, settling run (ps)    6.23         8.18         −0.63
-Start frequency error, model (MHz)       +1.92        −8.36        +6.03
-Model agreement (% of the step)          17.5         14.1         14.7
+Band                                     10           13           6
+Oscillator gain, preset ±2 codes (MHz/V) 231.2        213.2        220.6
+Pump code                                21           23           22
+Lock voltage target (V)                  0.844        0.876        0.962
+vctrl port capacitance (fF)              636          631          461
+Initial phase error (ps)                 503.1        497.5        497.9
+Lock error, last 20 cycles (ps)          12.52        3.28         0.27
+Static phase error, settling run (ps)    10.28        1.91         −0.19
+Start frequency error, model (MHz)       +4.89        −1.58        +2.55
+Model agreement (% of the step)          16.8         15.1         12.2
 Wrong fb periods (count)                 0            0            0
 Wrong-sign cycles (count)                0            0            0
-Least distance from static error (ps)    56.8         77.7         53.5
+Least distance from static error (ps)    65.1         68.7         48.8
 clk_out errors (count)                   0            0            0
-Power in lock (mW)                       22.0         20.8         24.0
-CPU time (s)                             539          517          579
+Power in lock (mW)                       21.9         20.8         23.9
+CPU time (s)                             483          449          531
 ======================================== ============ ============ ============
 
 The lock error is mostly the static phase error of the settling run. The
@@ -111,36 +114,36 @@ released the same way. The run passes when the checks below hold.
 3.3 vctrl in lock
 -----------------
 
-In lock, vctrl dips by about 18 mV once every reference cycle. The lock
+In lock, vctrl dips by about 12 mV once every reference cycle. The lock
 transient plot, drawn from the typical settling run of the CI sign-off run of
-commit de56218, shows one such cycle in its lowest panel, with the gates of
-the pump's two output switches. vctrl first rises by 3.0 mV as dn_on rises,
-about 300 ps after the reference edge at the pin. It falls to −18.5 mV as
-up_on falls to the 0.6 V rail and the UP switch turns on, stays near that
-while both currents flow, and returns as dn_on falls and up_on rises again
-about 600 ps after the edge. The steps follow the two switch gates in both
-directions, so they are the switching charge that the gate swings couple onto
-vctrl, about 20 fC for the dip. The node holds the MIM part of C3 (0.58 pF),
-the varactor port (377 fF at the typical lock voltage), the pump output, the
-preset buffer, the window monitor and the route, about 1.1 pF in all. The
-charge returns when the switches turn off, so the dip carries no net charge.
-The DN switches were halved to cut the offset at low pump codes (design
-failures, 3.14), which halved the first rise (6.5 mV before).
+commit e6b7d73 (tools/plot_lock.py), shows one such cycle in its lowest panel,
+with the gates of the pump's two output switches. vctrl first rises by 2.7 mV
+as dn_on rises, about 300 ps after the reference edge. It falls to −12.0 mV
+as up_on falls and the UP switch turns on, stays near that while both
+currents flow, and returns as dn_on falls and up_on rises again. The steps
+follow the two switch gates in both directions, so they are the switching
+charge that the gate swings couple onto vctrl, about 17 fC for the dip. The
+node holds the MIM part of C3 (0.58 pF), the varactor port (636 fF at the
+typical lock voltage of the extracted core), the pump output, the preset
+buffer, the window monitor and the route, about 1.4 pF in all. The charge
+returns when the switches turn off, so the dip carries no net charge. The DN
+switches were halved to cut the offset at low pump codes (design failures,
+3.14), which halved the first rise.
 
 The spur figure takes the 125 MHz part of vctrl. The pump bench's measurement
-(one DFT bin over whole cycles after a linear trend is removed) gives 870 µV
-over the last 20 cycles of the same run, or −63.6 dBc with the 189 MHz/V of
-the lock point. The cycle's own deviation from its median has an area of
-−3.7 mV·ns, whose 125 MHz part is 2 × 3.7 mV·ns / 8 ns = 0.93 mV, so the DFT
-sees mostly the dip. The pump bench of the same CI run gives −69.0 dBc and a
-static phase error of 13.6 ps at typical, against 6.2 ps for the settling run
-here. It holds the tank at its common mode and takes its spur on code 32 with
-the gain of band 8, so the two spur figures do not come from the same node and
-gain. Both lie within the specification's limit.
+(one DFT bin over whole cycles after a linear trend is removed) gives 588 µV
+over the last 20 cycles of the same run, or −65.3 dBc with the 231 MHz/V of
+the lock point, so the DFT sees mostly the dip. The pump bench of the same CI
+run gives −69.5 dBc and a static phase error of 13.6 ps at typical, against
+10.3 ps for the settling run here. It holds the tank at its common mode and
+takes its spur on code 32 with the gain of band 8, so the two spur figures do
+not come from the same node and gain. Both lie within the specification's
+limit.
 
-In the transistor run, vctrl also carries a ripple of about 33 mV at 8 GHz,
-twice the oscillator frequency, which the behavioural oscillator of the
-settling run does not have.
+In the transistor run of commit de56218 (schematic core), vctrl also carried
+a ripple of about 33 mV at 8 GHz, twice the oscillator frequency, which the
+behavioural oscillator of the settling run does not have. It was not
+measured again on the extracted core.
 
 3.4 Whole loop on transistors
 -----------------------------
@@ -180,13 +183,13 @@ typical, schematic, because the CI run prints no power for them.
 ============== ================================================== ===========
 Block          Figures (tt / ss / ff)                             Power (mW)
 ============== ================================================== ===========
-vco_core       bank 3.517 to 4.406 / 3.342 to 4.211 / 3.688 to    4.44
-               4.592 GHz, overlap 112 / 93 / 139 MHz, largest
-               step 1.40 / 1.45 / 1.34%, gain 232 / 219 / 259
-               MHz/V at VDD/2 (vco bench, signoff sim at each
-               corner, commit 744df09)
-vco_buf (two)  differential swing 0.97 V at 4.84 GHz (tt, same    3.53
-               run)
+vco_core       extracted: bank 3.531 to 4.358 / 3.371 to 4.196 /      4.44
+               3.683 to 4.505 GHz, overlap 116 / 99 / 142 MHz,
+               largest step 1.26 / 1.34 / 1.18%, gain 232 / 223
+               / 256 MHz/V at VDD/2 (vco bench, CI sign-off run
+               of commit e6b7d73)
+vco_buf (two)  differential swing 0.89 V at 4.84 GHz (tt, same    3.53
+               run, extracted core)
 prescaler      divides exactly from 3.0 to 5.6 / 4.84 / 6.0 GHz   6.66
                and misses from 5.8 / 5.0 / none to 6.0 GHz, mc
                set-up 147 / 94 / 184 ps (make divider-sweep,
@@ -197,11 +200,12 @@ counters       residue and ratio cases 0 errors at every corner,  2.80
 cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
                clk_out pulse over the enable sweep 490.4 /
                494.1 / 479.0 ps (div4 bench at commit d1accbb)
-pfd, cp        static phase error 13.6 / 7.9 / 13.9 ps over code  1.56
-               32 and the lowest trim code, spur −69.0 / −66.7 /
-               −69.2 dBc, on-time 178 / 224 / 143 ps, UP/DN
-               mismatch 0.58 / 0.87 / 0.33%, charge slope 0.94 to
-               1.06 of Icp (pump bench at commit a24fc9c)
+pfd, cp        static phase error 13.6 / 8.0 / 13.6 ps over code  1.56
+               32 and the lowest trim code, spur −69.5 / −67.1 /
+               −69.8 dBc, on-time 177 / 224 / 142 ps, UP/DN
+               mismatch 0.58 / 0.87 / 0.33%, slope error 5.9 /
+               4.4 / 5.4% (pump bench, CI sign-off run of commit
+               e6b7d73, extracted core)
 preset         ladder 60 x 1.5 kohm, buffer off while the loop    0.07
                runs
 bias           20.3 / 21.1 / 20.8 uA an output, settled within    0.33
@@ -219,53 +223,168 @@ samples at typical the static phase error reached 31.0 ps (pump bench at
 commit 83680e3). The bias, lock sampler and window monitor figures at the
 crossings are in the support blocks' sheet (doc/support.rst).
 
-5. CI time
+5. Layout
+=========
+
+The oscillator core (pairs, tail, bank with its switches, varactors and
+Cfix) is drawn in Magic by layout/vco_core.tcl from the kit's device
+generators, mirrored about the tank axis. The coil stays a pi model outside
+the cell. The floorplan, the schematic changes that the drawing needed and
+the extraction are described in the layout sheet (Denim-Tank oscillator
+core). The plot below is plots/layout.png, drawn from the GDS by
+tools/plot_layout.py.
+
+.. image:: ../plots/layout.png
+   :width: 40%
+
+The table below gives the drawn core's checks from the CI sign-off run of
+commit e6b7d73 (``signoff run signoff/vco_core.toml``, SIGNOFF PASS).
+
+=============================== ==============================================
+Check                           Result
+=============================== ==============================================
+Area                            8112.5 µm² (70.6 by 114.9 µm)
+Wiring capacitance              900.7 fF, capacitance only
+DRC, kit KLayout deck           no violation
+DRC, Magic full rules           no violation
+LVS                             48 devices and 10 ports match
+core_band_overlap               116.0 / 97.7 / 142.2 MHz, extracted (core
+                                bench)
+Layout fault (Cfix via)         caught by LVS
+=============================== ==============================================
+
+Extraction adds about 231 fF of wiring to each tank node, which lowers the
+bank by 5% at its low edge and 9 to 10% at its high edge, and the gain at
+VDD/2 by about 15%. Cfix was therefore cut from 0.46 to 0.31 pF, so the
+extracted bank sits centred between the slow top and the fast bottom. The
+table below gives the shift. The schematic rows are the design as the loop
+was first built (Cfix 0.46 pF, vco bench at commit 744df09 and model bench at
+commit 9a9188b, schematic), and the extracted rows are the drawn core with
+the smaller Cfix (CI sign-off run of commit e6b7d73). The layout sheet gives
+the shift with the same Cfix in both.
+
+=================================== ============== ============== ==============
+Figure                              tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+=================================== ============== ============== ==============
+Bank, schematic (GHz)               3.517 to 4.406 3.342 to 4.211 3.688 to 4.592
+Bank, extracted (GHz)               3.531 to 4.358 3.371 to 4.196 3.683 to 4.505
+Overlap, schematic (MHz)            112            93             139
+Overlap, extracted (MHz)            116            99             142
+Gain at VDD/2, schematic (MHz/V)    232            219            259
+Gain at VDD/2, extracted (MHz/V)    232            223            256
+Kvco at lock, schematic (MHz/V)     221 to 283     219 to 270     243 to 286
+Kvco at lock, extracted (MHz/V)     213 to 277     222 to 267     240 to 280
+=================================== ============== ============== ==============
+
+The loop is designed from the extracted oscillator's measured gain. The trim
+reads the gain of the core it runs on, and the model and the loop bench
+take their parameters from the extracted core, so bandwidth, phase margin
+and lock_corners in this sheet are all figures of the extracted core. The
+schematic alone now misses bank_low at the fast corner (3.906 GHz with the
+smaller Cfix), so it is no longer simulated in any bench.
+
+6. Noise
+========
+
+The jitter at 4.000 GHz, integrated over 10 kHz to 62.5 MHz at
+ss_125C_1v71, is 0.690 ps rms against the specification's 1.5 ps, and within
+the 1.1 ps stretch row (model bench, CI sign-off run of commit e6b7d73,
+extracted core). It is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The sources are measured
+by ``.noise`` at their in-lock bias points and, for the oscillator, by the
+impulse sensitivity function from 44 charge kicks in one transient of the
+extracted core with ``.noise`` at 16 points of the cycle (Hajimiri and Lee,
+"A General Theory of Phase Noise in Electrical Oscillators"). The loop model
+sheet, section 2, gives each source's method. The reference is taken as a
+125 MHz crystal oscillator with a −150 dBc/Hz floor.
+
+The table below gives each source's part of the jitter, the worst of the
+four N = 32 targets, with its share of the total's power and the plan's
+budget. Because each part is the worst over the targets, the shares add to
+104%.
+
+=============================== ============ ========== =============
+Source                          Jitter (ps)  Share      Budget (ps)
+=============================== ============ ========== =============
+Reference buffer and PFD        0.436        40%        0.25
+Oscillator                      0.430        39%        0.4
+Pump                            0.224        11%        0.2
+Divider                         0.181        7%         0.25
+Reference crystal floor         0.140        4%         0.2
+Filter resistor R2              0.124        3%         0.1
+Total (worst target)            0.690        100%       about 0.6
+=============================== ============ ========== =============
+
+The plot below is plots/phase_noise.png (tools/plot_noise.py), each source
+through its transfer at the worst target (band 12, lock 0.928 V) with the
+total.
+
+.. image:: ../plots/phase_noise.png
+   :width: 70%
+
+The reference buffer and PFD exceed their budget. Their slow noise is taken
+at a crossing held by DC, which likely overstates it, and it sets the total
+below 1 MHz. The oscillator's free-running phase noise at the same target is
+−98.5 dBc/Hz at 1 MHz and −124.1 dBc/Hz at 10 MHz, with an effective ISF of
+0.73 rms and q_max of 1238 fC. Its 1/f³ corner lies at about 79 MHz, because
+the noise of the core's 20 µA bias diode reaches the tail through its 128:1
+mirror and the ISF's common-mode mean carries it up. A filter on the tail
+gate would lower the close-in oscillator noise. The loop suppresses that
+noise below its 3 MHz crossover, so the row holds with 0.81 ps of margin.
+
+7. CI time
 ==========
 
 CI must stay within 150 CPU minutes as its own machine measures them, and
 each bench's time-out must be at least twice its longest wall time. On
 another machine of this kind every bench took about twice the CPU time
 measured here, so the time-outs are set to at least four times the longest
-wall time below. The table below gives the CI sign-off run of commit de56218
+wall time below. The table below gives the CI sign-off run of commit e6b7d73
 on a clean clone, on 8 cores, as tools/bench_times.py prints it. Fault runs
 are named after their patch.
 
 ====================== ===== =========== ======= =========================
 Bench                  Runs  Longest (s) CPU (s) Time-out (min)
 ====================== ===== =========== ======= =========================
-loop                   3     587         1641    45
-model                  3     244         607     20
-filter_resistor_width  3     200         532     20 (model bench)
-pump                   23    140         586     12
-replica_sink_width     3     142         393     12 (pump bench)
-vco                    3     201         496     15
-drift                  3     110         273     10
-counters               3     97          247     30
-divider                3     96          242     30
-powerup                3     57          147     5
-div4                   3     38          104     30
-vctrl_mon              3     37          106     5
-logic                  1     35          40      5
-hit_limit_compare      1     26          37      5 (logic bench)
-lock_sampler           3     11          31      5
-core                   3     21          61      5
+loop                   3     592         1469    45
+model                  3     762         1136    50
+filter_resistor_width  3     704         1097    50 (model bench)
+pump                   23    126         565     12
+replica_sink_width     3     146         408     12 (pump bench)
+vco                    3     189         517     15
+drift                  3     125         269     10
+counters               3     98          214     30
+divider                3     85          199     30
+powerup                3     75          156     5
+div4                   3     44          102     30
+vctrl_mon              3     39          102     5
+logic                  1     31          41      5
+hit_limit_compare      1     27          38      5 (logic bench)
+lock_sampler           3     15          30      5
+core (vco_core)        3     24          68      5
 ====================== ===== =========== ======= =========================
 
-The whole run took 1254 s of wall time and 93.4 CPU minutes, pytest and the
-sign-off command included (CI's own total). That is within the 150-minute
-budget here. On the machine that took twice the CPU it would be about 187
-CPU minutes, over the budget, so the budget stands in the pending list. The
-loop bench is 29% of the total, and the model and pump benches with their
-faults another 37%.
+The whole run took 1592 s of wall time and 108.3 CPU minutes, pytest, the
+layout and its checks included (CI's own total). That is within the
+150-minute budget here. On the machine that took twice the CPU it would be
+about 217 CPU minutes, over the budget, so the budget stands in the pending
+list. The jitter at the slow corner costs about 8 CPU minutes in the model
+bench and the same again in its fault run. After this run, the model bench
+runs the noise of its four targets at once, which took the slow corner from
+653 to 358 s of wall time at the same CPU (model bench by ``signoff sim``,
+extracted core).
 
-6. Not run
+8. Not run
 ==========
 
-No layout is drawn, so no figure is extracted. The flow of the logic and the
-bring-up code are not built, and the logic does not yet run in the loop
-bench through d_cosim. No noise or impulse-sensitivity analysis was run, so
-jitter is not estimated, and no figure here is random jitter. The whole loop
-on transistors ran once at typical only (3.4). The oscillator, pump, divider,
-counters and loop benches have not run at the crossings of the
-specification's ranges. The model bench's oscillator points depend on the
-order in which they are measured (design failures, 7.4).
+Only the oscillator core is drawn. Every other block is simulated as its
+schematic with estimated wire loads, and the wires between the core and the
+buffers keep their estimates. The drawn core's DRC ran without the kit
+deck's antenna and density rules. The flow of the logic and the bring-up
+code are not built, and the logic does not yet run in the loop bench through
+d_cosim. The jitter is an estimate from .noise and the impulse sensitivity
+function, and no figure here is random jitter measured in a transient. The
+whole loop on transistors ran once at typical only, on the schematic core
+(3.4). The oscillator, pump, divider, counters and loop benches have not run
+at the crossings of the specification's ranges. The model bench's oscillator
+points depend on the order in which they are measured (design failures, 7.4).

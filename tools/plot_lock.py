@@ -92,7 +92,8 @@ def main():
     bottom.grid(True, linewidth=0.3)
     bottom.set_title(f"125 MHz ripple {amplitude * 1e6:.0f} uV, spur {spur:.1f} dBc "
                      f"over the last {LAST_CYCLES} cycles", fontsize=8)
-    top.set_title(f"{run['title']}, {run['corner']}, schematic", fontsize=9)
+    top.set_title(f"{run['title']}, {run['corner']}, fitted on the extracted vco_core",
+                  fontsize=9)
     figure.tight_layout()
     OUTPUT.parent.mkdir(exist_ok=True)
     figure.savefig(OUTPUT, dpi=90)

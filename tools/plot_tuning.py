@@ -76,11 +76,13 @@ def main():
     axes.grid(True, linewidth=0.3)
     axes.legend(title="band", fontsize=6, title_fontsize=7, loc="upper left",
                 bbox_to_anchor=(1.01, 1.0))
-    # A run folder given by hand is taken to be a run of the checked-out commit.
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
+    # A run folder given by hand is taken to be a run of the checked-out
+    # commit unless its commit follows it on the command line.
+    commit = sys.argv[2] if len(sys.argv) > 2 else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        text=True).stdout.strip()
     axes.set_title(f"Tuning of the 16 bands, vco bench, signoff sim at {corner}, "
-                   f"schematic, commit {commit}", fontsize=8, pad=14)
+                   f"vco_core extracted, commit {commit}", fontsize=8, pad=14)
     figure.tight_layout()
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
