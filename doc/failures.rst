@@ -973,3 +973,37 @@ sensitivity that carries the noise near DC.
 An .ic on ib_core did not shorten the settling, because the slow nodes are
 the bank nodes inside vco_core. The kicked copy is compared with an untouched
 copy in the same run, so the drift cancels.
+
+9.4 PFD stage solved by stepping
+--------------------------------
+One PFD stage held at its crossing fell back on gmin and source stepping for
+its operating point, 40 s a solve. Starting the solve from the transient's
+levels cut it to 1.5 s.
+
+9.5 Counters with the gated clock at mid-swing
+----------------------------------------------
+With the counters' gated clock held at mid-swing, no operating point was
+found in minutes by Newton, gmin or source stepping, a shunt resistance or a
+DC sweep. Those stages now run with only the counters' own instances on the
+clock and fb nets, and every other net of theirs tied to ground.
+
+9.6 Node noise not rolled off
+-----------------------------
+Some stage outputs (up_on among them) still fell only as about 1/f at
+100 GHz, so their integrated noise grew with the analysis band. Each node's
+noise is now weighted by the averaging of its own edge,
+1/(1 + (pi f t_edge)^2).
+
+9.7 Pump flicker scaled by the duty
+-----------------------------------
+Scaling all of the pump's on-state noise by its duty counted its slow noise
+36 times too high. The gated spectrum, summed over the harmonics of the
+reference, now keeps the duty for white noise and its square for the slow
+part.
+
+9.8 Jitter with the oscillator source missing
+---------------------------------------------
+Before the oscillator source was in the project, the model bench exited with
+an error at the slow corner, and signoff reported every row there as
+unmeasured. The source is now in place, and a missing module still ends the
+bench with that error rather than a partial jitter figure.

@@ -5,7 +5,8 @@ switching fabric of a network-switch chip. From a 125 MHz reference it locks
 an LC oscillator at 3.875 or 4.000 GHz (N = 31 or 32) and drives the fabric
 through a divide-by-4 at 968.75 MHz or 1.000 GHz. It runs from one 1.8 V ±5%
 supply over −40 to 125 °C. Every analog block is a hand-written SPICE
-subcircuit on the kit's devices, simulated in ngspice. Logic in SystemVerilog,
+subcircuit on the kit's devices, simulated in ngspice, and the oscillator
+core is drawn in Magic and simulated from its extracted netlist. Logic in SystemVerilog,
 clocked by the reference, picks the oscillator band and the lock voltage,
 trims the pump current so that the bandwidth holds at every corner, and
 reports lock. A phase-domain model in Python computes the loop's bandwidth,
@@ -36,40 +37,41 @@ and its registers in [doc/registers.rst](doc/registers.rst).
 ## Results
 
 The table below gives the specification's rows, and the project's own rows
-that stood open before, as they stand. Every figure is from a simulation of
-the schematic (no layout is drawn yet) in the CI sign-off run of commit
-de56218, at the corner given, by the bench named; model figures come from the
-phase-domain model fed the parameters that its bench measured on the
-schematic at that corner. Rows not met, and parts not built, are listed in
+that stood open before, as they stand. Every figure is from the CI sign-off
+run of commit e6b7d73, at the corner given, by the bench named. The
+oscillator core in every bench that holds it is the extracted netlist of the
+drawn core, and the other blocks are schematics. Model figures come from the
+phase-domain model fed the parameters that its bench measured at that corner.
+Rows not met, and parts not built, are listed in
 [signoff/pending](signoff/pending), which CI prints. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the figures of every block.
 
 | Row | Limit | Figure (tt / ss / ff) | Bench, kind | Status |
 |---|---|---|---|---|
-| bank_low | ≤ 3.85 GHz | 3.517 / 3.342 / 3.688 GHz | vco, schematic | met |
-| bank_high | ≥ 4.03 GHz | 4.406 / 4.211 / 4.592 GHz | vco, schematic | met |
-| band_overlap | ≥ 1 MHz | 112 / 93 / 139 MHz | vco, schematic | met |
-| core_band_overlap | ≥ 1 MHz | 112 / 93 / 140 MHz | core, schematic | pending: the core is not drawn |
-| bandwidth | 2.4 to 3.6 MHz | 2.83 / 2.77 / 2.87 MHz (worst of targets across a band step) | model, measured schematic parameters | met |
-| phase_margin | ≥ 55° | 61.9 / 61.4 / 60.8° | model, measured schematic parameters | met |
+| bank_low | ≤ 3.85 GHz | 3.531 / 3.371 / 3.683 GHz | vco, extracted core | met |
+| bank_high | ≥ 4.03 GHz | 4.358 / 4.196 / 4.505 GHz | vco, extracted core | met |
+| band_overlap | ≥ 1 MHz | 116 / 99 / 142 MHz | vco, extracted core | met |
+| core_band_overlap | ≥ 1 MHz | 116.0 / 97.7 / 142.2 MHz | core, extracted (DRC and LVS clean, SIGNOFF PASS) | met |
+| bandwidth | 2.4 to 3.6 MHz | 2.73 / 2.88 / 2.87 MHz (worst of targets across a band step) | model, measured parameters, extracted core | met |
+| phase_margin | ≥ 55° | 61.4 / 60.5 / 60.4° | model, measured parameters, extracted core | met |
 | lock_time | ≤ 30 µs | 21.6 µs at every corner | model, the logic's cycle counts | met |
-| jitter | ≤ 1.5 ps | 0.14 ps reference part only (ss) | model | pending: oscillator and block noise not measured |
-| ref_spur | ≤ −42 dBc | −69.0 / −66.7 / −69.2 dBc | pump, schematic | met |
-| static_phase_error | ≤ 50 ps | 13.6 / 7.9 / 13.9 ps (code 32 and lowest trim code) | pump, schematic | met |
-| static_phase_error_mismatch | ≤ 50 ps | 23.0 ps worst of 20 samples (tt) | pump, schematic | met |
-| lock_typical | ≤ 50 ps | 7.3 ps (tt) | loop, split settling run, schematic | met |
-| lock_corners | ≤ 50 ps | 7.3 / 8.3 / 0.6 ps | loop, split settling run, schematic | met |
-| model_agreement | ≤ 20% | 17.5 / 14.1 / 14.7% | loop, model against the settling run | met |
-| power | ≤ 36 mW | 22.0 mW (tt) | loop, in-lock transistor run, schematic | met |
+| jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.69 ps (ss), an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
+| ref_spur | ≤ −42 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
+| static_phase_error | ≤ 50 ps | 13.6 / 8.0 / 13.6 ps (code 32 and lowest trim code) | pump, schematic pump | met |
+| static_phase_error_mismatch | ≤ 50 ps | 22.6 ps worst of 20 samples (tt) | pump, schematic pump | met |
+| lock_typical | ≤ 50 ps | 12.5 ps (tt) | loop, split settling run, extracted core | met |
+| lock_corners | ≤ 50 ps | 12.5 / 3.3 / 0.3 ps | loop, split settling run, extracted core | met |
+| model_agreement | ≤ 20% | 16.8 / 15.1 / 12.2% | loop, model against the settling run | met |
+| power | ≤ 36 mW | 21.9 mW (tt) | loop, in-lock transistor run, extracted core | met |
 | logic_bench, logic_reset | 0 | 0 failures in 40 cases, 0 unknowns | logic, RTL around the model | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | not measured | flow not built | pending |
-| drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, schematic | pending, three attempts |
-| pump_slope | ≤ 10% | 5.9 / 4.2 / 6.2% | pump, schematic | met |
+| drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, extracted core | pending, three attempts |
+| pump_slope | ≤ 10% | 5.9 / 4.4 / 5.4% | pump, schematic pump | met |
 | divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 GHz (highest listed) | divider, schematic | met |
 | divider_mc_margin | ≥ 50 ps | 147 / 94 / 184 ps | divider, schematic | met |
 | div4_fmax | ≥ 4.84 GHz | 6.0 / 5.4 / 6.0 GHz | div4, schematic | met |
 | div4_min_pulse | ≥ 450 ps | 490 / 494 / 479 ps | div4, schematic | met |
-| split_count, split_sign, clk_out | 0 | 0 at every corner | loop, in-lock transistor run, schematic | met |
+| split_count, split_sign, clk_out | 0 | 0 at every corner | loop, in-lock transistor run, extracted core | met |
 
 The loop bench takes the split form, because the whole loop on transistors
 took 4639 CPU seconds for its 1 us settling run at typical (`make
@@ -80,9 +82,9 @@ settling run uses the transistor PFD, pump, filter, preset, window monitor,
 lock sampler and bias with a behavioural oscillator and divider fitted at the
 corner, from the preset codes with 500 ps of phase error. One run of ten
 reference cycles on the whole transistor loop, started in lock, shows the
-count, the sign of each correction and the output clock. The CI run took 21
-minutes of wall time on 8 cores and 93 CPU minutes, of which the loop bench
-took 27.
+count, the sign of each correction and the output clock. The CI run took 27
+minutes of wall time on 8 cores and 108 CPU minutes, of which the loop bench
+took 25 and the model bench with its fault 37.
 
 ## Set-up
 
@@ -93,7 +95,8 @@ make lock     # the typical lock run: signoff sim of the loop bench at tt_025C_1
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-The project needs ngspice, Verilator, Icarus Verilog, the SKY130 kit under
+The project needs ngspice, Magic (`make layout` draws the oscillator core
+and extracts it), Verilator, Icarus Verilog, the SKY130 kit under
 `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (cocotb runs
 the logic bench), and the sign-off command `signoff`, which judges every row
 against the specification's limits. Its last line is the verdict, and only
@@ -115,4 +118,4 @@ sweeps the divider's input frequency at every corner.
 - [doc/layout.rst](doc/layout.rst): the drawn oscillator core, its checks and its extraction
 - [doc/design_review.rst](doc/design_review.rst): failing cases found in the plan and their fixes
 - [doc/failures.rst](doc/failures.rst): design failures met, with cause and fix
-- [plots/](plots): tuning curves and the lock transient, with their generators in tools/
+- [plots/](plots): tuning curves, the lock transient, phase noise by source and the core's layout, with their generators in tools/
