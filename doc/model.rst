@@ -137,36 +137,36 @@ same counts.
 4. Figures
 ==========
 
-Every figure below is model, with measured schematic parameters, from the
-model bench in ``signoff sim`` at each corner on commit 9a9188b. Bandwidth and
-margin are the worst over the eight targets.
+Every figure below is model, with parameters measured on the extracted
+oscillator core and the other blocks' schematics, from the model bench in
+the CI sign-off run of commit e6b7d73. Bandwidth and margin are the worst
+over the eight targets. The jitter is computed at ss_125C_1v71 only, where
+its row stands.
 
 ============================== ============== ============== ==============
 Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 ============================== ============== ============== ==============
-Bandwidth, worst (MHz)         2.87           2.85           3.17
-Bandwidth, range (MHz)         2.87 to 3.11   2.85 to 3.07   2.96 to 3.17
-Phase margin, worst (deg)      61.8           61.3           60.9
+Bandwidth, worst (MHz)         2.73           2.88           2.87
+Bandwidth, range (MHz)         2.73 to 2.98   2.88 to 2.97   2.87 to 3.02
+Phase margin, worst (deg)      61.4           60.5           60.4
 Lock time from power-up (µs)   21.6           21.6           21.6
-Kvco at lock (MHz/V)           221 to 283     219 to 270     243 to 286
-Pump code                      18 to 21       19 to 24       16 to 20
-Pump slope g                   1.05           1.06 to 1.07   1.01 to 1.04
+Kvco at lock (MHz/V)           213 to 277     222 to 267     240 to 280
+Pump code                      18 to 21       19 to 23       17 to 20
+Pump slope g                   1.03 to 1.04   1.06 to 1.07   0.96 to 1.01
 R2 (kΩ)                        10.58          12.63          8.88
 C2 (pF)                        22.41          25.07          19.87
-C3 with loads (pF)             1.34 to 1.43   1.42 to 1.53   1.28 to 1.35
-PFD on-time (ps)               175            221            140
-Reference floor jitter (ps)    0.145          0.142          0.148
-Oscillator points run          30             29             25
-CPU time (s)                   224            195            241
+C3 with loads (pF)             1.40 to 1.49   1.49 to 1.61   1.35 to 1.41
+PFD on-time (ps)               175            220            140
+Jitter, all sources (ps)       not run        0.690          not run
+Oscillator points run          31             29             29
+CPU time (s)                   194            696            236
 ============================== ============== ============== ==============
 
-The oscillator gain at lock reaches 286 MHz/V at ff_n40C_1v89, and the trim
-answers with codes down to 16, the lowest the logic allows. One target takes
-that code, at a crossover of 3.02 MHz. Every crossover lies inside the 2.7 to
-3.3 MHz budget and at least 0.43 MHz inside the 2.4 to 3.6 MHz limits. The
-spread that remains comes from the pump slope at the zero-charge offset (up
-to 1.07 of Icp) and from the local gain at low lock voltages, which exceeds
-the mean gain over the ±2 code span that the trim measures.
+Every crossover lies inside the 2.7 to 3.3 MHz budget and at least 0.33 MHz
+inside the 2.4 to 3.6 MHz limits. The spread that remains comes from the pump
+slope at the zero-charge offset (up to 1.07 of Icp) and from the local gain
+at low lock voltages, which exceeds the mean gain over the ±2 code span that
+the trim measures. The datasheet, section 6, gives the jitter by source.
 
 5. Model cases
 ==============
