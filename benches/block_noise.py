@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from denim import measure, noise  # noqa: E402
 from denim import params as logic  # noqa: E402
+import blockparams  # noqa: E402
 import pumplib  # noqa: E402
 
 LOADS = ROOT / "benches" / "loads"
@@ -275,15 +276,6 @@ def source_lines(name, node, level):
     return [f"V{name} {node} 0 {level:.6g}"]
 
 
-def code_lines(name, value, width, vdd):
-    lines = []
-    for bit in range(width - 1, -1, -1):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines += [f"V{name}{bit} {name}{bit}_source 0 {level:.6g}",
-                  f"R{name}{bit} {name}{bit}_source {name}{bit} 1k"]
-    return lines
-
-
 # =============================================================================
 # Edges in a transient
 # =============================================================================
@@ -469,7 +461,7 @@ def detector_circuit(vdd, code, lock_v):
         for name, state in inputs.items():
             if name != stage.drive:
                 lines.append(f"V{name} {name} 0 {vdd if state == 'high' else 0.0:.6g}")
-        lines += code_lines("icp", code, 6, vdd)
+        lines += blockparams.code_lines("icp", code, 6, vdd)
         lines += ["",
                   "* Detector, pump and the loads of up, dn and ref",
                   "Xpfd ref fb en up upb dn dnb vdd 0 pfd",
@@ -626,8 +618,8 @@ def counters_clock(netlist):
 
 def divider_chain(vdd):
     lines = ["", "* Codes and controls"]
-    lines += code_lines("p", logic.PROGRAM, 4, vdd)
-    lines += code_lines("s", logic.SWALLOW_N32, 4, vdd)
+    lines += blockparams.code_lines("p", logic.PROGRAM, 4, vdd)
+    lines += blockparams.code_lines("s", logic.SWALLOW_N32, 4, vdd)
     lines += [f"Vrst rst_source 0 PWL(0 0 {{release}} 0 {{release + 1e-10}} {vdd:.6g})",
               "Rrst rst_source rst_n 1k",
               "Vfreeze freeze_source 0 0",
@@ -759,7 +751,7 @@ def pump_noise(corner, folder, code, lock_v, state):
               "* Switch gates and code through 1 kohm"]
     for gate, level in gates:
         lines += [f"V{gate} {gate}_source 0 {level:.6g}", f"R{gate} {gate}_source {gate} 1k"]
-    lines += code_lines("icp", code, 6, vdd)
+    lines += blockparams.code_lines("icp", code, 6, vdd)
     lines += ["",
               "Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 cp"]
     probes = [f"echo up_current = $&{pumplib.UP_CURRENT}",
