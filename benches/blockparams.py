@@ -22,7 +22,7 @@ import vcolib  # noqa: E402
 # =============================================================================
 
 F_REF          = 125e6
-BIAS           = 20e-6        # every ib pin
+BIAS           = pumplib.BIAS  # every ib pin
 TOP            = ROOT / "cells" / "denim_tank.spice"
 
 # Oscillator at the lock voltage, stepped either side of it

@@ -76,6 +76,7 @@ def pwl(points, vdd):
 
 def deck(corner, windows):
     vdd = corner.vdd
+    bias = ngspice_run.bias_current()
     period = 1.0 / CLOCK_HZ
     stop = windows[-1]["end"] + 2e-9
     step = period / STEPS_PER_CYCLE
@@ -120,7 +121,7 @@ def deck(corner, windows):
         "residue3 residue2 residue1 residue0 vdd_cnt 0 counters",
         "",
         "* Loads: the prescaler's mc input, the PFD's fb input, an inverter for each logic input",
-        "Ipre vdd ib_pre 20u",
+        f"Ipre vdd ib_pre {bias:g}",
         f"Vcml cml 0 {vdd - 0.25:.6g}",
         "Xpre cml cml mc pre_out ib_pre vdd 0 prescaler",
         "Vref ref 0 0",

@@ -68,6 +68,7 @@ def speed_stop(frequency):
 
 def deck(corner):
     vdd = corner.vdd
+    bias = ngspice_run.bias_current()
     common = TANK_COMMON * vdd
     first = FREQUENCIES_GHZ[0] * 1e9
     lines = [
@@ -76,8 +77,8 @@ def deck(corner):
         f"Vbuf vdd_buf 0 {vdd:.6g}",
         f"Vc2c vdd_c2c 0 {vdd:.6g}",
         f"Vdiv vdd_div 0 {vdd:.6g}",
-        "Ibuf vdd_buf ib_buf 20u",
-        "Ic2c vdd_c2c ib_c2c 20u",
+        f"Ibuf vdd_buf ib_buf {bias:g}",
+        f"Ic2c vdd_c2c ib_c2c {bias:g}",
         "",
         "* Tank-like differential sine through 50 ohm",
         f"Vtp tank_p_source 0 SIN({sine(common, TANK_AMPLITUDE, first)})",

@@ -83,6 +83,7 @@ def tag(frequency_ghz):
 
 def deck(corner):
     vdd = corner.vdd
+    bias = ngspice_run.bias_current()
     common = TANK_COMMON * vdd
     release, switch, _ = schedule(FREQUENCIES_GHZ[0] * 1e9)
     lines = [
@@ -94,8 +95,8 @@ def deck(corner):
         f"Vpre   vdd_pre 0 {vdd:.6g}",
         f"Vcnt   vdd_cnt 0 {vdd:.6g}",
         f"Vload  vdd     0 {vdd:.6g}",
-        "Ibuf   vdd_buf ib_buf 20u",
-        "Ipre   vdd_pre ib_pre 20u",
+        f"Ibuf   vdd_buf ib_buf {bias:g}",
+        f"Ipre   vdd_pre ib_pre {bias:g}",
         "",
         "* Tank-like differential sine through 50 ohm",
         f"Vtp tank_p_source 0 SIN({common:.6g} {TANK_AMPLITUDE:.6g} {{freq}})",

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from ngspice_run import BenchError, run, read
+from ngspice_run import BenchError, bias_current, run, read
 from denim import measure
 
 # =============================================================================
@@ -18,7 +18,7 @@ PERIOD         = 1 / F_REF
 EDGE           = 100e-12     # every source edge
 FIRST_EDGE     = 1e-9        # first reference rise
 ENABLE_EDGE    = 0.3e-9      # en rise, as after power-up
-BIAS           = 20e-6       # every ib pin
+BIAS           = bias_current()   # every ib pin
 BAND           = 8           # middle band loads vctrl
 TANK_FRACTION  = 0.625       # tank common mode over vdd where no oscillator run gives it
 FB_WIDE        = PERIOD / 2  # fb high time of the counters

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from denim import measure  # noqa: E402
+import ngspice_run  # noqa: E402
 
 # =============================================================================
 # Run settings
@@ -24,7 +25,7 @@ POINT_STOP_S   = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
 MAXSTEP_S      = 4e-12     # under period/50 up to 5 GHz
 KICK_V         = 0.1       # differential initial condition
 MIN_SWING_V    = 0.3       # differential peak-to-peak that counts as running
-BIAS_A         = 20e-6     # reference current of every ib pin
+BIAS_A         = ngspice_run.bias_current()   # reference of every ib pin
 STARTUP_KICK_V = 1e-3      # stands in for noise and mismatch
 STARTUP_STOP_S = 30e-9
 EDGE_S         = 100e-12   # bench pulse edges
@@ -89,7 +90,7 @@ def _preamble(title, header, netlist, vdd, temp):
 
 
 def _bias(vdd, clients):
-    """Ideal 20 uA reference into a kit pfet mirror, one output per ib pin."""
+    """Ideal reference into a kit pfet mirror, one output per ib pin."""
     lines = ["",
              "* Bias mirror",
              f"Vbias  vdd_bias  0 {vdd:.6g}",
