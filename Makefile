@@ -106,3 +106,37 @@ lock-whole: layout $(WHOLE_RUN)/split_settle/run.json
 	status=$$?; cat $(WHOLE)/full/figures.txt; exit $$status
 	$(PYTHON) tools/compare_lock.py $(WHOLE)/full/full_settle $(WHOLE_RUN)/split_settle \
 	    | tee $(WHOLE)/comparison.txt
+
+# =============================================================================
+# Range crossings
+# =============================================================================
+# Block and loop benches at the four crossings of crossings/denim_crossings.toml,
+# outside CI, three runs at once with the loop first. A run's file holds its
+# commit, all that signoff printed and its exit status, so a crash or time-out
+# reaches the summary as a failure.
+CROSS_CONFIG  := crossings/denim_crossings.toml
+CROSS_CORNERS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+CROSS_BENCHES := loop vco pump divider counters div4 powerup
+CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(corner)/$(bench).txt))
+CROSS_SRC     := $(wildcard benches/*.py benches/models/*.spice cells/*.spice denim/*.py \
+                            signoff/*.toml signoff/parts/*.toml) $(CROSS_CONFIG)
+
+.PHONY: crossings cross-runs
+
+crossings: layout
+	$(MAKE) -j3 cross-runs
+	$(PYTHON) tools/crossings.py $(CROSS_CONFIG) build/crossings \
+	    --corners "$(CROSS_CORNERS)" --benches "$(CROSS_BENCHES)" \
+	    --summary build/crossings/summary.txt
+
+cross-runs: $(CROSS_RUNS)
+
+build/crossings/%.txt: $(CROSS_SRC) $(CORE_NETLIST)
+	@mkdir -p $(dir $@)
+	@echo "crossing run $*"
+	@bench=$(notdir $*); corner=$(patsubst %/,%,$(dir $*)); \
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/$$corner/$$bench 2>&1; \
+	  echo "exit $$?"; } > $@.part; \
+	mv $@.part $@
