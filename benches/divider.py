@@ -204,6 +204,8 @@ def mc_margins(wave, frequency, mid):
     t = wave["time"]
     settled = release + SETTLED_CYCLES / frequency
     clock = measure.edges(t, wave["v(xpre.b1)"], mid, "rise")
+    if not len(clock):
+        raise BenchError("no counter clock edge to time mc against")
     mc = both_edges(t, wave["v(mc)"], mid)
     mc = mc[(mc > settled) & (mc < clock[-1])]
 
@@ -211,6 +213,8 @@ def mc_margins(wave, frequency, mid):
     q1 = wave["v(xpre.q1p)"] - wave["v(xpre.q1n)"]
     falls = measure.edges(t, wave["v(xpre.ckp)"] - wave["v(xpre.ckn)"], 0.0, "fall")
     closing = falls[np.interp(falls, t, q1) > 0]
+    if not len(closing):
+        raise BenchError("Q1 never high at a falling clock")
     retimed = both_edges(t, held, 0.0)
     retimed = retimed[(retimed > settled) & (retimed < closing[-1])]
     if not len(mc) or not len(retimed):
@@ -245,11 +249,17 @@ def main():
             if not missed:
                 fmax = frequency_ghz
 
+            # A chain that does not divide leaves no margin to print, and
+            # its row then fails as unmeasured while fmax is still printed
             if frequency_ghz == ROW_GHZ:
-                flop, latch = mc_margins(wave, frequency, mid)
-                log.write(f"  mc set-up at the flop {flop * 1e12:.1f} ps, "
-                          f"at the CML latch {latch * 1e12:.1f} ps\n")
-                figures["divider_mc_margin_ps"] = min(flop, latch) * 1e12
+                try:
+                    flop, latch = mc_margins(wave, frequency, mid)
+                except BenchError as error:
+                    log.write(f"  mc set-up not measured: {error}\n")
+                else:
+                    log.write(f"  mc set-up at the flop {flop * 1e12:.1f} ps, "
+                              f"at the CML latch {latch * 1e12:.1f} ps\n")
+                    figures["divider_mc_margin_ps"] = min(flop, latch) * 1e12
             if frequency_ghz == POINT_GHZ:
                 t = wave["time"]
                 start = schedule(frequency)[0] + SETTLED_CYCLES / frequency
