@@ -116,7 +116,7 @@ lock-whole: layout $(WHOLE_RUN)/split_settle/run.json
 # reaches the summary as a failure.
 CROSS_CONFIG  := crossings/denim_crossings.toml
 CROSS_CORNERS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
-CROSS_BENCHES := loop vco pump divider counters div4 powerup
+CROSS_BENCHES := loop vco pump divider counters div4 powerup lock_sampler vctrl_mon
 CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(corner)/$(bench).txt))
 CROSS_SRC     := $(wildcard benches/*.py benches/models/*.spice cells/*.spice denim/*.py \
                             signoff/*.toml signoff/parts/*.toml) $(CROSS_CONFIG)
