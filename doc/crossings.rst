@@ -15,8 +15,8 @@ those pairings within the specification's ranges. Slow devices run cold and
 fast devices hot, both at 1.71 V, and each process runs at its own sign-off
 temperature and supply with the other resistor and capacitor corner. The bias, lock sampler and
 window monitor benches ran at these crossings earlier (Denim-Tank support
-blocks, section 4), and the oscillator, pump, divider, counters,
-divide-by-4 and loop benches now run at them too.
+blocks, section 4). They run there again here, with the oscillator, pump,
+divider, counters, divide-by-4 and loop benches.
 
 The block benches feed their ib pins from ideal sources, at 20 uA in
 sign-off. The bias cell's current follows 1/(mobility x R^2), so at the
@@ -42,8 +42,8 @@ ff_n40C_1v89_rchigh   ff      −40    1.89    high     12.74
 2. Runs
 =======
 
-``make crossings`` runs the loop, vco, pump, divider, counters, div4 and
-powerup benches at the four crossings, each as ``signoff sim
+``make crossings`` runs the loop, vco, pump, divider, counters, div4,
+powerup, lock_sampler and vctrl_mon benches at the four crossings, each as ``signoff sim
 crossings/denim_crossings.toml BENCH --corner CROSSING --samples 0 -j 1``,
 three at a time with the loop runs first. The configuration includes the
 loop's sign-off configuration and adds the four corners. It lies outside
@@ -52,7 +52,9 @@ compares each row's figure with the row's limit, and lists every miss and
 every run that crashed, timed out or printed nothing. The Python packages
 of requirements.txt must be on the path of python3, as in CI.
 
-Every figure below comes from the ``make crossings`` run of commit e68dff4.
+Every figure below comes from ``make crossings`` at commit e68dff4. The
+lock sampler and window monitor runs were added at commits 353bb89 and
+96426a0, whose benches, cells and configurations are those of e68dff4.
 The oscillator core is the extracted netlist in the vco, pump, loop and
 power-up benches. Every other block is a schematic. Rows limited to the
 typical corner (lock_typical, power, bias_power) are printed for reference
@@ -102,7 +104,7 @@ Icp at code 32, VDD/4 (uA)                       180.6     415.5     376.9      
 ======================================= ======== ========= ========= =========== ============
 
 static_phase_error and pump_slope are missed at ss, −40 °C, and pump_slope
-at ff, 125 °C (section 7). The stretch budget of 20 ps is missed at both.
+at ff, 125 °C (section 8). The stretch budget of 20 ps is missed at both.
 
 5. Divider, counters and divide-by-4
 ====================================
@@ -128,7 +130,26 @@ no mc edge could be timed, so the row fails as unmeasured. The divide-by-4
 holds both rows at every crossing, with the fmax of its earlier crossing runs
 and pulses within 0.4 ps of them (Denim-Tank design failures, section 4.9).
 
-6. Loop
+6. Lock sampler and window monitor
+==================================
+
+The table below gives the figures of the lock_sampler and vctrl_mon benches
+against the rows' limits. Every row is met. The monitor offsets stand at the
+floor of the 1 mV steps except at ss, −40 °C.
+
+=============================== ======== ========= ========= =========== ============
+Figure                          Limit    ss_n40C   ff_125C   ss_125C     ff_n40C
+                                         _1v71     _1v71     _1v71_rclow _1v89_rchigh
+=============================== ======== ========= ========= =========== ============
+sampler_false_hits (count)      ≤ 0      0         0         0           0
+sampler_missed_hits (count)     ≤ 0      0         0         0           0
+mon_offset_lo (mV)              ≤ 20     2.5       0.5       0.5         0.5
+mon_offset_hi (mV)              ≤ 20     1.5       0.5       0.5         0.5
+mon_window (count)              ≤ 0      0         0         0           0
+mon_kickback (fC)               ≤ 1      0.254     0.495     0.454       0.332
+=============================== ======== ========= ========= =========== ============
+
+7. Loop
 =======
 
 The table below gives the loop bench's figures against the rows' limits.
@@ -150,9 +171,9 @@ CPU time (s)                                271       437       428         469
 
 The loop locks at three crossings, each row met. At ss, −40 °C the in-lock
 run on transistors gives no whole fb pulse in its first 30 ns, so the bench
-stops and every loop row there is missed (section 7).
+stops and every loop row there is missed (section 8).
 
-7. Misses
+8. Misses
 =========
 
 The misses below stand at the crossings. None was mended, because none has
@@ -194,13 +215,11 @@ swing scales as I x R, and with a beta-multiplier bias I x R follows
 1/(mobility x R), so the swing is lowest when cold with high resistors, where
 the pump current is lowest too.
 
-8. Not run
+9. Not run
 ==========
 
 The mismatch row static_phase_error_mismatch was left out (``--samples
 0``). The model and drift benches, and with them bandwidth, phase margin,
 lock time, jitter and drift_reserve, were not run at the crossings, nor was
-the whole loop's full form. The lock sampler and window monitor benches were
-not run again, since their cells are unchanged since their crossing runs. No
-other crossing of the ranges was run, such as typical devices at either
+the whole loop's full form. No other crossing of the ranges was run, such as typical devices at either
 temperature end.
