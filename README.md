@@ -105,13 +105,16 @@ stands in the pending list. `.ci/run` installs the packages and runs
 `make test`, and prints each bench's wall and CPU time and its own totals.
 
 Longer runs outside CI are make targets: `make lock-whole` runs the whole
-loop on transistors through its settling at typical, and `make divider-sweep`
-sweeps the divider's input frequency at every corner.
+loop on transistors through its settling at typical, `make divider-sweep`
+sweeps the divider's input frequency at every corner, and `make crossings`
+runs the block and loop benches at four crossings of the specification's
+ranges and prints their figures and misses.
 
 ## Documents
 
 - [doc/datasheet.rst](doc/datasheet.rst): figures of the loop and of every block
 - [doc/model.rst](doc/model.rst): the phase-domain model and its figures
+- [doc/crossings.rst](doc/crossings.rst): block and loop benches at the range crossings
 - [doc/logic.rst](doc/logic.rst), [doc/registers.rst](doc/registers.rst): calibration logic and register map
 - [doc/blocks.rst](doc/blocks.rst): block ports, levels and bias
 - [doc/support.rst](doc/support.rst): bias, lock sampler and window monitor
