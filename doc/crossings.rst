@@ -185,9 +185,16 @@ commit 5e8ff3d, schematic).
    prescaler's tails carry about 0.25 mA, and the chain gives no counter
    clock even at 4.0 GHz. With 20 uA on the ib pins at the same crossing it
    divides exactly at 4.0 GHz and stops at 4.84 GHz. The loop bench misses
-   for the same cause, since its in-lock run gets no fb. At
-   ff_n40C_1v89_rchigh, on 12.74 uA, the chain divides exactly at 4.0 GHz
-   only. Best figure: divider_fmax 4.0 GHz (ff_n40C_1v89_rchigh).
+   for the same cause. Its in-lock deck, run again with the prescaler's
+   nodes saved, shows the first latch pair swinging 0.56 V differential
+   while the CMOS output stage never switches, so the counters get no clock
+   and fb no pulse. At ff_n40C_1v89_rchigh, on 12.74 uA, the chain divides
+   exactly at 4.0 GHz only. A 30/0.5 um output stage tail in place of
+   20/0.5 um, tried in a working copy at commit 5cb23ba, makes
+   ff_n40C_1v89_rchigh divide exactly to 4.84 GHz with a 171 ps mc margin,
+   but leaves ss_n40C_1v71 without a counter clock and stops all three
+   sign-off corners at 4.0 GHz, so it was not kept. Best figure:
+   divider_fmax 4.0 GHz (ff_n40C_1v89_rchigh).
 2. Divider chain when hot with low resistors (ff_125C_1v71,
    ss_125C_1v71_rclow). Driven by the bench's tank amplitude of 0.3 V on
    each side, the prescaler's clock reaches 0.55 to 0.67 V peak-to-peak
