@@ -49,7 +49,8 @@ three at a time with the loop runs first. The configuration includes the
 loop's sign-off configuration and adds the four corners. It lies outside
 signoff/, so CI never runs it. tools/crossings.py then prints every figure,
 compares each row's figure with the row's limit, and lists every miss and
-every run that crashed, timed out or printed nothing. The Python packages
+every run that crashed, timed out or printed nothing. It exits non-zero
+while any of them stands, so the target fails today. The Python packages
 of requirements.txt must be on the path of python3, as in CI.
 
 Every figure below comes from ``make crossings`` at commit e68dff4. The
