@@ -2,7 +2,8 @@
 # Makefile : typical lock run, tests, sign-off and plots
 # =============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  ?= $(VENV)/bin/python
 CONFIGS := signoff/denim_tank.toml signoff/vco_core.toml
 TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -10,7 +11,19 @@ CORE    := build/layout/vco_core.gds
 CORE_NETLIST := build/layout/vco_core.spice
 CORE_PORTS   := tp tn vctrl band3 band2 band1 band0 ib vdd vss
 
-.PHONY: lock test pytest signoff times plots clean layout
+.PHONY: lock test pytest signoff times plots clean layout venv
+
+# Benches run python3 from PATH, so the environment's comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Python environment, made from requirements.txt when missing or older
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	@touch $@
 
 # Drawn core and its extraction with the fingers merged
 # Magic reads stdin once the script stops, so an error in it would hang
@@ -25,21 +38,21 @@ $(CORE): layout/vco_core.tcl
 	@test -s $@ -a -s build/layout/vco_core_fingers.spice || \
 	    { tail -n 20 build/layout/magic.log; echo "no GDS or extraction from layout/vco_core.tcl"; exit 1; }
 
-$(CORE_NETLIST): $(CORE) tools/merge_fingers.py
+$(CORE_NETLIST): $(CORE) tools/merge_fingers.py | $(VENV)/installed
 	$(PYTHON) tools/merge_fingers.py build/layout/vco_core_fingers.spice $@ \
 	    --name vco_core --ports "$(CORE_PORTS)"
 
 # Typical lock run
-lock: layout
+lock: layout | $(VENV)/installed
 	signoff sim signoff/denim_tank.toml loop --corner $(TYPICAL)
 
 # Tests and sign-off
 test: pytest signoff
 
-pytest:
+pytest: | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout | $(VENV)/installed
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -55,7 +68,7 @@ times:
 	done
 
 # Plots
-plots: layout
+plots: layout | $(VENV)/installed
 	$(PYTHON) tools/plot_tuning.py
 	$(PYTHON) tools/plot_lock.py
 	$(PYTHON) tools/plot_layout.py
