@@ -36,8 +36,140 @@ ss_125C_1v71    ss      1.71         125 °C        high
 ff_n40C_1v89    ff      1.89         −40 °C        low
 =============== ======= ============ ============= ==========================
 
-3. Loop
-=======
+3. Ports
+========
+
+The IP's own ports are listed in the table below. The coil connects between
+tp and tn outside the drawn core.
+
+============================ ========= =========================================
+Port                         Direction Description
+============================ ========= =========================================
+vdd, vss                     supply    1.8 V ±5%
+ref_clk                      input     125 MHz CMOS reference
+rst_n                        input     asynchronous reset, released on ref_clk
+reg_addr[3:0]                input     register address, ref_clk domain
+reg_wdata[15:0], reg_write   input     register write data and strobe
+reg_rdata[15:0]              output    register read data, follows reg_addr
+clk_out                      output    fabric clock, oscillator ÷4, held low
+                                       until lock
+lock                         output    lock indicator
+tp, tn                       analog    tank nodes, to the coil
+============================ ========= =========================================
+
+4. Register summary
+===================
+
+The registers sit on a 16-bit port in the ref_clk domain. The table below
+summarises them, and the register map (Denim-Tank register map, section 2)
+gives every field with its reset value.
+
+======= ========= ============================================================
+Address Register  Contents
+======= ========= ============================================================
+0x0     CTRL      enable, N select (31 or 32), start calibration, automatic
+                  relock
+0x1     STATUS    sequencer state, locked, lock lost, calibration done,
+                  calibration failed, failure reason
+0x2     BAND      band in use, override
+0x3     PRESET    lock-voltage preset code in use, override
+0x4     ICP       pump code in use, override
+0x5     DIVIDER   program and swallow counts in use, override
+0x6     LOCK_CFG  lock persistence, hit window, hit limit, lock time-out
+0x7     COUNT     fb edges and residue of the last frequency window
+======= ========= ============================================================
+
+5. Loop design
+==============
+
+The loop follows Gardner's charge-pump analysis (Phaselock Techniques,
+section 12.3). The filter is R2 in series with C2, shunted by C3, so the
+pole ratio b = 1 + C2/C3 and the gain carries the factor (b − 1)/b. The
+crossover sits at the geometric mean of zero and pole, where the phase
+margin peaks. The pump unit current is a fraction of VDD over a res_high_po
+segment matched to R2, and the oscillator gain is measured between two
+preset voltages centred on the lock voltage, so the trim holds the crossover
+against supply, sheet resistance and mobility. The design values are given
+in the table below.
+
+============================ ===================================================
+Parameter                    Value
+============================ ===================================================
+Crossover                    3.0 MHz design, 2.4 to 3.6 MHz window
+Pole ratio b                 20
+R2                           10.6 kΩ, res_high_po
+C2                           22.4 pF, four MIM plates of 5.6 pF
+C3                           1.18 pF at VDD/2, of which 0.58 pF MIM and the rest
+                             the varactor port, pump output, preset buffer,
+                             window monitor and route
+Pump current                 12.5 µA a code, code 32 (400 µA) at 150 MHz/V
+Pump codes at lock           21 / 23 / 22 at 4.000 GHz (tt / ss / ff)
+Oscillator gain at lock      213 to 277 / 222 to 267 / 240 to 280 MHz/V,
+                             extracted core
+Usable vctrl                 VDD/4 to 3VDD/4, window monitor trips there
+============================ ===================================================
+
+The pump codes and gains are from the loop and vco benches of the CI
+sign-off run of commit e6b7d73 (extracted core).
+
+6. Results by corner
+====================
+
+The table below gives every row of the specification at the corners where it
+is judged, from the CI sign-off run of commit e6b7d73 unless the row says
+otherwise. The kind tells whether the figure comes from the phase-domain
+model, from schematic blocks or from the extracted oscillator core. Rows not
+met stand in the pending list (signoff/pending), which CI prints.
+
+============================ ============= =========================== ==================== ===========
+Row                          Limit         tt / ss / ff                Bench, kind          Status
+============================ ============= =========================== ==================== ===========
+bank_low                     ≤ 3.85 GHz    3.531 / 3.371 / 3.683 GHz   vco, extracted       met
+bank_high                    ≥ 4.03 GHz    4.358 / 4.196 / 4.505 GHz   vco, extracted       met
+band_overlap                 ≥ 1 MHz       116 / 99 / 142 MHz          vco, extracted       met
+core_band_overlap            ≥ 1 MHz       116.0 / 97.7 / 142.2 MHz    core, extracted      met
+bandwidth                    2.4–3.6 MHz   2.73 / 2.88 / 2.87 MHz      model, extracted     met
+phase_margin                 ≥ 55°         61.4 / 60.5 / 60.4°         model, extracted     met
+lock_time                    ≤ 30 µs       21.6 / 21.6 / 21.6 µs       model                met
+jitter                       ≤ 1.5 ps      0.690 ps (ss only)          model, extracted     met
+jitter_stretch               ≤ 1.1 ps      0.690 ps (ss only)          model, extracted     met
+ref_spur                     ≤ −42 dBc     −69.5 / −67.1 / −69.8 dBc   pump, schematic      met
+ref_spur_stretch             ≤ −45 dBc     −69.5 / −67.1 / −69.8 dBc   pump, schematic      met
+static_phase_error           ≤ 50 ps       13.6 / 8.0 / 13.6 ps        pump, schematic      met
+static_phase_error_mismatch  ≤ 50 ps       22.6 ps, 20 samples (tt)    pump, schematic      met
+lock_typical                 ≤ 50 ps       12.5 ps (tt)                loop, extracted      met
+lock_corners                 ≤ 50 ps       12.5 / 3.3 / 0.3 ps         loop, extracted      met
+model_agreement              ≤ 20%         16.8 / 15.1 / 12.2%         loop and model       met
+power                        ≤ 36 mW       21.9 mW (tt)                loop, extracted      met
+logic_bench                  0             0 failures in 40 cases      logic, RTL           met
+logic_reset                  0             0 unknowns                  logic, RTL           met
+flow_setup_slack             ≥ 0 ns        FLOW_SETUP                  flow, routed         FLOW_STATUS
+flow_hold_slack              ≥ 0 ns        FLOW_HOLD                   flow, routed         FLOW_STATUS
+flow_violations              0             FLOW_VIOLATIONS             flow, routed         FLOW_STATUS
+============================ ============= =========================== ==================== ===========
+
+The project also holds rows of its own where the plan needed a figure to
+hold. The main ones are given in the table below from the same run. The
+pump's on-time, mismatch and PFD range, the counters' cases and the support
+blocks' rows are met at every corner, with their figures in section 8 and in
+the support blocks' sheet.
+
+============================ ============= =========================== ==================== ===========
+Row                          Limit         tt / ss / ff                Bench, kind          Status
+============================ ============= =========================== ==================== ===========
+drift_reserve                ≥ 0 mV        −378 mV (a bound) at every  drift, extracted     not met,
+                                           corner                                           pending
+pump_slope                   ≤ 10%         5.9 / 4.4 / 5.4%            pump, schematic      met
+divider_fmax                 ≥ 4.84 GHz    5.3 / 4.84 / 5.3 GHz        divider, schematic   met
+divider_mc_margin            ≥ 50 ps       147 / 94 / 184 ps           divider, schematic   met
+div4_fmax                    ≥ 4.84 GHz    6.0 / 5.4 / 6.0 GHz         div4, schematic      met
+div4_min_pulse               ≥ 450 ps      490 / 494 / 479 ps          div4, schematic      met
+split_count, split_sign      0             0 / 0 / 0                   loop, extracted      met
+clk_out                      0             0 / 0 / 0                   loop, extracted      met
+============================ ============= =========================== ==================== ===========
+
+7. Loop runs
+============
 
 The loop bench finds the band and the lock voltage for 4.000 GHz at each
 corner by the calibration's rules, measures the oscillator gain over the lock
@@ -54,7 +186,7 @@ starts from the run's own phase error and frequency error at the first
 compared edge. The frequency error is vctrl there, less the run's lock
 voltage, times the model's Kvco at the lock point.
 
-3.1 Figures
+7.1 Figures
 -----------
 
 The table below gives the loop bench's figures from the CI sign-off run of
@@ -88,7 +220,7 @@ The lock error is mostly the static phase error of the settling run. The
 model still pulls in faster than the settling run at every corner (Denim-Tank
 design failures, section 5.9).
 
-3.2 In-lock run
+7.2 In-lock run
 ---------------
 
 The in-lock run starts with vctrl at the lock voltage, the PFD off and a
@@ -111,7 +243,7 @@ released the same way. The run passes when the checks below hold.
 - Every clk_out period after div_en rises holds four oscillator cycles, no
   high or low half is shorter than 450 ps, and no period is missing.
 
-3.3 vctrl in lock
+7.3 vctrl in lock
 -----------------
 
 In lock, vctrl dips by about 12 mV once every reference cycle. The lock
@@ -145,7 +277,7 @@ a ripple of about 33 mV at 8 GHz, twice the oscillator frequency, which the
 behavioural oscillator of the settling run does not have. It was not
 measured again on the extracted core.
 
-3.4 Whole loop on transistors
+7.4 Whole loop on transistors
 -----------------------------
 
 ``make lock-whole`` runs the whole loop on transistors through 1 us of
@@ -173,7 +305,7 @@ The whole loop locks, but it pulls in faster than the split form and
 undershoots further. The largest difference is 135 ps at cycle 13, 27% of
 the step. The cause is not traced yet (design failures, note 5.10).
 
-4. Blocks
+8. Blocks
 =========
 
 The table below gives each block's main figures. Power is at typical. The
@@ -223,7 +355,7 @@ samples at typical the static phase error reached 31.0 ps (pump bench at
 commit 83680e3). The bias, lock sampler and window monitor figures at the
 crossings are in the support blocks' sheet (doc/support.rst).
 
-5. Layout
+9. Layout
 =========
 
 The oscillator core (pairs, tail, bank with its switches, varactors and
@@ -283,8 +415,8 @@ and lock_corners in this sheet are all figures of the extracted core. The
 schematic alone now misses bank_low at the fast corner (3.906 GHz with the
 smaller Cfix), so it is no longer simulated in any bench.
 
-6. Noise
-========
+10. Noise
+=========
 
 The jitter at 4.000 GHz, integrated over 10 kHz to 62.5 MHz at
 ss_125C_1v71, is 0.690 ps rms against the specification's 1.5 ps, and within
@@ -332,8 +464,8 @@ mirror and the ISF's common-mode mean carries it up. A filter on the tail
 gate would lower the close-in oscillator noise. The loop suppresses that
 noise below its 3 MHz crossover, so the row holds with 0.81 ps of margin.
 
-7. CI time
-==========
+13. CI time
+===========
 
 CI must stay within 150 CPU minutes as its own machine measures them, and
 each bench's time-out must be at least twice its longest wall time. On
@@ -374,8 +506,8 @@ runs the noise of its four targets at once, which took the slow corner from
 653 to 358 s of wall time at the same CPU (model bench by ``signoff sim``,
 extracted core).
 
-8. Not run
-==========
+14. Not run
+===========
 
 Only the oscillator core is drawn. Every other block is simulated as its
 schematic with estimated wire loads, and the wires between the core and the
@@ -385,6 +517,6 @@ code are not built, and the logic does not yet run in the loop bench through
 d_cosim. The jitter is an estimate from .noise and the impulse sensitivity
 function, and no figure here is random jitter measured in a transient. The
 whole loop on transistors ran once at typical only, on the schematic core
-(3.4). The oscillator, pump, divider, counters and loop benches have not run
+(7.4). The oscillator, pump, divider, counters and loop benches have not run
 at the crossings of the specification's ranges. The model bench's oscillator
 points depend on the order in which they are measured (design failures, 7.4).

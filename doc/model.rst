@@ -166,7 +166,7 @@ Every crossover lies inside the 2.7 to 3.3 MHz budget and at least 0.33 MHz
 inside the 2.4 to 3.6 MHz limits. The spread that remains comes from the pump
 slope at the zero-charge offset (up to 1.07 of Icp) and from the local gain
 at low lock voltages, which exceeds the mean gain over the ±2 code span that
-the trim measures. The datasheet, section 6, gives the jitter by source.
+the trim measures. The datasheet, section 10, gives the jitter by source.
 
 5. Model cases
 ==============

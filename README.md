@@ -57,6 +57,7 @@ Rows not met, and parts not built, are listed in
 | lock_time | ≤ 30 µs | 21.6 µs at every corner | model, the logic's cycle counts | met |
 | jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.69 ps (ss), an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
 | ref_spur | ≤ −42 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
+| ref_spur_stretch | ≤ −45 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
 | static_phase_error | ≤ 50 ps | 13.6 / 8.0 / 13.6 ps (code 32 and lowest trim code) | pump, schematic pump | met |
 | static_phase_error_mismatch | ≤ 50 ps | 22.6 ps worst of 20 samples (tt) | pump, schematic pump | met |
 | lock_typical | ≤ 50 ps | 12.5 ps (tt) | loop, split settling run, extracted core | met |
@@ -77,7 +78,7 @@ The loop bench takes the split form, because the whole loop on transistors
 took 4639 CPU seconds for its 1 us settling run at typical (`make
 lock-whole`, commit 5564fb6, schematic). That run locked with 10.5 ps of
 error over its last 20 cycles, but pulled in faster than the split form, by up
-to 27% of the step, for a cause not traced yet (datasheet, section 3.4). The
+to 27% of the step, for a cause not traced yet (datasheet, section 7.4). The
 settling run uses the transistor PFD, pump, filter, preset, window monitor,
 lock sampler and bias with a behavioural oscillator and divider fitted at the
 corner, from the preset codes with 500 ps of phase error. One run of ten
@@ -95,14 +96,17 @@ make lock     # the typical lock run: signoff sim of the loop bench at tt_025C_1
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-The project needs ngspice, Magic (`make layout` draws the oscillator core
-and extracts it), Verilator, Icarus Verilog, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (cocotb runs
-the logic bench), and the sign-off command `signoff`, which judges every row
+Each of them first makes the Python environment in `build/venv` from
+`requirements.txt` when it is missing (`make venv`), so no other set-up step
+comes before them. The project needs ngspice, Magic (`make layout` draws the
+oscillator core and extracts it), Verilator, Icarus Verilog, g++, the SKY130
+kit under `$PDK_ROOT`, Python 3 (cocotb from `requirements.txt` runs the
+logic bench), and the sign-off command `signoff`, which judges every row
 against the specification's limits. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-stands in the pending list. `.ci/run` installs the packages and runs
-`make test`, and prints each bench's wall and CPU time and its own totals.
+stands in the pending list. `.ci/run` installs the system packages it needs,
+runs `make test`, and prints each bench's wall and CPU time and its own
+totals.
 
 Longer runs outside CI are make targets: `make lock-whole` runs the whole
 loop on transistors through its settling at typical, and `make divider-sweep`
