@@ -143,9 +143,9 @@ model_agreement              ≤ 20%         16.8 / 15.1 / 12.2%         loop an
 power                        ≤ 36 mW       21.9 mW (tt)                loop, extracted      met
 logic_bench                  0             0 failures in 40 cases      logic, RTL           met
 logic_reset                  0             0 unknowns                  logic, RTL           met
-flow_setup_slack             ≥ 0 ns        FLOW_SETUP                  flow, routed         FLOW_STATUS
-flow_hold_slack              ≥ 0 ns        FLOW_HOLD                   flow, routed         FLOW_STATUS
-flow_violations              0             FLOW_VIOLATIONS             flow, routed         FLOW_STATUS
+flow_setup_slack             ≥ 0 ns        not measured                flow, routed         pending    
+flow_hold_slack              ≥ 0 ns        not measured                flow, routed         pending    
+flow_violations              0             not measured                flow, routed         pending    
 ============================ ============= =========================== ==================== ===========
 
 The project also holds rows of its own where the plan needed a figure to
