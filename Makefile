@@ -10,7 +10,7 @@ CORE    := build/layout/vco_core.gds
 CORE_NETLIST := build/layout/vco_core.spice
 CORE_PORTS   := tp tn vctrl band3 band2 band1 band0 ib vdd vss
 
-.PHONY: lock test pytest signoff times plots clean layout
+.PHONY: lock test pytest signoff times plots clean layout bringup
 
 # Drawn core and its extraction with the fingers merged
 # Magic reads stdin once the script stops, so an error in it would hang
@@ -29,6 +29,17 @@ $(CORE_NETLIST): $(CORE) tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py build/layout/vco_core_fingers.spice $@ \
 	    --name vco_core --ports "$(CORE_PORTS)"
 
+# Bring-up library for the ctypes tests
+# g++ builds the C sources as C++, and the headers carry C linkage.
+BRINGUP     := build/sw/libdenim_bringup.so
+BRINGUP_SRC := sw/bringup.c sw/bringup.h sw/denim_tank.h
+
+bringup: $(BRINGUP)
+
+$(BRINGUP): $(BRINGUP_SRC)
+	@mkdir -p $(dir $@)
+	g++ -std=c++17 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ sw/bringup.c
+
 # Typical lock run
 lock: layout
 	signoff sim signoff/denim_tank.toml loop --corner $(TYPICAL)
@@ -36,7 +47,7 @@ lock: layout
 # Tests and sign-off
 test: pytest signoff
 
-pytest:
+pytest: bringup
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
