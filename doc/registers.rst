@@ -96,3 +96,69 @@ Value Reason
 4     lock not set within the time-out
 5     vctrl left the window before lock
 ===== ===================================================================
+
+4. Bring-up software
+====================
+
+The header ``sw/denim_tank.h`` holds the map of section 2 and the values of
+section 3 as C defines, with the reset value of every register and the
+package counts that bound a calibration. Field masks are in place, so a field
+reads as ``(word & MASK) >> SHIFT``. The bring-up code (``sw/bringup.c``,
+declared in ``sw/bringup.h``) reaches the chip only through a bus structure of
+three calls, ``read16(address)``, ``write16(address, value)`` and
+``wait_us(us)``, each handed the bus context. ``make bringup`` builds it with
+g++ as ``build/sw/libdenim_bringup.so``, and the tests drive it through ctypes
+against ``denim.calibration.Registers``.
+
+At power-up the code reads STATUS. During the start-up wait it writes CTRL with
+enable and N select only, because a start would cut the wait short, and the
+chip calibrates when the wait ends. From any other state it writes CTRL with
+start. The wait can end between the read and the write, in which case the
+divider in use differs from the requested N and the calibration is started once
+more. A relock writes CTRL with start and the new N select. Every CTRL write
+keeps the automatic relock bit.
+
+STATUS is then polled every microsecond until it shows LOCKED, FAILED, LOST or
+IDLE. Each poll waits before it reads, because a CTRL write reaches STATUS two
+reference cycles later and an immediate read would return the previous lock.
+The polls are bounded by a count derived from the time-out field of LOCK_CFG,
+read before the write::
+
+    polls = ceil((2443 + 5 + 250 at power-up) / 125) + time-out in us + 4
+
+Here 2443 reference cycles is the longest calibration (every search window,
+the second lock-voltage search in the adjacent band, the end-band check, both
+gain windows and the trim), 5 cycles is the lock latency and 4 us is the
+margin. With the reset time-out of 10 us the limit is 36 polls at power-up and
+34 for a relock. The chip's own time-out therefore ends a sequence first, and
+its failure is returned with reason 4.
+
+The functions are listed in the table below.
+
+============================================ ===================================================
+Function                                     Action
+============================================ ===================================================
+``denim_power_up(bus, n, result)``           lock at N = 31 or 32 after reset, status in result
+``denim_relock(bus, n, result)``             calibrate and lock at a new N, status in result
+``denim_read_status(bus, result)``           state, lock, loss, done, failure, reason, band,
+                                             preset, pump code, P and S in use, last window's
+                                             count in prescaler cycles
+``denim_write_settings(bus, settings)``      every RW field, CTRL last and without start
+``denim_read_settings(bus, settings)``       every RW field, codes and divider as in use
+``denim_calibration_cycles()``               longest calibration in reference cycles
+``denim_poll_limit(timeout_us, from_reset)`` poll limit of the formula above
+============================================ ===================================================
+
+The functions return the codes in the table below.
+
+===== ====================== ==========================================================
+Value Code                   Meaning
+===== ====================== ==========================================================
+0     ``DENIM_OK``           LOCKED reached
+1     ``DENIM_FAILED``       FAILED reached, the chip's reason in the result
+2     ``DENIM_TIMEOUT``      poll limit spent without an end state
+3     ``DENIM_LOST``         LOST reached, lock set and lost with automatic relock off
+4     ``DENIM_DISABLED``     IDLE reached, enable low
+5     ``DENIM_BAD_ARGUMENT`` N other than 31 or 32, a missing bus call or a field
+                             value out of range, and nothing written
+===== ====================== ==========================================================

@@ -12,7 +12,7 @@ import pytest
 
 from denim import params as p
 from denim.calibration import (Calibration, TuningTable, calibrate, calibration_cycles,
-                               lock_cycles, lock_time_us)
+                               lock_cycles, lock_outcome, lock_time_us)
 from tests.register_plant import ACQUIRE_US, TimedRegisters
 
 ROOT     = pathlib.Path(__file__).resolve().parents[1]
@@ -407,6 +407,7 @@ def test_power_up_locks(library, path, n):
     code, result = chip.power_up(n)
     expected = calibrate(table(path), n)
 
+    assert lock_outcome(table(path), n, expected) == "locked"
     assert code == CODES["OK"]
     assert (result.state, result.locked, result.failed, result.reason) == (p.STATE_LOCKED, 1, 0, 0)
     assert_matches_model(result, expected)
