@@ -31,10 +31,11 @@ class TimedRegisters:
     acquisition "qualify" locks when the table reaches the target (and the
     lock persistence fits in the time-out of LOCK_CFG), "never" lets the
     chip's own time-out fire, and "stuck" holds ACQUIRE for ever. A lock is
-    lost lose_after_us after it is set, losses times."""
+    lost lose_after_us after it is set, losses times. Every bus access takes
+    access_cycles, none by default."""
 
     def __init__(self, table, acquisition="qualify", acquire_us=ACQUIRE_US,
-                 lose_after_us=None, losses=1):
+                 lose_after_us=None, losses=1, access_cycles=0):
         if acquisition not in ACQUISITIONS:
             raise ValueError(f"acquisition must be one of {ACQUISITIONS}, got {acquisition!r}")
         self.table = table
@@ -42,6 +43,7 @@ class TimedRegisters:
         self.acquire_us = acquire_us
         self.lose_after_us = lose_after_us
         self.losses = losses
+        self.access_cycles = access_cycles
 
         self.now = 0
         self.segments = []
@@ -123,6 +125,9 @@ class TimedRegisters:
         done = state == p.STATE_ACQUIRE
         return state | done << 6
 
+    def advance(self, cycles):
+        self._advance(self.now + cycles)
+
     def _advance(self, target):
         while (self.lose_after_us is not None and self.losses > 0
                and self.registers.state == p.STATE_LOCKED and self.segments):
@@ -145,9 +150,13 @@ class TimedRegisters:
         if address == p.ADDR_STATUS:
             self.status_reads += 1
             if self.pending and self.now < self.pending[0]:
-                return self.pending[1]
-            return self._status()
-        return self.registers.read(address)
+                value = self.pending[1]
+            else:
+                value = self._status()
+        else:
+            value = self.registers.read(address)
+        self.advance(self.access_cycles)
+        return value
 
     def write16(self, address, value):
         self.writes.append((address, value))
@@ -168,6 +177,7 @@ class TimedRegisters:
             self._schedule(self.startup_begin, startup=True)
         if address == p.ADDR_CTRL:
             self.pending = (self.now + WRITE_LATENCY_CYCLES, before)
+        self.advance(self.access_cycles)
 
     def wait_us(self, microseconds):
         self._advance(self.now + microseconds * p.CYCLES_PER_US)

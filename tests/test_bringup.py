@@ -434,6 +434,22 @@ def test_power_up_after_startup_wait(library, path):
 
 
 @pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
+def test_power_up_as_startup_wait_ends(library, path):
+    # STATUS reads STARTUP, and the wait ends during the next two reads.
+    plant = TimedRegisters(table(path), access_cycles=2)
+    plant.advance(p.STARTUP_CYCLES - 3)
+    chip = Chip(library, plant)
+    code, result = chip.power_up(31)
+    expected = calibrate(table(path), 31)
+
+    assert code == CODES["OK"] and result.locked == 1
+    assert_matches_model(result, expected)
+    assert result.swallow == p.SWALLOW_N31
+    starts = [value for address, value in plant.writes if address == p.ADDR_CTRL and value & 4]
+    assert len(starts) == 1
+
+
+@pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
 def test_relock_31_to_32(library, path):
     plant = TimedRegisters(table(path))
     chip = Chip(library, plant)
