@@ -25,14 +25,15 @@ class TimedRegisters:
 
     The model calibrates at once. Here STATUS shows the start-up wait, the
     calibration steps and the acquisition until their reference cycles have
-    passed on a clock that only wait_us advances. BAND, PRESET, ICP, DIVIDER
+    passed on a clock that wait_us advances. BAND, PRESET, ICP, DIVIDER
     and COUNT read the model's final values throughout.
 
     acquisition "qualify" locks when the table reaches the target (and the
     lock persistence fits in the time-out of LOCK_CFG), "never" lets the
-    chip's own time-out fire, and "stuck" holds ACQUIRE for ever. A lock is
-    lost lose_after_us after it is set, losses times. Every bus access takes
-    access_cycles, none by default."""
+    chip's own time-out fire, and "stuck" holds ACQUIRE for ever, as a chip
+    whose time-out never fires would. A lock is lost lose_after_us after it
+    is set, losses times. Every bus access takes access_cycles, none by
+    default, so that the start-up wait can end between two accesses."""
 
     def __init__(self, table, acquisition="qualify", acquire_us=ACQUIRE_US,
                  lose_after_us=None, losses=1, access_cycles=0):

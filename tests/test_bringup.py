@@ -20,7 +20,7 @@ HEADER   = ROOT / "sw" / "denim_tank.h"
 API      = ROOT / "sw" / "bringup.h"
 SOURCES  = [ROOT / "sw" / "bringup.c", API, HEADER]
 LIBRARY  = ROOT / "build" / "sw" / "libdenim_bringup.so"
-REGISTER_DOC = ROOT / "doc" / "registers.rst"
+DOC      = ROOT / "doc" / "registers.rst"
 TABLES   = sorted((ROOT / "tests" / "cases" / "tuning").glob("*.csv"))
 
 DEFINE = re.compile(r"^\s*#\s*define\s+(\w+)(?:\s+(\S.*?))?\s*(?://.*)?$")
@@ -66,7 +66,7 @@ def struct_fields(name):
 def register_map():
     """Fields of the map table in doc/registers.rst as
     {(register, field text): (low bit, width, reset)}."""
-    lines = REGISTER_DOC.read_text().splitlines()
+    lines = DOC.read_text().splitlines()
     heading = next((i for i, line in enumerate(lines) if line.startswith("Address Register")), None)
     assert heading is not None, "no map table in the register document"
     rule = lines[heading - 1]
