@@ -68,7 +68,9 @@ waits for a part that stands in the pending list.
      - The end band is counted at VDD/4 and 3VDD/4, and calibration fails when
        the target lies outside, or when lock is not set within 10 us.
      - Logic bench cases with targets 1, 5 and 30 MHz beyond an end band and
-       a target that no band reaches. Bring-up cases: not built yet.
+       a target that no band reaches. Bring-up cases through ctypes: a divider
+       override to N = 45 and tuning tables scaled by 0.8 and 1.25 end in the
+       failure status with reason 1 or 2 and lock low.
    * - DR-5
      - The program counter's state at a window's start and a count scale of 2
        in place of N/P put the pump code off by up to a factor of 2.8.

@@ -1007,3 +1007,16 @@ Before the oscillator source was in the project, the model bench exited with
 an error at the slow corner, and signoff reported every row there as
 unmeasured. The source is now in place, and a missing module still ends the
 bench with that error rather than a partial jitter figure.
+
+10. Bring-up code
+=================
+
+The failure below was met in the ctypes cases of the bring-up code against the
+model's registers, with the sequence given its duration by the test plant.
+
+10.1 Relock taken from the previous lock
+----------------------------------------
+A relock returned at once with success, because the code read STATUS before
+its first wait and a CTRL write reaches STATUS two reference cycles later, so
+the old lock was read as the new one. Every poll now waits 1 µs before it
+reads. With the read first, 21 of the 75 cases fail.
