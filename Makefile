@@ -10,7 +10,7 @@ CORE    := build/layout/vco_core.gds
 CORE_NETLIST := build/layout/vco_core.spice
 CORE_PORTS   := tp tn vctrl band3 band2 band1 band0 ib vdd vss
 
-.PHONY: lock test pytest signoff times plots clean layout
+.PHONY: lock test pytest signoff times plots clean layout flow
 
 # Drawn core and its extraction with the fingers merged
 # Magic reads stdin once the script stops, so an error in it would hang
@@ -28,6 +28,10 @@ $(CORE): layout/vco_core.tcl
 $(CORE_NETLIST): $(CORE) tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py build/layout/vco_core_fingers.spice $@ \
 	    --name vco_core --ports "$(CORE_PORTS)"
+
+# Logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # Typical lock run
 lock: layout
