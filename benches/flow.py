@@ -67,11 +67,11 @@ def worst_group_slack(path):
 
 
 def pulse_width_slack(path, clock):
-    """Worst pulse-width slack over the pins that the clock reaches."""
+    """Worst pulse-width slack, high or low, over the pins that the clock reaches."""
     if not path.exists():
         raise BenchError(f"{path} is missing")
     worst = None
-    pins = 0
+    pins = set()
     pin = None
     pin_clock = None
     for line in path.read_text().splitlines():
@@ -90,11 +90,11 @@ def pulse_width_slack(path, clock):
             if pin_clock == clock:
                 slack = float(found.group(1))
                 worst = slack if worst is None else min(worst, slack)
-                pins += 1
+                pins.add(pin)
             pin = None
-    if pins == 0:
+    if not pins:
         raise BenchError(f"{path} has no pulse-width check on {clock}")
-    return worst, pins
+    return worst, len(pins)
 
 
 # -----------------------------------------------------------------------------
