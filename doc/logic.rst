@@ -186,3 +186,98 @@ Every case is met (failures = 0) and the reset test finds no unknown output
 both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
+
+7. Physical design
+==================
+
+The logic is placed and routed by the stock OpenROAD flow on the sky130hd
+platform. ``flow/run.sh`` (``make flow``) runs it with ``flow/config.mk`` and
+writes every output under ``build/flow``. Yosys reads the SystemVerilog through
+its built-in slang frontend, with ``denim_logic`` as the top and the
+co-simulation wrapper left out. The settings are given in the table below.
+
+============================= ==================================================
+Setting                       Value
+============================= ==================================================
+Slow corner                   sky130_fd_sc_hd__ss_100C_1v60
+Fast corner                   sky130_fd_sc_hd__ff_n40C_1v95
+Derate                        0.95 early, 1.05 late, in the SDC
+Repair margins                0.1 ns setup and hold
+Repair after the clock tree   ``flow/post_cts.tcl``, with the tree's latencies
+Adders                        prefix adders swapped by timing
+                              (SWAP_ARITH_OPERATORS)
+Floorplan                     25% core utilisation, placement density 0.60,
+                              the platform's power grid
+============================= ==================================================
+
+Both corners are timed in every repair, so hold is repaired at the fast corner
+while setup is repaired at the slow one. The flow's final step writes the
+setup, hold and pulse-width reports of each corner with the extracted
+parasitics (``flow/final_checks.tcl``).
+
+7.1 Clocks and ports
+--------------------
+
+ref_clk has a period of 8 ns. fb is a second clock, asynchronous to ref_clk,
+constrained at its fastest. During calibration the oscillator visits its whole
+bank, up to 4.5035 GHz at the top of band 15 at ff_n40C_1v89 (extracted tuning
+table), so at N = 31 the period of fb is 31 / 4.5035 GHz = 6.883 ns. The
+counters hold fb high for 8 of the 15 program counts, 4.32 ns at 4.0 GHz
+(divider bench at ss_125C_1v71, commit a4693f6, schematic), which scales to
+3.837 ns at 4.5035 GHz. The flip-flops clocked by fb thus see their real pulse
+widths in the flow's pulse-width check.
+
+The port timing is given in the table below. Delays are in ns from the named
+edge of ref_clk.
+
+================================ ========== ========= ============================================
+Ports                            Edge       Max delay Reason
+================================ ========== ========= ============================================
+hit_up, hit_dn, in_window        falling    3.0       lock sampler and window monitor decide on the
+                                                      falling edge; the lock sampler bench reads
+                                                      hit 3 ns after it
+residue[3:0]                     rising     11.0      stops once freeze has passed the counters'
+                                                      synchroniser; read three cycles after freeze
+                                                      (multicycle path of 3)
+rst_n, reg_addr, reg_wdata,      rising     2.4       fabric side, 30% of the period each way,
+reg_write (in); reg_rdata,                            because reg_addr selects reg_rdata without
+lock (out)                                            a register
+band, icp, preset, preset_en,    rising     1.0       analog top, settled 1 ns ahead of the next
+pfd_en, p, s, cnt_rst_n, freeze,                      rising edge
+div_en (out)
+================================ ========== ========= ============================================
+
+The rst_n release of the fb counter is not timed against fb, because a step it
+disturbs falls in the start-up wait.
+
+7.2 Results
+-----------
+
+The flow routes the logic without a violation and meets hold at both corners,
+but misses setup at both. The figures are given in the table below (bench
+flow, commit eae79b1, routed, sky130hd slow/fast Liberty).
+
+============================== ============ ============
+Figure                         Slow         Fast
+============================== ============ ============
+Worst setup slack (ns)         −7.662       −1.844
+Worst hold slack (ns)          0.427        0.101
+fb pulse-width slack (ns)      2.451        2.865
+============================== ============ ============
+
+The routed block has no detailed-route violation (route_violations = 0). It
+holds 6271 cells with the taps and without the fill, 49225 um2 of cells in a
+core of 129484 um2. The fb pulse-width slack is the worst over the seven
+flip-flops that fb clocks, high and low.
+
+The failing paths are in the RTL, which does more in one cycle than the slow
+corner allows. The longest are the window count (the fb step decode, the edge
+sum and edges x P + P - residue), the gain trim (the count difference and each
+step of the division), and the hit count and its compare from ``hit_up``,
+``hit_dn`` and ``in_window`` into the sequencer, which has only 1 ns after
+those inputs arrive. Registered inputs and a pipelined count and trim are
+needed, and they change the cycle counts that the logic bench checks.
+
+The bench took 584 s of wall time and 1039 CPU seconds (17.3 CPU minutes) on
+two cores, most of it in detailed routing and in the repair of the failing
+paths after global routing.
