@@ -11,7 +11,7 @@ CORE    := build/layout/vco_core.gds
 CORE_NETLIST := build/layout/vco_core.spice
 CORE_PORTS   := tp tn vctrl band3 band2 band1 band0 ib vdd vss
 
-.PHONY: lock test pytest signoff times plots clean layout venv bringup
+.PHONY: lock test pytest signoff times plots clean layout venv bringup flow
 
 # Benches run python3 from PATH, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -52,6 +52,10 @@ bringup: $(BRINGUP)
 $(BRINGUP): $(BRINGUP_SRC)
 	@mkdir -p $(dir $@)
 	g++ -std=c++17 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ sw/bringup.c
+
+# Logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # Typical lock run
 lock: layout | $(VENV)/installed
