@@ -464,6 +464,55 @@ mirror and the ISF's common-mode mean carries it up. A filter on the tail
 gate would lower the close-in oscillator noise. The loop suppresses that
 noise below its 3 MHz crossover, so the row holds with 0.81 ps of margin.
 
+11. Logic
+=========
+
+The calibration and lock logic is synthesisable SystemVerilog clocked by
+ref_clk (the logic sheet). Its bench closes the loops around the model on
+Verilator, with a case where calibration cannot succeed, and an Icarus
+reset test fails on any unknown output. In the CI sign-off run of commit
+e6b7d73 the bench gave 0 failures in 40 cases and 0 unknowns (RTL).
+
+11.1 Flow
+---------
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd by
+flow/run.sh, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty
+corners, a 5% derate and ref_clk at 8 ns. fb is a second clock, asynchronous
+to ref_clk, at its fastest during calibration (6.883 ns, high 3.837 ns), so
+the pulse-width check sees the real fb. The logic sheet, section 7, gives the
+settings and the SDC. The table below gives the routed figures.
+
+FLOW_TABLE
+
+11.2 Bring-up code
+------------------
+
+The register map is a C header (sw/denim_tank.h), and the bring-up code
+(sw/bringup.c) is built with g++ by ``make bringup`` and driven through
+ctypes against the model's register interface, with the sequence given its
+duration by the test plant (the register map, section 4). The cases and
+their outcome are given in the table below (pytest, tests/test_bringup.py,
+commit 5fb98a9, model).
+
+============================================================ ====== ======
+Case                                                         Runs   Passed
+============================================================ ====== ======
+Header values, coverage, C linkage and structures            4      4
+Power-up and lock at N = 31 and 32, five tuning tables       10     10
+Power-up after the start-up wait and as it ends              10     10
+Relock from 31 to 32, five tuning tables                     5      5
+Target no band reaches (divider override, scaled tables)     15     15
+Lock that never comes, the code's own time-out               2      2
+The chip's lock time-out reported as a failure               6      6
+Poll limit from the time-out field, longest calibration      9      9
+Register read-back of every RW and R field                   11     11
+Loss after lock, relock bit kept, bad arguments              3      3
+Total                                                        75     75
+============================================================ ====== ======
+
+No case failed, so none stands as a listed miss.
+
 13. CI time
 ===========
 
