@@ -151,7 +151,7 @@ CROSS_SRC     := $(wildcard benches/*.py benches/models/*.spice cells/*.spice de
 
 .PHONY: crossings cross-runs
 
-crossings: layout
+crossings: layout | $(VENV)/installed
 	$(MAKE) -j3 cross-runs
 	$(PYTHON) tools/crossings.py $(CROSS_CONFIG) build/crossings \
 	    --corners "$(CROSS_CORNERS)" --benches "$(CROSS_BENCHES)" \

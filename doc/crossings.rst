@@ -43,19 +43,20 @@ ff_n40C_1v89_rchigh   ff      −40    1.89    high     12.74
 =======
 
 ``make crossings`` runs the loop, vco, pump, divider, counters, div4,
-powerup, lock_sampler and vctrl_mon benches at the four crossings, each as ``signoff sim
-crossings/denim_crossings.toml BENCH --corner CROSSING --samples 0 -j 1``,
-three at a time with the loop runs first. The configuration includes the
+powerup, lock_sampler and vctrl_mon benches at the four crossings, each as
+``signoff sim crossings/denim_crossings.toml BENCH --corner CROSSING
+--samples 0 -j 1``, three at a time with the loop runs first. The configuration includes the
 loop's sign-off configuration and adds the four corners. It lies outside
 signoff/, so CI never runs it. tools/crossings.py then prints every figure,
 compares each row's figure with the row's limit, and lists every miss and
 every run that crashed, timed out or printed nothing. It exits non-zero
-while any of them stands, so the target fails today. The Python packages
-of requirements.txt must be on the path of python3, as in CI.
+while any of them stands, so the target fails today.
 
 Every figure below comes from ``make crossings`` at commit e68dff4. The
 lock sampler and window monitor runs were added at commits 353bb89 and
 96426a0, whose benches, cells and configurations are those of e68dff4.
+The later merge of the flow and bring-up work added the flow bench and its
+entries, and changed none of the benches or cells run here.
 The oscillator core is the extracted netlist in the vco, pump, loop and
 power-up benches. Every other block is a schematic. Rows limited to the
 typical corner (lock_typical, power, bias_power) are printed for reference
