@@ -1020,3 +1020,49 @@ A relock returned at once with success, because the code read STATUS before
 its first wait and a CTRL write reaches STATUS two reference cycles later, so
 the old lock was read as the new one. Every poll now waits 1 µs before it
 reads. With the read first, 21 of the 75 cases fail.
+
+11. Range crossings
+===================
+
+The failures below were met by ``make crossings``, which runs the block and
+loop benches at four crossings of the specification's ranges (the range
+crossings sheet). Block benches there take the bias cell's own current at the
+crossing, 12.7 uA cold and 36 to 38 uA hot.
+
+11.1 Divider bench stopped without a counter clock
+--------------------------------------------------
+Where the prescaler gave the counters no clock, the divider bench found no mc
+edge to time and stopped with an error, so divider_fmax was not printed. The
+bench now prints the highest exactly divided frequency and leaves the mc
+margin unmeasured, so the margin row fails as unmeasured.
+
+11.2 Prescaler output stage on the cold bias (open)
+---------------------------------------------------
+At ss, −40 °C, 1.71 V with R and C high the prescaler's tails carry about
+0.25 mA on the bias cell's 12.67 uA, and the chain gives no counter clock even
+at 4.0 GHz. The first latch pair swings 0.56 V differential, but the CMOS
+output stage never switches, so the loop bench there sees no fb pulse. At ff,
+−40 °C, 1.89 V with R and C high the chain divides only to 4.0 GHz. A 30/0.5 um
+output stage tail in place of 20/0.5 um made the fast cold crossing divide to
+4.84 GHz, but left the slow one without a clock and stopped all three sign-off
+corners at 4.0 GHz, so it was not kept.
+
+11.3 Prescaler in the divider bench when hot (open)
+---------------------------------------------------
+At ff, 125 °C and at ss, 125 °C with low resistors the bench's 0.3 V tank
+drive gives a prescaler clock of 0.55 to 0.67 V differential, and the first
+latch pair swings less than 0.2 V, so the chain does not divide exactly even
+at 4.0 GHz. The same happens at 20 uA, so the bias is not the cause. Cross
+pairs of 8 um in place of 6 um had no effect. The loop locks at both
+crossings with exact counts, where the tank swings 2.6 to 2.7 V.
+
+11.4 Counters and pump on the cold crossing (open)
+--------------------------------------------------
+At ss, −40 °C the counters hold mc high one cycle short in two fb periods at
+the 2.42 GHz clock (counters_ratio 2), with or without the bias cell's
+current. The pump's Icp at code 32 falls from 181 uA at VDD/4 to 112 uA at
+3VDD/4 on the 12.67 uA bias, so pump_slope reaches 64.8% and the static
+phase error 58.97 ps. At ff, 125 °C pump_slope is 15.7%. The cold misses
+follow the bias: a CML stage's swing scales as I x R, and with a
+beta-multiplier bias I x R follows 1/(mobility x R), lowest when cold with
+high resistors.
