@@ -513,6 +513,41 @@ Total                                                        75     75
 
 No case failed, so none stands as a listed miss.
 
+12. Range crossings
+===================
+
+The sign-off corners move process, supply, temperature and the passives
+together. ``make crossings`` runs the block and loop benches once, outside
+CI, at four crossings that the specification's ranges allow: ss at −40 °C and
+1.71 V with R and C high, ff at 125 °C and 1.71 V with R and C low, and each
+process at its own sign-off temperature and supply with the opposite R and C
+corner. The range crossings sheet gives every figure. The table below
+summarises the outcome of each bench (make crossings, commit e68dff4, the
+oscillator core extracted and the other blocks schematic).
+
+=============== =========== =========== ============= ==============
+Bench           ss, −40 °C  ff, 125 °C  ss, 125 °C,   ff, −40 °C,
+                1.71 V      1.71 V      R and C low   R and C high
+=============== =========== =========== ============= ==============
+vco             met         met         met           met
+pump            missed      missed      met           met
+divider         missed      missed      missed        missed
+counters        missed      met         met           met
+div4            met         met         met           met
+lock_sampler    met         met         met           met
+vctrl_mon       met         met         met           met
+loop            failed      met         met           met
+=============== =========== =========== ============= ==============
+
+The loop locks at three crossings with lock errors of 16.3, 11.1 and 5.7 ps,
+but at ss, −40 °C the prescaler's CMOS output stage does not switch on the
+bias cell's 12.67 uA and fb never pulses. The pump misses pump_slope at both
+slow-cold and fast-hot and the static phase error at slow-cold (58.97 ps).
+The divider bench misses divider_fmax at every crossing, at 4.0 GHz or
+below, though the loop counts exactly on the real tank at the two hot
+crossings. These misses stand in the pending list, and the design failures,
+section 11, give their causes and the tries made.
+
 13. CI time
 ===========
 
@@ -561,11 +596,12 @@ extracted core).
 Only the oscillator core is drawn. Every other block is simulated as its
 schematic with estimated wire loads, and the wires between the core and the
 buffers keep their estimates. The drawn core's DRC ran without the kit
-deck's antenna and density rules. The flow of the logic and the bring-up
-code are not built, and the logic does not yet run in the loop bench through
-d_cosim. The jitter is an estimate from .noise and the impulse sensitivity
+deck's antenna and density rules. The logic does not yet run in the loop bench
+through d_cosim. The flow's routed block is not checked by DRC or LVS, and
+its timing is the flow's own static timing on its slow and fast Liberty
+corners. The jitter is an estimate from .noise and the impulse sensitivity
 function, and no figure here is random jitter measured in a transient. The
 whole loop on transistors ran once at typical only, on the schematic core
-(7.4). The oscillator, pump, divider, counters and loop benches have not run
+(7.4). The model and drift benches, and the pump's mismatch run, have not run
 at the crossings of the specification's ranges. The model bench's oscillator
 points depend on the order in which they are measured (design failures, 7.4).
