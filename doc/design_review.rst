@@ -227,8 +227,11 @@ of that run. No limit was eased to close a case.
      - medium
      - The counters widen fb to about half a reference period, and the
        flow's constraints give fb its real waveform.
-     - Counters bench prints fb's high time at every corner. The flow's
-       pulse-width check: not built yet.
+     - Counters bench prints fb's high time at every corner. The flow
+       constrains fb at its fastest during calibration (6.883 ns, high
+       3.837 ns) and its pulse-width check leaves 2.451 ns of slack at the
+       slow corner over the seven flip-flops that fb clocks (flow bench,
+       commit eae79b1, routed).
    * - RR-6
      - The converter cannot give the CMOS first stage a full-swing clock near
        the top band. Its output reaches 0.92 V of 1.8 V at 4.84 GHz at
