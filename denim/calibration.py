@@ -210,7 +210,7 @@ def calibrate(table, n, program=p.PROGRAM, counter=None,
 # ==============================================================================
 
 def window_cycles(cycles):
-    return p.SETTLE_CYCLES + cycles + p.CAPTURE_CYCLES + p.DECIDE_CYCLES
+    return p.SETTLE_CYCLES + cycles + p.CAPTURE_CYCLES + p.PIPELINE_CYCLES + p.DECIDE_CYCLES
 
 
 def calibration_cycles(calibration):

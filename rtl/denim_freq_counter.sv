@@ -12,11 +12,14 @@ module denim_freq_counter
   input  logic [DIVIDER_BITS-1:0] program_count,
   input  logic                    request,
   input  logic [CYCLE_BITS-1:0]   window_cycles,
+  input  logic [COUNT_BITS-1:0]   target,
   input  logic                    run_free,
   output logic                    cnt_rst_n,
   output logic                    freeze,
   output logic                    done,
   output logic [COUNT_BITS-1:0]   count,
+  output logic [COUNT_BITS-1:0]   error,
+  output logic                    slow,
   output logic [EDGE_BITS-1:0]    edges,
   output logic [DIVIDER_BITS-1:0] residue_q,
   output logic [1:0]              fb_step
@@ -43,6 +46,8 @@ module denim_freq_counter
   // ---------------------------------------------------------------------------
   // Synchroniser and edge steps
   // ---------------------------------------------------------------------------
+  // At most two fb edges fit in one reference cycle. The step is registered,
+  // so it lags fb by three cycles.
   logic [GRAY_BITS-1:0] sync_first;
   logic [GRAY_BITS-1:0] sync_second;
   logic [GRAY_BITS-1:0] synced_binary;
@@ -53,10 +58,12 @@ module denim_freq_counter
       sync_first      <= '0;
       sync_second     <= '0;
       previous_binary <= '0;
+      fb_step         <= '0;
     end else begin
       sync_first      <= fb_gray;
       sync_second     <= sync_first;
       previous_binary <= synced_binary;
+      fb_step         <= 2'(synced_binary - previous_binary);
     end
   end
 
@@ -66,9 +73,6 @@ module denim_freq_counter
       synced_binary[i] = synced_binary[i+1] ^ sync_second[i];
     end
   end
-
-  // At most two fb edges fit in one reference cycle
-  assign fb_step = 2'(synced_binary - previous_binary);
 
   // ---------------------------------------------------------------------------
   // Window sequence
@@ -89,12 +93,9 @@ module denim_freq_counter
       edge_total  <= '0;
       cnt_rst_n   <= 1'b0;
       freeze      <= 1'b0;
-      done        <= 1'b0;
-      count       <= '0;
       edges       <= '0;
       residue_q   <= '0;
     end else begin
-      done <= 1'b0;
 
       case (phase)
         IDLE: begin
@@ -119,7 +120,7 @@ module denim_freq_counter
         end
 
         // Steps seen during capture still belong to the window, because the
-        // synchroniser lags fb by two cycles.
+        // step lags fb by three cycles.
         COUNT: begin
           edge_total <= edge_total + EDGE_BITS'(fb_step);
           if (cycles_left == 0) begin
@@ -135,11 +136,8 @@ module denim_freq_counter
           edge_total <= edge_total + EDGE_BITS'(fb_step);
           if (cycles_left == 0) begin
             phase     <= IDLE;
-            done      <= 1'b1;
             edges     <= edge_final;
             residue_q <= residue;
-            count     <= COUNT_BITS'(edge_final) * COUNT_BITS'(program_count)
-                         + COUNT_BITS'(program_count) - COUNT_BITS'(residue);
           end else begin
             cycles_left <= cycles_left - 1'b1;
           end
@@ -147,6 +145,50 @@ module denim_freq_counter
 
         default: phase <= IDLE;
       endcase
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Count pipeline
+  // ---------------------------------------------------------------------------
+  // The partial products, their sum and the distance from the target take
+  // one cycle each after the capture, so done follows it by three cycles.
+  logic                  captured;
+  logic [2:0]            stage;
+  logic [COUNT_BITS-1:0] product_low;
+  logic [COUNT_BITS-1:0] product_high;
+  logic [COUNT_BITS-1:0] offset;
+
+  assign captured = (phase == CAPTURE) && (cycles_left == 0);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage        <= '0;
+      product_low  <= '0;
+      product_high <= '0;
+      offset       <= '0;
+      count        <= '0;
+      error        <= '0;
+      slow         <= 1'b0;
+      done         <= 1'b0;
+    end else begin
+      stage <= {stage[1:0], captured};
+      done  <= stage[2];
+
+      if (stage[0]) begin
+        product_low  <= COUNT_BITS'(edges) * COUNT_BITS'(program_count[1:0]);
+        product_high <= COUNT_BITS'(edges) * COUNT_BITS'(program_count[3:2]);
+        offset       <= COUNT_BITS'(program_count) - COUNT_BITS'(residue_q);
+      end
+
+      if (stage[1]) begin
+        count <= product_low + (product_high << 2) + offset;
+      end
+
+      if (stage[2]) begin
+        error <= (count > target) ? count - target : target - count;
+        slow  <= (count <= target);
+      end
     end
   end
 

@@ -21,16 +21,21 @@ module denim_gain_trim
 
   localparam int QUOTIENT_BITS = 16;
 
-  typedef enum logic [2:0] {IDLE, LOW, HIGH, DIVIDE, CLAMP} phase_t;
+  typedef enum logic [2:0] {IDLE, LOW, HIGH, PREPARE, DIVIDE, CLAMP} phase_t;
 
   phase_t                   phase;
   logic [PRESET_BITS-1:0]   span_low;
   logic [PRESET_BITS-1:0]   span_high;
+  logic [PRESET_BITS-1:0]   span;
+  logic [QUOTIENT_BITS-1:0] span_term;
   logic [COUNT_BITS-1:0]    low_count;
+  logic [COUNT_BITS:0]      delta;
   logic [COUNT_BITS:0]      divisor;
+  logic [QUOTIENT_BITS-1:0] dividend;
   logic [QUOTIENT_BITS-1:0] quotient;
   logic [COUNT_BITS-1:0]    remainder;
-  logic [4:0]               bit_index;
+  logic [3:0]               bit_index;
+  logic                     rising;
 
   // ---------------------------------------------------------------------------
   // Span, clamped to the ladder
@@ -43,27 +48,30 @@ module denim_gain_trim
   end
 
   assign preset   = (phase == HIGH) ? span_high : span_low;
-  assign dividing = (phase == DIVIDE) || (phase == CLAMP);
+  assign dividing = (phase == PREPARE && rising) || (phase == DIVIDE) || (phase == CLAMP);
 
   // ---------------------------------------------------------------------------
   // Windows and division
   // ---------------------------------------------------------------------------
   // code = (2 C span + delta) / (2 delta), a restoring division one quotient
-  // bit a cycle, which rounds to the nearest code.
-  logic [QUOTIENT_BITS-1:0] dividend;
-  logic [COUNT_BITS:0]      partial;
-  logic [COUNT_BITS:0]      delta;
+  // bit a cycle, which rounds to the nearest code. The count difference and
+  // the dividend are registered first, so that a step is one subtraction.
+  logic [COUNT_BITS:0]   partial;
+  logic [COUNT_BITS+1:0] trial;
 
-  assign dividend = QUOTIENT_BITS'(2 * TRIM_CONSTANT) * QUOTIENT_BITS'(span_high - span_low)
-                    + QUOTIENT_BITS'(divisor >> 1);
-  assign partial  = {remainder, dividend[bit_index[3:0]]};
-  assign delta    = {1'b0, count} - {1'b0, low_count};
+  assign rising  = !delta[COUNT_BITS] && (delta != '0);
+  assign partial = {remainder, dividend[QUOTIENT_BITS-1]};
+  assign trial   = {1'b0, partial} - {1'b0, divisor};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= IDLE;
+      span      <= '0;
+      span_term <= '0;
       low_count <= '0;
+      delta     <= '0;
       divisor   <= '0;
+      dividend  <= '0;
       quotient  <= '0;
       remainder <= '0;
       bit_index <= '0;
@@ -85,6 +93,7 @@ module denim_gain_trim
         end
 
         LOW: begin
+          span <= span_high - span_low;
           if (count_valid) begin
             low_count <= count;
             phase     <= HIGH;
@@ -93,24 +102,32 @@ module denim_gain_trim
         end
 
         HIGH: begin
+          span_term <= QUOTIENT_BITS'(2 * TRIM_CONSTANT) * QUOTIENT_BITS'(span);
           if (count_valid) begin
-            if (delta[COUNT_BITS] || delta == '0) begin
-              phase   <= IDLE;
-              no_gain <= 1'b1;
-              done    <= 1'b1;
-            end else begin
-              phase     <= DIVIDE;
-              divisor   <= {delta[COUNT_BITS-1:0], 1'b0};
-              quotient  <= '0;
-              remainder <= '0;
-              bit_index <= 5'(QUOTIENT_BITS - 1);
-            end
+            delta <= {1'b0, count} - {1'b0, low_count};
+            phase <= PREPARE;
+          end
+        end
+
+        PREPARE: begin
+          if (!rising) begin
+            phase   <= IDLE;
+            no_gain <= 1'b1;
+            done    <= 1'b1;
+          end else begin
+            phase     <= DIVIDE;
+            divisor   <= {delta[COUNT_BITS-1:0], 1'b0};
+            dividend  <= span_term + QUOTIENT_BITS'(delta[COUNT_BITS-1:0]);
+            quotient  <= '0;
+            remainder <= '0;
+            bit_index <= 4'(QUOTIENT_BITS - 1);
           end
         end
 
         DIVIDE: begin
-          if (partial >= divisor) begin
-            remainder <= COUNT_BITS'(partial - divisor);
+          dividend <= dividend << 1;
+          if (!trial[COUNT_BITS+1]) begin
+            remainder <= trial[COUNT_BITS-1:0];
             quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b1};
           end else begin
             remainder <= partial[COUNT_BITS-1:0];

@@ -22,15 +22,42 @@ module denim_lock_detect
 
   localparam int WIDTH = 17;
 
+  // ---------------------------------------------------------------------------
+  // Inputs and limits
+  // ---------------------------------------------------------------------------
+  // The analog top samples hit_up, hit_dn and in_window on the falling edge
+  // and they arrive 1 ns ahead of the rising one, so they are registered
+  // before any logic. The limits follow the configuration one cycle late.
   logic             hit;
+  logic             in_window_q;
   logic [WIDTH-1:0] persist;
-  logic [WIDTH-1:0] hit_window;
+  logic [WIDTH-1:0] persist_last;
+  logic [WIDTH-1:0] edges_low;
+  logic [WIDTH-1:0] edges_high;
+  logic [WIDTH-1:0] window_last;
   logic [WIDTH-1:0] hit_limit;
 
-  assign hit        = hit_up || hit_dn;
-  assign persist    = WIDTH'(1) << persist_log2;
-  assign hit_window = WIDTH'(1) << window_log2;
-  assign hit_limit  = WIDTH'(1) << limit_log2;
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hit          <= 1'b0;
+      in_window_q  <= 1'b0;
+      persist      <= '0;
+      persist_last <= '0;
+      edges_low    <= '0;
+      edges_high   <= '0;
+      window_last  <= '0;
+      hit_limit    <= '0;
+    end else begin
+      hit          <= hit_up || hit_dn;
+      in_window_q  <= in_window;
+      persist      <= WIDTH'(1) << persist_log2;
+      persist_last <= (WIDTH'(1) << persist_log2) - 1'b1;
+      edges_low    <= (WIDTH'(1) << persist_log2) - WIDTH'(EDGE_TOLERANCE);
+      edges_high   <= (WIDTH'(1) << persist_log2) + WIDTH'(EDGE_TOLERANCE);
+      window_last  <= (WIDTH'(1) << window_log2) - 1'b1;
+      hit_limit    <= WIDTH'(1) << limit_log2;
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Cycles without a hit
@@ -51,11 +78,14 @@ module denim_lock_detect
   // fb edges in each frame of persist cycles
   // ---------------------------------------------------------------------------
   // Frames start on the first fb edge after the release, because the counters
-  // start from reset with the loop and the synchroniser adds two cycles.
+  // start from reset with the loop and the edge step lags fb by three cycles.
+  // A frame's total is judged in the cycle after it closes.
   logic [WIDTH-1:0] frame_cycle;
   logic [WIDTH-1:0] frame_edges;
+  logic [WIDTH-1:0] frame_total;
   logic [WIDTH-1:0] edges_now;
   logic             frame_started;
+  logic             frame_closed;
   logic             frame_ok;
 
   assign edges_now = frame_edges + WIDTH'(fb_step);
@@ -64,25 +94,36 @@ module denim_lock_detect
     if (!rst_n) begin
       frame_cycle   <= '0;
       frame_edges   <= '0;
+      frame_total   <= '0;
       frame_started <= 1'b0;
+      frame_closed  <= 1'b0;
       frame_ok      <= 1'b0;
     end else if (!enable) begin
       frame_cycle   <= '0;
       frame_edges   <= '0;
+      frame_total   <= '0;
       frame_started <= 1'b0;
+      frame_closed  <= 1'b0;
       frame_ok      <= 1'b0;
-    end else if (!frame_started) begin
-      frame_started <= (fb_step != '0);
-      frame_cycle   <= (fb_step != '0) ? WIDTH'(1) : '0;
-      frame_edges   <= edges_now;
-    end else if (frame_cycle == persist - 1'b1) begin
-      frame_cycle <= '0;
-      frame_edges <= '0;
-      frame_ok    <= (edges_now + WIDTH'(EDGE_TOLERANCE) >= persist)
-                     && (edges_now <= persist + WIDTH'(EDGE_TOLERANCE));
     end else begin
-      frame_cycle <= frame_cycle + 1'b1;
-      frame_edges <= edges_now;
+      frame_closed <= 1'b0;
+      if (frame_closed) begin
+        frame_ok <= (frame_total >= edges_low) && (frame_total <= edges_high);
+      end
+
+      if (!frame_started) begin
+        frame_started <= (fb_step != '0);
+        frame_cycle   <= (fb_step != '0) ? WIDTH'(1) : '0;
+        frame_edges   <= edges_now;
+      end else if (frame_cycle == persist_last) begin
+        frame_cycle  <= '0;
+        frame_edges  <= '0;
+        frame_total  <= edges_now;
+        frame_closed <= 1'b1;
+      end else begin
+        frame_cycle <= frame_cycle + 1'b1;
+        frame_edges <= edges_now;
+      end
     end
   end
 
@@ -99,7 +140,7 @@ module denim_lock_detect
     if (!rst_n) begin
       window_cycle <= '0;
       window_hits  <= '0;
-    end else if (!enable || window_cycle == hit_window - 1'b1) begin
+    end else if (!enable || window_cycle == window_last) begin
       window_cycle <= '0;
       window_hits  <= '0;
     end else begin
@@ -112,8 +153,22 @@ module denim_lock_detect
   // Lock and loss
   // ---------------------------------------------------------------------------
   // Hits count against lock only once it is set, so a phase step beyond half
-  // a period delays the first lock instead of failing the calibration.
-  assign lock_set = enable && (quiet >= persist) && frame_ok && in_window;
-  assign loss     = enable && ((locked && hits_now > hit_limit) || !in_window);
+  // a period delays the first lock instead of failing the calibration. Both
+  // decisions are registered ahead of the sequencer.
+  logic lock_now;
+  logic loss_now;
+
+  assign lock_now = enable && (quiet >= persist) && frame_ok && in_window_q;
+  assign loss_now = enable && ((locked && hits_now > hit_limit) || !in_window_q);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_set <= 1'b0;
+      loss     <= 1'b0;
+    end else begin
+      lock_set <= lock_now;
+      loss     <= loss_now;
+    end
+  end
 
 endmodule

@@ -119,6 +119,8 @@ module denim_logic
   logic                  request;
   logic                  count_valid;
   logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-1:0] error;
+  logic                  slow;
   logic [1:0]            fb_step;
   logic                  loop_closed;
   logic                  long_window;
@@ -134,11 +136,14 @@ module denim_logic
     .program_count (p),
     .request       (request),
     .window_cycles (long_window ? CYCLE_BITS'(GAIN_WINDOW) : CYCLE_BITS'(SEARCH_WINDOW)),
+    .target        (target),
     .run_free      (loop_closed),
     .cnt_rst_n     (cnt_rst_n),
     .freeze        (freeze),
     .done          (count_valid),
     .count         (count),
+    .error         (error),
+    .slow          (slow),
     .edges         (edges),
     .residue_q     (residue_q),
     .fb_step       (fb_step)
@@ -158,8 +163,8 @@ module denim_logic
     .rst_n       (rst_n),
     .start       (band_start),
     .count_valid (count_valid),
-    .count       (count),
-    .target      (target),
+    .error       (error),
+    .slow        (slow),
     .request     (band_request),
     .band        (band_trial),
     .done        (band_done),
@@ -179,8 +184,8 @@ module denim_logic
     .rst_n       (rst_n),
     .start       (voltage_start),
     .count_valid (count_valid),
-    .count       (count),
-    .target      (target),
+    .error       (error),
+    .slow        (slow),
     .request     (voltage_request),
     .preset      (voltage_trial),
     .done        (voltage_done),

@@ -77,6 +77,7 @@ module denim_sequencer
   logic                   entering;
   logic                   retried;
   logic [TIMER_BITS-1:0]  timer;
+  logic [TIMER_BITS-1:0]  timeout;
   logic [BAND_BITS-1:0]   band_q;
   logic [PRESET_BITS-1:0] preset_q;
   logic [ICP_BITS-1:0]    icp_q;
@@ -110,6 +111,18 @@ module denim_sequencer
   assign long_window = (current == 4'(STATE_GAIN));
   assign lock_enable = loop_closed
                        && (current == 4'(STATE_ACQUIRE) || current == 4'(STATE_LOCKED));
+
+  // ---------------------------------------------------------------------------
+  // Time-out in cycles
+  // ---------------------------------------------------------------------------
+  // The product follows the field one cycle late, long before it is used
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      timeout <= '0;
+    end else begin
+      timeout <= TIMER_BITS'(timeout_us * CYCLES_PER_US);
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Sequence
@@ -247,7 +260,7 @@ module denim_sequencer
                 current     <= 4'(STATE_ACQUIRE);
                 cal_done    <= 1'b1;
                 loop_closed <= 1'b1;
-                timer       <= TIMER_BITS'(timeout_us * CYCLES_PER_US);
+                timer       <= timeout;
               end else begin
                 gain_start <= 1'b1;
               end
@@ -262,7 +275,7 @@ module denim_sequencer
                 current     <= 4'(STATE_ACQUIRE);
                 cal_done    <= 1'b1;
                 loop_closed <= 1'b1;
-                timer       <= TIMER_BITS'(timeout_us * CYCLES_PER_US);
+                timer       <= timeout;
               end
             end
           end

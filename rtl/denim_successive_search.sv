@@ -11,8 +11,8 @@ module denim_successive_search
   input  logic                  rst_n,
   input  logic                  start,
   input  logic                  count_valid,
-  input  logic [COUNT_BITS-1:0] count,
-  input  logic [COUNT_BITS-1:0] target,
+  input  logic [COUNT_BITS-1:0] error,
+  input  logic                  slow,
   output logic                  request,
   output logic [WIDTH-1:0]      trial,
   output logic                  done,
@@ -30,15 +30,11 @@ module denim_successive_search
   // ---------------------------------------------------------------------------
   // Trial and its distance from the target
   // ---------------------------------------------------------------------------
-  logic [COUNT_BITS-1:0] error;
-  logic                  better;
-  logic                  slow;
-  logic [WIDTH-1:0]      best_next;
+  logic             better;
+  logic [WIDTH-1:0] best_next;
 
   assign trial     = code | bit_mask;
-  assign error     = (count > target) ? count - target : target - count;
   assign better    = !have_best || (error < best_error);
-  assign slow      = (count <= target);
   assign best_next = better ? trial : best;
 
   // ---------------------------------------------------------------------------

@@ -108,7 +108,8 @@ int denim_read_status(const struct denim_bus *bus, struct denim_result *result)
 // and the trim.
 uint32_t denim_calibration_cycles(void)
 {
-    const uint32_t overhead = DENIM_SETTLE_CYCLES + DENIM_CAPTURE_CYCLES + DENIM_DECIDE_CYCLES;
+    const uint32_t overhead = DENIM_SETTLE_CYCLES + DENIM_CAPTURE_CYCLES + DENIM_PIPELINE_CYCLES
+                              + DENIM_DECIDE_CYCLES;
     const uint32_t search   = DENIM_BAND_BITS + DENIM_PRESET_BITS * (1 + DENIM_BAND_RETRIES) + 1;
     const uint32_t steps    = 1 + (1 + DENIM_BAND_RETRIES) + 1 + 1;
 

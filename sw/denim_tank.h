@@ -141,11 +141,12 @@ extern "C" {
 #define DENIM_SEARCH_CYCLES             64
 #define DENIM_GAIN_CYCLES               512
 #define DENIM_SETTLE_CYCLES             32
-#define DENIM_CAPTURE_CYCLES            3
+#define DENIM_CAPTURE_CYCLES            4
+#define DENIM_PIPELINE_CYCLES           3
 #define DENIM_DECIDE_CYCLES             2
 #define DENIM_STEP_CYCLES               3
-#define DENIM_TRIM_CYCLES               17
-#define DENIM_LOCK_LATENCY_CYCLES       5
+#define DENIM_TRIM_CYCLES               18
+#define DENIM_LOCK_LATENCY_CYCLES       8
 
 #ifdef __cplusplus
 }
