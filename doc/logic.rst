@@ -56,9 +56,10 @@ div_en, lock                         output    ÷4 enable and lock, both the lat
 After reset the sequencer waits 250 cycles (2 us) and then calibrates. The
 loop is open throughout, with the PFD disabled and the preset buffer driving
 vctrl. Each window holds the counters in reset for 32 cycles while the preset
-settles, counts for 64 or 512 cycles and freezes. The count is taken three
-cycles after the freeze as fb edges x P + P - residue, in prescaler cycles, so
-the target of a 64-cycle window is 64 x P (960) at either N.
+settles, counts for 64 or 512 cycles and freezes. The fb edges are summed
+until four cycles after the freeze, and the count, fb edges x P + P - residue
+in prescaler cycles, is ready three cycles later. The target of a 64-cycle
+window is 64 x P (960) at either N.
 
 1. The band search runs four windows at preset code 7, the code just below
    VDD/2, and keeps the measured band nearest the target (band 0 when every
@@ -80,8 +81,8 @@ and a 4-code span. Because the unit current is VDD over a resistor matched to
 R2 and the count rise is the gain over N in prescaler cycles, VDD, N and the
 sheet resistance drop out of C.
 
-A calibration without a band move takes 1935 cycles from the band search to
-the release (15.5 us), and lock follows 261 cycles later when the phase is
+A calibration without a band move takes 1976 cycles from the band search to
+the release (15.8 us), and lock follows 264 cycles later when the phase is
 acquired without hits. ``denim.calibration.lock_time_us`` adds these counts
 from the package.
 
@@ -105,16 +106,50 @@ If lock is not set within 10 us of the release, the calibration fails.
 The logic is clocked by ``ref_clk``. fb is a clock of its own, so its edges
 are counted by a 4-bit Gray counter clocked by fb and read in the
 ``ref_clk`` domain through two flops. Only the steps of that count are used,
-at most two a cycle. Within a window the steps are summed for three cycles
-after the freeze, which covers a program-counter wrap on the freeze edge with
-its fb edge still 1 ns on its way. ``residue`` is read only after the freeze,
-when it is static. The fb counter leaves reset asynchronously to fb, which is
-a timing exception for the flow. A step disturbed by the release falls in the
-start-up wait, where no count is taken. ``hit_up`` and ``hit_dn`` are sampled on the falling edge
-by the lock sampler and ``in_window`` by clocked comparators, so all three
-are stable at the rising edge.
+at most two a cycle. The step is registered, so it lags fb by three cycles,
+and within a window the steps are summed for four cycles after the freeze.
+This covers a program-counter wrap on the freeze edge with its fb edge still
+1 ns on its way. ``residue`` is read only after the freeze, when it is static.
+The fb counter leaves reset asynchronously to fb, which is a timing exception
+for the flow. A step disturbed by the release falls in the
+start-up wait, where no count is taken. ``hit_up`` and ``hit_dn`` are
+sampled on the falling edge by the lock sampler and ``in_window`` by clocked
+comparators, so all three are stable at the rising edge, where the logic
+registers them before any other use.
 
-5. Co-simulation
+5. Pipeline
+===========
+
+Every path fits one 8 ns cycle at the slow corner, so the long arithmetic is
+split over registered stages. The added cycles are localparams of the package
+and enter the model's event counts. The stages and the cycles that each adds
+are listed in the table below.
+
+=================================== ======= =================================================
+Stage                               Cycles  Contents
+=================================== ======= =================================================
+fb step                             1       Gray decode and step, registered before the sum
+partial products                    1       edges x P[1:0], edges x P[3:2], P - residue
+count                               1       sum of the partial products and the offset
+distance from the target            1       magnitude and sign of count - 64 x P for the
+                                            searches
+count difference                    1       rise of the second gain window over the first,
+                                            so that a division step is one subtraction
+lock inputs                         1       hit_up or hit_dn, and in_window
+frame total                         1       a frame's fb edges judged in the next cycle
+lock and loss                       1       both decisions registered ahead of the sequencer
+=================================== ======= =================================================
+
+A window therefore takes the settle, the count, four capture cycles
+(CAPTURE_CYCLES), three pipeline cycles (PIPELINE_CYCLES) and two decision
+cycles. The trim takes 18 cycles after the second gain window (TRIM_CYCLES),
+and lock follows the persistence by 8 cycles when the last hit precedes the
+release (LOCK_LATENCY_CYCLES). The limits of the lock detector are decoded from
+LOCK_CFG into registers one cycle after a write, and the time-out in cycles
+likewise, which is long before a release can use them. The hit and frame
+counters compare against these registers only.
+
+6. Co-simulation
 ================
 
 ``denim_logic_cosim`` wraps the top for ngspice's d_cosim. vlnggen reorders the
@@ -139,7 +174,7 @@ library is built from the sources in ``rtl/`` with
 ``ngspice vlnggen -- --top-module denim_logic_cosim ...`` and named by hand,
 because vlnggen takes its name from a ``.v`` source.
 
-6. Verification
+7. Verification
 ===============
 
 The logic bench (``benches/logic.py``) builds the RTL with Verilator and runs
@@ -187,7 +222,7 @@ both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
 
-7. Physical design
+8. Physical design
 ==================
 
 The logic is placed and routed by the stock OpenROAD flow on the sky130hd
@@ -215,7 +250,7 @@ while setup is repaired at the slow one. The flow's final step writes the
 setup, hold and pulse-width reports of each corner with the extracted
 parasitics (``flow/final_checks.tcl``).
 
-7.1 Clocks and ports
+8.1 Clocks and ports
 --------------------
 
 ref_clk has a period of 8 ns. fb is a second clock, asynchronous to ref_clk,
@@ -250,7 +285,7 @@ div_en (out)
 The rst_n release of the fb counter is not timed against fb, because a step it
 disturbs falls in the start-up wait.
 
-7.2 Results
+8.2 Results
 -----------
 
 The flow routes the logic without a violation and meets hold at both corners,

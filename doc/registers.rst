@@ -124,13 +124,13 @@ reference cycles later and an immediate read would return the previous lock.
 The polls are bounded by a count derived from the time-out field of LOCK_CFG,
 read before the write::
 
-    polls = ceil((2443 + 5 + 250 at power-up) / 125) + time-out in us + 4
+    polls = ceil((2504 + 8 + 250 at power-up) / 125) + time-out in us + 4
 
-Here 2443 reference cycles is the longest calibration (every search window,
+Here 2504 reference cycles is the longest calibration (every search window,
 the second lock-voltage search in the adjacent band, the end-band check, both
-gain windows and the trim), 5 cycles is the lock latency and 4 us is the
-margin. With the reset time-out of 10 us the limit is 36 polls at power-up and
-34 for a relock. The chip's own time-out therefore ends a sequence first, and
+gain windows and the trim), 8 cycles is the lock latency and 4 us is the
+margin. With the reset time-out of 10 us the limit is 37 polls at power-up and
+35 for a relock. The chip's own time-out therefore ends a sequence first, and
 its failure is returned with reason 4.
 
 The functions are listed in the table below.

@@ -40,11 +40,19 @@ module denim_gain_trim
   // ---------------------------------------------------------------------------
   // Span, clamped to the ladder
   // ---------------------------------------------------------------------------
-  always_comb begin
-    span_low  = (lock_preset < PRESET_BITS'(SPAN_CODES)) ? '0
-                : lock_preset - PRESET_BITS'(SPAN_CODES);
-    span_high = (lock_preset > PRESET_BITS'(PRESET_CODES - 1 - SPAN_CODES))
-                ? PRESET_BITS'(PRESET_CODES - 1) : lock_preset + PRESET_BITS'(SPAN_CODES);
+  // Registered because the preset port and its read-back follow it. The lock
+  // preset settles at least one cycle before the sequencer enters the gain
+  // step.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      span_low  <= '0;
+      span_high <= '0;
+    end else begin
+      span_low  <= (lock_preset < PRESET_BITS'(SPAN_CODES)) ? '0
+                   : lock_preset - PRESET_BITS'(SPAN_CODES);
+      span_high <= (lock_preset > PRESET_BITS'(PRESET_CODES - 1 - SPAN_CODES))
+                   ? PRESET_BITS'(PRESET_CODES - 1) : lock_preset + PRESET_BITS'(SPAN_CODES);
+    end
   end
 
   assign preset   = (phase == HIGH) ? span_high : span_low;

@@ -115,12 +115,19 @@ module denim_sequencer
   // ---------------------------------------------------------------------------
   // Time-out in cycles
   // ---------------------------------------------------------------------------
-  // The product follows the field one cycle late, long before it is used
+  // A table of the 16 products, read one cycle after the field changes and
+  // long before the release uses it
+  logic [TIMER_BITS-1:0] timeout_cycles [16];
+
+  for (genvar us = 0; us < 16; us++) begin : timeout_entry
+    assign timeout_cycles[us] = TIMER_BITS'(us * CYCLES_PER_US);
+  end
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       timeout <= '0;
     end else begin
-      timeout <= TIMER_BITS'(timeout_us * CYCLES_PER_US);
+      timeout <= timeout_cycles[timeout_us];
     end
   end
 
