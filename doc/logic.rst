@@ -194,7 +194,8 @@ The tables in ``tests/cases/tuning_synthetic/`` are written by
 ``tests/logic/synthetic_tuning.py`` and stand in for the oscillator's own
 tables until those exist in ``tests/cases/tuning/``, which the bench then
 reads instead. The cases and their results are listed in the table below
-(signoff sim at tt_025C_1v80, RTL around the plant model, synthetic tables).
+(logic bench, signoff sim at tt_025C_1v80, commit 7c94e0c, RTL around the
+plant model, synthetic tables).
 
 ============================================== ==========================================================
 Case                                           Checks
@@ -210,14 +211,14 @@ known linear gain of 150 MHz/V                 count rise within one of the gain
 nonlinear gain, target ±half a band step       registers against the model
 lock preset 1 on band 0 and 14 on band 15      pump code from the clamped span
 phase step of 0.55 periods                     loss latched before lock
-hits during acquisition                        lock set 256 cycles after the last hit
+hits during acquisition                        lock set no sooner than 256 cycles after the last hit
 a hit every 200 cycles after the release       time-out failure 10 us after the release
 16 and 17 hits after lock                      lock held, loss latched, relock when set
-d_cosim release in ngspice                     lock 136 ns after the release (16-cycle persistence)
+d_cosim release in ngspice                     lock 152 ns after the release (16-cycle persistence)
 ============================================== ==========================================================
 
 Every case is met (failures = 0) and the reset test finds no unknown output
-(reset_unknowns = 0). The bench took 33 s of wall time and 43 CPU seconds,
+(reset_unknowns = 0). The bench took 26 s of wall time and 35 CPU seconds,
 both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
@@ -272,8 +273,8 @@ hit_up, hit_dn, in_window        falling    3.0       lock sampler and window mo
                                                       falling edge; the lock sampler bench reads
                                                       hit 3 ns after it
 residue[3:0]                     rising     11.0      stops once freeze has passed the counters'
-                                                      synchroniser; read three cycles after freeze
-                                                      (multicycle path of 3)
+                                                      synchroniser; read four cycles after freeze,
+                                                      timed as a multicycle path of 3
 rst_n, reg_addr, reg_wdata,      rising     2.4       fabric side, 30% of the period each way,
 reg_write (in); reg_rdata,                            because reg_addr selects reg_rdata without
 lock (out)                                            a register
@@ -288,31 +289,29 @@ disturbs falls in the start-up wait.
 8.2 Results
 -----------
 
-The flow routes the logic without a violation and meets hold at both corners,
-but misses setup at both. The figures are given in the table below (bench
-flow, commit eae79b1, routed, sky130hd slow/fast Liberty).
+The flow routes the logic without a violation and meets setup and hold at
+both corners. The figures are given in the table below (bench flow, commit
+7c94e0c, routed, sky130hd slow/fast Liberty).
 
 ============================== ============ ============
 Figure                         Slow         Fast
 ============================== ============ ============
-Worst setup slack (ns)         −7.662       −1.844
-Worst hold slack (ns)          0.427        0.101
+Worst setup slack (ns)         0.066        1.106
+Worst hold slack (ns)          0.574        0.123
 fb pulse-width slack (ns)      2.451        2.865
 ============================== ============ ============
 
 The routed block has no detailed-route violation (route_violations = 0). It
-holds 6271 cells with the taps and without the fill, 49225 um2 of cells in a
-core of 129484 um2. The fb pulse-width slack is the worst over the seven
+holds 6270 cells with the taps and without the fill, 48096 um2 of cells in a
+core of 158562 um2. The fb pulse-width slack is the worst over the seven
 flip-flops that fb clocks, high and low.
 
-The failing paths are in the RTL, which does more in one cycle than the slow
-corner allows. The longest are the window count (the fb step decode, the edge
-sum and edges x P + P - residue), the gain trim (the count difference and each
-step of the division), and the hit count and its compare from ``hit_up``,
-``hit_dn`` and ``in_window`` into the sequencer, which has only 1 ns after
-those inputs arrive. Registered inputs and a pipelined count and trim are
-needed, and they change the cycle counts that the logic bench checks.
+The worst setup paths at the slow corner are on the fabric side, where
+``reg_addr`` selects ``reg_rdata`` within the 3.2 ns that the two 2.4 ns
+budgets leave, and where the hold buffers of the fabric inputs lengthen the
+register writes. Every internal path has at least 0.8 ns of slack. Before the
+pipeline (section 5) the same flow missed setup by 7.662 ns at the slow corner
+and by 1.844 ns at the fast one (bench flow, commit eae79b1, routed).
 
-The bench took 584 s of wall time and 1039 CPU seconds (17.3 CPU minutes) on
-two cores, most of it in detailed routing and in the repair of the failing
-paths after global routing.
+The bench took 512 s of wall time and 882 CPU seconds (14.7 CPU minutes) on
+two cores, most of it in detailed routing.

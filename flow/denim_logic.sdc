@@ -51,7 +51,8 @@ set_input_delay -clock ref_clk -clock_fall -min 0.0 [get_ports {hit_up hit_dn in
 
 # residue stops once freeze has passed the counters' synchroniser, at most
 # 7 ns (freeze's own budget), four counter clocks of at least 1.12 GHz and a
-# flop after freeze is launched, and is read three ref_clk cycles later.
+# flop after freeze is launched. The logic reads it four ref_clk cycles later,
+# and only three are claimed here.
 set_input_delay -clock ref_clk -max 11.0 [get_ports {residue[*]}]
 set_input_delay -clock ref_clk -min 0.0 [get_ports {residue[*]}]
 set_multicycle_path -setup 3 -from [get_ports {residue[*]}]
