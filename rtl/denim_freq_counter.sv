@@ -96,7 +96,6 @@ module denim_freq_counter
       edges       <= '0;
       residue_q   <= '0;
     end else begin
-
       case (phase)
         IDLE: begin
           cnt_rst_n <= run_free;
