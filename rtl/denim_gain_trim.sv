@@ -21,49 +21,65 @@ module denim_gain_trim
 
   localparam int QUOTIENT_BITS = 16;
 
-  typedef enum logic [2:0] {IDLE, LOW, HIGH, DIVIDE, CLAMP} phase_t;
+  typedef enum logic [2:0] {IDLE, LOW, HIGH, PREPARE, DIVIDE, CLAMP} phase_t;
 
   phase_t                   phase;
   logic [PRESET_BITS-1:0]   span_low;
   logic [PRESET_BITS-1:0]   span_high;
+  logic [PRESET_BITS-1:0]   span;
+  logic [QUOTIENT_BITS-1:0] span_term;
   logic [COUNT_BITS-1:0]    low_count;
+  logic [COUNT_BITS:0]      delta;
   logic [COUNT_BITS:0]      divisor;
+  logic [QUOTIENT_BITS-1:0] dividend;
   logic [QUOTIENT_BITS-1:0] quotient;
   logic [COUNT_BITS-1:0]    remainder;
-  logic [4:0]               bit_index;
+  logic [3:0]               bit_index;
+  logic                     rising;
 
   // ---------------------------------------------------------------------------
   // Span, clamped to the ladder
   // ---------------------------------------------------------------------------
-  always_comb begin
-    span_low  = (lock_preset < PRESET_BITS'(SPAN_CODES)) ? '0
-                : lock_preset - PRESET_BITS'(SPAN_CODES);
-    span_high = (lock_preset > PRESET_BITS'(PRESET_CODES - 1 - SPAN_CODES))
-                ? PRESET_BITS'(PRESET_CODES - 1) : lock_preset + PRESET_BITS'(SPAN_CODES);
+  // Registered because the preset port and its read-back follow it. The lock
+  // preset settles at least one cycle before the sequencer enters the gain
+  // step.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      span_low  <= '0;
+      span_high <= '0;
+    end else begin
+      span_low  <= (lock_preset < PRESET_BITS'(SPAN_CODES)) ? '0
+                   : lock_preset - PRESET_BITS'(SPAN_CODES);
+      span_high <= (lock_preset > PRESET_BITS'(PRESET_CODES - 1 - SPAN_CODES))
+                   ? PRESET_BITS'(PRESET_CODES - 1) : lock_preset + PRESET_BITS'(SPAN_CODES);
+    end
   end
 
   assign preset   = (phase == HIGH) ? span_high : span_low;
-  assign dividing = (phase == DIVIDE) || (phase == CLAMP);
+  assign dividing = (phase == PREPARE && rising) || (phase == DIVIDE) || (phase == CLAMP);
 
   // ---------------------------------------------------------------------------
   // Windows and division
   // ---------------------------------------------------------------------------
   // code = (2 C span + delta) / (2 delta), a restoring division one quotient
-  // bit a cycle, which rounds to the nearest code.
-  logic [QUOTIENT_BITS-1:0] dividend;
-  logic [COUNT_BITS:0]      partial;
-  logic [COUNT_BITS:0]      delta;
+  // bit a cycle, which rounds to the nearest code. The count difference and
+  // the dividend are registered first, so that a step is one subtraction.
+  logic [COUNT_BITS:0]   partial;
+  logic [COUNT_BITS+1:0] trial;
 
-  assign dividend = QUOTIENT_BITS'(2 * TRIM_CONSTANT) * QUOTIENT_BITS'(span_high - span_low)
-                    + QUOTIENT_BITS'(divisor >> 1);
-  assign partial  = {remainder, dividend[bit_index[3:0]]};
-  assign delta    = {1'b0, count} - {1'b0, low_count};
+  assign rising  = !delta[COUNT_BITS] && (delta != '0);
+  assign partial = {remainder, dividend[QUOTIENT_BITS-1]};
+  assign trial   = {1'b0, partial} - {1'b0, divisor};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= IDLE;
+      span      <= '0;
+      span_term <= '0;
       low_count <= '0;
+      delta     <= '0;
       divisor   <= '0;
+      dividend  <= '0;
       quotient  <= '0;
       remainder <= '0;
       bit_index <= '0;
@@ -85,6 +101,7 @@ module denim_gain_trim
         end
 
         LOW: begin
+          span <= span_high - span_low;
           if (count_valid) begin
             low_count <= count;
             phase     <= HIGH;
@@ -93,24 +110,32 @@ module denim_gain_trim
         end
 
         HIGH: begin
+          span_term <= QUOTIENT_BITS'(2 * TRIM_CONSTANT) * QUOTIENT_BITS'(span);
           if (count_valid) begin
-            if (delta[COUNT_BITS] || delta == '0) begin
-              phase   <= IDLE;
-              no_gain <= 1'b1;
-              done    <= 1'b1;
-            end else begin
-              phase     <= DIVIDE;
-              divisor   <= {delta[COUNT_BITS-1:0], 1'b0};
-              quotient  <= '0;
-              remainder <= '0;
-              bit_index <= 5'(QUOTIENT_BITS - 1);
-            end
+            delta <= {1'b0, count} - {1'b0, low_count};
+            phase <= PREPARE;
+          end
+        end
+
+        PREPARE: begin
+          if (!rising) begin
+            phase   <= IDLE;
+            no_gain <= 1'b1;
+            done    <= 1'b1;
+          end else begin
+            phase     <= DIVIDE;
+            divisor   <= {delta[COUNT_BITS-1:0], 1'b0};
+            dividend  <= span_term + QUOTIENT_BITS'(delta[COUNT_BITS-1:0]);
+            quotient  <= '0;
+            remainder <= '0;
+            bit_index <= 4'(QUOTIENT_BITS - 1);
           end
         end
 
         DIVIDE: begin
-          if (partial >= divisor) begin
-            remainder <= COUNT_BITS'(partial - divisor);
+          dividend <= dividend << 1;
+          if (!trial[COUNT_BITS+1]) begin
+            remainder <= trial[COUNT_BITS-1:0];
             quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b1};
           end else begin
             remainder <= partial[COUNT_BITS-1:0];
