@@ -130,7 +130,7 @@ band_overlap                 ≥ 1 MHz       116 / 99 / 142 MHz          vco, ex
 core_band_overlap            ≥ 1 MHz       116.0 / 97.7 / 142.2 MHz    core, extracted      met
 bandwidth                    2.4–3.6 MHz   2.73 / 2.88 / 2.87 MHz      model, extracted     met
 phase_margin                 ≥ 55°         61.4 / 60.5 / 60.4°         model, extracted     met
-lock_time                    ≤ 30 µs       21.6 / 21.6 / 21.6 µs       model                met
+lock_time                    ≤ 30 µs       21.9 µs at every corner     model                met
 jitter                       ≤ 1.5 ps      0.690 ps (ss only)          model, extracted     met
 jitter_stretch               ≤ 1.1 ps      0.690 ps (ss only)          model, extracted     met
 ref_spur                     ≤ −42 dBc     −69.5 / −67.1 / −69.8 dBc   pump, schematic      met
@@ -143,10 +143,17 @@ model_agreement              ≤ 20%         16.8 / 15.1 / 12.2%         loop an
 power                        ≤ 36 mW       21.9 mW (tt)                loop, extracted      met
 logic_bench                  0             0 failures in 40 cases      logic, RTL           met
 logic_reset                  0             0 unknowns                  logic, RTL           met
-flow_setup_slack             ≥ 0 ns        not measured                flow, routed         pending    
-flow_hold_slack              ≥ 0 ns        not measured                flow, routed         pending    
-flow_violations              0             not measured                flow, routed         pending    
+flow_setup_slack             ≥ 0 ns        0.066 ns (slow, fast 1.106) flow, routed         met
+flow_hold_slack              ≥ 0 ns        0.123 ns (fast, slow 0.574) flow, routed         met
+flow_violations              0             0                           flow, routed         met
 ============================ ============= =========================== ==================== ===========
+
+The logic was pipelined after that run, which added 41 reference cycles to a
+calibration and 3 to the lock latency. The lock_time figure is therefore
+``denim.calibration.lock_time_us`` on the five tuning tables at N = 31 and 32
+at commit 7c94e0c (model), and the flow rows are from the flow bench at the
+same commit (routed). The logic bench at that commit gave 0 failures in 40
+cases and 0 unknowns.
 
 The project also holds rows of its own where the plan needed a figure to
 hold. The main ones are given in the table below from the same run. The
@@ -483,7 +490,23 @@ to ref_clk, at its fastest during calibration (6.883 ns, high 3.837 ns), so
 the pulse-width check sees the real fb. The logic sheet, section 7, gives the
 settings and the SDC. The table below gives the routed figures.
 
-FLOW_TABLE
+============================== ============ ============
+Figure                         Slow         Fast
+============================== ============ ============
+Worst setup slack (ns)         0.066        1.106
+Worst hold slack (ns)          0.574        0.123
+fb pulse-width slack (ns)      2.451        2.865
+Detailed-route violations      0
+Cells, taps included           6270
+============================== ============ ============
+
+The figures are from the flow bench at commit 7c94e0c (routed). The slow
+corner's setup margin is thin and sits on the fabric side, where reg_addr
+selects reg_rdata within the 3.2 ns that the register port's two 2.4 ns
+budgets leave. Every internal path has at least 0.8 ns of slack, after the
+window count, the gain trim and the lock inputs were pipelined (the logic
+sheet, section 5). Before that the slow corner missed setup by 7.662 ns
+(flow bench, commit eae79b1, routed).
 
 11.2 Bring-up code
 ------------------

@@ -791,7 +791,8 @@ With edge frames started at the release, lock came 513 cycles after it in
 every case. The counters leave reset with the loop, so the first fb edge
 reaches the logic about four cycles later and the first frame held 252 to 254
 edges. Frames now start on the first fb edge, and lock follows the release
-after 261 cycles (logic bench, signoff sim at tt_025C_1v80, RTL around the
+after 261 cycles, 264 since the pipeline of section 12 (logic bench, signoff sim
+at tt_025C_1v80, RTL around the
 plant model).
 
 6.4 Loss latched during a large phase step
@@ -1066,3 +1067,43 @@ phase error 58.97 ps. At ff, 125 °C pump_slope is 15.7%. The cold misses
 follow the bias: a CML stage's swing scales as I x R, and with a
 beta-multiplier bias I x R follows 1/(mobility x R), lowest when cold with
 high resistors.
+
+12. Logic timing in the flow
+============================
+
+The failures below were met in the stock OpenROAD flow on sky130hd, timed at
+its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5%
+derate and ref_clk at 8 ns.
+
+12.1 Arithmetic in one cycle
+----------------------------
+The first routed run missed setup by 7.662 ns at the slow corner and 1.844 ns
+at the fast one (flow bench, commit eae79b1). The window count decoded the fb
+step, summed the edges and formed edges x P + P − residue in one cycle, the
+gain trim took the count difference into each division step, and the hit
+count compared its 17-bit total straight into the sequencer from hit_up,
+hit_dn and in_window, which arrive up to 3 ns after the falling edge. Prefix
+adders and a lower utilisation gained only 0.65 ns. The lock inputs are now
+registered where they enter, the count runs in three stages, the gain
+difference is registered and each division step is one subtraction, and the
+lock detector's limits and frame totals are registered. A calibration now
+takes 41 more reference cycles and lock 3 more, which the package's cycle
+counts carry to the model and the bring-up code.
+
+12.2 Register read-back through the gain span
+---------------------------------------------
+With the pipeline in place the slow corner still missed by 0.235 ns (flow
+bench, commit 9ef9199), because the lock preset fed the gain span's add and
+compare, then the preset multiplexer, then reg_rdata. The span ends are now
+registered. The lock preset settles at least a cycle before the gain step,
+so no cycle count changed.
+
+12.3 Time-out product and gain span product
+-------------------------------------------
+The lock time-out in cycles was LOCK_CFG's microseconds times 125, about
+7 ns at the slow corner, and the gain span's difference and its constant
+product shared one cycle (1.22 ns short before routing). The time-out now
+comes from a registered table of 16 entries, and the span is registered in
+the low window and its product in the high window. The routed logic then met
+setup with 0.066 ns at the slow corner and 1.106 ns at the fast one (flow
+bench, commit 7c94e0c).

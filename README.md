@@ -54,7 +54,7 @@ Rows not met, and parts not built, are listed in
 | core_band_overlap | ≥ 1 MHz | 116.0 / 97.7 / 142.2 MHz | core, extracted (DRC and LVS clean, SIGNOFF PASS) | met |
 | bandwidth | 2.4 to 3.6 MHz | 2.73 / 2.88 / 2.87 MHz (worst of targets across a band step) | model, measured parameters, extracted core | met |
 | phase_margin | ≥ 55° | 61.4 / 60.5 / 60.4° | model, measured parameters, extracted core | met |
-| lock_time | ≤ 30 µs | 21.6 µs at every corner | model, the logic's cycle counts | met |
+| lock_time | ≤ 30 µs | 21.9 µs at every corner (commit 7c94e0c) | model, the logic's cycle counts | met |
 | jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.69 ps (ss), an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
 | ref_spur | ≤ −42 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
 | ref_spur_stretch | ≤ −45 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
@@ -64,8 +64,10 @@ Rows not met, and parts not built, are listed in
 | lock_corners | ≤ 50 ps | 12.5 / 3.3 / 0.3 ps | loop, split settling run, extracted core | met |
 | model_agreement | ≤ 20% | 16.8 / 15.1 / 12.2% | loop, model against the settling run | met |
 | power | ≤ 36 mW | 21.9 mW (tt) | loop, in-lock transistor run, extracted core | met |
-| logic_bench, logic_reset | 0 | 0 failures in 40 cases, 0 unknowns | logic, RTL around the model | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | not measured | flow not built | pending |
+| logic_bench, logic_reset | 0 | 0 failures in 40 cases, 0 unknowns (commit 7c94e0c) | logic, RTL around the model | met |
+| flow_setup_slack | ≥ 0 ns | 0.066 ns slow, 1.106 ns fast (commit 7c94e0c) | flow, routed on sky130hd | met |
+| flow_hold_slack | ≥ 0 ns | 0.574 ns slow, 0.123 ns fast (commit 7c94e0c) | flow, routed on sky130hd | met |
+| flow_violations | 0 | 0 (commit 7c94e0c) | flow, routed on sky130hd | met |
 | drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, extracted core | pending, three attempts |
 | pump_slope | ≤ 10% | 5.9 / 4.4 / 5.4% | pump, schematic pump | met |
 | divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 GHz (highest listed) | divider, schematic | met |
