@@ -791,9 +791,8 @@ With edge frames started at the release, lock came 513 cycles after it in
 every case. The counters leave reset with the loop, so the first fb edge
 reaches the logic about four cycles later and the first frame held 252 to 254
 edges. Frames now start on the first fb edge, and lock follows the release
-after 261 cycles, 264 since the pipeline of section 12 (logic bench, signoff sim
-at tt_025C_1v80, RTL around the
-plant model).
+after 261 cycles, 264 since the pipeline of section 12 (logic bench,
+signoff sim at tt_025C_1v80, RTL around the plant model).
 
 6.4 Loss latched during a large phase step
 ------------------------------------------
