@@ -76,6 +76,22 @@ Rows not met, and parts not built, are listed in
 | div4_min_pulse | ≥ 450 ps | 490 / 494 / 479 ps | div4, schematic | met |
 | split_count, split_sign, clk_out | 0 | 0 at every corner | loop, in-lock transistor run, extracted core | met |
 
+Rows still open are listed in [signoff/pending](signoff/pending): the
+drift reserve (−378 mV, a bound, after three attempts), the logic in the loop
+bench through d_cosim, a clk_out pulse before the first enable, the CI time
+on a slower machine, and the misses at the range crossings. `make crossings`
+ran the block and loop benches at four crossings of the specification's
+ranges (commit e68dff4). The loop locks at three of them, but at ss, −40 °C,
+1.71 V the prescaler gives no counter clock on the cold bias and the loop
+does not lock, and the divider bench, the pump and the counters miss rows
+there ([doc/crossings.rst](doc/crossings.rst)).
+
+The register map is also a C header, `sw/denim_tank.h`, and `sw/bringup.c`
+powers the IP up, programs N, calibrates, polls lock with a bounded count and
+reports failures. `make bringup` builds it with g++, and its 75 ctypes cases
+against the model's registers run in `make test` (all passed at commit
+5fb98a9, model).
+
 The loop bench takes the split form, because the whole loop on transistors
 took 4639 CPU seconds for its 1 us settling run at typical (`make
 lock-whole`, commit 5564fb6, schematic). That run locked with 10.5 ps of
