@@ -248,3 +248,45 @@ of that run. No limit was eased to close a case.
 RR-6 comes from a bench run, not from that reading. It records the
 measurement that decided the ÷4's first stage, which the revised plan left
 open, and the change made.
+
+4. Cases from the flow and the crossings
+========================================
+
+The cases below were not found by reading the plan. They came from the stock
+flow on the logic and from the block benches at the crossings of the
+specification's ranges, and they are recorded here because the plan's
+budgets did not foresee them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FX-1
+     - The plan gives the logic one reference cycle for each step of the
+       count, the trim and the lock detector. At the flow's slow corner with
+       its 5% derate those steps took up to 15.7 ns of the 8 ns period
+       (setup −7.662 ns, flow bench at commit eae79b1, routed).
+     - high
+     - Lock inputs registered where they enter, the count in three stages,
+       the trim one subtraction a cycle, the lock detector's limits and
+       totals registered. A calibration takes 41 more cycles, and lock 3.
+     - Flow bench rows flow_setup_slack, flow_hold_slack and
+       flow_violations: 0.066 ns, 0.123 ns and 0 (commit 7c94e0c, routed).
+       Logic bench with the model's cycle counts from the same package.
+   * - CX-1
+     - The beta-multiplier bias gives 12.7 uA slow and cold with high
+       resistors, against 20 uA at typical, and every CML stage's swing
+       follows it. At ss, −40 °C, 1.71 V the prescaler's CMOS output stage
+       does not switch, so the loop gets no fb, and the pump's slope and
+       static phase error miss (make crossings, commit e68dff4).
+     - high
+     - Open. Two prescaler sizes tried and not kept (design failures,
+       section 11).
+     - make crossings: divider, counters, pump and loop benches at the four
+       crossings; pending list rows crossing_divider, crossing_loop_cold,
+       crossing_counters_cold and crossing_pump.
