@@ -159,11 +159,14 @@ Xslave2  ckn ckp m2p m2n q2p q2n ib vdd vss prescaler_low_latch
 XMctail  ctail ib   vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20/0.5: 400 uA, 20x the bias diode, for a duty near 50% at ss
 XMcinp   mirror q1p ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: switches fully on 0.4 V of Q1
 XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
-XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: mirror diode, low pole for 2.4 GHz
-XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: mirror output, swings near rail to rail
-* cout falls no lower than about 0.9 V, so stage 2 trips high. A balanced
-* stage leaves the gated counter clock a low phase of 110 ps at ss.
-Xstage2  cout b1 vdd vss prescaler_inverter wp=6 wn=2.2
+XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt 16/0.35: 0.8 V at ss, -40 C leaves the pair out of triode
+XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ lvt 10/0.35: 5/8 of the diode, keeps the duty near 50%
+* The mirror is lvt because a standard pfet diode needs 1.15 V at ss,
+* -40 C and 12.7 uA of bias. The input pair then sits in triode, and cout
+* never reaches the trip point of stage 2. Stage 2 trips high, since a
+* balanced stage leaves the gated counter clock a low phase of 110 ps at ss.
+XMs2p    b1    cout vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt 6/0.35: charges b1 within the short low of cout at ss, -40 C
+XMs2n    b1    cout vss  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: half the lvt pfet, trip point high above the low of cout
 Xstage3  b1   out vdd vss prescaler_inverter wp=18 wn=9
 Cw_out   out  vss  5f $ est. wire
 .ends prescaler
