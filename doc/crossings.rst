@@ -57,6 +57,9 @@ lock sampler and window monitor runs were added at commits 353bb89 and
 96426a0, whose benches, cells and configurations are those of e68dff4.
 The later merge of the flow and bring-up work added the flow bench and its
 entries, and changed none of the benches or cells run here.
+The prescaler's CMOS output was changed afterwards (section 8), and the
+divider and counters figures at every crossing and the loop figures at
+ss_n40C_1v71 come from ``signoff sim`` runs at commit 3e89f52.
 The oscillator core is the extracted netlist in the vco, pump, loop and
 power-up benches. Every other block is a schematic. Rows limited to the
 typical corner (lock_typical, power, bias_power) are printed for reference
@@ -118,8 +121,8 @@ against the rows' limits.
 Figure                     Limit    ss_n40C   ff_125C   ss_125C     ff_n40C
                                     _1v71     _1v71     _1v71_rclow _1v89_rchigh
 ========================== ======== ========= ========= =========== ============
-divider_fmax (GHz)         ≥ 4.84   0         0         0           4.0
-divider_mc_margin (ps)     ≥ 50     none      184.7     none        none
+divider_fmax (GHz)         ≥ 4.84   4.0       0         0           4.84
+divider_mc_margin (ps)     ≥ 50     none      162.0     none        117.3
 counters_residue (count)   ≤ 0      0         0         0           0
 counters_ratio (count)     ≤ 0      2         0         0           0
 div4_fmax (GHz)            ≥ 4.84   4.84      6.0       5.4         6.0
@@ -160,43 +163,41 @@ The table below gives the loop bench's figures against the rows' limits.
 Figure                             Limit    ss_n40C   ff_125C   ss_125C     ff_n40C
                                             _1v71     _1v71     _1v71_rclow _1v89_rchigh
 ================================== ======== ========= ========= =========== ============
-Band                                        −         10        9           11
-Pump code                                   −         23        23          18
-lock_corners (ps)                  ≤ 50     failed    16.29     11.05       5.72
-model_agreement (%)                ≤ 20     failed    3.87      9.55        17.81
-split_count (count)                ≤ 0      failed    0         0           0
-split_sign (count)                 ≤ 0      failed    0         0           0
-clk_out (count)                    ≤ 0      failed    0         0           0
-Power in lock (mW), row at tt only ≤ 36     failed    29.4      28.7        17.4
-CPU time (s)                                271       437       428         469
+Band                                        10        10        9           11
+Pump code                                   26        23        23          18
+lock_corners (ps)                  ≤ 50     9.81      16.29     11.05       5.72
+model_agreement (%)                ≤ 20     8.52      3.87      9.55        17.81
+split_count (count)                ≤ 0      0         0         0           0
+split_sign (count)                 ≤ 0      0         0         0           0
+clk_out (count)                    ≤ 0      0         0         0           0
+Power in lock (mW), row at tt only ≤ 36     14.8      29.4      28.7        17.4
+CPU time (s)                                520       437       428         469
 ================================== ======== ========= ========= =========== ============
 
-The loop locks at three crossings, each row met. At ss, −40 °C the in-lock
-run on transistors gives no whole fb pulse in its first 30 ns, so the bench
-stops and every loop row there is missed (section 8).
+The loop locks at every crossing, each row met. At ss, −40 °C it did so
+only after the change to the prescaler's CMOS output (section 8). Before it,
+the in-lock run on transistors gave no whole fb pulse in its first 30 ns,
+and every loop row there was missed.
 
 8. Misses
 =========
 
-The misses below stand at the crossings. None was mended, because none has
-a small and clear fix. The runs at 20 uA named below used a working copy of
+The misses below stand at the crossings. Only the first was mended in
+part, by the change to the prescaler's CMOS output in section 8.1. The
+others have no small and clear fix. The runs at 20 uA named below used a working copy of
 the crossing configuration without bias_ua (divider and counters benches,
 commit 5e8ff3d, schematic).
 
 1. Divider chain with the cold bias (ss_n40C_1v71). At 12.67 uA the
-   prescaler's tails carry about 0.25 mA, and the chain gives no counter
-   clock even at 4.0 GHz. With 20 uA on the ib pins at the same crossing it
-   divides exactly at 4.0 GHz and stops at 4.84 GHz. The loop bench misses
-   for the same cause. Its in-lock deck, run again with the prescaler's
-   nodes saved, shows the first latch pair swinging 0.56 V differential
-   while the CMOS output stage never switches, so the counters get no clock
-   and fb no pulse. At ff_n40C_1v89_rchigh, on 12.74 uA, the chain divides
-   exactly at 4.0 GHz only. A 30/0.5 um output stage tail in place of
-   20/0.5 um, tried in a working copy at commit 5cb23ba, makes
-   ff_n40C_1v89_rchigh divide exactly to 4.84 GHz with a 171 ps mc margin,
-   but leaves ss_n40C_1v71 without a counter clock and stops all three
-   sign-off corners at 4.0 GHz, so it was not kept. Best figure:
-   divider_fmax 4.0 GHz (ff_n40C_1v89_rchigh).
+   prescaler's tails carry about 0.25 mA. Before the change in section 8.1
+   the chain gave no counter clock even at 4.0 GHz, and the loop bench
+   missed every row for the same cause. With 20 uA on the ib pins at the
+   same crossing it divided exactly at 4.0 GHz and stopped at 4.84 GHz. The
+   chain now divides exactly at 4.0 GHz and the loop locks, but at 4.84 GHz
+   it still gives no mc transition and no whole fb period. That limit was
+   not traced. At ff_n40C_1v89_rchigh, on 12.74 uA, the chain divided
+   exactly at 4.0 GHz only, and it now divides to 4.84 GHz with a 117.3 ps
+   mc margin. Best figure: divider_fmax 4.0 GHz (ss_n40C_1v71).
 2. Divider chain when hot with low resistors (ff_125C_1v71,
    ss_125C_1v71_rclow). Driven by the bench's tank amplitude of 0.3 V on
    each side, the prescaler's clock reaches 0.55 to 0.67 V peak-to-peak
@@ -223,6 +224,105 @@ The cold divider and pump misses follow the bias current. A CML stage's
 swing scales as I x R, and with a beta-multiplier bias I x R follows
 1/(mobility x R), so the swing is lowest when cold with high resistors, where
 the pump current is lowest too.
+
+8.1 CMOS output of the prescaler at the cold crossing
+-----------------------------------------------------
+
+The prescaler's CMOS output is a differential pair on Q1 with a pfet mirror
+load. Its single-ended output cout drives stage 2, an inverter that trips
+high, whose output b1 clocks the modulus flop and drives the stage 3 buffer.
+The cause of the cold miss was found in a copy of the divider bench's deck
+at ss_n40C_1v71 and 4.0 GHz, with the converter's nodes saved (schematic,
+commit b483c52). At ss, −40 °C a standard pfet of 8/0.15 um needs 1.14 V of
+gate drive at 125 uA, against 0.80 V for an lvt pfet of 16/0.35 um (DC run
+at the same crossing). The mirror node therefore sits at 0.48 to 0.59 V, and
+the pair's common source at 0.35 to 0.49 V. The pair works in triode with
+about 0.1 V across it and hardly steers the mirror, so cout rises no higher
+than 1.10 V and only for a third of the cycle. Stage 2 trips near 1.1 V at
+this crossing, so b1 stays between 1.12 and 1.72 V and the counters get no
+clock.
+
+The mirror is now lvt, with a 16/0.35 um diode and a 10/0.35 um output, and
+the stage 2 pfet is lvt at 6/0.35 um with a 3/0.15 um nfet. The table below
+gives the levels of the same deck, over the run after its first 10 ns,
+before and after the change (commit 3e89f52 for the change).
+
+================ ================= =================
+Node             Before (V)        After (V)
+================ ================= =================
+Q1 (one side)    1.34 to 1.65      1.29 to 1.65
+Common source    0.35 to 0.49      0.33 to 0.55
+Mirror node      0.48 to 0.59      0.75 to 0.99
+cout             0.39 to 1.10      0.35 to 1.60
+b1               1.12 to 1.72      −0.01 to 1.76
+Counter clock    0 (never rises)   −0.05 to 1.78
+================ ================= =================
+
+The change was reached in the steps below. The probe runs used copies of
+the divider bench's deck at one frequency with the sizes changed in the
+copy (schematic, commit b483c52). The other runs are the divider bench by
+``signoff sim``. The mirror is given as diode and output widths, all lvt
+at 0.35 um, and stage 2 as pfet and nfet widths.
+
+== ===================================== ================================================
+#  Change                                Run and result
+== ===================================== ================================================
+1  Mirror 16 and 16 um, stage 2          Probe at 4.0 GHz. At ss_n40C_1v71 cout swings
+   unchanged                             0.40 to 1.67 V, but b1 reaches only 0.71 V, so
+                                         no counter clock. The standard pfet of stage 2
+                                         cannot charge b1 within the short low of cout.
+                                         The counter clock is high for 70% of the cycle
+                                         at tt_025C_1v80 (51% before) and 63% at
+                                         ss_125C_1v71 (49%).
+2  Mirror 8 and 8 um, stage 2 unchanged  Probe at ss_n40C_1v71. The operating point
+                                         does not converge, since cout then rests at
+                                         the trip point of stage 2, and the transient
+                                         operating point ran for more than 400 s.
+3  Mirror 16 and 10 um, stage 2          Probe at ss_n40C_1v71. b1 reaches 0.91 V, no
+   unchanged                             counter clock.
+4  Mirror 16 and 10 um, stage 2 lvt      Divider bench, commit 3e89f52 less the nfet
+   pfet 6/0.35 um, nfet 2.2 um           width. ss_n40C_1v71: divides at 4.0 GHz,
+                                         divider_fmax 4.0 GHz, mc margin 15.2 ps.
+                                         ff_n40C_1v89_rchigh: 4.84 GHz, 126.9 ps.
+                                         tt_025C_1v80: 5.3 GHz, 143.6 ps. ss_125C_1v71:
+                                         4.0 GHz, no mc transition at 4.84 GHz, so not
+                                         kept.
+5  Mirror 8 and 5 um, stage 2 as in 4    Probe at ss_125C_1v71, 4.84 GHz. cout peaks at
+                                         1.13 V, no counter clock.
+6  Mirror 12 and 8 um, stage 2 as in 4   Same probe. fb periods of 30 cycles.
+7  Mirror 16 and 10 um, stage 2 lvt      Same probe. fb periods of 31 and 32 cycles,
+   pfet 6 um, nfet 3 um (kept)           mc margin 61.5 ps at the CML latch.
+8  Mirror 16 and 10 um, stage 2 8 and    Same probe. fb periods of 30, 13.5 and 19.5
+   4 um                                  cycles.
+9  Mirror 16 and 12 um, stage 2 6 and    Same probe. No mc transition.
+   3 um
+10 Mirror 16 and 8 um, stage 2 8 and     Same probe. No counter clock.
+   3 um
+== ===================================== ================================================
+
+Change 7 holds every sign-off row rerun, as given in the table below
+(schematic blocks, the extracted oscillator core in the loop, commit
+3e89f52). The mc margin at ss_125C_1v71 falls from 93.8 to 58.1 ps, and
+the neighbouring sizes in the table above fail at that corner at 4.84 GHz,
+so the setting has little room.
+
+============================ ======== ============ ============ ============
+Figure                       Limit    tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+============================ ======== ============ ============ ============
+divider_fmax (GHz)           ≥ 4.84   5.3          4.84         5.3
+divider_mc_margin (ps)       ≥ 50     138.1        58.1         176.0
+counters_residue (count)     ≤ 0      0            0            0
+counters_ratio (count)       ≤ 0      0            0            0
+lock_corners (ps)            ≤ 50     12.35        3.24         0.29
+model_agreement (%)          ≤ 20     16.60        15.24        12.23
+split_count (count)          ≤ 0      0            0            0
+split_sign (count)           ≤ 0      0            0            0
+clk_out (count)              ≤ 0      0            0            0
+Power in lock (mW)           ≤ 36     21.93        20.85        23.94
+============================ ======== ============ ============ ============
+
+Before the change the same rows read 5.3, 4.84 and 5.3 GHz and 147, 94 and
+184 ps (Denim-Tank datasheet, section 6).
 
 9. Not run
 ==========
