@@ -194,8 +194,10 @@ commit 5e8ff3d, schematic).
    missed every row for the same cause. With 20 uA on the ib pins at the
    same crossing it divided exactly at 4.0 GHz and stopped at 4.84 GHz. The
    chain now divides exactly at 4.0 GHz and the loop locks, but at 4.84 GHz
-   it still gives no mc transition and no whole fb period. That limit was
-   not traced. At ff_n40C_1v89_rchigh, on 12.74 uA, the chain divided
+   it still gives no mc transition and no whole fb period. There the counter
+   clock runs steadily at 2.42 GHz, 240 ps high and 174 ps low, while mc and
+   fb never leave 0 V (divider bench, commit 3e89f52), so the limit lies
+   past the prescaler's output. It was not traced further. At ff_n40C_1v89_rchigh, on 12.74 uA, the chain divided
    exactly at 4.0 GHz only, and it now divides to 4.84 GHz with a 117.3 ps
    mc margin. Best figure: divider_fmax 4.0 GHz (ss_n40C_1v71).
 2. Divider chain when hot with low resistors (ff_125C_1v71,
@@ -321,8 +323,12 @@ clk_out (count)              ≤ 0      0            0            0
 Power in lock (mW)           ≤ 36     21.93        20.85        23.94
 ============================ ======== ============ ============ ============
 
-Before the change the same rows read 5.3, 4.84 and 5.3 GHz and 147, 94 and
-184 ps (Denim-Tank datasheet, section 6).
+Before the change the datasheet gave 5.3, 4.84 and 5.3 GHz, 147, 94 and
+184 ps of mc margin, lock errors of 12.5, 3.3 and 0.3 ps, model agreement
+of 16.8, 15.1 and 12.2%, and 21.9 mW at tt_025C_1v80 (Denim-Tank datasheet,
+section 6). The prescaler's supply draws 6.70, 6.14 and 6.97 mW in the
+divider bench, against 6.66 and 6.12 mW before at tt_025C_1v80 and
+ss_125C_1v71.
 
 9. Not run
 ==========
