@@ -57,9 +57,11 @@ lock sampler and window monitor runs were added at commits 353bb89 and
 96426a0, whose benches, cells and configurations are those of e68dff4.
 The later merge of the flow and bring-up work added the flow bench and its
 entries, and changed none of the benches or cells run here.
-The prescaler's CMOS output was changed afterwards (section 8), and the
-divider and counters figures at every crossing and the loop figures at
-ss_n40C_1v71 come from ``signoff sim`` runs at commit 3e89f52.
+The prescaler's CMOS output was changed afterwards (section 8.1). The
+divider and counters figures at every crossing, and the loop figures at
+ss_n40C_1v71, ff_125C_1v71 and ss_125C_1v71_rclow, come from ``signoff
+sim`` runs at commit 3e89f52. The loop figures at ff_n40C_1v89_rchigh are
+those of commit e68dff4 (section 8.1).
 The oscillator core is the extracted netlist in the vco, pump, loop and
 power-up benches. Every other block is a schematic. Rows limited to the
 typical corner (lock_typical, power, bias_power) are printed for reference
@@ -165,13 +167,13 @@ Figure                             Limit    ss_n40C   ff_125C   ss_125C     ff_n
 ================================== ======== ========= ========= =========== ============
 Band                                        10        10        9           11
 Pump code                                   26        23        23          18
-lock_corners (ps)                  ≤ 50     9.81      16.29     11.05       5.72
-model_agreement (%)                ≤ 20     8.52      3.87      9.55        17.81
+lock_corners (ps)                  ≤ 50     9.81      16.28     11.05       5.72
+model_agreement (%)                ≤ 20     8.52      3.87      9.60        17.81
 split_count (count)                ≤ 0      0         0         0           0
 split_sign (count)                 ≤ 0      0         0         0           0
 clk_out (count)                    ≤ 0      0         0         0           0
-Power in lock (mW), row at tt only ≤ 36     14.8      29.4      28.7        17.4
-CPU time (s)                                520       437       428         469
+Power in lock (mW), row at tt only ≤ 36     14.8      29.5      28.8        17.4
+CPU time (s)                                520       445       454         469
 ================================== ======== ========= ========= =========== ============
 
 The loop locks at every crossing, each row met. At ss, −40 °C it did so
