@@ -223,6 +223,11 @@ commit 5e8ff3d, schematic).
    lowest trim code and VDD/4 is 58.97 ps.
 5. Pump at ff_125C_1v71. The charge slope at 3VDD/4 is 0.84 of Icp
    (pump_slope 15.7%).
+6. Loop at ff_n40C_1v89_rchigh after the change in section 8.1 (commit
+   3e89f52). The in-lock run on transistors stayed in ngspice's transient
+   operating point for more than 30 minutes and was stopped, so every loop
+   row there is unmeasured with the change. Its figures in section 7 are
+   those before it.
 
 The cold divider and pump misses follow the bias current. A CML stage's
 swing scales as I x R, and with a beta-multiplier bias I x R follows
@@ -324,6 +329,15 @@ split_sign (count)           ≤ 0      0            0            0
 clk_out (count)              ≤ 0      0            0            0
 Power in lock (mW)           ≤ 36     21.93        20.85        23.94
 ============================ ======== ============ ============ ============
+
+The change costs the operating point at one crossing. At
+ff_n40C_1v89_rchigh the loop bench's in-lock run (commit 3e89f52) gave no
+result within 30 minutes and was stopped. The operating point of a copy of
+its deck does not converge within 300 s with the lvt mirror, with or
+without the lvt stage 2, while it converges in 16 s with the standard mirror
+and stage 2, and in 29 s with the lvt stage 2 alone. Change 2 above met the same problem at
+ss_n40C_1v71. The loop runs at the other three crossings and three
+sign-off corners started normally.
 
 Before the change the datasheet gave 5.3, 4.84 and 5.3 GHz, 147, 94 and
 184 ps of mc margin, lock errors of 12.5, 3.3 and 0.3 ps, model agreement
