@@ -168,12 +168,19 @@ drift_reserve                ≥ 0 mV        −378 mV (a bound) at every  drift
                                            corner                                           pending
 pump_slope                   ≤ 10%         5.9 / 4.4 / 5.4%            pump, schematic      met
 divider_fmax                 ≥ 4.84 GHz    5.3 / 4.84 / 5.3 GHz        divider, schematic   met
-divider_mc_margin            ≥ 50 ps       147 / 94 / 184 ps           divider, schematic   met
+divider_mc_margin            ≥ 50 ps       138 / 58 / 176 ps           divider, schematic   met
 div4_fmax                    ≥ 4.84 GHz    6.0 / 5.4 / 6.0 GHz         div4, schematic      met
 div4_min_pulse               ≥ 450 ps      490 / 494 / 479 ps          div4, schematic      met
 split_count, split_sign      0             0 / 0 / 0                   loop, extracted      met
 clk_out                      0             0 / 0 / 0                   loop, extracted      met
 ============================ ============= =========================== ==================== ===========
+
+The divider rows are from the divider bench at commit 3e89f52, after the
+prescaler's output stage was made lvt for the cold crossing (section 12),
+which took the mc margin at ss_125C_1v71 from 94 to 58 ps. The loop bench at
+that commit gave lock errors of 12.35 / 3.24 / 0.29 ps, model agreement of
+16.60 / 15.24 / 12.23% and 21.93 mW at typical, each within 0.2 ps, 0.2% and
+0.1 mW of the figures above, with the split and clk_out rows at 0.
 
 7. Loop runs
 ============
@@ -332,7 +339,9 @@ vco_buf (two)  differential swing 0.89 V at 4.84 GHz (tt, same    3.53
 prescaler      divides exactly from 3.0 to 5.6 / 4.84 / 6.0 GHz   6.66
                and misses from 5.8 / 5.0 / none to 6.0 GHz, mc
                set-up 147 / 94 / 184 ps (make divider-sweep,
-               commit a4693f6)
+               commit a4693f6). Since the lvt output stage:
+               divider_fmax 5.3 / 4.84 / 5.3 GHz, mc set-up
+               138 / 58 / 176 ps (divider bench, commit 3e89f52)
 counters       residue and ratio cases 0 errors at every corner,  2.80
                fb high 4.32 ns at 4.0 GHz (divider and counters
                benches, commit a4693f6)
@@ -544,9 +553,12 @@ together. ``make crossings`` runs the block and loop benches once, outside
 CI, at four crossings that the specification's ranges allow: ss at −40 °C and
 1.71 V with R and C high, ff at 125 °C and 1.71 V with R and C low, and each
 process at its own sign-off temperature and supply with the opposite R and C
-corner. The range crossings sheet gives every figure. The table below
-summarises the outcome of each bench (make crossings, commit e68dff4, the
-oscillator core extracted and the other blocks schematic).
+corner. Block benches there run on the bias cell's own current, 12.7 uA cold
+and 36 to 38 uA hot. The range crossings sheet gives every figure. The table
+below summarises the outcome of each bench (make crossings at commit e68dff4,
+and the divider, counters and loop benches again at commit 3e89f52 after the
+prescaler's output stage was changed; the oscillator core extracted, the
+other blocks schematic).
 
 =============== =========== =========== ============= ==============
 Bench           ss, −40 °C  ff, 125 °C  ss, 125 °C,   ff, −40 °C,
@@ -554,22 +566,25 @@ Bench           ss, −40 °C  ff, 125 °C  ss, 125 °C,   ff, −40 °C,
 =============== =========== =========== ============= ==============
 vco             met         met         met           met
 pump            missed      missed      met           met
-divider         missed      missed      missed        missed
+divider         missed      missed      missed        met
 counters        missed      met         met           met
 div4            met         met         met           met
 lock_sampler    met         met         met           met
 vctrl_mon       met         met         met           met
-loop            failed      met         met           met
+loop            met         met         met           not measured
 =============== =========== =========== ============= ==============
 
-The loop locks at three crossings with lock errors of 16.3, 11.1 and 5.7 ps,
-but at ss, −40 °C the prescaler's CMOS output stage does not switch on the
-bias cell's 12.67 uA and fb never pulses. The pump misses pump_slope at both
-slow-cold and fast-hot and the static phase error at slow-cold (58.97 ps).
-The divider bench misses divider_fmax at every crossing, at 4.0 GHz or
-below, though the loop counts exactly on the real tank at the two hot
-crossings. These misses stand in the pending list, and the design failures,
-section 11, give their causes and the tries made.
+The loop locks at three crossings with lock errors of 9.8, 16.3 and 11.1 ps.
+At ss, −40 °C it locks only since the prescaler's output stage was made lvt
+(design failures, 11.2). Before that change fb never pulsed there. With the
+change the in-lock run at ff, −40 °C with R and C high does not find its
+operating point within 30 minutes, so that column is unmeasured, though the
+loop met every row there before the change (5.7 ps). The pump misses
+pump_slope at slow-cold and fast-hot and the static phase error at slow-cold
+(58.97 ps). The divider bench misses divider_fmax at three crossings, at
+4.0 GHz or below, though the loop counts exactly on the real tank at the two
+hot crossings. These misses stand in the pending list, and the design
+failures, section 11, give their causes and the tries made.
 
 13. CI time
 ===========

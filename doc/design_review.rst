@@ -285,8 +285,11 @@ budgets did not foresee them.
        does not switch, so the loop gets no fb, and the pump's slope and
        static phase error miss (make crossings, commit e68dff4).
      - high
-     - Open. Two prescaler sizes tried and not kept (design failures,
-       section 11).
+     - In part. The prescaler's output stage is lvt, so the loop locks at
+       ss, −40 °C (9.81 ps, commit 3e89f52). The divider bench still stops
+       short of 4.84 GHz there, the pump misses, and the loop's in-lock run
+       at ff, −40 °C with R and C high no longer finds its operating point
+       (design failures, section 11).
      - make crossings: divider, counters, pump and loop benches at the four
-       crossings; pending list rows crossing_divider, crossing_loop_cold,
-       crossing_counters_cold and crossing_pump.
+       crossings; pending list rows crossing_divider,
+       crossing_loop_ff_cold, crossing_counters_cold and crossing_pump.

@@ -1036,16 +1036,25 @@ edge to time and stopped with an error, so divider_fmax was not printed. The
 bench now prints the highest exactly divided frequency and leaves the mc
 margin unmeasured, so the margin row fails as unmeasured.
 
-11.2 Prescaler output stage on the cold bias (open)
----------------------------------------------------
+11.2 Prescaler output stage on the cold bias
+--------------------------------------------
 At ss, −40 °C, 1.71 V with R and C high the prescaler's tails carry about
-0.25 mA on the bias cell's 12.67 uA, and the chain gives no counter clock even
-at 4.0 GHz. The first latch pair swings 0.56 V differential, but the CMOS
-output stage never switches, so the loop bench there sees no fb pulse. At ff,
-−40 °C, 1.89 V with R and C high the chain divides only to 4.0 GHz. A 30/0.5 um
-output stage tail in place of 20/0.5 um made the fast cold crossing divide to
-4.84 GHz, but left the slow one without a clock and stopped all three sign-off
-corners at 4.0 GHz, so it was not kept.
+0.25 mA on the bias cell's 12.67 uA, and the chain gave no counter clock even
+at 4.0 GHz, so the loop bench there saw no fb pulse. The output stage's pfet
+mirror diode needed 1.14 V of gate drive at that crossing, which left the
+input pair in triode with about 0.1 V across it. cout then rose no higher
+than 1.10 V, and stage 2, which trips near 1.1 V, never switched. A 30/0.5 um
+output stage tail, tried first, stopped all three sign-off corners at
+4.0 GHz and was not kept. The mirror is now lvt (16/0.35 um diode, 10/0.35 um
+output) and stage 2 an lvt 6/0.35 um pfet over a 3/0.15 um nfet, so cout
+swings 0.35 to 1.60 V and the counter clock runs. The loop now locks at that
+crossing with 9.81 ps of lock error (make crossings, commit 3e89f52,
+extracted core). The sizes have little room, because the neighbouring ones
+tried lose the division at ss_125C_1v71 (range crossings sheet, section 8.1),
+and the sign-off mc margin at ss_125C_1v71 fell from 94 to 58.1 ps against
+the 50 ps row. At ss, −40 °C the chain still stops short of 4.84 GHz past the
+prescaler's output, and at ff, −40 °C with R and C high the loop bench's
+in-lock run no longer finds its operating point (open).
 
 11.3 Prescaler in the divider bench when hot (open)
 ---------------------------------------------------

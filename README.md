@@ -71,7 +71,7 @@ Rows not met, and parts not built, are listed in
 | drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, extracted core | pending, three attempts |
 | pump_slope | ≤ 10% | 5.9 / 4.4 / 5.4% | pump, schematic pump | met |
 | divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 GHz (highest listed) | divider, schematic | met |
-| divider_mc_margin | ≥ 50 ps | 147 / 94 / 184 ps | divider, schematic | met |
+| divider_mc_margin | ≥ 50 ps | 138 / 58 / 176 ps (commit 3e89f52) | divider, schematic | met |
 | div4_fmax | ≥ 4.84 GHz | 6.0 / 5.4 / 6.0 GHz | div4, schematic | met |
 | div4_min_pulse | ≥ 450 ps | 490 / 494 / 479 ps | div4, schematic | met |
 | split_count, split_sign, clk_out | 0 | 0 at every corner | loop, in-lock transistor run, extracted core | met |
@@ -81,10 +81,11 @@ drift reserve (−378 mV, a bound, after three attempts), the logic in the loop
 bench through d_cosim, a clk_out pulse before the first enable, the CI time
 on a slower machine, and the misses at the range crossings. `make crossings`
 ran the block and loop benches at four crossings of the specification's
-ranges (commit e68dff4). The loop locks at three of them, but at ss, −40 °C,
-1.71 V the prescaler gives no counter clock on the cold bias and the loop
-does not lock, and the divider bench, the pump and the counters miss rows
-there ([doc/crossings.rst](doc/crossings.rst)).
+ranges (commit e68dff4, and commit 3e89f52 after the prescaler's output
+stage was made lvt for the cold bias). The loop locks at three of them, ss,
+−40 °C, 1.71 V included, and its in-lock run at ff, −40 °C with R and C high
+no longer finds its operating point. The divider bench, the pump and the
+counters miss rows at some crossings ([doc/crossings.rst](doc/crossings.rst)).
 
 The register map is also a C header, `sw/denim_tank.h`, and `sw/bringup.c`
 powers the IP up, programs N, calibrates, polls lock with a bounded count and
