@@ -463,6 +463,10 @@ Filter resistor R2              0.124        3%         0.1
 Total (worst target)            0.690        100%       about 0.6
 =============================== ============ ========== =============
 
+With the prescaler's lvt output stage (section 12) the same bench gave
+0.700 ps, the divider's part rising from 0.181 to 0.219 ps and the others
+unchanged (model bench at ss_125C_1v71, commit 2bd24bb, extracted core).
+
 The plot below is plots/phase_noise.png (tools/plot_noise.py), each source
 through its transfer at the worst target (band 12, lock 0.928 V) with the
 total.

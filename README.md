@@ -55,7 +55,7 @@ Rows not met, and parts not built, are listed in
 | bandwidth | 2.4 to 3.6 MHz | 2.73 / 2.88 / 2.87 MHz (worst of targets across a band step) | model, measured parameters, extracted core | met |
 | phase_margin | ≥ 55° | 61.4 / 60.5 / 60.4° | model, measured parameters, extracted core | met |
 | lock_time | ≤ 30 µs | 21.9 µs at every corner (commit 7c94e0c) | model, the logic's cycle counts | met |
-| jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.69 ps (ss), an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
+| jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.69 ps (ss), 0.70 ps with the prescaler's lvt output stage (commit 2bd24bb), an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
 | ref_spur | ≤ −42 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
 | ref_spur_stretch | ≤ −45 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
 | static_phase_error | ≤ 50 ps | 13.6 / 8.0 / 13.6 ps (code 32 and lowest trim code) | pump, schematic pump | met |
