@@ -102,9 +102,10 @@ settling run uses the transistor PFD, pump, filter, preset, window monitor,
 lock sampler and bias with a behavioural oscillator and divider fitted at the
 corner, from the preset codes with 500 ps of phase error. One run of ten
 reference cycles on the whole transistor loop, started in lock, shows the
-count, the sign of each correction and the output clock. The CI run took 27
-minutes of wall time on 8 cores and 108 CPU minutes, of which the loop bench
-took 25 and the model bench with its fault 37.
+count, the sign of each correction and the output clock. The CI run of
+commit 31d4203 took 26 minutes of wall time on 8 cores and 130 CPU minutes,
+of which the loop bench took 28, the model bench with its fault 38 and the
+flow 16.
 
 ## Set-up
 
@@ -131,7 +132,9 @@ Longer runs outside CI are make targets: `make lock-whole` runs the whole
 loop on transistors through its settling at typical, `make divider-sweep`
 sweeps the divider's input frequency at every corner, and `make crossings`
 runs the block and loop benches at four crossings of the specification's
-ranges and prints their figures and misses.
+ranges and prints their figures and misses. `make flow` runs the logic
+through the stock OpenROAD flow on its own, as the flow bench does in CI,
+and `make bringup` builds the bring-up library that the tests load.
 
 ## Documents
 
