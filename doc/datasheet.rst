@@ -597,41 +597,37 @@ CI must stay within 150 CPU minutes as its own machine measures them, and
 each bench's time-out must be at least twice its longest wall time. On
 another machine of this kind every bench took about twice the CPU time
 measured here, so the time-outs are set to at least four times the longest
-wall time of a run that had the machine to itself (CI sign-off run of commit
-e6b7d73, loop 592 s and model 762 s). The table below gives the CI run of
-commit 31d4203 on a clean clone, on 8 cores, as tools/bench_times.py prints
-it. That run shared the machine with other simulations (a load of up to 15),
-so its wall times are longer than the machine alone gives, and every
-time-out is still more than three times its longest wall time. Fault runs
-are named after their patch.
+wall time below. The table below gives the CI run of commit fe37aac on a
+clean clone, on 8 cores, as tools/bench_times.py prints it. Fault runs are
+named after their patch.
 
 ====================== ===== =========== ======= =========================
 Bench                  Runs  Longest (s) CPU (s) Time-out (min)
 ====================== ===== =========== ======= =========================
-loop                   3     863         1678    45
-model                  3     616         1187    50
-filter_resistor_width  3     390         1102    50 (model bench)
-flow                   1     849         978     50
-pump                   23    112         545     12
-replica_sink_width     3     167         448     12 (pump bench)
-vco                    3     176         492     15
-drift                  3     237         309     10
-counters               3     157         237     30
-divider                3     201         247     30
-powerup                3     63          139     5
-div4                   3     60          99      30
-vctrl_mon              3     33          95      5
-logic                  1     31          39      5
-hit_limit_compare      1     30          38      5 (logic bench)
-lock_sampler           3     10          25      5
+loop                   3     610         1525    45
+model                  3     444         1143    50
+filter_resistor_width  3     387         1142    50 (model bench)
+flow                   1     637         952     50
+pump                   23    124         563     12
+replica_sink_width     3     152         451     12 (pump bench)
+vco                    3     182         497     15
+drift                  3     126         264     10
+counters               3     104         243     30
+divider                3     107         214     30
+powerup                3     60          147     5
+div4                   3     41          100     30
+vctrl_mon              3     36          99      5
+logic                  1     33          43      5
+hit_limit_compare      1     28          39      5 (logic bench)
+lock_sampler           3     11          28      5
 core (vco_core)        3     20          59      5
 ====================== ===== =========== ======= =========================
 
-The whole run took 1571 s of wall time and 130.1 CPU minutes, pytest, the
+The whole run took 1351 s of wall time and 126.5 CPU minutes, pytest, the
 layout, the flow and the checks included (CI's own total), within the
-150-minute budget here. The flow adds 16.3 CPU minutes on two threads and
+150-minute budget here. The flow takes 15.9 CPU minutes on two threads and
 runs beside the loop bench. On the machine that took twice the CPU the run
-would be about 260 CPU minutes, over the budget, so the budget stands in the
+would be about 253 CPU minutes, over the budget, so the budget stands in the
 pending list. The jitter at the slow corner costs about 8 CPU minutes in the
 model bench and the same again in its fault run.
 

@@ -103,8 +103,8 @@ lock sampler and bias with a behavioural oscillator and divider fitted at the
 corner, from the preset codes with 500 ps of phase error. One run of ten
 reference cycles on the whole transistor loop, started in lock, shows the
 count, the sign of each correction and the output clock. The CI run of
-commit 31d4203 took 26 minutes of wall time on 8 cores and 130 CPU minutes,
-of which the loop bench took 28, the model bench with its fault 38 and the
+commit fe37aac took 23 minutes of wall time on 8 cores and 127 CPU minutes,
+of which the loop bench took 25, the model bench with its fault 38 and the
 flow 16.
 
 ## Set-up
