@@ -143,6 +143,11 @@ def main():
     for corner in CORNERS:
         slack, pins = pulse[corner]
         print(f"fb pulse width at {corner}: worst slack {slack:.3f} ns over {pins} clock pins")
+
+    # A narrow fb loses counts, which no slack row shows
+    short = [corner for corner in CORNERS if pulse[corner][0] < 0]
+    if short:
+        raise BenchError(f"fb pulse width violated at {', '.join(short)}")
     print(f"cells: {int(cells)} (taps included, fill left out), "
           f"area {area:.0f} um2 in a core of {core:.0f} um2")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")

@@ -6,9 +6,10 @@
 Denim-Tank design failures
 ==========================
 
-Each failure below was met in a simulation of the schematic. It is given with
-its cause and its fix, or with the attempts made where the limit is still
-missed.
+Each failure below was met in a simulation of the schematic or the extracted
+core, in the logic's RTL bench or flow, or in the bring-up code's cases, as
+its section says. It is given with its cause and its fix, or with the
+attempts made where the limit is still missed.
 
 1. Oscillator
 =============
