@@ -4,7 +4,7 @@
 
 VENV    := build/venv
 PYTHON  ?= $(VENV)/bin/python
-CONFIGS := signoff/denim_tank.toml signoff/vco_core.toml
+CONFIGS := signoff/denim_tank.toml signoff/denim_range.toml signoff/vco_core.toml
 TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/vco_core.gds
@@ -67,12 +67,26 @@ test: pytest signoff
 pytest: bringup | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is
+# printed whole once every run has ended so that the lines don't interleave.
 signoff: layout | $(VENV)/installed
 	@cat signoff/pending
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
 	done; \
 	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "$$name: $$(tail -n 1 build/logs/$$name.log)"; \
+	done; \
+	for config in $(CONFIGS); do \
+	    echo "bench times of $$(basename $$config .toml)"; \
 	    $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	exit $$status

@@ -24,7 +24,7 @@ import ngspice_run  # noqa: E402
 import pumplib  # noqa: E402
 import vcolib  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "denim_tank.limits.toml"
+LIMITS = (ROOT / "signoff" / "denim_tank.limits.toml", ROOT / "signoff" / "denim_range.limits.toml")
 PARTS  = ROOT / "signoff" / "parts"
 
 # =============================================================================
@@ -168,12 +168,20 @@ def target_loop(n, result, lock_v, point, blocks):
         divider_delay_s=0.0)
 
 
+def limit_rows(name):
+    """The row of that name in every limits file, which must each hold it."""
+    found = []
+    for path in LIMITS:
+        rows = [row for row in tomllib.loads(path.read_text())["spec"] if row["name"] == name]
+        if not rows:
+            raise ngspice_run.BenchError(f"{path} has no row {name}")
+        found += rows
+    return found
+
+
 def limit_row(name):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    for row in rows:
-        if row["name"] == name:
-            return row
-    raise ngspice_run.BenchError(f"{LIMITS} has no row {name}")
+    """The row of the sign-off corners, whose limits the range corners repeat."""
+    return limit_rows(name)[0]
 
 
 def row_limits(name):
@@ -281,7 +289,7 @@ def main(corner):
         ngspice_run.figure(name, value)
 
     # Jitter only at the row's corners, so the others keep their runtime
-    if corner.name in limit_row("jitter").get("corners", []):
+    if any(corner.name in row.get("corners", []) for row in limit_rows("jitter")):
         for name, value in jitter_figures(corner, rows, points, source).items():
             ngspice_run.figure(name, value)
 
