@@ -12,7 +12,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from denim import measure  # noqa: E402
-import ngspice_run  # noqa: E402
 
 # =============================================================================
 # Run settings
@@ -25,7 +24,6 @@ POINT_STOP_S   = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
 MAXSTEP_S      = 4e-12     # under period/50 up to 5 GHz
 KICK_V         = 0.1       # differential initial condition
 MIN_SWING_V    = 0.3       # differential peak-to-peak that counts as running
-BIAS_A         = ngspice_run.bias_current()   # reference of every ib pin
 STARTUP_KICK_V = 1e-3      # stands in for noise and mismatch
 STARTUP_STOP_S = 30e-9
 EDGE_S         = 100e-12   # bench pulse edges
@@ -50,6 +48,7 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep to
                            re.IGNORECASE | re.MULTILINE)
 TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 SWEEP_END     = re.compile(r"^sweep_end\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
+BIAS_OP       = re.compile(r"^bias_op\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class OscillatorError(RuntimeError):
@@ -60,7 +59,9 @@ class OscillatorError(RuntimeError):
 # Deck pieces
 # =============================================================================
 
-MIRROR_PFET = "sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16"
+# Bias cell outputs in port order, and the ib input of a client block
+BIAS_OUTPUTS = ("ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c")
+CLIENT_DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
 def _has_cell(netlist, name):
@@ -89,16 +90,41 @@ def _preamble(title, header, netlist, vdd, temp):
     return lines
 
 
-def _bias(vdd, clients):
-    """Ideal reference into a kit pfet mirror, one output per ib pin."""
+def bias_cell(netlist, supply, feeds):
+    """The bias cell on its own supply; feeds maps an output to the ib net it drives.
+
+    Every other output works into a client diode, as in the chip, so each
+    mirror sees a real load and the cell draws its full current.
+    """
+    if not _has_cell(netlist, "bias"):
+        raise OscillatorError(f"{netlist} has no bias cell to feed the ib pins")
+    return bias_cell_lines(feeds, supply)
+
+
+def bias_cell_lines(feeds, supply="vdd_bias"):
+    unknown = set(feeds) - set(BIAS_OUTPUTS)
+    if unknown:
+        raise OscillatorError(f"the bias cell has no output {', '.join(sorted(unknown))}")
+    nets = [feeds.get(output, f"{output}_idle") for output in BIAS_OUTPUTS]
     lines = ["",
-             "* Bias mirror",
-             f"Vbias  vdd_bias  0 {vdd:.6g}",
-             f"Iref   bias_gate 0 {BIAS_A:g}",
-             f"Xref   bias_gate bias_gate vdd_bias vdd_bias {MIRROR_PFET}"]
-    for client in clients:
-        lines.append(f"X{client} {client} bias_gate vdd_bias vdd_bias {MIRROR_PFET}")
+             "* Bias cell",
+             f"Xbias  {' '.join(nets)} {supply} 0 bias"]
+    for output in BIAS_OUTPUTS:
+        if output not in feeds:
+            lines.append(f"X{output}_diode {output}_idle {output}_idle 0 0 {CLIENT_DIODE}")
     return lines
+
+
+def _bias(vdd, clients, netlist=None):
+    """The bias cell on vdd_bias, each client ib net on its output of the chip.
+
+    The core's net keeps the name ib_core and hangs on ib_vco.
+    """
+    feeds = {("ib_vco" if client == "ib_core" else client): client for client in clients}
+    lines = ["", f"Vbias  vdd_bias 0 {vdd:.6g}"]
+    if netlist is None:
+        return lines + bias_cell_lines(feeds)
+    return lines + bias_cell(netlist, "vdd_bias", feeds)
 
 
 def _loads(netlist, prescaler_side, output_side=None, stand_in=False):
@@ -164,7 +190,9 @@ def _oscillator_body(netlist, vdd, band, vctrl, loads, stand_in=False):
              f"Vcore  vdd      0 {vdd:.6g}",
              f"Vbuf   vdd_buf  0 {vdd:.6g}",
              f"Vload  vdd_load 0 {vdd:.6g}"]
-    lines += _bias(vdd, ["ib_core", "ib_buf1", "ib_buf2"] + (["ib_pre", "ib_c2c"] if loads else []))
+    clients = ["ib_vco", "ib_buf1", "ib_buf2"] + (["ib_pre", "ib_c2c"] if loads else [])
+    lines += _bias(vdd, clients, netlist)
+    lines += ["Vib_core ib_vco ib_core 0 $ ammeter of the core's bias"]
 
     lines += ["", "* Band code and control"]
     for bit in range(3, -1, -1):
@@ -242,6 +270,8 @@ def _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp, loads):
                   "op",
                   "let ib_end = v(ib_core)",
                   "let tail_end = v(xcore.tail)",
+                  "let bias_end = i(vib_core)",
+                  "echo bias_op $&bias_end",
                   "alterparam ib_start = $&ib_end",
                   "alterparam tail_start = $&tail_end",
                   "destroy all"]
@@ -355,7 +385,8 @@ def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
     next band, levels in the reverse order); a larger jump needs a longer
     carry_settle. A state dict carries the tail and ib nodes from one call to
     the next at the same supply and temperature, so that only the first call
-    starts from the operating point. Returns one point record a level.
+    starts from the operating point; that call also leaves the core's bias
+    current there under ib_core_a. Returns one point record a level.
     """
     plan = [(int(band), [float(level) for level in levels]) for band, levels in plan]
     if not plan or not all(levels for _, levels in plan):
@@ -376,6 +407,8 @@ def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
         if len(ends) != len(plan):
             raise OscillatorError(f"{folder}: {len(ends)} end states for {len(plan)} bands")
         state["end"] = tuple(float(value) for value in ends[-1])
+        if not start:
+            state["ib_core_a"] = bias_at_start(log, folder)
 
     curves = []
     for (band, levels), settle, name in zip(plan, settles, outputs):
@@ -385,6 +418,17 @@ def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
                                       SWEEP_CYCLES, window)
                        for level, window in zip(levels, windows)])
     return curves
+
+
+def bias_at_start(log, source):
+    """The core's ib current echoed at a sweep's operating point, in A."""
+    found = BIAS_OP.findall(log)
+    if len(found) != 1:
+        raise OscillatorError(f"{source}: {len(found)} core bias currents in the log, need one")
+    current = abs(float(found[0]))
+    if not current > 0:
+        raise OscillatorError(f"{source}: the core's bias carries no current")
+    return current
 
 
 def snake(bands, levels):
@@ -434,7 +478,7 @@ def buffer_swing(header, netlist, workdir, vdd, frequency, common, amplitude, ta
               f"Vinn   drive_n  0 PULSE({high:.6g} {low:.6g} 0 {EDGE_S:g} {EDGE_S:g} {width:.6g} {period:.6g})",
               "Rinp   drive_p  inp 50",
               "Rinn   drive_n  inn 50"]
-    lines += _bias(vdd, ["ib_buf1", "ib_pre"])
+    lines += _bias(vdd, ["ib_buf1", "ib_pre"], netlist)
     lines += ["", "* Buffer", "Xbuf1  inp inn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf"]
     lines += _loads(netlist, ("pre_p", "pre_n"))
     stop = BUFFER_CYCLES * period
