@@ -35,10 +35,12 @@ def run_table(header, netlist, folder, vdd):
     plan = vcolib.snake(vcolib.BAND_CODES, [fraction * vdd for fraction in FRACTIONS])
     plan = [(band, sorted(band_levels(band, vdd), reverse=levels[0] > levels[-1]))
             for band, levels in plan]
-    curves = vcolib.band_sweep(header, netlist, folder, vdd, plan, "sweep")
-    return {(band, round(level, 6)): run
-            for (band, levels), curve in zip(plan, curves)
-            for level, run in zip(levels, curve)}
+    state = {}
+    curves = vcolib.band_sweep(header, netlist, folder, vdd, plan, "sweep", state=state)
+    table = {(band, round(level, 6)): run
+             for (band, levels), curve in zip(plan, curves)
+             for level, run in zip(levels, curve)}
+    return table, state["ib_core_a"]
 
 
 def write_csv(path, table, vdd):
@@ -56,7 +58,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    table = run_table(header, netlist, folder, vdd)
+    table, bias = run_table(header, netlist, folder, vdd)
     write_csv(folder / "tuning.csv", table, vdd)
 
     def run(band, vctrl):
@@ -78,6 +80,8 @@ def main():
                                  top["tank_common_v"], top["tank_swing_v"] / 4, "buffer_4g84")
 
     # Coverage and overlap
+    # The core draws from vdd through its tail alone, so its supply current
+    # is the tail current.
     bands = list(vcolib.BAND_CODES)
     window = [point for (band, vctrl), point in table.items()
               if vdd * LOW - 1e-9 <= vctrl <= vdd * HIGH + 1e-9]
@@ -97,6 +101,9 @@ def main():
         "buffer_swing_4g84_v": buffer,
         "tank_swing_min_v": min(point["tank_swing_v"] for point in window),
         "buffer_swing_min_v": min(point["buffer_swing_v"] for point in window),
+        "tank_swing_mid_v": run(POWER_BAND, MID * vdd)["tank_swing_v"],
+        "ib_vco_ua": bias * 1e6,
+        "tail_current_ma": run(POWER_BAND, MID * vdd)["core_power_w"] / vdd * 1e3,
         "core_power_mw": run(POWER_BAND, MID * vdd)["core_power_w"] * 1e3,
         "buffer_power_mw": run(POWER_BAND, MID * vdd)["buffer_power_w"] * 1e3,
     }
