@@ -172,6 +172,7 @@ def main():
     # Calibrated at one combination, run at the others
     figures = {}
     reserves = {}
+    bounds = {}
     unreached = 0
     for calibration, band in chosen.items():
         name = combination_name(*calibration)
@@ -184,20 +185,50 @@ def main():
                 continue
             figures[f"reserve_cal_{name}_run_{combination_name(*running)}_mv"] = 1e3 * distance
             reserves[(calibration, running)] = distance
+            if not reached:
+                bounds[(calibration, running)] = (band, lock, other.vdd)
 
     # Worst case, then supply and temperature apart
-    (calibration, running), distance = min(reserves.items(), key=lambda item: item[1])
-    supply = min(d for (c, r), d in reserves.items() if c[1] == r[1])
-    temperature = min(d for (c, r), d in reserves.items() if c[0] == r[0])
-    figures = {"reserve_mv": 1e3 * distance,
-               "reserve_supply_only_mv": 1e3 * supply,
-               "reserve_temperature_only_mv": 1e3 * temperature,
-               "target_missed_runs": unreached,
-               "worst_cal_vdd_v": calibration[0], "worst_cal_temp_c": calibration[1],
-               "worst_run_vdd_v": running[0], "worst_run_temp_c": running[1], **figures}
-    for name, value in figures.items():
+    # A case whose 4.000 GHz point lies outside the vctrl sweep gets the
+    # sweep's end as its lock voltage. Its reserve is then an upper bound,
+    # the true one being lower still, and so is any worst case it sets.
+    worst = {"reserve_mv": reserves,
+             "reserve_supply_only_mv": {case: distance for case, distance in reserves.items()
+                                        if case[0][1] == case[1][1]},
+             "reserve_temperature_only_mv": {case: distance for case, distance in reserves.items()
+                                             if case[0][0] == case[1][0]}}
+    worst = {name: min(cases.items(), key=lambda item: item[1]) for name, cases in worst.items()}
+    (calibration, running), _ = worst["reserve_mv"]
+    measured = [distance for case, distance in reserves.items() if case not in bounds]
+    summary = {name: 1e3 * distance for name, (_, distance) in worst.items()}
+    summary["reserve_bound_cases"] = len(bounds)
+    summary["reserve_cases"] = len(reserves)
+    if measured:
+        summary["reserve_measured_mv"] = 1e3 * min(measured)
+    summary.update({"target_missed_runs": unreached,
+                    "worst_cal_vdd_v": calibration[0], "worst_cal_temp_c": calibration[1],
+                    "worst_run_vdd_v": running[0], "worst_run_temp_c": running[1]})
+    for key, combination in combinations.items():
+        summary[f"ib_vco_{combination_name(*key)}_ua"] = combination.state["ib_core_a"] * 1e6
+    for name, value in {**summary, **figures}.items():
         print(f"{name} = {value:.6g}")
 
+    # Bounds said plainly
+    low, high = FRACTIONS[0], FRACTIONS[-1]
+    for name, (case, _) in worst.items():
+        if case in bounds:
+            print(f"{name} is a bound, not a measured reserve: its case never reaches "
+                  f"{TARGET_HZ / 1e9:.3f} GHz inside the vctrl sweep ({low:g} to {high:g} VDD), "
+                  "so the lock voltage is taken at the sweep's end and the true reserve "
+                  "is lower still")
+    for (calibration, running), (band, lock, vdd) in sorted(bounds.items()):
+        side = "above" if lock > vdd / 2 else "below"
+        print(f"bound case: band {band} calibrated at {combination_name(*calibration)} and run "
+              f"at {combination_name(*running)} needs vctrl {side} the sweep's end at "
+              f"{lock:.4f} V to reach {TARGET_HZ / 1e9:.3f} GHz")
+    if not bounds:
+        print(f"every case reaches {TARGET_HZ / 1e9:.3f} GHz inside the vctrl sweep, "
+              "so every reserve is measured")
 
 if __name__ == "__main__":
     try:
