@@ -830,6 +830,16 @@ def pump_step(time, vctrl, start, end):
     carries a ripple of about 33 mV at twice the oscillator frequency, so
     every mean is weighted by the time steps and taken over 1 ns.
     """
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    if time.shape != vctrl.shape:
+        raise LoopError(f"time has {time.size} points but vctrl has {vctrl.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl))):
+        raise LoopError(f"time or vctrl is not finite around the pump pulse at {start:g} s")
+    if np.any(np.diff(time) < 0):
+        raise LoopError("time steps back")
+    if not start <= end:
+        raise LoopError(f"pump pulse ends at {end:g} s, before its start at {start:g} s")
+
     def mean(centre):
         inside = (time >= centre - 0.5e-9) & (time <= centre + 0.5e-9)
         if np.count_nonzero(inside) < 20:
@@ -845,6 +855,13 @@ def pump_step(time, vctrl, start, end):
 
 def clk_out_errors(time, clk_out, tank, vdd, start, stop):
     """clk_out periods that are not four oscillator cycles, short pulses, missing periods."""
+    tank = np.asarray(tank, dtype=float)
+    if not start < stop:
+        raise LoopError(f"clk_out window from {start:g} s to {stop:g} s is empty")
+    if not np.all(np.isfinite(tank)) or np.any(np.diff(tank) <= 0):
+        raise LoopError("oscillator edges are not finite and increasing")
+    if not np.any((tank > start) & (tank < stop)):
+        raise LoopError(f"no oscillator edge between {start:g} s and {stop:g} s")
     rises = measure.edges(time, clk_out, vdd / 2, "rise")
     falls = measure.edges(time, clk_out, vdd / 2, "fall")
     rises, falls = rises[rises > start], falls[falls > start]
