@@ -17,6 +17,7 @@ from denim import measure, noise  # noqa: E402
 from denim import params as logic  # noqa: E402
 import blockparams  # noqa: E402
 import pumplib  # noqa: E402
+import vcolib  # noqa: E402
 
 LOADS = ROOT / "benches" / "loads"
 
@@ -25,7 +26,6 @@ LOADS = ROOT / "benches" / "loads"
 # =============================================================================
 
 F_REF          = 125e6
-BIAS           = 20e-6        # every ib pin
 NOISE_START    = 1e3
 NOISE_STOP     = 1e11
 NOISE_POINTS   = 20           # a decade
@@ -445,7 +445,7 @@ def path_noise(corner, folder, path, edges, circuit, swings, f):
 # Detector: reference buffer and PFD
 # =============================================================================
 
-def detector_circuit(vdd, code, lock_v):
+def detector_circuit(vdd, code, lock_v, netlist):
     """PFD, pump switch drivers and their loads, all inputs static."""
     def build(stage):
         inputs = {"ref": "low", "fb": "low"}
@@ -453,11 +453,11 @@ def detector_circuit(vdd, code, lock_v):
         lines = ["",
                  "* Supplies, bias and a forced vctrl",
                  f"Vsupply vdd 0 {vdd:.6g}",
-                 f"Ibias_cp vdd ib_cp {BIAS:g}",
-                 f"Vvctrl vctrl 0 {lock_v:.6g}",
-                 "",
-                 "* Static inputs",
-                 f"Ven en 0 {vdd:.6g}"]
+                 f"Vvctrl vctrl 0 {lock_v:.6g}"]
+        lines += vcolib.bias_cell(netlist, "vdd", {"ib_cp": "ib_cp"})
+        lines += ["",
+                  "* Static inputs",
+                  f"Ven en 0 {vdd:.6g}"]
         for name, state in inputs.items():
             if name != stage.drive:
                 lines.append(f"V{name} {name} 0 {vdd if state == 'high' else 0.0:.6g}")
@@ -520,7 +520,7 @@ def detector_source(corner, code, lock_v, tank, f):
             raise NoiseBenchError(f"{found.size} rising edges of {name} in the detector run")
         starts[name] = float(found[0])
 
-    circuit = detector_circuit(corner.vdd, code, lock_v)
+    circuit = detector_circuit(corner.vdd, code, lock_v, corner.netlist)
     result = {}
     total = np.zeros_like(f)
     temperature = None
@@ -538,6 +538,9 @@ def detector_source(corner, code, lock_v, tank, f):
 # =============================================================================
 # Divider: buffer, prescaler and counters
 # =============================================================================
+
+# The buffer in these runs is the prescaler's, on ib_buf1
+DIVIDER_FEEDS = {"ib_buf1": "ib_buf", "ib_pre": "ib_pre"}
 
 def tank_drive(point_file, frequency):
     """Common mode and amplitude on each side of the tank at lock, from its lock run."""
@@ -561,9 +564,8 @@ def divider_circuit(vdd, tank_common, netlist):
     def build(stage):
         lines = ["",
                  "* Supplies and bias",
-                 f"Vsupply vdd 0 {vdd:.6g}",
-                 f"Ibias_buf vdd ib_buf {BIAS:g}",
-                 f"Ibias_pre vdd ib_pre {BIAS:g}"]
+                 f"Vsupply vdd 0 {vdd:.6g}"]
+        lines += vcolib.bias_cell(netlist, "vdd", DIVIDER_FEEDS)
         if stage.drive != ("tank_p", "tank_n"):
             lines += [f"Vtank_p tank_p 0 {tank_common:.6g}",
                       f"Vtank_n tank_n 0 {tank_common:.6g}"]
@@ -660,17 +662,16 @@ def divider_transient(corner, folder, drive):
              f".param release={release:.6g}",
              "",
              "* Supplies and bias",
-             f"Vsupply vdd 0 {vdd:.6g}",
-             f"Ibias_buf vdd ib_buf {BIAS:g}",
-             f"Ibias_pre vdd ib_pre {BIAS:g}",
-             "",
-             "* Tank swing at lock through the source resistance",
-             f"Vtank_p tank_p_source 0 SIN({common:.6g} {amplitude:.6g} "
-             f"{drive['frequency_hz']:.9g})",
-             f"Vtank_n tank_n_source 0 SIN({common:.6g} {-amplitude:.6g} "
-             f"{drive['frequency_hz']:.9g})",
-             f"Rtank_p tank_p_source tank_p {TANK_SOURCE:g}",
-             f"Rtank_n tank_n_source tank_n {TANK_SOURCE:g}"]
+             f"Vsupply vdd 0 {vdd:.6g}"]
+    lines += vcolib.bias_cell(corner.netlist, "vdd", DIVIDER_FEEDS)
+    lines += ["",
+              "* Tank swing at lock through the source resistance",
+              f"Vtank_p tank_p_source 0 SIN({common:.6g} {amplitude:.6g} "
+              f"{drive['frequency_hz']:.9g})",
+              f"Vtank_n tank_n_source 0 SIN({common:.6g} {-amplitude:.6g} "
+              f"{drive['frequency_hz']:.9g})",
+              f"Rtank_p tank_p_source tank_p {TANK_SOURCE:g}",
+              f"Rtank_n tank_n_source tank_n {TANK_SOURCE:g}"]
     lines += divider_chain(vdd)
     lines += ["",
               "* A symmetric operating point would hold the CML latches still",
@@ -742,9 +743,9 @@ def pump_noise(corner, folder, code, lock_v, state):
     lines += ["",
               "* Supply, bias and vctrl",
               f"Vsupply vdd 0 {vdd:.6g}",
-              f"Ibias_cp vdd ib_cp {BIAS:g}",
-              f"Vforce vctrl 0 {lock_v:.6g}",
-              "",
+              f"Vforce vctrl 0 {lock_v:.6g}"]
+    lines += vcolib.bias_cell(corner.netlist, "vdd", {"ib_cp": "ib_cp"})
+    lines += ["",
               "* The current into vctrl read as a voltage",
               "Hsense sense 0 vforce 1",
               "",

@@ -22,7 +22,6 @@ import vcolib  # noqa: E402
 # =============================================================================
 
 F_REF          = 125e6
-BIAS           = pumplib.BIAS  # every ib pin
 TOP            = ROOT / "cells" / "denim_tank.spice"
 
 # Oscillator at the lock voltage, stepped either side of it
@@ -251,9 +250,8 @@ def filter_and_loads(corner, vctrl, preset_code):
               "* Loads on vctrl in lock",
               f"Vsupply vdd 0 {vdd:.6g}",
               f"Vload load_node 0 dc {vctrl:.6g} ac 1",
-              f"Ibias_cp     vdd ib_cp     {BIAS:g}",
-              f"Ibias_preset vdd ib_preset {BIAS:g}",
               f"Cw_vctrl load_node 0 {vctrl_wire()} $ est. wire"]
+    lines += vcolib.bias_cell(corner.netlist, "vdd", {"ib_cp": "ib_cp", "ib_preset": "ib_preset"})
     idle = [("up", 0.0), ("upb", vdd), ("dn", 0.0), ("dnb", vdd), ("preset_en", 0.0),
             ("ref", 0.0)]
     for name, level in idle:
