@@ -4,6 +4,7 @@
 # =============================================================================
 
 import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -41,6 +42,40 @@ def run_table(header, netlist, folder, vdd):
              for (band, levels), curve in zip(plan, curves)
              for level, run in zip(levels, curve)}
     return table, state["ib_core_a"]
+
+
+def coverage(table, vdd):
+    """Lowest and highest frequency in the window and the least overlap of adjacent bands."""
+    bands = list(vcolib.BAND_CODES)
+
+    def frequency(band, fraction):
+        try:
+            value = float(table[(band, round(fraction * vdd, 6))]["frequency_hz"])
+        except KeyError:
+            raise vcolib.OscillatorError(f"no run of band {band} at {fraction:g} VDD") from None
+        if not math.isfinite(value) or value <= 0:
+            raise vcolib.OscillatorError(f"band {band} at {fraction:g} VDD runs at {value} Hz")
+        return value
+
+    # Window edges rise with vctrl and with the band code
+    for band in bands:
+        if not frequency(band, LOW) < frequency(band, HIGH):
+            raise vcolib.OscillatorError(
+                f"band {band} does not rise from {LOW:g} VDD to {HIGH:g} VDD")
+    for band in bands[:-1]:
+        for fraction in (LOW, HIGH):
+            if not frequency(band, fraction) < frequency(band + 1, fraction):
+                raise vcolib.OscillatorError(
+                    f"band {band + 1} is not above band {band} at {fraction:g} VDD")
+
+    window = [float(point["frequency_hz"]) for (band, vctrl), point in table.items()
+              if vdd * LOW - 1e-9 <= vctrl <= vdd * HIGH + 1e-9]
+    if not all(math.isfinite(value) and value > 0 for value in window):
+        raise vcolib.OscillatorError(f"window frequencies {window} are not all positive")
+    return {"band_low_ghz":  min(window) / 1e9,
+            "band_high_ghz": max(window) / 1e9,
+            "band_overlap_mhz": min(frequency(band, HIGH) - frequency(band + 1, LOW)
+                                    for band in bands[:-1]) / 1e6}
 
 
 def write_csv(path, table, vdd):
@@ -86,10 +121,7 @@ def main():
     window = [point for (band, vctrl), point in table.items()
               if vdd * LOW - 1e-9 <= vctrl <= vdd * HIGH + 1e-9]
     figures = {
-        "band_low_ghz":  min(point["frequency_hz"] for point in window) / 1e9,
-        "band_high_ghz": max(point["frequency_hz"] for point in window) / 1e9,
-        "band_overlap_mhz": min(frequency(band, HIGH) - frequency(band + 1, LOW)
-                                for band in bands[:-1]) / 1e6,
+        **coverage(table, vdd),
         "band_step_max_pct": max(100 * (frequency(band + 1, MID) / frequency(band, MID) - 1)
                                  for band in bands[:-1]),
         "band_step_min_pct": min(100 * (frequency(band + 1, MID) / frequency(band, MID) - 1)
