@@ -100,13 +100,29 @@ class Combination:
         A band that misses the target between 0.05 VDD and 0.95 VDD is given
         the lock voltage of the curve's end, so its distance is an upper bound.
         """
+        if band not in vcolib.BAND_CODES:
+            raise vcolib.OscillatorError(f"band code {band} outside 0..15")
         self.refine([band])
         low, high = self.vdd / 4, 3 * self.vdd / 4
+        if band not in self.curves:
+            raise vcolib.OscillatorError(f"{self.folder}: no curve of band {band}")
+        vctrl, frequency = (np.asarray(values, dtype=float) for values in self.curves[band])
+        if (vctrl.size < 2 or vctrl.shape != frequency.shape
+                or not np.all(np.isfinite(vctrl) & np.isfinite(frequency))
+                or np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0)):
+            raise vcolib.OscillatorError(
+                f"{self.folder}: band {band} curve does not rise with vctrl: "
+                f"{list(vctrl)} V, {list(frequency)} Hz")
         lock = self.locks[band]
         reached = lock is not None
+        if reached and not vctrl[0] <= lock <= vctrl[-1]:
+            raise vcolib.OscillatorError(
+                f"{self.folder}: band {band} lock voltage {lock} V lies outside its sweep")
         if not reached:
-            vctrl, frequency = self.curves[band]
-            lock = vctrl[0] if TARGET_HZ < frequency[0] else vctrl[-1]
+            if frequency[0] <= TARGET_HZ <= frequency[-1]:
+                raise vcolib.OscillatorError(
+                    f"{self.folder}: band {band} has no lock voltage but its curve holds the target")
+            lock = float(vctrl[0] if TARGET_HZ < frequency[0] else vctrl[-1])
         return min(lock - low, high - lock), lock, reached
 
 
@@ -150,6 +166,33 @@ def reserve_rule(combination, band):
 
 
 # =============================================================================
+# Worst cases
+# =============================================================================
+
+# A case whose 4.000 GHz point lies outside the vctrl sweep gets the sweep's
+# end as its lock voltage. Its reserve is then an upper bound, the true one
+# being lower still, and so is any worst case it sets.
+
+def worst_cases(reserves):
+    """Worst (case, reserve) overall, at one temperature and at one supply.
+
+    reserves maps ((cal_vdd, cal_temp), (run_vdd, run_temp)) to a distance.
+    """
+    groups = {"reserve_mv": lambda calibration, running: True,
+              "reserve_supply_only_mv": lambda calibration, running: calibration[1] == running[1],
+              "reserve_temperature_only_mv":
+                  lambda calibration, running: calibration[0] == running[0]}
+    worst = {}
+    for name, keep in groups.items():
+        cases = {case: distance for case, distance in reserves.items()
+                 if case[0] != case[1] and keep(*case)}
+        if not cases:
+            raise vcolib.OscillatorError(f"no calibrated case for {name}")
+        worst[name] = min(cases.items(), key=lambda item: item[1])
+    return worst
+
+
+# =============================================================================
 # Main
 # =============================================================================
 
@@ -189,20 +232,12 @@ def main():
                 bounds[(calibration, running)] = (band, lock, other.vdd)
 
     # Worst case, then supply and temperature apart
-    # A case whose 4.000 GHz point lies outside the vctrl sweep gets the
-    # sweep's end as its lock voltage. Its reserve is then an upper bound,
-    # the true one being lower still, and so is any worst case it sets.
-    worst = {"reserve_mv": reserves,
-             "reserve_supply_only_mv": {case: distance for case, distance in reserves.items()
-                                        if case[0][1] == case[1][1]},
-             "reserve_temperature_only_mv": {case: distance for case, distance in reserves.items()
-                                             if case[0][0] == case[1][0]}}
-    worst = {name: min(cases.items(), key=lambda item: item[1]) for name, cases in worst.items()}
+    worst = worst_cases(reserves)
     (calibration, running), _ = worst["reserve_mv"]
-    measured = [distance for case, distance in reserves.items() if case not in bounds]
     summary = {name: 1e3 * distance for name, (_, distance) in worst.items()}
     summary["reserve_bound_cases"] = len(bounds)
     summary["reserve_cases"] = len(reserves)
+    measured = [distance for case, distance in reserves.items() if case not in bounds]
     if measured:
         summary["reserve_measured_mv"] = 1e3 * min(measured)
     summary.update({"target_missed_runs": unreached,
