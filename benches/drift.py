@@ -120,8 +120,8 @@ class Combination:
                 f"{self.folder}: band {band} lock voltage {lock} V lies outside its sweep")
         if not reached:
             if frequency[0] <= TARGET_HZ <= frequency[-1]:
-                raise vcolib.OscillatorError(
-                    f"{self.folder}: band {band} has no lock voltage but its curve holds the target")
+                raise vcolib.OscillatorError(f"{self.folder}: band {band} has no lock voltage "
+                                             "but its curve holds the target")
             lock = float(vctrl[0] if TARGET_HZ < frequency[0] else vctrl[-1])
         return min(lock - low, high - lock), lock, reached
 
