@@ -1,0 +1,10 @@
+* ==============================================================================
+* merge_fingers_garbled_after_ends.spice : a capacitor after .ends
+* ==============================================================================
+
+.subckt pair tp tn ib vdd vss
+X0 tp tn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X1 tn tp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+C0 tp tn 1f
+.ends
+C1 tp vss 2f

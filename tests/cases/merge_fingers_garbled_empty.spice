@@ -1,0 +1,4 @@
+* ==============================================================================
+* merge_fingers_garbled_empty.spice : no lines but the banner
+* ==============================================================================
+
