@@ -76,7 +76,8 @@ def test_magic_form_known_answer(tmp_path):
         ".subckt pair tp tn ib vdd vss",
         "X0 vdd tn tp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 ad=0.99 as=1.28 pd=6.99 ps=9.28 nf=3",
         "X1 tn tp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.33 as=0.33 pd=2.33 ps=2.33 nf=1",
-        "X2 tail ib vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 ad=1.74 as=1.16 pd=12.87 ps=8.58 nf=2",
+        "X2 tail ib vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 ad=1.74 as=1.16 pd=12.87 ps=8.58 "
+        "nf=2",
         "X3 vss ib ib vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1",
         "X4 tail ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=0.58 as=0.58 pd=4.29 ps=4.29 nf=1",
         "XK0 tp tn sky130_fd_pr__cap_mim_m3_1 l=4.92 w=15",

@@ -56,9 +56,10 @@ def test_coverage_known_answer():
     assert figures["band_high_ghz"] == pytest.approx(band_frequency(15, 0.75 * VDD) / GHZ,
                                                      rel=1e-12)
 
-    # Overlap shrinks with the band step, so the worst pair is the top one.
-    expected = overlap(14) / MHZ
-    assert expected == pytest.approx(180 * 1 - BOTTOM_HZ / MHZ * 1.045 ** 14 * 0.045, rel=1e-9)
+    # 180 MHz of tuning against a band step that grows with the code, so the
+    # top pair overlaps least.
+    expected = 180.0 - BOTTOM_HZ / MHZ * (1 + STEP) ** 14 * STEP
+    assert overlap(14) / MHZ == pytest.approx(expected, rel=1e-9)
     assert figures["band_overlap_mhz"] == pytest.approx(expected, rel=1e-9)
 
 
