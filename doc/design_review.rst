@@ -293,3 +293,187 @@ budgets did not foresee them.
      - make crossings: divider, counters, pump and loop benches at the four
        crossings; pending list rows crossing_divider,
        crossing_loop_ff_cold, crossing_counters_cold and crossing_pump.
+
+5. Review of the built design
+=============================
+
+After every row of the specification stood at the three sign-off corners,
+the cells, benches, logic, constraints, bring-up code and the source of each
+figure were read again against the range of the specification. The table
+gives each case, its fix and the run or test that covers it. "Not built yet"
+names the part of the design that builds the fix and its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - The oscillator benches fed the core an ideal 20 uA. The bias cell
+       gives 15.6 and 26.7 uA at −40 and 125 °C, and with them the core
+       drifts −237 MHz against −159 MHz. At 105 °C after a 25 °C calibration
+       vctrl reaches 1.258 V, Kvco falls from 216 to 89 MHz/V and the
+       crossover to about 1.4 MHz.
+     - high
+     - Benches take the bias cell's current (built). An amplitude-flat tail
+       and a temperature-tracking path (not built yet).
+     - vco, drift and model benches on the bias cell at every corner
+       (CI sign-off run, datasheet results by corner). The tracking rows and drift_reserve for the tracked loop:
+       not built yet, temperature-tracking path.
+   * - BR-2
+     - Cold at the low supply the pump loses its UP current. At ss, −40 °C,
+       1.71 V, Icp at code 32 falls from 181 to 112 uA across the window and
+       the static phase error is 59 ps. The UP switches' fixed 0.6 V gate
+       leaves the UP source 53 to 104 mV against a 175 mV Vdsat.
+     - high
+     - UP switch gate from a replica of the UP source, lvt switches of
+       0.35 um or longer, reference amplifier range VDD/4 to 3VDD/4.
+     - pump bench rows pump_slope and static_phase_error at all five
+       corners (CI sign-off run, datasheet results by corner).
+   * - BR-3
+     - The CML tails mirrored the beta multiplier's 1/(µR²) current, 12.7 to
+       38 uA over the range. Latch swing was 0.40 V cold and 0.61 V hot, and
+       at ss, −40 °C, 1.71 V the divider stopped at 4.0 GHz.
+     - high
+     - A replica bias that holds the CML stages' swing at a fixed fraction of
+       VDD across a matched load.
+     - divider, counters and div4 rows at all five corners (CI sign-off run, datasheet results by corner).
+   * - BR-4
+     - The divider bench drove the prescaler's buffer from an ideal sine at
+       0.5·VDD, 0.3 V a side, while the chip's tank sits at 0.99 to 1.16 V
+       and the buffer swings 0.62 to 1.28 V.
+     - medium
+     - The divider bench drives the prescaler from the core, its coil and
+       the buffer, as in the chip.
+     - divider bench (drive described in the datasheet's divider section).
+   * - BR-5
+     - One in_window low latches loss and div_en follows it, so clk_out
+       stops until software recalibrates, while vctrl carries 33 mV of
+       ripple at twice the oscillator frequency.
+     - high
+     - A window exit is a filtered warning, and loss is latched only on the
+       hit rule or a count error.
+     - Not built yet, lock policy.
+   * - BR-6
+     - CTRL = 0x7 written 200 or 700 cycles into the gain measurement: the
+       count in flight is taken as the band-8 trial, the loop is released
+       at preset 14, and STATUS reads 0x5ea.
+     - high
+     - A new start or enable low aborts every sub-block.
+     - Not built yet, logic revision.
+   * - BR-7
+     - With automatic relock on, 17 hits after lock send the sequencer to the
+       band search and lost never rises.
+     - medium
+     - Sticky loss bit, cleared only by software.
+     - Not built yet, logic revision.
+   * - BR-8
+     - A 32-cycle hit window written while window_cycle = 40 passes the
+       equality compare, and the counter runs about 1 ms to its wrap.
+     - medium
+     - Compares with >=, or counters cleared on a LOCK_CFG write.
+     - Not built yet, logic revision.
+   * - BR-9
+     - The asynchronous clock group between fb and ref_clk removes the skew
+       bound that the Gray-coded count needs.
+     - medium
+     - A maximum delay below one fb period on the crossing, hold false.
+     - Not built yet, logic revision.
+   * - BR-10
+     - The whole loop on transistors pulled in faster than the split form by
+       up to 27% of the step at typical, while model_agreement is measured
+       against the split form.
+     - high
+     - Trace the cause and correct the behavioural oscillator and divider.
+     - Not built yet, logic revision (make lock-whole against the split form).
+   * - BR-11
+     - The lock time holds a constant 2 us of acquisition.
+     - low
+     - Acquisition measured at each corner.
+     - Not built yet, logic revision.
+   * - BR-12
+     - The pump bench's lowest trim codes were copied from an older run, and
+       the 20 mismatch samples ran at code 32 only. At code 18 the same
+       samples give 34.4 ps worst against 22.6 ps reported.
+     - medium
+     - Lowest code from the trim rule on the gain that the bench measures,
+       and mismatch at both codes.
+     - pump bench (lowest code and its mismatch figures in the datasheet).
+   * - BR-13
+     - The datasheet said "signed off at the three corners" under a SIGNOFF
+       OPEN verdict, and "clk_out held low until lock" beside the open
+       power-on pulse row.
+     - medium
+     - Text corrected. The power-on clear is part of the lock policy.
+     - Datasheet read against the verdict of the CI run (CI sign-off run).
+       div4_power_on_pulse stays pending until the temperature-tracking
+       step.
+   * - BR-14
+     - cycle_charges, zero_and_slope, pulse_width, clk_out_errors,
+       pump_step, the overlap sums, the divider's ratio and mc margins and
+       the drift window distance had no known-answer test. merge_fingers
+       dropped m=2 and rewrote units on inputs other than Magic's.
+     - medium
+     - Known-answer, swapped-edge and garbled-input tests for each.
+       merge_fingers keeps m=, units and capacitors and refuses what it
+       cannot read.
+     - pytest (tests of the bench measurements and of merge_fingers).
+
+6. Review of the revision
+=========================
+
+The revision of the plan for the range, temperature tracking, the lock
+policy, the logic and the fractional-N mode was read against the
+requirements, the whole plan and the cases above. Each case below was worked
+by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10-1
+     - A tracker centred on VDD/2 pulls a lock accepted at 0.63 V by 0.225 V
+       at 1.71 V. The gain measured at the lock point no longer holds, and
+       the pull offsets the phase by 56 to 61 ps.
+     - high
+     - Track against the held preset tap.
+     - Not built yet, temperature-tracking path (model from a lock at each
+       window end).
+   * - R10-2
+     - A MASH 1-1-1 clocked at 125 MHz through this loop's |H|² gives about
+       4.9 ps rms over 10 kHz to 62.5 MHz.
+     - high
+     - The fractional mode's own loop setting or quantisation cancellation,
+       chosen by the model first.
+     - Not built yet, fractional-N mode.
+   * - R10-3
+     - P = 14 gives N ≥ 28, short of the N = 27 that a 0.5% down-spread at
+       3.875 GHz needs, and P and S loaded from the register port can load
+       one mixed ratio.
+     - high
+     - P = 13, and P and S from one fb-clocked register.
+     - Not built yet, fractional-N mode.
+   * - R10-4
+     - A one-sided pump under ±500 ps of modulator phase error needs a bleed
+       of about 9% of Icp, which in integer mode gives about 700 ps of static
+       phase error and a −28 dBc spur.
+     - high
+     - Bleed switched by the fractional-mode bit, pump rows judged with the
+       switch off.
+     - Not built yet, fractional-N mode.
+   * - R10-5
+     - Lock, div_en and the register port are clocked by ref_clk, so a
+       stopped reference leaves lock high while vctrl falls to 0 V and
+       clk_out runs unqualified.
+     - high
+     - A reference-activity check in the fb domain clears the ÷4 enable.
+     - Not built yet, lock policy.
