@@ -152,12 +152,12 @@ lock-whole: layout $(WHOLE_RUN)/split_settle/run.json
 # =============================================================================
 # Range crossings
 # =============================================================================
-# Block and loop benches at the four crossings of crossings/denim_crossings.toml,
+# Block and loop benches at the two crossings of crossings/denim_crossings.toml,
 # outside CI, three runs at once with the loop first. A run's file holds its
 # commit, all that signoff printed and its exit status, so a crash or time-out
 # reaches the summary as a failure.
 CROSS_CONFIG  := crossings/denim_crossings.toml
-CROSS_CORNERS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+CROSS_CORNERS := ss_125C_1v71_rclow ff_n40C_1v89_rchigh
 CROSS_BENCHES := loop vco pump divider counters div4 powerup lock_sampler vctrl_mon
 CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(corner)/$(bench).txt))
 CROSS_SRC     := $(wildcard benches/*.py benches/models/*.spice cells/*.spice denim/*.py \

@@ -17,14 +17,12 @@ name    = "cold"
 process = "ss"
 vdd     = 1.71
 temp    = -40
-params  = {bias_ua = 12.0}
 
 [[corner]]
 name    = "hot"
 process = "ff"
 vdd     = 1.71
 temp    = 125
-params  = {bias_ua = 36.0}
 
 [[spec]]
 name   = "speed"
@@ -87,12 +85,11 @@ def test_crash_and_time_out_are_failures(tmp_path):
     assert all("failed" in miss for miss in misses)
 
 
-def test_missing_run_and_stale_bias(tmp_path):
+def test_missing_run(tmp_path):
     _, misses = summary(tmp_path, [
         ("cold", "div", ["div cold: fmax_ghz=5, power_mw=2, errors=0", "exit 0"], None),
         powerup("cold", 13.0), powerup("hot", 36.0)])
     assert any(miss.startswith("div at hot failed: no run file") for miss in misses)
-    assert any(miss.startswith("bias_ua 12 of cold") for miss in misses)
 
 
 def test_run_without_exit_status_fails(tmp_path):

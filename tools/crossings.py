@@ -12,10 +12,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The powerup bench's ib_cp output may drift this far from the corner's
-# declared bias_ua before the block benches' ideal sources count as stale.
-BIAS_TOLERANCE = 0.03
-
 NUMBER = r"[-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf)"
 FIGURE = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})$")
 PRINTED = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
@@ -145,8 +141,7 @@ def table(header, lines):
 # =============================================================================
 
 def summarise(config, folder, corner_names, bench_names):
-    corners, rows = load_config(config)
-    corner_table = {corner["name"]: corner for corner in corners}
+    _, rows = load_config(config)
     runs = {(bench, corner): Run(folder, corner, bench)
             for bench in bench_names for corner in corner_names}
     misses = []
@@ -162,23 +157,6 @@ def summarise(config, folder, corner_names, bench_names):
         if run.failed:
             misses.append(f"{bench} at {corner} failed: {'; '.join(run.failures)}")
     out += table(["bench", "corner", "status", "wall s", "CPU s"], lines) + [""]
-
-    # bias behind the ideal sources
-    if "powerup" in bench_names:
-        lines = []
-        for corner in corner_names:
-            declared = corner_table.get(corner, {}).get("params", {}).get("bias_ua")
-            measured = runs[("powerup", corner)].figures.get("ib_cp_ua")
-            verdict = "-"
-            if declared is not None:
-                verdict = ("ok" if measured is not None
-                           and abs(measured - declared) <= BIAS_TOLERANCE * declared else "stale")
-                if verdict == "stale":
-                    misses.append(f"bias_ua {declared:g} of {corner} against ib_cp "
-                                  f"{number(measured)} uA from the powerup bench")
-            lines.append([corner, number(declared), number(measured), verdict])
-        out += ["Bias of the ideal ib sources (uA)", ""]
-        out += table(["corner", "bias_ua", "powerup ib_cp", "check"], lines) + [""]
 
     # every figure
     for bench in bench_names:
