@@ -47,7 +47,7 @@ vco_buf      inp inn outp outn ib vdd vss                                       
 prescaler    inp inn mc out ib vdd vss                                             ``mc`` high divides by 3, ``out`` is CMOS
 counters     clk p3 .. p0 s3 .. s0 rst_n freeze mc fb residue3 .. residue0 vdd vss  N = 2P + S, ``fb`` high for 8 of the P counts
 cml2cmos     inp inn out ib vdd vss                                                CML divide-by-2, CMOS output at half the oscillator frequency
-div4         in en clk_out vdd vss                                                 last divide-by-2, ``clk_out`` held low while ``en`` is low
+div4         in en clk_out vdd vss                                                 last divide-by-2, ``en`` gates ``clk_out`` through a synchroniser
 lock_sampler up dn ref hit_up hit_dn vdd vss                                       samples on the falling edge of ``ref``
 ============ ===================================================================== =====================================================
 

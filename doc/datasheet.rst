@@ -26,15 +26,22 @@ run of commit e6b7d73.
 2. Operating conditions
 =======================
 
-The design is signed off at the three corners below.
+Every row of the specification is judged at the five corners below. The
+three sign-off corners pair cold with the high supply and hot with the low
+one (configuration denim_tank). The two range corners take the other pairing
+with R and C at the matching end, so that the five together bound every
+combination of process, supply, temperature and passives that the ranges
+allow (configuration denim_range).
 
-=============== ======= ============ ============= ==========================
-Corner          Process Supply (V)   Temperature   Resistors and capacitors
-=============== ======= ============ ============= ==========================
-tt_025C_1v80    tt      1.80         25 °C         nominal
-ss_125C_1v71    ss      1.71         125 °C        high
-ff_n40C_1v89    ff      1.89         −40 °C        low
-=============== ======= ============ ============= ==========================
+=============== ======= ============ ============= ========================== ===========
+Corner          Process Supply (V)   Temperature   Resistors and capacitors   Set
+=============== ======= ============ ============= ========================== ===========
+tt_025C_1v80    tt      1.80         25 °C         nominal                    sign-off
+ss_125C_1v71    ss      1.71         125 °C        high                       sign-off
+ff_n40C_1v89    ff      1.89         −40 °C        low                        sign-off
+ss_n40C_1v71    ss      1.71         −40 °C        high                       range
+ff_125C_1v71    ff      1.71         125 °C        low                        range
+=============== ======= ============ ============= ========================== ===========
 
 3. Ports
 ========
@@ -51,8 +58,8 @@ rst_n                        input     asynchronous reset, released on ref_clk
 reg_addr[3:0]                input     register address, ref_clk domain
 reg_wdata[15:0], reg_write   input     register write data and strobe
 reg_rdata[15:0]              output    register read data, follows reg_addr
-clk_out                      output    fabric clock, oscillator ÷4, held low
-                                       until lock
+clk_out                      output    fabric clock, oscillator ÷4, gated by
+                                       the ÷4 enable
 lock                         output    lock indicator
 tp, tn                       analog    tank nodes, to the coil
 ============================ ========= =========================================
