@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
+import vcolib  # noqa: E402
 from ngspice_run import BenchError, measure  # noqa: E402
 
 LOADS = Path(__file__).resolve().parent / "loads"
@@ -21,7 +22,8 @@ LOADS = Path(__file__).resolve().parent / "loads"
 
 # 4.0 GHz is the operating point, 4.84 GHz 10% above the top band, and
 # 5.3 GHz the point above the row. make divider-sweep passes a finer list
-# down to the lowest band in DIVIDER_SWEEP_GHZ, outside CI.
+# down to the lowest band in DIVIDER_SWEEP_GHZ, outside CI. Every point is
+# run at the tank frequency it reaches, measured from the tank.
 FREQUENCIES_GHZ = ([float(f) for f in os.environ.get("DIVIDER_SWEEP_GHZ", "").split()]
                    or [4.0, 4.84, 5.3])
 ROW_GHZ         = 4.84
@@ -31,13 +33,25 @@ PROGRAM         = 15
 SWALLOW_FIRST   = 1             # N = 31
 SWALLOW_SECOND  = 2             # N = 32
 
-# Tank-like drive into the buffer, below the tank's own swing
-TANK_COMMON     = 0.5           # share of vdd
-TANK_AMPLITUDE  = 0.3           # V on each side
+# Tank drive
+# The bank's top band reaches only 4.10 to 4.38 GHz at VDD/2 on the chip's
+# coil, so only the first point runs on that coil. The deck measures the
+# tank frequency of that run and sets the coil of every later point to
+# (reached/target)^2 of the chip's, with the Q it has on the chip, so the
+# tank runs just above the point (4.89 GHz for the row's 4.84 GHz).
+TARGET_ABOVE    = 1.005         # tank frequency over the listed point
+BAND            = 15
+VCTRL_SHARE     = 0.5           # of vdd
+KICK_A          = 1e-3          # into tp for 100 ps, starts the tank within 3 ns
+KICK_S          = 100e-12
+SOURCE_OHM      = 1000          # codes, controls and vctrl
+TANK_CYCLES     = 40            # tank cycles the frequency is taken over, at least
+TANK_SPREAD     = 0.05          # largest spread of the tank period, of its mean
 
 # Record, in input cycles
 RELEASE_CYCLES  = 16            # six counter clocks of reset at the slowest divide
-FIRST_FB_CYCLES = 42            # release to the first fb edge, about
+FIRST_FB_CYCLES = 37            # release to the first counted fb edge, 30 to 37
+SWITCH_CYCLES   = 46            # release to the swallow code's move
 TAIL_CYCLES     = 4
 SETTLED_CYCLES  = 20            # edges before this are start-up
 
@@ -52,8 +66,9 @@ def schedule(frequency):
     first = 2 * PROGRAM + SWALLOW_FIRST
     second = 2 * PROGRAM + SWALLOW_SECOND
     release = RELEASE_CYCLES * period
-    # s moves halfway through the N = 31 period, away from any load
-    switch = release + (FIRST_FB_CYCLES + first / 2) * period
+    # s moves inside the first whole N = 31 period, after its load at 30 to
+    # 37 cycles and before the next at 61, for a tank up to 10% above the point
+    switch = release + SWITCH_CYCLES * period
     stop = release + (FIRST_FB_CYCLES + first + second + TAIL_CYCLES) * period
     return release, switch, stop
 
@@ -81,28 +96,81 @@ def tag(frequency_ghz):
     return f"f{round(frequency_ghz * 1000):05d}"
 
 
+def bias_lines(netlist):
+    """The bias cell at the corner, every CML client and the core fed from it."""
+    feeds = {name: name for name in ("ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c")}
+    try:
+        return vcolib.bias_cell(netlist, "vdd_bias", feeds)
+    except vcolib.OscillatorError as error:
+        raise BenchError(str(error)) from None
+
+
+def coil_settings(start):
+    """Control lines that size the coil of every later point from the first run.
+
+    The tank frequency goes as 1/sqrt(L) with the core's capacitance fixed,
+    and the loss goes as sqrt(L), which keeps the Q at the new frequency.
+    """
+    lines = ["let tank = v(tp) - v(tn)",
+             f"meas tran tank_first when tank=0 rise=1 td={start:.6g}",
+             f"meas tran tank_last when tank=0 rise={TANK_CYCLES + 1} td={start:.6g}",
+             f"let tank_hz = {TANK_CYCLES} / (tank_last - tank_first)"]
+    for index, frequency_ghz in enumerate(FREQUENCIES_GHZ[1:], start=1):
+        target = frequency_ghz * 1e9 * TARGET_ABOVE
+        lines += [f"let scale = (tank_hz / {target:.9g})^2",
+                  f"let coil_l = @l.xcoil.lcoil[inductance] * scale",
+                  f"let coil_r = @r.xcoil.rcoil[resistance] * sqrt(scale)",
+                  f"set coil_l{index} = \"$&coil_l\"",
+                  f"set coil_r{index} = \"$&coil_r\""]
+    return lines
+
+
 def deck(corner):
     vdd = corner.vdd
-    bias = ngspice_run.bias_current()
-    common = TANK_COMMON * vdd
     release, switch, _ = schedule(FREQUENCIES_GHZ[0] * 1e9)
+    band = " ".join("code_high" if (BAND >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
     lines = [
         "",
-        f".param freq={FREQUENCIES_GHZ[0] * 1e9:.6g} release={release:.6g} switch={switch:.6g}",
+        f".param release={release:.6g} switch={switch:.6g}",
         "",
         "* Supplies, one for each block so their powers read apart",
-        f"Vbuf   vdd_buf 0 {vdd:.6g}",
-        f"Vpre   vdd_pre 0 {vdd:.6g}",
-        f"Vcnt   vdd_cnt 0 {vdd:.6g}",
-        f"Vload  vdd     0 {vdd:.6g}",
-        f"Ibuf   vdd_buf ib_buf {bias:g}",
-        f"Ipre   vdd_pre ib_pre {bias:g}",
+        f"Vbias  vdd_bias 0 {vdd:.6g}",
+        f"Vosc   vdd_osc  0 {vdd:.6g}",
+        f"Vbuf   vdd_buf  0 {vdd:.6g}",
+        f"Vpre   vdd_pre  0 {vdd:.6g}",
+        f"Vcnt   vdd_cnt  0 {vdd:.6g}",
+        f"Vload  vdd      0 {vdd:.6g}",
+        f"Vhigh  code_high 0 {vdd:.6g}",
+    ]
+    lines += bias_lines(corner.netlist)
+    lines += [
         "",
-        "* Tank-like differential sine through 50 ohm",
-        f"Vtp tank_p_source 0 SIN({common:.6g} {TANK_AMPLITUDE:.6g} {{freq}})",
-        f"Vtn tank_n_source 0 SIN({common:.6g} {-TANK_AMPLITUDE:.6g} {{freq}})",
-        "Rtp tank_p_source tank_p 50",
-        "Rtn tank_n_source tank_n 50",
+        "* Oscillator on the top band, vctrl held through the filter's last capacitor",
+        f"Vvctrl vctrl_source 0 {VCTRL_SHARE * vdd:.6g}",
+        f"Rvctrl vctrl_source vctrl {SOURCE_OHM}",
+        "Cvctrl vctrl 0 0.6p",
+    ]
+    for bit, level in zip((3, 2, 1, 0), band.split()):
+        lines.append(f"Rband{bit} {level} band{bit} {SOURCE_OHM}")
+    lines += [
+        "Xcore tp tn vctrl band3 band2 band1 band0 ib_vco vdd_osc 0 vco_core",
+        "Xcoil tp tn 0 coil",
+        "Cw_tp tp 0 10f",
+        "Cw_tn tn 0 10f",
+        "",
+        "* The symmetric tank would rest at its balance point, so a 0.1 pC kick starts it",
+        f"Ikick 0 tp PULSE(0 {KICK_A:g} 100p 20p 20p {KICK_S:g} 1)",
+        "",
+        "* Output buffer on the tank, into a stand-in for the CML-to-CMOS clock pair",
+        "Xbuf_out tp tn out_p out_n ib_buf2 vdd 0 vco_buf",
+        "Xc2c_diode ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "Xc2c_tail  c2c_tail ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 "
+        "ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        "Xc2c_plus  vdd out_p c2c_tail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 "
+        "ad=4.64 as=4.64 pd=32.58 ps=32.58",
+        "Xc2c_minus vdd out_n c2c_tail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 "
+        "ad=4.64 as=4.64 pd=32.58 ps=32.58",
         "",
         "* Codes and controls",
     ]
@@ -115,7 +183,7 @@ def deck(corner):
         "Rfreeze freeze_source freeze 1k",
         "",
         "* Divider chain",
-        "Xbuf  tank_p tank_n pre_p pre_n ib_buf vdd_buf 0 vco_buf",
+        "Xbuf  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
         "Xpre  pre_p pre_n mc clk ib_pre vdd_pre 0 prescaler",
         "Xcnt  clk p3 p2 p1 p0 s3 s2 s1 s0 rst_n freeze mc fb "
         "residue3 residue2 residue1 residue0 vdd_cnt 0 counters",
@@ -144,21 +212,27 @@ def deck(corner):
     ]
 
     # one ngspice process, so the kit loads once for every frequency
-    for frequency_ghz in FREQUENCIES_GHZ:
+    first = FREQUENCIES_GHZ[0] * 1e9
+    settled = schedule(first)[0] + SETTLED_CYCLES / first
+    for index, frequency_ghz in enumerate(FREQUENCIES_GHZ):
         frequency = frequency_ghz * 1e9
         release, switch, stop = schedule(frequency)
         step = 1.0 / frequency / STEPS_PER_CYCLE
+        lines += [f"alterparam release={release:.6g}",
+                  f"alterparam switch={switch:.6g}",
+                  "reset"]
+        if index:
+            lines += [f"alter l.xcoil.lcoil = $coil_l{index}",
+                      f"alter r.xcoil.rcoil = $coil_r{index}"]
         lines += [
-            f"alterparam freq={frequency:.9g}",
-            f"alterparam release={release:.6g}",
-            f"alterparam switch={switch:.6g}",
-            "reset",
             f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-            f"wrdata {tag(frequency_ghz)}.txt v(pre_p) v(pre_n) v(clk) v(mc) v(fb) "
+            f"wrdata {tag(frequency_ghz)}.txt v(tp) v(tn) v(pre_p) v(pre_n) v(clk) v(mc) v(fb) "
             "v(xpre.ckp) v(xpre.ckn) v(xpre.q1p) v(xpre.q1n) v(xpre.b1) "
             "v(xpre.mcl) v(xpre.mclb) i(vpre) i(vcnt)",
-            "destroy all",
         ]
+        if not index:
+            lines += coil_settings(settled)
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -167,6 +241,34 @@ def deck(corner):
 # Measurements
 # -----------------------------------------------------------------------------
 
+def vector(wave, name):
+    """One vector of a record, refused if missing, garbled or not the length of time."""
+    for needed in ("time", name):
+        if needed not in wave:
+            raise BenchError(f"the record holds no {needed}")
+    try:
+        values = np.asarray(wave[name], dtype=float)
+        length = np.shape(wave["time"])
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{name} is not numeric: {error}") from None
+    if values.ndim != 1 or values.shape != length:
+        raise BenchError(f"{name} holds {values.shape} samples against {length} times")
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{name} holds a value that is not finite")
+    return values
+
+
+def edges(t, v, level, direction):
+    try:
+        return measure.edges(t, v, level, direction)
+    except measure.MeasureError as error:
+        raise BenchError(f"edges of a garbled record: {error}") from None
+
+
+def both_edges(t, v, level):
+    return np.sort(np.concatenate([edges(t, v, level, "rise"), edges(t, v, level, "fall")]))
+
+
 def first_after(times, t):
     index = np.searchsorted(times, t, side="right")
     if index >= len(times):
@@ -174,23 +276,63 @@ def first_after(times, t):
     return times[index]
 
 
-def both_edges(t, v, level):
-    return np.sort(np.concatenate([measure.edges(t, v, level, "rise"),
-                                   measure.edges(t, v, level, "fall")]))
+def tank_frequency(wave, start):
+    """Mean tank frequency after start, from the rising zero crossings of tp - tn."""
+    t = vector(wave, "time")
+    crossings = edges(t, vector(wave, "v(tp)") - vector(wave, "v(tn)"), 0.0, "rise")
+    crossings = crossings[crossings > start]
+    if len(crossings) < TANK_CYCLES + 1:
+        raise BenchError(f"{len(crossings)} tank cycles after {start:.4g} s, "
+                         f"needs {TANK_CYCLES}; the tank stopped or never started")
+    periods = np.diff(crossings)
+    if np.ptp(periods) > TANK_SPREAD * np.mean(periods):
+        raise BenchError(f"tank period moves from {periods.min():.4g} to "
+                         f"{periods.max():.4g} s, so the drive is not steady")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def ratio(wave, frequency, mid):
-    """fb periods in input cycles, with the ratio each should have."""
+def ratio(wave, frequency, reached, mid):
+    """fb periods in tank cycles, with the ratio each should have, and fb high times.
+
+    frequency is the listed point that set the deck's schedule, and reached
+    the tank's own frequency that turns time into cycles.
+    """
     release, switch, _ = schedule(frequency)
-    t = wave["time"]
-    fb = measure.edges(t, wave["v(fb)"], mid, "rise")
-    fb = fb[fb > release + SETTLED_CYCLES / frequency]
-    cycles = np.diff(fb) * frequency
-    expected = np.where(fb[:-1] < switch, 2 * PROGRAM + SWALLOW_FIRST,
+    t = vector(wave, "time")
+    fb = vector(wave, "v(fb)")
+    rises = edges(t, fb, mid, "rise")
+    rises = rises[rises > release + SETTLED_CYCLES / frequency]
+    cycles = np.diff(rises) * reached
+    expected = np.where(rises[:-1] < switch, 2 * PROGRAM + SWALLOW_FIRST,
                         2 * PROGRAM + SWALLOW_SECOND)
-    falls = measure.edges(t, wave["v(fb)"], mid, "fall")
-    highs = [first_after(falls, edge) - edge for edge in fb if edge < falls[-1]]
+    falls = edges(t, fb, mid, "fall")
+    highs = [first_after(falls, edge) - edge for edge in rises
+             if len(falls) and edge < falls[-1]]
     return cycles, expected, highs
+
+
+def exact_division(cycles, expected):
+    """True when both ratios occur and every fb period is its ratio to the tolerance."""
+    if len(cycles) != len(expected):
+        raise BenchError(f"{len(cycles)} fb periods against {len(expected)} ratios")
+    counted = {n: int(np.sum(expected == n)) for n in set(np.asarray(expected).tolist())}
+    return (len(counted) == 2 and min(counted.values()) >= 1
+            and bool(np.all(np.abs(np.asarray(cycles) - expected) < RATIO_TOLERANCE)))
+
+
+def highest_exact(results):
+    """Highest frequency that divides exactly with every lower one, 0 if the lowest fails.
+
+    results maps a frequency to whether it divides exactly.
+    """
+    if not results:
+        raise BenchError("no frequency to judge")
+    highest = 0.0
+    for frequency in sorted(results):
+        if not results[frequency]:
+            break
+        highest = frequency
+    return highest
 
 
 def mc_margins(wave, frequency, mid):
@@ -201,17 +343,17 @@ def mc_margins(wave, frequency, mid):
     the Q1-high state, and the first latch decides half a period later.
     """
     release, _, _ = schedule(frequency)
-    t = wave["time"]
+    t = vector(wave, "time")
     settled = release + SETTLED_CYCLES / frequency
-    clock = measure.edges(t, wave["v(xpre.b1)"], mid, "rise")
+    clock = edges(t, vector(wave, "v(xpre.b1)"), mid, "rise")
     if not len(clock):
         raise BenchError("no counter clock edge to time mc against")
-    mc = both_edges(t, wave["v(mc)"], mid)
+    mc = both_edges(t, vector(wave, "v(mc)"), mid)
     mc = mc[(mc > settled) & (mc < clock[-1])]
 
-    held = wave["v(xpre.mcl)"] - wave["v(xpre.mclb)"]
-    q1 = wave["v(xpre.q1p)"] - wave["v(xpre.q1n)"]
-    falls = measure.edges(t, wave["v(xpre.ckp)"] - wave["v(xpre.ckn)"], 0.0, "fall")
+    held = vector(wave, "v(xpre.mcl)") - vector(wave, "v(xpre.mclb)")
+    q1 = vector(wave, "v(xpre.q1p)") - vector(wave, "v(xpre.q1n)")
+    falls = edges(t, vector(wave, "v(xpre.ckp)") - vector(wave, "v(xpre.ckn)"), 0.0, "fall")
     closing = falls[np.interp(falls, t, q1) > 0]
     if not len(closing):
         raise BenchError("Q1 never high at a falling clock")
@@ -233,21 +375,22 @@ def main():
     ngspice_run.run(corner, "divider", deck(corner))
     mid = corner.vdd / 2
     figures = {}
-    fmax = None
-    missed = False
+    results = {}
     with open(corner.folder / "divider_results.log", "w") as log:
         for frequency_ghz in FREQUENCIES_GHZ:
             frequency = frequency_ghz * 1e9
             wave = ngspice_run.read(corner, f"{tag(frequency_ghz)}.txt")
-            cycles, expected, highs = ratio(wave, frequency, mid)
-            counted = {n: int(np.sum(expected == n)) for n in set(expected.tolist())}
-            exact = (len(counted) == 2 and min(counted.values()) >= 1
-                     and bool(np.all(np.abs(cycles - expected) < RATIO_TOLERANCE)))
-            log.write(f"{frequency_ghz:.2f} GHz exact={exact} "
+            settled = schedule(frequency)[0] + SETTLED_CYCLES / frequency
+            reached = tank_frequency(wave, settled)
+            if reached < frequency:
+                raise BenchError(f"the tank reaches {reached / 1e9:.4f} GHz for the "
+                                 f"{frequency_ghz:.2f} GHz point")
+            figures[f"divider_tank_{tag(frequency_ghz)}_ghz"] = reached / 1e9
+            cycles, expected, highs = ratio(wave, frequency, reached, mid)
+            exact = exact_division(cycles, expected)
+            log.write(f"{frequency_ghz:.2f} GHz tank={reached / 1e9:.4f} GHz exact={exact} "
                       f"cycles={np.round(cycles, 2).tolist()} expected={expected.tolist()}\n")
-            missed = missed or not exact
-            if not missed:
-                fmax = frequency_ghz
+            results[frequency_ghz] = exact
 
             # A chain that does not divide leaves no margin to print, and
             # its row then fails as unmeasured while fmax is still printed
@@ -262,16 +405,14 @@ def main():
                     figures["divider_mc_margin_ps"] = min(flop, latch) * 1e12
             if frequency_ghz == POINT_GHZ:
                 t = wave["time"]
-                start = schedule(frequency)[0] + SETTLED_CYCLES / frequency
                 if highs:
                     figures["divider_fb_high_ns"] = float(np.mean(highs)) * 1e9
                 figures["divider_prescaler_power_mw"] = measure.average_power(
-                    t, wave["i(vpre)"], corner.vdd, start, t[-1]) * 1e3
+                    t, wave["i(vpre)"], corner.vdd, settled, t[-1]) * 1e3
                 figures["divider_counters_power_mw"] = measure.average_power(
-                    t, wave["i(vcnt)"], corner.vdd, start, t[-1]) * 1e3
+                    t, wave["i(vcnt)"], corner.vdd, settled, t[-1]) * 1e3
 
-    # 0 when not even the lowest listed frequency divides exactly
-    figures["divider_fmax_ghz"] = fmax if fmax is not None else 0.0
+    figures["divider_fmax_ghz"] = highest_exact(results)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -35,7 +35,7 @@ XM7   pgate      start  vss    vss  sky130_fd_pr__nfet_01v8      w=1 l=1 ad=0.29
 * CML replica
 * ----------------------------------------------------------------------------
 * The amplifier holds VDD/2 across a resistor of the latch loads' width, so
-* the CML tails carry VDD/(2 x 45 kohm) and every CML swing is a fixed share
+* the CML tails carry VDD/(2 x 37.5 kohm) and every CML swing is a fixed share
 * of VDD over process and temperature. Its tail hangs on ngate, so it starts
 * with the beta multiplier, and with no replica current the tap side takes
 * the whole tail and pulls rgate low.
@@ -43,11 +43,10 @@ XRtop   vdd        tap    vss         sky130_fd_pr__res_high_po    w=0.35 l=86  
 XRbot   tap        vss    vss         sky130_fd_pr__res_high_po    w=0.35 l=86                                $ 0.35/86: equal legs, tap at VDD/2
 XM20    replica    rgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt 8/2: same as the CML outputs
 XRr1    replica    r1     vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ 1.41 wide as the latch loads, 7.5 kohm
-XRr2    r1         r2     vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ six in series: 45 kohm, 20 uA at VDD/2
+XRr2    r1         r2     vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ five in series: 37.5 kohm, 24 uA at VDD/2
 XRr3    r2         r3     vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ as XRr2
 XRr4    r3         r4     vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ as XRr2
-XRr5    r4         r5     vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ as XRr2
-XRr6    r5         vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ as XRr2
+XRr5    r4         vss    vss         sky130_fd_pr__res_high_po    w=1.41 l=31.5                              $ as XRr2
 
 * amplifier
 XM21    atail      ngate  vss    vss  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2/2: half of XM1, 10 uA

@@ -16,14 +16,14 @@ XMn     out   in   vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn
 * CML latch, transparent while ckp is high
 * ----------------------------------------------------------------------------
 .subckt cml2cmos_latch ckp ckn dp dn outp outn bias vdd vss
-XMtail  tail  bias vss   vss sky130_fd_pr__nfet_01v8 w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.5: 0.2 mA, 10x the bias diode
+XMtail  tail  bias vss   vss sky130_fd_pr__nfet_01v8 w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.5: 0.24 mA, 10x the bias diode
 XMtrack track ckp  tail  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail  vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: matches the track switch
 XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: 0.2 V overdrive at 0.2 mA
 XMdn    outp  dn   track vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
 XMxp    outn  outp hold  vss sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5/0.15: loop gain above 1 with low resistors at ss, 125 C
 XMxn    outp  outn hold  vss sky130_fd_pr__nfet_01v8 w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5/0.15: as its pair
-XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=7 $ 1.9 kohm: 0.38 V swing at 0.2 mA
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=7 $ 1.9 kohm: 0.46 V swing at 0.24 mA
 XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=7 $ 1.9 kohm: as its pair
 .ends cml2cmos_latch
 
@@ -45,7 +45,7 @@ XMn     out   gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=
 .subckt cml2cmos inp inn out ib vdd vss
 
 * bias
-XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 20 uA reference diode, tails are multiples
+XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 24 uA reference diode from the replica, tails are multiples
 
 * clock coupling
 * The buffer's common mode sits 0.25 V below vdd, which leaves the clock

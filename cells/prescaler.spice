@@ -6,14 +6,14 @@
 * CML latch, transparent while ckp is high
 * ----------------------------------------------------------------------------
 .subckt prescaler_latch ckp ckn dp dn outp outn bias vdd vss
-XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
+XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.48 mA, 20x the 24 uA bias diode
 XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
 XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: 0.2 V overdrive, source kept above the switch
 XMdn    outp  dn   track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: as its pair
-XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: loop gain 2 at 0.4 mA
-XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
-XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
+XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: holds its state at 2 GHz at ff, 125 C, where 6 um lets it fade
+XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: as its pair
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.52 V swing at 0.48 mA
 XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
 .ends prescaler_latch
 
@@ -23,15 +23,15 @@ XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as it
 * A shared resistor drops both loads, so Q2 can sit in the middle of the
 * modulus branch, under the retimed mc.
 .subckt prescaler_low_latch ckp ckn dp dn outp outn bias vdd vss
-XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
+XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.48 mA, 20x the 24 uA bias diode
 XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
 XMdp    outn  dp   track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: 0.2 V overdrive, source kept above the switch
 XMdn    outp  dn   track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: as its pair
-XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: loop gain 2 at 0.4 mA
-XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
-XRcm    vdd   top  vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ 0.6 kohm: 0.25 V at 0.4 mA
-XRp     top   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
+XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: holds its state at 2 GHz at ff, 125 C, where 6 um lets it fade
+XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: as its pair
+XRcm    vdd   top  vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ 0.6 kohm: 0.29 V at 0.48 mA
+XRp     top   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.52 V swing at 0.48 mA
 XRn     top   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
 .ends prescaler_low_latch
 
@@ -42,16 +42,16 @@ XRn     top   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as it
 * input edge that ends it, half a period before the first latch decides.
 * d and db swing rail to rail, so the data pair sits at the top.
 .subckt prescaler_mc_latch ckp ckn q1p q1n d db outp outn bias vdd vss
-XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.5: 0.2 mA, 10x the bias diode
+XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.5: 0.24 mA, 10x the bias diode
 XMclock clock ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: wide, so its drain leaves room for two levels
 XMholdc hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the clock switch
-XMtrack track q1p  clock vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: switch in triode, 0.1 V at 0.2 mA
+XMtrack track q1p  clock vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: switch in triode, 0.1 V at 0.24 mA
 XMholdq hold  q1n  clock vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: matches the Q1 switch
 XMdp    outn  d    track vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: rail-to-rail gate, light load on the counters
 XMdn    outp  db   track vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: as its pair
-XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: loop gain 2 at 0.2 mA
+XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: loop gain 2 at 0.24 mA
 XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: as its pair
-XRp     vdd   outp vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ 2.2 kohm: 0.43 V swing at 0.2 mA
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ 2.2 kohm: 0.52 V swing at 0.24 mA
 XRn     vdd   outn vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ 2.2 kohm: as its pair
 .ends prescaler_mc_latch
 
@@ -65,17 +65,17 @@ XRn     vdd   outn vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ 2.2 kohm: as its
 * switch delay. Q2 comes from the lowered latch to leave the retimed mc
 * room at the top.
 .subckt prescaler_gate_latch ckp ckn q1p q1n q2p q2n mcp mcn outp outn bias vdd vss
-XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.4 mA, 20x the bias diode
+XMtail  tail  bias vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 20/0.5: 0.48 mA, 20x the 24 uA bias diode
 XMtrack track ckp  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: full steering on 0.4 V of clock
 XMhold  hold  ckn  tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 10/0.15: matches the track switch
 XMq1p   outp  q1p  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 high sets D low
 XMq1n   outn  q1n  track vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.15: Q1 low sets D high
-XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: loop gain 2 at 0.4 mA
-XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
-XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.43 V swing at 0.4 mA
+XMxp    outn  outp hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: holds its state at 2 GHz at ff, 125 C, where 6 um lets it fade
+XMxn    outp  outn hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: as its pair
+XRp     vdd   outp vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: 0.52 V swing at 0.48 mA
 XRn     vdd   outn vss sky130_fd_pr__res_high_po w=1.41 l=3.5 $ 1.08 kohm: as its pair
 * modulus branch
-XMtailm   steer bias vss  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5  ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 0.6 mA, 1.5 times the Q1 branch
+XMtailm   steer bias vss  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5  ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 0.72 mA, 1.5 times the Q1 branch
 XMtrackm  trackm ckp steer vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: as the track switch at 1.5 times the current
 XMholdm   vdd   ckn  steer vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15/0.15: dumps the branch during hold
 XMq2p     gated q2p  trackm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16/0.15: Q2 high passes the branch up
@@ -123,7 +123,7 @@ XMkn qb   q   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122
 .subckt prescaler inp inn mc out ib vdd vss
 
 * bias
-XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 20 uA reference diode, tails are multiples
+XMdiode ib    ib   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 24 uA reference diode from the replica, tails are multiples
 
 * clock coupling
 * The buffer's common mode sits 0.25 V below vdd, which leaves the clock
@@ -156,11 +156,11 @@ Xslave2  ckn ckp m2p m2n q2p q2n ib vdd vss prescaler_low_latch
 * DC-coupled on purpose. An AC-coupled stage lets its bias wander with the
 * duty cycle of the divide-by-3 cycles and moves the counter clock edges by
 * up to a whole input period.
-XMctail  ctail ib   vss  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20/0.5: 400 uA, 20x the bias diode, for a duty near 50% at ss
-XMcinp   mirror q1p ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: switches fully on 0.4 V of Q1
-XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: as its pair
-XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt 16/0.35: 0.8 V at ss, -40 C leaves the pair out of triode
-XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ lvt 10/0.35: 5/8 of the diode, keeps the duty near 50%
+XMctail  ctail ib   vss  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 30x the bias diode, passes the short Q1 high of a divide-by-3 at ss, 125 C
+XMcinp   mirror q1p ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: switches the larger tail on 0.4 V of Q1
+XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: as its pair
+XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt 24/0.35: 0.8 V at ss, -40 C leaves the pair out of triode
+XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ lvt 15/0.35: 5/8 of the diode, keeps the duty near 50%
 * The mirror is lvt because a standard pfet diode needs 1.15 V at ss,
 * -40 C and 12.7 uA of bias. The input pair then sits in triode, and cout
 * never reaches the trip point of stage 2. Stage 2 trips high, since a
