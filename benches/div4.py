@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
+import vcolib  # noqa: E402
 from ngspice_run import BenchError, measure  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -31,6 +32,9 @@ SWEEP_START_S   = 4e-9          # enable low until here
 ENABLE_HIGH_S   = 2.5e-9
 ENABLE_LOW_S    = 2.5e-9
 
+# The tank itself sits near 0.57 VDD with 0.6 to 0.8 V a side. The sine is
+# lower and smaller, which leaves the buffer's tail less headroom and its
+# pair less overdrive than on the chip.
 TANK_COMMON     = 0.5           # share of vdd
 TANK_AMPLITUDE  = 0.3           # V on each side
 FABRIC_LOAD     = "100f"        # fabric clock tree input
@@ -66,9 +70,17 @@ def speed_stop(frequency):
     return SPEED_CYCLES / frequency
 
 
+def bias_lines(netlist, vdd):
+    """The bias cell at the corner, its output-side buffer and converter outputs fed."""
+    try:
+        lines = vcolib.bias_cell(netlist, "vdd_bias", {"ib_buf2": "ib_buf", "ib_c2c": "ib_c2c"})
+    except vcolib.OscillatorError as error:
+        raise BenchError(str(error)) from None
+    return ["", f"Vbias vdd_bias 0 {vdd:.6g}"] + lines
+
+
 def deck(corner):
     vdd = corner.vdd
-    bias = ngspice_run.bias_current()
     common = TANK_COMMON * vdd
     first = FREQUENCIES_GHZ[0] * 1e9
     lines = [
@@ -77,8 +89,9 @@ def deck(corner):
         f"Vbuf vdd_buf 0 {vdd:.6g}",
         f"Vc2c vdd_c2c 0 {vdd:.6g}",
         f"Vdiv vdd_div 0 {vdd:.6g}",
-        f"Ibuf vdd_buf ib_buf {bias:g}",
-        f"Ic2c vdd_c2c ib_c2c {bias:g}",
+    ]
+    lines += bias_lines(corner.netlist, vdd)
+    lines += [
         "",
         "* Tank-like differential sine through 50 ohm",
         f"Vtp tank_p_source 0 SIN({sine(common, TANK_AMPLITUDE, first)})",
@@ -136,22 +149,60 @@ def speed_file(frequency_ghz):
 # Figures
 # -----------------------------------------------------------------------------
 
-def speed_result(corner, frequency_ghz):
-    """True when every clk_out period after start-up is exactly four input cycles."""
-    frequency = frequency_ghz * 1e9
-    wave = ngspice_run.read(corner, speed_file(frequency_ghz))
-    edges = measure.edges(wave["time"], wave["v(clk_out)"], corner.vdd / 2, "rise")
-    edges = edges[edges > SPEED_SKIP / frequency]
-    cycles = np.diff(edges) * frequency
+def vector(wave, name):
+    """One vector of a record, refused if missing, garbled or not the length of time."""
+    for needed in ("time", name):
+        if needed not in wave:
+            raise BenchError(f"the record holds no {needed}")
+    try:
+        values = np.asarray(wave[name], dtype=float)
+        length = np.shape(wave["time"])
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{name} is not numeric: {error}") from None
+    if values.ndim != 1 or values.shape != length:
+        raise BenchError(f"{name} holds {values.shape} samples against {length} times")
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{name} holds a value that is not finite")
+    return values
+
+
+def edges(t, v, level, direction):
+    try:
+        return measure.edges(t, v, level, direction)
+    except measure.MeasureError as error:
+        raise BenchError(f"edges of a garbled record: {error}") from None
+
+
+def division(wave, frequency, vdd):
+    """clk_out periods after start-up in input cycles, and whether all are exactly 4."""
+    t = vector(wave, "time")
+    rises = edges(t, vector(wave, "v(clk_out)"), vdd / 2, "rise")
+    rises = rises[rises > SPEED_SKIP / frequency]
+    cycles = np.diff(rises) * frequency
     expected = (SPEED_CYCLES - SPEED_SKIP) / 4 - 2
     exact = len(cycles) >= expected and bool(np.all(np.abs(cycles - 4) < RATIO_TOLERANCE))
-    return exact, cycles, wave
+    return exact, cycles
+
+
+def highest_exact(results):
+    """Highest frequency that divides exactly with every lower one, 0 if the lowest fails.
+
+    results maps a frequency to whether it divides exactly.
+    """
+    if not results:
+        raise BenchError("no speed run to judge")
+    highest = 0.0
+    for frequency in sorted(results):
+        if not results[frequency]:
+            break
+        highest = frequency
+    return highest
 
 
 def pulses(t, v, level):
     """Widths of every complete high and low pulse."""
-    rises = measure.edges(t, v, level, "rise")
-    falls = measure.edges(t, v, level, "fall")
+    rises = edges(t, v, level, "rise")
+    falls = edges(t, v, level, "fall")
     widths = []
     for rise in rises:
         later = falls[falls > rise]
@@ -164,26 +215,34 @@ def pulses(t, v, level):
     return np.array(widths)
 
 
-def sweep_result(corner):
+def sweep_pulses(wave, vdd):
     """Shortest clk_out pulse in each enable step, None where there is none."""
-    wave = ngspice_run.read(corner, "sweep.txt")
-    t, clk_out = wave["time"], wave["v(clk_out)"]
-    mid = corner.vdd / 2
+    t, clk_out = vector(wave, "time"), vector(wave, "v(clk_out)")
     slot = ENABLE_HIGH_S + ENABLE_LOW_S + SWEEP_STEP_S
     per_step = []
     for index in range(SWEEP_STEPS):
         start = SWEEP_START_S + index * slot - EDGE_S
         inside = (t >= start) & (t <= start + slot)
-        widths = pulses(t[inside], clk_out[inside], mid)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"the record holds no samples in enable step {index}")
+        widths = pulses(t[inside], clk_out[inside], vdd / 2)
         per_step.append(float(widths.min()) if len(widths) else None)
     return per_step
 
 
-def power_mw(corner, wave, frequency):
-    t = wave["time"]
+def shortest_pulse(per_step):
+    """Shortest pulse over the steps; a step without a whole pulse leaves none."""
+    missing = [index for index, width in enumerate(per_step) if width is None]
+    if not per_step or missing:
+        raise BenchError(f"enable steps {missing} show no whole clk_out pulse")
+    return min(per_step)
+
+
+def power_mw(wave, frequency, vdd):
+    t = vector(wave, "time")
     start = SPEED_SKIP / frequency
-    return 1e3 * (measure.average_power(t, wave["i(vc2c)"], corner.vdd, start, t[-1])
-                  + measure.average_power(t, wave["i(vdiv)"], corner.vdd, start, t[-1]))
+    return 1e3 * (measure.average_power(t, vector(wave, "i(vc2c)"), vdd, start, t[-1])
+                  + measure.average_power(t, vector(wave, "i(vdiv)"), vdd, start, t[-1]))
 
 
 # -----------------------------------------------------------------------------
@@ -195,33 +254,30 @@ def main():
     ngspice_run.run(corner, "div4", deck(corner))
 
     figures = {}
-    fmax = 0.0
-    reached = True
+    results = {}
     with open(corner.folder / "div4_results.log", "w") as log:
         for frequency_ghz in FREQUENCIES_GHZ:
-            exact, cycles, wave = speed_result(corner, frequency_ghz)
+            frequency = frequency_ghz * 1e9
+            wave = ngspice_run.read(corner, speed_file(frequency_ghz))
+            exact, cycles = division(wave, frequency, corner.vdd)
             log.write(f"{frequency_ghz:.2f} GHz exact={exact} "
                       f"cycles={np.round(cycles, 2).tolist()}\n")
             if frequency_ghz == POWER_GHZ:
-                figures["div4_power_mw"] = power_mw(corner, wave, frequency_ghz * 1e9)
-            reached = reached and exact
-            if reached:
-                fmax = frequency_ghz
-        if fmax == 0.0:
+                figures["div4_power_mw"] = power_mw(wave, frequency, corner.vdd)
+            results[frequency_ghz] = exact
+        figures["div4_fmax_ghz"] = highest_exact(results)
+        if not figures["div4_fmax_ghz"]:
             log.write("no listed frequency divides by exactly 4\n")
 
-        per_step = sweep_result(corner)
+        per_step = sweep_pulses(ngspice_run.read(corner, "sweep.txt"), corner.vdd)
         rounded = [None if width is None else round(width * 1e12, 1) for width in per_step]
         log.write(f"shortest pulse in each enable step (ps): {rounded}\n")
 
     # A step without a whole pulse leaves the row unmeasured rather than passed
-    figures["div4_fmax_ghz"] = fmax
-    missing = [index for index, width in enumerate(per_step) if width is None]
-    if missing:
-        print(f"div4: enable steps {missing} show no whole clk_out pulse, "
-              "so div4_min_pulse_ps is not given", file=sys.stderr)
-    else:
-        figures["div4_min_pulse_ps"] = min(per_step) * 1e12
+    try:
+        figures["div4_min_pulse_ps"] = shortest_pulse(per_step) * 1e12
+    except BenchError as error:
+        print(f"div4: {error}, so div4_min_pulse_ps is not given", file=sys.stderr)
     for name, value in figures.items():
         ngspice_run.figure(name, value)
 
