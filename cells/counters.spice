@@ -106,7 +106,10 @@ XMkn q    qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122
 .ends counters_count_flop
 
 * The modulus flop takes four NAND terms, so the swallow state reaches it
-* through one gate instead of three.
+* through one gate instead of three. Its state must pass the mc latch before
+* the clock rises again, so its last stage is twice as wide as in the other
+* counting flops. With 3 um at ss, -40 C and 1.71 V, mcq rose to only 1.3 V
+* while b was low and the latch missed the first mc-high cycle.
 .subckt counters_count_flop4 la lb lc ld clk q qb vdd vss
 XMpa x    la  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: one pull-up on, charges a within a quarter period
 XMpb x    lb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its pair
@@ -118,9 +121,9 @@ XMnb m1   lb  m2  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMnc m2   lc  m3  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
 XMnd m3   ld  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partners
 XMp3 b    clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: precharge of b
-XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: evaluates b early in the high phase
-XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.15: as the evaluate device
-XMp4 q    b   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: drives the state fanout
+XMn2 b    a   y   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: discharges b and the doubled pull-up gate early in the high phase
+XMn3 y    clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the evaluate device
+XMp4 q    b   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/0.15: mcq into seven swallow inputs and the mc latch within the high phase
 XMn4 q    clk z   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: stacked pull-down of the state
 XMn5 z    b   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as its stack partner
 Xout  q   qb  vdd vss counters_inverter wp=3 wn=1.5
@@ -218,8 +221,16 @@ Xtwo     c3b c2b c1 c0b not_two vdd vss counters_nand4
 Xwrapd   not_two rs2b wrap_d vdd vss counters_nor2
 Xwrap    wrap_d clk_gated wrap wrapb vdd vss counters_flop
 Xloadf   rs2 not_two vdd clk_gated load_state load_stateb vdd vss counters_count_flop
-Xload    load_stateb load  vdd vss counters_inverter wp=8 wn=4
 Xloadb   load_state  loadb vdd vss counters_inverter wp=8 wn=4
+
+* load from a flop of its own
+* A second flop holds the complement, so load rises one inverter after that
+* state falls, the fast edge of a TSPC stage. Taken from load_stateb through
+* two inverters, load reached the stage-1 nodes too late at ss, -40 C and
+* 1.71 V, and the modulus flop lost its load term.
+Xnext    rs2 not_two load_next vdd vss counters_nand2
+Xunload  load_next vdd vdd clk_gated unload unloadb vdd vss counters_count_flop
+Xload    unload load vdd vss counters_inverter wp=8 wn=4
 
 * program counter borrows
 Xpz2     c0 c1 pz2 vdd vss counters_nor2
