@@ -29,6 +29,11 @@ READ_AFTER_S    = 2e-9          # first residue read after freeze
 # Control edges sit in the middle of the clock's low phase
 PHASE           = 0.7
 
+# Bias cell outputs in port order, the ones fed here, and a client's input
+BIAS_OUTPUTS    = ("ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c")
+FED             = ("ib_pre",)
+CLIENT_DIODE    = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
 # (program, swallow, counted edges, hold)
 # 30 edges at p = 15 freeze on the reload edge itself, with its fb edge in
 # flight. That window alone holds for the full two reference cycles.
@@ -74,9 +79,25 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(text) + ")"
 
 
+def bias_lines(vdd):
+    """The bias cell on its own supply, ib_pre to the prescaler load.
+
+    Every other output works into a client diode, as in the chip, so each
+    mirror sees a real load and the cell draws its full current.
+    """
+    nets = [output if output in FED else f"{output}_idle" for output in BIAS_OUTPUTS]
+    lines = ["",
+             "* Bias cell",
+             f"Vbias vdd_bias 0 {vdd:.6g}",
+             f"Xbias {' '.join(nets)} vdd_bias 0 bias"]
+    for output in BIAS_OUTPUTS:
+        if output not in FED:
+            lines.append(f"X{output}_diode {output}_idle {output}_idle 0 0 {CLIENT_DIODE}")
+    return lines
+
+
 def deck(corner, windows):
     vdd = corner.vdd
-    bias = ngspice_run.bias_current()
     period = 1.0 / CLOCK_HZ
     stop = windows[-1]["end"] + 2e-9
     step = period / STEPS_PER_CYCLE
@@ -99,6 +120,9 @@ def deck(corner, windows):
         "* Supplies",
         f"Vcnt  vdd_cnt 0 {vdd:.6g}",
         f"Vload vdd     0 {vdd:.6g}",
+    ]
+    lines += bias_lines(vdd)
+    lines += [
         "",
         "* Prescaler output stand-in: pulse clock through 50 ohm",
         f"Vclk clk_source 0 PULSE(0 {vdd:.6g} 0 {EDGE_S:g} {EDGE_S:g} "
@@ -121,7 +145,6 @@ def deck(corner, windows):
         "residue3 residue2 residue1 residue0 vdd_cnt 0 counters",
         "",
         "* Loads: the prescaler's mc input, the PFD's fb input, an inverter for each logic input",
-        f"Ipre vdd ib_pre {bias:g}",
         f"Vcml cml 0 {vdd - 0.25:.6g}",
         "Xpre cml cml mc pre_out ib_pre vdd 0 prescaler",
         "Vref ref 0 0",
@@ -156,17 +179,40 @@ def deck(corner, windows):
 # Checks
 # -----------------------------------------------------------------------------
 
+def vectors(wave, names):
+    """Time and the named vectors of a record, refused if missing or garbled."""
+    if "time" not in wave:
+        raise BenchError("record has no time vector")
+    t = np.asarray(wave["time"], dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)):
+        raise BenchError("time vector is empty or not finite")
+    if np.any(np.diff(t) < 0):
+        raise BenchError("time vector decreases")
+    values = []
+    for name in names:
+        if name not in wave:
+            raise BenchError(f"record has no {name}")
+        v = np.asarray(wave[name], dtype=float)
+        if v.shape != t.shape:
+            raise BenchError(f"{name} has {v.size} samples against {t.size} times")
+        if not np.all(np.isfinite(v)):
+            raise BenchError(f"{name} is not finite")
+        values.append(v)
+    return t, values
+
+
 def residue_at(wave, time, mid):
-    index = np.searchsorted(wave["time"], time)
-    if index >= len(wave["time"]):
+    """Residue code read from the four residue bits at a time inside the record."""
+    t, bits = vectors(wave, [f"v(residue{bit})" for bit in range(4)])
+    if not t[0] <= time <= t[-1]:
         raise BenchError(f"no sample at {time:.4g} s")
-    bits = [wave[f"v(residue{bit})"][index] > mid for bit in range(4)]
-    return sum(1 << bit for bit, high in enumerate(bits) if high)
+    index = min(np.searchsorted(t, time), t.size - 1)
+    return sum(1 << bit for bit, v in enumerate(bits) if v[index] > mid)
 
 
 def check_window(wave, window, mid, log):
     """Mismatches of one window: residue twice, fb count, and fb held after a reload."""
-    t = wave["time"]
+    t, (fb,) = vectors(wave, ["v(fb)"])
     program, counted = window["program"], window["counted"]
     expected = program - counted % program
     errors = 0
@@ -177,14 +223,14 @@ def check_window(wave, window, mid, log):
             errors += 1
         log.write(f"  residue at {read * 1e9:8.2f} ns: {value:2d} expected {expected:2d}\n")
 
-    fb = measure.edges(t, wave["v(fb)"], mid, "rise")
-    inside = fb[(fb > window["release"]) & (fb < window["freeze"] + READ_AFTER_S)]
+    rises = measure.edges(t, fb, mid, "rise")
+    inside = rises[(rises > window["release"]) & (rises < window["freeze"] + READ_AFTER_S)]
     if len(inside) != counted // program:
         errors += 1
     log.write(f"  fb edges: {len(inside)} expected {counted // program}\n")
 
     if counted % program == 0:
-        held = [np.interp(read, t, wave["v(fb)"]) for read in
+        held = [np.interp(read, t, fb) for read in
                 (window["freeze"] + READ_AFTER_S, window["end"] - 1e-9)]
         complete = all(level > 0.9 * 2 * mid for level in held)
         if not complete:
@@ -196,9 +242,9 @@ def check_window(wave, window, mid, log):
 
 def fb_high(wave, windows, mid):
     """High time of every fb pulse at P = 15 that ends before its window freezes."""
-    t = wave["time"]
-    rises = measure.edges(t, wave["v(fb)"], mid, "rise")
-    falls = measure.edges(t, wave["v(fb)"], mid, "fall")
+    t, (fb,) = vectors(wave, ["v(fb)"])
+    rises = measure.edges(t, fb, mid, "rise")
+    falls = measure.edges(t, fb, mid, "fall")
     highs = []
     for window in [w for w in windows if w["program"] == 15]:
         for edge in rises[(rises > window["release"]) & (rises < window["freeze"])]:
@@ -212,21 +258,28 @@ def fb_high(wave, windows, mid):
 
 def check_ratio(wave, window, mid, log):
     """fb period in clock cycles and mc-high cycles in it, for each full period."""
-    t = wave["time"]
+    t, (clk, fb, mc) = vectors(wave, ["v(clk)", "v(fb)", "v(mc)"])
     period = 1.0 / CLOCK_HZ
     program, swallow = window["program"], window["swallow"]
-    clock = measure.edges(t, wave["v(clk)"], mid, "rise")
-    fb = measure.edges(t, wave["v(fb)"], mid, "rise")
-    inside = fb[(fb > window["release"]) & (fb < window["freeze"] + READ_AFTER_S)]
+    clock = measure.edges(t, clk, mid, "rise")
+    rises = measure.edges(t, fb, mid, "rise")
+    inside = rises[(rises > window["release"]) & (rises < window["freeze"] + READ_AFTER_S)]
+
     # each fb edge is timed from the clock edge that launched it
-    launch = [clock[np.searchsorted(clock, edge) - 1] for edge in inside]
+    launch = []
+    for edge in inside:
+        index = np.searchsorted(clock, edge)
+        if index == 0:
+            raise BenchError(f"no clock edge before the fb edge at {edge * 1e9:.4g} ns")
+        launch.append(clock[index - 1])
+
     errors, periods = 0, 0
     for first, second in zip(launch[:-1], launch[1:]):
         cycles = round((second - first) / period, 2)
         # mc repeats every fb period, so its high time over any whole period
         # is S clock cycles whatever its latency
         inside_period = (t >= first) & (t <= second)
-        above = (wave["v(mc)"][inside_period] > mid).astype(float)
+        above = (mc[inside_period] > mid).astype(float)
         high = round(float(np.trapezoid(above, t[inside_period])) / period)
         if abs(cycles - program) > 0.1 or high != swallow:
             errors += 1
@@ -242,6 +295,8 @@ def check_ratio(wave, window, mid, log):
 
 def main():
     corner = ngspice_run.Corner()
+    if not corner.has_cell("bias"):
+        raise BenchError(f"{corner.netlist} has no bias cell to feed the ib pins")
     windows = schedule()
     ngspice_run.run(corner, "counters", deck(corner, windows))
     wave = ngspice_run.read(corner, "wave.txt")
@@ -269,8 +324,8 @@ def main():
 
     # power while counting the longest window
     longest = max(windows, key=lambda w: w["counted"])
-    power = measure.average_power(wave["time"], wave["i(vcnt)"], corner.vdd,
-                                  longest["release"], longest["freeze"])
+    t, (supply,) = vectors(wave, ["i(vcnt)"])
+    power = measure.average_power(t, supply, corner.vdd, longest["release"], longest["freeze"])
 
     highs = fb_high(wave, windows, mid)
 
