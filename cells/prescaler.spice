@@ -156,17 +156,17 @@ Xslave2  ckn ckp m2p m2n q2p q2n ib vdd vss prescaler_low_latch
 * DC-coupled on purpose. An AC-coupled stage lets its bias wander with the
 * duty cycle of the divide-by-3 cycles and moves the counter clock edges by
 * up to a whole input period.
-XMctail  ctail ib   vss  vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30/0.5: 30x the bias diode, passes the short Q1 high of a divide-by-3 at ss, 125 C
+XMctail  ctail ib   vss  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40/0.5: 40x the bias diode, passes the short Q1 high of a divide-by-3 at ss, 125 C
 XMcinp   mirror q1p ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: switches the larger tail on 0.4 V of Q1
 XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/0.15: as its pair
-XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt 24/0.35: 0.8 V at ss, -40 C leaves the pair out of triode
-XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ lvt 15/0.35: 5/8 of the diode, keeps the duty near 50%
+XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt 32/0.35: 0.8 V at ss, -40 C leaves the pair out of triode
+XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt 20/0.35: 5/8 of the diode, keeps the duty near 50%
 * The mirror is lvt because a standard pfet diode needs 1.15 V at ss,
 * -40 C and 12.7 uA of bias. The input pair then sits in triode, and cout
 * never reaches the trip point of stage 2. Stage 2 trips high, since a
 * balanced stage leaves the gated counter clock a low phase of 110 ps at ss.
 XMs2p    b1    cout vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt 6/0.35: charges b1 within the short low of cout at ss, -40 C
-XMs2n    b1    cout vss  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/0.15: half the lvt pfet, trip point high above the low of cout
+XMs2n    b1    cout vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: trip point above mid-rail, 166 and 170 ps for the low of a divide-by-2 and the high after a divide-by-3 at ss, 125 C
 Xstage3  b1   out vdd vss prescaler_inverter wp=18 wn=9
 Cw_out   out  vss  5f $ est. wire
 .ends prescaler
