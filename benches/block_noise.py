@@ -557,6 +557,21 @@ def tank_drive(point_file, frequency):
             "frequency_hz": float(frequency)}
 
 
+# Nets up to the prescaler's latch, where a stage sets the latch state itself
+PRESCALER_FRONT = {"tank_p", "tank_n", "pre_p", "pre_n", "xpre.ckp", "xpre.ckn",
+                   "xpre.m1p", "xpre.m1n", "xpre.q1p", "xpre.q1n"}
+
+
+def stage_nets(stage):
+    """Output and drive nets of a stage, a pair counted as its two nets."""
+    nets = []
+    for net in (stage.output, stage.drive):
+        if net is None:
+            continue
+        nets += list(net) if isinstance(net, tuple) else [net]
+    return nets
+
+
 def divider_circuit(vdd, tank_common, netlist):
     """Buffer, prescaler and the counters' clock cells, static, with the PFD load."""
     clock_cells = counters_clock(netlist)
@@ -575,6 +590,13 @@ def divider_circuit(vdd, tank_common, netlist):
                   "Xpre pre_p pre_n mc clk ib_pre vdd 0 prescaler",
                   "Vmc mc 0 0"]
         lines += clock_cells
+        if not set(stage_nets(stage)) & PRESCALER_FRONT:
+            # Stages past the prescaler see a static tank, where its latches
+            # balance; in ngspice's hsa mode that operating point ran over
+            # 18 minutes at ss_n40C_1v71 without a start on one side
+            lines += ["",
+                      "* A latch state for the static prescaler",
+                      f".nodeset v(xpre.q1p)={vdd:.6g} v(xpre.q1n)={vdd - 0.4:.6g}"]
         lines += ["",
                   "* fb wire and the PFD's fb input",
                   "Cw_fb fb 0 25f $ est. wire",
