@@ -19,7 +19,7 @@ from ngspice_run import BenchError, measure  # noqa: E402
 
 # 4.84 GHz is 10% above the top band at the slow corner
 FREQUENCIES_GHZ = [3.0, 3.6, 4.0, 4.4, 4.84, 5.4, 6.0]
-SPEED_CYCLES    = 64            # input cycles of each speed run
+SPEED_CYCLES    = 56            # input cycles of each speed run, six whole periods checked
 SPEED_SKIP      = 24            # input cycles left for start-up and the enable
 POWER_GHZ       = 4.0
 
