@@ -29,8 +29,8 @@ SWEEP_GHZ       = 4.0
 SWEEP_STEPS     = 20
 SWEEP_STEP_S    = 25e-12
 SWEEP_START_S   = 4e-9          # enable low until here
-ENABLE_HIGH_S   = 2.5e-9
-ENABLE_LOW_S    = 2.5e-9
+ENABLE_HIGH_S   = 2.0e-9
+ENABLE_LOW_S    = 2.0e-9
 
 # The tank itself sits near 0.57 VDD with 0.6 to 0.8 V a side. The sine is
 # lower and smaller, which leaves the buffer's tail less headroom and its
