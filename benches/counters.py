@@ -63,7 +63,7 @@ def schedule():
         windows.append({"program": program, "swallow": swallow, "counted": counted,
                         "start": start, "release": release, "freeze": freeze,
                         "end": freeze + hold})
-        cycle += RESET_CYCLES + counted + int(np.ceil(hold / period)) + 2
+        cycle += RESET_CYCLES + counted + int(np.ceil(hold / period))
     return windows
 
 
@@ -99,7 +99,7 @@ def bias_lines(vdd):
 def deck(corner, windows):
     vdd = corner.vdd
     period = 1.0 / CLOCK_HZ
-    stop = windows[-1]["end"] + 2e-9
+    stop = windows[-1]["end"]
     step = period / STEPS_PER_CYCLE
 
     reset = [(0.0, 0)]
