@@ -118,8 +118,8 @@ def coil_settings(start):
     for index, frequency_ghz in enumerate(FREQUENCIES_GHZ[1:], start=1):
         target = frequency_ghz * 1e9 * TARGET_ABOVE
         lines += [f"let scale = (tank_hz / {target:.9g})^2",
-                  f"let coil_l = @l.xcoil.lcoil[inductance] * scale",
-                  f"let coil_r = @r.xcoil.rcoil[resistance] * sqrt(scale)",
+                  "let coil_l = @l.xcoil.lcoil[inductance] * scale",
+                  "let coil_r = @r.xcoil.rcoil[resistance] * sqrt(scale)",
                   f"set coil_l{index} = \"$&coil_l\"",
                   f"set coil_r{index} = \"$&coil_r\""]
     return lines

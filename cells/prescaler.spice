@@ -162,9 +162,11 @@ XMcinn   cout  q1n  ctail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 
 XMcdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt 32/0.35: 0.8 V at ss, -40 C leaves the pair out of triode
 XMcmir   cout  mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt 20/0.35: 5/8 of the diode, keeps the duty near 50%
 * The mirror is lvt because a standard pfet diode needs 1.15 V at ss,
-* -40 C and 12.7 uA of bias. The input pair then sits in triode, and cout
-* never reaches the trip point of stage 2. Stage 2 trips high, since a
-* balanced stage leaves the gated counter clock a low phase of 110 ps at ss.
+* -40 C. The input pair then sits in triode, and cout never reaches the
+* trip point of stage 2. Stage 2 trips above mid-rail, since a balanced
+* stage leaves the gated counter clock a short low phase at ss, and a
+* higher trip point turns the one-cycle high after a divide-by-3 into a
+* runt that the counters miss at ss, 125 C.
 XMs2p    b1    cout vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt 6/0.35: charges b1 within the short low of cout at ss, -40 C
 XMs2n    b1    cout vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: trip point above mid-rail, 166 and 170 ps for the low of a divide-by-2 and the high after a divide-by-3 at ss, 125 C
 Xstage3  b1   out vdd vss prescaler_inverter wp=18 wn=9
