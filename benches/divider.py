@@ -217,6 +217,8 @@ def deck(corner):
     for index, frequency_ghz in enumerate(FREQUENCIES_GHZ):
         frequency = frequency_ghz * 1e9
         release, switch, stop = schedule(frequency)
+        # A stop on a whole number of steps ended the 5.0 GHz run in a time
+        # step too small at its last point, so it runs half a step longer
         step = 1.0 / frequency / STEPS_PER_CYCLE
         lines += [f"alterparam release={release:.6g}",
                   f"alterparam switch={switch:.6g}",
@@ -225,7 +227,7 @@ def deck(corner):
             lines += [f"alter l.xcoil.lcoil = $coil_l{index}",
                       f"alter r.xcoil.rcoil = $coil_r{index}"]
         lines += [
-            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"tran {step:.6g} {stop + step / 2:.6g} 0 {step:.6g}",
             f"wrdata {tag(frequency_ghz)}.txt v(tp) v(tn) v(pre_p) v(pre_n) v(clk) v(mc) v(fb) "
             "v(xpre.ckp) v(xpre.ckn) v(xpre.q1p) v(xpre.q1n) v(xpre.b1) "
             "v(xpre.mcl) v(xpre.mclb) i(vpre) i(vcnt)",
