@@ -1116,3 +1116,58 @@ comes from a registered table of 16 entries, and the span is registered in
 the low window and its product in the high window. The routed logic then met
 setup with 0.066 ns at the slow corner and 1.106 ns at the fast one (flow
 bench, commit 7c94e0c).
+
+13. Range corners
+=================
+
+The failures below were met at the two range corners, ss_n40C_1v71 with R
+and C high and ff_125C_1v71 with R and C low, and at the sign-off corners
+after the changes made for them. Every block bench there takes its ib
+currents from the bias cell at the corner.
+
+13.1 CML stages on the beta multiplier's current
+------------------------------------------------
+The CML tails mirrored the beta multiplier's output, which follows
+1/(mobility x R²) and runs from 12.7 to 38 uA over the range, so a latch's
+swing I x R was lowest when cold with high resistors. The prescaler, both
+buffers and the CML divide-by-2 now take their tails from a replica that
+holds VDD/2 across a resistor of the latch loads' width (37.5 kohm, 24 uA at
+typical, about 19 to 30 uA over the corners).
+
+13.2 Divider bench drive below the chip's
+-----------------------------------------
+The divider bench drove the buffer from an ideal sine at 0.5·VDD, 0.3 V a
+side, while the chip's tank sits near 1 V with a larger swing, so the bench
+judged the prescaler on a drive it never gets. The bench now runs the
+extracted core, the chip's coil cell and the buffer, fed from the bias cell.
+The top band reaches only 4.1 to 4.4 GHz on the chip's coil, so each point
+above the first runs on a copy of the coil scaled from the first run's
+measured tank frequency, with Q kept, and lands about 1% above the point.
+
+13.3 Prescaler at ss_125C_1v71 on the tank drive
+------------------------------------------------
+On the tank drive the prescaler at ss_125C_1v71 divided exactly only to
+4.0 GHz. With the 45 kohm replica the mc margin was 12.8 ps. Cross pairs of
+10 um, a larger output stage and a 37.5 kohm replica still read 33 in one
+N = 31 period (mc margin 66.8 ps), and a 4 um stage-2 nfet on top of that
+gave the counters a 152 ps clock low that they missed. An output-stage tail
+of 40/0.5 um with a 32/20 um lvt mirror reached 4.84 GHz with 70.4 ps of mc
+margin (divider bench, commit 04b7139, extracted core). At ff_125C_1v71 the
+6 um cross pairs stopped dividing at 2 GHz, and 10 um holds there.
+
+13.4 Divider bench schedule
+---------------------------
+The first counted fb edge comes 30 to 37 input cycles after release, not 42
+as the bench assumed, so the swallow code moved 0.45 ns before a reload and
+read 34 for N = 32 at ff_125C_1v71. The schedule now counts from the first
+edge. A 5.0 GHz point ended in a time step too small at its stop, so each
+record runs half a step past it.
+
+13.5 Block noise operating point at ss_n40C_1v71
+------------------------------------------------
+The model bench's divider noise holds each stage at its crossing with a DC
+servo. Past the prescaler the tank is static, where the prescaler's latches
+balance, and under the sign-off command's ngspice settings (hsa
+compatibility) the clock-gate stage's operating point fell back on a
+transient operating point that ran for over 18 minutes. A latch state given
+by .nodeset settles it in seconds.
