@@ -41,6 +41,7 @@ SERVO_ERROR    = 0.02         # V, largest crossing error accepted
 # Edge search in the transients
 EDGE_MARGIN    = 30e-12       # an output may cross this much before its input
 EDGE_REACH     = 3e-9         # and must cross within this much after it
+LOOP_SHARE     = 0.1          # of vdd, a loop node's largest distance from its rail
 
 # Detector transient: the first reference cycle, fb on time
 DETECTOR_STEP  = 2e-12
@@ -55,6 +56,7 @@ TANK_SOURCE    = 50.0         # ohm, each side
 # The pump's on-state current must come within this share of the model's Icp
 ICP_TOLERANCE  = 0.2
 SPOT_HZ        = 1e6          # spot noise figures
+OPTRAN_STOP    = 1e-5         # s, unused while the transient op is off
 
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small|simulation\(s\) aborted"
@@ -62,6 +64,7 @@ NGSPICE_ERROR = re.compile(
     re.IGNORECASE | re.MULTILINE)
 TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 SOLVER        = re.compile(r"Using (\S+) .*as Direct Linear Solver")
+TRANSIENT_OP  = re.compile(r"Transient op started", re.IGNORECASE)
 ECHO          = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
@@ -81,7 +84,9 @@ class Stage:
     drive until output sits at its crossing level; a stage without drive
     crosses by itself at its operating point. held gives nodes forced to
     their state at that edge ('high', 'low' or a level the transient gives),
-    inputs the static level of the detector's primary inputs.
+    inputs the static level of the detector's primary inputs. loop gives
+    nodes that close a regenerative loop around the output, held like the
+    others and checked against the transient at the edge.
     """
     name:      str
     output:    object
@@ -90,6 +95,7 @@ class Stage:
     inverting: bool = True
     held:      dict = field(default_factory=dict)
     inputs:    dict = field(default_factory=dict)
+    loop:      dict = field(default_factory=dict)
 
 
 # Reference edge through the PFD to the UP switch gate, and fb edge to the
@@ -142,6 +148,14 @@ FEEDBACK_PATH = (
 # Tank to fb: buffer, clock coupling, the Q1 latch, the CMOS output, the
 # counters' clock gate and the fb flop. Each latch and flop stands at the
 # state it has when the edge that makes fb passes.
+#
+# The fb flop's keeper closes a loop from fbq through fbqb. With that loop
+# closed the static transfer has no stable crossing at ss_n40C_1v71 (falling
+# b drops fbq near 0.535 V, and a high fbq holds past 0.6 V), so the servo
+# was left on the unstable branch. fbqb is held high, as it is until fbq has
+# crossed, so the keeper's nfet pulls against the rise as on the edge. The
+# noise of fbqb through the keeper gate is left out, which is small while
+# fbqb sits at the rail.
 DIVIDER_PATH = (
     Stage("buffer", ("pre_p", "pre_n"), "fall", ("tank_p", "tank_n"), inverting=False),
     Stage("clock", ("xpre.ckp", "xpre.ckn"), "fall",
@@ -155,7 +169,7 @@ DIVIDER_PATH = (
     Stage("clock_driver", "xcnt.clk_gated", "rise", "xcnt.gateb", held={"clk": "high"}),
     Stage("flop_sample", "xcnt.xfbflop.b", "fall", "xcnt.clk_gated", held={"clk": "high"}),
     Stage("flop_state", "xcnt.fbq", "rise", "xcnt.xfbflop.b",
-          held={"clk": "high", "xcnt.clk_gated": "high"}),
+          held={"clk": "high", "xcnt.clk_gated": "high"}, loop={"xcnt.fbqb": "high"}),
     Stage("flop_output", "xcnt.fbqb", "fall", "xcnt.fbq", held={"clk": "high"}),
     Stage("fb", "fb", "rise", "xcnt.fbqb", held={"clk": "high"}),
 )
@@ -218,6 +232,8 @@ def simulate(folder, lines, outputs, noise_run=False):
     missing = [name for name in outputs if not (folder / name).is_file()]
     if missing:
         raise NoiseBenchError(f"{folder}: ngspice wrote no {', '.join(missing)}")
+    if noise_run and TRANSIENT_OP.search(log):
+        raise NoiseBenchError(f"{folder}: the operating point came from a transient")
     solvers = set(SOLVER.findall(log))
     if noise_run and solvers != {"SPARSE"}:
         raise NoiseBenchError(f"{folder}: .noise ran on {sorted(solvers) or 'no'} solver, "
@@ -240,10 +256,15 @@ def echoed(log, folder):
 
 def noise_control(output, probe_lines):
     """Operating point, then the output noise spectrum into spectrum.txt."""
+    # A step of 0 turns off the transient operating point that follows a
+    # failed source stepping. Its end state need not be a DC solution, and
+    # it ran to the time-out at ss_n40C_1v71. A failed op now ends the run
+    # after the stepping, whose counts ngspice bounds.
     return [".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
+            f"optran 1 1 1 0 {OPTRAN_STOP:g} 0",
             "op"] + probe_lines + [
             f"noise {output} vnoise_in dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
             "setplot noise1",
@@ -353,6 +374,24 @@ def _edge(wave, stage, level, swing, instant, window):
             "drive_level": drive}
 
 
+def check_loops(wave, path, edges, vdd):
+    """Each loop node must sit at its rail in the transient when its stage's edge passes."""
+    for stage, edge in zip(path, edges):
+        for node, state in stage.loop.items():
+            rail = {"high": vdd, "low": 0.0}.get(state)
+            if rail is None:
+                raise NoiseBenchError(f"{stage.name}: loop node {node} has state '{state}', "
+                                      "not high or low")
+            if f"v({node})" not in wave:
+                raise NoiseBenchError(f"{stage.name}: the transient has no v({node})")
+            t = wave["time"]
+            value = float(np.interp(edge["time"], t, wave[f"v({node})"]))
+            away = rail - value if state == "high" else value - rail
+            if away > LOOP_SHARE * vdd:
+                raise NoiseBenchError(f"{stage.name}: {node} is at {value:.3f} V on the edge "
+                                      f"at {edge['time']:g} s, the stage holds it {state}")
+
+
 # =============================================================================
 # Stage noise at the crossing
 # =============================================================================
@@ -369,7 +408,8 @@ def stage_lines(stage, edge, vdd, swings):
     values = {"high": vdd, "low": 0.0}
     values.update(swings)
     lines = ["", f"* Held nodes of stage {stage.name}"]
-    for index, (node, state) in enumerate(stage.held.items()):
+    held = {**stage.held, **stage.loop}
+    for index, (node, state) in enumerate(held.items()):
         lines += source_lines(f"held{index}", node, values[state])
     if stage.drive is None:
         return lines
@@ -572,31 +612,40 @@ def stage_nets(stage):
     return nets
 
 
+def clock_forced(stage):
+    """True where a source sets clk, so the prescaler behind it moves no net of the stage."""
+    return stage.drive == "clk" or "clk" in stage.held
+
+
 def divider_circuit(vdd, tank_common, netlist):
     """Buffer, prescaler and the counters' clock cells, static, with the PFD load."""
     clock_cells = counters_clock(netlist)
 
     def build(stage):
         lines = ["",
-                 "* Supplies and bias",
+                 "* Supply",
                  f"Vsupply vdd 0 {vdd:.6g}"]
-        lines += vcolib.bias_cell(netlist, "vdd", DIVIDER_FEEDS)
-        if stage.drive != ("tank_p", "tank_n"):
-            lines += [f"Vtank_p tank_p 0 {tank_common:.6g}",
-                      f"Vtank_n tank_n 0 {tank_common:.6g}"]
-        lines += ["",
-                  "* Buffer and prescaler, modulus low",
-                  "Xbuf tank_p tank_n pre_p pre_n ib_buf vdd 0 vco_buf",
-                  "Xpre pre_p pre_n mc clk ib_pre vdd 0 prescaler",
-                  "Vmc mc 0 0"]
-        lines += clock_cells
-        if not set(stage_nets(stage)) & PRESCALER_FRONT:
-            # Stages past the prescaler see a static tank, where its latches
-            # balance; in ngspice's hsa mode that operating point ran over
-            # 18 minutes at ss_n40C_1v71 without a start on one side
+
+        # Where a source sets clk the deck leaves out the bias cell, buffer
+        # and prescaler, whose noise that source shorts anyway. With a still
+        # tank the prescaler's latches and retiming flop balance, and in
+        # ngspice's hsa mode that operating point ran over 18 minutes at
+        # ss_n40C_1v71.
+        if not clock_forced(stage):
+            lines += vcolib.bias_cell(netlist, "vdd", DIVIDER_FEEDS)
+            if stage.drive != ("tank_p", "tank_n"):
+                lines += [f"Vtank_p tank_p 0 {tank_common:.6g}",
+                          f"Vtank_n tank_n 0 {tank_common:.6g}"]
             lines += ["",
-                      "* A latch state for the static prescaler",
-                      f".nodeset v(xpre.q1p)={vdd:.6g} v(xpre.q1n)={vdd - 0.4:.6g}"]
+                      "* Buffer and prescaler, modulus low",
+                      "Xbuf tank_p tank_n pre_p pre_n ib_buf vdd 0 vco_buf",
+                      "Xpre pre_p pre_n mc clk ib_pre vdd 0 prescaler",
+                      "Vmc mc 0 0"]
+            if not set(stage_nets(stage)) & PRESCALER_FRONT:
+                lines += ["",
+                          "* A latch state for the static prescaler",
+                          f".nodeset v(xpre.q1p)={vdd:.6g} v(xpre.q1n)={vdd - 0.4:.6g}"]
+        lines += clock_cells
         lines += ["",
                   "* fb wire and the PFD's fb input",
                   "Cw_fb fb 0 25f $ est. wire",
@@ -732,6 +781,7 @@ def divider_source(corner, point_file, frequency, f):
         raise NoiseBenchError("no fb edge after release in the divider run")
     window = (rising[-1] - 1 / F_REF, rising[-1] + 0.1e-9)
     edges = backward_edges(wave, DIVIDER_PATH, float(rising[-1]) + EDGE_MARGIN / 2, window)
+    check_loops(wave, DIVIDER_PATH, edges, corner.vdd)
 
     # Common modes and the latch clock levels from the run
     inside = (t >= window[0]) & (t <= window[1])
