@@ -12,12 +12,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from denim import calibration  # noqa: E402
 from denim import measure  # noqa: E402
 from denim import params  # noqa: E402
 import ngspice_run  # noqa: E402
 import pumplib  # noqa: E402
 import vcolib  # noqa: E402
-from ngspice_run import figure  # noqa: E402
+from ngspice_run import BenchError, figure  # noqa: E402
 from pumplib import FB_SHORT, FB_WIDE, PERIOD, F_REF  # noqa: E402
 
 # =============================================================================
@@ -29,17 +30,23 @@ KVCO_STEP     = 0.05        # vctrl step either side of the point
 POINTS        = (("lo", 0.25), ("mid", 0.5), ("hi", 0.75))
 ENDS          = ("lo", "hi")
 
-# Lowest code the trim takes at each corner over the model bench's targets and
-# the tuning tables. Other corners are held at the floor of the trim.
-LOW_CODES     = {"tt_025C_1v80": 18, "ss_125C_1v71": 19, "ff_n40C_1v89": params.ICP_MIN}
+RATIOS        = (31, 32)    # divide ratios of the two output frequencies
+FOLLOWER_STEPS = 9          # vctrl points from VDD/4 to 3VDD/4 of the follower check
+
+# Lead cycles at zero offset before the scanned ones. A run starts from an
+# operating point with the pump settled, and its first cycle gave the charge
+# of the later ones within 0.1 fC, so one lead cycle serves the on-time and
+# a mismatch sample's zero scans need none.
+SCAN_LEAD     = 1
+SAMPLE_LEAD   = 0
 
 # Sign check, one cycle an offset. The offsets rise through the run, so the
 # wide fb pulse of one cycle never runs into the rise of the next.
 SIGN_OFFSETS  = (-3e-9, -2e-9, -1e-9, -0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9, 1e-9, 2e-9, 3e-9)
 
 # Lock run at the zero-charge offset
-LOCK_SETTLE   = 3           # cycles before the ripple window
-LOCK_WINDOW   = 6           # cycles of the ripple window
+LOCK_SETTLE   = 1           # cycles before the ripple window
+LOCK_WINDOW   = 4           # cycles of the ripple window
 
 
 # =============================================================================
@@ -54,6 +61,24 @@ def oscillator_gain(corner, vctrl, tag):
     kvco = (runs[1]["frequency_hz"] - runs[0]["frequency_hz"]) / (2 * KVCO_STEP)
     tank = (runs[0]["tank_common_v"] + runs[1]["tank_common_v"]) / 2
     return kvco, tank
+
+
+def lowest_code(vdd, kvco_list):
+    """Lowest pump code that the trim rule gives on the measured gains, over both ratios."""
+    if len(kvco_list) == 0 or not np.all(np.isfinite(kvco_list)):
+        raise BenchError(f"no usable oscillator gain in {list(kvco_list)}")
+    span = 2 * params.SPAN_CODES
+    span_v = span * vdd / params.PRESET_STEPS_PER_VDD
+    codes = []
+    for kvco in kvco_list:
+        for n in RATIOS:
+            target = n * params.REF_HZ
+            delta = calibration.ideal_count(target + kvco * span_v, n, params.GAIN_CYCLES) - \
+                calibration.ideal_count(target, n, params.GAIN_CYCLES)
+            if delta <= 0:
+                raise BenchError(f"oscillator gain {kvco:.4g} Hz/V gives no count across the span")
+            codes.append(calibration.pump_code(delta, span))
+    return min(codes)
 
 
 def lock_run(corner, vctrl, offset, tank, tag):
@@ -76,20 +101,20 @@ def lock_run(corner, vctrl, offset, tank, tag):
 
 def wrong_signs(corner, tank):
     """Cycles whose net charge has the wrong sign, with the short and the wide fb pulse."""
-    offsets = [0.0] * pumplib.LEAD + list(SIGN_OFFSETS) * 2
-    widths = [FB_WIDE] * pumplib.LEAD + [FB_SHORT] * len(SIGN_OFFSETS) + \
+    offsets = [0.0] * SCAN_LEAD + list(SIGN_OFFSETS) * 2
+    widths = [FB_WIDE] * SCAN_LEAD + [FB_SHORT] * len(SIGN_OFFSETS) + \
              [FB_WIDE] * len(SIGN_OFFSETS)
     wave = pumplib.sweep(corner, "sign", PUMP_CODE, [corner.vdd / 2], offsets, widths,
                          [pumplib.UP_CURRENT, pumplib.DN_CURRENT], tank)[0]
-    charges = pumplib.cycle_charges(wave, len(offsets))[pumplib.LEAD:]
+    charges = pumplib.cycle_charges(wave, len(offsets))[SCAN_LEAD:]
 
     with open(corner.folder / "sign_charge.txt", "w") as table:
         table.write("fb_width_ns offset_ns charge_fc\n")
-        for width, offset, value in zip(widths[pumplib.LEAD:], offsets[pumplib.LEAD:], charges):
+        for width, offset, value in zip(widths[SCAN_LEAD:], offsets[SCAN_LEAD:], charges):
             table.write(f"{width * 1e9:6.2f} {offset * 1e9:9.2f} {value * 1e15:9.1f}\n")
 
     # fb lagging needs UP (positive charge), fb leading needs DN
-    wrong = np.sign(charges) != np.sign(offsets[pumplib.LEAD:])
+    wrong = np.sign(charges) != np.sign(offsets[SCAN_LEAD:])
     count = len(SIGN_OFFSETS)
     return int(np.count_nonzero(wrong[:count])), int(np.count_nonzero(wrong[count:]))
 
@@ -99,11 +124,22 @@ def wrong_signs(corner, tank):
 # =============================================================================
 
 def sample_run(corner):
-    """A mismatch sample reads only the static phase error at the window ends."""
+    """A mismatch sample reads the static phase error at the window ends, at code 32
+    and at the lowest code of the trim on its own oscillator gain."""
     fractions = dict(POINTS)
-    zeros = pumplib.zero_offsets(corner, PUMP_CODE, [fractions[tag] * corner.vdd for tag in ENDS])
-    for tag, zero in zip(ENDS, zeros):
-        figure(f"spe_{tag}_ps", zero * 1e12)
+    gains = {tag: oscillator_gain(corner, fractions[tag] * corner.vdd, tag) for tag in ENDS}
+    tank = float(np.mean([gains[tag][1] for tag in ENDS]))
+    low_code = lowest_code(corner.vdd, [gains[tag][0] for tag in ENDS])
+    figure("low_code", low_code)
+
+    # Both codes at both ends in one ngspice process
+    runs = [(code, suffix, tag) for code, suffix in ((PUMP_CODE, ""), (low_code, "_low"))
+            for tag in ENDS]
+    zeros = pumplib.zero_offsets(corner, PUMP_CODE,
+                                 [fractions[tag] * corner.vdd for _, _, tag in runs], "zero",
+                                 tank, SAMPLE_LEAD, [code for code, _, _ in runs])
+    for (_, suffix, tag), zero in zip(runs, zeros):
+        figure(f"spe_{tag}{suffix}_ps", zero * 1e12)
     figure("static_phase_error_ps", max(abs(zero) for zero in zeros) * 1e12)
 
 
@@ -115,7 +151,7 @@ def corner_run(corner):
 
     # Slope, currents and zero offset at the three points
     points = pumplib.slope_points(corner, PUMP_CODE, [fraction * vdd for _, fraction in POINTS],
-                                  "slope", tank)
+                                  "slope", tank, SCAN_LEAD)
     points = dict(zip((tag for tag, _ in POINTS), points))
     for tag, _ in POINTS:
         point = points[tag]
@@ -123,9 +159,9 @@ def corner_run(corner):
         figure(f"icp_{tag}_ua", point["icp"] * 1e6)
 
     # Slope and zero offset at the lowest trim code, window ends only
-    low_code = LOW_CODES.get(corner.name, params.ICP_MIN)
+    low_code = lowest_code(vdd, [gains[tag][0] for tag in ENDS])
     low = pumplib.slope_points(corner, low_code, [fractions[tag] * vdd for tag in ENDS],
-                               "slope_low", tank)
+                               "slope_low", tank, SCAN_LEAD)
     low = dict(zip(ENDS, low))
     figure("low_code", low_code)
     for tag in ENDS:
@@ -149,6 +185,13 @@ def corner_run(corner):
         figure(f"on_time_{tag}_ps", point["on_time"] * 1e12)
         figure(f"mismatch_{tag}_pct", (point["up"] - point["down"]) / point["down"] * 100)
         figure(f"power_{tag}_mw", power * 1e3)
+
+    # Buffer and servo inputs over the window
+    window = np.linspace(vdd / 4, 3 * vdd / 4, FOLLOWER_STEPS)
+    for amplifier, (offset, vctrl) in pumplib.follower_offsets(corner, PUMP_CODE,
+                                                               window).items():
+        figure(f"{amplifier}_offset_mv", abs(offset) * 1e3)
+        figure(f"{amplifier}_offset_at_v", vctrl)
 
     short, wide = wrong_signs(corner, tank)
     figure("pfd_wrong_sign_short", short)

@@ -6,8 +6,9 @@ import re
 
 import numpy as np
 
-from ngspice_run import BenchError, bias_current, run, read
+from ngspice_run import BenchError, run, read
 from denim import measure
+import vcolib
 
 # =============================================================================
 # Settings
@@ -18,7 +19,6 @@ PERIOD         = 1 / F_REF
 EDGE           = 100e-12     # every source edge
 FIRST_EDGE     = 1e-9        # first reference rise
 ENABLE_EDGE    = 0.3e-9      # en rise, as after power-up
-BIAS           = bias_current()   # every ib pin
 BAND           = 8           # middle band loads vctrl
 TANK_FRACTION  = 0.625       # tank common mode over vdd where no oscillator run gives it
 FB_WIDE        = PERIOD / 2  # fb high time of the counters
@@ -33,13 +33,16 @@ WINDOW_BEFORE  = 0.475
 # Slope scan: one cycle an offset, because the flops clear every cycle
 SLOPE_OFFSETS  = tuple(step * 10e-12 for step in range(-4, 5))
 SLOPE_SPAN     = 20e-12      # points this close to the zero are fitted
-ZERO_OFFSETS   = (-40e-12, 0.0, 40e-12)
+ZERO_OFFSETS   = (-60e-12, 60e-12)   # the charge is a line between them
 WIDE_OFFSETS   = (-480e-12, -240e-12, -120e-12, 120e-12, 240e-12, 480e-12)
 
-UP_CURRENT     = "@m.xcp.xm42.msky130_fd_pr__pfet_01v8[id]"
+UP_CURRENT     = "@m.xcp.xm42.msky130_fd_pr__pfet_01v8_lvt[id]"
 DN_CURRENT     = "@m.xcp.xm44.msky130_fd_pr__nfet_01v8[id]"
 SINK_CURRENT   = "@m.xcp.xm41.msky130_fd_pr__nfet_01v8[id]"
 PUMP_SUPPLY    = "i(vsupply_pump)"
+
+# Bias cell outputs and the ib nets they feed; the rest work into client diodes
+BIAS_FEEDS     = {"ib_cp": "ib_cp", "ib_preset": "ib_preset", "ib_vco": "ib_core"}
 
 
 # =============================================================================
@@ -75,22 +78,20 @@ def loop_deck(vdd, code, offsets, widths, tank):
     lines = ["",
              "* Supplies and bias",
              f"Vsupply      vdd      0 {vdd:.6g}",
-             f"Vsupply_pump vdd_pump 0 {vdd:.6g}",
-             f"Ibias_cp     vdd ib_cp     {BIAS:g}",
-             f"Ibias_preset vdd ib_preset {BIAS:g}",
-             f"Ibias_core   vdd ib_core   {BIAS:g}",
-             "",
-             "* Clocks through 50 ohm",
-             f"Vref ref_source 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} "
-             f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-             "Rref ref_source ref 50",
-             fb_source(vdd, offsets, widths),
-             "Rfb fb_source fb 50",
-             "",
-             "* Codes and controls through 1 kohm",
-             f"Ven en_source 0 pulse(0 {vdd:.6g} {ENABLE_EDGE:g} {EDGE:g} {EDGE:g} 1 2)",
-             "Ren en_source en 1k"]
-    controls = [(f"icp{5 - i}", f"{vdd * bit:.6g}") for i, bit in enumerate(code_bits(code))]
+             f"Vsupply_pump vdd_pump 0 {vdd:.6g}"]
+    lines += vcolib.bias_cell_lines(BIAS_FEEDS, "vdd")
+    lines += ["",
+              "* Clocks through 50 ohm",
+              f"Vref ref_source 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.6e} {EDGE:g} {EDGE:g} "
+              f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+              "Rref ref_source ref 50",
+              fb_source(vdd, offsets, widths),
+              "Rfb fb_source fb 50",
+              "",
+              "* Codes and controls through 1 kohm",
+              f"Ven en_source 0 pulse(0 {vdd:.6g} {ENABLE_EDGE:g} {EDGE:g} {EDGE:g} 1 2)",
+              "Ren en_source en 1k"]
+    controls = [(f"icp{bit}", f"{{icp{bit}_v}}") for bit in range(5, -1, -1)]
     controls += [(f"preset{bit}", f"{{preset{bit}_v}}") for bit in range(3, -1, -1)]
     controls += [("preset_en", "0")]
     controls += [(f"band{bit}", f"{vdd * ((BAND >> bit) & 1):.6g}") for bit in range(3, -1, -1)]
@@ -126,13 +127,18 @@ def loop_deck(vdd, code, offsets, widths, tank):
               f"Vtank_n tn 0 {tank:.6g}",
               "",
               ".param vstart=0 preset3_v=0 preset2_v=0 preset1_v=0 preset0_v=0",
+              ".param " + " ".join(f"icp{5 - i}_v={vdd * bit:.6g}"
+                                   for i, bit in enumerate(code_bits(code))),
               ".ic v(vctrl)={vstart} v(xlpf.zero)={vstart}",
               ".option method=trap reltol=1e-4"]
     return lines
 
 
-def sweep(corner, name, code, vctrl_list, offsets, widths, probes, tank=None):
-    """One transient for each vctrl, in one ngspice process; returns their waveforms."""
+def sweep(corner, name, code, vctrl_list, offsets, widths, probes, tank=None, codes=None):
+    """One transient for each vctrl, in one ngspice process; returns their waveforms.
+
+    codes, one a vctrl, sets the pump code of each run in place of code.
+    """
     vdd = corner.vdd
     tank = TANK_FRACTION * vdd if tank is None else tank
     stop = FIRST_EDGE + (len(offsets) - WINDOW_BEFORE) * PERIOD
@@ -146,9 +152,14 @@ def sweep(corner, name, code, vctrl_list, offsets, widths, probes, tank=None):
              "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames"]
-    for index, vctrl in enumerate(vctrl_list):
+    codes = [code] * len(vctrl_list) if codes is None else list(codes)
+    if len(codes) != len(vctrl_list):
+        raise BenchError(f"{len(codes)} pump codes for {len(vctrl_list)} runs")
+    for index, (vctrl, run_code) in enumerate(zip(vctrl_list, codes)):
         preset = preset_code(vdd, vctrl)
         body.append(f"alterparam vstart={vctrl:.6g}")
+        body += [f"alterparam icp{5 - i}_v={vdd * bit:.6g}"
+                 for i, bit in enumerate(code_bits(run_code))]
         body += [f"alterparam preset{bit}_v={vdd * ((preset >> bit) & 1):.6g}"
                  for bit in range(3, -1, -1)]
         body += ["reset",
@@ -163,10 +174,31 @@ def sweep(corner, name, code, vctrl_list, offsets, widths, probes, tank=None):
 # Measurements
 # =============================================================================
 
+def _vectors(wave, names):
+    """The named vectors of a record, present, finite and of one length."""
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise BenchError(f"record lacks {', '.join(missing)}")
+    vectors = [np.asarray(wave[name], dtype=float) for name in names]
+    sizes = sorted({vector.size for vector in vectors})
+    if len(sizes) != 1:
+        raise BenchError(f"record vectors differ in length: {sizes}")
+    if sizes[0] < 2:
+        raise BenchError(f"record holds {sizes[0]} points")
+    for name, vector in zip(names, vectors):
+        if not np.all(np.isfinite(vector)):
+            raise BenchError(f"{name} holds a value that is not finite")
+    return vectors
+
+
 def cycle_charges(wave, cycles):
     """Net charge into vctrl through the two output switches, one value a cycle."""
-    t = wave["time"]
-    current = wave[UP_CURRENT] - wave[DN_CURRENT]
+    t, up, down = _vectors(wave, ["time", UP_CURRENT, DN_CURRENT])
+    back = np.flatnonzero(np.diff(t) < 0)
+    if back.size:
+        raise BenchError(f"time steps back at point {back[0] + 1}: {t[back[0]]} then "
+                         f"{t[back[0] + 1]}")
+    current = up - down
     charges = []
     for cycle in range(cycles):
         start = FIRST_EDGE + (cycle - WINDOW_BEFORE) * PERIOD
@@ -191,12 +223,15 @@ def pulse_width(t, v, level, t0, t1):
     return float(np.mean(widths))
 
 
-def dc_currents(corner, code, vctrl_list, name="currents"):
-    """UP and DN currents with both output switches held on and vctrl forced."""
+def forced_points(corner, code, vctrl_list, name, probes):
+    """Operating points with both output switches held on and vctrl forced.
+
+    Returns one dict a vctrl of each probe's value, keyed by the probe.
+    """
     vdd = corner.vdd
     body = [f"Vsupply vdd 0 {vdd:.6g}",
-            f"Ibias_cp vdd ib_cp {BIAS:g}",
             f"Vforce vctrl 0 {vctrl_list[0]:.6g}"]
+    body += vcolib.bias_cell(corner.netlist, "vdd", {"ib_cp": "ib_cp"})
     gates = [("up", vdd), ("upb", 0.0), ("dn", vdd), ("dnb", 0.0)]
     gates += [(f"icp{5 - i}", vdd * bit) for i, bit in enumerate(code_bits(code))]
     for gate, level in gates:
@@ -205,30 +240,61 @@ def dc_currents(corner, code, vctrl_list, name="currents"):
              ".control",
              "set num_threads=1"]
     for index, vctrl in enumerate(vctrl_list):
-        body += [f"alter vforce dc={vctrl:.6g}",
-                 "op",
-                 f"echo net_current_{index} = $&i(vforce)",
-                 f"echo sink_current_{index} = $&{SINK_CURRENT}"]
+        body += [f"alter vforce dc={vctrl:.6g}", "op"]
+        body += [f"echo point_{index}_{number} = ${probe}" for number, probe in enumerate(probes)]
     body += ["quit", ".endc", ".end"]
     text = run(corner, name, body)
 
-    # Vforce takes the UP surplus out of vctrl, so its current is I_up - I_dn
-    values = {key: float(value) for key, value
-              in re.findall(r"^(\w+_current_\d+) = (\S+)", text, re.MULTILINE)}
-    result = []
+    values = {(int(index), int(number)): value for index, number, value
+              in re.findall(r"^point_(\d+)_(\d+) = (\S+)", text, re.MULTILINE)}
+    points = []
     for index in range(len(vctrl_list)):
-        try:
-            net, sink = values[f"net_current_{index}"], values[f"sink_current_{index}"]
-        except KeyError:
-            raise BenchError(f"pump currents missing from {name}.log") from None
-        if sink <= 0:
-            raise BenchError(f"DN current {sink} A is not positive")
-        result.append((net + sink, sink))
+        point = {}
+        for number, probe in enumerate(probes):
+            try:
+                point[probe] = float(values[(index, number)])
+            except (KeyError, ValueError):
+                raise BenchError(f"{probe} at point {index} missing from {name}.log") from None
+        points.append(point)
+    return points
+
+
+def dc_currents(corner, code, vctrl_list, name="currents"):
+    """UP and DN currents with both output switches held on and vctrl forced."""
+    # Vforce takes the UP surplus out of vctrl, so its current is I_up - I_dn
+    net, sink = "&i(vforce)", f"&{SINK_CURRENT}"
+    result = []
+    for point in forced_points(corner, code, vctrl_list, name, [net, sink]):
+        if point[sink] <= 0:
+            raise BenchError(f"DN current {point[sink]} A is not positive")
+        result.append((point[net] + point[sink], point[sink]))
     return result
+
+
+def follower_offsets(corner, code, vctrl_list, name="followers"):
+    """Worst output-to-vctrl offset of the off-branch buffer and the replica servo, in V."""
+    nodes = {"buffer": "&v(xcp.off_branch)", "servo": "&v(xcp.replica)"}
+    points = forced_points(corner, code, vctrl_list, name, list(nodes.values()))
+    return {amplifier: worst_offset(vctrl_list, [point[node] for point in points])
+            for amplifier, node in nodes.items()}
+
+
+def worst_offset(inputs, outputs):
+    """Largest |output - input| of a follower over a sweep, and the input it occurs at."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if inputs.size == 0 or inputs.size != outputs.size:
+        raise BenchError(f"{inputs.size} inputs but {outputs.size} outputs")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise BenchError("a follower sweep holds a value that is not finite")
+    errors = outputs - inputs
+    worst = int(np.argmax(np.abs(errors)))
+    return float(errors[worst]), float(inputs[worst])
 
 
 def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
     """Offset where the charge crosses zero, and the fitted slope around it."""
+    if np.size(offsets) != np.size(charges):
+        raise BenchError(f"{np.size(offsets)} offsets but {np.size(charges)} charges")
     order = np.argsort(offsets)
     offsets, charges = np.asarray(offsets)[order], np.asarray(charges)[order]
     zero = measure.zero_crossing(offsets, charges)
@@ -239,32 +305,35 @@ def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
     return zero, slope
 
 
-def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None):
+def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None, lead=LEAD,
+         codes=None):
     """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point."""
     # On-time: the XM42 current above half of Icp in the last lead cycle
-    cycles = [0.0] * LEAD + list(offsets)
+    cycles = [0.0] * lead + list(offsets)
     probes = [UP_CURRENT, DN_CURRENT]
-    waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank)
+    waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank,
+                  codes)
     results = []
     for index, wave in enumerate(waves):
-        charges = cycle_charges(wave, len(cycles))[LEAD:]
+        charges = cycle_charges(wave, len(cycles))[lead:]
         on_time = None
         if icp_list is not None:
             on_time = pulse_width(wave["time"], wave[UP_CURRENT], icp_list[index] / 2,
-                                  FIRST_EDGE + (LEAD - 1.5) * PERIOD,
-                                  FIRST_EDGE + (LEAD - 0.5) * PERIOD)
+                                  FIRST_EDGE + (lead - 1.5) * PERIOD,
+                                  FIRST_EDGE + (lead - 0.5) * PERIOD)
         results.append((np.array(offsets), charges, on_time))
     return results
 
 
-def zero_offsets(corner, code, vctrl_list, name="zero", tank=None):
+def zero_offsets(corner, code, vctrl_list, name="zero", tank=None, lead=LEAD, codes=None):
     """Static phase error at each vctrl, with a wider scan where the first finds no zero."""
-    points = scan(corner, code, vctrl_list, ZERO_OFFSETS, name, tank)
+    codes = [code] * len(vctrl_list) if codes is None else list(codes)
+    points = scan(corner, code, vctrl_list, ZERO_OFFSETS, name, tank, lead=lead, codes=codes)
     missing = [index for index, (_, charges, _) in enumerate(points)
                if np.all(charges > 0) or np.all(charges < 0)]
     if missing:
         wide = scan(corner, code, [vctrl_list[index] for index in missing], WIDE_OFFSETS,
-                    f"{name}_wide", tank)
+                    f"{name}_wide", tank, lead=lead, codes=[codes[index] for index in missing])
         for index, (offsets, charges, _) in zip(missing, wide):
             first, first_charges, on_time = points[index]
             points[index] = (np.concatenate([first, offsets]),
@@ -277,18 +346,20 @@ def _sorted(x, y):
     return np.asarray(x)[order], np.asarray(y)[order]
 
 
-def slope_points(corner, code, vctrl_list, name="slope", tank=None):
+def slope_points(corner, code, vctrl_list, name="slope", tank=None, lead=LEAD):
     """Slope ratio, Icp, zero offset and on-time at each vctrl."""
     currents = dc_currents(corner, code, vctrl_list, f"{name}_currents")
     icp_list = [(up + down) / 2 for up, down in currents]
-    points = scan(corner, code, vctrl_list, SLOPE_OFFSETS, name, tank, icp_list)
+    points = scan(corner, code, vctrl_list, SLOPE_OFFSETS, name, tank, icp_list, lead)
     results = []
     for vctrl, (up, down), (offsets, charges, on_time) in zip(vctrl_list, currents, points):
         if np.all(charges > 0) or np.all(charges < 0):
-            # The zero lies outside the slope scan: report it from a wider scan
-            # and the slope at the scan's own edge, so the row fails with a value.
-            wide = scan(corner, code, [vctrl], WIDE_OFFSETS, f"{name}_wide", tank)[0]
-            zero = measure.zero_crossing(*_sorted(wide[0], wide[1]))
+            # The zero lies outside the slope scan: take it between the nearest
+            # points of both scans and the slope at the scan's own edge, so the
+            # row fails with a value.
+            wide = scan(corner, code, [vctrl], WIDE_OFFSETS, f"{name}_wide", tank, lead=lead)[0]
+            zero = measure.zero_crossing(*_sorted(np.concatenate([offsets, wide[0]]),
+                                                  np.concatenate([charges, wide[1]])))
             end = 0 if abs(zero - offsets[0]) < abs(zero - offsets[-1]) else -1
             near = np.argsort(np.abs(offsets - offsets[end]))[:3]
             slope = np.polyfit(offsets[near], charges[near], 1)[0]

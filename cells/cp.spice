@@ -30,7 +30,8 @@ XR11   ladder11       ladder10       vss                 sky130_fd_pr__res_high_
 XR12   ladder12       ladder11       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
 XR13   ladder13       ladder12       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
 XR14   ladder14       ladder13       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
-XR15   ladder15       ladder14       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
+XR15   ladder_half    ladder14       vss                 sky130_fd_pr__res_high_po   w=1 l=15.71                                               $ half an R2 segment, taps 14.5/17 of vdd
+XR25   ladder15       ladder_half    vss                 sky130_fd_pr__res_high_po   w=1 l=15.71                                               $ half an R2 segment
 XR16   ladder16       ladder15       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
 XR17   vdd            ladder16       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, 10 uA ladder
 * ladder12 sits at 12/17 of vdd, so the loop holds 5/17 of vdd across XR20:
@@ -73,8 +74,8 @@ XM41   dn_sink        dn_bias        vss            vss  sky130_fd_pr__nfet_01v8
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 32/0.15 in 4 fingers: UP to the filter, saturated on up_low
-XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8     w=32 l=0.15 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4        $ 32/0.15 in 4 fingers: UP to the off branch, matches XM42
+XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4    $ 32/0.35 lvt in 4 fingers: UP to the filter, gate set by the replica
+XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4    $ 32/0.35 lvt in 4 fingers: UP to the off branch, matches XM42
 XM44   vctrl          dn_on          dn_sink        vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=1.16 as=1.74 pd=8.58 ps=12.87 nf=4          $ 8/0.15 in 4 fingers: DN from the filter, small channel charge
 XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=1.16 as=1.74 pd=8.58 ps=12.87 nf=4          $ 8/0.15 in 4 fingers: DN from the off branch, matches XM44
 
@@ -86,7 +87,7 @@ XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8
 * replica with vctrl, not off_branch: against off_branch it also balances
 * with off_branch collapsed to vss.
 XM50   replica_up     up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
-XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: one finger of XM42, gate on up_low as XM42
+XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.35 lvt: one finger of XM42, gate on up_low as XM42
 XM52   replica        vdd            replica_dn     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: one finger of XM44, held on
 XM53   replica_dn     dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
 XR21   replica        replica1       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, four set the replica node gain
@@ -107,7 +108,7 @@ XM66   buffer_pmirror vctrl          buffer_ptail   vdd  sky130_fd_pr__pfet_01v8
 XM67   off_branch     off_branch     buffer_ptail   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5 lvt: pfet pair, lower half of the range
 XM68   buffer_pmirror buffer_pmirror vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
 XM69   off_branch     buffer_pmirror vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: mirror load of the pfet pair
-XC2    off_branch     vss                                sky130_fd_pr__cap_mim_m3_1  w=22 l=22                                                 $ 1 pF: holds vx through unbalanced pulses
+XC2    off_branch     vss                                sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6                                             $ 4 pF: holds vx through unbalanced pulses, little left for the next cycle
 
 * ----------------------------------------------------------------------------
 * Replica servo
@@ -135,30 +136,52 @@ XC3    dn_bias        vss                                sky130_fd_pr__cap_mim_m
 * ----------------------------------------------------------------------------
 * UP switch drivers
 * ----------------------------------------------------------------------------
-* Both UP gates pull low to up_low, not vss, so XM42 and XM43 run saturated
-* and up_source holds still when vctrl moves. With the gates at vss the node
-* followed vctrl, and its 0.36 pF took part of the UP current whenever UP and
-* DN were unbalanced.
-XM100  up_on          up             up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: lvt keeps the pull to up_low fast
+* Both UP gates pull low to up_low, not vss, and the replica sets up_low so
+* that up_source sits at ladder_half wherever vctrl is.
+* An nfet pull to up_low conducts only once its gate is a threshold above
+* up_low, which spans 0.4 to 1.0 V over the corners, so the UP window moved
+* with up_low. A pfet pass from a local inverter of the same phase starts
+* each pull at once, and the nfet finishes it below the pfet's reach.
+XM100  up_on          up             up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: holds the gate at up_low through the pulse
 XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the on-branch pfet off
-XM102  up_off         upb            up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: lvt keeps the pull to up_low fast
+XM102  up_off         upb            up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: as XM100, on the off gate
 XM103  up_off         upb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the off-branch pfet off
+XM119  up_on          up_n           up_low         vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: pass, pulls the on gate from vdd
+XM120  up_off         upb_n          up_low         vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: pass, pulls the off gate from vdd
+XM121  up_n           up             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: fast fall of the pass gate on the up rise
+XM122  up_n           up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: light load on up
+XM123  upb_n          upb            vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: as XM121, on upb
+XM124  upb_n          upb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: as XM122, on upb
 
 * ----------------------------------------------------------------------------
 * DN switch drivers
 * ----------------------------------------------------------------------------
 * The on gates switch on fast and off slowly, so each pair makes before it
-* breaks.
+* breaks. XM106 and XM107 set where the DN window sits against UP: a light
+* XM107 lets dnb rise early and a stronger XM106 ends the window before a low
+* dn_sink can stretch it. Both were set at the five corners together, since
+* a stronger XM106 alone pushed the charge slope at VDD/4 past 1.1 Icp.
 XM104  dn_off         dn             vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall starts the DN window, balances UP
 XM105  dn_off         dn             vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the off-branch nfet back on
-XM106  dn_on          dnb            vss            vss  sky130_fd_pr__nfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: fall ends the DN window, balances UP
-XM107  dn_on          dnb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 nf=1        $ 17/0.15: fast rise turns the on-branch nfet on
+XM106  dn_on          dnb            vss            vss  sky130_fd_pr__nfet_01v8     w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1        $ 12/0.15: fall ends the DN window, sharp enough that dn_sink moves it little
+XM107  dn_on          dnb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1         $ 6/0.15: light load on dnb, balances the DN window against UP
 
 * ----------------------------------------------------------------------------
-* UP switch low rail
+* UP switch gate level
 * ----------------------------------------------------------------------------
-XM108  up_low         up_low         vss            vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1            $ 24/1 lvt: diode holds up_low near 0.6 V at every corner
-XM109  up_low         pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1 lvt: 40 uA keeps the clamp on between pulses
-XC4    up_low         vss                                sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6                                             $ 4 pF: takes the gate charge of XM42 and XM43
+* The amplifier holds replica_up, and with it up_source, at ladder_half, 2.5/17
+* of vdd below vdd (0.25 V at 1.71 V). That clears the UP source's Vdsat at
+* every corner and leaves the switches 0.18 V at 3VDD/4, where they run in
+* triode; a full segment less cost up to 14% of Icp hot.
+XM110  gate_tail      ib             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA tail
+XM111  gate_n1        replica_up     gate_tail      vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, inputs near vdd
+XM112  gate_n2        ladder_half    gate_tail      vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, inputs near vdd
+XM113  gate_n1        gate_n1        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
+XM114  gate_n2        gate_n2        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
+XM115  up_low         gate_n2        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: four times the pair current into up_low
+XM116  gate_fold      gate_n1        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: turns the pair current down
+XM117  gate_fold      gate_fold      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode of the output sink
+XM118  up_low         gate_fold      vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: four times the pair current out of up_low
+XC4    up_low         vss                                sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6                                             $ 4 pF: dominant pole, takes the gate charge of XM42 and XM43
 
 .ends cp

@@ -12,7 +12,9 @@ BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 if str(BENCHES) not in sys.path:
     sys.path.insert(0, str(BENCHES))
 
+import pump  # noqa: E402
 import pumplib  # noqa: E402
+from denim import params  # noqa: E402
 from denim.measure import MeasureError  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
 
@@ -128,18 +130,7 @@ def garbled_wave(change):
     return wave
 
 
-@pytest.mark.parametrize("change", [
-    pytest.param("empty", marks=pytest.mark.xfail(
-        strict=True, reason="cycle_charges indexes t[-1] of an empty record: IndexError")),
-    pytest.param("nan", marks=pytest.mark.xfail(
-        strict=True, reason="cycle_charges integrates a NaN current into NaN charges")),
-    pytest.param("lengths", marks=pytest.mark.xfail(
-        strict=True, reason="cycle_charges fails on unequal vectors only with NumPy's ValueError")),
-    pytest.param("time order", marks=pytest.mark.xfail(
-        strict=True, reason="cycle_charges integrates over a time vector that steps back")),
-    pytest.param("missing vector", marks=pytest.mark.xfail(
-        strict=True, reason="cycle_charges fails on a missing current only with KeyError")),
-])
+@pytest.mark.parametrize("change", ["empty", "nan", "lengths", "time order", "missing vector"])
 def test_cycle_charges_rejects_garbled_records(change):
     with pytest.raises(FAILURES):
         pumplib.cycle_charges(garbled_wave(change), 4)
@@ -204,13 +195,7 @@ def test_zero_and_slope_never_crossed():
 
 
 @pytest.mark.parametrize("change", [
-    "empty", "nan", "repeated offset",
-    pytest.param("charges short", marks=pytest.mark.xfail(
-        strict=True, reason="zero_and_slope fails on fewer charges than offsets only "
-                            "with NumPy's IndexError")),
-    pytest.param("charges long", marks=pytest.mark.xfail(
-        strict=True, reason="zero_and_slope indexes the charges by the offsets' order "
-                            "and drops the extra charges without a check")),
+    "empty", "nan", "repeated offset", "charges short", "charges long",
 ])
 def test_zero_and_slope_rejects_garbled_scans(change):
     offsets = list(SLOPE_OFFSETS)
@@ -302,3 +287,72 @@ def test_pulse_width_rejects_garbled_input(change):
         t[9000:9100] = t[9000:9100][::-1].copy()
     with pytest.raises(FAILURES):
         pumplib.pulse_width(t, current, level, *window)
+
+
+# ==============================================================================
+# worst_offset
+# ==============================================================================
+
+def test_worst_offset_known_answer():
+    inputs = [0.40, 0.80, 1.20]
+    outputs = [0.401, 0.795, 1.203]
+    offset, at = pumplib.worst_offset(inputs, outputs)
+    assert offset == pytest.approx(-0.005, abs=1e-9)
+    assert at == pytest.approx(0.80)
+
+
+def test_worst_offset_in_either_order():
+    inputs = [0.40, 0.80, 1.20]
+    outputs = [0.404, 0.799, 1.197]
+    forward = pumplib.worst_offset(inputs, outputs)
+    backward = pumplib.worst_offset(inputs[::-1], outputs[::-1])
+    assert forward == pytest.approx((0.004, 0.40), abs=1e-9)
+    assert backward == pytest.approx(forward, abs=1e-9)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([], []),
+    ([0.4, 0.8], [0.4]),
+    ([0.4, 0.8], [0.4, np.nan]),
+    ([0.4, np.inf], [0.4, 0.8]),
+])
+def test_worst_offset_rejects_garbled_sweeps(inputs, outputs):
+    with pytest.raises(FAILURES):
+        pumplib.worst_offset(inputs, outputs)
+
+
+# ==============================================================================
+# lowest_code
+# ==============================================================================
+
+# At 1.8 V the span of 4 preset codes is 0.24 V. 200 MHz/V adds 48 MHz, which
+# is 92 counts of a 512-cycle window at N = 32 and 95 at N = 31, so the trim
+# gives (2 x 552 x 4 + 92) // 184 = 24 and (4416 + 95) // 190 = 23.
+
+def test_lowest_code_known_answer():
+    assert pump.lowest_code(1.8, [200e6]) == 23
+
+
+def test_lowest_code_follows_the_gain():
+    # Half the gain, 46 and 47 counts: codes 48 and 47
+    assert pump.lowest_code(1.8, [100e6]) == 47
+
+
+def test_lowest_code_takes_the_highest_gain_in_either_order():
+    assert pump.lowest_code(1.8, [100e6, 200e6]) == 23
+    assert pump.lowest_code(1.8, [200e6, 100e6]) == 23
+
+
+def test_lowest_code_uses_the_corner_supply():
+    # 1.71 V spans 0.228 V: 87 and 90 counts, code 25 at both ratios
+    assert pump.lowest_code(1.71, [200e6]) == 25
+
+
+def test_lowest_code_stops_at_the_trim_floor():
+    assert pump.lowest_code(1.8, [400e6]) == params.ICP_MIN
+
+
+@pytest.mark.parametrize("gains", [[], [np.nan], [0.0], [-150e6], [200e6, np.inf]])
+def test_lowest_code_rejects_unusable_gains(gains):
+    with pytest.raises(FAILURES):
+        pump.lowest_code(1.8, gains)
