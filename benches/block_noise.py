@@ -150,12 +150,12 @@ FEEDBACK_PATH = (
 # state it has when the edge that makes fb passes.
 #
 # The fb flop's keeper closes a loop from fbq through fbqb. With that loop
-# closed the static transfer has no stable crossing at ss_n40C_1v71 (falling
-# b drops fbq near 0.535 V, and a high fbq holds past 0.6 V), so the servo
-# was left on the unstable branch. fbqb is held high, as it is until fbq has
-# crossed, so the keeper's nfet pulls against the rise as on the edge. The
-# noise of fbqb through the keeper gate is left out, which is small while
-# fbqb sits at the rail.
+# closed the static transfer has no stable crossing at ss_n40C_1v71 (fbq
+# rises once b falls below 0.535 V and falls once b rises past 0.76 V), so
+# the servo was left on the unstable branch. fbqb is held high, as it is
+# until fbq has crossed, so the keeper's nfet pulls against the rise as on
+# the edge. The noise of fbqb through the keeper gate is left out, which is
+# small while fbqb sits at the rail.
 DIVIDER_PATH = (
     Stage("buffer", ("pre_p", "pre_n"), "fall", ("tank_p", "tank_n"), inverting=False),
     Stage("clock", ("xpre.ckp", "xpre.ckn"), "fall",

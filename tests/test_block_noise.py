@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -213,3 +214,105 @@ def test_edge_of_the_wrong_direction_fails():
     path = (block_noise.Stage("b", "b", "rise"),)
     with pytest.raises(block_noise.NoiseBenchError, match="no crossing"):
         block_noise.forward_edges(ramp_wave(), path, 0.9e-9, (0.0, 3e-9))
+
+
+# ==============================================================================
+# Regenerative loops and the divider decks
+# ==============================================================================
+
+def loop_path(node, state):
+    return (block_noise.Stage("a", "a", "rise", loop={node: state}),)
+
+
+@pytest.mark.parametrize("state, instant", [("high", 1.05e-9), ("low", 1.2e-9)])
+def test_loop_node_at_its_rail_passes(state, instant):
+    # b is 1.8 V until 1.08 ns and 0 V from 1.13 ns
+    block_noise.check_loops(ramp_wave(), loop_path("b", state), [{"time": instant}], 1.8)
+
+
+@pytest.mark.parametrize("state, instant", [("high", 1.2e-9), ("low", 1.05e-9),
+                                            ("high", 1.105e-9), ("low", 1.105e-9)])
+def test_loop_node_off_its_rail_fails(state, instant):
+    # At 1.105 ns b is at mid-swing, off both rails
+    with pytest.raises(block_noise.NoiseBenchError, match="the stage holds it"):
+        block_noise.check_loops(ramp_wave(), loop_path("b", state), [{"time": instant}], 1.8)
+
+
+def test_loop_node_missing_or_garbled_fails():
+    with pytest.raises(block_noise.NoiseBenchError, match="no v\\(c\\)"):
+        block_noise.check_loops(ramp_wave(), loop_path("c", "high"), [{"time": 1e-9}], 1.8)
+    with pytest.raises(block_noise.NoiseBenchError, match="not high or low"):
+        block_noise.check_loops(ramp_wave(), loop_path("b", "pre_common"),
+                                [{"time": 1e-9}], 1.8)
+
+
+def test_fb_flop_state_holds_its_keeper_loop_open():
+    stage = {stage.name: stage for stage in block_noise.DIVIDER_PATH}["flop_state"]
+    assert stage.loop == {"xcnt.fbqb": "high"}
+    edge = {"level": 0.82, "drive_level": 0.87}
+    lines = block_noise.stage_lines(stage, edge, 1.71, {})
+    assert "Vheld2 xcnt.fbqb 0 1.71" in lines
+    assert "Eservo_drive xcnt.xfbflop.b 0 servo_hold 0 1" in lines
+
+
+@pytest.fixture
+def divider_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / name).read_text()
+                               for name in ("bias.spice", "counters.spice")))
+    return netlist
+
+
+def test_counters_stages_run_without_the_prescaler(divider_netlist):
+    build = block_noise.divider_circuit(1.71, 0.96, divider_netlist)
+    for stage in block_noise.DIVIDER_PATH:
+        names = {line.split()[0].lower() for line in build(stage) if line.strip()}
+        forced = stage.drive == "clk" or "clk" in stage.held
+        assert forced == (stage.name in {"clock_gate", "clock_driver", "flop_sample",
+                                         "flop_state", "flop_output", "fb"}), stage.name
+        assert ("xpre" in names) != forced, stage.name
+        assert ("xbias" in names) != forced, stage.name
+        assert {"xcnt.xfbflop", "xpfd", "vsupply"} <= names, stage.name
+
+
+def test_prescaler_latch_state_only_past_its_front(divider_netlist):
+    build = block_noise.divider_circuit(1.71, 0.96, divider_netlist)
+    nodeset = {stage.name for stage in block_noise.DIVIDER_PATH
+               if any(line.startswith(".nodeset v(xpre.q1p)") for line in build(stage))}
+    assert nodeset == {"inverter", "clock_out"}
+
+
+# ==============================================================================
+# Noise runs without a transient operating point
+# ==============================================================================
+
+def test_noise_control_turns_off_the_transient_op():
+    lines = block_noise.noise_control("v(out)", [])
+    fields = lines[lines.index("op") - 1].split()
+    assert fields[0] == "optran" and float(fields[4]) == 0.0
+
+
+def fake_ngspice(monkeypatch, log):
+    def run(command, cwd, **options):
+        pathlib.Path(cwd, "spectrum.txt").write_text("frequency onoise_spectrum\n1 1\n")
+        return subprocess.CompletedProcess(command, 0, log, "")
+    monkeypatch.setattr(block_noise.subprocess, "run", run)
+
+
+GOOD_LOG = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+            "Using SPARSE 1.3 as Direct Linear Solver\n")
+
+
+def test_noise_run_log_passes(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, GOOD_LOG)
+    _, temperature = block_noise.simulate(tmp_path, ["* deck"], ["spectrum.txt"], True)
+    assert temperature == -40.0
+
+
+@pytest.mark.parametrize("note", [
+    "Note: Transient op started\nNote: Transient op finished successfully\n",
+    "Error: The operating point could not be simulated successfully.\n"])
+def test_noise_run_without_a_dc_solution_fails(monkeypatch, tmp_path, note):
+    fake_ngspice(monkeypatch, note + GOOD_LOG)
+    with pytest.raises(block_noise.NoiseBenchError, match="transient|reported 'Error'"):
+        block_noise.simulate(tmp_path, ["* deck"], ["spectrum.txt"], True)
