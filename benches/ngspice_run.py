@@ -27,11 +27,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def bias_current():
-    """Current of every ib pin in A, 20 uA unless the corner sets bias_ua."""
-    return float(os.environ.get("SIGNOFF_BIAS_UA", "20")) * 1e-6
-
-
 # =============================================================================
 # Corner
 # =============================================================================

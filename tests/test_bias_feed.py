@@ -14,8 +14,7 @@ import drift  # noqa: E402
 import vcolib  # noqa: E402
 
 CELLS = ROOT / "cells"
-OWN_BENCHES = ["vcolib.py", "vco.py", "drift.py", "model.py", "blockparams.py",
-               "osc_noise.py", "block_noise.py"]
+BENCHES = sorted(path.name for path in (ROOT / "benches").glob("*.py"))
 
 
 @pytest.fixture
@@ -88,9 +87,11 @@ def test_oscillator_core_through_its_ammeter(netlist):
 
 def test_no_ideal_current_on_an_ib_pin():
     pattern = re.compile(r"[\"']I\w*\s+\S+\s+ib_|[\"']I\w*\s+ib_")
-    for name in OWN_BENCHES:
+    assert "pump.py" in BENCHES and "divider.py" in BENCHES
+    for name in BENCHES:
         text = (ROOT / "benches" / name).read_text()
         assert not pattern.search(text), f"{name} feeds an ib pin from an ideal source"
+        assert "bias_current" not in text, f"{name} takes a fixed bias current"
 
 
 # ==============================================================================
