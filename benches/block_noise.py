@@ -258,8 +258,8 @@ def noise_control(output, probe_lines):
     """Operating point, then the output noise spectrum into spectrum.txt."""
     # A step of 0 turns off the transient operating point that follows a
     # failed source stepping. Its end state need not be a DC solution, and
-    # it ran to the time-out at ss_n40C_1v71. A failed op now ends the run
-    # after the stepping, whose counts ngspice bounds.
+    # it ran to the time-out at ss_n40C_1v71. A failed op then ends the run
+    # after gmin and source stepping, within their iteration limits.
     return [".control",
             "set num_threads=1",
             "set wr_singlescale",
