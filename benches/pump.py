@@ -33,11 +33,14 @@ ENDS          = ("lo", "hi")
 RATIOS        = (31, 32)    # divide ratios of the two output frequencies
 FOLLOWER_STEPS = 9          # vctrl points from VDD/4 to 3VDD/4 of the follower check
 
-# Lead cycles at zero offset before the scanned ones. A run starts from an
-# operating point with the pump settled, and its first cycle gave the charge
-# of the later ones within 0.1 fC, so one lead cycle serves the on-time and
-# a mismatch sample's zero scans need none.
-SCAN_LEAD     = 1
+# Lead cycles at zero offset before the scanned ones. A run starts from the
+# operating point, and its first cycle carries up to 0.9 fC more than the
+# later ones (about 2 ps at tt_025C_1v80), against 0.3 fC from the second
+# on. The slope scans fit across nine cycles and take the on-time in their
+# zero-offset cycle, and the mismatch samples accept those 2 ps to stay in
+# the CPU budget, so neither has a lead; the sign check keeps one.
+SCAN_LEAD     = 0
+SIGN_LEAD     = 1
 SAMPLE_LEAD   = 0
 
 # Sign check, one cycle an offset. The offsets rise through the run, so the
@@ -46,7 +49,7 @@ SIGN_OFFSETS  = (-3e-9, -2e-9, -1e-9, -0.6e-9, -0.3e-9, 0.3e-9, 0.6e-9, 1e-9, 2e
 
 # Lock run at the zero-charge offset
 LOCK_SETTLE   = 1           # cycles before the ripple window
-LOCK_WINDOW   = 4           # cycles of the ripple window
+LOCK_WINDOW   = 3           # cycles of the ripple window
 
 
 # =============================================================================
@@ -101,20 +104,20 @@ def lock_run(corner, vctrl, offset, tank, tag):
 
 def wrong_signs(corner, tank):
     """Cycles whose net charge has the wrong sign, with the short and the wide fb pulse."""
-    offsets = [0.0] * SCAN_LEAD + list(SIGN_OFFSETS) * 2
-    widths = [FB_WIDE] * SCAN_LEAD + [FB_SHORT] * len(SIGN_OFFSETS) + \
+    offsets = [0.0] * SIGN_LEAD + list(SIGN_OFFSETS) * 2
+    widths = [FB_WIDE] * SIGN_LEAD + [FB_SHORT] * len(SIGN_OFFSETS) + \
              [FB_WIDE] * len(SIGN_OFFSETS)
     wave = pumplib.sweep(corner, "sign", PUMP_CODE, [corner.vdd / 2], offsets, widths,
                          [pumplib.UP_CURRENT, pumplib.DN_CURRENT], tank)[0]
-    charges = pumplib.cycle_charges(wave, len(offsets))[SCAN_LEAD:]
+    charges = pumplib.cycle_charges(wave, len(offsets))[SIGN_LEAD:]
 
     with open(corner.folder / "sign_charge.txt", "w") as table:
         table.write("fb_width_ns offset_ns charge_fc\n")
-        for width, offset, value in zip(widths[SCAN_LEAD:], offsets[SCAN_LEAD:], charges):
+        for width, offset, value in zip(widths[SIGN_LEAD:], offsets[SIGN_LEAD:], charges):
             table.write(f"{width * 1e9:6.2f} {offset * 1e9:9.2f} {value * 1e15:9.1f}\n")
 
     # fb lagging needs UP (positive charge), fb leading needs DN
-    wrong = np.sign(charges) != np.sign(offsets[SCAN_LEAD:])
+    wrong = np.sign(charges) != np.sign(offsets[SIGN_LEAD:])
     count = len(SIGN_OFFSETS)
     return int(np.count_nonzero(wrong[:count])), int(np.count_nonzero(wrong[count:]))
 
@@ -127,9 +130,13 @@ def sample_run(corner):
     """A mismatch sample reads the static phase error at the window ends, at code 32
     and at the lowest code of the trim on its own oscillator gain."""
     fractions = dict(POINTS)
-    gains = {tag: oscillator_gain(corner, fractions[tag] * corner.vdd, tag) for tag in ENDS}
-    tank = float(np.mean([gains[tag][1] for tag in ENDS]))
-    low_code = lowest_code(corner.vdd, [gains[tag][0] for tag in ENDS])
+
+    # The gain falls across the window at every corner (5 to 71 MHz/V at
+    # 3VDD/4 against 200 to 304 MHz/V at VDD/4), so the lowest code comes from
+    # VDD/4 and a sample measures the gain there only.
+    kvco, tank = oscillator_gain(corner, fractions["lo"] * corner.vdd, "lo")
+    figure("kvco_lo_mhz_per_v", kvco / 1e6)
+    low_code = lowest_code(corner.vdd, [kvco])
     figure("low_code", low_code)
 
     # Both codes at both ends in one ngspice process

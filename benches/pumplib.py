@@ -308,8 +308,14 @@ def zero_and_slope(offsets, charges, span=SLOPE_SPAN):
 def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None, lead=LEAD,
          codes=None):
     """Charge against offset at each vctrl; returns (offsets, charges, on-time) per point."""
-    # On-time: the XM42 current above half of Icp in the last lead cycle
+    # On-time: the XM42 current above half of Icp in the last lead cycle, or
+    # with no lead in the scanned cycle at zero offset
     cycles = [0.0] * lead + list(offsets)
+    timed = lead - 1
+    if icp_list is not None and lead == 0:
+        if 0.0 not in cycles:
+            raise BenchError("an on-time needs a lead cycle or a scanned zero offset")
+        timed = cycles.index(0.0)
     probes = [UP_CURRENT, DN_CURRENT]
     waves = sweep(corner, name, code, vctrl_list, cycles, [FB_WIDE] * len(cycles), probes, tank,
                   codes)
@@ -319,8 +325,8 @@ def scan(corner, code, vctrl_list, offsets, name, tank=None, icp_list=None, lead
         on_time = None
         if icp_list is not None:
             on_time = pulse_width(wave["time"], wave[UP_CURRENT], icp_list[index] / 2,
-                                  FIRST_EDGE + (lead - 1.5) * PERIOD,
-                                  FIRST_EDGE + (lead - 0.5) * PERIOD)
+                                  FIRST_EDGE + (timed - 0.5) * PERIOD,
+                                  FIRST_EDGE + (timed + 0.5) * PERIOD)
         results.append((np.array(offsets), charges, on_time))
     return results
 
