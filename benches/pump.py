@@ -36,10 +36,10 @@ FOLLOWER_STEPS = 9          # vctrl points from VDD/4 to 3VDD/4 of the follower 
 # Lead cycles at zero offset before the scanned ones. A run starts from the
 # operating point, and its first cycle carries up to 0.9 fC more than the
 # later ones (about 2 ps at tt_025C_1v80), against 0.3 fC from the second
-# on. The slope scans fit across nine cycles and take the on-time in their
-# zero-offset cycle, and the mismatch samples accept those 2 ps to stay in
-# the CPU budget, so neither has a lead; the sign check keeps one.
-SCAN_LEAD     = 0
+# on. The mismatch samples accept those 2 ps to stay in the CPU budget. The
+# slope scans keep their lead, since without it a zero near the end of the
+# scan is fitted on the first cycle and the on-time is read after an offset.
+SCAN_LEAD     = 1
 SIGN_LEAD     = 1
 SAMPLE_LEAD   = 0
 
