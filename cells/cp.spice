@@ -68,7 +68,7 @@ XM32   up_bias        up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8
 * ----------------------------------------------------------------------------
 * Output current sources
 * ----------------------------------------------------------------------------
-XM40   up_source      up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=92.8 as=98.6 pd=649.28 ps=689.86 nf=32       $ 640/2 lvt in 32 fingers: 400 uA UP source, flat to VDD - 0.4 V
+XM40   up_source      up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=92.8 as=98.6 pd=649.28 ps=689.86 nf=32       $ 640/2 lvt in 32 fingers: 400 uA UP source, 2.5/17 of vdd across it
 XM41   dn_sink        dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=64 l=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nf=8            $ 64/1 in 8 fingers: 400 uA DN sink, long for flicker
 
 * ----------------------------------------------------------------------------
