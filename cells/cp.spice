@@ -143,7 +143,7 @@ XC3    dn_bias        vss                                sky130_fd_pr__cap_mim_m
 * with up_low. A pfet pass from a local inverter of the same phase starts
 * each pull at once, and the nfet finishes it below the pfet's reach.
 XM100  up_on          up             up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: holds the gate at up_low through the pulse
-XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the on-branch pfet off
+XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1          $ 20/0.15: turns the on-branch pfet off, on-time under 250 ps at ss_125C_1v71
 XM102  up_off         upb            up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: as XM100, on the off gate
 XM103  up_off         upb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the off-branch pfet off
 XM119  up_on          up_n           up_low         vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: pass, pulls the on gate from vdd
