@@ -22,7 +22,7 @@ denim_logic               top, connected to the analog top's code and status por
 denim_sequencer           start-up wait, calibration steps, release, lock state
 denim_freq_counter        window reset and freeze, Gray counter on fb, count
 denim_successive_search   four-step search shared by band and preset
-denim_band_search         band nearest the target at preset code 7
+denim_band_search         band nearest the target at preset code 5
 denim_voltage_search      lock preset and the drift reserve check
 denim_end_check           end band counted at VDD/4 or 3VDD/4
 denim_gain_trim           two gain windows, division and clamp of the pump code
@@ -61,9 +61,11 @@ until four cycles after the freeze, and the count, fb edges x P + P - residue
 in prescaler cycles, is ready three cycles later. The target of a 64-cycle
 window is 64 x P (960) at either N.
 
-1. The band search runs four windows at preset code 7, the code just below
-   VDD/2, and keeps the measured band nearest the target (band 0 when every
-   trial ran fast).
+1. The band search runs four windows at preset code 5 (0.42 VDD) and keeps
+   the measured band nearest the target (band 0 when every trial ran fast).
+   The search sits below VDD/2 because cold on the slow corner the varactor
+   flattens above VDD/2, where a lock leaves too little oscillator gain for
+   the bandwidth.
 2. The lock-voltage search runs four windows in that band. A lock preset
    below code 4 or above code 11 takes the adjacent band and repeats the search
    once. Four codes keep the lock voltage 0.2 V inside the window at 1.71 V.

@@ -35,7 +35,7 @@ Address Register  Bits    Field                                   Access Reset
                   10:8    failure reason (section 3)              R      0
 0x2     BAND      3:0     band in use, override value             RW     0
                   8       band override                           RW     0
-0x3     PRESET    3:0     preset code in use, override value      RW     7
+0x3     PRESET    3:0     preset code in use, override value      RW     5
                   8       preset override                         RW     0
 0x4     ICP       5:0     pump code in use, override value        RW     32
                   8       pump code override                      RW     0

@@ -32,8 +32,10 @@ package denim_pkg;
   localparam int  ICP_MAX              = 61;
   localparam int  ICP_NOMINAL          = 32;
 
-  // VDD/2 is not a DAC tap, so the band search runs at the code just below it.
-  localparam int  SEARCH_PRESET        = 7;
+  // The band search runs at 0.42 VDD, below the middle of the window. Cold on
+  // the slow corner the varactor flattens above VDD/2, and a search there
+  // chose bands that lock in the flat part at 37 MHz/V.
+  localparam int  SEARCH_PRESET        = 5;
 
   // Four codes keep the lock voltage 0.2 V inside the window down to 1.71 V.
   localparam int  RESERVE_CODES        = 4;

@@ -94,7 +94,7 @@ extern "C" {
 #define DENIM_CTRL_RESET                0x0003
 #define DENIM_STATUS_RESET              0x0001
 #define DENIM_BAND_RESET                0x0000
-#define DENIM_PRESET_RESET              0x0007
+#define DENIM_PRESET_RESET              0x0005
 #define DENIM_ICP_RESET                 0x0020
 #define DENIM_DIVIDER_RESET             0x00F2
 #define DENIM_LOCK_CFG_RESET            0xA468
