@@ -17,7 +17,7 @@ import numpy as np
 ROOT                 = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from denim import loop_model, measure  # noqa: E402
+from denim import calibration, loop_model, measure, params  # noqa: E402
 import blockparams  # noqa: E402
 import ngspice_run  # noqa: E402
 import pumplib  # noqa: E402
@@ -326,15 +326,16 @@ def operating_point(header, netlist, folder, vdd):
 def search(oscillator, vdd):
     frequency = oscillator.frequency
 
-    # Band search at VDD/2
+    # Band search at the logic's search preset
+    search_v = calibration.preset_voltage(params.SEARCH_PRESET, vdd)
     low, high = 0, BANDS - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(middle, vdd / 2) < F_TARGET:
+        if frequency(middle, search_v) < F_TARGET:
             low = middle
         else:
             high = middle
-    band = min((low, high), key=lambda b: abs(frequency(b, vdd / 2) - F_TARGET))
+    band = min((low, high), key=lambda b: abs(frequency(b, search_v) - F_TARGET))
 
     # Lock voltage, adjacent band when inside the drift reserve
     window = np.linspace(vdd / 4, 3 * vdd / 4, CURVE_POINTS)
