@@ -1171,3 +1171,67 @@ balance, and under the sign-off command's ngspice settings (hsa
 compatibility) the clock-gate stage's operating point fell back on a
 transient operating point that ran for over 18 minutes. A latch state given
 by .nodeset settles it in seconds.
+
+13.6 Counters' modulus edge late when cold
+------------------------------------------
+At ss_n40C_1v71 mc rose one cycle late, so it was high for S − 1 cycles in
+some fb periods (counters_ratio 2). The load signal came from load_stateb
+through two inverters into about ten gate inputs and rose about 270 ps after
+the gated clock edge, inside a low phase of about 163 ps, and the modulus
+flop's 3 um output pfet drove mcq only to 1.34 V. Taking run from an
+inverter on mcqb gave counters_ratio 1, a wider modulus flop alone still
+missed, and taking the swallow load from load_state loaded the swallow bits
+late. A second load flop now holds the complement of load, so load rises one
+inverter after that flop's falling edge, and the modulus flop's output stage
+is 6 um with 2 um evaluate nfets. counters_residue and counters_ratio are 0
+at all five corners (counters bench, commit f30fb53, schematic).
+
+13.7 Pump UP source in triode at the low supply cold
+----------------------------------------------------
+At ss_n40C_1v71 the UP switches' fixed 0.6 V gate left the UP source 53 to
+104 mV of headroom against a 175 mV Vdsat, and Icp at code 32 fell from 181
+to 112 uA across the window (static phase error 58.97 ps). The UP switches
+are now lvt at 0.35 um, their gate level comes from an amplifier that holds a
+replica of the UP source at a ladder tap 2.5/17 of VDD below VDD, and each
+UP gate is driven through a pfet pass from a local inverter, since the old
+nfet pull to the gate rail switched only once up was a threshold above it
+(static phase error about 180 ps hot on the first try). Icp at code 32 is
+now 295 uA across the window at that corner and the static phase error
+40.4 ps (pump bench, commit 1ced92b, schematic pump).
+
+13.8 Pump slope at 3VDD/4 (open)
+--------------------------------
+With the new UP drive the UP switches run in triode at vctrl = 3VDD/4, and
+when fb leads the UP charge grows by 0.15 to 0.30 of Icp per ps, so the
+charge slope there is 0.75 to 0.86 of its value and pump_slope misses at
+four corners (14.5 to 24.9%), three of which met it with the old pump. Pass
+gates with other driver and capacitor sizes (tt 19.2%, ff_125C_1v71 31.0%),
+a 4 pF window capacitor (ff_125C_1v71 23.6%), and the UP source at 2.5/17
+of VDD below VDD (tt 15.4%, ss_125C_1v71 22.0%, ff_125C_1v71 21.5%) were
+tried. A source a whole segment lower holds the slope but loses 7 to 14% of
+Icp, and 12 pF capacitors did not help.
+
+13.9 Fb flop's keeper in the block noise
+----------------------------------------
+At ss_n40C_1v71 the fb flop's keeper, driven from fbqb, makes the flop's DC
+transfer hysteretic (fbq rises only below 0.535 V on b and falls only above
+0.76 V), and the 0.824 V crossing lies inside that window, so the servo had
+no stable point. Where a failed operating point fell back on a transient
+operating point, ngspice ran to the 30-minute time-out. The stage now holds
+fbqb high, its state while the edge passes, and the bench checks that state
+in the transient. The estimate errs high (145 fs against 44 fs for this stage
+at ss_125C_1v71). Every noise run turns the transient operating point off,
+so a failed operating point ends the bench in seconds with its error.
+
+13.10 Band search on the flat part of the varactor
+--------------------------------------------------
+The model bench's first run at ss_n40C_1v71 gave a crossover of 1.27 MHz
+against the 2.4 MHz row. Cold on the slow corner the varactor flattens above
+VDD/2 (band 7 gains 102 MHz from VDD/4 to VDD/2 and 8 MHz from VDD/2 to
+3VDD/4), and the band search at preset code 7 (0.48 VDD) chose band 7 for
+the lowest N = 31 target, which then locked at 0.918 V with 37 MHz/V while
+the trim, measured across ±2 codes, asked only for code 61. The band search
+now runs at code 5 (0.42 VDD), so that target takes band 8 at 0.58 V. The
+crossover then lies between 2.46 and 2.98 MHz at all five corners (model
+bench on the bias cell, commit 1ced92b with the search at code 5, extracted
+core).
