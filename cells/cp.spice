@@ -74,8 +74,8 @@ XM41   dn_sink        dn_bias        vss            vss  sky130_fd_pr__nfet_01v8
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4    $ 32/0.35 lvt in 4 fingers: UP to the filter, gate set by the replica
-XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=4.64 as=6.96 pd=33.16 ps=49.74 nf=4    $ 32/0.35 lvt in 4 fingers: UP to the off branch, matches XM42
+XM42   vctrl          up_on          up_source      vdd  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=9.28 as=11.6 pd=66.32 ps=82.9 nf=8         $ 64/0.35 lvt in 8 fingers: UP to the filter, wide for headroom at 3VDD/4
+XM43   off_branch     up_off         up_source      vdd  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=9.28 as=11.6 pd=66.32 ps=82.9 nf=8         $ 64/0.35 lvt in 8 fingers: UP to the off branch, matches XM42
 XM44   vctrl          dn_on          dn_sink        vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=1.16 as=1.74 pd=8.58 ps=12.87 nf=4          $ 8/0.15 in 4 fingers: DN from the filter, small channel charge
 XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8     w=8 l=0.15 ad=1.16 as=1.74 pd=8.58 ps=12.87 nf=4          $ 8/0.15 in 4 fingers: DN from the off branch, matches XM44
 
@@ -87,7 +87,7 @@ XM45   off_branch     dn_off         dn_sink        vss  sky130_fd_pr__nfet_01v8
 * replica with vctrl, not off_branch: against off_branch it also balances
 * with off_branch collapsed to vss.
 XM50   replica_up     up_bias        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=23.2 as=29 pd=162.32 ps=202.9 nf=8           $ 160/2 lvt in 8 fingers: quarter of XM40
-XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1     $ 8/0.35 lvt: one finger of XM42, gate on up_low as XM42
+XM51   replica        up_low         replica_up     vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2        $ 16/0.35 lvt in 2 fingers: quarter of XM42, gate on up_low as XM42
 XM52   replica        vdd            replica_dn     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: one finger of XM44, held on
 XM53   replica_dn     dn_bias        vss            vss  sky130_fd_pr__nfet_01v8     w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2           $ 16/1 in 2 fingers: quarter of XM41
 XR21   replica        replica1       vss                 sky130_fd_pr__res_high_po   w=1 l=31.42                                               $ R2 segment, four set the replica node gain
@@ -143,7 +143,7 @@ XC3    dn_bias        vss                                sky130_fd_pr__cap_mim_m
 * with up_low. A pfet pass from a local inverter of the same phase starts
 * each pull at once, and the nfet finishes it below the pfet's reach.
 XM100  up_on          up             up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: holds the gate at up_low through the pulse
-XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1          $ 20/0.15: turns the on-branch pfet off, on-time under 250 ps at ss_125C_1v71
+XM101  up_on          up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 nf=1        $ 14/0.15: turns the on-branch pfet off, ends the UP window
 XM102  up_off         upb            up_low         vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15 lvt: as XM100, on the off gate
 XM103  up_off         upb            vdd            vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: turns the off-branch pfet off
 XM119  up_on          up_n           up_low         vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: pass, pulls the on gate from vdd
@@ -171,17 +171,22 @@ XM107  dn_on          dnb            vdd            vdd  sky130_fd_pr__pfet_01v8
 * ----------------------------------------------------------------------------
 * The amplifier holds replica_up, and with it up_source, at ladder_half, 2.5/17
 * of vdd below vdd (0.25 V at 1.71 V). That clears the UP source's Vdsat at
-* every corner and leaves the switches 0.18 V at 3VDD/4, where they run in
-* triode; a full segment less cost up to 14% of Icp hot.
+* every corner and leaves the switches 0.18 V at 3VDD/4; a full segment less
+* cost up to 14% of Icp hot. The switches are 64 um wide so they need less
+* overdrive there. At 32 um they ran deep in triode, and a DN lead that pulled
+* vctrl down raised the UP charge, which cut the charge slope to 0.75 Icp.
+* Each UP pulse dumps the gate charge of XM42 and XM43 into up_low. The
+* output stage is eight times the pair current so the pulses move up_low
+* little from its DC level in the first cycles.
 XM110  gate_tail      ib             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA tail
 XM111  gate_n1        replica_up     gate_tail      vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, inputs near vdd
 XM112  gate_n2        ladder_half    gate_tail      vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1            $ 4/0.5: nfet pair, inputs near vdd
 XM113  gate_n1        gate_n1        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
 XM114  gate_n2        gate_n2        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: diode, folds the pair current
-XM115  up_low         gate_n2        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: four times the pair current into up_low
+XM115  up_low         gate_n2        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1           $ 16/1 lvt: eight times the pair current into up_low
 XM116  gate_fold      gate_n1        vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1 lvt: turns the pair current down
 XM117  gate_fold      gate_fold      vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: diode of the output sink
-XM118  up_low         gate_fold      vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: four times the pair current out of up_low
+XM118  up_low         gate_fold      vss            vss  sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: eight times the pair current out of up_low
 XC4    up_low         vss                                sky130_fd_pr__cap_mim_m3_1  w=44.6 l=44.6                                             $ 4 pF: dominant pole, takes the gate charge of XM42 and XM43
 
 .ends cp

@@ -51,7 +51,7 @@ XM37   up_flop        up_hold        vdd            vdd  sky130_fd_pr__pfet_01v8
 * are the two pre-driver phases. up is high and upb low while UP is on. The
 * pump's UP switches turn on near the bottom of their gate swing, so both
 * phases rise fast and fall slowly, and the pair makes before it breaks.
-XM19   up             up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1           $ 3/0.15: slow fall, the on branch breaks last
+XM19   up             up_flop        vss            vss  sky130_fd_pr__nfet_01v8     w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1       $ 2.5/0.15: slow fall, the on branch breaks last and the UP window ends late enough at VDD/4
 XM20   up             up_flop        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1         $ 8/0.15: fast rise, the on branch makes first
 XM21   upb            vdd            up_flop        vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: slow fall, the off branch breaks last
 XM22   upb            vss            up_flop        vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1        $ 16/0.15: fast rise, the off branch makes first
