@@ -41,6 +41,7 @@ DRIFT_RESERVE_V      = 0.2
 BANDS                = 16
 CURVE_POINTS         = 7              # VDD/4 to 3VDD/4 in VDD/12 steps
 SPAN_CODES           = 2              # gain span either side of the lock preset
+LOCK_FIT_WEIGHT      = 10             # of the points beside the lock in the oscillator fit
 
 # =============================================================================
 # Run timing
@@ -375,9 +376,17 @@ def search(oscillator, vdd):
     pump_code = int(round(32 * KVCO_NOMINAL / kvco))
     pump_code = min(max(pump_code, PUMP_CODE_LOW), PUMP_CODE_HIGH)
 
-    # Cubic through the curve for the behavioural oscillator
+    # Cubic through the curve for the behavioural oscillator. Cold on the slow
+    # corner a fit over the window alone gave 13% less gain at the lock point
+    # than the model's own measurement there, so two points at the model's
+    # step either side of the lock weigh most.
     centre = vdd / 2
-    coefficients = np.polyfit(window - centre, curve, 3)
+    near = np.array([lock - blockparams.LOCK_STEP_V, lock + blockparams.LOCK_STEP_V])
+    voltages = np.concatenate([window, near])
+    frequencies = np.concatenate([curve, [frequency(band, v) for v in near]])
+    weights = np.where(np.abs(voltages - lock) <= 1.01 * blockparams.LOCK_STEP_V,
+                       LOCK_FIT_WEIGHT, 1.0)
+    coefficients = np.polyfit(voltages - centre, frequencies, 3, w=weights)
     return {"band": band, "lock_v": lock, "kvco": kvco, "pump_code": pump_code,
             "preset_code": preset_code, "preset_v": preset_v, "centre": centre,
             "fit": coefficients[::-1], "window": (window[0], window[-1])}
