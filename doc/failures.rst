@@ -1201,15 +1201,26 @@ now 295 uA across the window at that corner and the static phase error
 
 13.8 Pump slope at 3VDD/4 (open)
 --------------------------------
-With the new UP drive the UP switches run in triode at vctrl = 3VDD/4, and
-when fb leads the UP charge grows by 0.15 to 0.30 of Icp per ps, so the
-charge slope there is 0.75 to 0.86 of its value and pump_slope misses at
-four corners (14.5 to 24.9%), three of which met it with the old pump. Pass
-gates with other driver and capacitor sizes (tt 19.2%, ff_125C_1v71 31.0%),
-a 4 pF window capacitor (ff_125C_1v71 23.6%), and the UP source at 2.5/17
-of VDD below VDD (tt 15.4%, ss_125C_1v71 22.0%, ff_125C_1v71 21.5%) were
-tried. A source a whole segment lower holds the slope but loses 7 to 14% of
-Icp, and 12 pF capacitors did not help.
+With the new UP drive the UP switches ran in triode at vctrl = 3VDD/4. A DN
+lead pulls vctrl down by 20 to 45 mV inside one pulse across the 0.58 pF of
+C3, the switch passes that dip to up_source, and up_source's capacitance then
+discharges into vctrl, so the UP charge grew with the lead and the slope
+there fell to 0.75 to 0.86. pump_slope missed at four corners (14.5 to
+24.9%), three of which met it with the old pump. Each UP pulse also moves
+up_low by 40 to 90 mV over the first scan cycles. Pass gates with other
+driver and capacitor sizes (tt 19.2%, ff_125C_1v71 31.0%), a 4 pF window
+capacitor (ff_125C_1v71 23.6%), the UP source at 2.5/17 of VDD below VDD
+(tt 15.4%, ss_125C_1v71 22.0%), a gate amplifier four times stronger (more
+power), wider switches alone (tt 27.5%) and stronger UP gate drive were
+tried. 64/0.35 um switches with a gate amplifier output twice as strong, a
+14 um UP gate pull-up and a 2.5 um up fall in the PFD give 10.99 / 10.81 /
+13.96% at tt / ss / ff and 9.79 and 7.66% at the range corners (pump bench,
+commit f7fecea, schematic), with the static phase error, spur, on-time and
+mismatch rows met and Icp within 1.2% of the previous cell. The zero at
+VDD/4 then sits at +13 ps with a ratio of 1.11 and the one at 3VDD/4 at
+−28 ps with 0.90, so moving the UP window shifts both together. A scan lead
+of four cycles in place of one gives 17.3 / 21.5 / 15.8%, so the figure also
+depends on the state the scan starts from.
 
 13.9 Fb flop's keeper in the block noise
 ----------------------------------------
@@ -1235,3 +1246,16 @@ now runs at code 5 (0.42 VDD), so that target takes band 8 at 0.58 V. The
 crossover then lies between 2.46 and 2.98 MHz at all five corners (model
 bench on the bias cell, commit 1ced92b with the search at code 5, extracted
 core).
+
+13.11 Model agreement at ss_n40C_1v71 (open)
+--------------------------------------------
+With the band search at code 5 the loop bench's 4.000 GHz lock at
+ss_n40C_1v71 moved from band 10 at 0.85 V to band 11 at 0.62 V, where the
+oscillator gains 321 MHz/V and the trim takes pump code 18. The split
+settling run then pulled in slower than the model, by up to 23.1% of the
+step, where it had agreed within 8.7%. The behavioural oscillator's cubic,
+fitted over the window, gave 280 MHz/V at that lock point. With two points
+at ±30 mV of the lock weighted in the fit the difference fell to 21.5% (loop
+bench, commit 21d1f7a with that fit). The settling run also ends on 39 ps of
+static phase error at code 18, which the model leaves out and which alone is
+8% of the step.
