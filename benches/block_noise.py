@@ -57,6 +57,7 @@ TANK_SOURCE    = 50.0         # ohm, each side
 ICP_TOLERANCE  = 0.2
 SPOT_HZ        = 1e6          # spot noise figures
 OPTRAN_STOP    = 1e-5         # s, unused while the transient op is off
+SHUNT_OHM      = 1e12         # on every node of a noise run
 
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small|simulation\(s\) aborted"
@@ -260,7 +261,11 @@ def noise_control(output, probe_lines):
     # failed source stepping. Its end state need not be a DC solution, and
     # it ran to the time-out at ss_n40C_1v71. A failed op then ends the run
     # after gmin and source stepping, within their iteration limits.
-    return [".control",
+    # The pump's gate amplifier left the PFD stages with no DC solution at
+    # ss_n40C_1v71 in ngspice's hsa mode. A 1 Tohm shunt on every node lets
+    # the stepping through, at 1.7 pA and 0.13 fA/rtHz a node.
+    return [f".option rshunt={SHUNT_OHM:g}",
+            ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
