@@ -2,6 +2,7 @@
 # vcolib.py : oscillator transient runs and tuning tables
 # =============================================================================
 
+import os
 import re
 import subprocess
 import sys
@@ -65,8 +66,21 @@ CLIENT_DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 
 def _has_cell(netlist, name):
-    text = Path(netlist).read_text()
-    return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.IGNORECASE | re.MULTILINE) is not None
+    """The netlist, or a file the run's header includes, defines the subcircuit.
+
+    A configuration's [spice] include reaches the deck through the header,
+    as the bias cell does beside the drawn core.
+    """
+    texts = [Path(netlist).read_text()]
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header and Path(header).is_file():
+        for match in re.finditer(r'^\s*\.include\s+"?([^"\s]+)"?', Path(header).read_text(),
+                                 re.IGNORECASE | re.MULTILINE):
+            path = Path(match.group(1))
+            if path.is_file() and path.suffix == ".spice" and "/cells/" in str(path):
+                texts.append(path.read_text())
+    pattern = re.compile(rf"^\s*\.subckt\s+{name}\b", re.IGNORECASE | re.MULTILINE)
+    return any(pattern.search(text) for text in texts)
 
 
 def _subckt_nets(netlist, name):

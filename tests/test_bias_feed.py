@@ -150,3 +150,24 @@ def test_calibration_point_is_no_case():
 def test_no_case_fails():
     with pytest.raises(vcolib.OscillatorError):
         drift.worst_cases({})
+
+
+# ==============================================================================
+# Bias cell through the run's header
+# ==============================================================================
+
+def test_bias_cell_found_through_the_header(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "bias.spice").write_text((CELLS / "bias.spice").read_text())
+    core = tmp_path / "core.spice"
+    core.write_text((CELLS / "vco_core.spice").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.include "{cells / "bias.spice"}"\n')
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert not vcolib._has_cell(core, "bias")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert vcolib._has_cell(core, "bias")
+    assert not vcolib._has_cell(core, "prescaler")
+    header.write_text("* tt\n")
+    assert not vcolib._has_cell(core, "bias")
