@@ -20,8 +20,8 @@ reference calibrates the band, the lock voltage and the pump code. The
 oscillator core is drawn, and every bench that simulates it runs its
 extracted netlist. Every other block is simulated as its schematic, and
 every model figure comes from the phase-domain model fed parameters measured
-on those benches. Each figure names its run, most of them the CI sign-off
-run of commit e6b7d73.
+on those benches. Each figure names its run, most of them the CI run of
+commit 5a5af4b at the five corners of section 2.
 
 2. Operating conditions
 =======================
@@ -110,84 +110,192 @@ C3                           1.18 pF at VDD/2, of which 0.58 pF MIM and the rest
                              the varactor port, pump output, preset buffer,
                              window monitor and route
 Pump current                 12.5 µA a code, code 32 (400 µA) at 150 MHz/V
-Pump codes at lock           21 / 23 / 22 at 4.000 GHz (tt / ss / ff)
-Oscillator gain at lock      213 to 277 / 222 to 267 / 240 to 280 MHz/V,
-                             extracted core
+Pump codes at lock           18 / 19 / 19 / 18 / 20 at 4.000 GHz (tt / ss / ff
+                             / ss cold / ff hot)
+Oscillator gain at lock      260 to 290 / 244 to 276 / 262 to 287 / 168 to
+                             326 / 213 to 244 MHz/V, extracted core
+Band search                  preset code 5 (0.42 VDD), below the flat top of
+                             the varactor when cold
 Usable vctrl                 VDD/4 to 3VDD/4, window monitor trips there
 ============================ ===================================================
 
-The pump codes and gains are from the loop and vco benches of the CI
-sign-off run of commit e6b7d73 (extracted core).
+The pump codes are from the loop bench and the gains from the model bench's
+eight targets, in the CI run of commit 5a5af4b (extracted core).
 
 6. Results by corner
 ====================
 
-The table below gives every row of the specification at the corners where it
-is judged, from the CI sign-off run of commit e6b7d73 unless the row says
-otherwise. The kind tells whether the figure comes from the phase-domain
-model, from schematic blocks or from the extracted oscillator core. Rows not
-met stand in the pending list (signoff/pending), which CI prints.
+The table below gives every row of the specification at the five corners,
+from the CI run of commit 5a5af4b on a clean clone (configurations
+denim_tank and denim_range side by side). The figures run tt / ss / ff /
+ss_n40C_1v71 / ff_125C_1v71. The oscillator core is the extracted netlist of
+the drawn core in every bench that holds it, and the other blocks are
+schematics. Model figures come from the phase-domain model fed the parameters
+that its bench measured at that corner. Rows not met stand in the pending
+list (signoff/pending), which CI prints, and both configurations end SIGNOFF
+OPEN, so the design is not signed off.
 
-============================ ============= =========================== ==================== ===========
-Row                          Limit         tt / ss / ff                Bench, kind          Status
-============================ ============= =========================== ==================== ===========
-bank_low                     ≤ 3.85 GHz    3.531 / 3.371 / 3.683 GHz   vco, extracted       met
-bank_high                    ≥ 4.03 GHz    4.358 / 4.196 / 4.505 GHz   vco, extracted       met
-band_overlap                 ≥ 1 MHz       116 / 99 / 142 MHz          vco, extracted       met
-core_band_overlap            ≥ 1 MHz       116.0 / 97.7 / 142.2 MHz    core, extracted      met
-bandwidth                    2.4–3.6 MHz   2.73 / 2.88 / 2.87 MHz      model, extracted     met
-phase_margin                 ≥ 55°         61.4 / 60.5 / 60.4°         model, extracted     met
-lock_time                    ≤ 30 µs       21.9 µs at every corner     model                met
-jitter                       ≤ 1.5 ps      0.690 ps (ss only)          model, extracted     met
-jitter_stretch               ≤ 1.1 ps      0.690 ps (ss only)          model, extracted     met
-ref_spur                     ≤ −42 dBc     −69.5 / −67.1 / −69.8 dBc   pump, schematic      met
-ref_spur_stretch             ≤ −45 dBc     −69.5 / −67.1 / −69.8 dBc   pump, schematic      met
-static_phase_error           ≤ 50 ps       13.6 / 8.0 / 13.6 ps        pump, schematic      met
-static_phase_error_mismatch  ≤ 50 ps       22.6 ps, 20 samples (tt)    pump, schematic      met
-lock_typical                 ≤ 50 ps       12.5 ps (tt)                loop, extracted      met
-lock_corners                 ≤ 50 ps       12.5 / 3.3 / 0.3 ps         loop, extracted      met
-model_agreement              ≤ 20%         16.8 / 15.1 / 12.2%         loop and model       met
-power                        ≤ 36 mW       21.9 mW (tt)                loop, extracted      met
-logic_bench                  0             0 failures in 40 cases      logic, RTL           met
-logic_reset                  0             0 unknowns                  logic, RTL           met
-flow_setup_slack             ≥ 0 ns        0.066 ns (slow, fast 1.106) flow, routed         met
-flow_hold_slack              ≥ 0 ns        0.123 ns (fast, slow 0.574) flow, routed         met
-flow_violations              0             0                           flow, routed         met
-============================ ============= =========================== ==================== ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40 16 10
 
-The logic was pipelined after that run, which added 41 reference cycles to a
-calibration and 3 to the lock latency. The lock_time figure is therefore
-``denim.calibration.lock_time_us`` on the five tuning tables at N = 31 and 32
-at commit 7c94e0c (model), and the flow rows are from the flow bench at the
-same commit (routed). The logic bench at that commit gave 0 failures in 40
-cases and 0 unknowns.
+   * - Row
+     - Limit
+     - tt / ss / ff / ss cold / ff hot
+     - Bench, kind
+     - Status
+   * - bank_low
+     - ≤ 3.85 GHz
+     - 3.530 / 3.370 / 3.679 / 3.463 / 3.572 GHz
+     - vco, extracted
+     - met
+   * - bank_high
+     - ≥ 4.03 GHz
+     - 4.353 / 4.188 / 4.493 / 4.357 / 4.293 GHz
+     - vco, extracted
+     - met
+   * - band_overlap
+     - ≥ 1 MHz
+     - 116 / 96 / 139 / 33 / 105 MHz
+     - vco, extracted
+     - met
+   * - bandwidth
+     - 2.4 to 3.6 MHz
+     - 2.97 to 3.13 / 2.80 to 2.95 / 2.82 to 2.96 / 2.45 to 2.92 / 2.73 to
+       2.83 MHz over eight targets
+     - model, extracted
+     - met
+   * - phase_margin
+     - ≥ 55°
+     - 60.5 / 60.1 / 59.7 / 62.4 / 59.6°
+     - model, extracted
+     - met
+   * - lock_time
+     - ≤ 30 µs
+     - 21.9 / 25.3 / 21.9 / 25.3 / 21.9 µs
+     - model
+     - met
+   * - jitter
+     - ≤ 1.5 ps (stretch 1.1 ps)
+     - 0.754 ps at ss, 0.932 ps at ss cold
+     - model, extracted
+     - met, stretch met
+   * - ref_spur
+     - ≤ −42 dBc (stretch −45 dBc)
+     - −62.6 / −62.0 / −62.9 / −61.4 / −60.1 dBc
+     - pump, schematic
+     - met, stretch met
+   * - static_phase_error
+     - ≤ 50 ps
+     - 27.9 / 26.6 / 28.4 / 37.1 / 40.3 ps, code 32 and the lowest code
+     - pump, schematic
+     - met
+   * - static_phase_error_mismatch
+     - ≤ 50 ps
+     - 37.9 ps worst of 20 samples at tt, code 32 and the lowest code
+     - pump, schematic
+     - met
+   * - lock_typical
+     - ≤ 50 ps
+     - 26.2 ps at tt
+     - loop, extracted
+     - met
+   * - lock_corners
+     - ≤ 50 ps
+     - 26.2 / 26.9 / 6.0 / 33.3 / 14.4 ps
+     - loop, extracted
+     - met
+   * - model_agreement
+     - ≤ 20%
+     - 16.5 / 9.8 / 9.8 / 19.6 / 4.3%
+     - loop and model
+     - met
+   * - power
+     - ≤ 36 mW
+     - 24.9 mW at tt
+     - loop, extracted
+     - met
+   * - logic_bench, logic_reset
+     - 0
+     - 0 failures in 40 cases, 0 unknowns
+     - logic, RTL
+     - met
+   * - flow_setup_slack, flow_hold_slack
+     - ≥ 0 ns
+     - setup 0.154 ns, hold 0.100 ns, worst of slow and fast
+     - flow, routed
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     - flow, routed
+     - met
 
 The project also holds rows of its own where the plan needed a figure to
 hold. The main ones are given in the table below from the same run. The
-pump's on-time, mismatch and PFD range, the counters' cases and the support
-blocks' rows are met at every corner, with their figures in section 8 and in
-the support blocks' sheet.
+pump's on-time, mismatch and PFD range, the support blocks' rows and the
+counters' cases are met at every corner, with their figures in section 8
+and in the support blocks' sheet.
 
-============================ ============= =========================== ==================== ===========
-Row                          Limit         tt / ss / ff                Bench, kind          Status
-============================ ============= =========================== ==================== ===========
-drift_reserve                ≥ 0 mV        −378 mV (a bound) at every  drift, extracted     not met,
-                                           corner                                           pending
-pump_slope                   ≤ 10%         5.9 / 4.4 / 5.4%            pump, schematic      met
-divider_fmax                 ≥ 4.84 GHz    5.3 / 4.84 / 5.3 GHz        divider, schematic   met
-divider_mc_margin            ≥ 50 ps       138 / 58 / 176 ps           divider, schematic   met
-div4_fmax                    ≥ 4.84 GHz    6.0 / 5.4 / 6.0 GHz         div4, schematic      met
-div4_min_pulse               ≥ 450 ps      490 / 494 / 479 ps          div4, schematic      met
-split_count, split_sign      0             0 / 0 / 0                   loop, extracted      met
-clk_out                      0             0 / 0 / 0                   loop, extracted      met
-============================ ============= =========================== ==================== ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40 16 10
 
-The divider rows are from the divider bench at commit 3e89f52, after the
-prescaler's output stage was made lvt for the cold crossing (section 12),
-which took the mc margin at ss_125C_1v71 from 94 to 58 ps. The loop bench at
-that commit gave lock errors of 12.35 / 3.24 / 0.29 ps, model agreement of
-16.60 / 15.24 / 12.23% and 21.93 mW at typical, each within 0.2 ps, 0.2% and
-0.1 mW of the figures above, with the split and clk_out rows at 0.
+   * - Row
+     - Limit
+     - tt / ss / ff / ss cold / ff hot
+     - Bench, kind
+     - Status
+   * - drift_reserve
+     - ≥ 0 mV
+     - −378 mV at tt, ss and ff, a bound at the sweep's end (worst measured
+       case −312 / −154 / −271 mV)
+     - drift, extracted
+     - not met, pending
+   * - pump_slope
+     - ≤ 10%
+     - 10.99 / 10.81 / 13.96 / 9.79 / 7.66%
+     - pump, schematic
+     - not met at tt, ss and ff, pending
+   * - unit_ratio
+     - ≤ 20%
+     - 5.0 / 4.8 / 4.8 / 15.1 / 6.7%
+     - filter, schematic
+     - met
+   * - divider_fmax
+     - ≥ 4.84 GHz
+     - 5.3 / 4.84 / 5.3 / 4.84 / 5.3 GHz (highest listed point)
+     - divider, extracted core
+     - met
+   * - divider_mc_margin
+     - ≥ 50 ps
+     - 150 / 70 / 207 / 126 / 148 ps
+     - divider, extracted core
+     - met
+   * - counters_residue, counters_ratio
+     - 0
+     - 0 at every corner
+     - counters, schematic
+     - met
+   * - div4_fmax
+     - ≥ 4.84 GHz
+     - 6.0 / 5.4 / 6.0 / 4.84 / 6.0 GHz
+     - div4, schematic
+     - met
+   * - div4_min_pulse
+     - ≥ 450 ps
+     - 490 / 494 / 479 / 493 / 488 ps
+     - div4, schematic
+     - met
+   * - split_count, split_sign, clk_out
+     - 0
+     - 0 at every corner
+     - loop, extracted
+     - met
+
+drift_reserve is judged at the three sign-off corners only, and the drift
+bench keeps the band choice at VDD/2 of the plan, not the logic's search at
+preset code 5. Section 7.1 gives the loop's lock voltage at each corner.
 
 7. Loop runs
 ============
@@ -210,36 +318,37 @@ voltage, times the model's Kvco at the lock point.
 7.1 Figures
 -----------
 
-The table below gives the loop bench's figures from the CI sign-off run of
-commit e6b7d73, with the extracted oscillator core and the other blocks as
-schematics. The runs include the divider with mc retimed in
-the prescaler, the divide-by-4 that holds its last divide-by-2, and the pump
-with saturated UP switches and halved DN switches.
+The table below gives the loop bench's figures from the CI run of commit
+5a5af4b, with the extracted oscillator core and the other blocks as
+schematics. The band search runs at preset code 5 (0.42 VDD), as the logic
+does, and the behavioural oscillator's cubic weighs two points at ±30 mV of
+the lock most (design failures, 13.10 and 13.11).
 
-======================================== ============ ============ ============
-Figure                                   tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
-======================================== ============ ============ ============
-Band                                     10           13           6
-Oscillator gain, preset ±2 codes (MHz/V) 231.2        213.2        220.6
-Pump code                                21           23           22
-Lock voltage target (V)                  0.844        0.876        0.962
-vctrl port capacitance (fF)              636          631          461
-Initial phase error (ps)                 503.1        497.5        497.9
-Lock error, last 20 cycles (ps)          12.52        3.28         0.27
-Static phase error, settling run (ps)    10.28        1.91         −0.19
-Start frequency error, model (MHz)       +4.89        −1.58        +2.55
-Model agreement (% of the step)          16.8         15.1         12.2
-Wrong fb periods (count)                 0            0            0
-Wrong-sign cycles (count)                0            0            0
-Least distance from static error (ps)    65.1         68.7         48.8
-clk_out errors (count)                   0            0            0
-Power in lock (mW)                       21.9         20.8         23.9
-CPU time (s)                             483          449          531
-======================================== ============ ============ ============
+======================================== ====== ====== ====== ======= =======
+Figure                                   tt     ss     ff     ss cold ff hot
+======================================== ====== ====== ====== ======= =======
+Band                                     11     14     7      11      11
+Oscillator gain, preset ±2 codes (MHz/V) 260.8  251.1  247.9  277.8   238.2
+Pump code                                18     19     19     18      20
+Lock voltage target (V)                  0.678  0.668  0.834  0.630   0.675
+vctrl port capacitance (fF)              1004   935    680    569     764
+Initial phase error (ps)                 501.3  501.9  498.6  498.9   496.9
+Lock error, last 20 cycles (ps)          26.2   26.9   6.0    33.3    14.4
+Static phase error, settling run (ps)    23.7   26.8   0.3    31.3    −14.4
+Start frequency error, model (MHz)       +1.03  −7.53  +3.87  +4.14   −5.68
+Model agreement (% of the step)          16.5   9.8    9.8    19.6    4.3
+Wrong fb periods (count)                 0      0      0      0       0
+Wrong-sign cycles (count)                0      0      0      0       0
+Least distance from static error (ps)    93.2   104.0  63.3   74.0    118.3
+clk_out errors (count)                   0      0      0      0       0
+Power in lock (mW)                       24.9   21.0   30.0   19.7    26.8
+CPU time (s)                             585    588    654    705     712
+======================================== ====== ====== ====== ======= =======
 
-The lock error is mostly the static phase error of the settling run. The
-model still pulls in faster than the settling run at every corner (Denim-Tank
-design failures, section 5.9).
+The lock error is mostly the static phase error of the settling run, which
+at the lowest pump codes reaches 24 to 31 ps. The model still pulls in
+faster than the settling run at every corner (design failures, sections 5.9
+and 13.11), by 19.6% of the step at ss_n40C_1v71 against the 20% row.
 
 7.2 In-lock run
 ---------------
@@ -329,54 +438,90 @@ the step. The cause is not traced yet (design failures, note 5.10).
 8. Blocks
 =========
 
-The table below gives each block's main figures. Power is at typical. The
-powers of preset and vctrl_mon are from block-level ``signoff sim`` runs at
-typical, schematic, because the CI run prints no power for them.
+The table below gives each block's main figures, tt / ss / ff / ss cold /
+ff hot, from the CI run of commit 5a5af4b unless the line says otherwise.
+Power is at typical. The powers of preset and vctrl_mon are from block-level
+``signoff sim`` runs at typical, schematic, because the CI run prints no
+power for them.
 
-============== ================================================== ===========
-Block          Figures (tt / ss / ff)                             Power (mW)
-============== ================================================== ===========
-vco_core       extracted: bank 3.531 to 4.358 / 3.371 to 4.196 /      4.44
-               3.683 to 4.505 GHz, overlap 116 / 99 / 142 MHz,
-               largest step 1.26 / 1.34 / 1.18%, gain 232 / 223
-               / 256 MHz/V at VDD/2 (vco bench, CI sign-off run
-               of commit e6b7d73)
-vco_buf (two)  differential swing 0.89 V at 4.84 GHz (tt, same    3.53
-               run, extracted core)
-prescaler      divides exactly from 3.0 to 5.6 / 4.84 / 6.0 GHz   6.66
-               and misses from 5.8 / 5.0 / none to 6.0 GHz, mc
-               set-up 147 / 94 / 184 ps (make divider-sweep,
-               commit a4693f6). Since the lvt output stage:
-               divider_fmax 5.3 / 4.84 / 5.3 GHz, mc set-up
-               138 / 58 / 176 ps (divider bench, commit 3e89f52)
-counters       residue and ratio cases 0 errors at every corner,  2.80
-               fb high 4.32 ns at 4.0 GHz (divider and counters
-               benches, commit a4693f6)
-cml2cmos, div4 divide exactly to 6.0 / 5.4 / 6.0 GHz, shortest    2.69
-               clk_out pulse over the enable sweep 490.4 /
-               494.1 / 479.0 ps (div4 bench at commit d1accbb)
-pfd, cp        static phase error 13.6 / 8.0 / 13.6 ps over code  1.56
-               32 and the lowest trim code, spur −69.5 / −67.1 /
-               −69.8 dBc, on-time 177 / 224 / 142 ps, UP/DN
-               mismatch 0.58 / 0.87 / 0.33%, slope error 5.9 /
-               4.4 / 5.4% (pump bench, CI sign-off run of commit
-               e6b7d73, extracted core)
-preset         ladder 60 x 1.5 kohm, buffer off while the loop    0.07
-               runs
-bias           20.3 / 21.1 / 20.8 uA an output, settled within    0.33
-               every VDD ramp
-vctrl_mon      trip points within 0.5 mV of each tap, kickback     0.06
-               0.38 / 0.27 / 0.56 fC
-lock_sampler   no false or missed hit in 30 pulses at every       (small)
-               corner
-============== ================================================== ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 14 70 16
+
+   * - Block
+     - Figures
+     - Power (mW)
+   * - vco_core
+     - extracted: bank 3.530 to 4.353 / 3.370 to 4.188 / 3.679 to 4.493 /
+       3.463 to 4.357 / 3.572 to 4.293 GHz, overlap 116 / 96 / 139 / 33 /
+       105 MHz, largest step 1.26 / 1.34 / 1.18 / 1.53 / 1.11%, gain at
+       VDD/2 230 / 216 / 249 / 72 / 201 MHz/V, tail 2.51 / 2.62 / 2.54 /
+       1.53 / 4.13 mA on the bias cell's 20.3 / 21.2 / 20.9 / 12.7 / 36.1
+       uA (vco bench)
+     - 4.52
+   * - vco_buf (two)
+     - differential swing 1.02 / 0.87 / 1.12 / 0.91 / 0.97 V at 4.84 GHz
+       (vco bench)
+     - 4.22
+   * - prescaler
+     - divides exactly to 5.3 / 4.84 / 5.3 / 4.84 / 5.3 GHz of the listed
+       points, mc margin 150 / 70 / 207 / 126 / 148 ps (divider bench on
+       the extracted core, coil and buffer)
+     - 8.67
+   * - counters
+     - residue and ratio cases 0 errors at every corner, fb high 4.07 /
+       4.23 / 3.95 / 4.02 / 4.13 ns at 4.0 GHz (divider and counters
+       benches)
+     - 3.65
+   * - cml2cmos, div4
+     - divide exactly to 6.0 / 5.4 / 6.0 / 4.84 / 6.0 GHz, shortest
+       clk_out pulse over the enable sweep 490 / 494 / 479 / 493 / 488 ps
+       (div4 bench)
+     - 2.78
+   * - pfd, cp
+     - static phase error 27.9 / 26.6 / 28.4 / 37.1 / 40.3 ps over code
+       32 and the lowest trim code (20 / 25 / 18 / 16 / 23), spur −62.6 /
+       −62.0 / −62.9 / −61.4 / −60.1 dBc, on-time 184 / 238 / 145 / 217 /
+       202 ps, UP/DN mismatch 0.56 / 0.89 / 0.35 / 0.69 / 1.90%, slope
+       error 10.99 / 10.81 / 13.96 / 9.79 / 7.66%, Icp at code 32 381 /
+       304 / 478 / 295 / 388 uA (pump bench)
+     - 1.70
+   * - lpf
+     - R2 10.58 / 12.63 / 8.88 / 11.59 / 9.67 kohm, Icp a code times R2
+       over VDD 5.0 / 4.8 / 4.8 / 15.1 / 6.7% from the trim constant's
+       ratio (filter bench)
+     - (none)
+   * - preset
+     - ladder 60 x 1.5 kohm, buffer off while the loop runs
+     - 0.07
+   * - bias
+     - 20.3 / 21.1 / 20.8 / 12.7 / 36.0 uA on ib_cp, and 24.0 uA at tt on
+       the CML outputs from a replica holding VDD/2 across 37.5 kohm
+       (powerup bench)
+     - 0.43
+   * - vctrl_mon
+     - trip points within 2.5 mV of each tap, kickback 0.38 / 0.27 / 0.56
+       / 0.25 / 0.49 fC
+     - 0.06
+   * - lock_sampler
+     - no false or missed hit in 30 pulses at every corner
+     - (small)
 
 The pump's figures are the worse of vctrl = VDD/4 and 3VDD/4, and its
 charge slope is taken at VDD/4, VDD/2 and 3VDD/4. Its power is the average
-on the pfd and cp supply pins in the lock run at VDD/4. Over 20 mismatch
-samples at typical the static phase error reached 31.0 ps (pump bench at
-commit 83680e3). The bias, lock sampler and window monitor figures at the
-crossings are in the support blocks' sheet (doc/support.rst).
+on the pfd and cp supply pins in the lock run at VDD/4. The lowest code comes from the trim rule on the
+oscillator gain that the bench measures, over both divide ratios. Over 20
+mismatch samples at typical the static phase error reached 37.9 ps at code
+32 and the lowest code (code 20 in every sample). The reference amplifier
+follows vctrl within 14.1 mV over VDD/4 to 3VDD/4 at ss_n40C_1v71 (pump
+bench at commit 965248e).
+
+The divider bench drives the prescaler from the extracted core, the chip's
+coil cell and the buffer, all fed from the bias cell. The top band reaches
+only 4.1 to 4.4 GHz on the chip's coil, so each point above the first runs
+on a copy of the coil whose inductance is scaled from the tank frequency of
+the first run, with its Q kept, and the tank lands about 1% above the point
+(4.89 GHz for the 4.84 GHz row).
 
 9. Layout
 =========
@@ -392,8 +537,10 @@ tools/plot_layout.py.
 .. image:: ../plots/layout.png
    :width: 40%
 
-The table below gives the drawn core's checks from the CI sign-off run of
-commit e6b7d73 (``signoff run signoff/vco_core.toml``, SIGNOFF PASS).
+The table below gives the drawn core's checks from the CI run of commit
+5a5af4b (``signoff run signoff/vco_core.toml``, SIGNOFF PASS). The core
+bench feeds the core from the bias cell, which the configuration includes
+beside the drawn core.
 
 =============================== ==============================================
 Check                           Result
@@ -403,7 +550,7 @@ Wiring capacitance              900.7 fF, capacitance only
 DRC, kit KLayout deck           no violation
 DRC, Magic full rules           no violation
 LVS                             48 devices and 10 ports match
-core_band_overlap               116.0 / 97.7 / 142.2 MHz, extracted (core
+core_band_overlap               115.0 / 95.5 / 139.1 MHz, extracted (core
                                 bench)
 Layout fault (Cfix via)         caught by LVS
 =============================== ==============================================
@@ -441,10 +588,10 @@ smaller Cfix), so it is no longer simulated in any bench.
 10. Noise
 =========
 
-The jitter at 4.000 GHz, integrated over 10 kHz to 62.5 MHz at
-ss_125C_1v71, is 0.690 ps rms against the specification's 1.5 ps, and within
-the 1.1 ps stretch row (model bench, CI sign-off run of commit e6b7d73,
-extracted core). It is an estimate, because ngspice has no periodic noise
+The jitter at 4.000 GHz, integrated over 10 kHz to 62.5 MHz, is 0.754 ps rms
+at ss_125C_1v71 and 0.932 ps rms at ss_n40C_1v71 against the
+specification's 1.5 ps, and within the 1.1 ps stretch row (model bench, CI
+run of commit 5a5af4b, extracted core). It is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The sources are measured
 by ``.noise`` at their in-lock bias points and, for the oscillator, by the
 impulse sensitivity function from 44 charge kicks in one transient of the
@@ -455,24 +602,30 @@ sheet, section 2, gives each source's method. The reference is taken as a
 
 The table below gives each source's part of the jitter, the worst of the
 four N = 32 targets, with its share of the total's power and the plan's
-budget. Because each part is the worst over the targets, the shares add to
-104%.
+budget. Because each part is the worst over the targets, the shares need not
+add to 100%. Every bias comes from the bias cell at the corner.
 
-=============================== ============ ========== =============
-Source                          Jitter (ps)  Share      Budget (ps)
-=============================== ============ ========== =============
-Reference buffer and PFD        0.436        40%        0.25
-Oscillator                      0.430        39%        0.4
-Pump                            0.224        11%        0.2
-Divider                         0.181        7%         0.25
-Reference crystal floor         0.140        4%         0.2
-Filter resistor R2              0.124        3%         0.1
-Total (worst target)            0.690        100%       about 0.6
-=============================== ============ ========== =============
+=============================== ============= ============= =============
+Source                          ss_125C_1v71  ss_n40C_1v71  Budget (ps)
+                                (ps, share)   (ps, share)
+=============================== ============= ============= =============
+Reference buffer and PFD        0.445, 35%    0.474, 26%    0.25
+Oscillator                      0.508, 45%    0.745, 64%    0.4
+Pump                            0.219, 8%     0.191, 4%     0.2
+Divider                         0.195, 7%     0.147, 2%     0.25
+Reference crystal floor         0.140, 3%     0.137, 2%     0.2
+Filter resistor R2              0.128, 3%     0.114, 2%     0.1
+Total (worst target)            0.754         0.932         about 0.6
+=============================== ============= ============= =============
 
-With the prescaler's lvt output stage (section 12) the same bench gave
-0.700 ps, the divider's part rising from 0.181 to 0.219 ps and the others
-unchanged (model bench at ss_125C_1v71, commit 2bd24bb, extracted core).
+The oscillator's share rises when cold, where the bias cell gives the core
+12.7 uA and the tail 1.53 mA, against 2.62 mA at ss_125C_1v71 (vco bench of
+the same run). The divider's stage at the fb flop holds the flop's keeper at
+its state while the edge passes, because at ss_n40C_1v71 the keeper makes the
+flop's DC transfer hysteretic, and its figure errs high (design failures,
+13.9). Before the range changes the same bench gave 0.690 ps at
+ss_125C_1v71 (CI run of commit e6b7d73), and the figures and plot below are
+from that run.
 
 The plot below is plots/phase_noise.png (tools/plot_noise.py), each source
 through its transfer at the worst target (band 12, lock 0.928 V) with the
@@ -497,8 +650,8 @@ noise below its 3 MHz crossover, so the row holds with 0.81 ps of margin.
 The calibration and lock logic is synthesisable SystemVerilog clocked by
 ref_clk (the logic sheet). Its bench closes the loops around the model on
 Verilator, with a case where calibration cannot succeed, and an Icarus
-reset test fails on any unknown output. In the CI sign-off run of commit
-e6b7d73 the bench gave 0 failures in 40 cases and 0 unknowns (RTL).
+reset test fails on any unknown output. In the CI run of commit 5a5af4b
+the bench gave 0 failures in 40 cases and 0 unknowns (RTL).
 
 11.1 Flow
 ---------
@@ -513,20 +666,22 @@ settings and the SDC. The table below gives the routed figures.
 ============================== ============ ============
 Figure                         Slow         Fast
 ============================== ============ ============
-Worst setup slack (ns)         0.066        1.106
-Worst hold slack (ns)          0.574        0.123
+Worst setup slack (ns)         0.153        1.103
+Worst hold slack (ns)          0.462        0.100
 fb pulse-width slack (ns)      2.451        2.865
 Detailed-route violations      0
-Cells, taps included           6270
+Cells, taps included           6308
 ============================== ============ ============
 
-The figures are from the flow bench at commit 7c94e0c (routed). The slow
-corner's setup margin is thin and sits on the fabric side, where reg_addr
-selects reg_rdata within the 3.2 ns that the register port's two 2.4 ns
-budgets leave. Every internal path has at least 0.8 ns of slack, after the
-window count, the gain trim and the lock inputs were pipelined (the logic
-sheet, section 5). Before that the slow corner missed setup by 7.662 ns
-(flow bench, commit eae79b1, routed).
+The figures are from the flow bench of the CI run of commit 5a5af4b
+(routed), with the band search at preset code 5. In the flow bench of
+commit 7c94e0c the slow corner's worst path sat on the fabric side, where
+reg_addr selects reg_rdata within the 3.2 ns that the register port's two
+2.4 ns budgets leave, and every internal path had at least 0.8 ns of slack,
+after the window count, the gain trim and the lock inputs were pipelined
+(the logic sheet, section 5). The paths of the run above were not read
+again. Before the pipeline the slow corner missed setup by 7.662 ns (flow
+bench, commit eae79b1, routed).
 
 11.2 Bring-up code
 ------------------
@@ -600,43 +755,45 @@ failures, section 11, give their causes and the tries made.
 13. CI time
 ===========
 
-CI must stay within 150 CPU minutes as its own machine measures them, and
-each bench's time-out must be at least twice its longest wall time. On
-another machine of this kind every bench took about twice the CPU time
-measured here, so the time-outs are set to at least four times the longest
-wall time below. The table below gives the CI run of commit fe37aac on a
-clean clone, on 8 cores, as tools/bench_times.py prints it. Fault runs are
-named after their patch.
+CI runs the three configurations side by side, and its budget is 30 minutes
+of wall time on 8 cores and 200 CPU minutes as CI measures them, with each
+bench's time-out at least twice its longest wall time. The table below gives
+the CI run of commit 5a5af4b on a clean clone, on 8 cores, as
+tools/bench_times.py prints it, with the two loop configurations added up.
+Beside the other configuration a bench's wall time is about twice its CPU
+time, and the time-outs are set from those wall times. Fault runs are named
+after their patch.
 
 ====================== ===== =========== ======= =========================
 Bench                  Runs  Longest (s) CPU (s) Time-out (min)
 ====================== ===== =========== ======= =========================
-loop                   3     610         1525    45
-model                  3     444         1143    50
-filter_resistor_width  3     387         1142    50 (model bench)
-flow                   1     637         952     50
-pump                   23    124         563     12
-replica_sink_width     3     152         451     12 (pump bench)
-vco                    3     182         497     15
-drift                  3     126         264     10
-counters               3     104         243     30
-divider                3     107         214     30
-powerup                3     60          147     5
-div4                   3     41          100     30
-vctrl_mon              3     36          99      5
-logic                  1     33          43      5
-hit_limit_compare      1     28          39      5 (logic bench)
-lock_sampler           3     11          28      5
-core (vco_core)        3     20          59      5
+loop                   5     1150        2834    45
+model                  5     1024        2593    50
+flow                   1     830         882     50
+pump                   25    267         921     15
+replica_sink_width     3     150         418     15 (pump bench)
+vco                    5     380         896     20
+drift                  3     306         401     15
+divider                5     221         421     30
+counters               5     169         388     30
+powerup                5     223         338     10
+div4                   5     68          171     30
+vctrl_mon              5     68          165     5
+core (vco_core)        3     64          81      5
+logic                  1     56          36      5
+hit_limit_compare      1     27          37      5 (logic bench)
+lock_sampler           5     20          44      5
+filter                 5     7           16      5
+filter_resistor_width  3     4           10      5 (filter bench)
 ====================== ===== =========== ======= =========================
 
-The whole run took 1351 s of wall time and 126.5 CPU minutes, pytest, the
+The whole run took 1705 s of wall time and 179.1 CPU minutes, pytest, the
 layout, the flow and the checks included (CI's own total), within the
-150-minute budget here. The flow takes 15.9 CPU minutes on two threads and
-runs beside the loop bench. On the machine that took twice the CPU the run
-would be about 253 CPU minutes, over the budget, so the budget stands in the
-pending list. The jitter at the slow corner costs about 8 CPU minutes in the
-model bench and the same again in its fault run.
+budget. The filter resistor fault, which reran the model bench at every
+corner in the run before (21.8 CPU minutes), is now caught by the filter
+bench in seconds. On the machine of this kind that once took twice the CPU
+the run would take about 358 CPU minutes, over the budget, so the budget
+stands in the pending list.
 
 14. Not run
 ===========
@@ -650,6 +807,7 @@ its timing is the flow's own static timing on its slow and fast Liberty
 corners. The jitter is an estimate from .noise and the impulse sensitivity
 function, and no figure here is random jitter measured in a transient. The
 whole loop on transistors ran once at typical only, on the schematic core
-(7.4). The model and drift benches, and the pump's mismatch run, have not run
-at the crossings of the specification's ranges. The model bench's oscillator
+(7.4). The drift bench and the pump's mismatch samples run at the sign-off
+corners only, and ``make crossings`` runs neither them nor the model bench at
+its two crossings. The model bench's oscillator
 points depend on the order in which they are measured (design failures, 7.4).

@@ -322,8 +322,9 @@ names the part of the design that builds the fix and its covering run.
      - Benches take the bias cell's current (built). An amplitude-flat tail
        and a temperature-tracking path (not built yet).
      - vco, drift and model benches on the bias cell at every corner
-       (CI sign-off run, datasheet results by corner). The tracking rows and drift_reserve for the tracked loop:
-       not built yet, temperature-tracking path.
+       (CI run of commit 5a5af4b); tests/test_bias_feed.py reads every
+       bench for an ideal ib source. The tracking rows and drift_reserve for
+       the tracked loop: not built yet, temperature-tracking path.
    * - BR-2
      - Cold at the low supply the pump loses its UP current. At ss, −40 °C,
        1.71 V, Icp at code 32 falls from 181 to 112 uA across the window and
@@ -332,8 +333,10 @@ names the part of the design that builds the fix and its covering run.
      - high
      - UP switch gate from a replica of the UP source, lvt switches of
        0.35 um or longer, reference amplifier range VDD/4 to 3VDD/4.
-     - pump bench rows pump_slope and static_phase_error at all five
-       corners (CI sign-off run, datasheet results by corner).
+     - pump bench at all five corners (CI run of commit 5a5af4b):
+       static_phase_error 26.6 to 40.3 ps, met at all five; pump_slope met
+       at the range corners and pending at the sign-off corners (10.8 to
+       14.0%); the amplifier's VDD/4 to 3VDD/4 sweep in the bench.
    * - BR-3
      - The CML tails mirrored the beta multiplier's 1/(µR²) current, 12.7 to
        38 uA over the range. Latch swing was 0.40 V cold and 0.61 V hot, and
@@ -341,7 +344,8 @@ names the part of the design that builds the fix and its covering run.
      - high
      - A replica bias that holds the CML stages' swing at a fixed fraction of
        VDD across a matched load.
-     - divider, counters and div4 rows at all five corners (CI sign-off run, datasheet results by corner).
+     - divider, counters and div4 rows at all five corners (CI run of
+       commit 5a5af4b).
    * - BR-4
      - The divider bench drove the prescaler's buffer from an ideal sine at
        0.5·VDD, 0.3 V a side, while the chip's tank sits at 0.99 to 1.16 V
@@ -349,7 +353,9 @@ names the part of the design that builds the fix and its covering run.
      - medium
      - The divider bench drives the prescaler from the core, its coil and
        the buffer, as in the chip.
-     - divider bench (drive described in the datasheet's divider section).
+     - divider bench on the extracted core, coil and buffer, with the
+       coil scaled for the points above the top band (datasheet, section
+       8).
    * - BR-5
      - One in_window low latches loss and div_en follows it, so clk_out
        stops until software recalibrates, while vctrl carries 33 mV of
@@ -402,16 +408,18 @@ names the part of the design that builds the fix and its covering run.
      - medium
      - Lowest code from the trim rule on the gain that the bench measures,
        and mismatch at both codes.
-     - pump bench (lowest code and its mismatch figures in the datasheet).
+     - pump bench figures low_code and the mismatch samples at code 32 and
+       the lowest code (CI run of commit 5a5af4b); tests of lowest_code in
+       tests/test_pump_measure.py.
    * - BR-13
      - The datasheet said "signed off at the three corners" under a SIGNOFF
        OPEN verdict, and "clk_out held low until lock" beside the open
        power-on pulse row.
      - medium
      - Text corrected. The power-on clear is part of the lock policy.
-     - Datasheet read against the verdict of the CI run (CI sign-off run).
-       div4_power_on_pulse stays pending until the temperature-tracking
-       step.
+     - Datasheet and README read against the verdicts of the CI run of
+       commit 5a5af4b. div4_power_on_pulse stays pending until the lock
+       policy is built.
    * - BR-14
      - cycle_charges, zero_and_slope, pulse_width, clk_out_errors,
        pump_step, the overlap sums, the divider's ratio and mc margins and
@@ -421,7 +429,10 @@ names the part of the design that builds the fix and its covering run.
      - Known-answer, swapped-edge and garbled-input tests for each.
        merge_fingers keeps m=, units and capacitors and refuses what it
        cannot read.
-     - pytest (tests of the bench measurements and of merge_fingers).
+     - pytest: tests/test_pump_measure.py, test_loop_measure.py,
+       test_vco_measure.py, test_divider_bench.py, test_div4_bench.py,
+       test_counters_bench.py, test_drift_measure.py and
+       test_merge_fingers.py.
 
 6. Review of the revision
 =========================
@@ -449,7 +460,7 @@ by arithmetic.
      - Not built yet, temperature-tracking path (model from a lock at each
        window end).
    * - R10-2
-     - A MASH 1-1-1 clocked at 125 MHz through this loop's |H|² gives about
+     - A MASH 1-1-1 clocked at 125 MHz through this loop's \|H\|² gives about
        4.9 ps rms over 10 kHz to 62.5 MHz.
      - high
      - The fractional mode's own loop setting or quantisation cancellation,

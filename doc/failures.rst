@@ -1243,19 +1243,51 @@ VDD/2 (band 7 gains 102 MHz from VDD/4 to VDD/2 and 8 MHz from VDD/2 to
 the lowest N = 31 target, which then locked at 0.918 V with 37 MHz/V while
 the trim, measured across ±2 codes, asked only for code 61. The band search
 now runs at code 5 (0.42 VDD), so that target takes band 8 at 0.58 V. The
-crossover then lies between 2.46 and 2.98 MHz at all five corners (model
-bench on the bias cell, commit 1ced92b with the search at code 5, extracted
-core).
+crossover then lies between 2.45 and 3.13 MHz at the five corners (model
+bench, CI run of commit 5a5af4b, extracted core).
 
-13.11 Model agreement at ss_n40C_1v71 (open)
---------------------------------------------
+13.11 Model agreement at ss_n40C_1v71
+-------------------------------------
 With the band search at code 5 the loop bench's 4.000 GHz lock at
 ss_n40C_1v71 moved from band 10 at 0.85 V to band 11 at 0.62 V, where the
 oscillator gains 321 MHz/V and the trim takes pump code 18. The split
 settling run then pulled in slower than the model, by up to 23.1% of the
 step, where it had agreed within 8.7%. The behavioural oscillator's cubic,
 fitted over the window, gave 280 MHz/V at that lock point. With two points
-at ±30 mV of the lock weighted in the fit the difference fell to 21.5% (loop
-bench, commit 21d1f7a with that fit). The settling run also ends on 39 ps of
-static phase error at code 18, which the model leaves out and which alone is
-8% of the step.
+at ±30 mV of the lock weighted in the fit the difference fell to 21.5%, and
+with the pump of section 13.8 to 19.6% against the 20% row (loop bench, CI
+run of commit 5a5af4b). The settling run ends on 31 ps of static phase error
+at code 18, which the model leaves out and which alone is 6% of the step, so
+the margin is thin.
+
+13.12 Core bench without the bias cell
+--------------------------------------
+Once the oscillator benches took the core's current from the bias cell, the
+drawn core's own configuration failed, because its netlist holds the core
+alone and the core bench found no bias cell (CI run of commit c7765e8). The
+configuration now includes the bias cell's schematic beside the coil and
+buffer, and the benches look for a cell in the files the run's header
+includes as well as in the netlist.
+
+13.13 PFD stages' operating point with the wider UP switches
+------------------------------------------------------------
+With the 64 um UP switches and the stronger gate amplifier of section 13.8,
+the model bench's PFD noise stages found no DC solution at ss_n40C_1v71 in
+ngspice's hsa mode, and the bench stopped (CI run of commit c7765e8). The
+old pump converged in the same deck, and nodesets on the amplifier's nodes
+did not help. A 1 Tohm shunt on every node of the noise runs lets gmin
+stepping through, at 1.7 pA and 0.13 fA/rtHz a node, and the jitter at
+ss_125C_1v71 moved by less than 1 fs.
+
+13.14 CI over its budget
+------------------------
+With the range configuration beside the sign-off one, the CI run of commit
+c7765e8 took 2016 s of wall time and 214.8 CPU minutes, against 30 minutes
+and 200. The filter resistor fault reran the whole model bench, jitter
+included, at the three sign-off corners (21.8 CPU minutes, after the spec
+runs). A filter bench now measures Icp a code times R2 over VDD against the
+trim constant's ratio in seconds a corner, and the fault is caught there
+(52.4% against the 20% row at tt). The next run took 1705 s and 179.1 CPU
+minutes (CI run of commit 5a5af4b). Beside the other configuration the
+benches ran at about twice their CPU time, so the vco, drift, pump and
+power-up time-outs were raised to keep twice the longest wall time.

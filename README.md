@@ -37,75 +37,77 @@ and its registers in [doc/registers.rst](doc/registers.rst).
 ## Results
 
 The table below gives the specification's rows, and the project's own rows
-that stood open before, as they stand. Every figure is from the CI sign-off
-run of commit e6b7d73, at the corner given, by the bench named. The
-oscillator core in every bench that holds it is the extracted netlist of the
-drawn core, and the other blocks are schematics. Model figures come from the
-phase-domain model fed the parameters that its bench measured at that corner.
-Rows not met, and parts not built, are listed in
-[signoff/pending](signoff/pending), which CI prints. The datasheet,
+that stood open before, at the five corners of the specification's ranges:
+the sign-off corners tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89
+(configuration denim_tank) and the range corners ss_n40C_1v71 and
+ff_125C_1v71 (configuration denim_range), written tt / ss / ff / ss cold /
+ff hot. Every figure is from the CI run of commit 5a5af4b on a clean clone,
+by the bench named. The oscillator core in every bench that holds it is the
+extracted netlist of the drawn core, and the other blocks are schematics.
+Model figures come from the phase-domain model fed the parameters that its
+bench measured at that corner. Both configurations end SIGNOFF OPEN, so the
+design is not signed off: the rows not met, and the parts not built, are
+listed in [signoff/pending](signoff/pending), which CI prints. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the figures of every block.
 
-| Row | Limit | Figure (tt / ss / ff) | Bench, kind | Status |
+| Row | Limit | Figure (tt / ss / ff / ss cold / ff hot) | Bench, kind | Status |
 |---|---|---|---|---|
-| bank_low | ≤ 3.85 GHz | 3.531 / 3.371 / 3.683 GHz | vco, extracted core | met |
-| bank_high | ≥ 4.03 GHz | 4.358 / 4.196 / 4.505 GHz | vco, extracted core | met |
-| band_overlap | ≥ 1 MHz | 116 / 99 / 142 MHz | vco, extracted core | met |
-| core_band_overlap | ≥ 1 MHz | 116.0 / 97.7 / 142.2 MHz | core, extracted (DRC and LVS clean, SIGNOFF PASS) | met |
-| bandwidth | 2.4 to 3.6 MHz | 2.73 / 2.88 / 2.87 MHz (worst of targets across a band step) | model, measured parameters, extracted core | met |
-| phase_margin | ≥ 55° | 61.4 / 60.5 / 60.4° | model, measured parameters, extracted core | met |
-| lock_time | ≤ 30 µs | 21.9 µs at every corner (commit 7c94e0c) | model, the logic's cycle counts | met |
-| jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.69 ps (ss), 0.70 ps with the prescaler's lvt output stage (commit 2bd24bb), an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
-| ref_spur | ≤ −42 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
-| ref_spur_stretch | ≤ −45 dBc | −69.5 / −67.1 / −69.8 dBc | pump, schematic pump | met |
-| static_phase_error | ≤ 50 ps | 13.6 / 8.0 / 13.6 ps (code 32 and lowest trim code) | pump, schematic pump | met |
-| static_phase_error_mismatch | ≤ 50 ps | 22.6 ps worst of 20 samples (tt) | pump, schematic pump | met |
-| lock_typical | ≤ 50 ps | 12.5 ps (tt) | loop, split settling run, extracted core | met |
-| lock_corners | ≤ 50 ps | 12.5 / 3.3 / 0.3 ps | loop, split settling run, extracted core | met |
-| model_agreement | ≤ 20% | 16.8 / 15.1 / 12.2% | loop, model against the settling run | met |
-| power | ≤ 36 mW | 21.9 mW (tt) | loop, in-lock transistor run, extracted core | met |
-| logic_bench, logic_reset | 0 | 0 failures in 40 cases, 0 unknowns (commit 7c94e0c) | logic, RTL around the model | met |
-| flow_setup_slack | ≥ 0 ns | 0.066 ns slow, 1.106 ns fast (commit 7c94e0c) | flow, routed on sky130hd | met |
-| flow_hold_slack | ≥ 0 ns | 0.574 ns slow, 0.123 ns fast (commit 7c94e0c) | flow, routed on sky130hd | met |
-| flow_violations | 0 | 0 (commit 7c94e0c) | flow, routed on sky130hd | met |
-| drift_reserve | ≥ 0 mV | −378 mV (a bound) at every corner | drift, extracted core | pending, three attempts |
-| pump_slope | ≤ 10% | 5.9 / 4.4 / 5.4% | pump, schematic pump | met |
-| divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 GHz (highest listed) | divider, schematic | met |
-| divider_mc_margin | ≥ 50 ps | 138 / 58 / 176 ps (commit 3e89f52) | divider, schematic | met |
-| div4_fmax | ≥ 4.84 GHz | 6.0 / 5.4 / 6.0 GHz | div4, schematic | met |
-| div4_min_pulse | ≥ 450 ps | 490 / 494 / 479 ps | div4, schematic | met |
+| bank_low | ≤ 3.85 GHz | 3.530 / 3.370 / 3.679 / 3.463 / 3.572 GHz | vco, extracted core | met |
+| bank_high | ≥ 4.03 GHz | 4.353 / 4.188 / 4.493 / 4.357 / 4.293 GHz | vco, extracted core | met |
+| band_overlap | ≥ 1 MHz | 116 / 96 / 139 / 33 / 105 MHz | vco, extracted core | met |
+| core_band_overlap | ≥ 1 MHz | 115.0 / 95.5 / 139.1 MHz (tt / ss / ff) | core, extracted (DRC and LVS clean) | met, SIGNOFF PASS |
+| bandwidth | 2.4 to 3.6 MHz | 2.97 to 3.13 / 2.80 to 2.95 / 2.82 to 2.96 / 2.45 to 2.92 / 2.73 to 2.83 MHz over eight targets | model, measured parameters, extracted core | met |
+| phase_margin | ≥ 55° | 60.5 / 60.1 / 59.7 / 62.4 / 59.6° | model, measured parameters, extracted core | met |
+| lock_time | ≤ 30 µs | 21.9 / 25.3 / 21.9 / 25.3 / 21.9 µs | model, the logic's cycle counts | met |
+| jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.754 ps at ss, 0.932 ps at ss cold, an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
+| ref_spur | ≤ −42 dBc (stretch −45 dBc) | −62.6 / −62.0 / −62.9 / −61.4 / −60.1 dBc | pump, schematic pump | met, stretch met |
+| static_phase_error | ≤ 50 ps | 27.9 / 26.6 / 28.4 / 37.1 / 40.3 ps (code 32 and lowest trim code) | pump, schematic pump | met |
+| static_phase_error_mismatch | ≤ 50 ps | 37.9 ps worst of 20 samples at tt, both codes | pump, schematic pump | met |
+| lock_typical | ≤ 50 ps | 26.2 ps (tt) | loop, split settling run, extracted core | met |
+| lock_corners | ≤ 50 ps | 26.2 / 26.9 / 6.0 / 33.3 / 14.4 ps | loop, split settling run, extracted core | met |
+| model_agreement | ≤ 20% | 16.5 / 9.8 / 9.8 / 19.6 / 4.3% | loop, model against the settling run | met |
+| power | ≤ 36 mW | 24.9 mW (tt) | loop, in-lock transistor run, extracted core | met |
+| logic_bench, logic_reset | 0 | 0 failures in 40 cases, 0 unknowns | logic, RTL around the model | met |
+| flow_setup_slack | ≥ 0 ns | 0.153 ns slow, 1.103 ns fast | flow, routed on sky130hd | met |
+| flow_hold_slack | ≥ 0 ns | 0.462 ns slow, 0.100 ns fast | flow, routed on sky130hd | met |
+| flow_violations | 0 | 0 | flow, routed on sky130hd | met |
+| drift_reserve | ≥ 0 mV | −378 mV (a bound) at tt, ss and ff | drift, extracted core | pending, three attempts |
+| pump_slope | ≤ 10% | 10.99 / 10.81 / 13.96 / 9.79 / 7.66% | pump, schematic pump | pending at tt, ss and ff, nine attempts |
+| unit_ratio | ≤ 20% | 5.0 / 4.8 / 4.8 / 15.1 / 6.7% from the trim constant's ratio | filter, schematic | met |
+| divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 / 4.84 / 5.3 GHz (highest listed) | divider on the core, coil and buffer, extracted core | met |
+| divider_mc_margin | ≥ 50 ps | 150 / 70 / 207 / 126 / 148 ps | divider, extracted core | met |
+| counters_residue, counters_ratio | 0 | 0 at every corner | counters, schematic | met |
+| div4_fmax | ≥ 4.84 GHz | 6.0 / 5.4 / 6.0 / 4.84 / 6.0 GHz | div4, schematic | met |
+| div4_min_pulse | ≥ 450 ps | 490 / 494 / 479 / 493 / 488 ps | div4, schematic | met |
 | split_count, split_sign, clk_out | 0 | 0 at every corner | loop, in-lock transistor run, extracted core | met |
 
 Rows still open are listed in [signoff/pending](signoff/pending): the
-drift reserve (−378 mV, a bound, after three attempts), the logic in the loop
-bench through d_cosim, a clk_out pulse before the first enable, the CI time
-on a slower machine, and the misses at the range crossings. `make crossings`
-ran the block and loop benches at four crossings of the specification's
-ranges (commit e68dff4, and commit 3e89f52 after the prescaler's output
-stage was made lvt for the cold bias). The loop locks at three of them, ss,
-−40 °C, 1.71 V included, and its in-lock run at ff, −40 °C with R and C high
-no longer finds its operating point. The divider bench, the pump and the
-counters miss rows at some crossings ([doc/crossings.rst](doc/crossings.rst)).
+drift reserve (−378 mV, a bound, after three attempts), the pump's charge
+slope at the sign-off corners (10.8 to 14.0% after nine attempts), the logic
+in the loop bench through d_cosim, a clk_out pulse before the first enable,
+the CI budget, and CROSSINGS_README
 
 The register map is also a C header, `sw/denim_tank.h`, and `sw/bringup.c`
 powers the IP up, programs N, calibrates, polls lock with a bounded count and
-reports failures. `make bringup` builds it with g++, and its 75 ctypes cases
-against the model's registers run in `make test` (all passed at commit
-5fb98a9, model).
+reports failures. `make bringup` builds it with g++, and its ctypes cases
+against the model's registers run in `make test` (all passed in the CI run
+of commit 5a5af4b, model).
 
 The loop bench takes the split form, because the whole loop on transistors
 took 4639 CPU seconds for its 1 us settling run at typical (`make
 lock-whole`, commit 5564fb6, schematic). That run locked with 10.5 ps of
-error over its last 20 cycles, but pulled in faster than the split form, by up
-to 27% of the step, for a cause not traced yet (datasheet, section 7.4). The
-settling run uses the transistor PFD, pump, filter, preset, window monitor,
-lock sampler and bias with a behavioural oscillator and divider fitted at the
-corner, from the preset codes with 500 ps of phase error. One run of ten
-reference cycles on the whole transistor loop, started in lock, shows the
-count, the sign of each correction and the output clock. The CI run of
-commit fe37aac took 23 minutes of wall time on 8 cores and 127 CPU minutes,
-of which the loop bench took 25, the model bench with its fault 38 and the
-flow 16.
+error over its last 20 cycles, but pulled in faster than the split form, by
+up to 27% of the step, for a cause not traced yet (datasheet, section 7.4).
+The settling run uses the transistor PFD, pump, filter, preset, window
+monitor, lock sampler and bias with a behavioural oscillator and divider
+fitted at the corner, from the preset codes with 500 ps of phase error. One
+run of ten reference cycles on the whole transistor loop, started in lock,
+shows the count, the sign of each correction and the output clock.
+The CI run of commit 5a5af4b took 28.4 minutes of wall time on 8 cores and
+179.1 CPU minutes with the three configurations side by side, within the
+budget of 30 minutes and 200 CPU minutes, of which the loop bench took 47
+and the model bench 43 (datasheet, section 13).
+
 
 ## Set-up
 
@@ -124,15 +126,17 @@ kit under `$PDK_ROOT`, Python 3 (cocotb from `requirements.txt` runs the
 logic bench), and the sign-off command `signoff`, which judges every row
 against the specification's limits. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-stands in the pending list. `.ci/run` installs the system packages it needs,
+stands in the pending list. `make test` runs the configurations denim_tank
+(sign-off corners), denim_range (range corners) and vco_core (the drawn
+core) side by side. `.ci/run` installs the system packages it needs,
 runs `make test`, and prints each bench's wall and CPU time and its own
 totals.
 
 Longer runs outside CI are make targets: `make lock-whole` runs the whole
 loop on transistors through its settling at typical, `make divider-sweep`
 sweeps the divider's input frequency at every corner, and `make crossings`
-runs the block and loop benches at four crossings of the specification's
-ranges and prints their figures and misses. `make flow` runs the logic
+runs the block and loop benches at the two crossings of the specification's
+ranges that no corner holds and prints their figures and misses. `make flow` runs the logic
 through the stock OpenROAD flow on its own, as the flow bench does in CI,
 and `make bringup` builds the bring-up library that the tests load.
 
