@@ -20,9 +20,12 @@ multi-finger device uses the shared-diffusion values of its own fingers. Wire
 loads that no layout has given yet are capacitors named ``Cw_NET`` with the
 comment ``est. wire``. They are removed once a block is drawn.
 
-The bias block sources a nominal 20 uA from each ``ib_*`` output into a
-diode-connected nfet_01v8 of the client, so an ``ib`` pin sits one gate-source
-voltage above ``vss``.
+The bias block sources about 20 uA at typical from each ``ib_*`` output into
+a diode-connected nfet_01v8 of the client, so an ``ib`` pin sits one
+gate-source voltage above ``vss``. ib_cp, ib_preset and ib_vco follow the
+beta multiplier (12.7 to 36 uA over the corners), and the CML outputs ib_buf1,
+ib_buf2, ib_pre and ib_c2c come from a replica that holds VDD/2 across a
+latch-width resistor (24 uA at typical).
 
 CML nets swing from ``vdd`` down by about 0.5 V on each side. CMOS nets swing
 rail to rail.
@@ -35,7 +38,7 @@ The table below gives each block's ports in subcircuit order.
 ============ ===================================================================== =====================================================
 Block        Ports                                                                 Notes
 ============ ===================================================================== =====================================================
-bias         ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c vdd vss          20 uA into each client diode
+bias         ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c vdd vss          about 20 uA into each client diode
 pfd          ref fb en up upb dn dnb vdd vss                                       ``en`` low holds both flip-flops in reset, outputs are pre-driver phases
 cp           up upb dn dnb icp5 .. icp0 vctrl ib vdd vss                           Icp = code x 12.5 uA at 1.8 V, ratiometric
 preset       preset3 .. preset0 preset_en vctrl tap_lo tap_hi ib vdd vss           code k gives VDD/4 + k*VDD/30; output off when low

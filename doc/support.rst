@@ -10,11 +10,15 @@ Denim-Tank support blocks
 =======
 
 The bias is a beta multiplier on a res_high_po resistor with K = 4. A single
-low-threshold pfet diode sets the gate line of seven 1:1 output mirrors, each
-of which sources a nominal 20 uA into the diode-connected nfet of its client.
+low-threshold pfet diode sets the gate line of the 1:1 output mirrors ib_cp,
+ib_preset and ib_vco, each of which sources a nominal 20 uA into the
+diode-connected nfet of its client. The CML outputs ib_buf1, ib_buf2, ib_pre
+and ib_c2c mirror a replica whose amplifier holds VDD/2 across five 7.5 kohm
+res_high_po segments as wide as the latch loads, about 24 uA at typical and
+19 to 30 uA over the corners, so the CML swing tracks the load resistors.
 The mirrors are 8/2 um, long enough that an output moves by at most 2.6% as
 its pin moves from 0.5 V to 1.0 V. The cell draws nine branch currents, about
-0.33 mW at typical.
+0.43 mW at typical with the replica (powerup bench, CI run of commit 5a5af4b).
 
 The start-up device senses the voltage between the pfet and nfet gate lines.
 While the core is off, that is nearly VDD and a small nfet pulls the pfet
