@@ -17,8 +17,8 @@ and ib_c2c mirror a replica whose amplifier holds VDD/2 across five 7.5 kohm
 res_high_po segments as wide as the latch loads, about 24 uA at typical and
 19 to 30 uA over the corners, so the CML swing tracks the load resistors.
 The mirrors are 8/2 um, long enough that an output moves by at most 2.6% as
-its pin moves from 0.5 V to 1.0 V. The cell draws nine branch currents, about
-0.43 mW at typical with the replica (powerup bench, CI run of commit 5a5af4b).
+its pin moves from 0.5 V to 1.0 V. The cell draws about 0.43 mW at typical
+(powerup bench, CI run of commit 5a5af4b).
 
 The start-up device senses the voltage between the pfet and nfet gate lines.
 While the core is off, that is nearly VDD and a small nfet pulls the pfet
