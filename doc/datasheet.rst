@@ -512,9 +512,9 @@ charge slope is taken at VDD/4, VDD/2 and 3VDD/4. Its power is the average
 on the pfd and cp supply pins in the lock run at VDD/4. The lowest code comes from the trim rule on the
 oscillator gain that the bench measures, over both divide ratios. Over 20
 mismatch samples at typical the static phase error reached 37.9 ps at code
-32 and the lowest code (code 20 in every sample). The reference amplifier
-follows vctrl within 14.1 mV over VDD/4 to 3VDD/4 at ss_n40C_1v71 (pump
-bench at commit 965248e).
+32 and the lowest code (code 20 in every sample). Over VDD/4 to 3VDD/4 at
+ss_n40C_1v71 the reference amplifier's servo follows vctrl within 1.6 mV
+and its buffer within 14.1 mV, both worst at VDD/4.
 
 The divider bench drives the prescaler from the extracted core, the chip's
 coil cell and the buffer, all fed from the bias cell. The top band reaches
