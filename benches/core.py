@@ -10,8 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vcolib  # noqa: E402
+import vco  # noqa: E402
 
-LOW, HIGH = 0.25, 0.75
+LOW, HIGH = vco.LOW, vco.HIGH
 
 
 def main():
@@ -36,14 +37,12 @@ def main():
         for (band, vctrl), run in zip(points, runs):
             writer.writerow([band, f"{vctrl:.4f}", f"{run['frequency_hz']:.6e}"])
 
-    # Overlap of adjacent bands
+    # Window edges and overlaps through the vco bench's checked sums
+    table = {(band, round(vctrl, 6)): run for (band, vctrl), run in zip(points, runs)}
+    figures = vco.coverage(table, vdd)
     overlaps = {band: frequency[(band, HIGH)] - frequency[(band + 1, LOW)]
                 for band in list(vcolib.BAND_CODES)[:-1]}
-    worst = min(overlaps, key=overlaps.get)
-    figures = {"band_overlap_mhz": overlaps[worst] / 1e6,
-               "band_overlap_worst_band": worst,
-               "band_low_ghz": min(frequency.values()) / 1e9,
-               "band_high_ghz": max(frequency.values()) / 1e9}
+    figures["band_overlap_worst_band"] = min(overlaps, key=overlaps.get)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
