@@ -711,46 +711,40 @@ Total                                                        75     75
 
 No case failed, so none stands as a listed miss.
 
-12. Range crossings
-===================
+12. Range corners and crossings
+===============================
 
-The sign-off corners move process, supply, temperature and the passives
-together. ``make crossings`` runs the block and loop benches once, outside
-CI, at four crossings that the specification's ranges allow: ss at −40 °C and
-1.71 V with R and C high, ff at 125 °C and 1.71 V with R and C low, and each
-process at its own sign-off temperature and supply with the opposite R and C
-corner. Block benches there run on the bias cell's own current, 12.7 uA cold
-and 36 to 38 uA hot. The range crossings sheet gives every figure. The table
-below summarises the outcome of each bench (make crossings at commit e68dff4,
-and the divider, counters and loop benches again at commit 3e89f52 after the
-prescaler's output stage was changed; the oscillator core extracted, the
-other blocks schematic).
+The sign-off corners pair cold with 1.89 V and hot with 1.71 V. The range
+corners ss_n40C_1v71 (R and C high) and ff_125C_1v71 (R and C low) take the
+other pairing and are signed off as a configuration of their own
+(denim_range) with every row of the specification and the project's block
+rows, so the five corners bound the specification's ranges. Their figures
+are in sections 6 to 8. What the range corners changed in the design is
+given in the design failures, section 13, and summarised below.
 
-=============== =========== =========== ============= ==============
-Bench           ss, −40 °C  ff, 125 °C  ss, 125 °C,   ff, −40 °C,
-                1.71 V      1.71 V      R and C low   R and C high
-=============== =========== =========== ============= ==============
-vco             met         met         met           met
-pump            missed      missed      met           met
-divider         missed      missed      missed        met
-counters        missed      met         met           met
-div4            met         met         met           met
-lock_sampler    met         met         met           met
-vctrl_mon       met         met         met           met
-loop            met         met         met           not measured
-=============== =========== =========== ============= ==============
+- The CML tails of the prescaler, both buffers and the CML divide-by-2 come
+  from a replica that holds VDD/2 across 37.5 kohm of the latch loads'
+  width, in place of the beta multiplier's current, which runs from 12.7 to
+  36 uA over the range.
+- Every bench feeds its blocks from the bias cell at its corner, and the
+  divider bench drives the prescaler from the core, coil and buffer.
+- The pump's UP switches are lvt at 0.35 um with their gate level from a
+  replica of the UP source, so Icp at code 32 holds within 0.4% across the
+  window at ss_n40C_1v71 (295 uA) against a fall from 181 to 112 uA before.
+- The counters' load signal comes from a flop of its own, so mc rises on
+  time at ss_n40C_1v71.
+- The band search runs at preset code 5, because cold on the slow corner the
+  varactor flattens above VDD/2 and a lock there left the loop at 1.27 MHz.
 
-The loop locks at three crossings with lock errors of 9.8, 16.3 and 11.1 ps.
-At ss, −40 °C it locks only since the prescaler's output stage was made lvt
-(design failures, 11.2). Before that change fb never pulsed there. With the
-change the in-lock run at ff, −40 °C with R and C high does not find its
-operating point within 30 minutes, so that column is unmeasured, though the
-loop met every row there before the change (5.7 ps). The pump misses
-pump_slope at slow-cold and fast-hot and the static phase error at slow-cold
-(58.97 ps). The divider bench misses divider_fmax at three crossings, at
-4.0 GHz or below, though the loop counts exactly on the real tank at the two
-hot crossings. These misses stand in the pending list, and the design
-failures, section 11, give their causes and the tries made.
+``make crossings`` runs the block and loop benches once, outside CI, at the
+two crossings that no corner holds: ss at 125 °C and 1.71 V with R and C
+low, and ff at −40 °C and 1.89 V with R and C high. The loop locks at both, with 11.7 and 5.6 ps
+of lock error and model agreement of 3.8 and 18.9%, and the bank, divider,
+counters, divide-by-4 and support blocks meet every row. The pump misses
+pump_on_time (257.2 ps) and pump_slope (36.5%) at ss_125C_1v71_rclow, where
+the low resistors raise Icp at code 32 to 403 uA. These two misses stand in
+the pending list, and the range crossings sheet gives every figure (make
+crossings on the cells and benches of commit 5a5af4b, extracted core).
 
 13. CI time
 ===========

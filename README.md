@@ -85,7 +85,12 @@ Rows still open are listed in [signoff/pending](signoff/pending): the
 drift reserve (−378 mV, a bound, after three attempts), the pump's charge
 slope at the sign-off corners (10.8 to 14.0% after nine attempts), the logic
 in the loop bench through d_cosim, a clk_out pulse before the first enable,
-the CI budget, and CROSSINGS_README
+the CI budget on a slower machine, and the pump's on-time and charge slope
+at one crossing. `make crossings` ran the block and loop benches at the two
+crossings of the specification's ranges that no corner holds (cells and
+benches of commit 5a5af4b): the loop locks at both, and only the pump misses
+pump_on_time (257.2 ps) and pump_slope (36.5%) at ss, 125 °C with R and C
+low ([doc/crossings.rst](doc/crossings.rst)).
 
 The register map is also a C header, `sw/denim_tank.h`, and `sw/bringup.c`
 powers the IP up, programs N, calibrates, polls lock with a bounded count and
