@@ -1030,6 +1030,14 @@ loop benches at four crossings of the specification's ranges (the range
 crossings sheet). Block benches there take the bias cell's own current at the
 crossing, 12.7 uA cold and 36 to 38 uA hot.
 
+These runs came before the range corners. The misses marked open below were
+closed by the changes of section 13: at the range corners and at the two
+remaining crossings the divider reaches 4.84 GHz, the counters count, the
+pump holds its static phase error, and the in-lock run at ff_n40C_1v89 with
+R and C high runs to its end with 5.6 ps of lock error (CI run of commit
+5a5af4b and make crossings on its cells and benches). Why that run had not
+found its operating point before was not traced.
+
 11.1 Divider bench stopped without a counter clock
 --------------------------------------------------
 Where the prescaler gave the counters no clock, the divider bench found no mc
