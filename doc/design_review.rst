@@ -285,14 +285,14 @@ budgets did not foresee them.
        does not switch, so the loop gets no fb, and the pump's slope and
        static phase error miss (make crossings, commit e68dff4).
      - high
-     - In part. The prescaler's output stage is lvt, so the loop locks at
-       ss, −40 °C (9.81 ps, commit 3e89f52). The divider bench still stops
-       short of 4.84 GHz there, the pump misses, and the loop's in-lock run
-       at ff, −40 °C with R and C high no longer finds its operating point
-       (design failures, section 11).
-     - make crossings: divider, counters, pump and loop benches at the four
-       crossings; pending list rows crossing_divider,
-       crossing_loop_ff_cold, crossing_counters_cold and crossing_pump.
+     - The range corners ss_n40C_1v71 and ff_125C_1v71 are a sign-off
+       configuration of their own, and the replica CML bias, the pump's UP
+       drive, the counters' load flop and the band search at code 5 meet
+       every row there (design failures, sections 11 and 13).
+     - CI run of commit 5a5af4b (denim_range, SIGNOFF PASS), and make
+       crossings at the two remaining crossings, where the pump's on-time
+       and slope miss at ss_125C_1v71_rclow (pending list row
+       crossing_pump_hot_rclow).
 
 5. Review of the built design
 =============================
