@@ -132,8 +132,9 @@ ss_n40C_1v71 / ff_125C_1v71. The oscillator core is the extracted netlist of
 the drawn core in every bench that holds it, and the other blocks are
 schematics. Model figures come from the phase-domain model fed the parameters
 that its bench measured at that corner. Rows not met stand in the pending
-list (signoff/pending), which CI prints, and both configurations end SIGNOFF
-OPEN, so the design is not signed off.
+list (signoff/pending), which CI prints. denim_range and vco_core end
+SIGNOFF PASS and denim_tank ends SIGNOFF OPEN, so the design as a whole is
+not signed off.
 
 .. list-table::
    :header-rows: 1

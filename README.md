@@ -45,9 +45,10 @@ ff hot. Every figure is from the CI run of commit 5a5af4b on a clean clone,
 by the bench named. The oscillator core in every bench that holds it is the
 extracted netlist of the drawn core, and the other blocks are schematics.
 Model figures come from the phase-domain model fed the parameters that its
-bench measured at that corner. Both configurations end SIGNOFF OPEN, so the
-design is not signed off: the rows not met, and the parts not built, are
-listed in [signoff/pending](signoff/pending), which CI prints. The datasheet,
+bench measured at that corner. denim_range and vco_core (the drawn core)
+end SIGNOFF PASS, and denim_tank ends SIGNOFF OPEN, so the design as a whole
+is not signed off: the rows not met, and the parts not built, are listed in
+[signoff/pending](signoff/pending), which CI prints. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the figures of every block.
 
 | Row | Limit | Figure (tt / ss / ff / ss cold / ff hot) | Bench, kind | Status |
