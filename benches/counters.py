@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
+import vcolib  # noqa: E402
 from ngspice_run import BenchError, measure  # noqa: E402
 
 LOADS = Path(__file__).resolve().parent / "loads"
@@ -28,11 +29,6 @@ READ_AFTER_S    = 2e-9          # first residue read after freeze
 
 # Control edges sit in the middle of the clock's low phase
 PHASE           = 0.7
-
-# Bias cell outputs in port order, the ones fed here, and a client's input
-BIAS_OUTPUTS    = ("ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c")
-FED             = ("ib_pre",)
-CLIENT_DIODE    = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 # (program, swallow, counted edges, hold)
 # 30 edges at p = 15 freeze on the reload edge itself, with its fb edge in
@@ -79,23 +75,6 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(text) + ")"
 
 
-def bias_lines(vdd):
-    """The bias cell on its own supply, ib_pre to the prescaler load.
-
-    Every other output works into a client diode, as in the chip, so each
-    mirror sees a real load and the cell draws its full current.
-    """
-    nets = [output if output in FED else f"{output}_idle" for output in BIAS_OUTPUTS]
-    lines = ["",
-             "* Bias cell",
-             f"Vbias vdd_bias 0 {vdd:.6g}",
-             f"Xbias {' '.join(nets)} vdd_bias 0 bias"]
-    for output in BIAS_OUTPUTS:
-        if output not in FED:
-            lines.append(f"X{output}_diode {output}_idle {output}_idle 0 0 {CLIENT_DIODE}")
-    return lines
-
-
 def deck(corner, windows):
     vdd = corner.vdd
     period = 1.0 / CLOCK_HZ
@@ -121,7 +100,7 @@ def deck(corner, windows):
         f"Vcnt  vdd_cnt 0 {vdd:.6g}",
         f"Vload vdd     0 {vdd:.6g}",
     ]
-    lines += bias_lines(vdd)
+    lines += vcolib._bias(vdd, ["ib_pre"])
     lines += [
         "",
         "* Prescaler output stand-in: pulse clock through 50 ohm",

@@ -17,6 +17,7 @@ if str(BENCHES) not in sys.path:
     sys.path.insert(0, str(BENCHES))
 
 import counters  # noqa: E402
+import vcolib  # noqa: E402
 from denim.measure import MeasureError  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
 
@@ -427,7 +428,7 @@ def deck_lines():
 def test_bias_outputs_follow_the_cell_ports():
     text = (ROOT / "cells" / "bias.spice").read_text()
     ports = re.search(r"^\.subckt\s+bias\s+(.*)$", text, re.MULTILINE).group(1).split()
-    assert tuple(ports[:-2]) == counters.BIAS_OUTPUTS
+    assert tuple(ports[:-2]) == vcolib.BIAS_OUTPUTS
 
 
 def test_prescaler_load_fed_from_the_bias_cell():
@@ -435,11 +436,11 @@ def test_prescaler_load_fed_from_the_bias_cell():
     bias = [fields for fields in lines if fields[0] == "Xbias"]
     assert len(bias) == 1
     assert bias[0][1:-3] == [name if name == "ib_pre" else f"{name}_idle"
-                             for name in counters.BIAS_OUTPUTS]
+                             for name in vcolib.BIAS_OUTPUTS]
     prescaler = [fields for fields in lines if fields[0] == "Xpre"]
     assert prescaler[0][5] == "ib_pre"
     diodes = [fields for fields in lines if fields[0].endswith("_diode")]
-    assert len(diodes) == len(counters.BIAS_OUTPUTS) - 1
+    assert len(diodes) == len(vcolib.BIAS_OUTPUTS) - 1
     assert all(fields[1] == fields[2] and fields[1].endswith("_idle") for fields in diodes)
 
 
