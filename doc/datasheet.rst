@@ -362,8 +362,9 @@ pause, and the run resumes. The compared reference edges sit on the fb edges
 predicted from that pulse and the tank frequency, with fb lagging by 150 ps
 beyond the settling run's static phase error for five cycles and leading by
 150 ps for five. The reference period therefore equals the fb period at the
-pause, 7.987 ns at typical, where the oscillator at the interpolated lock
-voltage runs at 4.007 GHz. The PFD is enabled in the middle of a time of at
+pause, about 7.97 ns at typical, where the oscillator at the interpolated
+lock voltage runs at 4.014 GHz (loop bench, CI run of commit 5a5af4b,
+extracted core). The PFD is enabled in the middle of a time of at
 least 1 ns in which both of its inputs are low, and the settling run is
 released the same way. The run passes when the checks below hold.
 
