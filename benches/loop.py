@@ -554,7 +554,7 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
     lines += code_drivers(vdd, point)
     lines += control_drivers(vdd, timing["release"], preset_on=True)
     lines += ["* Phase detector, pump, preset and filter",
-              f"Xbias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c vdd 0 {block('bias')}",
+              f"Xbias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd 0 {block('bias')}",
               f"Xpfd ref_clk fb pfd_en up upb dn dnb vdd 0 {block('pfd')}",
               f"Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 {block('cp')}",
               "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi "
@@ -567,7 +567,7 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
     lines += wire_loads({"vctrl", "fb"})
     if "bias" not in models:
         lines += ["", "* Client diodes of the modelled blocks' bias outputs"]
-        for client in ("ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c"):
+        for client in ("ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c", "ib_trk"):
             lines.append(f"X{client}_diode {client} {client} 0 0 sky130_fd_pr__nfet_01v8 "
                          "w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     lines += ["",

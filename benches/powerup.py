@@ -36,7 +36,7 @@ BAND_CODE       = 8                   # middle of the bank
 # tank when the transient starts.
 FREE_NODES = {"xcoil.mid"}
 
-OUTPUTS = ["ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c"]
+OUTPUTS = ["ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c", "ib_trk"]
 FAST_VECTORS = ["v(tp)", "v(tn)", "i(vbias_supply)"] + [f"i(v{name})" for name in OUTPUTS]
 BIAS_NODES = ["pgate", "ngate", "start", "rsrc"]
 

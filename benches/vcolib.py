@@ -61,7 +61,8 @@ class OscillatorError(RuntimeError):
 # =============================================================================
 
 # Bias cell outputs in port order, and the ib input of a client block
-BIAS_OUTPUTS = ("ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c")
+BIAS_OUTPUTS = ("ib_cp", "ib_preset", "ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c",
+                "ib_trk")
 CLIENT_DIODE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 

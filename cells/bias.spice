@@ -2,7 +2,7 @@
 * bias.spice : beta-multiplier and CML replica bias, zero-current start-up
 * ============================================================================
 
-.subckt bias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c vdd vss
+.subckt bias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -66,6 +66,7 @@ XM13  ib_buf1    rgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32
 XM14  ib_buf2    rgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt 8/2: 1:1
 XM15  ib_pre     rgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt 8/2: 1:1
 XM16  ib_c2c     rgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt 8/2: 1:1
+XM17  ib_trk     pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ lvt 2/2: 1:4 of the beta multiplier, 5 uA for the tracker
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -12,7 +12,7 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-Xbias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c vdd vss bias
+Xbias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd vss bias
 
 * ----------------------------------------------------------------------------
 * Phase detector, pump, preset and filter

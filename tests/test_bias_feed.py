@@ -37,18 +37,19 @@ def instance(lines, name):
 def test_outputs_follow_the_cell_ports():
     text = (CELLS / "bias.spice").read_text()
     ports = re.search(r"^\.subckt\s+bias\s+(.*)$", text, re.MULTILINE).group(1).split()
-    assert tuple(ports[:7]) == vcolib.BIAS_OUTPUTS
-    assert ports[7:] == ["vdd", "vss"]
+    assert tuple(ports[:8]) == vcolib.BIAS_OUTPUTS
+    assert ports[8:] == ["vdd", "vss"]
 
 
 def test_fed_outputs_and_idle_diodes(netlist):
     lines = vcolib.bias_cell(netlist, "vdd_bias", {"ib_vco": "ib_vco", "ib_buf1": "buffer"})
     fields = instance(lines, "Xbias")
     assert fields[1:] == ["ib_cp_idle", "ib_preset_idle", "ib_vco", "buffer", "ib_buf2_idle",
-                          "ib_pre_idle", "ib_c2c_idle", "vdd_bias", "0", "bias"]
+                          "ib_pre_idle", "ib_c2c_idle", "ib_trk_idle", "vdd_bias", "0", "bias"]
     diodes = [line.split() for line in lines if line.endswith(vcolib.CLIENT_DIODE)]
     assert sorted(diode[0] for diode in diodes) == sorted(
-        f"X{name}_diode" for name in ("ib_cp", "ib_preset", "ib_buf2", "ib_pre", "ib_c2c"))
+        f"X{name}_diode" for name in ("ib_cp", "ib_preset", "ib_buf2", "ib_pre", "ib_c2c",
+                                         "ib_trk"))
     for diode in diodes:
         assert diode[1] == diode[2] == f"{diode[0][1:-6]}_idle" and diode[3] == diode[4] == "0"
 
