@@ -260,7 +260,7 @@ def filter_and_loads(corner, vctrl, preset_code):
     lines += code_lines("preset", preset_code, 4, vdd)
     lines += ["Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 load_node ib_cp vdd 0 cp",
               "Xpreset preset3 preset2 preset1 preset0 preset_en load_node tap_lo tap_hi "
-              "ib_preset vdd 0 preset",
+              "vref vmid ib_preset vdd 0 preset",
               "Xmon load_node tap_lo tap_hi ref in_window vdd 0 vctrl_mon",
               "",
               ".control",

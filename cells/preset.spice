@@ -2,13 +2,13 @@
 * preset.spice : ratiometric ladder, 4-bit preset DAC and buffer
 * ============================================================================
 
-.subckt preset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib vdd vss
+.subckt preset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi vref vmid ib vdd vss
 
 * ----------------------------------------------------------------------------
 * Ladder, 60 segments of 1.5 kohm
 * ----------------------------------------------------------------------------
-* Node tapN sits at N/60 of vdd. tap_lo is tap15 (vdd/4), tap_hi is tap45 (3vdd/4),
-* and code k selects tap 15+2k.
+* Node tapN sits at N/60 of vdd. tap_lo is tap15 (vdd/4), vmid is tap30 (vdd/2)
+* and tap_hi is tap45 (3vdd/4). Code k selects tap 15+2k onto vref.
 XR1    tap1           vss            vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm: 20 uA ladder current
 XR2    tap2           tap1           vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
 XR3    tap3           tap2           vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
@@ -38,8 +38,8 @@ XR26   tap26          tap25          vss                 sky130_fd_pr__res_high_
 XR27   tap27          tap26          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
 XR28   tap28          tap27          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
 XR29   tap29          tap28          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
-XR30   tap30          tap29          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
-XR31   tap31          tap30          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
+XR30   vmid           tap29          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
+XR31   tap31          vmid           vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
 XR32   tap32          tap31          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
 XR33   tap33          tap32          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
 XR34   tap34          tap33          vss                 sky130_fd_pr__res_high_po   w=1 l=3.444                                               $ 1.5 kohm segment
@@ -143,10 +143,10 @@ XM72   mux2_1         preset2_bar    mux1_2         vss  sky130_fd_pr__nfet_01v8
 XM73   mux2_1         preset2        mux1_2         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
 XM74   mux2_1         preset2        mux1_3         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
 XM75   mux2_1         preset2_bar    mux1_3         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
-XM76   selected       preset3_bar    mux2_0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
-XM77   selected       preset3        mux2_0         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
-XM78   selected       preset3        mux2_1         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
-XM79   selected       preset3_bar    mux2_1         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM76   vref           preset3_bar    mux2_0         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM77   vref           preset3        mux2_0         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
+XM78   vref           preset3        mux2_1         vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1       $ 0.5/0.15: pass gate
+XM79   vref           preset3_bar    mux2_1         vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: pass gate
 
 * ----------------------------------------------------------------------------
 * Buffer bias, off while preset_en is low
@@ -163,7 +163,7 @@ XM103  pbias          pbias          vdd            vdd  sky130_fd_pr__pfet_01v8
 * ----------------------------------------------------------------------------
 XM110  ntail_en       ib             vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1: 20 uA nfet tail
 XM111  ntail          preset_en      ntail_en       vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1           $ 2/0.15: tail enable
-XM112  nhalf_source   selected       ntail          vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5: nfet pair, upper half of the range
+XM112  nhalf_source   vref           ntail          vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5: nfet pair, upper half of the range
 XM113  nhalf_turn     vctrl          ntail          vss  sky130_fd_pr__nfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1          $ 8/0.5: nfet pair, upper half of the range
 XM114  nhalf_source   nhalf_source   vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: diode, one quarter of XM116
 XM115  nhalf_turn     nhalf_turn     vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/1 lvt: diode, one quarter of XM117
@@ -177,7 +177,7 @@ XM119  vctrl          nhalf_sink     vss            vss  sky130_fd_pr__nfet_01v8
 * ----------------------------------------------------------------------------
 XM120  ptail_en       pbias          vdd            vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1 lvt: 20 uA pfet tail
 XM121  ptail          en_bar         ptail_en       vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1           $ 4/0.15: tail enable
-XM122  phalf_sink     selected       ptail          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1         $ 16/0.5 lvt: pfet pair, lower half of the range
+XM122  phalf_sink     vref           ptail          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1         $ 16/0.5 lvt: pfet pair, lower half of the range
 XM123  phalf_turn     vctrl          ptail          vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1         $ 16/0.5 lvt: pfet pair, lower half of the range
 XM124  phalf_sink     phalf_sink     vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: diode, one quarter of XM126
 XM125  phalf_turn     phalf_turn     vss            vss  sky130_fd_pr__nfet_01v8     w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/1: diode, one quarter of XM127

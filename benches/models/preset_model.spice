@@ -2,7 +2,7 @@
 * preset_model.spice : behavioural preset DAC, buffer and ladder taps
 * ============================================================================
 
-.subckt preset_model preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib vdd vss
+.subckt preset_model preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi vref vmid ib vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias input
@@ -27,8 +27,13 @@ Bdrive vss vctrl I = v(enl)*(v(vdd, vss)/4 + v(code)*v(vdd, vss)/30 - v(vctrl, v
 * ----------------------------------------------------------------------------
 * Ladder taps
 * ----------------------------------------------------------------------------
+* The selected tap stays on vref with the buffer off, as in the cell.
 Blo  lo  vss V = v(vdd, vss)/4
 Bhi  hi  vss V = 3*v(vdd, vss)/4
+Bsel sel vss V = v(vdd, vss)/4 + v(code)*v(vdd, vss)/30
+Bmid mid vss V = v(vdd, vss)/2
 Rlo  lo  tap_lo 10k
 Rhi  hi  tap_hi 10k
+Rsel sel vref   10k
+Rmid mid vmid   10k
 .ends preset_model
