@@ -33,6 +33,7 @@ class LoopParameters:
     f_ref_hz:        float = 125e6
     on_time_s:       float = 0.0
     divider_delay_s: float = 0.0
+    tracking_rad_s:  float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -45,7 +46,7 @@ class LoopParameters:
         for name in ("icp_a", "pump_slope", "kvco_hz_per_v", "r2_ohm", "c2_f", "f_ref_hz"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, got {getattr(self, name)}")
-        for name in ("c3_f", "on_time_s", "divider_delay_s"):
+        for name in ("c3_f", "on_time_s", "divider_delay_s", "tracking_rad_s"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, got {getattr(self, name)}")
         if self.n != int(self.n) or self.n < 1:
@@ -83,6 +84,10 @@ class LoopParameters:
         return self.divider_delay_s + self.on_time_s / 2
 
     @property
+    def tracking_hz(self):
+        return self.tracking_rad_s / (2 * math.pi)
+
+    @property
     def gain_k(self):
         """K in rad/s, the loop gain between zero and pole."""
         b = self.pole_ratio
@@ -108,10 +113,16 @@ def filter_impedance(params, f):
     return (1 + s * params.tau2_s) / (s * params.c_total_f * (1 + s * params.tau3_s))
 
 
-def open_loop_continuous(params, f):
-    """Averaged open loop, Icp g Kvco Z(s) exp(-s td) / (N s)."""
+def oscillator_gain(params, f):
+    """Kvco (1 + w_t / s): the tracker integrates vctrl onto its own varactor."""
     s = 2j * np.pi * _frequencies(f)
-    gain = params.icp_a * params.pump_slope * params.kvco_hz_per_v / params.n
+    return params.kvco_hz_per_v * (1 + params.tracking_rad_s / s)
+
+
+def open_loop_continuous(params, f):
+    """Averaged open loop, Icp g Kvco (1 + w_t / s) Z(s) exp(-s td) / (N s)."""
+    s = 2j * np.pi * _frequencies(f)
+    gain = params.icp_a * params.pump_slope * oscillator_gain(params, f) / params.n
     return gain * filter_impedance(params, f) / s * np.exp(-s * params.loop_delay_s)
 
 
@@ -124,7 +135,9 @@ def sampled_open_loop(params):
 
     A charge q gives the filter voltage integral
     w(t) = (t + (tau2 - tau3) (1 - exp(-t/tau3))) / (C2 + C3), so the fb edge
-    of cycle k moves by Icp g Kvco T w(kT - td) / N.
+    of cycle k moves by Icp g Kvco T w(kT - td) / N. The tracker adds
+    w_t times the integral of w, whose samples at kT - td hold k^2, k, a
+    constant and the same exponential.
     """
     period = params.period_s
     delay = params.loop_delay_s
@@ -142,19 +155,59 @@ def sampled_open_loop(params):
     ramp = period * np.polymul([1, 0], [1, -a])
     step = (lead - delay) * np.polymul([1, -1], [1, -a])
     decay = -tail * np.polymul([1, -1], [1, -1])
-    numerator = scale * (ramp + step + decay)
+    numerator = ramp + step + decay
     denominator = np.polymul(np.polymul([1, -1], [1, -1]), [1, -a])
-    return control.TransferFunction(numerator, denominator, period)
+    if params.tracking_rad_s == 0:
+        return control.TransferFunction(scale * numerator, denominator, period)
+
+    # Tracking terms over (z - 1)^3 (z - a): (kT - td)^2 / 2, lead (kT - td),
+    # -lead tau3 and lead tau3 exp(-(kT - td)/tau3)
+    cube = np.polymul(denominator, [1, -1])
+    square = period ** 2 / 2 * np.polymul(np.polymul([1, 0], [1, 1]), [1, -a])
+    linear = (lead * period - period * delay) * np.polymul(np.polymul([1, 0], [1, -1]),
+                                                            [1, -a])
+    constant = (delay ** 2 / 2 - lead * delay - lead * params.tau3_s) * np.polymul(
+        np.polymul([1, -1], [1, -1]), [1, -a])
+    exponential = params.tau3_s * tail * np.polymul(np.polymul([1, -1], [1, -1]), [1, -1])
+    tracking = square + linear + constant + exponential
+    numerator = np.polyadd(np.polymul(numerator, [1, -1]), params.tracking_rad_s * tracking)
+    return control.TransferFunction(scale * numerator, cube, period)
 
 
-def _on_circle(params, f):
-    return np.exp(2j * np.pi * _frequencies(f) * params.period_s)
+def sampled_open_loop_at(params, f):
+    """G(z) of sampled_open_loop on the unit circle, term by term.
+
+    Each term is taken over its own power of z - 1, from expm1, because the
+    tracker's (z - 1)^3 cancels to rounding noise in one polynomial below
+    about 10 kHz.
+    """
+    period = params.period_s
+    delay = params.loop_delay_s
+    scale = params.icp_a * params.pump_slope * params.kvco_hz_per_v * period / (
+        params.n * params.c_total_f)
+    lead = params.tau2_s - params.tau3_s
+    if params.tau3_s > 0:
+        a = math.exp(-period / params.tau3_s)
+        tail = lead * math.exp(-(period - delay) / params.tau3_s)
+    else:
+        a = tail = 0.0
+    near = np.expm1(2j * np.pi * _frequencies(f) * period)
+    z = 1 + near
+    decay = 1 / (near + (1 - a))
+    g = period * z / near ** 2 + (lead - delay) / near - tail * decay
+    if params.tracking_rad_s:
+        constant = delay ** 2 / 2 - lead * delay - lead * params.tau3_s
+        g = g + params.tracking_rad_s * (period ** 2 / 2 * z * (z + 1) / near ** 3
+                                         + (lead - delay) * period * z / near ** 2
+                                         + constant / near
+                                         + params.tau3_s * tail * decay)
+    return scale * g
 
 
 def open_loop(params, f, sampled=True):
     if not sampled:
         return open_loop_continuous(params, f)
-    return sampled_open_loop(params)(_on_circle(params, f))
+    return sampled_open_loop_at(params, f)
 
 
 def closed_loop_h(params, f, sampled=True):
@@ -204,18 +257,21 @@ def phase_margin_deg(params, sampled=True):
 # Step response
 # ==============================================================================
 
-def step_response(params, initial_error_s, cycles, initial_frequency_error_hz=0.0):
+def step_response(params, initial_error_s, cycles, initial_frequency_error_hz=0.0,
+                  frequency_ramp_hz_per_s=0.0):
     """Timing error fb - ref at each reference edge after a phase and frequency step.
 
     Edge 0 sees exactly initial_error_s, before the first pump charge. An
-    oscillator that starts initial_frequency_error_hz away from N f_ref moves
-    fb by -T^2 df / N a cycle until the pump has corrected it.
+    oscillator that starts initial_frequency_error_hz away from N f_ref, and
+    drifts from there at frequency_ramp_hz_per_s, moves fb by -T^2 df / N a
+    cycle until the pump has corrected it.
     """
     if isinstance(cycles, bool) or cycles != int(cycles) or cycles < 1:
         raise ModelError(f"cycles must be a positive whole number, got {cycles!r}")
     start = []
     for name, value in (("initial error", initial_error_s),
-                        ("initial frequency error", initial_frequency_error_hz)):
+                        ("initial frequency error", initial_frequency_error_hz),
+                        ("frequency ramp", frequency_ramp_hz_per_s)):
         try:
             number = float(value)
         except (TypeError, ValueError):
@@ -223,12 +279,22 @@ def step_response(params, initial_error_s, cycles, initial_frequency_error_hz=0.
         if not math.isfinite(number):
             raise ModelError(f"{name} is {number}")
         start.append(number)
-    initial, frequency_error = start
+    initial, frequency_error, ramp = start
 
+    period = params.period_s
+    index = np.arange(int(cycles))
+    frequency = frequency_error * index + ramp * period * index * (index - 1) / 2
+    disturbance = initial - period ** 2 * frequency / params.n
+    return error_response(params, disturbance)
+
+
+def error_response(params, disturbance_s):
+    """Timing error at each reference edge for an fb timing disturbance, one value a cycle."""
+    disturbance = np.asarray(disturbance_s, dtype=float).reshape(-1)
+    if disturbance.size < 1 or not np.all(np.isfinite(disturbance)):
+        raise ModelError("the disturbance must hold finite values")
     error = control.feedback(1, sampled_open_loop(params))
-    time = np.arange(int(cycles)) * params.period_s
-    drift = -params.period_s ** 2 * frequency_error / params.n
-    disturbance = np.full(time.size, initial) + np.arange(time.size) * drift
+    time = np.arange(disturbance.size) * params.period_s
     response = control.forced_response(error, time, disturbance)
     return np.asarray(response.outputs, dtype=float).reshape(-1)
 

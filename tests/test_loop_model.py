@@ -231,6 +231,129 @@ def test_phase_and_frequency_steps_add():
 
 
 # ==============================================================================
+# Tracking path
+# ==============================================================================
+
+def tracked(share=50.0, **changes):
+    """The nominal loop with the tracker's crossover at fc / share."""
+    params = LoopParameters(**dict(NOMINAL, divider_delay_s=0.5e-9, **changes))
+    crossover = loop_model.crossover_hz(params, sampled=False)
+    return dataclasses.replace(params, tracking_rad_s=2 * np.pi * crossover / share)
+
+
+def test_tracker_off_leaves_the_loop_unchanged():
+    params = LoopParameters(**dict(NOMINAL, divider_delay_s=0.5e-9))
+    assert params.tracking_rad_s == 0.0
+    f = np.geomspace(1e4, 62e6, 40)
+    polynomial = loop_model.sampled_open_loop(params)(np.exp(2j * np.pi * f * params.period_s))
+    assert loop_model.open_loop(params, f) == pytest.approx(polynomial, rel=1e-9)
+
+
+def test_tracker_multiplies_the_continuous_gain():
+    params = tracked()
+    plain = dataclasses.replace(params, tracking_rad_s=0.0)
+    f = np.geomspace(1e2, 1e8, 30)
+    s = 2j * np.pi * f
+    expected = loop_model.open_loop_continuous(plain, f) * (1 + params.tracking_rad_s / s)
+    assert loop_model.open_loop_continuous(params, f) == pytest.approx(expected, rel=1e-12)
+    assert params.tracking_hz == pytest.approx(params.tracking_rad_s / (2 * np.pi), rel=1e-15)
+
+
+def test_tracked_sampled_loop_holds_the_charge_integral():
+    params = tracked()
+    period, delay = params.period_s, params.loop_delay_s
+    lead, tau3 = params.tau2_s - params.tau3_s, params.tau3_s
+    t = np.arange(1, 41) * period - delay
+    first = t + lead * (1 - np.exp(-t / tau3))
+    second = t ** 2 / 2 + lead * t - lead * tau3 * (1 - np.exp(-t / tau3))
+    scale = params.icp_a * params.pump_slope * params.kvco_hz_per_v * period / (
+        params.n * params.c_total_f)
+    expected = scale * (first + params.tracking_rad_s * second)
+
+    # control's discrete impulse is 1/T high
+    response = control.impulse_response(loop_model.sampled_open_loop(params),
+                                        np.arange(41) * period)
+    samples = np.asarray(response.outputs, dtype=float).reshape(-1) * period
+    assert samples[0] == 0.0
+    assert samples[1:] == pytest.approx(expected, rel=1e-9)
+
+    f = np.geomspace(1e5, 62e6, 30)
+    polynomial = loop_model.sampled_open_loop(params)(np.exp(2j * np.pi * f * period))
+    assert loop_model.open_loop(params, f) == pytest.approx(polynomial, rel=1e-7)
+
+
+def test_tracked_sampled_loop_tends_to_continuous():
+    params = tracked()
+    f = np.geomspace(1e2, 1e5, 10)
+    ratio = loop_model.open_loop(params, f) / loop_model.open_loop(params, f, sampled=False)
+    assert ratio == pytest.approx(np.ones(f.size), abs=1e-4)
+
+
+def test_tracker_costs_its_phase():
+    # At fc/50 the tracker's zero takes atan(1/50) = 1.146 deg at the crossover
+    params = tracked()
+    plain = dataclasses.replace(params, tracking_rad_s=0.0)
+    drop = (loop_model.phase_margin_deg(plain, sampled=False)
+            - loop_model.phase_margin_deg(params, sampled=False))
+    assert drop == pytest.approx(math.degrees(math.atan(1 / 50)), abs=0.01)
+    moved = loop_model.crossover_hz(params) / loop_model.crossover_hz(plain) - 1
+    assert 0 < moved < 1e-3
+
+    doubled = tracked(share=25.0)
+    drop = (loop_model.phase_margin_deg(plain, sampled=False)
+            - loop_model.phase_margin_deg(doubled, sampled=False))
+    assert drop == pytest.approx(math.degrees(math.atan(1 / 25)), abs=0.03)
+
+
+def test_frequency_ramp_error():
+    # Type 2: a ramp R leaves -T (C2 + C3) R / (Icp g Kvco); the tracker takes it to zero
+    ramp = 2e11
+    plain = LoopParameters(**dict(NOMINAL, divider_delay_s=0.5e-9))
+    error = loop_model.step_response(plain, 0.0, 3000, frequency_ramp_hz_per_s=ramp)
+    held = -plain.period_s * plain.c_total_f * ramp / (
+        plain.icp_a * plain.pump_slope * plain.kvco_hz_per_v)
+    assert error[-1] == pytest.approx(held, rel=1e-3)
+    assert error[0] == 0.0 and error[1] == 0.0
+    assert error[2] == pytest.approx(-plain.period_s ** 3 * ramp / plain.n, rel=1e-12)
+
+    params = tracked()
+    cycles = int(30 / (params.tracking_rad_s * params.period_s))
+    error = loop_model.step_response(params, 0.0, cycles, frequency_ramp_hz_per_s=ramp)
+    assert np.min(error) < 0.5 * held
+    assert abs(error[-1]) < 1e-3 * abs(held)
+
+    rising = loop_model.step_response(params, 0.0, 500, frequency_ramp_hz_per_s=ramp)
+    falling = loop_model.step_response(params, 0.0, 500, frequency_ramp_hz_per_s=-ramp)
+    assert falling == pytest.approx(-rising, abs=1e-24)
+
+
+def test_error_response_is_the_step_response():
+    params = tracked()
+    disturbance = np.full(300, 400e-12)
+    assert loop_model.error_response(params, disturbance) == pytest.approx(
+        loop_model.step_response(params, 400e-12, 300), abs=1e-24)
+
+
+@pytest.mark.parametrize("value", [-1.0, math.nan, math.inf, "slow", None])
+def test_garbled_tracking_fails(value):
+    with pytest.raises(ModelError):
+        LoopParameters(**dict(NOMINAL, tracking_rad_s=value))
+
+
+@pytest.mark.parametrize("ramp", [math.nan, math.inf, "fast", None])
+def test_garbled_ramp_fails(ramp):
+    with pytest.raises(ModelError):
+        loop_model.step_response(LoopParameters(**NOMINAL), 0.0, 10,
+                                 frequency_ramp_hz_per_s=ramp)
+
+
+@pytest.mark.parametrize("disturbance", [[], [1e-12, math.nan], [math.inf]])
+def test_garbled_disturbance_fails(disturbance):
+    with pytest.raises(ModelError):
+        loop_model.error_response(LoopParameters(**NOMINAL), disturbance)
+
+
+# ==============================================================================
 # Worst case
 # ==============================================================================
 
