@@ -258,9 +258,22 @@ def resistor_transfer(params, f, sampled=True):
         divider = c3 / (params.r2_ohm + 1 / (s * params.c2_f) + c3)
     else:
         divider = np.ones_like(s)
-    oscillator = 2 * np.pi * params.kvco_hz_per_v / s
+    oscillator = 2 * np.pi * loop_model.oscillator_gain(params, f) / s
     e = loop_model.error_e(params, f, sampled)
     return np.abs(divider * oscillator * e) ** 2
+
+
+def tracker_transfer(params, f, sampled=True):
+    """Tracker noise referred to its input, V^2/Hz: the output current over gm squared.
+
+    A current i into Ct moves the frequency by Kt i / (s Ct), and Kt gm / Ct
+    is Kvco w_t, so the input-referred voltage reaches the phase as
+    2 pi Kvco w_t / s^2, then through E. With the tracker off it is zero.
+    """
+    f = _grid(f)
+    s = 2j * np.pi * f
+    path = 2 * np.pi * params.kvco_hz_per_v * params.tracking_rad_s / s ** 2
+    return np.abs(path * loop_model.error_e(params, f, sampled)) ** 2
 
 
 # ==============================================================================
@@ -328,7 +341,8 @@ TRANSFERS = {"reference":  reference_transfer,
              "divider":    divider_transfer,
              "oscillator": oscillator_transfer,
              "pump":       pump_transfer,
-             "resistor":   resistor_transfer}
+             "resistor":   resistor_transfer,
+             "tracker":    tracker_transfer}
 
 
 def output_phase_noise(params, f, sources, sampled=True):

@@ -506,6 +506,38 @@ def test_pump_and_resistor_transfers():
         4 * 1.380649e-23 * 300.15 * 10.6e3, rel=1e-12)
 
 
+def test_tracker_noise_reaches_the_phase_through_ct():
+    # i into Ct: vtrack = i / (s Ct), df = Kt vtrack, phase 2 pi df / s, then E
+    kt, gm, ct = 230e6, 2e-6, 15e-12
+    base = LoopParameters(**dict(NOMINAL, divider_delay_s=0.5e-9))
+    params = dataclasses.replace(base, tracking_rad_s=kt * gm / (base.kvco_hz_per_v * ct))
+    f = noise.band_grid()
+    current = 4 * noise.BOLTZMANN * 300 * gm * np.ones(f.size)
+    shares = noise.output_phase_noise(params, f, {"tracker": current / gm ** 2})
+    omega = 2 * np.pi * f
+    expected = ((2 * np.pi * kt / (ct * omega ** 2)) ** 2 * current
+                * np.abs(loop_model.error_e(params, f)) ** 2)
+    assert shares["tracker"] == pytest.approx(expected, rel=1e-9)
+
+    # A share of its own in the budget, zero with the tracker off
+    budget = noise.jitter_budget(params, f, {"tracker": current / gm ** 2,
+                                             "reference": noise.reference_source(f)})
+    assert 0 < budget["tracker"] < budget["total"]
+    off = noise.jitter_budget(base, f, {"tracker": current / gm ** 2})
+    assert off["tracker"] == 0.0
+
+
+def test_resistor_noise_takes_the_tracker_path():
+    params = tracked()
+    plain = dataclasses.replace(params, tracking_rad_s=0.0)
+    f = np.array([1e4, 2e4])
+    s = 2j * np.pi * f
+    path = np.abs((1 + params.tracking_rad_s / s)
+                  * loop_model.error_e(params, f) / loop_model.error_e(plain, f)) ** 2
+    assert noise.resistor_transfer(params, f) == pytest.approx(
+        noise.resistor_transfer(plain, f) * path, rel=1e-9)
+
+
 def test_reference_floor_jitter_at_the_nominal_loop():
     params = LoopParameters(**NOMINAL)
     f = noise.band_grid()
