@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# drift.py : lock voltage against supply and temperature
+# drift.py : tracker reach over supply and temperature
 # =============================================================================
 
 import itertools
@@ -9,8 +9,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from denim import calibration  # noqa: E402
+from denim import params as logic  # noqa: E402
 import vcolib  # noqa: E402
 
 # =============================================================================
@@ -18,11 +23,20 @@ import vcolib  # noqa: E402
 # =============================================================================
 
 TARGET_HZ     = 4.000e9
-RESERVE_V     = 0.2                  # lock voltage kept inside the window
+DIVIDE_RATIO  = 32
 SUPPLIES      = (1.71, 1.89)
 TEMPERATURES  = (-40.0, 125.0)
+TRACK_LEVELS  = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)   # shares of VDD
+TRACK_SPAN    = 0.4                  # centre to a range end, share of VDD
 FRACTIONS     = (0.05, 0.25, 0.375, 0.50, 0.625, 0.75, 0.95)
-FIRST_BAND    = 8
+ROUND_LIMIT   = 12
+
+# Guesses that steer the first calibration round, before any point is run
+GUESS_RATIO   = 1.011                # band to band
+GUESS_KVCO    = 220e6                # Hz/V
+GUESS_BAND    = 8
+
+DriftError = vcolib.OscillatorError
 
 
 def combination_name(vdd, temp):
@@ -30,243 +44,473 @@ def combination_name(vdd, temp):
     return f"{vdd:.2f}".replace(".", "v") + f"_{sign}{abs(temp):.0f}c"
 
 
-class Combination:
-    """Curves and lock voltages of one supply and temperature, same process corner."""
-
-    def __init__(self, header, netlist, folder, vdd, temp):
-        self.header, self.netlist, self.vdd, self.temp = header, netlist, vdd, temp
-        self.folder = Path(folder) / combination_name(vdd, temp)
-        self.curves = {}
-        self.locks = {}
-        self.runs = 0
-        self.state = {}
-
-    def sweep(self, plan, carry_settle=vcolib.CARRY_SETTLE_S):
-        self.runs += 1
-        return vcolib.band_sweep(self.header, self.netlist, self.folder, self.vdd, plan,
-                                 f"run{self.runs:02d}", temp=self.temp,
-                                 carry_settle=carry_settle, state=self.state)
-
-    def fetch(self, bands):
-        """Curves of every band asked for, the missing ones in one ngspice process."""
-        missing = sorted({band for band in bands
-                          if band in vcolib.BAND_CODES and band not in self.curves})
-        if not missing:
-            return
-        vctrl = [fraction * self.vdd for fraction in FRACTIONS]
-        plan = vcolib.snake(missing, vctrl)
-        for (band, levels), curve in zip(plan, self.sweep(plan)):
-            frequency = [point["frequency_hz"] for point in curve][::1 if levels == vctrl else -1]
-            if np.any(np.diff(frequency) <= 0):
-                raise vcolib.OscillatorError(
-                    f"{self.folder}: band {band} does not rise with vctrl: {frequency}")
-            self.curves[band] = (vctrl, frequency)
-
-    def middle(self, band):
-        self.fetch([band])
-        return self.curves[band][1][FRACTIONS.index(0.5)]
-
-    def refine(self, bands):
-        """Lock voltage of each band, refined by one run at its interpolated guess.
-
-        All refining runs of the combination share one ngspice process. A band
-        whose curve misses the target gets None.
-        """
-        bands = sorted({band for band in bands if band not in self.locks})
-        self.fetch(bands)
-        guesses = []
-        for band in bands:
-            vctrl, frequency = self.curves[band]
-            if frequency[0] <= TARGET_HZ <= frequency[-1]:
-                guesses.append((band, float(np.interp(TARGET_HZ, frequency, vctrl))))
-            else:
-                self.locks[band] = None
-        if not guesses:
-            return
-        guesses.sort(key=lambda guess: guess[1])
-        runs = self.sweep([(band, [guess]) for band, guess in guesses], vcolib.JUMP_SETTLE_S)
-        for (band, guess), curve in zip(guesses, runs):
-            vctrl, frequency = self.curves[band]
-            points = sorted(zip(vctrl + [guess], frequency + [curve[0]["frequency_hz"]]))
-            if np.any(np.diff([f for _, f in points]) <= 0):
-                raise vcolib.OscillatorError(
-                    f"{self.folder}: band {band} is not monotonic near {guess:.3f} V")
-            self.locks[band] = float(np.interp(TARGET_HZ, [f for _, f in points],
-                                               [v for v, _ in points]))
-
-    def window_distance(self, band):
-        """Distance of the lock voltage to the nearer window edge, in V.
-
-        A band that misses the target between 0.05 VDD and 0.95 VDD is given
-        the lock voltage of the curve's end, so its distance is an upper bound.
-        """
-        if band not in vcolib.BAND_CODES:
-            raise vcolib.OscillatorError(f"band code {band} outside 0..15")
-        self.refine([band])
-        low, high = self.vdd / 4, 3 * self.vdd / 4
-        if band not in self.curves:
-            raise vcolib.OscillatorError(f"{self.folder}: no curve of band {band}")
-        vctrl, frequency = (np.asarray(values, dtype=float) for values in self.curves[band])
-        if (vctrl.size < 2 or vctrl.shape != frequency.shape
-                or not np.all(np.isfinite(vctrl) & np.isfinite(frequency))
-                or np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0)):
-            raise vcolib.OscillatorError(
-                f"{self.folder}: band {band} curve does not rise with vctrl: "
-                f"{list(vctrl)} V, {list(frequency)} Hz")
-        lock = self.locks[band]
-        reached = lock is not None
-        if reached and not vctrl[0] <= lock <= vctrl[-1]:
-            raise vcolib.OscillatorError(
-                f"{self.folder}: band {band} lock voltage {lock} V lies outside its sweep")
-        if not reached:
-            if frequency[0] <= TARGET_HZ <= frequency[-1]:
-                raise vcolib.OscillatorError(f"{self.folder}: band {band} has no lock voltage "
-                                             "but its curve holds the target")
-            lock = float(vctrl[0] if TARGET_HZ < frequency[0] else vctrl[-1])
-        return min(lock - low, high - lock), lock, reached
+def point_key(band, vctrl, vtrack):
+    return (int(band), round(float(vctrl), 6), round(float(vtrack), 6))
 
 
 # =============================================================================
-# Band choice by the calibration rule
+# Measurement functions
 # =============================================================================
 
-def nearest_band(combination):
-    """Band nearest the target at VDD/2.
+def rising_curve(levels, frequency, what):
+    """Levels and frequencies as arrays, checked to be finite and rising."""
+    levels = np.asarray(levels, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if (levels.ndim != 1 or levels.size < 2 or levels.shape != frequency.shape
+            or not np.all(np.isfinite(levels) & np.isfinite(frequency))):
+        raise DriftError(f"{what}: garbled curve {list(levels)} V, {list(frequency)} Hz")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise DriftError(f"{what}: frequency does not rise with the level: "
+                         f"{list(levels)} V, {list(frequency)} Hz")
+    return levels, frequency
 
-    The bank rises with the code, so the walk to the nearest band may start
-    from a band predicted by the step between the first two, and the bands
-    between are not run.
+
+def solve_level(levels, frequency, target, what):
+    """Level that gives the target, and -1, 0 or +1 for below, inside or above the sweep.
+
+    Outside the sweep the level returned is the sweep's end on that side.
     """
-    combination.fetch([FIRST_BAND, FIRST_BAND + 1])
-    ratio = combination.middle(FIRST_BAND + 1) / combination.middle(FIRST_BAND)
-    if ratio <= 1:
-        raise vcolib.OscillatorError(f"{combination.folder}: band {FIRST_BAND + 1} is not above "
-                                     f"band {FIRST_BAND} at VDD/2")
-    predicted = FIRST_BAND + round(float(np.log(TARGET_HZ / combination.middle(FIRST_BAND))
-                                         / np.log(ratio)))
-    band = min(max(predicted, vcolib.BAND_CODES[0]), vcolib.BAND_CODES[-1])
-    while True:
-        step = 1 if combination.middle(band) < TARGET_HZ else -1
-        neighbour = band + step
-        if neighbour not in vcolib.BAND_CODES:
-            return band
-        if abs(combination.middle(neighbour) - TARGET_HZ) >= abs(combination.middle(band) - TARGET_HZ):
-            return band
-        band = neighbour
+    levels, frequency = rising_curve(levels, frequency, what)
+    if not np.isfinite(target) or target <= 0:
+        raise DriftError(f"{what}: bad target {target}")
+    if target < frequency[0]:
+        return float(levels[0]), -1
+    if target > frequency[-1]:
+        return float(levels[-1]), +1
+    level = float(PchipInterpolator(frequency, levels)(target))
+    return min(max(level, float(levels[0])), float(levels[-1])), 0
 
 
-def reserve_rule(combination, band):
-    """A lock voltage near either window edge takes the adjacent band."""
-    distance, lock, _ = combination.window_distance(band)
-    if distance < RESERVE_V:
-        adjacent = band + 1 if lock > combination.vdd / 2 else band - 1
-        if adjacent in vcolib.BAND_CODES:
-            return adjacent
-    return band
+def track_margin(vtrack, vdd):
+    """Share of the tracker's half range left, in percent."""
+    if not (np.isfinite(vtrack) and vdd > 0):
+        raise DriftError(f"bad vtrack {vtrack} V or supply {vdd} V")
+    return 100 * (1 - abs(vtrack - vdd / 2) / (TRACK_SPAN * vdd))
+
+
+def window_distance(vctrl, vdd):
+    """Distance of vctrl to the nearer of VDD/4 and 3VDD/4, negative outside."""
+    if not (np.isfinite(vctrl) and vdd > 0):
+        raise DriftError(f"bad vctrl {vctrl} V or supply {vdd} V")
+    return min(vctrl - vdd / 4, 3 * vdd / 4 - vctrl)
+
+
+def gain_at_lock(codes, frequency, vdd, target, what):
+    """Lock voltage and Kvco between the two preset taps that bracket the target."""
+    voltages = [calibration.preset_voltage(code, vdd) for code in codes]
+    voltages, frequency = rising_curve(voltages, frequency, what)
+    for index in range(voltages.size - 1):
+        low, high = frequency[index], frequency[index + 1]
+        if low <= target <= high:
+            slope = (high - low) / (voltages[index + 1] - voltages[index])
+            return float(voltages[index] + (target - low) / slope), float(slope)
+    raise DriftError(f"{what}: no preset taps bracket {target / 1e9:.3f} GHz")
 
 
 # =============================================================================
 # Worst cases
 # =============================================================================
 
-# A case whose 4.000 GHz point lies outside the vctrl sweep gets the sweep's
-# end as its lock voltage. Its reserve is then an upper bound, the true one
-# being lower still, and so is any worst case it sets.
+GROUPS = {"": lambda calibration, running: True,
+          "_supply_only": lambda calibration, running: calibration[1] == running[1],
+          "_temperature_only": lambda calibration, running: calibration[0] == running[0]}
 
-def worst_cases(reserves):
-    """Worst (case, reserve) overall, at one temperature and at one supply.
 
-    reserves maps ((cal_vdd, cal_temp), (run_vdd, run_temp)) to a distance.
+def worst_cases(values):
+    """Smallest (case, value) overall, at one temperature and at one supply.
+
+    values maps ((cal_vdd, cal_temp), (run_vdd, run_temp)) to a figure.
     """
-    groups = {"reserve_mv": lambda calibration, running: True,
-              "reserve_supply_only_mv": lambda calibration, running: calibration[1] == running[1],
-              "reserve_temperature_only_mv":
-                  lambda calibration, running: calibration[0] == running[0]}
     worst = {}
-    for name, keep in groups.items():
-        cases = {case: distance for case, distance in reserves.items()
+    for suffix, keep in GROUPS.items():
+        cases = {case: value for case, value in values.items()
                  if case[0] != case[1] and keep(*case)}
         if not cases:
-            raise vcolib.OscillatorError(f"no calibrated case for {name}")
-        worst[name] = min(cases.items(), key=lambda item: item[1])
+            raise DriftError(f"no calibrated case for the group '{suffix or 'all'}'")
+        if not all(np.isfinite(value) for value in cases.values()):
+            raise DriftError(f"a case has no finite value: {cases}")
+        worst[suffix] = min(cases.items(), key=lambda item: item[1])
     return worst
+
+
+# =============================================================================
+# Combination
+# =============================================================================
+
+class Combination:
+    """Points run at one supply and temperature, same process corner.
+
+    simulate(combination, points, tag) returns the frequency of each
+    (band, vctrl, vtrack) point, all in one ngspice process.
+    """
+
+    def __init__(self, vdd, temp, folder, simulate):
+        self.vdd, self.temp, self.simulate = float(vdd), float(temp), simulate
+        self.name = combination_name(vdd, temp)
+        self.folder = Path(folder) / self.name
+        self.frequency = {}
+        self.state = {}
+        self.runs = 0
+
+    def tap(self, code):
+        if code not in range(logic.PRESET_CODES):
+            raise DriftError(f"preset code {code} outside 0..{logic.PRESET_CODES - 1}")
+        return calibration.preset_voltage(code, self.vdd)
+
+    def centre(self):
+        return self.vdd / 2
+
+    def run(self, points):
+        missing = sorted({point_key(*point) for point in points} - set(self.frequency))
+        if not missing:
+            return
+        for band, _, _ in missing:
+            if band not in vcolib.BAND_CODES:
+                raise DriftError(f"band code {band} outside 0..15")
+        self.runs += 1
+        values = list(self.simulate(self, missing, f"run{self.runs:02d}"))
+        if len(values) != len(missing):
+            raise DriftError(f"{self.folder}: {len(values)} frequencies for {len(missing)} points")
+        for point, value in zip(missing, values):
+            if not (np.isfinite(value) and value > 0):
+                raise DriftError(f"{self.folder}: no frequency at {point}: {value}")
+            self.frequency[point] = float(value)
+
+    def get(self, band, vctrl, vtrack):
+        return self.frequency.get(point_key(band, vctrl, vtrack))
+
+    def presets(self):
+        """Frequencies at preset taps with vtrack at its centre, keyed (band, code)."""
+        found = {}
+        for code in range(logic.PRESET_CODES):
+            key = point_key(0, self.tap(code), self.centre())[1:]
+            for band in vcolib.BAND_CODES:
+                value = self.frequency.get((band, *key))
+                if value is not None:
+                    found[(band, code)] = value
+        return found
+
+
+# =============================================================================
+# Calibration by the logic's searches
+# =============================================================================
+
+# The searches run on simulated points only. A round walks each search with
+# a guess wherever a point is missing, then runs every guessed point of that
+# combination in one ngspice process, and repeats until a walk needs no guess.
+
+def bank_shape(combinations):
+    """Band-to-band ratio and gain a preset code, medians over every run pair."""
+    ratios, slopes = [], []
+    for combination in combinations:
+        points = combination.presets()
+        for (band, code), value in points.items():
+            above = points.get((band + 1, code))
+            if above is not None:
+                ratios.append(above / value)
+            higher = points.get((band, code + 1))
+            if higher is not None:
+                slopes.append(higher - value)
+    ratio = float(np.median(ratios)) if ratios else GUESS_RATIO
+    return max(ratio, 1.0 + 1e-4), float(np.median(slopes)) if slopes else None
+
+
+def guess_frequency(points, band, code, ratio, slope):
+    """Frequency at (band, code) from the nearest run points of one combination."""
+    bands = sorted({b for b, _ in points}, key=lambda b: (abs(b - band), b))
+    nearest = bands[0]
+    codes = sorted((c for b, c in points if b == nearest), key=lambda c: (abs(c - code), c))
+    if len(codes) >= 2:
+        low, high = sorted(codes[:2])
+        slope = (points[(nearest, high)] - points[(nearest, low)]) / (high - low)
+    value = points[(nearest, codes[0])] + slope * (code - codes[0])
+    return value * ratio ** (band - nearest)
+
+
+class Walk:
+    """One combination's counter for calibration.calibrate, guessing missing points."""
+
+    def __init__(self, combination, combinations):
+        self.combination = combination
+        self.points = combination.presets()
+        self.ratio, slope = bank_shape(combinations)
+        self.slope = slope if slope is not None else GUESS_KVCO * combination.vdd \
+            / logic.PRESET_STEPS_PER_VDD
+        others = [other.presets() for other in combinations if other is not combination]
+        self.fallback = next((points for points in others if points), None)
+        self.guessed = set()
+
+    def frequency(self, band, code):
+        value = self.points.get((band, code))
+        if value is not None:
+            return value
+        self.guessed.add((band, code))
+        if self.points:
+            return guess_frequency(self.points, band, code, self.ratio, self.slope)
+        if self.fallback:
+            return guess_frequency(self.fallback, band, code, self.ratio, self.slope)
+        return (TARGET_HZ * self.ratio ** (band - GUESS_BAND)
+                + self.slope * (code - logic.SEARCH_PRESET))
+
+    def count(self, band, code, cycles):
+        return calibration.ideal_count(self.frequency(band, code), DIVIDE_RATIO, cycles)
+
+    def calibrate(self):
+        table = calibration.TuningTable(self.combination.vdd, None)
+        return calibration.calibrate(table, DIVIDE_RATIO, counter=self.count,
+                                     icp_override=logic.ICP_NOMINAL)
+
+
+def bracket_codes(points, band, code, target):
+    """The held code and its neighbour towards the target, in the calibrated band."""
+    value = points.get((band, code))
+    if value is None:
+        return [code]
+    step = 1 if value < target else -1
+    neighbour = code + step
+    if neighbour not in range(logic.PRESET_CODES):
+        neighbour = code - step
+    return [code, neighbour]
+
+
+def calibrate_all(combinations):
+    """Band and preset code of each combination, as the logic's searches find them."""
+    results = {}
+    for _ in range(ROUND_LIMIT):
+        pending = [combination for combination in combinations if combination.name not in results]
+        if not pending:
+            return results
+        for combination in pending:
+            walk = Walk(combination, combinations)
+            result = walk.calibrate()
+            needed = set(walk.guessed)
+            if not needed and result.failed:
+                raise DriftError(f"{combination.folder}: calibration failed: {result.reason}")
+            if not needed:
+                needed = {(result.band, code) for code in
+                          bracket_codes(walk.points, result.band, result.preset_code, TARGET_HZ)
+                          if (result.band, code) not in walk.points}
+            if not needed:
+                results[combination.name] = result
+                continue
+            combination.run([(band, combination.tap(code), combination.centre())
+                             for band, code in needed])
+    raise DriftError(f"calibration still needs points after {ROUND_LIMIT} rounds")
+
+
+def calibration_lock(combination, result):
+    """Lock voltage, Kvco and frequency at the held tap of a calibrated combination."""
+    points = combination.presets()
+    codes = sorted(code for band, code in points if band == result.band)
+    held = points.get((result.band, result.preset_code))
+    if held is None:
+        raise DriftError(f"{combination.folder}: held code {result.preset_code} was never run")
+    lock, kvco = gain_at_lock(codes, [points[(result.band, code)] for code in codes],
+                              combination.vdd, TARGET_HZ,
+                              f"{combination.folder} band {result.band}")
+    return lock, kvco, held
+
+
+# =============================================================================
+# Tracking cases
+# =============================================================================
+
+class Case:
+    """Calibrated at one combination, run at another with the tracker active."""
+
+    def __init__(self, calibrated, running, result):
+        self.calibrated, self.running, self.result = calibrated, running, result
+        self.band, self.code = result.band, result.preset_code
+        self.tap = running.tap(self.code)
+        self.vtrack = None
+        self.side = None
+        self.vctrl = None
+        self.missed = False
+
+    def name(self):
+        return f"cal_{self.calibrated.name}_run_{self.running.name}"
+
+    def track_points(self):
+        return [(self.band, self.tap, share * self.running.vdd) for share in TRACK_LEVELS]
+
+    def solve_track(self):
+        levels = [share * self.running.vdd for share in TRACK_LEVELS]
+        frequency = [self.running.get(self.band, self.tap, level) for level in levels]
+        if any(value is None for value in frequency):
+            raise DriftError(f"{self.name()}: vtrack sweep incomplete")
+        self.vtrack, self.side = solve_level(levels, frequency, TARGET_HZ,
+                                             f"{self.name()} vtrack sweep")
+        if self.side == 0:
+            self.vctrl = self.tap
+
+    def range_end(self):
+        return (0.5 + TRACK_SPAN * self.side) * self.running.vdd
+
+    def fallback_points(self):
+        return [(self.band, share * self.running.vdd, self.range_end()) for share in FRACTIONS]
+
+    def solve_fallback(self):
+        levels = [share * self.running.vdd for share in FRACTIONS]
+        frequency = [self.running.get(self.band, level, self.range_end()) for level in levels]
+        if any(value is None for value in frequency):
+            raise DriftError(f"{self.name()}: vctrl sweep at the range end incomplete")
+        self.vtrack = self.range_end()
+        self.vctrl, side = solve_level(levels, frequency, TARGET_HZ,
+                                       f"{self.name()} vctrl sweep at vtrack {self.vtrack:.3f} V")
+        self.missed = side != 0
+
+    def reserve(self):
+        return window_distance(self.vctrl, self.running.vdd)
+
+    def margin(self):
+        return track_margin(self.vtrack, self.running.vdd)
+
+    def drift(self, home_frequency):
+        """Frequency change at the held band and code with vtrack at its centre."""
+        value = self.running.get(self.band, self.tap, self.running.centre())
+        if value is None:
+            raise DriftError(f"{self.name()}: no point at the centre of vtrack")
+        return value - home_frequency
+
+
+def run_cases(combinations, results):
+    """Every case solved: the vtrack sweep, then vctrl at a range end where needed."""
+    cases = [Case(calibrated, running, results[calibrated.name])
+             for calibrated in combinations for running in combinations
+             if running is not calibrated]
+    for running in combinations:
+        running.run([point for case in cases if case.running is running
+                     for point in case.track_points()])
+    for case in cases:
+        case.solve_track()
+    for running in combinations:
+        running.run([point for case in cases if case.running is running and case.side
+                     for point in case.fallback_points()])
+    for case in cases:
+        if case.side:
+            case.solve_fallback()
+    return cases
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+def figures(combinations, results, cases):
+    found = {}
+    locks = {}
+    for combination in combinations:
+        result = results[combination.name]
+        lock, kvco, held = calibration_lock(combination, result)
+        locks[combination.name] = (kvco, held)
+        found[f"band_cal_{combination.name}"] = result.band
+        found[f"code_cal_{combination.name}"] = result.preset_code
+        found[f"lock_cal_{combination.name}_v"] = lock
+        found[f"kvco_cal_{combination.name}_mhz_per_v"] = kvco / 1e6
+
+    keyed = {(case.calibrated.vdd, case.calibrated.temp, case.running.vdd, case.running.temp):
+             case for case in cases}
+    reserves, margins = {}, {}
+    drifts, moves = {}, {}
+    for (cal_vdd, cal_temp, run_vdd, run_temp), case in keyed.items():
+        key = ((cal_vdd, cal_temp), (run_vdd, run_temp))
+        kvco, held = locks[case.calibrated.name]
+        reserves[key] = case.reserve()
+        margins[key] = case.margin()
+        drifts[key] = case.drift(held)
+        moves[key] = drifts[key] / kvco
+        name = case.name()
+        found[f"vtrack_{name}_v"] = case.vtrack
+        found[f"vctrl_{name}_v"] = case.vctrl
+        found[f"reserve_{name}_mv"] = 1e3 * reserves[key]
+        found[f"track_margin_{name}_pct"] = margins[key]
+        found[f"drift_{name}_mhz"] = drifts[key] / 1e6
+
+    summary = {}
+    for suffix, (_, value) in worst_cases(reserves).items():
+        summary[f"reserve{suffix}_mv"] = 1e3 * value
+    worst = worst_cases(margins)
+    for suffix, (_, value) in worst.items():
+        summary[f"track_margin{suffix}_pct"] = value
+    (cal_vdd, cal_temp), (run_vdd, run_temp) = worst[""][0]
+    summary.update({"worst_cal_vdd_v": cal_vdd, "worst_cal_temp_c": cal_temp,
+                    "worst_run_vdd_v": run_vdd, "worst_run_temp_c": run_temp})
+
+    # Before and after, at the held band and code
+    largest = max(drifts, key=lambda key: abs(drifts[key]))
+    summary["drift_largest_mhz"] = abs(drifts[largest]) / 1e6
+    summary["drift_largest_signed_mhz"] = drifts[largest] / 1e6
+    summary["lock_move_largest_mv"] = 1e3 * max(abs(move) for move in moves.values())
+    summary["vtrack_move_largest_mv"] = 1e3 * max(abs(case.vtrack - case.running.centre())
+                                                  for case in cases)
+    summary["track_range_end_cases"] = sum(1 for case in cases if case.side)
+    summary["target_missed_cases"] = sum(1 for case in cases if case.missed)
+    summary["cases"] = len(cases)
+    summary["ngspice_runs"] = sum(combination.runs for combination in combinations)
+    for combination in combinations:
+        if "ib_core_a" not in combination.state:
+            raise DriftError(f"{combination.folder}: no core bias current recorded")
+        summary[f"ib_vco_{combination.name}_ua"] = combination.state["ib_core_a"] * 1e6
+    return {**summary, **found}
+
+
+def describe(cases):
+    """Plain lines for the cases that leave the tracker's range."""
+    lines = []
+    for case in cases:
+        if not case.side:
+            continue
+        end = "top" if case.side > 0 else "bottom"
+        if case.missed:
+            lines.append(f"missed: {case.name()}, band {case.band}, never reaches "
+                         f"{TARGET_HZ / 1e9:.3f} GHz with vtrack at its {end} end and vctrl "
+                         f"between {FRACTIONS[0]:g} and {FRACTIONS[-1]:g} VDD; the reserve "
+                         "is taken at the sweep's end and the true one is lower still")
+        else:
+            lines.append(f"range end: {case.name()}, band {case.band}, holds "
+                         f"{TARGET_HZ / 1e9:.3f} GHz only with vtrack at its {end} end, "
+                         f"vctrl {case.vctrl:.4f} V in place of the tap at {case.tap:.4f} V")
+    if not lines:
+        lines.append(f"every case holds {TARGET_HZ / 1e9:.3f} GHz at its tap with vtrack "
+                     "inside VDD/10 to 9VDD/10")
+    return lines
 
 
 # =============================================================================
 # Main
 # =============================================================================
 
+def vcolib_simulate(header, netlist):
+    if not hasattr(vcolib, "point_sweep"):
+        raise DriftError("vcolib has no point_sweep to run (band, vctrl, vtrack) points")
+
+    def simulate(combination, points, tag):
+        records = vcolib.point_sweep(header, netlist, combination.folder, combination.vdd,
+                                     points, tag, temp=combination.temp,
+                                     state=combination.state)
+        return [record["frequency_hz"] for record in records]
+    return simulate
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    combinations = {(vdd, temp): Combination(header, netlist, folder, vdd, temp)
-                    for vdd, temp in itertools.product(SUPPLIES, TEMPERATURES)}
-
-    # Band search, then every searched band refined at every combination
-    nearest = {key: nearest_band(combination) for key, combination in combinations.items()}
-    for combination in combinations.values():
-        combination.refine(set(nearest.values()))
-    chosen = {key: reserve_rule(combinations[key], band) for key, band in nearest.items()}
-    for combination in combinations.values():
-        combination.refine(set(chosen.values()))
-
-    # Calibrated at one combination, run at the others
-    figures = {}
-    reserves = {}
-    bounds = {}
-    unreached = 0
-    for calibration, band in chosen.items():
-        name = combination_name(*calibration)
-        figures[f"band_cal_{name}"] = band
-        for running, other in combinations.items():
-            distance, lock, reached = other.window_distance(band)
-            unreached += not reached
-            if running == calibration:
-                figures[f"lock_cal_{name}_v"] = lock
-                continue
-            figures[f"reserve_cal_{name}_run_{combination_name(*running)}_mv"] = 1e3 * distance
-            reserves[(calibration, running)] = distance
-            if not reached:
-                bounds[(calibration, running)] = (band, lock, other.vdd)
-
-    # Worst case, then supply and temperature apart
-    worst = worst_cases(reserves)
-    (calibration, running), _ = worst["reserve_mv"]
-    summary = {name: 1e3 * distance for name, (_, distance) in worst.items()}
-    summary["reserve_bound_cases"] = len(bounds)
-    summary["reserve_cases"] = len(reserves)
-    measured = [distance for case, distance in reserves.items() if case not in bounds]
-    if measured:
-        summary["reserve_measured_mv"] = 1e3 * min(measured)
-    summary.update({"target_missed_runs": unreached,
-                    "worst_cal_vdd_v": calibration[0], "worst_cal_temp_c": calibration[1],
-                    "worst_run_vdd_v": running[0], "worst_run_temp_c": running[1]})
-    for key, combination in combinations.items():
-        summary[f"ib_vco_{combination_name(*key)}_ua"] = combination.state["ib_core_a"] * 1e6
-    for name, value in {**summary, **figures}.items():
+    simulate = vcolib_simulate(header, netlist)
+    combinations = [Combination(vdd, temp, folder, simulate)
+                    for vdd, temp in itertools.product(SUPPLIES, TEMPERATURES)]
+    results = calibrate_all(combinations)
+    cases = run_cases(combinations, results)
+    for name, value in figures(combinations, results, cases).items():
         print(f"{name} = {value:.6g}")
+    for line in describe(cases):
+        print(line)
 
-    # Bounds said plainly
-    low, high = FRACTIONS[0], FRACTIONS[-1]
-    for name, (case, _) in worst.items():
-        if case in bounds:
-            print(f"{name} is a bound, not a measured reserve: its case never reaches "
-                  f"{TARGET_HZ / 1e9:.3f} GHz inside the vctrl sweep ({low:g} to {high:g} VDD), "
-                  "so the lock voltage is taken at the sweep's end and the true reserve "
-                  "is lower still")
-    for (calibration, running), (band, lock, vdd) in sorted(bounds.items()):
-        side = "above" if lock > vdd / 2 else "below"
-        print(f"bound case: band {band} calibrated at {combination_name(*calibration)} and run "
-              f"at {combination_name(*running)} needs vctrl {side} the sweep's end at "
-              f"{lock:.4f} V to reach {TARGET_HZ / 1e9:.3f} GHz")
-    if not bounds:
-        print(f"every case reaches {TARGET_HZ / 1e9:.3f} GHz inside the vctrl sweep, "
-              "so every reserve is measured")
 
 if __name__ == "__main__":
     try:
         main()
-    except (vcolib.OscillatorError, vcolib.measure.MeasureError, KeyError, OSError) as error:
+    except (vcolib.OscillatorError, vcolib.measure.MeasureError, calibration.CalibrationError,
+            KeyError, OSError) as error:
         sys.exit(f"drift bench failed: {error}")
