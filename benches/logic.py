@@ -99,12 +99,13 @@ Vrst  rstv 0 PULSE(0 1.8 20n 50p 50p 1 2)
 Vhigh high 0 1.8
 Vlow  low  0 0
 
-abridge [ref rstv fbv high high high high low low high]
-+ [ref_clk rst_n fb r3 r2 r1 r0 hit_up hit_dn in_window] to_digital
-adut [ref_clk rst_n fb r3 r2 r1 r0 hit_up hit_dn in_window]
+abridge [ref rstv fbv high high high high low low high low low]
++ [ref_clk rst_n fb r3 r2 r1 r0 hit_up hit_dn in_window track_lo track_hi] to_digital
+adut [ref_clk rst_n fb r3 r2 r1 r0 hit_up hit_dn in_window track_lo track_hi]
 + [b3 b2 b1 b0 i5 i4 i3 i2 i1 i0 c3 c2 c1 c0 preset_en pfd_en p3 p2 p1 p0 s3 s2 s1 s0
-+ cnt_rst_n freeze div_en lock] logic
-aout [lock div_en pfd_en preset_en] [lock_v div_en_v pfd_en_v preset_en_v] to_analog
++ cnt_rst_n freeze div_en lock track_en track_rst] logic
+aout [lock div_en pfd_en preset_en track_en track_rst]
++ [lock_v div_en_v pfd_en_v preset_en_v track_en_v track_rst_v] to_analog
 
 .control
 set num_threads=1
@@ -113,7 +114,9 @@ meas tran release_s when v(pfd_en_v)=0.9 rise=1
 meas tran preset_off_s when v(preset_en_v)=0.9 fall=1
 meas tran lock_s when v(lock_v)=0.9 rise=1
 meas tran enable_s when v(div_en_v)=0.9 rise=1
-print release_s preset_off_s lock_s enable_s
+meas tran track_s when v(track_en_v)=0.9 rise=1
+meas tran hold_s when v(track_rst_v)=0.9 fall=1
+print release_s preset_off_s lock_s enable_s track_s hold_s
 .endc
 .end
 """
@@ -148,7 +151,8 @@ def cosim_check(folder):
                          cwd=work)
     (folder / "cosim_sim.log").write_text(run.stdout + run.stderr)
     values = dict(re.findall(r"^(\w+_s)\s*=\s*([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
-    if run.returncode != 0 or set(values) != {"release_s", "preset_off_s", "lock_s", "enable_s"}:
+    names = {"release_s", "preset_off_s", "lock_s", "enable_s", "track_s", "hold_s"}
+    if run.returncode != 0 or set(values) != names:
         raise BenchError(f"the d_cosim run printed no edges; see {folder / 'cosim_sim.log'}")
 
     # fb runs from the start here, so its first edge comes sooner than from
@@ -166,6 +170,10 @@ def cosim_check(folder):
                       f"{shortest * 1e9:.0f} to {longest * 1e9:.0f} ns")
     if abs(times["enable_s"] - times["lock_s"]) > 0.1 * period:
         misses.append("div_en does not rise with lock")
+    if abs(times["track_s"] - times["lock_s"]) > 0.1 * period:
+        misses.append("track_en does not rise with lock")
+    if not 0.5 * period <= times["hold_s"] - times["release_s"] <= 1.5 * period:
+        misses.append("track_rst does not fall one cycle after the release")
     return misses, times
 
 

@@ -265,7 +265,12 @@ class Registers:
 
     counter(band, preset_code, cycles, n, program) gives each window's count,
     and acquisition(calibration, n) gives "locked", "lost" or "timeout" after
-    the release. Both default to the tuning table."""
+    the release. Both default to the tuning table. A "lost" acquisition holds
+    vctrl outside the window, which is a warning and ends in the time-out,
+    because no window exit latches a loss.
+
+    The events that the logic holds in STATUS until software clears them
+    are raised by window_exit, range_end and reference_stopped."""
 
     def __init__(self, table, counter=None, acquisition=None, power_up_ctrl=p.CTRL_RESET):
         self.table = table
@@ -280,7 +285,9 @@ class Registers:
         self.program, self.swallow = p.PROGRAM, self._swallow()
         self.state, self.reason = p.STATE_IDLE, p.REASON_NONE
         self.locked = self.lost = self.done = self.failed = False
+        self.warning = self.track_low = self.track_high = self.ref_stopped = False
         self.last_count = 0
+        self.counted = False
         self.calibration = None
         # CTRL can be written during the start-up wait, before the first calibration
         self.ctrl = power_up_ctrl & 0xB
@@ -315,6 +322,7 @@ class Registers:
             self.calibrated[p.ADDR_ICP] = result.pump_code
         if result.counts:
             self.last_count = result.counts[-1][-1]
+            self.counted = True
         self.done = True
         if result.failed:
             self.state, self.failed, self.reason = p.STATE_FAILED, True, result.reason_code
@@ -323,8 +331,8 @@ class Registers:
         if outcome == "locked":
             self.state, self.locked, self.reason = p.STATE_LOCKED, True, p.REASON_NONE
         elif outcome == "lost":
-            self.state, self.failed, self.lost = p.STATE_FAILED, True, True
-            self.reason = p.REASON_LOST
+            self.state, self.failed, self.reason = p.STATE_FAILED, True, p.REASON_TIMEOUT
+            self.warning = True
         elif outcome == "timeout":
             self.state, self.failed, self.reason = p.STATE_FAILED, True, p.REASON_TIMEOUT
         else:
@@ -339,6 +347,22 @@ class Registers:
         if self.ctrl & 8:
             self.start()
 
+    def window_exit(self):
+        """A filtered window exit while locked: a warning only."""
+        if self.state == p.STATE_LOCKED:
+            self.warning = True
+
+    def range_end(self, high):
+        if high:
+            self.track_high = True
+        else:
+            self.track_low = True
+
+    def reference_stopped(self):
+        """A stop of the reference, seen once it returns; a loss when locked."""
+        self.ref_stopped = True
+        self.lose_lock()
+
     # --------------------------------------------------------------------------
     # Port
     # --------------------------------------------------------------------------
@@ -348,7 +372,8 @@ class Registers:
             return self.ctrl & 0xB
         if address == p.ADDR_STATUS:
             return (self.state | self.locked << 4 | self.lost << 5 | self.done << 6
-                    | self.failed << 7 | self.reason << 8)
+                    | self.failed << 7 | self.reason << 8 | self.warning << 11
+                    | self.track_low << 12 | self.track_high << 13 | self.ref_stopped << 14)
         if address in self.calibrated:
             if address in self.overrides:
                 return self.overrides[address] | override
@@ -359,6 +384,9 @@ class Registers:
         if address == p.ADDR_LOCK_CFG:
             return self.lock_cfg
         if address == p.ADDR_COUNT:
+            # reads its reset value until a window has been counted
+            if not self.counted:
+                return 0
             edges, rest = divmod(self.last_count, self.program)
             return (edges & 0xFFF) << 4 | (self.program - rest)
         return 0
@@ -386,4 +414,10 @@ class Registers:
                 self.overrides.pop(p.ADDR_DIVIDER, None)
         elif address == p.ADDR_LOCK_CFG:
             self.lock_cfg = value
+        elif address == p.ADDR_STATUS:
+            # events are cleared by writing 1 to their bits
+            self.warning &= not value >> 11 & 1
+            self.track_low &= not value >> 12 & 1
+            self.track_high &= not value >> 13 & 1
+            self.ref_stopped &= not value >> 14 & 1
 

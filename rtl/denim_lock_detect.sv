@@ -1,5 +1,5 @@
 // =============================================================================
-// denim_lock_detect.sv : PFD hit indicator, fb edge frame and window
+// denim_lock_detect.sv : PFD hit indicator, fb edge frame and window filter
 // =============================================================================
 
 module denim_lock_detect
@@ -17,10 +17,12 @@ module denim_lock_detect
   input  logic [3:0] window_log2,
   input  logic [3:0] limit_log2,
   output logic       lock_set,
-  output logic       loss
+  output logic       loss,
+  output logic       window_exit
 );
 
-  localparam int WIDTH = 17;
+  localparam int WIDTH       = 17;
+  localparam int FILTER_BITS = $clog2(WINDOW_FILTER + 1);
 
   // ---------------------------------------------------------------------------
   // Inputs and limits
@@ -86,9 +88,13 @@ module denim_lock_detect
   logic [WIDTH-1:0] edges_now;
   logic             frame_started;
   logic             frame_closed;
+  logic             frame_in_range;
   logic             frame_ok;
+  logic             frame_miss;
 
-  assign edges_now = frame_edges + WIDTH'(fb_step);
+  assign edges_now      = frame_edges + WIDTH'(fb_step);
+  assign frame_in_range = (frame_total >= edges_low) && (frame_total <= edges_high);
+
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,6 +104,7 @@ module denim_lock_detect
       frame_started <= 1'b0;
       frame_closed  <= 1'b0;
       frame_ok      <= 1'b0;
+      frame_miss    <= 1'b0;
     end else if (!enable) begin
       frame_cycle   <= '0;
       frame_edges   <= '0;
@@ -105,10 +112,12 @@ module denim_lock_detect
       frame_started <= 1'b0;
       frame_closed  <= 1'b0;
       frame_ok      <= 1'b0;
+      frame_miss    <= 1'b0;
     end else begin
       frame_closed <= 1'b0;
+      frame_miss   <= frame_closed && !frame_in_range;
       if (frame_closed) begin
-        frame_ok <= (frame_total >= edges_low) && (frame_total <= edges_high);
+        frame_ok <= frame_in_range;
       end
 
       if (!frame_started) begin
@@ -150,24 +159,47 @@ module denim_lock_detect
   end
 
   // ---------------------------------------------------------------------------
-  // Lock and loss
+  // Window filter
   // ---------------------------------------------------------------------------
-  // Hits count against lock only once it is set, so a phase step beyond half
-  // a period delays the first lock instead of failing the calibration. Both
-  // decisions are registered ahead of the sequencer.
+  // Consecutive low samples, held at the filter count until in_window returns,
+  // so an exit is reported once however long it lasts.
+  logic [FILTER_BITS-1:0] window_lows;
+  logic                   exit_now;
+
+  assign exit_now = enable && !in_window_q && window_lows == FILTER_BITS'(WINDOW_FILTER - 1);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_lows <= '0;
+    end else if (!enable || in_window_q) begin
+      window_lows <= '0;
+    end else if (window_lows != FILTER_BITS'(WINDOW_FILTER)) begin
+      window_lows <= window_lows + 1'b1;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Lock, loss and warning
+  // ---------------------------------------------------------------------------
+  // Hits and frames count against lock only once it is set, so a phase step
+  // beyond half a period delays the first lock instead of failing the
+  // calibration. A window exit is only a warning. The decisions are
+  // registered ahead of the sequencer.
   logic lock_now;
   logic loss_now;
 
   assign lock_now = enable && (quiet >= persist) && frame_ok && in_window_q;
-  assign loss_now = enable && ((locked && hits_now > hit_limit) || !in_window_q);
+  assign loss_now = enable && locked && (hits_now > hit_limit || frame_miss);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock_set <= 1'b0;
-      loss     <= 1'b0;
+      lock_set    <= 1'b0;
+      loss        <= 1'b0;
+      window_exit <= 1'b0;
     end else begin
-      lock_set <= lock_now;
-      loss     <= loss_now;
+      lock_set    <= lock_now;
+      loss        <= loss_now;
+      window_exit <= exit_now;
     end
   end
 

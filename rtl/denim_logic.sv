@@ -42,7 +42,13 @@ module denim_logic
   input  logic        hit_dn,
   input  logic        in_window,
   output logic        div_en,
-  output logic        lock
+  output logic        lock,
+
+  // temperature tracker
+  input  logic        track_lo,
+  input  logic        track_hi,
+  output logic        track_en,
+  output logic        track_rst
 );
 
   // ---------------------------------------------------------------------------
@@ -71,6 +77,10 @@ module denim_logic
   logic [2:0]              reason;
   logic [EDGE_BITS-1:0]    edges;
   logic [DIVIDER_BITS-1:0] residue_q;
+  logic                    window_exit;
+  logic                    track_low;
+  logic                    track_high;
+  logic                    ref_stop;
 
   denim_registers #(
     .PERSIST_RESET (LOCK_PERSIST_LOG2),
@@ -110,7 +120,11 @@ module denim_logic
     .program_count    (p),
     .swallow_count    (s),
     .edges            (edges),
-    .residue          (residue_q)
+    .residue          (residue_q),
+    .window_exit      (window_exit),
+    .track_low        (track_low),
+    .track_high       (track_high),
+    .ref_stop         (ref_stop)
   );
 
   // ---------------------------------------------------------------------------
@@ -248,6 +262,7 @@ module denim_logic
   logic lock_enable;
   logic lock_set;
   logic loss;
+  logic lock_loss;
 
   denim_lock_detect lock_detect (
     .ref_clk      (ref_clk),
@@ -262,8 +277,26 @@ module denim_logic
     .window_log2  (lock_cfg[7:4]),
     .limit_log2   (lock_cfg[11:8]),
     .lock_set     (lock_set),
-    .loss         (loss)
+    .loss         (loss),
+    .window_exit  (window_exit)
   );
+
+  // ---------------------------------------------------------------------------
+  // Reference-activity check
+  // ---------------------------------------------------------------------------
+  // A reference that stops while locked is a loss once it returns
+  logic ref_stopped;
+
+  denim_ref_monitor ref_monitor (
+    .ref_clk   (ref_clk),
+    .fb        (fb),
+    .rst_n     (rst_n),
+    .enabled   (locked),
+    .stopped   (ref_stopped),
+    .stop_seen (ref_stop)
+  );
+
+  assign lock_loss = loss || ref_stop;
 
   // ---------------------------------------------------------------------------
   // Sequencer
@@ -307,7 +340,7 @@ module denim_logic
     .no_gain          (no_gain),
     .pump_code        (pump_code),
     .lock_set         (lock_set),
-    .loss             (loss),
+    .loss             (lock_loss),
     .lock_enable      (lock_enable),
     .state            (state),
     .locked           (locked),
@@ -325,9 +358,40 @@ module denim_logic
     .long_window      (long_window)
   );
 
+  // ---------------------------------------------------------------------------
+  // Tracker control and range ends
+  // ---------------------------------------------------------------------------
+  // vtrack sits at VDD/2 from reset and through every calibration, holds from
+  // the release and integrates while locked. track_lo and track_hi come from
+  // the tracker's own comparators, asynchronous to ref_clk.
+  logic [1:0] track_lo_sync;
+  logic [1:0] track_hi_sync;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      track_rst     <= 1'b1;
+      track_lo_sync <= '0;
+      track_hi_sync <= '0;
+    end else begin
+      track_rst     <= !(state == 4'(STATE_ACQUIRE) || state == 4'(STATE_LOCKED)
+                         || state == 4'(STATE_LOST));
+      track_lo_sync <= {track_lo_sync[0], track_lo};
+      track_hi_sync <= {track_hi_sync[0], track_hi};
+    end
+  end
+
+  assign track_en   = locked;
+  assign track_low  = track_lo_sync[1];
+  assign track_high = track_hi_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Loop and output enables
+  // ---------------------------------------------------------------------------
+  // div_en is cleared straight from the fb side, because nothing clocked by
+  // ref_clk moves while the reference is stopped.
   assign preset_en = !loop_closed;
   assign pfd_en    = loop_closed;
   assign lock      = locked;
-  assign div_en    = locked;
+  assign div_en    = locked && !ref_stopped;
 
 endmodule

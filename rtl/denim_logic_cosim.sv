@@ -14,11 +14,11 @@ module denim_logic_cosim
   parameter int LOCK_LIMIT_LOG2   = 1,
   parameter int LOCK_TIMEOUT_US   = TIMEOUT_US
 ) (
-  // ref_clk rst_n fb residue[3:0] hit_up hit_dn in_window
-  input  logic [9:0]  inputs,
+  // ref_clk rst_n fb residue[3:0] hit_up hit_dn in_window track_lo track_hi
+  input  logic [11:0] inputs,
   // band[3:0] icp[5:0] preset[3:0] preset_en pfd_en p[3:0] s[3:0]
-  // cnt_rst_n freeze div_en lock
-  output logic [27:0] outputs
+  // cnt_rst_n freeze div_en lock track_en track_rst
+  output logic [29:0] outputs
 );
 
   // vlnggen reorders the ports of the top, so each direction is one vector,
@@ -32,8 +32,10 @@ module denim_logic_cosim
   logic        hit_up;
   logic        hit_dn;
   logic        in_window;
+  logic        track_lo;
+  logic        track_hi;
 
-  assign {ref_clk, rst_n, fb, residue, hit_up, hit_dn, in_window} = inputs;
+  assign {ref_clk, rst_n, fb, residue, hit_up, hit_dn, in_window, track_lo, track_hi} = inputs;
 
   // ---------------------------------------------------------------------------
   // Bring-up writes
@@ -83,6 +85,8 @@ module denim_logic_cosim
   logic       freeze;
   logic       div_en;
   logic       lock;
+  logic       track_en;
+  logic       track_rst;
 
   denim_logic #(
     .STARTUP           (2 * WRITES),
@@ -112,9 +116,14 @@ module denim_logic_cosim
     .hit_dn    (hit_dn),
     .in_window (in_window),
     .div_en    (div_en),
-    .lock      (lock)
+    .lock      (lock),
+    .track_lo  (track_lo),
+    .track_hi  (track_hi),
+    .track_en  (track_en),
+    .track_rst (track_rst)
   );
 
-  assign outputs = {band, icp, preset, preset_en, pfd_en, p, s, cnt_rst_n, freeze, div_en, lock};
+  assign outputs = {band, icp, preset, preset_en, pfd_en, p, s, cnt_rst_n, freeze, div_en, lock,
+                    track_en, track_rst};
 
 endmodule

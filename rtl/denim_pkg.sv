@@ -75,6 +75,21 @@ package denim_pkg;
   localparam int  LOCK_PERSIST         = 2 ** PERSIST_LOG2;
   localparam int  LOCK_TIMEOUT         = TIMEOUT_US * CYCLES_PER_US;
 
+  // A window exit counts once in_window has been low for this many samples
+  // in a row, so one marginal sample on the vctrl ripple is never a warning.
+  localparam int  WINDOW_FILTER        = 4;
+
+  // ---------------------------------------------------------------------------
+  // Reference-activity check, in fb edges
+  // ---------------------------------------------------------------------------
+  // fb runs at most 1.16 times the reference, so a running reference toggles
+  // at least every second fb edge. The check clears div_en after this many fb
+  // edges without a synchronised toggle. Three synchroniser flops and one
+  // edge lost to a sample taken as the toggle moves add REF_SYNC_EDGES to the
+  // count from the last reference edge.
+  localparam int  REF_STOP_EDGES       = 8;
+  localparam int  REF_SYNC_EDGES       = 4;
+
   // ---------------------------------------------------------------------------
   // Trim constant
   // ---------------------------------------------------------------------------
@@ -112,7 +127,6 @@ package denim_pkg;
   localparam int  REASON_ABOVE_BANK    = 2;
   localparam int  REASON_NO_GAIN       = 3;
   localparam int  REASON_TIMEOUT       = 4;
-  localparam int  REASON_LOST          = 5;
 
   // ---------------------------------------------------------------------------
   // Register map

@@ -48,7 +48,13 @@ module denim_registers
   input  logic [DIVIDER_BITS-1:0] program_count,
   input  logic [DIVIDER_BITS-1:0] swallow_count,
   input  logic [EDGE_BITS-1:0]    edges,
-  input  logic [DIVIDER_BITS-1:0] residue
+  input  logic [DIVIDER_BITS-1:0] residue,
+
+  // events, held in STATUS until written with 1
+  input  logic                    window_exit,
+  input  logic                    track_low,
+  input  logic                    track_high,
+  input  logic                    ref_stop
 );
 
   // ---------------------------------------------------------------------------
@@ -109,12 +115,33 @@ module denim_registers
   end
 
   // ---------------------------------------------------------------------------
+  // Sticky events
+  // ---------------------------------------------------------------------------
+  // A bit written with 1 stays set while its event is still present
+  logic       write_status;
+  logic [3:0] clear;
+  logic [3:0] events;
+  logic [3:0] sticky;
+
+  assign write_status = reg_write && (reg_addr == 4'(ADDR_STATUS));
+  assign clear        = write_status ? reg_wdata[14:11] : 4'b0;
+  assign events       = {ref_stop, track_high, track_low, window_exit};
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sticky <= '0;
+    end else begin
+      sticky <= (sticky & ~clear) | events;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Reads
   // ---------------------------------------------------------------------------
   always_comb begin
     case (reg_addr)
       4'(ADDR_CTRL):     reg_rdata = {12'b0, auto_relock, 1'b0, n_select, enable};
-      4'(ADDR_STATUS):   reg_rdata = {5'b0, reason, cal_failed, cal_done, lost, locked, state};
+      4'(ADDR_STATUS):   reg_rdata = {1'b0, sticky, reason, cal_failed, cal_done, lost, locked, state};
       4'(ADDR_BAND):     reg_rdata = {7'b0, band_override, 4'b0, band};
       4'(ADDR_PRESET):   reg_rdata = {7'b0, preset_override, 4'b0, preset};
       4'(ADDR_ICP):      reg_rdata = {7'b0, icp_override, 2'b0, icp};

@@ -287,16 +287,9 @@ module denim_sequencer
             end
           end
 
-          // Loss before the first lock fails the calibration, so a railed
-          // loop never reaches LOCKED.
+          // A railed loop never qualifies lock and ends in the time-out
           4'(STATE_ACQUIRE): begin
-            if (loss) begin
-              current     <= 4'(STATE_FAILED);
-              lost        <= 1'b1;
-              cal_failed  <= 1'b1;
-              reason      <= 3'(REASON_LOST);
-              loop_closed <= 1'b0;
-            end else if (lock_set) begin
+            if (lock_set) begin
               current <= 4'(STATE_LOCKED);
               locked  <= 1'b1;
             end else if (timer == '0) begin

@@ -6,7 +6,7 @@ import dataclasses
 import pathlib
 
 from denim import params as p
-from denim.calibration import TuningTable, preset_voltage
+from denim.calibration import TuningTable, calibrate, preset_voltage
 from tests.logic.plant import PlantOptions
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -44,6 +44,13 @@ class Case:
     acquisition: str = None           # outcome after release where the table cannot tell
     flat_count: bool = False
     known_gain_hz_per_v: float = None
+    hold_cycles: int = 600            # lock held this long before the case ends
+    after_lock: dict = dataclasses.field(default_factory=dict)   # plant events, cycles after lock
+    warning: bool = False             # window warning expected in STATUS, None as the model has it
+    range_end: str = None             # tracker range end expected, "low" or "high"
+    loses_lock: bool = False          # loss latched after lock by the plant's events
+    reference_stop: bool = False      # ref_clk held for a while after lock
+    tracks_back: bool = False         # vctrl back within a preset step of the held tap
 
 
 def scaled(table, factor):
@@ -55,6 +62,16 @@ def linear(vdd, kvco, n, band, preset):
     target = n * p.REF_HZ
     voltage = preset_voltage(preset, vdd)
     return TuningTable(vdd, lambda b, v: target * (1.0138 ** (b - band)) + kvco * (v - voltage))
+
+
+def calibrated_codes(table, n):
+    """Start-up writes that override the band, preset and pump code with those
+    the calibration finds, so a case about the lock skips the searches."""
+    result = calibrate(table, n)
+    override = 1 << p.OVERRIDE_BIT
+    return [("startup", p.ADDR_BAND, override | result.band),
+            ("startup", p.ADDR_PRESET, override | result.preset_code),
+            ("startup", p.ADDR_ICP, override | result.pump_code)]
 
 
 def build():
@@ -77,24 +94,42 @@ def build():
     cases.append(Case("unreachable_target", "tt_025C_1v80", 32, "failed",
                       table=scaled(tt, 0.85), never_lock=True))
 
-    # Targets beyond the end bands, at both supply limits
+    # Targets beyond the end bands, at both supply limits. Whether a release
+    # rails the loop, with a warning, turns on a count at the margin, so the
+    # model fed with the logic's own counts decides it.
     for corner in ("ss_125C_1v71", "ff_n40C_1v89"):
         table = tables[corner]
         for beyond in (1e6, 5e6, 30e6):
             top = table.frequency(p.BANDS - 1, 3 * table.vdd / 4)
+            above = scaled(table, (32 * p.REF_HZ - beyond) / top)
             cases.append(Case(f"above_top_band_{corner}_{beyond / 1e6:g}mhz", corner, 32,
-                              "failed", table=scaled(table, (32 * p.REF_HZ - beyond) / top),
-                              never_lock=True))
+                              "failed", table=above, never_lock=True, warning=None))
             bottom = table.frequency(0, table.vdd / 4)
+            below = scaled(table, (31 * p.REF_HZ + beyond) / bottom)
             cases.append(Case(f"below_bottom_band_{corner}_{beyond / 1e6:g}mhz", corner, 31,
-                              "failed", table=scaled(table, (31 * p.REF_HZ + beyond) / bottom),
-                              never_lock=True))
+                              "failed", table=below, never_lock=True, warning=None))
 
-    # Railed loop with a small residual error
+    # Railed loop with a small residual error. From the release the loop never
+    # qualifies lock, and since a window exit is now a warning the calibration
+    # ends in the time-out. After lock the phase slips and the hit rule latches
+    # the loss.
     for error in (1e-3, -1e-3, 1e-4, -1e-4):
-        cases.append(Case(f"railed_{error:+g}", "tt_025C_1v80", 32, "lost", table=tt,
+        cases.append(Case(f"railed_{error:+g}", "tt_025C_1v80", 32, "failed", table=tt,
                           options=PlantOptions(rail_error=error), acquisition="lost",
-                          never_lock=True))
+                          never_lock=True, warning=True))
+    # The cases about the lock from here on start from the calibrated codes
+    tt_codes = calibrated_codes(tt, 32)
+    for error in (1e-3, -1e-3):
+        cases.append(Case(f"railed_after_lock_{error:+g}", "tt_025C_1v80", 32, "lost", table=tt,
+                          options=PlantOptions(rail_error=error), after_lock={"rail_from": 50},
+                          script=tt_codes, warning=True, loses_lock=True))
+
+    # A frequency error of 1% after lock with the lock sampler quiet, so only
+    # the frame count can latch the loss
+    cases.append(Case("frame_count_loss", "tt_025C_1v80", 32, "lost", table=tt,
+                      options=PlantOptions(rail_error=1e-2, hits_masked=True),
+                      after_lock={"rail_from": 50}, script=tt_codes, warning=True,
+                      loses_lock=True))
 
     # Nonzero residue at each window start, exact target in every window
     for n in (31, 32):
@@ -130,10 +165,10 @@ def build():
                           options=PlantOptions(initial_error=0.0)))
 
     # A phase step beyond half a period rails the plant's loop for about 40
-    # cycles and takes vctrl out of the window, which must latch the loss
-    cases.append(Case("large_phase_step", "tt_025C_1v80", 32, "lost", table=tt,
-                      options=PlantOptions(initial_error=0.55), acquisition="lost",
-                      never_lock=True))
+    # cycles and takes vctrl out of the window. That exit is now a warning, so
+    # the loop settles and lock follows.
+    cases.append(Case("large_phase_step", "tt_025C_1v80", 32, "locked", table=tt,
+                      options=PlantOptions(initial_error=0.55), warning=True))
 
     # Hits early in the acquisition, which must delay the lock
     cases.append(Case("hits_during_acquisition", "tt_025C_1v80", 32, "locked", table=tt,
@@ -152,4 +187,32 @@ def build():
     cases.append(Case("hits_over_limit_relock", "tt_025C_1v80", 32, "locked", table=tt,
                       hits_after_lock=p.HIT_LIMIT + 1,
                       script=[("startup", 0, CTRL_N32 | RELOCK)]))
+
+    # in_window low after lock for one sample, one short of the filter and at it
+    for lows in (1, p.WINDOW_FILTER - 1, p.WINDOW_FILTER):
+        cases.append(Case(f"window_low_{lows}", "tt_025C_1v80", 32, "locked", table=tt,
+                          after_lock={"window_lows": (20, lows)}, script=tt_codes,
+                          warning=lows >= p.WINDOW_FILTER))
+
+    # The die heats after lock. The drift is compressed into 300 cycles, fast
+    # beside the tracker, so vctrl crosses 3VDD/4 before the tracker pulls it
+    # back to the held tap. A drift of 2.3% would take vctrl to the pump's
+    # rail at 1.4 V.
+    drift_table = linear(vdd, 150e6, 32, 7, 7)
+    drift_codes = calibrated_codes(drift_table, 32)
+    cases.append(Case("drift_to_window_edge", "tt_025C_1v80", 32, "locked", table=drift_table,
+                      options=PlantOptions(initial_error=0.0),
+                      after_lock={"drift": (50, 300, -0.022)}, hold_cycles=2800,
+                      script=drift_codes, warning=True, tracks_back=True))
+
+    # A smaller drift on a tracker with a twentieth of VDD each side, which
+    # stops at its high end with vctrl still inside the window
+    cases.append(Case("tracker_range_end", "tt_025C_1v80", 32, "locked", table=drift_table,
+                      options=PlantOptions(initial_error=0.0, track_span=0.05),
+                      after_lock={"drift": (50, 300, -0.012)}, hold_cycles=1200,
+                      script=drift_codes, range_end="high"))
+
+    # ref_clk held for 32 fb edges, 100 cycles after lock
+    cases.append(Case("reference_stopped", "tt_025C_1v80", 32, "lost", table=tt,
+                      script=tt_codes, reference_stop=True, loses_lock=True))
     return cases

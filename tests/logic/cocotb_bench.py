@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -25,9 +26,17 @@ SETTLED_CYCLES = 40
 MAX_CYCLES     = 12000
 SCRIPT_AT      = 20          # cycles after reset for start-up writes
 SETTLE_PHASE   = 1
+STOP_AFTER     = 100         # cycles from lock to a stopped reference
+STOP_FB_EDGES  = 32          # fb edges while the reference is held
+STOPPED_FB_PS  = 8300.0      # fb period as vctrl falls with the reference stopped
 REGISTERS      = ["CTRL", "STATUS", "BAND", "PRESET", "ICP", "DIVIDER", "LOCK_CFG", "COUNT"]
 OUTPUTS        = ["band", "icp", "preset", "preset_en", "pfd_en", "p", "s",
-                  "cnt_rst_n", "freeze", "div_en", "lock"]
+                  "cnt_rst_n", "freeze", "div_en", "lock", "track_en", "track_rst"]
+CALIBRATING    = (p.STATE_BAND, p.STATE_PRESET, p.STATE_END_CHECK, p.STATE_GAIN, p.STATE_TRIM)
+
+# STATUS events against the case's expectations
+EVENTS         = {"warning": 11, "tracker low end": 12, "tracker high end": 13,
+                  "reference stopped": 14}
 
 
 class ReplayError(Exception):
@@ -85,15 +94,25 @@ def model_registers(case, windows):
     def acquisition(result, n):
         return case.acquisition or calibration.lock_outcome(case.table, n, result)
 
+    # the start-up writes reach the logic before its wait ends
     power_up = bench_cases.CTRL_N31 if case.n == 31 else bench_cases.CTRL_N32
+    registers = calibration.Registers(case.table, counter, acquisition, power_up_ctrl=0)
     for event, address, value in case.script:
-        if event == "startup":
+        if event == "startup" and address == p.ADDR_CTRL:
             power_up = value
-    registers = calibration.Registers(case.table, counter, acquisition, power_up_ctrl=power_up)
+        elif event == "startup":
+            registers.write(address, value)
+    registers.write(p.ADDR_CTRL, power_up | bench_cases.START)
     for event, address, value in case.script:
         if event == "locked":
             registers.write(address, value)
-    if case.hits_after_lock > p.HIT_LIMIT:
+    if case.warning:
+        registers.window_exit()
+    if case.range_end:
+        registers.range_end(case.range_end == "high")
+    if case.reference_stop:
+        registers.reference_stopped()
+    elif case.hits_after_lock > p.HIT_LIMIT or case.loses_lock:
         registers.lose_lock()
     if left:
         raise ReplayError(f"logic counted {len(left)} windows the model never asked for")
@@ -101,12 +120,72 @@ def model_registers(case, windows):
 
 
 # ==============================================================================
+# Stopped reference
+# ==============================================================================
+
+async def stop_reference(dut, clock, driver, last_rise_ps):
+    """Holds ref_clk low for STOP_FB_EDGES fb edges while fb runs on, then
+    starts it again. Returns the fb edges from the last reference edge to the
+    fall of div_en (None if it never fell) and any misses."""
+    misses = []
+    clock.stop()
+    dut.ref_clk.value = 0
+    time = driver.last_time() + 1000.0
+    edge_times = []
+    for _ in range(STOP_FB_EDGES):
+        driver.schedule(time)
+        edge_times.append(time)
+        time += STOPPED_FB_PS
+
+    # div_en read 100 ps after each fb edge
+    fall_ps = None
+    for edge_ps in edge_times:
+        await Timer(round(edge_ps + 100.0 - now_ps()), unit="ps")
+        await ReadOnly()
+        if fall_ps is None and not int(dut.div_en.value):
+            fall_ps = edge_ps
+        elif fall_ps is not None and int(dut.div_en.value):
+            misses.append("div_en rose again with the reference stopped")
+    await Timer(round(STOPPED_FB_PS), unit="ps")
+    clock.start(start_high=True)
+
+    if fall_ps is None:
+        return None, misses + ["div_en stayed high with the reference stopped"]
+    edges = sum(1 for rise in driver.rises if last_rise_ps < rise <= fall_ps)
+    return edges, misses
+
+
+# ==============================================================================
 # One case
 # ==============================================================================
 
-async def run_case(dut, case):
+def hold_after_lock(plant, events):
+    """Keeps the plant events that are timed from the first lock out of the
+    acquisition."""
+    if "rail_from" in events:
+        plant.options.rail_from = math.inf
+
+
+def apply_after_lock(plant, events):
+    """Plant events timed from the first lock, in closed-loop cycles."""
+    now = plant.cycles_closed
+    for name, value in events.items():
+        if name == "rail_from":
+            plant.options.rail_from = now + value
+        elif name == "window_lows":
+            start, count = value
+            plant.options.window_lows = set(range(now + start, now + start + count))
+        elif name == "drift":
+            start, cycles, change = value
+            plant.options.drift = (now + start, cycles, change)
+        else:
+            raise ValueError(f"unknown plant event {name}")
+
+
+async def run_case(dut, case, clock):
     misses = []
     plant = Plant(case.table, case.options)
+    hold_after_lock(plant, case.after_lock)
     driver = FbDriver(dut, cocotb, Timer, now_ps)
     fb_task = cocotb.start_soon(driver.run())
 
@@ -119,6 +198,8 @@ async def run_case(dut, case):
     dut.hit_up.value = 0
     dut.hit_dn.value = 0
     dut.in_window.value = 1
+    dut.track_lo.value = 0
+    dut.track_hi.value = 0
     dut.residue.value = plant.state
     for _ in range(RESET_CYCLES):
         await FallingEdge(dut.ref_clk)
@@ -148,6 +229,11 @@ async def run_case(dut, case):
     reported = set()
     last_hit = 0
     relocks = any(value & bench_cases.RELOCK for _, _, value in case.script)
+    lock_cycle = None
+    stop_at = None
+    stop_edges = None
+    reference_gap = False
+    locked_band = None
 
     for cycle in range(MAX_CYCLES):
         await RisingEdge(dut.ref_clk)
@@ -179,12 +265,36 @@ async def run_case(dut, case):
                               f"model {p.STARTUP_CYCLES}")
         if outputs["pfd_en"] and not previous_pfd:
             release_cycles.append((calibration_start, cycle))
+        entered = state != previous_state
         previous_state, previous_pfd = state, outputs["pfd_en"]
 
         # monitors, each reported once
-        if outputs["div_en"] != outputs["lock"] and "enable" not in reported:
-            misses.append(f"div_en {outputs['div_en']} differs from lock at cycle {cycle}")
+        if outputs["div_en"] and not outputs["lock"] and "enable" not in reported:
+            misses.append(f"div_en high without lock at cycle {cycle}"
+                          + (" before the first lock" if lock_cycle is None else ""))
             reported.add("enable")
+        if outputs["lock"] and not outputs["div_en"] and not reference_gap \
+                and "gated" not in reported:
+            misses.append(f"div_en low with lock held at cycle {cycle}")
+            reported.add("gated")
+        if not outputs["lock"]:
+            reference_gap = False
+        if outputs["track_en"] != outputs["lock"] and "track_en" not in reported:
+            misses.append(f"track_en {outputs['track_en']} differs from lock at cycle {cycle}")
+            reported.add("track_en")
+        # track_rst follows the state a cycle late
+        if (state in CALIBRATING and not entered and not outputs["track_rst"]
+                and "track_rst" not in reported):
+            misses.append(f"track_rst low during calibration at cycle {cycle}")
+            reported.add("track_rst")
+        if outputs["lock"]:
+            if locked_band is None:
+                locked_band = outputs["band"]
+            elif outputs["band"] != locked_band and "band" not in reported:
+                misses.append(f"band moved from {locked_band} to {outputs['band']} while locked")
+                reported.add("band")
+        else:
+            locked_band = None
         if case.never_lock and (outputs["lock"] or outputs["div_en"]) and "lock" not in reported:
             misses.append(f"lock or div_en raised at cycle {cycle}")
             reported.add("lock")
@@ -201,6 +311,11 @@ async def run_case(dut, case):
         previous_lock = outputs["lock"]
         if outputs["lock"]:
             lock_seen += 1
+            if lock_cycle is None:
+                lock_cycle = cycle
+                apply_after_lock(plant, case.after_lock)
+                if case.reference_stop:
+                    stop_at = cycle + STOP_AFTER
             if first_lock is None:
                 first_lock = cycle
                 if hits_pending:
@@ -230,8 +345,13 @@ async def run_case(dut, case):
             write_cycle = cycle
             first_lock = None
 
+        if cycle == stop_at:
+            stop_edges, stop_misses = await stop_reference(dut, clock, driver, start_ps)
+            misses += stop_misses
+            reference_gap = True
+
         # stop once the outcome has held
-        if state == p.STATE_LOCKED and lock_seen >= HOLD_CYCLES and not lock_writes:
+        if state == p.STATE_LOCKED and lock_seen >= case.hold_cycles and not lock_writes:
             break
         if state in (p.STATE_FAILED, p.STATE_LOST) and not relocks:
             settled += 1
@@ -249,7 +369,8 @@ async def run_case(dut, case):
     fb_task.cancel()
     logic_values = await read_registers(dut)
     misses += check_case(case, windows, logic_values, release_cycles, lock_drop)
-    return misses, logic_values, windows, lock_delays
+    misses += check_tracking(case, plant, logic_values, stop_edges)
+    return misses, logic_values, windows, lock_delays, stop_edges
 
 
 # ==============================================================================
@@ -302,8 +423,8 @@ def check_case(case, windows, logic_values, release_cycles, lock_drop):
     elif state != expected[case.expect]:
         misses.append(f"ends in state {state}, expected {case.expect}")
 
-    # calibration length against the event model
-    if registers.calibration is not None and release_cycles:
+    # calibration length against the event model, which takes no override
+    if registers.calibration is not None and release_cycles and not registers.overrides:
         start, release = release_cycles[-1]
         if start is not None:
             model = calibration.calibration_cycles(registers.calibration)
@@ -315,22 +436,54 @@ def check_case(case, windows, logic_values, release_cycles, lock_drop):
     return misses
 
 
+def check_tracking(case, plant, logic_values, stop_edges):
+    """Events, tracker and stopped reference against the case."""
+    misses = []
+    status = logic_values[p.ADDR_STATUS]
+    expected = {"warning": case.warning, "tracker low end": case.range_end == "low",
+                "tracker high end": case.range_end == "high",
+                "reference stopped": case.reference_stop}
+    for name, bit in EVENTS.items():
+        if expected[name] is not None and bool(status >> bit & 1) != expected[name]:
+            misses.append(f"STATUS {name} bit reads {status >> bit & 1}, "
+                          f"expected {int(expected[name])}")
+
+    vdd = plant.table.vdd
+    if case.tracks_back:
+        if abs(plant.vctrl - plant.vref) > vdd / p.PRESET_STEPS_PER_VDD:
+            misses.append(f"vctrl {plant.vctrl:.3f} V is more than a preset step from the "
+                          f"held tap {plant.vref:.3f} V")
+        if not plant.vtrack > vdd / 2:
+            misses.append(f"vtrack {plant.vtrack:.3f} V did not rise for a falling frequency")
+
+    if case.reference_stop:
+        shortest = p.REF_STOP_EDGES
+        longest = p.REF_STOP_EDGES + p.REF_SYNC_EDGES
+        if stop_edges is None:
+            misses.append("no stopped reference was seen")
+        elif not shortest <= stop_edges <= longest:
+            misses.append(f"div_en fell {stop_edges} fb edges after the last reference edge, "
+                          f"outside {shortest} to {longest}")
+    return misses
+
+
 # ==============================================================================
 # Test
 # ==============================================================================
 
 @cocotb.test()
 async def logic_cases(dut):
-    Clock(dut.ref_clk, round(REF_PERIOD_PS), unit="ps").start()
+    clock = Clock(dut.ref_clk, round(REF_PERIOD_PS), unit="ps")
+    clock.start()
     selected = os.environ.get("LOGIC_CASES")
     results = []
     for case in bench_cases.build():
         if selected and case.name not in selected.split(","):
             continue
-        misses, values, windows, lock_delays = await run_case(dut, case)
+        misses, values, windows, lock_delays, stop_edges = await run_case(dut, case, clock)
         results.append({"case": case.name, "misses": misses, "lock_delays": lock_delays,
                         "registers": {n: f"0x{v:04x}" for n, v in zip(REGISTERS, values)},
-                        "windows": len(windows)})
+                        "windows": len(windows), "stop_edges": stop_edges})
         dut._log.info("%s: %s", case.name, "; ".join(misses) or "met")
     Path(os.environ.get("LOGIC_RESULTS", "logic_results.json")).write_text(
         json.dumps(results, indent=1) + "\n")

@@ -19,6 +19,14 @@ PROPORTIONAL_V = 3.0
 INTEGRAL_V     = 0.12
 PUMP_MARGIN_V  = 0.40
 
+# Tracker: vtrack moves by this share of vctrl - vref each reference cycle and
+# the oscillator rises by TRACK_PER_V of its frequency for each volt of vtrack.
+# At 150 MHz/V that pulls vctrl back with a time constant near 750 cycles,
+# far slower than the loop, as the tracker is.
+TRACK_RATE     = 1.0e-3
+TRACK_PER_V    = 0.05
+TRACK_SPAN     = 0.4                  # range ends at VDD/2 +- this share of VDD
+
 
 @dataclasses.dataclass
 class PlantOptions:
@@ -27,16 +35,24 @@ class PlantOptions:
     flat_hz: float = None             # one frequency for every band and preset
     initial_error: float = 0.0625     # phase step at release, in reference periods
     rail_error: float = None          # after release: vctrl at a rail, this relative error
+    rail_from: int = 0                # closed-loop cycle at which the rail starts
+    hits_masked: bool = False         # lock sampler held quiet
     injected_hits: dict = dataclasses.field(default_factory=dict)
+    window_lows: set = dataclasses.field(default_factory=set)   # closed-loop cycles forced out
+    drift: tuple = None               # (first closed-loop cycle, cycles, relative change)
+    track_span: float = TRACK_SPAN
     seed: int = 1
 
 
 class FbDriver:
-    """Drives fb from a queue of timed levels."""
+    """Drives fb from a queue of timed levels and keeps the times of its
+    latest rising edges."""
 
     def __init__(self, dut, cocotb_module, timer, now):
         self.dut = dut
         self.queue = collections.deque()
+        self.rises = collections.deque(maxlen=64)
+        self.in_flight = None
         self.timer = timer
         self.now = now
         self.wake = cocotb_module.triggers.Event()
@@ -46,6 +62,13 @@ class FbDriver:
         self.queue.append((time_ps + FB_HIGH_PS, 0))
         self.wake.set()
 
+    def last_time(self):
+        """Time of the last level queued or on its way."""
+        times = [self.now()] + [self.in_flight] * (self.in_flight is not None)
+        if self.queue:
+            times.append(self.queue[-1][0])
+        return max(times)
+
     async def run(self):
         while True:
             if not self.queue:
@@ -53,10 +76,14 @@ class FbDriver:
                 await self.wake.wait()
                 continue
             time_ps, level = self.queue.popleft()
+            self.in_flight = time_ps
             delay = time_ps - self.now()
             if delay > 0:
                 await self.timer(round(delay), unit="ps")
             self.dut.fb.value = level
+            self.in_flight = None
+            if level:
+                self.rises.append(self.now())
 
 
 class Plant:
@@ -77,11 +104,13 @@ class Plant:
         self.counted = 0
         self.window_counts = []
 
-        # loop
+        # loop and tracker
         self.closed = False
         self.cycles_closed = 0
         self.theta = 0.0
         self.vctrl = table.vdd / 2
+        self.vtrack = table.vdd / 2
+        self.vref = table.vdd / 2
 
     # --------------------------------------------------------------------------
     # Oscillator
@@ -89,7 +118,25 @@ class Plant:
     def frequency(self, band, vctrl):
         if self.options.flat_hz is not None:
             return self.options.flat_hz
-        return self.scale * self.table.frequency(band, vctrl)
+        vdd = self.table.vdd
+        tracking = 1 + TRACK_PER_V * (self.vtrack - vdd / 2)
+        return self.scale * self.drift_factor() * tracking * self.table.frequency(band, vctrl)
+
+    def drift_factor(self):
+        if self.options.drift is None:
+            return 1.0
+        start, cycles, change = self.options.drift
+        done = min(max(self.cycles_closed - start, 0), cycles) / cycles
+        return 1 + change * done
+
+    def track(self, outputs):
+        vdd = self.table.vdd
+        if outputs["track_rst"]:
+            self.vtrack = vdd / 2
+        elif outputs["track_en"]:
+            self.vtrack += TRACK_RATE * (self.vctrl - self.vref)
+            span = self.options.track_span * vdd
+            self.vtrack = min(max(self.vtrack, vdd / 2 - span), vdd / 2 + span)
 
     # --------------------------------------------------------------------------
     # One reference cycle from a rising edge
@@ -106,14 +153,16 @@ class Plant:
             self.cycles_closed = 0
             self.theta = self.options.initial_error
             self.vctrl = preset_voltage(outputs["preset"], vdd)
+            self.vref = self.vctrl
         elif not closed:
             self.closed = False
             if outputs["preset_en"]:
                 self.vctrl = preset_voltage(outputs["preset"], vdd)
 
+        self.track(outputs)
         if self.closed:
             wrapped = (self.theta + 1.0) % 2.0 - 1.0
-            if self.options.rail_error is not None:
+            if self.options.rail_error is not None and self.cycles_closed >= self.options.rail_from:
                 low = self.options.rail_error > 0
                 self.vctrl = PUMP_MARGIN_V if low else vdd - PUMP_MARGIN_V
                 frequency = n * p.REF_HZ * (1 + self.options.rail_error)
@@ -186,12 +235,19 @@ class Plant:
     def falling_inputs(self):
         vdd = self.table.vdd
         hit_up = hit_dn = 0
-        if self.closed:
+        if self.closed and not self.options.hits_masked:
             wrapped = (self.theta + 1.0) % 2.0 - 1.0
             hit_up = int(wrapped > 0.5)
             hit_dn = int(wrapped < -0.5)
         if self.closed and self.options.injected_hits.pop(self.cycles_closed, 0):
             hit_up = 1
         in_window = int(vdd / 4 <= self.vctrl <= 3 * vdd / 4)
+        if self.closed and self.cycles_closed in self.options.window_lows:
+            in_window = 0
+
+        # the tracker's comparators at its range ends
+        span = self.options.track_span * vdd
+        track_lo = int(self.vtrack <= vdd / 2 - span + 1e-9)
+        track_hi = int(self.vtrack >= vdd / 2 + span - 1e-9)
         return {"hit_up": hit_up, "hit_dn": hit_dn, "in_window": in_window,
-                "residue": self.state & 0xF}
+                "residue": self.state & 0xF, "track_lo": track_lo, "track_hi": track_hi}

@@ -18,6 +18,8 @@ module reset_tb;
   logic        hit_up = 1'b0;
   logic        hit_dn = 1'b0;
   logic        in_window = 1'b1;
+  logic        track_lo = 1'b0;
+  logic        track_hi = 1'b0;
 
   logic [15:0] reg_rdata;
   logic [3:0]  band;
@@ -31,6 +33,8 @@ module reset_tb;
   logic        freeze;
   logic        div_en;
   logic        lock;
+  logic        track_en;
+  logic        track_rst;
 
   denim_logic dut (.*);
 
@@ -44,11 +48,11 @@ module reset_tb;
   // ---------------------------------------------------------------------------
   // Unknown bits on every output
   // ---------------------------------------------------------------------------
-  logic [59:0] outputs;
+  logic [61:0] outputs;
   int          unknowns = 0;
 
   assign outputs = {reg_rdata, band, icp, preset, preset_en, pfd_en, p, s,
-                    cnt_rst_n, freeze, div_en, lock};
+                    cnt_rst_n, freeze, div_en, lock, track_en, track_rst};
 
   task automatic count_unknowns();
     for (int i = 0; i < $bits(outputs); i++) begin
