@@ -4,10 +4,13 @@
 # =============================================================================
 
 import importlib
+import math
+import re
 import resource
 import subprocess
 import sys
 import tomllib
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from denim import calibration, loop_model, noise  # noqa: E402
+from denim import calibration, loop_model, noise, tracking  # noqa: E402
 from denim import params as logic  # noqa: E402
 import block_noise  # noqa: E402
 import blockparams  # noqa: E402
@@ -26,6 +29,7 @@ import vcolib  # noqa: E402
 
 LIMITS = (ROOT / "signoff" / "denim_tank.limits.toml", ROOT / "signoff" / "denim_range.limits.toml")
 PARTS  = ROOT / "signoff" / "parts"
+TABLES = ROOT / "tests" / "cases" / "tuning_temperature"
 
 # =============================================================================
 # Targets
@@ -190,6 +194,126 @@ def row_limits(name):
 
 
 # =============================================================================
+# Tracker
+# =============================================================================
+
+# Kt and the gains after a swing are chords of this step either side
+TRACK_STEP_V   = blockparams.LOCK_STEP_V
+
+# Ends of the temperature window and the preset codes at the ends of the vctrl window
+SWING_ENDS_C   = (-40.0, 125.0)
+SWING_CODES    = (0, logic.PRESET_CODES - 1)
+
+CORNER_TEMPERATURE = re.compile(r"^[a-z]+_(n?)(\d+)C_")
+
+TRACKER_KEYS   = ("gm_s", "ct_f", "noise_f_hz", "noise_a2_per_hz")
+
+
+def corner_temperature(corner):
+    match = CORNER_TEMPERATURE.match(corner.name)
+    if not match:
+        raise ngspice_run.BenchError(f"corner {corner.name} does not name its temperature")
+    return (-1 if match.group(1) else 1) * float(match.group(2))
+
+
+def swing_temperatures(corner):
+    """The window's ends other than the corner's own; a corner between them gets both."""
+    own = corner_temperature(corner)
+    return [end for end in SWING_ENDS_C if end != own]
+
+
+def tracker_block(corner):
+    """gm, Ct and the output noise current of the tracker cell at the corner."""
+    try:
+        bench = importlib.import_module("tracker")
+    except ModuleNotFoundError as error:
+        if error.name != "tracker":
+            raise
+        raise ngspice_run.BenchError(
+            "benches/tracker.py is missing, so the tracker's gm, Ct and noise, the "
+            "tracking crossover and every figure with the tracker on cannot be had") from None
+    figures = bench.measure(corner)
+    missing = [key for key in TRACKER_KEYS if key not in figures]
+    if missing:
+        raise ngspice_run.BenchError(f"the tracker bench gives no {', '.join(missing)}")
+    for key in ("gm_s", "ct_f"):
+        value = float(figures[key])
+        if not (math.isfinite(value) and value > 0):
+            raise ngspice_run.BenchError(f"tracker {key} is {value}")
+    return figures
+
+
+def oscillator_points(corner, points, tag, temp=None):
+    """Frequency at each (band, vctrl, vtrack), one ngspice process for all."""
+    if "vtrack" not in vcolib._subckt_nets(corner.netlist, "vco_core"):
+        raise ngspice_run.BenchError("vco_core has no vtrack port, so Kt cannot be measured")
+    order = sorted(range(len(points)), key=lambda index: points[index])
+    records = vcolib.point_sweep(corner.header, corner.netlist, corner.folder / "oscillator",
+                                 corner.vdd, [points[index] for index in order], tag, temp=temp)
+    frequencies = [0.0] * len(points)
+    for index, record in zip(order, records):
+        frequencies[index] = record["frequency_hz"]
+    return frequencies
+
+
+def chord_gains(corner, points, tag, temp=None, kvco=True):
+    """Kt, and Kvco where kvco is set, at each (band, vctrl, vtrack), from chords of
+    TRACK_STEP_V. kvco is one flag for every point or a list of flags."""
+    step = TRACK_STEP_V
+    flags = [kvco] * len(points) if isinstance(kvco, bool) else list(kvco)
+    if len(flags) != len(points):
+        raise ngspice_run.BenchError(f"{len(flags)} Kvco flags for {len(points)} points")
+    runs, spans = [], []
+    for (band, vctrl, vtrack), flag in zip(points, flags):
+        first = len(runs)
+        runs += [(band, vctrl, vtrack - step), (band, vctrl, vtrack + step)]
+        if flag:
+            runs += [(band, vctrl - step, vtrack), (band, vctrl + step, vtrack)]
+        spans.append((first, len(runs)))
+    frequencies = oscillator_points(corner, runs, tag, temp)
+    gains = []
+    for (band, vctrl, _), (first, last) in zip(points, spans):
+        values = frequencies[first:last]
+        gain = {"kt_hz_per_v": (values[1] - values[0]) / (2 * step)}
+        if last - first == 4:
+            gain["kvco_hz_per_v"] = (values[3] - values[2]) / (2 * step)
+        if not all(value > 0 for value in gain.values()):
+            raise ngspice_run.BenchError(f"band {band} at {vctrl:.4f} V: gains {gain} are not "
+                                         "all positive")
+        gains.append(gain)
+    return gains
+
+
+def with_tracker(params, kt_hz_per_v, tracker):
+    rate = tracking.tracking_rate(kt_hz_per_v, tracker["gm_s"], tracker["ct_f"],
+                                  params.kvco_hz_per_v)
+    return dataclasses.replace(params, tracking_rad_s=rate)
+
+
+def swing_cases(plant, results):
+    """Calibrations held at each end of the vctrl window in the N = 32 targets' bands.
+
+    The pump trim runs as the logic runs it, at the forced preset code.
+    """
+    bands = sorted({result.band for n, _, result in results if n == noise.CARRIER_N})
+
+    def attempt():
+        for band in bands:
+            for code in SWING_CODES:
+                try:
+                    yield (band, code, calibration.calibrate(
+                        plant.table(0.0), noise.CARRIER_N, counter=plant.counter(
+                            noise.CARRIER_N, 0.0), band_override=band, preset_override=code))
+                except MissingPoint as missing:
+                    yield missing
+    cases = plant.settle(attempt)
+    failed = [(band, code, result.reason) for band, code, result in cases if result.failed]
+    if failed:
+        raise ngspice_run.BenchError(f"calibration at the window ends failed: {failed}")
+    return cases
+
+
+# =============================================================================
 # Main
 # =============================================================================
 
@@ -222,10 +346,16 @@ def main(corner):
                 yield (n, shift, result, lock_v)
     locks = plant.settle(attempt)
 
-    # Oscillator gain and port capacitance at every lock voltage
-    points = blockparams.oscillator_at_lock(
-        corner, [(result.band, lock_v) for _, _, result, lock_v in locks], "targets",
-        plant.state["end"])
+    # Calibrations held at the window's ends, for the swing rows
+    swings = swing_cases(plant, results)
+    vdd = corner.vdd
+    swing_points = [(band, calibration.preset_voltage(code, vdd)) for band, code, _ in swings]
+
+    # Oscillator gain and port capacitance at every lock voltage and window end
+    lock_points = [(result.band, lock_v) for _, _, result, lock_v in locks]
+    measured = blockparams.oscillator_at_lock(corner, lock_points + swing_points, "targets",
+                                              plant.state["end"])
+    points, ends = measured[:len(locks)], measured[len(locks):]
 
     # Filter and loads at the middle lock voltage
     voltages = [lock_v for _, _, _, lock_v in locks]
@@ -246,20 +376,72 @@ def main(corner):
     blocks["slope"] = np.array(slopes)
     blocks["on_time_s"] = max(on_times)
 
-    cases = sorted({(result.pump_code, round(lock_v, 4)) for _, _, result, lock_v in locks})
+    # Pump slope at each window end, at its own calibrated code
+    swing_pump = {}
+    for (band, code, result), (_, tap), point in zip(swings, swing_points, ends):
+        if code not in swing_pump:
+            swing_pump[code] = blockparams.pump_slope(corner, result.pump_code, tap,
+                                                      point["tank_common_v"], f"end{code:02d}")
+
+    cases = sorted({(result.pump_code, round(lock_v, 4)) for _, _, result, lock_v in locks}
+                   | {(result.pump_code, round(tap, 4))
+                      for (_, _, result), (_, tap) in zip(swings, swing_points)})
     blocks["currents"] = dict(zip(cases, blockparams.pump_currents(corner, cases, "targets")))
 
-    # Model at every target
+    # Tracker cell, Kt at every lock and the window ends' gains at the corner
+    tracker = tracker_block(corner)
+    mid = vdd / 2
+    kts = chord_gains(corner, [(band, lock_v, mid) for band, lock_v in lock_points]
+                      + [(band, tap, mid) for band, tap in swing_points], "gains",
+                      kvco=[False] * len(lock_points) + [True] * len(swing_points))
+    end_gains = kts[len(locks):]
+    kts = [gain["kt_hz_per_v"] for gain in kts[:len(locks)]]
+
+    # Model at every target, tracker on
     rows = []
-    for (n, shift, result, lock_v), point in zip(locks, points):
-        params = target_loop(n, result, lock_v, point, blocks)
+    for (n, shift, result, lock_v), point, kt in zip(locks, points, kts):
+        params = with_tracker(target_loop(n, result, lock_v, point, blocks), kt, tracker)
         rows.append({"n": n, "shift": shift, "band": result.band, "preset": result.preset_code,
                      "lock_v": lock_v, "pump_code": result.pump_code, "params": params,
+                     "kt_hz_per_v": kt,
                      "crossover_hz": loop_model.crossover_hz(params),
                      "margin_deg": loop_model.phase_margin_deg(params),
+                     "tracking_share": tracking.crossover_share_percent(params),
                      "lock_time_us": calibration.lock_time_us(
                          plant.table(shift), n, counter=plant.counter(n, shift))})
     write_table(corner, rows)
+
+    # Swing from the corner's temperature to each other end, vctrl held at the tap
+    swing_rows = []
+    for temperature in swing_temperatures(corner):
+        after = chord_gains(corner, [(band, tap, mid) for band, tap in swing_points],
+                            f"swing{temperature:+04.0f}C", temperature)
+        for (band, code, result), (_, tap), point, before, gains in zip(
+                swings, swing_points, ends, end_gains, after):
+            pump = swing_pump[code]
+            held = loop_model.LoopParameters(
+                icp_a=blocks["currents"][(result.pump_code, round(tap, 4))],
+                pump_slope=pump["pump_slope"],
+                kvco_hz_per_v=point["kvco_hz_per_v"] * gains["kvco_hz_per_v"]
+                / before["kvco_hz_per_v"],
+                n=noise.CARRIER_N,
+                r2_ohm=blocks["filter"]["r2_ohm"],
+                c2_f=blocks["filter"]["c2_f"],
+                c3_f=(blocks["filter"]["c3_filter_f"] + blocks["filter"]["load_f"]
+                      + point["port_capacitance_f"]),
+                f_ref_hz=logic.REF_HZ,
+                on_time_s=pump["on_time_s"],
+                divider_delay_s=0.0)
+            held = with_tracker(held, gains["kt_hz_per_v"], tracker)
+            swing_rows.append({"temperature_c": temperature, "band": band, "preset": code,
+                               "tap_v": tap, "pump_code": result.pump_code, "params": held,
+                               "kvco_before_hz_per_v": point["kvco_hz_per_v"],
+                               "kt_hz_per_v": gains["kt_hz_per_v"],
+                               "crossover_hz": loop_model.crossover_hz(held),
+                               "margin_deg": loop_model.phase_margin_deg(held)})
+    if not swing_rows:
+        raise ngspice_run.BenchError("no swing case to run")
+    write_swing_table(corner, swing_rows)
 
     crossovers = [row["crossover_hz"] / 1e6 for row in rows]
     margins = [row["margin_deg"] for row in rows]
@@ -285,12 +467,38 @@ def main(corner):
     figures["on_time_ps"] = blocks["on_time_s"] * 1e12
     figures["oscillator_points"] = len(plant.frequency)
 
+    # Tracker figures
+    figures["tracking_crossover_percent"] = max(row["tracking_share"] for row in rows)
+    figures["tracking_crossover_khz"] = max(row["params"].tracking_hz for row in rows) / 1e3
+    figures["kt_low_mhz_per_v"] = min(kts) / 1e6
+    figures["kt_high_mhz_per_v"] = max(kts) / 1e6
+    figures["tracker_gm_us"] = float(tracker["gm_s"]) * 1e6
+    figures["tracker_ct_pf"] = float(tracker["ct_f"]) * 1e12
+
+    # Swing figures, worst of the window's ends and the other temperature ends
+    after = [row["crossover_hz"] / 1e6 for row in swing_rows]
+    figures["bandwidth_after_swing_mhz"] = loop_model.worst_case(after,
+                                                                 *row_limits("bandwidth"))
+    figures["phase_margin_after_swing_deg"] = loop_model.worst_case(
+        [row["margin_deg"] for row in swing_rows], *row_limits("phase_margin"))
+    figures["bandwidth_after_swing_low_mhz"] = min(after)
+    figures["bandwidth_after_swing_high_mhz"] = max(after)
+    figures["kvco_after_swing_low_mhz_per_v"] = min(row["params"].kvco_hz_per_v
+                                                    for row in swing_rows) / 1e6
+    figures["kvco_after_swing_high_mhz_per_v"] = max(row["params"].kvco_hz_per_v
+                                                     for row in swing_rows) / 1e6
+
     for name, value in figures.items():
         ngspice_run.figure(name, value)
 
     # Jitter only at the row's corners, so the others keep their runtime
     if any(corner.name in row.get("corners", []) for row in limit_rows("jitter")):
-        for name, value in jitter_figures(corner, rows, points, source).items():
+        for name, value in jitter_figures(corner, rows, points, source, tracker).items():
+            ngspice_run.figure(name, value)
+
+    # Ramp over temperature on the tables, at typical only
+    if corner.name == RAMP_CORNER:
+        for name, value in ramp_figures(rows, blocks, tracker).items():
             ngspice_run.figure(name, value)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -304,7 +512,7 @@ def main(corner):
 # Each target runs its own ngspice processes in its own folders
 NOISE_WORKERS = 4
 
-SOURCES = ("reference", "detector", "divider", "pump", "resistor", "oscillator")
+SOURCES = ("reference", "detector", "divider", "pump", "resistor", "oscillator", "tracker")
 
 
 def oscillator_noise():
@@ -319,7 +527,7 @@ def oscillator_noise():
             "cannot be computed") from None
 
 
-def jitter_figures(corner, rows, points, source):
+def jitter_figures(corner, rows, points, source, tracker):
     """Jitter of every source at each N = 32 target, worst over the targets.
 
     The detector and divider run once, at the target with the middle lock
@@ -343,6 +551,11 @@ def jitter_figures(corner, rows, points, source):
     temperature = detector["temperature_c"]
     write_stages(corner, detector, divider)
 
+    # The tracker's output current over gm squared, referred to its input
+    tracker_noise = noise.resample(np.asarray(tracker["noise_f_hz"], dtype=float),
+                                   np.asarray(tracker["noise_a2_per_hz"], dtype=float),
+                                   grid) / float(tracker["gm_s"]) ** 2
+
     # Every target, one worker each
     def target(index):
         row = rows[index]
@@ -357,7 +570,8 @@ def jitter_figures(corner, rows, points, source):
                    "divider":    divider["source"],
                    "pump":       pump["source"],
                    "resistor":   np.full(grid.shape, noise.resistor_noise(params, temperature)),
-                   "oscillator": np.asarray(core["total"], dtype=float)}
+                   "oscillator": np.asarray(core["total"], dtype=float),
+                   "tracker":    tracker_noise}
         return {"row": row, "sources": sources, "pump": pump, "core": core,
                 "budget": noise.jitter_budget(params, grid, sources)}
 
@@ -381,6 +595,57 @@ def jitter_figures(corner, rows, points, source):
         if name != "cpu_s":
             figures[f"oscillator_{name}"] = value
     return figures
+
+
+# =============================================================================
+# Ramp over temperature
+# =============================================================================
+
+RAMP_CORNER    = "tt_025C_1v80"
+RAMP_SUPPLIES  = ("1v71", "1v89")
+
+# 165 degC up and back in 2 ms, 250000 reference cycles
+RAMP_CYCLES    = 250_000
+
+
+def ramp_tables(supply):
+    paths = sorted(TABLES.glob(f"tt_*_{supply}.csv"))
+    if len(paths) < 2:
+        raise ngspice_run.BenchError(f"{TABLES} holds {len(paths)} tt tables at {supply}; "
+                                     "tools/tuning_tables.py writes them")
+    return tracking.TemperatureTables([tracking.TrackingTable.from_csv(path)
+                                       for path in paths])
+
+
+def ramp_figures(rows, blocks, tracker):
+    """Ramps from each end of the window to the other and back, on the tables at each supply.
+
+    The loop takes the corner's filter, pump slope and Icp a code; the
+    calibration at the start sets band, tap and pump code on the tables.
+    """
+    loop = tracking.RampLoop(
+        icp_per_code_a=float(np.mean([row["params"].icp_a / row["pump_code"] for row in rows])),
+        pump_slope=float(np.mean([row["params"].pump_slope for row in rows])),
+        r2_ohm=blocks["filter"]["r2_ohm"],
+        c2_f=blocks["filter"]["c2_f"],
+        c3_f=float(np.mean([row["params"].c3_f for row in rows])),
+        gm_s=float(tracker["gm_s"]),
+        ct_f=float(tracker["ct_f"]),
+        loop_delay_s=float(np.mean([row["params"].loop_delay_s for row in rows])),
+        n=noise.CARRIER_N)
+    runs = []
+    for supply in RAMP_SUPPLIES:
+        tables = ramp_tables(supply)
+        for start, end in (SWING_ENDS_C, SWING_ENDS_C[::-1]):
+            runs.append(tracking.ramp_run(tables, loop,
+                                          tracking.triangle(start, end, RAMP_CYCLES)))
+    return {"ramp_losses": sum(run["losses"] for run in runs),
+            "ramp_gated_cycles": sum(run["gated_cycles"] for run in runs),
+            "ramp_warnings": sum(run["warnings"] for run in runs),
+            "ramp_range_end_cycles": sum(run["range_end_cycles"] for run in runs),
+            "ramp_margin_percent": min(run["least_margin_percent"] for run in runs),
+            "ramp_error_ps": max(run["worst_error_s"] for run in runs) * 1e12,
+            "ramp_offset_mv": max(run["worst_offset_v"] for run in runs) * 1e3}
 
 
 def lock_record(corner, index):
@@ -438,15 +703,30 @@ def core_view():
 
 def write_table(corner, rows):
     lines = ["n shift band preset lock_v pump_code icp_ua slope kvco_mhz_per_v c3_pf "
-             "crossover_mhz margin_deg lock_time_us"]
+             "kt_mhz_per_v tracking_khz crossover_mhz margin_deg lock_time_us"]
     for row in rows:
         params = row["params"]
         lines.append(f"{row['n']} {row['shift']:+.5f} {row['band']} {row['preset']} "
                      f"{row['lock_v']:.4f} {row['pump_code']} {params.icp_a * 1e6:.1f} "
                      f"{params.pump_slope:.3f} {params.kvco_hz_per_v / 1e6:.1f} "
-                     f"{params.c3_f * 1e12:.3f} {row['crossover_hz'] / 1e6:.3f} "
+                     f"{params.c3_f * 1e12:.3f} {row['kt_hz_per_v'] / 1e6:.1f} "
+                     f"{params.tracking_hz / 1e3:.2f} {row['crossover_hz'] / 1e6:.3f} "
                      f"{row['margin_deg']:.2f} {row['lock_time_us']:.2f}")
     (corner.folder / "model_targets.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_swing_table(corner, rows):
+    lines = ["temperature_c band preset tap_v pump_code icp_ua kvco_before_mhz_per_v "
+             "kvco_after_mhz_per_v kt_mhz_per_v tracking_khz crossover_mhz margin_deg"]
+    for row in rows:
+        params = row["params"]
+        lines.append(f"{row['temperature_c']:.0f} {row['band']} {row['preset']} "
+                     f"{row['tap_v']:.4f} {row['pump_code']} {params.icp_a * 1e6:.1f} "
+                     f"{row['kvco_before_hz_per_v'] / 1e6:.1f} "
+                     f"{params.kvco_hz_per_v / 1e6:.1f} {row['kt_hz_per_v'] / 1e6:.1f} "
+                     f"{params.tracking_hz / 1e3:.2f} {row['crossover_hz'] / 1e6:.3f} "
+                     f"{row['margin_deg']:.2f}")
+    (corner.folder / "model_swing.txt").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
@@ -454,5 +734,5 @@ if __name__ == "__main__":
         ngspice_run.main(main)
     except (blockparams.BlockError, vcolib.OscillatorError, calibration.CalibrationError,
             loop_model.ModelError, noise.NoiseError, pumplib.BenchError,
-            block_noise.NoiseBenchError) as error:
+            block_noise.NoiseBenchError, tracking.TrackingError) as error:
         sys.exit(f"model: {error}")
