@@ -27,12 +27,16 @@ Address Register  Bits    Field                                   Access Reset
                   1       N select (0: N = 31, 1: N = 32)         RW     1
                   2       start calibration, reads 0              W      0
                   3       automatic relock after a loss           RW     0
-0x1     STATUS    3:0     sequencer state (section 3)             R      1
+0x1     STATUS    3:0     sequencer state (section 4)             R      1
                   4       locked                                  R      0
                   5       lock lost, latched                      R      0
                   6       calibration done                        R      0
                   7       calibration failed                      R      0
-                  10:8    failure reason (section 3)              R      0
+                  10:8    failure reason (section 4)              R      0
+                  11      window warning                          RW1C   0
+                  12      tracker at its low end                  RW1C   0
+                  13      tracker at its high end                 RW1C   0
+                  14      reference stopped                       RW1C   0
 0x2     BAND      3:0     band in use, override value             RW     0
                   8       band override                           RW     0
 0x3     PRESET    3:0     preset code in use, override value      RW     5
@@ -63,7 +67,52 @@ which clears lock at once. Clearing enable returns the sequencer to IDLE and
 clears lock. The reset values of LOCK_CFG are parameters of ``denim_logic``,
 so a short co-simulation can shorten the persistence and the windows.
 
-3. States and reasons
+STATUS bits 14:11 hold events. Each is set when its event occurs and stays
+set until STATUS is written with a 1 in that bit (RW1C), and a new calibration
+leaves them as they are. A bit written with 1 while its event is still
+present stays set.
+
+3. Lock policy
+==============
+
+After the release the lock detector watches the PFD hits, the fb edges and
+``in_window``. Lock is set as described in Denim-Tank logic, section 3, and
+``div_en`` rises with it, so the ÷4 is held from reset until the first lock.
+While locked the tracker integrates vctrl against the held preset tap
+(``track_en`` high). Through every calibration ``track_rst`` holds vtrack at
+VDD/2, and from the release until lock vtrack holds. The band never changes
+while locked. The rules and counts are given in the table below.
+
+========================= ============================================================
+Event                     Action
+========================= ============================================================
+window exit               ``in_window`` low for 4 samples in a row (WINDOW_FILTER)
+                          while the loop is closed sets the window warning. Lock,
+                          ``div_en`` and the tracker are left as they are. Fewer
+                          low samples do nothing.
+loss                      more than 16 hits in a 64-cycle hit window, or a 256-cycle
+                          frame with an fb edge count more than one away from 256,
+                          while locked. Lock and ``div_en`` fall, ``track_en``
+                          falls so vtrack holds, and STATUS shows LOST.
+railed loop               lock never qualifies, so the calibration fails with the
+                          time-out (reason 4) and the window warning set
+reference stopped         8 fb edges without a synchronised reference edge
+                          (REF_STOP_EDGES) clear ``div_en`` at once, at most 12 fb
+                          edges after the last reference edge. When the reference
+                          returns, the reference-stopped bit is set and a lock in
+                          place is lost.
+tracker range end         ``track_lo`` or ``track_hi`` high sets its bit. The tracker
+                          stops there on its own, and the logic takes no action.
+========================= ============================================================
+
+A warning is a report only. The tracker already runs whenever lock is held,
+so the warning does not start it, and clk_out is never gated on it. The
+check of the reference runs on fb, which keeps running as vctrl falls when
+the reference stops, and its flag holds ``div_en`` low until the ref_clk side
+has latched the loss, so clk_out gives no pulse when the reference returns.
+With automatic relock set, a loss starts a new calibration.
+
+4. States and reasons
 =====================
 
 The sequencer state in STATUS takes the values in the table below.
@@ -94,14 +143,13 @@ Value Reason
 2     target above the top band at 3VDD/4
 3     no frequency rise across the gain span
 4     lock not set within the time-out
-5     vctrl left the window before lock
 ===== ===================================================================
 
-4. Bring-up software
+5. Bring-up software
 ====================
 
-The header ``sw/denim_tank.h`` holds the map of section 2 and the values of
-section 3 as C defines, with the reset value of every register and the
+The header ``sw/denim_tank.h`` holds the map of section 2, the counts of
+section 3 and the values of section 4 as C defines, with the reset value of every register and the
 package counts that bound a calibration. Field masks are in place, so a field
 reads as ``(word & MASK) >> SHIFT``. The bring-up code (``sw/bringup.c``,
 declared in ``sw/bringup.h``) reaches the chip only through a bus structure of
@@ -133,6 +181,14 @@ margin. With the reset time-out of 10 us the limit is 37 polls at power-up and
 35 for a relock. The chip's own time-out therefore ends a sequence first, and
 its failure is returned with reason 4.
 
+The result holds the four events of STATUS as the last poll read them, so a
+window warning during a good lock is returned with ``DENIM_OK`` and a warning
+set, and a railed loop with ``DENIM_FAILED``, reason 4 and a warning. A
+reference that stopped while locked is returned as ``DENIM_LOST`` with the
+reference-stopped event. Neither power-up nor relock clears the events. That
+is left to ``denim_clear_events``, so that an event is never lost between two
+reads.
+
 The functions are listed in the table below.
 
 ============================================ ===================================================
@@ -140,9 +196,11 @@ Function                                     Action
 ============================================ ===================================================
 ``denim_power_up(bus, n, result)``           lock at N = 31 or 32 after reset, status in result
 ``denim_relock(bus, n, result)``             calibrate and lock at a new N, status in result
-``denim_read_status(bus, result)``           state, lock, loss, done, failure, reason, band,
-                                             preset, pump code, P and S in use, last window's
-                                             count in prescaler cycles
+``denim_read_status(bus, result)``           state, lock, loss, done, failure, reason, the
+                                             four events, band, preset, pump code, P and S
+                                             in use, last window's count in prescaler cycles
+``denim_clear_events(bus, result)``          status as ``denim_read_status``, then the events
+                                             read as set are cleared
 ``denim_write_settings(bus, settings)``      every RW field, CTRL last and without start
 ``denim_read_settings(bus, settings)``       every RW field, codes and divider as in use
 ``denim_calibration_cycles()``               longest calibration in reference cycles

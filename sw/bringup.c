@@ -64,6 +64,13 @@ static void decode_status(uint16_t status, struct denim_result *result)
     result->done   = field(status, DENIM_STATUS_DONE_SHIFT, DENIM_STATUS_DONE_MASK);
     result->failed = field(status, DENIM_STATUS_FAILED_SHIFT, DENIM_STATUS_FAILED_MASK);
     result->reason = field(status, DENIM_STATUS_REASON_SHIFT, DENIM_STATUS_REASON_MASK);
+
+    // events held until cleared
+    result->warning     = field(status, DENIM_STATUS_WARNING_SHIFT, DENIM_STATUS_WARNING_MASK);
+    result->track_low   = field(status, DENIM_STATUS_TRACK_LOW_SHIFT, DENIM_STATUS_TRACK_LOW_MASK);
+    result->track_high  = field(status, DENIM_STATUS_TRACK_HIGH_SHIFT, DENIM_STATUS_TRACK_HIGH_MASK);
+    result->ref_stopped = field(status, DENIM_STATUS_REF_STOPPED_SHIFT,
+                                DENIM_STATUS_REF_STOPPED_MASK);
 }
 
 static void read_codes(const struct denim_bus *bus, struct denim_result *result)
@@ -96,6 +103,27 @@ int denim_read_status(const struct denim_bus *bus, struct denim_result *result)
     decode_status(read_register(bus, DENIM_ADDR_STATUS), result);
     read_codes(bus, result);
     result->polls = 0;
+    return DENIM_OK;
+}
+
+// Only the events that were read are written back, so an event of another
+// kind that arrives between the read and the write stays set.
+int denim_clear_events(const struct denim_bus *bus, struct denim_result *result)
+{
+    const uint16_t events = DENIM_STATUS_WARNING_MASK | DENIM_STATUS_TRACK_LOW_MASK
+                            | DENIM_STATUS_TRACK_HIGH_MASK | DENIM_STATUS_REF_STOPPED_MASK;
+    uint16_t status;
+
+    if (!valid_bus(bus) || result == NULL) {
+        return DENIM_BAD_ARGUMENT;
+    }
+    status = read_register(bus, DENIM_ADDR_STATUS);
+    decode_status(status, result);
+    read_codes(bus, result);
+    result->polls = 0;
+    if (status & events) {
+        write_register(bus, DENIM_ADDR_STATUS, status & events);
+    }
     return DENIM_OK;
 }
 

@@ -45,6 +45,10 @@ struct denim_result {
     int      done;
     int      failed;
     int      reason;
+    int      warning;
+    int      track_low;
+    int      track_high;
+    int      ref_stopped;
     int      band;
     int      preset;
     int      pump_code;
@@ -82,6 +86,7 @@ struct denim_settings {
 int      denim_power_up(const struct denim_bus *bus, int n, struct denim_result *result);
 int      denim_relock(const struct denim_bus *bus, int n, struct denim_result *result);
 int      denim_read_status(const struct denim_bus *bus, struct denim_result *result);
+int      denim_clear_events(const struct denim_bus *bus, struct denim_result *result);
 int      denim_write_settings(const struct denim_bus *bus, const struct denim_settings *settings);
 int      denim_read_settings(const struct denim_bus *bus, struct denim_settings *settings);
 uint32_t denim_calibration_cycles(void);

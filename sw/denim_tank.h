@@ -49,6 +49,14 @@ extern "C" {
 #define DENIM_STATUS_FAILED_MASK        0x0080
 #define DENIM_STATUS_REASON_SHIFT       8
 #define DENIM_STATUS_REASON_MASK        0x0700
+#define DENIM_STATUS_WARNING_SHIFT      11
+#define DENIM_STATUS_WARNING_MASK       0x0800
+#define DENIM_STATUS_TRACK_LOW_SHIFT    12
+#define DENIM_STATUS_TRACK_LOW_MASK     0x1000
+#define DENIM_STATUS_TRACK_HIGH_SHIFT   13
+#define DENIM_STATUS_TRACK_HIGH_MASK    0x2000
+#define DENIM_STATUS_REF_STOPPED_SHIFT  14
+#define DENIM_STATUS_REF_STOPPED_MASK   0x4000
 
 // BAND, PRESET and ICP
 #define DENIM_BAND_VALUE_SHIFT          0
@@ -123,7 +131,6 @@ extern "C" {
 #define DENIM_REASON_ABOVE_BANK         2
 #define DENIM_REASON_NO_GAIN            3
 #define DENIM_REASON_TIMEOUT            4
-#define DENIM_REASON_LOST               5
 
 // =============================================================================
 // Divider and sequence timing
@@ -147,6 +154,15 @@ extern "C" {
 #define DENIM_STEP_CYCLES               3
 #define DENIM_TRIM_CYCLES               18
 #define DENIM_LOCK_LATENCY_CYCLES       8
+
+// =============================================================================
+// Lock policy
+// =============================================================================
+// Samples of in_window low in a row for a warning, and fb edges without a
+// reference edge, plus the synchroniser's, before div_en is cleared
+#define DENIM_WINDOW_FILTER             4
+#define DENIM_REF_STOP_EDGES            8
+#define DENIM_REF_SYNC_EDGES            4
 
 #ifdef __cplusplus
 }

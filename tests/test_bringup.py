@@ -102,6 +102,10 @@ FIELDS = {
     "STATUS_DONE":      ("STATUS", "calibration done"),
     "STATUS_FAILED":    ("STATUS", "calibration failed"),
     "STATUS_REASON":    ("STATUS", "failure reason"),
+    "STATUS_WARNING":   ("STATUS", "window warning"),
+    "STATUS_TRACK_LOW": ("STATUS", "tracker at its low end"),
+    "STATUS_TRACK_HIGH": ("STATUS", "tracker at its high end"),
+    "STATUS_REF_STOPPED": ("STATUS", "reference stopped"),
     "BAND_VALUE":       ("BAND", "band in use"),
     "BAND_OVERRIDE":    ("BAND", "band override"),
     "PRESET_VALUE":     ("PRESET", "preset code in use"),
@@ -237,8 +241,9 @@ class Bus(ctypes.Structure):
 
 class Result(ctypes.Structure):
     _fields_ = [(name, ctypes.c_int) for name in
-                ("state", "locked", "lost", "done", "failed", "reason", "band", "preset",
-                 "pump_code", "program", "swallow")]
+                ("state", "locked", "lost", "done", "failed", "reason", "warning", "track_low",
+                 "track_high", "ref_stopped", "band", "preset", "pump_code", "program",
+                 "swallow")]
     _fields_ += [("count", ctypes.c_uint32), ("polls", ctypes.c_uint32)]
 
 
@@ -267,8 +272,9 @@ def library():
     for name in ("denim_power_up", "denim_relock"):
         getattr(lib, name).argtypes = [ctypes.POINTER(Bus), ctypes.c_int, ctypes.POINTER(Result)]
         getattr(lib, name).restype = ctypes.c_int
-    lib.denim_read_status.argtypes = [ctypes.POINTER(Bus), ctypes.POINTER(Result)]
-    lib.denim_read_status.restype = ctypes.c_int
+    for name in ("denim_read_status", "denim_clear_events"):
+        getattr(lib, name).argtypes = [ctypes.POINTER(Bus), ctypes.POINTER(Result)]
+        getattr(lib, name).restype = ctypes.c_int
     lib.denim_write_settings.argtypes = [ctypes.POINTER(Bus), ctypes.POINTER(Settings)]
     lib.denim_write_settings.restype = ctypes.c_int
     lib.denim_read_settings.argtypes = [ctypes.POINTER(Bus), ctypes.POINTER(Settings)]
@@ -324,6 +330,10 @@ class Chip:
     def read_status(self):
         result = Result()
         return self._call("denim_read_status", ctypes.byref(result)), result
+
+    def clear_events(self):
+        result = Result()
+        return self._call("denim_clear_events", ctypes.byref(result)), result
 
     def read_settings(self):
         settings = Settings()
@@ -654,6 +664,182 @@ def test_read_back_every_r_field(library, path, acquisition):
     assert (result.band, result.preset, result.pump_code) == \
         (model.calibrated[p.ADDR_BAND], model.calibrated[p.ADDR_PRESET],
          model.calibrated[p.ADDR_ICP])
+    assert (result.warning, result.track_low, result.track_high, result.ref_stopped) == \
+        (model.warning, model.track_low, model.track_high, model.ref_stopped)
     assert (result.program, result.swallow, result.count) == \
         (model.program, model.swallow, model.last_count)
     assert result.polls == 0
+
+
+# ==============================================================================
+# Lock policy
+# ==============================================================================
+
+EVENT_MASK = 0xF << 11
+
+
+class EventRegisters(TimedRegisters):
+    """The timed model with events after lock, each (microseconds after lock,
+    action on the model's registers). A railed plant holds vctrl outside the
+    window from the release, so the chip's own time-out ends its calibration.
+    Every STATUS value read is kept."""
+
+    def __init__(self, table, events=(), railed=False, **options):
+        self.events = sorted(events, key=lambda event: event[0])
+        self.railed = railed
+        self.status_values = []
+        super().__init__(table, **options)
+
+    def _acquire(self, result, n):
+        if not self.railed:
+            return super()._acquire(result, n)
+        self.acquire_cycles = (self.registers.lock_cfg >> 12 & 0xF) * p.CYCLES_PER_US + 1
+        return "lost"
+
+    def _status(self):
+        return super()._status() | self.registers.read(p.ADDR_STATUS) & EVENT_MASK
+
+    def _advance(self, target):
+        while self.events and self.registers.state == p.STATE_LOCKED and self.segments:
+            at = self.end + math.ceil(self.events[0][0] * p.CYCLES_PER_US)
+            if at > target:
+                break
+            self.now = at
+            calibration = self.registers.calibration
+            self.events.pop(0)[1](self.registers)
+            if self.registers.calibration is not calibration:
+                self._schedule(at, startup=False)
+        super()._advance(target)
+
+    def read16(self, address):
+        value = super().read16(address)
+        if address == p.ADDR_STATUS:
+            self.status_values.append(value)
+        return value
+
+
+def window_exit(registers):
+    registers.window_exit()
+
+
+def high_end(registers):
+    registers.range_end(high=True)
+
+
+def reference_stop(registers):
+    registers.reference_stopped()
+
+
+def railed_after_lock(registers):
+    registers.window_exit()
+    registers.lose_lock()
+
+
+@pytest.mark.parametrize("n", [31, 32])
+@pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
+def test_lock_bit_low_until_first_lock(library, path, n):
+    # div_en follows the lock bit, so no poll before lock may show it
+    plant = EventRegisters(table(path))
+    code, result = Chip(library, plant).power_up(n)
+    assert code == CODES["OK"]
+    states = [value & 0xF for value in plant.status_values]
+    first = states.index(p.STATE_LOCKED)
+    assert all(not value >> 4 & 1 for value in plant.status_values[:first])
+    assert plant.status_values[first] >> 4 & 1
+    assert (result.warning, result.track_low, result.track_high, result.ref_stopped) == \
+        (0, 0, 0, 0)
+
+
+def test_short_window_exit_reports_nothing(library):
+    # fewer low samples than the filter count raise no event in the logic
+    plant = EventRegisters(table(TABLES[0]))
+    chip = Chip(library, plant)
+    assert chip.power_up(32)[0] == CODES["OK"]
+    plant.wait_us(20)
+    code, result = chip.read_status()
+    assert (result.state, result.locked, result.lost, result.warning) == (p.STATE_LOCKED, 1, 0, 0)
+
+
+@pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
+def test_window_warning_keeps_lock(library, path):
+    # a drift to the window edge while the tracker pulls vctrl back
+    plant = EventRegisters(table(path), events=[(1.0, window_exit)])
+    chip = Chip(library, plant)
+    assert chip.power_up(32)[0] == CODES["OK"]
+    plant.wait_us(5)
+    code, result = chip.read_status()
+    assert code == CODES["OK"]
+    assert (result.state, result.locked, result.lost, result.warning) == (p.STATE_LOCKED, 1, 0, 1)
+
+    # read and clear, then the bit reads 0 with lock still held
+    code, result = chip.clear_events()
+    assert code == CODES["OK"] and result.warning == 1
+    assert plant.writes[-1] == (p.ADDR_STATUS, 1 << 11)
+    code, result = chip.read_status()
+    assert (result.locked, result.warning) == (1, 0)
+
+
+def test_warning_during_lock_returns_ok(library):
+    plant = EventRegisters(table(TABLES[0]), events=[(0.0, window_exit)])
+    code, result = Chip(library, plant).power_up(31)
+    assert code == CODES["OK"]
+    assert (result.locked, result.lost, result.warning) == (1, 0, 1)
+
+
+def test_tracker_range_end(library):
+    plant = EventRegisters(table(TABLES[0]), events=[(0.0, high_end)])
+    code, result = Chip(library, plant).power_up(32)
+    assert code == CODES["OK"]
+    assert (result.locked, result.track_low, result.track_high, result.warning) == (1, 0, 1, 0)
+
+
+@pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
+def test_reference_stopped_while_locked(library, path):
+    plant = EventRegisters(table(path), events=[(0.0, reference_stop)])
+    code, result = Chip(library, plant).power_up(32)
+    assert code == CODES["LOST"]
+    assert (result.state, result.locked, result.lost, result.ref_stopped) == \
+        (p.STATE_LOST, 0, 1, 1)
+
+
+def test_reference_stopped_later_then_cleared(library):
+    plant = EventRegisters(table(TABLES[0]), events=[(3.0, reference_stop)])
+    chip = Chip(library, plant)
+    assert chip.power_up(31)[0] == CODES["OK"]
+    plant.wait_us(10)
+    code, result = chip.clear_events()
+    assert (result.state, result.lost, result.ref_stopped) == (p.STATE_LOST, 1, 1)
+    code, result = chip.read_status()
+    assert (result.lost, result.ref_stopped) == (1, 0)
+
+
+def test_railed_after_lock_is_a_loss(library):
+    plant = EventRegisters(table(TABLES[0]), events=[(0.0, railed_after_lock)])
+    code, result = Chip(library, plant).power_up(32)
+    assert code == CODES["LOST"]
+    assert (result.state, result.locked, result.lost, result.warning) == (p.STATE_LOST, 0, 1, 1)
+
+
+@pytest.mark.parametrize("path", TABLES, ids=[path.stem for path in TABLES])
+def test_railed_from_release_fails_on_timeout(library, path):
+    plant = EventRegisters(table(path), railed=True)
+    code, result = Chip(library, plant).power_up(32)
+    assert code == CODES["FAILED"]
+    assert (result.state, result.reason, result.locked, result.lost, result.warning) == \
+        (p.STATE_FAILED, p.REASON_TIMEOUT, 0, 0, 1)
+    assert all(not value >> 4 & 1 for value in plant.status_values)
+
+
+def test_events_survive_a_relock(library):
+    plant = EventRegisters(table(TABLES[0]), events=[(0.0, window_exit)])
+    chip = Chip(library, plant)
+    assert chip.power_up(31)[0] == CODES["OK"]
+    code, result = chip.relock(32)
+    assert code == CODES["OK"] and (result.locked, result.warning) == (1, 1)
+    assert not any(address == p.ADDR_STATUS for address, _ in plant.writes)
+
+
+def test_clear_events_bad_arguments(library):
+    chip = Chip(library, EventRegisters(table(TABLES[0])))
+    assert chip.lib.denim_clear_events(ctypes.byref(chip.bus), None) == CODES["BAD_ARGUMENT"]
+
