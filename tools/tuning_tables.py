@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# tuning_tables.py : writes the tuning tables of tests/cases/tuning
+# tuning_tables.py : writes the oscillator's tuning tables under tests/cases
 # =============================================================================
 
 import argparse
@@ -8,17 +8,22 @@ import csv
 import os
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import vcolib  # noqa: E402
+from denim import tracking  # noqa: E402
 
-OUTPUT = ROOT / "tests" / "cases" / "tuning"
-CONFIG = ROOT / "build" / "dev" / "tuning.toml"
-RUNS   = ROOT / "build" / "tuning"
-PARALLEL = 2      # ngspice processes at once
+OUTPUT   = ROOT / "tests" / "cases" / "tuning"
+TRACKED  = ROOT / "tests" / "cases" / "tuning_temperature"
+CONFIG   = ROOT / "build" / "dev" / "tuning.toml"
+RUNS     = ROOT / "build" / "tuning"
+PARTS    = ROOT / "signoff" / "parts"
+PARALLEL = 3      # ngspice processes at once
 
 # Name, signoff corner, supply and temperature overrides
 CONDITIONS = {
@@ -29,11 +34,43 @@ CONDITIONS = {
     "tt_125C_1v71": ("tt_025C_1v80", 1.71, 125.0),
 }
 
+# Tables with the vtrack dimension: tt at five temperatures and both
+# supply ends, ss and ff at the temperature ends
+TEMPERATURES = (-40.0, 0.0, 25.0, 85.0, 125.0)
+SUPPLIES     = (1.71, 1.89)
+PROCESSES    = {"tt": "tt_025C_1v80", "ss": "ss_125C_1v71", "ff": "ff_n40C_1v89"}
+
+
+def condition_name(process, vdd, temperature):
+    degrees = f"n{-temperature:02.0f}" if temperature < 0 else f"{temperature:03.0f}"
+    return f"{process}_{degrees}C_{vdd:.2f}".replace(".", "v")
+
+
+def tracked_conditions():
+    conditions = {}
+    for process, corner in PROCESSES.items():
+        temperatures = TEMPERATURES if process == "tt" else (TEMPERATURES[0], TEMPERATURES[-1])
+        for vdd in SUPPLIES:
+            for temperature in temperatures:
+                conditions[condition_name(process, vdd, temperature)] = (corner, vdd, temperature)
+    return conditions
+
+
+TRACKED_CONDITIONS = tracked_conditions()
+
 PRESET_CODES = range(16)
 
+# vtrack over its range in steps of VDD/15, VDD/2 among them
+TRACK_STEPS  = 12
 
-def bench_name(condition):
-    return "tuning_" + condition
+# Cross points, where both controls are off the centre, that check the sum
+CROSS_BANDS  = (2, 8, 14)
+CROSS_CODES  = (2, 13)
+CROSS_TRACK  = (0.2, 0.8)
+
+
+def bench_name(condition, tracked=False):
+    return ("tracked_" if tracked else "tuning_") + condition
 
 
 def levels(vdd):
@@ -43,6 +80,35 @@ def levels(vdd):
         if all(abs(edge - level) > 1e-9 for _, level in points):
             points.append((None, edge))
     return sorted(points, key=lambda point: point[1])
+
+
+def track_levels(vdd):
+    low, high = tracking.range_ends(vdd)
+    return [low + step * (high - low) / TRACK_STEPS for step in range(TRACK_STEPS + 1)]
+
+
+def tracked_plan(vdd):
+    """Every point of a tracked table as (kind, band, code, vctrl, vtrack), in run order.
+
+    The vctrl curves run first, every band snaking over the taps and VDD/2
+    at vtrack = VDD/2, then the vtrack curves at vctrl = VDD/2, then the
+    cross points, so every step within a band's transient stays small.
+    """
+    mid = vdd / 2
+    taps = [(code, level) for code, level in levels(vdd)] + [(None, mid)]
+    taps.sort(key=lambda point: point[1])
+    plan = []
+    for index, band in enumerate(vcolib.BAND_CODES):
+        order = taps if index % 2 == 0 else taps[::-1]
+        plan += [("vctrl", band, code, level, mid) for code, level in order]
+    for index, band in enumerate(vcolib.BAND_CODES):
+        order = track_levels(vdd) if index % 2 == 0 else track_levels(vdd)[::-1]
+        plan += [("vtrack", band, None, mid, level) for level in order]
+    for band in CROSS_BANDS:
+        for code in CROSS_CODES:
+            for share in CROSS_TRACK:
+                plan.append(("cross", band, code, vdd / 4 + code * vdd / 30, share * vdd))
+    return plan
 
 
 # =============================================================================
@@ -74,30 +140,95 @@ def measure(condition):
     print(f"band_high_ghz = {max(frequencies) / 1e9:.6g}")
 
 
+def measure_tracked(condition):
+    """A table with the vtrack dimension, every point in one ngspice process."""
+    process, vdd, temp = condition.split("_")[0], *TRACKED_CONDITIONS[condition][1:]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    plan = tracked_plan(vdd)
+    records = vcolib.point_sweep(header, netlist, folder, vdd,
+                                 [(band, vctrl, vtrack) for _, band, _, vctrl, vtrack in plan],
+                                 "points", temp=temp)
+    if len(records) != len(plan):
+        raise vcolib.OscillatorError(f"{len(records)} records for {len(plan)} points")
+    rows = [(kind, band, code, vctrl, vtrack, record["frequency_hz"])
+            for (kind, band, code, vctrl, vtrack), record in zip(plan, records)]
+    write_tracked(folder / "table.csv", process, vdd, temp, rows)
+
+    table = tracking.TrackingTable.from_csv(folder / "table.csv")
+    errors = [abs(error) for error in table.cross_errors()]
+    print(f"points = {len(rows)}")
+    print(f"cross_error_ppm = {max(errors) * 1e6:.6g}")
+    print(f"kt_mid_mhz_per_v = {table.track_gain(8, vdd / 2) / 1e6:.6g}")
+
+
+def write_tracked(path, process, vdd, temperature, rows, banner=None):
+    lines = [] if banner is None else [banner]
+    lines.append(f"# process {process}, vdd_v {vdd:g}, temperature_c {temperature:g}")
+    lines.append("kind,band,preset_code,vctrl_v,vtrack_v,frequency_hz")
+    for kind, band, code, vctrl, vtrack, frequency in rows:
+        lines.append(f"{kind},{band},{'' if code is None else code},{vctrl:.6f},{vtrack:.6f},"
+                     f"{frequency:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # =============================================================================
 # Generation
 # =============================================================================
 
 def write_config():
     lines = ['include = ["signoff/denim_tank.toml"]', ""]
-    for condition in CONDITIONS:
+    benches = [(condition, False) for condition in CONDITIONS]
+    benches += [(condition, True) for condition in TRACKED_CONDITIONS]
+    for condition, tracked in benches:
+        option = "--measure-tracked" if tracked else "--measure"
         lines += ["[[bench]]",
-                  f'name    = "{bench_name(condition)}"',
-                  f'command = "python3 benches/timed.py tools/tuning_tables.py --measure {condition}"',
-                  'cell    = ["vco_core", "vco_buf", "prescaler", "cml2cmos"]',
+                  f'name    = "{bench_name(condition, tracked)}"',
+                  f'command = "python3 benches/timed.py tools/tuning_tables.py {option} {condition}"',
+                  'cell    = ["bias", "vco_core", "vco_buf", "prescaler", "cml2cmos"]',
                   "minutes = 60",
                   ""]
     CONFIG.parent.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text("\n".join(lines))
 
 
-def generate(condition):
-    corner, vdd, temp = CONDITIONS[condition]
-    out = RUNS / condition
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench_name(condition),
+# Sources of a table; each must be as committed, so that the banner's commit names them
+SOURCES = ["cells/vco_core.spice", "cells/vco_buf.spice", "cells/bias.spice", "cells/coil.spice",
+           "cells/prescaler.spice", "cells/cml2cmos.spice", "layout/vco_core.tcl",
+           "benches/vcolib.py", "tools/tuning_tables.py"]
+
+
+def commit():
+    """The checked-out commit; stops while a table's source differs from it."""
+    changed = subprocess.run(["git", "status", "--porcelain", "--"] + SOURCES, cwd=ROOT,
+                             capture_output=True, text=True)
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if changed.returncode != 0 or head.returncode != 0:
+        sys.exit("git cannot name the commit of the tables")
+    if changed.stdout.strip():
+        sys.exit(f"commit these first, the tables would not match a commit:\n{changed.stdout}")
+    return head.stdout.strip()
+
+
+def core_view():
+    for part in sorted(PARTS.glob("*.toml")):
+        for cell in tomllib.loads(part.read_text()).get("cell", []):
+            if cell.get("name") == "vco_core":
+                return "extracted" if cell.get("layout") else "schematic"
+    sys.exit(f"no vco_core cell in {PARTS}")
+
+
+def generate(condition, source, tracked):
+    corner, vdd, temp = (TRACKED_CONDITIONS if tracked else CONDITIONS)[condition]
+    name = bench_name(condition, tracked)
+    out = RUNS / name
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), name,
                "--corner", corner, "-j", "1", "--out", str(out.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    run = out / "spec" / bench_name(condition) / corner
+    run = out / "spec" / name / corner
     table = run / "table.csv"
     if result.returncode != 0 or not table.is_file():
         return f"{condition}: signoff sim failed\n{result.stdout}{result.stderr}"
@@ -107,34 +238,49 @@ def generate(condition):
         settings.append(f"VDD {vdd:g} V")
     if temp is not None:
         settings.append(f"{temp:g} degC")
-    banner = (f"# Generated by tools/tuning_tables.py from a transient sweep of the extracted "
-              f"vco_core with its coil, buffers and divider loads ({', '.join(settings)}); "
-              f"do not edit")
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    (OUTPUT / f"{condition}.csv").write_text(banner + "\n" + table.read_text())
+    sweep = "point sweep" if tracked else "transient sweep"
+    banner = (f"# Generated by tools/tuning_tables.py from a {sweep} of the {core_view()} "
+              f"vco_core with its coil, buffers and divider loads ({', '.join(settings)}), "
+              f"commit {source}; do not edit")
+    output = TRACKED if tracked else OUTPUT
+    output.mkdir(parents=True, exist_ok=True)
+    (output / f"{condition}.csv").write_text(banner + "\n" + table.read_text())
     return f"{condition}: {(run / 'timing.json').read_text().strip()}"
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("conditions", nargs="*", default=list(CONDITIONS))
+    parser.add_argument("conditions", nargs="*")
+    parser.add_argument("--tracked", action="store_true",
+                        help="every table with the vtrack dimension")
     parser.add_argument("--measure", metavar="CONDITION")
+    parser.add_argument("--measure-tracked", metavar="CONDITION")
     parser.add_argument("--jobs", type=int, default=PARALLEL)
     arguments = parser.parse_args()
 
-    if arguments.measure:
+    if arguments.measure or arguments.measure_tracked:
         try:
-            measure(arguments.measure)
-        except (vcolib.OscillatorError, vcolib.measure.MeasureError, KeyError, OSError) as error:
+            if arguments.measure_tracked:
+                measure_tracked(arguments.measure_tracked)
+            else:
+                measure(arguments.measure)
+        except (vcolib.OscillatorError, vcolib.measure.MeasureError, tracking.TrackingError,
+                KeyError, OSError) as error:
             sys.exit(f"tuning sweep failed: {error}")
         return
 
-    unknown = [name for name in arguments.conditions if name not in CONDITIONS]
+    known = TRACKED_CONDITIONS if arguments.tracked else CONDITIONS
+    conditions = arguments.conditions or list(known)
+    unknown = [name for name in conditions if name not in known]
     if unknown:
         sys.exit(f"unknown conditions: {', '.join(unknown)}")
+    if arguments.jobs > PARALLEL:
+        sys.exit(f"at most {PARALLEL} ngspice processes at once")
+    source = commit()
     write_config()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        for message in pool.map(generate, arguments.conditions):
+        for message in pool.map(lambda condition: generate(condition, source, arguments.tracked),
+                                conditions):
             print(message)
 
 
