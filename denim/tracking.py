@@ -25,9 +25,6 @@ CROSSOVER_SHARE_PERCENT = 2.0
 # Lock sampler: a PFD pulse still high at the reference's falling edge
 HIT_ERROR_SHARE = 0.5
 
-# Consecutive low in_window samples that make a window warning
-WINDOW_FILTER  = 4
-
 # Fine grid of each curve, resampled by a monotone cubic
 CURVE_STEP_V   = 1e-3
 
@@ -468,7 +465,7 @@ class LockMonitor:
             self.outside = 0
         else:
             self.outside += 1
-            if self.outside == WINDOW_FILTER:
+            if self.outside == p.WINDOW_FILTER:
                 self.warnings += 1
         self.cycle += 1
 

@@ -375,7 +375,7 @@ def test_frame_count():
 
 def test_window_warning():
     inside, outside = VDD / 2, VDD / 4 - 0.01
-    count = tracking.WINDOW_FILTER
+    count = p.WINDOW_FILTER
     short = [inside] + [outside] * (count - 1) + [inside] * 5
     monitor = run_monitor([0.0] * len(short), short)
     assert monitor.warnings == 0
