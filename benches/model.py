@@ -4,6 +4,7 @@
 # =============================================================================
 
 import importlib
+import json
 import math
 import re
 import resource
@@ -410,6 +411,7 @@ def main(corner):
                      "lock_time_us": calibration.lock_time_us(
                          plant.table(shift), n, counter=plant.counter(n, shift))})
     write_table(corner, rows)
+    write_loop_record(corner, rows, tracker)
 
     # Swing from the corner's temperature to each other end, vctrl held at the tap
     swing_rows = []
@@ -713,6 +715,15 @@ def write_table(corner, rows):
                      f"{params.tracking_hz / 1e3:.2f} {row['crossover_hz'] / 1e6:.3f} "
                      f"{row['margin_deg']:.2f} {row['lock_time_us']:.2f}")
     (corner.folder / "model_targets.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_loop_record(corner, rows, tracker):
+    """The targets' loops and the tracker's figures, for tools/tracking_choice.py."""
+    record = {"corner": corner.name, "vdd": corner.vdd,
+              "loops": [dataclasses.asdict(row["params"]) for row in rows],
+              "tracker": {key: np.asarray(tracker[key], dtype=float).tolist()
+                          for key in TRACKER_KEYS}}
+    (corner.folder / "model_loop.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 def write_swing_table(corner, rows):

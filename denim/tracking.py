@@ -11,7 +11,7 @@ import re
 import numpy as np
 from scipy import interpolate, linalg
 
-from denim import calibration, loop_model
+from denim import calibration, loop_model, noise
 from denim import params as p
 
 # Range of vtrack as shares of VDD, and the margin every drift case keeps
@@ -597,4 +597,60 @@ def ramp_run(tables, loop, temperatures, record=False):
             "end_vtrack_v": float(state[2]), "icp_a": icp}
     if record:
         figures["trace"] = trace
+    return figures
+
+
+# ==============================================================================
+# Analog against digital
+# ==============================================================================
+
+# A digital tracker would span the drift both ways with a DAC of these widths,
+# and step at most once a lock frame
+DAC_BITS        = (6, 7, 8)
+DIGITAL_INTERVAL = p.LOCK_PERSIST
+
+
+def track_range_hz(table, band, vctrl):
+    """Frequency covered by vtrack from VDD/10 to 9VDD/10 at a band and vctrl."""
+    low, high = range_ends(table.vdd)
+    return float(table.frequency(band, vctrl, high) - table.frequency(band, vctrl, low))
+
+
+def choice_figures(loops, cases, vdd, noise_f_hz=None, noise_a2_per_hz=None, gm_s=None):
+    """The numbers that decide between the analog and the digital tracker.
+
+    loops are the loop's parameters with the analog tracker on; the digital
+    form's steps run on the same loops with it off. cases are drift cases.
+    Each figure is the worst over the loops and cases.
+    """
+    loops = list(loops)
+    cases = list(cases)
+    if not loops or not cases:
+        raise TrackingError("the choice needs loop parameters and drift cases")
+    vdd = _positive(vdd, "supply")
+    drift = max(abs(case.drift_hz) for case in cases)
+    shifts = [abs(case.vtrack_v - vdd / 2) if math.isfinite(case.vtrack_v) else math.inf
+              for case in cases]
+    figures = {"drift_mhz": drift / 1e6,
+               "drift_vtrack_v": max(shifts),
+               "least_margin_percent": min(case.margin_percent for case in cases),
+               "crossover_share_percent": max(crossover_share_percent(loop) for loop in loops)}
+
+    untracked = [dataclasses.replace(loop, tracking_rad_s=0.0) for loop in loops]
+    for bits in DAC_BITS:
+        lsb = lsb_for_bits(2 * drift, bits)
+        figures[f"digital_{bits}bit_lsb_khz"] = lsb / 1e3
+        figures[f"digital_{bits}bit_step_ps"] = max(lsb_step_error_s(loop, lsb)
+                                                    for loop in untracked) * 1e12
+        figures[f"digital_{bits}bit_dither_fs"] = max(
+            dither_jitter_s(loop, lsb, DIGITAL_INTERVAL) for loop in untracked) * 1e15
+    figures["analog_pull_ps"] = max(offset_pull_error_s(loop, vdd / p.PRESET_STEPS_PER_VDD)
+                                    for loop in loops) * 1e12
+
+    if noise_f_hz is not None:
+        grid = noise.band_grid()
+        source = noise.resample(noise_f_hz, noise_a2_per_hz, grid) / _positive(gm_s, "gm") ** 2
+        figures["analog_noise_fs"] = max(
+            noise.jitter_budget(loop, grid, {"tracker": source})["tracker"]
+            for loop in loops) * 1e15
     return figures

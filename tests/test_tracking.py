@@ -489,3 +489,56 @@ def test_ramp_run_needs_a_table_at_the_start():
         tracking.ramp_run(tables, tracking.RampLoop(**RAMP_LOOP), np.full(10, 25.0))
     with pytest.raises(TrackingError):
         tracking.ramp_run(tables, tracking.RampLoop(**RAMP_LOOP), [-40.0, math.nan])
+
+
+# ==============================================================================
+# Analog against digital
+# ==============================================================================
+
+def test_track_range():
+    table = synthetic()
+    low, high = 0.1 * VDD, 0.9 * VDD
+    expected = model_frequency(4, 0.8, high, 25.0) - model_frequency(4, 0.8, low, 25.0)
+    assert tracking.track_range_hz(table, 4, 0.8) == pytest.approx(float(expected), rel=1e-4)
+
+
+def test_choice_figures():
+    cases = tracking.drift_cases({"cold": synthetic(-40.0), "hot": synthetic(125.0)})
+    base = LoopParameters(**LOOP)
+    crossover = loop_model.crossover_hz(base)
+    slow = dataclasses.replace(base, tracking_rad_s=2 * np.pi * crossover / 80)
+    fast = dataclasses.replace(base, kvco_hz_per_v=200e6,
+                               tracking_rad_s=2 * np.pi * crossover / 40)
+    f = np.geomspace(1e3, 1e9, 50)
+    current = np.full(f.size, 1e-25)
+    figures = {}
+    for loops in ([slow, fast], [fast, slow]):
+        figures = tracking.choice_figures(loops, cases, VDD, f, current, 2e-6)
+        assert figures["drift_mhz"] == pytest.approx(
+            max(abs(case.drift_hz) for case in cases) / 1e6, rel=1e-12)
+        assert figures["drift_vtrack_v"] == pytest.approx(
+            max(abs(case.vtrack_v - VDD / 2) for case in cases), rel=1e-12)
+        assert figures["crossover_share_percent"] == pytest.approx(
+            tracking.crossover_share_percent(fast), rel=1e-12)
+        assert figures["analog_pull_ps"] == pytest.approx(
+            max(tracking.offset_pull_error_s(loop, VDD / 30) for loop in loops) * 1e12,
+            rel=1e-12)
+        lsb = 2 * figures["drift_mhz"] * 1e6 / 2 ** 8
+        assert figures["digital_8bit_lsb_khz"] == pytest.approx(lsb / 1e3, rel=1e-12)
+        untracked = [dataclasses.replace(loop, tracking_rad_s=0.0) for loop in loops]
+        assert figures["digital_8bit_step_ps"] == pytest.approx(
+            max(tracking.lsb_step_error_s(loop, lsb) for loop in untracked) * 1e12, rel=1e-12)
+        assert figures["digital_7bit_step_ps"] == pytest.approx(
+            2 * figures["digital_8bit_step_ps"], rel=1e-6)
+        assert figures["digital_6bit_dither_fs"] == pytest.approx(
+            4 * figures["digital_8bit_dither_fs"], rel=1e-6)
+    quieter = tracking.choice_figures([slow, fast], cases, VDD, f, current, 4e-6)
+    assert quieter["analog_noise_fs"] == pytest.approx(figures["analog_noise_fs"] / 2, rel=1e-9)
+
+
+def test_choice_needs_its_inputs():
+    cases = tracking.drift_cases({"cold": synthetic(-40.0), "hot": synthetic(125.0)})
+    with pytest.raises(TrackingError):
+        tracking.choice_figures([], cases, VDD)
+    with pytest.raises(TrackingError):
+        tracking.choice_figures([LoopParameters(**LOOP)], cases, VDD)
