@@ -208,6 +208,7 @@ SWING_CODES    = (0, logic.PRESET_CODES - 1)
 CORNER_TEMPERATURE = re.compile(r"^[a-z]+_(n?)(\d+)C_")
 
 TRACKER_KEYS   = ("gm_s", "ct_f", "noise_f_hz", "noise_a2_per_hz")
+MEASURED_KEYS  = ("gm_s", "ct_f", "noise_hz", "noise_a_per_rthz")
 
 
 def corner_temperature(corner):
@@ -233,14 +234,20 @@ def tracker_block(corner):
         raise ngspice_run.BenchError(
             "benches/tracker.py is missing, so the tracker's gm, Ct and noise, the "
             "tracking crossover and every figure with the tracker on cannot be had") from None
-    figures = bench.measure(corner)
-    missing = [key for key in TRACKER_KEYS if key not in figures]
+    measured = bench.measure(corner)
+    missing = [key for key in MEASURED_KEYS if key not in measured]
     if missing:
         raise ngspice_run.BenchError(f"the tracker bench gives no {', '.join(missing)}")
+    figures = {"gm_s": measured["gm_s"], "ct_f": measured["ct_f"],
+               "noise_f_hz": np.asarray(measured["noise_hz"], dtype=float),
+               "noise_a2_per_hz": np.asarray(measured["noise_a_per_rthz"], dtype=float) ** 2}
     for key in ("gm_s", "ct_f"):
-        value = float(figures[key])
+        try:
+            value = float(figures[key])
+        except (TypeError, ValueError):
+            value = math.nan
         if not (math.isfinite(value) and value > 0):
-            raise ngspice_run.BenchError(f"tracker {key} is {value}")
+            raise ngspice_run.BenchError(f"tracker {key} is {figures[key]}")
     return figures
 
 

@@ -51,7 +51,8 @@ def test_garbled_corner_name_fails(name):
 # Tracker block
 # ==============================================================================
 
-GOOD = {"gm_s": 2e-6, "ct_f": 15e-12, "noise_f_hz": [1e3, 1e9], "noise_a2_per_hz": [1e-25, 1e-25]}
+GOOD = {"gm_s": 2e-6, "ct_f": 15e-12, "noise_hz": [1e3, 1e9], "noise_a_per_rthz": [3e-13, 1e-13],
+        "offset_v": 1e-3}
 
 
 def fake_tracker(monkeypatch, figures):
@@ -61,12 +62,17 @@ def fake_tracker(monkeypatch, figures):
 
 
 def test_tracker_block_passes_its_figures(monkeypatch):
+    # The bench gives a current density in A/rtHz, the model takes its square
     fake_tracker(monkeypatch, GOOD)
-    assert model_bench.tracker_block(Corner("tt_025C_1v80")) == GOOD
+    block = model_bench.tracker_block(Corner("tt_025C_1v80"))
+    assert block["gm_s"] == 2e-6 and block["ct_f"] == 15e-12
+    assert list(block["noise_f_hz"]) == [1e3, 1e9]
+    assert block["noise_a2_per_hz"] == pytest.approx([9e-26, 1e-26], rel=1e-12)
 
 
 @pytest.mark.parametrize("change", [{"gm_s": None}, {"ct_f": 0.0}, {"gm_s": math.nan},
-                                    {"ct_f": -1e-12}])
+                                    {"ct_f": -1e-12}, {"noise_a_per_rthz": None},
+                                    {"gm_s": "fast"}])
 def test_garbled_tracker_figures_fail(monkeypatch, change):
     figures = dict(GOOD)
     for key, value in change.items():
@@ -90,7 +96,7 @@ def test_missing_tracker_bench_fails(monkeypatch):
 def test_tracking_rate_of_a_row():
     params = loop_model.LoopParameters(icp_a=400e-6, pump_slope=1.0, kvco_hz_per_v=200e6, n=32,
                                        r2_ohm=10.6e3, c2_f=22.4e-12, c3_f=1.18e-12)
-    tracked = model_bench.with_tracker(params, 300e6, GOOD)
+    tracked = model_bench.with_tracker(params, 300e6, {"gm_s": 2e-6, "ct_f": 15e-12})
     assert tracked.tracking_rad_s == pytest.approx(300e6 * 2e-6 / (200e6 * 15e-12), rel=1e-12)
     assert tracked.kvco_hz_per_v == params.kvco_hz_per_v
 
