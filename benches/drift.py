@@ -175,6 +175,15 @@ class Combination:
             if not (np.isfinite(value) and value > 0):
                 raise DriftError(f"{self.folder}: no frequency at {point}: {value}")
             self.frequency[point] = float(value)
+        self.write_points()
+
+    def write_points(self):
+        """Every point run so far, for reading a failed calibration."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        lines = ["band,vctrl_v,vtrack_v,frequency_hz"]
+        lines += [f"{band},{vctrl:.6f},{vtrack:.6f},{value:.6e}"
+                  for (band, vctrl, vtrack), value in sorted(self.frequency.items())]
+        (self.folder / "points.csv").write_text("\n".join(lines) + "\n")
 
     def get(self, band, vctrl, vtrack):
         return self.frequency.get(point_key(band, vctrl, vtrack))
@@ -228,23 +237,33 @@ def guess_frequency(points, band, code, ratio, slope):
 
 
 class Walk:
-    """One combination's counter for calibration.calibrate, guessing missing points."""
+    """One combination's counter for calibration.calibrate, guessing missing points.
+
+    The first BAND_BITS windows are the band search, all at the search
+    preset. There a band's count follows from a run band beyond it on the
+    same side of the target, since the bank rises by far more than one count
+    (4.2 MHz) a band, so only the two bands either side of the target are
+    run. Every other window is run exactly.
+    """
 
     def __init__(self, combination, combinations):
         self.combination = combination
         self.points = combination.presets()
+        for code in range(logic.PRESET_CODES):
+            bands = sorted(band for band, other in self.points if other == code)
+            if len(bands) > 1:
+                rising_curve(bands, [self.points[(band, code)] for band in bands],
+                             f"{combination.folder} preset code {code} across bands")
         self.ratio, slope = bank_shape(combinations)
         self.slope = slope if slope is not None else GUESS_KVCO * combination.vdd \
             / logic.PRESET_STEPS_PER_VDD
         others = [other.presets() for other in combinations if other is not combination]
         self.fallback = next((points for points in others if points), None)
-        self.guessed = set()
+        self.calls = 0
+        self.needed = set()
+        self.search_guessed = False
 
-    def frequency(self, band, code):
-        value = self.points.get((band, code))
-        if value is not None:
-            return value
-        self.guessed.add((band, code))
+    def guess(self, band, code):
         if self.points:
             return guess_frequency(self.points, band, code, self.ratio, self.slope)
         if self.fallback:
@@ -252,13 +271,67 @@ class Walk:
         return (TARGET_HZ * self.ratio ** (band - GUESS_BAND)
                 + self.slope * (code - logic.SEARCH_PRESET))
 
+    def exact_count(self, band, code, cycles):
+        value = self.points.get((band, code))
+        return None if value is None else \
+            calibration.ideal_count(value, DIVIDE_RATIO, cycles)
+
+    def guessed_count(self, band, code, cycles):
+        return calibration.ideal_count(self.guess(band, code), DIVIDE_RATIO, cycles)
+
+    def inferred_count(self, band, code, cycles):
+        """A band's count from the nearest run band beyond it on its side, or None."""
+        target = calibration.window_target(cycles)
+        counts = {other: self.exact_count(other, code, cycles)
+                  for other, at in self.points if at == code}
+        below = [other for other, count in counts.items() if other > band and count <= target]
+        if below:
+            other = min(below)
+            return counts[other] - (other - band)
+        above = [other for other, count in counts.items() if other < band and count > target]
+        if above:
+            other = max(above)
+            return counts[other] + (band - other)
+        return None
+
     def count(self, band, code, cycles):
-        return calibration.ideal_count(self.frequency(band, code), DIVIDE_RATIO, cycles)
+        searching = self.calls < logic.BAND_BITS
+        self.calls += 1
+        exact = self.exact_count(band, code, cycles)
+        if exact is not None:
+            return exact
+        if searching:
+            inferred = self.inferred_count(band, code, cycles)
+            if inferred is not None:
+                return inferred
+            self.search_guessed = True
+        else:
+            self.needed.add((band, code))
+        return self.guessed_count(band, code, cycles)
+
+    def boundary(self):
+        """Run bands missing from the pair either side of the target at the search preset."""
+        code, cycles = logic.SEARCH_PRESET, logic.SEARCH_CYCLES
+        target = calibration.window_target(cycles)
+        counts = [self.exact_count(band, code, cycles) for band in vcolib.BAND_CODES]
+        counts = [self.guessed_count(band, code, cycles) if count is None else count
+                  for band, count in zip(vcolib.BAND_CODES, counts)]
+        slow = [band for band, count in zip(vcolib.BAND_CODES, counts) if count <= target]
+        low = max(slow) if slow else -1
+        return {(band, code) for band in (low, low + 1)
+                if band in vcolib.BAND_CODES and (band, code) not in self.points}
 
     def calibrate(self):
         table = calibration.TuningTable(self.combination.vdd, None)
-        return calibration.calibrate(table, DIVIDE_RATIO, counter=self.count,
-                                     icp_override=logic.ICP_NOMINAL)
+        result = calibration.calibrate(table, DIVIDE_RATIO, counter=self.count,
+                                       icp_override=logic.ICP_NOMINAL)
+        kinds = [kind for kind, *_ in result.counts[:logic.BAND_BITS]]
+        if kinds != ["band"] * logic.BAND_BITS:
+            raise DriftError(f"the calibration rule's first windows are {kinds}, "
+                             f"not {logic.BAND_BITS} band-search windows")
+        if self.search_guessed:
+            self.needed |= self.boundary()
+        return result
 
 
 def bracket_codes(points, band, code, target):
@@ -283,7 +356,10 @@ def calibrate_all(combinations):
         for combination in pending:
             walk = Walk(combination, combinations)
             result = walk.calibrate()
-            needed = set(walk.guessed)
+            needed = set(walk.needed)
+            if walk.search_guessed and not needed:
+                raise DriftError(f"{combination.folder}: the band search needs a guess "
+                                 "although both bands beside the target were run")
             if not needed and result.failed:
                 raise DriftError(f"{combination.folder}: calibration failed: {result.reason}")
             if not needed:
@@ -425,6 +501,7 @@ def figures(combinations, results, cases):
         found[f"reserve_{name}_mv"] = 1e3 * reserves[key]
         found[f"track_margin_{name}_pct"] = margins[key]
         found[f"drift_{name}_mhz"] = drifts[key] / 1e6
+        found[f"lock_move_{name}_mv"] = 1e3 * moves[key]
 
     summary = {}
     for suffix, (_, value) in worst_cases(reserves).items():

@@ -230,7 +230,11 @@ def test_calibration_matches_the_logic_rule(tmp_path, band8):
         expected = expected_calibration(plant, vdd, temp)
         assert (results[run.name].band, results[run.name].preset_code) == \
             (expected.band, expected.preset_code)
-        assert results[run.name].counts == expected.counts
+        # Counts of bands beyond the pair beside the target are inferred, not run
+        assert [count[:3] for count in results[run.name].counts] == \
+            [count[:3] for count in expected.counts]
+        exact = [count for count in expected.counts if count[0] != "band"]
+        assert [count for count in results[run.name].counts if count[0] != "band"] == exact
 
 
 def test_calibration_takes_the_adjacent_band_near_a_window_edge(tmp_path):
@@ -303,6 +307,8 @@ def test_drift_and_lock_move_known_answer(tmp_path):
                                case.running.vdd / 2)
         drifts.append(away - home)
         assert found[f"drift_{case.name()}_mhz"] == pytest.approx((away - home) / MHZ, abs=1e-6)
+        assert found[f"lock_move_{case.name()}_mv"] == pytest.approx(
+            1e3 * (away - home) / plant.kvco, rel=1e-6)
     largest = max(drifts, key=abs)
     assert found["drift_largest_mhz"] == pytest.approx(abs(largest) / MHZ, abs=1e-6)
     assert found["drift_largest_signed_mhz"] == pytest.approx(largest / MHZ, abs=1e-6)
