@@ -113,19 +113,19 @@ def static_deck(corner, vref, levels):
     for index, level in enumerate(levels):
         lines += [f"alter vforce dc = {level:.6g}",
                   f"dc vdelta {-step:.6g} {step:.6g} {step / 20:.6g}",
-                  f"wrdata transfer{index}.txt i(vsense)",
+                  f"wrdata tracker_transfer{index}.txt i(vsense)",
                   "destroy all"]
     lines += [f"alter vforce dc = {vdd / 2:.6g}",
               "noise v(noise_out) vnoise dec 10 100 10meg",
               "setplot noise1",
-              "wrdata noise.txt onoise_spectrum",
+              "wrdata tracker_noise.txt onoise_spectrum",
               "destroy all",
               "alter ven dc = 0",
               "alter vforce ac = 1",
               f"ac lin 1 {CT_AT_HZ:g} {CT_AT_HZ:g}",
               "let admittance_im = imag(-i(vsense))",
               "let admittance_re = real(-i(vsense))",
-              "wrdata admittance.txt admittance_re admittance_im",
+              "wrdata tracker_admittance.txt admittance_re admittance_im",
               "destroy all",
               ".endc",
               ".end"]
@@ -142,7 +142,7 @@ def transient_deck(corner, vref):
               "set wr_singlescale",
               "set wr_vecnames",
               f"tran 10n {STOP:.6g} 0 {MAXSTEP_S:.6g}",
-              "wrdata run.txt v(vtrack) v(track_lo) v(track_hi) i(vdd) v(vmid)",
+              "wrdata tracker_run.txt v(vtrack) v(track_lo) v(track_hi) i(vdd) v(vmid)",
               ".endc",
               ".end"]
     return lines
@@ -162,7 +162,7 @@ def half_deck(corner, codes):
     for index, code in enumerate(codes):
         lines += [f"alter vref dc = {vdd / 4 + code * vdd / 30:.6g}",
                   f"dc vdelta {-step:.6g} {step:.6g} {step:.6g}",
-                  f"wrdata half{index}.txt i(vforce)",
+                  f"wrdata tracker_half{index}.txt i(vforce)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return lines
@@ -293,24 +293,24 @@ def measure(corner):
     figures = {}
 
     # dc transfer, Ct and noise
-    spice.run(corner, "static", static_deck(corner, vref, levels))
+    spice.run(corner, "tracker_static", static_deck(corner, vref, levels))
     offsets, dc_gm = [], []
     for index in range(len(levels)):
-        wave = spice.read(corner, f"transfer{index}.txt")
+        wave = spice.read(corner, f"tracker_transfer{index}.txt")
         names = list(wave)
         crossing, gm = zero_crossing(_column(wave, names[0]), _column(wave, names[1]))
         offsets.append(crossing)
         dc_gm.append(gm)
-    wave = spice.read(corner, "admittance.txt")
+    wave = spice.read(corner, "tracker_admittance.txt")
     ct = capacitance(CT_AT_HZ, float(_column(wave, list(wave)[2])[0]))
-    wave = spice.read(corner, "noise.txt")
+    wave = spice.read(corner, "tracker_noise.txt")
     names = list(wave)
     frequency = _column(wave, names[0])
     current = _column(wave, names[1]) / NOISE_SENSE
 
     # Transient plan
-    spice.run(corner, "transient", transient_deck(corner, vref))
-    wave = spice.read(corner, "run.txt")
+    spice.run(corner, "tracker_transient", transient_deck(corner, vref))
+    wave = spice.read(corner, "tracker_run.txt")
     time = _column(wave, "time")
     vtrack = _column(wave, "v(vtrack)")
     low_flag, high_flag = _column(wave, "v(track_lo)"), _column(wave, "v(track_hi)")
@@ -335,13 +335,13 @@ def measure(corner):
     supply = -window_mean(time, _column(wave, "i(vdd)"), PLUS_WINDOW[0], PLUS_WINDOW[1])
 
     # Pair headroom: one code step either side of vref at each half's end codes
-    spice.run(corner, "halves", half_deck(corner, HALF_CODES))
+    spice.run(corner, "tracker_halves", half_deck(corner, HALF_CODES))
     linearity = []
     for index in range(len(HALF_CODES)):
-        wave = spice.read(corner, f"half{index}.txt")
+        wave = spice.read(corner, f"tracker_half{index}.txt")
         current_out = _column(wave, list(wave)[1])
         if current_out.size != 3:
-            raise spice.BenchError(f"half{index}.txt holds {current_out.size} points, not 3")
+            raise spice.BenchError(f"tracker_half{index}.txt holds {current_out.size} points, not 3")
         swing = (current_out[2] - current_out[0]) / 2
         linearity.append(swing / (dc_gm[1] * vdd / 30))
 
@@ -364,7 +364,7 @@ def measure(corner):
         "noise_100khz_fa": density_at(frequency, current, NOISE_AT_HZ[1]) * 1e15,
         "supply_ua": supply * 1e6,
     })
-    table = corner.folder / "noise_current.txt"
+    table = corner.folder / "tracker_noise_current.txt"
     table.write_text("frequency_hz current_a_per_rthz\n"
                      + "".join(f"{f:.6g} {i:.6g}\n" for f, i in zip(frequency, current)))
     return {"figures": figures, "gm_s": gm, "ct_f": ct, "offset_v": offset,
