@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # =============================================================================
-# div4.py : divide-by-4 speed, enable sweep and power
+# div4.py : divide-by-4 speed, enable sweep, power-on clear and power
 # =============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -31,6 +32,26 @@ SWEEP_STEP_S    = 25e-12
 SWEEP_START_S   = 4e-9          # enable low until here
 ENABLE_HIGH_S   = 2.0e-9
 ENABLE_LOW_S    = 2.0e-9
+
+# Power-on case: the divider's supply ramps with rst_n low, rst_n rises once
+# the supply has settled, and en rises last. A fast ramp is the harder case,
+# since the start state's charge then lasts until the fabric driver wakes.
+POWER_ON_GHZ    = 4.0
+SUPPLY_RAMP_S   = 10e-9
+RESET_RISE_S    = 11e-9
+ENABLE_RISE_S   = 13e-9
+POWER_ON_STOP_S = 18e-9
+POWER_ON_RUNS   = 3             # clk_out rises needed after en, or the case proves nothing
+
+# Start state that gave a pulse before the enable: both synchroniser flops and
+# the toggle holding 1. A flop's output goes by its net in the divider, since
+# ngspice has no name for a port inside the flop.
+POWER_ON_STATE = {
+    "xsync1.m": 1, "xsync1.mb": 0, "xsync1.mf": 1, "xsync1.s": 0, "xsync1.sf": 0, "en1": 1,
+    "xsync2.m": 1, "xsync2.mb": 0, "xsync2.mf": 1, "xsync2.s": 0, "xsync2.sf": 0, "en2": 1,
+    "xtoggle.m": 0, "xtoggle.mb": 1, "xtoggle.mf": 0, "xtoggle.s": 0, "xtoggle.sf": 0,
+    "q": 1, "qb": 0,
+}
 
 # The tank itself sits near 0.57 VDD with 0.6 to 0.8 V a side. The sine is
 # lower and smaller, which leaves the buffer's tail less headroom and its
@@ -79,35 +100,47 @@ def bias_lines(netlist, vdd):
     return ["", f"Vbias vdd_bias 0 {vdd:.6g}"] + lines
 
 
-def deck(corner):
+def circuit(corner, frequency, divider_supply, enable, reset):
+    """Bias, tank-like input, output chain and divider, with the three named sources."""
     vdd = corner.vdd
     common = TANK_COMMON * vdd
-    first = FREQUENCIES_GHZ[0] * 1e9
     lines = [
         "",
         "* Supplies, one for each block so their powers read apart",
         f"Vbuf vdd_buf 0 {vdd:.6g}",
         f"Vc2c vdd_c2c 0 {vdd:.6g}",
-        f"Vdiv vdd_div 0 {vdd:.6g}",
+        f"Vdiv vdd_div 0 {divider_supply}",
     ]
     lines += bias_lines(corner.netlist, vdd)
     lines += [
         "",
         "* Tank-like differential sine through 50 ohm",
-        f"Vtp tank_p_source 0 SIN({sine(common, TANK_AMPLITUDE, first)})",
-        f"Vtn tank_n_source 0 SIN({sine(common, -TANK_AMPLITUDE, first)})",
+        f"Vtp tank_p_source 0 SIN({sine(common, TANK_AMPLITUDE, frequency)})",
+        f"Vtn tank_n_source 0 SIN({sine(common, -TANK_AMPLITUDE, frequency)})",
         "Rtp tank_p_source tank_p 50",
         "Rtn tank_n_source tank_n 50",
         "",
-        "* Enable through 1 kohm",
-        f"Ven en_source 0 PWL(0 {vdd:.6g})",
+        "* Enable and power-on reset through 1 kohm",
+        f"Ven en_source 0 {enable}",
         "Ren en_source en 1k",
+        f"Vrst rst_source 0 {reset}",
+        "Rrst rst_source rst_n 1k",
         "",
         "* Output chain",
         "Xbuf tank_p tank_n out_p out_n ib_buf vdd_buf 0 vco_buf",
         "Xc2c out_p out_n clk_2g ib_c2c vdd_c2c 0 cml2cmos",
-        "Xdiv clk_2g en clk_out vdd_div 0 div4",
+        "Xdiv clk_2g en rst_n clk_out vdd_div 0 div4",
         f"Cfabric clk_out 0 {FABRIC_LOAD}",
+    ]
+    return lines
+
+
+def deck(corner):
+    vdd = corner.vdd
+    common = TANK_COMMON * vdd
+    lines = circuit(corner, FREQUENCIES_GHZ[0] * 1e9, f"{vdd:.6g}",
+                    f"PWL(0 {vdd:.6g})", f"{vdd:.6g}")
+    lines += [
         "",
         ".option method=trap",
         ".control",
@@ -139,6 +172,48 @@ def deck(corner):
               ".endc",
               ".end"]
     return lines
+
+
+def step_up(at, vdd):
+    """A PWL source that is low until at and high after one edge."""
+    return f"PWL(0 0 {at - EDGE_S / 2:.6g} 0 {at + EDGE_S / 2:.6g} {vdd:.6g})"
+
+
+def power_on_deck(corner):
+    """Its own deck, since the start state would reach every run of the main one."""
+    vdd = corner.vdd
+    frequency = POWER_ON_GHZ * 1e9
+    step = 1.0 / frequency / STEPS_PER_CYCLE
+    lines = circuit(corner, frequency, f"PWL(0 0 {SUPPLY_RAMP_S:.6g} {vdd:.6g})",
+                    step_up(ENABLE_RISE_S, vdd), step_up(RESET_RISE_S, vdd))
+
+    # The op holds these nodes at their levels, so every run starts there
+    # whatever state the op would find on its own.
+    state = [f"v(xdiv.{node})={level * vdd:.6g}" for node, level in POWER_ON_STATE.items()]
+    lines += ["", "* Start state", ".ic " + state[0]]
+    lines += [f"+ {item}" for item in state[1:]]
+    lines += [
+        "",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(clk_out) v(en) v(rst_n) v(vdd_div)",
+        f"tran {step:.6g} {POWER_ON_STOP_S:.6g} 0 {step:.6g}",
+        "wrdata power_on.txt v(clk_out) v(en) v(rst_n) v(vdd_div)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def check_start_state(log_text):
+    """ngspice only warns of an initial condition on a missing node; that run proves nothing."""
+    missing = re.findall(r"IC on non-existent node - (\S+)", log_text)
+    if missing:
+        raise BenchError(f"the start state names nodes the divider does not have: {missing}")
 
 
 def speed_file(frequency_ghz):
@@ -238,6 +313,31 @@ def shortest_pulse(per_step):
     return min(per_step)
 
 
+def power_on_pulses(wave, vdd):
+    """clk_out pulses before the first rise of en, its rises after it and its peak before it.
+
+    A pulse is a rise through VDD/2, or a high level at the first sample.
+    """
+    t = vector(wave, "time")
+    clk_out = vector(wave, "v(clk_out)")
+    enable_rises = edges(t, vector(wave, "v(en)"), vdd / 2, "rise")
+    if not len(enable_rises):
+        raise BenchError("en never rises in the power-on record")
+    enable = enable_rises[0]
+    rises = edges(t, clk_out, vdd / 2, "rise")
+    before = int(np.count_nonzero(rises < enable)) + int(clk_out[0] >= vdd / 2)
+    after = int(np.count_nonzero(rises > enable))
+    return before, after, float(clk_out[t < enable].max())
+
+
+def power_on_figure(before, after):
+    """The pulse count, refused where clk_out never starts after en."""
+    if after < POWER_ON_RUNS:
+        raise BenchError(f"clk_out rises {after} times after en, fewer than {POWER_ON_RUNS}, "
+                         "so a clear that stops the divider would pass")
+    return before
+
+
 def power_mw(wave, frequency, vdd):
     t = vector(wave, "time")
     start = SPEED_SKIP / frequency
@@ -252,6 +352,7 @@ def power_mw(wave, frequency, vdd):
 def main():
     corner = ngspice_run.Corner()
     ngspice_run.run(corner, "div4", deck(corner))
+    check_start_state(ngspice_run.run(corner, "div4_power_on", power_on_deck(corner)))
 
     figures = {}
     results = {}
@@ -273,11 +374,21 @@ def main():
         rounded = [None if width is None else round(width * 1e12, 1) for width in per_step]
         log.write(f"shortest pulse in each enable step (ps): {rounded}\n")
 
-    # A step without a whole pulse leaves the row unmeasured rather than passed
+        before, after, highest = power_on_pulses(ngspice_run.read(corner, "power_on.txt"),
+                                                 corner.vdd)
+        log.write(f"power-on: {before} clk_out pulses before en, {after} rises after it, "
+                  f"clk_out at most {highest:.3f} V before en\n")
+
+    # A step without a whole pulse, or a divider that never starts, leaves its
+    # row unmeasured rather than passed
     try:
         figures["div4_min_pulse_ps"] = shortest_pulse(per_step) * 1e12
     except BenchError as error:
         print(f"div4: {error}, so div4_min_pulse_ps is not given", file=sys.stderr)
+    try:
+        figures["div4_power_on_pulse"] = power_on_figure(before, after)
+    except BenchError as error:
+        print(f"div4: {error}, so div4_power_on_pulse is not given", file=sys.stderr)
     for name, value in figures.items():
         ngspice_run.figure(name, value)
 

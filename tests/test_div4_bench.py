@@ -204,3 +204,143 @@ def test_deck_without_a_bias_cell_fails(tmp_path):
 
 def test_bench_takes_no_ideal_bias():
     assert "bias_current" not in (ROOT / "benches" / "div4.py").read_text()
+
+
+# ==============================================================================
+# Power-on
+# ==============================================================================
+
+def power_on_record(times, enable_at=div4.ENABLE_RISE_S):
+    """clk_out changing level at the listed times, en rising once at enable_at."""
+    t = np.arange(0.0, div4.POWER_ON_STOP_S, STEP)
+    return {"time": t, "v(clk_out)": toggles(t, times), "v(en)": toggles(t, [enable_at])}
+
+
+def pulse_times(starts, width=500e-12):
+    return [edge for start in starts for edge in (start, start + width)]
+
+
+AFTER = pulse_times([14e-9, 15e-9, 16e-9, 17e-9])
+
+
+@pytest.mark.parametrize("starts, before", [
+    ([], 0),
+    ([3e-9], 1),
+    ([3e-9, 7e-9], 2),
+    ([1e-9, 5e-9, 9e-9], 3),
+])
+def test_power_on_counts_pulses_before_the_enable(starts, before):
+    wave = power_on_record(pulse_times(starts) + AFTER)
+    assert div4.power_on_pulses(wave, VDD)[:2] == (before, 4)
+
+
+@pytest.mark.parametrize("after_starts, after", [(AFTER[:6], 3), (AFTER, 4)])
+def test_power_on_counts_rises_after_the_enable_apart(after_starts, after):
+    wave = power_on_record(pulse_times([2e-9, 6e-9]) + after_starts)
+    assert div4.power_on_pulses(wave, VDD)[:2] == (2, after)
+
+
+def test_pulse_across_the_enable_counts_before_it():
+    enable = div4.ENABLE_RISE_S
+    wave = power_on_record(pulse_times([enable - 200e-12]) + AFTER)
+    assert div4.power_on_pulses(wave, VDD)[:2] == (1, 4)
+
+
+def test_pulse_just_after_the_enable_is_not_counted():
+    enable = div4.ENABLE_RISE_S
+    wave = power_on_record(pulse_times([enable + 200e-12]) + AFTER)
+    assert div4.power_on_pulses(wave, VDD)[:2] == (0, 5)
+
+
+def test_output_high_from_the_start_counts_once():
+    wave = power_on_record([5e-9] + AFTER)
+    wave["v(clk_out)"] = np.where(wave["time"] < 5e-9, VDD, wave["v(clk_out)"])
+    assert div4.power_on_pulses(wave, VDD)[:2] == (1, 4)
+
+
+@pytest.mark.parametrize("peak, before", [(0.4 * VDD, 0), (0.6 * VDD, 1)])
+def test_glitch_counts_only_through_half_the_supply(peak, before):
+    wave = power_on_record(AFTER)
+    t = wave["time"]
+    bump = peak * np.clip(1 - np.abs(t - 4e-9) / 100e-12, 0.0, None)
+    wave["v(clk_out)"] = wave["v(clk_out)"] + bump
+    pulses_before, _, highest = div4.power_on_pulses(wave, VDD)
+    assert pulses_before == before
+    assert highest == pytest.approx(peak, abs=0.01)
+
+
+@pytest.mark.parametrize("before, after", [(0, 3), (2, 7)])
+def test_power_on_figure_is_the_count(before, after):
+    assert div4.power_on_figure(before, after) == before
+
+
+@pytest.mark.parametrize("after", [0, 2])
+def test_stopped_divider_gives_no_power_on_figure(after):
+    with pytest.raises(BenchError, match="rises"):
+        div4.power_on_figure(0, after)
+
+
+@pytest.mark.parametrize("name", ["time", "v(clk_out)", "v(en)"])
+def test_power_on_missing_vector_fails(name):
+    wave = power_on_record(AFTER)
+    del wave[name]
+    with pytest.raises(BenchError):
+        div4.power_on_pulses(wave, VDD)
+
+
+def test_power_on_garbled_record_fails():
+    wave = power_on_record(AFTER)
+    wave["v(en)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError, match="en never rises"):
+        div4.power_on_pulses(wave, VDD)
+    wave = power_on_record(AFTER)
+    wave["v(clk_out)"][100] = np.nan
+    with pytest.raises(BenchError):
+        div4.power_on_pulses(wave, VDD)
+    wave = power_on_record(AFTER)
+    wave["v(en)"] = wave["v(en)"][:-5]
+    with pytest.raises(BenchError):
+        div4.power_on_pulses(wave, VDD)
+
+
+def test_start_state_on_a_missing_node_fails():
+    log = "Warning : IC on non-existent node - xdiv.xsync1.q, ignored\n"
+    with pytest.raises(BenchError, match=r"xdiv\.xsync1\.q"):
+        div4.check_start_state(log)
+    div4.check_start_state("Warning: Eta0 = -0.0286127 is negative.\n")
+
+
+def subckt_lines(text, name):
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no subcircuit {name}"
+    return match.group(0)
+
+
+def test_start_state_names_nodes_of_the_cell():
+    text = (CELLS / "div4.spice").read_text()
+    divider = subckt_lines(text, "div4")
+    for node in div4.POWER_ON_STATE:
+        if "." in node:
+            instance, inner = node.split(".")
+            line = re.search(rf"^{instance}\s.*$", divider, re.MULTILINE | re.IGNORECASE)
+            assert line, f"no instance {instance} in div4"
+            body = subckt_lines(text, line.group(0).split()[-1])
+        else:
+            body, inner = divider, node
+        assert re.search(rf"\s{re.escape(inner)}\s", body), f"no node {node}"
+
+
+def test_power_on_deck_ramps_the_supply_and_holds_the_state(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CELLS / "bias.spice").read_text())
+    corner = SimpleNamespace(vdd=1.71, netlist=str(netlist))
+    lines = div4.power_on_deck(corner)
+    text = "\n".join(lines)
+    assert re.search(r"^Vdiv vdd_div 0 PWL\(0 0 1e-08 1.71\)$", text, re.MULTILINE)
+    assert [line.split()[3] for line in lines if line.startswith("Xdiv ")] == ["rst_n"]
+    levels = dict(re.findall(r"v\(xdiv\.([\w.]+)\)=([\d.e+-]+)", text))
+    assert levels == {node: f"{level * 1.71:.6g}" for node, level in div4.POWER_ON_STATE.items()}
+    assert levels["q"] == "1.71" and levels["xtoggle.s"] == "0"
+    main = div4.deck(corner)
+    assert [line for line in main if line.startswith("Vrst ")] == ["Vrst rst_source 0 1.71"]
+    assert not [line for line in main if line.startswith(".ic")]
