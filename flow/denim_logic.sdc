@@ -19,9 +19,11 @@ set fb_period 6.883
 set fb_high   3.837
 create_clock -name fb -period $fb_period -waveform [list 0 $fb_high] [get_ports fb]
 
-# Only a Gray count crosses from fb to ref_clk, through two flops. rst_n
-# leaves the fb counter asynchronously to fb, and a step it disturbs falls in
-# the start-up wait, so its release is left untimed against fb.
+# Only a Gray count and the reference monitor's flags cross between fb and
+# ref_clk, each through two flops. rst_n leaves the fb flops asynchronously to
+# fb, and a step it disturbs falls in the start-up wait, so its release is
+# left untimed against fb. div_en is also cleared straight from the monitor's
+# fb flop, a path that only matters once ref_clk has stopped.
 set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks fb]
 
 # Once the tree is built
@@ -65,13 +67,18 @@ set fabric_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -clock ref_clk -max $fabric_budget $fabric_inputs
 set_input_delay -clock ref_clk -min 0.0 $fabric_inputs
 
+# The tracker's range-end comparators are levels with no clock, taken
+# through two flops
+set_false_path -from [get_ports {track_lo track_hi}]
+
 # -----------------------------------------------------------------------------
 # Outputs
 # -----------------------------------------------------------------------------
 # Codes, enables and window controls go to the analog top. They must settle
 # inside the cycle that launched them, 1 ns ahead of the next rising edge for
 # the route and the receivers (PFD enable, counter synchronisers, DACs).
-set analog_outputs [get_ports {band[*] icp[*] preset[*] preset_en pfd_en p[*] s[*] cnt_rst_n freeze div_en}]
+set analog_outputs [get_ports {band[*] icp[*] preset[*] preset_en pfd_en p[*] s[*] cnt_rst_n freeze div_en
+                               track_en track_rst}]
 set_output_delay -clock ref_clk -max 1.0 $analog_outputs
 set_output_delay -clock ref_clk -min 0.0 $analog_outputs
 
