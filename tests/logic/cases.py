@@ -117,7 +117,8 @@ def build():
         cases.append(Case(f"railed_{error:+g}", "tt_025C_1v80", 32, "failed", table=tt,
                           options=PlantOptions(rail_error=error), acquisition="lost",
                           never_lock=True, warning=True))
-    # The cases about the lock from here on start from the calibrated codes
+
+    # Cases about the lock alone start from the calibrated codes
     tt_codes = calibrated_codes(tt, 32)
     for error in (1e-3, -1e-3):
         cases.append(Case(f"railed_after_lock_{error:+g}", "tt_025C_1v80", 32, "lost", table=tt,
