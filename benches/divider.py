@@ -153,7 +153,8 @@ def deck(corner):
     for bit, level in zip((3, 2, 1, 0), band.split()):
         lines.append(f"Rband{bit} {level} band{bit} {SOURCE_OHM}")
     lines += [
-        "Xcore tp tn vctrl band3 band2 band1 band0 ib_vco vdd_osc 0 vco_core",
+        "Vtrack vtrack 0 {vdd/2}",
+        "Xcore tp tn vctrl vtrack band3 band2 band1 band0 ib_vco vdd_osc 0 vco_core",
         "Xcoil tp tn 0 coil",
         "Cw_tp tp 0 10f",
         "Cw_tn tn 0 10f",

@@ -122,7 +122,8 @@ def loop_deck(vdd, code, offsets, widths, tank):
     # A running 4 GHz tank would need 5 ps steps over the whole run. The tank
     # nodes are held at the common mode of the running oscillator instead, so
     # the varactors load vctrl with their capacitance at the middle of the swing.
-    lines += ["Xcore tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+    lines += ["Vtrack vtrack 0 {vdd/2}",
+              "Xcore tp tn vctrl vtrack band3 band2 band1 band0 ib_core vdd 0 vco_core",
               f"Vtank_p tp 0 {tank:.6g}",
               f"Vtank_n tn 0 {tank:.6g}",
               "",

@@ -18,10 +18,8 @@ from denim import measure  # noqa: E402
 # Run settings
 # =============================================================================
 
-SETTLE_S       = 5e-9      # start-up from the kick, then measure
 CYCLES         = 16        # measured periods
 F_FLOOR_HZ     = 3.0e9     # lowest frequency the window must hold
-POINT_STOP_S   = SETTLE_S + (CYCLES + 4) / F_FLOOR_HZ
 MAXSTEP_S      = 4e-12     # under period/50 up to 5 GHz
 KICK_V         = 0.1       # differential initial condition
 MIN_SWING_V    = 0.3       # differential peak-to-peak that counts as running
@@ -35,20 +33,20 @@ WINDOW         = (0.25, 0.5, 0.75)
 POINT_VECTORS  = ["v(tp)", "v(tn)", "v(pre_p)", "v(pre_n)", "i(vcore)", "i(vbuf)"]
 
 # Band sweeps
-SWEEP_SETTLE_S = 35e-9     # first band: start-up and the slow tail and ib nodes
-CARRY_SETTLE_S = 5e-9      # next band, same vctrl, started from the last band's tail and ib
-JUMP_SETTLE_S  = 12e-9     # a band started from a state at another vctrl or band
-STEP_RAMP_S    = 0.1e-9    # vctrl step between levels
-STEP_SETTLE_S  = 1.6e-9    # after a step, before its window
-SWEEP_CYCLES   = 8         # measured periods a level
+PRESET_RUNS    = (12e-9, 8e-9)  # runs that set the tail and ib nodes, the first from the operating point
+SWEEP_SETTLE_S = 12e-9          # first band, after those runs
+CARRY_SETTLE_S = 5e-9           # next band, same vctrl, started from the last band's tail and ib
+JUMP_SETTLE_S  = 12e-9          # a band started from a state at another vctrl or band
+STEP_RAMP_S    = 0.1e-9         # control step between levels
+STEP_SETTLE_S  = 1.6e-9         # after a step, before its window
+SWEEP_CYCLES   = 8              # measured periods a level
 SWEEP_WINDOW_S = (SWEEP_CYCLES + 1) / F_FLOOR_HZ
-SWEEP_TMAX_S   = 4.3e-12   # 50 steps a cycle up to 4.65 GHz
-SWEEP_VECTORS  = POINT_VECTORS + ["v(ib_core)", "v(xcore.tail)"]
+SWEEP_TMAX_S   = 4.3e-12        # 50 steps a cycle up to 4.65 GHz
 
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\bsingular matrix\b|timestep too small",
                            re.IGNORECASE | re.MULTILINE)
 TEMPERATURE   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
-SWEEP_END     = re.compile(r"^sweep_end\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
+SWEEP_END     = re.compile(r"^sweep_end((?:\s+[-+0-9.eE]+)+)\s*$", re.MULTILINE)
 BIAS_OP       = re.compile(r"^bias_op\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
@@ -215,10 +213,11 @@ def _oscillator_body(netlist, vdd, band, vctrl, loads, stand_in=False):
         lines += [f"Vband{bit} band{bit}_source 0 {level:.6g}",
                   f"Rband{bit} band{bit}_source band{bit} 1k"]
     lines += [f"Vctrl  vctrl 0 {vctrl:.6g}",
+              "Vtrack vtrack 0 {vdd/2}",
               "",
               "* Oscillator and buffers",
               "Xcoil  tp tn 0 coil",
-              "Xcore  tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+              "Xcore  tp tn vctrl vtrack band3 band2 band1 band0 ib_core vdd 0 vco_core",
               "Xbuf1  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
               "Xbuf2  tp tn out_p out_n ib_buf2 vdd_buf 0 vco_buf"]
     if loads:
@@ -233,8 +232,31 @@ def _oscillator_deck(header, netlist, vdd, band, vctrl, stop, start, kick, temp,
     return "\n".join(lines) + "\n"
 
 
+# Core nodes a sweep carries from one band to the next, each under its
+# parameter's stem; the filtered tail gate only where the core has one.
+# The tail gate's filter settles in hundreds of ns, and the tail's step at
+# start-up kicks it through the gate-drain capacitance, so it is held at its
+# operating point, where no DC current leaves it, and never carried from a
+# run. The tail and ib nodes start the first band at the levels of two short
+# runs before it: the first run's own kick leaves its tail a few tens of mV
+# low, and the second, started there, leaves a kick of a few tenths of a mV.
+CARRIED_NODES = {"ib_core": "ib", "xcore.tail": "tail", "xcore.tail_gate": "gate"}
+HELD_STEMS    = {"gate"}
+
+
+def _carried_nodes(netlist):
+    nets = _subckt_nets(netlist, "vco_core")
+    if "tail" not in nets:
+        raise OscillatorError(f"{netlist}: vco_core has no tail net to start from")
+    return [node for node in CARRIED_NODES
+            if not node.startswith("xcore.") or node[len("xcore."):] in nets]
+
+
 def _sweep_timeline(levels, settle):
-    """PWL corners of vctrl and the measurement window of each level."""
+    """PWL corners of the controls and the measurement window of each level.
+
+    A level is a (vctrl, vtrack) pair; both sources step together.
+    """
     corners = [(0.0, levels[0])]
     windows = []
     start = settle
@@ -247,49 +269,67 @@ def _sweep_timeline(levels, settle):
     return corners, windows
 
 
-def _pwl(corners):
-    return " ".join(f"{time:.6g} {level:.6g}" for time, level in corners)
+def _pwl(corners, source):
+    return " ".join(f"{time:.6g} {level[source]:.6g}" for time, level in corners)
 
 
-def _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp, loads):
-    """One deck with a transient a band; vctrl steps through its levels inside it.
+def _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp, loads, nodes):
+    """One deck with a transient a band; the controls step through its levels inside it.
 
     A band switch inside a running transient leaves the bank nodes settling
-    for tens of ns, so every band gets a transient of its own. The core's tail
-    and ib nodes take about 35 ns to settle from the operating point (a 9 ns
-    time constant), so each band after the first starts them where the last
-    band left them, through .ic parameters changed by alterparam and reset.
-    Within a band, a vctrl step settles to 0.1 MHz in under 2 ns.
+    for tens of ns, so every band gets a transient of its own. Each band after
+    the first starts the tail and ib nodes where the last band left them,
+    through .ic parameters changed by alterparam and reset, and the tail gate
+    at its operating point. Within a band, a vctrl step settles to 0.1 MHz in
+    under 2 ns.
     """
     first_band, first_levels = plan[0]
-    lines = _oscillator_circuit(header, netlist, vdd, first_band, first_levels[0], KICK_V, temp,
-                                loads, f"oscillator band sweep: {len(plan)} bands, vdd {vdd:.4f} V")
-    first_pwl = _pwl(_sweep_timeline(first_levels, settles[0])[0])
-    lines = [f"Vctrl  vctrl 0 PWL({first_pwl})" if line.startswith("Vctrl ") else line
-             for line in lines]
+    lines = _oscillator_circuit(header, netlist, vdd, first_band, first_levels[0][0], KICK_V,
+                                temp, loads,
+                                f"oscillator band sweep: {len(plan)} bands, vdd {vdd:.4f} V")
+    first = _sweep_timeline(first_levels, settles[0])[0]
+    sources = {"Vctrl": f"Vctrl  vctrl 0 PWL({_pwl(first, 0)})",
+               "Vtrack": f"Vtrack vtrack 0 PWL({_pwl(first, 1)})"}
+    lines = [sources.get(line.split()[0], line) if line.split() else line for line in lines]
     half = vdd / 2
-    ib_start, tail_start = start if start else (0.0, 0.0)
+    stems = [CARRIED_NODES[node] for node in nodes]
+    values = start if start else (0.0,) * len(nodes)
     lines = [line for line in lines if not line.startswith(".ic ")]
-    lines += [f".param ib_start={ib_start:.6g} tail_start={tail_start:.6g}",
+    lines += [".param " + " ".join(f"{stem}_start={value:.6g}" for stem, value in zip(stems, values)),
               f".ic v(tp)={half + KICK_V / 2:.6g} v(tn)={half - KICK_V / 2:.6g} "
-              "v(ib_core)={ib_start} v(xcore.tail)={tail_start}",
+              + " ".join(f"v({node})={{{stem}_start}}" for node, stem in zip(nodes, stems)),
               ".option method=trap",
               "",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames"]
+    running = [(node, stem) for node, stem in zip(nodes, stems) if stem not in HELD_STEMS]
     if not start:
         lines += ["",
                   "* First band from the operating point",
-                  "op",
-                  "let ib_end = v(ib_core)",
-                  "let tail_end = v(xcore.tail)",
-                  "let bias_end = i(vib_core)",
-                  "echo bias_op $&bias_end",
-                  "alterparam ib_start = $&ib_end",
-                  "alterparam tail_start = $&tail_end",
-                  "destroy all"]
+                  "op"]
+        lines += [f"let {stem}_end = v({node})" for node, stem in zip(nodes, stems)]
+        lines += ["let bias_end = i(vib_core)",
+                  "echo bias_op $&bias_end"]
+        lines += [f"alterparam {stem}_start = $&{stem}_end" for stem in stems]
+        lines += [f"set {stem}_hold = $&{stem}_end" for stem in stems if stem in HELD_STEMS]
+        lines += ["destroy all"]
+        for index, length in enumerate(PRESET_RUNS):
+            lines += ["",
+                      f"* Running levels of the tail and ib nodes, first band, run {index + 1}",
+                      "reset",
+                      f"alter @vctrl[pwl] = [ 0 {first_levels[0][0]:.6g} 1 {first_levels[0][0]:.6g} ]",
+                      f"alter @vtrack[pwl] = [ 0 {first_levels[0][1]:.6g} 1 {first_levels[0][1]:.6g} ]",
+                      f"save {' '.join(f'v({node})' for node, _ in running)}",
+                      f"tran 1p {length:.6g} 0 {SWEEP_TMAX_S:.6g}"]
+            lines += [f"meas tran {stem}_end avg v({node}) from={length - 1e-9:.6g} to={length:.6g}"
+                      for node, stem in running]
+            lines += [f"alterparam {stem}_start = $&{stem}_end" for _, stem in running]
+            lines += ["destroy all"]
+    else:
+        lines += [f"set {stem}_hold = {value:.6g}"
+                  for stem, value in zip(stems, start) if stem in HELD_STEMS]
     for index, ((band, levels), settle) in enumerate(zip(plan, settles)):
         corners, windows = _sweep_timeline(levels, settle)
         stop = windows[-1][1]
@@ -298,15 +338,16 @@ def _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp, loads):
                   "reset"]
         lines += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0.0:.6g}"
                   for bit in range(3, -1, -1)]
-        lines += [f"alter @vctrl[pwl] = [ {_pwl(corners)} ]",
-                  f"save {' '.join(SWEEP_VECTORS)}",
+        lines += [f"alter @vctrl[pwl] = [ {_pwl(corners, 0)} ]",
+                  f"alter @vtrack[pwl] = [ {_pwl(corners, 1)} ]",
+                  f"save {' '.join(POINT_VECTORS + [f'v({node})' for node in nodes])}",
                   f"tran 1p {stop:.6g} {windows[0][0]:.6g} {SWEEP_TMAX_S:.6g}",
-                  f"wrdata {_sweep_file(index)} {' '.join(POINT_VECTORS)}",
-                  f"meas tran ib_end avg v(ib_core) from={stop - 1e-9:.6g} to={stop:.6g}",
-                  f"meas tran tail_end avg v(xcore.tail) from={stop - 1e-9:.6g} to={stop:.6g}",
-                  "alterparam ib_start = $&ib_end",
-                  "alterparam tail_start = $&tail_end",
-                  "echo sweep_end $&ib_end $&tail_end",
+                  f"wrdata {_sweep_file(index)} {' '.join(POINT_VECTORS)}"]
+        lines += [f"meas tran {stem}_end avg v({node}) from={stop - 1e-9:.6g} to={stop:.6g}"
+                  for node, stem in running]
+        lines += [f"alterparam {stem}_start = $&{stem}_end" for _, stem in running]
+        lines += ["echo sweep_end " + " ".join(f"${stem}_hold" if stem in HELD_STEMS
+                                               else f"$&{stem}_end" for stem in stems),
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -383,13 +424,14 @@ def _measure_point(wave, vdd, source, cycles=CYCLES, span=None):
 
 
 def oscillator_run(header, netlist, workdir, vdd, band, vctrl, tag, loads=True, temp=None):
-    """Frequency, swing and supply power of one band at one control voltage."""
+    """Frequency, swing and supply power of one band at one control voltage.
+
+    The point runs as a one-point sweep, so its tail gate starts settled.
+    """
     if band not in BAND_CODES:
         raise OscillatorError(f"band code {band} outside 0..15")
-    folder = Path(workdir) / tag
-    wave = _simulate(folder, _oscillator_deck(header, netlist, vdd, band, vctrl, POINT_STOP_S,
-                                              SETTLE_S, KICK_V, temp, loads), temp)
-    return _measure_point(wave, vdd, folder)
+    return point_sweep(header, netlist, workdir, vdd, [(band, vctrl, vdd / 2)], tag, loads,
+                       temp)[0]
 
 
 def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
@@ -401,25 +443,61 @@ def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
     carry_settle. A state dict carries the tail and ib nodes from one call to
     the next at the same supply and temperature, so that only the first call
     starts from the operating point; that call also leaves the core's bias
-    current there under ib_core_a. Returns one point record a level.
+    current there under ib_core_a. vtrack stays at VDD/2. Returns one point
+    record a level.
     """
-    plan = [(int(band), [float(level) for level in levels]) for band, levels in plan]
+    plan = [(int(band), [(float(level), vdd / 2) for level in levels]) for band, levels in plan]
+    return _sweep(header, netlist, workdir, vdd, plan, tag, loads, temp, carry_settle, state)
+
+
+def point_sweep(header, netlist, workdir, vdd, points, tag, loads=True, temp=None,
+                carry_settle=JUMP_SETTLE_S, state=None):
+    """One record for each (band, vctrl, vtrack) point, all in one ngspice process.
+
+    Neighbouring points of the same band share a transient, as the levels of
+    band_sweep do, so order the points by band and then by the controls. The
+    state dict works as in band_sweep. Records come back in the order given.
+    """
+    plan = group_points(points, vdd)
+    curves = _sweep(header, netlist, workdir, vdd, plan, tag, loads, temp, carry_settle, state)
+    return [record for curve in curves for record in curve]
+
+
+def group_points(points, vdd):
+    """Plan of (band, [(vctrl, vtrack), ...]) from points, each run of one band a group."""
+    plan = []
+    for point in points:
+        if len(point) != 3:
+            raise OscillatorError(f"point {point!r} is not (band, vctrl, vtrack)")
+        band, vctrl, vtrack = int(point[0]), float(point[1]), float(point[2])
+        for name, value in (("vctrl", vctrl), ("vtrack", vtrack)):
+            if not (np.isfinite(value) and 0.0 <= value <= vdd):
+                raise OscillatorError(f"{name} {value} V outside 0 to {vdd} V")
+        if plan and plan[-1][0] == band:
+            plan[-1][1].append((vctrl, vtrack))
+        else:
+            plan.append((band, [(vctrl, vtrack)]))
+    return plan
+
+
+def _sweep(header, netlist, workdir, vdd, plan, tag, loads, temp, carry_settle, state):
     if not plan or not all(levels for _, levels in plan):
         raise OscillatorError(f"{tag}: empty sweep plan")
     for band, _ in plan:
         if band not in BAND_CODES:
             raise OscillatorError(f"band code {band} outside 0..15")
-    if "tail" not in _subckt_nets(netlist, "vco_core"):
-        raise OscillatorError(f"{netlist}: vco_core has no tail net to start from")
+    nodes = _carried_nodes(netlist)
     start = state.get("end") if state is not None else None
+    if start and len(start) != len(nodes):
+        raise OscillatorError(f"{tag}: {len(start)} carried node voltages for {len(nodes)} nodes")
     settles = [JUMP_SETTLE_S if start else SWEEP_SETTLE_S] + [carry_settle] * (len(plan) - 1)
     folder = Path(workdir) / tag
     outputs = [_sweep_file(index) for index in range(len(plan))]
     log = _run_deck(folder, _band_sweep_deck(header, netlist, vdd, plan, settles, start, temp,
-                                             loads), temp, outputs)
+                                             loads, nodes), temp, outputs)
     if state is not None:
-        ends = SWEEP_END.findall(log)
-        if len(ends) != len(plan):
+        ends = [match.split() for match in SWEEP_END.findall(log)]
+        if len(ends) != len(plan) or any(len(end) != len(nodes) for end in ends):
             raise OscillatorError(f"{folder}: {len(ends)} end states for {len(plan)} bands")
         state["end"] = tuple(float(value) for value in ends[-1])
         if not start:
@@ -429,9 +507,10 @@ def band_sweep(header, netlist, workdir, vdd, plan, tag, loads=True, temp=None,
     for (band, levels), settle, name in zip(plan, settles, outputs):
         wave = measure.read_wrdata(folder / name)
         windows = _sweep_timeline(levels, settle)[1]
-        curves.append([_measure_point(wave, vdd, f"{folder / name} (band {band}, {level:.4f} V)",
+        curves.append([_measure_point(wave, vdd, f"{folder / name} (band {band}, "
+                                      f"{vctrl:.4f} V, vtrack {vtrack:.4f} V)",
                                       SWEEP_CYCLES, window)
-                       for level, window in zip(levels, windows)])
+                       for (vctrl, vtrack), window in zip(levels, windows)])
     return curves
 
 

@@ -2,13 +2,20 @@
 * vco_core.spice : complementary LC core, switched bank, varactors
 * ============================================================================
 
-.subckt vco_core tp tn vctrl band3 band2 band1 band0 ib vdd vss
+.subckt vco_core tp tn vctrl vtrack band3 band2 band1 band0 ib vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias and tail
 * ----------------------------------------------------------------------------
-XMdiode ib   ib vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5 nf=1   ad=1.16  as=1.16 pd=8.58  ps=8.58   $ 4/0.5: 20 uA reference, one tail finger
-XMtail  tail ib vss vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.1 ps=557.7  $ 128 fingers of the diode: 2.56 mA
+* Half the diode current is ib, whose 1/(mu R^2) rise lifts the amplitude
+* 17% from -40 to 125 C, and half comes through a poly resistor off vdd,
+* whose nearly constant current lets it fall 15%; together they hold it
+* within 2% with no loop to settle after a band switch.
+XRfeed  vdd  ib       vss     sky130_fd_pr__res_high_po w=0.35 l=46                                           $ 0.35/46: 20 uA at 1.71 V, the other half of the diode
+XMdiode ib   ib       vss vss sky130_fd_pr__nfet_01v8 w=8   l=0.5 nf=2   ad=1.16  as=2.32 pd=8.58  ps=17.16  $ 2 x 4/0.5: 40 uA, two tail fingers
+XRfilt  ib   tail_gate vss    sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 0.35/48: 50 kohm into the gate capacitance
+XCfilt  vss  tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22        $ 128 um2 gate: with the tail, pole near 0.6 MHz
+XMtail  tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.1 ps=557.7  $ 128 fingers of the diode's unit: 2.56 mA
 
 * ----------------------------------------------------------------------------
 * Cross-coupled pairs
@@ -27,8 +34,14 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 * the lvt device and the lifted common mode keep the upper window tuning.
 XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
-XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=4.92   $ half of 0.31 pF across the tank, which centres the extracted bank between corners
-XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=4.92   $ other half turned round, so each tank node carries one bottom plate
+* The tracking pair is the main pair's device on vtrack. Its C-V step sits
+* near 0.5 V, below VDD/2, so it gives 2 to 4 times more frequency below
+* VDD/2 than above, where it nears full depletion and stops well short of the
+* cold-to-hot drift.
+XMtrk1 vtrack tp vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
+XMtrk2 vtrack tn vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
+XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=2.9    $ half of 0.18 pF across the tank, which centres the extracted bank between corners
+XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=2.9    $ other half turned round, so each tank node carries one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched bank

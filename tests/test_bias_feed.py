@@ -80,7 +80,7 @@ def test_core_net_hangs_on_ib_vco():
 def test_oscillator_core_through_its_ammeter(netlist):
     lines = vcolib._oscillator_body(netlist, 1.8, 7, 0.9, loads=False)
     assert instance(lines, "Vib_core")[1:4] == ["ib_vco", "ib_core", "0"]
-    assert instance(lines, "Xcore")[8] == "ib_core"
+    assert instance(lines, "Xcore")[9] == "ib_core"
     fields = instance(lines, "Xbias")
     assert fields[3:6] == ["ib_vco", "ib_buf1", "ib_buf2"]
     assert instance(lines, "Vbias")[1:] == ["vdd_bias", "0", "1.8"]
