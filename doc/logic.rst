@@ -26,8 +26,9 @@ denim_band_search         band nearest the target at preset code 5
 denim_voltage_search      lock preset and the drift reserve check
 denim_end_check           end band counted at VDD/4 or 3VDD/4
 denim_gain_trim           two gain windows, division and clamp of the pump code
-denim_lock_detect         hit count, fb edge frames and window check
-denim_registers           register port (``doc/registers.rst``)
+denim_lock_detect         hit count, fb edge frames and window filter
+denim_ref_monitor         reference-activity check clocked by fb
+denim_registers           register port (Denim-Tank register map)
 ========================= ====================================================
 
 The top's ports are listed in the table below.
@@ -47,7 +48,12 @@ cnt_rst_n, freeze                    output    counter window reset and freeze
 fb, residue[3:0]                     input     divided clock and program counter state
 hit_up, hit_dn                       input     lock sampler outputs
 in_window                            input     vctrl between VDD/4 and 3VDD/4
-div_en, lock                         output    ÷4 enable and lock, both the latched lock
+div_en                               output    ÷4 enable, the latched lock while the
+                                               reference runs
+lock                                 output    latched lock
+track_lo, track_hi                   input     vtrack below VDD/10 or above 9VDD/10,
+                                               asynchronous
+track_en, track_rst                  output    tracker integrating, vtrack held at VDD/2
 ==================================== ========= ====================================
 
 2. Calibration
@@ -94,18 +100,47 @@ from the package.
 Lock is set when three conditions hold together: 256 cycles without a hit on
 ``hit_up`` or ``hit_dn``, the last 256-cycle frame holding 256 fb edges within
 one, and ``in_window`` high. Frames start on the first fb edge after the
-release, because the counters leave reset with the loop. After lock, more than
-16 hits in a 64-cycle window is a loss. vctrl leaving the window is a loss at
-any time after the release, so a railed loop never shows lock. A loss before
-the first lock fails the calibration with reason 5. Loss is latched, lock
-returns only through a new calibration, and ``div_en`` follows the latched
-lock. With automatic relock set, a loss after lock starts a new calibration.
-If lock is not set within 10 us of the release, the calibration fails.
+release, because the counters leave reset with the loop. If lock is not set
+within 10 us of the release, the calibration fails with reason 4, and this is
+how a railed loop ends.
+
+Once locked, only two rules latch a loss: more than 16 hits in a 64-cycle
+window, or a frame whose fb edge count is more than one away from 256. Loss
+is latched, lock returns only through a new calibration, and ``div_en``
+follows the latched lock, so the ÷4 runs from the first lock until a loss.
+With automatic relock set, a loss starts a new calibration.
+
+``in_window`` is filtered. Four low samples in a row (WINDOW_FILTER) while
+the loop is closed give one window exit, which sets the window warning of
+STATUS and nothing else. The vctrl ripple at twice the oscillator frequency
+can put one sample out on a lock near the window edge, and the fabric clock
+must not stop for it.
+
+The tracker control follows the sequencer. ``track_rst`` is high from reset
+and through every calibration, so vtrack sits at VDD/2 while the band and gain
+are measured, and it falls one cycle after the release. ``track_en`` is the
+latched lock, so vtrack holds from the release until lock and again after a
+loss. A window warning therefore leaves the tracker running as it was. The
+range-end comparators ``track_lo`` and ``track_hi`` reach two flops each and
+set their STATUS bits. The band and the preset code are never changed while
+locked.
+
+The reference-activity check (``denim_ref_monitor``) is needed because
+everything else stops with ref_clk, which would freeze lock high while vctrl
+falls. A flop toggled by ref_clk is taken into fb through three flops, and
+8 fb edges without a toggle (REF_STOP_EDGES) set a flag on fb that clears
+``div_en`` through a gate after the lock flop. This happens at most 12 fb
+edges after the last reference edge (REF_STOP_EDGES + REF_SYNC_EDGES). The
+flag is taken back into ref_clk through two flops. When the reference returns
+it sets the reference-stopped bit and latches a loss if lock was held. The
+flag clears only once the reference toggles again and the lock it gates has
+fallen, so ``div_en`` stays low across the return.
 
 4. Clock domains
 ================
 
-The logic is clocked by ``ref_clk``. fb is a clock of its own, so its edges
+The logic is clocked by ``ref_clk``, except the reference-activity check of
+section 3, which runs on fb. fb is a clock of its own, so its edges
 are counted by a 4-bit Gray counter clocked by fb and read in the
 ``ref_clk`` domain through two flops. Only the steps of that count are used,
 at most two a cycle. The step is registered, so it lags fb by three cycles,
@@ -139,7 +174,7 @@ count difference                    1       rise of the second gain window over 
                                             so that a division step is one subtraction
 lock inputs                         1       hit_up or hit_dn, and in_window
 frame total                         1       a frame's fb edges judged in the next cycle
-lock and loss                       1       both decisions registered ahead of the sequencer
+lock, loss and window exit          1       the decisions registered ahead of the sequencer
 =================================== ======= =================================================
 
 A window therefore takes the settle, the count, four capture cycles
@@ -162,9 +197,10 @@ given in the table below.
 ========= ===== ==================================================================
 Vector    Bits  Signals, most significant first
 ========= ===== ==================================================================
-inputs    10    ref_clk rst_n fb residue[3:0] hit_up hit_dn in_window
-outputs   28    band[3:0] icp[5:0] preset[3:0] preset_en pfd_en p[3:0] s[3:0]
-                cnt_rst_n freeze div_en lock
+inputs    12    ref_clk rst_n fb residue[3:0] hit_up hit_dn in_window track_lo
+                track_hi
+outputs   30    band[3:0] icp[5:0] preset[3:0] preset_en pfd_en p[3:0] s[3:0]
+                cnt_rst_n freeze div_en lock track_en track_rst
 ========= ===== ==================================================================
 
 The wrapper writes the BAND, PRESET and ICP overrides from its parameters and
@@ -183,21 +219,29 @@ The logic bench (``benches/logic.py``) builds the RTL with Verilator and runs
 cocotb cases around a plant in ``tests/logic/plant.py``: the oscillator from a
 tuning table, a program counter with reset, freeze, residue and a delayed fb,
 and a type-2 phase model with the lock sampler and window monitor once the
-loop is closed. Each case compares every register with
-``denim.calibration.Registers`` fed with the same window counts, every window
-count with the prescaler cycles the plant counted, and the calibration length,
-start-up wait and lock delay with the event model. An Icarus test counts X or
+loop is closed. A tracker in the plant integrates vctrl against the held tap
+while ``track_en`` is high and moves the oscillator by 5% a volt of vtrack,
+with range-end comparators. Each case compares every register with
+``denim.calibration.Registers`` fed with the same window counts and told of
+the case's events, every window count with the prescaler cycles the plant
+counted, and the calibration length, start-up wait and lock delay with the
+event model. Throughout every case ``div_en`` is never high without lock and
+never low with lock held (except across a stopped reference), ``track_en``
+follows lock, ``track_rst`` is high in every calibration step and the band
+holds while locked. The cases about lock after the calibration start from
+the calibrated codes as overrides, to skip the searches. An Icarus test counts X or
 Z bits on every output from the reset on, over 3000 cycles and all register
 addresses. A last check builds the co-simulation library with vlnggen, runs it
 in ngspice with a 125 MHz fb and checks that lock follows the release after
-the persistence and that ``div_en`` rises with it.
+the persistence, that ``div_en`` and ``track_en`` rise with it and that
+``track_rst`` falls a cycle after the release.
 
 The tables in ``tests/cases/tuning_synthetic/`` are written by
 ``tests/logic/synthetic_tuning.py`` and stand in for the oscillator's own
 tables until those exist in ``tests/cases/tuning/``, which the bench then
 reads instead. The cases and their results are listed in the table below
-(logic bench, signoff sim at tt_025C_1v80, commit 7c94e0c, RTL around the
-plant model, synthetic tables).
+(logic bench, signoff sim at tt_025C_1v80, commit aff9bff, RTL around the
+plant model, measured tables).
 
 ============================================== ==========================================================
 Case                                           Checks
@@ -206,21 +250,33 @@ calibration at N = 31 and 32, three corners    registers, counts and timing; loc
 relock from N = 31 to 32                       lock cleared within two windows, relocked at N = 32
 no band reaches the target                     failure status, lock and div_en never raised
 1, 5 and 30 MHz beyond each end band           as above, at 1.71 V and 1.89 V
-railed loop, error of ±1e-3 and ±1e-4          lock never set, loss latched
+railed loop, error of ±1e-3 and ±1e-4          lock never set, time-out failure with the warning (once a
+                                               loss, now that a window exit is a warning)
+railed after lock, error of ±1e-3              warning, then loss on the hit rule and div_en low
+1% error after lock, lock sampler quiet        loss on the frame count
 exact N x fref, random counter state           every window counts 64 x P or 512 x P exactly
 exact N x fref, wrap on the freeze, fb 1 ns    as above
 known linear gain of 150 MHz/V                 count rise within one of the gain x Tw x P / N
 nonlinear gain, target ±half a band step       registers against the model
 lock preset 1 on band 0 and 14 on band 15      pump code from the clamped span
-phase step of 0.55 periods                     loss latched before lock
+phase step of 0.55 periods                     warning, then lock (once a loss before lock)
 hits during acquisition                        lock set no sooner than 256 cycles after the last hit
 a hit every 200 cycles after the release       time-out failure 10 us after the release
 16 and 17 hits after lock                      lock held, loss latched, relock when set
-d_cosim release in ngspice                     lock 152 ns after the release (16-cycle persistence)
+in_window low for 1 and 3 samples after lock   no warning, lock and div_en held
+in_window low for 4 samples after lock         warning, lock and div_en held
+drift of -2.2% after lock in 300 cycles        warning, no loss, vctrl back within a preset step of the
+                                               held tap and vtrack above VDD/2 after 2800 cycles
+drift of -1.2% on a tracker of ±VDD/20         tracker high-end bit, no warning, lock held
+reference held for 32 fb edges after lock      div_en low within 8 to 12 fb edges of the last reference
+                                               edge, reference-stopped bit and loss once it returns
+d_cosim release in ngspice                     lock 152 ns after the release (16-cycle persistence),
+                                               track_en with it, track_rst low a cycle after the release
 ============================================== ==========================================================
 
 Every case is met (failures = 0) and the reset test finds no unknown output
-(reset_unknowns = 0). The bench took 26 s of wall time and 35 CPU seconds,
+(reset_unknowns = 0). The reference stop cleared ``div_en`` 11 fb edges after
+the last reference edge. The bench took 28 s of wall time and 38 CPU seconds,
 both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
@@ -282,38 +338,45 @@ reg_write (in); reg_rdata,                            because reg_addr selects r
 lock (out)                                            a register
 band, icp, preset, preset_en,    rising     1.0       analog top, settled 1 ns ahead of the next
 pfd_en, p, s, cnt_rst_n, freeze,                      rising edge
-div_en (out)
+div_en, track_en, track_rst
+(out)
+track_lo, track_hi               none       none      asynchronous levels taken through two
+                                                      flops, a false path
 ================================ ========== ========= ============================================
 
 The rst_n release of the fb counter is not timed against fb, because a step it
-disturbs falls in the start-up wait.
+disturbs falls in the start-up wait. The reference monitor's flags cross
+between the clocks through their own flops, and the gate that clears
+``div_en`` from the fb side is left untimed with the clock groups, because it
+acts only once ref_clk has stopped.
 
 8.2 Results
 -----------
 
 The flow routes the logic without a violation and meets setup and hold at
 both corners. The figures are given in the table below (bench flow, commit
-7c94e0c, routed, sky130hd slow/fast Liberty).
+2bf5b8a, routed, sky130hd slow/fast Liberty).
 
 ============================== ============ ============
 Figure                         Slow         Fast
 ============================== ============ ============
-Worst setup slack (ns)         0.066        1.106
-Worst hold slack (ns)          0.574        0.123
-fb pulse-width slack (ns)      2.451        2.865
+Worst setup slack (ns)         0.185        1.110
+Worst hold slack (ns)          0.499        0.114
+fb pulse-width slack (ns)      2.436        2.857
 ============================== ============ ============
 
 The routed block has no detailed-route violation (route_violations = 0). It
-holds 6270 cells with the taps and without the fill, 48096 um2 of cells in a
-core of 158562 um2. The fb pulse-width slack is the worst over the seven
-flip-flops that fb clocks, high and low.
+holds 6498 cells with the taps and without the fill, 49689 um2 of cells in a
+core of 162956 um2. The fb pulse-width slack is the worst over the 17
+flip-flops that fb clocks, high and low, the reference monitor's included.
 
-The worst setup paths at the slow corner are on the fabric side, where
+The worst setup path at the slow corner is on the fabric side, where
 ``reg_addr`` selects ``reg_rdata`` within the 3.2 ns that the two 2.4 ns
-budgets leave, and where the hold buffers of the fabric inputs lengthen the
-register writes. Every internal path has at least 0.8 ns of slack. Before the
-pipeline (section 5) the same flow missed setup by 7.662 ns at the slow corner
-and by 1.844 ns at the fast one (bench flow, commit eae79b1, routed).
+budgets leave, and the worst hold path at the fast corner is the STATUS write
+from ``reg_addr`` into the event bits. The paths clocked by fb have 3.9 ns of
+setup slack. Before the pipeline (section 5) the same flow missed setup by
+7.662 ns at the slow corner and by 1.844 ns at the fast one (bench flow,
+commit eae79b1, routed).
 
-The bench took 512 s of wall time and 882 CPU seconds (14.7 CPU minutes) on
+The bench took 441 s of wall time and 723 CPU seconds (12.1 CPU minutes) on
 two cores, most of it in detailed routing.
