@@ -241,7 +241,8 @@ class Oscillator:
                   "",
                   "* Oscillator and buffers",
                   "Xcoil  tp tn 0 coil",
-                  "Xcore  tp tn vctrl band3 band2 band1 band0 ib_core vdd 0 vco_core",
+                  f"Vtrack vtrack 0 {vdd / 2:.6g}",
+              "Xcore  tp tn vctrl vtrack band3 band2 band1 band0 ib_core vdd 0 vco_core",
                   "Xbuf1  tp tn pre_p pre_n ib_buf1 vdd_buf 0 vco_buf",
                   "Xbuf2  tp tn out_p out_n ib_buf2 vdd_buf 0 vco_buf"]
         lines += vcolib._loads(netlist, ("pre_p", "pre_n"), ("out_p", "out_n"))
@@ -434,6 +435,11 @@ def control_drivers(vdd, release, preset_on):
     lines += step("cnt_rst_n", 0, T_COUNT, vdd)
     lines += step("div_en", 0, T_COUNT, vdd)
     lines += ["Rfreeze 0 freeze 1k"]
+
+    # The loop runs before the first lock, so the tracker sits at its centre
+    lines += ["Rrst_n code_high rst_n 1k",
+              "Rtrack_rst code_high track_rst 1k",
+              "Rtrack_en 0 track_en 1k"]
     return lines
 
 
@@ -513,8 +519,9 @@ def full_deck(title, header, netlist, vdd, point, timing, preset_on,
     lines += ["* Loop",
               "Xtop ref_clk band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0",
               "+ preset3 preset2 preset1 preset0 preset_en pfd_en p3 p2 p1 p0 s3 s2 s1 s0",
-              "+ cnt_rst_n freeze div_en clk_out fb residue3 residue2 residue1 residue0",
-              "+ hit_up hit_dn in_window vctrl tp tn vdd 0 denim_tank",
+              "+ cnt_rst_n freeze div_en rst_n clk_out fb residue3 residue2 residue1 residue0",
+              "+ hit_up hit_dn in_window track_en track_rst track_lo track_hi vctrl vtrack",
+              "+ tp tn vdd 0 denim_tank",
               f"Cfabric clk_out 0 {FABRIC_LOAD}",
               ""]
     half = vdd / 2
@@ -557,17 +564,19 @@ def settling_deck(title, header, netlist, vdd, point, timing, fit, models=SETTLI
               f"Xbias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd 0 {block('bias')}",
               f"Xpfd ref_clk fb pfd_en up upb dn dnb vdd 0 {block('pfd')}",
               f"Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 vctrl ib_cp vdd 0 {block('cp')}",
-              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi "
+              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi vref vmid "
               f"ib_preset vdd 0 {block('preset')}",
+              "Xtrk vctrl vref vmid track_en track_rst vtrack track_lo track_hi ib_trk vdd 0 "
+              "tracker",
               f"Xlpf vctrl 0 {block('lpf')}"]
     if "vctrl_mon" not in models:
         lines.append("Xmon vctrl tap_lo tap_hi ref_clk in_window vdd 0 vctrl_mon")
     if "lock_sampler" not in models:
         lines.append("Xlock up dn ref_clk hit_up hit_dn vdd 0 lock_sampler")
-    lines += wire_loads({"vctrl", "fb"})
+    lines += wire_loads({"vctrl", "fb", "vref", "vtrack"})
     if "bias" not in models:
         lines += ["", "* Client diodes of the modelled blocks' bias outputs"]
-        for client in ("ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c", "ib_trk"):
+        for client in ("ib_vco", "ib_buf1", "ib_buf2", "ib_pre", "ib_c2c"):
             lines.append(f"X{client}_diode {client} {client} 0 0 sky130_fd_pr__nfet_01v8 "
                          "w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     lines += ["",
