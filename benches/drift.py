@@ -85,7 +85,7 @@ def track_margin(vtrack, vdd):
     """Share of the tracker's half range left, in percent."""
     if not (np.isfinite(vtrack) and vdd > 0):
         raise DriftError(f"bad vtrack {vtrack} V or supply {vdd} V")
-    return 100 * (1 - abs(vtrack - vdd / 2) / (TRACK_SPAN * vdd))
+    return round(100 * (1 - abs(vtrack - vdd / 2) / (TRACK_SPAN * vdd)), 9)
 
 
 def window_distance(vctrl, vdd):
@@ -257,8 +257,12 @@ class Walk:
         self.ratio, slope = bank_shape(combinations)
         self.slope = slope if slope is not None else GUESS_KVCO * combination.vdd \
             / logic.PRESET_STEPS_PER_VDD
-        others = [other.presets() for other in combinations if other is not combination]
-        self.fallback = next((points for points in others if points), None)
+        # Temperature moves the bank more than supply, so the nearest other
+        # temperature with points stands in for a combination with none
+        others = sorted((other for other in combinations if other is not combination),
+                        key=lambda other: (abs(other.temp - combination.temp),
+                                           abs(other.vdd - combination.vdd)))
+        self.fallback = next((other.presets() for other in others if other.presets()), None)
         self.calls = 0
         self.needed = set()
         self.search_guessed = False
@@ -576,7 +580,7 @@ def main():
 
     simulate = vcolib_simulate(header, netlist)
     combinations = [Combination(vdd, temp, folder, simulate)
-                    for vdd, temp in itertools.product(SUPPLIES, TEMPERATURES)]
+                    for temp, vdd in itertools.product(TEMPERATURES, SUPPLIES)]
     results = calibrate_all(combinations)
     cases = run_cases(combinations, results)
     for name, value in figures(combinations, results, cases).items():

@@ -24,7 +24,8 @@ FAILURES = (vcolib.OscillatorError, MeasureError)
 MHZ = 1e6
 TARGET = drift.TARGET_HZ
 
-COMBINATIONS = list(itertools.product(drift.SUPPLIES, drift.TEMPERATURES))
+COMBINATIONS = [(vdd, temp)
+                for temp, vdd in itertools.product(drift.TEMPERATURES, drift.SUPPLIES)]
 
 # Hot lowers the frequency, and the high supply raises it a little
 SHIFTS = {(1.71, -40.0): +0.012, (1.71, 125.0): -0.013,
@@ -196,7 +197,7 @@ def test_gain_at_lock_rejects_no_bracket_or_garbled_input(codes, frequency):
 # Worst cases
 # ==============================================================================
 
-A, B, C, D = COMBINATIONS      # 1.71 cold, 1.71 hot, 1.89 cold, 1.89 hot
+A, B, C, D = (1.71, -40.0), (1.71, 125.0), (1.89, -40.0), (1.89, 125.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
