@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from denim import calibration  # noqa: E402
 from denim import params as p  # noqa: E402
 from tests.logic import cases as bench_cases  # noqa: E402
-from tests.logic.plant import REF_PERIOD_PS, FbDriver, Plant  # noqa: E402
+from tests.logic.plant import REF_PERIOD_PS, FbDriver, Plant, edges_between  # noqa: E402
 
 RESET_CYCLES   = 4
 HOLD_CYCLES    = 600
@@ -151,8 +151,7 @@ async def stop_reference(dut, clock, driver, last_rise_ps):
 
     if fall_ps is None:
         return None, misses + ["div_en stayed high with the reference stopped"]
-    edges = sum(1 for rise in driver.rises if last_rise_ps < rise <= fall_ps)
-    return edges, misses
+    return edges_between(driver.rises, last_rise_ps, fall_ps), misses
 
 
 # ==============================================================================

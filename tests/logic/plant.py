@@ -44,6 +44,13 @@ class PlantOptions:
     seed: int = 1
 
 
+def edges_between(rises, after_ps, until_ps):
+    """fb rising edges later than after_ps and no later than until_ps."""
+    if until_ps < after_ps:
+        raise ValueError(f"interval ends at {until_ps} ps before it starts at {after_ps} ps")
+    return sum(1 for rise in rises if after_ps < rise <= until_ps)
+
+
 class FbDriver:
     """Drives fb from a queue of timed levels and keeps the times of its
     latest rising edges."""
