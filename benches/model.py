@@ -560,10 +560,7 @@ def jitter_figures(corner, rows, points, source, tracker):
     temperature = detector["temperature_c"]
     write_stages(corner, detector, divider)
 
-    # The tracker's output current over gm squared, referred to its input
-    tracker_noise = noise.resample(np.asarray(tracker["noise_f_hz"], dtype=float),
-                                   np.asarray(tracker["noise_a2_per_hz"], dtype=float),
-                                   grid) / float(tracker["gm_s"]) ** 2
+    tracker_noise = tracker_source(tracker, grid)
 
     # Every target, one worker each
     def target(index):
@@ -655,6 +652,14 @@ def ramp_figures(rows, blocks, tracker):
             "ramp_margin_percent": min(run["least_margin_percent"] for run in runs),
             "ramp_error_ps": max(run["worst_error_s"] for run in runs) * 1e12,
             "ramp_offset_mv": max(run["worst_offset_v"] for run in runs) * 1e3}
+
+
+def tracker_source(tracker, grid):
+    try:
+        return tracking.input_noise(tracker["noise_f_hz"], tracker["noise_a2_per_hz"],
+                                    tracker["gm_s"], grid)
+    except tracking.TrackingError as error:
+        raise ngspice_run.BenchError(f"tracker noise: {error}") from None
 
 
 def lock_record(corner, index):

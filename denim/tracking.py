@@ -616,6 +616,35 @@ def track_range_hz(table, band, vctrl):
     return float(table.frequency(band, vctrl, high) - table.frequency(band, vctrl, low))
 
 
+# A tracker's noise run must reach past the loop's crossover
+NOISE_TOP_HZ    = 5e6
+
+
+def input_noise(f_hz, current_a2_per_hz, gm_s, grid):
+    """The tracker's output current over gm squared on the grid, V^2/Hz at its input.
+
+    Past the top of its noise run the current is held at its last value.
+    Its share falls as 1/f^4 above the tracker's crossover, so the hold
+    matters only for a run that ends below the loop's crossover, which is
+    refused.
+    """
+    f = np.asarray(f_hz, dtype=float)
+    current = np.asarray(current_a2_per_hz, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if f.ndim != 1 or f.size < 2 or f.shape != current.shape:
+        raise TrackingError("the tracker's noise run is not one spectrum")
+    if not (f[0] <= grid[0] and f[-1] >= NOISE_TOP_HZ):
+        raise TrackingError(f"the noise run spans {f[0]:g} to {f[-1]:g} Hz; it must cover "
+                            f"{grid[0]:g} to {NOISE_TOP_HZ:g} Hz")
+    inside = grid <= f[-1]
+    source = np.full(grid.shape, current[-1])
+    try:
+        source[inside] = noise.resample(f, current, grid[inside])
+    except noise.NoiseError as error:
+        raise TrackingError(str(error)) from None
+    return source / _positive(gm_s, "gm") ** 2
+
+
 def choice_figures(loops, cases, vdd, noise_f_hz=None, noise_a2_per_hz=None, gm_s=None):
     """The numbers that decide between the analog and the digital tracker.
 
@@ -649,7 +678,7 @@ def choice_figures(loops, cases, vdd, noise_f_hz=None, noise_a2_per_hz=None, gm_
 
     if noise_f_hz is not None:
         grid = noise.band_grid()
-        source = noise.resample(noise_f_hz, noise_a2_per_hz, grid) / _positive(gm_s, "gm") ** 2
+        source = input_noise(noise_f_hz, noise_a2_per_hz, gm_s, grid)
         figures["analog_noise_fs"] = max(
             noise.jitter_budget(loop, grid, {"tracker": source})["tracker"]
             for loop in loops) * 1e15

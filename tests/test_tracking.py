@@ -509,7 +509,7 @@ def test_choice_figures():
     slow = dataclasses.replace(base, tracking_rad_s=2 * np.pi * crossover / 80)
     fast = dataclasses.replace(base, kvco_hz_per_v=200e6,
                                tracking_rad_s=2 * np.pi * crossover / 40)
-    f = np.geomspace(1e3, 1e9, 50)
+    f = np.geomspace(1e3, 1e7, 50)
     current = np.full(f.size, 1e-25)
     figures = {}
     for loops in ([slow, fast], [fast, slow]):

@@ -182,3 +182,30 @@ def test_committed_ramp_tables_read():
         tables = model_bench.ramp_tables(supply)
         assert list(tables.temperatures) == [-40.0, 0.0, 25.0, 85.0, 125.0]
         assert isinstance(tables.tables[0], tracking.TrackingTable)
+
+
+# ==============================================================================
+# Tracker noise source
+# ==============================================================================
+
+def test_tracker_source_holds_past_its_run():
+    import numpy as np
+    grid = np.geomspace(1e4, 62.5e6, 50)
+    tracker = {"gm_s": 2e-6, "noise_f_hz": [1e2, 1e4, 1e7],
+               "noise_a2_per_hz": [4e-24, 4e-26, 1e-26]}
+    source = model_bench.tracker_source(tracker, grid)
+    assert source[0] == pytest.approx(4e-26 / 4e-12, rel=1e-9)
+    assert source[-1] == pytest.approx(1e-26 / 4e-12, rel=1e-9)
+    # Straight on log-log axes between the points
+    middle = np.argmin(np.abs(grid - 1e5))
+    expected = 4e-26 * (1 / 4) ** (math.log10(grid[middle] / 1e4) / 3) / 4e-12
+    assert source[middle] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("f", [[1e5, 1e7], [1e2, 1e6], [1e2]])
+def test_short_tracker_noise_run_fails(f):
+    import numpy as np
+    grid = np.geomspace(1e4, 62.5e6, 50)
+    tracker = {"gm_s": 2e-6, "noise_f_hz": f, "noise_a2_per_hz": [1e-26] * len(f)}
+    with pytest.raises(BenchError):
+        model_bench.tracker_source(tracker, grid)

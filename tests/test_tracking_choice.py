@@ -25,7 +25,7 @@ SPEC.loader.exec_module(tracking_choice)
 def write_run(folder, loops, **changes):
     record = {"corner": "tt_025C_1v80", "vdd": 1.8,
               "loops": [dataclasses.asdict(loop) for loop in loops],
-              "tracker": {"gm_s": 2e-6, "ct_f": 15e-12, "noise_f_hz": [1e3, 1e9],
+              "tracker": {"gm_s": 2e-6, "ct_f": 15e-12, "noise_f_hz": [1e3, 1e7],
                           "noise_a2_per_hz": [1e-25, 1e-25]}}
     record.update(changes)
     (folder / "model_loop.json").write_text(json.dumps(record))
