@@ -353,6 +353,9 @@ class Registers:
             self.warning = True
 
     def range_end(self, high):
+        """The tracker at a range end, which counts only while locked."""
+        if self.state != p.STATE_LOCKED:
+            return
         if high:
             self.track_high = True
         else:

@@ -101,8 +101,10 @@ reference stopped         8 fb edges without a synchronised reference edge
                           edges after the last reference edge. When the reference
                           returns, the reference-stopped bit is set and a lock in
                           place is lost.
-tracker range end         ``track_lo`` or ``track_hi`` high sets its bit. The tracker
-                          stops there on its own, and the logic takes no action.
+tracker range end         ``track_lo`` or ``track_hi`` high while locked sets its bit.
+                          The tracker stops there on its own, and the logic takes no
+                          action. The comparators are ignored otherwise, because
+                          vtrack starts discharged at power-up.
 ========================= ============================================================
 
 A warning is a report only. The tracker already runs whenever lock is held,

@@ -363,7 +363,8 @@ module denim_logic
   // ---------------------------------------------------------------------------
   // vtrack sits at VDD/2 from reset and through every calibration, holds from
   // the release and integrates while locked. track_lo and track_hi come from
-  // the tracker's own comparators, asynchronous to ref_clk.
+  // the tracker's own comparators, asynchronous to ref_clk. They count only
+  // while the tracker runs, because vtrack starts discharged at power-up.
   logic [1:0] track_lo_sync;
   logic [1:0] track_hi_sync;
 
@@ -381,8 +382,8 @@ module denim_logic
   end
 
   assign track_en   = locked;
-  assign track_low  = track_lo_sync[1];
-  assign track_high = track_hi_sync[1];
+  assign track_low  = track_lo_sync[1] && locked;
+  assign track_high = track_hi_sync[1] && locked;
 
   // ---------------------------------------------------------------------------
   // Loop and output enables

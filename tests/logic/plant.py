@@ -27,6 +27,10 @@ TRACK_RATE     = 1.0e-3
 TRACK_PER_V    = 0.05
 TRACK_SPAN     = 0.4                  # range ends at VDD/2 +- this share of VDD
 
+# vtrack starts discharged and track_rst closes this share of the gap to VDD/2
+# each cycle, so track_lo is high for the first few cycles after reset
+TRACK_RESET    = 0.2
+
 
 @dataclasses.dataclass
 class PlantOptions:
@@ -116,7 +120,7 @@ class Plant:
         self.cycles_closed = 0
         self.theta = 0.0
         self.vctrl = table.vdd / 2
-        self.vtrack = table.vdd / 2
+        self.vtrack = 0.0
         self.vref = table.vdd / 2
 
     # --------------------------------------------------------------------------
@@ -139,7 +143,7 @@ class Plant:
     def track(self, outputs):
         vdd = self.table.vdd
         if outputs["track_rst"]:
-            self.vtrack = vdd / 2
+            self.vtrack += TRACK_RESET * (vdd / 2 - self.vtrack)
         elif outputs["track_en"]:
             self.vtrack += TRACK_RATE * (self.vctrl - self.vref)
             span = self.options.track_span * vdd

@@ -46,7 +46,7 @@ def test_edges_between_rejects_a_reversed_interval():
 
 def test_tracker_step_follows_vctrl_against_the_tap():
     plant = Plant(linear(VDD, 150e6, 32, 7, 7), PlantOptions(initial_error=0.0))
-    plant.vctrl, plant.vref = 1.0, 0.9
+    plant.vtrack, plant.vctrl, plant.vref = VDD / 2, 1.0, 0.9
     plant.track(locked_outputs())
     assert plant.vtrack == pytest.approx(VDD / 2 + TRACK_RATE * 0.1)
     plant.vctrl = 0.6
@@ -65,14 +65,24 @@ def test_tracker_holds_resets_and_stops_at_its_ends():
     inputs = plant.falling_inputs()
     assert (inputs["track_lo"], inputs["track_hi"]) == (0, 1)
     plant.track(locked_outputs(track_rst=1))
-    assert plant.vtrack == VDD / 2
+    assert plant.vtrack == pytest.approx(VDD / 2 + 0.8 * 0.1 * VDD)
     inputs = plant.falling_inputs()
     assert (inputs["track_lo"], inputs["track_hi"]) == (0, 0)
+
+
+def test_tracker_starts_discharged_at_its_low_end():
+    plant = Plant(linear(VDD, 150e6, 32, 7, 7))
+    assert plant.falling_inputs()["track_lo"] == 1
+    for _ in range(100):
+        plant.track(locked_outputs(track_rst=1))
+    assert plant.vtrack == pytest.approx(VDD / 2)
+    assert plant.falling_inputs()["track_lo"] == 0
 
 
 def test_tracker_and_drift_scale_the_frequency():
     table = linear(VDD, 150e6, 32, 7, 7)
     plant = Plant(table, PlantOptions(drift=(100, 300, -0.02)))
+    plant.vtrack = VDD / 2
     base = table.frequency(7, 0.87)
     assert plant.frequency(7, 0.87) == pytest.approx(base)
     plant.cycles_closed = 250
