@@ -105,7 +105,9 @@ within 10 us of the release, the calibration fails with reason 4, and this is
 how a railed loop ends.
 
 Once locked, only two rules latch a loss: more than 16 hits in a 64-cycle
-window, or a frame whose fb edge count is more than one away from 256. Loss
+window, or a frame whose fb edge count is more than one away from 256. A new
+persistence written to LOCK_CFG starts a new frame, so no frame is judged
+against a length it did not run. Loss
 is latched, lock returns only through a new calibration, and ``div_en``
 follows the latched lock, so the ÷4 runs from the first lock until a loss.
 With automatic relock set, a loss starts a new calibration.

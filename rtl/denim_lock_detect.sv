@@ -32,6 +32,7 @@ module denim_lock_detect
   // before any logic. The limits follow the configuration one cycle late.
   logic             hit;
   logic             in_window_q;
+  logic [3:0]       persist_log2_q;
   logic [WIDTH-1:0] persist;
   logic [WIDTH-1:0] persist_last;
   logic [WIDTH-1:0] edges_low;
@@ -41,23 +42,25 @@ module denim_lock_detect
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      hit          <= 1'b0;
-      in_window_q  <= 1'b0;
-      persist      <= '0;
-      persist_last <= '0;
-      edges_low    <= '0;
-      edges_high   <= '0;
-      window_last  <= '0;
-      hit_limit    <= '0;
+      hit            <= 1'b0;
+      in_window_q    <= 1'b0;
+      persist_log2_q <= '0;
+      persist        <= '0;
+      persist_last   <= '0;
+      edges_low      <= '0;
+      edges_high     <= '0;
+      window_last    <= '0;
+      hit_limit      <= '0;
     end else begin
-      hit          <= hit_up || hit_dn;
-      in_window_q  <= in_window;
-      persist      <= WIDTH'(1) << persist_log2;
-      persist_last <= (WIDTH'(1) << persist_log2) - 1'b1;
-      edges_low    <= (WIDTH'(1) << persist_log2) - WIDTH'(EDGE_TOLERANCE);
-      edges_high   <= (WIDTH'(1) << persist_log2) + WIDTH'(EDGE_TOLERANCE);
-      window_last  <= (WIDTH'(1) << window_log2) - 1'b1;
-      hit_limit    <= WIDTH'(1) << limit_log2;
+      hit            <= hit_up || hit_dn;
+      in_window_q    <= in_window;
+      persist_log2_q <= persist_log2;
+      persist        <= WIDTH'(1) << persist_log2;
+      persist_last   <= (WIDTH'(1) << persist_log2) - 1'b1;
+      edges_low      <= (WIDTH'(1) << persist_log2) - WIDTH'(EDGE_TOLERANCE);
+      edges_high     <= (WIDTH'(1) << persist_log2) + WIDTH'(EDGE_TOLERANCE);
+      window_last    <= (WIDTH'(1) << window_log2) - 1'b1;
+      hit_limit      <= WIDTH'(1) << limit_log2;
     end
   end
 
@@ -81,7 +84,9 @@ module denim_lock_detect
   // ---------------------------------------------------------------------------
   // Frames start on the first fb edge after the release, because the counters
   // start from reset with the loop and the edge step lags fb by three cycles.
-  // A frame's total is judged in the cycle after it closes.
+  // A frame's total is judged in the cycle after it closes. A new persistence
+  // in LOCK_CFG starts a new frame, so that a frame is never judged on a
+  // length it did not run, which would latch a loss while locked.
   logic [WIDTH-1:0] frame_cycle;
   logic [WIDTH-1:0] frame_edges;
   logic [WIDTH-1:0] frame_total;
@@ -91,10 +96,11 @@ module denim_lock_detect
   logic             frame_in_range;
   logic             frame_ok;
   logic             frame_miss;
+  logic             frame_restart;
 
+  assign frame_restart  = (persist_log2 != persist_log2_q);
   assign edges_now      = frame_edges + WIDTH'(fb_step);
   assign frame_in_range = (frame_total >= edges_low) && (frame_total <= edges_high);
-
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -112,6 +118,12 @@ module denim_lock_detect
       frame_started <= 1'b0;
       frame_closed  <= 1'b0;
       frame_ok      <= 1'b0;
+      frame_miss    <= 1'b0;
+    end else if (frame_restart) begin
+      frame_cycle   <= '0;
+      frame_edges   <= '0;
+      frame_started <= 1'b0;
+      frame_closed  <= 1'b0;
       frame_miss    <= 1'b0;
     end else begin
       frame_closed <= 1'b0;
