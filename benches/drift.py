@@ -23,12 +23,12 @@ import vcolib  # noqa: E402
 # =============================================================================
 
 TARGET_HZ     = 4.000e9
-DIVIDE_RATIO  = 32
+DIVIDE_RATIO  = round(TARGET_HZ / logic.REF_HZ)
 SUPPLIES      = (1.71, 1.89)
 TEMPERATURES  = (-40.0, 125.0)
 TRACK_LEVELS  = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)   # shares of VDD
 TRACK_SPAN    = 0.4                  # centre to a range end, share of VDD
-FRACTIONS     = (0.05, 0.25, 0.375, 0.50, 0.625, 0.75, 0.95)
+FRACTIONS     = (0.05, 0.25, 0.375, 0.50, 0.625, 0.75, 0.95)   # vctrl sweeps, shares of VDD
 ROUND_LIMIT   = 12
 
 # Guesses that steer the first calibration round, before any point is run
@@ -445,16 +445,35 @@ class Case:
     def margin(self):
         return track_margin(self.vtrack, self.running.vdd)
 
-    def drift(self, home_frequency):
+    def drift(self):
         """Frequency change at the held band and code with vtrack at its centre."""
-        value = self.running.get(self.band, self.tap, self.running.centre())
-        if value is None:
-            raise DriftError(f"{self.name()}: no point at the centre of vtrack")
-        return value - home_frequency
+        calibrated = self.calibrated
+        home = calibrated.get(self.band, calibrated.tap(self.code), calibrated.centre())
+        away = self.running.get(self.band, self.tap, self.running.centre())
+        if home is None or away is None:
+            raise DriftError(f"{self.name()}: no point at the held tap with vtrack at its centre")
+        return away - home
+
+    def free_points(self):
+        return [(self.band, share * self.running.vdd, self.running.centre())
+                for share in FRACTIONS]
+
+    def free_lock(self):
+        """Lock voltage with vtrack at its centre, as without the tracker, and its side."""
+        levels = [share * self.running.vdd for share in FRACTIONS]
+        frequency = [self.running.get(self.band, level, self.running.centre()) for level in levels]
+        if any(value is None for value in frequency):
+            raise DriftError(f"{self.name()}: vctrl sweep with vtrack at its centre incomplete")
+        return solve_level(levels, frequency, TARGET_HZ,
+                           f"{self.name()} vctrl sweep with vtrack at its centre")
 
 
 def run_cases(combinations, results):
-    """Every case solved: the vtrack sweep, then vctrl at a range end where needed."""
+    """Every case solved: the vtrack sweep, then vctrl at a range end where needed.
+
+    The case of the largest frequency change also gets a vctrl sweep with
+    vtrack at its centre, for the lock voltage's move without the tracker.
+    """
     cases = [Case(calibrated, running, results[calibrated.name])
              for calibrated in combinations for running in combinations
              if running is not calibrated]
@@ -463,49 +482,47 @@ def run_cases(combinations, results):
                      for point in case.track_points()])
     for case in cases:
         case.solve_track()
+
+    largest = max(cases, key=lambda case: abs(case.drift()))
     for running in combinations:
-        running.run([point for case in cases if case.running is running and case.side
-                     for point in case.fallback_points()])
+        points = [point for case in cases if case.running is running and case.side
+                  for point in case.fallback_points()]
+        if largest.running is running:
+            points += largest.free_points()
+        running.run(points)
     for case in cases:
         if case.side:
             case.solve_fallback()
-    return cases
+    return cases, largest
 
 
 # =============================================================================
 # Figures
 # =============================================================================
 
-def figures(combinations, results, cases):
+def figures(combinations, results, cases, largest):
     found = {}
     locks = {}
     for combination in combinations:
         result = results[combination.name]
-        lock, kvco, held = calibration_lock(combination, result)
-        locks[combination.name] = (kvco, held)
+        lock, kvco, _ = calibration_lock(combination, result)
+        locks[combination.name] = lock
         found[f"band_cal_{combination.name}"] = result.band
         found[f"code_cal_{combination.name}"] = result.preset_code
         found[f"lock_cal_{combination.name}_v"] = lock
         found[f"kvco_cal_{combination.name}_mhz_per_v"] = kvco / 1e6
 
-    keyed = {(case.calibrated.vdd, case.calibrated.temp, case.running.vdd, case.running.temp):
-             case for case in cases}
     reserves, margins = {}, {}
-    drifts, moves = {}, {}
-    for (cal_vdd, cal_temp, run_vdd, run_temp), case in keyed.items():
-        key = ((cal_vdd, cal_temp), (run_vdd, run_temp))
-        kvco, held = locks[case.calibrated.name]
+    for case in cases:
+        key = ((case.calibrated.vdd, case.calibrated.temp), (case.running.vdd, case.running.temp))
         reserves[key] = case.reserve()
         margins[key] = case.margin()
-        drifts[key] = case.drift(held)
-        moves[key] = drifts[key] / kvco
         name = case.name()
         found[f"vtrack_{name}_v"] = case.vtrack
         found[f"vctrl_{name}_v"] = case.vctrl
         found[f"reserve_{name}_mv"] = 1e3 * reserves[key]
         found[f"track_margin_{name}_pct"] = margins[key]
-        found[f"drift_{name}_mhz"] = drifts[key] / 1e6
-        found[f"lock_move_{name}_mv"] = 1e3 * moves[key]
+        found[f"drift_{name}_mhz"] = case.drift() / 1e6
 
     summary = {}
     for suffix, (_, value) in worst_cases(reserves).items():
@@ -517,11 +534,15 @@ def figures(combinations, results, cases):
     summary.update({"worst_cal_vdd_v": cal_vdd, "worst_cal_temp_c": cal_temp,
                     "worst_run_vdd_v": run_vdd, "worst_run_temp_c": run_temp})
 
-    # Before and after, at the held band and code
-    largest = max(drifts, key=lambda key: abs(drifts[key]))
-    summary["drift_largest_mhz"] = abs(drifts[largest]) / 1e6
-    summary["drift_largest_signed_mhz"] = drifts[largest] / 1e6
-    summary["lock_move_largest_mv"] = 1e3 * max(abs(move) for move in moves.values())
+    # Before and after, at the case of the largest frequency change
+    lock, side = largest.free_lock()
+    move = lock - locks[largest.calibrated.name]
+    summary["drift_largest_mhz"] = abs(largest.drift()) / 1e6
+    summary["drift_largest_signed_mhz"] = largest.drift() / 1e6
+    summary["lock_move_mv"] = 1e3 * abs(move)
+    summary["lock_move_signed_mv"] = 1e3 * move
+    summary["lock_move_bound"] = int(side != 0)
+    summary["vtrack_move_mv"] = 1e3 * abs(largest.vtrack - largest.running.centre())
     summary["vtrack_move_largest_mv"] = 1e3 * max(abs(case.vtrack - case.running.centre())
                                                   for case in cases)
     summary["track_range_end_cases"] = sum(1 for case in cases if case.side)
@@ -535,9 +556,14 @@ def figures(combinations, results, cases):
     return {**summary, **found}
 
 
-def describe(cases):
-    """Plain lines for the cases that leave the tracker's range."""
-    lines = []
+def describe(cases, largest):
+    """Plain lines for the largest drift and the cases that leave the tracker's range."""
+    lines = [f"largest drift: {largest.name()}, band {largest.band} at code {largest.code}"]
+    lock, side = largest.free_lock()
+    if side:
+        edge = "above" if side > 0 else "below"
+        lines.append(f"lock move bound: without the tracker {largest.name()} locks {edge} the "
+                     f"vctrl sweep's end at {lock:.4f} V, so the move is larger still")
     for case in cases:
         if not case.side:
             continue
@@ -551,7 +577,7 @@ def describe(cases):
             lines.append(f"range end: {case.name()}, band {case.band}, holds "
                          f"{TARGET_HZ / 1e9:.3f} GHz only with vtrack at its {end} end, "
                          f"vctrl {case.vctrl:.4f} V in place of the tap at {case.tap:.4f} V")
-    if not lines:
+    if not any(case.side for case in cases):
         lines.append(f"every case holds {TARGET_HZ / 1e9:.3f} GHz at its tap with vtrack "
                      "inside VDD/10 to 9VDD/10")
     return lines
@@ -582,10 +608,10 @@ def main():
     combinations = [Combination(vdd, temp, folder, simulate)
                     for temp, vdd in itertools.product(TEMPERATURES, SUPPLIES)]
     results = calibrate_all(combinations)
-    cases = run_cases(combinations, results)
-    for name, value in figures(combinations, results, cases).items():
+    cases, largest = run_cases(combinations, results)
+    for name, value in figures(combinations, results, cases, largest).items():
         print(f"{name} = {value:.6g}")
-    for line in describe(cases):
+    for line in describe(cases, largest):
         print(line)
 
 

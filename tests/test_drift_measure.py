@@ -70,8 +70,12 @@ def combinations(tmp_path, plant, keys=COMBINATIONS):
 def bench(tmp_path, plant):
     runs = combinations(tmp_path, plant)
     results = drift.calibrate_all(runs)
-    cases = drift.run_cases(runs, results)
-    return runs, results, cases, drift.figures(runs, results, cases)
+    cases, largest = drift.run_cases(runs, results)
+    return runs, results, cases, drift.figures(runs, results, cases, largest)
+
+
+def largest_case(cases):
+    return max(cases, key=lambda case: abs(case.drift()))
 
 
 def expected_calibration(plant, vdd, temp):
@@ -296,29 +300,54 @@ def test_vtrack_known_answer(tmp_path):
     assert found["target_missed_cases"] == 0
 
 
+def free_lock(plant, combination, band):
+    at_centre = plant.frequency(combination.vdd, combination.temp, band, combination.vdd / 2,
+                                combination.vdd / 2)
+    return combination.vdd / 2 + (TARGET - at_centre) / plant.kvco
+
+
 def test_drift_and_lock_move_known_answer(tmp_path):
     plant = Plant()
     runs, results, cases, found = bench(tmp_path, plant)
-    drifts = []
+    drifts = {}
     for case in cases:
         calibrated = case.calibrated
         home = plant.frequency(calibrated.vdd, calibrated.temp, case.band,
                                tap(case.code, calibrated.vdd), calibrated.vdd / 2)
         away = plant.frequency(case.running.vdd, case.running.temp, case.band, case.tap,
                                case.running.vdd / 2)
-        drifts.append(away - home)
+        drifts[case.name()] = away - home
         assert found[f"drift_{case.name()}_mhz"] == pytest.approx((away - home) / MHZ, abs=1e-6)
-        assert found[f"lock_move_{case.name()}_mv"] == pytest.approx(
-            1e3 * (away - home) / plant.kvco, rel=1e-6)
-    largest = max(drifts, key=abs)
-    assert found["drift_largest_mhz"] == pytest.approx(abs(largest) / MHZ, abs=1e-6)
-    assert found["drift_largest_signed_mhz"] == pytest.approx(largest / MHZ, abs=1e-6)
-    assert found["lock_move_largest_mv"] == pytest.approx(
-        1e3 * max(abs(value) for value in drifts) / plant.kvco, rel=1e-6)
-    # Cold against hot at one supply is the largest move here
-    assert abs(largest) > 80 * MHZ
+    name = max(drifts, key=lambda name: abs(drifts[name]))
+    largest = next(case for case in cases if case.name() == name)
+    assert found["drift_largest_mhz"] == pytest.approx(abs(drifts[name]) / MHZ, abs=1e-6)
+    assert found["drift_largest_signed_mhz"] == pytest.approx(drifts[name] / MHZ, abs=1e-6)
+
+    # Cold against hot is the largest change here, about 100 MHz
+    assert abs(drifts[name]) > 80 * MHZ
+    assert largest.calibrated.temp != largest.running.temp
+
+    # Lock voltages on the straight plant, at the calibration and without the tracker
+    move = (free_lock(plant, largest.running, largest.band)
+            - free_lock(plant, largest.calibrated, largest.band))
+    assert found["lock_move_signed_mv"] == pytest.approx(1e3 * move, abs=1e-6)
+    assert found["lock_move_mv"] == pytest.approx(1e3 * abs(move), abs=1e-6)
+    assert found["lock_move_bound"] == 0
+    assert found["vtrack_move_mv"] == pytest.approx(
+        1e3 * abs(expected_vtrack(plant, largest) - largest.running.vdd / 2), abs=1e-6)
     for run in runs:
         assert found[f"kvco_cal_{run.name}_mhz_per_v"] == pytest.approx(230, rel=1e-9)
+        lock = free_lock(plant, run, found[f"band_cal_{run.name}"])
+        assert found[f"lock_cal_{run.name}_v"] == pytest.approx(lock, abs=1e-9)
+
+
+def test_lock_move_beyond_the_sweep_is_a_bound(tmp_path):
+    # A flat main varactor: without the tracker the hot lock leaves the sweep
+    plant = Plant(kvco=60 * MHZ, ktrack=400 * MHZ)
+    runs, results, cases, found = bench(tmp_path, plant)
+    assert found["lock_move_bound"] == 1
+    assert any(line.startswith("lock move bound:")
+               for line in drift.describe(cases, largest_case(cases)))
 
 
 def test_bias_current_of_each_combination(tmp_path):
@@ -345,7 +374,7 @@ def test_fallback_at_the_range_end(tmp_path):
             1e3 * drift.window_distance(vctrl, running.vdd), abs=1e-6)
     assert found["track_margin_pct"] == pytest.approx(0.0, abs=1e-9)
     assert found["track_range_end_cases"] == len(ends)
-    assert any(line.startswith("range end:") for line in drift.describe(cases))
+    assert any(line.startswith("range end:") for line in drift.describe(cases, largest_case(cases)))
 
 
 def test_case_that_misses_is_reported(tmp_path):
@@ -364,7 +393,7 @@ def test_case_that_misses_is_reported(tmp_path):
         assert case.vctrl == pytest.approx(share * case.running.vdd, abs=1e-12)
     assert found["target_missed_cases"] == len(missed)
     assert found["reserve_mv"] == pytest.approx(1e3 * (0.05 * 1.89 - 1.89 / 4), abs=1e-6)
-    lines = [line for line in drift.describe(cases) if line.startswith("missed:")]
+    lines = [line for line in drift.describe(cases, largest_case(cases)) if line.startswith("missed:")]
     assert len(lines) == len(missed)
 
 
@@ -406,8 +435,11 @@ def test_track_sweeps_share_one_process_a_combination(tmp_path):
     runs = combinations(tmp_path, plant)
     results = drift.calibrate_all(runs)
     before = len(plant.calls)
-    drift.run_cases(runs, results)
-    assert len(plant.calls) - before == len(runs)
+    cases, largest = drift.run_cases(runs, results)
+
+    # One vtrack run a combination, and one more for the lock move's sweep
+    assert len(plant.calls) - before == len(runs) + 1
+    assert plant.calls[-1][0] == largest.running.name
 
 
 # ==============================================================================
@@ -435,8 +467,8 @@ def test_garbled_runs_raise(tmp_path, change):
     runs = [drift.Combination(vdd, temp, tmp_path, simulate) for vdd, temp in COMBINATIONS]
     with pytest.raises(FAILURES):
         results = drift.calibrate_all(runs)
-        cases = drift.run_cases(runs, results)
-        drift.figures(runs, results, cases)
+        cases, largest = drift.run_cases(runs, results)
+        drift.figures(runs, results, cases, largest)
 
 
 def test_band_outside_the_bank_raises(tmp_path):
