@@ -9,7 +9,7 @@ TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/vco_core.gds
 CORE_NETLIST := build/layout/vco_core.spice
-CORE_PORTS   := tp tn vctrl band3 band2 band1 band0 ib vdd vss
+CORE_PORTS   := tp tn vctrl vtrack band3 band2 band1 band0 ib vdd vss
 
 .PHONY: lock test pytest signoff times plots clean layout venv bringup flow
 

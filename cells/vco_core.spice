@@ -11,10 +11,10 @@
 * 17% from -40 to 125 C, and half comes through a poly resistor off vdd,
 * whose nearly constant current lets it fall 15%; together they hold it
 * within 2% with no loop to settle after a band switch.
-XRfeed  vdd  ib       vss     sky130_fd_pr__res_high_po w=0.35 l=46                                           $ 0.35/46: 20 uA at 1.71 V, the other half of the diode
-XMdiode ib   ib       vss vss sky130_fd_pr__nfet_01v8 w=8   l=0.5 nf=2   ad=1.16  as=2.32 pd=8.58  ps=17.16  $ 2 x 4/0.5: 40 uA, two tail fingers
-XRfilt  ib   tail_gate vss    sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 0.35/48: 50 kohm into the gate capacitance
-XCfilt  vss  tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22        $ 128 um2 gate: with the tail, pole near 0.6 MHz
+XRfeed  vdd  ib        vss     sky130_fd_pr__res_high_po_0p35  l=46                                        $ 0.35/46: 20 uA at 1.71 V, the other half of the diode
+XMdiode ib   ib        vss vss sky130_fd_pr__nfet_01v8 w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16  $ 2 x 4/0.5: 40 uA, two tail fingers
+XRfilt  ib   tail_gate vss     sky130_fd_pr__res_xhigh_po_0p35 l=8.75                                      $ 0.35/8.75: 50 kohm into the gate capacitance
+XCfilt  vss  tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4   nf=4 ad=4.64 as=9.28 pd=17.16 ps=34.32  $ 128 um2 gate: with the tail's, 3.3 pF and a pole near 1 MHz
 XMtail  tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.1 ps=557.7  $ 128 fingers of the diode's unit: 2.56 mA
 
 * ----------------------------------------------------------------------------

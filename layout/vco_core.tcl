@@ -190,13 +190,15 @@ set lane(ib)      0.9
 set lane(vdd)     0.9
 set lane(band1)   1.8
 set lane(band0)   2.7
+set lane(tail_gate) -3.6
+set lane(vtrack)     3.6
 set collector     6.2
 
 set rail_bottom 0.3
 set rail_top    2.03
 
 # =============================================================================
-# Tail and bias diode
+# Tail
 # =============================================================================
 
 set tail_y 7.2
@@ -204,7 +206,6 @@ set tail_x [expr {3.0 + 13.42}]
 foreach side {-1 1} {
     set tail($side) [device nfet_01v8 4 0.5 32 2 [expr {$side * $tail_x}] $tail_y 0 {viagb 100 viagt 100}]
 }
-set diode [device nfet_01v8 4 0.5 1 1 0 [row_y $tail(1) 1] 0 {viagb 100}]
 
 foreach side {-1 1} {
     set dev $tail($side)
@@ -229,22 +230,12 @@ foreach side {-1 1} {
     }
 }
 
-# Gate line across the diode
+# Gate line joining the tail halves
 set gate_line [expr {[gate_y $tail(1) 2] + 0.045}]
 foreach side {-1 1} {
     gate_via $tail($side) 2 [expr {$side * ($tail_x - 12.0)}]
 }
-gate_bars $diode
-gate_via $diode 1 0
 rect m2 [expr {-$tail_x + 12.0}] [expr {$gate_line - 0.16}] [expr {$tail_x - 12.0}] [expr {$gate_line + 0.16}]
-
-# Diode: drain to gate, source and ring to the rail
-set diode_row [row_y $diode 0]
-via1 [strip_x $diode 0] [expr {$diode_row + 1.0}]
-rect m2 [expr {[strip_x $diode 0] - 0.16}] [expr {$diode_row + 1.0}] [expr {[strip_x $diode 0] + 0.16}] $gate_line
-via1 [strip_x $diode 1] [expr {$diode_row - 1.0}]
-via1 [strip_x $diode 1] [ring_y $diode -1]
-rect m2 [expr {[strip_x $diode 1] - 0.16}] $rail_bottom [expr {[strip_x $diode 1] + 0.16}] [expr {$diode_row - 1.0}]
 
 # Ground rail
 set half_width [expr {$tail_x + 13.42 + 1.2}]
@@ -322,6 +313,39 @@ foreach j {0 1} {
 }
 
 # =============================================================================
+# Tracking varactors
+# =============================================================================
+
+set trk_y [expr {$var_y + 3.33 + $ring_gap + 6.42}]
+foreach side {-1 1} {
+    set trk($side) [device nfet_01v8_lvt 2 0.5 25 4 [expr {$side * $var_x}] $trk_y 0 {viagb 100}]
+    set dev $trk($side)
+    set trunk_x [expr {$side < 0 ? $tpx : $tnx}]
+    gate_bars $dev
+
+    # every strip on vtrack, joined across the axis
+    for {set j 0} {$j < 4} {incr j} {
+        for {set k 0} {$k <= 25} {incr k} {
+            strip_via $dev $k $j 0
+        }
+        set yc [row_y $dev $j]
+        rect m2 [strip_x $dev [expr {$side < 0 ? 0 : 25}]] [expr {$yc - 0.3}] 0 [expr {$yc + 0.3}]
+    }
+
+    # gate to the own trunk from each pad row between the rows
+    set gx [strip_x $dev [expr {$side < 0 ? 24 : 1}]]
+    for {set j 1} {$j < 4} {incr j} {
+        set gy [expr {([row_y $dev [expr {$j - 1}]] + [row_y $dev $j]) / 2.0}]
+        via1 $gx $gy
+        rect m2 $gx [expr {$gy - 0.16}] $trunk_x [expr {$gy + 0.16}]
+        trunk_drop $trunk_x $gy
+    }
+}
+foreach j {0 1 2 3} {
+    via2 $lane(vtrack) [row_y $trk(1) $j]
+}
+
+# =============================================================================
 # Switched bank
 # =============================================================================
 
@@ -330,9 +354,10 @@ foreach side {-1 1} {
     set x1 [expr {$side * ($inner + 2 * 4.62 - 0.3)}]
     rect m1 $x0 [expr {[ring_y $tail($side) 1] - 0.115}] $x1 [expr {[ring_y $pair($side) -1] + 0.115}]
     rect m1 $x0 [expr {[ring_y $pair($side) 1] - 0.115}] $x1 [expr {[ring_y $var($side) -1] + 0.115}]
+    rect m1 $x0 [expr {[ring_y $var($side) 1] - 0.115}] $x1 [expr {[ring_y $trk($side) -1] + 0.115}]
 }
 
-set bank_bottom [expr {$var_y + 3.54 + 0.6}]
+set bank_bottom [expr {[ring_y $trk(1) 1] + 0.21 + 0.6}]
 set block_y $bank_bottom
 set switch_fingers {0 10 1 20 2 20 3 20}
 set switch_rows    {0 1 1 1 2 2 3 4}
@@ -483,7 +508,7 @@ foreach {bit unit w l} $cap_list {
 
 # Two halves in opposite sense keep each bottom plate on a different side
 set cfix_w 15.0
-set cfix_l 4.92
+set cfix_l 2.9
 set cfix_y [expr {[lindex $block(3) 1] + 1.6 + $cfix_l / 2.0 + 0.2}]
 foreach side {-1 1} {
     set cx [expr {$side * ($inner + $cfix_w / 2.0 + 0.93)}]
@@ -493,7 +518,7 @@ foreach side {-1 1} {
         [expr {$side * ($column + $trunk)}] [expr {$cfix_y + $half}]
 
     # bottom plate across the axis to the far trunk
-    set yc [expr {$cfix_y - $side * 1.5}]
+    set yc [expr {$cfix_y - $side * 0.6}]
     set far_x [expr {$side < 0 ? $tnx : $tpx}]
     set turn_x [expr {$side * 6.2}]
     rect m3 [expr {$side * $inner}] [expr {$yc - 0.5}] $turn_x [expr {$yc + 0.5}]
@@ -546,6 +571,68 @@ rect m2 -$pmos_half $vdd_low $pmos_half $vdd_high
 set top_edge [expr {$vdd_high + 0.3}]
 
 # =============================================================================
+# Bias feed and tail gate filter
+# =============================================================================
+
+# Rows below the ground rail: feed resistor, filter resistor, then the filter
+# capacitor and the diode. Each resistor lies along x, its ends l/2 + 1 from
+# its centre. The generator's rings carry m1 only at their contacts, so the
+# capacitor and diode reach the rail through m2.
+set feed_y -1.8
+set filt_y -4.4
+set cap_y  -10.79
+set ib_x   12.0
+set base   [expr {$cap_y - 4.785 - 0.6}]
+
+proc resistor {kind l cx cy} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_$kind \
+                  w 0.35 l $l nx 1 snake 0 guard 1]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [snap5 $cx]um [snap5 $cy]um
+    return [expr {$l / 2.0 + 1.0}]
+}
+
+# Feed: vdd at the left end, ib at the right
+set end [resistor high_po_0p35 46 [expr {$ib_x - 24.0}] $feed_y]
+set vdd_x [expr {$ib_x - 2 * $end}]
+via1 $vdd_x $feed_y
+via1 $ib_x $feed_y
+via2 $lane(ib) $feed_y
+rect m2 $lane(ib) [expr {$feed_y - 0.16}] $ib_x [expr {$feed_y + 0.16}]
+
+# Filter: tail gate at the left end on its lane, ib at the right
+set end [resistor xhigh_po_0p35 8.75 [expr {$lane(tail_gate) + 5.375}] $filt_y]
+set filt_x [expr {$lane(tail_gate) + 2 * $end}]
+via1 $lane(tail_gate) $filt_y
+via2 $lane(tail_gate) $filt_y
+via1 $filt_x $filt_y
+rect m2 $filt_x [expr {$filt_y - 0.16}] $ib_x [expr {$filt_y + 0.16}]
+
+# Filter capacitor: every strip on vss, gate to the tail gate lane
+set vss_x -30.0
+set cap [device nfet_01v8 8 4 4 1 -20.0 $cap_y 0 {viagb 100 viagt 100}]
+gate_bars $cap
+sd_bar $cap 0 0 0.4 $vss_x
+sd_bar $cap 1 0 0.4 $vss_x
+rect m2 [expr {$vss_x - 0.2}] [expr {$cap_y - 0.2}] [expr {$vss_x + 0.2}] $rail_top
+
+# Diode: gate and middle strip on ib, outer strips to the capacitor's last strip
+set diode [device nfet_01v8 4 0.5 2 1 $ib_x $cap_y 0 {viagt 100}]
+gate_bars $diode
+set diode_gate [gate_via $diode 1 $ib_x]
+via1 $ib_x $cap_y
+rect m2 [expr {$ib_x - 0.16}] $cap_y [expr {$ib_x + 0.16}] $feed_y
+set source_y [expr {$cap_y - 1.0}]
+foreach k {0 2} {
+    via1 [strip_x $diode $k] $source_y
+}
+via1 [strip_x $cap 4] $source_y
+rect m2 [strip_x $cap 4] [expr {$source_y - 0.16}] [strip_x $diode 2] [expr {$source_y + 0.16}]
+set cap_gate [gate_via $cap 1 [expr {-20.0 + 1.5 * 4.29}]]
+rect m2 [expr {-20.0 + 1.5 * 4.29}] [expr {$cap_gate - 0.16}] $lane(tail_gate) [expr {$cap_gate + 0.16}]
+via2 $lane(tail_gate) $cap_gate
+
+# =============================================================================
 # Trunks and lanes
 # =============================================================================
 
@@ -561,20 +648,28 @@ rect m3 [expr {$lane(vdd) - 0.2}] $track_a_y(0) [expr {$lane(vdd) + 0.2}] [expr 
 via2 $lane(vss) [expr {($rail_bottom + $rail_top) / 2.0}]
 rect m3 [expr {$lane(vss) - 0.2}] 0 [expr {$lane(vss) + 0.2}] $switch_ring(3)
 
+# vdd down the left edge to the feed resistor
+rect m2 [expr {$vdd_x - 0.25}] $vdd_low [expr {-$pmos_half}] $vdd_high
+rect m2 [expr {$vdd_x - 0.25}] $feed_y [expr {$vdd_x + 0.25}] $vdd_high
+
 # controls from the bottom edge
 foreach bit {0 1 2 3} {
-    rect m3 [expr {$lane(band$bit) - 0.2}] 0 [expr {$lane(band$bit) + 0.2}] $jog($bit)
+    rect m3 [expr {$lane(band$bit) - 0.2}] $base [expr {$lane(band$bit) + 0.2}] $jog($bit)
 }
-rect m3 [expr {$lane(vctrl) - 0.2}] 0 [expr {$lane(vctrl) + 0.2}] [row_y $var(1) 1]
-via2 $lane(ib) $gate_line
-rect m3 [expr {$lane(ib) - 0.2}] 0 [expr {$lane(ib) + 0.2}] $gate_line
+rect m3 [expr {$lane(vctrl) - 0.2}] $base [expr {$lane(vctrl) + 0.2}] [row_y $var(1) 1]
+rect m3 [expr {$lane(vtrack) - 0.2}] $base [expr {$lane(vtrack) + 0.2}] [row_y $trk(1) 3]
+rect m3 [expr {$lane(ib) - 0.2}] $base [expr {$lane(ib) + 0.2}] $feed_y
+
+# tail gate from the filter up to the gate line
+via2 $lane(tail_gate) $gate_line
+rect m3 [expr {$lane(tail_gate) - 0.2}] $cap_gate [expr {$lane(tail_gate) + 0.2}] $gate_line
 
 # =============================================================================
 # Ports
 # =============================================================================
 
-foreach name {band3 band2 vctrl ib band1 band0} {
-    pin $name m3 [expr {$lane($name) - 0.2}] 0 [expr {$lane($name) + 0.2}] 0.3
+foreach name {band3 band2 vctrl ib band1 band0 vtrack} {
+    pin $name m3 [expr {$lane($name) - 0.2}] $base [expr {$lane($name) + 0.2}] [expr {$base + 0.3}]
 }
 pin vss m2 [expr {-$half_width}] $rail_bottom [expr {-$half_width + 2.0}] $rail_top
 pin vdd m2 [expr {-$pmos_half}] $vdd_low [expr {-$pmos_half + 2.0}] $vdd_high
@@ -583,6 +678,7 @@ pin tn m4 [expr {$tnx - $trunk / 2.0}] [expr {$top_edge - 1.0}] [expr {$tnx + $t
 
 # Inner nets keep the schematic's names in the extraction
 set net_spot(tail) [list $collector_x(-1) $tail_join]
+set net_spot(tail_gate) [list $lane(tail_gate) [expr {$gate_line - 1.0}]]
 foreach net [array names net_spot] {
     lassign $net_spot($net) x y
     box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
