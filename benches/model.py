@@ -251,20 +251,25 @@ def tracker_block(corner):
     return figures
 
 
-def oscillator_points(corner, points, tag, temp=None):
-    """Frequency at each (band, vctrl, vtrack), one ngspice process for all."""
+def oscillator_points(corner, points, tag, temp=None, state=None):
+    """Frequency at each (band, vctrl, vtrack), one ngspice process for all.
+
+    A state from an earlier sweep at the corner's own temperature starts the
+    core's slow nodes where that sweep left them.
+    """
     if "vtrack" not in vcolib._subckt_nets(corner.netlist, "vco_core"):
         raise ngspice_run.BenchError("vco_core has no vtrack port, so Kt cannot be measured")
     order = sorted(range(len(points)), key=lambda index: points[index])
     records = vcolib.point_sweep(corner.header, corner.netlist, corner.folder / "oscillator",
-                                 corner.vdd, [points[index] for index in order], tag, temp=temp)
+                                 corner.vdd, [points[index] for index in order], tag, temp=temp,
+                                 state=None if state is None else dict(state))
     frequencies = [0.0] * len(points)
     for index, record in zip(order, records):
         frequencies[index] = record["frequency_hz"]
     return frequencies
 
 
-def chord_gains(corner, points, tag, temp=None, kvco=True):
+def chord_gains(corner, points, tag, temp=None, kvco=True, state=None):
     """Kt, and Kvco where kvco is set, at each (band, vctrl, vtrack), from chords of
     TRACK_STEP_V. kvco is one flag for every point or a list of flags."""
     step = TRACK_STEP_V
@@ -278,7 +283,7 @@ def chord_gains(corner, points, tag, temp=None, kvco=True):
         if flag:
             runs += [(band, vctrl - step, vtrack), (band, vctrl + step, vtrack)]
         spans.append((first, len(runs)))
-    frequencies = oscillator_points(corner, runs, tag, temp)
+    frequencies = oscillator_points(corner, runs, tag, temp, state)
     gains = []
     for (band, vctrl, _), (first, last) in zip(points, spans):
         values = frequencies[first:last]
@@ -401,7 +406,8 @@ def main(corner):
     mid = vdd / 2
     kts = chord_gains(corner, [(band, lock_v, mid) for band, lock_v in lock_points]
                       + [(band, tap, mid) for band, tap in swing_points], "gains",
-                      kvco=[False] * len(lock_points) + [True] * len(swing_points))
+                      kvco=[False] * len(lock_points) + [True] * len(swing_points),
+                      state=plant.state)
     end_gains = kts[len(locks):]
     kts = [gain["kt_hz_per_v"] for gain in kts[:len(locks)]]
 

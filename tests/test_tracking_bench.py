@@ -106,7 +106,7 @@ def test_tracking_rate_of_a_row():
 # ==============================================================================
 
 def linear_plant(kvco=220e6, kt=310e6):
-    def frequencies(corner, points, tag, temp=None):
+    def frequencies(corner, points, tag, temp=None, state=None):
         return [3.9e9 + 1e6 * band + kvco * (vctrl - 0.9) + kt * (vtrack - 0.9)
                 for band, vctrl, vtrack in points]
     return frequencies
@@ -146,7 +146,7 @@ def test_points_come_back_in_their_order(monkeypatch, tmp_path):
     corner.folder = tmp_path
     seen = []
 
-    def sweep(header, netlist, workdir, vdd, points, tag, temp=None):
+    def sweep(header, netlist, workdir, vdd, points, tag, temp=None, state=None):
         seen.append(list(points))
         return [{"frequency_hz": 1e9 * band + 1e6 * vctrl + 1e3 * vtrack}
                 for band, vctrl, vtrack in points]
