@@ -40,8 +40,8 @@ XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 
 * cold-to-hot drift.
 XMtrk1 vtrack tp vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
 XMtrk2 vtrack tn vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
-XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=15 l=2.9    $ half of 0.18 pF across the tank, which centres the extracted bank between corners
-XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=15 l=2.9    $ other half turned round, so each tank node carries one bottom plate
+XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=10 l=2.9    $ half of 0.13 pF across the tank, which centres the extracted bank between corners
+XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=10 l=2.9    $ other half turned round, so each tank node carries one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched bank

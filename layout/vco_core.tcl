@@ -507,7 +507,7 @@ foreach {bit unit w l} $cap_list {
 # =============================================================================
 
 # Two halves in opposite sense keep each bottom plate on a different side
-set cfix_w 15.0
+set cfix_w 10.0
 set cfix_l 2.9
 set cfix_y [expr {[lindex $block(3) 1] + 1.6 + $cfix_l / 2.0 + 0.2}]
 foreach side {-1 1} {
