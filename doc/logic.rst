@@ -242,7 +242,7 @@ The tables in ``tests/cases/tuning_synthetic/`` are written by
 ``tests/logic/synthetic_tuning.py`` and stand in for the oscillator's own
 tables until those exist in ``tests/cases/tuning/``, which the bench then
 reads instead. The cases and their results are listed in the table below
-(logic bench, signoff sim at tt_025C_1v80, commit aff9bff, RTL around the
+(logic bench, signoff sim at tt_025C_1v80, commit 7cdef3e, RTL around the
 plant model, measured tables).
 
 ============================================== ==========================================================
@@ -278,7 +278,7 @@ d_cosim release in ngspice                     lock 152 ns after the release (16
 
 Every case is met (failures = 0) and the reset test finds no unknown output
 (reset_unknowns = 0). The reference stop cleared ``div_en`` 11 fb edges after
-the last reference edge. The bench took 28 s of wall time and 38 CPU seconds,
+the last reference edge. The bench took 30 s of wall time and 38 CPU seconds,
 both Verilator builds included. The planted fault
 ``tests/faults/hit_limit_compare.patch`` makes the 16-hit case end in a latched
 loss, which the bench reports as two failures.
@@ -357,28 +357,28 @@ acts only once ref_clk has stopped.
 
 The flow routes the logic without a violation and meets setup and hold at
 both corners. The figures are given in the table below (bench flow, commit
-2bf5b8a, routed, sky130hd slow/fast Liberty).
+7cdef3e, routed, sky130hd slow/fast Liberty).
 
 ============================== ============ ============
 Figure                         Slow         Fast
 ============================== ============ ============
-Worst setup slack (ns)         0.185        1.110
-Worst hold slack (ns)          0.499        0.114
-fb pulse-width slack (ns)      2.436        2.857
+Worst setup slack (ns)         0.275        1.091
+Worst hold slack (ns)          0.651        0.136
+fb pulse-width slack (ns)      2.437        2.858
 ============================== ============ ============
 
 The routed block has no detailed-route violation (route_violations = 0). It
-holds 6498 cells with the taps and without the fill, 49689 um2 of cells in a
-core of 162956 um2. The fb pulse-width slack is the worst over the 17
+holds 6460 cells with the taps and without the fill, 49442 um2 of cells in a
+core of 163141 um2. The fb pulse-width slack is the worst over the 17
 flip-flops that fb clocks, high and low, the reference monitor's included.
 
 The worst setup path at the slow corner is on the fabric side, where
 ``reg_addr`` selects ``reg_rdata`` within the 3.2 ns that the two 2.4 ns
 budgets leave, and the worst hold path at the fast corner is the STATUS write
-from ``reg_addr`` into the event bits. The paths clocked by fb have 3.9 ns of
+from ``reg_wdata`` into the event bits. The paths clocked by fb have 4.0 ns of
 setup slack. Before the pipeline (section 5) the same flow missed setup by
 7.662 ns at the slow corner and by 1.844 ns at the fast one (bench flow,
 commit eae79b1, routed).
 
-The bench took 441 s of wall time and 723 CPU seconds (12.1 CPU minutes) on
+The bench took 394 s of wall time and 657 CPU seconds (10.9 CPU minutes) on
 two cores, most of it in detailed routing.
