@@ -71,6 +71,7 @@ def test_measure_writes_a_table(monkeypatch, tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(printed["points"]) == len(tuning_tables.tracked_plan(1.89))
     assert float(printed["cross_error_ppm"]) < 20
+    assert float(printed["centre_repeat_ppm"]) < 1e-3
 
     table = tracking.TrackingTable.from_csv(tmp_path / "table.csv")
     assert (table.process, table.vdd, table.temperature_c) == ("tt", 1.89, 85.0)
@@ -86,3 +87,16 @@ def test_short_sweep_fails(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
     with pytest.raises(tuning_tables.vcolib.OscillatorError):
         tuning_tables.measure_tracked("tt_085C_1v89")
+
+
+def test_centre_repeats():
+    vdd = 1.8
+    rows = []
+    for band in range(p.BANDS):
+        rows.append(("vctrl", band, None, vdd / 2, vdd / 2, 4.0e9))
+        rows.append(("vtrack", band, None, vdd / 2, vdd / 2, 4.0e9 * (1 + 1e-4 * band)))
+        rows.append(("vtrack", band, None, vdd / 2, 0.3, 3.9e9))
+    repeats = tuning_tables.centre_repeats(rows, vdd)
+    assert repeats == pytest.approx([1e-4 * band for band in range(p.BANDS)], abs=1e-12)
+    with pytest.raises(tracking.TrackingError):
+        tuning_tables.centre_repeats(rows[3:], vdd)

@@ -161,7 +161,21 @@ def measure_tracked(condition):
     errors = [abs(error) for error in table.cross_errors()]
     print(f"points = {len(rows)}")
     print(f"cross_error_ppm = {max(errors) * 1e6:.6g}")
+    print(f"centre_repeat_ppm = {max(abs(value) for value in centre_repeats(rows, vdd)) * 1e6:.6g}")
     print(f"kt_mid_mhz_per_v = {table.track_gain(8, vdd / 2) / 1e6:.6g}")
+
+
+def centre_repeats(rows, vdd):
+    """Each band's VDD/2, VDD/2 point from its vtrack sweep against its vctrl sweep, less one."""
+    mid = vdd / 2
+    found = {}
+    for kind, band, _, vctrl, vtrack, frequency in rows:
+        if kind in ("vctrl", "vtrack") and abs(vctrl - mid) < 1e-9 and abs(vtrack - mid) < 1e-9:
+            found.setdefault(band, {})[kind] = frequency
+    repeats = [pair["vtrack"] / pair["vctrl"] - 1 for pair in found.values() if len(pair) == 2]
+    if len(repeats) != len(vcolib.BAND_CODES):
+        raise tracking.TrackingError(f"{len(repeats)} bands hold the centre point in both sweeps")
+    return repeats
 
 
 def write_tracked(path, process, vdd, temperature, rows, banner=None):
