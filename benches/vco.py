@@ -18,6 +18,7 @@ import vcolib  # noqa: E402
 
 MIDDLE_BAND      = 7
 KVCO_STEP_V      = 0.05      # either side of VDD/2 for the gain
+KT_STEP_V        = 0.05      # vtrack either side of VDD/2 for the tracking gain
 POWER_BAND       = 7
 DIVIDER_CHECK_HZ = 4.84e9    # 10% above the top band at the slow corner
 FRACTIONS        = tuple(0.25 + step / 12 for step in range(7))
@@ -32,16 +33,25 @@ def band_levels(band, vdd):
 
 
 def run_table(header, netlist, folder, vdd):
-    """Every band at seven points from VDD/4 to 3VDD/4, keyed (band, vctrl)."""
+    """Every band at seven points from VDD/4 to 3VDD/4, keyed (band, vctrl), vtrack at VDD/2.
+
+    The middle band also runs at VDD/2 with vtrack KT_STEP_V below and above
+    VDD/2; those two runs come back on their own, lower first.
+    """
     plan = vcolib.snake(vcolib.BAND_CODES, [fraction * vdd for fraction in FRACTIONS])
-    plan = [(band, sorted(band_levels(band, vdd), reverse=levels[0] > levels[-1]))
-            for band, levels in plan]
+    points = []
+    for band, levels in plan:
+        levels = sorted(band_levels(band, vdd), reverse=levels[0] > levels[-1])
+        points += [(band, level, vdd / 2) for level in levels]
+        if band == MIDDLE_BAND:
+            points += [(band, vdd / 2, vdd / 2 + sign * KT_STEP_V) for sign in (-1, 1)]
     state = {}
-    curves = vcolib.band_sweep(header, netlist, folder, vdd, plan, "sweep", state=state)
-    table = {(band, round(level, 6)): run
-             for (band, levels), curve in zip(plan, curves)
-             for level, run in zip(levels, curve)}
-    return table, state["ib_core_a"]
+    runs = vcolib.point_sweep(header, netlist, folder, vdd, points, "sweep",
+                              carry_settle=vcolib.CARRY_SETTLE_S, state=state)
+    table = {(band, round(vctrl, 6)): run
+             for (band, vctrl, vtrack), run in zip(points, runs) if vtrack == vdd / 2}
+    tracking = [run for (_, _, vtrack), run in zip(points, runs) if vtrack != vdd / 2]
+    return table, tracking, state["ib_core_a"]
 
 
 def coverage(table, vdd):
@@ -93,7 +103,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    table, bias = run_table(header, netlist, folder, vdd)
+    table, tracking, bias = run_table(header, netlist, folder, vdd)
     write_csv(folder / "tuning.csv", table, vdd)
 
     def run(band, vctrl):
@@ -102,10 +112,11 @@ def main():
     def frequency(band, fraction):
         return run(band, fraction * vdd)["frequency_hz"]
 
-    # Gain at mid-window
+    # Gains at mid-window
     below = run(MIDDLE_BAND, vdd / 2 - KVCO_STEP_V)["frequency_hz"]
     above = run(MIDDLE_BAND, vdd / 2 + KVCO_STEP_V)["frequency_hz"]
     kvco = (above - below) / (2 * KVCO_STEP_V)
+    kt = (tracking[1]["frequency_hz"] - tracking[0]["frequency_hz"]) / (2 * KT_STEP_V)
 
     # Start-up and buffer speed
     # Band 0 at VDD/4 has the most capacitance and the lowest Q, so it starts last.
@@ -129,6 +140,7 @@ def main():
         "tuning_min_pct": min(100 * (frequency(band, HIGH) - frequency(band, LOW))
                               / frequency(band, MID) for band in bands),
         "kvco_mhz_per_v": kvco / 1e6,
+        "kt_mhz_per_v": kt / 1e6,
         "startup_ns": startup * 1e9,
         "buffer_swing_4g84_v": buffer,
         "tank_swing_min_v": min(point["tank_swing_v"] for point in window),
