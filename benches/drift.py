@@ -116,20 +116,22 @@ GROUPS = {"": lambda calibration, running: True,
           "_temperature_only": lambda calibration, running: calibration[0] == running[0]}
 
 
-def worst_cases(values):
+def worst_cases(values, figure="reserve", unit="mv"):
     """Smallest (case, value) overall, at one temperature and at one supply.
 
-    values maps ((cal_vdd, cal_temp), (run_vdd, run_temp)) to a figure.
+    values maps ((cal_vdd, cal_temp), (run_vdd, run_temp)) to a figure; the
+    answer is keyed by the names the figures are printed under.
     """
     worst = {}
     for suffix, keep in GROUPS.items():
+        name = f"{figure}{suffix}_{unit}"
         cases = {case: value for case, value in values.items()
                  if case[0] != case[1] and keep(*case)}
         if not cases:
-            raise DriftError(f"no calibrated case for the group '{suffix or 'all'}'")
+            raise DriftError(f"no calibrated case for {name}")
         if not all(np.isfinite(value) for value in cases.values()):
-            raise DriftError(f"a case has no finite value: {cases}")
-        worst[suffix] = min(cases.items(), key=lambda item: item[1])
+            raise DriftError(f"a case of {name} has no finite value: {cases}")
+        worst[name] = min(cases.items(), key=lambda item: item[1])
     return worst
 
 
@@ -524,13 +526,10 @@ def figures(combinations, results, cases, largest):
         found[f"track_margin_{name}_pct"] = margins[key]
         found[f"drift_{name}_mhz"] = case.drift() / 1e6
 
-    summary = {}
-    for suffix, (_, value) in worst_cases(reserves).items():
-        summary[f"reserve{suffix}_mv"] = 1e3 * value
-    worst = worst_cases(margins)
-    for suffix, (_, value) in worst.items():
-        summary[f"track_margin{suffix}_pct"] = value
-    (cal_vdd, cal_temp), (run_vdd, run_temp) = worst[""][0]
+    summary = {name: 1e3 * value for name, (_, value) in worst_cases(reserves).items()}
+    worst = worst_cases(margins, "track_margin", "pct")
+    summary.update({name: value for name, (_, value) in worst.items()})
+    (cal_vdd, cal_temp), (run_vdd, run_temp) = worst["track_margin_pct"][0]
     summary.update({"worst_cal_vdd_v": cal_vdd, "worst_cal_temp_c": cal_temp,
                     "worst_run_vdd_v": run_vdd, "worst_run_temp_c": run_temp})
 

@@ -209,10 +209,10 @@ def test_worst_cases_in_both_orders(order):
     values = {(A, B): 40.0, (B, A): 55.0, (A, C): 70.0, (C, A): 90.0, (B, D): 65.0,
               (D, B): 85.0, (A, A): -100.0}
     values = dict(list(values.items())[::order])
-    worst = drift.worst_cases(values)
-    assert worst[""] == ((A, B), 40.0)
-    assert worst["_temperature_only"] == ((A, B), 40.0)
-    assert worst["_supply_only"] == ((B, D), 65.0)
+    worst = drift.worst_cases(values, "track_margin", "pct")
+    assert worst["track_margin_pct"] == ((A, B), 40.0)
+    assert worst["track_margin_temperature_only_pct"] == ((A, B), 40.0)
+    assert worst["track_margin_supply_only_pct"] == ((B, D), 65.0)
 
 
 def test_worst_cases_reject_a_missing_group_or_nan():
