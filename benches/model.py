@@ -424,7 +424,6 @@ def main(corner):
                      "lock_time_us": calibration.lock_time_us(
                          plant.table(shift), n, counter=plant.counter(n, shift))})
     write_table(corner, rows)
-    write_loop_record(corner, rows, tracker)
 
     # Swing from the corner's temperature to each other end, vctrl held at the tap
     swing_rows = []
@@ -457,6 +456,7 @@ def main(corner):
     if not swing_rows:
         raise ngspice_run.BenchError("no swing case to run")
     write_swing_table(corner, swing_rows)
+    write_loop_record(corner, rows, tracker, swing_rows)
 
     crossovers = [row["crossover_hz"] / 1e6 for row in rows]
     margins = [row["margin_deg"] for row in rows]
@@ -735,10 +735,14 @@ def write_table(corner, rows):
     (corner.folder / "model_targets.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_loop_record(corner, rows, tracker):
-    """The targets' loops and the tracker's figures, for tools/tracking_choice.py."""
+def write_loop_record(corner, rows, tracker, swing_rows):
+    """The targets' and swing cases' loops and the tracker's figures, for
+    tools/tracking_choice.py."""
     record = {"corner": corner.name, "vdd": corner.vdd,
               "loops": [dataclasses.asdict(row["params"]) for row in rows],
+              "swing_loops": [dict(dataclasses.asdict(row["params"]),
+                                   temperature_c=row["temperature_c"], preset=row["preset"])
+                              for row in swing_rows],
               "tracker": {key: np.asarray(tracker[key], dtype=float).tolist()
                           for key in TRACKER_KEYS}}
     (corner.folder / "model_loop.json").write_text(json.dumps(record, indent=1) + "\n")
