@@ -81,7 +81,7 @@ def oscillator():
     for bit, value in zip((3, 2, 1, 0), bits):
         lines.append(f"Rband{bit} {'code_high' if value else '0'} band{bit} {SOURCE_OHM}")
     lines += [
-        "Vtrack vtrack 0 {vdd/2}",
+        "Vtrack vtrack vctrl_source 0 $ vtrack at half the supply, ramped with it as vctrl is",
         "Xcore tp tn vctrl vtrack band3 band2 band1 band0 ib_vco vdd 0 vco_core",
         "Xcoil tp tn 0 coil",
         "Xbuf_pre tp tn pre_p pre_n ib_buf1 vdd 0 vco_buf",

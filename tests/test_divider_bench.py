@@ -282,7 +282,9 @@ def test_deck_feeds_every_block_from_the_bias_cell(tmp_path):
                             "ib_pre", "ib_c2c"]
     assert not [line for line in lines if re.match(r"I\w*\s+\S+\s+ib_|I\w*\s+ib_", line)]
     core = [line.split() for line in lines if line.startswith("Xcore")]
-    assert core[0][8] == "ib_vco"
+    assert core[0][4] == "vtrack" and core[0][9] == "ib_vco"
+    assert [line.split() for line in lines if line.startswith("Vtrack")] == [
+        ["Vtrack", "vtrack", "0", "{vdd/2}"]]
 
 
 def test_deck_scales_the_chip_coil_after_the_first_run(tmp_path):
