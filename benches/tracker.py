@@ -25,17 +25,17 @@ VREF_CODE    = 11            # preset code of the main runs, nfet half
 HALF_CODES   = (0, 5, 6, 15) # either side of the half select and the ladder ends
 
 # Transient plan in seconds: reset, hold, two gm slopes, up ramp, hold,
-# down ramp, hold, reset, hold. A step of one preset code drives the ramps.
+# down ramp, hold, reset, hold. Two preset codes of drive make the ramps.
 RESET_END    = 10e-6
 TRACK_START  = 14e-6
 SLOPE_FLIP   = 26e-6
 RAMP_UP      = 40e-6
-HOLD_TOP     = 340e-6
-RAMP_DOWN    = 1340e-6
-HOLD_BOTTOM  = 1840e-6
-RESET_AGAIN  = 2840e-6
-HOLD_MID     = 2860e-6
-STOP         = 3860e-6
+HOLD_TOP     = 640e-6
+RAMP_DOWN    = 1640e-6
+HOLD_BOTTOM  = 2640e-6
+RESET_AGAIN  = 3640e-6
+HOLD_MID     = 3660e-6
+STOP         = 4660e-6
 HOLD_S       = 1e-3
 PLUS_WINDOW  = (16e-6, 25e-6)
 MINUS_WINDOW = (28e-6, 37e-6)
@@ -47,7 +47,7 @@ class Plan:
 
     def __init__(self, vdd):
         self.vdd = vdd
-        small, step = vdd / 60, vdd / 30
+        small, step = vdd / 60, vdd / 15
         self.small, self.step = small, step
         self.delta = [(0, small), (SLOPE_FLIP, small), (SLOPE_FLIP + EDGE_S, -small),
                       (RAMP_UP, -small), (RAMP_UP + EDGE_S, step),
@@ -320,6 +320,8 @@ def measure(corner):
 
     reset_level = window_mean(time, vtrack, RESET_END - 2e-6, RESET_END)
     reset_step = level(time, vtrack, TRACK_START - 1e-6) - reset_level
+    release_step = (level(time, vtrack, PLUS_WINDOW[0]) - plus * (PLUS_WINDOW[0] - TRACK_START)
+                    - level(time, vtrack, TRACK_START - 1e-6))
     top = level(time, vtrack, HOLD_TOP)
     bottom = level(time, vtrack, HOLD_BOTTOM)
     droops = [level(time, vtrack, start + HOLD_S) - level(time, vtrack, start + 2e-6)
@@ -359,6 +361,7 @@ def measure(corner):
         "droop_mv": max(abs(value) for value in droops) * 1e3,
         "reset_error_mv": abs(reset_level - vdd / 2) * 1e3,
         "reset_step_mv": abs(reset_step) * 1e3,
+        "release_step_mv": abs(release_step) * 1e3,
         "step_gain_min": min(linearity),
         "noise_10khz_fa": density_at(frequency, current, NOISE_AT_HZ[0]) * 1e15,
         "noise_100khz_fa": density_at(frequency, current, NOISE_AT_HZ[1]) * 1e15,

@@ -76,8 +76,8 @@ XM18   sel            sel_stage      vdd            vdd  sky130_fd_pr__pfet_01v8
 * ----------------------------------------------------------------------------
 * Transconductor, nfet half
 * ----------------------------------------------------------------------------
-* gm is 2 / (4 (Rdeg + 2/gm of the pair)), about 1.5 uS, with the pair's 2/gm near
-* 200 kohm at 0.5 uA. The mirrors below scale the output to a quarter.
+* gm is 2 / (8 (Rdeg + 2/gm of the pair)), about 0.75 uS, with the pair's 2/gm near
+* 200 kohm at 0.5 uA. The mirrors below scale the output to an eighth.
 XM20   nsource_ctrl   ib             ntail_ctrl     vss  sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/4: 0.5 uA tail
 XM21   ntail_ctrl     sel            vss            vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1           $ 1/0.15: tail switch
 XM22   nsource_ref    ib             ntail_ref      vss  sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/4: 0.5 uA tail
@@ -105,43 +105,47 @@ XR41   psource_ctrl   psource_ref    vss                 sky130_fd_pr__res_high_
 * Output mirrors
 * ----------------------------------------------------------------------------
 * The output pair is standard threshold, so that it leaks little when held off at
-* 125 C; the lvt loads above keep the pairs' headroom.
+* 125 C; the lvt loads above keep the pairs' headroom. Hold opens the output
+* pair's sources, not its gates, so a release shares no gate charge with the
+* diodes.
 XM40   sink_up        sink_up        vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/4: diode, I + i
 XM41   up             sink_up        vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/4: pulls I + i from the up diode
-XM42A  up             up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/8: up diode, one of four units of I + i
-XM42B  up             up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/8: up diode, one of four units of I + i
-XM42C  up             up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/8: up diode, one of four units of I + i
-XM42D  up             up             vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/8: up diode, one of four units of I + i
-XM43A  down           down           vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: down diode, one of four units of I - i
-XM43B  down           down           vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: down diode, one of four units of I - i
-XM43C  down           down           vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: down diode, one of four units of I - i
-XM43D  down           down           vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: down diode, one of four units of I - i
-XM44   vtrack         up_gate        vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/8: one unit of XM42, a quarter of I + i
-XM45   vtrack         down_gate      vss            vss  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: one unit of XM43, a quarter of I - i
-
-* ----------------------------------------------------------------------------
-* Output gates, off unless tracking
-* ----------------------------------------------------------------------------
-XM50   up_gate        on             up             vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1    $ 0.42/0.15: pass gate
-XM51   up_gate        on_b           up             vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1    $ 0.42/0.15: pass gate
-XM52   up_gate        on             vdd            vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1    $ 0.42/0.15: holds XM44 off
-XM53   down_gate      on             down           vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1    $ 0.42/0.15: pass gate
-XM54   down_gate      on_b           down           vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1    $ 0.42/0.15: pass gate
-XM55   down_gate      on_b           vss            vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1    $ 0.42/0.15: holds XM45 off
+XM42A  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42B  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42C  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42D  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42E  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42F  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42G  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM42H  up             up             up_rail        vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: up diode, one of eight units of I + i
+XM43A  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43B  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43C  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43D  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43E  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43F  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43G  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM43H  down           down           down_rail      vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: down diode, one of eight units of I - i
+XM44   vtrack         up             up_source      vdd  sky130_fd_pr__pfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              $ 4/8: one unit of XM42, an eighth of I + i, long for output resistance
+XM45   vtrack         down           down_source    vss  sky130_fd_pr__nfet_01v8     w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1              $ 2/8: one unit of XM43, an eighth of I - i
+XM46   up_source      on_b           vdd            vdd  sky130_fd_pr__pfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1              $ 1/1: source switch, long because a short one leaks 1 nA at 125 C
+XM47   down_source    on             vss            vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1       $ 0.42/1: source switch, long for the same reason
+XM48   up_rail        vss            vdd            vdd  sky130_fd_pr__pfet_01v8     w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            $ 8/1: always on, the drop of XM46 at eight times the current
+XM49   down_rail      vdd            vss            vss  sky130_fd_pr__nfet_01v8     w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nf=1         $ 3.36/1: always on, the drop of XM47 at eight times the current
 
 * ----------------------------------------------------------------------------
 * Reset to vmid
 * ----------------------------------------------------------------------------
-XM60   vtrack         track_rst      vmid           vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1       $ 0.42/1: long to cut leakage in hold
-XM61   vtrack         rst_b          vmid           vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1       $ 0.42/1: long to cut leakage in hold
+XM60   vtrack         track_rst      vmid           vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1       $ 0.42/2: long to cut leakage in hold, 1 us reset
+XM61   vtrack         rst_b          vmid           vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1       $ 0.42/2: long to cut leakage in hold
 
 * ----------------------------------------------------------------------------
-* Integrating capacitor Ct, 15 pF
+* Integrating capacitor Ct, 20 pF
 * ----------------------------------------------------------------------------
-XC1    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=43 l=43                                                 $ 3.75 pF: quarter of Ct
-XC2    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=43 l=43                                                 $ 3.75 pF: quarter of Ct
-XC3    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=43 l=43                                                 $ 3.75 pF: quarter of Ct
-XC4    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=43 l=43                                                 $ 3.75 pF: quarter of Ct
+XC1    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                 $ 5 pF: quarter of Ct
+XC2    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                 $ 5 pF: quarter of Ct
+XC3    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                 $ 5 pF: quarter of Ct
+XC4    vtrack         vss                                sky130_fd_pr__cap_mim_m3_1  w=50 l=50                                                 $ 5 pF: quarter of Ct
 
 * ----------------------------------------------------------------------------
 * Control logic
