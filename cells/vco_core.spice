@@ -35,7 +35,7 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
 * The tracking pair is the main pair's device on vtrack. Its C-V step sits
-* near 0.5 V, below VDD/2, so it gives 2 to 4 times more frequency below
+* near 0.5 V, below VDD/2, so it gives 1.5 to 4 times more frequency below
 * VDD/2 than above, where it nears full depletion and stops well short of the
 * cold-to-hot drift.
 XMtrk1 vtrack tp vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
