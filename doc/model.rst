@@ -35,11 +35,26 @@ the known-answer tests. The bandwidth is the lowest frequency at which
 At the design point the sampled margin is 0.44° below the averaged one,
 because the pole at 13.4 MHz smooths each charge well before the next edge.
 
+The temperature tracker integrates vctrl against the held preset tap onto
+its capacitor Ct, ``vtrack = gm (vctrl − vref) / (s Ct)``, and vtrack drives
+a varactor of gain Kt in the core. Seen from vctrl the oscillator's gain is
+then ``Kvco (1 + w_t / s)`` with ``w_t = Kt gm / (Kvco Ct)``. In the sampled
+loop the tracker adds ``w_t`` times the integral of ``w(t)``, whose samples
+at ``kT − td`` hold ``k²``, ``k``, a constant and the same exponential, so
+``G(z)`` gains a third pole at ``z = 1``. ``G`` is evaluated on the unit
+circle term by term, each over its own power of ``z − 1``, because the
+polynomial form loses its digits to cancellation below about 10 kHz. With
+``w_t`` at zero every figure is the loop's without the tracker. At
+``w_t = wc/50`` the tracker's zero takes ``atan(1/50) = 1.15°`` of margin
+and moves the crossover by under 0.1%.
+
 ``step_response(params, initial_error_s, cycles)`` gives the timing error at
 each reference edge after a phase step, starting with exactly the step at
 edge 0. The loop bench compares it with its settling run. An oscillator that
 starts off frequency is given as ``initial_frequency_error_hz``, which adds a
-phase ramp of −T²Δf/N a cycle.
+phase ramp of −T²Δf/N a cycle, and ``frequency_ramp_hz_per_s`` a frequency
+that moves on from there at a fixed rate. ``error_response`` takes any fb
+timing disturbance, one value a cycle.
 
 2. Noise and jitter
 ===================
@@ -54,8 +69,14 @@ Reference           rad²/Hz at fref  ``N² |H|²``
 Divider             rad²/Hz at fb    ``N² |H|²``
 Oscillator          rad²/Hz          ``|E|²``
 Pump current        A²/Hz            ``|2π N H / (Icp g)|²``
-R2 thermal noise    V²/Hz            ``|Z_C3 / (R2 + Z_C2 + Z_C3)|² |2π Kvco / s|² |E|²``
+R2 thermal noise    V²/Hz            ``|Z_C3 / (R2 + Z_C2 + Z_C3)|² |2π Kvco (1 + w_t/s) / s|² |E|²``
+Tracker             V²/Hz at its     ``|2π Kvco w_t / s²|² |E|²``
+                    input
 =================== ================ ==========================================
+
+The tracker's source is its output noise current over gm², since a current
+``i`` into Ct moves the frequency by ``Kt i / (s Ct)`` and ``Kt gm / Ct`` is
+``Kvco w_t``.
 
 Jitter is integrated by the timing-jitter relations of Gardner, appendix 7E:
 the rms jitter is ``sqrt(∫ S_phi df) / (2π f0)`` over 10 kHz to 62.5 MHz at
@@ -121,6 +142,9 @@ g                   PFD, pump and filter with every lock load, fb scanned over
                     zero-charge offset over Icp (the pump bench's scan)
 PFD on-time         UP high time at zero offset in the same run
 Divider delay       left at zero; its 0.55 ns at typical costs about 0.5°
+Kt                  oscillator (band, vctrl, vtrack) points at the lock
+                    voltage, chord over vtrack = VDD/2 ± 30 mV
+gm, Ct, noise       the tracker bench's own runs of the tracker cell
 =================== ===========================================================
 
 The calibration is the logic's own (denim/calibration.py), applied to
@@ -198,7 +222,172 @@ table locks a target (283 MHz/V), and a case checks that bound on every table.
 A listed miss is marked as an expected failure and printed by pytest, so it
 does not fail CI while its cause stays open.
 
-6. Interface
+6. Temperature tracking
+=======================
+
+6.1 Rows with the tracker
+-------------------------
+
+The model bench closes every target's loop with the tracker on. Kt is the
+chord of the oscillator's frequency over vtrack = VDD/2 ± 30 mV at the lock
+voltage, run as (band, vctrl, vtrack) points in one ngspice process, and gm
+and Ct come from the tracker bench's ``measure`` at the corner. The rows
+below are the project's own, in signoff/parts/model.toml.
+
+========================== ================================================
+Row                        Figure
+========================== ================================================
+tracking_crossover         largest ``f_t / fc`` over the targets, in percent,
+                           at most 2
+bandwidth_after_swing      worst crossover after the swing, 2.4 to 3.6 MHz
+phase_margin_after_swing   worst margin after the swing, at least 55°
+========================== ================================================
+
+For the swing rows the logic's pump trim runs with the preset forced to
+code 0 (VDD/4) and to code 15 (3VDD/4) in each band of the N = 32 targets,
+at the corner's temperature. The tracker then holds vctrl at that tap while
+the die moves to the other end of −40 to 125 °C (both ends at 25 °C). The
+pump code and Icp stay as calibrated, and Kvco becomes the gain measured at
+the corner scaled by the ratio of two ±30 mV chords, one at each
+temperature, so that both ends are read by the same run. Kt is the chord at
+the other temperature. Icp, g and C3 are taken at the corner's temperature.
+
+6.2 Tuning tables over temperature
+----------------------------------
+
+tools/tuning_tables.py with ``--tracked`` writes tests/cases/tuning_temperature,
+one table a condition, from (band, vctrl, vtrack) point sweeps of the
+oscillator with its coil, buffers and divider loads, each naming the commit
+it ran on. The conditions are tt at −40, 0, 25, 85 and 125 °C, each at
+1.71 and 1.89 V. Each table holds three kinds of row, as listed below.
+
+======== ===================================================================
+Kind     Points
+======== ===================================================================
+vctrl    every band at the 16 taps and VDD/2, vtrack = VDD/2
+vtrack   every band at vctrl = VDD/2, vtrack from VDD/10 to 9VDD/10 in
+         steps of VDD/15
+cross    bands 2, 8 and 14 at taps 2 and 13, vtrack at 0.2 and 0.8 VDD
+======== ===================================================================
+
+Both varactors load the same tank, so their capacitances add and
+``1/f²(v, t) = 1/f²(v, mid) + 1/f²(mid, t) − 1/f²(mid, mid)``.
+denim.tracking.TrackingTable holds each curve as a monotone cubic in 1/f²
+and gives the frequency at any point by that sum. The cross points check
+it, and the centre point, run once in each sweep, checks the runs' own
+repeatability.
+
+6.3 Ramp run
+------------
+
+At tt_025C_1v80 the model bench ramps the die from one end of −40 to 125 °C
+to the other and back in 2 ms (250,000 reference cycles), calibrated at the
+start, for both starting ends and both supplies, on the tt tables straight
+between temperatures. Each cycle the pump charge of the last edge's error
+lands after the loop delay, the filter and the tracker integrate exactly
+between charges, vtrack stops at its range ends, and the fb edge moves by
+the cycle's mean frequency error read from the tables. The lock detector's
+rules run on the same cycles: more than 16 hits in a 64-cycle window or a
+256-cycle frame outside 256 ± 1 fb edges latch loss and gate clk_out, and
+four samples in a row outside the vctrl window make one warning.
+
+A ramp of 165 °C in 1 ms is many times faster than a die heats, and it is
+still slow against the loop: each way lasts about 190 of the tracker's
+time constants (5.3 µs at typical). While the drift runs at a rate R, vctrl trails the tap by
+``R / (Kvco w_t)`` and the PFD error follows the same rate, so a slower
+ramp gives smaller figures than the ones printed here.
+
+6.4 Analog against digital
+--------------------------
+
+tools/tracking_choice.py prints the numbers that decide between the two
+forms of section 10.4 of the architecture from the model bench's loops at a
+corner (model_loop.json in its run folder) and the tables at the
+temperature ends. The digital form is taken as a DAC of 6 to 8 bits that
+spans the drift both ways and steps at most once a lock frame, and its
+disturbance is the peak PFD error of one LSB step with the tracker's path
+off. The analog form's disturbance is the peak PFD error while the tracker
+pulls vctrl in from one preset step (VDD/30), the largest offset that the
+calibration leaves.
+
+6.5 Figures
+-----------
+
+The figures below are model, from the model bench on the extracted core and
+the other blocks' schematics at commit bec381e, with the pump deck's preset
+instance given its vref and vmid ports in the run's copy, and from the
+tables of commit d25a029. The tables' cross points miss the sum by 0.12 to
+0.21% (1167 to 2084 ppm), and the centre point of the two sweeps differs by
+up to 0.11% (cold, 1.71 V), so about half of that miss is the runs' own
+repeatability.
+
+=================================== ============== ============== ==============
+Figure                              tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+=================================== ============== ============== ==============
+Bandwidth, worst (MHz)              3.18           2.82           2.78
+Phase margin, worst (deg)           59.9           59.6           58.7
+Kt at lock (MHz/V)                  441 to 490     472 to 518     427 to 474
+gm (µS) and Ct (pF)                 1.52, 14.9     1.27, 16.7     1.80, 13.2
+f_t / fc, worst (%)                 1.03           0.79           1.40
+Bandwidth after the swing (MHz)     0.77           0.53           2.09
+Phase margin after the swing (deg)  5.8            −22.2          55.2
+Jitter, all sources (ps)            not run        0.581          not run
+Jitter, tracker (ps)                not run        0.057          not run
+CPU time (s)                        427            971            419
+=================================== ============== ============== ==============
+
+The swing rows miss at every corner. At 3VDD/4 the varactor is flat, the
+trim clamps the pump at code 61, and cold Kvco falls to 4.7 to 12 MHz/V.
+w_t grows as 1/Kvco, to 0.6 to 1.2 MHz, so the tracker itself takes the
+margin. At VDD/4 the crossover leaves the limits on the other side, 2.29 MHz
+at 125 °C at typical and 3.70 MHz at −40 °C at the slow corner. Without the
+tracker the typical cold case at code 15 gives 0.66 MHz and 40.8°. On the
+1.71 V tables with the pump's nominal current a code, a lock held at code 4
+keeps 2.91 to 3.40 MHz and 59.9° or more, and one at code 11 gives 2.12 MHz
+cold and 3.91 MHz hot.
+
+The ramp run at typical gives the figures in the table below, worst over
+its four runs.
+
+============================================== =============
+Figure                                         Ramp run
+============================================== =============
+Losses latched                                 0
+clk_out gated cycles                           0
+Window warnings                                0
+Cycles with vtrack at a range end              183,481
+Smallest range margin (%)                      0
+Largest PFD timing error (ps)                  4.86
+Largest vctrl distance from the tap (mV)       413
+============================================== =============
+
+Calibrated cold, the drift runs the tracker to its upper end at both
+supplies, and vctrl takes the rest, 413 mV from the tap at 1.71 V. Started
+hot the smallest margin is 33.7% at 1.71 V and 42.7% at 1.89 V. The tables
+give a drift of up to 329 MHz at a fixed band, tap and vtrack between the
+temperature ends, and vtrack covers 408 MHz from VDD/10 to 9VDD/10, so with
+30% margin it holds about 143 MHz each way.
+
+The numbers of the choice follow, from tools/tracking_choice.py on the typical
+run and the tt tables.
+
+=============================================== ==============================
+Figure                                          Value
+=============================================== ==============================
+Drift to cover (MHz)                            329
+Range of vtrack, VDD/10 to 9VDD/10 (MHz)        408
+f_t / fc (%)                                    1.03, against at most 2
+Digital, one LSB step (6, 7, 8 bits)            118, 59.2, 29.6 ps
+Digital, LSB toggled every frame, rms           34.9, 17.5, 8.7 ps
+Analog, pull-in from VDD/30                     8.5 ps (8.4 ps at ss_125C_1v71)
+Analog, tracker noise                           50 fs (57 fs at ss_125C_1v71)
+=============================================== ==============================
+
+Against the 10 ps that a tracking action may move the PFD error, a digital
+form needs an LSB near 0.8 MHz, 10 bits over this drift, while the analog
+form stays inside it at this crossover.
+
+7. Interface
 ============
 
 The loop bench calls the functions in the table below at its own corner. A
@@ -209,7 +398,10 @@ raises an error when a run fails or its output is missing.
 Function                       Arguments                            Returns
 ============================== ==================================== ==============================
 loop_model.step_response       params, initial_error_s, cycles,     fb − ref at each reference
-                               initial_frequency_error_hz (0)       edge (s)
+                               initial_frequency_error_hz (0),      edge (s)
+                               frequency_ramp_hz_per_s (0)
+loop_model.error_response      params, disturbance_s                fb − ref for an fb timing
+                                                                    disturbance (s)
 blockparams.loop_parameters    corner, n, band, lock_v, pump_code,  LoopParameters at one lock
                                preset_code, tag                     point
 blockparams.oscillator_at_lock corner, points, tag                  Kvco, port capacitance,
