@@ -115,8 +115,8 @@ def loop_deck(vdd, code, offsets, widths, tank):
               "Xlock up dn ref hit_up hit_dn vdd 0 lock_sampler",
               "",
               "* Loads on vctrl: preset buffer (off), window monitor, oscillator",
-              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi ib_preset "
-              "vdd 0 preset",
+              "Xpreset preset3 preset2 preset1 preset0 preset_en vctrl tap_lo tap_hi vref vmid "
+              "ib_preset vdd 0 preset",
               "Xmon vctrl tap_lo tap_hi ref in_window vdd 0 vctrl_mon"]
 
     # A running 4 GHz tank would need 5 ps steps over the whole run. The tank
