@@ -469,8 +469,8 @@ ss, 125 °C, R and C low       38.15     5.4          493.6        2.92
 ff, −40 °C, R and C high      12.74     6.0          478.6        2.80
 ============================= ========= ============ ============ ==========
 
-4.10 clk_out pulse before the first enable (open)
--------------------------------------------------
+4.10 clk_out pulse before the first enable
+------------------------------------------
 The enable synchroniser has no reset, so its state at the operating point is
 arbitrary. At ss_125C_1v71 it came up enabled, and clk_out gave one whole pulse
 of 475 ps at 1.7 ns, while the enable had been low from the start, before two
@@ -481,6 +481,15 @@ div_en rose at 4 ns that run gave four oscillator cycles for every clk_out
 period and high pulses of 501.5 to 503.7 ps. A clear that acts when the enable
 falls would move en2 at any time and cut a high pulse short, so it was not
 fitted. A power-on clear would need a port that the block does not have.
+
+The block now has the port rst_n, the chip's power-on reset shared with the
+logic. rst_n low forces both synchroniser flops clear through NAND gates in
+the master and in the slave's keeper, and an lvt nfet of 0.7/0.15 um holds
+the toggle's q low. The div4 bench's power-on case ramps the supply in 10 ns
+with rst_n low and every stored node started at 1, and counts 0 pulses
+before en rises at tt_025C_1v80, ss_125C_1v71 and ss_n40C_1v71, where the old
+cell gave 2 (div4 bench, commit b429b69, schematic). The drain on q costs
+about 2% of the top speed (5.3 GHz passes at ss_125C_1v71, 5.4 GHz before).
 
 4.11 New divider design
 -----------------------
@@ -802,8 +811,11 @@ before lock, from more than 16 hits in a window. Hits now count against lock
 only once it is set. The same case at 0.55 periods still ends in a loss,
 because the plant's pump moves vctrl about 66 mV a cycle at that error while
 the band tunes the phase by at most 1.4% a cycle, so vctrl leaves the window
-for about 40 cycles. That is the specified response, so the case stays in with
-a latched loss as its expected outcome.
+for about 40 cycles. That was the specified response then, and the case
+ended in a latched loss.
+
+A window exit is now a warning and latches nothing, so the same case ends in
+a warning and a lock, and its expected outcome was changed with it.
 
 7. Loop model
 =============
