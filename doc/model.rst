@@ -259,7 +259,7 @@ tools/tuning_tables.py with ``--tracked`` writes tests/cases/tuning_temperature,
 one table a condition, from (band, vctrl, vtrack) point sweeps of the
 oscillator with its coil, buffers and divider loads, each naming the commit
 it ran on. The conditions are tt at −40, 0, 25, 85 and 125 °C, each at
-1.71 and 1.89 V. Each table holds three kinds of row, as listed below.
+1.71 and 1.89 V, and ss at 1.71 V and ff at 1.89 V at −40 and 125 °C. Each table holds three kinds of row, as listed below.
 
 ======== ===================================================================
 Kind     Points
@@ -319,7 +319,9 @@ instance given its vref and vmid ports in the run's copy, and from the
 tables of commit d25a029. The tables' cross points miss the sum by 0.12 to
 0.21% (1167 to 2084 ppm), and the centre point of the two sweeps differs by
 up to 0.11% (cold, 1.71 V), so about half of that miss is the runs' own
-repeatability.
+repeatability. The ss and ff tables miss by 0.14 to 0.18% except cold on
+the slow corner, where the cross points miss by 0.65% and the centre point
+repeats within 0.19%.
 
 =================================== ============== ============== ==============
 Figure                              tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
