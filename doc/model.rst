@@ -319,7 +319,7 @@ instance given its vref and vmid ports in the run's copy, and from the
 tables of commit d25a029. The tables' cross points miss the sum by 0.12 to
 0.21% (1167 to 2084 ppm), and the centre point of the two sweeps differs by
 up to 0.11% (cold, 1.71 V), so about half of that miss is the runs' own
-repeatability. The ss and ff tables miss by 0.14 to 0.18% except cold on
+repeatability. The ss and ff tables miss by 0.11 to 0.18% except cold on
 the slow corner, where the cross points miss by 0.65% and the centre point
 repeats within 0.19%.
 
