@@ -24,11 +24,11 @@ import vcolib  # noqa: E402
 # Settings
 # =============================================================================
 
-# Kt stands at twice Kvco, the top of the tracking varactor's design range,
-# while the core has no vtrack port to measure it on; the larger Kt gives the
-# faster pull and so the larger disturbance.
+# A core without a vtrack port stands at Kt of twice Kvco, the top of the
+# tracking varactor's design range; the larger Kt gives the faster pull and
+# so the larger disturbance.
 KT_RATIO        = 2.0
-KT_STEP_V       = 0.1              # vtrack chord either side of VDD/2, once the port exists
+KT_STEP_V       = 0.1              # vtrack chord either side of VDD/2 at vctrl0
 FB_WIDTH_CYCLES = 17.3             # counters hold fb high about 4.3 ns at 4 GHz
 LOCK_SETTLE     = 1.0e-6           # in lock from the release, before the tracker starts
 WINDOW          = 2.0e-6           # after the start, past the peak of the loop's response
@@ -164,12 +164,23 @@ def window_mean(time, value, start, stop):
 # Bench
 # =============================================================================
 
-def tracking_gain(netlist, point):
-    """Kt at the corner, and whether it was measured."""
-    if "vtrack" in vcolib._subckt_nets(netlist, "vco_core"):
-        raise TrackingError("vco_core has a vtrack port now: measure Kt on it in place of "
-                            f"the stand-in {KT_RATIO:g} x Kvco")
-    return KT_RATIO * point["kvco_lock"], 0
+def tracking_gain(header, netlist, folder, vdd, point):
+    """Kt at the lock, from a vtrack chord on the core, and whether it was measured.
+
+    A core without a vtrack port gets the stand-in of KT_RATIO times Kvco.
+    """
+    if "vtrack" not in vcolib._subckt_nets(netlist, "vco_core"):
+        return KT_RATIO * point["kvco_lock"], 0
+    levels = (vdd / 2 - KT_STEP_V, vdd / 2 + KT_STEP_V)
+    records = vcolib.point_sweep(header, netlist, folder / "tracking_kt", vdd,
+                                 [(point["band"], point["vctrl0"], level) for level in levels],
+                                 "kt")
+    if len(records) != 2:
+        raise TrackingError(f"{len(records)} oscillator records for the Kt chord, not 2")
+    kt = (records[1]["frequency_hz"] - records[0]["frequency_hz"]) / (2 * KT_STEP_V)
+    if not kt > 0:
+        raise TrackingError(f"Kt of {kt / 1e6:.1f} MHz/V: the frequency does not rise with vtrack")
+    return kt, 1
 
 
 def main():
@@ -185,14 +196,14 @@ def main():
     delta = 1e-3
     point["kvco_lock"] = (fit_frequency(point, point["vctrl0"] + delta)
                           - fit_frequency(point, point["vctrl0"] - delta)) / (2 * delta)
-    kt, kt_measured = tracking_gain(netlist, point)
+    kt, kt_measured = tracking_gain(header, netlist, folder, vdd, point)
     shift = loop.F_TARGET - fit_frequency(point, point["vctrl0"])
     cell = tracker.measure(corner)
     tau = point["kvco_lock"] * cell["ct_f"] / (kt * cell["gm_s"])
 
     # fb timing with the PFD off, then the run
     prefix = folder / "tracking_prefix"
-    never = 1.0
+    never = 1e-3                      # long after the prefix stops; 1 s would print its edge on the same time
     loop.run_ngspice(prefix, deck("tracking prefix: fb timing with the PFD off", header,
                                   netlist, vdd, point, loop.prefix_timing(), never, shift, kt))
     edges, period, width = loop.prefix_edges(prefix, loop.read_wave(prefix, loop.T_RELEASE), vdd)
