@@ -1311,3 +1311,82 @@ trim constant's ratio in seconds a corner, and the fault is caught there
 minutes (CI run of commit 5a5af4b). Beside the other configuration the
 benches ran at about twice their CPU time, so the vco, drift, pump and
 power-up time-outs were raised to keep twice the longest wall time.
+
+14. Temperature tracking
+========================
+
+14.1 Tail current and amplitude
+-------------------------------
+With the tail mirrored from the beta multiplier alone, the tank amplitude at
+band 8 and 0.4167 VDD moved ±8.6% from −40 to 125 °C at tt (1.050 to
+1.248 V at 1.71 V). Half of the diode current now comes from ib and half
+through a poly resistor off vdd, so the rise of the first and the near-flat
+second cancel, and the amplitude holds within ±1.0% at 1.71 V and ±1.1% at
+1.89 V (vco bench points on the extracted core of commit 0df473d). The diode
+is two fingers (64:1) and the tail gate is filtered by 50 kohm into 3.3 pF.
+A run of the oscillator noise bench at ss_125C_1v71 on the schematic put
+the 1/f³ corner at 1.8 MHz, from 66 MHz before. The filtered gate settles in
+about 165 ns after the start-up kick, so the vco sweeps hold it at its
+operating point and start the tail and ib nodes from two short runs. The
+oscillator noise runs still start from the operating point (pending list,
+osc_noise_start_state).
+
+14.2 Tracking pair out of reach (open)
+--------------------------------------
+The lvt tracking pair (200/0.5 um a side, its channel on vtrack) gives a Kt
+of 450 MHz/V at VDD/2 at tt, but its C-V step sits near 0.5 V, so above VDD/2
+it nears full depletion. The drift at a fixed band and tap grew to 266 to
+338 MHz with the pair in (it drifts with temperature too), calibrated at
+1.71 V, −40 °C and run at 1.89 V, 125 °C or the reverse, and the pair cannot
+raise the frequency that far: the drift bench gives track_margin 0% at tt,
+ss and ff and drift_reserve −113.7 / −188.3 / 228 mV (extracted core of
+commit 0df473d). Five pairs were run on the schematic at tt:
+
+=================================== ===================================================
+Pair (a side)                       Result
+=================================== ===================================================
+lvt 100, 200 or 300 um              cold to hot unreachable, hot to cold −0.297 /
+                                    −0.320 / −0.273 VDD
+native 3.3 V 400/0.6 um             hot to cold unreachable, cold to hot +0.372 VDD
+lvt on its own well, body on vtrack cold to hot unreachable, hot to cold −0.392 VDD
+lvt 200 plus native 600 um          worst 0.249 VDD, band 8 at 3.81 GHz
+lvt 100 plus native 600 um          worst 0.267 VDD, band 8 at 3.81 GHz
+=================================== ===================================================
+
+Only the lvt with native pairs reach both ways within 0.28 VDD, and they add
+about 0.22 pF more than the 1.5 nH coil leaves room for, even with the fixed
+capacitor removed. The committed core keeps the lvt pair.
+
+14.3 Bandwidth after a temperature swing (open)
+-----------------------------------------------
+The model holds vctrl at preset code 0 or 15 while the die moves to the
+other end of the range, with the pump code as calibrated. At code 15
+(3VDD/4) the main varactor is flat when cold (Kvco 4.7 to 13 MHz/V), the trim
+clamps the pump at code 61, and the tracker's crossover, which grows as
+1/Kvco, takes the margin. At code 0 the crossover leaves the limits the other
+way (2.29 MHz hot at tt, 3.70 MHz cold at ss). The worst figures are 0.77 /
+0.53 / 2.09 / 1.51 / 0.77 MHz and 5.8 / −22.2 / 55.2 / 60.9 / 25.1° at tt /
+ss / ff / ss_n40C_1v71 / ff_125C_1v71 (model bench, extracted core). With
+the tracker off at tt, code 15, −40 °C the loop gives 0.66 MHz and 40.8°,
+so the varactor and not the tracker sets the bandwidth. At codes 4 and 11,
+the span the calibration reached in the runs, code 4 holds (2.91 to
+3.40 MHz, 59.9° or more) and code 11 fails (2.12 MHz cold, 3.91 MHz hot),
+figures from the 1.71 V tables and the nominal current a code.
+
+14.4 Tracker too fast for the disturbance row
+---------------------------------------------
+The first tracker (gm 1.5 uS, Ct 15 pF) moved the PFD phase error by 9.6 ps
+in the tracking run from a lock one preset step above vref. The change scales
+with Kt gm / Ct, so the transconductor's output was scaled to an eighth and
+Ct raised to 20 pF: gm 0.76 uS at tt, crossover about fc/230 to fc/470, and
+4.4 ps at tt and 3.8 ps at ss_125C_1v71 with a Kt of twice Kvco (tracking
+bench, schematic blocks). The run covers 2 us after the start, past the peak
+at 0.9 to 1.2 us, since three pull time constants would take about 1.5 CPU
+hours a corner.
+
+14.5 Logic fault patch on the new loss rule
+-------------------------------------------
+The hit-compare fault removed the line that latched loss on a window exit,
+which the new lock policy changed, so the patch no longer applied. It now
+changes the compare in the new loss rule, and the logic bench reports two
+misses on the 16-hit case with it.
