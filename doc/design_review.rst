@@ -319,12 +319,16 @@ names the part of the design that builds the fix and its covering run.
        vctrl reaches 1.258 V, Kvco falls from 216 to 89 MHz/V and the
        crossover to about 1.4 MHz.
      - high
-     - Benches take the bias cell's current (built). An amplitude-flat tail
-       and a temperature-tracking path (not built yet).
-     - vco, drift and model benches on the bias cell at every corner
-       (CI run of commit 5a5af4b); tests/test_bias_feed.py reads every
-       bench for an ideal ib source. The tracking rows and drift_reserve for
-       the tracked loop: not built yet, temperature-tracking path.
+     - Benches take the bias cell's current. The tail is half ib and half
+       a poly resistor's current, which holds the amplitude within ±1.1%.
+       An analog tracker holds vctrl at the held tap through a tracking
+       varactor pair.
+     - vco, drift and model benches on the bias cell at every corner;
+       tests/test_bias_feed.py reads every bench for an ideal ib source.
+       The drift bench's drift_reserve and track_margin, the tracker and
+       tracking benches, and the model's tracking rows and ramp run. The
+       tracking pair cannot cover the drift: drift_reserve, track_margin
+       and ramp_margin stand in the pending list (design failures, 14.2).
    * - BR-2
      - Cold at the low supply the pump loses its UP current. At ss, −40 °C,
        1.71 V, Icp at code 32 falls from 181 to 112 uA across the window and
@@ -363,7 +367,9 @@ names the part of the design that builds the fix and its covering run.
      - high
      - A window exit is a filtered warning, and loss is latched only on the
        hit rule or a count error.
-     - Not built yet, lock policy.
+     - Logic bench cases: one low in_window sample, four low samples, a
+       drift to the window edge with the plant's tracker, a railed loop,
+       a frame count error; each also as a bring-up code case.
    * - BR-6
      - CTRL = 0x7 written 200 or 700 cycles into the gain measurement: the
        count in flight is taken as the band-8 trial, the loop is released
@@ -457,8 +463,10 @@ by arithmetic.
        the pull offsets the phase by 56 to 61 ps.
      - high
      - Track against the held preset tap.
-     - Not built yet, temperature-tracking path (model from a lock at each
-       window end).
+     - The tracker's reference is the preset's selected tap. Model bench,
+       bandwidth_after_swing and phase_margin_after_swing from a lock at
+       each window end, pending (design failures, 14.3); the tracking
+       bench's tracking_disturbance at the sign-off corners.
    * - R10-2
      - A MASH 1-1-1 clocked at 125 MHz through this loop's \|H\|² gives about
        4.9 ps rms over 10 kHz to 62.5 MHz.
@@ -487,4 +495,6 @@ by arithmetic.
        clk_out runs unqualified.
      - high
      - A reference-activity check in the fb domain clears the ÷4 enable.
-     - Not built yet, lock policy.
+     - Logic bench case with the reference stopped while locked: div_en
+       cleared 11 fb edges after the last reference edge (bound 8 to 12),
+       the stopped bit and loss once it returns; a bring-up code case.
