@@ -713,7 +713,136 @@ Total                                                        75     75
 
 No case failed, so none stands as a listed miss.
 
-12. Range corners and crossings
+12. Temperature tracking
+========================
+
+A switch chip calibrates its clock at power-up and then heats by tens of
+degrees. Without tracking, the lock voltage at a fixed band moves by more
+than the window allows between the temperature and supply ends. After lock a
+slow second path therefore holds vctrl at the held preset tap (the tap of
+the PRESET code, never VDD/2) through a tracking varactor pair in the core,
+so Kvco and the bandwidth stay where the gain measurement put them.
+
+12.1 Choice of form
+-------------------
+
+The tracker is analog: a degenerated transconductor compares vctrl with the
+selected ladder tap vref and charges a 20 pF MIM capacitor, whose voltage
+vtrack drives the tracking pair. The table below gives the numbers that
+decided it, from tools/tracking_choice.py on the model bench's typical run
+and the tuning tables over temperature (model, tables of commit 97ace08 on
+the extracted core).
+
+=============================================== ==============================
+Figure                                          Value
+=============================================== ==============================
+Drift to cover at a fixed band and tap          up to 329 MHz
+Range of vtrack, VDD/10 to 9VDD/10              408 MHz
+Tracking crossover over fc                      1.03%, against at most 2%
+Digital form, one LSB step, 6 / 7 / 8 bits      118 / 59.2 / 29.6 ps
+Digital form, LSB toggled every frame, rms      34.9 / 17.5 / 8.7 ps
+Analog form, pull from one preset step          8.5 ps (8.4 ps at ss_125C_1v71)
+Analog form, tracker noise                      50 fs (57 fs at ss_125C_1v71)
+=============================================== ==============================
+
+A digital form would need an LSB near 0.8 MHz, about 10 bits over this
+drift, to keep any step within the 10 ps that a tracking action may move the
+PFD phase error. The analog form stays within it at its crossover.
+
+12.2 Tracker
+------------
+
+The tracker takes 5 uA from the bias cell. Below a tap threshold halfway
+between preset codes 5 and 6 a pfet pair takes the inputs, and above it an
+nfet pair, because neither alone has headroom over VDD/4 to 3VDD/4 at 1.71 V
+cold. track_rst holds vtrack at the ladder's mid tap (VDD/2) and turns the
+transconductor off; track_en low holds vtrack. Two static comparators on a
+resistor string raise track_lo below VDD/10 and track_hi above 9VDD/10. The
+table below gives the tracker bench's figures (schematic, tracker cell of
+commit 129b3bb); every tracker row is met at the five corners.
+
+=============================== ============ ============ ============ ============
+Figure                          tt           ss_125C_1v71 ff_n40C_1v89 ff_125C_1v71
+=============================== ============ ============ ============ ============
+gm (uS)                         0.760        0.632        0.909        0.931
+Ct (pF)                         20.1         22.5         17.8         17.8
+Offset at VDD/2 (mV)            0.78         0.19         1.30         0.20
+Range reached (% of VDD)        0.6 to 99.3  1.1 to 98.7  0.3 to 99.5  1.6 to 98.2
+track_lo, track_hi (% of VDD)   10.0, 90.0   9.9, 89.9    9.9, 89.9    10.0, 89.5
+Hold droop over 1 ms (mV)       0.46         3.13         0.56         3.42
+=============================== ============ ============ ============ ============
+
+12.3 Drift and rows
+-------------------
+
+The drift bench calibrates as the logic does at each of 1.71 and 1.89 V and
+−40 and 125 °C, with the bias cell's current, and runs each calibration at
+the three other combinations with vctrl at the held tap. The largest
+frequency change at a fixed band, tap and vtrack is 320 / 338 / 292 MHz at
+tt / ss / ff, and without the tracker the lock voltage would move by more
+than 678 / 706 / 647 mV (bounds, since the lock leaves the sweep). With the
+tracker, vctrl stays at its tap wherever the needed vtrack lies inside its
+range. The tracking pair cannot raise the frequency far enough from VDD/2,
+so the cases calibrated cold and run hot end at the range's top end, and
+vctrl moves to 1.22 V at tt (drift bench, extracted core of commit 0df473d).
+The table below gives the tracking rows; the rows not met stand in the
+pending list with their attempts (design failures, 14.2 and 14.3).
+
+========================== ============= ============================================== ================
+Row                        Limit         tt / ss / ff / ss cold / ff hot                Status
+========================== ============= ============================================== ================
+drift_reserve              ≥ 0 mV        −113.7 / −188.3 / 228 mV (sign-off corners)    not met, pending
+track_margin               ≥ 30%         0 / 0 / 0% (sign-off corners)                  not met, pending
+tracking_crossover         ≤ 2%          1.03 / 0.79 / 1.40 / 0.23 / 0.57%              met
+bandwidth_after_swing      2.4–3.6 MHz   0.77 / 0.53 / 2.09 / 1.51 / 0.77 MHz           not met, pending
+phase_margin_after_swing   ≥ 55°         5.8 / −22.2 / 55.2 / 60.9 / 25.1°              not met, pending
+tracking_disturbance       ≤ 10 ps       2.81 ps at tt (sign-off corners)               met at tt
+ramp_losses, gated cycles  0             0, 0 (tt)                                      met
+ramp_margin                ≥ 30%         0% (tt)                                        not met, pending
+========================== ============= ============================================== ================
+
+The crossover and swing rows come from the model bench (model, extracted
+core, commits 0af32af and 610e65d), the disturbance from the tracking bench
+(split form with the tracker cell on transistors), and the ramp rows from the
+model's per-cycle ramp from −40 to 125 °C and back in 2 ms at both supplies,
+calibrated at each end. Each ramp leg lasts about 190 tracker time
+constants, so the tracker follows the drift, and a real die heats far more
+slowly. In that ramp no loss is latched, clk_out is never gated and no
+warning is raised, but calibrated cold the tracker reaches its top end and
+vctrl takes the rest, up to 413 mV from its tap. After a swing, a lock held
+at code 15 sits cold on the flat top of the main varactor (Kvco 4.7 to
+13 MHz/V), which sets the low bandwidth. The jitter with the tracker's noise
+is 0.581 ps at ss_125C_1v71 (the tracker's share 0.057 ps) and 0.633 ps at
+ss_n40C_1v71 (model bench, extracted core).
+
+12.4 Lock policy
+----------------
+
+The table below gives the logic's response to each lock event. The counts
+are the register document's.
+
+=============================================== ================================================
+Event                                           Action
+=============================================== ================================================
+in_window low for fewer than 4 samples          none
+in_window low for 4 samples in a row            warning bit set (sticky); lock, div_en and the
+                                                tracker unchanged
+More than 16 hits in a 64-cycle window, locked  loss latched, div_en low, tracker held
+fb count more than 1 from 256 over a frame      loss latched, div_en low, tracker held
+8 fb edges with no reference toggle             div_en low at once; reference-stopped bit and
+                                                loss once the reference returns
+vtrack below VDD/10 or above 9VDD/10, locked    range-end bit set (sticky)
+Reset to the first lock                         div_en low, so clk_out is held low; track_rst
+                                                high through every calibration
+First lock                                      div_en high, track_rst low, track_en high
+=============================================== ================================================
+
+The divide-by-4's enable synchroniser and toggle are cleared by the chip's
+power-on reset (rst_n), so no clk_out pulse leaves before the first lock: 0
+pulses at tt, ss_125C_1v71 and ss_n40C_1v71 from a start with every stored
+node at 1 (div4 bench, commit b429b69, schematic).
+
+13. Range corners and crossings
 ===============================
 
 The sign-off corners pair cold with 1.89 V and hot with 1.71 V. The range
@@ -748,7 +877,7 @@ the low resistors raise Icp at code 32 to 403 uA. These two misses stand in
 the pending list, and the range crossings sheet gives every figure (make
 crossings on the cells and benches of commit 5a5af4b, extracted core).
 
-13. CI time
+14. CI time
 ===========
 
 CI runs the three configurations side by side, and its budget is 30 minutes
@@ -791,7 +920,7 @@ bench in seconds. On the machine of this kind that once took twice the CPU
 the run would take about 358 CPU minutes, over the budget, so the budget
 stands in the pending list.
 
-14. Not run
+15. Not run
 ===========
 
 Only the oscillator core is drawn. Every other block is simulated as its

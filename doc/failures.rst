@@ -1357,6 +1357,17 @@ Only the lvt with native pairs reach both ways within 0.28 VDD, and they add
 about 0.22 pF more than the 1.5 nH coil leaves room for, even with the fixed
 capacitor removed. The committed core keeps the lvt pair.
 
+A sixth design was run on the schematic at tt, ss and ff: the coil at
+1.25 nH with Q = 10 kept, the fixed capacitor at 0.16 pF, the tail at 154
+fingers (1.2 times, for the same swing), and the lvt 100 plus native 600/0.6
+pair. It met the bank (3.561 / 3.414 / 3.663 GHz low, 4.322 / 4.199 /
+4.381 GHz high, overlap 89.0 / 79.7 / 100.3 MHz) and reached the worst drift
+within 0.237 / 0.269 / 0.209 VDD of VDD/2, against 0.28 VDD, for 0.91 mW
+more core power at tt (scratch runs on the cells of commit 62ecae2,
+schematic). It is not drawn: the native device needs thick oxide (hvi) and
+its marker beside the 1.8 V pairs in the layout script, and its DRC spacing
+and area were not checked, so it stands as the next step for the core.
+
 14.3 Bandwidth after a temperature swing (open)
 -----------------------------------------------
 The model holds vctrl at preset code 0 or 15 while the die moves to the

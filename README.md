@@ -112,7 +112,7 @@ shows the count, the sign of each correction and the output clock.
 The CI run of commit 5a5af4b took 28.4 minutes of wall time on 8 cores and
 179.1 CPU minutes with the three configurations side by side, within the
 budget of 30 minutes and 200 CPU minutes, of which the loop bench took 47
-and the model bench 43 (datasheet, section 13).
+and the model bench 43 (datasheet, section 14).
 
 
 ## Set-up
