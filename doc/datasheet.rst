@@ -54,12 +54,14 @@ Port                         Direction Description
 ============================ ========= =========================================
 vdd, vss                     supply    1.8 V ±5%
 ref_clk                      input     125 MHz CMOS reference
-rst_n                        input     asynchronous reset, released on ref_clk
+rst_n                        input     asynchronous reset, released on ref_clk;
+                                       also the power-on clear of the ÷4
 reg_addr[3:0]                input     register address, ref_clk domain
 reg_wdata[15:0], reg_write   input     register write data and strobe
 reg_rdata[15:0]              output    register read data, follows reg_addr
-clk_out                      output    fabric clock, oscillator ÷4, gated by
-                                       the ÷4 enable
+clk_out                      output    fabric clock, oscillator ÷4, held low
+                                       until the first lock, after a latched
+                                       loss and while the reference is stopped
 lock                         output    lock indicator
 tp, tn                       analog    tank nodes, to the coil
 ============================ ========= =========================================
@@ -77,7 +79,9 @@ Address Register  Contents
 0x0     CTRL      enable, N select (31 or 32), start calibration, automatic
                   relock
 0x1     STATUS    sequencer state, locked, lock lost, calibration done,
-                  calibration failed, failure reason
+                  calibration failed, failure reason, window warning, tracker
+                  low and high ends, reference stopped (the last four sticky,
+                  cleared by writing 1)
 0x2     BAND      band in use, override
 0x3     PRESET    lock-voltage preset code in use, override
 0x4     ICP       pump code in use, override
