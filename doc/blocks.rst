@@ -35,25 +35,25 @@ rail to rail.
 
 The table below gives each block's ports in subcircuit order.
 
-============ ===================================================================== =====================================================
-Block        Ports                                                                 Notes
-============ ===================================================================== =====================================================
-bias         ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd vss   about 20 uA into each client diode, 5 uA on ib_trk
-pfd          ref fb en up upb dn dnb vdd vss                                       ``en`` low holds both flip-flops in reset, outputs are pre-driver phases
-cp           up upb dn dnb icp5 .. icp0 vctrl ib vdd vss                           Icp = code x 12.5 uA at 1.8 V, ratiometric
-preset       preset3 .. preset0 preset_en vctrl tap_lo tap_hi vref vmid ib vdd vss code k gives VDD/4 + k*VDD/30; output off when low; vref the selected tap, vmid VDD/2
-vctrl_mon    vctrl tap_lo tap_hi ref in_window vdd vss                             high while tap_lo < vctrl < tap_hi
-lpf          vctrl vss                                                             R2 in series with C2, C3 in parallel
-vco_core     tp tn vctrl vtrack band3 .. band0 ib vdd vss                          frequency rises with the band code, vctrl and vtrack
-coil         tp tn vss                                                             pi model, Q = 10 at 4 GHz, ideal elements
-vco_buf      inp inn outp outn ib vdd vss                                          two copies: prescaler side and output side
-prescaler    inp inn mc out ib vdd vss                                             ``mc`` high divides by 3, ``out`` is CMOS
-counters     clk p3 .. p0 s3 .. s0 rst_n freeze mc fb residue3 .. residue0 vdd vss  N = 2P + S, ``fb`` high for 8 of the P counts
-cml2cmos     inp inn out ib vdd vss                                                CML divide-by-2, CMOS output at half the oscillator frequency
-div4         in en rst_n clk_out vdd vss                                           last divide-by-2, ``en`` gates ``clk_out`` through a synchroniser, ``rst_n`` low clears it
-lock_sampler up dn ref hit_up hit_dn vdd vss                                       samples on the falling edge of ``ref``
+============ ====================================================================== =====================================================
+Block        Ports                                                                  Notes
+============ ====================================================================== =====================================================
+bias         ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd vss    about 20 uA into each client diode, 5 uA on ib_trk
+pfd          ref fb en up upb dn dnb vdd vss                                        ``en`` low holds both flip-flops in reset, outputs are pre-driver phases
+cp           up upb dn dnb icp5 .. icp0 vctrl ib vdd vss                            Icp = code x 12.5 uA at 1.8 V, ratiometric
+preset       preset3 .. preset0 preset_en vctrl tap_lo tap_hi vref vmid ib vdd vss  code k gives VDD/4 + k*VDD/30; output off when low; vref the selected tap, vmid VDD/2
+vctrl_mon    vctrl tap_lo tap_hi ref in_window vdd vss                              high while tap_lo < vctrl < tap_hi
+lpf          vctrl vss                                                              R2 in series with C2, C3 in parallel
+vco_core     tp tn vctrl vtrack band3 .. band0 ib vdd vss                           frequency rises with the band code, vctrl and vtrack
+coil         tp tn vss                                                              pi model, Q = 10 at 4 GHz, ideal elements
+vco_buf      inp inn outp outn ib vdd vss                                           two copies: prescaler side and output side
+prescaler    inp inn mc out ib vdd vss                                              ``mc`` high divides by 3, ``out`` is CMOS
+counters     clk p3 .. p0 s3 .. s0 rst_n freeze mc fb residue3 .. residue0 vdd vss   N = 2P + S, ``fb`` high for 8 of the P counts
+cml2cmos     inp inn out ib vdd vss                                                 CML divide-by-2, CMOS output at half the oscillator frequency
+div4         in en rst_n clk_out vdd vss                                            last divide-by-2, ``en`` gates ``clk_out`` through a synchroniser, ``rst_n`` low clears it
+lock_sampler up dn ref hit_up hit_dn vdd vss                                        samples on the falling edge of ``ref``
 tracker      vctrl vref vmid track_en track_rst vtrack track_lo track_hi ib vdd vss integrates vctrl - vref onto vtrack; ``track_rst`` holds VDD/2
-============ ===================================================================== =====================================================
+============ ====================================================================== =====================================================
 
 3. Bench drive
 ==============
