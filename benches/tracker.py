@@ -316,6 +316,8 @@ def measure(corner):
     low_flag, high_flag = _column(wave, "v(track_lo)"), _column(wave, "v(track_hi)")
     plus = slope(time, vtrack, *PLUS_WINDOW)
     minus = slope(time, vtrack, *MINUS_WINDOW)
+    if not plus > minus:
+        raise WrongSign(ct * (plus - minus) / (2 * vdd / 60))
     gm, offset = gm_and_offset(plus, minus, vdd / 60, ct)
 
     reset_level = window_mean(time, vtrack, RESET_END - 2e-6, RESET_END)
@@ -374,8 +376,23 @@ def measure(corner):
             "noise_hz": frequency, "noise_a_per_rthz": current}
 
 
+class WrongSign(spice.BenchError):
+    """vtrack moves away from the side that vctrl - vref asks for."""
+
+    def __init__(self, gm):
+        super().__init__(f"the transconductor drives vtrack the wrong way (gm {gm * 1e6:.4g} uS)")
+        self.gm = gm
+
+
 def bench(corner):
-    result = measure(corner)
+    # A wrong sign is printed as a negative gm, so its row fails on the figure;
+    # the other figures are not measured and their rows fail unmeasured.
+    try:
+        result = measure(corner)
+    except WrongSign as error:
+        print(f"tracker.py: {error}; no other figure is measured")
+        spice.figure("gm_us", error.gm * 1e6)
+        return
     for name, value in result["figures"].items():
         spice.figure(name, value)
 
