@@ -797,16 +797,16 @@ Row                        Limit         tt / ss / ff / ss cold / ff hot        
 ========================== ============= ============================================== ================
 drift_reserve              ≥ 0 mV        −113.7 / −188.3 / 228 mV (sign-off corners)    not met, pending
 track_margin               ≥ 30%         0 / 0 / 0% (sign-off corners)                  not met, pending
-tracking_crossover         ≤ 2%          1.03 / 0.79 / 1.40 / 0.23 / 0.57%              met
+tracking_crossover         ≤ 2%          0.38 / 0.29 / 0.52 / 0.23 / 0.57%              met
 bandwidth_after_swing      2.4–3.6 MHz   0.77 / 0.53 / 2.09 / 1.51 / 0.77 MHz           not met, pending
 phase_margin_after_swing   ≥ 55°         5.8 / −22.2 / 55.2 / 60.9 / 25.1°              not met, pending
-tracking_disturbance       ≤ 10 ps       2.81 ps at tt (sign-off corners)               met at tt
+tracking_disturbance       ≤ 10 ps       2.81 / 7.33 / 1.19 ps (sign-off corners)       met
 ramp_losses, gated cycles  0             0, 0 (tt)                                      met
 ramp_margin                ≥ 30%         0% (tt)                                        not met, pending
 ========================== ============= ============================================== ================
 
-The crossover and swing rows come from the model bench (model, extracted
-core, commits 0af32af and 610e65d), the disturbance from the tracking bench
+The rows come from the CI run of commit 3d06e79 on a clean clone; the crossover and swing rows from the model bench (model, extracted
+core), the disturbance from the tracking bench
 (split form with the tracker cell on transistors), and the ramp rows from the
 model's per-cycle ramp from −40 to 125 °C and back in 2 ms at both supplies,
 calibrated at each end. Each ramp leg lasts about 190 tracker time
