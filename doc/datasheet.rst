@@ -798,8 +798,8 @@ Row                        Limit         tt / ss / ff / ss cold / ff hot        
 drift_reserve              ≥ 0 mV        −113.7 / −188.3 / 228 mV (sign-off corners)    not met, pending
 track_margin               ≥ 30%         0 / 0 / 0% (sign-off corners)                  not met, pending
 tracking_crossover         ≤ 2%          0.38 / 0.29 / 0.52 / 0.23 / 0.57%              met
-bandwidth_after_swing      2.4–3.6 MHz   0.77 / 0.53 / 2.09 / 1.51 / 0.77 MHz           not met, pending
-phase_margin_after_swing   ≥ 55°         5.8 / −22.2 / 55.2 / 60.9 / 25.1°              not met, pending
+bandwidth_after_swing      2.4–3.6 MHz   0.67 / 0.39 / 2.09 / 1.51 / 0.77 MHz           not met, pending
+phase_margin_after_swing   ≥ 55°         22.5 / −12.7 / 56.1 / 60.9 / 25.1°             not met, pending
 tracking_disturbance       ≤ 10 ps       2.81 / 7.33 / 1.19 ps (sign-off corners)       met
 ramp_losses, gated cycles  0             0, 0 (tt)                                      met
 ramp_margin                ≥ 30%         0% (tt)                                        not met, pending

@@ -1375,9 +1375,10 @@ other end of the range, with the pump code as calibrated. At code 15
 (3VDD/4) the main varactor is flat when cold (Kvco 4.7 to 13 MHz/V), the trim
 clamps the pump at code 61, and the tracker's crossover, which grows as
 1/Kvco, takes the margin. At code 0 the crossover leaves the limits the other
-way (2.29 MHz hot at tt, 3.70 MHz cold at ss). The worst figures are 0.77 /
-0.53 / 2.09 / 1.51 / 0.77 MHz and 5.8 / −22.2 / 55.2 / 60.9 / 25.1° at tt /
-ss / ff / ss_n40C_1v71 / ff_125C_1v71 (model bench, extracted core). With
+way (2.29 MHz hot at tt, 3.70 MHz cold at ss). The worst figures are 0.67 /
+0.39 / 2.09 / 1.51 / 0.77 MHz and 22.5 / −12.7 / 56.1 / 60.9 / 25.1° at tt /
+ss / ff / ss_n40C_1v71 / ff_125C_1v71 (model bench, CI run of commit 3d06e79,
+extracted core). With
 the tracker off at tt, code 15, −40 °C the loop gives 0.66 MHz and 40.8°,
 so the varactor and not the tracker sets the bandwidth. At codes 4 and 11,
 the span the calibration reached in the runs, code 4 holds (2.91 to
