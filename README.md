@@ -117,8 +117,8 @@ monitor, lock sampler and bias with a behavioural oscillator and divider
 fitted at the corner, from the preset codes with 500 ps of phase error. One
 run of ten reference cycles on the whole transistor loop, started in lock,
 shows the count, the sign of each correction and the output clock.
-The CI run of commit 3d06e79 took 36.2 minutes of wall time on 8 cores and
-217.5 CPU minutes with the three configurations side by side, over the
+The CI run of commit a707830 took 39.2 minutes of wall time on 8 cores and
+243.0 CPU minutes with the three configurations side by side, over the
 budget of 30 minutes and 200 CPU minutes (datasheet, section 14).
 
 
