@@ -419,8 +419,12 @@ def code_drivers(vdd, point):
     return lines
 
 
-def control_drivers(vdd, release, preset_on):
-    """Sequencer controls, 100 ps edges through 1 kohm."""
+def control_drivers(vdd, release, preset_on, tracker_held=True):
+    """Sequencer controls, 100 ps edges through 1 kohm.
+
+    tracker_held holds the tracker in reset, as the logic does before the
+    first lock; a bench that drives the tracker itself turns it off.
+    """
     def step(name, start, time, end):
         return [f"V{name} {name}_source 0 PWL(0 {start:.6g} {time:.6g} {start:.6g} "
                 f"{time + EDGE:.6g} {end:.6g})",
@@ -436,10 +440,10 @@ def control_drivers(vdd, release, preset_on):
     lines += step("div_en", 0, T_COUNT, vdd)
     lines += ["Rfreeze 0 freeze 1k"]
 
-    # The loop runs before the first lock, so the tracker sits at its centre
-    lines += ["Rrst_n code_high rst_n 1k",
-              "Rtrack_rst code_high track_rst 1k",
-              "Rtrack_en 0 track_en 1k"]
+    lines += ["Rrst_n code_high rst_n 1k"]
+    if tracker_held:
+        lines += ["Rtrack_rst code_high track_rst 1k",
+                  "Rtrack_en 0 track_en 1k"]
     return lines
 
 

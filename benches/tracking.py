@@ -75,9 +75,7 @@ def deck(title, header, netlist, vdd, point, timing, start, shift_hz, kt):
              f"Vsupply vdd 0 {vdd:.6g}"]
     lines += loop.reference(vdd, timing)
     lines += loop.code_drivers(vdd, point)
-    # The loop's drivers hold the tracker in reset, and this run drives it itself
-    lines += [line for line in loop.control_drivers(vdd, timing["release"], preset_on=False)
-              if not line.startswith(("Rtrack_rst ", "Rtrack_en "))]
+    lines += loop.control_drivers(vdd, timing["release"], preset_on=False, tracker_held=False)
     lines += tracker_drivers(vdd, start)
     lines += ["* Phase detector, pump, preset, filter and tracker",
               "Xbias ib_cp ib_preset ib_vco ib_buf1 ib_buf2 ib_pre ib_c2c ib_trk vdd 0 bias",
