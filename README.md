@@ -63,7 +63,7 @@ is not signed off: the rows not met, and the parts not built, are listed in
 | jitter | ≤ 1.5 ps (stretch 1.1 ps) | 0.577 ps at ss, 0.633 ps at ss cold, an estimate from .noise and the impulse sensitivity function | model, block noise and extracted core | met, stretch met |
 | ref_spur | ≤ −42 dBc (stretch −45 dBc) | −62.6 / −62.2 / −63.3 / −60.5 / −59.7 dBc | pump, schematic pump | met, stretch met |
 | static_phase_error | ≤ 50 ps | 27.8 / 26.5 / 28.5 / 37.1 / 40.2 ps (code 32 and lowest trim code) | pump, schematic pump | met |
-| static_phase_error_mismatch | ≤ 50 ps | 37.9 ps worst of 20 samples at tt, both codes | pump, schematic pump | met |
+| static_phase_error_mismatch | ≤ 50 ps | 42.0 ps worst of 20 samples at tt, both codes | pump, schematic pump | met |
 | lock_typical | ≤ 50 ps | 17.5 ps (tt) | loop, split settling run, extracted core | met |
 | lock_corners | ≤ 50 ps | 17.5 / 16.6 / 6.3 / 29.2 / 14.8 ps | loop, split settling run, extracted core | met |
 | model_agreement | ≤ 20% | 11.5 / 12.2 / 6.5 / 14.7 / 5.9% | loop, model against the settling run | met |
@@ -81,7 +81,7 @@ is not signed off: the rows not met, and the parts not built, are listed in
 | pump_slope | ≤ 10% | 10.9 / 10.7 / 14.5 / 9.77 / 7.54% | pump, schematic pump | pending at tt, ss and ff, nine attempts |
 | unit_ratio | ≤ 20% | 5.0 / 4.8 / 4.8 / 15.1 / 6.7% from the trim constant's ratio | filter, schematic | met |
 | divider_fmax | ≥ 4.84 GHz | 5.3 / 4.84 / 5.3 / 4.84 / 5.3 GHz (highest listed) | divider on the core, coil and buffer, extracted core | met |
-| divider_mc_margin | ≥ 50 ps | 150 / 70 / 207 / 126 / 148 ps | divider, extracted core | met |
+| divider_mc_margin | ≥ 50 ps | 150 / 71 / 207 / 126 / 149 ps | divider, extracted core | met |
 | counters_residue, counters_ratio | 0 | 0 at every corner | counters, schematic | met |
 | div4_fmax | ≥ 4.84 GHz | 6.0 / 4.84 / 6.0 / 4.84 / 6.0 GHz | div4, schematic | met |
 | div4_min_pulse | ≥ 450 ps | 490 / 494 / 478 / 491 / 487 ps | div4, schematic | met |
