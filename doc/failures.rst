@@ -1402,3 +1402,26 @@ The hit-compare fault removed the line that latched loss on a window exit,
 which the new lock policy changed, so the patch no longer applied. It now
 changes the compare in the new loss rule, and the logic bench reports two
 misses on the 16-hit case with it.
+
+14.6 Tracker fault without a figure
+-----------------------------------
+With the tracker's pair wired the wrong way round, the tracker bench raised
+an error on the wrong-sign slopes and printed no gm, so the fault check found
+no row that went from pass to fail and the CI run of commit 3d06e79 failed.
+The bench now prints the negative gm (−0.76 uS at tt on the patched copy)
+and measures nothing else, so tracker_gm fails on its figure, and the next
+CI run (commit a707830) passed its four faults.
+
+14.7 Preset ports in the pump decks
+-----------------------------------
+The preset cell gained vref and vmid, and the pump decks of benches/pumplib.py
+kept the old instance, so the loop bench's model agreement run stopped with
+too few parameters for the preset (loop bench at tt_025C_1v80, commit
+b916e1f). The instance now carries the two ports.
+
+14.8 Tracker drivers given twice
+--------------------------------
+The loop bench's controls hold the tracker in reset, and the tracking bench
+drives track_rst and track_en itself, so its first deck named Rtrack_rst
+twice and ngspice stopped. The loop's drivers now leave the tracker out when
+a bench drives it.
