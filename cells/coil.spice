@@ -7,8 +7,8 @@
 .subckt coil tp tn vss
 
 * Series branch
-Lcoil tp   mid  1.5n   $ 1.5 nH differential, centres the bank near 4 GHz
-Rcoil mid  tn   3.77   $ 2*pi*4 GHz*1.5 nH/10, Q = 10 at 4 GHz
+Lcoil tp   mid  1.09n  $ 1.09 nH differential, centres the extracted bank with both tracking pairs in
+Rcoil mid  tn   2.74   $ 2*pi*4 GHz*1.09 nH/10, Q = 10 at 4 GHz
 
 * Shunt branches to substrate
 Cshp  tp   subp 30f    $ oxide to substrate under each half

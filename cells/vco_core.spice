@@ -14,8 +14,8 @@
 XRfeed  vdd  ib        vss     sky130_fd_pr__res_high_po_0p35  l=46                                        $ 0.35/46: 20 uA at 1.71 V, the other half of the diode
 XMdiode ib   ib        vss vss sky130_fd_pr__nfet_01v8 w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16  $ 2 x 4/0.5: 40 uA, two tail fingers
 XRfilt  ib   tail_gate vss     sky130_fd_pr__res_xhigh_po_0p35 l=8.75                                      $ 0.35/8.75: 50 kohm into the gate capacitance
-XCfilt  vss  tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4   nf=4 ad=4.64 as=9.28 pd=17.16 ps=34.32  $ 128 um2 gate: with the tail's, 3.3 pF and a pole near 1 MHz
-XMtail  tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=128 ad=74.24 as=75.4 pd=549.1 ps=557.7  $ 128 fingers of the diode's unit: 2.56 mA
+XCfilt  vss  tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4   nf=4 ad=4.64 as=9.28 pd=17.16 ps=34.32  $ 128 um2 gate: with the tail's, 4.0 pF and a pole near 0.8 MHz
+XMtail  tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=104.4 pd=720.7 ps=772.2  $ 168 fingers of the diode's unit: 3.36 mA, the swing of the 1.09 nH coil
 
 * ----------------------------------------------------------------------------
 * Cross-coupled pairs
@@ -32,16 +32,18 @@ XMp2 tn tp vdd  vdd sky130_fd_pr__pfet_01v8     w=256 l=0.15 nf=128 ad=37.12 as=
 * capacitance falls and the frequency rises as vctrl rises. The channel
 * forms only while the gate is a body-biased threshold above vctrl, so
 * the lvt device and the lifted common mode keep the upper window tuning.
-XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
-XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 3.5% tuning on the lowest band at ss
-* The tracking pair is the main pair's device on vtrack. Its C-V step sits
-* near 0.5 V, below VDD/2, so it gives 1.5 to 4 times more frequency below
-* VDD/2 than above, where it nears full depletion and stops well short of the
-* cold-to-hot drift.
-XMtrk1 vtrack tp vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
-XMtrk2 vtrack tn vtrack vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.6  $ lvt 200/0.5: twice the main pair
-XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=10 l=2.9    $ half of 0.13 pF across the tank, which centres the extracted bank between corners
-XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=10 l=2.9    $ other half turned round, so each tank node carries one bottom plate
+XMvar1 vctrl tp vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 2.9% tuning on the lowest band at ss
+XMvar2 vctrl tn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: 2.9% tuning on the lowest band at ss
+* Two tracking pairs, gate on the tank and channel on vtrack like the main
+* pair. The lvt pair's C-V step sits near 0.5 V and covers the hot-to-cold
+* drift below VDD/2. The native pair's lower threshold puts its step above
+* VDD/2, where the lvt pair is nearly depleted, for the cold-to-hot drift.
+XMtrk1 vtrack tp vtrack vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50  ad=14.5  as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: reach below VDD/2
+XMtrk2 vtrack tn vtrack vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=50  ad=14.5  as=15.08 pd=114.5 ps=119.1  $ lvt 100/0.5: reach below VDD/2
+XMnat1 vtrack tp vtrack vss sky130_fd_pr__nfet_03v3_nvt w=750 l=0.6 nf=125 ad=113.1 as=113.1 pd=817.7 ps=817.7  $ native 750/0.6: reach above VDD/2, sized on the ss hot run
+XMnat2 vtrack tn vtrack vss sky130_fd_pr__nfet_03v3_nvt w=750 l=0.6 nf=125 ad=113.1 as=113.1 pd=817.7 ps=817.7  $ native 750/0.6: reach above VDD/2, sized on the ss hot run
+XCfix1 tp tn sky130_fd_pr__cap_mim_m3_1 w=2  l=3.8    $ half of 34 fF across the tank, kept small for the tracking pairs
+XCfix2 tn tp sky130_fd_pr__cap_mim_m3_1 w=2  l=3.8    $ other half turned round, so each tank node carries one bottom plate
 
 * ----------------------------------------------------------------------------
 * Switched bank

@@ -76,6 +76,11 @@ proc device {kind w l nf m x y {flip 0} {options {}}} {
         set dy [expr {$w + 1.18}]
         set gate [expr {$w / 2.0 + 0.32}]
         set ring [expr {($m - 1) * $dy / 2.0 + $w / 2.0 + 0.83}]
+    } elseif {[string match *nvt $kind]} {
+        # wider diffusion to tap space of the 3.3 V device
+        set dy [expr {$w + 1.09}]
+        set gate [expr {$w / 2.0 + 0.275}]
+        set ring [expr {($m - 1) * $dy / 2.0 + $w / 2.0 + 0.965}]
     } else {
         set dy [expr {$w + 1.09}]
         set gate [expr {$w / 2.0 + 0.275}]
@@ -201,10 +206,14 @@ set rail_top    2.03
 # Tail
 # =============================================================================
 
-set tail_y 7.2
-set tail_x [expr {3.0 + 13.42}]
+# three rows of 28 a side, no wider than the pair and varactor columns
+set tail_fingers 28
+set tail_rows    3
+set tail_half    [expr {$tail_fingers * 0.79 / 2.0 + 0.78}]
+set tail_y [expr {4.655 + ($tail_rows - 1) * 5.09 / 2.0}]
+set tail_x [expr {3.0 + $tail_half}]
 foreach side {-1 1} {
-    set tail($side) [device nfet_01v8 4 0.5 32 2 [expr {$side * $tail_x}] $tail_y 0 {viagb 100 viagt 100}]
+    set tail($side) [device nfet_01v8 4 0.5 $tail_fingers $tail_rows [expr {$side * $tail_x}] $tail_y 0 {viagb 100 viagt 100}]
 }
 
 foreach side {-1 1} {
@@ -212,9 +221,9 @@ foreach side {-1 1} {
     gate_bars $dev
 
     # drains out to the tail collector
-    set xc [expr {$side * ($tail_x + 13.42 + 0.6)}]
+    set xc [expr {$side * ($tail_x + $tail_half + 0.6)}]
     sd_bar $dev 0 1.0 0.4 $xc
-    for {set j 0} {$j < 2} {incr j} {
+    for {set j 0} {$j < $tail_rows} {incr j} {
         via2 $xc [expr {[row_y $dev $j] + 1.0}]
     }
     set collector_x($side) $xc
@@ -222,23 +231,25 @@ foreach side {-1 1} {
     # sources in, then down to the rail
     set xs [expr {$side * 2.5}]
     sd_bar $dev 1 -1.0 0.4 $xs
-    rect m2 [expr {$xs - 0.2}] $rail_bottom [expr {$xs + 0.2}] [expr {[row_y $dev 1] - 0.8}]
+    rect m2 [expr {$xs - 0.2}] $rail_bottom [expr {$xs + 0.2}] [expr {[row_y $dev [expr {$tail_rows - 1}]] - 0.8}]
 
     # ring to the rail
-    for {set k 1} {$k < 32} {incr k 6} {
+    for {set k 1} {$k < $tail_fingers} {incr k 6} {
         via1 [strip_x $dev $k] [ring_y $dev -1]
     }
 }
 
 # Gate line joining the tail halves
-set gate_line [expr {[gate_y $tail(1) 2] + 0.045}]
+set gate_line [expr {[gate_y $tail(1) $tail_rows] + 0.045}]
+set gate_end  [expr {$tail_x - $tail_half + 1.42}]
 foreach side {-1 1} {
-    gate_via $tail($side) 2 [expr {$side * ($tail_x - 12.0)}]
+    gate_via $tail($side) $tail_rows [expr {$side * $gate_end}]
 }
-rect m2 [expr {-$tail_x + 12.0}] [expr {$gate_line - 0.16}] [expr {$tail_x - 12.0}] [expr {$gate_line + 0.16}]
+rect m2 [expr {-$gate_end}] [expr {$gate_line - 0.16}] $gate_end [expr {$gate_line + 0.16}]
 
 # Ground rail
-set half_width [expr {$tail_x + 13.42 + 1.2}]
+# wide enough for the filter capacitor's drop at x = -30
+set half_width [expr {max($tail_x + $tail_half + 1.2, 31.04)}]
 rect m2 -$half_width $rail_bottom $half_width $rail_top
 
 # =============================================================================
@@ -275,7 +286,7 @@ foreach side {-1 1} {
 set trunk_bottom [expr {$pair_y - 2.0}]
 
 # Tail halves joined over the top in m4, below the trunks
-set tail_join [expr {[row_y $tail(1) 1] + 1.0}]
+set tail_join [expr {[row_y $tail(1) [expr {$tail_rows - 1}]] + 1.0}]
 foreach side {-1 1} {
     via3 $collector_x($side) $tail_join
 }
@@ -316,15 +327,15 @@ foreach j {0 1} {
 # Tracking varactors
 # =============================================================================
 
-set trk_y [expr {$var_y + 3.33 + $ring_gap + 6.42}]
+set trk_y [expr {$var_y + 3.33 + $ring_gap + 3.33}]
 foreach side {-1 1} {
-    set trk($side) [device nfet_01v8_lvt 2 0.5 25 4 [expr {$side * $var_x}] $trk_y 0 {viagb 100}]
+    set trk($side) [device nfet_01v8_lvt 2 0.5 25 2 [expr {$side * $var_x}] $trk_y 0 {viagb 100}]
     set dev $trk($side)
     set trunk_x [expr {$side < 0 ? $tpx : $tnx}]
     gate_bars $dev
 
     # every strip on vtrack, joined across the axis
-    for {set j 0} {$j < 4} {incr j} {
+    for {set j 0} {$j < 2} {incr j} {
         for {set k 0} {$k <= 25} {incr k} {
             strip_via $dev $k $j 0
         }
@@ -334,15 +345,55 @@ foreach side {-1 1} {
 
     # gate to the own trunk from each pad row between the rows
     set gx [strip_x $dev [expr {$side < 0 ? 24 : 1}]]
-    for {set j 1} {$j < 4} {incr j} {
+    for {set j 1} {$j < 2} {incr j} {
         set gy [expr {([row_y $dev [expr {$j - 1}]] + [row_y $dev $j]) / 2.0}]
         via1 $gx $gy
         rect m2 $gx [expr {$gy - 0.16}] $trunk_x [expr {$gy + 0.16}]
         trunk_drop $trunk_x $gy
     }
 }
-foreach j {0 1 2 3} {
+foreach j {0 1} {
     via2 $lane(vtrack) [row_y $trk(1) $j]
+}
+
+# =============================================================================
+# Native tracking varactors
+# =============================================================================
+
+# The 3.3 V device brings its own thick oxide and native marks, so its ring
+# stands 1.5 um clear of the lvt ring to keep the LV taps out of them.
+set nat_w    6.0
+set nat_rows 5
+set nat_gap  1.5
+set nat_x    [expr {$inner + 12.5}]
+set nat_ring [expr {($nat_rows - 1) * ($nat_w + 1.09) / 2.0 + $nat_w / 2.0 + 0.965}]
+set nat_y    [expr {[ring_y $trk(1) 1] + $nat_gap + $nat_ring}]
+foreach side {-1 1} {
+    set nat($side) [device nfet_03v3_nvt $nat_w 0.6 25 $nat_rows [expr {$side * $nat_x}] $nat_y 0 {viagb 100}]
+    set dev $nat($side)
+    set trunk_x [expr {$side < 0 ? $tpx : $tnx}]
+    gate_bars $dev
+
+    # every strip on vtrack, joined across the axis
+    for {set j 0} {$j < $nat_rows} {incr j} {
+        for {set k 0} {$k <= 25} {incr k} {
+            strip_via $dev $k $j 0
+        }
+        set yc [row_y $dev $j]
+        rect m2 [strip_x $dev [expr {$side < 0 ? 0 : 25}]] [expr {$yc - 0.3}] 0 [expr {$yc + 0.3}]
+    }
+
+    # gate to the own trunk from each pad row between the rows
+    set gx [strip_x $dev [expr {$side < 0 ? 24 : 1}]]
+    for {set j 1} {$j < $nat_rows} {incr j} {
+        set gy [expr {([row_y $dev [expr {$j - 1}]] + [row_y $dev $j]) / 2.0}]
+        via1 $gx $gy
+        rect m2 $gx [expr {$gy - 0.16}] $trunk_x [expr {$gy + 0.16}]
+        trunk_drop $trunk_x $gy
+    }
+}
+for {set j 0} {$j < $nat_rows} {incr j} {
+    via2 $lane(vtrack) [row_y $nat(1) $j]
 }
 
 # =============================================================================
@@ -355,9 +406,10 @@ foreach side {-1 1} {
     rect m1 $x0 [expr {[ring_y $tail($side) 1] - 0.115}] $x1 [expr {[ring_y $pair($side) -1] + 0.115}]
     rect m1 $x0 [expr {[ring_y $pair($side) 1] - 0.115}] $x1 [expr {[ring_y $var($side) -1] + 0.115}]
     rect m1 $x0 [expr {[ring_y $var($side) 1] - 0.115}] $x1 [expr {[ring_y $trk($side) -1] + 0.115}]
+    rect m1 $x0 [expr {[ring_y $trk($side) 1] - 0.115}] $x1 [expr {[ring_y $nat($side) -1] + 0.115}]
 }
 
-set bank_bottom [expr {[ring_y $trk(1) 1] + 0.21 + 0.6}]
+set bank_bottom [expr {[ring_y $nat(1) 1] + 0.21 + 1.2}]
 set block_y $bank_bottom
 set switch_fingers {0 10 1 20 2 20 3 20}
 set switch_rows    {0 1 1 1 2 2 3 4}
@@ -507,8 +559,8 @@ foreach {bit unit w l} $cap_list {
 # =============================================================================
 
 # Two halves in opposite sense keep each bottom plate on a different side
-set cfix_w 10.0
-set cfix_l 2.9
+set cfix_w 2.0
+set cfix_l 3.8
 set cfix_y [expr {[lindex $block(3) 1] + 1.6 + $cfix_l / 2.0 + 0.2}]
 foreach side {-1 1} {
     set cx [expr {$side * ($inner + $cfix_w / 2.0 + 0.93)}]
@@ -657,7 +709,7 @@ foreach bit {0 1 2 3} {
     rect m3 [expr {$lane(band$bit) - 0.2}] $base [expr {$lane(band$bit) + 0.2}] $jog($bit)
 }
 rect m3 [expr {$lane(vctrl) - 0.2}] $base [expr {$lane(vctrl) + 0.2}] [row_y $var(1) 1]
-rect m3 [expr {$lane(vtrack) - 0.2}] $base [expr {$lane(vtrack) + 0.2}] [row_y $trk(1) 3]
+rect m3 [expr {$lane(vtrack) - 0.2}] $base [expr {$lane(vtrack) + 0.2}] [row_y $nat(1) [expr {$nat_rows - 1}]]
 rect m3 [expr {$lane(ib) - 0.2}] $base [expr {$lane(ib) + 0.2}] $feed_y
 
 # tail gate from the filter up to the gate line

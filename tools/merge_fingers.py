@@ -8,7 +8,7 @@
 # multiplier and channel nets) are written back as one instance with the
 # summed width, nf and the summed junction areas and perimeters of each side,
 # the way the schematic gives them. Every capacitor line is kept as written.
-# Sums keep the unit suffix of their first finger. A bare number and a
+# Sums keep the unit suffix of their first nonzero finger. A bare number and a
 # suffixed one are never added, since a bare one scales with .option scale.
 
 import argparse
@@ -41,12 +41,15 @@ class Value:
 
 
 def total(values):
-    """Sum written in the unit of the first value."""
-    if len({value.suffix == "" for value in values}) > 1:
-        texts = sorted({value.text for value in values})
+    """Sum written in the unit of the first nonzero value."""
+    # Magic puts a junction shared by many fingers on one of them and writes
+    # a bare 0 on the rest, so zeros are left out of the unit check.
+    counted = [value for value in values if value.si != 0] or values[:1]
+    if len({value.suffix == "" for value in counted}) > 1:
+        texts = sorted({value.text for value in counted})
         raise ValueError(f"bare and suffixed values {texts} can not be added")
-    suffix = values[0].suffix
-    return f"{sum(value.si for value in values) / SCALE[suffix.lower()]:.6g}{suffix}"
+    suffix = counted[0].suffix
+    return f"{sum(value.si for value in counted) / SCALE[suffix.lower()]:.6g}{suffix}"
 
 
 # =============================================================================
