@@ -1333,12 +1333,12 @@ osc_noise_start_state).
 
 14.2 Tracking pair out of reach (open)
 --------------------------------------
-The lvt tracking pair (200/0.5 um a side, its channel on vtrack) gives a Kt
+The lvt tracking pair (200/0.5 um a side, its channel on vtrack) gave a Kt
 of 450 MHz/V at VDD/2 at tt, but its C-V step sits near 0.5 V, so above VDD/2
 it nears full depletion. The drift at a fixed band and tap grew to 266 to
 338 MHz with the pair in (it drifts with temperature too), calibrated at
-1.71 V, −40 °C and run at 1.89 V, 125 °C or the reverse, and the pair cannot
-raise the frequency that far: the drift bench gives track_margin 0% at tt,
+1.71 V, −40 °C and run at 1.89 V, 125 °C or the reverse, and the pair could
+not raise the frequency that far: the drift bench gave track_margin 0% at tt,
 ss and ff and drift_reserve −113.7 / −188.3 / 228 mV (extracted core of
 commit 0df473d). Five pairs were run on the schematic at tt:
 
@@ -1353,20 +1353,47 @@ lvt 200 plus native 600 um          worst 0.249 VDD, band 8 at 3.81 GHz
 lvt 100 plus native 600 um          worst 0.267 VDD, band 8 at 3.81 GHz
 =================================== ===================================================
 
-Only the lvt with native pairs reach both ways within 0.28 VDD, and they add
-about 0.22 pF more than the 1.5 nH coil leaves room for, even with the fixed
-capacitor removed. The committed core keeps the lvt pair.
+Only the lvt with native pairs reach both ways within 0.28 VDD. A sixth
+design with a 1.25 nH coil, a 0.16 pF fixed capacitor, 154 tail fingers and
+the lvt 100 plus native 600/0.6 pair met the bank and reached the worst drift
+within 0.237 / 0.269 / 0.209 VDD of VDD/2 at tt / ss / ff (scratch runs on
+the cells of commit 62ecae2, schematic).
 
-A sixth design was run on the schematic at tt, ss and ff: the coil at
-1.25 nH with Q = 10 kept, the fixed capacitor at 0.16 pF, the tail at 154
-fingers (1.2 times, for the same swing), and the lvt 100 plus native 600/0.6
-pair. It met the bank (3.561 / 3.414 / 3.663 GHz low, 4.322 / 4.199 /
-4.381 GHz high, overlap 89.0 / 79.7 / 100.3 MHz) and reached the worst drift
-within 0.237 / 0.269 / 0.209 VDD of VDD/2, against 0.28 VDD, for 0.91 mW
-more core power at tt (scratch runs on the cells of commit 62ecae2,
-schematic). It is not drawn: the native device needs thick oxide (hvi) and
-its marker beside the 1.8 V pairs in the layout script, and its DRC spacing
-and area were not checked, so it stands as the next step for the core.
+The core of commit 6e18741 carries that pair drawn, both devices with the
+gate on the tank and the channel on vtrack, so the native step sits above
+the lvt one. Drawn, the native rows added 65 fF of wiring to each tank node
+(0.33 pF against 0.27 pF), and the bank topped out at 3.93 GHz at tt. The
+fixed capacitor was cut to 34 fF and the coil to 1.17 nH, after which the
+bank was met but track_margin was 25.7% at ss. The worst case is calibrated
+at 1.71 V, −40 °C and run at 1.89 V, 125 °C, where vtrack had to rise
+0.297 VDD. A wider native pair adds Kt, but its own C-V step moves with
+temperature as well, so 750 um a side raised the drift of that case from
+340 to 369 MHz and gained only two points. With lvt 50 or 200 um a side
+and the native at 750 um, track_margin at ss fell to 26.9 and 20.6%
+(extracted netlist with the lvt widths edited, the second with a 1.05 nH
+coil). The core therefore has the lvt 100/0.5 and native 750/0.6 um pairs,
+a 1.09 nH coil with Q = 10 and 168 tail fingers (3.36 mA) for the swing.
+
+The figures below come from the vco and drift benches on the extracted core
+of commit 6e18741. The drift bench is not part of the range configuration.
+
+================== ============ ============ ============ ============ ============
+Row                tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89 ss_n40C_1v71 ff_125C_1v71
+================== ============ ============ ============ ============ ============
+bank_low (GHz)     3.615        3.490        3.691        3.788        3.556
+bank_high (GHz)    4.234        4.147        4.259        4.431        4.091
+band_overlap (MHz) 81.9         75.3         90.5         25.1         85.4
+drift_reserve (mV) 285          228          228
+track_margin (%)   43.6         27.8         52.1
+================== ============ ============ ============ ============ ============
+
+At ss the track_margin row stays 2.2 points short, since the worst case
+still needs 0.289 VDD. At tt the core draws 3.43 mA (6.17 mW) against
+2.65 mA (4.78 mW) before, Kvco at VDD/2 on the middle band falls from 227 to
+165 MHz/V and Kt rises from 454 to 803 MHz/V (vco bench at tt, extracted
+core of commits 6e18741 and 30bd855). The core's own sign-off run on commit
+6e18741 passes DRC, LVS and extraction, with core_band_overlap 75.2 MHz at
+ss and an area of 13292 um² against 10424 um².
 
 14.3 Bandwidth after a temperature swing (open)
 -----------------------------------------------
