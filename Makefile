@@ -123,6 +123,24 @@ divider-sweep: layout
 	done
 
 # =============================================================================
+# Model at every target
+# =============================================================================
+# The model bench at all four shares of a band step for each N, where CI runs
+# two at each N. build/model-targets/CORNER.txt holds all that signoff
+# printed at the corner.
+MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+
+.PHONY: model-targets
+model-targets: layout | $(VENV)/installed
+	@mkdir -p build/model-targets
+	@for corner in $(MODEL_CORNERS); do \
+	    DENIM_MODEL_TARGETS=sweep signoff sim signoff/denim_tank.toml model \
+	        --corner $$corner -j 1 --out build/model-targets/$$corner \
+	        > build/model-targets/$$corner.txt 2>&1; \
+	    status=$$?; cat build/model-targets/$$corner.txt; test $$status = 0 || exit 1; \
+	done
+
+# =============================================================================
 # Whole loop on transistors
 # =============================================================================
 

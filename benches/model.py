@@ -6,6 +6,7 @@
 import importlib
 import json
 import math
+import os
 import re
 import resource
 import subprocess
@@ -39,9 +40,13 @@ TABLES = ROOT / "tests" / "cases" / "tuning_temperature"
 DIVIDE_RATIOS  = (31, 32)
 
 # Targets move across one band step of the first loop's bank (1.38%), so
-# the lock voltage visits every part of a band's tuning curve.
+# the lock voltage visits every part of a band's tuning curve. To hold the
+# CI CPU budget each N takes two of the four shares, N = 31 the first and
+# third and N = 32 the second and fourth, so every share is run once;
+# DENIM_MODEL_TARGETS=sweep (make model-targets) runs all four at each N.
 BAND_STEP      = 0.0138
-TARGET_SHARES  = (-0.375, -0.125, 0.125, 0.375)
+SWEEP_SHARES   = (-0.375, -0.125, 0.125, 0.375)
+TARGET_SHARES  = {31: (-0.375, 0.125), 32: (-0.125, 0.375)}
 
 ROUND_LIMIT    = 40           # calibration rounds; each adds the windows it needs
 
@@ -269,9 +274,10 @@ def oscillator_points(corner, points, tag, temp=None, state=None):
     return frequencies
 
 
-def chord_gains(corner, points, tag, temp=None, kvco=True, state=None):
+def chord_gains(corner, points, tag, temp=None, kvco=True, state=None, flat_kvco=False):
     """Kt, and Kvco where kvco is set, at each (band, vctrl, vtrack), from chords of
-    TRACK_STEP_V. kvco is one flag for every point or a list of flags."""
+    TRACK_STEP_V. kvco is one flag for every point or a list of flags. With
+    flat_kvco a Kvco of zero or below is returned, not refused."""
     step = TRACK_STEP_V
     flags = [kvco] * len(points) if isinstance(kvco, bool) else list(kvco)
     if len(flags) != len(points):
@@ -290,7 +296,9 @@ def chord_gains(corner, points, tag, temp=None, kvco=True, state=None):
         gain = {"kt_hz_per_v": (values[1] - values[0]) / (2 * step)}
         if last - first == 4:
             gain["kvco_hz_per_v"] = (values[3] - values[2]) / (2 * step)
-        if not all(value > 0 for value in gain.values()):
+        checked = [value for name, value in gain.items()
+                   if not (flat_kvco and name == "kvco_hz_per_v")]
+        if not all(value > 0 for value in checked):
             raise ngspice_run.BenchError(f"band {band} at {vctrl:.4f} V: gains {gain} are not "
                                          "all positive")
         gains.append(gain)
@@ -334,7 +342,9 @@ def main(corner):
     figures = {}
     source = commit()
     plant = Plant(corner)
-    targets = [(n, BAND_STEP * share) for n in DIVIDE_RATIOS for share in TARGET_SHARES]
+    sweep = os.environ.get("DENIM_MODEL_TARGETS") == "sweep"
+    targets = [(n, BAND_STEP * share) for n in DIVIDE_RATIOS
+               for share in (SWEEP_SHARES if sweep else TARGET_SHARES[n])]
 
     # Calibration by the logic's rule on the simulated oscillator
     results = calibrate_targets(plant, targets)
@@ -429,10 +439,23 @@ def main(corner):
     swing_rows = []
     for temperature in swing_temperatures(corner):
         after = chord_gains(corner, [(band, tap, mid) for band, tap in swing_points],
-                            f"swing{temperature:+04.0f}C", temperature)
+                            f"swing{temperature:+04.0f}C", temperature, flat_kvco=True)
         for (band, code, result), (_, tap), point, before, gains in zip(
                 swings, swing_points, ends, end_gains, after):
             pump = swing_pump[code]
+
+            # A curve that is flat or falls at the held tap leaves the loop
+            # no gain to hold lock with, so the case takes no crossover and
+            # a margin of -180 degrees, which fails both rows.
+            if gains["kvco_hz_per_v"] <= 0:
+                swing_rows.append({"temperature_c": temperature, "band": band, "preset": code,
+                                   "tap_v": tap, "pump_code": result.pump_code, "params": None,
+                                   "kvco_before_hz_per_v": point["kvco_hz_per_v"],
+                                   "kvco_after_hz_per_v": gains["kvco_hz_per_v"],
+                                   "kt_hz_per_v": gains["kt_hz_per_v"],
+                                   "crossover_hz": 0.0, "margin_deg": -180.0})
+                continue
+
             held = loop_model.LoopParameters(
                 icp_a=blocks["currents"][(result.pump_code, round(tap, 4))],
                 pump_slope=pump["pump_slope"],
@@ -450,6 +473,7 @@ def main(corner):
             swing_rows.append({"temperature_c": temperature, "band": band, "preset": code,
                                "tap_v": tap, "pump_code": result.pump_code, "params": held,
                                "kvco_before_hz_per_v": point["kvco_hz_per_v"],
+                               "kvco_after_hz_per_v": held.kvco_hz_per_v,
                                "kt_hz_per_v": gains["kt_hz_per_v"],
                                "crossover_hz": loop_model.crossover_hz(held),
                                "margin_deg": loop_model.phase_margin_deg(held)})
@@ -498,10 +522,11 @@ def main(corner):
         [row["margin_deg"] for row in swing_rows], *row_limits("phase_margin"))
     figures["bandwidth_after_swing_low_mhz"] = min(after)
     figures["bandwidth_after_swing_high_mhz"] = max(after)
-    figures["kvco_after_swing_low_mhz_per_v"] = min(row["params"].kvco_hz_per_v
+    figures["kvco_after_swing_low_mhz_per_v"] = min(row["kvco_after_hz_per_v"]
                                                     for row in swing_rows) / 1e6
-    figures["kvco_after_swing_high_mhz_per_v"] = max(row["params"].kvco_hz_per_v
+    figures["kvco_after_swing_high_mhz_per_v"] = max(row["kvco_after_hz_per_v"]
                                                      for row in swing_rows) / 1e6
+    figures["swing_flat_cases"] = sum(row["params"] is None for row in swing_rows)
 
     for name, value in figures.items():
         ngspice_run.figure(name, value)
@@ -742,7 +767,7 @@ def write_loop_record(corner, rows, tracker, swing_rows):
               "loops": [dataclasses.asdict(row["params"]) for row in rows],
               "swing_loops": [dict(dataclasses.asdict(row["params"]),
                                    temperature_c=row["temperature_c"], preset=row["preset"])
-                              for row in swing_rows],
+                              for row in swing_rows if row["params"] is not None],
               "tracker": {key: np.asarray(tracker[key], dtype=float).tolist()
                           for key in TRACKER_KEYS}}
     (corner.folder / "model_loop.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -753,11 +778,13 @@ def write_swing_table(corner, rows):
              "kvco_after_mhz_per_v kt_mhz_per_v tracking_khz crossover_mhz margin_deg"]
     for row in rows:
         params = row["params"]
+        current, tracking_khz = ("-", "-") if params is None else (
+            f"{params.icp_a * 1e6:.1f}", f"{params.tracking_hz / 1e3:.2f}")
         lines.append(f"{row['temperature_c']:.0f} {row['band']} {row['preset']} "
-                     f"{row['tap_v']:.4f} {row['pump_code']} {params.icp_a * 1e6:.1f} "
+                     f"{row['tap_v']:.4f} {row['pump_code']} {current} "
                      f"{row['kvco_before_hz_per_v'] / 1e6:.1f} "
-                     f"{params.kvco_hz_per_v / 1e6:.1f} {row['kt_hz_per_v'] / 1e6:.1f} "
-                     f"{params.tracking_hz / 1e3:.2f} {row['crossover_hz'] / 1e6:.3f} "
+                     f"{row['kvco_after_hz_per_v'] / 1e6:.1f} {row['kt_hz_per_v'] / 1e6:.1f} "
+                     f"{tracking_khz} {row['crossover_hz'] / 1e6:.3f} "
                      f"{row['margin_deg']:.2f}")
     (corner.folder / "model_swing.txt").write_text("\n".join(lines) + "\n")
 

@@ -21,7 +21,7 @@ KVCO_STEP_V      = 0.05      # either side of VDD/2 for the gain
 KT_STEP_V        = 0.05      # vtrack either side of VDD/2 for the tracking gain
 POWER_BAND       = 7
 DIVIDER_CHECK_HZ = 4.84e9    # 10% above the top band at the slow corner
-FRACTIONS        = tuple(0.25 + step / 12 for step in range(7))
+FRACTIONS        = vcolib.WINDOW
 LOW, MID, HIGH   = vcolib.WINDOW
 
 
@@ -33,7 +33,10 @@ def band_levels(band, vdd):
 
 
 def run_table(header, netlist, folder, vdd):
-    """Every band at seven points from VDD/4 to 3VDD/4, keyed (band, vctrl), vtrack at VDD/2.
+    """Every band at VDD/4, VDD/2 and 3VDD/4, keyed (band, vctrl), vtrack at VDD/2.
+
+    The rows read only those three points. The full curves are the tuning
+    tables, from tools/tuning_tables.py.
 
     The middle band also runs at VDD/2 with vtrack KT_STEP_V below and above
     VDD/2; those two runs come back on their own, lower first.
@@ -67,11 +70,11 @@ def coverage(table, vdd):
             raise vcolib.OscillatorError(f"band {band} at {fraction:g} VDD runs at {value} Hz")
         return value
 
-    # Window edges rise with vctrl and with the band code
+    # Window points rise with vctrl and with the band code
     for band in bands:
-        if not frequency(band, LOW) < frequency(band, HIGH):
+        if not frequency(band, LOW) < frequency(band, MID) < frequency(band, HIGH):
             raise vcolib.OscillatorError(
-                f"band {band} does not rise from {LOW:g} VDD to {HIGH:g} VDD")
+                f"band {band} does not rise over {LOW:g}, {MID:g} and {HIGH:g} VDD")
     for band in bands[:-1]:
         for fraction in (LOW, HIGH):
             if not frequency(band, fraction) < frequency(band + 1, fraction):

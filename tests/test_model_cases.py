@@ -19,7 +19,7 @@ import model as model_bench  # noqa: E402
 
 CORNERS      = ("tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
 COLD, HOT    = "tt_n40C_1v71", "tt_125C_1v71"
-SHARES       = model_bench.TARGET_SHARES
+SHARES       = model_bench.SWEEP_SHARES
 DRIFT_SHARES = (-0.5, -0.25, 0.0, 0.25, 0.5)
 
 # Filter of the design. C3 is 1.18 pF with the varactor port at 0.47 pF;
