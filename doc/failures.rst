@@ -1459,9 +1459,9 @@ With the lvt and native tracking pairs in the core, the main varactor's
 curve at preset code 15 on bands 13 and 14 is flat cold at the slow corner,
 and the ±30 mV chord after the swing to −40 °C read −1.1 and −2.4 MHz/V. The
 model bench refused the non-positive gain and printed nothing, so every
-model row at ss_125C_1v71 went unmeasured (model bench with all eight targets on the
-cells of commit ae87553). A swing case with no positive gain at its tap now
-counts as a loop with no crossover and a margin of −180°, which fails
+model row at ss_125C_1v71 went unmeasured (model bench with all eight
+targets on the cells of commit ae87553). A swing case with no positive gain
+at its tap now counts as a loop with no crossover and a margin of −180°, which fails
 bandwidth_after_swing and phase_margin_after_swing, and the bench prints
 the number of such cases as swing_flat_cases. The other rows are measured
 as before.
