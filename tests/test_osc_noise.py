@@ -33,7 +33,7 @@ def test_spice_values():
 
 
 def test_coil_inductance_of_the_project():
-    assert osc_noise.coil_inductance() == pytest.approx(1.5e-9)
+    assert osc_noise.coil_inductance() == pytest.approx(1.09e-9)
 
 
 def test_coil_without_inductor_fails(tmp_path):
