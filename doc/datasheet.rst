@@ -532,64 +532,74 @@ the first run, with its Q kept, and the tank lands about 1% above the point
 9. Layout
 =========
 
-The oscillator core (pairs, tail, bank with its switches, varactors and
-Cfix) is drawn in Magic by layout/vco_core.tcl from the kit's device
-generators, mirrored about the tank axis. The coil stays a pi model outside
-the cell. The floorplan, the schematic changes that the drawing needed and
-the extraction are described in the layout sheet (Denim-Tank oscillator
-core). The plot below is plots/layout.png, drawn from the GDS by
+The oscillator core (pairs, tail and its bias feed, bank with its switches,
+varactors, the lvt and native tracking pairs and Cfix) is drawn in Magic by
+layout/vco_core.tcl from the kit's device generators, mirrored about the tank
+axis. The coil stays a pi model outside the cell. The floorplan, the
+schematic changes that the drawing needed and the extraction are described in
+the layout sheet (Denim-Tank oscillator core). The plot below is
+plots/layout.png, drawn from the GDS of commit e1acf3c by
 tools/plot_layout.py.
 
 .. image:: ../plots/layout.png
    :width: 40%
 
-The table below gives the drawn core's checks from the CI run of commit
-5a5af4b (``signoff run signoff/vco_core.toml``, SIGNOFF PASS). The core
-bench feeds the core from the bias cell, which the configuration includes
-beside the drawn core.
+The table below gives the drawn core's checks from ``signoff run
+signoff/vco_core.toml`` on commit e1acf3c (SIGNOFF PASS). The core bench
+feeds the core from the bias cell, which the configuration includes beside
+the drawn core.
 
 =============================== ==============================================
 Check                           Result
 =============================== ==============================================
-Area                            8112.5 µm² (70.6 by 114.9 µm)
-Wiring capacitance              900.7 fF, capacitance only
-DRC, kit KLayout deck           no violation
+Area                            13291.9 µm² (73.57 by 180.67 µm)
+Wiring capacitance              1269.0 fF, capacitance only
+DRC, kit KLayout deck           no violation (antenna and density rules not
+                                run)
 DRC, Magic full rules           no violation
-LVS                             48 devices and 10 ports match
-core_band_overlap               115.0 / 95.5 / 139.1 MHz, extracted (core
+LVS                             55 devices and 11 ports match
+core_band_overlap               81.7 / 75.2 / 90.4 MHz at tt_025C_1v80 /
+                                ss_125C_1v71 / ff_n40C_1v89, extracted (core
                                 bench)
 Layout fault (Cfix via)         caught by LVS
 =============================== ==============================================
 
-Extraction adds about 231 fF of wiring to each tank node, which lowers the
-bank by 5% at its low edge and 9 to 10% at its high edge, and the gain at
-VDD/2 by about 15%. Cfix was therefore cut from 0.46 to 0.31 pF, so the
-extracted bank sits centred between the slow top and the fast bottom. The
-table below gives the shift. The schematic rows are the design as the loop
-was first built (Cfix 0.46 pF, vco bench at commit 744df09 and model bench at
-commit 9a9188b, schematic), and the extracted rows are the drawn core with
-the smaller Cfix (CI sign-off run of commit e6b7d73). The layout sheet gives
-the shift with the same Cfix in both.
+Extraction adds about 343 fF of wiring to each tank node, of which about
+65 fF comes from the native tracking rows. It lowers the bank by 5 to 6% at
+its low edge and 9% at its high edge, and Kvco and Kt at VDD/2 by 18% and
+16% at the typical corner. Cfix was therefore cut to 34 fF and the coil to
+1.09 nH, so the extracted bank meets bank_low and bank_high with the tracking
+pairs in. The table below gives the shift on the core of commit e1acf3c. The
+bank and overlap rows are from the core bench (``signoff sim
+signoff/vco_core.toml core``, with ``--schematic`` for the schematic rows,
+and the sign-off run above for the extracted rows). The gain rows are from
+the vco bench (``signoff sim signoff/denim_tank.toml vco``, with and without
+``--schematic``), which was run at the typical corner only. Kvco across the
+lock targets was not rerun for this core.
 
 =================================== ============== ============== ==============
 Figure                              tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 =================================== ============== ============== ==============
-Bank, schematic (GHz)               3.517 to 4.406 3.342 to 4.211 3.688 to 4.592
-Bank, extracted (GHz)               3.531 to 4.358 3.371 to 4.196 3.683 to 4.505
-Overlap, schematic (MHz)            112            93             139
-Overlap, extracted (MHz)            116            99             142
-Gain at VDD/2, schematic (MHz/V)    232            219            259
-Gain at VDD/2, extracted (MHz/V)    232            223            256
-Kvco at lock, schematic (MHz/V)     221 to 283     219 to 270     243 to 286
-Kvco at lock, extracted (MHz/V)     213 to 277     222 to 267     240 to 280
+Bank, schematic (GHz)               3.827 to 4.662 3.683 to 4.560 3.918 to 4.689
+Bank, extracted (GHz)               3.615 to 4.234 3.490 to 4.147 3.691 to 4.259
+Overlap, schematic (MHz)            93.0           84.4           103.5
+Overlap, extracted (MHz)            81.7           75.2           90.4
+Kvco at VDD/2, schematic (MHz/V)    200.7          not run        not run
+Kvco at VDD/2, extracted (MHz/V)    164.8          not run        not run
+Kt at VDD/2, schematic (MHz/V)      952.4          not run        not run
+Kt at VDD/2, extracted (MHz/V)      802.7          not run        not run
 =================================== ============== ============== ==============
+
+The vco bench on the extracted core at the typical corner repeats the figures
+of Denim-Tank design failures, section 14.2, which also gives the bank at the
+range corners.
 
 The loop is designed from the extracted oscillator's measured gain. The trim
 reads the gain of the core it runs on, and the model and the loop bench
 take their parameters from the extracted core, so bandwidth, phase margin
 and lock_corners in this sheet are all figures of the extracted core. The
-schematic alone now misses bank_low at the fast corner (3.906 GHz with the
-smaller Cfix), so it is no longer simulated in any bench.
+schematic alone misses bank_low at the fast corner (3.918 GHz), so it is no
+longer simulated in any bench.
 
 10. Noise
 =========
