@@ -53,7 +53,10 @@ SETTLE               = 1.0e-6         # after release
 INITIAL_ERROR        = 500e-12        # fb behind ref at the first compared edge
 LAST_CYCLES          = 20             # lock error and power window
 EDGE                 = 100e-12
-STEP_OSCILLATOR      = 5e-12          # 1/50 of the oscillator period
+# 8 ps is 1/31 of the oscillator period. Against 5 ps it cut the in-lock
+# run's CPU by 44% at tt and moved its figures by under 0.2%, the sign
+# margin aside (101 to 109 ps).
+STEP_OSCILLATOR      = 8e-12
 STEP_MODEL           = 20e-12         # behavioural oscillator and divider
 KICK_V               = 0.1            # differential start of the tank
 
