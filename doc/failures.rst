@@ -1465,3 +1465,15 @@ at its tap now counts as a loop with no crossover and a margin of −180°, whic
 bandwidth_after_swing and phase_margin_after_swing, and the bench prints
 the number of such cases as swing_flat_cases. The other rows are measured
 as before.
+
+14.10 Tuning table at ss, 1.71 V, −40 °C (open)
+-----------------------------------------------
+On the core of commit 6e18741 the tracked point sweep at ss, 1.71 V and
+−40 °C stopped at its first vtrack point, band 0 with vctrl at VDD/2 and
+vtrack at VDD/10, on a tank swing of 0.273 V, below the 0.3 V that the
+sweep counts as running (tools/tuning_tables.py on the cells of commit
+ae87553). That point follows the jump from band 15 at the end of the vctrl
+curves, and it was not run on its own, so whether the core's swing is that
+low there when settled is not known. The table of the old core was removed,
+and the drift bench at ss, which calibrates and runs at that condition,
+passed its own sweeps. The condition stays in the pending list.

@@ -259,7 +259,13 @@ tools/tuning_tables.py with ``--tracked`` writes tests/cases/tuning_temperature,
 one table a condition, from (band, vctrl, vtrack) point sweeps of the
 oscillator with its coil, buffers and divider loads, each naming the commit
 it ran on. The conditions are tt at −40, 0, 25, 85 and 125 °C, each at
-1.71 and 1.89 V, and ss at 1.71 V and ff at 1.89 V at −40 and 125 °C. Each table holds three kinds of row, as listed below.
+1.71 and 1.89 V, ss at 1.71 V and 125 °C, and ff at 1.89 V at −40 and
+125 °C, all on the extracted core of commit 6e18741. The model's ramp reads
+the tt tables only. The point sweep at ss, 1.71 V and −40 °C stopped on a
+tank swing of 0.273 V at band 0, VDD/2 and vtrack at VDD/10, below the
+0.3 V that counts as running, so that table is not written (design
+failures, section 14.10). Each table holds three kinds of row, as listed
+below.
 
 ======== ===================================================================
 Kind     Points
