@@ -70,11 +70,11 @@ def coverage(table, vdd):
             raise vcolib.OscillatorError(f"band {band} at {fraction:g} VDD runs at {value} Hz")
         return value
 
-    # Window points rise with vctrl and with the band code
+    # Window edges rise with vctrl and with the band code
     for band in bands:
-        if not frequency(band, LOW) < frequency(band, MID) < frequency(band, HIGH):
+        if not frequency(band, LOW) < frequency(band, HIGH):
             raise vcolib.OscillatorError(
-                f"band {band} does not rise over {LOW:g}, {MID:g} and {HIGH:g} VDD")
+                f"band {band} does not rise from {LOW:g} VDD to {HIGH:g} VDD")
     for band in bands[:-1]:
         for fraction in (LOW, HIGH):
             if not frequency(band, fraction) < frequency(band + 1, fraction):
@@ -89,6 +89,19 @@ def coverage(table, vdd):
             "band_high_ghz": max(window) / 1e9,
             "band_overlap_mhz": min(frequency(band, HIGH) - frequency(band + 1, LOW)
                                     for band in bands[:-1]) / 1e6}
+
+
+def check_middle(table, vdd):
+    """Each band's VDD/2 point lies between its window edges."""
+    for band in vcolib.BAND_CODES:
+        try:
+            low, mid, high = (float(table[(band, round(fraction * vdd, 6))]["frequency_hz"])
+                              for fraction in (LOW, MID, HIGH))
+        except KeyError:
+            raise vcolib.OscillatorError(f"band {band} lacks a window point") from None
+        if not low < mid < high:
+            raise vcolib.OscillatorError(
+                f"band {band} does not rise over {LOW:g}, {MID:g} and {HIGH:g} VDD")
 
 
 def write_csv(path, table, vdd):
@@ -108,6 +121,7 @@ def main():
 
     table, tracking, bias = run_table(header, netlist, folder, vdd)
     write_csv(folder / "tuning.csv", table, vdd)
+    check_middle(table, vdd)
 
     def run(band, vctrl):
         return table[(band, round(vctrl, 6))]

@@ -108,7 +108,7 @@ def test_coverage_low_and_high_from_the_window_only(narrow):
 
 @pytest.mark.parametrize("change", [
     "empty", "missing band", "missing edge", "nan", "zero", "bands reversed",
-    "edges swapped", "middle above edge", "other supply",
+    "edges swapped", "other supply",
 ])
 def test_coverage_rejects_garbled_tables(change):
     runs = table()
@@ -127,9 +127,29 @@ def test_coverage_rejects_garbled_tables(change):
         runs = table(lambda band, vctrl: band_frequency(15 - band, vctrl))
     elif change == "edges swapped":
         runs = table(lambda band, vctrl: band_frequency(band, VDD - vctrl))
-    elif change == "middle above edge":
-        runs[(11, round(0.5 * VDD, 6))] = {"frequency_hz": band_frequency(11, 0.8 * VDD)}
     elif change == "other supply":
         vdd = 1.71
     with pytest.raises(FAILURES):
         vco.coverage(runs, vdd)
+
+
+# ==============================================================================
+# Middle points
+# ==============================================================================
+
+def test_middle_check_passes_a_rising_table():
+    vco.check_middle(table(), VDD)
+
+
+@pytest.mark.parametrize("change", ["middle above edge", "middle below edge", "missing middle"])
+def test_middle_check_rejects(change):
+    runs = table()
+    key = (11, round(0.5 * VDD, 6))
+    if change == "middle above edge":
+        runs[key] = {"frequency_hz": band_frequency(11, 0.8 * VDD)}
+    elif change == "middle below edge":
+        runs[key] = {"frequency_hz": band_frequency(11, 0.2 * VDD)}
+    else:
+        del runs[key]
+    with pytest.raises(FAILURES):
+        vco.check_middle(runs, VDD)
