@@ -1453,18 +1453,23 @@ drives track_rst and track_en itself, so its first deck named Rtrack_rst
 twice and ngspice stopped. The loop's drivers now leave the tracker out when
 a bench drives it.
 
-14.9 Falling curve after a swing stopped the model bench
---------------------------------------------------------
+14.9 Flat curve at a window end stopped the model bench
+-------------------------------------------------------
 With the lvt and native tracking pairs in the core, the main varactor's
-curve at preset code 15 on bands 13 and 14 is flat cold at the slow corner,
-and the ±30 mV chord after the swing to −40 °C read −1.1 and −2.4 MHz/V. The
-model bench refused the non-positive gain and printed nothing, so every
-model row at ss_125C_1v71 went unmeasured (model bench with all eight
-targets on the cells of commit ae87553). A swing case with no positive gain
-at its tap now counts as a loop with no crossover and a margin of −180°, which fails
-bandwidth_after_swing and phase_margin_after_swing, and the bench prints
-the number of such cases as swing_flat_cases. The other rows are measured
-as before.
+curve at preset code 15 is flat cold on the slow process. After the swing
+to −40 °C at ss_125C_1v71 the ±30 mV chord on bands 13 and 14 read −1.1
+and −2.4 MHz/V, and at ss_n40C_1v71 the chord on band 5 read −0.23 MHz/V at
+the corner's own temperature while the gain trim at code 15 on band 6
+failed with no frequency rise across its span. The model bench refused the
+non-positive gain and the failed calibration and printed nothing, so every
+model row at those corners went unmeasured (model bench with all eight
+targets on the cells of commit ae87553, and with four at ss_n40C_1v71). A
+swing case with no positive gain at its tap, before or after the swing,
+and a window-end calibration that fails as the logic would report it, now
+count as a loop with no crossover and a margin of −180°, which fails
+bandwidth_after_swing and phase_margin_after_swing. The bench prints their
+numbers as swing_flat_cases and swing_uncalibrated_cases, and measures the
+other rows as before.
 
 14.10 Tuning table at ss, 1.71 V, −40 °C (open)
 -----------------------------------------------
@@ -1477,3 +1482,14 @@ curves, and it was not run on its own, so whether the core's swing is that
 low there when settled is not known. The table of the old core was removed,
 and the drift bench at ss, which calibrates and runs at that condition,
 passed its own sweeps. The condition stays in the pending list.
+
+14.11 Checks that kept the old core
+-----------------------------------
+Two checks still held figures of the core before commit 6e18741. The
+oscillator noise test expected the 1.5 nH coil, and failed on the 1.09 nH
+one. When the vco bench went to three points a band, its coverage sum
+gained a check that each band rises through VDD/2, and the core bench, which
+runs only the window edges, stopped with no run at VDD/2 (signoff run
+signoff/vco_core.toml at commit d6b7dbe). The test reads 1.09 nH, and the
+VDD/2 check is a function of the vco bench's own, so the core bench's sum is
+as before.
