@@ -327,11 +327,7 @@ def swing_cases(plant, results):
                             noise.CARRIER_N, 0.0), band_override=band, preset_override=code))
                 except MissingPoint as missing:
                     yield missing
-    cases = plant.settle(attempt)
-    failed = [(band, code, result.reason) for band, code, result in cases if result.failed]
-    if failed:
-        raise ngspice_run.BenchError(f"calibration at the window ends failed: {failed}")
-    return cases
+    return plant.settle(attempt)
 
 
 # =============================================================================
@@ -369,8 +365,11 @@ def main(corner):
                 yield (n, shift, result, lock_v)
     locks = plant.settle(attempt)
 
-    # Calibrations held at the window's ends, for the swing rows
+    # Calibrations held at the window's ends, for the swing rows; one that
+    # fails leaves no loop to swing
     swings = swing_cases(plant, results)
+    uncalibrated = [(band, code, result) for band, code, result in swings if result.failed]
+    swings = [(band, code, result) for band, code, result in swings if not result.failed]
     vdd = corner.vdd
     swing_points = [(band, calibration.preset_voltage(code, vdd)) for band, code, _ in swings]
 
@@ -417,7 +416,7 @@ def main(corner):
     kts = chord_gains(corner, [(band, lock_v, mid) for band, lock_v in lock_points]
                       + [(band, tap, mid) for band, tap in swing_points], "gains",
                       kvco=[False] * len(lock_points) + [True] * len(swing_points),
-                      state=plant.state)
+                      state=plant.state, flat_kvco=True)
     end_gains = kts[len(locks):]
     kts = [gain["kt_hz_per_v"] for gain in kts[:len(locks)]]
 
@@ -439,15 +438,17 @@ def main(corner):
     swing_rows = []
     for temperature in swing_temperatures(corner):
         after = chord_gains(corner, [(band, tap, mid) for band, tap in swing_points],
-                            f"swing{temperature:+04.0f}C", temperature, flat_kvco=True)
+                            f"swing{temperature:+04.0f}C", temperature,
+                            flat_kvco=True) if swing_points else []
         for (band, code, result), (_, tap), point, before, gains in zip(
                 swings, swing_points, ends, end_gains, after):
             pump = swing_pump[code]
 
-            # A curve that is flat or falls at the held tap leaves the loop
-            # no gain to hold lock with, so the case takes no crossover and
-            # a margin of -180 degrees, which fails both rows.
-            if gains["kvco_hz_per_v"] <= 0:
+            # A curve that is flat or falls at the held tap, before or after
+            # the swing, leaves the loop no gain to hold lock with, so the
+            # case takes no crossover and a margin of -180 degrees, which
+            # fails both rows.
+            if before["kvco_hz_per_v"] <= 0 or gains["kvco_hz_per_v"] <= 0:
                 swing_rows.append({"temperature_c": temperature, "band": band, "preset": code,
                                    "tap_v": tap, "pump_code": result.pump_code, "params": None,
                                    "kvco_before_hz_per_v": point["kvco_hz_per_v"],
@@ -477,6 +478,17 @@ def main(corner):
                                "kt_hz_per_v": gains["kt_hz_per_v"],
                                "crossover_hz": loop_model.crossover_hz(held),
                                "margin_deg": loop_model.phase_margin_deg(held)})
+    # A calibration that fails at a window end, as the logic would report
+    # it, holds no lock to swing, so it fails both rows at every temperature.
+    for temperature in swing_temperatures(corner):
+        for band, code, result in uncalibrated:
+            swing_rows.append({"temperature_c": temperature, "band": band, "preset": code,
+                               "tap_v": calibration.preset_voltage(code, vdd),
+                               "pump_code": None, "params": None,
+                               "kvco_before_hz_per_v": math.nan,
+                               "kvco_after_hz_per_v": math.nan, "kt_hz_per_v": math.nan,
+                               "crossover_hz": 0.0, "margin_deg": -180.0,
+                               "reason": result.reason})
     if not swing_rows:
         raise ngspice_run.BenchError("no swing case to run")
     write_swing_table(corner, swing_rows)
@@ -522,11 +534,14 @@ def main(corner):
         [row["margin_deg"] for row in swing_rows], *row_limits("phase_margin"))
     figures["bandwidth_after_swing_low_mhz"] = min(after)
     figures["bandwidth_after_swing_high_mhz"] = max(after)
-    figures["kvco_after_swing_low_mhz_per_v"] = min(row["kvco_after_hz_per_v"]
-                                                    for row in swing_rows) / 1e6
-    figures["kvco_after_swing_high_mhz_per_v"] = max(row["kvco_after_hz_per_v"]
-                                                     for row in swing_rows) / 1e6
-    figures["swing_flat_cases"] = sum(row["params"] is None for row in swing_rows)
+    gains = [row["kvco_after_hz_per_v"] for row in swing_rows
+             if math.isfinite(row["kvco_after_hz_per_v"])]
+    if gains:
+        figures["kvco_after_swing_low_mhz_per_v"] = min(gains) / 1e6
+        figures["kvco_after_swing_high_mhz_per_v"] = max(gains) / 1e6
+    figures["swing_flat_cases"] = sum(row["params"] is None and "reason" not in row
+                                      for row in swing_rows)
+    figures["swing_uncalibrated_cases"] = sum("reason" in row for row in swing_rows)
 
     for name, value in figures.items():
         ngspice_run.figure(name, value)
@@ -780,8 +795,9 @@ def write_swing_table(corner, rows):
         params = row["params"]
         current, tracking_khz = ("-", "-") if params is None else (
             f"{params.icp_a * 1e6:.1f}", f"{params.tracking_hz / 1e3:.2f}")
+        pump_code = "-" if row["pump_code"] is None else row["pump_code"]
         lines.append(f"{row['temperature_c']:.0f} {row['band']} {row['preset']} "
-                     f"{row['tap_v']:.4f} {row['pump_code']} {current} "
+                     f"{row['tap_v']:.4f} {pump_code} {current} "
                      f"{row['kvco_before_hz_per_v'] / 1e6:.1f} "
                      f"{row['kvco_after_hz_per_v'] / 1e6:.1f} {row['kt_hz_per_v'] / 1e6:.1f} "
                      f"{tracking_khz} {row['crossover_hz'] / 1e6:.3f} "
