@@ -1493,3 +1493,17 @@ runs only the window edges, stopped with no run at VDD/2 (signoff run
 signoff/vco_core.toml at commit d6b7dbe). The test reads 1.09 nH, and the
 VDD/2 check is a function of the vco bench's own, so the core bench's sum is
 as before.
+
+14.12 Bandwidth at the cold slow range corner (open)
+----------------------------------------------------
+With the tracking pairs in the core, the model's worst bandwidth at
+ss_n40C_1v71 fell to 2.23 MHz, against 2.4 MHz, on the N = 32 target that
+locks on band 6 at preset code 4 (0.649 V), where the trim set pump code 25
+for a local gain of 182 MHz/V (model bench at commit 2a0ca27, four targets).
+The trim's chord over ±2 preset codes there reads about 28% more gain than
+the slope at the lock, where the other corners read 3 to 8% more, so the
+pump current is set low. A chord over ±1 code was run at ss_n40C_1v71 and
+ff_125C_1v71 on a scratch copy: at ff_125C_1v71 the crossovers moved by
+under 0.1 MHz, but at ss_n40C_1v71 they spread from 1.64 to 5.10 MHz, since
+the cold slow curve is not smooth on the scale of one code. The span stays
+at ±2 codes and the row stands in the pending list.
