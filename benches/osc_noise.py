@@ -449,6 +449,7 @@ def oscillator_source(header, netlist, folder, vdd, temp, band, vctrl, f):
         "gamma_eff_rms":          math.sqrt(float(np.mean(weighted)) / differential_peak),
         "noise_current_pa2_hz":   differential_peak * 1e24,
         "flicker_corner_khz":     spectra["corner_hz"] / 1e3,
+        "flicker_corner_beyond_grid": spectra["corner_beyond_grid"],
         "l_1mhz_dbc_hz":          levels[1e6],
         "l_10mhz_dbc_hz":         levels[10e6],
         "injection_settling_pct": 100 * injection["settling"],
@@ -493,8 +494,13 @@ def _phase_noise(f, fits, common, settled_dc, phase, carrier, baseband, offsets,
     levels = {offset: float(noise.ssb_from_phase_psd(np.exp(np.interp(np.log(offset),
                                                                      np.log(offsets), total))))
               for offset in (1e6, 10e6)}
+
+    # Flicker above the white part over the whole grid puts the corner past
+    # the grid's top, which is then printed with corner_beyond_grid set.
+    beyond = bool(np.all(grid_flicker > grid_white))
+    corner_hz = float(offsets[-1]) if beyond else isf.corner(offsets, grid_flicker, grid_white)
     return {"white": s_white, "flicker": s_flicker, "weighted": weighted, "levels": levels,
-            "corner_hz": isf.corner(offsets, grid_flicker, grid_white)}
+            "corner_hz": corner_hz, "corner_beyond_grid": int(beyond)}
 
 
 def _upconverted(gamma_c, gamma_d, common, differential):

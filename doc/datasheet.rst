@@ -744,19 +744,21 @@ The tracker is analog: a degenerated transconductor compares vctrl with the
 selected ladder tap vref and charges a 20 pF MIM capacitor, whose voltage
 vtrack drives the tracking pair. The table below gives the numbers that
 decided it, from tools/tracking_choice.py on the model bench's typical run
-and the tuning tables over temperature (model, tables of commit 97ace08 on
-the extracted core).
+with all eight targets (make model-targets at commit eb18605) and the tt
+tuning tables over temperature (model, tables of the extracted core of
+commit 6e18741).
 
 =============================================== ==============================
 Figure                                          Value
 =============================================== ==============================
-Drift to cover at a fixed band and tap          up to 329 MHz
-Range of vtrack, VDD/10 to 9VDD/10              408 MHz
-Tracking crossover over fc                      1.03%, against at most 2%
-Digital form, one LSB step, 6 / 7 / 8 bits      118 / 59.2 / 29.6 ps
-Digital form, LSB toggled every frame, rms      34.9 / 17.5 / 8.7 ps
-Analog form, pull from one preset step          8.5 ps (8.4 ps at ss_125C_1v71)
-Analog form, tracker noise                      50 fs (57 fs at ss_125C_1v71)
+Drift to cover at a fixed band and tap          up to 317 MHz
+Range of vtrack, VDD/10 to 9VDD/10              at least 689 MHz
+Least range margin over the drift cases         45.7%, against 30%
+Tracking crossover over fc                      0.91%, against at most 2%
+Digital form, one LSB step, 6 / 7 / 8 bits      122 / 60.8 / 30.4 ps
+Digital form, LSB toggled every frame, rms      36.2 / 18.1 / 9.1 ps
+Analog form, pull from one preset step          6.0 ps
+Analog form, tracker noise                      42 fs
 =============================================== ==============================
 
 A digital form would need an LSB near 0.8 MHz, about 10 bits over this
