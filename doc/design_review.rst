@@ -326,9 +326,10 @@ names the part of the design that builds the fix and its covering run.
      - vco, drift and model benches on the bias cell at every corner;
        tests/test_bias_feed.py reads every bench for an ideal ib source.
        The drift bench's drift_reserve and track_margin, the tracker and
-       tracking benches, and the model's tracking rows and ramp run. The
-       tracking pair cannot cover the drift: drift_reserve, track_margin
-       and ramp_margin stand in the pending list (design failures, 14.2).
+       tracking benches, and the model's tracking rows and ramp run. With
+       the lvt and native tracking pairs of commit 6e18741, drift_reserve
+       and ramp_margin are met and track_margin stands in the pending list
+       at ss (27.8% against 30%, design failures, 14.2).
    * - BR-2
      - Cold at the low supply the pump loses its UP current. At ss, −40 °C,
        1.71 V, Icp at code 32 falls from 181 to 112 uA across the window and
@@ -465,8 +466,8 @@ by arithmetic.
      - Track against the held preset tap.
      - The tracker's reference is the preset's selected tap. Model bench,
        bandwidth_after_swing and phase_margin_after_swing from a lock at
-       each window end, pending (design failures, 14.3); the tracking
-       bench's tracking_disturbance at the sign-off corners.
+       each window end, pending (design failures, 14.3 and 14.9); the
+       tracking bench's tracking_disturbance at the sign-off corners.
    * - R10-2
      - A MASH 1-1-1 clocked at 125 MHz through this loop's \|H\|² gives about
        4.9 ps rms over 10 kHz to 62.5 MHz.

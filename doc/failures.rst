@@ -1507,3 +1507,16 @@ ff_125C_1v71 on a scratch copy: at ff_125C_1v71 the crossovers moved by
 under 0.1 MHz, but at ss_n40C_1v71 they spread from 1.64 to 5.10 MHz, since
 the cold slow curve is not smooth on the scale of one code. The span stays
 at ±2 codes and the row stands in the pending list.
+
+14.13 Flicker corner past the noise grid
+----------------------------------------
+With all eight targets at ss_125C_1v71 (make model-targets at commit
+eb18605), the oscillator noise of the N = 32 target at +1/8 of a band step
+found its upconverted flicker part above the white part at every offset of
+its grid, up to 398 MHz, so the corner search raised an error and the model
+bench printed no jitter. The corner is only a printed figure, and the jitter
+integrates both parts whatever it is. The bench now prints the grid's top
+as the corner with oscillator_flicker_corner_beyond_grid set to 1. The same
+sweep showed that make model-targets stopped on signoff's non-zero exit for
+rows not measured at a corner (jitter off its corners), so it now stops only
+when the bench itself fails.
