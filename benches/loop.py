@@ -902,6 +902,24 @@ def clk_out_errors(time, clk_out, tank, vdd, start, stop):
     return wrong + short + missing
 
 
+def cycle_counts(fb, tank):
+    """Oscillator cycles in each fb period, as its length over the mean tank period in it.
+
+    The divider's latency can place an fb edge within a picosecond of a tank
+    edge, and counting the tank edges between fb edges then reads one cycle
+    short or long.
+    """
+    fb, tank = np.asarray(fb, dtype=float), np.asarray(tank, dtype=float)
+    counts = []
+    for start, end in zip(fb[:-1], fb[1:]):
+        inside = tank[(tank >= start) & (tank <= end)]
+        if inside.size < 3:
+            raise LoopError(f"{inside.size} tank edges in the fb period from {start:g} s")
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+        counts.append(int(round((end - start) / period)))
+    return counts
+
+
 def in_lock_figures(run, vdd, timing, centre):
     wave = read_wave(run, timing["stop"])
     time = wave["time"]
@@ -910,7 +928,7 @@ def in_lock_figures(run, vdd, timing, centre):
     fb = feedback_edges(wave, vdd)
     fb = fb[fb > timing["release"]]
     tank = measure.edges(time, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
-    counts = [int(np.count_nonzero((tank > a) & (tank <= b))) for a, b in zip(fb[:-1], fb[1:])]
+    counts = cycle_counts(fb, tank)
     if len(counts) < IN_LOCK_CYCLES - 1:
         raise LoopError(f"{run}: {len(counts)} fb periods, need {IN_LOCK_CYCLES - 1}")
 

@@ -1520,3 +1520,14 @@ as the corner with oscillator_flicker_corner_beyond_grid set to 1. The same
 sweep showed that make model-targets stopped on signoff's non-zero exit for
 rows not measured at a corner (jitter off its corners), so it now stops only
 when the bench itself fails.
+
+14.14 fb edge on a tank edge
+----------------------------
+In the CI run of commit db054d1 the in-lock run at ff_n40C_1v89 gave
+split_count 1: one fb period read 31 oscillator cycles, and the lock row
+was withheld. The fb period was 7.977 ns with every tank period near 249 ps,
+and both of its fb edges lay within a picosecond of a tank rising edge, so
+counting the tank edges between them dropped one. The divider's latency sets
+that phase, and the in-lock run's step, 8 ps from that commit on, moved it
+there. The count is now the fb period over the mean tank period inside it,
+rounded, which reads 32 in every period of that run.

@@ -224,3 +224,26 @@ def test_clk_out_errors_rejects_garbled_input(change):
         start, stop = stop, start
     with pytest.raises(FAILURES):
         loop.clk_out_errors(t, v, tank, VDD, start, stop)
+
+
+# ==============================================================================
+# Cycle counts
+# ==============================================================================
+
+def test_cycle_counts_known_answer():
+    tank = np.arange(200) * 250 * PS + 3 * PS
+    fb = tank[[5, 37, 69, 100]] + 40 * PS
+    assert loop.cycle_counts(fb, tank) == [32, 32, 31]
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3 * PS, -0.3 * PS])
+def test_cycle_counts_with_fb_on_a_tank_edge(offset):
+    # Counting edges between fb edges gives 31 or 33 here
+    tank = np.arange(200) * 250 * PS
+    fb = tank[[10, 42, 74]] + offset + np.array([0.2, -0.2, 0.1]) * PS
+    assert loop.cycle_counts(fb, tank) == [32, 32]
+
+
+def test_cycle_counts_needs_tank_edges():
+    with pytest.raises(loop.LoopError):
+        loop.cycle_counts([0.0, 8 * NS], [1 * NS, 2 * NS])
