@@ -110,21 +110,25 @@ Crossover                    3.0 MHz design, 2.4 to 3.6 MHz window
 Pole ratio b                 20
 R2                           10.6 kΩ, res_high_po
 C2                           22.4 pF, four MIM plates of 5.6 pF
-C3                           1.18 pF at VDD/2, of which 0.58 pF MIM and the rest
-                             the varactor port, pump output, preset buffer,
-                             window monitor and route
+C3                           0.58 pF MIM, with the varactor port, pump output,
+                             preset buffer, window monitor and route 1.48 to
+                             1.58 / 1.58 to 1.68 / 1.41 to 1.44 / 1.35 to
+                             1.48 / 1.46 to 1.54 pF at the lock points
 Pump current                 12.5 µA a code, code 32 (400 µA) at 150 MHz/V
-Pump codes at lock           18 / 19 / 19 / 18 / 20 at 4.000 GHz (tt / ss / ff
+Pump codes at lock           28 / 24 / 27 / 53 / 26 at 4.000 GHz (tt / ss / ff
                              / ss cold / ff hot)
-Oscillator gain at lock      260 to 290 / 244 to 276 / 262 to 287 / 168 to
-                             326 / 213 to 244 MHz/V, extracted core
+Oscillator gain at lock      183 to 217 / 203 to 217 / 177 to 198 / 85 to
+                             189 / 183 to 200 MHz/V, extracted core
 Band search                  preset code 5 (0.42 VDD), below the flat top of
                              the varactor when cold
 Usable vctrl                 VDD/4 to 3VDD/4, window monitor trips there
 ============================ ===================================================
 
-The pump codes are from the loop bench and the gains from the model bench's
-eight targets, in the CI run of commit 5a5af4b (extracted core).
+The pump codes are from the loop bench, and the gains and C3 at lock from
+the model bench's four targets, in the CI run of commit db054d1 (extracted
+core). The MIM part of C3 is from the filter bench of the same run. At ss
+cold the loop bench locks band 6 at 0.862 V, where the gain is 91 MHz/V, so
+the trim sets code 53.
 
 6. Results by corner
 ====================
@@ -445,10 +449,11 @@ the step. The cause is not traced yet (design failures, note 5.10).
 =========
 
 The table below gives each block's main figures, tt / ss / ff / ss cold /
-ff hot, from the CI run of commit 5a5af4b unless the line says otherwise.
-Power is at typical. The powers of preset and vctrl_mon are from block-level
-``signoff sim`` runs at typical, schematic, because the CI run prints no
-power for them.
+ff hot, from the CI run of commit db054d1 unless the line says otherwise.
+Power is at typical. The CI run prints no power for preset and
+lock_sampler, so the preset's power is from a block-level ``signoff sim``
+run at typical, schematic, as given in this sheet at commit 2c2fc02, and the
+lock sampler's is not given.
 
 .. list-table::
    :header-rows: 1
@@ -458,76 +463,81 @@ power for them.
      - Figures
      - Power (mW)
    * - vco_core
-     - extracted: bank 3.530 to 4.353 / 3.370 to 4.188 / 3.679 to 4.493 /
-       3.463 to 4.357 / 3.572 to 4.293 GHz, overlap 116 / 96 / 139 / 33 /
-       105 MHz, largest step 1.26 / 1.34 / 1.18 / 1.53 / 1.11%, gain at
-       VDD/2 230 / 216 / 249 / 72 / 201 MHz/V, tail 2.51 / 2.62 / 2.54 /
-       1.53 / 4.13 mA on the bias cell's 20.3 / 21.2 / 20.9 / 12.7 / 36.1
-       uA (vco bench)
-     - 4.52
+     - extracted: bank 3.615 to 4.234 / 3.490 to 4.147 / 3.691 to 4.259 /
+       3.788 to 4.431 / 3.556 to 4.090 GHz, overlap 82 / 75 / 90 / 26 / 85
+       MHz, largest step 0.94 / 1.09 / 0.83 / 1.05 / 0.83%, gain at VDD/2
+       167 / 169 / 169 / 70 / 161 MHz/V, tail 3.43 / 3.14 / 3.89 / 2.45 /
+       4.56 mA on the bias cell's 20.3 / 21.2 / 20.9 / 12.7 / 36.2 uA (vco
+       bench)
+     - 6.18
    * - vco_buf (two)
-     - differential swing 1.02 / 0.87 / 1.12 / 0.91 / 0.97 V at 4.84 GHz
+     - differential swing 1.01 / 0.85 / 1.13 / 0.93 / 0.93 V at 4.84 GHz
        (vco bench)
-     - 4.22
+     - 4.21
    * - prescaler
      - divides exactly to 5.3 / 4.84 / 5.3 / 4.84 / 5.3 GHz of the listed
-       points, mc margin 150 / 70 / 207 / 126 / 148 ps (divider bench on
+       points, mc margin 151 / 73 / 209 / 127 / 151 ps (divider bench on
        the extracted core, coil and buffer)
      - 8.67
    * - counters
-     - residue and ratio cases 0 errors at every corner, fb high 4.07 /
-       4.23 / 3.95 / 4.02 / 4.13 ns at 4.0 GHz (divider and counters
-       benches)
+     - residue and ratio cases 0 errors at every corner, fb high 4.14 /
+       4.23 / 4.12 / 3.94 / 4.31 ns at the divider bench's 4.0 GHz point
+       and 3.23 to 3.26 ns at 4.84 GHz (divider and counters benches)
      - 3.65
    * - cml2cmos, div4
-     - divide exactly to 6.0 / 5.4 / 6.0 / 4.84 / 6.0 GHz, shortest
-       clk_out pulse over the enable sweep 490 / 494 / 479 / 493 / 488 ps
+     - divide exactly to 6.0 / 4.84 / 6.0 / 4.84 / 6.0 GHz, shortest
+       clk_out pulse over the enable sweep 490 / 494 / 478 / 491 / 487 ps
        (div4 bench)
      - 2.78
    * - pfd, cp
-     - static phase error 27.9 / 26.6 / 28.4 / 37.1 / 40.3 ps over code
-       32 and the lowest trim code (20 / 25 / 18 / 16 / 23), spur −62.6 /
-       −62.0 / −62.9 / −61.4 / −60.1 dBc, on-time 184 / 238 / 145 / 217 /
+     - static phase error 27.8 / 26.5 / 28.5 / 31.3 / 40.4 ps over code
+       32 and the lowest trim code (25 / 29 / 24 / 19 / 31), spur −64.5 /
+       −63.7 / −65.7 / −62.6 / −62.9 dBc, on-time 184 / 238 / 145 / 217 /
        202 ps, UP/DN mismatch 0.56 / 0.89 / 0.35 / 0.69 / 1.90%, slope
-       error 10.99 / 10.81 / 13.96 / 9.79 / 7.66%, Icp at code 32 381 /
+       error 10.02 / 6.58 / 14.37 / 7.99 / 6.56%, Icp at code 32 381 /
        304 / 478 / 295 / 388 uA (pump bench)
      - 1.70
    * - lpf
-     - R2 10.58 / 12.63 / 8.88 / 11.59 / 9.67 kohm, Icp a code times R2
-       over VDD 5.0 / 4.8 / 4.8 / 15.1 / 6.7% from the trim constant's
-       ratio (filter bench)
+     - R2 10.58 / 12.63 / 8.88 / 11.59 / 9.67 kohm, C2 22.41 / 25.07 /
+       19.87 / 25.07 / 19.87 pF, Icp a code times R2 over VDD 5.0 / 4.8 /
+       4.8 / 15.1 / 6.7% from the trim constant's ratio (filter bench)
      - (none)
    * - preset
      - ladder 60 x 1.5 kohm, buffer off while the loop runs
      - 0.07
    * - bias
-     - 20.3 / 21.1 / 20.8 / 12.7 / 36.0 uA on ib_cp, and 24.0 uA at tt on
+     - 20.2 / 21.1 / 20.8 / 12.7 / 36.0 uA on ib_cp, and 24.0 uA at tt on
        the CML outputs from a replica holding VDD/2 across 37.5 kohm
        (powerup bench)
-     - 0.43
+     - 0.44
    * - vctrl_mon
-     - trip points within 2.5 mV of each tap, kickback 0.38 / 0.27 / 0.56
-       / 0.25 / 0.49 fC
+     - trip points within 0.5 mV of each tap, 2.5 mV at ss cold, kickback
+       0.38 / 0.27 / 0.56 / 0.25 / 0.49 fC (vctrl_mon bench)
      - 0.06
    * - lock_sampler
-     - no false or missed hit in 30 pulses at every corner
-     - (small)
+     - no false or missed hit in 30 pulses at every corner (lock_sampler
+       bench)
+     - not printed
 
+The oscillator core's power is taken in band 7 at VDD/2, and the window
+monitor's is its largest supply current in the run (34.6 uA) at 1.80 V.
 The pump's figures are the worse of vctrl = VDD/4 and 3VDD/4, and its
 charge slope is taken at VDD/4, VDD/2 and 3VDD/4. Its power is the average
-on the pfd and cp supply pins in the lock run at VDD/4. The lowest code comes from the trim rule on the
-oscillator gain that the bench measures, over both divide ratios. Over 20
-mismatch samples at typical the static phase error reached 37.9 ps at code
-32 and the lowest code (code 20 in every sample). Over VDD/4 to 3VDD/4 at
-ss_n40C_1v71 the reference amplifier's servo follows vctrl within 1.6 mV
-and its buffer within 14.1 mV, both worst at VDD/4.
+on the pfd and cp supply pins in the lock run at VDD/4. The lowest code
+comes from the trim rule on the oscillator gain that the bench measures,
+over both divide ratios. Over 20 mismatch samples at typical the static
+phase error reached 41.9 ps at code 32 and the lowest code (code 25 in every
+sample). Over VDD/4 to 3VDD/4 at ss_n40C_1v71 the reference amplifier's
+servo follows vctrl within 1.6 mV and its buffer within 14.1 mV, both worst
+at VDD/4.
 
 The divider bench drives the prescaler from the extracted core, the chip's
 coil cell and the buffer, all fed from the bias cell. The top band reaches
-only 4.1 to 4.4 GHz on the chip's coil, so each point above the first runs
+only 4.09 to 4.43 GHz on the chip's coil, so each point above the first runs
 on a copy of the coil whose inductance is scaled from the tank frequency of
-the first run, with its Q kept, and the tank lands about 1% above the point
-(4.89 GHz for the 4.84 GHz row).
+the first run, with its Q kept, and the tank lands up to 1% above the point
+(4.85 to 4.89 GHz for the 4.84 GHz row). The first point runs on the chip's
+coil itself, at 4.01 to 4.35 GHz.
 
 9. Layout
 =========
@@ -604,61 +614,91 @@ longer simulated in any bench.
 10. Noise
 =========
 
-The jitter at 4.000 GHz, integrated over 10 kHz to 62.5 MHz, is 0.754 ps rms
-at ss_125C_1v71 and 0.932 ps rms at ss_n40C_1v71 against the
+The jitter at 4.000 GHz, integrated over 10 kHz to 62.5 MHz, is 0.632 ps rms
+at ss_125C_1v71 and 0.530 ps rms at ss_n40C_1v71 against the
 specification's 1.5 ps, and within the 1.1 ps stretch row (model bench, CI
-run of commit 5a5af4b, extracted core). It is an estimate, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The sources are measured
-by ``.noise`` at their in-lock bias points and, for the oscillator, by the
-impulse sensitivity function from 44 charge kicks in one transient of the
-extracted core with ``.noise`` at 16 points of the cycle (Hajimiri and Lee,
-"A General Theory of Phase Noise in Electrical Oscillators"). The loop model
-sheet, section 2, gives each source's method. The reference is taken as a
-125 MHz crystal oscillator with a −150 dBc/Hz floor.
+run of commit db054d1, extracted core). It is an estimate, because ngspice
+has no periodic noise analysis and its devices are silent in transient. The
+sources are measured by ``.noise`` at their in-lock bias points and, for the
+oscillator, by the impulse sensitivity function from 44 charge kicks in one
+transient of the extracted core with ``.noise`` at 16 points of the cycle
+(Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators"). The loop model sheet, section 2, gives each source's method.
+The reference is taken as a 125 MHz crystal oscillator with a −150 dBc/Hz
+floor.
 
-The table below gives each source's part of the jitter, the worst of the
-four N = 32 targets, with its share of the total's power and the plan's
-budget. Because each part is the worst over the targets, the shares need not
-add to 100%. Every bias comes from the bias cell at the corner.
+In CI the model bench runs four targets, and the jitter is computed at the
+two N = 32 targets, at −1/8 and +3/8 of a band step. make model-targets runs
+all eight. The table below gives each source's part of the jitter, the worse
+of the two N = 32 targets, with its share of the total's power and the
+plan's budget. Because each part is the worse of the two targets and the
+total is that of the worse target, the shares need not add to 100%. Every
+bias comes from the bias cell at the corner.
 
 =============================== ============= ============= =============
 Source                          ss_125C_1v71  ss_n40C_1v71  Budget (ps)
                                 (ps, share)   (ps, share)
 =============================== ============= ============= =============
-Reference buffer and PFD        0.445, 35%    0.474, 26%    0.25
-Oscillator                      0.508, 45%    0.745, 64%    0.4
-Pump                            0.219, 8%     0.191, 4%     0.2
-Divider                         0.195, 7%     0.147, 2%     0.25
-Reference crystal floor         0.140, 3%     0.137, 2%     0.2
-Filter resistor R2              0.128, 3%     0.114, 2%     0.1
-Total (worst target)            0.754         0.932         about 0.6
+Reference buffer and PFD        0.446, 50%    0.468, 78%    0.25
+Oscillator                      0.309, 24%    0.066, 2%     0.4
+Pump                            0.189, 9%     0.162, 9%     0.2
+Divider                         0.195, 10%    0.147, 8%     0.25
+Reference crystal floor         0.140, 5%     0.135, 7%     0.2
+Filter resistor R2              0.101, 3%     0.073, 2%     0.1
+Tracker                         0.042, 0.4%   0.040, 0.6%   none
+Total (worse target)            0.632         0.530         about 0.6
 =============================== ============= ============= =============
 
-The oscillator's share rises when cold, where the bias cell gives the core
-12.7 uA and the tail 1.53 mA, against 2.62 mA at ss_125C_1v71 (vco bench of
-the same run). The divider's stage at the fb flop holds the flop's keeper at
-its state while the edge passes, because at ss_n40C_1v71 the keeper makes the
-flop's DC transfer hysteretic, and its figure errs high (design failures,
-13.9). Before the range changes the same bench gave 0.690 ps at
-ss_125C_1v71 (CI run of commit e6b7d73), and the figures and plot below are
-from that run.
+Both totals come from the target at +3/8 of a band step, on band 14 at
+0.716 V at ss_125C_1v71 and on band 6 at 0.649 V at ss_n40C_1v71. The
+divider's stage at the fb flop holds the flop's keeper at its state while
+the edge passes, because at ss_n40C_1v71 the keeper makes the flop's DC
+transfer hysteretic, and its figure errs high (design failures, 13.9).
 
-The plot below is plots/phase_noise.png (tools/plot_noise.py), each source
-through its transfer at the worst target (band 12, lock 0.928 V) with the
-total.
+The oscillator's figures at that target are given in the table below.
+
+=================================== ============= =============
+Figure                              ss_125C_1v71  ss_n40C_1v71
+=================================== ============= =============
+Part of the jitter (ps)             0.309         0.066
+Flicker corner (MHz)                155           0.61
+oscillator_gamma_cm_dc              −0.692        0.112
+Settled common-mode ISF             −0.672        0.029
+Effective ISF, rms                  0.864         0.928
+q_max (fC)                          1852          1773
+L at 1 MHz (dBc/Hz)                 −99.3         −118.2
+L at 10 MHz (dBc/Hz)                −136.7        −139.6
+Injection settling (%)              0.6           50.8
+=================================== ============= =============
+
+The close-in oscillator noise is set by the tail. The noise of the core's
+bias diode and its feed resistor reaches the 168-finger tail through the
+filtered tail gate, and the common-mode mean of the ISF carries it up to the
+carrier. At ss_125C_1v71 that mean is −0.69, so the upconverted part stays
+above the white part up to 155 MHz. At ss_n40C_1v71 it is 0.11, and the
+corner falls to 0.61 MHz. The cold figures are the less certain ones,
+because the settled common-mode sensitivity still moved by 51% between the
+last two windows of the injection run and the ISF fit leaves a 17% residual.
+
+The oscillator's part at ss_125C_1v71 compares with the earlier cores as
+follows. On the core before the tracking pairs of commit 6e18741 the model
+bench at ss_125C_1v71 gave 0.104 ps with a 78.6 MHz flicker corner, and at
+the start of the temperature work it gave 0.43 ps (CI run of commit
+e6b7d73). The 0.309 ps of the core with tracking pairs lies between them,
+and the total is set by the reference buffer and PFD at both corners.
+
+The plot below is plots/phase_noise.png (tools/plot_noise.py), from the
+phase noise table of the same run at ss_125C_1v71, each source through its
+transfer at the worse N = 32 target (band 14, lock 0.716 V) with the total.
 
 .. image:: ../plots/phase_noise.png
    :width: 70%
 
-The reference buffer and PFD exceed their budget. Their slow noise is taken
-at a crossing held by DC, which likely overstates it, and it sets the total
-below 1 MHz. The oscillator's free-running phase noise at the same target is
-−98.5 dBc/Hz at 1 MHz and −124.1 dBc/Hz at 10 MHz, with an effective ISF of
-0.73 rms and q_max of 1238 fC. Its 1/f³ corner lies at about 79 MHz, because
-the noise of the core's 20 µA bias diode reaches the tail through its 128:1
-mirror and the ISF's common-mode mean carries it up. A filter on the tail
-gate would lower the close-in oscillator noise. The loop suppresses that
-noise below its 3 MHz crossover, so the row holds with 0.81 ps of margin.
+The reference buffer and PFD exceed their budget at both corners, and R2
+reaches it at ss_125C_1v71. The PFD's slow noise is taken at a crossing
+held by DC, which likely overstates it, and it sets the total below 1 MHz.
+The loop suppresses the oscillator noise below its 3 MHz crossover, so the
+row holds with 0.87 ps of margin at ss_125C_1v71.
 
 11. Logic
 =========

@@ -163,34 +163,40 @@ same counts.
 
 Every figure below is model, with parameters measured on the extracted
 oscillator core and the other blocks' schematics, from the model bench in
-the CI sign-off run of commit e6b7d73. Bandwidth and margin are the worst
-over the eight targets. The jitter is computed at ss_125C_1v71 only, where
-its row stands.
+the CI run of commit db054d1 (denim_tank at the first three corners and
+denim_range at the last two). Bandwidth, margin and lock time are the worst
+over the four targets that CI runs. The jitter is computed at ss_125C_1v71
+and ss_n40C_1v71 only, where its row stands, over the two N = 32 targets.
 
-============================== ============== ============== ==============
-Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
-============================== ============== ============== ==============
-Bandwidth, worst (MHz)         2.73           2.88           2.87
-Bandwidth, range (MHz)         2.73 to 2.98   2.88 to 2.97   2.87 to 3.02
-Phase margin, worst (deg)      61.4           60.5           60.4
-Lock time from power-up (µs)   21.6           21.6           21.6
-Kvco at lock (MHz/V)           213 to 277     222 to 267     240 to 280
-Pump code                      18 to 21       19 to 23       17 to 20
-Pump slope g                   1.03 to 1.04   1.06 to 1.07   0.96 to 1.01
-R2 (kΩ)                        10.58          12.63          8.88
-C2 (pF)                        22.41          25.07          19.87
-C3 with loads (pF)             1.40 to 1.49   1.49 to 1.61   1.35 to 1.41
-PFD on-time (ps)               175            220            140
-Jitter, all sources (ps)       not run        0.690          not run
-Oscillator points run          31             29             29
-CPU time (s)                   194            696            236
-============================== ============== ============== ==============
+============================== ============== ============== ============== ============== ==============
+Figure                         tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89   ss_n40C_1v71   ff_125C_1v71
+============================== ============== ============== ============== ============== ==============
+Bandwidth, worst (MHz)         2.81           2.86           2.76           2.23           2.71
+Bandwidth, range (MHz)         2.81 to 2.95   2.86 to 2.91   2.76 to 2.87   2.23 to 2.73   2.71 to 2.79
+Phase margin, worst (deg)      60.2           59.6           59.3           62.6           58.7
+Lock time, worst (µs)          21.9           21.9           21.9           25.3           22.8
+Kvco at lock (MHz/V)           183 to 217     203 to 217     177 to 198     85 to 189      183 to 200
+Pump code                      23 to 26       24 to 25       24 to 25       25 to 61       25 to 27
+Pump slope g                   1.01 to 1.05   1.04 to 1.05   0.95           0.98 to 1.01   0.96
+R2 (kΩ)                        10.58          12.63          8.88           11.59          9.67
+C2 (pF)                        22.41          25.07          19.87          25.07          19.87
+C3 with loads (pF)             1.48 to 1.58   1.58 to 1.68   1.41 to 1.44   1.35 to 1.48   1.46 to 1.54
+PFD on-time (ps)               153            203            124            202            190
+Jitter, all sources (ps)       not run        0.632          not run        0.530          not run
+Oscillator points run          27             35             30             35             24
+CPU time (s)                   400            821            391            842            285
+============================== ============== ============== ============== ============== ==============
 
-Every crossover lies inside the 2.7 to 3.3 MHz budget and at least 0.33 MHz
-inside the 2.4 to 3.6 MHz limits. The spread that remains comes from the pump
-slope at the zero-charge offset (up to 1.07 of Icp) and from the local gain
-at low lock voltages, which exceeds the mean gain over the ±2 code span that
-the trim measures. The datasheet, section 10, gives the jitter by source.
+At four corners every crossover lies inside the 2.7 to 3.3 MHz budget and at
+least 0.31 MHz inside the 2.4 to 3.6 MHz limits. At ss_n40C_1v71 the N = 32
+target at +3/8 of a band step locks on band 6 at 0.649 V, where the trim's
+chord over ±2 preset codes reads more gain than the slope at the lock, and
+it crosses at 2.23 MHz, below the limit (design failures, section 14.12).
+The same corner has the two lowest gains, 85 and 114 MHz/V, where the trim
+sets codes 61 and 50 and the crossovers are 2.58 and 2.73 MHz. The spread that remains elsewhere
+comes from the pump slope at the zero-charge offset (0.95 to 1.05 of Icp)
+and from the local gain at low lock voltages. The datasheet, section 10,
+gives the jitter by source.
 
 5. Model cases
 ==============
