@@ -134,15 +134,16 @@ the trim sets code 53.
 ====================
 
 The table below gives every row of the specification at the five corners,
-from the CI run of commit 5a5af4b on a clean clone (configurations
+from the CI run of commit 781636b on a clean clone (configurations
 denim_tank and denim_range side by side). The figures run tt / ss / ff /
 ss_n40C_1v71 / ff_125C_1v71. The oscillator core is the extracted netlist of
-the drawn core in every bench that holds it, and the other blocks are
-schematics. Model figures come from the phase-domain model fed the parameters
-that its bench measured at that corner. Rows not met stand in the pending
-list (signoff/pending), which CI prints. denim_range and vco_core end
-SIGNOFF PASS and denim_tank ends SIGNOFF OPEN, so the design as a whole is
-not signed off.
+the drawn core, with its lvt and native tracking pairs, in every bench that
+holds it, and the other blocks are schematics. Model figures come from the
+phase-domain model fed the parameters that its bench measured at that
+corner, over four targets (section 7.5 gives all eight from make
+model-targets). Rows not met stand in the pending list (signoff/pending),
+which CI prints. vco_core ends SIGNOFF PASS and denim_tank and denim_range
+end SIGNOFF OPEN, so the design as a whole is not signed off.
 
 .. list-table::
    :header-rows: 1
@@ -155,83 +156,84 @@ not signed off.
      - Status
    * - bank_low
      - ≤ 3.85 GHz
-     - 3.530 / 3.370 / 3.679 / 3.463 / 3.572 GHz
+     - 3.615 / 3.490 / 3.691 / 3.788 / 3.556 GHz
      - vco, extracted
      - met
    * - bank_high
      - ≥ 4.03 GHz
-     - 4.353 / 4.188 / 4.493 / 4.357 / 4.293 GHz
+     - 4.234 / 4.147 / 4.259 / 4.431 / 4.090 GHz
      - vco, extracted
      - met
    * - band_overlap
      - ≥ 1 MHz
-     - 116 / 96 / 139 / 33 / 105 MHz
+     - 81.8 / 75.2 / 90.5 / 26.3 / 85.4 MHz
      - vco, extracted
      - met
    * - bandwidth
      - 2.4 to 3.6 MHz
-     - 2.97 to 3.13 / 2.80 to 2.95 / 2.82 to 2.96 / 2.45 to 2.92 / 2.73 to
-       2.83 MHz over eight targets
+     - 2.81 to 2.95 / 2.86 to 2.91 / 2.76 to 2.87 / 2.23 to
+       2.73 / 2.71 to 2.79 MHz over four targets
      - model, extracted
-     - met
+     - not met at ss cold,
+       pending
    * - phase_margin
      - ≥ 55°
-     - 60.5 / 60.1 / 59.7 / 62.4 / 59.6°
+     - 60.2 / 59.6 / 59.3 / 62.6 / 58.7°
      - model, extracted
      - met
    * - lock_time
      - ≤ 30 µs
-     - 21.9 / 25.3 / 21.9 / 25.3 / 21.9 µs
+     - 21.9 / 21.9 / 21.9 / 25.3 / 22.8 µs
      - model
      - met
    * - jitter
      - ≤ 1.5 ps (stretch 1.1 ps)
-     - 0.754 ps at ss, 0.932 ps at ss cold
+     - 0.632 ps at ss, 0.530 ps at ss cold
      - model, extracted
      - met, stretch met
    * - ref_spur
      - ≤ −42 dBc (stretch −45 dBc)
-     - −62.6 / −62.0 / −62.9 / −61.4 / −60.1 dBc
+     - −64.5 / −63.7 / −65.7 / −62.6 / −62.9 dBc
      - pump, schematic
      - met, stretch met
    * - static_phase_error
      - ≤ 50 ps
-     - 27.9 / 26.6 / 28.4 / 37.1 / 40.3 ps, code 32 and the lowest code
+     - 27.8 / 26.5 / 28.5 / 31.3 / 40.4 ps, code 32 and the lowest code
      - pump, schematic
      - met
    * - static_phase_error_mismatch
      - ≤ 50 ps
-     - 37.9 ps worst of 20 samples at tt, code 32 and the lowest code
+     - 41.9 ps worst of 20 samples at tt, code 32 and the lowest code
      - pump, schematic
      - met
    * - lock_typical
      - ≤ 50 ps
-     - 26.2 ps at tt
+     - 2.72 ps at tt
      - loop, extracted
      - met
    * - lock_corners
      - ≤ 50 ps
-     - 26.2 / 26.9 / 6.0 / 33.3 / 14.4 ps
+     - 2.72 / 16.3 / 11.2 / 8.69 / 14.5 ps
      - loop, extracted
      - met
    * - model_agreement
      - ≤ 20%
-     - 16.5 / 9.8 / 9.8 / 19.6 / 4.3%
+     - 10.2 / 8.6 / 5.0 / 6.2 / 5.5%
      - loop and model
      - met
    * - power
      - ≤ 36 mW
-     - 24.9 mW at tt
+     - 28.1 mW at tt
      - loop, extracted
      - met
    * - logic_bench, logic_reset
      - 0
-     - 0 failures in 40 cases, 0 unknowns
+     - 0 failures in 49 cases, 0 unknowns
      - logic, RTL
      - met
    * - flow_setup_slack, flow_hold_slack
      - ≥ 0 ns
-     - setup 0.154 ns, hold 0.100 ns, worst of slow and fast
+     - setup 0.275 ns, hold 0.136 ns, worst of slow and fast
      - flow, routed
      - met
    * - flow_violations
@@ -244,7 +246,7 @@ The project also holds rows of its own where the plan needed a figure to
 hold. The main ones are given in the table below from the same run. The
 pump's on-time, mismatch and PFD range, the support blocks' rows and the
 counters' cases are met at every corner, with their figures in section 8
-and in the support blocks' sheet.
+and in the support blocks' sheet. The tracking rows are in section 12.
 
 .. list-table::
    :header-rows: 1
@@ -257,15 +259,20 @@ and in the support blocks' sheet.
      - Status
    * - drift_reserve
      - ≥ 0 mV
-     - −378 mV at tt, ss and ff, a bound at the sweep's end (worst measured
-       case −312 / −154 / −271 mV)
+     - 285 / 228 / 228 mV (sign-off corners)
      - drift, extracted
-     - not met, pending
+     - met
+   * - track_margin
+     - ≥ 30%
+     - 43.6 / 27.8 / 52.1% (sign-off corners)
+     - drift, extracted
+     - not met at ss, pending
    * - pump_slope
      - ≤ 10%
-     - 10.99 / 10.81 / 13.96 / 9.79 / 7.66%
+     - 10.02 / 6.58 / 14.37 / 7.99 / 6.56%
      - pump, schematic
-     - not met at tt, ss and ff, pending
+     - not met at tt and ff,
+       pending
    * - unit_ratio
      - ≤ 20%
      - 5.0 / 4.8 / 4.8 / 15.1 / 6.7%
@@ -278,7 +285,7 @@ and in the support blocks' sheet.
      - met
    * - divider_mc_margin
      - ≥ 50 ps
-     - 150 / 70 / 207 / 126 / 148 ps
+     - 151 / 73 / 209 / 127 / 151 ps
      - divider, extracted core
      - met
    * - counters_residue, counters_ratio
@@ -288,12 +295,12 @@ and in the support blocks' sheet.
      - met
    * - div4_fmax
      - ≥ 4.84 GHz
-     - 6.0 / 5.4 / 6.0 / 4.84 / 6.0 GHz
+     - 6.0 / 4.84 / 6.0 / 4.84 / 6.0 GHz
      - div4, schematic
      - met
    * - div4_min_pulse
      - ≥ 450 ps
-     - 490 / 494 / 479 / 493 / 488 ps
+     - 490 / 494 / 478 / 491 / 487 ps
      - div4, schematic
      - met
    * - split_count, split_sign, clk_out
@@ -302,9 +309,10 @@ and in the support blocks' sheet.
      - loop, extracted
      - met
 
-drift_reserve is judged at the three sign-off corners only, and the drift
-bench keeps the band choice at VDD/2 of the plan, not the logic's search at
-preset code 5. Section 7.1 gives the loop's lock voltage at each corner.
+drift_reserve and track_margin are judged at the three sign-off corners
+only, since the drift bench calibrates and runs at both supplies and both
+temperature ends of its own. Section 7.1 gives the loop's lock voltage at
+each corner.
 
 7. Loop runs
 ============
@@ -328,36 +336,40 @@ voltage, times the model's Kvco at the lock point.
 -----------
 
 The table below gives the loop bench's figures from the CI run of commit
-5a5af4b, with the extracted oscillator core and the other blocks as
-schematics. The band search runs at preset code 5 (0.42 VDD), as the logic
-does, and the behavioural oscillator's cubic weighs two points at ±30 mV of
-the lock most (design failures, 13.10 and 13.11).
+781636b, with the extracted oscillator core and its tracking pairs and the
+other blocks as schematics. The band search runs at preset code 5
+(0.42 VDD), as the logic does, and the behavioural oscillator's cubic weighs
+two points at ±30 mV of the lock most (design failures, 13.10 and 13.11).
+The in-lock run steps at most 8 ps, and its count is the fb period over the
+mean tank period inside it (design failures, 14.14).
 
 ======================================== ====== ====== ====== ======= =======
 Figure                                   tt     ss     ff     ss cold ff hot
 ======================================== ====== ====== ====== ======= =======
-Band                                     11     14     7      11      11
-Oscillator gain, preset ±2 codes (MHz/V) 260.8  251.1  247.9  277.8   238.2
-Pump code                                18     19     19     18      20
-Lock voltage target (V)                  0.678  0.668  0.834  0.630   0.675
-vctrl port capacitance (fF)              1004   935    680    569     764
-Initial phase error (ps)                 501.3  501.9  498.6  498.9   496.9
-Lock error, last 20 cycles (ps)          26.2   26.9   6.0    33.3    14.4
-Static phase error, settling run (ps)    23.7   26.8   0.3    31.3    −14.4
-Start frequency error, model (MHz)       +1.03  −7.53  +3.87  +4.14   −5.68
-Model agreement (% of the step)          16.5   9.8    9.8    19.6    4.3
+Band                                     10     13     9      6       14
+Preset code                              6      4      5      8       5
+Oscillator gain, preset ±2 codes (MHz/V) 173.8  197.4  176.6  91.4    185.0
+Pump code                                28     24     27     53      26
+Lock voltage target (V)                  0.807  0.649  0.796  0.868   0.709
+vctrl port capacitance (fF)              458    704    481    301     637
+Initial phase error (ps)                 500.2  499.9  500.2  500.6   499.4
+Lock error, last 20 cycles (ps)          2.7    16.3   11.2   8.7     14.5
+Static phase error, settling run (ps)    1.6    15.1   −11.0  5.0     −14.4
+Start frequency error, model (MHz)       −0.70  −1.61  −2.61  +0.28   +0.11
+Model agreement (% of the step)          10.2   8.6    5.0    6.2     5.5
 Wrong fb periods (count)                 0      0      0      0       0
 Wrong-sign cycles (count)                0      0      0      0       0
-Least distance from static error (ps)    93.2   104.0  63.3   74.0    118.3
+Least distance from static error (ps)    108.7  75.6   107.6  92.5    93.7
 clk_out errors (count)                   0      0      0      0       0
-Power in lock (mW)                       24.9   21.0   30.0   19.7    26.8
-CPU time (s)                             585    588    654    705     712
+Power in lock (mW)                       28.1   23.2   34.0   23.5    28.4
+CPU time (s)                             522    506    561    575     531
 ======================================== ====== ====== ====== ======= =======
 
-The lock error is mostly the static phase error of the settling run, which
-at the lowest pump codes reaches 24 to 31 ps. The model still pulls in
-faster than the settling run at every corner (design failures, sections 5.9
-and 13.11), by 19.6% of the step at ss_n40C_1v71 against the 20% row.
+The lock error is mostly the static phase error of the settling run. The
+model still pulls in faster than the settling run at every corner (design
+failures, sections 5.9 and 13.11), by at most 10.2% of the step, at tt.
+The core with the tracking pairs draws 3.43 mA at tt against 2.65 mA before,
+which raised the power in lock from 26.0 to 28.1 mW.
 
 7.2 In-lock run
 ---------------
@@ -371,7 +383,7 @@ predicted from that pulse and the tank frequency, with fb lagging by 150 ps
 beyond the settling run's static phase error for five cycles and leading by
 150 ps for five. The reference period therefore equals the fb period at the
 pause, about 7.97 ns at typical, where the oscillator at the interpolated
-lock voltage runs at 4.014 GHz (loop bench, CI run of commit 5a5af4b,
+lock voltage runs at 4.014 GHz (loop bench, CI run of commit 781636b,
 extracted core). The PFD is enabled in the middle of a time of at
 least 1 ns in which both of its inputs are low, and the settling run is
 released the same way. The run passes when the checks below hold.
@@ -444,6 +456,36 @@ Settling run CPU (s)           4639           167
 The whole loop locks, but it pulls in faster than the split form and
 undershoots further. The largest difference is 135 ps at cycle 13, 27% of
 the step. The cause is not traced yet (design failures, note 5.10).
+
+7.5 Model at every target
+-------------------------
+
+CI runs the model bench at four targets, two of the four shares of a band
+step at each N (−3/8 and +1/8 at N = 31, −1/8 and +3/8 at N = 32), so every
+share runs once. ``make model-targets`` runs all eight at the sign-off
+corners. The table below gives its typical run (make model-targets at
+commit eb18605, model, extracted core), which meets every row there, with
+the bandwidth over the eight targets 2.75 to 2.96 MHz against 2.81 to
+2.95 MHz over the four of CI.
+
+===== ======= ==== ====== ======= ===== ========= ========= =======
+N     Share   Band Preset Lock V  Code  Kvco      Crossover Margin
+                                        (MHz/V)   (MHz)     (deg)
+===== ======= ==== ====== ======= ===== ========= ========= =======
+31    −3/8    7    4      0.679   23    199.5     2.809     60.43
+31    −1/8    7    5      0.748   24    194.1     2.873     60.75
+31    +1/8    7    6      0.818   26    183.3     2.868     61.11
+31    +3/8    8    4      0.707   23    201.1     2.815     60.56
+32    −3/8    10   6      0.800   25    197.3     2.887     60.96
+32    −1/8    11   4      0.702   23    211.7     2.866     60.48
+32    +1/8    11   5      0.769   23    205.4     2.754     60.85
+32    +3/8    12   4      0.659   23    217.0     2.955     60.19
+===== ======= ==== ====== ======= ===== ========= ========= =======
+
+At ss_125C_1v71 the same sweep stopped in the oscillator noise of the
+N = 32 target at +1/8, whose flicker part lay above the white part over the
+whole noise grid (design failures, 14.13). The bench now prints the grid's
+top as the corner in that case. SWEEPNOTE
 
 8. Blocks
 =========
@@ -834,42 +876,48 @@ Hold droop over 1 ms (mV)       0.46         3.13         0.56         3.42
 The drift bench calibrates as the logic does at each of 1.71 and 1.89 V and
 −40 and 125 °C, with the bias cell's current, and runs each calibration at
 the three other combinations with vctrl at the held tap. The largest
-frequency change at a fixed band, tap and vtrack is 320 / 338 / 292 MHz at
+frequency change at a fixed band, tap and vtrack is 316 / 369 / 271 MHz at
 tt / ss / ff, and without the tracker the lock voltage would move by more
-than 678 / 706 / 647 mV (bounds, since the lock leaves the sweep). With the
-tracker, vctrl stays at its tap wherever the needed vtrack lies inside its
-range. The tracking pair cannot raise the frequency far enough from VDD/2,
-so the cases calibrated cold and run hot end at the range's top end, and
-vctrl moves to 1.22 V at tt (drift bench, extracted core of commit 0df473d).
-The table below gives the tracking rows; the rows not met stand in the
-pending list with their attempts (design failures, 14.2 and 14.3).
+than 760 / 1133 / 852 mV (bounds, since the lock leaves the sweep). With the
+lvt and native tracking pairs, vctrl stays at its tap in all 12 cases at each
+process, and no case reaches a range end of the tracker. The worst case is
+calibrated at 1.71 V, −40 °C and run at 1.89 V, 125 °C, where vtrack moves
+by 340 / 546 / 311 mV (drift bench, CI run of commit 781636b, extracted
+core). At ss that leaves 27.8% of the tracker's half range, short of the 30%
+row. The table below gives the tracking rows, and the rows not met stand in
+the pending list with their attempts (design failures, 14.2, 14.3 and 14.9).
 
 ========================== ============= ============================================== ================
 Row                        Limit         tt / ss / ff / ss cold / ff hot                Status
 ========================== ============= ============================================== ================
-drift_reserve              ≥ 0 mV        −113.7 / −188.3 / 228 mV (sign-off corners)    not met, pending
-track_margin               ≥ 30%         0 / 0 / 0% (sign-off corners)                  not met, pending
-tracking_crossover         ≤ 2%          0.38 / 0.29 / 0.52 / 0.23 / 0.57%              met
-bandwidth_after_swing      2.4–3.6 MHz   0.67 / 0.39 / 2.09 / 1.51 / 0.77 MHz           not met, pending
-phase_margin_after_swing   ≥ 55°         22.5 / −12.7 / 56.1 / 60.9 / 25.1°             not met, pending
-tracking_disturbance       ≤ 10 ps       2.81 / 7.33 / 1.19 ps (sign-off corners)       met
+drift_reserve              ≥ 0 mV        285 / 228 / 228 mV (sign-off corners)          met
+track_margin               ≥ 30%         43.6 / 27.8 / 52.1% (sign-off corners)         not met, pending
+tracking_crossover         ≤ 2%          0.91 / 0.65 / 1.23 / 1.67 / 1.28%              met
+bandwidth_after_swing      2.4–3.6 MHz   0.60 / 0 / 1.49 / 0 / 0.79 MHz                 not met, pending
+phase_margin_after_swing   ≥ 55°         −20.1 / −180 / 49.8 / −180 / −2.6°             not met, pending
+tracking_disturbance       ≤ 10 ps       5.37 / 7.14 / 9.15 ps (sign-off corners)       met
 ramp_losses, gated cycles  0             0, 0 (tt)                                      met
-ramp_margin                ≥ 30%         0% (tt)                                        not met, pending
+ramp_margin                ≥ 30%         51.1% (tt)                                     met
 ========================== ============= ============================================== ================
 
-The rows come from the CI run of commit 3d06e79 on a clean clone; the crossover and swing rows from the model bench (model, extracted
-core), the disturbance from the tracking bench
-(split form with the tracker cell on transistors), and the ramp rows from the
-model's per-cycle ramp from −40 to 125 °C and back in 2 ms at both supplies,
-calibrated at each end. Each ramp leg lasts about 190 tracker time
-constants, so the tracker follows the drift, and a real die heats far more
-slowly. In that ramp no loss is latched, clk_out is never gated and no
-warning is raised, but calibrated cold the tracker reaches its top end and
-vctrl takes the rest, up to 413 mV from its tap. After a swing, a lock held
-at code 15 sits cold on the flat top of the main varactor (Kvco 4.7 to
-13 MHz/V), which sets the low bandwidth. The jitter with the tracker's noise
-is 0.581 ps at ss_125C_1v71 (the tracker's share 0.057 ps) and 0.633 ps at
-ss_n40C_1v71 (model bench, extracted core).
+The rows come from the CI run of commit 781636b on a clean clone; the
+crossover and swing rows from the model bench (model, extracted core), the
+disturbance from the tracking bench (split form with the tracker cell on
+transistors), and the ramp rows from the model's per-cycle ramp from −40 to
+125 °C and back in 2 ms at both supplies, calibrated at each end, on the tt
+tables of the core with the tracking pairs. Each ramp leg lasts about 190
+tracker time constants, so the tracker follows the drift, and a real die
+heats far more slowly. In that ramp no loss is latched, clk_out is never
+gated, no warning is raised and the tracker's range ends are never reached;
+the smallest range margin is 51.1%, vctrl stays within 30 mV of its tap and
+the PFD error within 3.5 ps. After a swing, a lock held at code 15 sits
+cold on the flat top of the main varactor (Kvco 5.7 to 5.9 MHz/V at tt), and
+where the chord there is zero or falls (ss, and ss cold at the corner's own
+temperature) the case counts as no crossover and −180°. The larger Kt of the
+tracking pairs (803 against 454 MHz/V at tt) raised the disturbance from
+2.81 / 7.33 / 1.19 ps to the figures above. The jitter with the tracker's
+noise is 0.632 ps at ss_125C_1v71 (the tracker's share 0.042 ps) and
+0.530 ps at ss_n40C_1v71 (model bench, extracted core).
 
 12.4 Lock policy
 ----------------
@@ -939,42 +987,55 @@ crossings on the cells and benches of commit 5a5af4b, extracted core).
 CI runs the three configurations side by side, and its budget is 30 minutes
 of wall time on 8 cores and 200 CPU minutes as CI measures them, with each
 bench's time-out at least twice its longest wall time. The table below gives
-the CI run of commit 5a5af4b on a clean clone, on 8 cores, as
+the CI run of commit 781636b on a clean clone, on 8 cores, as
 tools/bench_times.py prints it, with the two loop configurations added up.
-Beside the other configuration a bench's wall time is about twice its CPU
+Beside the other configuration a bench's wall time is up to twice its CPU
 time, and the time-outs are set from those wall times. Fault runs are named
 after their patch.
 
 ====================== ===== =========== ======= =========================
 Bench                  Runs  Longest (s) CPU (s) Time-out (min)
 ====================== ===== =========== ======= =========================
-loop                   5     1150        2834    45
-model                  5     1024        2593    50
-flow                   1     830         882     50
-pump                   25    267         921     15
-replica_sink_width     3     150         418     15 (pump bench)
-vco                    5     380         896     20
-drift                  3     306         401     15
-divider                5     221         421     30
-counters               5     169         388     30
-powerup                5     223         338     10
-div4                   5     68          171     30
-vctrl_mon              5     68          165     5
-core (vco_core)        3     64          81      5
-logic                  1     56          36      5
-hit_limit_compare      1     27          37      5 (logic bench)
-lock_sampler           5     20          44      5
-filter                 5     7           16      5
-filter_resistor_width  3     4           10      5 (filter bench)
+loop                   5     1028        2703    45
+model                  5     1149        2750    50
+tracking               3     504         1455    25
+pump                   25    296         1115    15
+flow                   1     689         722     50
+vco                    5     240         539     20
+replica_sink_width     3     175         490     15 (pump bench)
+drift                  3     244         473     15
+powerup                5     258         419     10
+divider                5     161         363     30
+counters               5     173         373     30
+div4                   5     89          218     30
+vctrl_mon              5     68          174     5
+core (vco_core)        3     84          98      5
+tracker                5     21          52      5
+lock_sampler           5     19          47      5
+logic                  1     60          40      5
+hit_limit_compare      1     29          39      5 (logic bench)
+tracker_pair_swap      3     11          29      5 (tracker bench)
+filter                 5     6           15      5
+filter_resistor_width  3     4           9       5 (filter bench)
 ====================== ===== =========== ======= =========================
 
-The whole run took 1705 s of wall time and 179.1 CPU minutes, pytest, the
-layout, the flow and the checks included (CI's own total), within the
-budget. The filter resistor fault, which reran the model bench at every
-corner in the run before (21.8 CPU minutes), is now caught by the filter
-bench in seconds. On the machine of this kind that once took twice the CPU
-the run would take about 358 CPU minutes, over the budget, so the budget
-stands in the pending list.
+The whole run took 2139 s of wall time and 203.7 CPU minutes, pytest, the
+layout, the flow and the checks included (CI's own total), over the budget
+of 30 minutes and 200 CPU minutes, so the budget stands in the pending
+list. The tracker's disturbance run and the model's tracker, swing and ramp
+runs raised the total from 179.1 CPU minutes at commit 5a5af4b to 253.5
+before the cuts below, in a run on a machine loaded by other work.
+
+- The vco bench runs each band at VDD/4, VDD/2 and 3VDD/4, the only points
+  its rows read, in place of seven; the full curves are the tuning tables.
+- The model bench runs four targets, one at each share of a band step, in
+  place of eight; make model-targets runs all eight (section 7.5).
+- The in-lock transistor run steps at most 8 ps in place of 5 ps, which cut
+  its CPU by 44% at tt and moved its figures by under 0.2%, the sign
+  margin aside.
+
+On the machine of this kind that once took twice the CPU the run would take
+about 410 CPU minutes.
 
 15. Not run
 ===========
@@ -990,5 +1051,10 @@ function, and no figure here is random jitter measured in a transient. The
 whole loop on transistors ran once at typical only, on the schematic core
 (7.4). The drift bench and the pump's mismatch samples run at the sign-off
 corners only, and ``make crossings`` runs neither them nor the model bench at
-its two crossings. The model bench's oscillator
-points depend on the order in which they are measured (design failures, 7.4).
+its two crossings, which ran on the core before the tracking pairs. The
+model bench's oscillator points depend on the order in which they are
+measured (design failures, 7.4). CI runs the model bench at four of its
+eight targets, and the eight ran once per sign-off corner by make
+model-targets (7.5). The tuning table over temperature at ss, 1.71 V and
+−40 °C is not written, since its sweep stopped on a low tank swing at one
+point (design failures, 14.10).

@@ -87,9 +87,10 @@ noise is a −150 dBc/Hz floor at every offset in the band.
 
 The PFD and its reference path add a timing-noise source that takes the
 reference transfer, and is kept apart from the crystal floor in the budget.
-The model bench computes the sources at the jitter row's corner,
-ss_125C_1v71, only, on the extracted oscillator core, at each of the four
-N = 32 targets, and prints the worst total as ``jitter_ps`` with each source's
+The model bench computes the sources at the jitter row's corners,
+ss_125C_1v71 and ss_n40C_1v71, only, on the extracted oscillator core, at
+each of its N = 32 targets (two in CI, four in make model-targets), and
+prints the worst total as ``jitter_ps`` with each source's
 part as ``jitter_<source>_ps``. It writes the phase noise of every source
 through its transfer into ``phase_noise.csv`` in the corner's run folder.
 The sources are estimates, because ngspice has no periodic noise analysis and
