@@ -485,7 +485,12 @@ N     Share   Band Preset Lock V  Code  Kvco      Crossover Margin
 At ss_125C_1v71 the same sweep stopped in the oscillator noise of the
 N = 32 target at +1/8, whose flicker part lay above the white part over the
 whole noise grid (design failures, 14.13). The bench now prints the grid's
-top as the corner in that case. SWEEPNOTE
+top as the corner in that case. The sweep then ran at ss_125C_1v71 and
+ff_n40C_1v89 (make model-targets at commit 0c16200) and met every row of the
+model there: bandwidth 2.77 to 2.91 and 2.72 to 2.86 MHz, margin at least
+59.6° and 58.9°, and at ss a jitter of 0.643 ps over the four N = 32
+targets, against 0.632 ps over the two of CI. The flicker corner of the
+N = 32 target at +1/8 lies beyond the 398 MHz grid.
 
 8. Blocks
 =========
@@ -1054,7 +1059,7 @@ corners only, and ``make crossings`` runs neither them nor the model bench at
 its two crossings, which ran on the core before the tracking pairs. The
 model bench's oscillator points depend on the order in which they are
 measured (design failures, 7.4). CI runs the model bench at four of its
-eight targets, and the eight ran once per sign-off corner by make
+eight targets, and all eight ran once at each sign-off corner by make
 model-targets (7.5). The tuning table over temperature at ss, 1.71 V and
 −40 °C is not written, since its sweep stopped on a low tank swing at one
 point (design failures, 14.10).
