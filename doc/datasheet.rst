@@ -486,7 +486,7 @@ At ss_125C_1v71 the same sweep stopped in the oscillator noise of the
 N = 32 target at +1/8, whose flicker part lay above the white part over the
 whole noise grid (design failures, 14.13). The bench now prints the grid's
 top as the corner in that case. The sweep then ran at ss_125C_1v71 and
-ff_n40C_1v89 (make model-targets at commit 0c16200) and met every row of the
+ff_n40C_1v89 (make model-targets on the benches of commit 781636b) and met every row of the
 model there: bandwidth 2.77 to 2.91 and 2.72 to 2.86 MHz, margin at least
 59.6° and 58.9°, and at ss a jitter of 0.643 ps over the four N = 32
 targets, against 0.632 ps over the two of CI. The flicker corner of the
